@@ -1,0 +1,52 @@
+# -----------------------------------------------------------------------------
+# Makefile  Build, benches and tests of the fractional-N PLL
+# -----------------------------------------------------------------------------
+
+CORNER  ?= tt
+CONFIG  := signoff/fracpll.toml
+PYTHON  ?= python3
+COSIM   := build/cosim/pll_ctrl_cosim.so
+RTL     := $(wildcard rtl/*.sv)
+
+export TMPDIR := /tmp
+
+.PHONY: all cosim loop test unit logic signoff pending plots model budget bist wireload datasheet flow clean
+
+all: cosim
+
+# Logic in Verilator for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) tb/cosim/pll_ctrl_cosim.sv tb/build_cosim.sh
+	bash tb/build_cosim.sh
+
+# Closed transistor loop at one corner
+loop: cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# What CI runs
+test: unit logic
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tb/run_logic.sh
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+plots:
+	$(PYTHON) doc/plots/plot_dco.py
+	$(PYTHON) benches/plot_lock.py
+
+# Not built yet (listed in signoff/pending)
+model budget bist wireload datasheet flow:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

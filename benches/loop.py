@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# loop.py  Closed transistor loop at one corner
+# -----------------------------------------------------------------------------
+"""Runs the whole transistor deck with the logic in Verilator and prints the loop figures.
+
+Started by signoff as a command bench (or by `make loop CORNER=..`, which calls
+`signoff sim`); reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 250e6
+
+# Operating point
+N_INT, FRAC = 25, 0.6
+PATTERN_CYCLES = 5
+PHASE_STEP = 20e-12
+
+# Loop settings
+ALPHA_KDCO = 0.25e6
+BETA_PER_ALPHA = 2 * math.pi * (0.75e6) / F_REF
+START_GEAR = 4
+GEAR_CYCLES = 12
+HOLD_CYCLES = 32
+RUN_CYCLES = 64
+MU = 16
+
+# Start-up
+RESET_NS = 1.0
+FIRST_EDGE_NS = 2.0
+ALIGN_CYCLES = 4
+
+
+def cosim_library():
+    path = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
+    if not path.exists():
+        raise SystemExit(f"loop: {path} is missing; run 'make cosim' first")
+    return path
+
+
+def write_preset(folder, cb, fbi, g, alpha, beta, loop_start, lms_start):
+    values = [N_INT, round(FRAC * 65536), cb, round(fbi * 1024), round(g * 256), alpha, beta,
+              MU, START_GEAR, GEAR_CYCLES, loop_start, lms_start]
+    (folder / "pll_preset.mem").write_text("".join(f"{value:x}\n" for value in values))
+
+
+def core_pins():
+    return (" ".join(f"cb{i}" for i in range(7)) + " " + " ".join(f"fb{i}" for i in range(10)) + " "
+            + " ".join(f"p{i}" for i in range(4)) + " " + " ".join(f"d{i}" for i in range(10)))
+
+
+def loop_deck(run, tref0_ns, stop_ns, period):
+    """The transistor deck: core, reference source, logic through d_cosim, supply."""
+    outputs = [f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)] \
+        + [f"p{i}" for i in range(4)] + [f"d{i}" for i in range(10)]
+    digital = " ".join(f"{name}_d" for name in outputs)
+    analog = " ".join(f"{name}_l" for name in outputs)
+    links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
+    tstep = period / 50
+    return f"""* closed loop at {run.corner}
+.include "{run.header}"
+.include "{run.netlist}"
+.include "{ROOT}/spice/divider.sp"
+.include "{ROOT}/spice/pll_core.sp"
+.options method=trap
+
+* supply and reference
+vsup vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} {tref0_ns:.6f}n 100p 100p 1.9n 4n)
+rref refsrc refin {{200*kres}}
+
+* analog core
+xcore refin {core_pins()} ckout ckr div bb vdd 0 pll_core
+cl_ckout ckout 0 {{30f*kcap}}
+cl_ckr ckr 0 {{1f*kcap}}
+cl_bb bb 0 {{0.5f*kcap}}
+cl_div div 0 {{0.5f*kcap}}
+
+* control logic
+vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
+aadc [ckr rst bb div] [ckr_d rst_d bb_d div_d] adc_logic
+adut [ckr_d rst_d bb_d div_d] [{digital}] ctrl
+adac [{digital}] [{analog}] dac_logic
+{links}
+.model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+.model dac_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15
++ t_rise=20e-12 t_fall=20e-12)
+.model ctrl d_cosim simulation="{cosim_library()}"
+
+.tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(ckout) i(vsup)
+.endc
+.end
+"""
+
+
+def edges(wave, name, level):
+    return measure.crossings(wave["time"], wave[name], level, "rise")
+
+
+def detector_record(wave, vdd, cycles_from):
+    ref = edges(wave, "v(refin)", vdd / 2)
+    skews = measure.detector_skews(edges(wave, "v(xcore.ckdtc)", vdd / 2), edges(wave, "v(div)", vdd / 2),
+                                   ref[cycles_from:])
+    return ref[cycles_from:], skews
+
+
+def align(run, preset, zero_skew, period):
+    """Short held runs: the reference start that puts the first skew PHASE_STEP off the lock point."""
+    tref0 = FIRST_EDGE_NS
+    for attempt in range(3):
+        folder = run.folder(f"align{attempt}")
+        write_preset(folder, *preset, loop_start=1000, lms_start=1000)
+        stop = tref0 + 4.0 * (ALIGN_CYCLES + 1) + 0.5
+        wave = run.simulate(folder, loop_deck(run, tref0, stop, period), "align")
+        ref, skews = detector_record(wave, run.vdd, 1)
+        error = skews[-1] - zero_skew - PHASE_STEP
+        print(f"loop: align {attempt}: reference at {tref0:.4f} ns, skew {skews[-1] * 1e12:.2f} ps, "
+              f"off by {error * 1e12:.2f} ps")
+        if abs(error) < 0.5e-12:
+            return tref0, folder, wave
+        # a later reference delays the detector clock, so the skew falls by as much
+        tref0 += error * 1e9
+        tref0 = FIRST_EDGE_NS + (tref0 - FIRST_EDGE_NS) % 4.0
+    raise SystemExit("loop: the phase step could not be aligned in three runs")
+
+
+def main():
+    started = time.process_time()
+    run = spicerun.Run.from_environment(ROOT)
+
+    zero_skew = run.bench_figure("bbpd", "bbpd.zero_skew_ps") * 1e-12
+    dtc_table = run.bench_table("dtc", "dtc_table.csv")
+    f_target = (N_INT + FRAC) * F_REF
+    period = 1 / f_target
+    g = spicerun.dtc_gain(dtc_table, period)
+    cb, fbi, kdco = run.dco_search(f_target, period)
+    alpha = max(1, round(ALPHA_KDCO / kdco))
+    beta = max(1, round(alpha * BETA_PER_ALPHA * 1024))
+    print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
+          f"alpha {alpha}, beta {beta}, zero skew {zero_skew * 1e12:.2f} ps")
+    preset = (cb, fbi, g, alpha, beta)
+
+    tref0, held_folder, held = align(run, preset, zero_skew, period)
+    ckout = edges(held, "v(ckout)", run.vdd / 2)
+    preset_ppm = measure.freq_error_ppm(ckout, tref0 * 1e-9 + 8e-9, held["time"][-1], f_target,
+                                        1, F_REF)
+
+    folder = run.folder("loop")
+    write_preset(folder, *preset, loop_start=2, lms_start=2)
+    stop = tref0 + 4.0 * (RUN_CYCLES + 1) + 0.5
+    wave = run.simulate(folder, loop_deck(run, tref0, stop, period), "loop")
+
+    ref, skews = detector_record(wave, run.vdd, 1)
+    hold = measure.hold_error_ps(skews, zero_skew, HOLD_CYCLES)
+    settle = measure.settle_cycle(skews, zero_skew, 8e-12, HOLD_CYCLES)
+    t_end = wave["time"][-1]
+    t_hold = ref[-HOLD_CYCLES]
+    ppm = measure.freq_error_ppm(edges(wave, "v(ckout)", run.vdd / 2), t_hold, t_end, f_target,
+                                 PATTERN_CYCLES, F_REF)
+    power = measure.average_power_mw(wave["time"], wave["i(vsup)"], run.vdd, t_hold, t_end)
+    spicerun.write_record(folder / "lock_record.csv", ref, skews, zero_skew, folder / "pll_trace.csv")
+
+    cpu = (time.process_time() - started + run.child_seconds()) / 60
+    print(f"loop.hold_err_ps = {hold:.3f}")
+    print(f"loop.freq_err_ppm = {abs(ppm):.2f}")
+    print(f"loop.freq_err_signed_ppm = {ppm:.2f}")
+    print(f"loop.power_mw = {power:.3f}")
+    print(f"loop.preset_err_ppm = {preset_ppm:.1f}")
+    print(f"loop.settle_cycles = {settle if settle is not None else -1}")
+    print(f"loop.cpu_minutes = {cpu:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,246 @@
+# -----------------------------------------------------------------------------
+# spicerun.py  ngspice runs of the command benches
+# -----------------------------------------------------------------------------
+"""Deck assembly, ngspice runs and bench reruns for the loop and model benches."""
+
+import csv
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+                   re.I | re.M)
+FIGURE = re.compile(r"^\s*([a-z_][\w]*\.[\w]+)\s*=\s*(\S+)", re.M)
+PARENTS = ("divider.sp", "pll_core.sp")
+SEARCH_NS, SEARCH_SETTLE_NS = 9.0, 3.0
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Run:
+    """One corner's run folder with the header and cell netlist from signoff."""
+
+    def __init__(self, root, header, netlist, folder, corner, vdd):
+        self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
+        self.base, self.corner, self.vdd = Path(folder), corner, vdd
+        self._figures = {}
+
+    @classmethod
+    def from_environment(cls, root):
+        try:
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            folder, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"spicerun: {missing} is not set; run through 'signoff sim'") from None
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise SystemExit(f"spicerun: {path} is missing")
+        return cls(root, header, netlist, folder, corner, vdd)
+
+    def folder(self, name):
+        path = self.base / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    def ngspice(self, folder, deck, name):
+        """Runs one deck; returns its log text; raises on any sign of a failed run."""
+        (folder / f"{name}.sp").write_text(deck)
+        with open(folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, check=False)
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        bad = [match.group(0).strip() for match in FATAL.finditer(text)]
+        if done.returncode != 0 or bad:
+            raise SimulationError(f"ngspice {folder / name}.sp failed (exit {done.returncode}): "
+                                  f"{'; '.join(bad[:3])}")
+        return text
+
+    def simulate(self, folder, deck, name, stop_s=None):
+        """Runs a transient deck that writes wave.txt and reads it back, checking it reached its end."""
+        wave_file = folder / "wave.txt"
+        if wave_file.exists():
+            wave_file.unlink()
+        self.ngspice(folder, deck, name)
+        wave = measure.read_wrdata(wave_file)
+        stop = stop_s if stop_s is not None else _stop_time(deck)
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{folder / name}.sp stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s")
+        return wave
+
+    def bench_deck(self, bench):
+        """A deck bench of benches/, with this corner's header and netlist in place of its includes."""
+        lines = (self.root / "benches" / f"{bench}.sp").read_text().splitlines()
+        body = [line for line in lines[1:]
+                if not re.match(r"\s*\.(include|inc|lib)\b", line, re.I) and not re.match(r"\s*\.end\s*$", line, re.I)]
+        parents = [f'.include "{self.root / "spice" / name}"' for name in PARENTS if name != "pll_core.sp"]
+        return "\n".join([f"* {bench} bench rerun at {self.corner}", f'.include "{self.header}"',
+                          f'.include "{self.netlist}"', *parents, *body, ".end", ""])
+
+    def rerun(self, bench):
+        """Reruns a deck bench at this corner once; returns its folder and printed figures."""
+        if bench not in self._figures:
+            folder = self.folder(f"bench_{bench}")
+            text = self.ngspice(folder, self.bench_deck(bench), bench)
+            figures = {}
+            for name, value in FIGURE.findall(text):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    continue
+            self._figures[bench] = (folder, figures)
+        return self._figures[bench]
+
+    def bench_figure(self, bench, name):
+        folder, figures = self.rerun(bench)
+        if name not in figures:
+            raise SimulationError(f"bench {bench} printed no {name}; see {folder}")
+        return figures[name]
+
+    def bench_table(self, bench, file_name):
+        folder, _ = self.rerun(bench)
+        path = folder / file_name
+        if not path.is_file():
+            raise SimulationError(f"bench {bench} wrote no {file_name} in {folder}")
+        return read_table(path)
+
+    def open_loop_frequency(self, cb, fb, name):
+        """ckout frequency of the core at static codes, with the loop's own loading."""
+        folder = self.folder(f"search_{name}")
+        codes = {**bits("cb", cb, 7), **bits("fb", fb, 10), **bits("p", 9, 4), **bits("d", 512, 10)}
+        sources = "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{level}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}"
+                            for pin, level in codes.items())
+        pins = " ".join(codes)
+        deck = f"""* open-loop core at cb {cb} fb {fb}
+.include "{self.header}"
+.include "{self.netlist}"
+.include "{self.root / 'spice' / 'divider.sp'}"
+.include "{self.root / 'spice' / 'pll_core.sp'}"
+.options method=trap
+vsup vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} 1n 100p 100p 1.9n 4n)
+rref refsrc refin {{200*kres}}
+{sources}
+xcore refin {pins} ckout ckr div bb vdd 0 pll_core
+cl_ckout ckout 0 {{30f*kcap}}
+cl_ckr ckr 0 {{1f*kcap}}
+cl_bb bb 0 {{0.5f*kcap}}
+cl_div div 0 {{0.5f*kcap}}
+.tran 2p {SEARCH_NS}n 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(ckout)
+.endc
+.end
+"""
+        wave = self.simulate(folder, deck, "search")
+        rises = measure.crossings(wave["time"], wave["v(ckout)"], self.vdd / 2, "rise")
+        rises = rises[rises > SEARCH_SETTLE_NS * 1e-9]
+        if len(rises) < 10:
+            raise SimulationError(f"the core at cb {cb} fb {fb} gave {len(rises)} edges; see {folder}")
+        return (len(rises) - 1) / (rises[-1] - rises[0])
+
+    def dco_search(self, f_target, period):
+        """Band from the DCO bench table, then the fine code from open-loop runs of the core."""
+        table = self.bench_table("dco", "dco_table.csv")
+        cb = choose_band(table, f_target)
+        low, high = 384, 640
+        f_low = self.open_loop_frequency(cb, low, "low")
+        f_high = self.open_loop_frequency(cb, high, "high")
+        kdco = (f_high - f_low) / (high - low)
+        if kdco <= 0:
+            raise SimulationError(f"the DCO falls with the fine code in band {cb}")
+        fb = low + (f_target - f_low) / kdco
+        check = min(1023, max(0, round(fb)))
+        f_check = self.open_loop_frequency(cb, check, "check")
+        fb = check + (f_target - f_check) / kdco
+        if not 8 <= fb <= 1015:
+            raise SimulationError(f"the target lies outside band {cb}'s fine range (fb {fb:.1f})")
+        print(f"loop: band {cb}: {f_low / 1e9:.5f} GHz at fb {low}, {f_high / 1e9:.5f} GHz at fb {high}, "
+              f"{f_check / 1e9:.5f} GHz at fb {check}")
+        return cb, fb, kdco
+
+    @staticmethod
+    def child_seconds():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+
+def _stop_time(deck):
+    match = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M)
+    if not match:
+        raise SimulationError("the deck has no .tran line")
+    return spice_number(match.group(1))
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+def read_table(path):
+    """A CSV table with a header line, as a dict of float columns."""
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3:
+        raise SimulationError(f"{path} holds fewer than two rows")
+    names = [name.strip() for name in rows[0]]
+    try:
+        data = np.array([[float(cell) for cell in row] for row in rows[1:] if row], dtype=float)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} has ragged or non-finite rows")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def dtc_gain(table, period):
+    """DTC codes per DCO period from the benched code-to-delay line."""
+    codes, delays = table["code"], table["delay_ps"] * 1e-12
+    slope = np.polyfit(codes, delays, 1)[0]
+    if slope <= 0:
+        raise SimulationError(f"the DTC delay falls with code ({slope * 1e12:.4f} ps per code)")
+    return period / slope
+
+
+def bits(name, value, width):
+    return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def choose_band(table, f_target):
+    """The band whose fine range holds the target nearest its middle."""
+    best = None
+    for band in np.unique(table["band"]):
+        rows = table["band"] == band
+        fine, freq = table["fine"][rows], table["f_ghz"][rows] * 1e9
+        f_low, f_high = freq[np.argmin(fine)], freq[np.argmax(fine)]
+        if f_high <= f_low:
+            continue
+        place = (f_target - f_low) / (f_high - f_low)
+        if 0 <= place <= 1 and (best is None or abs(place - 0.5) < abs(best[1] - 0.5)):
+            best = (int(band), place)
+    if best is None:
+        raise SimulationError(f"no band of the DCO table reaches {f_target / 1e9:.3f} GHz")
+    return best[0]
+
+
+def write_record(path, ref_edges, skews, zero_skew, trace_path):
+    with open(path, "w") as handle:
+        handle.write("cycle,t_ref_ns,skew_ps,error_ps\n")
+        for cycle, (edge, skew) in enumerate(zip(ref_edges, skews)):
+            handle.write(f"{cycle},{edge * 1e9:.6f},{skew * 1e12:.4f},{(skew - zero_skew) * 1e12:.4f}\n")
