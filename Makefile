@@ -10,9 +10,16 @@ RTL     := $(wildcard rtl/*.sv)
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim loop test unit logic signoff pending plots model budget bist wireload datasheet flow clean
+.PHONY: all deps cosim loop test unit logic signoff pending plots model budget bist wireload datasheet flow clean
 
 all: cosim
+
+# Python packages the scripts import
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 # Logic in Verilator for d_cosim
 cosim: $(COSIM)
@@ -21,25 +28,25 @@ $(COSIM): $(RTL) tb/cosim/pll_ctrl_cosim.sv tb/build_cosim.sh
 	bash tb/build_cosim.sh
 
 # Closed transistor loop at one corner
-loop: cosim
+loop: deps cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # What CI runs
 test: unit logic
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 logic:
 	bash tb/run_logic.sh
 
-signoff: cosim
+signoff: deps cosim
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
-plots:
+plots: deps
 	$(PYTHON) doc/plots/plot_dco.py
 	$(PYTHON) benches/plot_lock.py
 

@@ -67,8 +67,9 @@ def loop_deck(run, tref0_ns, stop_ns, period):
     """The transistor deck: core, reference source, logic through d_cosim, supply."""
     outputs = [f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)] \
         + [f"p{i}" for i in range(4)] + [f"d{i}" for i in range(10)]
-    digital = " ".join(f"{name}_d" for name in outputs)
-    analog = " ".join(f"{name}_l" for name in outputs)
+    # d_cosim takes vector bits most significant first
+    digital = " ".join(f"{name}_d" for name in reversed(outputs))
+    analog = " ".join(f"{name}_l" for name in reversed(outputs))
     links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
     tstep = period / 50
     return f"""* closed loop at {run.corner}
@@ -92,16 +93,17 @@ cl_div div 0 {{0.5f*kcap}}
 
 * control logic
 vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
-aadc [ckr rst bb div] [ckr_d rst_d bb_d div_d] adc_logic
-adut [ckr_d rst_d bb_d div_d] [{digital}] ctrl
+aadc [div bb rst ckr] [div_d bb_d rst_d ckr_d] adc_logic
+adut [div_d bb_d rst_d ckr_d] [{digital}] ctrl
 adac [{digital}] [{analog}] dac_logic
 {links}
 .model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 .model dac_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15
 + t_rise=20e-12 t_fall=20e-12)
-.model ctrl d_cosim simulation="{cosim_library()}"
+.model ctrl d_cosim simulation="{cosim_library()}" delay=10p
 
-.tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g}
+{spicerun.DCO_START}
+.tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g} uic
 .control
 run
 set wr_singlescale
@@ -118,10 +120,10 @@ def edges(wave, name, level):
 
 
 def detector_record(wave, vdd, cycles_from):
-    ref = edges(wave, "v(refin)", vdd / 2)
-    skews = measure.detector_skews(edges(wave, "v(xcore.ckdtc)", vdd / 2), edges(wave, "v(div)", vdd / 2),
-                                   ref[cycles_from:])
-    return ref[cycles_from:], skews
+    """Reference edges from cycles_from on, but for the last, and the detector skew of each."""
+    ref = edges(wave, "v(refin)", vdd / 2)[cycles_from:-1]
+    skews = measure.detector_skews(edges(wave, "v(xcore.ckdtc)", vdd / 2), edges(wave, "v(div)", vdd / 2), ref)
+    return ref, skews
 
 
 def align(run, preset, zero_skew, period):
@@ -130,7 +132,7 @@ def align(run, preset, zero_skew, period):
     for attempt in range(3):
         folder = run.folder(f"align{attempt}")
         write_preset(folder, *preset, loop_start=1000, lms_start=1000)
-        stop = tref0 + 4.0 * (ALIGN_CYCLES + 1) + 0.5
+        stop = tref0 + 4.0 * (ALIGN_CYCLES + 2) + 0.5
         wave = run.simulate(folder, loop_deck(run, tref0, stop, period), "align")
         ref, skews = detector_record(wave, run.vdd, 1)
         error = skews[-1] - zero_skew - PHASE_STEP
@@ -153,13 +155,20 @@ def main():
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
     g = spicerun.dtc_gain(dtc_table, period)
-    cb, fbi, kdco = run.dco_search(f_target, period)
+    cb, fbi, kdco = run.dco_search(f_target)
     alpha = max(1, round(ALPHA_KDCO / kdco))
     beta = max(1, round(alpha * BETA_PER_ALPHA * 1024))
     print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
           f"alpha {alpha}, beta {beta}, zero skew {zero_skew * 1e12:.2f} ps")
     preset = (cb, fbi, g, alpha, beta)
+    closed_loop(run, preset, zero_skew, f_target)
+    cpu = (time.process_time() - started + run.child_seconds()) / 60
+    print(f"loop.cpu_minutes = {cpu:.2f}")
 
+
+def closed_loop(run, preset, zero_skew, f_target):
+    """Aligns the phase step, runs the loop and prints its figures."""
+    period = 1 / f_target
     tref0, held_folder, held = align(run, preset, zero_skew, period)
     ckout = edges(held, "v(ckout)", run.vdd / 2)
     preset_ppm = measure.freq_error_ppm(ckout, tref0 * 1e-9 + 8e-9, held["time"][-1], f_target,
@@ -167,7 +176,7 @@ def main():
 
     folder = run.folder("loop")
     write_preset(folder, *preset, loop_start=2, lms_start=2)
-    stop = tref0 + 4.0 * (RUN_CYCLES + 1) + 0.5
+    stop = tref0 + 4.0 * (RUN_CYCLES + 2) + 0.5
     wave = run.simulate(folder, loop_deck(run, tref0, stop, period), "loop")
 
     ref, skews = detector_record(wave, run.vdd, 1)
@@ -180,14 +189,12 @@ def main():
     power = measure.average_power_mw(wave["time"], wave["i(vsup)"], run.vdd, t_hold, t_end)
     spicerun.write_record(folder / "lock_record.csv", ref, skews, zero_skew, folder / "pll_trace.csv")
 
-    cpu = (time.process_time() - started + run.child_seconds()) / 60
     print(f"loop.hold_err_ps = {hold:.3f}")
     print(f"loop.freq_err_ppm = {abs(ppm):.2f}")
     print(f"loop.freq_err_signed_ppm = {ppm:.2f}")
     print(f"loop.power_mw = {power:.3f}")
     print(f"loop.preset_err_ppm = {preset_ppm:.1f}")
     print(f"loop.settle_cycles = {settle if settle is not None else -1}")
-    print(f"loop.cpu_minutes = {cpu:.2f}")
 
 
 if __name__ == "__main__":

@@ -15,11 +15,19 @@ import numpy as np
 import measure
 
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                   r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters|failed to load",
                    re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z_][\w]*\.[\w]+)\s*=\s*(\S+)", re.M)
 PARENTS = ("divider.sp", "pll_core.sp")
-SEARCH_NS, SEARCH_SETTLE_NS = 9.0, 3.0
+SEARCH_NS, BAND_NS, SEARCH_SETTLE_NS = 9.0, 6.0, 3.0
+
+# The ring and the band switches' bottom plates start from these values (uic),
+# because the operating point of a ring has no solution to start from.
+DCO_START = "\n".join([
+    ".ic v(xcore.ring)=0 v(xcore.xdco.n2)={vdd} v(xcore.xdco.n3)=0",
+    ".ic " + " ".join(f"v(xcore.xdco.{node})={{vdd}}" for node in
+                      ("p0", "p1", "p2", "p3", "p4a", "p4b", "p4c", "p5a", "p5b", "p5c", "p6a", "p6b", "p6c")),
+])
 
 
 class SimulationError(RuntimeError):
@@ -71,7 +79,10 @@ class Run:
         if wave_file.exists():
             wave_file.unlink()
         self.ngspice(folder, deck, name)
-        wave = measure.read_wrdata(wave_file)
+        written = re.search(r"^\s*wrdata\s+wave\.txt\s+(.+)$", deck, re.M)
+        if not written:
+            raise SimulationError("the deck writes no wave.txt")
+        wave = measure.read_wrdata(wave_file, written.group(1).split())
         stop = stop_s if stop_s is not None else _stop_time(deck)
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise SimulationError(f"{folder / name}.sp stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s")
@@ -113,7 +124,7 @@ class Run:
             raise SimulationError(f"bench {bench} wrote no {file_name} in {folder}")
         return read_table(path)
 
-    def open_loop_frequency(self, cb, fb, name):
+    def open_loop_frequency(self, cb, fb, name, stop_ns=SEARCH_NS):
         """ckout frequency of the core at static codes, with the loop's own loading."""
         folder = self.folder(f"search_{name}")
         codes = {**bits("cb", cb, 7), **bits("fb", fb, 10), **bits("p", 9, 4), **bits("d", 512, 10)}
@@ -135,7 +146,8 @@ cl_ckout ckout 0 {{30f*kcap}}
 cl_ckr ckr 0 {{1f*kcap}}
 cl_bb bb 0 {{0.5f*kcap}}
 cl_div div 0 {{0.5f*kcap}}
-.tran 2p {SEARCH_NS}n 0 2p
+{DCO_START}
+.tran 2p {stop_ns}n 0 2p uic
 .control
 run
 set wr_singlescale
@@ -148,28 +160,43 @@ wrdata wave.txt v(ckout)
         wave = self.simulate(folder, deck, "search")
         rises = measure.crossings(wave["time"], wave["v(ckout)"], self.vdd / 2, "rise")
         rises = rises[rises > SEARCH_SETTLE_NS * 1e-9]
-        if len(rises) < 10:
+        if len(rises) < 5:
             raise SimulationError(f"the core at cb {cb} fb {fb} gave {len(rises)} edges; see {folder}")
         return (len(rises) - 1) / (rises[-1] - rises[0])
 
-    def dco_search(self, f_target, period):
-        """Band from the DCO bench table, then the fine code from open-loop runs of the core."""
-        table = self.bench_table("dco", "dco_table.csv")
-        cb = choose_band(table, f_target)
-        low, high = 384, 640
-        f_low = self.open_loop_frequency(cb, low, "low")
-        f_high = self.open_loop_frequency(cb, high, "high")
-        kdco = (f_high - f_low) / (high - low)
+    def dco_search(self, f_target):
+        """Band by bisection at mid fine code, then the fine code, on the core with its own loading."""
+        def at_mid(band):
+            return self.open_loop_frequency(band, 512, f"band{band}", BAND_NS)
+
+        low, high = 0, 127
+        f_low, f_high = at_mid(low), at_mid(high)
+        if not f_low <= f_target <= f_high:
+            raise SimulationError(f"the bands span {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz at mid fine "
+                                  f"code, short of {f_target / 1e9:.3f} GHz")
+        while high - low > 1:
+            middle = (low + high) // 2
+            f_middle = at_mid(middle)
+            if f_middle <= f_target:
+                low, f_low = middle, f_middle
+            else:
+                high, f_high = middle, f_middle
+        cb = low if f_target - f_low <= f_high - f_target else high
+        print(f"loop: band {low} {f_low / 1e9:.4f} GHz, band {high} {f_high / 1e9:.4f} GHz at fine code 512")
+
+        fine = (384, 640)
+        f_fine = [self.open_loop_frequency(cb, code, f"fine{code}") for code in fine]
+        kdco = (f_fine[1] - f_fine[0]) / (fine[1] - fine[0])
         if kdco <= 0:
             raise SimulationError(f"the DCO falls with the fine code in band {cb}")
-        fb = low + (f_target - f_low) / kdco
+        fb = fine[0] + (f_target - f_fine[0]) / kdco
         check = min(1023, max(0, round(fb)))
-        f_check = self.open_loop_frequency(cb, check, "check")
+        f_check = self.open_loop_frequency(cb, check, f"fine{check}")
         fb = check + (f_target - f_check) / kdco
         if not 8 <= fb <= 1015:
             raise SimulationError(f"the target lies outside band {cb}'s fine range (fb {fb:.1f})")
-        print(f"loop: band {cb}: {f_low / 1e9:.5f} GHz at fb {low}, {f_high / 1e9:.5f} GHz at fb {high}, "
-              f"{f_check / 1e9:.5f} GHz at fb {check}")
+        print(f"loop: band {cb}: {f_fine[0] / 1e9:.5f} GHz at fb {fine[0]}, {f_fine[1] / 1e9:.5f} GHz at fb "
+              f"{fine[1]}, {f_check / 1e9:.5f} GHz at fb {check}")
         return cb, fb, kdco
 
     @staticmethod
@@ -220,23 +247,6 @@ def dtc_gain(table, period):
 
 def bits(name, value, width):
     return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
-
-
-def choose_band(table, f_target):
-    """The band whose fine range holds the target nearest its middle."""
-    best = None
-    for band in np.unique(table["band"]):
-        rows = table["band"] == band
-        fine, freq = table["fine"][rows], table["f_ghz"][rows] * 1e9
-        f_low, f_high = freq[np.argmin(fine)], freq[np.argmax(fine)]
-        if f_high <= f_low:
-            continue
-        place = (f_target - f_low) / (f_high - f_low)
-        if 0 <= place <= 1 and (best is None or abs(place - 0.5) < abs(best[1] - 0.5)):
-            best = (int(band), place)
-    if best is None:
-        raise SimulationError(f"no band of the DCO table reaches {f_target / 1e9:.3f} GHz")
-    return best[0]
 
 
 def write_record(path, ref_edges, skews, zero_skew, trace_path):

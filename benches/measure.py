@@ -1,0 +1,251 @@
+# -----------------------------------------------------------------------------
+# measure.py  Loop figures from ngspice waveforms and edge times
+# -----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Input checks
+# -----------------------------------------------------------------------------
+
+def _finite(values, label):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise MeasureError(f"{label}: expected a 1-D record")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{label}: NaN or infinite value")
+    return array
+
+
+def _edge_times(values, label):
+    edges = _finite(values, label)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{label}: edge times not increasing")
+    return edges
+
+
+def _waveform(t, v, label):
+    t = _finite(t, "time")
+    v = _finite(v, label)
+    if len(t) != len(v):
+        raise MeasureError(f"{label}: {len(v)} samples against {len(t)} times")
+    if len(t) < 2:
+        raise MeasureError(f"{label}: fewer than two samples")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def _nearest(edges, time, reach, label):
+    if len(edges) == 0:
+        raise MeasureError(f"{label}: no edges")
+    index = int(np.argmin(np.abs(edges - time)))
+    if abs(edges[index] - time) > reach:
+        raise MeasureError(f"{label}: no edge within {reach:.3e} s of {time:.6e} s")
+    return index
+
+
+# -----------------------------------------------------------------------------
+# Waveform files
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into {"time": t, name: values, ...}.
+
+    Both layouts are read: a time column before every vector (the default) and
+    one shared time column (wr_singlescale). A wr_vecnames header must list the
+    vectors exactly as given in names, in the same order.
+    """
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    lines = Path(path).read_text().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+
+    # optional header
+    header = None
+    first = 1
+    if lines and lines[0].split()[:1] == ["time"]:
+        header = lines.pop(0).lower().split()
+        first = 2
+
+    # numbers
+    rows = []
+    for number, line in enumerate(lines, start=first):
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    # layout
+    width = len(rows[0])
+    paired = width == 2 * len(names)
+    if not paired and width != len(names) + 1:
+        raise MeasureError(f"{path}: {width} columns for {len(names)} vectors")
+    for number, row in enumerate(rows, start=first):
+        if len(row) != width:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {width}")
+    lowered = [name.lower() for name in names]
+    if paired:
+        expected = [word for name in lowered for word in ("time", name)]
+    else:
+        expected = ["time"] + lowered
+    if header is not None and header != expected:
+        raise MeasureError(f"{path}: header {header} does not match {expected}")
+
+    data = np.array(rows)
+    bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
+    if len(bad):
+        raise MeasureError(f"{path}:{bad[0] + first}: NaN or infinite value")
+    if paired:
+        times, values = data[:, 0::2], data[:, 1::2]
+        if np.any(times != times[:, :1]):
+            raise MeasureError(f"{path}: time columns disagree")
+    else:
+        times, values = data[:, :1], data[:, 1:]
+        if np.any(np.all(values == times, axis=0)):
+            raise MeasureError(f"{path}: a vector repeats the time column, so the "
+                               "file is paired and the names do not fit it")
+    time = times[:, 0].copy()
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if len(backwards):
+        raise MeasureError(f"{path}:{backwards[0] + first + 1}: time runs backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{path}: record spans no time")
+
+    record = {"time": time}
+    for column, name in enumerate(names):
+        record[name] = values[:, column].copy()
+    return record
+
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level, interpolated linearly between samples."""
+    t, v = _waveform(t, v, "signal")
+    if edge == "rise":
+        index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    elif edge == "fall":
+        index = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# -----------------------------------------------------------------------------
+# Loop figures
+# -----------------------------------------------------------------------------
+
+def freq_error_ppm(ckout_rise_times, t_start, t_end, f_target,
+                   pattern_cycles_ref, f_ref):
+    """Mean ckout frequency error over whole modulator patterns, in ppm.
+
+    The window ends at t_end and spans the most whole patterns that fit after
+    t_start, so the modulator's phase pattern cancels between its ends.
+    """
+    edges = _edge_times(ckout_rise_times, "ckout")
+    if not (f_target > 0 and f_ref > 0 and pattern_cycles_ref >= 1):
+        raise MeasureError("frequencies and pattern length must be positive")
+    pattern = pattern_cycles_ref / f_ref
+
+    # rounding guard so that an exact multiple is not lost to float error
+    patterns = math.floor((t_end - t_start) / pattern * (1 + 1e-9))
+    if patterns < 1:
+        raise MeasureError("window holds no whole modulator pattern")
+    window_start = t_end - patterns * pattern
+
+    period = 1 / f_target
+    first = _nearest(edges, window_start, period, "ckout")
+    last = _nearest(edges, t_end, period, "ckout")
+    periods = last - first
+    if periods < 2:
+        raise MeasureError("too few ckout edges in the window")
+    frequency = periods / (edges[last] - edges[first])
+    return (frequency - f_target) / f_target * 1e6
+
+
+def detector_skews(ckdtc_rise, div_rise, t_ref_edges):
+    """Skew t(div) - t(ckdtc) at the detector for every reference cycle, in s.
+
+    Each t_ref_edges entry opens a cycle that must hold exactly one ckdtc edge,
+    so pass only the reference edges whose whole cycle is in the record.
+    """
+    ckdtc = _edge_times(ckdtc_rise, "ckdtc")
+    div = _edge_times(div_rise, "div")
+    reference = _edge_times(t_ref_edges, "reference")
+    if len(reference) < 2:
+        raise MeasureError("fewer than two reference edges")
+    period = float(np.median(np.diff(reference)))
+    ends = np.append(reference[1:], reference[-1] + period)
+
+    skews = []
+    used = set()
+    for cycle, (start, end) in enumerate(zip(reference, ends)):
+        fired = ckdtc[(ckdtc >= start) & (ckdtc < end)]
+        if len(fired) != 1:
+            raise MeasureError(f"reference cycle {cycle}: {len(fired)} ckdtc edges")
+        index = _nearest(div, fired[0], period / 2, f"div, reference cycle {cycle}")
+        if index in used:
+            raise MeasureError(f"reference cycle {cycle}: div edge already paired")
+        used.add(index)
+        skews.append(div[index] - fired[0])
+    return np.array(skews)
+
+
+def hold_error_ps(skews_s, zero_skew_s, last_n=32):
+    """Largest |skew - zero_skew| over the last last_n cycles, in ps."""
+    skews = _finite(skews_s, "skew")
+    zero = float(_finite([zero_skew_s], "zero skew")[0])
+    if last_n < 1 or len(skews) < last_n:
+        raise MeasureError(f"{len(skews)} cycles, {last_n} needed")
+    return float(np.max(np.abs(skews[-last_n:] - zero))) * 1e12
+
+
+def settle_cycle(skews_s, zero_skew_s, tol_s, hold_n=32):
+    """First cycle from which |skew - zero_skew| stays within tol_s to the end.
+
+    Returns None when that tail is shorter than hold_n cycles.
+    """
+    skews = _finite(skews_s, "skew")
+    zero = float(_finite([zero_skew_s], "zero skew")[0])
+    if hold_n < 1 or len(skews) < hold_n:
+        raise MeasureError(f"{len(skews)} cycles, {hold_n} needed")
+    outside = np.flatnonzero(np.abs(skews - zero) > tol_s)
+    first = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    return first if len(skews) - first >= hold_n else None
+
+
+def average_power_mw(t, i_supply, vdd, t_start, t_end):
+    """Mean power delivered by a supply over [t_start, t_end], in mW.
+
+    ngspice gives i(vsource) as the current into the source's positive
+    terminal, so a supply that delivers current reads negative. The sign is
+    turned here so that delivered power is positive.
+    """
+    t, current = _waveform(t, i_supply, "supply current")
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise MeasureError("power window outside the record")
+
+    # trapezoid over the window
+    inside = (t > t_start) & (t < t_end)
+    grid = np.concatenate(([t_start], t[inside], [t_end]))
+    samples = np.concatenate((np.interp([t_start], t, current),
+                              current[inside],
+                              np.interp([t_end], t, current)))
+    charge = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
+    return -vdd * charge / (t_end - t_start) * 1e3

@@ -1,0 +1,30 @@
+* -----------------------------------------------------------------------------
+* divider.sp  Divide-by-16-to-31 chain with retimed program word
+* -----------------------------------------------------------------------------
+
+.subckt divider ckd p0 p1 p2 p3 div divb vdd vss
+
+* 2/3 chain, last cell always enabled
+* div is the last cell's modout and divb its ckout, which switch on the same edge
+* in opposite directions.
+xcell0 ckd   ck1   mod1  mod0  q0  vdd vss div23
+xcell1 ck1   ck2   mod2  mod1  q1  vdd vss div23
+xcell2 ck2   ck3   div   mod2  q2  vdd vss div23
+xcell3 ck3   divb  vdd   div   q3  vdd vss div23
+
+* program word retiming
+xsync  div   p0 p1 p2 p3 q0 q1 q2 q3 vdd vss divsync
+
+* wires between instances
+cw_ck1   ck1   vss {cwire}
+cw_ck2   ck2   vss {cwire}
+cw_ck3   ck3   vss {cwire}
+cw_mod0  mod0  vss {cwire}
+cw_mod1  mod1  vss {cwire}
+cw_mod2  mod2  vss {cwire}
+cw_q0    q0    vss {cwire}
+cw_q1    q1    vss {cwire}
+cw_q2    q2    vss {cwire}
+cw_q3    q3    vss {cwire}
+
+.ends divider

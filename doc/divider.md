@@ -1,0 +1,88 @@
+# divider: 16-to-31 modulus divider
+
+## 1. Design
+
+The divider is a Vaucher chain of four `div23` cells in true single-phase clock (TSPC) logic, with `divsync` retiming the program word. The modulus is 16 + p, with p = p0 + 2·p1 + 4·p2 + 8·p3. Cell i is clocked by the `ckout` of cell i − 1 (cell 0 by `ckd`), and its `modin` is the `modout` of cell i + 1. The last cell has `modin` tied high, so it is enabled in every cycle.
+
+Each cell holds two TSPC flops. Flop a is the divided clock and flop b is a one-cycle copy of a:
+
+    a <= nor(a, b & modin & p)        b <= a
+
+With the swallow term low, a toggles and the cell divides by 2. When b, `modin` and p are all high at an edge, a stays low for one more input period and the cell divides by 3. The cell passes `modout = b & modin` to the cell before it. Since b is high only in the period after a falls, `modin` of every cell is high for exactly one of that cell's output periods, and each cell with its p bit set swallows one input period per division cycle. `modin` always changes at least one input period before the edge that reads it, so the chain has no race inside a cycle. `ckout` is a static two-inverter copy of a, so the next cell is clocked by a driven node.
+
+`div` is the last cell's `modout` and `divb` is its `ckout`. Both switch on the same edge of the last cell's clock (b rises as a falls), so they form a complementary pair around the rising edge of `div` without a separate buffer cell. `div` is high for 8 + (p mod 8) periods of `ckd` and low for 8 + 8·p3 periods, which is at least 1.25 ns each at 6.4 GHz.
+
+A weak rvt keeper in each flop holds the first-stage node low through the evaluate phase after the flop output falls. Without it, clock coupling lifts that floating node, the precharged node droops and the later cells, which see long clock phases, are clocked twice (see `fail-div-tspc-floating-node.md`).
+
+`divsync` holds four TSPC flops clocked by the rising edge of `div`, each followed by a static inverter, so that the chain reads a driven level. The flops store the complement of p and the inverters restore it.
+
+The divider has 188 devices: 36 in each `div23` and 44 in `divsync`. All are 20 nm, lvt except the two keepers of each cell.
+
+## 2. Ports
+
+The ports of the three subcircuits are listed below in SPICE order.
+
+| Subcircuit | Port | Direction | Function |
+|---|---|---|---|
+| `divider` | `ckd` | in | DCO clock from the output buffer |
+| | `p0` to `p3` | in | program word, modulus 16 + p, from the logic |
+| | `div` | out | divided clock, rising edge compared by the detector |
+| | `divb` | out | complement of `div` around its rising edge |
+| | `vdd`, `vss` | supply | |
+| `div23` | `ckin` | in | input clock |
+| | `ckout` | out | divided clock to the next cell |
+| | `modin` | in | enable from the next cell, tied high in the last cell |
+| | `modout` | out | enable to the previous cell |
+| | `p` | in | divide by 3 once a cycle when high |
+| | `vdd`, `vss` | supply | |
+| `divsync` | `div` | in | retiming clock |
+| | `p0` to `p3` | in | program word from the logic |
+| | `q0` to `q3` | out | retimed word to the cells |
+| | `vdd`, `vss` | supply | |
+
+## 3. Program-word timing
+
+`divsync` samples p on the rising edge of `div`. At lock that edge sits 0.2 to 0.4 ns after the reference edge, and the logic changes p on `ckr`, 2 ns after the reference edge. p is therefore sampled about 1.7 ns after it changed and about 2.3 ns before it changes again. A word loaded at `ckr` edge k acts on the division cycle that starts at the next `div` rising edge, as the pipeline of the loop requires.
+
+The chain reads q inside the cycle only. The cells 0 to 2 read their bits while `div` is high, no earlier than 8 `ckd` periods after the rising edge, and the last cell reads q3 at the falling edge of `div`, which is at least 8 periods before the next rising edge. q changes one flop delay after the rising edge of `div`, so the chain never reads a bit while it changes, with a margin of at least 8 `ckd` periods (1.25 ns at 6.4 GHz) on either side.
+
+## 4. Testbench
+
+`benches/divider.sp` drives `ckd` from a 0 to vdd pulse with 15 ps edges through 200 Ω × kres into a two-fin and a four-fin inverter. Each bit of p comes from its own source through 200 Ω × kres, and `div` and `divb` each carry 0.5 fF × kcap for a sense-amplifier gate. Every net between blocks carries `cwire`. The TSPC nodes have no DC solution, so every run starts with `uic` from zero and the first two `div` edges are discarded.
+
+The deck runs these cases and writes each one with `wrdata`:
+- words 0, 9, 10 and 15 at 6.4 GHz, with power taken from the word-9 run over about two cycles;
+- word 15 at 6.4, 7.0, 7.5, 8.0, 8.5, 9.0, 10 and 11 GHz;
+- a word toggling between 9 and 10 every 4 ns at 6.375 GHz (mean ratio 25.5), with the change placed 1.7 ns after a `div` rising edge by a first alignment run.
+
+`benches/divider_measure.py` reads the waveforms and counts the `ckd` rising edges between successive `div` rising edges. The figures it prints are given in the next table.
+
+| Figure | Meaning |
+|---|---|
+| `divider.mod_pN` | modulus at word N, the count furthest from 16 + N when cycles differ |
+| `divider.high_ps`, `divider.low_ps` | least `div` high time after, and low time before, a rising edge |
+| `divider.skew_ps` | `divb` falling minus `div` rising, mean |
+| `divider.fmax_ghz` | highest swept frequency below which every point divides by 31 |
+| `divider.seq_errors` | cycles of the toggling run whose modulus is not 16 plus the word at their starting edge |
+| `divider.seq_cycles` | cycles checked in the toggling run |
+| `divider.word_margin_ps` | least time between a word change and a `div` rising edge |
+| `divider.delay_ps` | last `ckd` rising edge before a `div` rising edge to that edge (modulo one `ckd` period) |
+| `divider.edge_spread_ps` | spread of that delay over the toggling run |
+| `divider.power_mw` | divider supply power at 6.4 GHz, word 9 (printed by the deck) |
+
+The power excludes the `ckd` clock pins of the first cell, which the output buffer charges.
+
+## 5. Results
+
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml divider --corner C`, with `--at temp=125 --at vdd=0.665` for ff hot at low supply, the case with the most leakage on the dynamic nodes.
+
+| Corner | mod p0/p9/p10/p15 | fmax (GHz) | high/low (ps) | skew (ps) | delay (ps) | seq errors | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −7.5 | 117.9 | 0 of 8 | 0.014 |
+| ss | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −9.7 | 2.4 | 0 of 8 | 0.012 |
+| ff | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −5.9 | 90.8 | 0 of 8 | 0.016 |
+| ff, 125 °C, 0.665 V | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −8.0 | 115.6 | 0 of 8 | 0.014 |
+
+At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. An fmax of 11.0 GHz is the top of the sweep, so the real limit is higher. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
+
+The ss cold crossing and the doubled wire load were not run, and the bench was not run at 4.8 GHz, where the `div` phases are longest. Noise was not estimated.

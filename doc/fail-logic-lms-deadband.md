@@ -1,0 +1,13 @@
+# pll_ctrl: LMS settled 0.7 % off at a fraction of 1/64 without noise
+
+## What was seen
+
+The first version of `tb/logic_bench.cpp` had a noise-free detector. At N = 25 + 1/64 the residue case failed with a worst residue of 2.4 DTC LSB, because `g` settled at 541.0 codes against a true 537.3 (bench built from `tb/logic_bench.cpp` and run directly, K_DCO = 0.25 MHz/LSB, alpha = 1, mu = 16). The LMS cases at the same fraction ended about 0.75 % low. At N = 25.6 the residue stayed within 0.6 LSB.
+
+## Cause
+
+At 1/64 the accumulator ramps over 64 reference cycles, well inside the loop bandwidth, so the loop follows the slow part of the residue. Only the step at each wrap reaches the detector, and a step smaller than the bang-bang limit cycle (about 1.5 ps peak to peak here) does not move the sign statistics. Without noise the LMS therefore has a dead band of a few codes. With the DCO gain lowered to 0.1 MHz/LSB the limit cycle shrank and `g` came within 0.15 codes, which confirmed the cause.
+
+## Fix
+
+No change to the logic. The bench now adds a seeded 0.5 ps rms time noise at the detector input, which stands for the reference, DCO and sense-amplifier jitter that the real loop always has (the loop design assumes about 1.2 ps). The residue cases use mu = 4 over 100,000 cycles, and the worst residue is 0.66 LSB at 25.6 and 0.68 LSB at 25 + 1/64. The dead band remains a property of a quiet loop, so the model's spur run at 1/64 should carry the same noise.
