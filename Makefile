@@ -37,8 +37,12 @@ test: unit logic
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The signoff row also counts the calibration-failure case that is not built yet;
+# here every check that the bench does hold must pass.
 logic:
 	bash tb/run_logic.sh
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/bench.log \
+	    || { echo "make logic: a check of the logic bench failed" >&2; exit 1; }
 
 signoff: deps cosim
 	signoff run $(CONFIG)

@@ -323,12 +323,12 @@ if fails gt 0
   echo "bbpd: $&fails failed checks"
   quit 1
 end
-echo "bbpd.zero_skew_ps = $&zeroskew"
-echo "bbpd.polarity_ok = $&polok"
-echo "bbpd.resolve_ps = $&resolve"
-echo "bbpd.power_mw = $&power"
-echo "bbpd.ckdtc_edge_ps = $&ckedge"
-echo "bbpd.div_edge_ps = $&divedge"
+echo "zero_skew_ps = $&zeroskew"
+echo "polarity_ok = $&polok"
+echo "resolve_ps = $&resolve"
+echo "power_mw = $&power"
+echo "ckdtc_edge_ps = $&ckedge"
+echo "div_edge_ps = $&divedge"
 .endc
 
 .end

@@ -71,7 +71,7 @@ def loop_deck(run, tref0_ns, stop_ns, period):
     digital = " ".join(f"{name}_d" for name in reversed(outputs))
     analog = " ".join(f"{name}_l" for name in reversed(outputs))
     links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
-    tstep = period / 50
+    tstep = period / spicerun.STEPS_PER_PERIOD
     return f"""* closed loop at {run.corner}
 .include "{run.header}"
 .include "{run.netlist}"
@@ -150,7 +150,7 @@ def main():
     started = time.process_time()
     run = spicerun.Run.from_environment(ROOT)
 
-    zero_skew = run.bench_figure("bbpd", "bbpd.zero_skew_ps") * 1e-12
+    zero_skew = run.bench_figure("bbpd", "zero_skew_ps") * 1e-12
     dtc_table = run.bench_table("dtc", "dtc_table.csv")
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
@@ -163,7 +163,7 @@ def main():
     preset = (cb, fbi, g, alpha, beta)
     closed_loop(run, preset, zero_skew, f_target)
     cpu = (time.process_time() - started + run.child_seconds()) / 60
-    print(f"loop.cpu_minutes = {cpu:.2f}")
+    print(f"cpu_minutes = {cpu:.2f}")
 
 
 def closed_loop(run, preset, zero_skew, f_target):
@@ -189,12 +189,12 @@ def closed_loop(run, preset, zero_skew, f_target):
     power = measure.average_power_mw(wave["time"], wave["i(vsup)"], run.vdd, t_hold, t_end)
     spicerun.write_record(folder / "lock_record.csv", ref, skews, zero_skew, folder / "pll_trace.csv")
 
-    print(f"loop.hold_err_ps = {hold:.3f}")
-    print(f"loop.freq_err_ppm = {abs(ppm):.2f}")
-    print(f"loop.freq_err_signed_ppm = {ppm:.2f}")
-    print(f"loop.power_mw = {power:.3f}")
-    print(f"loop.preset_err_ppm = {preset_ppm:.1f}")
-    print(f"loop.settle_cycles = {settle if settle is not None else -1}")
+    print(f"hold_err_ps = {hold:.3f}")
+    print(f"freq_err_ppm = {abs(ppm):.2f}")
+    print(f"freq_err_signed_ppm = {ppm:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"preset_err_ppm = {preset_ppm:.1f}")
+    print(f"settle_cycles = {settle if settle is not None else -1}")
 
 
 if __name__ == "__main__":

@@ -50,10 +50,10 @@ let ckrlag = 1e12*(tckrfall-tckrise)
 meas tran qrx integ i(vrx) from=8.5n to=16.5n
 let pwr = -1e3*vsup*qrx/8n
 
-echo "refrx.duty_pct = $&duty"
-echo "refrx.delay_ps = $&delay"
-echo "refrx.ckr_lag_ps = $&ckrlag"
-echo "refrx.power_mw = $&pwr"
+echo "duty_pct = $&duty"
+echo "delay_ps = $&delay"
+echo "ckr_lag_ps = $&ckrlag"
+echo "power_mw = $&pwr"
 .endc
 
 .end

@@ -17,9 +17,10 @@ import measure
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|failed to load",
                    re.I | re.M)
-FIGURE = re.compile(r"^\s*([a-z_][\w]*\.[\w]+)\s*=\s*(\S+)", re.M)
+FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 PARENTS = ("divider.sp", "pll_core.sp")
 SEARCH_NS, BAND_NS, SEARCH_SETTLE_NS = 9.0, 6.0, 3.0
+STEPS_PER_PERIOD = 50
 
 # The ring and the band switches' bottom plates start from these values (uic),
 # because the operating point of a ring has no solution to start from.
@@ -124,7 +125,7 @@ class Run:
             raise SimulationError(f"bench {bench} wrote no {file_name} in {folder}")
         return read_table(path)
 
-    def open_loop_frequency(self, cb, fb, name, stop_ns=SEARCH_NS):
+    def open_loop_frequency(self, cb, fb, name, tstep, stop_ns=SEARCH_NS):
         """ckout frequency of the core at static codes, with the loop's own loading."""
         folder = self.folder(f"search_{name}")
         codes = {**bits("cb", cb, 7), **bits("fb", fb, 10), **bits("p", 9, 4), **bits("d", 512, 10)}
@@ -147,7 +148,7 @@ cl_ckr ckr 0 {{1f*kcap}}
 cl_bb bb 0 {{0.5f*kcap}}
 cl_div div 0 {{0.5f*kcap}}
 {DCO_START}
-.tran 2p {stop_ns}n 0 2p uic
+.tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g} uic
 .control
 run
 set wr_singlescale
@@ -165,9 +166,15 @@ wrdata wave.txt v(ckout)
         return (len(rises) - 1) / (rises[-1] - rises[0])
 
     def dco_search(self, f_target):
-        """Band by bisection at mid fine code, then the fine code, on the core with its own loading."""
+        """Band by bisection at mid fine code, then the fine code, on the core with its own loading.
+
+        The runs take the loop's own time step: the ring's simulated frequency moves by some
+        700 ppm between 2 ps and 3.1 ps steps, far more than the loop can pull in.
+        """
+        tstep = 1 / (STEPS_PER_PERIOD * f_target)
+
         def at_mid(band):
-            return self.open_loop_frequency(band, 512, f"band{band}", BAND_NS)
+            return self.open_loop_frequency(band, 512, f"band{band}", tstep, BAND_NS)
 
         low, high = 0, 127
         f_low, f_high = at_mid(low), at_mid(high)
@@ -185,13 +192,13 @@ wrdata wave.txt v(ckout)
         print(f"loop: band {low} {f_low / 1e9:.4f} GHz, band {high} {f_high / 1e9:.4f} GHz at fine code 512")
 
         fine = (384, 640)
-        f_fine = [self.open_loop_frequency(cb, code, f"fine{code}") for code in fine]
+        f_fine = [self.open_loop_frequency(cb, code, f"fine{code}", tstep) for code in fine]
         kdco = (f_fine[1] - f_fine[0]) / (fine[1] - fine[0])
         if kdco <= 0:
             raise SimulationError(f"the DCO falls with the fine code in band {cb}")
         fb = fine[0] + (f_target - f_fine[0]) / kdco
         check = min(1023, max(0, round(fb)))
-        f_check = self.open_loop_frequency(cb, check, f"fine{check}")
+        f_check = self.open_loop_frequency(cb, check, f"fine{check}", tstep)
         fb = check + (f_target - f_check) / kdco
         if not 8 <= fb <= 1015:
             raise SimulationError(f"the target lies outside band {cb}'s fine range (fb {fb:.1f})")

@@ -52,6 +52,25 @@ Ns6a  p6a   cb6   vdd   vdd  pmos_lvt  l=20n  nfin=64  $ one fin per 0.9 fF
 Ns6b  p6b   cb6   vdd   vdd  pmos_lvt  l=20n  nfin=64  $ one fin per 0.9 fF
 Ns6c  p6c   cb6   vdd   vdd  pmos_lvt  l=20n  nfin=64  $ one fin per 0.9 fF
 
+* Plate bias
+* An open switch leaves its plate floating, and the plate then drifts for tens of
+* nanoseconds as the junctions rectify the ring swing, which walks the frequency by
+* 0.1 %. Each plate is held at vdd through a resistor of 1.15 ns time constant,
+* far above a period, so the open capacitor adds only 0.05 % of its value.
+Rb0    p0    vdd   {405.3e3*kres}
+Rb1    p1    vdd   {208.1e3*kres}
+Rb2    p2    vdd   {105.5e3*kres}
+Rb3    p3    vdd   {53.1e3*kres}
+Rb4a   p4a   vdd   {79.4e3*kres}
+Rb4b   p4b   vdd   {79.4e3*kres}
+Rb4c   p4c   vdd   {79.4e3*kres}
+Rb5a   p5a   vdd   {39.9e3*kres}
+Rb5b   p5b   vdd   {39.9e3*kres}
+Rb5c   p5c   vdd   {39.9e3*kres}
+Rb6a   p6a   vdd   {20.0e3*kres}
+Rb6b   p6b   vdd   {20.0e3*kres}
+Rb6c   p6c   vdd   {20.0e3*kres}
+
 * Starving footer
 Nst   vs    vdd   vss   vss  nmos_lvt  l=40n  nfin=80  $ about 55 mV of starving at fine code 0
 

@@ -1,0 +1,39 @@
+# DTC
+
+## 1. Design
+
+The DTC delays the reference edge by a code-controlled time. An inverter (`ckb`) turns the rising `ckref` edge into a falling gate edge for a 10-fin PMOS driver, which charges the ramp node. The ramp carries a fixed 40 fF and ten binary capacitors of 0.5 fF × 2^i, each switched at its bottom plate by an NMOS whose gate is the code bit, so a high bit adds load and delay. An 8-fin slvt inverter and a 1-fin inverter sharpen the ramp into `ckdtc`, which clocks the detector. Every capacitor is scaled by `kcap`, and each bit capacitor holds 0.15 fF over its binary weight to offset the wire load of its floating bottom plate. The cell has 18 transistors.
+
+The ports are listed in the next table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `ckref` | in | reference from the receiver |
+| `d0` to `d9` | in | code, static between reference edges, `d9` the MSB |
+| `ckdtc` | out | delayed reference, rising edge used |
+| `vdd`, `vss` | supply | 0.7 V ± 5 % |
+
+## 2. Benches
+
+The `dtc` deck drives a 250 MHz square with 100 ps edges through 200 Ω × kres into the real receiver, holds the code lines through 200 Ω × kres, and loads `ckdtc` with the real detector. Delay is taken from the vdd/2 crossing of `refin` to that of `ckdtc`. It runs 262 codes (0 to 6, then both ends of every 8-code block, which holds every carry of bits 3 to 9) and writes them to `dtc_table.csv`. A run of all 1024 codes with the detector load took 13 minutes at ff. Range is delay(1023) − delay(0), signed. INL is the largest deviation from a least-squares line over the codes from 0 to the first code 208 ps above code 0, and the LSB is that line's slope.
+
+The `dtc_mc` command draws a 15 mV sigma `delvtrand` for every DTC transistor from seeds 1 to 20, runs each seed over both ends of every carry up to 1.2 times the codes needed for 208 ps, and prints the worst INL. Each seed's table is kept as `dtc_mc_seed<N>.csv`. To keep a corner under 15 minutes the detector is replaced there by its clock-pin gates (4-fin NMOS and 4-fin PMOS), which moved delays by at most 0.12 ps against the real detector at ff.
+
+## 3. Results
+
+The next table gives the schematic figures from `signoff sim signoff/fracpll.toml dtc --corner C` and `... dtc_mc --corner C`.
+
+| Corner | Range (ps) | LSB (ps) | INL nominal (ps) | INL, worst of 20 seeds (ps) | Code-0 delay (ps) | Power at code 1023 (mW) |
+|---|---|---|---|---|---|---|
+| ff | 255.7 | 0.250 | 0.24 | 0.30 | 54.7 | 0.068 |
+| tt | 480.2 | 0.471 | 0.14 | 0.19 | 84.4 | 0.065 |
+| ss | 877.5 | 0.866 | 0.19 | 0.32 | 133.5 | 0.057 |
+
+The crossings of the specification's ranges were run once with the `dtc` deck, as given in the next table.
+
+| Condition | Range (ps) | INL nominal (ps) | Code-0 delay (ps) | Power (mW) |
+|---|---|---|---|---|
+| ss, −40 °C, 0.665 V | 709.6 | 0.17 | 111.5 | 0.051 |
+| ff, 125 °C, 0.665 V | 340.3 | 0.43 | 72.1 | 0.059 |
+
+The mismatch run was not repeated at the crossings. Noise at full code and the doubled wire load were not run.
