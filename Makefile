@@ -10,7 +10,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 export TMPDIR := /tmp
 
-.PHONY: all deps cosim loop test unit logic signoff pending plots model budget bist wireload datasheet flow clean
+.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots model budget bist wireload datasheet flow clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ $(COSIM): $(RTL) tb/cosim/pll_ctrl_cosim.sv tb/build_cosim.sh
 # Closed transistor loop at one corner
 loop: deps cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Behavioural seed of the model at 6.4 GHz (nominal parameters, not fitted)
+model-seed: deps cosim
+	$(PYTHON) model/run_model.py build/model_seed --cycles 400
 
 # What CI runs
 test: unit logic

@@ -43,6 +43,11 @@ MU = 16
 RESET_NS = 1.0
 FIRST_EDGE_NS = 2.0
 ALIGN_CYCLES = 4
+ALIGN_RUNS = 6
+STEP_CHOICES = (50, 52, 54)
+DIVB_REACH = 50e-12
+ALIGN_PS = 0.5
+ALIGN_PPM = 10
 
 
 def cosim_library():
@@ -109,7 +114,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(ckout) i(vsup)
+wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(xcore.divb) v(ckout) i(vsup)
 .endc
 .end
 """
@@ -119,31 +124,66 @@ def edges(wave, name, level):
     return measure.crossings(wave["time"], wave[name], level, "rise")
 
 
+def divider_edges(wave, vdd):
+    """Divider edges as the detector sees them: midway between div rising and divb falling.
+
+    The detector compares div against divb. The chain's divb falls some 10 ps before div
+    rises, and between the two both inputs sit low, so the difference hovers near zero and
+    has no clean crossing of its own.
+    """
+    rising = edges(wave, "v(div)", vdd / 2)
+    falling = measure.crossings(wave["time"], wave["v(xcore.divb)"], vdd / 2, "fall")
+    if len(falling) == 0:
+        raise measure.MeasureError("divb never falls")
+    nearest = falling[np.clip(np.searchsorted(falling, rising), 1, len(falling) - 1) - 1]
+    later = falling[np.clip(np.searchsorted(falling, rising), 0, len(falling) - 1)]
+    partner = np.where(np.abs(later - rising) < np.abs(nearest - rising), later, nearest)
+    if np.any(np.abs(partner - rising) > DIVB_REACH):
+        worst = np.max(np.abs(partner - rising)) * 1e12
+        raise measure.MeasureError(f"a div edge has no divb edge within {DIVB_REACH * 1e12:.0f} ps ({worst:.1f} ps)")
+    return (rising + partner) / 2
+
+
 def detector_record(wave, vdd, cycles_from):
     """Reference edges from cycles_from on, but for the last, and the detector skew of each."""
     ref = edges(wave, "v(refin)", vdd / 2)[cycles_from:-1]
-    skews = measure.detector_skews(edges(wave, "v(xcore.ckdtc)", vdd / 2), edges(wave, "v(div)", vdd / 2), ref)
+    skews = measure.detector_skews(edges(wave, "v(xcore.ckdtc)", vdd / 2), divider_edges(wave, vdd), ref)
     return ref, skews
 
 
-def align(run, preset, zero_skew, period):
-    """Short held runs: the reference start that puts the first skew PHASE_STEP off the lock point."""
+def align(run, preset, kdco, zero_skew, period):
+    """Short held runs that set the reference start and the integral preset.
+
+    The reference start puts the first skew PHASE_STEP off the lock point, and the integral
+    preset is corrected by the frequency that the held run shows with the loop's own activity.
+    Returns the reference start, the corrected preset and the last held run's frequency error.
+    """
     tref0 = FIRST_EDGE_NS
-    for attempt in range(3):
+    corrected = False
+    for attempt in range(ALIGN_RUNS):
         folder = run.folder(f"align{attempt}")
-        write_preset(folder, *preset, loop_start=1000, lms_start=1000)
+        write_preset(folder, *preset, loop_start=0xFFFF, lms_start=0xFFFF)
         stop = tref0 + 4.0 * (ALIGN_CYCLES + 2) + 0.5
         wave = run.simulate(folder, loop_deck(run, tref0, stop, period), "align")
         ref, skews = detector_record(wave, run.vdd, 1)
         error = skews[-1] - zero_skew - PHASE_STEP
-        print(f"loop: align {attempt}: reference at {tref0:.4f} ns, skew {skews[-1] * 1e12:.2f} ps, "
-              f"off by {error * 1e12:.2f} ps")
-        if abs(error) < 0.5e-12:
-            return tref0, folder, wave
+        ckout = edges(wave, "v(ckout)", run.vdd / 2)
+        ppm = measure.freq_error_ppm(ckout, tref0 * 1e-9 + 4e-9, wave["time"][-1], 1 / period, 1, F_REF)
+        print(f"loop: align {attempt}: reference at {tref0:.4f} ns, fb {preset[1]:.3f}, skew {skews[-1] * 1e12:.2f} ps, "
+              f"off by {error * 1e12:.2f} ps and {ppm:.1f} ppm")
+        if abs(error) < ALIGN_PS * 1e-12 and (corrected or abs(ppm) < ALIGN_PPM):
+            return tref0, preset, ppm
+
         # a later reference delays the detector clock, so the skew falls by as much
         tref0 += error * 1e9
         tref0 = FIRST_EDGE_NS + (tref0 - FIRST_EDGE_NS) % 4.0
-    raise SystemExit("loop: the phase step could not be aligned in three runs")
+
+        # the held fine code is whole, so one correction is all that a held run can check
+        if not corrected and abs(ppm) >= ALIGN_PPM:
+            cb, fbi, *rest = preset
+            preset = (cb, round(fbi) - ppm * 1e-6 / (period * kdco), *rest)
+            corrected = True
+    raise SystemExit(f"loop: the phase step and preset could not be aligned in {ALIGN_RUNS} runs")
 
 
 def main():
@@ -155,24 +195,35 @@ def main():
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
     g = spicerun.dtc_gain(dtc_table, period)
-    cb, fbi, kdco = run.dco_search(f_target)
-    alpha = max(1, round(ALPHA_KDCO / kdco))
-    beta = max(1, round(alpha * BETA_PER_ALPHA * 1024))
-    print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
-          f"alpha {alpha}, beta {beta}, zero skew {zero_skew * 1e12:.2f} ps")
-    preset = (cb, fbi, g, alpha, beta)
-    closed_loop(run, preset, zero_skew, f_target)
+    # ngspice can stop with "timestep too small" at a particular step size (seen at ff);
+    # the whole sequence then starts again at a finer step, since the ring's simulated
+    # frequency moves with the step and every run of the sequence must share it.
+    base = run.base
+    for steps in STEP_CHOICES:
+        spicerun.STEPS_PER_PERIOD = steps
+        run.base = base / f"steps{steps}"
+        print(f"loop: {steps} time steps a DCO period")
+        try:
+            cb, fbi, kdco = run.dco_search(f_target)
+            alpha = max(1, round(ALPHA_KDCO / kdco))
+            beta = max(1, round(alpha * BETA_PER_ALPHA * 1024))
+            print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
+                  f"alpha {alpha}, beta {beta}, zero skew {zero_skew * 1e12:.2f} ps")
+            closed_loop(run, (cb, fbi, g, alpha, beta), kdco, zero_skew, f_target)
+            break
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or steps == STEP_CHOICES[-1]:
+                raise
+            print(f"loop: {error}")
+    print(f"steps_per_period = {steps}")
     cpu = (time.process_time() - started + run.child_seconds()) / 60
     print(f"cpu_minutes = {cpu:.2f}")
 
 
-def closed_loop(run, preset, zero_skew, f_target):
-    """Aligns the phase step, runs the loop and prints its figures."""
+def closed_loop(run, preset, kdco, zero_skew, f_target):
+    """Aligns the phase step and the preset, runs the loop and prints its figures."""
     period = 1 / f_target
-    tref0, held_folder, held = align(run, preset, zero_skew, period)
-    ckout = edges(held, "v(ckout)", run.vdd / 2)
-    preset_ppm = measure.freq_error_ppm(ckout, tref0 * 1e-9 + 8e-9, held["time"][-1], f_target,
-                                        1, F_REF)
+    tref0, preset, preset_ppm = align(run, preset, kdco, zero_skew, period)
 
     folder = run.folder("loop")
     write_preset(folder, *preset, loop_start=2, lms_start=2)

@@ -176,11 +176,10 @@ wrdata wave.txt v(ckout)
         def at_mid(band):
             return self.open_loop_frequency(band, 512, f"band{band}", tstep, BAND_NS)
 
+        # The end bands are not run: at ff band 127 is near 16 GHz, past what the time step
+        # and the divider follow, and the dco bench's rows hold the target inside them.
         low, high = 0, 127
-        f_low, f_high = at_mid(low), at_mid(high)
-        if not f_low <= f_target <= f_high:
-            raise SimulationError(f"the bands span {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz at mid fine "
-                                  f"code, short of {f_target / 1e9:.3f} GHz")
+        f_low = f_high = None
         while high - low > 1:
             middle = (low + high) // 2
             f_middle = at_mid(middle)
@@ -188,6 +187,8 @@ wrdata wave.txt v(ckout)
                 low, f_low = middle, f_middle
             else:
                 high, f_high = middle, f_middle
+        if f_low is None or f_high is None:
+            raise SimulationError(f"the target {f_target / 1e9:.3f} GHz lies beyond band {low if f_low is None else high}")
         cb = low if f_target - f_low <= f_high - f_target else high
         print(f"loop: band {low} {f_low / 1e9:.4f} GHz, band {high} {f_high / 1e9:.4f} GHz at fine code 512")
 
