@@ -125,23 +125,13 @@ def edges(wave, name, level):
 
 
 def divider_edges(wave, vdd):
-    """Divider edges as the detector sees them: midway between div rising and divb falling.
+    """Divider edges as the detector sees them, from div rising and divb falling.
 
-    The detector compares div against divb. The chain's divb falls some 10 ps before div
-    rises, and between the two both inputs sit low, so the difference hovers near zero and
-    has no clean crossing of its own.
+    The chain's divb falls some 10 ps before div rises, and between the two both inputs sit
+    low, so div - divb hovers near zero and has no clean crossing of its own.
     """
-    rising = edges(wave, "v(div)", vdd / 2)
     falling = measure.crossings(wave["time"], wave["v(xcore.divb)"], vdd / 2, "fall")
-    if len(falling) == 0:
-        raise measure.MeasureError("divb never falls")
-    nearest = falling[np.clip(np.searchsorted(falling, rising), 1, len(falling) - 1) - 1]
-    later = falling[np.clip(np.searchsorted(falling, rising), 0, len(falling) - 1)]
-    partner = np.where(np.abs(later - rising) < np.abs(nearest - rising), later, nearest)
-    if np.any(np.abs(partner - rising) > DIVB_REACH):
-        worst = np.max(np.abs(partner - rising)) * 1e12
-        raise measure.MeasureError(f"a div edge has no divb edge within {DIVB_REACH * 1e12:.0f} ps ({worst:.1f} ps)")
-    return (rising + partner) / 2
+    return measure.pair_edges(edges(wave, "v(div)", vdd / 2), falling, DIVB_REACH)
 
 
 def detector_record(wave, vdd, cycles_from):

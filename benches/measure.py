@@ -179,6 +179,20 @@ def freq_error_ppm(ckout_rise_times, t_start, t_end, f_target,
     return (frequency - f_target) / f_target * 1e6
 
 
+def pair_edges(rising, falling, reach):
+    """Edge times of a complementary pair: midway between each rise and its nearest fall.
+
+    A detector that compares a signal with its complement sees the pair switch where the two
+    cross; with the halves off by some picoseconds this is the mean of their own crossings.
+    """
+    rising = _edge_times(rising, "rising half")
+    falling = _edge_times(falling, "falling half")
+    if len(rising) == 0:
+        raise MeasureError("rising half: no edges")
+    partners = np.array([falling[_nearest(falling, edge, reach, "falling half")] for edge in rising])
+    return (rising + partners) / 2
+
+
 def detector_skews(ckdtc_rise, div_rise, t_ref_edges):
     """Skew t(div) - t(ckdtc) at the detector for every reference cycle, in s.
 

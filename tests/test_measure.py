@@ -328,3 +328,34 @@ def test_power_bad_window_or_data_raises():
     current[100] = math.nan
     with pytest.raises(MeasureError):
         measure.average_power_mw(t, current, VDD, 1e-9, 9e-9)
+
+
+# -----------------------------------------------------------------------------
+# Complementary pairs
+# -----------------------------------------------------------------------------
+
+def test_pair_edges_midway():
+    rising = np.array([1.0e-9, 5.0e-9, 9.0e-9])
+    falling = rising - 10e-12
+    edges = measure.pair_edges(rising, falling, 50e-12)
+    assert np.allclose(edges, rising - 5e-12, rtol=0, atol=1e-15)
+
+
+def test_pair_edges_order_of_halves():
+    rising = np.array([1.0e-9, 5.0e-9])
+    late = measure.pair_edges(rising, rising + 8e-12, 50e-12)
+    early = measure.pair_edges(rising, rising - 8e-12, 50e-12)
+    assert np.allclose(late - early, 8e-12, rtol=0, atol=1e-15)
+
+
+def test_pair_edges_missing_partner():
+    rising = np.array([1.0e-9, 5.0e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.pair_edges(rising, np.array([1.0e-9 - 5e-12]), 50e-12)
+
+
+def test_pair_edges_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.pair_edges(np.array([1.0e-9, np.nan]), np.array([1.0e-9]), 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_edges(np.array([]), np.array([1.0e-9]), 50e-12)
