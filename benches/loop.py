@@ -44,7 +44,6 @@ RESET_NS = 1.0
 FIRST_EDGE_NS = 2.0
 ALIGN_CYCLES = 4
 ALIGN_RUNS = 6
-STEP_CHOICES = (50, 52, 54)
 DIVB_REACH = 50e-12
 ALIGN_PS = 0.5
 ALIGN_PPM = 10
@@ -185,27 +184,12 @@ def main():
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
     g = spicerun.dtc_gain(dtc_table, period)
-    # ngspice can stop with "timestep too small" at a particular step size (seen at ff);
-    # the whole sequence then starts again at a finer step, since the ring's simulated
-    # frequency moves with the step and every run of the sequence must share it.
-    base = run.base
-    for steps in STEP_CHOICES:
-        spicerun.STEPS_PER_PERIOD = steps
-        run.base = base / f"steps{steps}"
-        print(f"loop: {steps} time steps a DCO period")
-        try:
-            cb, fbi, kdco = run.dco_search(f_target)
-            alpha = max(1, round(ALPHA_KDCO / kdco))
-            beta = max(1, round(alpha * BETA_PER_ALPHA * 1024))
-            print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
-                  f"alpha {alpha}, beta {beta}, zero skew {zero_skew * 1e12:.2f} ps")
-            closed_loop(run, (cb, fbi, g, alpha, beta), kdco, zero_skew, f_target)
-            break
-        except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or steps == STEP_CHOICES[-1]:
-                raise
-            print(f"loop: {error}")
-    print(f"steps_per_period = {steps}")
+    cb, fbi, kdco = run.dco_search(f_target)
+    alpha = max(1, round(ALPHA_KDCO / kdco))
+    beta = max(1, round(alpha * BETA_PER_ALPHA * 1024))
+    print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
+          f"alpha {alpha}, beta {beta}, zero skew {zero_skew * 1e12:.2f} ps")
+    closed_loop(run, (cb, fbi, g, alpha, beta), kdco, zero_skew, f_target)
     cpu = (time.process_time() - started + run.child_seconds()) / 60
     print(f"cpu_minutes = {cpu:.2f}")
 

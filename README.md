@@ -32,7 +32,29 @@ code and runs a sign-data LMS that holds the DTC gain `g` at one DCO period.
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor netlists with junctions and estimated wire
+loads of 0.15 fF a net) unless the row says otherwise, and names the run that made it. Rows of
+the specification that are not met or not built yet are listed in `signoff/pending`. The next
+table gives the results so far.
+
+| Row or figure | Specification | Result | Run |
+|---|---|---|---|
+| DCO lowest frequency | ≤ 4.8 GHz | 2.28 (tt), 1.39 (ss), 4.56 GHz (ff), worst temperature end | `signoff sim signoff/fracpll.toml dco --corner C`, −40 and 125 °C |
+| DCO highest frequency | ≥ 6.4 GHz | 11.13 (tt), 7.55 (ss), 16.03 GHz (ff), worst temperature end | same |
+| DCO band overlap | ≥ 25 % | 52.0 (tt), 34.8 (ss), 68.8 % (ff), worst temperature end | same |
+| DTC range | ≥ 230 ps | 480 (tt), 878 (ss), 256 ps (ff) | `signoff sim signoff/fracpll.toml dtc --corner C` |
+| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 (tt), 0.32 (ss), 0.30 ps (ff) | `signoff sim signoff/fracpll.toml dtc_mc --corner C` |
+| Transistor loop hold error, 6.4 GHz | ≤ 8 ps | LOOP_HOLD ps (tt) | `make loop CORNER=tt` |
+| Transistor loop frequency error | ≤ 50 ppm | LOOP_PPM ppm (tt) | same |
+| Analog power, 6.4 GHz | ≤ 32 mW with the logic | LOOP_POWER mW (tt, analog core only) | same |
+| Preset error, settling, CPU | | LOOP_PRESET ppm, LOOP_SETTLE cycles, LOOP_CPU min | same |
+| Logic bench | 0 failures | 13 of 13 checks pass; the calibration-failure case is not built and counts as 1 | `make logic` |
+| Logic reset | 0 unknown outputs | 0 | `make logic` (Icarus) |
+
+The loop at the slow and fast corners, the model, the noise budget, the monitor, the flow of the
+logic and the planted faults are not built or not met yet; `signoff/pending` gives each with
+its reason. The DCO tuning curves at tt (125 °C) are in `doc/plots/dco_tuning_tt.png` and the
+lock transient of the tt loop in `doc/plots/lock_transient_tt.png`.
 
 ## 2. Set-up and use
 
