@@ -44,7 +44,7 @@ table gives the results so far.
 | DCO band overlap | ≥ 25 % | 52.0 (tt), 34.8 (ss), 68.8 % (ff), worst temperature end | same |
 | DTC range | ≥ 230 ps | 480 (tt), 878 (ss), 256 ps (ff) | `signoff sim signoff/fracpll.toml dtc --corner C` |
 | DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 (tt), 0.32 (ss), 0.30 ps (ff) | `signoff sim signoff/fracpll.toml dtc_mc --corner C` |
-| Transistor loop hold error, 6.4 GHz | ≤ 8 ps | 4.06 ps (tt), 4.74 ps (ss); ff stops in simulation | `make loop CORNER=tt`, `make loop CORNER=ss` |
+| Transistor loop hold error, 6.4 GHz | ≤ 8 ps | 4.06 ps (tt), 4.74 ps (ss); ff stops in simulation | `make loop CORNER=tt`; `signoff sim signoff/fracpll.toml loop --corner ss` |
 | Transistor loop frequency error | ≤ 50 ppm | 6.1 ppm (tt), 15.4 ppm (ss) | same |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 mW (tt, analog core only) | same |
 | Preset error, settling, CPU time | | 3.8 ppm, 17 cycles, 24.5 min | same |
