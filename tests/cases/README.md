@@ -15,8 +15,8 @@ The next table gives the layout of each file.
 
 ## 2. Divider waveform
 
-`divider_garbled_wave` is written by hand in the layout of the divider testbench's wrdata files, with one value spelled with a letter O in place of a zero. `divider_measure.read_wave` must reject it.
+`divider_garbled_wave` is written directly, not generated, in the layout of the divider testbench's wrdata files, with one value spelled with a letter O in place of a zero. `divider_measure.read_wave` must reject it.
 
 ## 3. Logic trace
 
-`model_trace.csv` is written by hand in the layout of the `pll_trace.csv` file that the co-simulated logic writes, with eight cycles at N = 25.6. Its last DTC gain is 160256 (626.0 codes) and its `bb` column reads 0, 0, 0, 1, 0, 1, 0, 1. `tests/test_run_model.py` reads it whole and damages copies of it, each of which `run_model.read_trace` must reject.
+`model_trace.csv` is written directly, not generated, in the layout of the `pll_trace.csv` file that the co-simulated logic writes, with eight cycles at N = 25.6. Its last DTC gain is 160256 (626.0 codes) and its `bb` column reads 0, 0, 0, 1, 0, 1, 0, 1. `tests/test_run_model.py` reads it whole and damages copies of it, each of which `run_model.read_trace` must reject.
