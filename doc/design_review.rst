@@ -9,7 +9,7 @@
 2.1 Findings of the first review
 ================================
 
-The plan was reviewed before design work by working concrete cases through it step by step; nothing was simulated in that review.
+The plan was reviewed before design work by working concrete cases through it step by step. Nothing was simulated in that review.
 The table below gives each finding, its severity, the fix taken into the design and the test or
 run that covers it. Where the covering part is not built yet, the row says so and names what will
 cover it; those parts stand in ``signoff/pending``.
