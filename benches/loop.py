@@ -62,39 +62,15 @@ def write_preset(folder, cb, fbi, g, alpha, beta, loop_start, lms_start):
     (folder / "pll_preset.mem").write_text("".join(f"{value:x}\n" for value in values))
 
 
-def core_pins():
-    return (" ".join(f"cb{i}" for i in range(7)) + " " + " ".join(f"fb{i}" for i in range(10)) + " "
-            + " ".join(f"p{i}" for i in range(4)) + " " + " ".join(f"d{i}" for i in range(10)))
-
-
 def loop_deck(run, tref0_ns, stop_ns, period):
     """The transistor deck: core, reference source, logic through d_cosim, supply."""
-    outputs = [f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)] \
-        + [f"p{i}" for i in range(4)] + [f"d{i}" for i in range(10)]
+    outputs = spicerun.CORE_PINS
     # d_cosim takes vector bits most significant first
     digital = " ".join(f"{name}_d" for name in reversed(outputs))
     analog = " ".join(f"{name}_l" for name in reversed(outputs))
     links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
     tstep = period / spicerun.STEPS_PER_PERIOD
-    return f"""* closed loop at {run.corner}
-.include "{run.header}"
-.include "{run.netlist}"
-.include "{ROOT}/spice/divider.sp"
-.include "{ROOT}/spice/pll_core.sp"
-.options method=trap
-
-* supply and reference
-vsup vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {tref0_ns:.6f}n 100p 100p 1.9n 4n)
-rref refsrc refin {{200*kres}}
-
-* analog core
-xcore refin {core_pins()} ckout ckr div bb vdd 0 pll_core
-cl_ckout ckout 0 {{30f*kcap}}
-cl_ckr ckr 0 {{1f*kcap}}
-cl_bb bb 0 {{0.5f*kcap}}
-cl_div div 0 {{0.5f*kcap}}
-
+    return run.core_deck(f"closed loop at {run.corner}", tref0_ns) + f"""
 * control logic
 vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
 aadc [div bb rst ckr] [div_d bb_d rst_d ckr_d] adc_logic
@@ -212,7 +188,7 @@ def closed_loop(run, preset, kdco, zero_skew, f_target):
     ppm = measure.freq_error_ppm(edges(wave, "v(ckout)", run.vdd / 2), t_hold, t_end, f_target,
                                  PATTERN_CYCLES, F_REF)
     power = measure.average_power_mw(wave["time"], wave["i(vsup)"], run.vdd, t_hold, t_end)
-    spicerun.write_record(folder / "lock_record.csv", ref, skews, zero_skew, folder / "pll_trace.csv")
+    spicerun.write_record(folder / "lock_record.csv", ref, skews, zero_skew)
 
     print(f"hold_err_ps = {hold:.3f}")
     print(f"freq_err_ppm = {abs(ppm):.2f}")

@@ -19,6 +19,8 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) ab
                    re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 PARENTS = ("divider.sp", "pll_core.sp")
+CORE_PINS = ([f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)]
+             + [f"p{i}" for i in range(4)] + [f"d{i}" for i in range(10)])
 SEARCH_NS, BAND_NS, SEARCH_SETTLE_NS = 9.0, 6.0, 3.0
 STEPS_PER_PERIOD = 50
 
@@ -125,29 +127,35 @@ class Run:
             raise SimulationError(f"bench {bench} wrote no {file_name} in {folder}")
         return read_table(path)
 
-    def open_loop_frequency(self, cb, fb, name, tstep, stop_ns=SEARCH_NS):
-        """ckout frequency of the core at static codes, with the loop's own loading."""
-        folder = self.folder(f"search_{name}")
-        codes = {**bits("cb", cb, 7), **bits("fb", fb, 10), **bits("p", 9, 4), **bits("d", 512, 10)}
-        sources = "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{level}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}"
-                            for pin, level in codes.items())
-        pins = " ".join(codes)
-        deck = f"""* open-loop core at cb {cb} fb {fb}
+    def core_deck(self, title, tref0_ns, drive=""):
+        """Title, models, cells, supply, reference and the loaded core; drive goes ahead of the core."""
+        return f"""* {title}
 .include "{self.header}"
 .include "{self.netlist}"
 .include "{self.root / 'spice' / 'divider.sp'}"
 .include "{self.root / 'spice' / 'pll_core.sp'}"
 .options method=trap
+
+* supply and reference
 vsup vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} 1n 100p 100p 1.9n 4n)
+vref refsrc 0 pulse(0 {{vdd}} {tref0_ns:.6f}n 100p 100p 1.9n 4n)
 rref refsrc refin {{200*kres}}
-{sources}
-xcore refin {pins} ckout ckr div bb vdd 0 pll_core
+{drive}
+* analog core
+xcore refin {" ".join(CORE_PINS)} ckout ckr div bb vdd 0 pll_core
 cl_ckout ckout 0 {{30f*kcap}}
 cl_ckr ckr 0 {{1f*kcap}}
 cl_bb bb 0 {{0.5f*kcap}}
 cl_div div 0 {{0.5f*kcap}}
-{DCO_START}
+"""
+
+    def open_loop_frequency(self, cb, fb, name, tstep, stop_ns=SEARCH_NS):
+        """ckout frequency of the core at static codes, with the loop's own loading."""
+        folder = self.folder(f"search_{name}")
+        codes = {**bits("cb", cb, 7), **bits("fb", fb, 10), **bits("p", 9, 4), **bits("d", 512, 10)}
+        sources = "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{codes[pin]}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}"
+                            for pin in CORE_PINS)
+        deck = self.core_deck(f"open-loop core at cb {cb} fb {fb}", 1.0, sources) + f"""{DCO_START}
 .tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g} uic
 .control
 run
@@ -257,7 +265,7 @@ def bits(name, value, width):
     return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def write_record(path, ref_edges, skews, zero_skew, trace_path):
+def write_record(path, ref_edges, skews, zero_skew):
     with open(path, "w") as handle:
         handle.write("cycle,t_ref_ns,skew_ps,error_ps\n")
         for cycle, (edge, skew) in enumerate(zip(ref_edges, skews)):
