@@ -6,20 +6,14 @@ module pll_ctrl (
     input  logic        ckr,
     input  logic        rst,
     input  logic        bb,
+    input  logic        div,
 
-    // Register fields
-    input  logic [4:0]  n_int,
-    input  logic [15:0] frac,
-    input  logic [6:0]  cb_preset,
-    input  logic [19:0] fbi_preset,
-    input  logic [17:0] g_preset,
-    input  logic [3:0]  alpha,
-    input  logic [7:0]  beta,
-    input  logic [7:0]  mu,
-    input  logic [2:0]  gear,
-    input  logic [15:0] gear_cycles,
-    input  logic [15:0] loop_start,
-    input  logic [15:0] lms_start,
+    // Register bus on ckr
+    input  logic        bus_write,
+    input  logic [5:0]  bus_address,
+    input  logic [15:0] bus_write_data,
+    output logic [15:0] bus_read_data,
+    output logic        bus_error,
 
     // Codes
     output logic [6:0]  cb,
@@ -28,18 +22,71 @@ module pll_ctrl (
     output logic [9:0]  d,
 
     // Observation
+    output logic [3:0]  state,
     output logic [15:0] a,
+    output logic        carry,
     output logic [17:0] g,
-    output logic [19:0] fbi,
-    output logic        g_limit
+    output logic [23:0] fbi,
+    output logic [2:0]  gear,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic [9:0]  alpha_now,
+    output logic [15:0] beta_now,
+    output logic [10:0] mu_now,
+    output logic [15:0] monitor_step
 );
 
-    logic        live;
-    logic        loop_on;
-    logic        lms_on;
-    logic [2:0]  gear_now;
+    // Fields
+    logic        enable;
+    logic        preset_start;
+    logic        hold;
+    logic        monitor_request;
+    logic        trim_enable;
+    logic [4:0]  n_int;
+    logic [15:0] frac;
+    logic [6:0]  cb_preset;
+    logic [19:0] fbi_preset;
+    logic [17:0] g_preset;
+    logic [9:0]  alpha_field;
+    logic [15:0] beta_field;
+    logic [10:0] mu_field;
+    logic [10:0] mu_start;
+    logic [15:0] mu_cycles;
+    logic [2:0]  gear_top;
+    logic [15:0] gear_cycles;
+    logic [9:0]  trim_target;
+    logic [9:0]  lock_sum;
+    logic [9:0]  loss_sum;
+    logic [15:0] monitor_min;
+    logic [15:0] monitor_max;
+
+    // Internal
     logic        bb_held;
     logic [15:0] a_late;
+    logic [15:0] div_count;
+    logic        force_code;
+    logic [9:0]  forced;
+    logic        dsm_run;
+    logic [1:0]  modulus_select;
+    logic        filter_run;
+    logic        filter_load;
+    logic [23:0] filter_load_value;
+    logic        lms_run;
+    logic        lms_load;
+    logic        lms_frozen;
+    logic        g_limit;
+    logic        lock_run;
+    logic        lock_lost;
+    logic        window_done;
+    logic [10:0] transitions;
+    logic        trim_run;
+    logic        trim_load;
+    logic [9:0]  alpha_value;
+    logic [15:0] beta_value;
+    logic [3:0]  fail_cause;
+    logic        monitor_done;
+    logic        monitor_fail;
+    logic [15:0] kdco_count;
 
     // Decision capture
     // The retimer launches bb on the rising edge of ckr, so it is taken on the
@@ -51,70 +98,192 @@ module pll_ctrl (
             bb_held <= bb;
     end
 
-    // Band code, a preset until the band search is added
-    assign cb = cb_preset;
+    pll_regs regs (
+        .ckr             (ckr),
+        .rst             (rst),
+        .bus_write       (bus_write),
+        .bus_address     (bus_address),
+        .bus_write_data  (bus_write_data),
+        .bus_read_data   (bus_read_data),
+        .bus_error       (bus_error),
+        .enable          (enable),
+        .preset_start    (preset_start),
+        .hold            (hold),
+        .monitor_request (monitor_request),
+        .trim_enable     (trim_enable),
+        .n_int           (n_int),
+        .frac            (frac),
+        .cb_preset       (cb_preset),
+        .fbi_preset      (fbi_preset),
+        .g_preset        (g_preset),
+        .alpha           (alpha_field),
+        .beta            (beta_field),
+        .mu              (mu_field),
+        .mu_start        (mu_start),
+        .mu_cycles       (mu_cycles),
+        .gear_top        (gear_top),
+        .gear_cycles     (gear_cycles),
+        .trim_target     (trim_target),
+        .lock_sum        (lock_sum),
+        .loss_sum        (loss_sum),
+        .monitor_min     (monitor_min),
+        .monitor_max     (monitor_max),
+        .state           (state),
+        .lock            (lock),
+        .cal_fail        (cal_fail),
+        .monitor_done    (monitor_done),
+        .monitor_fail    (monitor_fail),
+        .g_limit         (g_limit),
+        .lock_lost       (lock_lost),
+        .fail_cause      (fail_cause),
+        .monitor_step    (monitor_step),
+        .kdco_count      (kdco_count),
+        .g               (g),
+        .alpha_now       (alpha_now),
+        .beta_now        (beta_now),
+        .cb              (cb),
+        .fb              (fb)
+    );
 
-    pll_timers timers (
-        .ckr         (ckr),
-        .rst         (rst),
-        .gear        (gear),
-        .gear_cycles (gear_cycles),
-        .loop_start  (loop_start),
-        .lms_start   (lms_start),
-        .live        (live),
-        .loop_on     (loop_on),
-        .lms_on      (lms_on),
-        .gear_now    (gear_now)
+    pll_div_counter counter (
+        .div   (div),
+        .ckr   (ckr),
+        .rst   (rst),
+        .count (div_count)
+    );
+
+    pll_sequencer sequencer (
+        .ckr               (ckr),
+        .rst               (rst),
+        .enable            (enable),
+        .preset_start      (preset_start),
+        .hold              (hold),
+        .monitor_request   (monitor_request),
+        .trim_enable       (trim_enable),
+        .n_int             (n_int),
+        .frac              (frac),
+        .cb_preset         (cb_preset),
+        .fbi_preset        (fbi_preset),
+        .alpha_field       (alpha_field),
+        .beta_field        (beta_field),
+        .mu_field          (mu_field),
+        .mu_start          (mu_start),
+        .mu_cycles         (mu_cycles),
+        .gear_top          (gear_top),
+        .gear_cycles       (gear_cycles),
+        .monitor_min       (monitor_min),
+        .monitor_max       (monitor_max),
+        .div_count         (div_count),
+        .g_limit           (g_limit),
+        .state             (state),
+        .cb                (cb),
+        .force_code        (force_code),
+        .forced            (forced),
+        .dsm_run           (dsm_run),
+        .modulus_select    (modulus_select),
+        .filter_run        (filter_run),
+        .filter_load       (filter_load),
+        .filter_load_value (filter_load_value),
+        .gear              (gear),
+        .lms_run           (lms_run),
+        .lms_load          (lms_load),
+        .mu_now            (mu_now),
+        .lock_run          (lock_run),
+        .trim_run          (trim_run),
+        .trim_load         (trim_load),
+        .alpha_value       (alpha_value),
+        .beta_value        (beta_value),
+        .cal_fail          (cal_fail),
+        .fail_cause        (fail_cause),
+        .monitor_step      (monitor_step),
+        .monitor_done      (monitor_done),
+        .monitor_fail      (monitor_fail),
+        .kdco_count        (kdco_count)
     );
 
     pll_dsm dsm (
-        .ckr    (ckr),
-        .rst    (rst),
-        .live   (live),
-        .n_int  (n_int),
-        .frac   (frac),
-        .a      (a),
-        .a_late (a_late),
-        .p      (p)
+        .ckr            (ckr),
+        .rst            (rst),
+        .run            (dsm_run),
+        .modulus_select (modulus_select),
+        .n_int          (n_int),
+        .frac           (frac),
+        .a              (a),
+        .a_late         (a_late),
+        .p              (p),
+        .carry          (carry)
     );
 
     pll_dtc_code dtc_code (
-        .ckr  (ckr),
-        .rst  (rst),
-        .live (live),
-        .a    (a),
-        .g    (g),
-        .d    (d)
+        .ckr (ckr),
+        .rst (rst),
+        .a   (a),
+        .g   (g),
+        .d   (d)
     );
 
     pll_filter filter (
         .ckr        (ckr),
         .rst        (rst),
-        .live       (live),
-        .loop_on    (loop_on),
+        .run        (filter_run),
+        .load       (filter_load),
+        .load_value (filter_load_value),
+        .force_code (force_code),
+        .forced     (forced),
         .bb         (bb_held),
-        .alpha      (alpha),
-        .beta       (beta),
-        .gear       (gear_now),
-        .fbi_preset (fbi_preset),
+        .alpha      (alpha_now),
+        .beta       (beta_now),
+        .gear       (gear),
         .fb         (fb),
         .fbi        (fbi)
     );
 
-    // With frac at zero a stays at zero, and the LMS would only integrate
-    // the phase decisions, so it is frozen.
+    // The LMS is frozen while the accumulator's period exceeds 1024 cycles,
+    // because a - 1/2 then carries a bias that it would integrate.
+    assign lms_frozen = frac < 16'd64 || frac > 16'd65472;
+
     pll_lms lms (
         .ckr      (ckr),
         .rst      (rst),
-        .live     (live),
-        .lms_on   (lms_on),
-        .frozen   (frac == 16'd0),
+        .run      (lms_run),
+        .load     (lms_load),
+        .frozen   (lms_frozen),
         .bb       (bb_held),
         .a_late   (a_late),
-        .mu       (mu),
+        .mu       (mu_now),
         .g_preset (g_preset),
         .g        (g),
         .g_limit  (g_limit)
+    );
+
+    pll_lock lock_detector (
+        .ckr         (ckr),
+        .rst         (rst),
+        .run         (lock_run),
+        .count_slips (lock_run),
+        .bb          (bb_held),
+        .fbi_quarter (fbi[23:12]),
+        .div_count   (div_count),
+        .lock_sum    (lock_sum),
+        .loss_sum    (loss_sum),
+        .lock        (lock),
+        .lock_lost   (lock_lost),
+        .window_done (window_done),
+        .transitions (transitions)
+    );
+
+    pll_trim trim (
+        .ckr         (ckr),
+        .rst         (rst),
+        .load        (trim_load),
+        .alpha_load  (alpha_value),
+        .beta_load   (beta_value),
+        .run         (trim_run),
+        .window_done (window_done),
+        .transitions (transitions),
+        .target      (trim_target),
+        .alpha       (alpha_now),
+        .beta        (beta_now)
     );
 
 endmodule

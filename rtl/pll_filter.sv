@@ -5,74 +5,86 @@
 module pll_filter (
     input  logic        ckr,
     input  logic        rst,
-    input  logic        live,
-    input  logic        loop_on,
+    input  logic        run,
+    input  logic        load,
+    input  logic [23:0] load_value,
+    input  logic        force_code,
+    input  logic [9:0]  forced,
     input  logic        bb,
-    input  logic [3:0]  alpha,
-    input  logic [7:0]  beta,
+    input  logic [9:0]  alpha,
+    input  logic [15:0] beta,
     input  logic [2:0]  gear,
-    input  logic [19:0] fbi_preset,
     output logic [9:0]  fb,
-    output logic [19:0] fbi
+    output logic [23:0] fbi
 );
 
-    logic [19:0]        fbi_reg;
-    logic [9:0]         fb_reg;
-    logic [10:0]        fbi_round;
-    logic [9:0]         kp;
-    logic [13:0]        ki;
-    logic signed [12:0] fb_sum;
-    logic signed [21:0] fbi_sum;
+    localparam logic [23:0] FBI_MAX = '1;
+
+    logic [13:0]        residue;
+    logic [24:0]        kp;
+    logic [21:0]        ki;
+    logic signed [26:0] target;
+    logic signed [26:0] shaped;
+    logic signed [25:0] fbi_sum;
+    logic [23:0]        fbi_next;
     logic [9:0]         fb_next;
-    logic [19:0]        fbi_next;
-    logic [9:0]         fb_idle;
+    logic [13:0]        residue_next;
 
-    // Integral path in 10.10
-    assign fbi = live ? fbi_reg : fbi_preset;
-
-    function automatic logic [10:0] round_code(input logic [19:0] value);
-        return 11'(({1'b0, value} + 21'd512) >> 10);
-    endfunction
-
-    function automatic logic [9:0] clamp_code(input logic signed [12:0] value);
-        if (value < 13'sd0)
-            return 10'd0;
-        else if (value > 13'sd1023)
-            return 10'd1023;
-        else
-            return value[9:0];
-    endfunction
-
-    assign fbi_round = round_code(fbi);
-    assign fb_idle   = clamp_code($signed({2'b00, fbi_round}));
-
-    // Gains shifted by the gear
-    assign kp = {6'd0, alpha} << gear;
+    // Gains in 10.14, shifted by the gear
+    assign kp = {15'd0, alpha} << (4'd9 + {1'b0, gear});
     assign ki = {6'd0, beta} << gear;
 
     // bb high means the DCO leads, so both paths step down.
-    assign fb_sum  = bb ? $signed({2'b00, fbi_round}) - $signed({3'b000, kp})
-                        : $signed({2'b00, fbi_round}) + $signed({3'b000, kp});
-    assign fbi_sum = bb ? $signed({2'b00, fbi}) - $signed({8'd0, ki})
-                        : $signed({2'b00, fbi}) + $signed({8'd0, ki});
+    always_comb begin
+        if (!run)
+            target = $signed({3'b000, fbi});
+        else if (bb)
+            target = $signed({3'b000, fbi}) - $signed({2'b00, kp});
+        else
+            target = $signed({3'b000, fbi}) + $signed({2'b00, kp});
+    end
 
-    assign fb_next  = clamp_code(fb_sum);
-    assign fbi_next = fbi_sum[21] ? 20'd0 : (fbi_sum[20] ? 20'hFFFFF : fbi_sum[19:0]);
+    assign fbi_sum = bb ? $signed({2'b00, fbi}) - $signed({4'd0, ki})
+                        : $signed({2'b00, fbi}) + $signed({4'd0, ki});
+    assign fbi_next = fbi_sum[25] ? 24'd0 : (fbi_sum[24] ? FBI_MAX : fbi_sum[23:0]);
 
-    // Registers, held at the preset until the loop starts
-    always_ff @(posedge ckr or posedge rst) begin
-        if (rst) begin
-            fbi_reg <= '0;
-            fb_reg  <= '0;
-        end else if (loop_on) begin
-            fbi_reg <= fbi_next;
-            fb_reg  <= fb_next;
+    // First-order delta-sigma on the fine code
+    // The fraction below one fine LSB is carried into the next cycle, so the
+    // 10-bit code averages to the 10.14 value.
+    assign shaped = target + $signed({13'd0, residue});
+
+    always_comb begin
+        if (shaped < 27'sd0) begin
+            fb_next      = 10'd0;
+            residue_next = '0;
+        end else if (shaped >= 27'sd16777216) begin
+            fb_next      = 10'd1023;
+            residue_next = '0;
         end else begin
-            fbi_reg <= fbi_preset;
-            fb_reg  <= fb_idle;
+            fb_next      = shaped[23:14];
+            residue_next = shaped[13:0];
         end
     end
 
-    assign fb = live ? fb_reg : fb_idle;
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
+            fbi     <= 24'd8388608;
+            fb      <= 10'd512;
+            residue <= '0;
+        end else begin
+            if (load)
+                fbi <= load_value;
+            else if (run)
+                fbi <= fbi_next;
+
+            if (force_code) begin
+                fb      <= forced;
+                residue <= '0;
+            end else begin
+                fb      <= fb_next;
+                residue <= residue_next;
+            end
+        end
+    end
 
 endmodule

@@ -5,51 +5,57 @@
 module pll_lms (
     input  logic        ckr,
     input  logic        rst,
-    input  logic        live,
-    input  logic        lms_on,
+    input  logic        run,
+    input  logic        load,
     input  logic        frozen,
     input  logic        bb,
     input  logic [15:0] a_late,
-    input  logic [7:0]  mu,
+    input  logic [10:0] mu,
     input  logic [17:0] g_preset,
     output logic [17:0] g,
     output logic        g_limit
 );
 
-    localparam logic [33:0] G_MAX = '1;
+    // Code limits of g, 64 and 1023 codes in 10.24
+    localparam logic signed [35:0] G_MIN = 36'sd1073741824;
+    localparam logic signed [35:0] G_MAX = 36'sd17163091968;
 
     logic [33:0]        g_reg;
-    logic [33:0]        g_now;
     logic signed [16:0] centred;
-    logic signed [25:0] step;
+    logic signed [27:0] step;
     logic signed [35:0] g_sum;
     logic [33:0]        g_next;
     logic               railed;
 
     // Gain in 10.24, shown in 10.8
-    assign g_now = live ? g_reg : {g_preset, 16'd0};
-    assign g     = g_now[33:16];
+    assign g = g_reg[33:16];
 
-    // Step mu * (a - 1/2) in units of 2^-24 code
+    // Step mu * 2^-8 * (a - 1/2) in units of 2^-24 code
     assign centred = $signed({1'b0, a_late}) - 17'sd32768;
     assign step    = $signed({1'b0, mu}) * centred;
-    assign g_sum   = bb ? $signed({2'b00, g_now}) + 36'(step)
-                        : $signed({2'b00, g_now}) - 36'(step);
+    assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step)
+                        : $signed({2'b00, g_reg}) - 36'(step);
 
-    // Saturation, with bit 35 the sign and bit 34 the overflow
-    assign railed = g_sum[35] | g_sum[34];
-    assign g_next = g_sum[35] ? '0 : (g_sum[34] ? G_MAX : g_sum[33:0]);
+    always_comb begin
+        railed = 1'b1;
+        if (g_sum < G_MIN)
+            g_next = 34'(G_MIN);
+        else if (g_sum > G_MAX)
+            g_next = 34'(G_MAX);
+        else begin
+            g_next = g_sum[33:0];
+            railed = 1'b0;
+        end
+    end
 
-    // Preset until the LMS starts, held while frozen
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
-            g_reg   <= '0;
+            g_reg   <= 34'd5570035712;
             g_limit <= 1'b0;
-        end else if (!lms_on) begin
+        end else if (load) begin
             g_reg   <= {g_preset, 16'd0};
-        end else if (frozen) begin
-            g_reg   <= g_now;
-        end else begin
+            g_limit <= 1'b0;
+        end else if (run && !frozen) begin
             g_reg   <= g_next;
             g_limit <= g_limit | railed;
         end

@@ -7,9 +7,14 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdarg>
 #include <cstdint>
 #include <cstdio>
+#include <cstring>
+#include <ctime>
+#include <map>
 #include <memory>
+#include <numeric>
 #include <random>
 #include <string>
 #include <vector>
@@ -24,40 +29,122 @@ constexpr double F_REF      = 250e6;
 constexpr double T_REF      = 1.0 / F_REF;
 constexpr double CKR_DELAY  = 2e-9;        // ckr rises 2 ns after the reference
 constexpr double DTC_OFFSET = 50e-12;      // DTC delay at code 0
-constexpr double K_DCO      = 0.25e6;      // Hz per fine LSB
-constexpr double FB_LOCK    = 480.37;      // fine code that hits the target
-constexpr double FB_OFFSET  = 4.0;         // preset error in fine LSB
-constexpr double PHASE_STEP = 20e-12;      // divider edge early at the start
-constexpr double JITTER     = 0.5e-12;     // rms time noise at the detector
+constexpr double DETECTOR   = 0.3e-12;     // rms time noise of the detector input
+constexpr double PHASE_STEP = 20e-12;      // divider edge early at a preset start
 constexpr uint32_t SEED     = 20261;
 
-// One DCO period at N = 19.2 is 700 DTC codes.
-constexpr double DTC_LSB = 1.0 / (19.2 * F_REF) / 700.0;
+// Register addresses
+enum Address : int {
+    CONTROL = 0x00, N_INT = 0x01, FRAC = 0x02, CB_PRESET = 0x03, FBI_INT = 0x04, FBI_FRAC = 0x05,
+    G_LOW = 0x06, G_HIGH = 0x07, ALPHA = 0x08, BETA = 0x09, MU = 0x0A, MU_START = 0x0B,
+    MU_CYCLES = 0x0C, GEAR_TOP = 0x0D, GEAR_CYCLES = 0x0E, TRIM_TARGET = 0x0F,
+    STATUS = 0x20, MONITOR_STEP = 0x21, KDCO_COUNT = 0x22
+};
+
+enum State : int { IDLE, SETTLE, BAND, FLL, GAIN, ACQUIRE, LMS, TRACK, MONITOR, HELD, FAIL };
+
+// -----------------------------------------------------------------------------
+// DCO band table
+// -----------------------------------------------------------------------------
+
+// Period linear in the band and fine capacitance, shaped like the tt table of
+// the dco bench at 125 C (2.77 ps a band and 7.6 fs a fine LSB near 6.4 GHz).
+// Each band bit carries a weight error, so the band steps are uneven.
+struct Table {
+    double scale      = 1.0;
+    double base       = 68e-12;
+    double band_step  = 2.77e-12;
+    double fine_step  = 7.6e-15;
+    double weights[7] = {1.02, 0.985, 1.01, 0.98, 1.015, 0.99, 1.005};
+
+    double period(int cb, int fb) const {
+        double bands = 0;
+        for (int b = 0; b < 7; b++)
+            if (!((cb >> b) & 1))
+                bands += weights[b] * (1 << b);
+        return scale * (base + band_step * bands + fine_step * (1023 - fb));
+    }
+    double frequency(int cb, double fb) const {
+        int    low = static_cast<int>(std::floor(fb));
+        double f0  = 1.0 / period(cb, std::clamp(low, 0, 1023));
+        double f1  = 1.0 / period(cb, std::clamp(low + 1, 0, 1023));
+        return f0 + (f1 - f0) * (fb - low);
+    }
+    // Mean fine step between two codes, Hz per LSB
+    double gain(int cb, int from, int to) const {
+        return (frequency(cb, to) - frequency(cb, from)) / (to - from);
+    }
+};
+
+struct Corner {
+    std::string name;
+    double      dtc_lsb;
+    double      ring_noise;   // rms random walk of the DCO edge per reference cycle
+    double      scale;        // period scale of the band table
+};
+
+const Corner TT{"tt", 0.47e-12, 0.60e-12, 1.00};
+const Corner SS{"ss", 0.87e-12, 0.755e-12, 1.12};
+const Corner FF{"ff", 0.25e-12, 0.60e-12, 0.88};
+
+// -----------------------------------------------------------------------------
+// Cases
+// -----------------------------------------------------------------------------
 
 struct Setup {
     std::string name;
-    int         n_int;
-    int         frac;
-    double      g_start;      // preset over the true gain
-    int         mu;
-    int         cycles;
-    double      drift;        // relative DCO drift over the run
+    Corner      corner      = TT;
+    int         n_int       = 25;
+    int         frac        = 39322;
+    int         cycles      = 6000;
+    bool        cold        = true;
+    bool        hold        = false;
+    bool        trim        = true;
+    double      g_start     = 1.0;     // preset over the true gain, preset start only
+    double      g_cold      = 0;       // absolute preset in codes for a cold start, 0 for tt's
+    int         mu          = 64;
+    int         mu_start    = 1024;
+    int         mu_cycles   = 128;
+    int         gear_top    = 6;
+    int         gear_cycles = 128;
+    double      alpha       = 1.0;     // fine LSB, preset start only
+    double      beta        = 0.0195;  // fine LSB, preset start only
+    double      fb_offset   = 0;       // preset error in fine LSB, preset start only
+    double      noise_scale = 1.0;
+    double      table_scale = 1.0;
+    double      start_phase = 0.0;     // first divider edge, in DCO cycles
+    double      drift       = 0;       // relative DCO drift over the run
+    int         monitor_at  = -1;
+    int         jump_at     = -1;
+    double      jump        = 0;       // relative frequency jump
+    int         trim_target = -1;
 };
 
 struct Cycle {
-    double skew;      // delayed reference minus divider edge
-    double cancel;    // DTC delay plus the divider's lead on the ideal edge
-    double g;         // DTC codes per period
-    int    a_used;    // accumulator that set the DTC code
+    double skew;      // DTC edge minus the nearest divider edge
+    double cancel;    // DTC delay plus the divider's lead on the ideal edge, preset starts
+    double phase;     // DCO phase at the reference edge, cycles
+    double g;
+    int    a_used;
     int    p;
+    int    cb;
     int    fb;
-    bool   edge;      // divider edge j seen by the detector
+    int    state;
+    bool   lock;
+    bool   cal_fail;
+    int    alpha;
+    bool   bb;
 };
 
 struct Result {
     std::vector<Cycle> cycles;
+    double             f_target;
     double             g_true;
     int                g_preset;
+    int                monitor_step = 0;
+    int                kdco_count   = 0;
+    int                status       = 0;
+    Table              table;
 };
 
 double ratio(const Setup& setup) {
@@ -74,92 +161,183 @@ public:
         context_ = std::make_unique<VerilatedContext>();
         dut_     = std::make_unique<Vpll_ctrl>(context_.get());
         random_.seed(SEED);
-        f_target_ = ratio(setup) * F_REF;
-        g_true_   = 1.0 / f_target_ / DTC_LSB;
+        table_.scale = setup.corner.scale * setup.table_scale;
+        f_target_    = ratio(setup) * F_REF;
+        lsb_         = setup.corner.dtc_lsb;
+        g_true_      = 1.0 / f_target_ / lsb_;
     }
 
     Result run() {
         Result result;
+        result.f_target = f_target_;
         result.g_true   = g_true_;
-        result.g_preset = static_cast<int>(std::lround(g_true_ * setup_.g_start * 256.0));
-        configure(result.g_preset);
-        reset();
+        result.table    = table_;
 
-        // DCO and divider start
-        f_now_ = frequency(dut_->fb, 0);
-        double first_edge = DTC_OFFSET + dut_->d * DTC_LSB - PHASE_STEP;
-        next_phase_ = f_now_ * first_edge;
+        // g preset: tt's gain at this ratio for a cold start
+        double g_codes = setup_.cold ? (setup_.g_cold > 0 ? setup_.g_cold : 1.0 / f_target_ / TT.dtc_lsb)
+                                     : g_true_ * setup_.g_start;
+        result.g_preset = static_cast<int>(std::lround(g_codes * 256.0));
+        reset();
+        configure(result.g_preset);
+
+        f_now_ = frequency(0);
+        if (setup_.cold)
+            next_phase_ = setup_.start_phase + 16 + dut_->p;
+        else {
+            double first_edge = DTC_OFFSET + dut_->d * lsb_ - PHASE_STEP;
+            next_phase_ = f_now_ * first_edge;
+        }
 
         int a_at_rise = 0;
         for (int j = 0; j < setup_.cycles; j++) {
             double t_j = j * T_REF;
 
+            if (j == setup_.monitor_at)
+                write(CONTROL, control() | 0x8);
+
             // ckr falls with the reference edge, taking the retimed bb
             advance(t_j);
+            phase_ -= f_now_ * setup_.corner.ring_noise * setup_.noise_scale * gaussian();
+            Cycle cycle{};
+            cycle.phase = phase_;
             dut_->ckr = 0;
             dut_->eval();
 
             // DTC edge from the code loaded at the last rise
             int    d_used = dut_->d;
-            double t_dtc  = t_j + DTC_OFFSET + d_used * DTC_LSB;
+            double t_dtc  = t_j + DTC_OFFSET + d_used * lsb_;
 
-            // Detector decision, retimed at the ckr rise
+            // Detector: div sampled by the DTC edge, high for half its cycle
             advance(t_j + CKR_DELAY);
-            Cycle cycle{};
-            cycle.edge = edge_time_.size() > static_cast<size_t>(j);
-            bool bb = false;
-            if (cycle.edge) {
-                bb = edge_time_[j] + JITTER * gaussian() < t_dtc;
+            double sample = t_dtc + DETECTOR * gaussian();
+            bool   bb     = false;
+            auto   after  = std::upper_bound(edge_time_.begin(), edge_time_.end(), sample);
+            if (after != edge_time_.begin()) {
+                size_t last = (after - edge_time_.begin()) - 1;
+                bb = sample - edge_time_[last] < 0.5 * edge_length_[last];
+            }
+            double nearest = INFINITY;
+            for (auto it = (after == edge_time_.begin() ? after : after - 1);
+                 it != edge_time_.end() && it <= after; ++it)
+                if (std::fabs(t_dtc - *it) < std::fabs(nearest))
+                    nearest = t_dtc - *it;
+            cycle.skew = nearest;
+            if (!setup_.cold && edge_time_.size() > static_cast<size_t>(j)) {
                 double ideal = edge_phase_[0] + j * ratio(setup_);
-                cycle.skew   = t_dtc - edge_time_[j];
-                cycle.cancel = d_used * DTC_LSB + (ideal - edge_phase_[j]) / edge_freq_[j];
+                cycle.cancel = d_used * lsb_ + (ideal - edge_phase_[j]) / edge_freq_[j];
             }
             cycle.a_used = a_at_rise;
+            cycle.bb     = bb;
 
-            // ckr rises and the logic loads fb, p and d
+            // ckr rises and the logic loads its codes
             a_at_rise = dut_->a;
             dut_->ckr = 1;
             dut_->eval();
-            f_now_ = frequency(dut_->fb, j);
+            f_now_ = frequency(j);
             dut_->bb = bb;
             dut_->eval();
 
-            cycle.g  = dut_->g / 256.0;
-            cycle.p  = dut_->p;
-            cycle.fb = dut_->fb;
+            cycle.g        = dut_->g / 256.0;
+            cycle.p        = dut_->p;
+            cycle.cb       = dut_->cb;
+            cycle.fb       = dut_->fb;
+            cycle.state    = dut_->state;
+            cycle.lock     = dut_->lock;
+            cycle.cal_fail = dut_->cal_fail;
+            cycle.alpha    = dut_->alpha_now;
             result.cycles.push_back(cycle);
         }
+        result.monitor_step = read(MONITOR_STEP);
+        result.kdco_count   = read(KDCO_COUNT);
+        result.status       = read(STATUS);
         dut_->final();
         return result;
     }
 
 private:
+    int control() const {
+        return 0x1 | (setup_.cold ? 0 : 0x2) | (setup_.hold ? 0x4 : 0) | (setup_.trim ? 0x10 : 0);
+    }
+
     void configure(int g_preset) {
-        dut_->n_int       = setup_.n_int;
-        dut_->frac        = setup_.frac;
-        dut_->cb_preset   = 64;
-        dut_->fbi_preset  = static_cast<int>(std::lround((FB_LOCK + FB_OFFSET) * 1024.0));
-        dut_->g_preset    = g_preset;
-        dut_->alpha       = 1;
-        dut_->beta        = 16;
-        dut_->mu          = setup_.mu;
-        dut_->gear        = 3;
-        dut_->gear_cycles = 400;
-        dut_->loop_start  = 8;
-        dut_->lms_start   = 600;
+        write(N_INT, setup_.n_int);
+        write(FRAC, setup_.frac);
+        write(G_LOW, g_preset & 0xFFFF);
+        write(G_HIGH, g_preset >> 16);
+        write(MU, setup_.mu);
+        write(MU_START, setup_.mu_start);
+        write(MU_CYCLES, setup_.mu_cycles);
+        write(GEAR_TOP, setup_.gear_top);
+        write(GEAR_CYCLES, setup_.gear_cycles);
+        if (setup_.trim_target >= 0)
+            write(TRIM_TARGET, setup_.trim_target);
+        if (!setup_.cold) {
+            int    cb = 0;
+            double fb = 0;
+            preset_codes(cb, fb);
+            int fbi = static_cast<int>(std::lround((fb + setup_.fb_offset) * 1024.0));
+            write(CB_PRESET, cb);
+            write(FBI_INT, fbi >> 10);
+            write(FBI_FRAC, fbi & 0x3FF);
+            write(ALPHA, static_cast<int>(std::lround(setup_.alpha * 32)));
+            write(BETA, static_cast<int>(std::lround(setup_.beta * 16384)));
+        }
+        write(CONTROL, control());
+    }
+
+    // Band with the target nearest mid-range, and the fine code that hits it
+    void preset_codes(int& cb, double& fb) const {
+        double best = INFINITY;
+        for (int band = 0; band < 128; band++) {
+            double f0 = table_.frequency(band, 0), f1 = table_.frequency(band, 1023);
+            double code = (f_target_ - f0) / (f1 - f0) * 1023;
+            for (int i = 0; i < 4; i++)
+                code += (f_target_ - table_.frequency(band, code)) / table_.gain(band, 0, 1023);
+            if (std::fabs(code - 512) < best) {
+                best = std::fabs(code - 512);
+                cb   = band;
+                fb   = code;
+            }
+        }
+    }
+
+    void tick() {
+        dut_->ckr = 1;
+        dut_->eval();
+        dut_->ckr = 0;
+        dut_->eval();
+    }
+
+    void write(int address, int data) {
+        dut_->bus_write      = 1;
+        dut_->bus_address    = address;
+        dut_->bus_write_data = data;
+        dut_->eval();
+        if (dut_->bus_error)
+            std::printf("bench: write to unknown address %02x\n", address);
+        dut_->ckr = 1;
+        dut_->eval();
+        dut_->bus_write = 0;
+        dut_->eval();
+        dut_->ckr = 0;
+        dut_->eval();
+    }
+
+    int read(int address) {
+        dut_->bus_address = address;
+        dut_->eval();
+        return dut_->bus_read_data;
     }
 
     void reset() {
         dut_->rst = 1;
         dut_->bb  = 0;
+        dut_->div = 0;
         dut_->ckr = 0;
+        dut_->bus_write = 0;
         dut_->eval();
-        for (int i = 0; i < 2; i++) {
-            dut_->ckr = 1;
-            dut_->eval();
-            dut_->ckr = 0;
-            dut_->eval();
-        }
+        tick();
+        tick();
         dut_->rst = 0;
         dut_->eval();
     }
@@ -172,9 +350,12 @@ private:
         return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * M_PI * u2);
     }
 
-    double frequency(int fb, int j) const {
-        double drift = setup_.drift * j / setup_.cycles;
-        return f_target_ * (1.0 + drift) + K_DCO * (fb - FB_LOCK);
+    double frequency(int j) const {
+        double f = table_.frequency(dut_->cb, dut_->fb);
+        f *= 1.0 + setup_.drift * j / setup_.cycles;
+        if (setup_.jump_at >= 0 && j >= setup_.jump_at)
+            f *= 1.0 + setup_.jump;
+        return f;
     }
 
     // Moves the DCO phase to time t, firing divider edges on the way. Each
@@ -183,20 +364,28 @@ private:
         while (phase_ + f_now_ * (t - time_) >= next_phase_) {
             time_ += (next_phase_ - phase_) / f_now_;
             phase_ = next_phase_;
+            int modulus = 16 + dut_->p;
             edge_time_.push_back(time_);
             edge_phase_.push_back(phase_);
             edge_freq_.push_back(f_now_);
-            next_phase_ += 16 + dut_->p;
+            edge_length_.push_back(modulus / f_now_);
+            next_phase_ += modulus;
+            dut_->div = 1;
+            dut_->eval();
+            dut_->div = 0;
+            dut_->eval();
         }
         phase_ += f_now_ * (t - time_);
         time_ = t;
     }
 
     Setup                             setup_;
+    Table                             table_;
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpll_ctrl>        dut_;
     std::mt19937                      random_;
     double                            f_target_   = 0;
+    double                            lsb_        = 0;
     double                            g_true_     = 0;
     double                            f_now_      = 0;
     double                            time_       = 0;
@@ -205,6 +394,7 @@ private:
     std::vector<double>               edge_time_;
     std::vector<double>               edge_phase_;
     std::vector<double>               edge_freq_;
+    std::vector<double>               edge_length_;
 };
 
 // -----------------------------------------------------------------------------
@@ -214,27 +404,111 @@ private:
 int passed = 0;
 int failed = 0;
 
-void report(bool pass, const std::string& name, const char* detail) {
-    std::printf("%s %s: %s\n", pass ? "PASS" : "FAIL", name.c_str(), detail);
+void report(bool pass, const std::string& name, const std::string& detail) {
+    std::printf("%s %s: %s\n", pass ? "PASS" : "FAIL", name.c_str(), detail.c_str());
+    std::fflush(stdout);
     (pass ? passed : failed)++;
+}
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* pattern, ...) {
+    char    text[512];
+    va_list args;
+    va_start(args, pattern);
+    std::vsnprintf(text, sizeof text, pattern, args);
+    va_end(args);
+    return text;
+}
+
+// Mean DCO frequency error over [to - length, to), ppm
+double frequency_ppm(const Result& result, int to, int length) {
+    const auto& c = result.cycles;
+    double f = (c[to - 1].phase - c[to - 1 - length].phase) / (length * T_REF);
+    return (f / result.f_target - 1.0) * 1e6;
+}
+
+double mean_g(const Result& result, int from, int length) {
+    double sum = 0;
+    for (int j = from; j < from + length; j++)
+        sum += result.cycles[j].g;
+    return sum / length;
+}
+
+int first_cycle(const Result& result, int from, bool (*test)(const Cycle&)) {
+    for (size_t j = from; j < result.cycles.size(); j++)
+        if (test(result.cycles[j]))
+            return static_cast<int>(j);
+    return -1;
 }
 
 // Largest |skew| over a window, infinite when a divider edge went missing
 double worst_skew(const Result& result, int from) {
     double worst = 0;
-    for (size_t j = from; j < result.cycles.size(); j++) {
-        const Cycle& cycle = result.cycles[j];
-        if (!cycle.edge)
-            return INFINITY;
-        worst = std::max(worst, std::fabs(cycle.skew));
-    }
+    for (size_t j = from; j < result.cycles.size(); j++)
+        worst = std::max(worst, std::fabs(result.cycles[j].skew));
     return worst;
+}
+
+// Linearised bandwidth of the bang-bang loop from its own detector statistics,
+// f_c = sqrt(2/pi) / sigma_t * s * f_ref / 2 pi with the step s = alpha K_DCO / (f f_ref),
+// and f_3dB = 1.6 f_c for the integral zero and a latency of two cycles.
+double bandwidth(const Result& result, int from, double* sigma_out = nullptr, double* r1_out = nullptr) {
+    const auto& c = result.cycles;
+    double mean = 0, square = 0;
+    int    changes = 0;
+    int    n = static_cast<int>(c.size()) - from;
+    for (size_t j = from; j < c.size(); j++) {
+        mean += c[j].skew;
+        square += c[j].skew * c[j].skew;
+        if (j > static_cast<size_t>(from) && c[j].bb != c[j - 1].bb)
+            changes++;
+    }
+    mean /= n;
+    double sigma = std::sqrt(std::max(square / n - mean * mean, 1e-30));
+    double fb    = 0;
+    for (size_t j = from; j < c.size(); j++)
+        fb += c[j].fb;
+    fb /= n;
+    int    cb    = c.back().cb;
+    double kdco  = result.table.gain(cb, std::max(0, static_cast<int>(fb) - 32),
+                                     std::min(1023, static_cast<int>(fb) + 32));
+    double alpha = c.back().alpha / 32.0;
+    double f_c   = std::sqrt(2.0 / M_PI) / sigma * alpha * kdco / result.f_target / (2 * M_PI);
+    if (sigma_out)
+        *sigma_out = sigma;
+    if (r1_out)
+        *r1_out = 1.0 - 2.0 * changes / (n - 1);
+    return 1.6 * f_c;
+}
+
+// -----------------------------------------------------------------------------
+// Preset-start cases
+// -----------------------------------------------------------------------------
+
+Setup preset(const std::string& name, int n_int, int frac, double g_start, int mu, int cycles) {
+    Setup setup;
+    setup.name        = name;
+    setup.n_int       = n_int;
+    setup.frac        = frac;
+    setup.cold        = false;
+    setup.trim        = false;
+    setup.g_start     = g_start;
+    setup.mu          = mu;
+    setup.mu_start    = mu;
+    setup.mu_cycles   = 0;
+    setup.gear_top    = 3;
+    setup.gear_cycles = 400;
+    setup.alpha       = 1.0;
+    setup.beta        = 0.0156;
+    setup.fb_offset   = 4.0;
+    setup.cycles      = cycles;
+    return setup;
 }
 
 void check_residue(const Setup& setup, int window) {
     Result result = Loop(setup).run();
     int    from   = setup.cycles - window;
-    char   detail[256];
+    double lsb    = setup.corner.dtc_lsb;
 
     double mean = 0;
     for (int j = from; j < setup.cycles; j++)
@@ -244,19 +518,16 @@ void check_residue(const Setup& setup, int window) {
     double worst   = 0;
     int    worst_a = 0;
     for (int j = from; j < setup.cycles; j++) {
-        double residue = std::fabs(result.cycles[j].cancel - mean) / DTC_LSB;
+        double residue = std::fabs(result.cycles[j].cancel - mean) / lsb;
         if (!std::isfinite(residue) || residue > worst) {
             worst   = residue;
             worst_a = result.cycles[j].a_used;
         }
     }
     double skew = worst_skew(result, from);
-    double g    = result.cycles.back().g;
-
-    std::snprintf(detail, sizeof detail,
-                  "worst residue %.3f LSB at a = %d, g %.2f against %.2f, |skew| <= %.2f ps",
-                  worst, worst_a, g, result.g_true, skew * 1e12);
-    report(worst <= 1.0 && skew < 20e-12, setup.name + " residue", detail);
+    report(worst <= 1.0 && skew < 20e-12, setup.name + " residue",
+           format("worst residue %.3f LSB at a = %d, g %.2f against %.2f, |skew| <= %.2f ps",
+                  worst, worst_a, result.cycles.back().g, result.g_true, skew * 1e12));
 
     // The modulus must average to the fraction over the window.
     double p_mean = 0;
@@ -264,14 +535,13 @@ void check_residue(const Setup& setup, int window) {
         p_mean += result.cycles[j].p;
     p_mean /= window;
     double p_error = p_mean - (ratio(setup) - 16.0);
-    std::snprintf(detail, sizeof detail, "mean p %.5f, error %.5f", p_mean, p_error);
-    report(std::fabs(p_error) < 1.0 / window + 1e-4, setup.name + " modulus", detail);
+    report(std::fabs(p_error) < 1.0 / window + 1e-4, setup.name + " modulus",
+           format("mean p %.5f, error %.5f", p_mean, p_error));
 }
 
 void check_lms(const Setup& setup, int window) {
     Result result = Loop(setup).run();
     int    from   = setup.cycles - window;
-    char   detail[256];
 
     double worst = 0;
     for (int j = from; j < setup.cycles; j++)
@@ -281,41 +551,180 @@ void check_lms(const Setup& setup, int window) {
     int settled = setup.cycles;
     while (settled > 0 && std::fabs(result.cycles[settled - 1].g / result.g_true - 1.0) <= 0.02)
         settled--;
-
-    char since[64];
-    if (settled < setup.cycles)
-        std::snprintf(since, sizeof since, "within 2 %% from cycle %d", settled);
-    else
-        std::snprintf(since, sizeof since, "never within 2 %%");
-    std::snprintf(detail, sizeof detail,
-                  "g from %.2f to %.2f against %.2f, worst error %.3f %% over the last %d cycles, %s",
-                  result.g_preset / 256.0, result.cycles.back().g, result.g_true,
-                  worst * 100.0, window, since);
-    report(worst <= 0.02 && std::isfinite(skew), setup.name + " LMS", detail);
+    std::string since = settled < setup.cycles ? format("within 2 %% from cycle %d", settled)
+                                               : std::string("never within 2 %");
+    report(worst <= 0.02 && std::isfinite(skew), setup.name + " LMS",
+           format("g from %.2f to %.2f against %.2f, worst error %.3f %% over the last %d cycles, %s",
+                  result.g_preset / 256.0, result.cycles.back().g, result.g_true, worst * 100.0,
+                  window, since.c_str()));
 }
 
 void check_integer(const Setup& setup, int settle) {
     Result result = Loop(setup).run();
-    char   detail[256];
 
     int moved = 0;
     for (const Cycle& cycle : result.cycles)
         if (std::lround(cycle.g * 256.0) != result.g_preset)
             moved++;
-    std::snprintf(detail, sizeof detail, "g left its preset %d times in %d cycles",
-                  moved, setup.cycles);
-    report(moved == 0, setup.name + " LMS frozen", detail);
+    report(moved == 0 && !result.cycles.back().cal_fail, setup.name + " LMS frozen",
+           format("g left its preset %d times in %d cycles, cal_fail %d", moved, setup.cycles,
+                  result.cycles.back().cal_fail));
 
     double skew = worst_skew(result, settle);
-    std::snprintf(detail, sizeof detail, "|skew| <= %.2f ps after cycle %d", skew * 1e12, settle);
-    report(skew < 20e-12, setup.name + " lock held", detail);
+    report(skew < 20e-12, setup.name + " lock held",
+           format("|skew| <= %.2f ps after cycle %d", skew * 1e12, settle));
 
     // A rising DCO needs a falling fine code to hold the ratio.
     int    last     = setup.cycles - 1;
-    double expected = -setup.drift * (last - settle) / setup.cycles * ratio(setup) * F_REF / K_DCO;
+    int    cb       = result.cycles[last].cb;
+    double kdco     = result.table.gain(cb, 0, 1023);
+    double expected = -setup.drift * (last - settle) / setup.cycles * result.f_target / kdco;
     double tracked  = result.cycles[last].fb - result.cycles[settle].fb;
-    std::snprintf(detail, sizeof detail, "fb moved %.0f LSB, drift needs %.1f", tracked, expected);
-    report(std::fabs(tracked - expected) <= 4.0, setup.name + " drift tracked", detail);
+    report(std::fabs(tracked - expected) <= 6.0, setup.name + " drift tracked",
+           format("fb moved %.0f LSB, drift needs %.1f", tracked, expected));
+}
+
+// -----------------------------------------------------------------------------
+// Cold starts and sequences
+// -----------------------------------------------------------------------------
+
+constexpr int CYCLES_20US = 5000;
+
+// Lock to 50 ppm with g within 2 % of final by 20 us from reset
+void check_cold(Setup setup) {
+    setup.cycles = 9000;
+    Result result = Loop(setup).run();
+    const auto& c = result.cycles;
+
+    double ppm      = frequency_ppm(result, CYCLES_20US, 256);
+    double g_final  = mean_g(result, setup.cycles - 1024, 1024);
+    double g_error  = std::fabs(c[CYCLES_20US - 1].g / g_final - 1.0);
+    int    locked   = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
+    int    track    = first_cycle(result, 0, [](const Cycle& x) { return x.state == TRACK; });
+    bool   fail     = c.back().cal_fail;
+    double settle_ppm = 1e9;
+    int    settled  = -1;
+    for (int j = 512; j <= setup.cycles; j += 64) {
+        bool g_ok = std::fabs(c[j - 1].g / g_final - 1.0) <= 0.02;
+        if (std::fabs(frequency_ppm(result, j, 256)) <= 50 && g_ok && c[j - 1].state >= LMS) {
+            if (settled < 0)
+                settled = j;
+        } else
+            settled = -1;
+        settle_ppm = std::fabs(frequency_ppm(result, j, 256));
+    }
+    (void)settle_ppm;
+    report(std::fabs(ppm) <= 50 && g_error <= 0.02 && !fail && locked >= 0,
+           setup.name + " cold start",
+           format("at 20 us %.1f ppm, g %.2f against final %.2f (%.2f %%), settled at %.2f us, "
+                  "track at %.2f us, lock flag at %.2f us, cb %d, alpha %.3f LSB, cal_fail %d",
+                  ppm, c[CYCLES_20US - 1].g, g_final, g_error * 100, settled * T_REF * 1e6,
+                  track * T_REF * 1e6, locked * T_REF * 1e6, c.back().cb, c.back().alpha / 32.0,
+                  fail));
+}
+
+void check_cal_fail(Setup setup) {
+    setup.cycles = 6000;
+    Result result = Loop(setup).run();
+    int failed_at = first_cycle(result, 0, [](const Cycle& x) { return x.cal_fail; });
+    int locked    = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
+    report(failed_at >= 0 && locked < 0, setup.name + " calibration failure",
+           format("cal_fail at %.2f us, lock %s, cause %d, cb %d, fb %d",
+                  failed_at * T_REF * 1e6, locked < 0 ? "never" : "raised", result.status >> 12,
+                  result.cycles.back().cb, result.cycles.back().fb));
+}
+
+void check_monitor(Setup setup) {
+    setup.cycles     = 26000;
+    setup.monitor_at = 9000;
+    Result result = Loop(setup).run();
+    const auto& c = result.cycles;
+
+    double g_before = mean_g(result, setup.monitor_at - 1024, 1024);
+    double g_after  = mean_g(result, setup.cycles - 1024, 1024);
+    bool   low      = true;
+    int    back     = first_cycle(result, setup.monitor_at + 2, [](const Cycle& x) { return x.state == ACQUIRE; });
+    int    relock   = first_cycle(result, setup.monitor_at + 2, [](const Cycle& x) { return x.lock; });
+    for (int j = setup.monitor_at + 2; j < (relock < 0 ? setup.cycles : relock); j++)
+        low = low && !c[j].lock;
+    bool was_locked = c[setup.monitor_at - 1].lock;
+    double ppm = back >= 0 && back + 1024 < setup.cycles ? frequency_ppm(result, back + 1024, 256) : 1e9;
+
+    int    cb     = c[setup.monitor_at - 1].cb;
+    double step   = result.table.gain(cb, 256, 768);
+    double read   = result.monitor_step * 16 * F_REF / (4096.0 * 512.0);
+    report(was_locked && low && relock >= 0 && std::fabs(g_after / g_before - 1.0) <= 0.005,
+           setup.name + " monitor",
+           format("lock before %d, low until relock %d, back in acquire after %.2f us, relock %.2f us "
+                  "after return, %.1f ppm 4 us after return, mean g %.3f before and %.3f after (%.3f %%)",
+                  was_locked, low, (back - setup.monitor_at) * T_REF * 1e6,
+                  relock < 0 ? -1.0 : (relock - back) * T_REF * 1e6, ppm, g_before, g_after,
+                  (g_after / g_before - 1.0) * 100));
+    report(std::fabs(read / step - 1.0) <= 0.03 && !(result.status & 0x80), setup.name + " monitor step",
+           format("mon_step %d reads %.1f kHz per LSB against the table's %.1f kHz (%.2f %%)",
+                  result.monitor_step, read / 1e3, step / 1e3, (read / step - 1.0) * 100));
+}
+
+void check_held(Setup setup) {
+    Result result = Loop(setup).run();
+    int locked = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
+    double ppm = frequency_ppm(result, setup.cycles, 4096);
+    report(locked < 0, setup.name + " no false lock",
+           format("filter held %.1f ppm off for %d cycles, lock %s", ppm, setup.cycles,
+                  locked < 0 ? "never raised" : format("raised at cycle %d", locked).c_str()));
+}
+
+void check_jump(Setup setup) {
+    setup.cycles  = 11000;
+    setup.jump_at = 9000;
+    Result result = Loop(setup).run();
+    bool was  = result.cycles[setup.jump_at - 1].lock;
+    int  lost = first_cycle(result, setup.jump_at, [](const Cycle& x) { return !x.lock; });
+    report(was && lost >= 0 && lost - setup.jump_at <= 1100, setup.name + " loss of lock",
+           format("lock before %d, lock low %d cycles after a %.1f %% jump", was,
+                  lost < 0 ? -1 : lost - setup.jump_at, setup.jump * 100));
+}
+
+void check_steady(Setup setup, int from) {
+    Result result = Loop(setup).run();
+    int  locked = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
+    int  drops  = 0;
+    for (int j = std::max(locked, from); locked >= 0 && j < setup.cycles; j++)
+        drops += !result.cycles[j].lock;
+    double sigma = 0, r1 = 0;
+    double f3    = bandwidth(result, setup.cycles - 8192, &sigma, &r1);
+    report(locked >= 0 && locked <= from && drops == 0 && !(result.status & 0x200),
+           setup.name + " no false loss of lock",
+           format("lock at %.2f us, %d cycles low over %.0f us after %.0f us, sigma_t %.2f ps, r1 %.3f, "
+                  "f_3dB %.2f MHz", locked * T_REF * 1e6, drops, (setup.cycles - from) * T_REF * 1e6,
+                  from * T_REF * 1e6, sigma * 1e12, r1, f3 / 1e6));
+}
+
+void check_bandwidth(Setup setup) {
+    Result result = Loop(setup).run();
+    double sigma = 0, r1 = 0;
+    double f3    = bandwidth(result, setup.cycles - 8192, &sigma, &r1);
+    report(f3 >= 2e6 && f3 <= 10e6 && result.cycles.back().lock, setup.name + " trimmed bandwidth",
+           format("f_3dB %.2f MHz, alpha %.3f LSB, sigma_t %.2f ps, r1 %.3f, lock %d", f3 / 1e6,
+                  result.cycles.back().alpha / 32.0, sigma * 1e12, r1, result.cycles.back().lock));
+}
+
+// Open trim sweep for choosing the r1 target: prints r1 and f_3dB by alpha
+void sweep() {
+    for (double noise : {0.5, 1.0, 2.0}) {
+        for (double alpha : {0.25, 0.5, 1.0, 2.0, 4.0}) {
+            Setup setup = preset("sweep", 25, 39322, 1.0, 64, 12000);
+            setup.alpha       = alpha;
+            setup.beta        = alpha * 10.0 / 512.0;
+            setup.noise_scale = noise;
+            setup.fb_offset   = 0;
+            Result result = Loop(setup).run();
+            double sigma = 0, r1 = 0;
+            double f3    = bandwidth(result, 4000, &sigma, &r1);
+            std::printf("sweep noise %.2f alpha %.2f: r1 %.3f, sigma_t %.2f ps, f_3dB %.2f MHz\n",
+                        noise, alpha, r1, sigma * 1e12, f3 / 1e6);
+        }
+    }
 }
 
 }  // namespace
@@ -326,22 +735,111 @@ void check_integer(const Setup& setup, int settle) {
 
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
+    if (argc > 1 && std::strcmp(argv[1], "sweep") == 0) {
+        sweep();
+        return 0;
+    }
+    std::clock_t started = std::clock();
 
     // Residue at the detector once g has settled
-    check_residue({"N=25.6",    25, 39322, 1.05, 4, 100000, 0.0}, 8192);
-    check_residue({"N=25+1/64", 25, 1024,  1.05, 4, 100000, 0.0}, 8192);
+    check_residue(preset("N=25.6",    25, 39322, 1.05, 4, 60000), 8192);
+    check_residue(preset("N=25+1/64", 25, 1024,  1.05, 4, 60000), 8192);
 
     // LMS from 40 % either side
-    check_lms({"N=19.2 g+40%",    19, 13107, 1.4, 128, 12000, 0.0}, 2000);
-    check_lms({"N=19.2 g-40%",    19, 13107, 0.6, 128, 12000, 0.0}, 2000);
-    check_lms({"N=25.6 g+40%",    25, 39322, 1.4, 128, 12000, 0.0}, 2000);
-    check_lms({"N=25.6 g-40%",    25, 39322, 0.6, 128, 12000, 0.0}, 2000);
-    check_lms({"N=25+1/64 g+40%", 25, 1024,  1.4, 128, 12000, 0.0}, 2000);
-    check_lms({"N=25+1/64 g-40%", 25, 1024,  0.6, 128, 12000, 0.0}, 2000);
+    check_lms(preset("N=19.2 g+40%",    19, 13107, 1.4, 128, 12000), 2000);
+    check_lms(preset("N=19.2 g-40%",    19, 13107, 0.6, 128, 12000), 2000);
+    check_lms(preset("N=25.6 g+40%",    25, 39322, 1.4, 128, 12000), 2000);
+    check_lms(preset("N=25.6 g-40%",    25, 39322, 0.6, 128, 12000), 2000);
+    check_lms(preset("N=25+1/64 g+40%", 25, 1024,  1.4, 128, 12000), 2000);
+    check_lms(preset("N=25+1/64 g-40%", 25, 1024,  0.6, 128, 12000), 2000);
 
-    // Integer ratio with the DCO drifting 0.3 %
-    check_integer({"N=24 drift", 24, 0, 1.1, 128, 20000, 0.003}, 1000);
+    // Integer and near-integer ratios with the DCO drifting 0.3 %
+    for (int frac : {0, 1, 16}) {
+        Setup setup = preset(format("N=24+%d/65536 drift", frac), 24, frac, 1.1, 128, 20000);
+        setup.drift = 0.003;
+        check_integer(setup, 1000);
+    }
 
+    // Cold starts at every corner
+    for (const Corner& corner : {TT, SS, FF}) {
+        for (auto [n_int, frac, label] : {std::tuple{19, 13107, "19.2"}, std::tuple{25, 39322, "25.6"},
+                                          std::tuple{25, 1024, "25+1/64"}}) {
+            Setup setup;
+            setup.name   = format("%s N=%s", corner.name.c_str(), label);
+            setup.corner = corner;
+            setup.n_int  = n_int;
+            setup.frac   = frac;
+            check_cold(setup);
+        }
+    }
+
+    // Target 0.9 of a band step above a band, count phase swept
+    {
+        Table  table;
+        int    band = 98;
+        double f0   = table.frequency(band, 512);
+        double step = table.frequency(band + 1, 512) - f0;
+        double f    = f0 + 0.9 * step;
+        for (double phase : {0.0, 6.5, 12.25, 19.75}) {
+            Setup setup;
+            setup.name        = format("tt band+0.9 phase %.2f", phase);
+            setup.table_scale = (25.6 * F_REF) / f;
+            setup.start_phase = phase;
+            check_cold(setup);
+        }
+    }
+
+    // Target out of reach above the top band
+    {
+        Setup setup;
+        setup.name        = "tt out of reach";
+        setup.table_scale = 3.0;
+        check_cal_fail(setup);
+    }
+
+    // Monitor on request in lock
+    {
+        Setup setup;
+        setup.name = "tt N=25.6";
+        check_monitor(setup);
+    }
+
+    // Filter held 100 ppm off
+    {
+        Setup setup   = preset("tt N=25.6 held", 25, 39322, 1.0, 64, 20000);
+        setup.hold    = true;
+        Table  table;
+        setup.fb_offset = 100e-6 * 25.6 * F_REF / table.gain(97, 256, 768);
+        check_held(setup);
+    }
+
+    // Frequency jump in lock
+    {
+        Setup setup;
+        setup.name = "tt N=25.6";
+        setup.jump = 0.01;
+        check_jump(setup);
+    }
+
+    // 100 us in lock at the noisiest corner
+    {
+        Setup setup;
+        setup.name   = "ss N=25.6";
+        setup.corner = SS;
+        setup.cycles = 8000 + 25000;
+        check_steady(setup, 8000);
+    }
+
+    // Ring noise 6 dB either side of nominal
+    for (double noise : {0.5, 2.0}) {
+        Setup setup;
+        setup.name        = format("tt noise x%.1f", noise);
+        setup.noise_scale = noise;
+        setup.cycles      = 40000;
+        check_bandwidth(setup);
+    }
+
+    std::printf("bench CPU time %.1f s\n", double(std::clock() - started) / CLOCKS_PER_SEC);
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

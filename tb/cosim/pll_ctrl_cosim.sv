@@ -5,101 +5,195 @@
 `timescale 1ps/1ps
 
 module pll_ctrl_cosim (
-    /* verilator lint_off UNUSEDSIGNAL */
-    // in[3] (div) is reserved for the counters of the band search.
     input  logic [3:0]  in,
-    /* verilator lint_on UNUSEDSIGNAL */
     output logic [30:0] out
 );
 
-    // Preset file
-    localparam int PRESETS = 12;
+    // -------------------------------------------------------------------------
+    // Register writes from pll_regs.mem
+    // -------------------------------------------------------------------------
 
-    logic [31:0] preset [PRESETS];
-    logic [31:0] preset_max [PRESETS];
+    localparam int MAX_WRITES = 256;
+
+    logic [5:0]  write_address [MAX_WRITES];
+    logic [15:0] write_data [MAX_WRITES];
+    int          writes;
     int          trace;
 
+    function automatic int hex_digit(input byte character);
+        if (character >= "0" && character <= "9")
+            return int'(character) - int'("0");
+        else if (character >= "a" && character <= "f")
+            return int'(character) - int'("a") + 10;
+        else if (character >= "A" && character <= "F")
+            return int'(character) - int'("A") + 10;
+        else
+            return -1;
+    endfunction
+
+    function automatic bit is_blank(input byte character);
+        return character == " " || character == "\t" || character == "\r" || character == "\n";
+    endfunction
+
+    // A line holds exactly two hex numbers separated by blanks. Returns the
+    // count of numbers found, or -1 for any other character or a number too long.
+    function automatic int parse_line(input string line, output int address, output logic [15:0] data);
+        int  values [2];
+        int  found = 0;
+        int  digits = 0;
+        int  digit;
+
+        values[0] = 0;
+        values[1] = 0;
+        for (int i = 0; i < line.len(); i++) begin
+            if (is_blank(line.getc(i))) begin
+                if (digits > 0)
+                    found++;
+                digits = 0;
+            end else begin
+                digit = hex_digit(line.getc(i));
+                if (digit < 0 || found > 1 || digits == 4)
+                    return -1;
+                values[found] = values[found] * 16 + digit;
+                digits++;
+            end
+        end
+        if (digits > 0)
+            found++;
+        address = values[0];
+        data    = 16'(values[1]);
+        return found;
+    endfunction
+
     initial begin
-        int probe;
+        int          file;
+        int          number;
+        int          address;
+        logic [15:0] data;
+        int          found;
+        string       line;
 
-        preset_max = '{32'd31, 32'hFFFF, 32'd127, 32'hFFFFF, 32'h3FFFF, 32'd15,
-                       32'd255, 32'd255, 32'd6, 32'hFFFF, 32'hFFFF, 32'hFFFF};
-        for (int i = 0; i < PRESETS; i++)
-            preset[i] = 32'hFFFFFFFF;
-
-        probe = $fopen("pll_preset.mem", "r");
-        if (probe == 0)
-            $fatal(1, "pll_ctrl_cosim: pll_preset.mem not found in the run folder");
-        $fclose(probe);
-        $readmemh("pll_preset.mem", preset);
-
-        // An unread line keeps the all-ones fill and fails here.
-        for (int i = 0; i < PRESETS; i++)
-            if (preset[i] > preset_max[i])
-                $fatal(1, "pll_ctrl_cosim: preset line %0d is missing or out of range", i);
-        if (preset[0] < 32'd16)
-            $fatal(1, "pll_ctrl_cosim: n_int below 16");
+        writes = 0;
+        file = $fopen("pll_regs.mem", "r");
+        if (file == 0)
+            $fatal(1, "pll_ctrl_cosim: pll_regs.mem not found in the run folder");
+        number = 0;
+        while ($fgets(line, file) != 0) begin
+            number++;
+            found = parse_line(line, address, data);
+            if (found == 0)
+                continue;
+            if (found != 2 || address > 63)
+                $fatal(1, "pll_ctrl_cosim: pll_regs.mem line %0d is garbled: %s", number, line);
+            if (writes == MAX_WRITES)
+                $fatal(1, "pll_ctrl_cosim: pll_regs.mem holds more than %0d writes", MAX_WRITES);
+            write_address[writes] = 6'(address);
+            write_data[writes]    = data;
+            writes++;
+        end
+        $fclose(file);
 
         trace = $fopen("pll_trace.csv", "w");
         if (trace == 0)
             $fatal(1, "pll_ctrl_cosim: cannot write pll_trace.csv");
-        $fwrite(trace, "cycle,a,carry,p,d,fb,fbi,g,bb\n");
+        $fwrite(trace, "cycle,state,a,carry,p,d,cb,fb,fbi,g,bb,lock,cal_fail,alpha,beta,mu,mon_step,gear\n");
         $fflush(trace);
     end
 
+    // -------------------------------------------------------------------------
     // Logic
+    // -------------------------------------------------------------------------
+
     logic        ckr;
     logic        rst;
     logic        bb;
+    logic        div;
     logic [6:0]  cb;
     logic [9:0]  fb;
     logic [3:0]  p;
     logic [9:0]  d;
+    logic [3:0]  state;
     logic [15:0] a;
+    logic        carry;
     logic [17:0] g;
-    logic [19:0] fbi;
-    logic        g_limit;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [23:0] fbi;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [2:0]  gear;
+    logic        lock;
+    logic        cal_fail;
+    logic [9:0]  alpha_now;
+    logic [15:0] beta_now;
+    logic [10:0] mu_now;
+    logic [15:0] monitor_step;
+    logic        bus_write;
+    logic [5:0]  bus_address;
+    logic [15:0] bus_write_data;
+    logic        bus_error;
+    int          write_index;
 
     assign ckr = in[0];
     assign rst = in[1];
     assign bb  = in[2];
+    assign div = in[3];
 
+    // Writes on consecutive ckr edges from the first edge after reset
+    assign bus_write      = write_index < writes;
+    assign bus_address    = bus_write ? write_address[write_index] : 6'd0;
+    assign bus_write_data = bus_write ? write_data[write_index] : 16'd0;
+
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst)
+            write_index <= 0;
+        else if (bus_write) begin
+            if (bus_error)
+                $fatal(1, "pll_ctrl_cosim: pll_regs.mem writes unknown address %0h", bus_address);
+            write_index <= write_index + 1;
+        end
+    end
+
+    /* verilator lint_off PINCONNECTEMPTY */
     pll_ctrl logic_core (
-        .ckr         (ckr),
-        .rst         (rst),
-        .bb          (bb),
-        .n_int       (preset[0][4:0]),
-        .frac        (preset[1][15:0]),
-        .cb_preset   (preset[2][6:0]),
-        .fbi_preset  (preset[3][19:0]),
-        .g_preset    (preset[4][17:0]),
-        .alpha       (preset[5][3:0]),
-        .beta        (preset[6][7:0]),
-        .mu          (preset[7][7:0]),
-        .gear        (preset[8][2:0]),
-        .gear_cycles (preset[9][15:0]),
-        .loop_start  (preset[10][15:0]),
-        .lms_start   (preset[11][15:0]),
-        .cb          (cb),
-        .fb          (fb),
-        .p           (p),
-        .d           (d),
-        .a           (a),
-        .g           (g),
-        .fbi         (fbi),
-        .g_limit     (g_limit)
+        .ckr            (ckr),
+        .rst            (rst),
+        .bb             (bb),
+        .div            (div),
+        .bus_write      (bus_write),
+        .bus_address    (bus_address),
+        .bus_write_data (bus_write_data),
+        .bus_read_data  (),
+        .bus_error      (bus_error),
+        .cb             (cb),
+        .fb             (fb),
+        .p              (p),
+        .d              (d),
+        .state          (state),
+        .a              (a),
+        .carry          (carry),
+        .g              (g),
+        .fbi            (fbi),
+        .gear           (gear),
+        .lock           (lock),
+        .cal_fail       (cal_fail),
+        .alpha_now      (alpha_now),
+        .beta_now       (beta_now),
+        .mu_now         (mu_now),
+        .monitor_step   (monitor_step)
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
     assign out = {d, p, fb, cb};
 
+    // -------------------------------------------------------------------------
     // Trace
+    // -------------------------------------------------------------------------
+
     // A line is written on the falling edge, after the rising edge's update,
     // with a and bb as they were when that edge used them.
     int          cycle;
     logic [15:0] a_used;
     logic        bb_used;
     logic        bb_next;
-    logic        carry;
     logic        logging;
 
     always_ff @(posedge ckr or posedge rst) begin
@@ -123,19 +217,13 @@ module pll_ctrl_cosim (
             bb_next <= bb;
     end
 
-    assign carry = ({1'b0, a_used} + {1'b0, preset[1][15:0]}) > 17'hFFFF;
-
     always @(negedge ckr) begin
         if (logging) begin
-            $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n",
-                    cycle, a_used, carry, p, d, fb, fbi, g, bb_used);
+            $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n",
+                    cycle, state, a_used, carry, p, d, cb, fb, fbi[23:4], g, bb_used, lock, cal_fail,
+                    alpha_now, beta_now, mu_now, monitor_step, gear);
             $fflush(trace);
         end
     end
-
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic unused;
-    assign unused = g_limit;
-    /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

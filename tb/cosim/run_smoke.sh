@@ -13,22 +13,39 @@ if [ ! -f "$library" ]; then
     exit 1
 fi
 
-# Run folder
+# Run folders, each with its own copy of the library
 rm -rf "$run"
 mkdir -p "$run"
-cp tests/cases/cosim_smoke.mem "$run/pll_preset.mem"
-printf 'set num_threads=1\n' > "$run/.spiceinit"
-cd "$run"
-ngspice -b "$root/tb/cosim/smoke.sp" > smoke.log 2>&1 || {
-    tail -n 20 smoke.log >&2
+prepare() {
+    mkdir -p "$run/$1"
+    cp "$library" "$run/$1/pll_ctrl_cosim.so"
+    printf 'set num_threads=1\n' > "$run/$1/.spiceinit"
+}
+
+prepare good
+cp tests/cases/cosim_smoke.mem "$run/good/pll_regs.mem"
+(cd "$run/good" && ngspice -b "$root/tb/cosim/smoke.sp" > smoke.log 2>&1) || {
+    tail -n 20 "$run/good/smoke.log" >&2
     echo "run_smoke: ngspice failed" >&2
     exit 1
 }
-grep '^smoke\.' smoke.log
+grep '^smoke\.' "$run/good/smoke.log"
+
+# Bad register files, each of which must stop the run
+prepare missing
+prepare garbled
+printf '06 5800\n07 0O02\n00 0003\n' > "$run/garbled/pll_regs.mem"
+prepare unknown
+printf '06 5800\n3f 0001\n00 0003\n' > "$run/unknown/pll_regs.mem"
+stopped() {
+    local status=0
+    (cd "$run/$1" && timeout 60 ngspice -b "$root/tb/cosim/smoke.sp" > smoke.log 2>&1) || status=$?
+    [ "$status" != 0 ] && [ "$status" != 124 ] && grep -q "pll_ctrl_cosim: $2" "$run/$1/smoke.log"
+}
 
 # Judgement
 # A missing figure reads as empty and fails every test below.
-figure() { awk -v key="smoke.$1" '$1 == key && $2 == "=" { print $3 }' smoke.log; }
+figure() { awk -v key="smoke.$1" '$1 == key && $2 == "=" { print $3 }' "$run/good/smoke.log"; }
 end_ns=$(figure end_ns)
 cycles=$(figure cycles)
 p_errors=$(figure p_errors)
@@ -36,7 +53,8 @@ d_errors=$(figure d_errors)
 fb_errors=$(figure fb_errors)
 fb_high=$(figure fb_after_bb_high)
 fb_low=$(figure fb_after_bb_low)
-trace_lines=$(wc -l < pll_trace.csv 2>/dev/null || echo 0)
+trace_lines=$(wc -l < "$run/good/pll_trace.csv" 2>/dev/null || echo 0)
+header=$(head -n 1 "$run/good/pll_trace.csv" 2>/dev/null || true)
 
 status=0
 check() {
@@ -47,12 +65,24 @@ check() {
         status=1
     fi
 }
-check "run reached 200 ns"              "\"$end_ns\" != \"\" && $end_ns + 0 >= 199.9"
+verdict() {
+    if "${@:2}"; then
+        echo "PASS $1"
+    else
+        echo "FAIL $1"
+        status=1
+    fi
+}
+check "run reached 240 ns"              "\"$end_ns\" != \"\" && $end_ns + 0 >= 239.9"
 check "45 cycles checked"               "\"$cycles\" == \"45\""
 check "p follows the 25.6 pattern"      "\"$p_errors\" == \"0\""
 check "d = round(g (1 - a))"            "\"$d_errors\" == \"0\""
 check "fb follows the PI filter"        "\"$fb_errors\" == \"0\""
 check "fb falls while bb is high"       "\"$fb_high\" != \"\" && $fb_high + 0 < 512"
 check "fb rises once bb is low"         "\"$fb_low\" != \"\" && $fb_low + 0 > $fb_high + 0"
-check "trace written"                   "$trace_lines > 45"
+check "trace written"                   "$trace_lines > 55"
+check "trace header"                    "\"$header\" == \"cycle,state,a,carry,p,d,cb,fb,fbi,g,bb,lock,cal_fail,alpha,beta,mu,mon_step,gear\""
+verdict "missing pll_regs.mem stops the run"  stopped missing "pll_regs.mem not found"
+verdict "garbled line stops the run"          stopped garbled "pll_regs.mem line 2 is garbled"
+verdict "unknown address stops the run"       stopped unknown "pll_regs.mem writes unknown address 3f"
 exit "$status"

@@ -25,13 +25,14 @@ Vrst rst_src 0 PWL(0 {vdd} 5n {vdd} 5.03n 0)
 Rrst rst_src rst {200*kres}
 Crst rst 0 {cwire*kcap}
 
-* bb high (DCO leads) until 61 ns, then low
-Vbb bb_src 0 PWL(0 {vdd} 61n {vdd} 61.03n 0)
+* bb high (DCO leads) until 101 ns, then low
+Vbb bb_src 0 PWL(0 {vdd} 101n {vdd} 101.03n 0)
 Rbb bb_src bb {200*kres}
 Cbb bb 0 {cwire*kcap}
 
-* div is not used by the logic yet
-Rdiv div 0 {200*kres}
+* div at 250 MHz, counted by the logic but not judged here
+Vdiv div_src 0 PULSE(0 {vdd} 3n 30p 30p 1.97n 4n)
+Rdiv div_src div {200*kres}
 Cdiv div 0 {cwire*kcap}
 
 * -----------------------------------------------------------------------------
@@ -45,7 +46,7 @@ Ain [div bb rst ckr] [xdiv xbb xrst xckr] adc
 Alogic [xdiv xbb xrst xckr] [ xd9 xd8 xd7 xd6 xd5 xd4 xd3 xd2 xd1 xd0 xp3
 + xp2 xp1 xp0 xfb9 xfb8 xfb7 xfb6 xfb5 xfb4 xfb3 xfb2 xfb1 xfb0 xcb6 xcb5
 + xcb4 xcb3 xcb2 xcb1 xcb0 ] logic
-.model logic d_cosim simulation="../pll_ctrl_cosim.so" delay=10p
+.model logic d_cosim simulation="./pll_ctrl_cosim.so" delay=10p
 
 Aout [ xd9 xd8 xd7 xd6 xd5 xd4 xd3 xd2 xd1 xd0 xp3 xp2 xp1 xp0 xfb9 xfb8
 + xfb7 xfb6 xfb5 xfb4 xfb3 xfb2 xfb1 xfb0 xcb6 xcb5 xcb4 xcb3 xcb2 xcb1 xcb0 ]
@@ -61,7 +62,7 @@ Aout [ xd9 xd8 xd7 xd6 xd5 xd4 xd3 xd2 xd1 xd0 xp3 xp2 xp1 xp0 xfb9 xfb8
 * -----------------------------------------------------------------------------
 
 .control
-tran 10p 200n
+tran 10p 240n
 linearize
 let end_ns = time[length(time) - 1] * 1e9
 echo "smoke.end_ns = $&end_ns"
@@ -78,11 +79,14 @@ let dcode = (v(d0) gt 0.35) + 2*(v(d1) gt 0.35) + 4*(v(d2) gt 0.35)
 + + 64*(v(d6) gt 0.35) + 128*(v(d7) gt 0.35) + 256*(v(d8) gt 0.35)
 + + 512*(v(d9) gt 0.35)
 
-* Expected codes, edge by edge from the first edge after reset (6 ns)
+* Expected codes, edge by edge from the first edge of the running modulator
+* Ten register writes take the edges from 6 ns to 42 ns, the sequencer leaves
+* idle at 46 ns and the modulator runs from 50 ns, the filter from 54 ns.
 let frac = 39322
 let gain = 153600
 let acc = 0
-let fbi = 524288
+let fbi = 512
+let residue = 0
 let p_errors = 0
 let d_errors = 0
 let fb_errors = 0
@@ -90,7 +94,7 @@ let fb_bb_high = 0
 let fb_bb_low = 0
 let k = 0
 while k < 45
-  let edge = 6e-9 + 4e-9*k
+  let edge = 50e-9 + 4e-9*k
   let i = floor((edge + 2e-9) / 10e-12 + 0.5)
 
   let total = acc + frac
@@ -99,14 +103,15 @@ while k < 45
   let d_expected = floor((gain*(65536 - acc) + 8388608) / 16777216)
   let acc = total - 65536*carry
 
-  let fbi_round = floor((fbi + 512) / 1024)
-  if k ge 2
-    let sign = 2*((edge - 2e-9) lt 61e-9) - 1
-    let fb_expected = fbi_round - 4*sign
-    let fbi = fbi - 64*sign
+  if k ge 1
+    let sign = 2*((edge - 2e-9) lt 101e-9) - 1
+    let shaped = fbi - 4*sign + residue
+    let fbi = fbi - 0.0625*sign
   else
-    let fb_expected = fbi_round
+    let shaped = fbi + residue
   end
+  let fb_expected = floor(shaped)
+  let residue = shaped - fb_expected
 
   if pcode[$&i] ne p_expected
     let p_errors = p_errors + 1

@@ -1,0 +1,519 @@
+// -----------------------------------------------------------------------------
+// pll_sequencer.sv  Start-up, calibration and monitor sequencer
+// -----------------------------------------------------------------------------
+
+module pll_sequencer (
+    input  logic        ckr,
+    input  logic        rst,
+
+    // Fields
+    input  logic        enable,
+    input  logic        preset_start,
+    input  logic        hold,
+    input  logic        monitor_request,
+    input  logic        trim_enable,
+    input  logic [4:0]  n_int,
+    input  logic [15:0] frac,
+    input  logic [6:0]  cb_preset,
+    input  logic [19:0] fbi_preset,
+    input  logic [9:0]  alpha_field,
+    input  logic [15:0] beta_field,
+    input  logic [10:0] mu_field,
+    input  logic [10:0] mu_start,
+    input  logic [15:0] mu_cycles,
+    input  logic [2:0]  gear_top,
+    input  logic [15:0] gear_cycles,
+    input  logic [15:0] monitor_min,
+    input  logic [15:0] monitor_max,
+
+    // Loop
+    input  logic [15:0] div_count,
+    input  logic        g_limit,
+
+    // Controls
+    output logic [3:0]  state,
+    output logic [6:0]  cb,
+    output logic        force_code,
+    output logic [9:0]  forced,
+    output logic        dsm_run,
+    output logic [1:0]  modulus_select,
+    output logic        filter_run,
+    output logic        filter_load,
+    output logic [23:0] filter_load_value,
+    output logic [2:0]  gear,
+    output logic        lms_run,
+    output logic        lms_load,
+    output logic [10:0] mu_now,
+    output logic        lock_run,
+    output logic        trim_run,
+    output logic        trim_load,
+    output logic [9:0]  alpha_value,
+    output logic [15:0] beta_value,
+
+    // Status
+    output logic        cal_fail,
+    output logic [3:0]  fail_cause,
+    output logic [15:0] monitor_step,
+    output logic        monitor_done,
+    output logic        monitor_fail,
+    output logic [15:0] kdco_count
+);
+
+    // -------------------------------------------------------------------------
+    // States and timing
+    // -------------------------------------------------------------------------
+
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] SETTLE  = 4'd1;
+    localparam logic [3:0] BAND    = 4'd2;
+    localparam logic [3:0] FLL     = 4'd3;
+    localparam logic [3:0] GAIN    = 4'd4;
+    localparam logic [3:0] ACQUIRE = 4'd5;
+    localparam logic [3:0] LMS     = 4'd6;
+    localparam logic [3:0] TRACK   = 4'd7;
+    localparam logic [3:0] MONITOR = 4'd8;
+    localparam logic [3:0] HELD    = 4'd9;
+    localparam logic [3:0] FAIL    = 4'd10;
+
+    localparam logic [1:0] FRACTIONAL = 2'd0;
+    localparam logic [1:0] INTEGER    = 2'd1;
+    localparam logic [1:0] SIXTEEN    = 2'd2;
+
+    localparam logic [3:0] BAND_RAILED  = 4'd1;
+    localparam logic [3:0] THREE_HOPS   = 4'd2;
+    localparam logic [3:0] G_RAILED     = 4'd3;
+    localparam logic [3:0] FLL_OPEN     = 4'd4;
+    localparam logic [3:0] NO_GAIN      = 4'd5;
+
+    localparam logic [15:0] SETTLE_CYCLES  = 16'd50;
+    localparam logic [15:0] COUNT_SETTLE   = 16'd8;
+    localparam logic [15:0] FLL_WINDOW     = 16'd256;
+    localparam logic [15:0] GAIN_WINDOW    = 16'd384;
+    localparam logic [15:0] MONITOR_WINDOW = 16'd4096;
+    localparam logic [3:0]  FLL_WINDOWS    = 4'd15;
+
+    // alpha in 1/32 LSB from the gain counts, 32 * 0.25 MHz / (11.63 kHz per count)
+    localparam logic [15:0] ALPHA_NUMERATOR = 16'd688;
+    localparam logic [15:0] MIN_GAIN_COUNT  = 16'd8;
+
+    localparam logic [9:0] FINE_LOW     = 10'd64;
+    localparam logic [9:0] FINE_HIGH    = 10'd960;
+    localparam logic [9:0] FINE_MID     = 10'd512;
+    localparam logic [9:0] MONITOR_LOW  = 10'd256;
+    localparam logic [9:0] MONITOR_HIGH = 10'd768;
+
+    logic [15:0] timer;
+    logic [2:0]  step;
+    logic [9:0]  fine;
+    logic [15:0] count_start;
+    logic [15:0] count_first;
+    logic [6:0]  band_base;
+    logic [6:0]  band_last;
+    logic [39:0] error_last;
+    logic [1:0]  hops;
+    logic [3:0]  windows;
+    logic        returning;
+    logic        load_pending;
+    logic [23:0] load_value;
+    logic [15:0] remainder;
+    logic [15:0] quotient;
+    logic [2:0]  gear_now;
+    logic [10:0] mu_reg;
+
+    // -------------------------------------------------------------------------
+    // Counts
+    // -------------------------------------------------------------------------
+
+    logic [15:0]        counted;
+    logic [15:0]        count_length;
+    logic               count_end;
+    logic [3:0]         band_shift;
+    logic [39:0]        band_measured;
+    logic [39:0]        band_target;
+    logic               band_low;
+    logic [39:0]        band_error;
+    logic signed [16:0] fll_error;
+    logic               fll_close;
+    logic signed [7:0]  fll_clipped;
+    logic signed [17:0] fll_fine;
+    logic [15:0]        gain_count;
+    logic [16:0]        remainder_shifted;
+
+    assign counted = div_count - count_start;
+
+    always_comb begin
+        case (state)
+            BAND:    count_length = (step < 3'd4) ? 16'd128 : 16'd256;
+            FLL:     count_length = FLL_WINDOW;
+            GAIN:    count_length = GAIN_WINDOW;
+            default: count_length = MONITOR_WINDOW;
+        endcase
+    end
+    assign count_end = timer == COUNT_SETTLE + count_length;
+
+    // Band count against K * N / M at M = n_int, compared as count * M against K * N
+    assign band_shift    = (step < 3'd4) ? 4'd7 : 4'd8;
+    assign band_measured = {8'd0, 16'(counted) * 16'({11'd0, n_int}), 16'd0};
+    assign band_target   = {19'd0, n_int, frac} << band_shift;
+    assign band_low      = band_measured <= band_target;
+    assign band_error    = band_low ? band_target - band_measured : band_measured - band_target;
+
+    // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
+    assign fll_error   = $signed({1'b0, counted}) - $signed({1'b0, FLL_WINDOW});
+    assign fll_close   = fll_error >= -17'sd1 && fll_error <= 17'sd1;
+    assign fll_clipped = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
+    assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
+
+    assign gain_count        = counted - count_first;
+    assign remainder_shifted = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
+            state        <= IDLE;
+            timer        <= '0;
+            step         <= '0;
+            cb           <= 7'd64;
+            fine         <= FINE_MID;
+            count_start  <= '0;
+            count_first  <= '0;
+            band_base    <= '0;
+            band_last    <= '0;
+            error_last   <= '0;
+            hops         <= '0;
+            windows      <= '0;
+            returning    <= 1'b0;
+            load_pending <= 1'b0;
+            load_value   <= '0;
+            remainder    <= '0;
+            quotient     <= '0;
+            gear_now     <= '0;
+            mu_reg       <= '0;
+            trim_load    <= 1'b0;
+            alpha_value  <= 10'd32;
+            beta_value   <= 16'd320;
+            cal_fail     <= 1'b0;
+            fail_cause   <= '0;
+            monitor_step <= '0;
+            monitor_done <= 1'b0;
+            monitor_fail <= 1'b0;
+            kdco_count   <= '0;
+        end else begin
+            timer        <= timer + 16'd1;
+            load_pending <= 1'b0;
+            trim_load    <= 1'b0;
+            if (timer == COUNT_SETTLE)
+                count_start <= div_count;
+
+            if (!enable) begin
+                state       <= IDLE;
+                timer       <= '0;
+                cb          <= cb_preset;
+                trim_load   <= 1'b1;
+                alpha_value <= alpha_field;
+                beta_value  <= beta_field;
+            end else begin
+                case (state)
+
+                    // Start
+                    IDLE: begin
+                        timer      <= '0;
+                        step       <= '0;
+                        hops       <= '0;
+                        windows    <= '0;
+                        returning  <= 1'b0;
+                        cal_fail   <= 1'b0;
+                        fail_cause <= '0;
+                        if (preset_start) begin
+                            load_pending <= 1'b1;
+                            load_value   <= {fbi_preset, 4'd0};
+                            state        <= hold ? HELD : ACQUIRE;
+                            gear_now     <= gear_top;
+                        end else begin
+                            state <= SETTLE;
+                            cb    <= 7'd64;
+                            fine  <= FINE_MID;
+                        end
+                    end
+
+                    HELD: begin
+                        timer <= '0;
+                        if (!hold) begin
+                            load_pending <= 1'b1;
+                            load_value   <= {fbi_preset, 4'd0};
+                            state        <= ACQUIRE;
+                            gear_now     <= gear_top;
+                        end
+                    end
+
+                    SETTLE: begin
+                        if (timer == SETTLE_CYCLES - 16'd1) begin
+                            state     <= BAND;
+                            timer     <= '0;
+                            step      <= '0;
+                            band_base <= '0;
+                            cb        <= 7'd64;
+                        end
+                    end
+
+                    // Binary search of the band, then the nearer of the two bands
+                    // around the target
+                    BAND: begin
+                        if (count_end) begin
+                            timer <= '0;
+                            if (step < 3'd6) begin
+                                band_base <= band_low ? cb : band_base;
+                                cb        <= (band_low ? cb : band_base) | (7'd32 >> step);
+                                step      <= step + 3'd1;
+                            end else if (step == 3'd6) begin
+                                band_base  <= band_low ? cb : band_base;
+                                band_last  <= cb;
+                                error_last <= band_error;
+                                step       <= 3'd7;
+                                if (!band_low)
+                                    cb <= band_base;
+                                else if (cb != 7'd127)
+                                    cb <= cb + 7'd1;
+                                else begin
+                                    state   <= FLL;
+                                    fine    <= FINE_MID;
+                                    hops    <= '0;
+                                    windows <= '0;
+                                end
+                            end else begin
+                                if (band_error >= error_last)
+                                    cb <= band_last;
+                                state   <= FLL;
+                                fine    <= FINE_MID;
+                                hops    <= '0;
+                                windows <= '0;
+                            end
+                        end
+                    end
+
+                    // Fine FLL on the count of divider edges with the modulator running
+                    FLL: begin
+                        if (count_end) begin
+                            timer   <= '0;
+                            windows <= windows + 4'd1;
+                            if (fll_close) begin
+                                state <= GAIN;
+                                step  <= '0;
+                            end else if (fll_fine > 18'sd960 || fll_fine < 18'sd64) begin
+                                if ((fll_fine > 18'sd960 && cb == 7'd127) || (fll_fine < 18'sd64 && cb == 7'd0)) begin
+                                    state      <= FAIL;
+                                    fail_cause <= BAND_RAILED;
+                                end else if (hops == 2'd2) begin
+                                    state      <= FAIL;
+                                    fail_cause <= THREE_HOPS;
+                                end else begin
+                                    hops <= hops + 2'd1;
+                                    cb   <= (fll_fine > 18'sd960) ? cb + 7'd1 : cb - 7'd1;
+                                    fine <= FINE_MID;
+                                end
+                            end else
+                                fine <= fll_fine[9:0];
+                            if (windows == FLL_WINDOWS - 4'd1 && !fll_close) begin
+                                state      <= FAIL;
+                                fail_cause <= FLL_OPEN;
+                            end
+                        end
+                    end
+
+                    // Gain counts at modulus 16 at the ends of the fine bank,
+                    // then alpha = 688 / count by restoring division
+                    GAIN: begin
+                        if (step == 3'd0 && count_end) begin
+                            timer       <= '0;
+                            count_first <= counted;
+                            step        <= 3'd1;
+                        end else if (step == 3'd1 && count_end) begin
+                            timer      <= '0;
+                            kdco_count <= gain_count;
+                            remainder  <= '0;
+                            quotient   <= '0;
+                            if (gain_count < MIN_GAIN_COUNT) begin
+                                state      <= FAIL;
+                                fail_cause <= NO_GAIN;
+                            end else
+                                step <= 3'd2;
+                        end else if (step == 3'd2) begin
+                            if (remainder_shifted >= {1'b0, kdco_count}) begin
+                                remainder <= 16'(remainder_shifted - {1'b0, kdco_count});
+                                quotient  <= {quotient[14:0], 1'b1};
+                            end else begin
+                                remainder <= remainder_shifted[15:0];
+                                quotient  <= {quotient[14:0], 1'b0};
+                            end
+                            if (timer[3:0] == 4'd15)
+                                step <= 3'd3;
+                        end else if (step == 3'd3) begin
+                            trim_load    <= 1'b1;
+                            alpha_value  <= (quotient == '0) ? 10'd1 : (quotient > 16'd1023) ? 10'd1023 : quotient[9:0];
+                            beta_value   <= (quotient == '0) ? 16'd10 : (quotient > 16'd1023) ? 16'd10230 : 16'(quotient * 16'd10);
+                            load_pending <= 1'b1;
+                            load_value   <= {fine, 14'd0};
+                            state        <= ACQUIRE;
+                            gear_now     <= gear_top;
+                            timer        <= '0;
+                        end
+                    end
+
+                    // Gear steps of the loop
+                    ACQUIRE: begin
+                        if (gear_cycles == '0 || timer == gear_cycles - 16'd1) begin
+                            timer <= '0;
+                            if (gear_now > 3'd3 && gear_cycles != '0)
+                                gear_now <= 3'd3;
+                            else begin
+                                gear_now <= '0;
+                                mu_reg   <= returning ? mu_field : mu_start;
+                                state    <= returning ? TRACK : LMS;
+                            end
+                        end
+                    end
+
+                    // LMS gears, halving mu down to its field
+                    LMS: begin
+                        if (g_limit) begin
+                            state      <= FAIL;
+                            fail_cause <= G_RAILED;
+                        end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
+                            timer <= '0;
+                            if ((mu_reg >> 1) > mu_field && mu_cycles != '0)
+                                mu_reg <= mu_reg >> 1;
+                            else begin
+                                mu_reg <= mu_field;
+                                state  <= TRACK;
+                            end
+                        end
+                    end
+
+                    TRACK: begin
+                        mu_reg <= mu_field;
+                        if (g_limit) begin
+                            state      <= FAIL;
+                            fail_cause <= G_RAILED;
+                        end else if (monitor_request) begin
+                            state        <= MONITOR;
+                            step         <= '0;
+                            timer        <= '0;
+                            monitor_done <= 1'b0;
+                        end
+                    end
+
+                    // Mean fine step from two counts at modulus 16, 4096 cycles each
+                    MONITOR: begin
+                        if (step == 3'd0 && count_end) begin
+                            timer       <= '0;
+                            count_first <= counted;
+                            step        <= 3'd1;
+                        end else if (step == 3'd1 && count_end) begin
+                            monitor_step <= gain_count;
+                            monitor_done <= 1'b1;
+                            monitor_fail <= gain_count < monitor_min || gain_count > monitor_max;
+                            returning    <= 1'b1;
+                            state        <= ACQUIRE;
+                            gear_now     <= gear_top;
+                            timer        <= '0;
+                        end
+                    end
+
+                    default: begin
+                        timer    <= '0;
+                        cal_fail <= 1'b1;
+                    end
+                endcase
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Controls
+    // -------------------------------------------------------------------------
+
+    always_comb begin
+        force_code        = 1'b0;
+        forced            = fine;
+        dsm_run           = 1'b1;
+        modulus_select    = FRACTIONAL;
+        filter_run        = 1'b0;
+        filter_load       = load_pending;
+        filter_load_value = load_value;
+        gear              = gear_now;
+        lms_run           = 1'b0;
+        lms_load          = 1'b0;
+        mu_now            = mu_reg;
+        lock_run          = 1'b0;
+        trim_run          = 1'b0;
+
+        case (state)
+            IDLE: begin
+                dsm_run           = 1'b0;
+                modulus_select    = INTEGER;
+                filter_load       = 1'b1;
+                filter_load_value = {fbi_preset, 4'd0};
+                lms_load          = 1'b1;
+            end
+            HELD: begin
+                filter_load       = 1'b1;
+                filter_load_value = {fbi_preset, 4'd0};
+                lms_load          = 1'b1;
+                lock_run          = 1'b1;
+            end
+            SETTLE, BAND: begin
+                force_code        = 1'b1;
+                forced            = FINE_MID;
+                filter_load       = 1'b1;
+                filter_load_value = {FINE_MID, 14'd0};
+                dsm_run        = 1'b0;
+                modulus_select = INTEGER;
+                lms_load       = 1'b1;
+            end
+            FLL: begin
+                force_code        = 1'b1;
+                filter_load       = 1'b1;
+                filter_load_value = {fine, 14'd0};
+                lms_load          = 1'b1;
+            end
+            GAIN: begin
+                force_code     = step < 3'd2;
+                forced         = (step == 3'd0) ? FINE_LOW : FINE_HIGH;
+                dsm_run        = 1'b0;
+                modulus_select = SIXTEEN;
+                lms_load       = 1'b1;
+                if (step < 3'd3) begin
+                    filter_load       = 1'b1;
+                    filter_load_value = {fine, 14'd0};
+                end
+            end
+            ACQUIRE: begin
+                filter_run = !load_pending;
+            end
+            LMS: begin
+                filter_run = 1'b1;
+                lms_run    = 1'b1;
+                lock_run   = 1'b1;
+            end
+            TRACK: begin
+                filter_run = 1'b1;
+                lms_run    = 1'b1;
+                lock_run   = 1'b1;
+                trim_run   = trim_enable;
+            end
+            MONITOR: begin
+                force_code     = 1'b1;
+                forced         = (step == 3'd0) ? MONITOR_LOW : MONITOR_HIGH;
+                dsm_run        = 1'b0;
+                modulus_select = SIXTEEN;
+            end
+            default: begin
+                dsm_run = 1'b1;
+            end
+        endcase
+    end
+
+endmodule
