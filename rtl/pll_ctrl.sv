@@ -173,6 +173,7 @@ module pll_ctrl (
         .gear_cycles       (gear_cycles),
         .monitor_min       (monitor_min),
         .monitor_max       (monitor_max),
+        .bb                (bb_held),
         .div_count         (div_count),
         .g_limit           (g_limit),
         .state             (state),

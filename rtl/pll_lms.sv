@@ -26,6 +26,21 @@ module pll_lms (
     logic signed [35:0] g_sum;
     logic [33:0]        g_next;
     logic               railed;
+    logic [15:0]        history;
+    logic [4:0]         ones;
+    logic               informed;
+
+    // Update gate
+    // A run of equal decisions means a slipping or slewing phase, whose bb
+    // says nothing of the residue. Because a - 1/2 averages -1/(2M) over an
+    // accumulator period of M cycles, such runs would drag g, so the update
+    // is taken only while 4 to 12 of the last 16 decisions are high.
+    always_comb begin
+        ones = '0;
+        for (int i = 0; i < 16; i++)
+            ones = ones + {4'd0, history[i]};
+    end
+    assign informed = ones >= 5'd4 && ones <= 5'd12;
 
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
@@ -52,12 +67,16 @@ module pll_lms (
         if (rst) begin
             g_reg   <= 34'd5570035712;
             g_limit <= 1'b0;
-        end else if (load) begin
-            g_reg   <= {g_preset, 16'd0};
-            g_limit <= 1'b0;
-        end else if (run && !frozen) begin
-            g_reg   <= g_next;
-            g_limit <= g_limit | railed;
+            history <= 16'h5555;
+        end else begin
+            history <= {history[14:0], bb};
+            if (load) begin
+                g_reg   <= {g_preset, 16'd0};
+                g_limit <= 1'b0;
+            end else if (run && !frozen && informed) begin
+                g_reg   <= g_next;
+                g_limit <= g_limit | railed;
+            end
         end
     end
 

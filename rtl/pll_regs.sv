@@ -110,10 +110,10 @@ module pll_regs (
             beta            <= 16'd320;
             mu              <= 11'd64;
             mu_start        <= 11'd1024;
-            mu_cycles       <= 16'd128;
+            mu_cycles       <= 16'd192;
             gear_top        <= 3'd6;
             gear_cycles     <= 16'd128;
-            trim_target     <= 10'd164;
+            trim_target     <= 10'd168;
             lock_sum        <= 10'd160;
             loss_sum        <= 10'd320;
             monitor_min     <= 16'd40;

@@ -27,6 +27,7 @@ module pll_sequencer (
     input  logic [15:0] monitor_max,
 
     // Loop
+    input  logic        bb,
     input  logic [15:0] div_count,
     input  logic        g_limit,
 
@@ -92,6 +93,11 @@ module pll_sequencer (
     localparam logic [15:0] MONITOR_WINDOW = 16'd4096;
     localparam logic [3:0]  FLL_WINDOWS    = 4'd15;
 
+    // An acquire gear is left once bb changed sign at least 6 times in the
+    // last 32 cycles, which a slipping phase never shows, or after eight
+    // times its length.
+    localparam logic [4:0]  CAPTURE_TOGGLES = 5'd6;
+
     // alpha in 1/32 LSB from the gain counts, 32 * 0.25 MHz / (11.63 kHz per count)
     localparam logic [15:0] ALPHA_NUMERATOR = 16'd688;
     localparam logic [15:0] MIN_GAIN_COUNT  = 16'd8;
@@ -119,6 +125,10 @@ module pll_sequencer (
     logic [15:0] quotient;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
+    logic        bb_last;
+    logic [4:0]  toggles;
+    logic        captured;
+    logic        first_gear;
 
     // -------------------------------------------------------------------------
     // Counts
@@ -192,6 +202,10 @@ module pll_sequencer (
             quotient     <= '0;
             gear_now     <= '0;
             mu_reg       <= '0;
+            bb_last      <= 1'b0;
+            toggles      <= '0;
+            captured     <= 1'b0;
+            first_gear   <= 1'b0;
             trim_load    <= 1'b0;
             alpha_value  <= 10'd32;
             beta_value   <= 16'd320;
@@ -205,6 +219,14 @@ module pll_sequencer (
             timer        <= timer + 16'd1;
             load_pending <= 1'b0;
             trim_load    <= 1'b0;
+            bb_last      <= bb;
+
+            // Sign changes of bb over 32-cycle blocks
+            if (timer[4:0] == 5'd31) begin
+                captured <= toggles + {4'd0, bb != bb_last} >= CAPTURE_TOGGLES;
+                toggles  <= '0;
+            end else
+                toggles <= toggles + {4'd0, bb != bb_last};
             if (timer == COUNT_SETTLE)
                 count_start <= div_count;
 
@@ -364,26 +386,32 @@ module pll_sequencer (
 
                     // Gear steps of the loop
                     ACQUIRE: begin
-                        if (gear_cycles == '0 || timer == gear_cycles - 16'd1) begin
-                            timer <= '0;
+                        if (gear_cycles == '0 || (timer >= gear_cycles - 16'd1 && timer[4:0] == 5'd31
+                                                  && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
+                            timer    <= '0;
+                            captured <= 1'b0;
                             if (gear_now > 3'd3 && gear_cycles != '0)
                                 gear_now <= 3'd3;
                             else begin
-                                gear_now <= '0;
-                                mu_reg   <= returning ? mu_field : mu_start;
-                                state    <= returning ? TRACK : LMS;
+                                gear_now   <= '0;
+                                mu_reg     <= returning ? mu_field : mu_start;
+                                state      <= returning ? TRACK : LMS;
+                                first_gear <= 1'b1;
                             end
                         end
                     end
 
-                    // LMS gears, halving mu down to its field
+                    // LMS gears, halving mu down to its field, the first gear twice as long
                     LMS: begin
                         if (g_limit) begin
                             state      <= FAIL;
                             fail_cause <= G_RAILED;
                         end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
-                            timer <= '0;
-                            if ((mu_reg >> 1) > mu_field && mu_cycles != '0)
+                            timer      <= '0;
+                            first_gear <= 1'b0;
+                            if (first_gear && mu_cycles != '0)
+                                mu_reg <= mu_reg;
+                            else if ((mu_reg >> 1) > mu_field && mu_cycles != '0)
                                 mu_reg <= mu_reg >> 1;
                             else begin
                                 mu_reg <= mu_field;

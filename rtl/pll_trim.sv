@@ -18,14 +18,15 @@ module pll_trim (
 
     // Over a window of W cycles r1 = 1 - 2T/W, with T the sign changes of bb.
     // Few changes mean a high r1 and a loop slower than the target, so alpha
-    // rises. Each step is 1/16 of the gain, and beta follows in proportion.
+    // rises. Each step is 1/16 of the gain, beta follows in proportion, and
+    // nothing changes within 1/16 of the target.
     logic [10:0] band;
     logic        slow;
     logic        fast;
     logic [9:0]  alpha_step;
     logic [15:0] beta_step;
 
-    assign band       = {4'd0, target[9:3]};
+    assign band       = {5'd0, target[9:4]};
     assign slow       = transitions + band < {1'b0, target};
     assign fast       = transitions > {1'b0, target} + band;
     assign alpha_step = (alpha[9:4] == '0) ? 10'd1 : {4'd0, alpha[9:4]};

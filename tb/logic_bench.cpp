@@ -10,6 +10,7 @@
 #include <cstdarg>
 #include <cstdint>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <ctime>
 #include <map>
@@ -104,7 +105,7 @@ struct Setup {
     double      g_cold      = 0;       // absolute preset in codes for a cold start, 0 for tt's
     int         mu          = 64;
     int         mu_start    = 1024;
-    int         mu_cycles   = 128;
+    int         mu_cycles   = 192;
     int         gear_top    = 6;
     int         gear_cycles = 128;
     double      alpha       = 1.0;     // fine LSB, preset start only
@@ -192,9 +193,6 @@ public:
         for (int j = 0; j < setup_.cycles; j++) {
             double t_j = j * T_REF;
 
-            if (j == setup_.monitor_at)
-                write(CONTROL, control() | 0x8);
-
             // ckr falls with the reference edge, taking the retimed bb
             advance(t_j);
             phase_ -= f_now_ * setup_.corner.ring_noise * setup_.noise_scale * gaussian();
@@ -229,10 +227,17 @@ public:
             cycle.a_used = a_at_rise;
             cycle.bb     = bb;
 
-            // ckr rises and the logic loads its codes
+            // ckr rises and the logic loads its codes, with the monitor
+            // request written on this edge when due
+            if (j == setup_.monitor_at) {
+                dut_->bus_write      = 1;
+                dut_->bus_address    = CONTROL;
+                dut_->bus_write_data = control() | 0x8;
+            }
             a_at_rise = dut_->a;
             dut_->ckr = 1;
             dut_->eval();
+            dut_->bus_write = 0;
             f_now_ = frequency(j);
             dut_->bb = bb;
             dut_->eval();
@@ -247,6 +252,7 @@ public:
             cycle.alpha    = dut_->alpha_now;
             result.cycles.push_back(cycle);
         }
+        dump(result);
         result.monitor_step = read(MONITOR_STEP);
         result.kdco_count   = read(KDCO_COUNT);
         result.status       = read(STATUS);
@@ -255,6 +261,20 @@ public:
     }
 
 private:
+    // Every 64th cycle of the case named by LOGIC_TRACE, for debugging a case
+    void dump(const Result& result) const {
+        const char* name = std::getenv("LOGIC_TRACE");
+        if (!name || setup_.name != name)
+            return;
+        const auto& c = result.cycles;
+        for (size_t j = 64; j < c.size(); j += 64) {
+            double f = (c[j].phase - c[j - 64].phase) / (64 * T_REF);
+            std::printf("trace %6zu state %2d cb %3d fb %4d g %7.2f alpha %4d lock %d ppm %9.1f skew %7.2f ps\n",
+                        j, c[j].state, c[j].cb, c[j].fb, c[j].g, c[j].alpha, c[j].lock,
+                        (f / result.f_target - 1) * 1e6, c[j].skew * 1e12);
+        }
+    }
+
     int control() const {
         return 0x1 | (setup_.cold ? 0 : 0x2) | (setup_.hold ? 0x4 : 0) | (setup_.trim ? 0x10 : 0);
     }
@@ -653,7 +673,7 @@ void check_monitor(Setup setup) {
     int    cb     = c[setup.monitor_at - 1].cb;
     double step   = result.table.gain(cb, 256, 768);
     double read   = result.monitor_step * 16 * F_REF / (4096.0 * 512.0);
-    report(was_locked && low && relock >= 0 && std::fabs(g_after / g_before - 1.0) <= 0.005,
+    report(was_locked && back >= 0 && low && relock >= 0 && std::fabs(g_after / g_before - 1.0) <= 0.005,
            setup.name + " monitor",
            format("lock before %d, low until relock %d, back in acquire after %.2f us, relock %.2f us "
                   "after return, %.1f ppm 4 us after return, mean g %.3f before and %.3f after (%.3f %%)",
