@@ -77,8 +77,6 @@ module pll_ctrl (
     logic        g_limit;
     logic        lock_run;
     logic        lock_lost;
-    logic        window_done;
-    logic [10:0] transitions;
     logic        trim_run;
     logic        trim_load;
     logic [9:0]  alpha_value;
@@ -175,6 +173,7 @@ module pll_ctrl (
         .monitor_max       (monitor_max),
         .bb                (bb_held),
         .div_count         (div_count),
+        .g                 (g),
         .g_limit           (g_limit),
         .state             (state),
         .cb                (cb),
@@ -268,9 +267,7 @@ module pll_ctrl (
         .lock_sum    (lock_sum),
         .loss_sum    (loss_sum),
         .lock        (lock),
-        .lock_lost   (lock_lost),
-        .window_done (window_done),
-        .transitions (transitions)
+        .lock_lost   (lock_lost)
     );
 
     pll_trim trim (
@@ -280,8 +277,7 @@ module pll_ctrl (
         .alpha_load  (alpha_value),
         .beta_load   (beta_value),
         .run         (trim_run),
-        .window_done (window_done),
-        .transitions (transitions),
+        .bb          (bb_held),
         .target      (trim_target),
         .alpha       (alpha_now),
         .beta        (beta_now)

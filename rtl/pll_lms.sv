@@ -45,8 +45,15 @@ module pll_lms (
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
 
-    // Step mu * 2^-8 * (a - 1/2) in units of 2^-24 code
-    assign centred = $signed({1'b0, a_late}) - 17'sd32768;
+    // Step mu * 2^-8 * (a - mean a) in units of 2^-24 code
+    // The mean of a over an accumulator period of M cycles is 1/2 - 1/(2M),
+    // so it is tracked with a time constant of 256 cycles instead of taken
+    // as 1/2.
+    logic [23:0]        a_mean;
+    logic signed [24:0] a_error;
+
+    assign a_error = $signed({1'b0, a_late, 8'd0}) - $signed({1'b0, a_mean});
+    assign centred = 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})));
     assign step    = $signed({1'b0, mu}) * centred;
     assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step)
                         : $signed({2'b00, g_reg}) - 36'(step);
@@ -68,8 +75,10 @@ module pll_lms (
             g_reg   <= 34'd5570035712;
             g_limit <= 1'b0;
             history <= 16'h5555;
+            a_mean  <= 24'h800000;
         end else begin
             history <= {history[14:0], bb};
+            a_mean  <= 24'($signed({1'b0, a_mean}) + (a_error >>> 8));
             if (load) begin
                 g_reg   <= {g_preset, 16'd0};
                 g_limit <= 1'b0;

@@ -13,9 +13,7 @@ module pll_lock (
     input  logic [9:0]  lock_sum,
     input  logic [9:0]  loss_sum,
     output logic        lock,
-    output logic        lock_lost,
-    output logic        window_done,
-    output logic [10:0] transitions
+    output logic        lock_lost
 );
 
     // Windows of 1024 cycles, slip checks every 256
@@ -68,8 +66,6 @@ module pll_lock (
             slipped     <= 1'b0;
             lock        <= 1'b0;
             lock_lost   <= 1'b0;
-            window_done <= 1'b0;
-            transitions <= '0;
         end else if (!run) begin
             cycle       <= '0;
             sum         <= '0;
@@ -79,18 +75,14 @@ module pll_lock (
             count_start <= div_count;
             slipped     <= 1'b0;
             lock        <= 1'b0;
-            window_done <= 1'b0;
         end else begin
             cycle       <= cycle + 1'b1;
             bb_last     <= bb;
-            window_done <= 1'b0;
 
             if (cycle[7:0] == 8'hFF)
                 count_start <= div_count;
 
             if (cycle == '1) begin
-                window_done <= 1'b1;
-                transitions <= toggles_next;
                 sum         <= '0;
                 toggles     <= '0;
                 slipped     <= 1'b0;

@@ -113,9 +113,9 @@ module pll_regs (
             mu_cycles       <= 16'd192;
             gear_top        <= 3'd6;
             gear_cycles     <= 16'd128;
-            trim_target     <= 10'd168;
+            trim_target     <= 10'd416;
             lock_sum        <= 10'd160;
-            loss_sum        <= 10'd320;
+            loss_sum        <= 10'd192;
             monitor_min     <= 16'd40;
             monitor_max     <= 16'd200;
         end else begin

@@ -29,6 +29,7 @@ module pll_sequencer (
     // Loop
     input  logic        bb,
     input  logic [15:0] div_count,
+    input  logic [17:0] g,
     input  logic        g_limit,
 
     // Controls
@@ -98,6 +99,10 @@ module pll_sequencer (
     // times its length.
     localparam logic [4:0]  CAPTURE_TOGGLES = 5'd6;
 
+    // An LMS gear is repeated, up to three times, while g still moves by more
+    // than 16 codes over it, which it does only far from its final value.
+    localparam logic [17:0] G_MOVING = 18'd4096;
+
     // alpha in 1/32 LSB from the gain counts, 32 * 0.25 MHz / (11.63 kHz per count)
     localparam logic [15:0] ALPHA_NUMERATOR = 16'd688;
     localparam logic [15:0] MIN_GAIN_COUNT  = 16'd8;
@@ -128,7 +133,9 @@ module pll_sequencer (
     logic        bb_last;
     logic [4:0]  toggles;
     logic        captured;
-    logic        first_gear;
+    logic [17:0] g_start;
+    logic [1:0]  repeats;
+    logic [17:0] g_moved;
 
     // -------------------------------------------------------------------------
     // Counts
@@ -175,6 +182,7 @@ module pll_sequencer (
     assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
 
     assign gain_count        = counted - count_first;
+    assign g_moved           = (g > g_start) ? g - g_start : g_start - g;
     assign remainder_shifted = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
 
     // -------------------------------------------------------------------------
@@ -205,7 +213,8 @@ module pll_sequencer (
             bb_last      <= 1'b0;
             toggles      <= '0;
             captured     <= 1'b0;
-            first_gear   <= 1'b0;
+            g_start      <= '0;
+            repeats      <= '0;
             trim_load    <= 1'b0;
             alpha_value  <= 10'd32;
             beta_value   <= 16'd320;
@@ -396,24 +405,26 @@ module pll_sequencer (
                                 gear_now   <= '0;
                                 mu_reg     <= returning ? mu_field : mu_start;
                                 state      <= returning ? TRACK : LMS;
-                                first_gear <= 1'b1;
+                                g_start    <= g;
+                                repeats    <= '0;
                             end
                         end
                     end
 
-                    // LMS gears, halving mu down to its field, the first gear twice as long
+                    // LMS gears, halving mu down to its field
                     LMS: begin
                         if (g_limit) begin
                             state      <= FAIL;
                             fail_cause <= G_RAILED;
                         end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
-                            timer      <= '0;
-                            first_gear <= 1'b0;
-                            if (first_gear && mu_cycles != '0)
-                                mu_reg <= mu_reg;
-                            else if ((mu_reg >> 1) > mu_field && mu_cycles != '0)
-                                mu_reg <= mu_reg >> 1;
-                            else begin
+                            timer   <= '0;
+                            g_start <= g;
+                            if (g_moved > G_MOVING && repeats != 2'd3 && mu_cycles != '0)
+                                repeats <= repeats + 2'd1;
+                            else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
+                                mu_reg  <= mu_reg >> 1;
+                                repeats <= '0;
+                            end else begin
                                 mu_reg <= mu_field;
                                 state  <= TRACK;
                             end

@@ -125,6 +125,7 @@ struct Cycle {
     double skew;      // DTC edge minus the nearest divider edge
     double cancel;    // DTC delay plus the divider's lead on the ideal edge, preset starts
     double phase;     // DCO phase at the reference edge, cycles
+    double kick;      // ring noise added to the DCO edge time this cycle
     double g;
     int    a_used;
     int    p;
@@ -195,8 +196,10 @@ public:
 
             // ckr falls with the reference edge, taking the retimed bb
             advance(t_j);
-            phase_ -= f_now_ * setup_.corner.ring_noise * setup_.noise_scale * gaussian();
+            double kick = setup_.corner.ring_noise * setup_.noise_scale * gaussian();
+            phase_ -= f_now_ * kick;
             Cycle cycle{};
+            cycle.kick  = kick;
             cycle.phase = phase_;
             dut_->ckr = 0;
             dut_->eval();
@@ -501,6 +504,63 @@ double bandwidth(const Result& result, int from, double* sigma_out = nullptr, do
     return 1.6 * f_c;
 }
 
+// Mean square of Σ(2bb - 1) over 64-cycle blocks, divided by 64
+double spread(const Result& result, int from) {
+    double total = 0;
+    int    blocks = 0;
+    for (size_t start = from; start + 64 <= result.cycles.size(); start += 64, blocks++) {
+        int sum = 0;
+        for (int k = 0; k < 64; k++)
+            sum += result.cycles[start + k].bb ? 1 : -1;
+        total += sum * sum;
+    }
+    return total / blocks / 64;
+}
+
+// Closed-loop transfer from the ring's own noise. The kicks n(j) are white,
+// and the DCO's time increments follow them through the error transfer
+// 1 - H, so H = 1 - <dX N*> / <|N|^2>, averaged over Hann-windowed segments.
+// f_3dB is where |H| last falls through 0.707, interpolated in log frequency.
+double measured_bandwidth(const Result& result, int from, double* peak = nullptr) {
+    const double tones[] = {0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 10e6, 12e6, 16e6};
+    constexpr int TONES   = 12;
+    constexpr int SEGMENT = 2048;
+    const auto&   c       = result.cycles;
+    double        h[TONES];
+    double        top     = 0;
+    for (int i = 0; i < TONES; i++) {
+        double cross_re = 0, cross_im = 0, power = 0;
+        for (size_t start = from; start + SEGMENT <= c.size(); start += SEGMENT) {
+            double x_re = 0, x_im = 0, n_re = 0, n_im = 0;
+            for (int k = 0; k < SEGMENT; k++) {
+                size_t j    = start + k;
+                double step = T_REF - (c[j].phase - c[j - 1].phase) / result.f_target;
+                double hann = 0.5 - 0.5 * std::cos(2 * M_PI * k / SEGMENT);
+                double w    = 2 * M_PI * tones[i] * k * T_REF;
+                x_re += hann * step * std::cos(w);
+                x_im -= hann * step * std::sin(w);
+                n_re += hann * c[j].kick * std::cos(w);
+                n_im -= hann * c[j].kick * std::sin(w);
+            }
+            cross_re += x_re * n_re + x_im * n_im;
+            cross_im += x_im * n_re - x_re * n_im;
+            power += n_re * n_re + n_im * n_im;
+        }
+        h[i] = std::hypot(1.0 - cross_re / power, -cross_im / power);
+        top  = std::max(top, h[i]);
+        if (std::getenv("LOGIC_TONES"))
+            std::printf("tone %.1f MHz |H| %.3f\n", tones[i] / 1e6, h[i]);
+    }
+    if (peak)
+        *peak = top;
+    for (int i = TONES - 1; i > 0; i--)
+        if (h[i] < M_SQRT1_2 && h[i - 1] >= M_SQRT1_2) {
+            double u = (h[i - 1] - M_SQRT1_2) / (h[i - 1] - h[i]);
+            return std::exp(std::log(tones[i - 1]) + u * (std::log(tones[i]) - std::log(tones[i - 1])));
+        }
+    return h[0] < M_SQRT1_2 ? 0 : INFINITY;
+}
+
 // -----------------------------------------------------------------------------
 // Preset-start cases
 // -----------------------------------------------------------------------------
@@ -716,33 +776,56 @@ void check_steady(Setup setup, int from) {
     report(locked >= 0 && locked <= from && drops == 0 && !(result.status & 0x200),
            setup.name + " no false loss of lock",
            format("lock at %.2f us, %d cycles low over %.0f us after %.0f us, sigma_t %.2f ps, r1 %.3f, "
-                  "f_3dB %.2f MHz", locked * T_REF * 1e6, drops, (setup.cycles - from) * T_REF * 1e6,
+                  "f_3dB %.2f MHz estimated", locked * T_REF * 1e6, drops, (setup.cycles - from) * T_REF * 1e6,
                   from * T_REF * 1e6, sigma * 1e12, r1, f3 / 1e6));
+
+    // Window sums for the lock thresholds, every 1024-cycle window from every 64th cycle
+    double square = 0, largest = 0;
+    int    windows = 0;
+    for (int start = from; start + 1024 <= setup.cycles; start += 64, windows++) {
+        int sum = 0;
+        for (int k = 0; k < 1024; k++)
+            sum += result.cycles[start + k].bb ? 1 : -1;
+        square += double(sum) * sum;
+        largest = std::max(largest, std::fabs(double(sum)));
+    }
+    double rms = std::sqrt(square / windows);
+    std::printf("lock statistics %s: |sum| over 1024 cycles rms %.1f, largest %.0f in %d windows, "
+                "Gaussian P(|sum| > 160) %.2g, P(|sum| > 192) %.2g\n", setup.name.c_str(), rms, largest,
+                windows, std::erfc(160 / (rms * M_SQRT2)), std::erfc(192 / (rms * M_SQRT2)));
 }
 
-void check_bandwidth(Setup setup) {
+void check_bandwidth(Setup setup, int from) {
     Result result = Loop(setup).run();
     double sigma = 0, r1 = 0;
-    double f3    = bandwidth(result, setup.cycles - 8192, &sigma, &r1);
+    double estimate = bandwidth(result, from, &sigma, &r1);
+    double peak     = 0;
+    double f3       = measured_bandwidth(result, from, &peak);
     report(f3 >= 2e6 && f3 <= 10e6 && result.cycles.back().lock, setup.name + " trimmed bandwidth",
-           format("f_3dB %.2f MHz, alpha %.3f LSB, sigma_t %.2f ps, r1 %.3f, lock %d", f3 / 1e6,
+           format("f_3dB %.2f MHz measured, %.2f MHz estimated, peak %.2f dB, alpha %.3f LSB, "
+                  "sigma_t %.2f ps, r1 %.3f, lock %d", f3 / 1e6, estimate / 1e6, 20 * std::log10(peak),
                   result.cycles.back().alpha / 32.0, sigma * 1e12, r1, result.cycles.back().lock));
 }
 
 // Open trim sweep for choosing the r1 target: prints r1 and f_3dB by alpha
 void sweep() {
     for (double noise : {0.5, 1.0, 2.0}) {
-        for (double alpha : {0.25, 0.5, 1.0, 2.0, 4.0}) {
+        for (double alpha : {0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0}) {
             Setup setup = preset("sweep", 25, 39322, 1.0, 64, 12000);
             setup.alpha       = alpha;
             setup.beta        = alpha * 10.0 / 512.0;
             setup.noise_scale = noise;
             setup.fb_offset   = 0;
+            setup.cycles      = 4000 + 49152;
             Result result = Loop(setup).run();
             double sigma = 0, r1 = 0;
             double f3    = bandwidth(result, 4000, &sigma, &r1);
-            std::printf("sweep noise %.2f alpha %.2f: r1 %.3f, sigma_t %.2f ps, f_3dB %.2f MHz\n",
-                        noise, alpha, r1, sigma * 1e12, f3 / 1e6);
+            double peak  = 0;
+            double f3m   = measured_bandwidth(result, 4000, &peak);
+            std::printf("sweep noise %.2f alpha %.2f: r1 %.3f, spread %.2f, sigma_t %.2f ps, f_3dB %.2f MHz estimated, "
+                        "%.2f MHz measured, peak %.2f dB\n",
+                        noise, alpha, r1, spread(result, 4000), sigma * 1e12, f3 / 1e6, f3m / 1e6,
+                        20 * std::log10(peak));
         }
     }
 }
@@ -841,22 +924,23 @@ int main(int argc, char** argv) {
         check_jump(setup);
     }
 
-    // 100 us in lock at the noisiest corner
-    {
+    // 100 us in lock at the noisiest corner, and with its noise 6 dB up
+    for (double noise : {1.0, 2.0}) {
         Setup setup;
-        setup.name   = "ss N=25.6";
-        setup.corner = SS;
-        setup.cycles = 8000 + 25000;
+        setup.name        = format("ss noise x%.1f N=25.6", noise);
+        setup.corner      = SS;
+        setup.noise_scale = noise;
+        setup.cycles      = 8000 + 25000;
         check_steady(setup, 8000);
     }
 
-    // Ring noise 6 dB either side of nominal
-    for (double noise : {0.5, 2.0}) {
+    // Ring noise 6 dB either side of nominal, trimmed from a cold start
+    for (double noise : {0.5, 1.0, 2.0}) {
         Setup setup;
         setup.name        = format("tt noise x%.1f", noise);
         setup.noise_scale = noise;
-        setup.cycles      = 40000;
-        check_bandwidth(setup);
+        setup.cycles      = 28000 + 49152;
+        check_bandwidth(setup, 28000);
     }
 
     std::printf("bench CPU time %.1f s\n", double(std::clock() - started) / CLOCKS_PER_SEC);

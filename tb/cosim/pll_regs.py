@@ -58,9 +58,9 @@ FIELDS = {field.name: field for field in [
     _field("mu_cycles",    0x0C, 16, unit="cycles", reset=192),
     _field("gear_top",     0x0D, 3, reset=6),
     _field("gear_cycles",  0x0E, 16, unit="cycles", reset=128),
-    _field("trim_target",  0x0F, 10, unit="sign changes", reset=168),
+    _field("trim_target",  0x0F, 10, unit="mean square", reset=416),
     _field("lock_sum",     0x10, 10, reset=160),
-    _field("loss_sum",     0x11, 10, reset=320),
+    _field("loss_sum",     0x11, 10, reset=192),
     _field("monitor_min",  0x12, 16, unit="monitor step", reset=40),
     _field("monitor_max",  0x13, 16, unit="monitor step", reset=200),
 ]}
