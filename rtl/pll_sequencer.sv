@@ -94,14 +94,12 @@ module pll_sequencer (
     localparam logic [15:0] MONITOR_WINDOW = 16'd4096;
     localparam logic [3:0]  FLL_WINDOWS    = 4'd15;
 
-    // An acquire gear is left once bb changed sign at least 6 times in the
-    // last 32 cycles, which a slipping phase never shows, or after eight
-    // times its length.
-    localparam logic [4:0]  CAPTURE_TOGGLES = 5'd6;
-
-    // An LMS gear is repeated, up to three times, while g still moves by more
-    // than 16 codes over it, which it does only far from its final value.
-    localparam logic [17:0] G_MOVING = 18'd4096;
+    // An acquire gear is left once 16 to 48 of the last 64 decisions were
+    // high, which a slipping phase never shows, or after eight times its
+    // length. A count of sign changes fails here while a large DTC gain
+    // error turns bb into long runs.
+    localparam logic [6:0] CAPTURE_LOW  = 7'd16;
+    localparam logic [6:0] CAPTURE_HIGH = 7'd48;
 
     // alpha in 1/32 LSB from the gain counts, 32 * 0.25 MHz / (11.63 kHz per count)
     localparam logic [15:0] ALPHA_NUMERATOR = 16'd688;
@@ -130,8 +128,7 @@ module pll_sequencer (
     logic [15:0] quotient;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
-    logic        bb_last;
-    logic [4:0]  toggles;
+    logic [6:0]  ones;
     logic        captured;
     logic [17:0] g_start;
     logic [1:0]  repeats;
@@ -210,8 +207,7 @@ module pll_sequencer (
             quotient     <= '0;
             gear_now     <= '0;
             mu_reg       <= '0;
-            bb_last      <= 1'b0;
-            toggles      <= '0;
+            ones         <= '0;
             captured     <= 1'b0;
             g_start      <= '0;
             repeats      <= '0;
@@ -228,14 +224,13 @@ module pll_sequencer (
             timer        <= timer + 16'd1;
             load_pending <= 1'b0;
             trim_load    <= 1'b0;
-            bb_last      <= bb;
 
-            // Sign changes of bb over 32-cycle blocks
-            if (timer[4:0] == 5'd31) begin
-                captured <= toggles + {4'd0, bb != bb_last} >= CAPTURE_TOGGLES;
-                toggles  <= '0;
+            // High decisions over 64-cycle blocks
+            if (timer[5:0] == 6'd63) begin
+                captured <= ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
+                ones     <= '0;
             end else
-                toggles <= toggles + {4'd0, bb != bb_last};
+                ones <= ones + {6'd0, bb};
             if (timer == COUNT_SETTLE)
                 count_start <= div_count;
 
@@ -395,7 +390,7 @@ module pll_sequencer (
 
                     // Gear steps of the loop
                     ACQUIRE: begin
-                        if (gear_cycles == '0 || (timer >= gear_cycles - 16'd1 && timer[4:0] == 5'd31
+                        if (gear_cycles == '0 || (timer >= gear_cycles - 16'd1 && timer[5:0] == 6'd63
                                                   && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
                             timer    <= '0;
                             captured <= 1'b0;
@@ -412,6 +407,9 @@ module pll_sequencer (
                     end
 
                     // LMS gears, halving mu down to its field
+                    // A gear is repeated, up to three times, while g still
+                    // moves by more than mu/64 codes over it, about 1.5 times
+                    // the spread of its dither once converged.
                     LMS: begin
                         if (g_limit) begin
                             state      <= FAIL;
@@ -419,7 +417,7 @@ module pll_sequencer (
                         end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
                             timer   <= '0;
                             g_start <= g;
-                            if (g_moved > G_MOVING && repeats != 2'd3 && mu_cycles != '0)
+                            if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 2'd3 && mu_cycles != '0)
                                 repeats <= repeats + 2'd1;
                             else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
                                 mu_reg  <= mu_reg >> 1;

@@ -838,6 +838,19 @@ void sweep() {
 
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
+    if (argc > 1 && std::strcmp(argv[1], "bias") == 0) {
+        for (double noise : {0.0, 0.5, 1.0, 2.0}) {
+            for (int frac : {1024, 39322}) {
+                Setup setup = preset(format("bias %d", frac), 25, frac, 1.0, 16, 40000);
+                setup.noise_scale = noise;
+                Result result = Loop(setup).run();
+                std::printf("bias noise %.1f frac %d: mean g %.3f against %.3f (%.3f %%)\n", noise, frac,
+                            mean_g(result, 20000, 20000), result.g_true,
+                            (mean_g(result, 20000, 20000) / result.g_true - 1) * 100);
+            }
+        }
+        return 0;
+    }
     if (argc > 1 && std::strcmp(argv[1], "sweep") == 0) {
         sweep();
         return 0;
