@@ -77,6 +77,7 @@ module pll_ctrl (
     logic        g_limit;
     logic        lock_run;
     logic        lock_lost;
+    logic        window_bad;
     logic        trim_run;
     logic        trim_load;
     logic [9:0]  alpha_value;
@@ -175,6 +176,7 @@ module pll_ctrl (
         .div_count         (div_count),
         .g                 (g),
         .g_limit           (g_limit),
+        .window_bad        (window_bad),
         .state             (state),
         .cb                (cb),
         .force_code        (force_code),
@@ -267,7 +269,8 @@ module pll_ctrl (
         .lock_sum    (lock_sum),
         .loss_sum    (loss_sum),
         .lock        (lock),
-        .lock_lost   (lock_lost)
+        .lock_lost   (lock_lost),
+        .window_bad  (window_bad)
     );
 
     pll_trim trim (

@@ -21,43 +21,43 @@ module pll_filter (
     localparam logic [23:0] FBI_MAX = '1;
 
     logic [13:0]        residue;
-    logic [24:0]        kp;
-    logic [21:0]        ki;
-    logic signed [26:0] target;
-    logic signed [26:0] shaped;
+    logic [25:0]        kp;
+    logic [22:0]        ki;
+    logic signed [27:0] target;
+    logic signed [27:0] shaped;
     logic signed [25:0] fbi_sum;
     logic [23:0]        fbi_next;
     logic [9:0]         fb_next;
     logic [13:0]        residue_next;
 
     // Gains in 10.14, shifted by the gear
-    assign kp = {15'd0, alpha} << (4'd9 + {1'b0, gear});
-    assign ki = {6'd0, beta} << gear;
+    assign kp = {16'd0, alpha} << (5'd9 + {2'b00, gear});
+    assign ki = {7'd0, beta} << gear;
 
     // bb high means the DCO leads, so both paths step down.
     always_comb begin
         if (!run)
-            target = $signed({3'b000, fbi});
+            target = $signed({4'b0000, fbi});
         else if (bb)
-            target = $signed({3'b000, fbi}) - $signed({2'b00, kp});
+            target = $signed({4'b0000, fbi}) - $signed({2'b00, kp});
         else
-            target = $signed({3'b000, fbi}) + $signed({2'b00, kp});
+            target = $signed({4'b0000, fbi}) + $signed({2'b00, kp});
     end
 
-    assign fbi_sum = bb ? $signed({2'b00, fbi}) - $signed({4'd0, ki})
-                        : $signed({2'b00, fbi}) + $signed({4'd0, ki});
+    assign fbi_sum = bb ? $signed({2'b00, fbi}) - $signed({3'd0, ki})
+                        : $signed({2'b00, fbi}) + $signed({3'd0, ki});
     assign fbi_next = fbi_sum[25] ? 24'd0 : (fbi_sum[24] ? FBI_MAX : fbi_sum[23:0]);
 
     // First-order delta-sigma on the fine code
     // The fraction below one fine LSB is carried into the next cycle, so the
     // 10-bit code averages to the 10.14 value.
-    assign shaped = target + $signed({13'd0, residue});
+    assign shaped = target + $signed({14'd0, residue});
 
     always_comb begin
-        if (shaped < 27'sd0) begin
+        if (shaped < 28'sd0) begin
             fb_next      = 10'd0;
             residue_next = '0;
-        end else if (shaped >= 27'sd16777216) begin
+        end else if (shaped >= 28'sd16777216) begin
             fb_next      = 10'd1023;
             residue_next = '0;
         end else begin

@@ -13,7 +13,8 @@ module pll_lock (
     input  logic [9:0]  lock_sum,
     input  logic [9:0]  loss_sum,
     output logic        lock,
-    output logic        lock_lost
+    output logic        lock_lost,
+    output logic        window_bad
 );
 
     // Windows of 1024 cycles, slip checks every 256
@@ -66,7 +67,9 @@ module pll_lock (
             slipped     <= 1'b0;
             lock        <= 1'b0;
             lock_lost   <= 1'b0;
+            window_bad  <= 1'b0;
         end else if (!run) begin
+            window_bad  <= 1'b0;
             cycle       <= '0;
             sum         <= '0;
             toggles     <= '0;
@@ -78,6 +81,7 @@ module pll_lock (
         end else begin
             cycle       <= cycle + 1'b1;
             bb_last     <= bb;
+            window_bad  <= slip_now || (cycle == '1 && (bad || slipped));
 
             if (cycle[7:0] == 8'hFF)
                 count_start <= div_count;

@@ -111,7 +111,7 @@ module pll_regs (
             mu              <= 11'd64;
             mu_start        <= 11'd1024;
             mu_cycles       <= 16'd192;
-            gear_top        <= 3'd6;
+            gear_top        <= 3'd7;
             gear_cycles     <= 16'd128;
             trim_target     <= 10'd416;
             lock_sum        <= 10'd160;

@@ -31,6 +31,7 @@ module pll_sequencer (
     input  logic [15:0] div_count,
     input  logic [17:0] g,
     input  logic        g_limit,
+    input  logic        window_bad,
 
     // Controls
     output logic [3:0]  state,
@@ -94,10 +95,10 @@ module pll_sequencer (
     localparam logic [15:0] MONITOR_WINDOW = 16'd4096;
     localparam logic [3:0]  FLL_WINDOWS    = 4'd15;
 
-    // An acquire gear is left once 16 to 48 of the last 64 decisions were
-    // high, which a slipping phase never shows, or after eight times its
-    // length. A count of sign changes fails here while a large DTC gain
-    // error turns bb into long runs.
+    // An acquire gear is left once 16 to 48 decisions were high in each of
+    // the last two 64-cycle blocks, which a slipping phase shows at most once
+    // as it passes zero, or after eight times its length. A count of sign
+    // changes fails here while a large DTC gain error turns bb into long runs.
     localparam logic [6:0] CAPTURE_LOW  = 7'd16;
     localparam logic [6:0] CAPTURE_HIGH = 7'd48;
 
@@ -129,6 +130,7 @@ module pll_sequencer (
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
     logic [6:0]  ones;
+    logic        balanced;
     logic        captured;
     logic [17:0] g_start;
     logic [1:0]  repeats;
@@ -208,6 +210,7 @@ module pll_sequencer (
             gear_now     <= '0;
             mu_reg       <= '0;
             ones         <= '0;
+            balanced     <= 1'b0;
             captured     <= 1'b0;
             g_start      <= '0;
             repeats      <= '0;
@@ -227,7 +230,8 @@ module pll_sequencer (
 
             // High decisions over 64-cycle blocks
             if (timer[5:0] == 6'd63) begin
-                captured <= ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
+                balanced <= ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
+                captured <= balanced && ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
                 ones     <= '0;
             end else
                 ones <= ones + {6'd0, bb};
@@ -394,6 +398,7 @@ module pll_sequencer (
                                                   && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
                             timer    <= '0;
                             captured <= 1'b0;
+                            balanced <= 1'b0;
                             if (gear_now > 3'd3 && gear_cycles != '0)
                                 gear_now <= 3'd3;
                             else begin
@@ -407,6 +412,8 @@ module pll_sequencer (
                     end
 
                     // LMS gears, halving mu down to its field
+                    // A bad lock window in lms or track means the phase was
+                    // never captured or was lost, so the gears start again.
                     // A gear is repeated, up to three times, while g still
                     // moves by more than mu/64 codes over it, about 1.5 times
                     // the spread of its dither once converged.
@@ -414,6 +421,12 @@ module pll_sequencer (
                         if (g_limit) begin
                             state      <= FAIL;
                             fail_cause <= G_RAILED;
+                        end else if (window_bad) begin
+                            state    <= ACQUIRE;
+                            gear_now <= gear_top;
+                            timer    <= '0;
+                            captured <= 1'b0;
+                            balanced <= 1'b0;
                         end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
                             timer   <= '0;
                             g_start <= g;
@@ -434,6 +447,12 @@ module pll_sequencer (
                         if (g_limit) begin
                             state      <= FAIL;
                             fail_cause <= G_RAILED;
+                        end else if (window_bad) begin
+                            state    <= ACQUIRE;
+                            gear_now <= gear_top;
+                            timer    <= '0;
+                            captured <= 1'b0;
+                            balanced <= 1'b0;
                         end else if (monitor_request) begin
                             state        <= MONITOR;
                             step         <= '0;

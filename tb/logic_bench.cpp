@@ -58,7 +58,13 @@ struct Table {
     double fine_step  = 7.6e-15;
     double weights[7] = {1.02, 0.985, 1.01, 0.98, 1.015, 0.99, 1.005};
 
+    // Measured band ends, which replace the synthetic table when loaded
+    std::vector<double> low;
+    std::vector<double> high;
+
     double period(int cb, int fb) const {
+        if (!low.empty())
+            return scale * (low[cb] + (high[cb] - low[cb]) * fb / 1023.0);
         double bands = 0;
         for (int b = 0; b < 7; b++)
             if (!((cb >> b) & 1))
@@ -76,6 +82,44 @@ struct Table {
         return (frequency(cb, to) - frequency(cb, from)) / (to - from);
     }
 };
+
+// Band table from tests/cases/dco_bands_<corner>.csv, false when it is
+// missing or garbled
+bool load_bands(Table& table, const std::string& corner) {
+    std::string path = "tests/cases/dco_bands_" + corner + ".csv";
+    FILE*       file = std::fopen(path.c_str(), "r");
+    if (!file)
+        return false;
+    char line[256];
+    int  band = 0;
+    bool header = false;
+    while (std::fgets(line, sizeof line, file)) {
+        if (line[0] == '#')
+            continue;
+        if (!header) {
+            header = std::strncmp(line, "band,period_fine0_ps,period_fine1023_ps", 39) == 0;
+            if (!header)
+                break;
+            continue;
+        }
+        int    number = 0;
+        double low = 0, high = 0;
+        char   rest = 0;
+        if (std::sscanf(line, "%d,%lf,%lf%c", &number, &low, &high, &rest) < 3 || number != band
+            || !(low > high && high > 10))
+            break;
+        table.low.push_back(low * 1e-12);
+        table.high.push_back(high * 1e-12);
+        band++;
+    }
+    std::fclose(file);
+    if (band != 128) {
+        table.low.clear();
+        table.high.clear();
+        return false;
+    }
+    return true;
+}
 
 struct Corner {
     std::string name;
@@ -106,7 +150,7 @@ struct Setup {
     int         mu          = 64;
     int         mu_start    = 1024;
     int         mu_cycles   = 192;
-    int         gear_top    = 6;
+    int         gear_top    = 7;
     int         gear_cycles = 128;
     double      alpha       = 1.0;     // fine LSB, preset start only
     double      beta        = 0.0195;  // fine LSB, preset start only
@@ -119,6 +163,7 @@ struct Setup {
     int         jump_at     = -1;
     double      jump        = 0;       // relative frequency jump
     int         trim_target = -1;
+    bool        measured    = false;   // band table of the dco bench at this corner
 };
 
 struct Cycle {
@@ -147,6 +192,7 @@ struct Result {
     int                kdco_count   = 0;
     int                status       = 0;
     Table              table;
+    bool               loaded = true;
 };
 
 double ratio(const Setup& setup) {
@@ -164,6 +210,10 @@ public:
         dut_     = std::make_unique<Vpll_ctrl>(context_.get());
         random_.seed(SEED);
         table_.scale = setup.corner.scale * setup.table_scale;
+        if (setup.measured) {
+            table_.scale = setup.table_scale;
+            loaded_      = load_bands(table_, setup.corner.name);
+        }
         f_target_    = ratio(setup) * F_REF;
         lsb_         = setup.corner.dtc_lsb;
         g_true_      = 1.0 / f_target_ / lsb_;
@@ -171,6 +221,9 @@ public:
 
     Result run() {
         Result result;
+        result.loaded   = loaded_;
+        if (!loaded_)
+            return result;
         result.f_target = f_target_;
         result.g_true   = g_true_;
         result.table    = table_;
@@ -402,6 +455,10 @@ private:
         time_ = t;
     }
 
+public:
+    bool                              loaded_ = true;
+
+private:
     Setup                             setup_;
     Table                             table_;
     std::unique_ptr<VerilatedContext> context_;
@@ -674,6 +731,11 @@ constexpr int CYCLES_20US = 5000;
 void check_cold(Setup setup) {
     setup.cycles = 9000;
     Result result = Loop(setup).run();
+    if (!result.loaded) {
+        report(false, setup.name + " cold start", "band table tests/cases/dco_bands_" + setup.corner.name +
+               ".csv missing or garbled");
+        return;
+    }
     const auto& c = result.cycles;
 
     double ppm      = frequency_ppm(result, CYCLES_20US, 256);
@@ -885,6 +947,19 @@ int main(int argc, char** argv) {
             setup.corner = corner;
             setup.n_int  = n_int;
             setup.frac   = frac;
+            check_cold(setup);
+        }
+    }
+
+    // Cold starts on the band tables of the dco bench
+    for (const Corner& corner : {TT, SS, FF}) {
+        for (auto [n_int, frac, label] : {std::tuple{19, 13107, "19.2"}, std::tuple{25, 39322, "25.6"}}) {
+            Setup setup;
+            setup.name     = format("%s dco table N=%s", corner.name.c_str(), label);
+            setup.corner   = corner;
+            setup.n_int    = n_int;
+            setup.frac     = frac;
+            setup.measured = true;
             check_cold(setup);
         }
     }

@@ -56,7 +56,7 @@ FIELDS = {field.name: field for field in [
     _field("mu",           0x0A, 11, reset=64),
     _field("mu_start",     0x0B, 11, reset=1024),
     _field("mu_cycles",    0x0C, 16, unit="cycles", reset=192),
-    _field("gear_top",     0x0D, 3, reset=6),
+    _field("gear_top",     0x0D, 3, reset=7),
     _field("gear_cycles",  0x0E, 16, unit="cycles", reset=128),
     _field("trim_target",  0x0F, 10, unit="mean square", reset=416),
     _field("lock_sum",     0x10, 10, reset=160),
