@@ -10,4 +10,4 @@ At 1/64 the accumulator ramps over 64 reference cycles, well inside the loop ban
 
 ## Fix
 
-No change to the logic. The bench now adds a seeded 0.5 ps rms time noise at the detector input, which stands for the reference, DCO and sense-amplifier jitter that the real loop always has (the loop design assumes about 1.2 ps). The residue cases use mu = 4 over 100,000 cycles, and the worst residue is 0.66 LSB at 25.6 and 0.68 LSB at 25 + 1/64. The dead band remains a property of a quiet loop, so the model's spur run at 1/64 should carry the same noise.
+No change to the logic. The bench adds seeded noise at the detector, which stands for the reference, DCO and sense-amplifier jitter that the real loop always has. It is now a random walk of the ring (0.6 ps rms a reference cycle at tt) plus 0.3 ps rms at the detector. The dead band remains a property of a quiet loop, so the model's spur run at 1/64 should carry the same noise.

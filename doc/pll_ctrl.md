@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`pll_ctrl` runs on `ckr`, which rises 2 ns after each reference edge. A sequencer takes the loop from reset through a band search, a fine FLL and two gain counts to the bang-bang loop, whose proportional-integral filter drives the fine code `fb`. A first-order delta-sigma modulator loads the divider program `p`, and the DTC code `d = round(g·(1 − a))` cancels its residue. A sign-data LMS holds the DTC gain `g` at one DCO period. Lock is judged from the sign statistics of `bb` and from counts of `div` edges, and a trim sets the loop gain from the lag-1 autocorrelation of `bb`. A DCO-gain monitor runs on request. Every field is set through a register bus on `ckr`.
+`pll_ctrl` runs on `ckr`, which rises 2 ns after each reference edge. A sequencer takes the loop from reset through a band search, a fine FLL and two gain counts to the bang-bang loop, whose proportional-integral filter drives the fine code `fb`. A first-order delta-sigma modulator loads the divider program `p`, and the DTC code `d = round(g·(1 − a))` cancels its residue. A sign-data LMS holds the DTC gain `g` at one DCO period. Lock is judged from the sign statistics of `bb` and from counts of `div` edges, and a trim sets the loop gain from the spread of the sums of `bb` over short blocks. A DCO-gain monitor runs on request. Every field is set through a register bus on `ckr`.
 
 The decision `bb` from the detector's retimer is taken on the falling edge of `ckr`, half a cycle after the retimer launched it. `div` clocks a 16-bit counter whose Gray code is brought into the `ckr` domain by two flops, so each count is sampled at a `ckr` edge and is off by at most one. Reset is asynchronous and active high, and every flop resets to a constant. While the sequencer is idle the codes follow the register fields one edge after each write (`cb` from `cb_preset`, `fb` from `fbi_preset`, `p` from `n_int`, `d` from `g_preset`).
 
@@ -75,12 +75,12 @@ Writable registers are given in the next table. A field narrower than its regist
 | 0x09 | `beta` | 15:0 | 320 | 2^-14 fine LSB |
 | 0x0A | `mu` | 10:0 | 64 | 2^-8 DTC code, LMS step in track |
 | 0x0B | `mu_start` | 10:0 | 1024 | 2^-8 DTC code, first LMS gear |
-| 0x0C | `mu_cycles` | 15:0 | 128 | cycles at each LMS gear, 0 goes straight to `mu` |
-| 0x0D | `gear_top` | 2:0 | 6 | first acquire gear, a left shift (6 is ×64) |
-| 0x0E | `gear_cycles` | 15:0 | 128 | cycles at each acquire gear, 0 goes straight to ×1 |
-| 0x0F | `trim_target` | 9:0 | 164 | `bb` sign changes in 1024 cycles (r1 = 0.68) |
+| 0x0C | `mu_cycles` | 15:0 | 192 | cycles at each LMS gear, 0 goes straight to `mu` |
+| 0x0D | `gear_top` | 2:0 | 7 | first acquire gear, a left shift (7 is ×128) |
+| 0x0E | `gear_cycles` | 15:0 | 128 | least cycles at each acquire gear, 0 goes straight to ×1 |
+| 0x0F | `trim_target` | 9:0 | 416 | mean square of Σ(2bb − 1) over 64-cycle blocks |
 | 0x10 | `lock_sum` | 9:0 | 160 | largest \|Σ(2bb − 1)\| of a window that can set lock |
-| 0x11 | `loss_sum` | 9:0 | 320 | \|Σ(2bb − 1)\| of a window that clears lock |
+| 0x11 | `loss_sum` | 9:0 | 192 | \|Σ(2bb − 1)\| of a window that clears lock |
 | 0x12 | `monitor_min` | 15:0 | 40 | monitor step, lower end of the window |
 | 0x13 | `monitor_max` | 15:0 | 200 | monitor step, upper end of the window |
 
@@ -107,24 +107,28 @@ The reset values give a cold start at N = 25.6 (6.4 GHz) once `enable` is writte
 
 ## 4. Lock sequence
 
-With `enable` written and `preset_start` clear, the sequencer runs the steps in the next table. Times are counted in reference cycles from the write of `enable`, and a count step includes 8 cycles for the codes and the counter's synchroniser to settle.
+With `enable` written and `preset_start` clear, the sequencer runs the steps in the next table. Cycles are reference cycles from the write of `enable`, and a count step includes 8 cycles for the codes and the counter's synchroniser to settle.
 
 | State | Code | Step | Cycles | Time |
 |---|---|---|---|---|
 | idle | 0 | codes follow the fields, modulator stopped | | |
 | settle | 1 | `cb` 64, `fb` 512 | 50 | 0.2 µs |
 | band | 2 | 7-step binary search of `cb` at modulus `n_int`, counting `div` over K = 128 (4 steps) and 256 (3 steps) against K·N/`n_int`, then the other band of the final pair counted over 256 and the nearer one kept | 4·136 + 4·264 = 1600 | 6.4 µs |
-| fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 4 windows | 1.1 to 4.2 µs |
+| fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 windows | 1.1 to 3.2 µs |
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
-| acquire | 5 | filter from the FLL code at gear ×64 then ×8 | 2·`gear_cycles` = 256 | 1.0 µs |
-| lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024, 512, 256, 128) | 4·`mu_cycles` = 512 | 2.0 µs |
+| acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
+| lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to three times while `g` still moves | 768 to 3072 | 3.1 to 12.3 µs |
 | track | 7 | LMS at `mu`, trim running | | |
 
-The sum is 14.0 to 17.1 µs, against the design target of 17 µs and the specification's 20 µs. Lock is judged from the first window after the ×1 gear and does not wait for the trim. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, a quarter of the 3 MHz crossover.
+The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and 21.4 µs in the one case that misses (section 8), against the design target of 17 µs and the specification's 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the trim. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
-With `preset_start` set the sequencer goes from idle straight to acquire with `cb_preset`, `fbi_preset`, `g_preset`, `alpha` and `beta`, and the gears and LMS gears follow from their fields. With `hold` set as well it waits in state 9 (held) with the modulator, the DTC code and the divider program running and the filter and the LMS loaded from their presets every cycle. A write that clears `hold` starts acquire. The alignment runs of the transistor loop use held, and a preset start with `gear_cycles` and `mu_cycles` at 0 runs the loop at ×1 from the first edge after idle.
+The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. In lms and track, a lock window judged bad (section 5) sends the sequencer back to acquire at the top gear without touching `g`.
 
-Calibration fails, with `cal_fail` set and the sequencer in state 10 holding its codes, when the FLL needs a hop beyond band 0 or 127, when a third band hop is needed, when the FLL does not close in 15 windows, when the gain count difference is below 8, or when `g` reaches a code limit in the LMS or track states.
+An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most three times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
+
+With `preset_start` set the sequencer goes from idle straight to acquire with `cb_preset`, `fbi_preset`, `g_preset`, `alpha` and `beta`, and the gears and LMS gears follow from their fields. With `hold` set as well it waits in state 9 (held) with the modulator, the DTC code and the divider program running and the filter and the LMS loaded from their presets every cycle. The lock detector runs in held. A write that clears `hold` starts acquire. The alignment runs of the transistor loop use held, and a preset start with `gear_cycles` and `mu_cycles` at 0 runs the loop at ×1 from the second edge after idle.
+
+Calibration fails, with `cal_fail` set and the sequencer in state 10 holding its codes, when the FLL needs a hop beyond band 0 or 127, when a third band hop is needed, when the FLL does not close in 15 windows, when the gain count difference is below 8, or when `g` reaches a code limit in the lms or track states.
 
 ## 5. Loop
 
@@ -134,11 +138,15 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
     v    = fbi − (alpha << s)·(2bb − 1)          (alpha in 1/32 LSB, beta in 2^-14 LSB)
     fb   = floor(v + e),  e <- v + e − fb         (clamped to 0 and 1023)
 
-so the 10-bit code carries the fraction of `v` in its average. The LMS updates `g <- g + mu·2^-8·(a(k−2) − ½)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. It is frozen while `frac` is within 64/65536 of an integer, because the accumulator's period then exceeds 1024 cycles and `a − ½` carries a bias, and it is stopped in every state but lms and track.
+so the 10-bit code carries the fraction of `v` in its average.
 
-The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum`, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window clears `lock` when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error with one sign change in thousands of cycles, so it never sets `lock`.
+The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. The LMS is frozen while `frac` is within 64/65536 of an integer, because the accumulator's period then exceeds 1024 cycles and `a − ā` carries the integral path's drift. It is stopped in every state but lms and track.
 
-The trim runs in track with `trim_enable` set. At the end of each window it compares the count T of sign changes of `bb` with `trim_target`, which sets the lag-1 autocorrelation r1 = 1 − 2T/1024. When T is below the target by more than an eighth of it, the loop is slower than intended and `alpha` and `beta` both rise by 1/16, and when T is above by as much, both fall by 1/16.
+The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum`, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error with one sign change in thousands of cycles, so it never sets `lock`.
+
+The thresholds come from the noisiest corner's `bb` record. In the logic bench at ss with the ring noise 6 dB above nominal, |Σ(2bb − 1)| over 1024 cycles has an rms of 31.6 (24.4 at nominal noise) and reached 102 in 375 windows. With a Gaussian tail, a locked window fails `lock_sum` = 160 with a probability of 4·10^-7 and exceeds `loss_sum` = 192 with 1.2·10^-9, one false loss of lock in about an hour at that noise and in about 30 years at nominal ss noise. Both rates assume the Gaussian tail, and the records hold 375 windows.
+
+The trim runs in track with `trim_enable` set. Over 32 blocks of 64 cycles (2048 cycles) it takes the mean square of Σ(2bb − 1) over a block. That sum spreads as the DCO's wander over the correction of one decision, so its mean square falls as the loop gain rises, whatever the noise. When the mean square is above `trim_target` by more than a quarter, the loop is slower than intended and `alpha` and `beta` both rise by 1/16, and when it is below by as much, both fall by 1/16. Outside a factor of 2 the step is 1/4. The target of 416 was set with the logic bench's noisy loop model, in which a mean square of 416 gave an f_3dB of about 4.5 MHz at ring noise 6 dB below, at and 6 dB above nominal (`doc/fail-logic-trim-proxy.md`). The lag-1 autocorrelation of `bb`, first used as the proxy, moved from 0.56 to 0.69 at the same bandwidth over that range.
 
 The pipeline for the rising edge k of `ckr`, with `a(k)` the accumulator before this edge's add, is given in the next table.
 
@@ -154,7 +162,7 @@ The `bb` used at edge k is the decision of reference edge k − 1, taken on the 
 
 ## 6. Monitor
 
-A write of CONTROL with bit 3 set in track starts the monitor (state 8). The filter holds `fbi`, the LMS and the lock detector stop, and `lock` stays low until a new window passes after the return. The modulus is fixed at 16 and `div` is counted over 4096 cycles at `fb` 256 and then at 768, after 8 settling cycles each. The difference D is `monitor_step`, and the mean fine step is D/512 counts a code, that is D × 16·f_ref/(4096·512) = D × 1.907 kHz per LSB. `monitor_fail` is set when D is outside `monitor_min` to `monitor_max`. The monitor takes 8208 cycles (32.8 µs) and returns through acquire at ×64 and ×8 to track, with the LMS at `mu`, because the divider phase is random after it.
+A write of CONTROL with bit 3 set in track starts the monitor (state 8). The filter holds `fbi`, the LMS and the lock detector stop, and `lock` stays low until a new window passes after the return. The modulus is fixed at 16 and `div` is counted over 4096 cycles at `fb` 256 and then at 768, after 8 settling cycles each. The difference D is `monitor_step`, and the mean fine step is D/512 counts a code, that is D × 16·f_ref/(4096·512) = D × 1.907 kHz per LSB. `monitor_fail` is set when D is outside `monitor_min` to `monitor_max`. The monitor takes 8208 cycles (32.8 µs) and returns through acquire at the top gear and ×8 to track, with the LMS at `mu`, because the divider phase is random after it.
 
 ## 7. Co-simulation
 
@@ -188,3 +196,43 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 `bash tb/build_cosim.sh` (or `make cosim`) builds `build/cosim/pll_ctrl_cosim.so` with `ngspice vlnggen`. The build patches vlnggen's shim so that the Verilator context outlives the setup call (`doc/fail-logic-cosim-context.md`). A run copies the library into its own folder first, so that a rebuild does not disturb a run in flight.
 
 `bash tb/cosim/run_smoke.sh` runs `tb/cosim/smoke.sp` with the writes of `tests/cases/cosim_smoke.mem` (written by hand: `g_preset` 600 codes, `alpha` 4 LSB, `beta` 0.0625 LSB, `mu` 0, no gears, preset start). The deck drives `ckr`, `rst`, `bb` and `div` through 200 Ω with 30 ps edges and rebuilds the codes from the `dac_bridge` outputs at 45 edges from the first edge of the running modulator. It checks `p`, `d` and `fb` against the expected sequences at every edge, the trace header, and that a missing file, a garbled line and an unknown address each stop the run with their message.
+
+## 8. Verification
+
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 1 CPU second, and the whole script in about 15 s with the two Verilator builds.
+
+The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The divider takes the modulus that it reads at each edge, the detector samples the level of `div` (high for half its cycle) with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
+
+Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
+
+The cases and the results of the last run of `make logic` are given in the next table.
+
+| Case | Check | Result |
+|---|---|---|
+| preset start, N = 25.6, `g` from +5 %, mu = 4, 60,000 cycles | residue within 1 LSB over the last 8192 cycles | 0.58 LSB |
+| same at N = 25 + 1/64 | same | 1.05 LSB, miss |
+| N = 25.6 and 25 + 1/64 | mean `p` equals the fraction | within 3·10^-5 |
+| preset start, N = 19.2, 25.6, 25 + 1/64, `g` from ±40 %, mu = 128 | `g` within 2 % over the last 2000 of 12,000 cycles | 0.32 to 1.92 % |
+| preset start, N = 24 + 0, 1 and 16/65536, `g` +10 %, DCO drifting 0.3 % | `g` never leaves its preset, no `cal_fail` | 0 moves at each |
+| same | \|skew\| below 20 ps after 1000 cycles | 8.6 and 8.9 ps, 22.5 ps at 16/65536, miss |
+| same | `fb` follows the drift within 6 LSB | −60 to −62 against −63.4 |
+| cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 7 of 9 pass, 0.9 to 2.7 ppm and 0.01 to 0.93 %; tt and ff at 25 + 1/64 miss with `g` 2.3 and 13.4 % off |
+| cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, 0.9 to 3.0 ppm and 0.03 to 0.28 % |
+| cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.2 to 2.0 ppm |
+| cold start, table scaled so that the top band is 3 times too slow | `cal_fail` and never lock | `cal_fail` at 6.64 µs (band railed), no lock |
+| cold start, tt, N = 25.6, monitor requested at 36 µs | lock low from the request until relock, mean `g` over 1024 cycles within 0.5 % | relock 5.6 µs after the return, −4.7 ppm 4 µs after it, `g` −0.01 % |
+| same | monitor step within 3 % of the table's mean step from 256 to 768 | 314.7 against 315.4 kHz/LSB |
+| preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
+| cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 327 cycles |
+| cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock held from 32 µs to 132 µs, `lock_lost` clear | 0 cycles low at each |
+| cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, trimmed | measured f_3dB within 2 to 10 MHz at 112 to 308 µs | 3.72, 3.90 and 4.25 MHz (peaking 1.2 to 1.4 dB) |
+
+The run reports 44 passed and 4 failed, so `failures` reads 4. The misses are the following.
+
+- N = 25 + 1/64 residue, 1.05 LSB against 1 LSB. The accumulator ramps over 64 cycles, inside the loop bandwidth, so the loop follows most of the residue and the LMS gradient is weak. `g` wanders by a few tenths of a percent (341.15 against 340.21 codes here), and with the rounding of `d` the worst residue reaches 1 LSB (`doc/fail-logic-lms-slow-fraction.md`).
+- Cold starts at N = 25 + 1/64 at tt and ff. For the same reason the LMS moves slowly, and at ff, where the tt preset is 47 % low, `g` is 13 % short of its final value at 20 µs (`doc/fail-logic-lms-slow-fraction.md`).
+- N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps (`doc/fail-logic-frozen-lms-wrap.md`).
+
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 30`, against 4 for the clean tree.
+
+The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
