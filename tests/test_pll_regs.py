@@ -54,3 +54,21 @@ def test_unknown_field(tmp_path):
 def test_out_of_range(tmp_path, fields):
     with pytest.raises(ValueError):
         pll_regs.write_image(tmp_path / "pll_regs.mem", fields)
+
+
+def test_reset_values_match_rtl():
+    # The reset block of rtl/pll_regs.sv, one "field <= N'dV;" or "N'hV" a line
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "pll_regs.sv").read_text()
+    block = text[text.index("if (rst) begin"):text.index("end else begin")]
+    rtl = {}
+    for line in block.splitlines():
+        parts = line.replace(";", "").split("<=")
+        if len(parts) == 2:
+            name, value = parts[0].strip(), parts[1].strip()
+            base = 16 if "'h" in value else 10
+            rtl[name] = int(value.split("'")[1][1:], base)
+    fields = dict(pll_regs.FIELDS)
+    names = {"monitor": "monitor_request"}
+    assert len(rtl) == len(fields)
+    for name, field in fields.items():
+        assert rtl[names.get(name, name)] == field.reset, name
