@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# run_model.py  Behavioural loop run from a phase step
+# run_model.py  Model deck runs and their records
 # -----------------------------------------------------------------------------
-"""Runs model/loop_model.sp at N = 25.6 from a 20 ps phase step and prints its figures.
+"""Fitted behavioural loop in ngspice: run folder, register image, noise records, runs.
 
-    python3 model/run_model.py RUN_FOLDER [--logic LIBRARY] [--cycles N]
+    python3 model/run_model.py RUN_FOLDER [--cycles N]
 
-The folder is made if needed and holds every generated file of the run.
+runs the nominal, unfitted deck once at N = 25.6 as a smoke test.
 """
 
 import argparse
 import csv
+import math
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -22,56 +22,21 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
-
 MODEL = ROOT / "model"
 F_REF = 250e6
-VDD = 0.7
 
-# Operating point
-N_INT = 25
-FRAC_CODE = round(0.6 * 65536)
-PATTERN_CYCLES = 5
-PHASE_STEP = 20e-12
-
-# Behavioural blocks, before any fit to the block benches
-DTC_T0 = 50e-12
-DTC_LSB = 0.25e-12
-KDCO = 0.2e6
-KBAND = 20e6
-DIV_RISE = 15e-12
-ADC_DELAY = 1e-12
 LAND = 0.01e-12
-
-# Loop settings
-ALPHA = 1
-BETA = 16
-MU = 128
-START_GEAR = 3
-GEAR_CYCLES = 48
-LOOP_START = 2
-LMS_START = 16
-GAIN_START = 0.95
-HELD = 0xFFFF
-
-# Run lengths
-RESET_NS = 5.0
-FIRST_EDGE_NS = 2.0
-ALIGN_CYCLES = 7
-RUN_CYCLES = 800
-HOLD_CYCLES = 32
-SETTLE_TOL = 8e-12
-STEPS_PER_CYCLE = 50
-NGSPICE_TIMEOUT_S = 1800
+ADC_DELAY = 1e-12
+DECISION_MARGIN = 30e-12
+NGSPICE_TIMEOUT_S = 3600
+MAX_WRITES = 256
 
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
                    r"cannot open|failed to load|segmentation fault|mismatched xspice",
                    re.I | re.M)
 END_MARK = re.compile(r"^loop_model\.end_ns = (\S+)\s*$", re.M)
-TRACE_COLUMNS = ["cycle", "a", "carry", "p", "d", "fb", "fbi", "g", "bb"]
-WAVE_VECTORS = ["v(ckref)", "v(ckdtc)", "v(div)", "v(ring)"]
+WAVE_VECTORS = ["v(cyc)", "v(tdtc)"]
 
 
 class ModelError(RuntimeError):
@@ -79,63 +44,98 @@ class ModelError(RuntimeError):
 
 
 # -----------------------------------------------------------------------------
-# Run folder
+# Parameters
 # -----------------------------------------------------------------------------
 
-def target_frequency():
-    return (N_INT + FRAC_CODE / 65536) * F_REF
+NOMINAL = {
+    "vdd": 0.7, "trst": 5e-9, "fref": F_REF, "tref0": 2e-9, "tref_rise": 20e-12,
+    "dtc_t0": 50e-12, **{f"dtc_w{bit}": 0.25e-12 * 2 ** bit for bit in range(10)},
+    "dtc_bow2": 0.0, "dtc_bow3": 0.0,
+    "ring_p0": 100e-12, "ring_pb": 1.0e-12, "ring_pb2": 0.0, "ring_pb3": 0.0, "ring_pf": 0.02e-12,
+    "ring_pbf": 0.0, **{f"ring_k{index}": min(16 * index, 127) for index in range(12)},
+    **{f"ring_c{index}": 0.0 for index in range(12)}, "ring_rise": 15e-12, "ring_phase0": 0.0,
+    "ckd_delay": 10e-12, "cell_delay": 5e-12, "div_delay": 100e-12, "divb_delay": 92.5e-12,
+    "sense_delay": 30e-12, "ctrl_delay": 100e-12,
+    "zero_skew": 0.0, "tmax": 0.5e-9, "tstop": 100e-9,
+}
 
 
-def ideal_gain_codes():
-    return 1 / target_frequency() / DTC_LSB
+def deck_parameters(base, **changes):
+    """Parameters of the deck, with the detector's two delays placed from zero_skew.
 
-
-def zero_skew():
-    """Skew t(div) - t(ckdtc) at which the behavioural detector decides evenly.
-
-    The sense flop sees the divider event, while the measured div crosses
-    mid-swing half its ramp later, and ckdtc reaches the flop one adc delay
-    and one landing step after its own crossing.
+    The sense flop decides high when data rises before sclk, so it decides
+    evenly at t(div) - t(ckdtc) = sample_delay + adc delay - data_delay.
     """
-    return DIV_RISE / 2 + ADC_DELAY + LAND
+    params = {**base, **changes}
+    unknown = set(params) - set(NOMINAL) - {"data_delay", "sample_delay"}
+    if unknown:
+        raise ModelError(f"unknown deck parameters {sorted(unknown)}")
+    zero = params["zero_skew"]
+    params["data_delay"] = DECISION_MARGIN
+    params["sample_delay"] = DECISION_MARGIN + zero - ADC_DELAY - LAND
+    if params["sample_delay"] <= 0:
+        raise ModelError(f"zero skew {zero * 1e12:.2f} ps lies outside the detector's reach")
+    return params
 
 
-def preset_values(gain_codes, loop_start, lms_start):
-    return [N_INT, FRAC_CODE, 64, 512 * 1024, round(gain_codes * 256), ALPHA, BETA, MU,
-            START_GEAR, GEAR_CYCLES, loop_start, lms_start]
+def write_params(folder, params):
+    lines = [f".param {name:<13} = {value:.15g}" for name, value in params.items()]
+    (Path(folder) / "loop_params.inc").write_text("\n".join(lines) + "\n")
 
 
-def write_preset(folder, values):
-    if len(values) != 12 or any(value < 0 or value != int(value) for value in values):
-        raise ModelError(f"a preset needs 12 whole non-negative values, not {values}")
-    (folder / "pll_preset.mem").write_text("".join(f"{int(value):x}\n" for value in values))
+def write_registers(folder, fields, later=None, gap=0):
+    """Register image pll_regs.mem of the logic, from field values in their units.
+
+    The logic takes one write a ckr edge from reset. A second group of fields
+    (later) is written gap edges after the first, with the first group's last
+    register written again in between, which changes nothing.
+    """
+    sys.path.insert(0, str(ROOT / "tb" / "cosim"))
+    import pll_regs
+    try:
+        writes = pll_regs.register_writes(fields)
+        if later:
+            writes = writes + [writes[-1]] * gap + pll_regs.register_writes(later)
+    except (KeyError, ValueError) as error:
+        raise ModelError(str(error)) from None
+    if len(writes) > MAX_WRITES:
+        raise ModelError(f"the register image holds {len(writes)} writes, more than {MAX_WRITES}")
+    (Path(folder) / "pll_regs.mem").write_text("".join(f"{address:02x} {data:04x}\n" for address, data in writes))
+    return writes
 
 
-def write_params(folder, tref0_ns, stop_ns):
-    f_target = target_frequency()
-    params = {
-        "vdd": VDD, "trst": RESET_NS * 1e-9, "fref": F_REF, "tref0": tref0_ns * 1e-9,
-        "tref_rise": 20e-12, "dtc_t0": DTC_T0, "dtc_lsb": DTC_LSB,
-        "dco_f0": f_target, "dco_kdco": KDCO, "dco_kband": KBAND, "dco_cbref": 64,
-        "dco_fbref": 512, "dco_rise": 15e-12, "dco_phase0": 0.0,
-        "div_rise": DIV_RISE, "sense_delay": 30e-12, "div_delay": 15e-12, "ctrl_delay": 100e-12,
-        "tmax": 1 / (STEPS_PER_CYCLE * f_target), "tstop": stop_ns * 1e-9,
-    }
-    lines = [f".param {name:<11} = {value:.12g}" for name, value in params.items()]
-    (folder / "loop_params.inc").write_text("\n".join(lines) + "\n")
+def write_record(path, times, values):
+    """A held filesource record; each value holds from its time to the next."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 1 or np.any(np.diff(times) <= 0):
+        raise ModelError("a noise record needs rising times, one per value")
+    with open(path, "w") as handle:
+        handle.write(f"0 {values[0]:.9g}\n" if times[0] > 0 else "")
+        for when, value in zip(times, values):
+            handle.write(f"{when:.15g} {value:.9g}\n")
 
+
+def write_quiet(folder, stop_s):
+    for name in ("ring_noise.txt", "time_noise.txt"):
+        write_record(Path(folder) / name, [0.0, stop_s], [0.0, 0.0])
+
+
+# -----------------------------------------------------------------------------
+# Run folder and ngspice
+# -----------------------------------------------------------------------------
 
 def prepare(folder, logic):
-    """Compiles the Verilog-A and the divider into the folder and links the logic."""
+    """Compiles the Verilog-A into the folder and copies the logic and the deck."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for source in ("dco_va", "ref_dtc_va"):
         run_tool(["openvaf", str(MODEL / f"{source}.va"), "-o", str(folder / f"{source}.osdi")])
-    run_tool(["iverilog", "-o", str(folder / "divider_model"), str(MODEL / "divider_model.v")])
-    if not logic.is_file():
-        raise ModelError(f"{logic} is missing; build the co-simulated logic first")
+    if not Path(logic).is_file():
+        raise ModelError(f"{logic} is missing; build the co-simulated logic first (make cosim)")
     shutil.copyfile(logic, folder / "pll_ctrl_cosim.so")
     shutil.copyfile(MODEL / "loop_model.sp", folder / "loop_model.sp")
     (folder / ".spiceinit").write_text("set num_threads=1\nosdi ./dco_va.osdi\nosdi ./ref_dtc_va.osdi\n")
+    return folder
 
 
 def run_tool(command):
@@ -144,12 +144,8 @@ def run_tool(command):
         raise ModelError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
 
 
-# -----------------------------------------------------------------------------
-# ngspice
-# -----------------------------------------------------------------------------
-
-def check_log(text, stop_ns):
-    """Raises unless the log shows a clean run that reached stop_ns."""
+def check_log(text, stop_s):
+    """Raises unless the log shows a clean run that reached stop_s."""
     bad = [match.group(0).strip() for match in FATAL.finditer(text)]
     if bad:
         raise ModelError(f"ngspice reported: {'; '.join(bad[:3])}")
@@ -157,173 +153,172 @@ def check_log(text, stop_ns):
     if not ends:
         raise ModelError("the log has no end-of-analysis line")
     try:
-        end_ns = float(ends[-1])
+        end_s = float(ends[-1]) * 1e-9
     except ValueError:
         raise ModelError(f"unparsed end-of-analysis value {ends[-1]!r}") from None
-    if not end_ns >= stop_ns * (1 - 1e-9):
-        raise ModelError(f"the analysis stopped at {end_ns} ns of {stop_ns} ns")
-    return end_ns
+    if not end_s >= stop_s * (1 - 1e-9):
+        raise ModelError(f"the analysis stopped at {end_s * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
+    return end_s
 
 
-def simulate(folder, name, tref0_ns, stop_ns, values):
-    """One run of the deck in the folder; returns the waveform record."""
-    write_preset(folder, values)
-    write_params(folder, tref0_ns, stop_ns)
+def simulate(folder, name, params):
+    """One run of the deck in the folder; returns the waveform record and CPU seconds."""
+    folder = Path(folder)
+    write_params(folder, params)
     for stale in ("wave.txt", "pll_trace.csv"):
         (folder / stale).unlink(missing_ok=True)
     log_path = folder / f"{name}.log"
-    # A co-simulated library built from the stock vlnggen shim hangs on $fatal
-    # without a message, so the run is bounded.
+    started = time.time()
+    # A library built from the stock vlnggen shim hangs on $fatal without a
+    # message, so the run is bounded.
     with open(log_path, "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", "loop_model.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, check=False,
-                                  timeout=NGSPICE_TIMEOUT_S)
+                                  stderr=subprocess.STDOUT, check=False, timeout=NGSPICE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
-            raise ModelError(f"ngspice gave no result in {NGSPICE_TIMEOUT_S} s; "
-                             f"check pll_preset.mem and {log_path}") from None
+            raise ModelError(f"ngspice gave no result in {NGSPICE_TIMEOUT_S} s; see {log_path}") from None
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise ModelError(f"ngspice exit {done.returncode}; see {log_path}")
-    check_log(text, stop_ns)
-    wave = measure.read_wrdata(folder / "wave.txt", WAVE_VECTORS)
-    if wave["time"][-1] < stop_ns * 1e-9 * (1 - 1e-9):
+    check_log(text, params["tstop"])
+    wave = read_wave(folder / "wave.txt")
+    if wave["time"][-1] < params["tstop"] * (1 - 1e-9):
         raise ModelError(f"wave.txt ends at {wave['time'][-1]:.4g} s; see {log_path}")
-    return wave
+    for keep in ("wave.txt", "pll_trace.csv"):
+        if (folder / keep).exists():
+            shutil.copyfile(folder / keep, folder / f"{name}.{keep}")
+    return wave, time.time() - started
 
 
-# -----------------------------------------------------------------------------
-# Figures
-# -----------------------------------------------------------------------------
+def read_wave(path):
+    """wrdata output with one time column, as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if header[:1] != ["time"] or header[1:] != WAVE_VECTORS:
+        raise ModelError(f"{path}: header is {header}, not time and {WAVE_VECTORS}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.shape[1] != len(header) or len(data) < 4 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} is empty, ragged or not finite")
+    return {name: data[:, index] for index, name in enumerate(header)}
 
-def rising(wave, name):
-    return measure.crossings(wave["time"], wave[name], VDD / 2, "rise")
 
-
-def detector_record(wave, first_cycle):
-    """Reference edges from first_cycle on, each with its detector skew."""
-    reference = rising(wave, "v(ckref)")
-    reference = reference[reference < wave["time"][-1] - 1 / F_REF]
-    reference = reference[first_cycle:]
-    skews = measure.detector_skews(rising(wave, "v(ckdtc)"), rising(wave, "v(div)"), reference)
-    return reference, skews
-
-
-def read_trace(path):
-    """The logic's trace as a dict of integer columns."""
+def read_trace(path, required=("cycle", "g", "bb")):
+    """The logic's trace, by column name, as a dict of integer columns."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} is missing")
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or [cell.strip() for cell in rows[0]] != TRACE_COLUMNS:
-        raise ModelError(f"{path}: header is not {','.join(TRACE_COLUMNS)}")
-    body = rows[1:]
+    if not rows:
+        raise ModelError(f"{path} is empty")
+    names = [cell.strip() for cell in rows[0]]
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise ModelError(f"{path}: no column {', '.join(missing)}")
+    body = [row for row in rows[1:] if row]
     if not body:
         raise ModelError(f"{path} holds no cycles")
     try:
         data = np.array([[int(cell) for cell in row] for row in body], dtype=np.int64)
     except ValueError as error:
         raise ModelError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(TRACE_COLUMNS):
+    if data.ndim != 2 or data.shape[1] != len(names):
         raise ModelError(f"{path} has ragged rows")
-    return {name: data[:, index] for index, name in enumerate(TRACE_COLUMNS)}
-
-
-def gain_settle_cycle(gain_codes, tolerance):
-    """First trace row from which the DTC gain stays within tolerance of its final value."""
-    gain = np.asarray(gain_codes, dtype=float)
-    if gain.ndim != 1 or len(gain) < 2 or not np.all(np.isfinite(gain)):
-        raise ModelError("the gain record needs two or more finite values")
-    if not tolerance > 0:
-        raise ModelError("the gain tolerance must be positive")
-    final = gain[-1]
-    if final <= 0:
-        raise ModelError(f"final DTC gain {final} is not positive")
-    outside = np.flatnonzero(np.abs(gain - final) > tolerance * final)
-    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 # -----------------------------------------------------------------------------
-# Phase step and run
+# Records
 # -----------------------------------------------------------------------------
 
-def align(folder, gain_codes):
-    """Held runs that put the mean skew PHASE_STEP after the detector's zero point."""
-    tref0 = FIRST_EDGE_NS
-    for attempt in range(3):
-        stop = tref0 + 1e9 / F_REF * (ALIGN_CYCLES + 1) + 0.5
-        wave = simulate(folder, f"align{attempt}", tref0, stop,
-                        preset_values(gain_codes, HELD, HELD))
-        _, skews = detector_record(wave, 2)
-        skew = float(np.mean(skews[-PATTERN_CYCLES:]))
-        error = skew - zero_skew() - PHASE_STEP
-        print(f"model_seed: align {attempt}: reference at {tref0:.4f} ns, "
-              f"skew {skew * 1e12:.2f} ps, off by {error * 1e12:.2f} ps")
-        if abs(error) < 0.05e-12:
-            return tref0
+def ring_edges(t, cycles):
+    """Times at which the ring's phase passes each whole cycle, by interpolation."""
+    t, cycles = np.asarray(t, dtype=float), np.asarray(cycles, dtype=float)
+    if len(t) < 2 or np.any(np.diff(cycles) < 0):
+        raise ModelError("the ring's phase record must not fall")
+    first, last = int(np.ceil(cycles[0])), int(np.floor(cycles[-1]))
+    if last <= first:
+        raise ModelError("the ring record holds no whole cycle")
+    whole = np.arange(first, last + 1, dtype=float)
+    return np.interp(whole, cycles, t)
 
-        # a later reference delays ckdtc, so the skew falls by as much
-        tref0 += error * 1e9
-        tref0 = FIRST_EDGE_NS + (tref0 - FIRST_EDGE_NS) % (1e9 / F_REF)
-    raise ModelError("the phase step could not be aligned in three runs")
 
+def divider_delay(params):
+    """Ring crossing to the div event: the adc, two delays in each of four flops, the output buffer."""
+    return params["ckd_delay"] + 8 * params["cell_delay"] + params["div_delay"] + LAND
+
+
+def reference_edges(tref0, t_end, f_ref=F_REF):
+    count = int(math.floor((t_end - tref0) * f_ref)) + 1
+    return tref0 + np.arange(count) / f_ref
+
+
+def detector_record(times, delay_ps, ring_edge_times, tref0, div_delay, settle=1e-9, f_ref=F_REF):
+    """ckdtc edges and detector skews t(div) - t(ckdtc), even at the detector's zero skew.
+
+    A ckdtc edge is the reference edge plus the DTC delay, read settle after
+    the edge, where code and noise are held. Its divider edge is taken as the
+    ring edge (plus the divider's delay) nearest to it, which is the divider's
+    own edge only while the skew is under half a ring period: near lock.
+    """
+    times = np.asarray(times, dtype=float)
+    ring = np.asarray(ring_edge_times, dtype=float)
+    if len(ring) < 2:
+        raise ModelError("no ring edges to pair with the detector clock")
+    reference = reference_edges(tref0, times[-1] - 1 / f_ref, f_ref)
+    if len(reference) < 1:
+        raise ModelError("the run holds no whole reference cycle")
+    ckdtc = reference + 1e-12 * np.interp(reference + settle, times, delay_ps)
+    divider = ring + div_delay
+    index = np.clip(np.searchsorted(divider, ckdtc), 1, len(divider) - 1)
+    nearer = np.where(np.abs(divider[index] - ckdtc) < np.abs(divider[index - 1] - ckdtc),
+                      divider[index], divider[index - 1])
+    return ckdtc, nearer - ckdtc
+
+
+def edge_record(wave, params):
+    """ckdtc edges and detector skews of a run, from the ring's phase and the DTC delay."""
+    ring = ring_edges(wave["time"], wave["v(cyc)"])
+    return detector_record(wave["time"], wave["v(tdtc)"], ring, params["tref0"], divider_delay(params))
+
+
+# -----------------------------------------------------------------------------
+# Smoke run
+# -----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--logic", type=Path, default=ROOT / "build" / "cosim" / "pll_ctrl_cosim.so")
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--cycles", type=int, default=200)
     args = parser.parse_args(argv)
-    if args.cycles < HOLD_CYCLES + 8:
-        parser.error(f"--cycles must be at least {HOLD_CYCLES + 8}")
 
-    started = time.process_time()
-    folder = args.folder.resolve()
-    prepare(folder, args.logic.resolve())
-    gain_start = GAIN_START * ideal_gain_codes()
-
-    # Phase step
-    tref0 = align(folder, gain_start)
-
-    # Closed loop
-    stop = tref0 + 1e9 / F_REF * (args.cycles + 1) + 0.5
-    wave = simulate(folder, "loop", tref0, stop, preset_values(gain_start, LOOP_START, LMS_START))
-    # The first division runs before the logic drives p, so its edge is skipped.
-    reference, skews = detector_record(wave, 2)
-    trace = read_trace(folder / "pll_trace.csv")
-
-    hold = measure.hold_error_ps(skews, zero_skew(), HOLD_CYCLES)
-    settle = measure.settle_cycle(skews, zero_skew(), SETTLE_TOL, HOLD_CYCLES)
-    t_hold = reference[-HOLD_CYCLES]
-    ppm = measure.freq_error_ppm(rising(wave, "v(ring)"), t_hold, wave["time"][-1],
-                                 target_frequency(), PATTERN_CYCLES, F_REF)
-    gain = trace["g"] / 256
-    gain_err = (gain[-1] / ideal_gain_codes() - 1) * 100
-    gain_settle = gain_settle_cycle(gain, 0.02)
-
-    with open(folder / "lock_record.csv", "w") as handle:
-        handle.write("cycle,t_ref_ns,skew_ps,error_ps\n")
-        for cycle, (edge, skew) in enumerate(zip(reference, skews)):
-            handle.write(f"{cycle},{edge * 1e9:.6f},{skew * 1e12:.4f},"
-                         f"{(skew - zero_skew()) * 1e12:.4f}\n")
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = time.process_time() - started + usage.ru_utime + usage.ru_stime
-    print(f"model_seed.hold_err_ps = {hold:.3f}")
-    print(f"model_seed.freq_err_ppm = {abs(ppm):.3f}")
-    print(f"model_seed.freq_err_signed_ppm = {ppm:.3f}")
-    print(f"model_seed.settle_cycles = {settle if settle is not None else -1}")
-    print(f"model_seed.gain_codes = {gain[-1]:.3f}")
-    print(f"model_seed.gain_err_pct = {gain_err:.3f}")
-    print(f"model_seed.gain_settle_cycles = {gain_settle}")
-    print(f"model_seed.cpu_s = {cpu:.1f}")
+    folder = prepare(args.folder.resolve(), args.logic.resolve())
+    f_target = 25.6 * F_REF
+    params = deck_parameters(NOMINAL, ring_p0=1 / f_target - 1.0e-12 * 127 - 0.02e-12 * 511,
+                             tstop=2e-9 + (args.cycles + 1) / F_REF)
+    write_quiet(folder, params["tstop"])
+    gain = 1 / f_target / 0.25e-12
+    write_registers(folder, {"enable": 1, "preset_start": 1, "n_int": 25, "frac": 0.6, "cb_preset": 0,
+                             "fbi_preset": 512, "g_preset": gain, "alpha": 1, "beta": 0.02, "mu": 64})
+    wave, seconds = simulate(folder, "smoke", params)
+    _, skews = edge_record(wave, params)
+    cycles = wave["v(cyc)"][-1]
+    print(f"run_model: {len(wave['time'])} points, {len(wave['time']) / cycles:.2f} a DCO cycle, "
+          f"{seconds:.1f} s")
+    print(f"run_model: last skews {np.round(skews[-8:] * 1e12, 2)} ps")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, measure.MeasureError) as error:
-        print(f"model_seed: {error}", file=sys.stderr)
+    except ModelError as error:
+        print(f"run_model: {error}", file=sys.stderr)
         sys.exit(1)

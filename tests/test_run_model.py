@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_run_model.py  Known-answer tests of the behavioural loop runner
+# test_run_model.py  Known-answer tests of the model runner
 # -----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -12,41 +12,43 @@ import run_model  # noqa: E402
 from run_model import ModelError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-VDD = 0.7
 T_REF = 4e-9
 T_OUT = 1 / 6.4e9
 
 
 # -----------------------------------------------------------------------------
-# Presets and operating point
+# Parameters and records
 # -----------------------------------------------------------------------------
 
-def test_preset_file(tmp_path):
-    values = run_model.preset_values(0.95 * 625, 2, 16)
-    run_model.write_preset(tmp_path, values)
-    lines = (tmp_path / "pll_preset.mem").read_text().splitlines()
-    assert lines == ["19", "999a", "40", "80000", "251c0", "1", "10", "80", "3", "30", "2", "10"]
+@pytest.mark.parametrize("zero", [12.5e-12, -4e-12], ids=["late", "early"])
+def test_detector_delays_place_zero_skew(zero):
+    params = run_model.deck_parameters(run_model.NOMINAL, zero_skew=zero)
+    even = params["sample_delay"] + run_model.ADC_DELAY + run_model.LAND - params["data_delay"]
+    assert even == pytest.approx(zero, abs=1e-18)
 
 
-@pytest.mark.parametrize("values", [
-    [25, 39322, 64, 524288, 152000, 1, 16, 128, 3, 48, 2],
-    [25, 39322, 64, 524288, 152000, 1, 16, 128, 3, 48, 2, -1],
-    [25, 39322, 64, 524288, 152000.5, 1, 16, 128, 3, 48, 2, 16],
-], ids=["eleven-lines", "negative", "fraction"])
-def test_preset_rejects_bad_values(tmp_path, values):
+def test_detector_delays_reject_unknown_and_unreachable():
     with pytest.raises(ModelError):
-        run_model.write_preset(tmp_path, values)
+        run_model.deck_parameters(run_model.NOMINAL, ring_q=1.0)
+    with pytest.raises(ModelError):
+        run_model.deck_parameters(run_model.NOMINAL, zero_skew=-40e-12)
 
 
-def test_operating_point():
-    # frac 39322 / 65536 sits 6.1e-6 above 0.6
-    assert run_model.target_frequency() == pytest.approx(6.4000015259e9, rel=1e-10)
-    assert run_model.ideal_gain_codes() == pytest.approx(624.99985, rel=1e-6)
-    assert run_model.zero_skew() == pytest.approx(8.51e-12, abs=1e-16)
+def test_held_record_file(tmp_path):
+    run_model.write_record(tmp_path / "n.txt", [1e-9, 5e-9], [2.5, -1.0])
+    assert (tmp_path / "n.txt").read_text().split("\n")[:3] == ["0 2.5", "1e-09 2.5", "5e-09 -1"]
+
+
+@pytest.mark.parametrize("times, values", [
+    ([1e-9, 1e-9], [0, 0]), ([2e-9, 1e-9], [0, 0]), ([1e-9], [0, 1]), ([], []),
+], ids=["repeated", "falling", "ragged", "empty"])
+def test_held_record_rejects(tmp_path, times, values):
+    with pytest.raises(ModelError):
+        run_model.write_record(tmp_path / "n.txt", times, values)
 
 
 # -----------------------------------------------------------------------------
-# ngspice log
+# ngspice log and wave
 # -----------------------------------------------------------------------------
 
 GOOD_LOG = """Circuit: * behavioural fractional-n loop
@@ -58,30 +60,43 @@ Note: Simulation executed from .control section
 
 
 def test_log_good():
-    assert run_model.check_log(GOOD_LOG, 30.5) == pytest.approx(30.5)
+    assert run_model.check_log(GOOD_LOG, 30.5e-9) == pytest.approx(30.5e-9)
 
 
-@pytest.mark.parametrize("text, stop_ns", [
-    (GOOD_LOG.replace("loop_model.end_ns = 30.5\n", ""), 30.5),
-    (GOOD_LOG, 31.0),
-    (GOOD_LOG.replace("= 30.5", "= 3x.5"), 30.5),
-    (GOOD_LOG + "Instance: adiv   Message: d_cosim failed to load simulation binary x.\n", 30.5),
-    (GOOD_LOG + "Error: no such vector v(ring)\n", 30.5),
-    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 30.5),
-    ("", 30.5),
+@pytest.mark.parametrize("text, stop_s", [
+    (GOOD_LOG.replace("loop_model.end_ns = 30.5\n", ""), 30.5e-9),
+    (GOOD_LOG, 31.0e-9),
+    (GOOD_LOG.replace("= 30.5", "= 3x.5"), 30.5e-9),
+    (GOOD_LOG + "Instance: actrl   Message: d_cosim failed to load simulation binary x.\n", 30.5e-9),
+    (GOOD_LOG + "Error: no such vector v(cyc)\n", 30.5e-9),
+    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 30.5e-9),
+    ("", 30.5e-9),
 ], ids=["no-end", "short", "garbled-end", "cosim-load", "error-line", "timestep", "empty"])
-def test_log_failures(text, stop_ns):
+def test_log_failures(text, stop_s):
     with pytest.raises(ModelError):
-        run_model.check_log(text, stop_ns)
+        run_model.check_log(text, stop_s)
+
+
+def test_wave_read_and_rejects(tmp_path):
+    good = "time v(cyc) v(tdtc)\n0 0 80\n1e-10 0.64 80\n2e-10 1.28 81\n3e-10 1.92 81\n"
+    (tmp_path / "wave.txt").write_text(good)
+    wave = run_model.read_wave(tmp_path / "wave.txt")
+    assert wave["v(cyc)"][-1] == pytest.approx(1.92)
+    for bad in (good.replace("v(tdtc)", "v(ckdtc)"), good.replace("1.28", "1.2B"),
+                good.split("\n", 1)[0] + "\n"):
+        (tmp_path / "wave.txt").write_text(bad)
+        with pytest.raises(ModelError):
+            run_model.read_wave(tmp_path / "wave.txt")
+    with pytest.raises(ModelError):
+        run_model.read_wave(tmp_path / "missing.txt")
 
 
 # -----------------------------------------------------------------------------
 # Logic trace
 # -----------------------------------------------------------------------------
 
-def test_trace_columns():
-    trace = run_model.read_trace(CASES / "model_trace.csv")
-    assert list(trace) == run_model.TRACE_COLUMNS
+def test_trace_columns_by_name():
+    trace = run_model.read_trace(CASES / "model_trace.csv", ("cycle", "g", "bb"))
     assert list(trace["cycle"]) == list(range(8))
     assert trace["g"][-1] / 256 == pytest.approx(626.0)
     assert list(trace["bb"]) == [0, 0, 0, 1, 0, 1, 0, 1]
@@ -89,17 +104,17 @@ def test_trace_columns():
 
 @pytest.mark.parametrize("damage", [
     lambda lines: lines[1:],
-    lambda lines: [lines[0].replace("fbi,g", "g,fbi")] + lines[1:],
+    lambda lines: [lines[0].replace(",g,", ",gain,")] + lines[1:],
     lambda lines: lines[:3] + [lines[3].replace("475", "4x5")] + lines[4:],
     lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0]] + lines[4:],
     lambda lines: lines[:1],
-], ids=["no-header", "swapped-header", "garbled", "short-row", "no-cycles"])
+], ids=["no-header", "renamed-column", "garbled", "short-row", "no-cycles"])
 def test_trace_damaged_raises(tmp_path, damage):
     lines = (CASES / "model_trace.csv").read_text().splitlines()
     path = tmp_path / "pll_trace.csv"
     path.write_text("\n".join(damage(lines)) + "\n")
     with pytest.raises(ModelError):
-        run_model.read_trace(path)
+        run_model.read_trace(path, ("cycle", "g", "bb"))
 
 
 def test_trace_missing(tmp_path):
@@ -108,56 +123,30 @@ def test_trace_missing(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Gain settling
+# Ring edges and detector skews
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("gain, tolerance, expected", [
-    ([600, 610, 620, 624, 625, 625.5, 625], 0.02, 2),
-    ([650, 640, 630, 626, 625, 624.5, 625], 0.02, 2),
-    ([600, 610, 620, 624, 625, 625.5, 625], 0.001, 4),
-    ([625, 600, 625, 625], 0.02, 2),
-    ([625, 650, 625, 625], 0.02, 2),
-    ([625, 625, 625], 0.02, 0),
-], ids=["from-below", "from-above", "tight", "late-dip", "late-rise", "flat"])
-def test_gain_settle(gain, tolerance, expected):
-    assert run_model.gain_settle_cycle(gain, tolerance) == expected
-
-
-@pytest.mark.parametrize("gain, tolerance", [
-    ([625], 0.02),
-    ([625, float("nan"), 625], 0.02),
-    ([625, 0], 0.02),
-    ([625, 625], 0.0),
-    ([[625, 625], [625, 625]], 0.02),
-], ids=["one-value", "nan", "zero-final", "zero-tolerance", "two-dimensional"])
-def test_gain_settle_rejects(gain, tolerance):
+def test_ring_edges_interpolate_phase():
+    t = np.array([0.0, 1e-10, 3e-10])
+    cycles = np.array([0.5, 1.5, 2.5])
+    np.testing.assert_allclose(run_model.ring_edges(t, cycles), [0.5e-10, 2e-10], rtol=1e-12)
     with pytest.raises(ModelError):
-        run_model.gain_settle_cycle(gain, tolerance)
+        run_model.ring_edges(t, cycles[::-1])
 
 
-# -----------------------------------------------------------------------------
-# Detector record
-# -----------------------------------------------------------------------------
-
-def square(t, rises, width, ramp=15e-12):
-    corners = []
-    for edge in rises:
-        corners += [(edge - ramp / 2, 0.0), (edge + ramp / 2, VDD),
-                    (edge + width - ramp / 2, VDD), (edge + width + ramp / 2, 0.0)]
-    times, levels = zip(*corners)
-    return np.interp(t, times, levels)
-
-
-def test_detector_record_skews():
-    # div lags ckdtc by 3 ps on even cycles and leads it by 5 ps on odd ones
-    cycles = 12
-    reference = 2e-9 + T_REF * np.arange(cycles)
-    ckdtc = reference + 0.1e-9
-    offsets = np.where(np.arange(cycles) % 2 == 0, 3e-12, -5e-12)
-    div = ckdtc + offsets
-    t = np.arange(0, reference[-1] + T_REF + 0.5e-9, 0.5e-12)
-    wave = {"time": t, "v(ckref)": square(t, reference, T_REF / 2),
-            "v(ckdtc)": square(t, ckdtc, 1.5e-9), "v(div)": square(t, div, 13 * T_OUT)}
-    edges, skews = run_model.detector_record(wave, 2)
-    np.testing.assert_allclose(edges, reference[2:], atol=1e-15)
-    np.testing.assert_allclose(skews, offsets[2:], atol=1e-15)
+def test_detector_skews_sign_and_size():
+    # div (ring edge plus 150 ps) lags ckdtc by 3 ps on even cycles and leads by 5 ps on odd ones
+    tref0, div_delay, cycles = 2e-9, 150e-12, 10
+    reference = tref0 + T_REF * np.arange(cycles)
+    dtc_ps = 90.0 + 10.0 * (np.arange(cycles) % 3)
+    ckdtc = reference + dtc_ps * 1e-12
+    skews = np.where(np.arange(cycles) % 2 == 0, 3e-12, -5e-12)
+    ring = []
+    for edge, skew in zip(ckdtc, skews):
+        ring += list(edge + skew - div_delay + T_OUT * np.arange(-12, 13))
+    t = np.arange(0, reference[-1] + 2 * T_REF, 0.5e-9)
+    # each code holds from the ckr edge before its reference edge to the one after
+    held = dtc_ps[np.clip(np.floor((t - tref0 + T_REF / 2) / T_REF).astype(int), 0, cycles - 1)]
+    edges, measured = run_model.detector_record(t, held, np.array(sorted(ring)), tref0, div_delay)
+    np.testing.assert_allclose(edges[:cycles], ckdtc, atol=1e-16)
+    np.testing.assert_allclose(measured[:cycles], skews, atol=1e-16)

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# model.py  Fitted loop model at one corner
+# -----------------------------------------------------------------------------
+"""Fits the behavioural loop to this corner's block runs, runs it and prints the loop figures.
+
+Started by signoff as a command bench (or by `make model CORNER=..`); reads
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+"""
+
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb" / "cosim"))
+import figures  # noqa: E402
+import fit  # noqa: E402
+import loop_runs  # noqa: E402
+import run_model  # noqa: E402
+import spicerun  # noqa: E402
+
+F_REF = 250e6
+WORKERS = 2
+SEED = 11
+
+# Run lengths in reference cycles
+LOCK_CYCLES = 5200
+BANDWIDTH_CYCLES = 6400
+SPUR_CYCLES = 4096
+SPUR_SETTLE = 512
+MONITOR_CYCLES = 8500
+MONITOR_GAP = 64
+LOW_HOLD_CYCLES = 1500
+LMS_STATE = 6
+TRACK_STATE = 7
+MONITOR_STATE = 8
+FAIL_STATE = 10
+SEGMENT = 256
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# -----------------------------------------------------------------------------
+# Sources and budget
+# -----------------------------------------------------------------------------
+
+def budget_module():
+    try:
+        import budget
+    except ImportError:
+        return None
+    return budget
+
+
+def noise_sources(spice_run, budget):
+    if budget is None or not hasattr(budget, "measure_sources"):
+        log("model: model/budget.py has no measure_sources; placeholder ring noise "
+            f"({'-82' if spice_run.corner == 'ss' else '-84'} dBc/Hz at 1 MHz)")
+        return fit.placeholder_sources(spice_run.corner), "placeholder"
+    return budget.measure_sources(spice_run), "budget"
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def fraction_target(n_int, fraction):
+    code = math.floor(fraction * 65536 + 0.5)
+    return (n_int + code / 65536) * F_REF, code / 65536
+
+
+def first_state(record, state):
+    rows = np.flatnonzero(record.trace["state"] == state)
+    if len(rows) == 0:
+        raise run_model.ModelError(f"{record.name}: the logic never reached state {state}; "
+                                   f"last state {record.trace['state'][-1]}, cal_fail "
+                                   f"{record.trace['cal_fail'][-1]}")
+    return int(rows[0])
+
+
+def lock_figure(record, f_target, fraction, end_time):
+    """Cold-start lock time in us, judged up to end_time."""
+    window = figures.window_cycles(fraction) / F_REF
+    release = loop_runs.RESET
+    starts, freqs = figures.window_frequencies(record.ring_edges, release, end_time, window)
+    ppm = (freqs / f_target - 1) * 1e6
+    keep = record.trace_times <= end_time
+    t_lock = figures.lock_time(starts, ppm, record.trace_times[keep], record.trace["g"][keep] / 256,
+                               release)
+    return t_lock * 1e6, ppm
+
+
+def bandwidth_figures(record, zero_skew, start_time):
+    """Closed-loop transfer from the injected ring noise to the detector error."""
+    noise = record.noise
+    keep = record.ckdtc >= start_time
+    times, errors = record.ckdtc[keep], record.skews[keep] - zero_skew
+    drive = -figures.held_integral(noise["times"], noise["ring"], times)
+    freqs, error_transfer, coherence = figures.cross_transfer(drive, errors, SEGMENT)
+    closed = figures.smooth(np.abs(1 - error_transfer), 3)
+    band = freqs <= 40e6
+    f_3db, peaking = figures.bandwidth_peaking(freqs[band], closed[band])
+    return f_3db, peaking, float(np.std(errors)), float(np.median(coherence[band]))
+
+
+def high_run(folder, corner):
+    registers = {"enable": 1, "n_int": 25, "frac": 0.6}
+    return loop_runs.run(folder, "high", corner, registers, LOCK_CYCLES + BANDWIDTH_CYCLES, seed=SEED)
+
+
+def low_run(folder, corner):
+    registers = {"enable": 1, "n_int": 19, "frac": 0.2}
+    return loop_runs.run(folder, "low", corner, registers, LOCK_CYCLES + LOW_HOLD_CYCLES, seed=SEED + 1)
+
+
+def monitor_run(folder, corner):
+    """Preset start straight into tracking at 6.4 GHz, then one monitor request.
+
+    The monitor runs only on a request in tracking, and the register image is
+    taken from reset on, so the gear and LMS timers are set to zero, which
+    passes through acquisition at once, and the request follows after the gap.
+    """
+    f_target, _ = fraction_target(25, 0.6)
+    cb, fb = fit.band_for(corner.ring, f_target)
+    gain = abs(1 / f_target / fit.dtc_slope(corner.dtc))
+    registers = {"enable": 1, "preset_start": 1, "n_int": 25, "frac": 0.6, "cb_preset": cb,
+                 "fbi_preset": fb, "g_preset": gain, "gear_cycles": 0, "mu_cycles": 0}
+    request = {"enable": 1, "preset_start": 1, "monitor": 1}
+    return loop_runs.run(folder, "monitor", corner, registers, MONITOR_CYCLES, seed=SEED + 4,
+                         later=request, gap=MONITOR_GAP)
+
+
+def spur_run(folder, corner, dtc, n_int, seed):
+    registers = {"enable": 1, "n_int": n_int, "frac": 1 / 64}
+    return loop_runs.run(folder, f"spur{n_int}", corner, registers,
+                         LOCK_CYCLES + SPUR_SETTLE + SPUR_CYCLES, dtc=dtc, seed=seed)
+
+
+def spur_window(record):
+    """Start and whole patterns of the spur window: after calibration, or up to a calibration failure."""
+    states = record.trace["state"]
+    track = np.flatnonzero(states == TRACK_STATE)
+    if len(track):
+        start = record.trace_times[track[0]] + SPUR_SETTLE / F_REF
+        end = record.wave["time"][-1]
+    else:
+        failed = np.flatnonzero(states == FAIL_STATE)
+        lms = np.flatnonzero(states == LMS_STATE)
+        if len(failed) == 0 or len(lms) == 0:
+            raise run_model.ModelError(f"{record.name}: calibration neither ended nor failed")
+        start, end = record.trace_times[lms[0]], record.trace_times[failed[0]]
+        log(f"model: {record.name} failed calibration at {end * 1e6:.2f} us; "
+            "its spur is read over the LMS run before the failure")
+    start = loop_runs.FIRST_EDGE + math.ceil((start - loop_runs.FIRST_EDGE) * F_REF) / F_REF
+    patterns = int((end - start) * F_REF // 64) - 1
+    if patterns < 4:
+        raise run_model.ModelError(f"{record.name}: only {patterns} whole patterns to read the spur from")
+    return start, patterns
+
+
+def spur_figure(record, n_int):
+    f_out, _ = fraction_target(n_int, 1 / 64)
+    start, patterns = spur_window(record)
+    level = figures.spur_dbc(record.wave["time"], record.wave["v(cyc)"], f_out, start, patterns, 64)
+    gain = record.trace["g"][record.trace_times >= start] / 256
+    drift = (gain.max() - gain.min()) / gain.mean() * 100
+    return level, drift, gain.mean(), patterns
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def main():
+    started, wall = cpu_seconds(), time.time()
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("model_runs")
+    budget = budget_module()
+    os.environ["OMP_NUM_THREADS"] = "1"
+    breakdown, printed, missing = {}, {}, []
+
+    def figure(name, compute, digits=3):
+        try:
+            value = compute()
+        except (run_model.ModelError, fit.FitError, figures.FigureError, ValueError) as error:
+            missing.append(name)
+            log(f"model: no {name}: {error}")
+            return None
+        if digits is not None:
+            printed[name] = f"{value:.{digits}f}"
+        return value
+
+    # Block runs and fit
+    mark = cpu_seconds()
+    sources, source_kind = noise_sources(spice_run, budget)
+    breakdown["noise sources"] = cpu_seconds() - mark
+    mark = cpu_seconds()
+    corner = loop_runs.fit_corner(spice_run, sources, log)
+    breakdown["ring, DTC and detector runs"] = cpu_seconds() - mark
+    sources.setdefault("dtc_lsb_s", abs(fit.dtc_slope(corner.dtc)))
+
+    f_high, frac_high = fraction_target(25, 0.6)
+    gain_codes = abs(1 / f_high / fit.dtc_slope(corner.dtc))
+    mark = cpu_seconds()
+    seed, tone, tones, table = fit.worst_seed_table(spice_run, gain_codes)
+    worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
+    breakdown["DTC mismatch seeds"] = cpu_seconds() - mark
+    log(f"model: worst DTC seed {seed}, 1/64 tone {tone * 1e15:.1f} fs "
+        f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")
+
+    # Model runs, two at a time
+    mark = cpu_seconds()
+    records, failed_runs = {}, []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {
+            "high": pool.submit(high_run, folder, corner),
+            "low": pool.submit(low_run, folder, corner),
+            "monitor": pool.submit(monitor_run, folder, corner),
+            "spur20": pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2),
+            "spur25": pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3),
+        }
+        for name, job in jobs.items():
+            try:
+                records[name] = job.result()
+            except run_model.ModelError as error:
+                failed_runs.append(name)
+                log(f"model: run {name} failed: {error}")
+    model_cpu = cpu_seconds() - mark
+    breakdown["model runs"] = model_cpu
+    simulated_us = sum(record.params["tstop"] for record in records.values()) * 1e6
+    for name, record in records.items():
+        log(f"model: run {name}: {record.params['tstop'] * 1e6:.2f} us, {len(record.wave['time'])} points, "
+            f"{len(record.wave['time']) / record.wave['v(cyc)'][-1]:.2f} a DCO cycle, "
+            f"cal_fail {int(record.trace['cal_fail'][-1])}, last state {int(record.trace['state'][-1])}")
+
+    # Cold start at 6.4 GHz, then the noisy bandwidth window
+    high = records.get("high")
+    if high is not None:
+        figure("lock_high_us", lambda: lock_figure(high, f_high, frac_high, high.params["tstop"])[0])
+
+        def bandwidth():
+            start = high.trace_times[first_state(high, TRACK_STATE)] + SEGMENT / F_REF
+            result = bandwidth_figures(high, corner.zero_skew, start)
+            log(f"model: detector error {result[2] * 1e12:.2f} ps rms, median coherence {result[3]:.2f}")
+            return result
+
+        bw = figure("bandwidth", bandwidth, None)
+        if bw is not None:
+            printed["bw_mhz"] = f"{bw[0] / 1e6:.3f}"
+            printed["peaking_db"] = f"{bw[1]:.3f}"
+
+    # Cold start at 4.8 GHz
+    low = records.get("low")
+    if low is not None:
+        f_low, frac_low = fraction_target(19, 0.2)
+        figure("lock_low_us", lambda: lock_figure(low, f_low, frac_low, low.params["tstop"])[0])
+
+    # Monitor on request, against short transistor runs in the same band
+    monitor = records.get("monitor")
+    if monitor is not None:
+
+        def monitor_error():
+            import pll_regs
+            row = first_state(monitor, MONITOR_STATE)
+            steps = monitor.trace["mon_step"][row:]
+            done = np.flatnonzero(steps > 0)
+            if len(done) == 0:
+                raise run_model.ModelError("monitor: the logic gave no monitor step")
+            monitor_hz = steps[done[0]] * pll_regs.MONITOR_STEP_HZ
+            band = int(monitor.trace["cb"][row])
+            mark = cpu_seconds()
+            bench_low = fit.ring_frequency(spice_run, band, 256, f_high)
+            bench_high = fit.ring_frequency(spice_run, band, 768, f_high)
+            breakdown["monitor reference runs"] = cpu_seconds() - mark
+            log(f"model: monitor step {steps[done[0]]} in band {band}: {monitor_hz / 1e3:.2f} kHz a code "
+                f"against {(bench_high - bench_low) / 512 / 1e3:.2f} kHz from the transistor ring")
+            return figures.monitor_error_pct(monitor_hz, bench_low, bench_high)
+
+        figure("monitor_err_pct", monitor_error)
+
+    # Spurs with the worst seed's DTC
+    levels = []
+    for n_int in (20, 25):
+        record = records.get(f"spur{n_int}")
+        if record is None:
+            continue
+        result = figure(f"spur at {n_int} + 1/64", lambda: spur_figure(record, n_int), None)
+        if result is not None:
+            levels.append(result[0])
+            log(f"model: spur at {n_int} + 1/64 {result[0]:.2f} dBc over {result[3]} patterns, "
+                f"g {result[2]:.2f} codes, drift {result[1]:.2f} %")
+    if len(levels) == 2:
+        printed["spur_dbc"] = f"{max(levels):.3f}"
+    else:
+        missing.append("spur_dbc")
+
+    # Calibrated gain, the budget and the hold
+    if high is not None:
+        alpha = high.trace["alpha"][-1] / 32
+        beta = high.trace["beta"][-1] / 16384
+        cb_high = int(high.trace["cb"][-1])
+        kdco = (fit.ring_frequency_model(corner.ring, cb_high, 768)
+                - fit.ring_frequency_model(corner.ring, cb_high, 256)) / 512
+        printed["alpha_lsb"] = f"{alpha:.4f}"
+        printed["kdco_mhz"] = f"{kdco / 1e6:.4f}"
+        printed["alpha_kdco_mhz"] = f"{alpha * kdco / 1e6:.4f}"
+        if budget is not None and hasattr(budget, "jitter") and alpha > 0:
+            figure("rj_ps", lambda: budget.jitter(sources, alpha * kdco, beta / alpha, f_high)["rj_s"] * 1e12, 4)
+        else:
+            missing.append("rj_ps")
+            log("model: no rj_ps, because model/budget.py has no jitter function")
+        figure("hold_err_ps", lambda: float(np.max(np.abs(high.skews[-32:] - corner.zero_skew))) * 1e12)
+
+        def frequency_error():
+            window = figures.window_cycles(frac_high) / F_REF
+            start = high.trace_times[first_state(high, TRACK_STATE)]
+            _, freqs = figures.window_frequencies(high.ring_edges, start, high.params["tstop"], window)
+            return abs(np.mean(freqs) / f_high - 1) * 1e6
+
+        figure("freq_err_ppm", frequency_error)
+
+    printed["dtc_worst_seed"] = f"{seed}"
+    if model_cpu > 0:
+        printed["us_per_cpu_minute"] = f"{simulated_us / (model_cpu / 60):.3f}"
+    printed["cpu_minutes"] = f"{(cpu_seconds() - started) / 60:.2f}"
+    log("model: CPU minutes by part: " + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in breakdown.items())
+        + f"; wall {(time.time() - wall) / 60:.1f} min; noise from the {source_kind}")
+    for name, value in printed.items():
+        print(f"{name} = {value}")
+    if missing:
+        log(f"model: not measured: {', '.join(missing)}")
+    return 1 if failed_runs else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,235 @@
+# -----------------------------------------------------------------------------
+# figures.py  Loop figures from the model's records
+# -----------------------------------------------------------------------------
+
+import math
+from fractions import Fraction
+
+import numpy as np
+
+F_REF = 250e6
+WINDOW_CYCLES = 256
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _series(values, label, least=2):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or len(array) < least:
+        raise FigureError(f"{label} needs {least} or more values")
+    if not np.all(np.isfinite(array)):
+        raise FigureError(f"{label} holds a value that is not finite")
+    return array
+
+
+# -----------------------------------------------------------------------------
+# Frequency and lock
+# -----------------------------------------------------------------------------
+
+def pattern_cycles(fraction, longest=1024):
+    """Reference cycles of one modulator pattern, or 1 where it is longer than longest."""
+    denominator = Fraction(fraction).limit_denominator(longest).denominator
+    if abs(float(Fraction(fraction).limit_denominator(longest)) - fraction) > 1e-6:
+        return 1
+    return denominator
+
+
+def window_cycles(fraction, least=WINDOW_CYCLES):
+    """Whole modulator patterns spanning at least `least` reference cycles."""
+    pattern = pattern_cycles(fraction)
+    return pattern * math.ceil(least / pattern)
+
+
+def window_frequencies(edge_times, t_start, t_end, window_s):
+    """Mean frequency over consecutive windows, from interpolated ring edge times.
+
+    Each window counts the whole periods between its first and last edge.
+    Returns the window start times and frequencies.
+    """
+    edges = _series(edge_times, "the ring edge record", 3)
+    if np.any(np.diff(edges) <= 0):
+        raise FigureError("ring edge times must rise")
+    if not window_s > 0 or not t_end > t_start:
+        raise FigureError("windows need a positive length inside the run")
+    starts, freqs = [], []
+    start = t_start
+    while start + window_s <= t_end * (1 + 1e-12):
+        inside = edges[(edges >= start) & (edges < start + window_s)]
+        if len(inside) < 3:
+            raise FigureError(f"the window from {start * 1e6:.3f} us holds {len(inside)} ring edges")
+        starts.append(start)
+        freqs.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        start += window_s
+    if not starts:
+        raise FigureError("the run is shorter than one window")
+    return np.array(starts), np.array(freqs)
+
+
+def settled_from(values, final, tolerance):
+    """First index from which every value lies within tolerance of final."""
+    values = _series(values, "the settling record", 1)
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+
+
+def lock_time(window_starts, window_ppm, gain_times, gain_codes, t_release,
+              ppm_limit=50.0, gain_limit=0.02, hold_windows=2):
+    """Time from reset release until frequency and DTC gain both stay settled.
+
+    The frequency is settled from the first window after which every window
+    lies within ppm_limit; the gain from the first sample after which it stays
+    within gain_limit of its final value. Raises when fewer than hold_windows
+    settled windows close the record, because lock is then not shown.
+    """
+    starts = _series(window_starts, "the window start times", 1)
+    ppm = _series(window_ppm, "the window frequency errors", 1)
+    times = _series(gain_times, "the gain sample times", 2)
+    gain = _series(gain_codes, "the gain record", 2)
+    if len(starts) != len(ppm) or len(times) != len(gain):
+        raise FigureError("a record and its times differ in length")
+    first = settled_from(ppm, 0.0, ppm_limit)
+    if len(ppm) - first < hold_windows:
+        raise FigureError(f"the frequency is within {ppm_limit:g} ppm over the last "
+                          f"{len(ppm) - first} windows only")
+    final = gain[-1]
+    if not final > 0:
+        raise FigureError(f"final DTC gain {final} is not positive")
+    gain_index = settled_from(gain, final, gain_limit * final)
+    t_frequency = starts[first]
+    t_gain = times[gain_index] if gain_index < len(times) else times[-1]
+    return max(t_frequency, t_gain) - t_release
+
+
+# -----------------------------------------------------------------------------
+# Error transfer, bandwidth and peaking
+# -----------------------------------------------------------------------------
+
+def held_integral(change_times, values, at_times):
+    """Integral from zero of a held record (value k from change_times[k]) at the given times."""
+    change_times = _series(change_times, "the record's change times", 1)
+    values = _series(values, "the record's values", 1)
+    if len(change_times) != len(values) or np.any(np.diff(change_times) <= 0):
+        raise FigureError("a held record needs rising change times, one per value")
+    knots = np.concatenate([[0.0], change_times]) if change_times[0] > 0 else change_times
+    held = np.concatenate([[0.0], values]) if change_times[0] > 0 else values
+    areas = np.concatenate([[0.0], np.cumsum(held[:-1] * np.diff(knots))])
+    at = np.asarray(at_times, dtype=float)
+    index = np.clip(np.searchsorted(knots, at, side="right") - 1, 0, len(knots) - 1)
+    return areas[index] + held[index] * (at - knots[index])
+
+
+def cross_transfer(drive, response, segment, rate=F_REF):
+    """Welch estimate of response/drive: frequencies, transfer and coherence.
+
+    Both series are first differenced, which leaves the ratio unchanged and
+    makes a random-walk drive stationary. Segments overlap by half and carry
+    a Hann window.
+    """
+    drive = _series(drive, "the drive record", 2 * segment + 1)
+    response = _series(response, "the response record", 2 * segment + 1)
+    if len(drive) != len(response):
+        raise FigureError("the drive and response records differ in length")
+    drive, response = np.diff(drive), np.diff(response)
+    window = np.hanning(segment)
+    step = segment // 2
+    cross = np.zeros(segment // 2 + 1, dtype=complex)
+    power = np.zeros(segment // 2 + 1)
+    power_response = np.zeros(segment // 2 + 1)
+    count = 0
+    for start in range(0, len(drive) - segment + 1, step):
+        x = np.fft.rfft(window * (drive[start:start + segment] - np.mean(drive[start:start + segment])))
+        y = np.fft.rfft(window * (response[start:start + segment] - np.mean(response[start:start + segment])))
+        cross += np.conj(x) * y
+        power += np.abs(x) ** 2
+        power_response += np.abs(y) ** 2
+        count += 1
+    if count < 4:
+        raise FigureError(f"only {count} segments for the transfer estimate")
+    freqs = np.fft.rfftfreq(segment, 1 / rate)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        transfer = cross / power
+        coherence = np.abs(cross) ** 2 / (power * power_response)
+    return freqs[1:], transfer[1:], coherence[1:]
+
+
+def bandwidth_peaking(freqs, closed_loop, top=None):
+    """-3 dB frequency and peaking in dB of a closed-loop transfer that starts at 1.
+
+    The -3 dB point is interpolated on the magnitude in dB between the two
+    bins around the first fall below -3 dB, so a bin spacing does not set it.
+    """
+    freqs = _series(freqs, "the frequency axis", 3)
+    magnitude = np.abs(np.asarray(closed_loop))
+    if len(magnitude) != len(freqs) or not np.all(np.isfinite(magnitude)):
+        raise FigureError("the transfer must be finite and as long as its axis")
+    if np.any(np.diff(freqs) <= 0):
+        raise FigureError("the frequency axis must rise")
+    db = 20 * np.log10(np.maximum(magnitude, 1e-12))
+    below = np.flatnonzero(db < -3.0)
+    if len(below) == 0:
+        raise FigureError("the transfer does not fall by 3 dB inside the record")
+    index = below[0]
+    if index == 0:
+        raise FigureError("the transfer is below -3 dB at the first bin")
+    f1, f2, d1, d2 = freqs[index - 1], freqs[index], db[index - 1], db[index]
+    f_3db = f1 + (-3.0 - d1) / (d2 - d1) * (f2 - f1)
+    upper = f_3db if top is None else top
+    peaking = max(0.0, float(np.max(db[freqs <= upper])))
+    return float(f_3db), peaking
+
+
+def smooth(values, width=3):
+    """Running mean over width bins, the ends on fewer bins."""
+    values = np.asarray(values)
+    kernel = np.ones(width) / width
+    padded = np.concatenate([values[:1].repeat(width // 2), values, values[-1:].repeat(width // 2)])
+    return np.convolve(padded, kernel, mode="valid")
+
+
+# -----------------------------------------------------------------------------
+# Fractional spur
+# -----------------------------------------------------------------------------
+
+def spur_dbc(times, cycles, f_out, t_start, patterns, pattern_cycles_count, samples_per_cycle=16,
+             f_ref=F_REF):
+    """Level of the first fractional spur (f_ref / pattern) in dBc, from the ring's phase.
+
+    The phase in cycles is sampled uniformly over whole patterns from t_start,
+    the mean frequency is taken out, and the line at f_ref / pattern is read
+    with a rectangular window, which is exact for a whole number of periods.
+    A small phase tone of peak A cycles gives sidebands of pi A.
+    """
+    times = _series(times, "the phase record's times", 4)
+    cycles = _series(cycles, "the phase record", 4)
+    if len(times) != len(cycles) or np.any(np.diff(times) < 0):
+        raise FigureError("the phase record needs rising times, one per value")
+    if not f_out > 0 or patterns < 2 or pattern_cycles_count < 2:
+        raise FigureError("the spur needs a positive frequency and two or more whole patterns")
+    count = patterns * pattern_cycles_count * samples_per_cycle
+    at = t_start + np.arange(count) / (samples_per_cycle * f_ref)
+    if at[-1] > times[-1] or at[0] < times[0]:
+        raise FigureError(f"the record ends before {patterns} patterns from {t_start * 1e6:.3f} us")
+    phase = np.interp(at, times, cycles)
+    phase -= np.polyval(np.polyfit(at - at[0], phase, 1), at - at[0])
+    bin_index = patterns
+    component = np.sum(phase * np.exp(-2j * np.pi * bin_index * np.arange(count) / count)) / count
+    amplitude = 2 * abs(component)
+    return 20 * math.log10(max(math.pi * amplitude, 1e-15))
+
+
+# -----------------------------------------------------------------------------
+# Monitor
+# -----------------------------------------------------------------------------
+
+def monitor_error_pct(monitor_hz_per_lsb, bench_low_hz, bench_high_hz, codes=(256, 768)):
+    """Monitor's mean fine step against the transistor runs' mean step, in percent."""
+    if not all(math.isfinite(value) for value in (monitor_hz_per_lsb, bench_low_hz, bench_high_hz)):
+        raise FigureError("a monitor or bench frequency is not finite")
+    step = (bench_high_hz - bench_low_hz) / (codes[1] - codes[0])
+    if not step > 0:
+        raise FigureError(f"the bench's fine step {step:.4g} Hz is not positive")
+    if not monitor_hz_per_lsb > 0:
+        raise FigureError(f"the monitor's step {monitor_hz_per_lsb:.4g} Hz is not positive")
+    return abs(monitor_hz_per_lsb / step - 1) * 100

@@ -1,0 +1,210 @@
+# -----------------------------------------------------------------------------
+# loop_runs.py  Fitted model runs: parameters, noise and records
+# -----------------------------------------------------------------------------
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit as fitting  # noqa: E402
+import run_model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 250e6
+FIRST_EDGE = 2e-9
+RESET = 5e-9
+NOISE_PHASE = 0.5
+
+
+@dataclass
+class Corner:
+    """Everything the model takes from one corner's block runs."""
+    name: str
+    vdd: float
+    ring: dict
+    dtc: dict
+    zero_skew: float
+    sources: dict
+    divider_skew: float
+    extra: dict = field(default_factory=dict)
+
+
+@dataclass
+class Record:
+    folder: Path
+    name: str
+    params: dict
+    wave: dict
+    trace: dict
+    ckdtc: np.ndarray
+    skews: np.ndarray
+    ring_edges: np.ndarray
+    trace_times: np.ndarray
+    noise: dict
+    seconds: float
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+
+def deck_params(corner, dtc, stop_s, tref0=FIRST_EDGE):
+    """Deck parameters from the corner's fit, with the DTC fit given."""
+    ring = corner.ring
+    knots = list(ring["corr_bands"]) + [ring["corr_bands"][-1]] * (fitting.MAX_KNOTS - len(ring["corr_bands"]))
+    values_at = list(ring["corr_s"]) + [ring["corr_s"][-1]] * (fitting.MAX_KNOTS - len(ring["corr_s"]))
+    values = {
+        "vdd": corner.vdd, "trst": RESET, "tref0": tref0, "tstop": stop_s,
+        **{f"ring_{key}": ring[key] for key in ("p0", "pb", "pb2", "pb3", "pf", "pbf")},
+        **{f"ring_k{index}": value for index, value in enumerate(knots)},
+        **{f"ring_c{index}": value for index, value in enumerate(values_at)},
+        "dtc_t0": dtc["t0"], **{f"dtc_w{bit}": dtc["weights"][bit] for bit in range(10)},
+        "dtc_bow2": dtc["bow2"], "dtc_bow3": dtc["bow3"],
+        "divb_delay": run_model.NOMINAL["div_delay"] + corner.divider_skew,
+        "zero_skew": corner.zero_skew,
+    }
+    return run_model.deck_parameters(run_model.NOMINAL, **values)
+
+
+def first_ckr_after_reset(tref0=FIRST_EDGE):
+    """Time of the ckr rising edge that the trace numbers cycle 0."""
+    half = 0.5 / F_REF
+    count = math.floor((RESET - tref0 - half) * F_REF) + 1
+    return tref0 + half + count / F_REF
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+def ring_sequence(sources, cycles, rng, f_ref=F_REF):
+    """Held fractional frequency deviation per reference cycle, white and flicker FM.
+
+    A white-FM constant c (variance c tau) held over intervals T needs an rms
+    deviation of sqrt(c / T). Flicker FM is the same white sequence shaped by
+    sqrt(1 + f_corner / f) in frequency.
+    """
+    c = sources["ring_c_s"]
+    corner = sources.get("ring_flicker_hz", 0.0)
+    if not c >= 0 or not corner >= 0:
+        raise run_model.ModelError("ring noise constants must not be negative")
+    white = rng.standard_normal(cycles) * math.sqrt(c * f_ref)
+    if corner > 0:
+        spectrum = np.fft.rfft(white)
+        freqs = np.fft.rfftfreq(cycles, 1 / f_ref)
+        freqs[0] = freqs[1]
+        white = np.fft.irfft(spectrum * np.sqrt(1 + corner / freqs), cycles)
+    return white
+
+
+def time_sigma(sources):
+    return math.sqrt(sum(sources[key] ** 2 for key in ("dtc_sigma_s", "refrx_sigma_s", "div_sigma_s",
+                                                        "det_sigma_s")))
+
+
+def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, scale=1.0):
+    """Seeded ring and time noise records, changing half a reference cycle after each edge."""
+    folder = Path(folder)
+    stop = tref0 + (cycles + 4) / F_REF
+    if quiet:
+        run_model.write_quiet(folder, stop)
+        return {"times": np.array([0.0]), "ring": np.zeros(1), "time": np.zeros(1), "seed": None}
+    rng = np.random.default_rng(seed)
+    times = tref0 + (np.arange(cycles + 4) + NOISE_PHASE) / F_REF
+    ring = scale * ring_sequence(corner.sources, cycles + 4, rng)
+    time_noise = scale * rng.standard_normal(cycles + 4) * time_sigma(corner.sources)
+    run_model.write_record(folder / "ring_noise.txt", times, ring * 1e6)
+    run_model.write_record(folder / "time_noise.txt", times, time_noise * 1e12)
+    return {"times": times, "ring": ring, "time": time_noise, "seed": seed}
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run(folder, name, corner, registers, cycles, dtc=None, seed=None, tref0=FIRST_EDGE,
+        logic=None, scale=1.0, later=None, gap=0):
+    """One model run from reset; seed None runs it noise-free."""
+    folder = Path(folder) / name
+    logic = Path(logic) if logic else ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
+    run_model.prepare(folder, logic)
+    stop = tref0 + (cycles + 1) / F_REF
+    params = deck_params(corner, dtc or corner.dtc, stop, tref0)
+    noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale)
+    run_model.write_registers(folder, registers, later, gap)
+    wave, seconds = run_model.simulate(folder, name, params)
+    trace = run_model.read_trace(folder / "pll_trace.csv",
+                                 ("cycle", "state", "a", "d", "cb", "fb", "g", "bb", "lock", "cal_fail",
+                                  "alpha", "beta", "mon_step"))
+    ckdtc, skews = run_model.edge_record(wave, params)
+    edges = run_model.ring_edges(wave["time"], wave["v(cyc)"])
+    trace_times = first_ckr_after_reset(tref0) + trace["cycle"] / F_REF
+    return Record(folder, name, params, wave, trace, ckdtc, skews, edges, trace_times, noise, seconds)
+
+
+def noise_free_run(corner, registers, tref0, cycles, folder, logic=None):
+    """Noise-free model run from the given register fields and reference start.
+
+    Returns the reference edge times, the detector skews (transistor convention,
+    even at the corner's zero skew) and the logic's trace by column. This is the
+    model side of the transistor loop's agreement row.
+    """
+    record = run(folder, "agreement", corner, registers, cycles, tref0=tref0, logic=logic)
+    return {"reference_edges": tref0 + np.arange(len(record.ckdtc)) / F_REF, "ckdtc": record.ckdtc,
+            "skews": record.skews, "zero_skew": corner.zero_skew, "trace": record.trace,
+            "trace_times": record.trace_times}
+
+
+# -----------------------------------------------------------------------------
+# Corner fit
+# -----------------------------------------------------------------------------
+
+SWEEP_BANDS = (127, 112, 96, 80, 64, 48, 32, 16, 0)
+TARGETS = (6.4e9, 4.8e9)
+
+
+def ring_points(spice_run, log=print):
+    """Transistor ring points: every 16th band at fine code 512, then the fine ends near each target."""
+    points, f_guess = [], 12e9
+    for cb in SWEEP_BANDS:
+        frequency = fitting.ring_frequency(spice_run, cb, 512, f_guess)
+        points.append((cb, 512, frequency))
+        log(f"model: ring cb {cb:3d} fb 512 {frequency / 1e9:.4f} GHz")
+        f_guess = frequency * 0.8
+    bands = np.array([point[0] for point in points], dtype=float)
+    freqs = np.array([point[2] for point in points])
+    order = np.argsort(freqs)
+    for target in TARGETS:
+        cb = int(round(np.interp(target, freqs[order], bands[order])))
+        for fb in (0, fitting.FULL_FINE):
+            frequency = fitting.ring_frequency(spice_run, cb, fb, target)
+            points.append((cb, fb, frequency))
+            log(f"model: ring cb {cb:3d} fb {fb:4d} {frequency / 1e9:.4f} GHz")
+    return points
+
+
+def fit_corner(spice_run, sources, log=print):
+    """Block runs at the corner and the nominal fit: ring, DTC and detector zero point."""
+    points = ring_points(spice_run, log)
+    ring = fitting.fit_ring(points)
+    worst = max(abs(fitting.ring_frequency_model(ring, cb, fb) / f - 1) for cb, fb, f in points)
+    log(f"model: ring fit worst error {worst * 1e6:.0f} ppm over {len(points)} points")
+
+    # The DTC and detector runs are independent, so they share the two workers.
+    with ThreadPoolExecutor(2) as pool:
+        dtc_job = pool.submit(fitting.short_dtc_table, spice_run)
+        detector_job = pool.submit(fitting.detector_figures, spice_run)
+        codes, delays = dtc_job.result()
+        zero, divb_lead = detector_job.result()
+    dtc = fitting.fit_dtc(codes, delays)
+    log(f"model: DTC fit over {len(codes)} codes, slope {fitting.dtc_slope(dtc) * 1e12:.4f} ps a code, "
+        f"worst residual {dtc['residual_s'] * 1e12:.3f} ps")
+
+    log(f"model: detector zero skew {zero * 1e12:.2f} ps, divb leads div by {divb_lead * 1e12:.2f} ps")
+    return Corner(spice_run.corner, spice_run.vdd, ring, dtc, zero, sources, divider_skew=-divb_lead,
+                  extra={"ring_points": points, "dtc_table": (codes, delays)})

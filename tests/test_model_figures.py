@@ -1,0 +1,186 @@
+# -----------------------------------------------------------------------------
+# test_model_figures.py  Known-answer tests of the model's loop figures
+# -----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import figures  # noqa: E402
+from figures import FigureError  # noqa: E402
+
+F_REF = 250e6
+F_OUT = 25.6 * F_REF
+
+
+# -----------------------------------------------------------------------------
+# Frequency windows and lock
+# -----------------------------------------------------------------------------
+
+def test_window_cycles_whole_patterns():
+    assert figures.window_cycles(0.6) == 260
+    assert figures.window_cycles(0.2) == 260
+    assert figures.window_cycles(1 / 64) == 256
+    assert figures.window_cycles(0.6 + 6.1e-6) == 256
+
+
+def test_window_frequency_reads_30_ppm():
+    # ring edges 30 ppm fast
+    period = 1 / (F_OUT * (1 + 30e-6))
+    edges = np.arange(200000) * period
+    starts, freqs = figures.window_frequencies(edges, 0.0, edges[-1], 260 / F_REF)
+    np.testing.assert_allclose((freqs / F_OUT - 1) * 1e6, 30.0, atol=0.05)
+    assert len(starts) == int(edges[-1] // (260 / F_REF))
+
+
+def test_window_frequency_rejects():
+    with pytest.raises(FigureError):
+        figures.window_frequencies([0.0, 1e-10, 2e-10], 0.0, 1e-6, 1e-6 / 2)
+    with pytest.raises(FigureError):
+        figures.window_frequencies([0.0, 2e-10, 1e-10, 3e-10], 0.0, 3e-10, 1e-10)
+    with pytest.raises(FigureError):
+        figures.window_frequencies(np.arange(10) * 1e-10, 0.0, 1e-9, 0.0)
+
+
+@pytest.mark.parametrize("ppm, gain, expected_us", [
+    ([900, 400, 80, 30, -20, 10, 5], [300] * 10 + [330] * 10, 3.0),
+    ([900, 400, 30, -20, 10, 5, 5], [300] * 14 + [331] * 6, 3.5),
+    ([10, 10, 10, 10], [332] * 8, 0.0),
+], ids=["frequency-last", "gain-last", "at-once"])
+def test_lock_time(ppm, gain, expected_us):
+    starts = np.arange(len(ppm)) * 1e-6
+    times = np.arange(len(gain)) * 0.25e-6
+    assert figures.lock_time(starts, ppm, times, gain, 0.0) * 1e6 == pytest.approx(expected_us)
+
+
+def test_lock_time_counts_from_release():
+    starts = 0.2e-6 + np.arange(5) * 1e-6
+    t = figures.lock_time(starts, [500, 20, 20, 20, 20], starts, [330] * 5, 0.2e-6)
+    assert t == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("ppm, gain", [
+    ([10, 10, 10, 80], [330] * 4),
+    ([10, 10, 10, float("nan")], [330] * 4),
+    ([10, 10, 10, 10], [330, 330, 330, 0]),
+    ([10, 10], [330]),
+], ids=["unlocked-end", "nan", "zero-gain", "short-gain"])
+def test_lock_time_rejects(ppm, gain):
+    with pytest.raises(FigureError):
+        figures.lock_time(np.arange(len(ppm)) * 1e-6, ppm, np.arange(len(gain)) * 1e-6, gain, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Transfer, bandwidth and peaking
+# -----------------------------------------------------------------------------
+
+def test_held_integral():
+    times = np.array([1.0, 2.0, 4.0])
+    values = np.array([2.0, -1.0, 3.0])
+    np.testing.assert_allclose(figures.held_integral(times, values, [0.5, 1.5, 3.0, 5.0]),
+                               [0.0, 1.0, 1.0, 3.0])
+
+
+def first_order_loop(count, gain, rng):
+    """x: random-walk drive; e = x - y with y(k+1) = y(k) + gain * e(k) (error transfer 1 - H)."""
+    x = np.cumsum(rng.standard_normal(count))
+    y = np.zeros(count)
+    e = np.zeros(count)
+    for k in range(count):
+        e[k] = x[k] - y[k]
+        if k + 1 < count:
+            y[k + 1] = y[k] + gain * e[k]
+    return x, e
+
+
+def test_bandwidth_of_known_first_order_loop():
+    # H(z) = g z^-1 / (1 - (1 - g) z^-1); with g = 0.1 the -3 dB point is near
+    # f_ref * g / (2 pi) = 3.98 MHz and there is no peaking
+    rng = np.random.default_rng(3)
+    gain = 0.1
+    x, e = first_order_loop(32768, gain, rng)
+    freqs, error_transfer, coherence = figures.cross_transfer(x, e, 512)
+    closed = np.abs(1 - error_transfer)
+    f_3db, peaking = figures.bandwidth_peaking(freqs, figures.smooth(closed, 3))
+    w = 2 * np.pi * freqs / F_REF
+    exact = np.abs(gain * np.exp(-1j * w) / (1 - (1 - gain) * np.exp(-1j * w)))
+    f_exact, _ = figures.bandwidth_peaking(freqs, exact)
+    assert f_3db == pytest.approx(f_exact, rel=0.1)
+    assert 3.5e6 < f_exact < 4.5e6
+    assert peaking < 0.5
+    assert np.median(coherence) > 0.9
+
+
+def test_peaking_of_known_response():
+    freqs = np.linspace(0.1e6, 40e6, 400)
+    # second-order response with 2 dB peaking near 3 MHz
+    s = 1j * freqs / 3e6
+    zeta = 0.4
+    response = 1 / (s ** 2 + 2 * zeta * s + 1)
+    f_3db, peaking = figures.bandwidth_peaking(freqs, response)
+    assert peaking == pytest.approx(20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta ** 2))), abs=0.05)
+    assert 4.0e6 < f_3db < 5.0e6
+
+
+def test_bandwidth_rejects():
+    freqs = np.linspace(1e6, 10e6, 10)
+    with pytest.raises(FigureError):
+        figures.bandwidth_peaking(freqs, np.ones(10))
+    with pytest.raises(FigureError):
+        figures.bandwidth_peaking(freqs, np.full(10, 0.1))
+    with pytest.raises(FigureError):
+        figures.bandwidth_peaking(freqs[::-1], np.linspace(1, 0.1, 10))
+    with pytest.raises(FigureError):
+        figures.cross_transfer(np.arange(100.0), np.arange(100.0), 64)
+
+
+# -----------------------------------------------------------------------------
+# Spur
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude_cycles", [0.01, 0.002])
+def test_spur_known_phase_tone(amplitude_cycles):
+    f_out = (20 + 1 / 64) * F_REF
+    t = np.arange(0, 20e-6, 50e-12)
+    cycles = f_out * t + amplitude_cycles * np.sin(2 * np.pi * F_REF / 64 * t + 0.3)
+    level = figures.spur_dbc(t, cycles, f_out, 1e-6, 64, 64)
+    assert level == pytest.approx(20 * math.log10(math.pi * amplitude_cycles), abs=0.05)
+
+
+def test_spur_ignores_other_tones_and_drift():
+    f_out = 25.6 * F_REF
+    t = np.arange(0, 20e-6, 50e-12)
+    cycles = (f_out * 1.00001) * t + 0.01 * np.sin(2 * np.pi * F_REF / 32 * t)
+    assert figures.spur_dbc(t, cycles, f_out, 1e-6, 64, 64) < -80
+
+
+def test_spur_rejects_short_record():
+    t = np.arange(0, 5e-6, 50e-12)
+    with pytest.raises(FigureError):
+        figures.spur_dbc(t, 6e9 * t, 6e9, 1e-6, 64, 64)
+    with pytest.raises(FigureError):
+        figures.spur_dbc(t, 6e9 * t, 6e9, 1e-6, 1, 64)
+
+
+# -----------------------------------------------------------------------------
+# Monitor
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("monitor, expected", [(0.30e6, 7.142857), (0.26e6, 7.142857), (0.28e6, 0.0)],
+                         ids=["high", "low", "exact"])
+def test_monitor_error(monitor, expected):
+    # bench: 6.40 GHz at 768 and 6.2566 GHz at 256, 0.28 MHz a code
+    low, high = 6.4e9 - 0.28e6 * 512, 6.4e9
+    assert figures.monitor_error_pct(monitor, low, high) == pytest.approx(expected, rel=1e-5)
+
+
+def test_monitor_rejects():
+    with pytest.raises(FigureError):
+        figures.monitor_error_pct(0.28e6, 6.4e9, 6.3e9)
+    with pytest.raises(FigureError):
+        figures.monitor_error_pct(float("nan"), 6.3e9, 6.4e9)
+    with pytest.raises(FigureError):
+        figures.monitor_error_pct(0.0, 6.3e9, 6.4e9)
