@@ -91,6 +91,11 @@ def inl_ps(codes, delays, span_ps=SPAN_PS):
     return float(np.abs(residual).max())
 
 
+def reach_ps(codes, delays):
+    """Largest delay distance from code 0, either sign."""
+    return float(np.abs(delays - delays[0]).max())
+
+
 def range_ps(codes, delays):
     if codes[-1] != FULL_CODE:
         raise TableError(f"table stops at code {codes[-1]}, not {FULL_CODE}")
@@ -127,11 +132,20 @@ def main(argv):
     try:
         codes, delays = read_table(path)
         print(f"range_ps = {range_ps(codes, delays):.3f}")
-        print(f"lsb_ps = {lsb_ps(codes, delays):.5f}")
-        print(f"inl_ps = {inl_ps(codes, delays):.4f}")
+        print(f"span_ps = {reach_ps(codes, delays):.3f}")
     except TableError as error:
         print(f"dtc_measure: {error}", file=sys.stderr)
         return 1
+
+    # A table short of the INL span still gives its range, which fails the
+    # range row by itself, so the LSB and INL are left out with a note.
+    try:
+        slope, inl = lsb_ps(codes, delays), inl_ps(codes, delays)
+    except TableError as error:
+        print(f"dtc_measure: no LSB or INL: {error}", file=sys.stderr)
+        return 0
+    print(f"lsb_ps = {slope:.5f}")
+    print(f"inl_ps = {inl:.4f}")
     return 0
 
 

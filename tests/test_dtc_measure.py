@@ -66,6 +66,16 @@ def test_falling_delay_reads_negative():
     assert measure.lsb_ps(codes, swapped) < 0
 
 
+def test_falling_table_prints_a_failing_range(tmp_path, capsys):
+    codes, delays = bowed_table(bow=0.0)
+    path = tmp_path / "dtc_table.csv"
+    measure.write_table(path, codes, delays[::-1])
+    assert measure.main(["dtc_measure", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["range_ps"]) == pytest.approx(-0.25 * 1023, abs=0.01)
+    assert float(printed["lsb_ps"]) == pytest.approx(-0.25, rel=1e-3)
+
+
 # worst pick, both orders
 
 def test_worst_in_both_orders():
@@ -116,6 +126,17 @@ def test_short_span_fails():
     codes, delays = bowed_table(bow=0.0, lsb=0.1)
     with pytest.raises(measure.TableError):
         measure.inl_ps(codes, delays)
+
+
+def test_short_table_prints_range_without_inl(tmp_path, capsys):
+    codes, delays = bowed_table(bow=0.0, lsb=0.19)
+    path = tmp_path / "dtc_table.csv"
+    measure.write_table(path, codes, delays)
+    assert measure.main(["dtc_measure", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["range_ps"]) == pytest.approx(0.19 * 1023, abs=0.01)
+    assert float(printed["span_ps"]) == pytest.approx(0.19 * 1023, abs=0.01)
+    assert "inl_ps" not in printed and "lsb_ps" not in printed
 
 
 def test_missing_full_code_fails():
