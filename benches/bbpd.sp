@@ -176,8 +176,8 @@ let dcrun   = polrun + 2
 let pwrrun  = dcrun + 2
 let lo      = -20
 let hi      = 20
-let lod     = -20
-let hid     = 20
+let lod     = -10
+let hid     = 40
 let skewlo  = 0
 let skewhi  = 0
 let skewlod = 0

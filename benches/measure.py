@@ -263,3 +263,129 @@ def average_power_mw(t, i_supply, vdd, t_start, t_end):
                               np.interp([t_end], t, current)))
     charge = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
     return -vdd * charge / (t_end - t_start) * 1e3
+
+
+# -----------------------------------------------------------------------------
+# Lock in the hold window
+# -----------------------------------------------------------------------------
+
+def sample_bits(t, v, times, vdd):
+    """Logic levels of v at the given times, as 0 and 1.
+
+    A sample between 20 % and 80 % of vdd is no decision and raises, as do times outside
+    the record.
+    """
+    t, v = _waveform(t, v, "bit signal")
+    times = _finite(times, "sample times")
+    if not vdd > 0:
+        raise MeasureError("vdd must be positive")
+    if len(times) == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("sample times outside the record")
+    levels = np.interp(times, t, v)
+    undecided = np.flatnonzero((levels > 0.2 * vdd) & (levels < 0.8 * vdd))
+    if len(undecided):
+        index = undecided[0]
+        raise MeasureError(f"sample at {times[index]:.6e} s reads {levels[index]:.3f} V, no logic level")
+    return (levels >= 0.5 * vdd).astype(int)
+
+
+def _bits(values, label):
+    bits = np.asarray(values)
+    if bits.ndim != 1 or len(bits) == 0:
+        raise MeasureError(f"{label}: expected a non-empty 1-D record")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"{label}: values other than 0 and 1")
+    return bits.astype(int)
+
+
+def ones_pct(bits):
+    """Share of ones in a record of decisions, in percent."""
+    bits = _bits(bits, "bb")
+    return 100.0 * np.count_nonzero(bits) / len(bits)
+
+
+def both_signs(bits):
+    bits = _bits(bits, "bb")
+    return bool(bits.min() == 0 and bits.max() == 1)
+
+
+def _hold_errors(skews_s, zero_skew_s, last_n):
+    skews = _finite(skews_s, "skew")
+    zero = float(_finite([zero_skew_s], "zero skew")[0])
+    if last_n < 1 or len(skews) < last_n:
+        raise MeasureError(f"{len(skews)} cycles, {last_n} needed")
+    return skews[-last_n:] - zero
+
+
+def hold_mean_ps(skews_s, zero_skew_s, last_n=32):
+    """Mean of skew - zero_skew over the last last_n cycles, in ps."""
+    return float(np.mean(_hold_errors(skews_s, zero_skew_s, last_n))) * 1e12
+
+
+def pattern_amplitude_ps(skews_s, zero_skew_s, last_n, pattern):
+    """Half the spread of the per-phase means of skew - zero_skew over the last last_n cycles.
+
+    Phases are counted back from the last cycle, so the result does not depend on how
+    many cycles came before the window. Every phase needs at least two cycles.
+    """
+    errors = _hold_errors(skews_s, zero_skew_s, last_n)
+    if pattern < 2 or last_n < 2 * pattern:
+        raise MeasureError(f"a pattern of {pattern} needs at least {2 * pattern} cycles")
+    phases = (np.arange(last_n) - last_n) % pattern
+    means = [errors[phases == phase].mean() for phase in range(pattern)]
+    return float(max(means) - min(means)) / 2 * 1e12
+
+
+def sign_disagreements(skews_s, zero_skew_s, bits, margin_s):
+    """Cycles whose decision disagrees with the sign of skew - zero_skew by more than margin_s.
+
+    bb is 1 when the divider edge comes first, that is for a skew below the zero point.
+    """
+    skews = _finite(skews_s, "skew")
+    bits = _bits(bits, "bb")
+    if len(bits) != len(skews):
+        raise MeasureError(f"{len(bits)} decisions against {len(skews)} skews")
+    errors = skews - float(_finite([zero_skew_s], "zero skew")[0])
+    wrong = ((errors < -margin_s) & (bits == 0)) | ((errors > margin_s) & (bits == 1))
+    return int(np.count_nonzero(wrong))
+
+
+# -----------------------------------------------------------------------------
+# DTC gain at the loop's codes
+# -----------------------------------------------------------------------------
+
+def pattern_gain(codes, delays_s, period_s, residues, g_low, g_high, step=0.01):
+    """DTC gain g (codes a DCO period) that keeps the detector skew flat over the pattern.
+
+    The phase with residue a meets the code round(g(1 - a)) and a divider edge a periods
+    early, so its skew is delay(code) + a·T up to a constant. The delay between measured
+    codes is interpolated linearly. g is chosen on the unrounded codes g(1 - a), because the
+    rounded spread is flat over steps of g. Returns g and half the spread of the skews at
+    the rounded codes of that g; among equal spreads the lower g is kept.
+    """
+    codes = _finite(codes, "codes")
+    delays = _finite(delays_s, "delays")
+    residues = _finite(residues, "residues")
+    if len(codes) != len(delays) or len(codes) < 2:
+        raise MeasureError("codes and delays must pair up, two at least")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes not increasing")
+    if not (period_s > 0 and 0 < g_low <= g_high and step > 0):
+        raise MeasureError("period, gain range and step must be positive")
+    if len(residues) < 2 or np.any((residues < 0) | (residues >= 1)):
+        raise MeasureError("residues must lie in [0, 1), two at least")
+
+    def spread(used):
+        if used.min() < codes[0] or used.max() > codes[-1]:
+            raise MeasureError(f"codes {used.min():.1f} to {used.max():.1f} lie outside the "
+                               f"measured {codes[0]:.0f} to {codes[-1]:.0f}")
+        skews = np.interp(used, codes, delays) + residues * period_s
+        return (skews.max() - skews.min()) / 2
+
+    best = None
+    for g in np.arange(g_low, g_high + step / 2, step):
+        unrounded = spread(g * (1 - residues))
+        if best is None or unrounded < best[1] - 1e-18:
+            best = (float(g), unrounded)
+    g = best[0]
+    return g, float(spread(np.floor(g * (1 - residues) + 0.5)))

@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # plot_lock.py  Lock transient plot of a transistor loop run
 # -----------------------------------------------------------------------------
-"""Usage: plot_lock.py RUN_FOLDER OUTPUT.png
+"""Usage: plot_lock.py RUN_FOLDER OUTPUT.png [TITLE]
 
 RUN_FOLDER is the loop bench's `loop` folder, holding lock_record.csv and pll_trace.csv.
 """
@@ -18,28 +18,45 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import read_table  # noqa: E402
 
+HOLD_CYCLES = 32
 
-def main(folder, output):
+
+def main(folder, output, title="Transistor loop, 6.4 GHz, 20 ps phase step"):
     folder = Path(folder)
     record = read_table(folder / "lock_record.csv")
     trace = read_table(folder / "pll_trace.csv")
+    for name in ("cycle", "fb", "gear"):
+        if name not in trace:
+            raise SystemExit(f"plot_lock: pll_trace.csv has no column {name}")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True, dpi=100)
-    top.plot(record["t_ref_ns"], record["error_ps"], ".-", lw=0.8, ms=3)
-    top.axhline(0, color="grey", lw=0.5)
-    top.set_ylabel("detector error (ps)")
-    top.set_title("Transistor loop, 6.4 GHz, 20 ps phase step")
+    # cycles counted from the first recorded reference cycle
+    first = record["ref_cycle"][0]
+    cycles = record["ref_cycle"] - first
+    ones = record["bb"] == 1
+    in_run = (trace["cycle"] >= first) & (trace["cycle"] <= record["ref_cycle"][-1])
 
-    cycles = trace["cycle"]
-    t_trace = record["t_ref_ns"][0] + 4.0 * (cycles - cycles[0])
-    bottom.step(t_trace, trace["fb"], where="post", lw=0.8)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True, dpi=100)
+    top.axvspan(cycles[-HOLD_CYCLES], cycles[-1], color="0.92", lw=0)
+    top.plot(cycles, record["error_ps"], "-", color="0.5", lw=0.8)
+    top.plot(cycles[ones], record["error_ps"][ones], "v", ms=3.5, color="tab:red", label="bb = 1")
+    top.plot(cycles[~ones], record["error_ps"][~ones], "^", ms=3.5, color="tab:blue", label="bb = 0")
+    top.axhline(0, color="black", lw=0.5)
+    top.set_ylabel("skew − s0 (ps)")
+    top.set_title(title, fontsize=10)
+    top.legend(fontsize=8, loc="upper right")
+
+    bottom.step(trace["cycle"][in_run] - first, trace["fb"][in_run], where="post", lw=0.8, label="fb")
     bottom.set_ylabel("fine code fb")
-    bottom.set_xlabel("time (ns)")
+    bottom.set_xlabel("reference cycle from the loop start (hold window shaded)")
+    gear = bottom.twinx()
+    gear.step(trace["cycle"][in_run] - first, trace["gear"][in_run], where="post", lw=0.8,
+              color="tab:green")
+    gear.set_ylabel("gear shift", color="tab:green")
     figure.tight_layout()
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     main(*sys.argv[1:])

@@ -40,6 +40,8 @@ class SimulationError(RuntimeError):
 class Run:
     """One corner's run folder with the header and cell netlist from signoff."""
 
+    integration = "method=trap"
+
     def __init__(self, root, header, netlist, folder, corner, vdd):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
         self.base, self.corner, self.vdd = Path(folder), corner, vdd
@@ -127,18 +129,23 @@ class Run:
             raise SimulationError(f"bench {bench} wrote no {file_name} in {folder}")
         return read_table(path)
 
-    def core_deck(self, title, tref0_ns, drive=""):
-        """Title, models, cells, supply, reference and the loaded core; drive goes ahead of the core."""
+    def core_deck(self, title, tref0_ns, drive="", reference=None):
+        """Title, models, cells, supply, reference and the loaded core; drive goes ahead of the core.
+
+        reference, when given, is the source line that replaces the 250 MHz pulse on refsrc.
+        """
+        if reference is None:
+            reference = f"vref refsrc 0 pulse(0 {{vdd}} {tref0_ns:.6f}n 100p 100p 1.9n 4n)"
         return f"""* {title}
 .include "{self.header}"
 .include "{self.netlist}"
 .include "{self.root / 'spice' / 'divider.sp'}"
 .include "{self.root / 'spice' / 'pll_core.sp'}"
-.options method=trap
+.options {self.integration}
 
 * supply and reference
 vsup vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {tref0_ns:.6f}n 100p 100p 1.9n 4n)
+{reference}
 rref refsrc refin {{200*kres}}
 {drive}
 * analog core
@@ -214,6 +221,41 @@ wrdata wave.txt v(ckout)
         print(f"loop: band {cb}: {f_fine[0] / 1e9:.5f} GHz at fb {fine[0]}, {f_fine[1] / 1e9:.5f} GHz at fb "
               f"{fine[1]}, {f_check / 1e9:.5f} GHz at fb {check}")
         return cb, fb, kdco
+
+    def dtc_delays(self, codes, name):
+        """Delay from the reference pin to ckdtc at each code, in s, from the dtc bench's circuit.
+
+        The dtc bench's deck runs with its own sweep replaced by the given codes, so the loop
+        pays for a few codes instead of the bench's 262.
+        """
+        codes = [int(code) for code in codes]
+        if not codes or any(not 0 <= code <= 1023 for code in codes):
+            raise SimulationError(f"DTC codes out of range: {codes}")
+        folder = self.folder(f"dtc_{name}")
+        deck = self.bench_deck("dtc")
+        body = deck[:deck.index(".control")]
+        deck = body + f""".control
+let half = vsup/2
+echo "code,delay_ps" > dtc_codes.csv
+foreach code {" ".join(str(code) for code in codes)}
+  alterparam code = $code
+  reset
+  tran 1p 1.8n
+  meas tran tin when v(refin)=half rise=1
+  meas tran tout when v(ckdtc)=half rise=1
+  let delay = 1e12*(tout-tin)
+  echo "$code,$&delay" >> dtc_codes.csv
+  destroy all
+end
+.endc
+.end
+"""
+        self.ngspice(folder, deck, "dtc_codes")
+        table = read_table(folder / "dtc_codes.csv")
+        measured = dict(zip(table["code"].astype(int).tolist(), table["delay_ps"] * 1e-12))
+        if sorted(measured) != sorted(set(codes)) or len(table["code"]) != len(codes):
+            raise SimulationError(f"the DTC run in {folder} did not give every code")
+        return measured
 
     @staticmethod
     def child_seconds():

@@ -359,3 +359,115 @@ def test_pair_edges_garbled():
         measure.pair_edges(np.array([1.0e-9, np.nan]), np.array([1.0e-9]), 50e-12)
     with pytest.raises(measure.MeasureError):
         measure.pair_edges(np.array([]), np.array([1.0e-9]), 50e-12)
+
+
+# -----------------------------------------------------------------------------
+# Lock in the hold window
+# -----------------------------------------------------------------------------
+
+def test_sample_bits_known_levels():
+    t = ngspice_steps(40e-9, 3)
+    bits = [1, 0, 0, 1, 1, 0, 1, 0]
+    rises = [4e-9 * k for k in range(1, 8) if bits[k] and not bits[k - 1]]
+    falls = [4e-9 * k for k in range(1, 8) if bits[k - 1] and not bits[k]]
+    v = trapezoid(t, rises, falls)
+    v[t < 4e-9 - 10e-12] = VDD
+    samples = measure.sample_bits(t, v, 4e-9 * np.arange(8) + 3e-9, VDD)
+    assert samples.tolist() == bits
+
+
+def test_sample_bits_mid_rail_or_outside_raises():
+    t = ngspice_steps(10e-9, 4)
+    v = trapezoid(t, [5e-9], [])
+    with pytest.raises(MeasureError):
+        measure.sample_bits(t, v, [5e-9], VDD)
+    with pytest.raises(MeasureError):
+        measure.sample_bits(t, v, [11e-9], VDD)
+    with pytest.raises(MeasureError):
+        measure.sample_bits(t, v, [np.nan], VDD)
+
+
+def test_ones_share_and_signs():
+    assert measure.ones_pct([1, 0, 1, 1]) == pytest.approx(75.0)
+    assert measure.ones_pct([0, 0, 0, 1]) == pytest.approx(25.0)
+    assert measure.both_signs([0, 1, 1])
+    assert not measure.both_signs([1, 1, 1])
+    assert not measure.both_signs([0])
+
+
+@pytest.mark.parametrize("bits", [[], [1, 2, 0], [0.5, 1], [[0, 1]]])
+def test_bits_garbled_raise(bits):
+    with pytest.raises(MeasureError):
+        measure.ones_pct(bits)
+    with pytest.raises(MeasureError):
+        measure.both_signs(bits)
+
+
+def test_hold_mean_known_and_short():
+    skews = np.concatenate([np.full(10, 50e-12), 12e-12 + np.tile([1e-12, -1e-12], 16) + 0.5e-12])
+    assert measure.hold_mean_ps(skews, 12e-12, 32) == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.hold_mean_ps(skews[:20], 12e-12, 32)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pattern_amplitude_known_in_both_orders(order):
+    pattern = np.array([0.0, 1.2, -0.4, 2.0, -2.0])[::order] * 1e-12
+    prefix = np.full(7, 30e-12)
+    skews = np.concatenate([prefix, 9e-12 + 0.3e-12 + np.tile(pattern, 7)[:32]])
+    assert measure.pattern_amplitude_ps(skews, 9e-12, 32, 5) == pytest.approx(2.0, abs=1e-9)
+    assert measure.pattern_amplitude_ps(skews[3:], 9e-12, 32, 5) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_pattern_amplitude_flat_and_short_raise():
+    assert measure.pattern_amplitude_ps(np.full(32, 5e-12), 4e-12, 32, 5) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        measure.pattern_amplitude_ps(np.full(8, 5e-12), 4e-12, 8, 5)
+    with pytest.raises(MeasureError):
+        measure.pattern_amplitude_ps(np.full(32, np.nan), 4e-12, 32, 5)
+
+
+def test_sign_disagreements_follow_bb_polarity():
+    zero = 10e-12
+    skews = zero + np.array([-3, -2, 2, 3, 0.2, -0.2]) * 1e-12
+    right = [1, 1, 0, 0, 0, 1]
+    assert measure.sign_disagreements(skews, zero, right, 0.5e-12) == 0
+    swapped = [1 - bit for bit in right]
+    assert measure.sign_disagreements(skews, zero, swapped, 0.5e-12) == 4
+    with pytest.raises(MeasureError):
+        measure.sign_disagreements(skews, zero, right[:-1], 0.5e-12)
+
+
+# -----------------------------------------------------------------------------
+# DTC gain at the loop's codes
+# -----------------------------------------------------------------------------
+
+PATTERN = np.array([0.0, 0.6, 0.2, 0.8, 0.4])
+
+
+def test_pattern_gain_straight_line():
+    codes = np.arange(40, 420)
+    g, ripple = measure.pattern_gain(codes, 84e-12 + 0.47e-12 * codes, T_OUT, PATTERN, 300, 360)
+    assert g == pytest.approx(T_OUT / 0.47e-12, abs=0.01)
+    assert ripple <= 0.5 * 0.47e-12
+
+
+def test_pattern_gain_takes_the_local_slope():
+    # slope 0.40 ps below code 50 and 0.50 ps above: every used code lies above 50
+    codes = np.arange(0, 400)
+    delays = 80e-12 + np.where(codes < 50, 0.40e-12 * codes, 20e-12 + 0.50e-12 * (codes - 50))
+    g, _ = measure.pattern_gain(codes, delays, T_OUT, PATTERN, 280, 340)
+    assert g == pytest.approx(T_OUT / 0.50e-12, abs=0.01)
+
+
+def test_pattern_gain_bad_input_raises():
+    codes = np.arange(40, 420)
+    delays = 84e-12 + 0.47e-12 * codes
+    with pytest.raises(MeasureError):
+        measure.pattern_gain(codes[::-1], delays[::-1], T_OUT, PATTERN, 300, 360)
+    with pytest.raises(MeasureError):
+        measure.pattern_gain(codes, np.where(codes == 200, np.nan, delays), T_OUT, PATTERN, 300, 360)
+    with pytest.raises(MeasureError):
+        measure.pattern_gain(codes[:200], delays[:200], T_OUT, PATTERN, 300, 360)
+    with pytest.raises(MeasureError):
+        measure.pattern_gain(codes, delays, T_OUT, [0.0, 1.2], 300, 360)

@@ -28,22 +28,38 @@ The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.
 
 ## 4. Testbench
 
-`benches/bbpd.sp` drives `ckdtc` from a 20 ps edge through 200 Ω into a one-fin inverter, the size of the DTC's output stage. `div` and `divb` are complementary 20 ps ramps through 200 Ω, and `ckr` comes from a third inverter. `bb` drives 1 fF, and every net between blocks carries `cwire`. Each run covers two reference cycles. The first sets the latch, and the second is judged from `bb` after the second `ckr` edge.
+`benches/bbpd.sp` holds two detectors, each with its own clock buffers and supply, and bisects both in the same runs. The first sees exactly complementary inputs and the second sees the divider's own output stage. For each detector `ckdtc` comes from a 20 ps edge through 200 Ω into a one-fin inverter, the size of the DTC's output stage, and `ckr` from a two-fin inverter. `bb` drives 1 fF, and every net between blocks carries `cwire`.
 
-The zero-decision skew is found by a fixed 12-step bisection over ±20 ps of programmed skew, which leaves a bracket of 0.01 ps. The printed s0 is the mean of the skews measured at the pins in the two runs that bound the bracket. The polarity check then requires `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the detector over two cycles in which `bb` toggles.
+The first detector's `div` and `divb` are complementary 20 ps ramps through 200 Ω. The second detector's inputs come from a `div23` cell wired as the last cell of the chain (modulus input and program bit high, as at moduli 25 and 26), with `divsync` and 0.5 fF of logic input on `div`. Its clock `ck3` is the output of a one-fin and a two-fin inverter, the stage that drives it in the chain, clocked every 4/3 ns, so the cell divides by 3 and its edges come every 4 ns. In this drive `divb` falls some picoseconds before `div` rises and both sit low in between, as in the loop. The second detector's skew is taken from the pair's edge, midway between `div` rising and `divb` falling, which is the definition that the loop bench uses.
 
-A run takes 70 to 100 s on one core. A lost edge, a bracket that does not hold, a wrong decision or a missing latch transition ends ngspice with exit code 1 and prints no figures.
+The cell has no DC solution, so every run starts from zero with `uic`. Each run covers two reference cycles for the first detector. The first sets the latch (pre), and the second is judged from `bb` after the second `ckr` edge. The second detector's latch is set before its judged edge by a decision at a static input (`div` high for a latch holding 1, `divb` high for a latch holding 0), and its retimer reads the latch 0.3 ns before and 1.8 ns after the judged edge. A first run finds the divider's judged edge (near 4.19 ns), and every later run places the second detector's clock against it.
+
+The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +20 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
+
+The printed figures are given in the next table.
+
+| Figure | Content |
+|---|---|
+| `zero_skew_ps` | zero-decision skew with the divider drive, the loop's reference point |
+| `zero_skew_comp_ps` | zero-decision skew with the complementary drive |
+| `zero_shift_ps` | `zero_skew_ps` − `zero_skew_comp_ps` |
+| `divb_lead_ps` | t(`div` rising) − t(`divb` falling) at the divider's judged edge |
+| `polarity_ok` | 1 when both detectors pass the polarity check |
+| `resolve_ps` | decision time on a 1 mV input |
+| `power_mw` | detector power |
+
+A run takes about 4 minutes on one core. A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a bracket that does not hold, a wrong decision or a missing latch transition ends ngspice with exit code 1 and prints no figures.
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner C`, with `--at temp=-40` for ss cold and `--at temp=125 --at vdd=0.665` for ff hot.
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner C`.
 
-| Corner | vdd (V) | T (°C) | s0 (ps) | polarity_ok | 1 mV decision (ps) | Power (mW) | ckdtc 20 to 80 % (ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.700 | 25 | 9.306 | 1 | 56.7 | 0.00045 | 10.5 |
-| ss | 0.665 | 125 | 13.598 | 1 | 76.7 | 0.00045 | 14.4 |
-| ff | 0.735 | −40 | 7.076 | 1 | 42.2 | 0.00051 | 8.4 |
-| ss | 0.665 | −40 | 10.948 | 1 | 79.5 | 0.00039 | 10.3 |
-| ff | 0.665 | 125 | 10.355 | 1 | 53.2 | 0.00051 | 11.1 |
+| Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.700 | 25 | 12.491 | 9.307 | 3.185 | 9.42 | 1 | 56.7 | 0.00040 |
+| ss | 0.665 | 125 | 19.180 | 13.598 | 5.582 | 13.40 | 1 | 76.7 | 0.00040 |
+| ff | 0.735 | −40 | 8.929 | 7.076 | 1.853 | 6.86 | 1 | 42.2 | 0.00051 |
 
-The zero-decision skew grows with a slower `ckdtc` edge, so the value that the loop compares against must come from this bench run at the loop's own corner. The time step is held at 1 ps. At tt a 0.5 ps step moves s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.
+The zero point with the divider drive lies 1.9 to 5.6 ps above the one with complementary inputs, a little less than half the lead of `divb` on `div` at each corner. The difference `div − divb` already reaches zero once `divb` has fallen, before `div` rises, so the pair acts on the sense amplifier earlier than the midpoint at which its skew is measured. The loop bench measures its hold error against the divider-drive figure at its own corner (`doc/fail-bbpd-divider-zero.md`).
+
+The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. Those crossings were not rerun with the divider drive. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.
