@@ -71,8 +71,21 @@ model: deps cosim
 	@! grep -q '^model: run .* failed' build/model/$(CORNER)/spec/model/$(CORNER)/command.log \
 	    || { echo "make model: a model run failed" >&2; exit 1; }
 
+# Noise budget at tt, ss and ff: estimates from .noise at frozen points and the ring's
+# impulse sensitivity, with the kit's default noise model
+BUDGET_RUN := build/budget/run/spec/budget
+budget: deps
+	signoff sim $(CONFIG) budget --corner tt,ss,ff -j 1 --out build/budget/run
+	@for corner in tt ss ff; do \
+	    grep -q '^cpu_minutes = ' $(BUDGET_RUN)/$$corner/command.log \
+	        || { echo "make budget: the $$corner run did not finish" >&2; exit 1; }; \
+	done
+	$(PYTHON) model/budget.py report $(BUDGET_RUN)/tt/budget.json $(BUDGET_RUN)/ss/budget.json $(BUDGET_RUN)/ff/budget.json
+	$(PYTHON) model/budget_plot.py doc/plots/phase_noise_worst.png \
+	    $(BUDGET_RUN)/tt/budget.json $(BUDGET_RUN)/ss/budget.json $(BUDGET_RUN)/ff/budget.json
+
 # Not built yet (listed in signoff/pending)
-budget bist wireload datasheet flow:
+bist wireload datasheet flow:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
