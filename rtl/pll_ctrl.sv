@@ -250,6 +250,7 @@ module pll_ctrl (
         .run      (lms_run),
         .load     (lms_load),
         .frozen   (lms_frozen),
+        .frac     (frac),
         .bb       (bb_held),
         .a_late   (a_late),
         .mu       (mu_now),

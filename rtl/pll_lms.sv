@@ -8,6 +8,7 @@ module pll_lms (
     input  logic        run,
     input  logic        load,
     input  logic        frozen,
+    input  logic [15:0] frac,
     input  logic        bb,
     input  logic [15:0] a_late,
     input  logic [10:0] mu,
@@ -42,6 +43,21 @@ module pll_lms (
     end
     assign informed = ones >= 5'd4 && ones <= 5'd12;
 
+    // Slow fractions
+    // With an accumulator period above 32 cycles the loop follows most of the
+    // residue's ramp, and only the step at each wrap reaches bb. The update
+    // then takes the 8 cycles on either side of a wrap alone, with weights
+    // of +1/2 and -1/2, which also cancel any run of equal decisions.
+    logic [15:0] increment;
+    logic        slow;
+    logic [16:0] span;
+    logic        near_wrap;
+
+    assign increment = frac[15] ? 16'(17'h10000 - {1'b0, frac}) : frac;
+    assign slow      = increment < 16'd2048;
+    assign span      = {2'b0, increment[11:0], 3'd0};
+    assign near_wrap = {1'b0, a_late} < span || {1'b0, a_late} >= 17'h10000 - span;
+
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
 
@@ -53,7 +69,8 @@ module pll_lms (
     logic signed [24:0] a_error;
 
     assign a_error = $signed({1'b0, a_late, 8'd0}) - $signed({1'b0, a_mean});
-    assign centred = 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})));
+    assign centred = !slow     ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
+                   : a_late[15] ? 17'sd32767 : -17'sd32768;
     assign step    = $signed({1'b0, mu}) * centred;
     assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step)
                         : $signed({2'b00, g_reg}) - 36'(step);
@@ -82,7 +99,7 @@ module pll_lms (
             if (load) begin
                 g_reg   <= {g_preset, 16'd0};
                 g_limit <= 1'b0;
-            end else if (run && !frozen && informed) begin
+            end else if (run && !frozen && (slow ? near_wrap : informed)) begin
                 g_reg   <= g_next;
                 g_limit <= g_limit | railed;
             end

@@ -133,7 +133,7 @@ module pll_sequencer (
     logic        balanced;
     logic        captured;
     logic [17:0] g_start;
-    logic [1:0]  repeats;
+    logic [2:0]  repeats;
     logic [17:0] g_moved;
 
     // -------------------------------------------------------------------------
@@ -414,7 +414,7 @@ module pll_sequencer (
                     // LMS gears, halving mu down to its field
                     // A bad lock window in lms or track means the phase was
                     // never captured or was lost, so the gears start again.
-                    // A gear is repeated, up to three times, while g still
+                    // A gear is repeated, up to seven times, while g still
                     // moves by more than mu/64 codes over it, about 1.5 times
                     // the spread of its dither once converged.
                     LMS: begin
@@ -430,8 +430,8 @@ module pll_sequencer (
                         end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
                             timer   <= '0;
                             g_start <= g;
-                            if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 2'd3 && mu_cycles != '0)
-                                repeats <= repeats + 2'd1;
+                            if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 3'd7 && mu_cycles != '0)
+                                repeats <= repeats + 3'd1;
                             else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
                                 mu_reg  <= mu_reg >> 1;
                                 repeats <= '0;

@@ -10,4 +10,4 @@ The LMS is frozen while `frac` is within 64/65536 of an integer, because the acc
 
 ## Status
 
-Not fixed. An update taken only over a window balanced around each wrap would train `g` without integrating the drift, but it was not built. The case stays in as a listed miss.
+Not fixed. The wrap-window update that the LMS uses for slow fractions (8 cycles on either side of each wrap, balanced weights) would train `g` here without integrating the drift, but below 64/65536 the LMS stays frozen as the design requires, and the change was not made. The case stays in as a listed miss.

@@ -117,14 +117,14 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 windows | 1.1 to 3.2 µs |
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
-| lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to three times while `g` still moves | 768 to 3072 | 3.1 to 12.3 µs |
+| lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, trim running | | |
 
-The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and 21.4 µs in the one case that misses (section 8), against the design target of 17 µs and the specification's 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the trim. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the trim. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. In lms and track, a lock window judged bad (section 5) sends the sequencer back to acquire at the top gear without touching `g`.
 
-An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most three times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
+An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
 With `preset_start` set the sequencer goes from idle straight to acquire with `cb_preset`, `fbi_preset`, `g_preset`, `alpha` and `beta`, and the gears and LMS gears follow from their fields. With `hold` set as well it waits in state 9 (held) with the modulator, the DTC code and the divider program running and the filter and the LMS loaded from their presets every cycle. The lock detector runs in held. A write that clears `hold` starts acquire. The alignment runs of the transistor loop use held, and a preset start with `gear_cycles` and `mu_cycles` at 0 runs the loop at ×1 from the second edge after idle.
 
@@ -140,7 +140,7 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. The LMS is frozen while `frac` is within 64/65536 of an integer, because the accumulator's period then exceeds 1024 cycles and `a − ā` carries the integral path's drift. It is stopped in every state but lms and track.
+The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +½ and −½ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). The LMS is frozen while `frac` is within 64/65536 of an integer, because the accumulator's period then exceeds 1024 cycles and `a − ā` carries the integral path's drift. It is stopped in every state but lms and track.
 
 The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum`, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error with one sign change in thousands of cycles, so it never sets `lock`.
 
@@ -210,14 +210,14 @@ The cases and the results of the last run of `make logic` are given in the next 
 | Case | Check | Result |
 |---|---|---|
 | preset start, N = 25.6, `g` from +5 %, mu = 4, 60,000 cycles | residue within 1 LSB over the last 8192 cycles | 0.58 LSB |
-| same at N = 25 + 1/64 | same | 1.05 LSB, miss |
+| same at N = 25 + 1/64 | same | 0.88 LSB |
 | N = 25.6 and 25 + 1/64 | mean `p` equals the fraction | within 3·10^-5 |
-| preset start, N = 19.2, 25.6, 25 + 1/64, `g` from ±40 %, mu = 128 | `g` within 2 % over the last 2000 of 12,000 cycles | 0.32 to 1.92 % |
+| preset start, N = 19.2, 25.6, 25 + 1/64, `g` from ±40 %, mu = 128 | `g` within 2 % over the last 2000 of 12,000 cycles | 0.32 to 1.20 % |
 | preset start, N = 24 + 0, 1 and 16/65536, `g` +10 %, DCO drifting 0.3 % | `g` never leaves its preset, no `cal_fail` | 0 moves at each |
 | same | \|skew\| below 20 ps after 1000 cycles | 8.6 and 8.9 ps, 22.5 ps at 16/65536, miss |
 | same | `fb` follows the drift within 6 LSB | −60 to −62 against −63.4 |
-| cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 7 of 9 pass, 0.9 to 2.7 ppm and 0.01 to 0.93 %; tt and ff at 25 + 1/64 miss with `g` 2.3 and 13.4 % off |
-| cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, 0.9 to 3.0 ppm and 0.03 to 0.28 % |
+| cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.7 ppm, `g` within 0.93 % but 1.97 % at ff and 25 + 1/64 |
+| cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 3.0 ppm and 0.28 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.2 to 2.0 ppm |
 | cold start, table scaled so that the top band is 3 times too slow | `cal_fail` and never lock | `cal_fail` at 6.64 µs (band railed), no lock |
 | cold start, tt, N = 25.6, monitor requested at 36 µs | lock low from the request until relock, mean `g` over 1024 cycles within 0.5 % | relock 5.6 µs after the return, −4.7 ppm 4 µs after it, `g` −0.01 % |
@@ -227,12 +227,8 @@ The cases and the results of the last run of `make logic` are given in the next 
 | cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock held from 32 µs to 132 µs, `lock_lost` clear | 0 cycles low at each |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, trimmed | measured f_3dB within 2 to 10 MHz at 112 to 308 µs | 3.72, 3.90 and 4.25 MHz (peaking 1.2 to 1.4 dB) |
 
-The run reports 44 passed and 4 failed, so `failures` reads 4. The misses are the following.
+The run reports 47 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
 
-- N = 25 + 1/64 residue, 1.05 LSB against 1 LSB. The accumulator ramps over 64 cycles, inside the loop bandwidth, so the loop follows most of the residue and the LMS gradient is weak. `g` wanders by a few tenths of a percent (341.15 against 340.21 codes here), and with the rounding of `d` the worst residue reaches 1 LSB (`doc/fail-logic-lms-slow-fraction.md`).
-- Cold starts at N = 25 + 1/64 at tt and ff. For the same reason the LMS moves slowly, and at ff, where the tt preset is 47 % low, `g` is 13 % short of its final value at 20 µs (`doc/fail-logic-lms-slow-fraction.md`).
-- N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps (`doc/fail-logic-frozen-lms-wrap.md`).
-
-The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 30`, against 4 for the clean tree.
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 36`, against 1 for the clean tree.
 
 The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
