@@ -114,7 +114,7 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | idle | 0 | codes follow the fields, modulator stopped | | |
 | settle | 1 | `cb` 64, `fb` 512 | 50 | 0.2 µs |
 | band | 2 | 7-step binary search of `cb` at modulus `n_int`, counting `div` over K = 128 (4 steps) and 256 (3 steps) against K·N/`n_int`, then the other band of the final pair counted over 256 and the nearer one kept | 4·136 + 4·264 = 1600 | 6.4 µs |
-| fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 windows | 1.1 to 3.2 µs |
+| fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 in the bench, at most 15 | 1.1 to 3.2 µs |
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
 | lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves | 768 to 6144 | 3.1 to 24.6 µs |
