@@ -37,6 +37,11 @@ module pll_lock (
     logic [10:0]            sum_size;
     logic                   good;
     logic                   bad;
+    logic signed [9:0]      quarter;
+    logic signed [9:0]      quarter_next;
+    logic [9:0]             quarter_size;
+    logic                   uneven;
+    logic                   uneven_now;
 
     // Slip path
     // With the modulator running, exactly one divider edge falls in each
@@ -52,8 +57,16 @@ module pll_lock (
     assign drift = (fbi_quarter >= fbi_start) ? fbi_quarter - fbi_start : fbi_start - fbi_quarter;
 
     assign sum_size = sum_next[11] ? 11'(-sum_next) : sum_next[10:0];
+
+    // Quarter sums
+    // A phase ramping through zero, as with a filter frozen off frequency,
+    // can balance a whole window, but its outer quarters each hold one sign.
+    // A window sets lock only if no 256-cycle quarter exceeds lock_sum either.
+    assign quarter_next = bb ? quarter + 10'sd1 : quarter - 10'sd1;
+    assign quarter_size = quarter_next[9] ? 10'(-quarter_next) : quarter_next;
+    assign uneven_now   = cycle[7:0] == 8'hFF && quarter_size > lock_sum;
     assign good = sum_size <= {1'b0, lock_sum} && toggles_next >= MIN_TRANSITIONS
-                  && drift <= MAX_DRIFT && !slipped && !slip_now;
+                  && drift <= MAX_DRIFT && !slipped && !slip_now && !uneven && !uneven_now;
     assign bad  = sum_size > {1'b0, loss_sum} || toggles_next < (MIN_TRANSITIONS >> 1);
 
     always_ff @(posedge ckr or posedge rst) begin
@@ -68,8 +81,9 @@ module pll_lock (
             lock        <= 1'b0;
             lock_lost   <= 1'b0;
             window_bad  <= 1'b0;
+            quarter     <= '0;
+            uneven      <= 1'b0;
         end else if (!run) begin
-            window_bad  <= 1'b0;
             cycle       <= '0;
             sum         <= '0;
             toggles     <= '0;
@@ -78,18 +92,25 @@ module pll_lock (
             count_start <= div_count;
             slipped     <= 1'b0;
             lock        <= 1'b0;
+            window_bad  <= 1'b0;
+            quarter     <= '0;
+            uneven      <= 1'b0;
         end else begin
             cycle       <= cycle + 1'b1;
             bb_last     <= bb;
             window_bad  <= slip_now || (cycle == '1 && (bad || slipped));
 
-            if (cycle[7:0] == 8'hFF)
+            if (cycle[7:0] == 8'hFF) begin
                 count_start <= div_count;
+                quarter     <= '0;
+            end else
+                quarter <= quarter_next;
 
             if (cycle == '1) begin
                 sum         <= '0;
                 toggles     <= '0;
                 slipped     <= 1'b0;
+                uneven      <= 1'b0;
                 fbi_start   <= fbi_quarter;
                 if (good)
                     lock <= 1'b1;
@@ -101,6 +122,7 @@ module pll_lock (
                 sum     <= sum_next;
                 toggles <= toggles_next;
                 slipped <= slipped | slip_now;
+                uneven  <= uneven | uneven_now;
                 if (slip_now) begin
                     lock_lost <= lock_lost | lock;
                     lock      <= 1'b0;

@@ -711,14 +711,17 @@ void check_integer(const Setup& setup, int settle) {
     report(skew < 20e-12, setup.name + " lock held",
            format("|skew| <= %.2f ps after cycle %d", skew * 1e12, settle));
 
-    // A rising DCO needs a falling fine code to hold the ratio.
-    int    last     = setup.cycles - 1;
-    int    cb       = result.cycles[last].cb;
+    // A rising DCO needs a falling fine code to hold the ratio. The code is
+    // averaged over 256 cycles at each end, which removes its dither.
+    int    last     = setup.cycles - 256;
+    int    cb       = result.cycles.back().cb;
     double kdco     = result.table.gain(cb, 0, 1023);
     double expected = -setup.drift * (last - settle) / setup.cycles * result.f_target / kdco;
-    double tracked  = result.cycles[last].fb - result.cycles[settle].fb;
+    double tracked  = 0;
+    for (int j = 0; j < 256; j++)
+        tracked += (result.cycles[last + j].fb - result.cycles[settle + j].fb) / 256.0;
     report(std::fabs(tracked - expected) <= 6.0, setup.name + " drift tracked",
-           format("fb moved %.0f LSB, drift needs %.1f", tracked, expected));
+           format("fb moved %.1f LSB, drift needs %.1f", tracked, expected));
 }
 
 // -----------------------------------------------------------------------------

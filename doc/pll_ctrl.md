@@ -120,7 +120,7 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, trim running | | |
 
-The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the trim. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the trim. The lock flag rose between 16.3 and 22.2 µs in the bench's cold starts. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. In lms and track, a lock window judged bad (section 5) sends the sequencer back to acquire at the top gear without touching `g`.
 
@@ -142,7 +142,7 @@ so the 10-bit code carries the fraction of `v` in its average.
 
 The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +½ and −½ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). The LMS is frozen while `frac` is within 64/65536 of an integer, because the accumulator's period then exceeds 1024 cycles and `a − ā` carries the integral path's drift. It is stopped in every state but lms and track.
 
-The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum`, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error with one sign change in thousands of cycles, so it never sets `lock`.
+The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum` over the window and over each of its 256-cycle quarters, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and a window centred there can balance its sum and show enough sign changes, but its outer quarters each hold one sign, so the quarter test keeps `lock` low.
 
 The thresholds come from the noisiest corner's `bb` record. In the logic bench at ss with the ring noise 6 dB above nominal, |Σ(2bb − 1)| over 1024 cycles has an rms of 31.6 (24.4 at nominal noise) and reached 102 in 375 windows. With a Gaussian tail, a locked window fails `lock_sum` = 160 with a probability of 4·10^-7 and exceeds `loss_sum` = 192 with 1.2·10^-9, one false loss of lock in about an hour at that noise and in about 30 years at nominal ss noise. Both rates assume the Gaussian tail, and the records hold 375 windows.
 
@@ -215,7 +215,7 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start, N = 19.2, 25.6, 25 + 1/64, `g` from ±40 %, mu = 128 | `g` within 2 % over the last 2000 of 12,000 cycles | 0.32 to 1.20 % |
 | preset start, N = 24 + 0, 1 and 16/65536, `g` +10 %, DCO drifting 0.3 % | `g` never leaves its preset, no `cal_fail` | 0 moves at each |
 | same | \|skew\| below 20 ps after 1000 cycles | 8.6 and 8.9 ps, 22.5 ps at 16/65536, miss |
-| same | `fb` follows the drift within 6 LSB | −60 to −62 against −63.4 |
+| same | `fb`, averaged over 256 cycles at each end, follows the drift within 6 LSB | −61.9 against −62.6 at each |
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.7 ppm, `g` within 0.93 % but 1.97 % at ff and 25 + 1/64 |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 3.0 ppm and 0.28 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.2 to 2.0 ppm |
@@ -224,10 +224,12 @@ The cases and the results of the last run of `make logic` are given in the next 
 | same | monitor step within 3 % of the table's mean step from 256 to 768 | 314.7 against 315.4 kHz/LSB |
 | preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
 | cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 327 cycles |
-| cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock held from 32 µs to 132 µs, `lock_lost` clear | 0 cycles low at each |
+| cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | raised at 22.2 and 26.3 µs, 0 cycles low |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, trimmed | measured f_3dB within 2 to 10 MHz at 112 to 308 µs | 3.72, 3.90 and 4.25 MHz (peaking 1.2 to 1.4 dB) |
 
 The run reports 47 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
+
+The noise of the bench comes from one fixed seed. A scratch copy of the bench with seeds 7 and 99 in its place gave 47 and 48 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.32 % from its final value at 20 µs, and at both seeds the 16/65536 case passed with 18.4 and 18.6 ps. The cases at N = 25 + 1/64 and 24 + 16/65536 are therefore close to their limits, and a pass or a miss there depends on the noise record.
 
 The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 36`, against 1 for the clean tree.
 
