@@ -11,6 +11,7 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 import math
 import os
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -45,6 +46,8 @@ TRACK_STATE = 7
 MONITOR_STATE = 8
 FAIL_STATE = 10
 SEGMENT = 256
+TONE_AMPLITUDE = 0.5e-12
+TONE_PERIOD = 60
 
 
 def log(text):
@@ -117,20 +120,22 @@ def bandwidth_figures(record, zero_skew, start_time):
     closed = figures.smooth(np.abs(1 - error_transfer), 3)
     band = freqs <= 40e6
     f_3db, peaking = figures.bandwidth_peaking(freqs[band], closed[band])
-    return f_3db, peaking, float(np.std(errors)), float(np.median(coherence[band]))
+    return f_3db, peaking, float(np.std(errors)), float(np.median(coherence[band])), freqs, closed
 
 
-def high_run(folder, corner):
+def high_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, LOCK_CYCLES + BANDWIDTH_CYCLES, seed=SEED)
+    return loop_runs.run(folder, "high", corner, registers, LOCK_CYCLES + BANDWIDTH_CYCLES, seed=SEED,
+                         tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
 
 
-def low_run(folder, corner):
+def low_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 19, "frac": 0.2}
-    return loop_runs.run(folder, "low", corner, registers, LOCK_CYCLES + LOW_HOLD_CYCLES, seed=SEED + 1)
+    return loop_runs.run(folder, "low", corner, registers, LOCK_CYCLES + LOW_HOLD_CYCLES, seed=SEED + 1,
+                         logic=logic)
 
 
-def monitor_run(folder, corner):
+def monitor_run(folder, corner, logic):
     """Preset start straight into tracking at 6.4 GHz, then one monitor request.
 
     The monitor runs only on a request in tracking, and the register image is
@@ -144,13 +149,13 @@ def monitor_run(folder, corner):
                  "fbi_preset": fb, "g_preset": gain, "gear_cycles": 0, "mu_cycles": 0}
     request = {"enable": 1, "preset_start": 1, "monitor": 1}
     return loop_runs.run(folder, "monitor", corner, registers, MONITOR_CYCLES, seed=SEED + 4,
-                         later=request, gap=MONITOR_GAP)
+                         later=request, gap=MONITOR_GAP, logic=logic)
 
 
-def spur_run(folder, corner, dtc, n_int, seed):
+def spur_run(folder, corner, dtc, n_int, seed, logic):
     registers = {"enable": 1, "n_int": n_int, "frac": 1 / 64}
     return loop_runs.run(folder, f"spur{n_int}", corner, registers,
-                         LOCK_CYCLES + SPUR_SETTLE + SPUR_CYCLES, dtc=dtc, seed=seed)
+                         LOCK_CYCLES + SPUR_SETTLE + SPUR_CYCLES, dtc=dtc, seed=seed, logic=logic)
 
 
 def spur_window(record):
@@ -192,6 +197,13 @@ def main():
     started, wall = cpu_seconds(), time.time()
     spice_run = spicerun.Run.from_environment(ROOT)
     folder = spice_run.folder("model_runs")
+
+    # The shared library is copied once, so a rebuild during the bench cannot reach its runs.
+    shared = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
+    if not shared.is_file():
+        raise run_model.ModelError(f"{shared} is missing; build the co-simulated logic first (make cosim)")
+    logic = folder / "pll_ctrl_cosim.so"
+    shutil.copyfile(shared, logic)
     budget = budget_module()
     os.environ["OMP_NUM_THREADS"] = "1"
     breakdown, printed, missing = {}, {}, []
@@ -230,11 +242,11 @@ def main():
     records, failed_runs = {}, []
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {
-            "high": pool.submit(high_run, folder, corner),
-            "low": pool.submit(low_run, folder, corner),
-            "monitor": pool.submit(monitor_run, folder, corner),
-            "spur20": pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2),
-            "spur25": pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3),
+            "high": pool.submit(high_run, folder, corner, logic),
+            "low": pool.submit(low_run, folder, corner, logic),
+            "monitor": pool.submit(monitor_run, folder, corner, logic),
+            "spur20": pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2, logic),
+            "spur25": pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3, logic),
         }
         for name, job in jobs.items():
             try:
@@ -265,6 +277,21 @@ def main():
         if bw is not None:
             printed["bw_mhz"] = f"{bw[0] / 1e6:.3f}"
             printed["peaking_db"] = f"{bw[1]:.3f}"
+
+            def tone_check():
+                start = high.trace_times[first_state(high, TRACK_STATE)] + SEGMENT / F_REF
+                start = loop_runs.FIRST_EDGE + math.ceil((start - loop_runs.FIRST_EDGE) * F_REF) / F_REF
+                periods = int((high.params["tstop"] - start) * F_REF // TONE_PERIOD) - 1
+                gain = figures.tone_gain(high.wave["time"], high.wave["v(cyc)"], f_high, start, periods,
+                                         TONE_PERIOD, TONE_AMPLITUDE, loop_runs.FIRST_EDGE)
+                f_tone = F_REF / TONE_PERIOD
+                from_noise = float(np.interp(f_tone, bw[4], bw[5]))
+                log(f"model: tone check at {f_tone / 1e6:.3f} MHz over {periods} periods: "
+                    f"{20 * math.log10(gain):.2f} dB from the tone, {20 * math.log10(from_noise):.2f} dB "
+                    "from the noise transfer")
+                return 20 * math.log10(gain) - 20 * math.log10(from_noise)
+
+            figure("tone_check_db", tone_check)
 
     # Cold start at 4.8 GHz
     low = records.get("low")

@@ -188,6 +188,33 @@ def smooth(values, width=3):
     return np.convolve(padded, kernel, mode="valid")
 
 
+def tone_gain(times, cycles, f_out, t_start, periods, period_cycles, amplitude_s, tref0, f_ref=F_REF):
+    """Closed-loop gain at a reference time tone, from the ring's phase.
+
+    The tone delays reference edge m (at tref0 + m / f_ref) by
+    amplitude * sin(2 pi m / period). The
+    ring's time deviation is read at every reference edge over whole tone
+    periods from t_start (an edge), the mean frequency is taken out, and the
+    tone's line is compared with the drive.
+    """
+    times = _series(times, "the phase record's times", 4)
+    cycles = _series(cycles, "the phase record", 4)
+    if not f_out > 0 or not amplitude_s > 0 or periods < 2 or period_cycles < 4:
+        raise FigureError("the tone gain needs a positive frequency and amplitude and two whole periods")
+    count = periods * period_cycles
+    edge = np.arange(count)
+    at = t_start + edge / f_ref
+    if at[-1] > times[-1] or at[0] < times[0]:
+        raise FigureError(f"the record ends before {periods} tone periods from {t_start * 1e6:.3f} us")
+    phase = np.interp(at, times, cycles)
+    phase -= np.polyval(np.polyfit(edge, phase, 1), edge)
+    delay = -phase / f_out
+    first = round((t_start - tref0) * f_ref)
+    drive = amplitude_s * np.sin(2 * np.pi * (edge + first) / period_cycles)
+    basis = np.exp(-2j * np.pi * (edge + first) / period_cycles)
+    return float(abs(np.sum(delay * basis)) / abs(np.sum(drive * basis)))
+
+
 # -----------------------------------------------------------------------------
 # Fractional spur
 # -----------------------------------------------------------------------------

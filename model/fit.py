@@ -23,7 +23,7 @@ FULL_FINE = 1023
 LOOP_STEPS = 50
 SETTLE_NS = 2.0
 MONITOR_CODES = (256, 768)
-MC_CODES = 16
+MC_CODES = 12
 MAX_KNOTS = 12
 
 
@@ -314,7 +314,7 @@ def printed_figure(text, name, folder, reach=100.0):
     return value
 
 
-def detector_figures(run, bisections=6):
+def detector_figures(run, bisections=5):
     """zero_skew_ps and divb_lead_ps of the bbpd bench at this corner, in seconds.
 
     Only the bench's bracket and bisection runs are made, with fewer steps.

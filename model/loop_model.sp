@@ -114,9 +114,9 @@ Acode [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q
 + rise_delay={cell_delay} fall_delay={cell_delay}
 .model sync_flop   d_dff clk_delay=10p set_delay=1p reset_delay=1p ic=0 rise_delay=10p
 + fall_delay=10p
-.model gate2       d_and rise_delay=0.1p fall_delay=0.1p
-.model gate3       d_and rise_delay=0.1p fall_delay=0.1p
-.model nor2        d_nor rise_delay=0.1p fall_delay=0.1p
+.model gate2       d_and rise_delay={gate_delay} fall_delay={gate_delay}
+.model gate3       d_and rise_delay={gate_delay} fall_delay={gate_delay}
+.model nor2        d_nor rise_delay={gate_delay} fall_delay={gate_delay}
 .model div_out     d_buffer rise_delay={div_delay} fall_delay={div_delay}
 .model divb_out    d_buffer rise_delay={divb_delay} fall_delay={divb_delay}
 .model data_delay  d_buffer rise_delay={data_delay} fall_delay={data_delay}

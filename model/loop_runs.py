@@ -107,8 +107,12 @@ def time_sigma(sources):
                                                         "det_sigma_s")))
 
 
-def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, scale=1.0):
-    """Seeded ring and time noise records, changing half a reference cycle after each edge."""
+def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, scale=1.0, tone=None):
+    """Seeded ring and time noise records, changing half a reference cycle after each edge.
+
+    tone, as (amplitude in s, period in reference cycles), adds a sine to the
+    time noise that reference edge m sees as amplitude * sin(2 pi m / period).
+    """
     folder = Path(folder)
     stop = tref0 + (cycles + 4) / F_REF
     if quiet:
@@ -118,6 +122,9 @@ def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, sca
     times = tref0 + (np.arange(cycles + 4) + NOISE_PHASE) / F_REF
     ring = scale * ring_sequence(corner.sources, cycles + 4, rng)
     time_noise = scale * rng.standard_normal(cycles + 4) * time_sigma(corner.sources)
+    if tone is not None:
+        amplitude, period = tone
+        time_noise = time_noise + amplitude * np.sin(2 * np.pi * (np.arange(cycles + 4) + 1) / period)
     run_model.write_record(folder / "ring_noise.txt", times, ring * 1e6)
     run_model.write_record(folder / "time_noise.txt", times, time_noise * 1e12)
     return {"times": times, "ring": ring, "time": time_noise, "seed": seed}
@@ -128,14 +135,14 @@ def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, sca
 # -----------------------------------------------------------------------------
 
 def run(folder, name, corner, registers, cycles, dtc=None, seed=None, tref0=FIRST_EDGE,
-        logic=None, scale=1.0, later=None, gap=0):
+        logic=None, scale=1.0, later=None, gap=0, tone=None):
     """One model run from reset; seed None runs it noise-free."""
     folder = Path(folder) / name
     logic = Path(logic) if logic else ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
     run_model.prepare(folder, logic)
     stop = tref0 + (cycles + 1) / F_REF
     params = deck_params(corner, dtc or corner.dtc, stop, tref0)
-    noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale)
+    noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale, tone=tone)
     run_model.write_registers(folder, registers, later, gap)
     wave, seconds = run_model.simulate(folder, name, params)
     trace = run_model.read_trace(folder / "pll_trace.csv",
@@ -188,8 +195,13 @@ def ring_points(spice_run, log=print):
     return points
 
 
-def fit_corner(spice_run, sources, log=print):
-    """Block runs at the corner and the nominal fit: ring, DTC and detector zero point."""
+def fit_corner(spice_run, sources=None, log=print):
+    """Block runs at the corner and the nominal fit: ring, DTC and detector zero point.
+
+    sources are the noise budget's; a noise-free use may leave them out.
+    """
+    if sources is None:
+        sources = fitting.placeholder_sources(spice_run.corner)
     points = ring_points(spice_run, log)
     ring = fitting.fit_ring(points)
     worst = max(abs(fitting.ring_frequency_model(ring, cb, fb) / f - 1) for cb, fb, f in points)

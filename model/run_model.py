@@ -55,7 +55,7 @@ NOMINAL = {
     "ring_pbf": 0.0, **{f"ring_k{index}": min(16 * index, 127) for index in range(12)},
     **{f"ring_c{index}": 0.0 for index in range(12)}, "ring_rise": 15e-12, "ring_phase0": 0.0,
     "ckd_delay": 10e-12, "cell_delay": 5e-12, "div_delay": 100e-12, "divb_delay": 92.5e-12,
-    "sense_delay": 30e-12, "ctrl_delay": 100e-12,
+    "sense_delay": 30e-12, "ctrl_delay": 100e-12, "gate_delay": 0.1e-12,
     "zero_skew": 0.0, "tmax": 0.5e-9, "tstop": 100e-9,
 }
 
@@ -64,7 +64,7 @@ def deck_parameters(base, **changes):
     """Parameters of the deck, with the detector's two delays placed from zero_skew.
 
     The sense flop decides high when data rises before sclk, so it decides
-    evenly at t(div) - t(ckdtc) = sample_delay + adc delay - data_delay.
+    evenly at t(div) - t(ckdtc) = sample_delay + adc delay - gate delay - data_delay.
     """
     params = {**base, **changes}
     unknown = set(params) - set(NOMINAL) - {"data_delay", "sample_delay"}
@@ -72,7 +72,7 @@ def deck_parameters(base, **changes):
         raise ModelError(f"unknown deck parameters {sorted(unknown)}")
     zero = params["zero_skew"]
     params["data_delay"] = DECISION_MARGIN
-    params["sample_delay"] = DECISION_MARGIN + zero - ADC_DELAY - LAND
+    params["sample_delay"] = DECISION_MARGIN + zero - ADC_DELAY - LAND + params["gate_delay"]
     if params["sample_delay"] <= 0:
         raise ModelError(f"zero skew {zero * 1e12:.2f} ps lies outside the detector's reach")
     return params

@@ -137,6 +137,25 @@ def test_bandwidth_rejects():
         figures.cross_transfer(np.arange(100.0), np.arange(100.0), 64)
 
 
+@pytest.mark.parametrize("gain", [0.7, 1.3])
+def test_tone_gain_known(gain):
+    tref0, period, amplitude = 2e-9, 60, 0.5e-12
+    t = np.arange(0, 30e-6, 40e-12)
+    # the ring follows the reference tone late by gain * amplitude, with some phase lag
+    lag = gain * amplitude * np.sin(2 * np.pi * (t - tref0) * F_REF / period - 0.4)
+    cycles = F_OUT * 1.00002 * t - F_OUT * lag
+    start = tref0 + 1000 / F_REF
+    assert figures.tone_gain(t, cycles, F_OUT, start, 20, period, amplitude, tref0) == pytest.approx(gain, rel=0.01)
+
+
+def test_tone_gain_rejects():
+    t = np.arange(0, 3e-6, 40e-12)
+    with pytest.raises(FigureError):
+        figures.tone_gain(t, F_OUT * t, F_OUT, 1e-6, 20, 60, 0.5e-12, 2e-9)
+    with pytest.raises(FigureError):
+        figures.tone_gain(t, F_OUT * t, F_OUT, 1e-6, 2, 60, 0.0, 2e-9)
+
+
 # -----------------------------------------------------------------------------
 # Spur
 # -----------------------------------------------------------------------------

@@ -23,7 +23,8 @@ T_OUT = 1 / 6.4e9
 @pytest.mark.parametrize("zero", [12.5e-12, -4e-12], ids=["late", "early"])
 def test_detector_delays_place_zero_skew(zero):
     params = run_model.deck_parameters(run_model.NOMINAL, zero_skew=zero)
-    even = params["sample_delay"] + run_model.ADC_DELAY + run_model.LAND - params["data_delay"]
+    even = (params["sample_delay"] + run_model.ADC_DELAY + run_model.LAND - params["gate_delay"]
+            - params["data_delay"])
     assert even == pytest.approx(zero, abs=1e-18)
 
 

@@ -24,6 +24,8 @@ STATES = ["idle", "settle", "band", "fll", "gain", "acquire", "lms", "track", "m
 
 def frequency_track(wave, window_s, t_end):
     """Mean ring frequency over consecutive windows, from the phase record."""
+    if not window_s > 0 or t_end - wave["time"][0] < 2 * window_s:
+        raise ValueError("the record holds fewer than two windows")
     starts = np.arange(wave["time"][0], t_end - window_s, window_s)
     cycles = np.interp(np.append(starts, starts[-1] + window_s), wave["time"], wave["v(cyc)"])
     return starts + window_s / 2, np.diff(cycles) / window_s
@@ -58,8 +60,7 @@ def main(argv):
     state_axis.set_yticks(range(len(STATES)))
     state_axis.set_yticklabels(STATES, fontsize=6)
     axes[2].set_xlabel("time from start (us)")
-    axes[0].set_title(f"model cold start to {target / 1e9:.2f} GHz ({folder.parts[-3] if len(folder.parts) > 3 else ''})",
-                      fontsize=9)
+    axes[0].set_title(f"model cold start to {target / 1e9:.2f} GHz", fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
     print(f"plot_model_lock: wrote {png}")

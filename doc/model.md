@@ -1,0 +1,138 @@
+# Loop model
+
+## 1. Design
+
+The loop model is an ngspice deck (`model/loop_model.sp`) in which every analog block is behavioural and fitted, at the corner being judged, to short transistor runs of the blocks. The control logic is the real `pll_ctrl` in Verilator through `d_cosim`, loaded from the run folder's copy of `build/cosim/pll_ctrl_cosim.so`. The command bench `model` (`benches/model.py`) makes the block runs, fits the deck, runs it five times and prints the loop figures. `make model CORNER=c` runs it through `signoff sim` into `build/model/c/`.
+
+The blocks of the deck are listed in the next table.
+
+| Block | Model | Source of its parameters |
+|---|---|---|
+| ring DCO | Verilog-A phase integrator (`model/dco_va.va`), frequency 1/T(cb, fb) | transistor ring points at the corner |
+| reference and DTC | Verilog-A (`model/ref_dtc_va.va`), delay t0 + Σ w_i·d_i + bow | short rerun of the `dtc` bench |
+| divider | Vaucher chain of four 2/3 cells in XSPICE gates and flops, with the program word retimed on `div` | cell equations of `doc/divider.md`, `divb` lead from the `bbpd` bench |
+| detector | XSPICE flop comparing `div` with `divb` at the delayed `ckdtc`, then the retimer on `ckr` | zero-decision skew from the `bbpd` bench |
+| logic | `pll_ctrl` in Verilator, register image `pll_regs.mem` | register fields of each run |
+| noise | seeded held records through XSPICE `filesource` | the noise budget's sources |
+
+The ring integrates its frequency into a phase in cycles, writes that phase as the node `cyc` and drives `ring` with a steep function of it. Its period is a cubic in the switched band units (127 − cb) plus a fine term in the fine units (1023 − fb) whose slope moves with the band. A piecewise-linear correction over the band code, with a knot at every measured band, takes up the uneven weights of the band bits (`fail-model-ring-fit.md`). A seeded record adds a fractional frequency deviation in ppm through the pin `fn`.
+
+The DTC delay is an offset, ten bit weights and a quadratic and cubic bow over the code, fitted by least squares. A seeded record adds a time in ps through the pin `tn`, and the module writes its present delay to the node `tdtc`. The fault of the specification (switches on the inverted code) gives negative weights, which the model runs without change.
+
+The divider cells follow `a <= nor(a, b & modin & p)`, `b <= a` and `modout = b & modin`, each cell clocked by the `a` of the cell before, the last with `modin` high. So `div` is high for 8 + (p mod 8) `ckd` periods and low for 8 + 8·p3, and `div` and `divb` are both low for 8 periods a cycle when p3 is set, as on transistors. The detector decides high when `div` is high and `divb` low at the sampling edge, so a tie decides low. Its two delays place the even decision at the benched zero skew.
+
+Every delay of the XSPICE part is set explicitly, as given in the next table.
+
+| Path | Delay (ps) |
+|---|---|
+| ring crossing to `ckd` (adc bridge) | 10 |
+| each cell flop (clock delay plus output delay) | 10 |
+| each gate | 0.1 |
+| last cell to `div` | 100 |
+| last cell to `divb` | 100 less the benched `divb` lead |
+| program word flops on `div` | 20 |
+| `ckdtc` and `ckr` adc bridges | 1 |
+| sense flop data path (after the compare gate) | 30 |
+| sense flop clock path | 30 + zero skew − 0.91 |
+| sense flop and retimer outputs | 60 each |
+| logic (`d_cosim`) and code lines (`dac_bridge`, 20 ps edges) | 100 |
+
+Every edge is placed exactly. The ring and the reference module call `$bound_step` so that a time point falls 0.01 ps after each mid-swing crossing that an adc bridge reads, so the ring needs two time points a cycle. The run takes about four points a DCO cycle in all. The detector skew is taken from the records, not from waveform crossings. A `ckdtc` edge is the reference edge plus `tdtc`, which holds from one `ckr` edge to the next. The divider edge is the ring edge from the phase record plus the fixed delay from the ring crossing to `div` (150 ps). Only a divider edge within half a ring period of `ckdtc` is paired, so skews are exact near lock only.
+
+## 2. Fit
+
+The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, each limited to the points that the model uses. The runs are listed in the next table.
+
+| Run | Points | Result |
+|---|---|---|
+| ring (DCO, output buffer, first divider cell, 30 fF spine) | bands 0, 16, …, 112, 127 at fine code 512; fine codes 0 and 1023 in the bands nearest 6.4 and 4.8 GHz | period surface and band correction |
+| `dtc` bench deck, code sweep cut to 48 codes | codes 0 to 7, both sides of every carry from bit 3, every 32nd code | DTC weights and bow |
+| `bbpd` bench deck, bracket and 6 bisection runs | divider-driven detector | `zero_skew_ps`, `divb_lead_ps` |
+| `dtc_mc` fixture, 20 seeds of `delvtrand` (15 mV) | code 0 and 16 codes over the span that the 1/64 pattern visits | worst seed by its 1/64 tone |
+| ring | fine codes 256 and 768 in the monitor run's band | the monitor's reference step |
+| noise budget (`model/budget.py`, `measure_sources`) | its own runs | ring, DTC, receiver, divider and detector noise |
+
+The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period) at and below 6.4 GHz. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
+
+## 3. Runs
+
+Each corner runs the deck five times, two at a time, with fixed seeds. The runs are given in the next table.
+
+| Run | Ratio | Start | Reference cycles | Noise | Figures |
+|---|---|---|---|---|---|
+| `high` | 25.6 | cold, from reset | 11,600 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us`, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
+| `low` | 19.2 | cold, from reset | 6,700 | budget sources | `lock_low_us` |
+| `monitor` | 25.6 | preset at the fitted band and fine code, straight into tracking, monitor requested 64 edges after enable | 8,500 | budget sources | `monitor_err_pct` |
+| `spur20` | 20 + 1/64 | cold, from reset | 9,808 | budget sources | spur at 20 + 1/64 |
+| `spur25` | 25 + 1/64 | cold, from reset | 9,808 | budget sources | spur at 25 + 1/64 |
+
+The register fields are the logic's reset values except for the ratio and the fields named. The monitor request is a strobe that acts only in tracking, and the register image is written on the first `ckr` edges after reset. The `monitor` run therefore starts from presets with the gear and LMS timers at zero, which passes through acquisition in a few cycles, and writes the request later.
+
+## 4. Figures
+
+The bench prints the figures of the next table (`name = number`), all from the model.
+
+| Figure | Definition |
+|---|---|
+| `lock_high_us`, `lock_low_us` | time from reset release to the later of two points: the start of the first 260-cycle window (52 modulator patterns) after which every window's mean frequency, from interpolated ring edges, is within 50 ppm; and the first trace sample after which `g` stays within 2 % of its value at the end of the run |
+| `bw_mhz`, `peaking_db` | −3 dB frequency and peak of the closed-loop transfer H = 1 − E, where E is the Welch cross-spectral estimate (256-cycle segments) from the injected ring time deviation to the detector error, both first differenced, over the `high` run from 256 cycles after tracking starts |
+| `tone_check_db` | \|H\| at f_ref/60 from the ring's response to the 0.5 ps reference tone, less \|H\| there from the noise transfer |
+| `spur_dbc` | worst of the two runs' line at f_ref/64 in the ring's phase, over whole patterns from 512 cycles after tracking starts, as 20·log10(π·A) for a peak phase deviation of A cycles |
+| `monitor_err_pct` | \|monitor step × 16 f_ref/(4096 × 512) ÷ transistor step − 1\| × 100, the transistor step being (f(768) − f(256))/512 in the band of the monitor run |
+| `rj_ps` | `budget.jitter` with the bench's sources, α·K_DCO and β/α read from the `high` run at its end |
+| `alpha_lsb`, `kdco_mhz`, `alpha_kdco_mhz` | calibrated α in fine LSB, the fitted ring's mean step from 256 to 768 in the final band, and their product |
+| `hold_err_ps` | largest \|skew − zero skew\| over the last 32 cycles of the noisy `high` run |
+| `freq_err_ppm` | mean ring frequency error over the 260-cycle windows of the `high` run from the start of tracking |
+| `us_per_cpu_minute`, `cpu_minutes` | simulated model time per CPU minute of the model runs, and the bench's CPU time with all its runs |
+
+A spur run whose calibration fails (the LMS reaches a code limit) has its spur read over the LMS run before the failure, so the planted inverted-code fault still prints a spur figure. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
+
+## 5. Results
+
+The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `lock_high_us` | 13.31 | SS_LH | FF_LH | ≤ 20 |
+| `lock_low_us` | 13.26 | SS_LL | FF_LL | ≤ 20 |
+| `bw_mhz` | 2.99 | SS_BW | FF_BW | 2 to 10 |
+| `peaking_db` | 0.47 | SS_PK | FF_PK | ≤ 3 |
+| `tone_check_db` | 0.16 | SS_TC | FF_TC | |
+| `spur_dbc` | −50.76 | SS_SP | FF_SP | ≤ −32 (stretch −40) |
+| `monitor_err_pct` | 2.58 | SS_MO | FF_MO | ≤ 10 |
+| `rj_ps` | 1.67 | SS_RJ | FF_RJ | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 0.844 | SS_AL | FF_AL | |
+| `kdco_mhz` | 0.284 | SS_KD | FF_KD | |
+| `alpha_kdco_mhz` | 0.240 | SS_AK | FF_AK | |
+| `hold_err_ps` (noisy run) | 6.19 | SS_HO | FF_HO | |
+| `freq_err_ppm` | 0.05 | SS_FE | FF_FE | |
+| worst DTC seed | 10 | SS_SE | FF_SE | |
+| `us_per_cpu_minute` | 20.0 | SS_US | FF_US | |
+| `cpu_minutes` | 17.3 | SS_CPU | FF_CPU | 15 (target), 25 |
+
+At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps, and the detector error in the noisy run was 2.28 ps rms. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
+
+The model cold start at 6.4 GHz and tt is shown below (`python3 doc/plots/plot_model_lock.py build/model/tt/spec/model/tt/model_runs/high high 6.4e9`, from the `high` run of `make model CORNER=tt`).
+
+![Model cold start at tt](plots/model_lock_tt.png)
+
+The CPU time of one corner is split as given in the next table.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| noise budget sources (`measure_sources`) | 1.76 | SS_B1 | FF_B1 |
+| ring, `dtc` and `bbpd` runs | 4.36 | SS_B2 | FF_B2 |
+| 20 mismatch seeds of the DTC | 1.69 | SS_B3 | FF_B3 |
+| five model runs (186 µs of loop time) | 9.30 | SS_B4 | FF_B4 |
+| monitor's transistor ring runs | 0.13 | SS_B5 | FF_B5 |
+| total (CPU minutes) | 17.3 | SS_CPU | FF_CPU |
+
+The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target by about 2 CPU minutes at tt and stays inside the 25-minute limit. With two workers it takes about 12 minutes of wall time.
+
+## 6. Noise-free runs for the transistor loop
+
+`model/loop_runs.py` provides `fit_corner(run, sources=None)`, which makes the block runs above (without the mismatch seeds) and returns a `Corner`, and `noise_free_run(corner, registers, tref0, cycles, folder)`. The latter runs the deck without noise from the given register fields and reference start (the first reference edge at `tref0`) for the given number of reference cycles. It returns the reference edge times, the `ckdtc` edges, the detector skews (t(div) − t(ckdtc), in the transistor bench's convention, so that the detector decides evenly at `zero_skew`) and the logic's trace by column with the time of each row. It serves the `agreement` row of the transistor loop bench, which compares the two phase-step responses.
+
+## 7. Limits
+
+The divider's delay from the ring to `div` is a fixed 150 ps at every corner, so the model's phase at lock differs from the transistors' by the difference, which the loop takes up. A tie at the detector (both inputs low) decides low, which no bench has measured. Bands between the measured knots carry the bit-weight error of their neighbours, so the model's band search can settle one band from the transistor ring's choice.
