@@ -34,6 +34,8 @@ loop: deps cosim
 	-signoff sim $(CONFIG) loop --corner $(CORNER)
 	@grep -q '^hold_err_ps = ' build/signoff/fracpll.sim.loop/spec/loop/$(CORNER)/command.log \
 	    || { echo "make loop: the loop bench printed no hold error" >&2; exit 1; }
+	@! grep -q 'slewing, not locked' build/signoff/fracpll.sim.loop/spec/loop/$(CORNER)/command.log \
+	    || { echo "make loop: bb took one sign only in the hold window" >&2; exit 1; }
 
 # Behavioural seed of the model at 6.4 GHz (nominal parameters, not fitted)
 model-seed: deps cosim

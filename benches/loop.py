@@ -9,6 +9,7 @@ Started by signoff as a command bench (or by `make loop CORNER=..`, which calls
 """
 
 import math
+import re
 import shutil
 import sys
 import time
@@ -49,17 +50,19 @@ SETTLE_PS = 8.0
 # some 30 ns of simulated ring a run. The last two writes and everything after
 # them run at 250 MHz.
 RESET_NS = 1.0
-FIRST_EDGE_NS = 3.5
+FIRST_EDGE_NS = 2.0
 BURST_NS = 1.0
+TRAIN_GAP_NS = 3.0
+FINE_WRITE_CYCLE = 3
 HELD_CYCLES = 6
 DIVB_REACH = 50e-12
 BB_SAMPLE_NS = 3.0
 
-# Integration
-# At ff the undamped trapezoidal rule stops with "timestep too small" whenever divb
-# rises into a detector left undecided with both inputs low, so every deck of the
-# ff run damps it with xmu (doc/fail-loop-ff-timestep.md).
-INTEGRATION = {"ff": "method=trap xmu=0.4"}
+# Time step
+# At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
+# small" when divb rises into a detector left undecided with both inputs low, so
+# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
+STEPS = {"ff": 78}
 
 
 # -----------------------------------------------------------------------------
@@ -95,19 +98,21 @@ class Timeline:
     """Reference edges of a run: a 1 GHz burst for the register writes, then 250 MHz.
 
     With n writes, enable lands on ckr edge n and the modulator runs from edge n + 2.
-    Edge e is the ckr edge of reference cycle e - 1.
+    Edge e is the ckr edge of reference cycle e - 1. The burst stays at fixed times and only
+    the 250 MHz train moves with the shift, so the DCO codes are written at the same instants
+    in every run and the ring reaches the modulator start with the same phase.
     """
 
-    def __init__(self, writes, tref0_ns):
+    def __init__(self, writes, shift_ns):
         self.writes = writes
         self.burst = max(0, writes - 2)
-        self.tref0 = tref0_ns
+        self.shift = shift_ns
         self.first_record = writes + 3
 
     def start_ns(self, cycle):
         if cycle < self.burst:
-            return self.tref0 + cycle * BURST_NS
-        return self.tref0 + self.burst * BURST_NS + (cycle - self.burst) * 4.0
+            return FIRST_EDGE_NS + cycle * BURST_NS
+        return FIRST_EDGE_NS + self.burst * BURST_NS + TRAIN_GAP_NS + self.shift + (cycle - self.burst) * 4.0
 
     def period_ns(self, cycle):
         return BURST_NS if cycle < self.burst else 4.0
@@ -132,9 +137,9 @@ def loop_deck(run, folder, timeline, cycles, period):
     digital = " ".join(f"{name}_d" for name in reversed(outputs))
     analog = " ".join(f"{name}_l" for name in reversed(outputs))
     links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
-    tstep = period / spicerun.STEPS_PER_PERIOD
+    tstep = period / run.steps_per_period
     stop_ns = timeline.start_ns(cycles) + 0.5
-    deck = run.core_deck(f"closed loop at {run.corner}", timeline.tref0, reference=timeline.source(cycles + 1))
+    deck = run.core_deck(f"closed loop at {run.corner}", FIRST_EDGE_NS, reference=timeline.source(cycles + 1))
     return deck + f"""
 * control logic
 vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
@@ -202,6 +207,29 @@ def write_lock_record(path, first_cycle, ref, skews, bits, zero_skew):
 # Presets
 # -----------------------------------------------------------------------------
 
+def detector_zero(run, bisections=10):
+    """zero_skew_ps of the bbpd bench at this corner, in s, from its bracket and bisection runs alone.
+
+    The polarity, decision-time and power runs are left to the bbpd bench itself, and ten steps
+    leave a bracket of 0.05 ps on the divider drive.
+    """
+    deck = run.bench_deck("bbpd")
+    plan = re.compile(r"^let nbisect\s*=\s*\d+\s*$", re.M)
+    loop = re.compile(r"^while run le pwrrun\s*$", re.M)
+    if len(plan.findall(deck)) != 1 or len(loop.findall(deck)) != 1:
+        raise spicerun.SimulationError("the bbpd bench deck has no single bisection count and run loop")
+    deck = loop.sub("while run lt polrun", plan.sub(f"let nbisect = {bisections}", deck))
+    folder = run.folder("bench_bbpd_zero")
+    text = run.ngspice(folder, deck, "bbpd")
+    values = re.findall(r"^\s*zero_skew_ps\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise spicerun.SimulationError(f"the bbpd runs printed {len(values)} zero_skew_ps lines; see {folder}")
+    zero = float(values[0])
+    if not math.isfinite(zero) or not -10 < zero < 40:
+        raise spicerun.SimulationError(f"zero_skew_ps = {zero} lies outside the divider bracket; see {folder}")
+    return zero * 1e-12
+
+
 def pattern_residues():
     code = pll_regs.FIELDS["frac"].code(FRAC)
     return np.array([(cycle * code) % 65536 / 65536 for cycle in range(PATTERN_CYCLES)])
@@ -235,43 +263,47 @@ def dtc_preset(run, period):
 # -----------------------------------------------------------------------------
 
 def held_run(run, preset, kdco, zero_skew, period):
-    """One held run that sets the reference start and the integral preset.
+    """One held run that sets the shift of the 250 MHz train and the integral preset.
 
     The held logic runs the modulator, the DTC code and the divider program with the filter at
     its preset, so the skew that it shows is the skew that the loop starts from. A later
-    reference delays the detector clock, so the skew falls by as much, and the preset is
+    train delays the detector clock, so the skew falls by as much, and the preset is
     corrected by the frequency that the run shows with the loop's own activity.
     """
     folder = run.folder("held")
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=True))
-    timeline = Timeline(len(writes), FIRST_EDGE_NS)
+    timeline = Timeline(len(writes), 0.0)
     last = timeline.first_record + HELD_CYCLES
     wave = run.simulate(folder, loop_deck(run, folder, timeline, last + 1, period), "held")
     ref, skews, _ = detector_record(wave, run.vdd, timeline, last)
-    error = skews[-1] - zero_skew - PHASE_STEP
     ckout = edges(wave, "v(ckout)", run.vdd / 2)
     ppm = measure.freq_error_ppm(ckout, ref[0], ref[-1], 1 / period, PATTERN_CYCLES, F_REF)
+
+    # The corrected preset slows or speeds the ring from the fine-code write on, which
+    # moves the first recorded skew by ppm times that time.
+    since_write = (timeline.start_ns(timeline.first_record) - timeline.start_ns(FINE_WRITE_CYCLE)) * 1e-9
+    error = skews[0] + ppm * 1e-6 * since_write - zero_skew - PHASE_STEP
     print(f"loop: held run: {len(writes)} writes, skews {np.round(skews * 1e12, 2).tolist()} ps, "
           f"off by {error * 1e12:.2f} ps and {ppm:.1f} ppm", flush=True)
 
-    # The start moves by the error itself, never by a wrapped period. A move of a whole
+    # The train moves by the error itself, never by a wrapped period. A move of a whole
     # period carries the ckr edges past a divider edge, so the program word lands one
     # division cycle off and the modulator pattern no longer matches the DTC code.
-    tref0 = FIRST_EDGE_NS + error * 1e9
-    if tref0 < RESET_NS + 0.2:
-        raise SystemExit(f"loop: the held skew is {error * 1e12:.0f} ps off, beyond the reach of the start")
+    shift = error * 1e9
+    if shift < 0.5 - TRAIN_GAP_NS:
+        raise SystemExit(f"loop: the held skew is {error * 1e12:.0f} ps off, beyond the reach of the train")
     cb, fbi, *rest = preset
-    return tref0, (cb, fbi - ppm * 1e-6 / (period * kdco), *rest), ppm
+    return shift, (cb, fbi - ppm * 1e-6 / (period * kdco), *rest), ppm
 
 
 def closed_loop(run, preset, kdco, zero_skew, f_target):
     """Sets the phase step and the preset, runs the loop and prints its figures."""
     period = 1 / f_target
-    tref0, preset, preset_ppm = held_run(run, preset, kdco, zero_skew, period)
+    shift, preset, preset_ppm = held_run(run, preset, kdco, zero_skew, period)
 
     folder = run.folder("loop")
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=False))
-    timeline = Timeline(len(writes), tref0)
+    timeline = Timeline(len(writes), shift)
     last = timeline.first_record + RUN_CYCLES
     wave = run.simulate(folder, loop_deck(run, folder, timeline, last + 1, period), "loop")
     ref, skews, bits = detector_record(wave, run.vdd, timeline, last)
@@ -306,9 +338,9 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     started = time.process_time()
     run = spicerun.Run.from_environment(ROOT)
-    run.integration = INTEGRATION.get(run.corner, run.integration)
+    run.steps_per_period = STEPS.get(run.corner, run.steps_per_period)
 
-    zero_skew = run.bench_figure("bbpd", "zero_skew_ps") * 1e-12
+    zero_skew = detector_zero(run)
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
     g = dtc_preset(run, period)

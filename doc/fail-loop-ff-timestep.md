@@ -1,20 +1,37 @@
 # Transistor loop stops at the fast corner
 
 ## Seen
-At ff the loop bench's first held alignment run (`signoff sim signoff/fracpll.toml loop --corner
-ff`, schematic, cb 43) stops with "Timestep too small" at 4.191 ns, with a step of 4e-24 s and no
-cause recorded. The same stop came at 4.191, 4.191 and 4.192 ns with 50, 52 and 54 steps a DCO
-period, with gmin of 1e-10, with rshunt of 1e12 Ω, with trtol of 1, with the logic's output
-edges slowed from 20 ps to 50 ps (4.197 ns), without the div input to the logic, and with the
-reference moved 0.5 ns later. Gear integration stopped earlier, at 0.87 ns. The open-loop core at
-the same codes and static control inputs ran 9 ns at ff without a stop.
+At ff the loop bench's first held run (`signoff sim signoff/fracpll.toml loop --corner ff`,
+schematic, cb 43) stopped with "timestep too small" at 4.191 ns, with a step of 4e-24 s and no
+cause recorded. With the register bus and the 1 GHz write burst the same stop came at 7.285 ns.
+The stop moved to 3.461 ns at −39 °C, to 7.278 ns with the trapezoidal damping `xmu` at 0.49 and
+to 11.138 ns at 0.45. It did not come within 9 ns with a 1 ps step, within 14 ns with a 2 ps
+step, or within 14 ns with `xmu` at 0.4, at −40 °C and at −39 °C. Earlier trials with 50 to 54
+steps a period, gmin, rshunt, trtol, slower logic edges and no `div` input to the logic all
+stopped.
 
 ## Cause
-Not found yet. At the stop the last divider cell is switching for the first time after start-up,
-`div` and `divb` are both still low, and the band plates sit near 1 V. The time does not follow
-the reference or the logic, which points at the core's start-up state from `uic` rather than at
-the co-simulation.
+All five stops with the register bus were read from their saved node voltages, and each comes
+as `divb` rises through about 0.5 V while `div` is low and `ckdtc` is high. In each the detector's clock had risen in the 1.25 ns of each division cycle in which the
+divider holds both `div` and `divb` low (the last cell's two outputs come from different
+flops). Its sense amplifier then had no input current, so `setn`, `rstn` and both input drain
+nodes stayed undecided and floating at 0.766 to 0.77 V, above vdd, and the tail sat at 0 V.
+When `divb` rises the amplifier starts to regenerate from that balanced, floating state, and at
+the 3.125 ps step (50 a DCO period) the undamped trapezoidal rule fails to converge there. The
+time of the stop follows the start-up phase of the divider against the reference, not the logic.
+Before lock the detector meets this window in many cycles, and the 1 GHz write burst meets it
+several times.
 
-## Status
-The loop at ff is open and stands in `signoff/pending`. The next step is a start-up state for
-the divider's dynamic nodes (`.ic` from a settled open-loop run) in place of zero.
+In the circuit the undecided detector keeps its last decision and decides late, which is harmless
+before lock. It stays a property of the divider and detector pair: the pair is not complementary,
+and the detector has no defined input for 1.25 ns of each cycle.
+
+## Fix
+In the bench. At ff every deck of the loop bench (DCO search, held run and loop run) takes 78
+steps a DCO period (2.0 ps) in place of 50, so the search and the loop see the same ring. Damping
+the trapezoidal rule instead (`xmu` = 0.4) let the held run through but stopped a search run at
+band 63, and it raised the simulated ring frequency at fixed codes by 0.8 %, so it was dropped.
+tt and ss keep 50 steps a period. The finer step costs about half as much CPU time again at ff.
+
+A circuit change that removes the cause (a `divb` taken as the complement of `div`, or keepers on
+the sense amplifier's internal nodes) is for the owners of `spice/` to decide.
