@@ -50,12 +50,17 @@ DTC_FULL_CODE = 1023
 FLICKER_SCALE = 10
 
 SOURCES = ("dco", "bb", "dtc", "edges", "dtc_quant")
+TRIM_BLOCK = 64
 KEYS = ("ring_c_s", "ring_flicker_hz", "ring_l1m_dbc", "dtc_sigma_s", "refrx_sigma_s", "div_sigma_s",
         "det_sigma_s", "dtc_lsb_s", "f_dco_hz")
 
 
 class BudgetError(ValueError):
     pass
+
+
+class LoopCollapse(BudgetError):
+    """The loop gain is too low for the ring: sigma_t runs away."""
 
 
 # -----------------------------------------------------------------------------
@@ -370,6 +375,13 @@ def phase_noise_dbc(c, k_flicker, f_dco, offset):
     return 10 * math.log10(f_dco ** 2 * (c / offset ** 2 + k_flicker / (2 * offset ** 3)))
 
 
+def sparse_noise_log(log, folder):
+    """A `.noise` run must use the default sparse solver, because KLU breaks it."""
+    if "Using SPARSE" not in log or re.search(r"Using KLU", log):
+        raise spicerun.SimulationError(f"the noise run in {folder} did not use the sparse solver")
+    return log
+
+
 def ring_sources(run):
     """Ring near 6.4 GHz at this corner: codes, frequency, c, flicker corner and L(1 MHz)."""
     cb, fb, kdco = ring_search(run)
@@ -378,7 +390,7 @@ def ring_sources(run):
     folder = run.folder("ring_noise")
     for stale in folder.glob("noise_*.raw"):
         stale.unlink()
-    log = run.ngspice(folder, ring_noise_deck(run, cb, fb, isf["bias"]), "noise")
+    log = sparse_noise_log(run.ngspice(folder, ring_noise_deck(run, cb, fb, isf["bias"]), "noise"), folder)
     if "ring noise points done" not in log:
         raise spicerun.SimulationError(f"the ring noise run did not reach its end; see {folder}")
     noise = device_noise(folder, len(isf["bias"]))
@@ -631,6 +643,10 @@ def edge_sources(run, cb, fb):
     stages = {"refrx": chain[1:len(EDGE_PATHS["refrx"])], "dtc": chain[len(EDGE_PATHS["refrx"]):]}
     stages["div"] = [stage for stage in walk_path(wave, EDGE_PATHS["div"], divb[0], half) if stage["node"] != "xcore.ring"]
 
+    # the same DTC path at code 0, on the second reference edge, bounds the codes in use from below
+    second = chain_after(wave, EDGE_PATHS["refrx"] + EDGE_PATHS["dtc"][1:], refin[1] - 0.2e-9, half)
+    stages["dtc_code0"] = second[len(EDGE_PATHS["refrx"]):]
+
     nodes = held_nodes(every)
     missing = [stage["node"] for chain in stages.values() for stage in chain if stage["node"] not in nodes]
     if missing:
@@ -644,8 +660,8 @@ def edge_sources(run, cb, fb):
     folder = run.folder("edge_noise")
     for stale in folder.glob("*.raw"):
         stale.unlink()
-    log = run.ngspice(folder, frozen_deck(run, cb, fb, nodes, targets, [snapshot(stage["time"]) for _, stage in owners]),
-                      "frozen")
+    log = sparse_noise_log(run.ngspice(folder, frozen_deck(run, cb, fb, nodes, targets,
+                                                       [snapshot(stage["time"]) for _, stage in owners]), "frozen"), folder)
     if "frozen points done" not in log:
         raise spicerun.SimulationError(f"the frozen edge run did not reach its end; see {folder}")
     drives = {int(number): float(value) for number, value in re.findall(r"^drive (\d+) (\S+)\s*$", log, re.M)}
@@ -687,7 +703,7 @@ def edge_sources(run, cb, fb):
     for stale in folder.glob("*.raw"):
         stale.unlink()
     deck = frozen_deck(run, cb, fb, nodes, [0], [levels], free=DETECTOR_FREE, detector=(*DETECTOR_NODES, "div"))
-    log = run.ngspice(folder, deck, "detector")
+    log = sparse_noise_log(run.ngspice(folder, deck, "detector"), folder)
     if "frozen points done" not in log:
         raise spicerun.SimulationError(f"the detector noise run did not reach its end; see {folder}")
     vectors = read_ascii_raw(folder / "frozen_0.raw")
@@ -826,7 +842,7 @@ def solve_sigma(sources, step_s, beta_ratio, flicker_scale=1.0, freqs=None):
 
     scan = np.linspace(math.log(1e-9), math.log(1e-16), 57)
     if excess(scan[0]) > 0:
-        raise BudgetError("sigma_t exceeds 1 ns")
+        raise LoopCollapse("sigma_t exceeds 1 ns")
     for high, low in zip(scan[:-1], scan[1:]):
         if excess(low) > 0:
             break
@@ -899,16 +915,44 @@ def design_point(sources, f3db_target=4.5e6, zero_ratio=4.0, flicker_scale=1.0):
         result["alpha_kdco_hz"] = alpha_kdco
         return result
 
-    low, high = math.log(1e5), math.log(2e6)
-    if with_zero(math.exp(low))["f_3db"] > f3db_target or with_zero(math.exp(high))["f_3db"] < f3db_target:
-        raise BudgetError(f"no loop gain between 0.1 and 2 MHz per decision gives f_3dB = {f3db_target:g} Hz")
+    def bandwidth(alpha_kdco):
+        # a gain too low for the ring's wander has no bandwidth at all
+        try:
+            return with_zero(alpha_kdco)["f_3db"]
+        except LoopCollapse:
+            return 0.0
+
+    low, high = math.log(1e5), math.log(4e6)
+    if bandwidth(math.exp(low)) > f3db_target or bandwidth(math.exp(high)) < f3db_target:
+        raise BudgetError(f"no loop gain between 0.1 and 4 MHz per decision gives f_3dB = {f3db_target:g} Hz")
     for _ in range(40):
         middle = (low + high) / 2
-        if with_zero(math.exp(middle))["f_3db"] < f3db_target:
+        if bandwidth(math.exp(middle)) < f3db_target:
             low = middle
         else:
             high = middle
-    return with_zero(math.exp((low + high) / 2))
+    return with_zero(math.exp(high))
+
+
+def ring_scale_for(sources, target_rj, flicker_scale=1.0):
+    """Factor by which the ring's noise power must fall (its power rise, at one figure of merit)
+    for the jitter at the design point to meet target_rj; 1 when it already does."""
+    def rj(scale):
+        scaled = dict(sources, ring_c_s=sources["ring_c_s"] / scale)
+        return design_point(scaled, flicker_scale=flicker_scale)["rj_s"]
+
+    if rj(1.0) <= target_rj:
+        return 1.0
+    low, high = 0.0, math.log(64.0)
+    if rj(math.exp(high)) > target_rj:
+        raise BudgetError(f"a ring 64 times quieter still misses {target_rj * 1e12:.2f} ps")
+    for _ in range(14):
+        middle = (low + high) / 2
+        if rj(math.exp(middle)) > target_rj:
+            low = middle
+        else:
+            high = middle
+    return math.exp(high)
 
 
 # -----------------------------------------------------------------------------
@@ -973,12 +1017,15 @@ def simulate(sources, alpha_kdco_hz, beta_ratio, f_dco_hz, cycles=2 ** 18, seed=
     freqs, psd = welch_psd(x)
     keep = freqs > 0
     sums = bb[:len(bb) // window * window].reshape(-1, window).sum(axis=1)
+    blocks = bb[:len(bb) // TRIM_BLOCK * TRIM_BLOCK].reshape(-1, TRIM_BLOCK).sum(axis=1)
     centred = bb - bb.mean()
     return {"sigma_t": float(np.std(seen)),
             "rj_sampled_s": math.sqrt(integrate_psd(freqs[keep], psd[keep], BAND_LOW, BAND_HIGH)),
             "bb_lag1": float(np.mean(centred[1:] * centred[:-1]) / np.mean(centred ** 2)),
             "bb_mean": float(bb.mean()),
             "sum_rms": float(np.sqrt(np.mean(sums ** 2))),
+            "sum_max": float(np.max(np.abs(sums))),
+            "block_ms": float(np.mean(blocks ** 2)),
             "window": window, "cycles": cycles, "seed": seed}
 
 
@@ -991,7 +1038,7 @@ def measure_sources(run):
     ring = ring_sources(run)
     edges = edge_sources(run, ring["cb"], ring["fb"])
     sources = {key: float(value) for key, value in ring.items()}
-    sources.update({key: value for key, value in edges.items() if key != "stages"})
+    sources.update({key: value for key, value in edges.items() if key not in ("stages", "dtc_code0_flicker_s2")})
     sources["dtc_delays_s"] = [float(value) for value in edges["dtc_delays_s"]]
     sources["stages"] = edges["stages"]
     check_sources(sources)
@@ -1020,7 +1067,7 @@ def figures(sources, nominal, flicker10, fixed10):
              "ring_c_as": sources["ring_c_s"] * 1e18, "ring_flicker_khz": sources["ring_flicker_hz"] / 1e3,
              "dtc_sigma_fs": sources["dtc_sigma_s"] * 1e15, "refrx_sigma_fs": sources["refrx_sigma_s"] * 1e15,
              "div_sigma_fs": sources["div_sigma_s"] * 1e15, "det_sigma_fs": sources["det_sigma_s"] * 1e15,
-             "dtc_lsb_fs": sources["dtc_lsb_s"] * 1e15,
+             "dtc_lsb_fs": sources["dtc_lsb_s"] * 1e15, "dtc_code0_sigma_fs": sources["dtc_code0_sigma_s"] * 1e15,
              "alpha_kdco_khz": nominal["alpha_kdco_hz"] / 1e3, "beta_ratio": nominal["beta_ratio"],
              "fc_mhz": nominal["f_c"] / 1e6, "f3db_mhz": nominal["f_3db"] / 1e6, "peaking_db": nominal["peaking_db"],
              "sigma_t_ps": nominal["sigma_t"] * 1e12, "rj_ps": nominal["rj_s"] * 1e12}
@@ -1029,6 +1076,7 @@ def figures(sources, nominal, flicker10, fixed10):
                   "td_rj_sampled_ps": nominal["check"]["rj_sampled_s"] * 1e12,
                   "model_rj_sampled_ps": nominal["model_rj_sampled_s"] * 1e12,
                   "bb_lag1": nominal["check"]["bb_lag1"], "bb_sum1024_rms": nominal["check"]["sum_rms"],
+                  "bb_sum64_ms": nominal["check"]["block_ms"],
                   "rj_flicker10_ps": fixed10["rj_s"] * 1e12, "peaking_flicker10_db": fixed10["peaking_db"],
                   "f3db_flicker10_mhz": fixed10["f_3db"] / 1e6,
                   "rj_flicker10_retrimmed_ps": flicker10["rj_s"] * 1e12,
@@ -1083,6 +1131,7 @@ def print_report(records):
             ("ring c (as)", lambda r: r["sources"]["ring_c_s"] * 1e18, "{:.1f}"),
             ("ring 1/f^3 corner (kHz)", lambda r: r["sources"]["ring_flicker_hz"] / 1e3, "{:.0f}"),
             ("DTC at full code (ps/edge)", lambda r: r["sources"]["dtc_sigma_s"] * 1e12, "{:.3f}"),
+            ("DTC at code 0 (ps/edge)", lambda r: r["sources"].get("dtc_code0_sigma_s", float("nan")) * 1e12, "{:.3f}"),
             ("refrx (ps/edge)", lambda r: r["sources"]["refrx_sigma_s"] * 1e12, "{:.3f}"),
             ("divider (ps/edge)", lambda r: r["sources"]["div_sigma_s"] * 1e12, "{:.3f}"),
             ("detector (ps/edge)", lambda r: r["sources"]["det_sigma_s"] * 1e12, "{:.4f}"),
@@ -1103,7 +1152,8 @@ def print_report(records):
              ("check: rj sampled, time domain (ps)", lambda r: r["nominal"]["check"]["rj_sampled_s"] * 1e12, "{:.3f}"),
              ("check: rj sampled, linear (ps)", lambda r: r["nominal"]["model_rj_sampled_s"] * 1e12, "{:.3f}"),
              ("bb lag-1 autocorrelation", lambda r: r["nominal"]["check"]["bb_lag1"], "{:.3f}"),
-             ("rms of sum(bb) over 1024 cycles", lambda r: r["nominal"]["check"]["sum_rms"], "{:.1f}")]
+             ("rms of sum(bb) over 1024 cycles", lambda r: r["nominal"]["check"]["sum_rms"], "{:.1f}"),
+             ("mean square of sum(bb) over 64", lambda r: r["nominal"]["check"].get("block_ms", float("nan")), "{:.0f}")]
     names = [record["corner"] for record in records]
     print(f"{'':40s}" + "".join(f"{name:>10s}" for name in names))
     for label, value, form in rows:

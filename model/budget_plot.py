@@ -45,7 +45,7 @@ def plot(record, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.set_title(f"{record['corner']}, 6.4 GHz, estimate: rj {result['rj_s'] * 1e12:.2f} ps, "
                    f"f3dB {result['f_3db'] / 1e6:.1f} MHz", fontsize=9)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -322,3 +322,11 @@ def test_record_with_garbled_sources_fails(tmp_path):
                                 "flicker10_at_nominal_gain": {}}))
     with pytest.raises(BudgetError):
         budget.load_record(path)
+
+
+def test_noise_run_on_klu_fails():
+    assert budget.sparse_noise_log("Using SPARSE 1.3 as Direct Linear Solver\n", "run") is not None
+    with pytest.raises(budget.spicerun.SimulationError):
+        budget.sparse_noise_log("Using KLU as Direct Linear Solver\n", "run")
+    with pytest.raises(budget.spicerun.SimulationError):
+        budget.sparse_noise_log("", "run")

@@ -27,7 +27,7 @@ The next table gives the design point of every corner and its time-domain check.
 | f_c (MHz) | 3.27 | 3.27 | 3.27 |
 | f_3dB (MHz) | 4.51 | 4.51 | 4.50 |
 | peaking (dB) | 1.40 | 1.40 | 1.40 |
-| σ_t, linear model (ps) | 2.07 | 4.25 | 1.18 |
+| σ_t, linear model (ps) | 2.07 | 4.24 | 1.18 |
 | σ_t, time domain (ps) | 2.08 | 4.23 | 1.21 |
 | jitter, 10 kHz to 100 MHz (ps rms) | 1.41 | 2.12 | 0.94 |
 | lag-1 autocorrelation of `bb` | 0.28 | 0.15 | 0.39 |
@@ -51,6 +51,7 @@ The next table gives the sources and the jitter at the design point. All are est
 | ring c (as) | 50.1 | 98.5 | 21.6 |
 | ring 1/f³ corner (kHz) | 495 | 272 | 761 |
 | DTC at code 1023 (ps rms an edge) | 1.46 | 3.61 | 0.66 |
+| DTC at code 0, not in the total (ps rms an edge) | 0.23 | 0.50 | 0.12 |
 | receiver (ps rms an edge) | 0.21 | 0.30 | 0.16 |
 | divider and its buffer (ps rms an edge) | 0.30 | 0.52 | 0.19 |
 | detector (ps rms an edge) | 0.006 | 0.04 | 0.012 |
@@ -66,7 +67,7 @@ The next table gives the sources and the jitter at the design point. All are est
 
 The worst corner is ss, at 2.12 ps against the specification's 5 ps and the 3.5 ps stretch row. With the flicker ten times higher and the gain trimmed back to 4.5 MHz, ss gives 2.72 ps. At the same gain as nominal, flicker ten times higher pulls f_3dB at ff down to 1.7 MHz with 3.1 dB of peaking, outside the window, so the trim must act on the measured `bb` statistics and not on a fixed gain.
 
-The DTC exceeds its block budget of 0.3 ps at full code at tt and ss. Almost all of it is the first stage of its sharpening buffer, which meets the slow full-code ramp (0.54 V/ns at tt) with a wide output pole, so its own input-referred noise of about 0.8 mV becomes 1.4 ps (`doc/fail-budget-dtc-noise.md`). At the codes that the loop uses (one DCO period, about a third of full code at tt and a sixth at ss) the ramp is faster and the figure lower, so full code is the pessimistic end.
+The DTC exceeds its block budget of 0.3 ps at full code at tt and ss. Almost all of it is the first stage of its sharpening buffer, which meets the slow full-code ramp (0.54 V/ns at tt) with a wide output pole, so its own input-referred noise of about 0.8 mV becomes 1.4 ps (`doc/fail-budget-dtc-noise.md`). At the codes that the loop uses (one DCO period, about a third of full code at tt and a sixth at ss) the ramp is faster and the figure lower, between the code-0 and full-code rows, so full code is the pessimistic end.
 
 The phase noise by source of the worst corner is plotted in `doc/plots/phase_noise_worst.png`, made by `model/budget_plot.py` from the corners' `budget.json` records.
 
@@ -74,7 +75,28 @@ The phase noise by source of the worst corner is plotted in `doc/plots/phase_noi
 
 The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates. The margin at ss is 1.4 ps, and the DTC's noise costs more of it (0.87 ps in quadrature, and a σ_t twice that of the ring alone) than any change of the ring would give back. `budget.ring_scale_for` gives the factor by which the ring's noise power must fall for a target, and returns 1 at every corner for 3.5 ps with the flicker ten times higher.
 
-## 5. Caveats
+## 5. Bench figures
+
+The `budget` bench prints one line `name = number` for each figure in the next table, and writes every source, the design point and its check to `budget.json` in its run folder. `make budget` prints the three corners side by side from those records and draws the plot.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `f_dco_ghz` | GHz | ring frequency at the searched codes |
+| `ring_l1m_dbc`, `ring_c_as`, `ring_flicker_khz` | dBc/Hz, as, kHz | free ring at 1 MHz, white-FM constant, 1/f³ corner |
+| `dtc_sigma_fs`, `dtc_code0_sigma_fs`, `refrx_sigma_fs`, `div_sigma_fs`, `det_sigma_fs` | fs | rms time noise an edge |
+| `dtc_lsb_fs` | fs | DTC step |
+| `alpha_kdco_khz`, `beta_ratio` | kHz per decision, 1 | design point |
+| `fc_mhz`, `f3db_mhz`, `peaking_db`, `sigma_t_ps` | | loop at the design point |
+| `rj_ps`, `rj_dco_ps`, `rj_bb_ps`, `rj_dtc_ps`, `rj_edges_ps`, `rj_dtc_quant_ps` | ps | jitter, 10 kHz to 100 MHz, total and by source |
+| `td_sigma_t_ps`, `td_rj_sampled_ps`, `model_rj_sampled_ps` | ps | time-domain check against the linear model |
+| `bb_lag1`, `bb_sum1024_rms`, `bb_sum64_ms` | 1 | `bb` statistics of the time-domain run |
+| `rj_flicker10_ps`, `peaking_flicker10_db`, `f3db_flicker10_mhz` | ps, dB, MHz | flicker × 10 at the nominal gain |
+| `rj_flicker10_retrimmed_ps`, `alpha_kdco_flicker10_khz` | ps, kHz | flicker × 10 with the gain set for 4.5 MHz |
+| `cpu_minutes` | min | the corner's CPU time, 3.0 minutes at each corner in the run of section 2 |
+
+The model bench calls `measure_sources(run)` and `jitter(sources, alpha_kdco_hz, beta_ratio, f_dco_hz)` from `model/budget.py`. `jitter` needs the keys `ring_c_s`, `ring_flicker_hz`, `ring_l1m_dbc`, `dtc_sigma_s`, `refrx_sigma_s`, `div_sigma_s`, `det_sigma_s`, `dtc_lsb_s` and `f_dco_hz`, each a finite number, and takes the edge blocks' flicker from the optional `NAME_flicker_s2` keys.
+
+## 6. Caveats
 
 - The device noise is the kit's default BSIM-CMG model. Silicon flicker can be an order of magnitude higher, which section 3 covers.
 - The white-FM estimate has the figure of merit of the 7.33kT/P bound, because the thermal noise is charge-based with no excess factor, so it is probably optimistic.
