@@ -4,15 +4,15 @@
 
 The budget estimates the random jitter of `ckout` at 6.4 GHz from 10 kHz to 100 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise. The ASAP7 model cards carry no noise parameters, so the device noise is BSIM-CMG's default model (flicker NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, charge-based thermal noise), and each corner is also given with the flicker ten times higher. All runs are schematic runs of the corner's header and cell netlist, through `signoff sim signoff/fracpll.toml budget`, and `make budget` runs the three corners and prints the table of section 3.
 
-The ring is measured in four runs. A short search sets the band and fine code nearest 6.4 GHz (two bands at fine code 512, up to three secant steps, then fine codes 384 and 640), with the ring loaded by its output buffer, the 30 fF spine on `ckout` and the first divider cell's clock gates on `ckd` (1.5 fF, as in the DCO bench). One transient then kicks the three ring nodes with 48 triangular charges of 0.5 fC, 16 phases a node and five cycles apart, after 6 ns of settling at a 1 ps step. One least-squares fit of the whole edge record (period, a small quadratic drift and one step a kick) gives the edge shift per unit charge h(φ) of each node. The node voltages at 24 points of an undisturbed cycle are the bias points, and `.noise` with the three nodes held by DC sources at each point gives the current noise of every device into every node, fitted as W + F/f from 10 kHz to 1 GHz. Each device is one source that reaches the held nodes coherently, so the white-FM constant and the flicker coefficient are
+The ring is measured in three steps. A short search sets the band and fine code nearest 6.4 GHz (two bands at fine code 512, up to three secant steps, then fine codes 384 and 640), with the ring loaded by its output buffer, the 30 fF spine on `ckout` and the first divider cell's clock gates on `ckd` (1.5 fF, as in the DCO bench). One transient then kicks the three ring nodes with 48 triangular charges of 0.5 fC, 16 phases a node and five cycles apart, after 6 ns of settling at a 1 ps step. One least-squares fit of the whole edge record (period, a small quadratic drift and one step a kick) gives the edge shift per unit charge h(φ) of each node. The node voltages at 24 points of an undisturbed cycle are the bias points, and `.noise` with the three nodes held by DC sources at each point gives the current noise of every device into every node, fitted as W + F/f from 10 kHz to 1 GHz. Each device is one source that reaches the held nodes coherently, so the white-FM constant and the flicker coefficient are
 
     c = ½ · Σ_dev ⟨(Σ_node h·√W)²⟩        K = Σ_dev ⟨Σ_node h·√F⟩²
 
 with the average over the cycle. The accumulated timing variance of the free ring is c·τ, L(f) = f₀²·(c/f² + K/(2f³)), and the 1/f³ corner is K/(2c).
 
-The edge blocks come from one 7 ns transient of the whole core at static codes (the ring's codes, the DTC at code 1023 for the first reference edge and code 0 for the second, modulus 25). The path of each edge is read from it: receiver `mid` and `ckref`, DTC `ckb`, `ramp`, `mid` and `ckdtc`, and on the divider the buffer's `od1` and `ckd`, then every TSPC node of the four cells that switches on the way to the `divb` edge. Every node of the core is then held at its value at the instant one path node crosses vdd/2, and `.noise` gives the current noise W + F/f into that node, while a 1 GHz AC run gives its conductance g and capacitance C. Over the edge's window τ = (vdd/2)/slope the node's voltage noise is W/(4gC)·(1 − e^(−2gτ/C)), and the edge moves by that over the slope. Stages add in power. The detector's input-referred noise is read with its inputs balanced at vdd/2 halfway through the integration, averaged over at most 100 ps of integration, and divided by the sum of the `div` and `divb` slopes. The DTC LSB is the delay difference of codes 1023 and 0 over 1023, and its rounding adds LSB²/12 at the detector.
+The edge blocks come from one 7 ns transient of the whole core at static codes (the ring's codes, the DTC at code 1023 for the first reference edge and code 0 for the second, modulus 25). The path of each edge is read from it: receiver `mid` and `ckref`, DTC `ckb`, `ramp`, `mid` and `ckdtc`, and on the divider the buffer's `od1` and `ckd`, then every TSPC node of the four cells that switches on the way to the `divb` edge. Every node of the core is then held at its value at the instant one path node crosses vdd/2, and `.noise` gives the current noise W + F/f into that node, while a 1 GHz AC run gives its conductance g and capacitance C. Over the edge's window τ = (vdd/2)/slope the node's voltage noise is W/(4gC)·(1 − e^(−2gτ/C)), and the edge moves by that over the slope. Stages add in power. The flicker of a stage moves every edge of its block alike, so it enters the loop as 1/f time noise at the detector, added to the white floor. The detector's input-referred noise is read with its inputs balanced at vdd/2 halfway through the integration, averaged over at most 100 ps of integration, and divided by the sum of the `div` and `divb` slopes. The DTC LSB is the delay difference of codes 1023 and 0 over 1023, and its rounding adds LSB²/12 at the detector.
 
-The loop is modelled in the phase domain at the reference rate. One decision moves the divider edge by s = α·K_DCO/(f_DCO·f_ref) through the proportional path, and the integral path adds β/α of that for every decision held. The loop's calibrated gain is given as α·K_DCO in Hz per decision, and the latency is two reference cycles. The detector is linearised as K_PD = √(2/π)/σ_t with an uncorrelated quantization of variance 1 − 2/π, and σ_t is solved so that σ_t² equals the variance of the detector error that its own K_PD gives (the largest such σ_t, with every pole of the linearised loop inside the unit circle). The ring reaches the output through 1/(1 + L), the detector-side sources through L/(1 + L), and the quantization through P/(1 + L). f_c is the crossover of |L|, f_3dB and the peaking are those of L/(1 + L).
+The loop is modelled in the phase domain at the reference rate. One decision moves the divider edge by s = α·K_DCO/(f_DCO·f_ref) through the proportional path, and the integral path adds β/α of that for every decision held. The loop's calibrated gain is given as α·K_DCO in Hz per decision, and the latency is two reference cycles. The detector is linearised as K_PD = √(2/π)/σ_t with an uncorrelated quantization of variance 1 − 2/π, and σ_t is solved so that σ_t² equals the variance of the detector error that its own K_PD gives (the largest such σ_t, with every pole of the linearised loop inside the unit circle). With P the divider-edge movement per decision and L = K_PD·P, the ring reaches the output through 1/(1 + L), the detector-side sources through L/(1 + L), and the quantization through P/(1 + L). f_c is the crossover of |L|, f_3dB and the peaking are those of L/(1 + L).
 
 The design point of each corner is the α·K_DCO that puts f_3dB at 4.5 MHz with the integral zero at f_c/4 (β/α = 2π·f_c/(4·f_ref)). A seeded time-domain run of the loop (262,144 cycles after 16,384 of settling, true sign, the same latency and the same sources) checks the linear model at that point and gives the `bb` statistics that the logic uses.
 
@@ -25,7 +25,7 @@ The next table gives the design point of every corner and its time-domain check.
 | α·K_DCO (kHz per decision) | 327 | 670 | 186 |
 | β/α | 0.0205 | 0.0205 | 0.0205 |
 | f_c (MHz) | 3.27 | 3.27 | 3.27 |
-| f_3dB (MHz) | 4.51 | 4.51 | 4.50 |
+| f_3dB (MHz) | 4.51 | 4.51 | 4.51 |
 | peaking (dB) | 1.40 | 1.40 | 1.40 |
 | σ_t, linear model (ps) | 2.07 | 4.24 | 1.18 |
 | σ_t, time domain (ps) | 2.08 | 4.23 | 1.21 |
@@ -35,9 +35,9 @@ The next table gives the design point of every corner and its time-domain check.
 | largest \|Σ(2bb − 1)\| over 1,024 cycles, 256 windows | 88 | 56 | 116 |
 | mean square of Σ(2bb − 1) over 64 cycles | 266 | 116 | 408 |
 
-With K_DCO of 0.274, 0.265 and 0.250 MHz/LSB at tt, ss and ff (the ring search above), α is 1.19, 2.53 and 0.75 LSB. The spread comes from σ_t, which the DTC's noise at ss doubles, and not from K_DCO.
+With K_DCO of 0.274, 0.265 and 0.250 MHz/LSB at tt, ss and ff (from the budget's ring search), α is 1.19, 2.53 and 0.75 LSB. The spread comes from σ_t, which the DTC's noise at ss doubles, and not from K_DCO.
 
-The block sum at 4.5 MHz is not one number over the corners. A trim that holds it at 416 would set α·K_DCO near 0.32 MHz at ss, where f_3dB is about 2.2 MHz with 2.5 dB of peaking (a sweep of α at ss gave 389 at 2.32 MHz and 216 at 3.17 MHz), because the detector-side noise makes `bb` more random at the same bandwidth. The lag-1 autocorrelation moves the same way (0.15 to 0.39). The lock detector's windows of 1,024 cycles stay well inside a threshold of 160 at every corner (largest 116 at ff in 256 windows).
+The block sum at 4.5 MHz is not one number over the corners. A trim that holds it at 416 would set α·K_DCO near 0.32 MHz at ss, where f_3dB is about 2.2 MHz with 2.5 dB of peaking (a sweep of α with `budget.simulate` at ss, on this run's sources, 65,536 cycles and seed 1, gave 389 at 2.32 MHz and 216 at 3.17 MHz), because the detector-side noise makes `bb` more random at the same bandwidth. The lag-1 autocorrelation moves the same way (0.15 to 0.39). The lock detector's windows of 1,024 cycles stay well inside a threshold of 160 at every corner (largest 116 at ff in 256 windows).
 
 ## 3. Sources and jitter by corner
 
@@ -73,7 +73,7 @@ The phase noise by source of the worst corner is plotted in `doc/plots/phase_noi
 
 ## 4. Ring against the stretch row
 
-The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates. The margin at ss is 1.4 ps, and the DTC's noise costs more of it (0.87 ps in quadrature, and a σ_t twice that of the ring alone) than any change of the ring would give back. `budget.ring_scale_for` gives the factor by which the ring's noise power must fall for a target, and returns 1 at every corner for 3.5 ps with the flicker ten times higher.
+The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.4 ps. For scale, at ss with the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gives 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gives 1.69 ps. `budget.ring_scale_for` gives the factor by which the ring's noise power must fall for a target, and returns 1 at every corner for 3.5 ps with the flicker ten times higher.
 
 ## 5. Bench figures
 
@@ -98,9 +98,9 @@ The model bench calls `measure_sources(run)` and `jitter(sources, alpha_kdco_hz,
 
 ## 6. Caveats
 
-- The device noise is the kit's default BSIM-CMG model. Silicon flicker can be an order of magnitude higher, which section 3 covers.
-- The white-FM estimate has the figure of merit of the 7.33kT/P bound, because the thermal noise is charge-based with no excess factor, so it is probably optimistic.
-- The ring's noise runs hold only its three nodes. The band plates and the starving footer are solved at DC, so the footer's noise reaches all three nodes coherently with the sign that its DC path gives.
+- The device noise is the kit's default BSIM-CMG model. Flicker in silicon may lie well above it, which the rows with flicker ten times higher cover.
+- The kit's thermal noise is charge-based with no excess factor, so the white-FM figures are probably optimistic. The ring's power was not measured in these runs.
+- The ring's noise runs hold only its three nodes. The band plates and the starving footer are solved at DC, and the footer's noise is counted as reaching the three nodes coherently, with one sign at each.
 - The impulse sensitivity is sampled at 16 phases a node and interpolated linearly to the 24 bias points. A kick shifts the edges by up to 0.62 ps, and the fit leaves a residual of 1 fs rms (4 fs at most) at tt.
 - The edge windows τ = (vdd/2)/slope treat every stage as a node charged from a rail. The receiver's source resistor and the reference itself are not counted.
 - The DTC is taken at full code and the divider on one `divb` edge at modulus 25. The detector's window is capped at 100 ps, because the transient's detector inputs are not balanced at the sampling instant. Its term is two orders below the others.
