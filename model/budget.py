@@ -48,6 +48,7 @@ RING_NODES = ("ring", "xdco.n2", "xdco.n3")
 # Edge blocks
 DTC_FULL_CODE = 1023
 FLICKER_SCALE = 10
+STRETCH_RJ = 3.5e-12
 
 SOURCES = ("dco", "bb", "dtc", "edges", "dtc_quant")
 TRIM_BLOCK = 64
@@ -993,6 +994,7 @@ def simulate(sources, alpha_kdco_hz, beta_ratio, f_dco_hz, cycles=2 ** 18, seed=
     c = sources["ring_c_s"]
     k_flicker = 2 * c * flicker_scale * sources["ring_flicker_hz"]
     drift = math.sqrt(c * period) * rng.standard_normal(total)
+    injected = jitter_constant(np.cumsum(period + drift))
     if k_flicker > 0:
         drift += flicker_sequence(total, k_flicker, rng) * period
     sigma_n = math.sqrt(sum(detector_sigma2(sources).values()))
@@ -1026,7 +1028,7 @@ def simulate(sources, alpha_kdco_hz, beta_ratio, f_dco_hz, cycles=2 ** 18, seed=
             "sum_rms": float(np.sqrt(np.mean(sums ** 2))),
             "sum_max": float(np.max(np.abs(sums))),
             "block_ms": float(np.mean(blocks ** 2)),
-            "window": window, "cycles": cycles, "seed": seed}
+            "ring_c_injected_s": injected, "window": window, "cycles": cycles, "seed": seed}
 
 
 # -----------------------------------------------------------------------------
@@ -1093,11 +1095,14 @@ def bench():
     flicker10 = summary(*corner_budget(sources, FLICKER_SCALE))
     fixed10 = jitter(sources, nominal["alpha_kdco_hz"], nominal["beta_ratio"], sources["f_dco_hz"], FLICKER_SCALE)
     fixed10 = {key: value for key, value in fixed10.items() if key not in ("freqs", "spectra", "closed")}
+    stretch = STRETCH_RJ
+    factor = 1.0 if flicker10["rj_s"] <= stretch else ring_scale_for(sources, stretch, FLICKER_SCALE)
     record = {"corner": run.corner, "sources": sources, "nominal": nominal, "flicker10": flicker10,
-              "flicker10_at_nominal_gain": fixed10}
+              "flicker10_at_nominal_gain": fixed10, "ring_factor_stretch_flicker10": factor}
     (run.base / "budget.json").write_text(json.dumps(record, indent=1, default=float))
     for name, value in figures(sources, nominal, flicker10, fixed10).items():
         print(f"{name} = {value:.5g}")
+    print(f"ring_noise_factor_stretch = {factor:.3g}")
     cpu = (time.process_time() - started + run.child_seconds()) / 60
     print(f"cpu_minutes = {cpu:.2f}")
 
@@ -1148,6 +1153,10 @@ def print_report(records):
              ("rj, flicker x10, same gain (ps)", lambda r: r["flicker10_at_nominal_gain"]["rj_s"] * 1e12, "{:.3f}"),
              ("peaking, flicker x10, same gain (dB)", lambda r: r["flicker10_at_nominal_gain"]["peaking_db"], "{:.2f}"),
              ("rj, flicker x10, retrimmed (ps)", lambda r: r["flicker10"]["rj_s"] * 1e12, "{:.3f}"),
+             ("ring noise to fall for 3.5 ps at x10 (factor)",
+              lambda r: r.get("ring_factor_stretch_flicker10", float("nan")), "{:.2f}"),
+             ("check: injected ring c (as)", lambda r: r["nominal"]["check"].get("ring_c_injected_s", float("nan")) * 1e18,
+              "{:.1f}"),
              ("check: sigma_t, time domain (ps)", lambda r: r["nominal"]["check"]["sigma_t"] * 1e12, "{:.3f}"),
              ("check: rj sampled, time domain (ps)", lambda r: r["nominal"]["check"]["rj_sampled_s"] * 1e12, "{:.3f}"),
              ("check: rj sampled, linear (ps)", lambda r: r["nominal"]["model_rj_sampled_s"] * 1e12, "{:.3f}"),

@@ -330,3 +330,8 @@ def test_noise_run_on_klu_fails():
         budget.sparse_noise_log("Using KLU as Direct Linear Solver\n", "run")
     with pytest.raises(budget.spicerun.SimulationError):
         budget.sparse_noise_log("", "run")
+
+
+def test_time_domain_injects_the_ring_constant(design):
+    check = budget.simulate(sources(), design["alpha_kdco_hz"], design["beta_ratio"], F_DCO, cycles=2 ** 16, seed=4)
+    assert check["ring_c_injected_s"] == pytest.approx(5e-17, rel=0.05)

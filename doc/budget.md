@@ -14,7 +14,7 @@ The edge blocks come from one 7 ns transient of the whole core at static codes (
 
 The loop is modelled in the phase domain at the reference rate. One decision moves the divider edge by s = α·K_DCO/(f_DCO·f_ref) through the proportional path, and the integral path adds β/α of that for every decision held. The loop's calibrated gain is given as α·K_DCO in Hz per decision, and the latency is two reference cycles. The detector is linearised as K_PD = √(2/π)/σ_t with an uncorrelated quantization of variance 1 − 2/π, and σ_t is solved so that σ_t² equals the variance of the detector error that its own K_PD gives (the largest such σ_t, with every pole of the linearised loop inside the unit circle). With P the divider-edge movement per decision and L = K_PD·P, the ring reaches the output through 1/(1 + L), the detector-side sources through L/(1 + L), and the quantization through P/(1 + L). f_c is the crossover of |L|, f_3dB and the peaking are those of L/(1 + L).
 
-The design point of each corner is the α·K_DCO that puts f_3dB at 4.5 MHz with the integral zero at f_c/4 (β/α = 2π·f_c/(4·f_ref)). A seeded time-domain run of the loop (262,144 cycles after 16,384 of settling, true sign, the same latency and the same sources) checks the linear model at that point and gives the `bb` statistics that the logic uses.
+The design point of each corner is the α·K_DCO that puts f_3dB at 4.5 MHz with the integral zero at f_c/4 (β/α = 2π·f_c/(4·f_ref)). A seeded time-domain run of the loop (262,144 cycles after 16,384 of settling, true sign, the same latency and the same sources) checks the linear model at that point and gives the `bb` statistics that the logic uses. The white-FM constant read back from its injected ring drift is printed with it, so a scaling slip in the injection shows.
 
 ## 2. Loop design numbers
 
@@ -73,7 +73,7 @@ The phase noise by source of the worst corner is plotted in `doc/plots/phase_noi
 
 ## 4. Ring against the stretch row
 
-The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.4 ps. For scale, at ss with the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gives 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gives 1.69 ps. `budget.ring_scale_for` gives the factor by which the ring's noise power must fall for a target, and returns 1 at every corner for 3.5 ps with the flicker ten times higher.
+The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.4 ps. For scale, at ss with the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gives 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gives 1.69 ps. The bench prints the factor by which the ring's noise power must fall for 3.5 ps with the flicker ten times higher (`ring_noise_factor_stretch`, from `budget.ring_scale_for`), and it is 1 at every corner.
 
 ## 5. Bench figures
 
@@ -92,7 +92,8 @@ The `budget` bench prints one line `name = number` for each figure in the next t
 | `bb_lag1`, `bb_sum1024_rms`, `bb_sum64_ms` | 1 | `bb` statistics of the time-domain run |
 | `rj_flicker10_ps`, `peaking_flicker10_db`, `f3db_flicker10_mhz` | ps, dB, MHz | flicker × 10 at the nominal gain |
 | `rj_flicker10_retrimmed_ps`, `alpha_kdco_flicker10_khz` | ps, kHz | flicker × 10 with the gain set for 4.5 MHz |
-| `cpu_minutes` | min | the corner's CPU time, 3.0 minutes at each corner in the run of section 2 |
+| `ring_noise_factor_stretch` | 1 | factor by which the ring's noise power must fall for 3.5 ps with flicker × 10 (1 when met) |
+| `cpu_minutes` | min | the corner's CPU time, 3.2 to 4.2 minutes in the run of section 2 |
 
 The model bench calls `measure_sources(run)` and `jitter(sources, alpha_kdco_hz, beta_ratio, f_dco_hz)` from `model/budget.py`. `jitter` needs the keys `ring_c_s`, `ring_flicker_hz`, `ring_l1m_dbc`, `dtc_sigma_s`, `refrx_sigma_s`, `div_sigma_s`, `det_sigma_s`, `dtc_lsb_s` and `f_dco_hz`, each a finite number, and takes the edge blocks' flicker from the optional `NAME_flicker_s2` keys.
 
