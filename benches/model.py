@@ -8,6 +8,7 @@ Started by signoff as a command bench (or by `make model CORNER=..`); reads
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
+import json
 import math
 import os
 import resource
@@ -223,6 +224,7 @@ def main():
     mark = cpu_seconds()
     sources, source_kind = noise_sources(spice_run, budget)
     breakdown["noise sources"] = cpu_seconds() - mark
+    (Path(spice_run.base) / "noise_sources.json").write_text(json.dumps(sources, indent=1, default=str))
     mark = cpu_seconds()
     corner = loop_runs.fit_corner(spice_run, sources, log)
     breakdown["ring, DTC and detector runs"] = cpu_seconds() - mark
@@ -269,6 +271,11 @@ def main():
 
         def bandwidth():
             start = high.trace_times[first_state(high, TRACK_STATE)] + SEGMENT / F_REF
+            inside = high.trace_times >= start
+            alphas = high.trace["alpha"][inside] / 32
+            if alphas.min() != alphas.max():
+                log(f"model: the gain trim moved alpha from {alphas[0]:.3f} to {alphas[-1]:.3f} LSB "
+                    "inside the bandwidth window, so the loop gain was still being calibrated")
             result = bandwidth_figures(high, corner.zero_skew, start)
             log(f"model: detector error {result[2] * 1e12:.2f} ps rms, median coherence {result[3]:.2f}")
             return result
@@ -349,7 +356,13 @@ def main():
         printed["kdco_mhz"] = f"{kdco / 1e6:.4f}"
         printed["alpha_kdco_mhz"] = f"{alpha * kdco / 1e6:.4f}"
         if budget is not None and hasattr(budget, "jitter") and alpha > 0:
-            figure("rj_ps", lambda: budget.jitter(sources, alpha * kdco, beta / alpha, f_high)["rj_s"] * 1e12, 4)
+            def random_jitter():
+                result = budget.jitter(sources, alpha * kdco, beta / alpha, f_high)
+                log(f"model: budget with this gain: f_3dB {result['f_3db'] / 1e6:.2f} MHz, peaking "
+                    f"{result['peaking_db']:.2f} dB, sigma_t {result['sigma_t'] * 1e12:.2f} ps")
+                return result["rj_s"] * 1e12
+
+            figure("rj_ps", random_jitter, 4)
         else:
             missing.append("rj_ps")
             log("model: no rj_ps, because model/budget.py has no jitter function")

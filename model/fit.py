@@ -80,7 +80,15 @@ def ring_frequency(run, cb, fb, f_guess, cycles=16):
     tstep = 1 / (LOOP_STEPS * max(6.4e9, f_guess))
     stop_ns = SETTLE_NS + 1e9 * (cycles + 2) / f_guess
     folder = run.folder(f"ring_cb{cb}_fb{fb}")
-    wave = run.simulate(folder, ring_deck(run, cb, fb, tstep, stop_ns), "ring")
+    try:
+        wave = run.simulate(folder, ring_deck(run, cb, fb, tstep, stop_ns), "ring")
+    except spicerun.SimulationError as error:
+        # The first divider cell can stop a run on "timestep too small" (fail-model-ring-step.md);
+        # half the step passes, so the point is run once more at half the step.
+        if "timestep too small" not in str(error).lower():
+            raise
+        folder = run.folder(f"ring_cb{cb}_fb{fb}_half")
+        wave = run.simulate(folder, ring_deck(run, cb, fb, tstep / 2, stop_ns), "ring")
     rises = measure.crossings(wave["time"], wave["v(ckout)"], run.vdd / 2, "rise")
     rises = rises[rises > SETTLE_NS * 1e-9]
     if len(rises) < 6:

@@ -145,7 +145,7 @@ def run(folder, name, corner, registers, cycles, dtc=None, seed=None, tref0=FIRS
     noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale, tone=tone)
     run_model.write_registers(folder, registers, later, gap)
     wave, seconds = run_model.simulate(folder, name, params)
-    trace = run_model.read_trace(folder / "pll_trace.csv",
+    trace = run_model.read_trace(folder / f"{name}.pll_trace.csv",
                                  ("cycle", "state", "a", "d", "cb", "fb", "g", "bb", "lock", "cal_fail",
                                   "alpha", "beta", "mon_step"))
     ckdtc, skews = run_model.edge_record(wave, params)

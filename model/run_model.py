@@ -12,6 +12,7 @@ runs the nominal, unfitted deck once at N = 25.6 as a smoke test.
 import argparse
 import csv
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -184,9 +185,10 @@ def simulate(folder, name, params):
     wave = read_wave(folder / "wave.txt")
     if wave["time"][-1] < params["tstop"] * (1 - 1e-9):
         raise ModelError(f"wave.txt ends at {wave['time'][-1]:.4g} s; see {log_path}")
+    # Kept under the run's name, so a later run in the folder cannot overwrite them
     for keep in ("wave.txt", "pll_trace.csv"):
         if (folder / keep).exists():
-            shutil.copyfile(folder / keep, folder / f"{name}.{keep}")
+            os.replace(folder / keep, folder / f"{name}.{keep}")
     return wave, time.time() - started
 
 

@@ -93,22 +93,26 @@ The next table gives the figures from `signoff sim signoff/fracpll.toml model --
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `lock_high_us` | 13.31 | SS_LH | FF_LH | ≤ 20 |
-| `lock_low_us` | 13.26 | SS_LL | FF_LL | ≤ 20 |
-| `bw_mhz` | 2.99 | SS_BW | FF_BW | 2 to 10 |
-| `peaking_db` | 0.47 | SS_PK | FF_PK | ≤ 3 |
-| `tone_check_db` | 0.16 | SS_TC | FF_TC | |
-| `spur_dbc` | −50.76 | SS_SP | FF_SP | ≤ −32 (stretch −40) |
-| `monitor_err_pct` | 2.58 | SS_MO | FF_MO | ≤ 10 |
-| `rj_ps` | 1.67 | SS_RJ | FF_RJ | ≤ 5 (stretch 3.5) |
-| `alpha_lsb` | 0.844 | SS_AL | FF_AL | |
-| `kdco_mhz` | 0.284 | SS_KD | FF_KD | |
-| `alpha_kdco_mhz` | 0.240 | SS_AK | FF_AK | |
-| `hold_err_ps` (noisy run) | 6.19 | SS_HO | FF_HO | |
-| `freq_err_ppm` | 0.05 | SS_FE | FF_FE | |
-| worst DTC seed | 10 | SS_SE | FF_SE | |
-| `us_per_cpu_minute` | 20.0 | SS_US | FF_US | |
-| `cpu_minutes` | 17.3 | SS_CPU | FF_CPU | 15 (target), 25 |
+| `lock_high_us` | 13.31 | 17.29 | 14.06 | ≤ 20 |
+| `lock_low_us` | 13.26 | 14.12 | 14.76 | ≤ 20 |
+| `bw_mhz` | 2.99 | 1.84 | 4.40 | 2 to 10 |
+| `peaking_db` | 0.47 | 0.00 | 0.66 | ≤ 3 |
+| `tone_check_db` | 0.16 | 0.84 | −0.10 | |
+| `spur_dbc` | −50.76 | −48.59 | −51.28 | ≤ −32 (stretch −40) |
+| `monitor_err_pct` | 2.58 | 3.35 | 2.08 | ≤ 10 |
+| `rj_ps` | 1.67 | 3.14 | 0.92 | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 0.844 | 0.969 | 0.750 | |
+| `kdco_mhz` | 0.284 | 0.276 | 0.258 | |
+| `alpha_kdco_mhz` | 0.240 | 0.268 | 0.193 | |
+| `hold_err_ps` (noisy run) | 6.19 | 11.30 | 4.22 | |
+| `freq_err_ppm` | 0.05 | 0.11 | 0.03 | |
+| worst DTC seed | 10 | 14 | 10 | |
+| `us_per_cpu_minute` | 20.0 | 21.6 | 20.0 | |
+| `cpu_minutes` | 17.3 | 17.2 | 19.7 | 15 (target), 25 |
+
+The ss bandwidth misses the specification's 2 MHz. The ring noise at ss doubles the detector error (4.85 ps rms against 2.28 ps at tt), and the logic's gain trim was still raising α, by one step of 1/16 every 8 µs, when the run ended (`fail-model-ss-bandwidth.md`).
+
+At ff the budget, given the model's calibrated gain, puts f_3dB at 4.66 MHz and the peaking at 1.27 dB, against 4.40 MHz and 0.66 dB from the model's noisy run.
 
 At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps, and the detector error in the noisy run was 2.28 ps rms. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
 
@@ -120,19 +124,21 @@ The CPU time of one corner is split as given in the next table.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| noise budget sources (`measure_sources`) | 1.76 | SS_B1 | FF_B1 |
-| ring, `dtc` and `bbpd` runs | 4.36 | SS_B2 | FF_B2 |
-| 20 mismatch seeds of the DTC | 1.69 | SS_B3 | FF_B3 |
-| five model runs (186 µs of loop time) | 9.30 | SS_B4 | FF_B4 |
-| monitor's transistor ring runs | 0.13 | SS_B5 | FF_B5 |
-| total (CPU minutes) | 17.3 | SS_CPU | FF_CPU |
+| noise budget sources (`measure_sources`) | 1.76 | 1.85 | 2.22 |
+| ring, `dtc` and `bbpd` runs | 4.36 | 4.89 | 5.70 |
+| 20 mismatch seeds of the DTC | 1.69 | 1.75 | 2.20 |
+| five model runs (186 µs of loop time) | 9.30 | 8.58 | 9.27 |
+| monitor's transistor ring runs | 0.13 | 0.10 | 0.26 |
+| total (CPU minutes) | 17.3 | 17.2 | 19.7 |
 
-The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target by about 2 CPU minutes at tt and stays inside the 25-minute limit. With two workers it takes about 12 minutes of wall time.
+The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 2 to 5 CPU minutes, and stays inside the 25-minute limit. The block runs take 9 to 10 of those minutes, the short `bbpd` rerun alone about 2.5. With two workers a corner takes 11 to 14 minutes of wall time.
 
 ## 6. Noise-free runs for the transistor loop
 
 `model/loop_runs.py` provides `fit_corner(run, sources=None)`, which makes the block runs above (without the mismatch seeds) and returns a `Corner`, and `noise_free_run(corner, registers, tref0, cycles, folder)`. The latter runs the deck without noise from the given register fields and reference start (the first reference edge at `tref0`) for the given number of reference cycles. It returns the reference edge times, the `ckdtc` edges, the detector skews (t(div) − t(ckdtc), in the transistor bench's convention, so that the detector decides evenly at `zero_skew`) and the logic's trace by column with the time of each row. It serves the `agreement` row of the transistor loop bench, which compares the two phase-step responses.
 
 ## 7. Limits
+
+The bench runs one cold start at each end of the range. The review's wider cases were not run with the model: cold starts with the target 0.9 of a band step above a band and the count phase swept (R3), bandwidth with K_DCO ±40 % and the ring noise doubled (R4), and 100 µs after lock at the noisiest corner for false loss of lock (R17).
 
 The divider's delay from the ring to `div` is a fixed 150 ps at every corner, so the model's phase at lock differs from the transistors' by the difference, which the loop takes up. A tie at the detector (both inputs low) decides low, which no bench has measured. Bands between the measured knots carry the bit-weight error of their neighbours, so the model's band search can settle one band from the transistor ring's choice.
