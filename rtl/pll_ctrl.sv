@@ -33,7 +33,8 @@ module pll_ctrl (
     output logic [9:0]  alpha_now,
     output logic [15:0] beta_now,
     output logic [10:0] mu_now,
-    output logic [15:0] monitor_step
+    output logic [15:0] monitor_step,
+    output logic signed [12:0] rho_sum
 );
 
     // Fields
@@ -54,7 +55,9 @@ module pll_ctrl (
     logic [15:0] mu_cycles;
     logic [2:0]  gear_top;
     logic [15:0] gear_cycles;
-    logic [9:0]  trim_target;
+    logic [11:0] trim_target;
+    logic [2:0]  dither_size;
+    logic [7:0]  kdco_preset;
     logic [9:0]  lock_sum;
     logic [9:0]  loss_sum;
     logic [15:0] monitor_min;
@@ -86,6 +89,8 @@ module pll_ctrl (
     logic        monitor_done;
     logic        monitor_fail;
     logic [15:0] kdco_count;
+    logic [15:0] kdco_used;
+    logic [3:0]  dither;
 
     // Decision capture
     // The retimer launches bb on the rising edge of ckr, so it is taken on the
@@ -123,6 +128,8 @@ module pll_ctrl (
         .gear_top        (gear_top),
         .gear_cycles     (gear_cycles),
         .trim_target     (trim_target),
+        .dither_size     (dither_size),
+        .kdco_preset     (kdco_preset),
         .lock_sum        (lock_sum),
         .loss_sum        (loss_sum),
         .monitor_min     (monitor_min),
@@ -137,6 +144,7 @@ module pll_ctrl (
         .fail_cause      (fail_cause),
         .monitor_step    (monitor_step),
         .kdco_count      (kdco_count),
+        .rho_sum         (rho_sum),
         .g               (g),
         .alpha_now       (alpha_now),
         .beta_now        (beta_now),
@@ -220,8 +228,9 @@ module pll_ctrl (
         .ckr (ckr),
         .rst (rst),
         .a   (a),
-        .g   (g),
-        .d   (d)
+        .g      (g),
+        .dither (dither),
+        .d      (d)
     );
 
     pll_filter filter (
@@ -274,6 +283,9 @@ module pll_ctrl (
         .window_bad  (window_bad)
     );
 
+    // A preset start skips the gain counts, so the field stands in for them.
+    assign kdco_used = (kdco_count != '0) ? kdco_count : {8'd0, kdco_preset};
+
     pll_trim trim (
         .ckr         (ckr),
         .rst         (rst),
@@ -283,8 +295,13 @@ module pll_ctrl (
         .run         (trim_run),
         .bb          (bb_held),
         .target      (trim_target),
+        .dither_size (dither_size),
+        .kdco        (kdco_used),
+        .g_codes     (g[17:8]),
+        .dither      (dither),
         .alpha       (alpha_now),
-        .beta        (beta_now)
+        .beta        (beta_now),
+        .rho_sum     (rho_sum)
     );
 
 endmodule

@@ -31,7 +31,9 @@ module pll_regs (
     output logic [15:0] mu_cycles,
     output logic [2:0]  gear_top,
     output logic [15:0] gear_cycles,
-    output logic [9:0]  trim_target,
+    output logic [11:0] trim_target,
+    output logic [2:0]  dither_size,
+    output logic [7:0]  kdco_preset,
     output logic [9:0]  lock_sum,
     output logic [9:0]  loss_sum,
     output logic [15:0] monitor_min,
@@ -48,6 +50,7 @@ module pll_regs (
     input  logic [3:0]  fail_cause,
     input  logic [15:0] monitor_step,
     input  logic [15:0] kdco_count,
+    input  logic signed [12:0] rho_sum,
     input  logic [17:0] g,
     input  logic [9:0]  alpha_now,
     input  logic [15:0] beta_now,
@@ -79,6 +82,8 @@ module pll_regs (
     localparam logic [5:0] LOSS_SUM     = 6'h11;
     localparam logic [5:0] MONITOR_MIN  = 6'h12;
     localparam logic [5:0] MONITOR_MAX  = 6'h13;
+    localparam logic [5:0] DITHER       = 6'h14;
+    localparam logic [5:0] KDCO_PRESET  = 6'h15;
 
     localparam logic [5:0] STATUS       = 6'h20;
     localparam logic [5:0] MONITOR_STEP = 6'h21;
@@ -89,6 +94,7 @@ module pll_regs (
     localparam logic [5:0] BETA_NOW     = 6'h26;
     localparam logic [5:0] CB_NOW       = 6'h27;
     localparam logic [5:0] FB_NOW       = 6'h28;
+    localparam logic [5:0] RHO_SUM      = 6'h29;
 
     // -------------------------------------------------------------------------
     // Writable fields
@@ -113,11 +119,13 @@ module pll_regs (
             mu_cycles       <= 16'd192;
             gear_top        <= 3'd7;
             gear_cycles     <= 16'd128;
-            trim_target     <= 10'd416;
+            trim_target     <= 12'd1767;
             lock_sum        <= 10'd160;
             loss_sum        <= 10'd192;
             monitor_min     <= 16'd40;
             monitor_max     <= 16'd200;
+            dither_size     <= 3'd1;
+            kdco_preset     <= 8'd24;
         end else begin
             // The request is a strobe, so a write of 1 starts exactly one monitor run.
             monitor_request <= 1'b0;
@@ -144,11 +152,13 @@ module pll_regs (
                     MU_CYCLES:   mu_cycles         <= bus_write_data;
                     GEAR_TOP:    gear_top          <= bus_write_data[2:0];
                     GEAR_CYCLES: gear_cycles       <= bus_write_data;
-                    TRIM_TARGET: trim_target       <= bus_write_data[9:0];
+                    TRIM_TARGET: trim_target       <= bus_write_data[11:0];
                     LOCK_SUM:    lock_sum          <= bus_write_data[9:0];
                     LOSS_SUM:    loss_sum          <= bus_write_data[9:0];
                     MONITOR_MIN: monitor_min       <= bus_write_data;
                     MONITOR_MAX: monitor_max       <= bus_write_data;
+                    DITHER:      dither_size       <= bus_write_data[2:0];
+                    KDCO_PRESET: kdco_preset       <= bus_write_data[7:0];
                     default: ;
                 endcase
             end
@@ -160,7 +170,7 @@ module pll_regs (
         case (bus_address)
             CONTROL, N_INT, FRAC, CB_PRESET, FBI_INT, FBI_FRAC, G_LOW, G_HIGH, ALPHA, BETA,
             MU, MU_START, MU_CYCLES, GEAR_TOP, GEAR_CYCLES, TRIM_TARGET, LOCK_SUM, LOSS_SUM,
-            MONITOR_MIN, MONITOR_MAX:
+            MONITOR_MIN, MONITOR_MAX, DITHER, KDCO_PRESET:
                 bus_error = 1'b0;
             default:
                 bus_error = bus_write;
@@ -188,11 +198,13 @@ module pll_regs (
             MU_CYCLES:    bus_read_data = mu_cycles;
             GEAR_TOP:     bus_read_data = {13'd0, gear_top};
             GEAR_CYCLES:  bus_read_data = gear_cycles;
-            TRIM_TARGET:  bus_read_data = {6'd0, trim_target};
+            TRIM_TARGET:  bus_read_data = {4'd0, trim_target};
             LOCK_SUM:     bus_read_data = {6'd0, lock_sum};
             LOSS_SUM:     bus_read_data = {6'd0, loss_sum};
             MONITOR_MIN:  bus_read_data = monitor_min;
             MONITOR_MAX:  bus_read_data = monitor_max;
+            DITHER:       bus_read_data = {13'd0, dither_size};
+            KDCO_PRESET:  bus_read_data = {8'd0, kdco_preset};
             STATUS:       bus_read_data = {fail_cause, 2'd0, lock_lost, g_limit, monitor_fail,
                                            monitor_done, cal_fail, lock, state};
             MONITOR_STEP: bus_read_data = monitor_step;
@@ -203,6 +215,7 @@ module pll_regs (
             BETA_NOW:     bus_read_data = beta_now;
             CB_NOW:       bus_read_data = {9'd0, cb};
             FB_NOW:       bus_read_data = {6'd0, fb};
+            RHO_SUM:      bus_read_data = {{3{rho_sum[12]}}, rho_sum};
             default:      bus_read_data = '0;
         endcase
     end

@@ -38,8 +38,8 @@ constexpr uint32_t SEED     = 20261;
 enum Address : int {
     CONTROL = 0x00, N_INT = 0x01, FRAC = 0x02, CB_PRESET = 0x03, FBI_INT = 0x04, FBI_FRAC = 0x05,
     G_LOW = 0x06, G_HIGH = 0x07, ALPHA = 0x08, BETA = 0x09, MU = 0x0A, MU_START = 0x0B,
-    MU_CYCLES = 0x0C, GEAR_TOP = 0x0D, GEAR_CYCLES = 0x0E, TRIM_TARGET = 0x0F,
-    STATUS = 0x20, MONITOR_STEP = 0x21, KDCO_COUNT = 0x22
+    MU_CYCLES = 0x0C, GEAR_TOP = 0x0D, GEAR_CYCLES = 0x0E, TRIM_TARGET = 0x0F, DITHER = 0x14,
+    STATUS = 0x20, MONITOR_STEP = 0x21, KDCO_COUNT = 0x22, RHO_SUM = 0x29
 };
 
 enum State : int { IDLE, SETTLE, BAND, FLL, GAIN, ACQUIRE, LMS, TRACK, MONITOR, HELD, FAIL };
@@ -124,13 +124,21 @@ bool load_bands(Table& table, const std::string& corner) {
 struct Corner {
     std::string name;
     double      dtc_lsb;
-    double      ring_noise;   // rms random walk of the DCO edge per reference cycle
-    double      scale;        // period scale of the band table
+    double      ring_noise;           // rms random walk of the DCO edge per reference cycle
+    double      scale;                // period scale of the band table
+    double      detector = DETECTOR;  // rms detector-side noise an edge
+    double      kdco     = 0;         // fine gain near 6.4 GHz, Hz per LSB, 0 for the table's own
 };
 
 const Corner TT{"tt", 0.47e-12, 0.60e-12, 1.00};
 const Corner SS{"ss", 0.87e-12, 0.755e-12, 1.12};
 const Corner FF{"ff", 0.25e-12, 0.60e-12, 0.88};
+
+// Noise mixes of the budget's design points: the ring as sqrt(c T_ref) and
+// the DTC's noise at full code with the detector's 0.3 ps, in quadrature
+const Corner TT_MIX{"tt", 0.481e-12, 0.4477e-12, 1.00, 1.4905e-12, 0.274e6};
+const Corner SS_MIX{"ss", 0.897e-12, 0.6277e-12, 1.12, 3.6224e-12, 0.265e6};
+const Corner FF_MIX{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.7250e-12, 0.250e6};
 
 // -----------------------------------------------------------------------------
 // Cases
@@ -163,6 +171,7 @@ struct Setup {
     int         jump_at     = -1;
     double      jump        = 0;       // relative frequency jump
     int         trim_target = -1;
+    int         dither      = -1;
     bool        measured    = false;   // band table of the dco bench at this corner
 };
 
@@ -191,6 +200,7 @@ struct Result {
     int                monitor_step = 0;
     int                kdco_count   = 0;
     int                status       = 0;
+    int                rho_sum      = 0;
     Table              table;
     bool               loaded = true;
 };
@@ -208,13 +218,16 @@ public:
     explicit Loop(const Setup& setup) : setup_(setup) {
         context_ = std::make_unique<VerilatedContext>();
         dut_     = std::make_unique<Vpll_ctrl>(context_.get());
-        random_.seed(SEED);
+        const char* seed = std::getenv("LOGIC_SEED");
+        random_.seed(seed ? static_cast<uint32_t>(std::strtoul(seed, nullptr, 10)) : SEED);
         table_.scale = setup.corner.scale * setup.table_scale;
         if (setup.measured) {
             table_.scale = setup.table_scale;
             loaded_      = load_bands(table_, setup.corner.name);
         }
         f_target_    = ratio(setup) * F_REF;
+        if (setup.corner.kdco > 0)
+            table_.fine_step = setup.corner.kdco / (f_target_ * f_target_ * table_.scale);
         lsb_         = setup.corner.dtc_lsb;
         g_true_      = 1.0 / f_target_ / lsb_;
     }
@@ -263,7 +276,7 @@ public:
 
             // Detector: div sampled by the DTC edge, high for half its cycle
             advance(t_j + CKR_DELAY);
-            double sample = t_dtc + DETECTOR * gaussian();
+            double sample = t_dtc + setup_.corner.detector * gaussian();
             bool   bb     = false;
             auto   after  = std::upper_bound(edge_time_.begin(), edge_time_.end(), sample);
             if (after != edge_time_.begin()) {
@@ -312,6 +325,7 @@ public:
         result.monitor_step = read(MONITOR_STEP);
         result.kdco_count   = read(KDCO_COUNT);
         result.status       = read(STATUS);
+        result.rho_sum      = static_cast<int16_t>(read(RHO_SUM));
         dut_->final();
         return result;
     }
@@ -347,6 +361,8 @@ private:
         write(GEAR_CYCLES, setup_.gear_cycles);
         if (setup_.trim_target >= 0)
             write(TRIM_TARGET, setup_.trim_target);
+        if (setup_.dither >= 0)
+            write(DITHER, setup_.dither);
         if (!setup_.cold) {
             int    cb = 0;
             double fb = 0;
@@ -860,16 +876,29 @@ void check_steady(Setup setup, int from) {
                 windows, std::erfc(160 / (rms * M_SQRT2)), std::erfc(192 / (rms * M_SQRT2)));
 }
 
+// Fine gain of the table at the mean code from a cycle on
+double kdco_near(const Result& result, int from) {
+    double fb = 0;
+    for (size_t j = from; j < result.cycles.size(); j++)
+        fb += result.cycles[j].fb;
+    fb /= result.cycles.size() - from;
+    return result.table.gain(result.cycles.back().cb, std::max(0, static_cast<int>(fb) - 32),
+                             std::min(1023, static_cast<int>(fb) + 32));
+}
+
 void check_bandwidth(Setup setup, int from) {
     Result result = Loop(setup).run();
     double sigma = 0, r1 = 0;
     double estimate = bandwidth(result, from, &sigma, &r1);
     double peak     = 0;
     double f3       = measured_bandwidth(result, from, &peak);
-    report(f3 >= 2e6 && f3 <= 10e6 && result.cycles.back().lock, setup.name + " trimmed bandwidth",
+    report(f3 >= 2e6 && f3 <= 10e6 && peak <= std::pow(10.0, 3.0 / 20) && result.cycles.back().lock,
+           setup.name + " trimmed bandwidth",
            format("f_3dB %.2f MHz measured, %.2f MHz estimated, peak %.2f dB, alpha %.3f LSB, "
-                  "sigma_t %.2f ps, r1 %.3f, lock %d", f3 / 1e6, estimate / 1e6, 20 * std::log10(peak),
-                  result.cycles.back().alpha / 32.0, sigma * 1e12, r1, result.cycles.back().lock));
+                  "alpha K_DCO %.0f kHz, rho %.3f, kdco_count %d, sigma_t %.2f ps, r1 %.3f, lock %d",
+                  f3 / 1e6, estimate / 1e6, 20 * std::log10(peak), result.cycles.back().alpha / 32.0,
+                  result.cycles.back().alpha / 32.0 * kdco_near(result, from) / 1e3, result.rho_sum / 2048.0,
+                  result.kdco_count, sigma * 1e12, r1, result.cycles.back().lock));
 }
 
 // Open trim sweep for choosing the r1 target: prints r1 and f_3dB by alpha
@@ -895,6 +924,32 @@ void sweep() {
     }
 }
 
+// Trimmed from a cold start: ring noise 6 dB either side of nominal, then the
+// budget's ring and detector-side mixes of each corner, and ss with its ring
+// noise 6 dB up. The detector-side noise reaches the DCO increments without
+// being part of the kicks that the transfer is taken against, so the mixes
+// average four times as many segments.
+void bandwidth_cases(int target) {
+    for (double noise : {0.5, 1.0, 2.0}) {
+        Setup setup;
+        setup.name        = format("tt noise x%.1f", noise);
+        setup.noise_scale = noise;
+        setup.cycles      = 28000 + 49152;
+        setup.trim_target = target;
+        check_bandwidth(setup, 28000);
+    }
+    for (auto [corner, noise] : {std::pair{TT_MIX, 1.0}, std::pair{SS_MIX, 1.0}, std::pair{FF_MIX, 1.0},
+                                 std::pair{SS_MIX, 2.0}}) {
+        Setup setup;
+        setup.name        = format("%s budget mix ring x%.1f", corner.name.c_str(), noise);
+        setup.corner      = corner;
+        setup.noise_scale = noise;
+        setup.cycles      = 28000 + 4 * 49152;
+        setup.trim_target = target;
+        check_bandwidth(setup, 28000);
+    }
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -914,6 +969,10 @@ int main(int argc, char** argv) {
                             (mean_g(result, 20000, 20000) / result.g_true - 1) * 100);
             }
         }
+        return 0;
+    }
+    if (argc > 2 && std::strcmp(argv[1], "trim") == 0) {
+        bandwidth_cases(std::atoi(argv[2]));
         return 0;
     }
     if (argc > 1 && std::strcmp(argv[1], "sweep") == 0) {
@@ -1025,14 +1084,7 @@ int main(int argc, char** argv) {
         check_steady(setup, 8000);
     }
 
-    // Ring noise 6 dB either side of nominal, trimmed from a cold start
-    for (double noise : {0.5, 1.0, 2.0}) {
-        Setup setup;
-        setup.name        = format("tt noise x%.1f", noise);
-        setup.noise_scale = noise;
-        setup.cycles      = 28000 + 49152;
-        check_bandwidth(setup, 28000);
-    }
+    bandwidth_cases(-1);
 
     std::printf("bench CPU time %.1f s\n", double(std::clock() - started) / CLOCKS_PER_SEC);
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -31,6 +31,7 @@ module reset_tb;
     logic [15:0] beta_now;
     logic [10:0] mu_now;
     logic [15:0] monitor_step;
+    logic [12:0] rho_sum;
 
     pll_ctrl dut (
         .ckr            (ckr),
@@ -57,7 +58,8 @@ module reset_tb;
         .alpha_now      (alpha_now),
         .beta_now       (beta_now),
         .mu_now         (mu_now),
-        .monitor_step   (monitor_step)
+        .monitor_step   (monitor_step),
+        .rho_sum        (rho_sum)
     );
 
     // ckr at 250 MHz, rising 2 ns after the reference, and div at 400 MHz
@@ -85,6 +87,7 @@ module reset_tb;
         count += $isunknown(beta_now);
         count += $isunknown(mu_now);
         count += $isunknown(monitor_step);
+        count += $isunknown(rho_sum);
         return count;
     endfunction
 

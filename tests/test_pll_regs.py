@@ -34,6 +34,16 @@ def test_fine_units():
     assert pll_regs.register_writes({"fbi_preset": 1.75}) == [(0x04, 1), (0x05, 768)]
 
 
+def test_calibration_fields():
+    # trim_target spans 12 bits, so 4095 fits and 4096 does not
+    assert pll_regs.register_writes({"trim_target": 1767, "dither": 2}) == [(0x0F, 1767), (0x14, 2)]
+    assert pll_regs.register_writes({"trim_target": 4095}) == [(0x0F, 4095)]
+    assert pll_regs.register_writes({"kdco_preset": 23}) == [(0x15, 23)]
+    for fields in ({"trim_target": 4096}, {"dither": 8}, {"kdco_preset": 256}):
+        with pytest.raises(ValueError):
+            pll_regs.register_writes(fields)
+
+
 def test_unknown_field(tmp_path):
     with pytest.raises(KeyError):
         pll_regs.write_image(tmp_path / "pll_regs.mem", {"n_int": 25, "gain": 3})
@@ -68,7 +78,7 @@ def test_reset_values_match_rtl():
             base = 16 if "'h" in value else 10
             rtl[name] = int(value.split("'")[1][1:], base)
     fields = dict(pll_regs.FIELDS)
-    names = {"monitor": "monitor_request"}
+    names = {"monitor": "monitor_request", "dither": "dither_size"}
     assert len(rtl) == len(fields)
     for name, field in fields.items():
         assert rtl[names.get(name, name)] == field.reset, name

@@ -96,7 +96,7 @@ module pll_ctrl_cosim (
         trace = $fopen("pll_trace.csv", "w");
         if (trace == 0)
             $fatal(1, "pll_ctrl_cosim: cannot write pll_trace.csv");
-        $fwrite(trace, "cycle,state,a,carry,p,d,cb,fb,fbi,g,bb,lock,cal_fail,alpha,beta,mu,mon_step,gear\n");
+        $fwrite(trace, "cycle,state,a,carry,p,d,cb,fb,fbi,g,bb,lock,cal_fail,alpha,beta,mu,mon_step,gear,rho\n");
         $fflush(trace);
     end
 
@@ -126,6 +126,7 @@ module pll_ctrl_cosim (
     logic [15:0] beta_now;
     logic [10:0] mu_now;
     logic [15:0] monitor_step;
+    logic signed [12:0] rho_sum;
     logic        bus_write;
     logic [5:0]  bus_address;
     logic [15:0] bus_write_data;
@@ -178,7 +179,8 @@ module pll_ctrl_cosim (
         .alpha_now      (alpha_now),
         .beta_now       (beta_now),
         .mu_now         (mu_now),
-        .monitor_step   (monitor_step)
+        .monitor_step   (monitor_step),
+        .rho_sum        (rho_sum)
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
@@ -219,9 +221,9 @@ module pll_ctrl_cosim (
 
     always @(negedge ckr) begin
         if (logging) begin
-            $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n",
+            $fwrite(trace, "%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n",
                     cycle, state, a_used, carry, p, d, cb, fb, fbi[23:4], g, bb_used, lock, cal_fail,
-                    alpha_now, beta_now, mu_now, monitor_step, gear);
+                    alpha_now, beta_now, mu_now, monitor_step, gear, rho_sum);
             $fflush(trace);
         end
     end

@@ -58,25 +58,27 @@ FIELDS = {field.name: field for field in [
     _field("mu_cycles",    0x0C, 16, unit="cycles", reset=192),
     _field("gear_top",     0x0D, 3, reset=7),
     _field("gear_cycles",  0x0E, 16, unit="cycles", reset=128),
-    _field("trim_target",  0x0F, 10, unit="mean square", reset=416),
+    _field("trim_target",  0x0F, 12, unit="1.850 kHz of f_c", reset=1767),
     _field("lock_sum",     0x10, 10, reset=160),
     _field("loss_sum",     0x11, 10, reset=192),
     _field("monitor_min",  0x12, 16, unit="monitor step", reset=40),
     _field("monitor_max",  0x13, 16, unit="monitor step", reset=200),
+    _field("dither",       0x14, 3, unit="DTC codes", reset=1),
+    _field("kdco_preset",  0x15, 8, unit="gain count", reset=24),
 ]}
 
 # Read-only status, as (address, bits) for readers of the bus
 STATUS = {
     "status": (0x20, 16), "monitor_step": (0x21, 16), "kdco_count": (0x22, 16),
     "g_low": (0x23, 16), "g_high": (0x24, 2), "alpha_now": (0x25, 10), "beta_now": (0x26, 16),
-    "cb_now": (0x27, 7), "fb_now": (0x28, 10),
+    "cb_now": (0x27, 7), "fb_now": (0x28, 10), "rho_sum": (0x29, 16),
 }
 
 STATES = ["idle", "settle", "band", "fll", "gain", "acquire", "lms", "track", "monitor", "held",
           "fail"]
 
 TRACE_COLUMNS = ["cycle", "state", "a", "carry", "p", "d", "cb", "fb", "fbi", "g", "bb", "lock",
-                 "cal_fail", "alpha", "beta", "mu", "mon_step", "gear"]
+                 "cal_fail", "alpha", "beta", "mu", "mon_step", "gear", "rho"]
 
 # Monitor step in Hz per fine LSB: 16 f_ref / (4096 * 512)
 MONITOR_STEP_HZ = 16 * 250e6 / (4096 * 512)
