@@ -69,15 +69,12 @@ let words[0] = 0
 let words[1] = 9
 let words[2] = 10
 let words[3] = 15
-let freqs = vector(8)
-let freqs[0] = 6.4e9
-let freqs[1] = 7.0e9
-let freqs[2] = 7.5e9
-let freqs[3] = 8.0e9
-let freqs[4] = 8.5e9
-let freqs[5] = 9.0e9
-let freqs[6] = 10.0e9
-let freqs[7] = 11.0e9
+
+* The sweep runs past the top band of the DCO at every corner (19.2 GHz at
+* ff and -40 C), because a band search that visits a band above the divider's
+* limit reads it low.
+compose freqs values 6.4e9 8e9 10e9 12e9 14e9 17e9 20e9 23e9 26e9 30e9
+let nfreqs = length(freqs)
 
 * fixed words at 6.4 GHz
 * The dynamic nodes of the chain have no DC solution, so every run starts
@@ -103,15 +100,18 @@ end
 * top speed, word 15 so that every cell swallows
 alterparam pfrom = 15
 alterparam pto = 15
+echo "index,freq_hz" > divider_sweep.csv
 let k = 0
-while k < 8
+while k < nfreqs
   let freq = freqs[k]
+  set fset = "$&freq"
   alterparam fck = $&freq
   reset
   let tstop = 3e-9 + 3.3*31/freqs[k]
   let tstep = 1/(50*freqs[k])
   tran $&tstep $&tstop 0 $&tstep uic
   wrdata divider_sweep_$&k v(ckd) v(div) v(divb) v(p0) v(p1) v(p2) v(p3)
+  echo "$&k,$fset" >> divider_sweep.csv
   let k = k + 1
 end
 

@@ -15,6 +15,8 @@ SWEEP_WORD = 15
 SETTLE_EDGES = 2
 MIN_CYCLES = 2
 MIN_TOGGLE_CYCLES = 6
+CLOCK_TOLERANCE = 0.02
+SWEEP_HEADER = "index,freq_hz"
 COLUMNS = ("time", "v(ckd)", "v(div)", "v(divb)", "v(p0)", "v(p1)", "v(p2)", "v(p3)")
 
 
@@ -143,6 +145,48 @@ def passes(wave, level, word):
     return all(count == BASE_MODULUS + word for count in counts)
 
 
+def sweep_list(path):
+    """Index and set frequency (GHz) of every speed-sweep point."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no sweep list")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != SWEEP_HEADER:
+        raise WaveError(f"{path}: header must be {SWEEP_HEADER}")
+    points = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            index, frequency = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise WaveError(f"{path}:{number}: unreadable line") from None
+        if len(fields) != 2 or not np.isfinite(frequency) or frequency <= 0:
+            raise WaveError(f"{path}:{number}: unreadable line")
+        points.append((index, 1e-9 * frequency))
+    if not points:
+        raise WaveError(f"{path}: no sweep points")
+    return points
+
+
+def sweep(folder, level):
+    """Set frequency (GHz) and pass of every sweep point.
+
+    A point passes only when ckd runs within CLOCK_TOLERANCE of its set
+    frequency and every cycle counts 31. A stand-in clock that cannot follow
+    its source fails the point instead of moving it to another frequency.
+    """
+    results = []
+    for index, frequency in sweep_list(Path(folder) / "divider_sweep.csv"):
+        wave = read_wave(Path(folder) / f"divider_sweep_{index}")
+        try:
+            clock = clock_ghz(wave, level)
+        except WaveError:
+            clock = 0.0
+        good = abs(clock - frequency) <= CLOCK_TOLERANCE * frequency
+        results.append((frequency, good and passes(wave, level, SWEEP_WORD)))
+    return results
+
+
 def fmax(results):
     """Highest frequency below which every swept point passes, 0 if none."""
     best = 0.0
@@ -214,13 +258,9 @@ def measure(folder, vdd):
     figures["divider.low_ps"] = 1e12 * min(lows)
     figures["divider.skew_ps"] = 1e12 * float(np.mean(skews))
 
-    results = []
-    for path in sorted(folder.glob("divider_sweep_*")):
-        wave = read_wave(path)
-        results.append((clock_ghz(wave, level), passes(wave, level, SWEEP_WORD)))
-    if not results:
-        raise WaveError("no speed sweep")
+    results = sweep(folder, level)
     figures["divider.fmax_ghz"] = fmax(results)
+    figures["divider.sweep_top_ghz"] = max(frequency for frequency, _ in results)
 
     wave = read_wave(folder / "divider_toggle")
     errors, checked, margin = toggle(wave, level)

@@ -144,6 +144,61 @@ def test_fmax_stops_at_first_failure(results, expected):
     assert dm.fmax(results) == expected
 
 
+def sweep_case(folder, frequencies, period_scale=None):
+    """Speed-sweep files with a fixed word of 15 and ckd at each frequency."""
+    lines = ["index,freq_hz"]
+    for index, frequency in enumerate(frequencies):
+        scale = 1.0 if period_scale is None else period_scale[index]
+        period = scale / frequency
+        rises = (2 + 31 * np.arange(5)) * period + DELAY
+        falls = rises + 8 * period
+        stop = 2 + 31 * 5
+        time = np.arange(0.0, stop * period, 0.5e-12)
+        edges = np.concatenate([np.arange(0.0, stop), np.arange(0.0, stop) + 0.5]) * period
+        ckd = square(time, np.sort(edges[edges > 0]), start_high=True)
+        div = square(time, np.sort(np.concatenate([rises, falls])))
+        write(folder / f"divider_sweep_{index}", time, ckd, div, VDD - div,
+              np.full(len(time), 15))
+        lines.append(f"{index},{frequency:g}")
+    (folder / "divider_sweep.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_reads_set_frequencies(tmp_path):
+    sweep_case(tmp_path, [6.4e9, 12e9])
+    assert dm.sweep(tmp_path, LEVEL) == [(6.4, True), (12.0, True)]
+
+
+@pytest.mark.parametrize("scale", [[1.0, 1.06], [1.06, 1.0]])
+def test_sweep_fails_a_clock_off_its_setting(tmp_path, scale):
+    sweep_case(tmp_path, [6.4e9, 12e9], period_scale=scale)
+    results = dm.sweep(tmp_path, LEVEL)
+    assert [good for _, good in results] == [value == 1.0 for value in scale]
+
+
+def test_sweep_without_list_fails(tmp_path):
+    sweep_case(tmp_path, [6.4e9])
+    (tmp_path / "divider_sweep.csv").unlink()
+    with pytest.raises(WaveError):
+        dm.sweep(tmp_path, LEVEL)
+
+
+@pytest.mark.parametrize("text", ["", "index,freq\n0,6.4e9\n", "index,freq_hz\n",
+                                  "index,freq_hz\n0,6.4e9,1\n", "index,freq_hz\n0,abc\n",
+                                  "index,freq_hz\n0,-6.4e9\n"])
+def test_garbled_sweep_list_fails(tmp_path, text):
+    path = tmp_path / "divider_sweep.csv"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        dm.sweep_list(path)
+
+
+def test_sweep_point_without_wave_fails(tmp_path):
+    sweep_case(tmp_path, [6.4e9, 12e9])
+    (tmp_path / "divider_sweep_1").unlink()
+    with pytest.raises(WaveError):
+        dm.sweep(tmp_path, LEVEL)
+
+
 @pytest.mark.parametrize("counts", [[25, 25, 24, 25], [24, 25, 25, 25]])
 def test_fixed_word_reports_the_deviation(tmp_path, monkeypatch, counts):
     path = tmp_path / "divider_word_0"
