@@ -32,59 +32,73 @@ module pll_trim (
     assign active = run && dither_size != '0;
     assign dither = (active && prbs[22]) ? {dither_size, 1'b0} : 4'd0;
 
-    // Correlation over 2048 decisions
+    // Correlation over 1024 decisions for the first three windows, 2048 after
     // The decision at this edge met the code loaded two edges back, the same
     // pairing the LMS uses for a, so the sign is taken from the same depth.
     logic [10:0]        count;
+    logic [2:0]         windows;
+    logic               short_window;
+    logic               window_end;
     logic signed [12:0] sum;
     logic signed [12:0] sum_next;
     logic               agree;
 
-    assign agree    = bb == sign_late[1];
-    assign sum_next = agree ? sum + 13'sd1 : sum - 13'sd1;
+    assign agree        = bb == sign_late[1];
+    assign sum_next     = agree ? sum + 13'sd1 : sum - 13'sd1;
+    assign short_window = windows != 3'd3;
+    assign window_end   = short_window ? count[9:0] == '1 : count == '1;
 
     // Loop gain against the target
-    // rho * alpha * K_DCO * g / n equals 2 pi f_c, so the window sum times
-    // alpha, the gain count and g is compared with target * n * 2^16.
+    // rho * alpha * K_DCO * g / n equals 2 pi f_c, so the window sum, scaled
+    // to 2048 decisions, times alpha, the gain count and g is compared with
+    // target * n * 2^16.
     logic [7:0]  kdco_short;
     logic [11:0] sum_positive;
     logic [39:0] product;
     logic [39:0] goal;
-    logic        slow;
-    logic        fast;
-    logic        far;
-    logic        very_far;
 
     assign kdco_short   = (kdco[15:8] != '0) ? 8'hFF : kdco[7:0];
-    assign sum_positive = sum_next[12] ? 12'd0 : sum_next[11:0];
+    assign sum_positive = sum_next[12] ? 12'd0 : short_window ? {sum_next[10:0], 1'b0} : sum_next[11:0];
     assign product      = 40'(sum_positive) * 40'(alpha) * 40'(kdco_short) * 40'(g_codes);
     assign goal         = (40'(target) * 40'(dither_size)) << 16;
-    assign slow         = product < goal;
-    assign fast         = !slow;
-    assign far          = slow ? product < goal - (goal >> 2) : product > goal + (goal >> 2);
-    assign very_far     = slow ? product < (goal >> 1) : product > (goal << 1);
 
     // Gain scale in 4.8, applied to the loaded alpha and beta alike
+    // In the short windows the step grows with the error, about half of it
+    // in the log, so they come close from a gain-count start a factor of 3
+    // off. The long windows step by 1/8 outside 25 % and 1/32 inside, so a
+    // noisy window moves the gain little.
     logic [11:0] scale;
-    logic [11:0] scale_step;
-    logic [11:0] scale_up;
-    logic [11:0] scale_down;
+    logic [12:0] scale_next;
     logic [13:0] alpha_scaled;
     logic [19:0] beta_scaled;
-    logic [13:0] alpha_up;
-    logic [19:0] beta_up;
+    logic [13:0] alpha_next;
+    logic [19:0] beta_next;
     logic [9:0]  alpha_base;
     logic [15:0] beta_base;
 
-    // Steps of 1/4 outside a factor of 2, 1/8 outside 25 %, 1/32 inside
-    assign scale_step = very_far ? {2'd0, scale[11:2]} : far ? {3'd0, scale[11:3]} : {5'd0, scale[11:5]};
-    assign scale_up   = scale + scale_step;
-    assign scale_down = (scale > scale_step + 12'd16) ? scale - scale_step : 12'd16;
+    always_comb begin
+        if (product < (goal >> 1) && short_window)
+            scale_next = {scale, 1'b0};
+        else if (product < goal - (goal >> 2) && short_window)
+            scale_next = 13'(scale) + 13'(scale >> 2);
+        else if (product < goal - (goal >> 3) && short_window || product < goal - (goal >> 2))
+            scale_next = 13'(scale) + 13'(scale >> 3);
+        else if (product < goal)
+            scale_next = 13'(scale) + 13'(scale >> 5);
+        else if (product <= goal + (goal >> 3) || product <= goal + (goal >> 2) && !short_window)
+            scale_next = 13'(scale) - 13'(scale >> 5);
+        else if (product <= goal + (goal >> 1) || !short_window)
+            scale_next = 13'(scale) - 13'(scale >> 3);
+        else if (product <= (goal << 1))
+            scale_next = 13'(scale) - 13'(scale >> 2);
+        else
+            scale_next = 13'(scale >> 1);
+    end
 
     assign alpha_scaled = 14'((22'(alpha_base) * 22'(scale) + 22'd128) >> 8);
     assign beta_scaled  = 20'((28'(beta_base) * 28'(scale) + 28'd128) >> 8);
-    assign alpha_up     = 14'((22'(alpha_base) * 22'(scale_up) + 22'd128) >> 8);
-    assign beta_up      = 20'((28'(beta_base) * 28'(scale_up) + 28'd128) >> 8);
+    assign alpha_next   = 14'((23'(alpha_base) * 23'(scale_next) + 23'd128) >> 8);
+    assign beta_next    = 20'((29'(beta_base) * 29'(scale_next) + 29'd128) >> 8);
     assign alpha        = (alpha_scaled > 14'd1023) ? 10'd1023
                         : (alpha_scaled == '0)      ? 10'd1 : alpha_scaled[9:0];
     assign beta         = (beta_scaled > 20'd65535) ? 16'hFFFF
@@ -99,6 +113,7 @@ module pll_trim (
             beta_base   <= 16'd320;
             scale       <= 12'd256;
             count       <= '0;
+            windows     <= '0;
             sum         <= '0;
             rho_sum     <= '0;
         end else begin
@@ -111,23 +126,26 @@ module pll_trim (
                 beta_base  <= beta_load;
                 scale      <= 12'd256;
                 count      <= '0;
+                windows    <= '0;
                 sum        <= '0;
             end else if (!run || active_late != 2'b11) begin
-                count <= '0;
-                sum   <= '0;
-            end else begin
+                count   <= '0;
+                windows <= '0;
+                sum     <= '0;
+            end else if (!window_end) begin
                 count <= count + 11'd1;
-                if (count != '1)
-                    sum <= sum_next;
-                else begin
-                    sum     <= '0;
-                    rho_sum <= sum_next;
-                    if (slow && scale <= 12'd4095 - scale_step && alpha_up <= 14'd1023
-                        && beta_up <= 20'd65535)
-                        scale <= scale_up;
-                    else if (fast)
-                        scale <= scale_down;
-                end
+                sum   <= sum_next;
+            end else begin
+                count   <= '0;
+                sum     <= '0;
+                rho_sum <= short_window ? 13'(sum_next <<< 1) : sum_next;
+                if (short_window)
+                    windows <= windows + 3'd1;
+
+                // The scale stays within 1/16 to 16 and the gains below their field limits.
+                if (scale_next >= 13'd16 && scale_next <= 13'd4095 && alpha_next <= 14'd1023
+                    && beta_next <= 20'd65535)
+                    scale <= scale_next[11:0];
             end
         end
     end

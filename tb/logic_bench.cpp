@@ -929,13 +929,14 @@ void sweep() {
 // noise 6 dB up. The detector-side noise reaches the DCO increments without
 // being part of the kicks that the transfer is taken against, so the mixes
 // average four times as many segments.
-void bandwidth_cases(int target) {
+void bandwidth_cases(int target, int dither) {
     for (double noise : {0.5, 1.0, 2.0}) {
         Setup setup;
         setup.name        = format("tt noise x%.1f", noise);
         setup.noise_scale = noise;
         setup.cycles      = 28000 + 49152;
         setup.trim_target = target;
+        setup.dither      = dither;
         check_bandwidth(setup, 28000);
     }
     for (auto [corner, noise] : {std::pair{TT_MIX, 1.0}, std::pair{SS_MIX, 1.0}, std::pair{FF_MIX, 1.0},
@@ -946,6 +947,7 @@ void bandwidth_cases(int target) {
         setup.noise_scale = noise;
         setup.cycles      = 28000 + 4 * 49152;
         setup.trim_target = target;
+        setup.dither      = dither;
         check_bandwidth(setup, 28000);
     }
 }
@@ -972,7 +974,7 @@ int main(int argc, char** argv) {
         return 0;
     }
     if (argc > 2 && std::strcmp(argv[1], "trim") == 0) {
-        bandwidth_cases(std::atoi(argv[2]));
+        bandwidth_cases(std::atoi(argv[2]), argc > 3 ? std::atoi(argv[3]) : -1);
         return 0;
     }
     if (argc > 1 && std::strcmp(argv[1], "sweep") == 0) {
@@ -1084,7 +1086,7 @@ int main(int argc, char** argv) {
         check_steady(setup, 8000);
     }
 
-    bandwidth_cases(-1);
+    bandwidth_cases(-1, -1);
 
     std::printf("bench CPU time %.1f s\n", double(std::clock() - started) / CLOCKS_PER_SEC);
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`pll_ctrl` runs on `ckr`, which rises 2 ns after each reference edge. A sequencer takes the loop from reset through a band search, a fine FLL and two gain counts to the bang-bang loop, whose proportional-integral filter drives the fine code `fb`. A first-order delta-sigma modulator loads the divider program `p`, and the DTC code `d = round(g·(1 − a))` cancels its residue. A sign-data LMS holds the DTC gain `g` at one DCO period. Lock is judged from the sign statistics of `bb` and from counts of `div` edges, and a trim sets the loop gain from the spread of the sums of `bb` over short blocks. A DCO-gain monitor runs on request. Every field is set through a register bus on `ckr`.
+`pll_ctrl` runs on `ckr`, which rises 2 ns after each reference edge. A sequencer takes the loop from reset through a band search, a fine FLL and two gain counts to the bang-bang loop, whose proportional-integral filter drives the fine code `fb`. A first-order delta-sigma modulator loads the divider program `p`, and the DTC code `d = round(g·(1 − a))` cancels its residue. In track a small pseudo-random dither is added to `d`. A sign-data LMS holds the DTC gain `g` at one DCO period. Lock is judged from the sign statistics of `bb` and from counts of `div` edges, and a calibration sets the loop gain from the correlation of `bb` with the dither. A DCO-gain monitor runs on request. Every field is set through a register bus on `ckr`.
 
 The decision `bb` from the detector's retimer is taken on the falling edge of `ckr`, half a cycle after the retimer launched it. `div` clocks a 16-bit counter whose Gray code is brought into the `ckr` domain by two flops, so each count is sampled at a `ckr` edge and is off by at most one. Reset is asynchronous and active high, and every flop resets to a constant. While the sequencer is idle the codes follow the register fields one edge after each write (`cb` from `cb_preset`, `fb` from `fbi_preset`, `p` from `n_int`, `d` from `g_preset`).
 
@@ -15,11 +15,11 @@ The module files are listed in the next table.
 | `rtl/pll_sequencer.sv` | `pll_sequencer` | start-up, band search, FLL, gain counts, gears, monitor, `cal_fail` |
 | `rtl/pll_div_counter.sv` | `pll_div_counter` | `div` edge counter, Gray crossing to `ckr` |
 | `rtl/pll_dsm.sv` | `pll_dsm` | accumulator `a`, carry, `p`, the `a` two edges back |
-| `rtl/pll_dtc_code.sv` | `pll_dtc_code` | `d = round(g·(1 − a))`, saturated to 1023 |
+| `rtl/pll_dtc_code.sv` | `pll_dtc_code` | `d = round(g·(1 − a))` plus dither, saturated to 1023 |
 | `rtl/pll_filter.sv` | `pll_filter` | PI filter in 10.14 with gear shift and delta-sigma on the fine LSB |
 | `rtl/pll_lms.sv` | `pll_lms` | sign-data LMS of `g`, limit flag |
 | `rtl/pll_lock.sv` | `pll_lock` | lock and loss of lock over 1024-cycle windows, count slips |
-| `rtl/pll_trim.sv` | `pll_trim` | loop-gain trim of `alpha` and `beta` |
+| `rtl/pll_trim.sv` | `pll_trim` | dither sequence, correlation with `bb`, loop-gain servo of `alpha` and `beta` |
 
 ## 2. Ports
 
@@ -52,6 +52,7 @@ The ports of `pll_ctrl` are given in the next table.
 | `beta_now` | 16 | out | 2^-14 LSB | integral gain in use at gear ×1 |
 | `mu_now` | 11 | out | 2^-8 code | LMS step in use |
 | `monitor_step` | 16 | out | 1.907 kHz/LSB | monitor result (section 6) |
+| `rho_sum` | 13 | out | signed | correlation sum of the last calibration window |
 
 ## 3. Registers
 
@@ -63,7 +64,7 @@ Writable registers are given in the next table. A field narrower than its regist
 | 0x00 | `preset_start` | 1 | 0 | skip band search, FLL and gain counts |
 | 0x00 | `hold` | 2 | 0 | with `preset_start`, filter and LMS held at their presets |
 | 0x00 | `monitor` | 3 | 0 | monitor request (strobe) |
-| 0x00 | `trim_enable` | 4 | 1 | loop-gain trim in track |
+| 0x00 | `trim_enable` | 4 | 1 | loop-gain calibration in track |
 | 0x01 | `n_int` | 4:0 | 25 | integer part of N, 16 to 31 |
 | 0x02 | `frac` | 15:0 | 0x999A | fractional part of N, ×2^-16 |
 | 0x03 | `cb_preset` | 6:0 | 64 | band code |
@@ -78,11 +79,13 @@ Writable registers are given in the next table. A field narrower than its regist
 | 0x0C | `mu_cycles` | 15:0 | 192 | cycles at each LMS gear, 0 goes straight to `mu` |
 | 0x0D | `gear_top` | 2:0 | 7 | first acquire gear, a left shift (7 is ×128) |
 | 0x0E | `gear_cycles` | 15:0 | 128 | least cycles at each acquire gear, 0 goes straight to ×1 |
-| 0x0F | `trim_target` | 9:0 | 416 | mean square of Σ(2bb − 1) over 64-cycle blocks |
+| 0x0F | `trim_target` | 11:0 | 1767 | 1.850 kHz of f_c (1767 is 3.27 MHz) |
 | 0x10 | `lock_sum` | 9:0 | 160 | largest \|Σ(2bb − 1)\| of a window that can set lock |
 | 0x11 | `loss_sum` | 9:0 | 192 | \|Σ(2bb − 1)\| of a window that clears lock |
 | 0x12 | `monitor_min` | 15:0 | 40 | monitor step, lower end of the window |
 | 0x13 | `monitor_max` | 15:0 | 200 | monitor step, upper end of the window |
+| 0x14 | `dither` | 2:0 | 1 | DTC codes, dither amplitude n, 0 stops the calibration |
+| 0x15 | `kdco_preset` | 7:0 | 24 | gain count difference used when the gain counts were skipped |
 
 The reset values give a cold start at N = 25.6 (6.4 GHz) once `enable` is written. Read-only registers are given in the next table.
 
@@ -104,6 +107,7 @@ The reset values give a cold start at N = 25.6 (6.4 GHz) once `enable` is writte
 | 0x26 | `beta_now` | 15:0 | 2^-14 fine LSB |
 | 0x27 | `cb` | 6:0 | band code |
 | 0x28 | `fb` | 9:0 | fine code |
+| 0x29 | `rho_sum` | 15:0 | correlation sum S of the last 2048-decision window, two's complement |
 
 ## 4. Lock sequence
 
@@ -118,9 +122,9 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
 | lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves | 768 to 6144 | 3.1 to 24.6 µs |
-| track | 7 | LMS at `mu`, trim running | | |
+| track | 7 | LMS at `mu`, dither and calibration running | | |
 
-The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the trim. The lock flag rose between 16.3 and 22.2 µs in the bench's cold starts. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the calibration. The lock flag rose between 16.3 and 22.2 µs in the bench's cold starts. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. In lms and track, a lock window judged bad (section 5) sends the sequencer back to acquire at the top gear without touching `g`.
 
@@ -144,9 +148,31 @@ The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` he
 
 The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum` over the window and over each of its 256-cycle quarters, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and a window centred there can balance its sum and show enough sign changes, but its outer quarters each hold one sign, so the quarter test keeps `lock` low.
 
-The thresholds come from the noisiest corner's `bb` record. In the logic bench at ss with the ring noise 6 dB above nominal, |Σ(2bb − 1)| over 1024 cycles has an rms of 31.6 (24.4 at nominal noise) and reached 102 in 375 windows. With a Gaussian tail, a locked window fails `lock_sum` = 160 with a probability of 4·10^-7 and exceeds `loss_sum` = 192 with 1.2·10^-9, one false loss of lock in about an hour at that noise and in about 30 years at nominal ss noise. Both rates assume the Gaussian tail, and the records hold 375 windows.
+The thresholds come from the noisiest corner's `bb` record. In the logic bench at ss with the ring noise 6 dB above nominal and the calibration running, |Σ(2bb − 1)| over 1024 cycles has an rms of 25.3 (24.4 at nominal noise) and reached 100 in 375 windows. With a Gaussian tail, a locked window fails `lock_sum` = 160 with a probability of 2.4·10^-10 and exceeds `loss_sum` = 192 with 2.9·10^-14. Before the calibration, whose gain rises with the noise, the same case gave an rms of 31.6, and the thresholds were set from that record. Both rates assume the Gaussian tail, and the records hold 375 windows.
 
-The trim runs in track with `trim_enable` set. Over 32 blocks of 64 cycles (2048 cycles) it takes the mean square of Σ(2bb − 1) over a block. That sum spreads as the DCO's wander over the correction of one decision, so its mean square falls as the loop gain rises, whatever the noise. When the mean square is above `trim_target` by more than a quarter, the loop is slower than intended and `alpha` and `beta` both rise by 1/16, and when it is below by as much, both fall by 1/16. Outside a factor of 2 the step is 1/4. The target of 416 was set with the logic bench's noisy loop model, in which a mean square of 416 gave an f_3dB of about 4.5 MHz at ring noise 6 dB below, at and 6 dB above nominal (`doc/fail-logic-trim-proxy.md`). The lag-1 autocorrelation of `bb`, first used as the proxy, moved from 0.56 to 0.69 at the same bandwidth over that range.
+The loop-gain calibration runs in track with `trim_enable` set and `dither` non-zero. It measures the detector's gain with a dither and sets `alpha` so that the crossover f_c stays at its target whatever mix of ring and detector-side noise sets the error spread σ_t. A 23-bit PRBS (x^23 + x^18 + 1), reset to 0x5A5A5A and stepped on every edge of `ckr`, adds 2n codes to `d` when its top bit is high, with n = `dither`. This is a dither of ±n codes around a constant offset of n codes, and the loop takes the offset up as a fixed phase. The decision at edge k met the code loaded at edge k − 2, so it is paired with the dither sign of that edge, the same pairing the LMS uses for `a`. Over a window the sum S counts +1 for each decision that agrees with its sign and −1 for each that does not. The first three windows after the calibration starts hold 1024 decisions and the rest 2048, and S is scaled to 2048 decisions, so ρ = S/2048.
+
+For a small dither δ = n·T_DCO/g, ρ = K_PD·δ (√(2/π)·δ/σ_t for a Gaussian error). One decision moves the divider edge by α·K_DCO/(f_DCO·f_ref), so the loop gain per cycle is ρ·α·K_DCO·g/(n·f_ref), N cancels, and f_c = ρ·α·K_DCO·g/(2π·n). K_DCO is taken from the gain count, `kdco_count` = K_DCO·21504/f_ref, or from `kdco_preset` after a preset start. At the end of each window the product S·`alpha_now`·C·⌊g⌋, with C the gain count in use, is compared with `trim_target`·n·2^16, so one LSB of `trim_target` is 1.850 kHz of f_c and no divider is needed. A factor held in 1/256 scales the loaded `alpha` and `beta` alike, so β/α keeps its loaded ratio (10/512 after the gain counts, an integral zero at 0.78 MHz, near f_c/4). The factor's steps are given in the next table, with r the product over its target. The short windows take large steps so that a start from the gain counts, up to a factor of 3 low at ss, comes within about 20 % in 12 µs, and the long windows take small ones so that a noisy window moves the gain little.
+
+| r | Short window | Long window |
+|---|---|---|
+| below 0.5 | ×2 | +1/8 |
+| 0.5 to 0.75 | +1/4 | +1/8 |
+| 0.75 to 0.875 | +1/8 | +1/32 |
+| 0.875 to 1 | +1/32 | +1/32 |
+| 1 to 1.125 | −1/32 | −1/32 |
+| 1.125 to 1.25 | −1/8 | −1/32 |
+| 1.25 to 1.5 | −1/8 | −1/8 |
+| 1.5 to 2 | −1/4 | −1/8 |
+| above 2 | ×½ | −1/8 |
+
+The factor stays within 1/16 and 16, and a step that would take `alpha` above 1023 or `beta` above 65535 is not taken. The reset target of 1767 is the budget's design f_c of 3.27 MHz (f_3dB 4.5 MHz).
+
+ρ has a standard deviation of about 1/√2048 = 0.022 over a long window against 0.13 to 0.2 at the design points, so near the target the factor wanders by a few steps. In the logic bench at the ss mix below, `alpha` went from 29 (1/32 LSB) to between 63 and 91 over the three short windows at five seeds, and then moved in steps of 1/32 around about 80. The window's S is read at 0x29 and traced as `rho`.
+
+The dither sign is independent of `a`, so the LMS correlation of `bb` with a(k−2) − ā takes no bias from it, only a little noise. Its mean is the fixed offset, so the lock detector's sums stay centred. The dither acts as white detector-side noise of n DTC LSB rms (0.48, 0.90 and 0.25 ps at tt, ss and ff for n = 1). Through the closed loop's noise bandwidth of about 7 MHz about a quarter of it reaches the output, 0.12, 0.22 and 0.06 ps rms, which adds less than 0.02 ps in quadrature to the budget's 1.41, 2.12 and 0.94 ps. These jitter figures are estimates from the linear loop and were not simulated.
+
+The first trim held the mean square of Σ(2bb − 1) over 64-cycle blocks at a fixed target. That statistic follows the loop gain only while the ring sets σ_t, and with the DTC's noise at ss the fitted model trimmed to an f_3dB of 1.84 MHz (`doc/fail-logic-trim-detector-noise.md`).
 
 The pipeline for the rising edge k of `ckr`, with `a(k)` the accumulator before this edge's add, is given in the next table.
 
@@ -154,7 +180,7 @@ The pipeline for the rising edge k of `ckr`, with `a(k)` the accumulator before 
 |---|---|---|
 | `a` | `a(k+1) = (a(k) + frac) mod 1` | |
 | `p` | `n_int − 16 + carry(a(k) + frac)` | the division cycle from the next divider edge |
-| `d` | `round(g·(1 − a(k)))` | reference edge k + 1 |
+| `d` | `round(g·(1 − a(k)))` + 2n·s(k), with s(k) the dither bit | reference edge k + 1 |
 | `fb` | filter output above | the DCO from edge k |
 | `g` | LMS with `a(k−2)` | `d` from edge k + 1 |
 
@@ -192,6 +218,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 | `mu` | `mu_now`, 2^-8 DTC code |
 | `mon_step` | monitor count difference, 0 until the first monitor run ends |
 | `gear` | gear shift of the filter |
+| `rho` | correlation sum S of the last calibration window |
 
 `bash tb/build_cosim.sh` (or `make cosim`) builds `build/cosim/pll_ctrl_cosim.so` with `ngspice vlnggen`. The build patches vlnggen's shim so that the Verilator context outlives the setup call (`doc/fail-logic-cosim-context.md`). A run copies the library into its own folder first, so that a rebuild does not disturb a run in flight.
 
@@ -199,11 +226,17 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 1 CPU second, and the whole script in about 15 s with the two Verilator builds.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 4 CPU seconds, and the whole script in about 20 s with the two Verilator builds.
 
-The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The divider takes the modulus that it reads at each edge, the detector samples the level of `div` (high for half its cycle) with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
+The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
-Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
+| Mix | Ring c (as) | Ring walk (ps) | DTC (ps) | Detector side (ps) | DTC LSB (ps) | K_DCO (MHz/LSB) |
+|---|---|---|---|---|---|---|
+| tt | 50.1 | 0.448 | 1.46 | 1.49 | 0.481 | 0.274 |
+| ss | 98.5 | 0.628 | 3.61 | 3.62 | 0.897 | 0.265 |
+| ff | 21.6 | 0.294 | 0.66 | 0.73 | 0.251 | 0.250 | The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The divider takes the modulus that it reads at each edge, the detector samples the level of `div` (high for half its cycle) with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
+
+Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The detector-side noise of the mixes reaches the increments without being part of the kicks, so those cases average four times as many segments (196,608 cycles). The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
 
 The cases and the results of the last run of `make logic` are given in the next table.
 
@@ -216,21 +249,36 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start, N = 24 + 0, 1 and 16/65536, `g` +10 %, DCO drifting 0.3 % | `g` never leaves its preset, no `cal_fail` | 0 moves at each |
 | same | \|skew\| below 20 ps after 1000 cycles | 8.6 and 8.9 ps, 22.5 ps at 16/65536, miss |
 | same | `fb`, averaged over 256 cycles at each end, follows the drift within 6 LSB | −61.9 against −62.6 at each |
-| cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.7 ppm, `g` within 0.93 % but 1.97 % at ff and 25 + 1/64 |
-| cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 3.0 ppm and 0.28 % |
-| cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.2 to 2.0 ppm |
+| cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
+| cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
+| cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
 | cold start, table scaled so that the top band is 3 times too slow | `cal_fail` and never lock | `cal_fail` at 6.64 µs (band railed), no lock |
-| cold start, tt, N = 25.6, monitor requested at 36 µs | lock low from the request until relock, mean `g` over 1024 cycles within 0.5 % | relock 5.6 µs after the return, −4.7 ppm 4 µs after it, `g` −0.01 % |
+| cold start, tt, N = 25.6, monitor requested at 36 µs | lock low from the request until relock, mean `g` over 1024 cycles within 0.5 % | relock 5.4 µs after the return, −3.7 ppm 4 µs after it, `g` +0.08 % |
 | same | monitor step within 3 % of the table's mean step from 256 to 768 | 314.7 against 315.4 kHz/LSB |
 | preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
 | cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 327 cycles |
 | cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | raised at 22.2 and 26.3 µs, 0 cycles low |
-| cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, trimmed | measured f_3dB within 2 to 10 MHz at 112 to 308 µs | 3.72, 3.90 and 4.25 MHz (peaking 1.2 to 1.4 dB) |
+| cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, calibrated | measured f_3dB within 2 to 10 MHz, peaking at most 3 dB, lock, at 112 to 308 µs | 7 of 7, table below |
+| cold start, N = 25.6, budget mix at tt, ss, ff, and ss with the ring 6 dB up, calibrated | same at 112 to 898 µs | |
 
-The run reports 47 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
+The calibrated cases gave the figures in the next table. `alpha` is the value at the end of the run, and the budget's α·K_DCO for 4.5 MHz is given for the mixes.
 
-The noise of the bench comes from one fixed seed. A scratch copy of the bench with seeds 7 and 99 in its place gave 47 and 48 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.32 % from its final value at 20 µs, and at both seeds the 16/65536 case passed with 18.4 and 18.6 ps. The cases at N = 25 + 1/64 and 24 + 16/65536 are therefore close to their limits, and a pass or a miss there depends on the noise record.
+| Case | f_3dB (MHz) | Peaking (dB) | `alpha` (LSB) | α·K_DCO (kHz) | Budget α·K_DCO (kHz) |
+|---|---|---|---|---|---|
+| tt, ring 6 dB below | 3.68 | 1.42 | 0.500 | 156 | |
+| tt, ring nominal | 3.58 | 1.60 | 0.875 | 272 | |
+| tt, ring 6 dB above | 3.35 | 1.54 | 1.688 | 525 | |
+| tt mix | 4.47 | 1.56 | 1.281 | 351 | 327 |
+| ss mix | 4.53 | 1.57 | 2.844 | 754 | 670 |
+| ff mix | 4.32 | 1.49 | 0.781 | 195 | 186 |
+| ss mix, ring 6 dB above | 4.47 | 1.55 | 3.344 | 886 | |
 
-The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 36`, against 1 for the clean tree.
+The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
+
+The run reports 51 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
+
+The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7 and 99 the bench gave 51 and 52 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, and at both seeds the 16/65536 case passed with 18.4 and 18.6 ps. The cases at N = 25 + 1/64 and 24 + 16/65536 are therefore close to their limits, and a pass or a miss there depends on the noise record. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
+
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 40`, against 1 for the clean tree.
 
 The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
