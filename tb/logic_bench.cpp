@@ -846,6 +846,27 @@ void check_jump(Setup setup) {
                   lost < 0 ? -1 : lost - setup.jump_at, setup.jump * 100));
 }
 
+// The dither sign is independent of a, so g must settle where it does
+// without it, and the decisions must stay balanced.
+void check_dither(Setup setup, int from) {
+    Setup plain  = setup;
+    plain.dither = 0;
+    Result with    = Loop(setup).run();
+    Result without = Loop(plain).run();
+    int    length  = setup.cycles - from;
+    double g_with  = mean_g(with, from, length);
+    double g_plain = mean_g(without, from, length);
+    int    sum     = 0;
+    for (int j = from; j < setup.cycles; j++)
+        sum += with.cycles[j].bb ? 1 : -1;
+    double balance = double(sum) / length;
+    report(std::fabs(g_with / g_plain - 1.0) <= 0.002 && std::fabs(balance) <= 0.01,
+           setup.name + " dither bias",
+           format("mean g %.3f with the dither and %.3f without (%.3f %%), mean 2bb - 1 %.4f, alpha %.3f "
+                  "and %.3f LSB", g_with, g_plain, (g_with / g_plain - 1.0) * 100, balance,
+                  with.cycles.back().alpha / 32.0, without.cycles.back().alpha / 32.0));
+}
+
 void check_steady(Setup setup, int from) {
     Result result = Loop(setup).run();
     int  locked = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
@@ -1074,6 +1095,14 @@ int main(int argc, char** argv) {
         setup.name = "tt N=25.6";
         setup.jump = 0.01;
         check_jump(setup);
+    }
+
+    // LMS and decision balance with and without the dither
+    for (auto [frac, label] : {std::pair{39322, "25.6"}, std::pair{1024, "25+1/64"}}) {
+        Setup setup  = preset(format("N=%s", label), 25, frac, 1.0, 16, 40000);
+        setup.trim   = true;
+        setup.dither = 1;
+        check_dither(setup, 20000);
     }
 
     // 100 us in lock at the noisiest corner, and with its noise 6 dB up

@@ -249,6 +249,7 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start, N = 24 + 0, 1 and 16/65536, `g` +10 %, DCO drifting 0.3 % | `g` never leaves its preset, no `cal_fail` | 0 moves at each |
 | same | \|skew\| below 20 ps after 1000 cycles | 8.6 and 8.9 ps, 22.5 ps at 16/65536, miss |
 | same | `fb`, averaged over 256 cycles at each end, follows the drift within 6 LSB | −61.9 against −62.6 at each |
+| preset start, N = 25.6 and 25 + 1/64, calibration on, mu = 16, 40,000 cycles | mean `g` over the last 20,000 cycles within 0.2 % of the same run with `dither` 0, mean of 2bb − 1 within ±0.01 | −0.059 and +0.025 %, −0.0009 and −0.0008 |
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
@@ -275,10 +276,10 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run reports 51 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
+The run reports 53 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
 
-The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7 and 99 the bench gave 51 and 52 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, and at both seeds the 16/65536 case passed with 18.4 and 18.6 ps. The cases at N = 25 + 1/64 and 24 + 16/65536 are therefore close to their limits, and a pass or a miss there depends on the noise record. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
+The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7 and 99 the bench gave 53 and 54 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, and at both seeds the 16/65536 case passed with 18.4 and 18.6 ps. The cases at N = 25 + 1/64 and 24 + 16/65536 are therefore close to their limits, and a pass or a miss there depends on the noise record. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
-The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 40`, against 1 for the clean tree.
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 42`, against 1 for the clean tree.
 
 The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
