@@ -170,7 +170,13 @@ The factor stays within 1/16 and 16, and a step that would take `alpha` above 10
 
 ρ has a standard deviation of about 1/√2048 = 0.022 over a long window against 0.13 to 0.2 at the design points, so near the target the factor wanders by a few steps. In the logic bench at the ss mix below, `alpha` went from 29 (1/32 LSB) to between 63 and 91 over the three short windows at five seeds, and then moved in steps of 1/32 around about 80. The window's S is read at 0x29 and traced as `rho`.
 
-The dither sign is independent of `a`, so the LMS correlation of `bb` with a(k−2) − ā takes no bias from it, only a little noise. Its mean is the fixed offset, so the lock detector's sums stay centred. The dither acts as white detector-side noise of n DTC LSB rms (0.48, 0.90 and 0.25 ps at tt, ss and ff for n = 1). Through the closed loop's noise bandwidth of about 7 MHz about a quarter of it reaches the output, 0.12, 0.22 and 0.06 ps rms, which adds less than 0.02 ps in quadrature to the budget's 1.41, 2.12 and 0.94 ps. These jitter figures are estimates from the linear loop and were not simulated.
+The dither sign is independent of `a`, so the LMS correlation of `bb` with a(k−2) − ā takes no bias from it, only a little noise. Its mean is the fixed offset, so the lock detector's sums stay centred. The dither acts as white detector-side noise of n DTC LSB rms (0.48, 0.90 and 0.25 ps at tt, ss and ff for n = 1). Through the closed loop's noise bandwidth of about 7 MHz about a quarter of it reaches the output, 0.12, 0.22 and 0.06 ps rms. The budget's time-domain loop model (`budget.simulate` of `model/budget.py` on the sources of `make budget`, at the design α·K_DCO, 65,536 cycles, seed 1) with the dither added as white noise of one LSB rms gave the jitter in the next table. These are estimates from simulated sensitivities and device noise through the loop model, not from a transistor run.
+
+| Corner | Without dither (ps rms) | With a 1-code dither (ps rms) | σ_t without and with (ps) |
+|---|---|---|---|
+| tt | 1.441 | 1.469 | 2.08, 2.15 |
+| ss | 2.128 | 2.150 | 4.24, 4.35 |
+| ff | 0.991 | 1.004 | 1.21, 1.25 |
 
 The first trim held the mean square of Σ(2bb − 1) over 64-cycle blocks at a fixed target. That statistic follows the loop gain only while the ring sets σ_t, and with the DTC's noise at ss the fitted model trimmed to an f_3dB of 1.84 MHz (`doc/fail-logic-trim-detector-noise.md`).
 
