@@ -199,6 +199,8 @@ def read_wave(path):
         raise ModelError(f"{path} is missing")
     with open(path) as handle:
         header = handle.readline().split()
+        if not handle.readline().strip():
+            raise ModelError(f"{path} holds no time points")
     if header[:1] != ["time"] or header[1:] != WAVE_VECTORS:
         raise ModelError(f"{path}: header is {header}, not time and {WAVE_VECTORS}")
     try:

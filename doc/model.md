@@ -47,8 +47,8 @@ The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOF
 |---|---|---|
 | ring (DCO, output buffer, first divider cell, 30 fF spine) | bands 0, 16, …, 112, 127 at fine code 512; fine codes 0 and 1023 in the bands nearest 6.4 and 4.8 GHz | period surface and band correction |
 | `dtc` bench deck, code sweep cut to 48 codes | codes 0 to 7, both sides of every carry from bit 3, every 32nd code | DTC weights and bow |
-| `bbpd` bench deck, bracket and 6 bisection runs | divider-driven detector | `zero_skew_ps`, `divb_lead_ps` |
-| `dtc_mc` fixture, 20 seeds of `delvtrand` (15 mV) | code 0 and 16 codes over the span that the 1/64 pattern visits | worst seed by its 1/64 tone |
+| `bbpd` bench deck, bracket and 5 bisection runs | divider-driven detector | `zero_skew_ps`, `divb_lead_ps` |
+| `dtc_mc` fixture, 20 seeds of `delvtrand` (15 mV) | code 0 and 12 codes over the span that the 1/64 pattern visits | worst seed by its 1/64 tone |
 | ring | fine codes 256 and 768 in the monitor run's band | the monitor's reference step |
 | noise budget (`model/budget.py`, `measure_sources`) | its own runs | ring, DTC, receiver, divider and detector noise |
 
@@ -85,36 +85,36 @@ The bench prints the figures of the next table (`name = number`), all from the m
 | `freq_err_ppm` | mean ring frequency error over the 260-cycle windows of the `high` run from the start of tracking |
 | `us_per_cpu_minute`, `cpu_minutes` | simulated model time per CPU minute of the model runs, and the bench's CPU time with all its runs |
 
-A spur run whose calibration fails (the LMS reaches a code limit) has its spur read over the LMS run before the failure, so the planted inverted-code fault still prints a spur figure. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
+A spur run whose calibration fails (the LMS reaches a code limit) has its spur read over the LMS run before the failure, so the planted inverted-code fault still prints a spur figure. A check of that case with the tt fit and the DTC weights negated (delay falling by 0.47 ps a code) ran the `spur25` run without a crash: the LMS drove `g` from 332 to 999 codes, the loop stayed in tracking, and the spur at 25 + 1/64 read −14.6 dBc over 21 patterns. That check used the model's own fit, not the transistor fault patch through `signoff`. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
 
 ## 5. Results
 
-The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks).
+The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks). The tt column comes from `make model CORNER=tt` with the logic whose gain calibration correlates a DTC dither with `bb`. The ss and ff columns come from the earlier logic, whose gain trim used the spread of Σbb, because the later logic arrived after those runs.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | `lock_high_us` | 13.31 | 17.29 | 14.06 | ≤ 20 |
-| `lock_low_us` | 13.26 | 14.12 | 14.76 | ≤ 20 |
-| `bw_mhz` | 2.99 | 1.84 | 4.40 | 2 to 10 |
-| `peaking_db` | 0.47 | 0.00 | 0.66 | ≤ 3 |
-| `tone_check_db` | 0.16 | 0.84 | −0.10 | |
-| `spur_dbc` | −50.76 | −48.59 | −51.28 | ≤ −32 (stretch −40) |
+| `lock_low_us` | 13.27 | 14.12 | 14.76 | ≤ 20 |
+| `bw_mhz` | 3.13 | 1.84 | 4.40 | 2 to 10 |
+| `peaking_db` | 0.60 | 0.00 | 0.66 | ≤ 3 |
+| `tone_check_db` | 0.72 | 0.84 | −0.10 | |
+| `spur_dbc` | −52.66 | −48.59 | −51.28 | ≤ −32 (stretch −40) |
 | `monitor_err_pct` | 2.58 | 3.35 | 2.08 | ≤ 10 |
-| `rj_ps` | 1.67 | 3.14 | 0.92 | ≤ 5 (stretch 3.5) |
-| `alpha_lsb` | 0.844 | 0.969 | 0.750 | |
+| `rj_ps` | 1.44 | 3.14 | 0.92 | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 1.094 | 0.969 | 0.750 | |
 | `kdco_mhz` | 0.284 | 0.276 | 0.258 | |
-| `alpha_kdco_mhz` | 0.240 | 0.268 | 0.193 | |
-| `hold_err_ps` (noisy run) | 6.19 | 11.30 | 4.22 | |
-| `freq_err_ppm` | 0.05 | 0.11 | 0.03 | |
+| `alpha_kdco_mhz` | 0.311 | 0.268 | 0.193 | |
+| `hold_err_ps` (noisy run) | 5.61 | 11.30 | 4.22 | |
+| `freq_err_ppm` | 0.04 | 0.11 | 0.03 | |
 | worst DTC seed | 10 | 14 | 10 | |
-| `us_per_cpu_minute` | 20.0 | 21.6 | 20.0 | |
-| `cpu_minutes` | 17.3 | 17.2 | 19.7 | 15 (target), 25 |
+| `us_per_cpu_minute` | 18.5 | 21.6 | 20.0 | |
+| `cpu_minutes` | 21.5 | 17.2 | 19.7 | 15 (target), 25 |
 
 The ss bandwidth misses the specification's 2 MHz. The ring noise at ss doubles the detector error (4.85 ps rms against 2.28 ps at tt), and the logic's gain trim was still raising α, by one step of 1/16 every 8 µs, when the run ended (`fail-model-ss-bandwidth.md`).
 
 At ff the budget, given the model's calibrated gain, puts f_3dB at 4.66 MHz and the peaking at 1.27 dB, against 4.40 MHz and 0.66 dB from the model's noisy run.
 
-At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps, and the detector error in the noisy run was 2.28 ps rms. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
+At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps, and the detector error in the noisy run was 2.29 ps rms. The gain calibration moved α from 0.844 to 1.094 LSB inside the bandwidth window, so that window saw a loop still being calibrated, and the budget with the final gain gives 4.21 MHz and 1.41 dB against the model's 3.13 MHz and 0.60 dB. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
 
 The model cold start at 6.4 GHz and tt is shown below (`python3 doc/plots/plot_model_lock.py build/model/tt/spec/model/tt/model_runs/high high 6.4e9`, from the `high` run of `make model CORNER=tt`).
 
@@ -124,14 +124,14 @@ The CPU time of one corner is split as given in the next table.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| noise budget sources (`measure_sources`) | 1.76 | 1.85 | 2.22 |
-| ring, `dtc` and `bbpd` runs | 4.36 | 4.89 | 5.70 |
-| 20 mismatch seeds of the DTC | 1.69 | 1.75 | 2.20 |
-| five model runs (186 µs of loop time) | 9.30 | 8.58 | 9.27 |
-| monitor's transistor ring runs | 0.13 | 0.10 | 0.26 |
-| total (CPU minutes) | 17.3 | 17.2 | 19.7 |
+| noise budget sources (`measure_sources`) | 2.86 | 1.85 | 2.22 |
+| ring, `dtc` and `bbpd` runs | 6.09 | 4.89 | 5.70 |
+| 20 mismatch seeds of the DTC | 2.32 | 1.75 | 2.20 |
+| five model runs (186 µs of loop time) | 10.06 | 8.58 | 9.27 |
+| monitor's transistor ring runs | 0.17 | 0.10 | 0.26 |
+| total (CPU minutes) | 21.5 | 17.2 | 19.7 |
 
-The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 2 to 5 CPU minutes, and stays inside the 25-minute limit. The block runs take 9 to 10 of those minutes, the short `bbpd` rerun alone about 2.5. With two workers a corner takes 11 to 14 minutes of wall time.
+The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 2 to 7 CPU minutes, and stays inside the 25-minute limit. The block runs take 8 to 11 of those minutes. The tt run was made while other benches loaded the machine, and the same work took 17.3 CPU minutes in an earlier run on a quieter machine. With two workers a corner takes 11 to 14 minutes of wall time.
 
 ## 6. Noise-free runs for the transistor loop
 
