@@ -42,7 +42,7 @@ BETA_PER_ALPHA = 2 * math.pi * (0.75e6) / F_REF
 TEST_GEAR = 4
 MU = 16
 HOLD_CYCLES = 32
-RUN_CYCLES = 72
+RUN_CYCLES = 64
 SETTLE_PS = 8.0
 
 # Start-up

@@ -390,21 +390,3 @@ def pattern_gain(codes, delays_s, period_s, residues, g_low, g_high, step=0.01):
     g = best[0]
     return g, float(spread(np.floor(g * (1 - residues) + 0.5)))
 
-
-# -----------------------------------------------------------------------------
-# Model against transistors
-# -----------------------------------------------------------------------------
-
-def step_difference_pct(errors_a_s, errors_b_s, step_s, cycles):
-    """Rms difference of two error trajectories over their first cycles, as a share of the step.
-
-    Both records start at the same reference cycle, the first after the step is applied.
-    """
-    a = _finite(errors_a_s, "first trajectory")
-    b = _finite(errors_b_s, "second trajectory")
-    if not step_s > 0:
-        raise MeasureError("the step must be positive")
-    if cycles < 2 or len(a) < cycles or len(b) < cycles:
-        raise MeasureError(f"trajectories of {len(a)} and {len(b)} cycles, {cycles} needed")
-    difference = a[:cycles] - b[:cycles]
-    return float(np.sqrt(np.mean(difference ** 2))) / step_s * 100

@@ -25,7 +25,7 @@ def main(folder, output, title="Transistor loop, 6.4 GHz, 20 ps phase step"):
     folder = Path(folder)
     record = read_table(folder / "lock_record.csv")
     trace = read_table(folder / "pll_trace.csv")
-    for name in ("cycle", "fb", "gear"):
+    for name in ("cycle", "fb"):
         if name not in trace:
             raise SystemExit(f"plot_lock: pll_trace.csv has no column {name}")
 
@@ -45,13 +45,9 @@ def main(folder, output, title="Transistor loop, 6.4 GHz, 20 ps phase step"):
     top.set_title(title, fontsize=10)
     top.legend(fontsize=8, loc="upper right")
 
-    bottom.step(trace["cycle"][in_run] - first, trace["fb"][in_run], where="post", lw=0.8, label="fb")
+    bottom.step(trace["cycle"][in_run] - first, trace["fb"][in_run], where="post", lw=0.8)
     bottom.set_ylabel("fine code fb")
     bottom.set_xlabel("reference cycle from the loop start (hold window shaded)")
-    gear = bottom.twinx()
-    gear.step(trace["cycle"][in_run] - first, trace["gear"][in_run], where="post", lw=0.8,
-              color="tab:green")
-    gear.set_ylabel("gear shift", color="tab:green")
     figure.tight_layout()
     figure.savefig(output)
 

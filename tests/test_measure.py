@@ -472,25 +472,3 @@ def test_pattern_gain_bad_input_raises():
     with pytest.raises(MeasureError):
         measure.pattern_gain(codes, delays, T_OUT, [0.0, 1.2], 300, 360)
 
-
-# -----------------------------------------------------------------------------
-# Model against transistors
-# -----------------------------------------------------------------------------
-
-def test_step_difference_known_and_symmetric():
-    cycles = np.arange(40)
-    model = 20e-12 * np.exp(-cycles / 8)
-    transistors = model + 2e-12 * np.where(cycles % 2, 1, -1)
-    assert measure.step_difference_pct(transistors, model, 20e-12, 40) == pytest.approx(10.0)
-    assert measure.step_difference_pct(model, transistors, 20e-12, 40) == pytest.approx(10.0)
-    assert measure.step_difference_pct(model, model, 20e-12, 40) == pytest.approx(0.0)
-
-
-def test_step_difference_short_or_garbled_raises():
-    good = np.zeros(30)
-    with pytest.raises(MeasureError):
-        measure.step_difference_pct(good, good[:20], 20e-12, 30)
-    with pytest.raises(MeasureError):
-        measure.step_difference_pct(np.where(np.arange(30) == 4, np.nan, 0.0), good, 20e-12, 30)
-    with pytest.raises(MeasureError):
-        measure.step_difference_pct(good, good, 0.0, 30)
