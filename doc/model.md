@@ -89,28 +89,28 @@ A spur run whose calibration fails (the LMS reaches a code limit) has its spur r
 
 ## 5. Results
 
-The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks). The tt column comes from `make model CORNER=tt` with the logic whose gain calibration correlates a DTC dither with `bb`. The ss and ff columns come from the earlier logic, whose gain trim used the spread of Σbb, because the later logic arrived after those runs.
+The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks). The tt column comes from `make model CORNER=tt` with the logic whose gain calibration correlates a DTC dither with `bb`. The tt and ss columns come from that logic. The ff column comes from the earlier logic, whose gain trim used the spread of Σbb, because the later logic arrived after that run and ff was not run again.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `lock_high_us` | 13.31 | 17.29 | 14.06 | ≤ 20 |
+| `lock_high_us` | 13.31 | 17.57 | 14.06 | ≤ 20 |
 | `lock_low_us` | 13.27 | 14.12 | 14.76 | ≤ 20 |
-| `bw_mhz` | 3.13 | 1.84 | 4.40 | 2 to 10 |
-| `peaking_db` | 0.60 | 0.00 | 0.66 | ≤ 3 |
-| `tone_check_db` | 0.72 | 0.84 | −0.10 | |
-| `spur_dbc` | −52.66 | −48.59 | −51.28 | ≤ −32 (stretch −40) |
+| `bw_mhz` | 3.13 | 3.59 | 4.40 | 2 to 10 |
+| `peaking_db` | 0.60 | 0.20 | 0.66 | ≤ 3 |
+| `tone_check_db` | 0.72 | −2.75 | −0.10 | |
+| `spur_dbc` | −52.66 | −42.35 | −51.28 | ≤ −32 (stretch −40) |
 | `monitor_err_pct` | 2.58 | 3.35 | 2.08 | ≤ 10 |
-| `rj_ps` | 1.44 | 3.14 | 0.92 | ≤ 5 (stretch 3.5) |
-| `alpha_lsb` | 1.094 | 0.969 | 0.750 | |
+| `rj_ps` | 1.44 | 2.04 | 0.92 | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 1.094 | 3.156 | 0.750 | |
 | `kdco_mhz` | 0.284 | 0.276 | 0.258 | |
-| `alpha_kdco_mhz` | 0.311 | 0.268 | 0.193 | |
-| `hold_err_ps` (noisy run) | 5.61 | 11.30 | 4.22 | |
-| `freq_err_ppm` | 0.04 | 0.11 | 0.03 | |
+| `alpha_kdco_mhz` | 0.311 | 0.872 | 0.193 | |
+| `hold_err_ps` (noisy run) | 5.61 | 11.40 | 4.22 | |
+| `freq_err_ppm` | 0.04 | 0.16 | 0.03 | |
 | worst DTC seed | 10 | 14 | 10 | |
-| `us_per_cpu_minute` | 18.5 | 21.6 | 20.0 | |
-| `cpu_minutes` | 21.5 | 17.2 | 19.7 | 15 (target), 25 |
+| `us_per_cpu_minute` | 18.5 | 16.8 | 20.0 | |
+| `cpu_minutes` | 21.5 | 23.8 | 19.7 | 15 (target), 25 |
 
-The ss bandwidth misses the specification's 2 MHz. The ring noise at ss doubles the detector error (4.85 ps rms against 2.28 ps at tt), and the logic's gain trim was still raising α, by one step of 1/16 every 8 µs, when the run ended (`fail-model-ss-bandwidth.md`).
+With the earlier logic the ss bandwidth missed the specification's 2 MHz (1.84 MHz, `fail-model-ss-bandwidth.md`). With the dither calibration it reads 3.59 MHz, but α rose from 0.875 to 3.156 LSB inside the bandwidth window, so the window saw a changing loop, and the tone check disagrees with the noise transfer by 2.75 dB. The budget with the final ss gain gives 5.90 MHz and 1.11 dB. The detector error at ss is 4.43 ps rms, about twice that at tt.
 
 At ff the budget, given the model's calibrated gain, puts f_3dB at 4.66 MHz and the peaking at 1.27 dB, against 4.40 MHz and 0.66 dB from the model's noisy run.
 
@@ -124,14 +124,14 @@ The CPU time of one corner is split as given in the next table.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| noise budget sources (`measure_sources`) | 2.86 | 1.85 | 2.22 |
-| ring, `dtc` and `bbpd` runs | 6.09 | 4.89 | 5.70 |
-| 20 mismatch seeds of the DTC | 2.32 | 1.75 | 2.20 |
-| five model runs (186 µs of loop time) | 10.06 | 8.58 | 9.27 |
-| monitor's transistor ring runs | 0.17 | 0.10 | 0.26 |
-| total (CPU minutes) | 21.5 | 17.2 | 19.7 |
+| noise budget sources (`measure_sources`) | 2.86 | 2.69 | 2.22 |
+| ring, `dtc` and `bbpd` runs | 6.09 | 7.25 | 5.70 |
+| 20 mismatch seeds of the DTC | 2.32 | 2.69 | 2.20 |
+| five model runs (186 µs of loop time) | 10.06 | 11.03 | 9.27 |
+| monitor's transistor ring runs | 0.17 | 0.17 | 0.26 |
+| total (CPU minutes) | 21.5 | 23.8 | 19.7 |
 
-The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 2 to 7 CPU minutes, and stays inside the 25-minute limit. The block runs take 8 to 11 of those minutes. The tt run was made while other benches loaded the machine, and the same work took 17.3 CPU minutes in an earlier run on a quieter machine. With two workers a corner takes 11 to 14 minutes of wall time.
+The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 5 to 9 CPU minutes, and stays inside the 25-minute limit, at ss by only 1.2 minutes. The block runs take 10 to 13 of those minutes. The tt and ss runs were made while other benches loaded the machine, and the same work took 17.3 (tt) and 17.2 (ss) CPU minutes in earlier runs on a quieter machine. With two workers a corner takes 11 to 14 minutes of wall time.
 
 ## 6. Noise-free runs for the transistor loop
 
@@ -140,5 +140,7 @@ The model runs take about four time points a DCO cycle, against 54 in the unfitt
 ## 7. Limits
 
 The bench runs one cold start at each end of the range. The review's wider cases were not run with the model: cold starts with the target 0.9 of a band step above a band and the count phase swept (R3), bandwidth with K_DCO ±40 % and the ring noise doubled (R4), and 100 µs after lock at the noisiest corner for false loss of lock (R17).
+
+The bandwidth window opens 256 cycles after tracking starts, and the logic's gain calibration may still move α inside it. The bench logs when it does. A window that waits for the calibration to settle would lengthen the `high` run by the calibration's own time.
 
 The divider's delay from the ring to `div` is a fixed 150 ps at every corner, so the model's phase at lock differs from the transistors' by the difference, which the loop takes up. A tie at the detector (both inputs low) decides low, which no bench has measured. Bands between the measured knots carry the bit-weight error of their neighbours, so the model's band search can settle one band from the transistor ring's choice.
