@@ -15,7 +15,7 @@ The ports are listed in the next table.
 
 ## 2. Benches
 
-The `dtc` deck drives a 250 MHz square with 100 ps edges through 200 Ω × kres into the real receiver, holds the code lines through 200 Ω × kres, and loads `ckdtc` with the real detector. Delay is taken from the vdd/2 crossing of `refin` to that of `ckdtc`. It runs 262 codes (0 to 6, then both ends of every 8-code block, which holds every carry of bits 3 to 9) and writes them to `dtc_table.csv`. A run of all 1024 codes with the detector load took 13 minutes at ff. Range is delay(1023) − delay(0), signed. INL is the largest deviation from a least-squares line over the codes from 0 to the first code 208 ps above code 0, and the LSB is that line's slope.
+The `dtc` deck drives a 250 MHz square with 100 ps edges through 200 Ω × kres into the real receiver, holds the code lines through 200 Ω × kres, and loads `ckdtc` with the real detector. Delay is taken from the vdd/2 crossing of `refin` to that of `ckdtc`. It runs 262 codes (0 to 6, then both ends of every 8-code block, which holds every carry of bits 3 to 9) and writes them to `dtc_table.csv`. A run of all 1024 codes with the detector load took 13 minutes at ff. Range is delay(1023) − delay(0), signed, so a delay that falls with code reads negative. `span_ps` is the largest distance of any delay from that of code 0. A table that spans less than 208 ps still gives its range and span, and the LSB and INL are left out with a note, so the range row judges it. INL is the largest deviation from a least-squares line over the codes from 0 to the first code 208 ps above code 0, and the LSB is that line's slope.
 
 The `dtc_mc` command draws a 15 mV sigma `delvtrand` for every DTC transistor from seeds 1 to 20, runs each seed over both ends of every carry up to 1.2 times the codes needed for 208 ps, and prints the worst INL. Each seed's table is kept as `dtc_mc_seed<N>.csv`. To keep a corner under 15 minutes the detector is replaced there by its clock-pin gates (4-fin NMOS and 4-fin PMOS), which moved delays by at most 0.12 ps against the real detector at ff.
 
@@ -37,3 +37,16 @@ The crossings of the specification's ranges were run once with the `dtc` deck, a
 | ff, 125 °C, 0.665 V | 340.3 | 0.43 | 72.1 | 0.059 |
 
 The mismatch run was not repeated at the crossings. Noise at full code and the doubled wire load were not run.
+
+## 4. Planted faults
+
+Two slips of the DTC are kept as patches in `signoff/faults/`, each applied with `patch -p1` to a copy of the project. The next table gives the `dtc` deck's range at ff with each patch, from `signoff sim signoff/fracpll.toml dtc --corner ff` in that copy, and without it.
+
+| Patch | Slip | Row | Range with the patch (ps) | Range without (ps) |
+|---|---|---|---|---|
+| `dtc_msb.patch` | MSB capacitor sized as bit 8's | `dtc_range` | 190.36, missed | 255.66, met |
+| `dtc_inverted.patch` | switches driven by the inverted code | `dtc_range` | −257.69, missed | 255.66, met |
+
+With the MSB patch the delay steps back from 182.7 ps at code 511 to 117.5 ps at code 512. The `dtc_inl` row cannot catch this slip. At tt and ss the 208 ps span ends below code 512 (near codes 441 and 240), so the INL fit never reaches the MSB. At ff the faulty table spans only 190.4 ps, so `dtc_mc` cannot form the INL and stops with an error (read from `benches/dtc_mc.py`, not run with the patch). The range row also costs about 3 minutes a corner, against up to 15 for `dtc_mc`.
+
+With the inverted code the code-0 delay is 310.3 ps and the INL over the span stays at 0.48 ps, so only the signed range and the loop see the slip. In the loop the LMS is expected to clamp, so the model's spur row is the main catch of this slip. That run belongs to the model bench and was not made here.
