@@ -19,8 +19,8 @@ some 120 cycles, and at ×1 alone the 20 ps step takes some 130 cycles.
 ## Fix
 The run holds a ×4 gear for all of its 64 cycles, with `alpha` and `beta` written at four times
 their calibrated values and no acquire gears. The step is taken in some 20 cycles, and the hold
-window then shows a bang-bang lock: `bb` of both signs, the error centred on s0 within half a
-picosecond. The bench prints `bb_ones_pct`, `hold_mean_ps` and `hold_ripple_ps` and fails when
+window then shows a bang-bang lock: `bb` of both signs, the error centred on s0 within 0.6 ps at tt,
+ss and ff. The bench prints `bb_ones_pct`, `hold_mean_ps` and `hold_ripple_ps` and fails when
 `bb` keeps one sign over the hold window.
 
 The DTC gain preset is now taken at the loop's own codes. It lies 0.5 % below the straight-line

@@ -27,7 +27,7 @@ steps are listed in the next table.
 | band search | core with static codes, fine code 512, 7 bisection steps | `cb` |
 | fine search | core at fine codes 384, 640 and the interpolated code | `fb` preset, K_DCO |
 | held run | core with the logic held, 6 recorded cycles | reference start for a 20 ps phase step, `fb` preset corrected by the held frequency |
-| loop run | core with the logic running, 72 recorded cycles | figures |
+| loop run | core with the logic running, 64 recorded cycles | figures |
 
 The DTC gain is taken at the loop's own codes. The phase with accumulator value a meets the
 code round(g·(1 − a)) and a divider edge a DCO periods early, so `g` is chosen to make
@@ -72,8 +72,8 @@ values are not written, because each write costs a reference cycle.
 The run holds a ×4 gear throughout: `alpha` and `beta` are written at four times their
 calibrated values. The logic's acquire gears last at least 64 cycles each, so a run through
 them to ×1 takes some 120 cycles and overruns the CPU budget, while at ×1 alone the 20 ps step
-takes some 130 cycles to slew in. At ×4 the step is taken in about 30 cycles, which leaves the
-last 32 of the 72 recorded cycles for the hold window.
+takes some 130 cycles to slew in. At ×4 the step is taken in about 20 cycles, which leaves the
+last 32 of the 64 recorded cycles for the hold window.
 
 ## 4. Figures
 
@@ -102,37 +102,47 @@ analog core alone.
 
 ## 5. Results
 
-Every figure below is from the schematic and names its run. The next table gives the figures of
-`signoff sim signoff/fracpll.toml loop --corner tt,ss,ff -j 3 --out build/loop/final`, made with
-72 recorded cycles (the hold window from cycle 40).
+Every figure below is from the schematic and names its run. The bench as committed records 64
+cycles (hold window from cycle 32). The next table gives the figures of
+`signoff sim signoff/fracpll.toml loop --corner tt,ss -j 2 --out build/loop/final64` (tt and ss)
+and, for ff, of `signoff sim signoff/fracpll.toml loop --corner tt,ss,ff -j 3 --out build/loop/final`,
+an earlier run of the same bench with 72 recorded cycles (hold window from cycle 40). The ff
+corner was not rerun with 64 cycles.
 
-| Figure | tt | ss | ff | Specification |
+| Figure | tt | ss | ff (72 cycles) | Specification |
 |---|---|---|---|---|
 | `step_ps` | 20.00 | 19.55 | 20.22 | |
-| `hold_err_ps` | 3.14 | 3.23 | 3.34 | ≤ 8 |
-| `hold_mean_ps` | 0.41 | −0.38 | 0.29 | |
-| `hold_ripple_ps` | 1.90 | 2.24 | 1.53 | |
-| `bb_ones_pct` | 62.5 | 68.8 | 62.5 | |
-| `bb_sign_errors` | 4 | 3 | 0 | |
-| `freq_err_ppm` (signed) | 6.90 (+) | 6.46 (−) | 4.93 (−) | ≤ 50 |
-| `power_mw` (analog core) | 0.649 | 0.459 | 0.971 | ≤ 32 at tt, with the logic |
+| `hold_err_ps` | 3.14 | 3.38 | 3.34 | ≤ 8 |
+| `hold_mean_ps` | 0.25 | −0.58 | 0.29 | |
+| `hold_ripple_ps` | 1.90 | 2.25 | 1.53 | |
+| `bb_ones_pct` | 65.6 | 68.8 | 62.5 | |
+| `bb_sign_errors` | 2 | 2 | 0 | |
+| `freq_err_ppm` (signed) | 2.78 (+) | 0.73 (+) | 4.93 (−) | ≤ 50 |
+| `power_mw` (analog core) | 0.650 | 0.459 | 0.971 | ≤ 32 at tt, with the logic |
 | `preset_err_ppm` | 70.0 | 16.2 | −0.1 | |
 | `settle_cycles` | 16 | 17 | 16 | |
-| `cpu_minutes` | 30.29 | 27.86 | 45.07 | 30 |
+| `cpu_minutes` | 40.87 | 38.08 | 45.07 | 30 |
 | zero skew s0 (ps) | 12.493 | 19.173 | 8.940 | |
 | `cb`, `fbi_preset`, `g_preset` | 93, 505.87, 331.29 | 118, 650.38, 180.30 | 43, 471.88, 623.76 | |
+
+The 72-cycle run gave at tt and ss the same step and settling, hold errors of 3.14 and 3.23 ps,
+mean errors of 0.41 and −0.38 ps, frequency errors of +6.90 and −6.46 ppm and 30.29 and 27.86
+CPU minutes. The CPU time of the same decks moved by a third between the two runs, with the
+machine shared by other runs, so the 30-minute budget was not shown to hold at any corner.
 
 The waveforms were read at every corner. After the step the error falls at about 0.8 ps a cycle
 with `bb` at 0, crosses s0 near cycle 22 and then stays within −3.4 to +4.0 ps, with `bb` taking both
 signs in every 5-cycle pattern. The lock transient at tt is shown below
-(`python3 benches/plot_lock.py build/loop/final/spec/loop/tt/loop doc/plots/lock_transient_tt.png`).
+(`python3 benches/plot_lock.py build/loop/final/spec/loop/tt/loop doc/plots/lock_transient_tt.png`, from
+the 72-cycle run). The ss and ff transients of the same run are in `doc/plots/lock_transient_ss.png`
+and `doc/plots/lock_transient_ff.png`.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
 The locked error carries a 5-cycle ripple of 1.5 to 2.2 ps. It is not the DTC gain, which the
 bench sets at the loop's own codes to leave 0.2 ps (tt), 0.1 ps (ss) and 0.05 ps (ff) of ripple,
 and only 0.5 ps per unit of the accumulator `a` of it is linear in `a` at tt. The decisions follow
-it, so `bb_ones_pct` reads 62 to 69 % while the mean error lies within 0.41 ps of s0. The few
+it, so `bb_ones_pct` reads 62 to 69 % while the mean error lies within 0.6 ps of s0. The few
 sign errors at tt and ss are cycles 0.5 to 0.9 ps above s0 that were decided as early, a sign
 that the detector's zero point moves by about a picosecond across the pattern.
 
@@ -141,11 +151,14 @@ that the detector's zero point moves by about a picosecond across the pattern.
 At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too small" when `divb`
 rises into a detector left undecided while both divider outputs were low
 (`doc/fail-loop-ff-timestep.md`). Every deck of the ff run therefore takes 78 steps a period
-(2.0 ps), and the ff run went through. The finer step raises the ff bench to 45 CPU minutes,
-over the 30 minutes a corner at which the specification's two-run split (model settling run and
-ten transistor cycles started in lock) must serve. The split is not built, so the ff figures
-above come from a run over that budget.
+(2.0 ps), and the ff run went through. The finer step costs about half as much CPU time again at
+ff. Every corner read over 30 CPU minutes in at least one run, and the specification's two-run
+split (model settling run and ten transistor cycles started in lock) is not built.
 
 The model comparison (`agreement` row, `step_err_pct`) is not printed by the bench. The model
 side (`noise_free_run` of `model/loop_runs.py`) needs its own corner fit, some 4.4 CPU minutes of
-block runs, and the tt bench already takes 28 to 30 minutes.
+block runs, on top of a bench that is already over its budget. `benches/loop_agreement.py` makes
+the comparison by hand for a finished run: it fits the model at the run's corner, sets the
+model's own 20 ps step with held model runs, runs the noise-free model from the run's register
+image and prints `step_err_pct`, the rms difference of the two error trajectories over the cycles
+before the hold window, as a share of the 20 ps step.
