@@ -41,6 +41,7 @@ class Run:
     """One corner's run folder with the header and cell netlist from signoff."""
 
     integration = "method=trap"
+    steps_per_period = STEPS_PER_PERIOD
 
     def __init__(self, root, header, netlist, folder, corner, vdd):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
@@ -186,7 +187,7 @@ wrdata wave.txt v(ckout)
         The runs take the loop's own time step: the ring's simulated frequency moves by some
         700 ppm between 2 ps and 3.1 ps steps, far more than the loop can pull in.
         """
-        tstep = 1 / (STEPS_PER_PERIOD * f_target)
+        tstep = 1 / (self.steps_per_period * f_target)
 
         def at_mid(band):
             return self.open_loop_frequency(band, 512, f"band{band}", tstep, BAND_NS)
