@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
 import loop  # noqa: E402
+import fit as fitting  # noqa: E402
 import loop_runs  # noqa: E402
 import pll_regs  # noqa: E402
 import spicerun  # noqa: E402
@@ -30,8 +31,10 @@ import spicerun  # noqa: E402
 F_REF = 250e6
 # The model places its ring edges to about a picosecond (doc/fail-model-edge-quantization.md),
 # so its step is set to within 2 ps.
-ALIGN_RUNS = 4
+ALIGN_RUNS = 5
 ALIGN_PS = 2.0
+ALIGN_PPM = 15
+HELD_CYCLES = 8
 
 
 def read_fields(path):
@@ -84,19 +87,26 @@ def main(corner_folder):
 
     corner = loop_runs.fit_corner(run)
 
-    # The model's own start, set by held runs as the transistor bench sets its own
-    held = dict(fields, hold=1)
+    # The model's own start, set by held runs as the transistor bench sets its own: the
+    # step from the first held skew, and the integral preset from the drift of the held skews,
+    # because the fitted ring need not run at the transistor ring's frequency at these codes.
+    f_target = (loop.N_INT + loop.FRAC) * F_REF
+    cb, fb = fields["cb_preset"], fields["fbi_preset"]
+    kdco = (fitting.ring_frequency_model(corner.ring, cb, fb + 8) -
+            fitting.ring_frequency_model(corner.ring, cb, fb - 8)) / 16
     tref0 = loop_runs.FIRST_EDGE
     for attempt in range(ALIGN_RUNS):
-        errors = model_errors(corner, held, writes, tref0, 4, run.folder(f"held{attempt}"))
+        errors = model_errors(corner, dict(fields, hold=1), writes, tref0, HELD_CYCLES,
+                              run.folder(f"held{attempt}"))
+        drift = np.polyfit(np.arange(HELD_CYCLES), errors, 1)[0]
+        ppm = -drift * F_REF * 1e6
         error = errors[0] - loop.PHASE_STEP
         print(f"loop_agreement: held model run {attempt}: first error {errors[0] * 1e12:.2f} ps at "
-              f"tref0 {tref0 * 1e9:.4f} ns", flush=True)
-        if abs(error) < ALIGN_PS * 1e-12:
+              f"tref0 {tref0 * 1e9:.4f} ns, {ppm:.1f} ppm at fine preset {fields['fbi_preset']:.3f}", flush=True)
+        if abs(error) < ALIGN_PS * 1e-12 and abs(ppm) < ALIGN_PPM:
             break
-        # The model's run checker reads the end of the analysis to a picosecond, so the start
-        # is kept on whole picoseconds.
         tref0 = round((tref0 + error) * 1e12) * 1e-12
+        fields["fbi_preset"] -= ppm * 1e-6 * f_target / kdco
     else:
         raise SystemExit(f"loop_agreement: the model's step could not be set in {ALIGN_RUNS} runs")
 

@@ -158,7 +158,8 @@ split (model settling run and ten transistor cycles started in lock) is not buil
 The model comparison (`agreement` row, `step_err_pct`) is not printed by the bench. The model
 side (`noise_free_run` of `model/loop_runs.py`) needs its own corner fit, some 4.4 CPU minutes of
 block runs, on top of a bench that is already over its budget. `benches/loop_agreement.py` makes
-the comparison by hand for a finished run: it fits the model at the run's corner, sets the
-model's own 20 ps step with held model runs, runs the noise-free model from the run's register
-image and prints `step_err_pct`, the rms difference of the two error trajectories over the cycles
-before the hold window, as a share of the 20 ps step.
+the comparison by hand for a finished run: it fits the model at the run's corner, runs the
+noise-free model from the run's register image, sets the model's own 20 ps step and its own
+integral preset with held model runs (the fitted ring need not run at the transistor ring's
+frequency at the same codes), and prints `step_err_pct`, the rms difference of the two error
+trajectories over the cycles before the hold window, as a share of the 20 ps step.
