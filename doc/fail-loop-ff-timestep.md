@@ -31,7 +31,10 @@ In the bench. At ff every deck of the loop bench (DCO search, held run and loop 
 steps a DCO period (2.0 ps) in place of 50, so the search and the loop see the same ring. Damping
 the trapezoidal rule instead (`xmu` = 0.4) let the held run through but stopped a search run at
 band 63, and it raised the simulated ring frequency at fixed codes by 0.8 %, so it was dropped.
-tt and ss keep 50 steps a period. The finer step costs about half as much CPU time again at ff.
+tt and ss keep 50 steps a period. With 78 steps the ff bench ran its searches, held run and a
+72-cycle loop run through and locked (`signoff sim signoff/fracpll.toml loop --corner tt,ss,ff -j 3
+--out build/loop/final`, 3.34 ps hold error). The finer step costs about half as much CPU time
+again at ff, and that run took 45 CPU minutes.
 
 A circuit change that removes the cause (a `divb` taken as the complement of `div`, or keepers on
 the sense amplifier's internal nodes) is for the owners of `spice/` to decide.
