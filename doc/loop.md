@@ -163,3 +163,11 @@ noise-free model from the run's register image, sets the model's own 20 ps step 
 integral preset with held model runs (the fitted ring need not run at the transistor ring's
 frequency at the same codes), and prints `step_err_pct`, the rms difference of the two error
 trajectories over the cycles before the hold window, as a share of the 20 ps step.
+
+It was run once, at tt, against the 72-cycle run
+(`python3 benches/loop_agreement.py build/loop/final/spec/loop/tt`, 7.1 CPU minutes). The fitted
+ring ran 937 ppm slow at the loop's codes, so the model's integral preset came out 21 LSB higher
+(526.98 against 505.87), and its step was set to 18.9 ps. The two trajectories agree within about
+2 ps over the first 23 cycles, while the step is taken, but the model then keeps slewing past its
+zero point to −17 ps at cycle 40, where the transistor loop locks. `step_err_pct` reads 32.7 %
+against the specification's 20 %. The model's decision near its zero point has not been examined.
