@@ -52,7 +52,7 @@ The chain reads q inside the cycle only. The cells 0 to 2 read their bits while 
 
 The deck runs these cases and writes each one with `wrdata`:
 - words 0, 9, 10 and 15 at 6.4 GHz, with power taken from the word-9 run over about two cycles;
-- word 15 at 6.4, 7.0, 7.5, 8.0, 8.5, 9.0, 10 and 11 GHz;
+- word 15 at 6.4, 8, 10, 12, 14, 17, 20, 23, 26 and 30 GHz, with each set frequency listed in `divider_sweep.csv`;
 - a word toggling between 9 and 10 every 4 ns at 6.375 GHz (mean ratio 25.5), with the change placed 1.7 ns after a `div` rising edge by a first alignment run.
 
 `benches/divider_measure.py` reads the waveforms and counts the `ckd` rising edges between successive `div` rising edges. The figures it prints are given in the next table.
@@ -63,6 +63,7 @@ The deck runs these cases and writes each one with `wrdata`:
 | `divider.high_ps`, `divider.low_ps` | least `div` high time after, and low time before, a rising edge |
 | `divider.skew_ps` | `divb` falling minus `div` rising, mean |
 | `divider.fmax_ghz` | highest swept frequency below which every point divides by 31 |
+| `divider.sweep_top_ghz` | highest frequency of the sweep, so that an `fmax_ghz` equal to it reads as a lower bound |
 | `divider.seq_errors` | cycles of the toggling run whose modulus is not 16 plus the word at their starting edge |
 | `divider.seq_cycles` | cycles checked in the toggling run |
 | `divider.word_margin_ps` | least time between a word change and a `div` rising edge |
@@ -71,6 +72,8 @@ The deck runs these cases and writes each one with `wrdata`:
 | `divider.power_mw` | divider supply power at 6.4 GHz, word 9 (printed by the deck) |
 
 The power excludes the `ckd` clock pins of the first cell, which the output buffer charges.
+
+A sweep point passes only when `ckd` runs within 2 % of its set frequency and every whole cycle counts 31 edges. The stand-in buffer may stop following its source at the top of the sweep, and such a point then fails at its set frequency instead of being read at another one.
 
 ## 5. Results
 
@@ -83,6 +86,21 @@ The figures below come from the schematic, run with `signoff sim signoff/fracpll
 | ff | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −5.9 | 90.8 | 0 of 8 | 0.016 |
 | ff, 125 °C, 0.665 V | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −8.0 | 115.6 | 0 of 8 | 0.014 |
 
-At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. An fmax of 11.0 GHz is the top of the sweep, so the real limit is higher. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
+At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. These runs swept only to 11.0 GHz, the top of the sweep at that time, so their fmax is a lower bound. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
 
-The ss cold crossing and the doubled wire load were not run, and the bench was not run at 4.8 GHz, where the `div` phases are longest. Noise was not estimated.
+## 6. Top speed in the band search
+
+The band search visits bands above the final one, and a band above the divider's limit would read low and send the search the wrong way. The sweep to 30 GHz was run with `signoff sim signoff/fracpll.toml divider --corner C --at temp=-40,125 --out build/corners/r15_div_C` for ff and ss, and its limit is compared in the next table with the highest band frequency that the search can visit, taken from the DCO band tables at the same corner and temperature. The method is given in `crossings.md`, section 4.
+
+| Corner | T (°C) | fmax (GHz) | Highest visited band, fine 512 / 1023 (GHz) | DCO top (GHz) | 1.15 × DCO top (GHz) |
+|---|---|---|---|---|---|
+| ff | −40 | ≥ 30 (top of sweep) | 7.811 / 7.974 | 19.204 | 22.08 |
+| ff | 125 | 26 | 6.609 / 6.769 | 16.030 | 18.43 |
+| ss | −40 | 17 | 7.450 / 7.604 | 8.829 | 10.15 |
+| ss | 125 | 17 | 6.501 / 6.648 | 7.553 | 8.69 |
+| tt | −40 | not run | 7.292 / 7.447 | 13.179 | 15.16 |
+| tt | 125 | not run | 8.405 / 8.600 | 11.126 | 12.79 |
+
+Every corner run meets the budget of 1.15 times the top band, and its limit is at least twice the highest band that the search visits. The tt runs were not made. The other figures of these runs repeat those of section 5 (moduli 16, 25, 26 and 31, no sequence error in 8 cycles, word margin 1.71 ns).
+
+The doubled wire load was not run, and the bench was not run at 4.8 GHz, where the `div` phases are longest. Noise was not estimated.
