@@ -89,30 +89,30 @@ A spur run whose calibration fails (the LMS reaches a code limit) has its spur r
 
 ## 5. Results
 
-The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks). The tt column comes from `make model CORNER=tt` with the logic whose gain calibration correlates a DTC dither with `bb`. The tt and ss columns come from that logic. The ff column comes from the earlier logic, whose gain trim used the spread of Σbb, because the later logic arrived after that run and ff was not run again.
+The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks). The tt column comes from `make model CORNER=tt` with the logic whose gain calibration correlates a DTC dither with `bb`. Every column comes from that logic.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | `lock_high_us` | 13.31 | 17.57 | 14.06 | ≤ 20 |
 | `lock_low_us` | 13.27 | 14.12 | 14.76 | ≤ 20 |
-| `bw_mhz` | 3.13 | 3.59 | 4.40 | 2 to 10 |
-| `peaking_db` | 0.60 | 0.20 | 0.66 | ≤ 3 |
-| `tone_check_db` | 0.72 | −2.75 | −0.10 | |
-| `spur_dbc` | −52.66 | −42.35 | −51.28 | ≤ −32 (stretch −40) |
+| `bw_mhz` | 3.13 | 3.59 | 4.74 | 2 to 10 |
+| `peaking_db` | 0.60 | 0.20 | 0.72 | ≤ 3 |
+| `tone_check_db` | 0.72 | −2.75 | 0.33 | |
+| `spur_dbc` | −52.66 | −42.35 | −49.31 | ≤ −32 (stretch −40) |
 | `monitor_err_pct` | 2.58 | 3.35 | 2.08 | ≤ 10 |
-| `rj_ps` | 1.44 | 2.04 | 0.92 | ≤ 5 (stretch 3.5) |
-| `alpha_lsb` | 1.094 | 3.156 | 0.750 | |
+| `rj_ps` | 1.44 | 2.04 | 0.87 | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 1.094 | 3.156 | 0.813 | |
 | `kdco_mhz` | 0.284 | 0.276 | 0.258 | |
-| `alpha_kdco_mhz` | 0.311 | 0.872 | 0.193 | |
-| `hold_err_ps` (noisy run) | 5.61 | 11.40 | 4.22 | |
+| `alpha_kdco_mhz` | 0.311 | 0.872 | 0.209 | |
+| `hold_err_ps` (noisy run) | 5.61 | 11.40 | 3.45 | |
 | `freq_err_ppm` | 0.04 | 0.16 | 0.03 | |
 | worst DTC seed | 10 | 14 | 10 | |
-| `us_per_cpu_minute` | 18.5 | 16.8 | 20.0 | |
-| `cpu_minutes` | 21.5 | 23.8 | 19.7 | 15 (target), 25 |
+| `us_per_cpu_minute` | 18.5 | 16.8 | 16.6 | |
+| `cpu_minutes` | 21.5 | 23.8 | 26.2 | 15 (target), 25 |
 
 With the earlier logic the ss bandwidth missed the specification's 2 MHz (1.84 MHz, `fail-model-ss-bandwidth.md`). With the dither calibration it reads 3.59 MHz, but α rose from 0.875 to 3.156 LSB inside the bandwidth window, so the window saw a changing loop, and the tone check disagrees with the noise transfer by 2.75 dB. The budget with the final ss gain gives 5.90 MHz and 1.11 dB. The detector error at ss is 4.43 ps rms, about twice that at tt.
 
-At ff the budget, given the model's calibrated gain, puts f_3dB at 4.66 MHz and the peaking at 1.27 dB, against 4.40 MHz and 0.66 dB from the model's noisy run.
+At ff the budget, given the model's calibrated gain, puts f_3dB at 5.23 MHz and the peaking at 1.20 dB, against 4.74 MHz and 0.72 dB from the model's noisy run, and α fell from 0.969 to 0.813 LSB inside the window.
 
 At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps, and the detector error in the noisy run was 2.29 ps rms. The gain calibration moved α from 0.844 to 1.094 LSB inside the bandwidth window, so that window saw a loop still being calibrated, and the budget with the final gain gives 4.21 MHz and 1.41 dB against the model's 3.13 MHz and 0.60 dB. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
 
@@ -124,14 +124,14 @@ The CPU time of one corner is split as given in the next table.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| noise budget sources (`measure_sources`) | 2.86 | 2.69 | 2.22 |
-| ring, `dtc` and `bbpd` runs | 6.09 | 7.25 | 5.70 |
-| 20 mismatch seeds of the DTC | 2.32 | 2.69 | 2.20 |
-| five model runs (186 µs of loop time) | 10.06 | 11.03 | 9.27 |
-| monitor's transistor ring runs | 0.17 | 0.17 | 0.26 |
-| total (CPU minutes) | 21.5 | 23.8 | 19.7 |
+| noise budget sources (`measure_sources`) | 2.86 | 2.69 | 3.20 |
+| ring, `dtc` and `bbpd` runs | 6.09 | 7.25 | 9.38 |
+| 20 mismatch seeds of the DTC | 2.32 | 2.69 | 2.05 |
+| five model runs (186 µs of loop time) | 10.06 | 11.03 | 11.21 |
+| monitor's transistor ring runs | 0.17 | 0.17 | 0.37 |
+| total (CPU minutes) | 21.5 | 23.8 | 26.2 |
 
-The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 5 to 9 CPU minutes, and stays inside the 25-minute limit, at ss by only 1.2 minutes. The block runs take 10 to 13 of those minutes. The tt and ss runs were made while other benches loaded the machine, and the same work took 17.3 (tt) and 17.2 (ss) CPU minutes in earlier runs on a quieter machine. With two workers a corner takes 11 to 14 minutes of wall time.
+The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 6 to 11 CPU minutes. At ff it also exceeds the 25-minute limit (26.2 CPU minutes), and ss stays under it by 1.2 minutes. The block runs take 10 to 15 of those minutes. These runs were made while other benches loaded the machine, and the same work took 17.3 (tt), 17.2 (ss) and 19.7 (ff) CPU minutes in earlier runs on a quieter machine with the earlier logic. With two workers a corner takes 11 to 14 minutes of wall time.
 
 ## 6. Noise-free runs for the transistor loop
 
