@@ -30,7 +30,8 @@ cover it; those parts stand in ``signoff/pending``.
      - DTC code ``d = round(g·(1 − a))``, so the detector sees a constant skew of one DCO period.
        ``bb`` is high when the divider edge came first and the LMS sign follows from that.
      - Residue test of the logic bench (``tb/``): residue within one DTC LSB at every ``a`` at
-       fractions 0.6 and 1/64. The model spur row is not built yet.
+       fractions 0.6 and 1/64. Model spur at 20 + 1/64 and 25 + 1/64 with the worst mismatch
+       seed: −52.7, −42.3 and −49.3 dBc at tt, ss and ff (``model`` bench).
    * - R2
      - The DTC code and the LMS paired with the wrong accumulator sample. With a lag of two
        cycles the LMS drive is −0.20 at 19.2 (runs away) and zero at 25.6.
@@ -38,20 +39,25 @@ cover it; those parts stand in ``signoff/pending``.
      - ``p`` from the carry of ``a(k) + frac``, ``d`` from ``a(k)`` before the add, ``bb`` paired
        with the ``a`` that set its ``d`` (two ``ckr`` edges back).
      - Logic bench: LMS converges from +40 % and −40 % at 19.2, 25.6 and 25 + 1/64. The planted
-       one-cycle slip comes with the logic fault, not built yet.
+       one-cycle slip failed the bench of the first logic in a scratch copy and was not
+       repeated on the present logic. The planted fault ``lms-sign`` fails ``make logic``.
    * - R3
      - Band search leaves about a third of the 4.8 GHz targets with ``fb`` railed.
      - serious
      - Finer count in the last three steps, nearest-band compare, band hops, ``cal_fail``.
-     - Not built yet: the band search and its model cold starts.
+     - Logic bench: cold starts on the ``dco`` bench's band tables of tt, ss and ff, targets
+       0.9 of a band step above a band with the count phase swept, and a table that falls
+       short (``cal_fail`` at 6.64 µs, no lock). Model cold starts at 19.2 and 25.6 at every
+       corner. The wider model target sweep is not run.
    * - R4
      - Bandwidth misses the window at the high-gain corner, because the crossover was taken
        for the −3 dB bandwidth and ``σ_t`` depends on the bandwidth.
      - serious
      - Design to ``f_c`` = 3 MHz. The monitor measures ``K_DCO`` and sets α and β so that
        α·K_DCO = 0.25 MHz ± 25 %.
-     - Not built yet: monitor and model bandwidth runs. The transistor loop sets α from the
-       ``K_DCO`` that its own DCO search measures.
+     - Superseded by R11 and R18: the gain is now calibrated from a DTC dither correlated
+       with ``bb``. Model ``bw_mhz`` 3.13, 3.59 and 4.74 MHz with 0.60, 0.20 and 0.72 dB of
+       peaking at tt, ss and ff, with noise. The runs with ``K_DCO`` ±40 % are not made.
    * - R5
      - Lock flag and frequency figures cannot resolve 50 ppm from ``div`` counts or single
        periods, and a raw skew includes the detector's own offset.
@@ -59,7 +65,7 @@ cover it; those parts stand in ``signoff/pending``.
      - Frequency from interpolated ``ckout`` edges over whole pattern periods; hold error
        against the zero-decision skew of the ``bbpd`` bench.
      - ``tests/test_measure.py``: 30 ppm with the 25.6 pattern reads 30 ppm, a 20 ps static
-       offset reads zero. The lock flag is not built yet.
+       offset reads zero. Logic bench: a filter held 96 ppm off never raises lock.
    * - R6
      - 64 bands cannot cover the spread of process, supply, temperature and ``kcap``.
      - serious
@@ -71,22 +77,27 @@ cover it; those parts stand in ``signoff/pending``.
      - serious
      - Preset ``cb`` and ``fb`` from a transistor DCO search with the loop's loading, a 20 ps
        step, an acquisition gear, and a run sized to about 0.3 µs.
-     - ``loop`` bench prints ``cpu_minutes``, ``preset_err_ppm`` and ``settle_cycles``.
+     - ``loop`` bench prints ``cpu_minutes``, ``preset_err_ppm`` and ``settle_cycles``. It
+       takes 38 to 45 CPU minutes a corner, and the two-run split is not built
+       (``signoff/pending``).
    * - R8
      - Return from the monitor takes 24 to 44 µs and corrupts ``g``.
      - serious
      - The monitor freezes the LMS and the lock detector and returns through the acquire gears.
-     - Not built yet: monitor and its logic bench case.
+     - Logic bench: lock drops on the request, the loop relocks 5.6 µs after the monitor
+       returns and the mean of ``g`` moves by −0.012 %. Model ``monitor_err_pct`` 2.58, 3.35
+       and 2.08 % at tt, ss and ff.
    * - R9
      - The planted fault "DTC switches on the inverted code" need not fail the lock row.
      - minor
      - That fault targets ``spur`` and ``dtc_range`` (printed signed).
-     - Not built yet: the fault entry. ``dtc.range_ps`` is printed signed.
+     - Faults ``dtc-inverted-range`` (``dtc.range_ps`` −257.7 ps at ff) and
+       ``dtc-inverted-spur`` in ``signoff/fracpll.toml``.
    * - R10
      - The bang-bang entry of the noise budget was five times the detector model.
      - minor
      - Budget corrected to 0.4 ps.
-     - Not built yet: ``make budget``.
+     - ``make budget``: BB quantization 0.37, 0.76 and 0.21 ps at tt, ss and ff.
 
 2.2 Cases of the second review
 ==============================
@@ -109,8 +120,9 @@ stands, and the table gives the result.
      - serious
      - The monitor must run only on request, with lock deasserted until the loop has relocked;
        α is set before acquisition from two short counts at the ends of the fine bank.
-     - Not built yet: the rule is part of the monitor and sequencer entries in
-       ``signoff/pending``.
+     - Logic bench monitor case: lock is low from the request until the loop has relocked.
+       The monitor runs only on request, and α and β are set before acquisition from the
+       gain counts.
    * - C2
      - At integer ratios ``a`` stays at zero, so the LMS integrates the phase decisions and runs
        ``g`` to a limit, setting ``cal_fail`` on a healthy loop.
@@ -124,11 +136,129 @@ stands, and the table gives the result.
      - serious
      - The logic captures ``bb`` on the falling edge of ``ckr``, half a cycle after the
        retimer, which leaves 2 ns of margin both ways.
-     - RTL and logic bench. The flow's hold check on the ``bb`` path is not built yet.
+     - RTL and logic bench. The flow's hold check on the ``bb`` path is not built yet
+       (``signoff/pending``).
    * - C4
      - The spur row taken from the nominal DTC curve never sees mismatch INL, so a 1.5 ps
        seed can give −30.6 dBc while the model reports −44 dBc.
      - serious
      - ``dtc_mc`` saves every seed's code-to-delay table, and the spur row is to be judged
        with the table that gives the worst spur at the corner.
-     - ``dtc_mc`` saves the tables. The model spur run is not built yet.
+     - The ``model`` bench picks the worst of 20 seeds by the 1/64 component of each seed's
+       table over the codes that ratio visits (seeds 10, 14 and 10 at tt, ss and ff) and runs
+       the spur with it.
+
+2.3 Review of the first closed loop
+===================================
+
+The first closed loop was reviewed by reading its netlists, benches, sign-off report and lock
+waveforms, with a held-out estimate of the ring's phase noise and a phase-domain simulation of
+the loop. The table gives each finding and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - With K_PD = √(2/π)/σ_t the loop gain falls as the ring's noise rises. At ss with an
+       integer α of 1, σ_t is about 3.4 ps with 3.8 dB of peaking, and α = 2 gives 11 MHz.
+     - serious
+     - Ring kept as drawn, because the budget meets the stretch jitter row at every corner with
+       it. α in steps of 1/32 LSB and β in 2^-14 LSB through a first-order ΔΣ on the fine code.
+       The loop gain is calibrated in track (R18).
+     - ``make budget``: 1.41, 2.12 and 0.94 ps at the design point, 2.72 ps at ss with ten times
+       the flicker. Model ``rj_ps`` 1.44, 2.04 and 0.87 ps with the calibrated gain, bandwidth
+       and peaking in their rows at every corner (estimates, ``model`` bench).
+   * - R12
+     - The transistor lock was a slew: ``bb`` stayed at 1 over the hold window.
+     - serious
+     - The ``loop`` bench runs its hold window in a ×4 gear from a DTC gain taken at the loop's
+       own codes, prints ``bb_ones_pct``, ``hold_mean_ps`` and ``hold_ripple_ps``, and fails
+       when ``bb`` keeps one sign over the hold window.
+     - ``loop`` bench: ``bb`` 65.6, 68.8 and 62.5 % ones, mean −0.6 to 0.3 ps, ripple 1.5 to
+       2.3 ps at tt, ss and ff (``doc/loop.md``). The 2 ps ripple is not explained yet.
+   * - R13
+     - The transistor loop at ff stopped with "timestep too small".
+     - serious
+     - Cause: the detector is clocked while ``div`` and ``divb`` are both low, and its sense
+       amplifier floats undecided. The ff decks take 78 steps a DCO period. A complementary
+       ``divb`` or keepers would remove the cause and are not made.
+     - ``loop`` bench at ff: hold error 3.34 ps, 4.93 ppm (``doc/fail-loop-ff-timestep.md``).
+   * - R14
+     - The zero point came from exactly complementary detector inputs.
+     - serious
+     - ``bbpd`` bench drives the detector from a real last divider cell.
+     - Zero point moves by +3.18, +5.58 and +1.85 ps at tt, ss and ff (``doc/bbpd.md``).
+   * - R15
+     - The divider was shown only to 11 GHz.
+     - minor
+     - Divider sweep to 30 GHz.
+     - Limit 17 to 30 GHz at ss and ff at both temperature ends, at least twice the highest
+       band that the search visits (``doc/crossings.md``). tt is not run.
+
+2.4 Second reading of the plan against the design
+=================================================
+
+A second reading worked the lock sequence, the lock detector, the calibration and the CI
+budget with cycle models of the RTL. The table gives each finding and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The lock sequence overran 20 µs at ff and 4.8 GHz, because the sign-data LMS moves
+       ``g`` by about 0.13 codes a cycle from a preset up to 85 % off.
+     - serious
+     - LMS gears from μ = 1,024 down to 64, repeated while ``g`` moves. Every step of the
+       sequence is counted in the lock-sequence table of ``doc/pll_ctrl.md``.
+     - Logic bench cold starts with each corner's DTC LSB and the tt preset of ``g``.
+       Model ``lock_low_us`` 13.27, 14.12 and 14.76 µs and ``lock_high_us`` 13.31, 17.57 and
+       14.06 µs at tt, ss and ff.
+   * - R17
+     - Lock windows of 64 cycles flagged false loss of lock every 4 to 9 µs.
+     - serious
+     - Windows of 1,024 cycles with every quarter balanced, ``lock_sum`` 160 and
+       ``loss_sum`` 192 from the ss record, count slips as the fast path.
+     - Logic bench: 100 µs at ss with nominal noise and 6 dB more, no false loss of lock
+       (largest sum 100 in 375 windows).
+   * - R18
+     - K_DCO alone cannot set the bandwidth, because σ_t moves by several dB over the corners.
+     - serious
+     - The detector gain is measured from a ±1-code DTC dither correlated with ``bb``, and a
+       servo holds ρ·α·K_DCO·g at the target of f_c = 3.27 MHz (``doc/pll_ctrl.md``).
+     - Logic bench: f_3dB 3.35 to 4.53 MHz with ring noise 6 dB below, at and above nominal
+       and at the three corners' noise mixes. Model bandwidth at every corner (R4).
+   * - R19
+     - CI cost: the loop took 33 CPU minutes a corner and a noisy tone needs 400 µs.
+     - serious
+     - Model at about four time points a DCO cycle (20 µs of loop a CPU minute), the worst
+       DTC seed by its 1/64 component, bandwidth from the noisy run's own statistics.
+     - CI wall time in the closing note. The loop still takes 38 to 45 CPU minutes a corner
+       and the model 21 to 26, over the 30-minute and 15-minute targets.
+   * - R20
+     - Near an integer ratio the accumulator's mean is off ½ and the LMS would integrate the
+       integral path's drift.
+     - serious
+     - LMS frozen within 64/65,536 of an integer, balanced updates around each wrap below an
+       increment of 2,048/65,536.
+     - Logic bench drift cases at ``frac`` = 0, 1 and 16: ``g`` never leaves its preset and no
+       ``cal_fail``. At 16/65,536 the wrap step of a 10 % ``g`` error reads 22.5 ps against 20 ps,
+       a listed miss (``tb/logic_misses.txt``).
+
+Minor points of the same reading: frequency at lock is read over windows of 256 cycles or more
+in noisy runs, the top acquire gear is ×128 because the FLL can leave up to 25 MHz, the drift
+test expects the fine code to follow the drift within 6 LSB, the monitor case compares the mean
+of ``g`` over 1,024 cycles before and after, and the model's detector compares ``div`` with
+``divb`` so that both low decides as on transistors.
+
