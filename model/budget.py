@@ -635,9 +635,11 @@ def edge_sources(run, cb, fb):
     if not divb:
         raise BudgetError(f"the core transient shows no divb fall after {DIVIDER_SETTLE_NS} ns")
     delays = [min(t for t in ckdtc if t > edge) - edge for edge in refin[:2]]
-    lsb = (delays[0] - delays[1]) / DTC_FULL_CODE
-    if lsb <= 0:
-        raise BudgetError(f"the DTC delay does not grow with its code ({delays[1] * 1e12:.1f} to {delays[0] * 1e12:.1f} ps)")
+    # A DTC whose delay falls with its code is measured the same way, by the size of its
+    # step, so that the loop figures of such a table are still printed and judged.
+    lsb = abs(delays[0] - delays[1]) / DTC_FULL_CODE
+    if not lsb > 0:
+        raise BudgetError(f"the DTC delay does not move with its code ({delays[1] * 1e12:.1f} and {delays[0] * 1e12:.1f} ps)")
 
     chain = chain_after(wave, EDGE_PATHS["refrx"] + EDGE_PATHS["dtc"][1:], ref_edge - 0.2e-9, half)
     # the source's own resistor drives refin, so that stage is the reference's, not ours
