@@ -31,7 +31,7 @@ cover it; those parts stand in ``signoff/pending``.
        ``bb`` is high when the divider edge came first and the LMS sign follows from that.
      - Residue test of the logic bench (``tb/``): residue within one DTC LSB at every ``a`` at
        fractions 0.6 and 1/64. Model spur at 20 + 1/64 and 25 + 1/64 with the worst mismatch
-       seed: −52.7, −42.3 and −49.3 dBc at tt, ss and ff (``model`` bench).
+       seed: −49.1, −42.3 and −49.3 dBc at tt, ss and ff (``model`` bench in CI).
    * - R2
      - The DTC code and the LMS paired with the wrong accumulator sample. With a lag of two
        cycles the LMS drive is −0.20 at 19.2 (runs away) and zero at 25.6.
@@ -56,7 +56,7 @@ cover it; those parts stand in ``signoff/pending``.
      - Design to ``f_c`` = 3 MHz. The monitor measures ``K_DCO`` and sets α and β so that
        α·K_DCO = 0.25 MHz ± 25 %.
      - Superseded by R11 and R18: the gain is now calibrated from a DTC dither correlated
-       with ``bb``. Model ``bw_mhz`` 3.13, 3.59 and 4.74 MHz with 0.60, 0.20 and 0.72 dB of
+       with ``bb``. Model ``bw_mhz`` 3.50, 3.59 and 4.74 MHz with 0.67, 0.20 and 0.72 dB of
        peaking at tt, ss and ff, with noise. The runs with ``K_DCO`` ±40 % are not made.
    * - R5
      - Lock flag and frequency figures cannot resolve 50 ppm from ``div`` counts or single
@@ -78,7 +78,7 @@ cover it; those parts stand in ``signoff/pending``.
      - Preset ``cb`` and ``fb`` from a transistor DCO search with the loop's loading, a 20 ps
        step, an acquisition gear, and a run sized to about 0.3 µs.
      - ``loop`` bench prints ``cpu_minutes``, ``preset_err_ppm`` and ``settle_cycles``. It
-       takes 38 to 45 CPU minutes a corner, and the two-run split is not built
+       takes 40 to 57 CPU minutes a corner, and the two-run split is not built
        (``signoff/pending``).
    * - R8
      - Return from the monitor takes 24 to 44 µs and corrupts ``g``.
@@ -172,7 +172,7 @@ the loop. The table gives each finding and the run that covers it now.
        it. α in steps of 1/32 LSB and β in 2^-14 LSB through a first-order ΔΣ on the fine code.
        The loop gain is calibrated in track (R18).
      - ``make budget``: 1.41, 2.12 and 0.94 ps at the design point, 2.72 ps at ss with ten times
-       the flicker. Model ``rj_ps`` 1.44, 2.04 and 0.87 ps with the calibrated gain, bandwidth
+       the flicker. Model ``rj_ps`` 1.33, 2.04 and 0.87 ps with the calibrated gain, bandwidth
        and peaking in their rows at every corner (estimates, ``model`` bench).
    * - R12
      - The transistor lock was a slew: ``bb`` stayed at 1 over the hold window.
@@ -188,7 +188,7 @@ the loop. The table gives each finding and the run that covers it now.
      - Cause: the detector is clocked while ``div`` and ``divb`` are both low, and its sense
        amplifier floats undecided. The ff decks take 78 steps a DCO period. A complementary
        ``divb`` or keepers would remove the cause and are not made.
-     - ``loop`` bench at ff: hold error 3.34 ps, 4.93 ppm (``doc/fail-loop-ff-timestep.md``).
+     - ``loop`` bench at ff in CI: hold error 3.34 ps, 1.51 ppm (``doc/fail-loop-ff-timestep.md``).
    * - R14
      - The zero point came from exactly complementary detector inputs.
      - serious
@@ -223,7 +223,7 @@ budget with cycle models of the RTL. The table gives each finding and its cover.
      - LMS gears from μ = 1,024 down to 64, repeated while ``g`` moves. Every step of the
        sequence is counted in the lock-sequence table of ``doc/pll_ctrl.md``.
      - Logic bench cold starts with each corner's DTC LSB and the tt preset of ``g``.
-       Model ``lock_low_us`` 13.27, 14.12 and 14.76 µs and ``lock_high_us`` 13.31, 17.57 and
+       Model ``lock_low_us`` 13.26, 14.12 and 14.76 µs and ``lock_high_us`` 13.31, 17.57 and
        14.06 µs at tt, ss and ff.
    * - R17
      - Lock windows of 64 cycles flagged false loss of lock every 4 to 9 µs.
@@ -244,8 +244,8 @@ budget with cycle models of the RTL. The table gives each finding and its cover.
      - serious
      - Model at about four time points a DCO cycle (20 µs of loop a CPU minute), the worst
        DTC seed by its 1/64 component, bandwidth from the noisy run's own statistics.
-     - CI wall time in the closing note. The loop still takes 38 to 45 CPU minutes a corner
-       and the model 21 to 26, over the 30-minute and 15-minute targets.
+     - CI wall time in the closing note. The loop still takes 40 to 57 CPU minutes a corner
+       and the model 25 to 27, over the 30-minute and 15-minute targets.
    * - R20
      - Near an integer ratio the accumulator's mean is off ½ and the LMS would integrate the
        integral path's drift.

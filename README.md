@@ -46,27 +46,28 @@ gives the results.
 
 | Row | Limit | tt | ss | ff | Margin | Source and run |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | schematic, `signoff sim signoff/fracpll.toml dco --corner tt,ss,ff` |
+| DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | schematic, `dco` bench in CI |
 | DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | same |
 | DCO band overlap, worse end | ≥ 25 % | 52.0 | 34.8 | 68.8 | 9.8 points | same |
-| DTC range | ≥ 230 ps | RANGE_TT | RANGE_SS | RANGE_FF | RANGE_MARGIN | schematic, CI run of `dtc` |
-| DTC INL, worst of 20 seeds | ≤ 1.5 ps | INL_TT | INL_SS | INL_FF | INL_MARGIN | schematic, CI run of `dtc_mc` |
-| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.27 | 14.12 | 14.76 | 5.2 µs | model, `make model CORNER=C` |
+| DTC range | ≥ 230 ps | 480.2 | 877.5 | 255.7 | 25.7 ps (11 %) | schematic, `dtc` bench in CI |
+| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 (17 seeds) | 1.18 ps | schematic, `dtc_mc` bench in CI; at ff the run stopped at its time-out after 17 seeds |
+| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.26 | 14.12 | 14.76 | 5.2 µs | model, `model` bench in CI |
 | Lock at 6.4 GHz from reset | ≤ 20 µs | 13.31 | 17.57 | 14.06 | 2.4 µs | same |
-| Bandwidth at 6.4 GHz | 2 to 10 MHz | 3.13 | 3.59 | 4.74 | 1.1 MHz | same, measured while the gain calibration still moves α (`signoff/pending`) |
-| Peaking | ≤ 3 dB | 0.60 | 0.20 | 0.72 | 2.3 dB | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.44 | 2.04 | 0.87 | 3.0 ps | estimate, noise budget with the model's calibrated gain |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −52.7 | −42.3 | −49.3 | 10.3 dB | model |
+| Bandwidth at 6.4 GHz | 2 to 10 MHz | 3.50 | 3.59 | 4.74 | 1.5 MHz | same, measured while the gain calibration still moves α (`signoff/pending`) |
+| Peaking | ≤ 3 dB | 0.67 | 0.20 | 0.72 | 2.3 dB | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.33 | 2.04 | 0.87 | 3.0 ps | estimate, noise budget with the model's calibrated gain |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −49.1 | −42.3 | −49.3 | 10.3 dB | model |
 | Monitor step against the DCO bench | ≤ 10 % | 2.58 | 3.35 | 2.08 | 6.7 points | model with logic |
-| Transistor loop hold error, 6.4 GHz | ≤ 8 ps | 3.14 | 3.38 | 3.34 | 4.7 ps | schematic, `signoff sim signoff/fracpll.toml loop --corner C` |
-| Transistor loop frequency error | ≤ 50 ppm | 2.78 | 0.73 | 4.93 | 45 ppm | same |
+| Transistor loop hold error, 6.4 GHz | ≤ 8 ps | 3.14 | 3.38 | 3.34 | 4.7 ps | schematic, `loop` bench in CI |
+| Transistor loop frequency error | ≤ 50 ppm | 2.78 | 0.73 | 1.51 | 47 ppm | same |
 | Model against transistors, phase step | ≤ 20 % | 32.7 (by hand) | | | not met | `benches/loop_agreement.py`, pending |
-| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | schematic, loop bench, analog core only |
+| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | schematic, `loop` bench in CI, analog core only |
 | Logic bench | 0 failures | 1 listed miss of 54 checks | | | not met | `make logic` (pending) |
 | Logic reset | 0 unknown outputs | 0 | | | | `make logic` (Icarus) |
 
-The ff loop figures come from a run with 72 recorded cycles (`--out build/loop/final`), and tt
-and ss from the committed bench with 64. The noise budget (`make budget`) gives 1.41, 2.12 and
+The CI run named here is `bash .ci/run` in a fresh clone, whose `signoff run` ran every bench
+that a row needs. In it `bb` took both signs in the hold window at every corner (65.6, 68.8 and
+65.6 % ones at tt, ss and ff), and the loop bench took 43, 40 and 57 CPU minutes. The noise budget (`make budget`) gives 1.41, 2.12 and
 0.94 ps at the design point of each corner and 2.72 ps at ss with ten times the flicker
 (`doc/budget.md`). The loop's gain calibration, the lock sequence and the register map are in
 `doc/pll_ctrl.md`, the model in `doc/model.md`, the transistor loop in `doc/loop.md` and the
