@@ -29,11 +29,11 @@ done <<< "$failed"
 # Listed misses that no longer fail
 while IFS= read -r name; do
     [ -n "$name" ] || continue
-    if ! grep -Fq -- "PASS $name:" "$log" && ! grep -Fxq -- "$name" <<< "$failed"; then
-        echo "check_misses: listed miss not run: $name" >&2
-        status=1
-    elif grep -Fq -- "PASS $name:" "$log"; then
+    if grep -Fq -- "PASS $name:" "$log"; then
         echo "check_misses: listed miss now passes, remove it from $misses: $name" >&2
+        status=1
+    elif ! grep -Fxq -- "$name" <<< "$failed"; then
+        echo "check_misses: listed miss not run: $name" >&2
         status=1
     fi
 done <<< "$listed"
