@@ -140,6 +140,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=14
 wrdata wave.txt v(cyc) v(tdtc)
+* Divider events cost no time points, so the skew pairs with the divider's own edge
+eprint div > div_events.txt
 let end_ns = time[length(time) - 1] * 1e9
 echo "loop_model.end_ns = $&end_ns"
 .endc

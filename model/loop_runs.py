@@ -47,19 +47,20 @@ class Record:
     trace_times: np.ndarray
     noise: dict
     seconds: float
+    divider_rises: np.ndarray = None
 
 
 # -----------------------------------------------------------------------------
 # Parameters
 # -----------------------------------------------------------------------------
 
-def deck_params(corner, dtc, stop_s, tref0=FIRST_EDGE):
+def deck_params(corner, dtc, stop_s, tref0=FIRST_EDGE, reset=RESET):
     """Deck parameters from the corner's fit, with the DTC fit given."""
     ring = corner.ring
     knots = list(ring["corr_bands"]) + [ring["corr_bands"][-1]] * (fitting.MAX_KNOTS - len(ring["corr_bands"]))
     values_at = list(ring["corr_s"]) + [ring["corr_s"][-1]] * (fitting.MAX_KNOTS - len(ring["corr_s"]))
     values = {
-        "vdd": corner.vdd, "trst": RESET, "tref0": tref0, "tstop": stop_s,
+        "vdd": corner.vdd, "trst": reset, "tref0": tref0, "tstop": stop_s,
         **{f"ring_{key}": ring[key] for key in ("p0", "pb", "pb2", "pb3", "pf", "pbf")},
         **{f"ring_k{index}": value for index, value in enumerate(knots)},
         **{f"ring_c{index}": value for index, value in enumerate(values_at)},
@@ -71,10 +72,10 @@ def deck_params(corner, dtc, stop_s, tref0=FIRST_EDGE):
     return run_model.deck_parameters(run_model.NOMINAL, **values)
 
 
-def first_ckr_after_reset(tref0=FIRST_EDGE):
+def first_ckr_after_reset(tref0=FIRST_EDGE, reset=RESET):
     """Time of the ckr rising edge that the trace numbers cycle 0."""
     half = 0.5 / F_REF
-    count = math.floor((RESET - tref0 - half) * F_REF) + 1
+    count = math.floor((reset - tref0 - half) * F_REF) + 1
     return tref0 + half + count / F_REF
 
 
@@ -135,36 +136,38 @@ def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, sca
 # -----------------------------------------------------------------------------
 
 def run(folder, name, corner, registers, cycles, dtc=None, seed=None, tref0=FIRST_EDGE,
-        logic=None, scale=1.0, later=None, gap=0, tone=None):
+        logic=None, scale=1.0, later=None, gap=0, tone=None, reset=RESET):
     """One model run from reset; seed None runs it noise-free."""
     folder = Path(folder) / name
     logic = Path(logic) if logic else ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
     run_model.prepare(folder, logic)
-    stop = tref0 + (cycles + 1) / F_REF
-    params = deck_params(corner, dtc or corner.dtc, stop, tref0)
+    stop = run_model.stop_time(tref0 + (cycles + 1) / F_REF)
+    params = deck_params(corner, dtc or corner.dtc, stop, tref0, reset)
     noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale, tone=tone)
     run_model.write_registers(folder, registers, later, gap)
     wave, seconds = run_model.simulate(folder, name, params)
     trace = run_model.read_trace(folder / f"{name}.pll_trace.csv",
                                  ("cycle", "state", "a", "d", "cb", "fb", "g", "bb", "lock", "cal_fail",
                                   "alpha", "beta", "mon_step"))
-    ckdtc, skews = run_model.edge_record(wave, params)
+    rises = run_model.read_rises(folder / f"{name}.div_events.txt")
+    ckdtc, skews = run_model.edge_record(wave, params, rises)
     edges = run_model.ring_edges(wave["time"], wave["v(cyc)"])
-    trace_times = first_ckr_after_reset(tref0) + trace["cycle"] / F_REF
-    return Record(folder, name, params, wave, trace, ckdtc, skews, edges, trace_times, noise, seconds)
+    trace_times = first_ckr_after_reset(tref0, reset) + trace["cycle"] / F_REF
+    return Record(folder, name, params, wave, trace, ckdtc, skews, edges, trace_times, noise, seconds, rises)
 
 
-def noise_free_run(corner, registers, tref0, cycles, folder, logic=None):
-    """Noise-free model run from the given register fields and reference start.
+def noise_free_run(corner, registers, tref0, cycles, folder, logic=None, reset=RESET):
+    """Noise-free model run from the given register fields, reference start and reset release.
 
     Returns the reference edge times, the detector skews (transistor convention,
-    even at the corner's zero skew) and the logic's trace by column. This is the
-    model side of the transistor loop's agreement row.
+    even at the corner's zero skew, each paired with the divider's own edge) and
+    the logic's trace by column. This is the model side of the transistor loop's
+    agreement row.
     """
-    record = run(folder, "agreement", corner, registers, cycles, tref0=tref0, logic=logic)
+    record = run(folder, "agreement", corner, registers, cycles, tref0=tref0, logic=logic, reset=reset)
     return {"reference_edges": tref0 + np.arange(len(record.ckdtc)) / F_REF, "ckdtc": record.ckdtc,
             "skews": record.skews, "zero_skew": corner.zero_skew, "trace": record.trace,
-            "trace_times": record.trace_times}
+            "trace_times": record.trace_times, "divider_rises": record.divider_rises}
 
 
 # -----------------------------------------------------------------------------

@@ -29,6 +29,7 @@ F_REF = 250e6
 LAND = 0.01e-12
 ADC_DELAY = 1e-12
 DECISION_MARGIN = 30e-12
+EVENT_REACH = 0.5e-12
 NGSPICE_TIMEOUT_S = 3600
 MAX_WRITES = 256
 
@@ -77,6 +78,15 @@ def deck_parameters(base, **changes):
     if params["sample_delay"] <= 0:
         raise ModelError(f"zero skew {zero * 1e12:.2f} ps lies outside the detector's reach")
     return params
+
+
+def stop_time(stop_s):
+    """The stop time raised to six significant digits, as the deck's control block passes it on."""
+    rounded = float(f"{stop_s:.6g}")
+    if rounded < stop_s:
+        exponent = math.floor(math.log10(stop_s)) - 5
+        rounded = float(f"{rounded + 10.0 ** exponent:.6g}")
+    return rounded
 
 
 def write_params(folder, params):
@@ -157,7 +167,8 @@ def check_log(text, stop_s):
         end_s = float(ends[-1]) * 1e-9
     except ValueError:
         raise ModelError(f"unparsed end-of-analysis value {ends[-1]!r}") from None
-    if not end_s >= stop_s * (1 - 1e-9):
+    # The log prints six digits; the wave record is checked to the end exactly.
+    if not end_s >= stop_s * (1 - 1e-5):
         raise ModelError(f"the analysis stopped at {end_s * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
     return end_s
 
@@ -166,7 +177,7 @@ def simulate(folder, name, params):
     """One run of the deck in the folder; returns the waveform record and CPU seconds."""
     folder = Path(folder)
     write_params(folder, params)
-    for stale in ("wave.txt", "pll_trace.csv"):
+    for stale in ("wave.txt", "pll_trace.csv", "div_events.txt"):
         (folder / stale).unlink(missing_ok=True)
     log_path = folder / f"{name}.log"
     started = time.time()
@@ -186,7 +197,7 @@ def simulate(folder, name, params):
     if wave["time"][-1] < params["tstop"] * (1 - 1e-9):
         raise ModelError(f"wave.txt ends at {wave['time'][-1]:.4g} s; see {log_path}")
     # Kept under the run's name, so a later run in the folder cannot overwrite them
-    for keep in ("wave.txt", "pll_trace.csv"):
+    for keep in ("wave.txt", "pll_trace.csv", "div_events.txt"):
         if (folder / keep).exists():
             os.replace(folder / keep, folder / f"{name}.{keep}")
     return wave, time.time() - started
@@ -210,6 +221,38 @@ def read_wave(path):
     if data.shape[1] != len(header) or len(data) < 4 or not np.all(np.isfinite(data)):
         raise ModelError(f"{path} is empty, ragged or not finite")
     return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def read_rises(path, node="div"):
+    """Rising edge times of one digital node from its eprint listing."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Time or Step")
+    except StopIteration:
+        raise ModelError(f"{path} holds no event listing") from None
+    if start + 1 >= len(lines) or lines[start + 1].strip() != node:
+        raise ModelError(f"{path} lists no node {node}")
+    times, states = [], []
+    for number, line in enumerate(lines[start + 2:], start=start + 3):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("****"):
+            break
+        if len(words) != 2 or len(words[1]) != 2 or words[1][0] not in "01U":
+            raise ModelError(f"{path}:{number}: unparsed event line {line!r}")
+        try:
+            times.append(float(words[0]))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed event line {line!r}") from None
+        states.append(words[1][0])
+    if not times or np.any(np.diff(times) < 0):
+        raise ModelError(f"{path} holds no events of {node} in time order")
+    return np.array([times[index] for index in range(1, len(times))
+                     if states[index] == "1" and states[index - 1] != "1"])
 
 
 def read_trace(path, required=("cycle", "g", "bb")):
@@ -263,13 +306,16 @@ def reference_edges(tref0, t_end, f_ref=F_REF):
     return tref0 + np.arange(count) / f_ref
 
 
-def detector_record(times, delay_ps, ring_edge_times, tref0, div_delay, settle=1e-9, f_ref=F_REF):
+def detector_record(times, delay_ps, ring_edge_times, tref0, div_delay, settle=1e-9, f_ref=F_REF,
+                    divider_rises=None):
     """ckdtc edges and detector skews t(div) - t(ckdtc), even at the detector's zero skew.
 
     A ckdtc edge is the reference edge plus the DTC delay, read settle after
-    the edge, where code and noise are held. Its divider edge is taken as the
-    ring edge (plus the divider's delay) nearest to it, which is the divider's
-    own edge only while the skew is under half a ring period: near lock.
+    the edge, where code and noise are held. Given the divider's own rising
+    edges, each ckdtc edge is paired with the nearest of them and the skew is
+    taken from the ring edge that made it. Without them the nearest ring edge
+    (plus the divider's delay) stands in, which is the divider's own edge only
+    while the skew is under half a ring period.
     """
     times = np.asarray(times, dtype=float)
     ring = np.asarray(ring_edge_times, dtype=float)
@@ -280,16 +326,34 @@ def detector_record(times, delay_ps, ring_edge_times, tref0, div_delay, settle=1
         raise ModelError("the run holds no whole reference cycle")
     ckdtc = reference + 1e-12 * np.interp(reference + settle, times, delay_ps)
     divider = ring + div_delay
-    index = np.clip(np.searchsorted(divider, ckdtc), 1, len(divider) - 1)
-    nearer = np.where(np.abs(divider[index] - ckdtc) < np.abs(divider[index - 1] - ckdtc),
-                      divider[index], divider[index - 1])
-    return ckdtc, nearer - ckdtc
+    if divider_rises is None:
+        return ckdtc, nearest(divider, ckdtc) - ckdtc
+
+    rises = np.asarray(divider_rises, dtype=float)
+    if len(rises) < 1:
+        raise ModelError("the divider made no rising edge")
+    own = nearest(rises, ckdtc)
+    exact = nearest(divider, own)
+    if np.max(np.abs(exact - own)) > EVENT_REACH:
+        raise ModelError(f"a divider edge lies {np.max(np.abs(exact - own)) * 1e12:.2f} ps from every "
+                         f"ring edge plus the divider's delay")
+    return ckdtc, exact - ckdtc
 
 
-def edge_record(wave, params):
+def nearest(candidates, times):
+    """The candidate nearest each time; candidates rise."""
+    if len(candidates) == 1:
+        return np.full(len(times), candidates[0])
+    index = np.clip(np.searchsorted(candidates, times), 1, len(candidates) - 1)
+    return np.where(np.abs(candidates[index] - times) < np.abs(candidates[index - 1] - times),
+                    candidates[index], candidates[index - 1])
+
+
+def edge_record(wave, params, divider_rises=None):
     """ckdtc edges and detector skews of a run, from the ring's phase and the DTC delay."""
     ring = ring_edges(wave["time"], wave["v(cyc)"])
-    return detector_record(wave["time"], wave["v(tdtc)"], ring, params["tref0"], divider_delay(params))
+    return detector_record(wave["time"], wave["v(tdtc)"], ring, params["tref0"], divider_delay(params),
+                           divider_rises=divider_rises)
 
 
 # -----------------------------------------------------------------------------

@@ -151,3 +151,65 @@ def test_detector_skews_sign_and_size():
     edges, measured = run_model.detector_record(t, held, np.array(sorted(ring)), tref0, div_delay)
     np.testing.assert_allclose(edges[:cycles], ckdtc, atol=1e-16)
     np.testing.assert_allclose(measured[:cycles], skews, atol=1e-16)
+
+
+def test_detector_skews_follow_the_divider_edge_far_from_lock():
+    # The divider edge lies 1.25 ns after ckdtc, 8 ring periods away, where the nearest ring
+    # edge alone would read a skew under half a ring period.
+    tref0, div_delay, cycles = 2e-9, 150e-12, 6
+    reference = tref0 + T_REF * np.arange(cycles)
+    ckdtc = reference + 100e-12
+    ring = ckdtc[0] - div_delay + 0.3e-12 + T_OUT * np.arange(-20, 26 * cycles + 20)
+    own = ring[20 + 8 + 25 * np.arange(cycles)] + div_delay
+    t = np.arange(0, reference[-1] + 2 * T_REF, 0.5e-9)
+    held = np.full(len(t), 100.0)
+    _, nearest = run_model.detector_record(t, held, ring, tref0, div_delay)
+    _, measured = run_model.detector_record(t, held, ring, tref0, div_delay, divider_rises=own)
+    np.testing.assert_allclose(measured[:cycles], own - ckdtc, atol=1e-16)
+    assert measured[0] == pytest.approx(8 * T_OUT + 0.3e-12, abs=1e-16)
+    assert np.all(np.abs(nearest[:cycles]) < T_OUT / 2)
+    with pytest.raises(ModelError):
+        run_model.detector_record(t, held, ring, tref0, div_delay, divider_rises=own + 2e-12)
+
+
+EVENTS = """
+**** Results Data ****
+
+Time or Step
+div
+
+
+0.00000000000000e+00    0s
+2.02860013585478e-09    1s
+4.08681283139634e-09    0s
+7.74585762347025e-09    1s
+9.80407031901186e-09    0s
+
+
+**** Messages ****
+"""
+
+
+def test_divider_rises_from_an_event_listing(tmp_path):
+    path = tmp_path / "div_events.txt"
+    path.write_text(EVENTS)
+    np.testing.assert_allclose(run_model.read_rises(path), [2.02860013585478e-09, 7.74585762347025e-09],
+                               rtol=1e-15)
+
+
+@pytest.mark.parametrize("change", [("7.74585762347025e-09    1s", "7.7458576234702Oe-09    1s"),
+                                    ("div\n", "sense\n"), ("Time or Step", "Time"),
+                                    ("9.80407031901186e-09    0s", "9.80407031901186e-09    0s 1s")])
+def test_damaged_event_listing_fails(tmp_path, change):
+    path = tmp_path / "div_events.txt"
+    path.write_text(EVENTS.replace(*change))
+    with pytest.raises(ModelError):
+        run_model.read_rises(path)
+    with pytest.raises(ModelError):
+        run_model.read_rises(tmp_path / "missing.txt")
+
+
+def test_stop_time_is_raised_to_six_digits():
+    assert run_model.stop_time(1.20228329e-07) == 1.20229e-07
+    assert run_model.stop_time(4.6402e-05) == 4.6402e-05
+    assert run_model.stop_time(9.999999e-08) == 1e-07
