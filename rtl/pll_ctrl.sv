@@ -76,7 +76,13 @@ module pll_ctrl (
     logic [23:0] filter_load_value;
     logic        lms_run;
     logic        lms_load;
-    logic        lms_frozen;
+    logic        lms_track;
+    logic        near_integer;
+    logic        training;
+    logic        shift;
+    logic        shift_late;
+    logic        shift_live_late;
+    logic        headroom;
     logic        g_limit;
     logic        lock_run;
     logic        lock_lost;
@@ -197,6 +203,7 @@ module pll_ctrl (
         .gear              (gear),
         .lms_run           (lms_run),
         .lms_load          (lms_load),
+        .lms_track         (lms_track),
         .mu_now            (mu_now),
         .lock_run          (lock_run),
         .trim_run          (trim_run),
@@ -211,26 +218,39 @@ module pll_ctrl (
         .kdco_count        (kdco_count)
     );
 
+    // Near an integer the accumulator's period exceeds 1024 cycles, so the
+    // LMS trains on the modulator's shift alone and then holds g.
+    assign near_integer = frac < 16'd64 || frac > 16'd65472;
+
     pll_dsm dsm (
-        .ckr            (ckr),
-        .rst            (rst),
-        .run            (dsm_run),
-        .modulus_select (modulus_select),
-        .n_int          (n_int),
-        .frac           (frac),
-        .a              (a),
-        .a_late         (a_late),
-        .p              (p),
-        .carry          (carry)
+        .ckr             (ckr),
+        .rst             (rst),
+        .run             (dsm_run),
+        .modulus_select  (modulus_select),
+        .n_int           (n_int),
+        .frac            (frac),
+        .near_integer    (near_integer),
+        .shift_enable    (training),
+        .headroom        (headroom),
+        .a               (a),
+        .a_late          (a_late),
+        .p               (p),
+        .carry           (carry),
+        .shift           (shift),
+        .shift_late      (shift_late),
+        .shift_live_late (shift_live_late)
     );
 
     pll_dtc_code dtc_code (
-        .ckr (ckr),
-        .rst (rst),
-        .a   (a),
-        .g      (g),
-        .dither (dither),
-        .d      (d)
+        .ckr         (ckr),
+        .rst         (rst),
+        .a           (a),
+        .shift       (shift),
+        .g           (g),
+        .dither      (dither),
+        .dither_size (dither_size),
+        .d           (d),
+        .headroom    (headroom)
     );
 
     pll_filter filter (
@@ -249,23 +269,23 @@ module pll_ctrl (
         .fbi        (fbi)
     );
 
-    // The LMS is frozen while the accumulator's period exceeds 1024 cycles,
-    // because a - 1/2 then carries a bias that it would integrate.
-    assign lms_frozen = frac < 16'd64 || frac > 16'd65472;
-
     pll_lms lms (
-        .ckr      (ckr),
-        .rst      (rst),
-        .run      (lms_run),
-        .load     (lms_load),
-        .frozen   (lms_frozen),
-        .frac     (frac),
-        .bb       (bb_held),
-        .a_late   (a_late),
-        .mu       (mu_now),
-        .g_preset (g_preset),
-        .g        (g),
-        .g_limit  (g_limit)
+        .ckr             (ckr),
+        .rst             (rst),
+        .run             (lms_run),
+        .load            (lms_load),
+        .track           (lms_track),
+        .near_integer    (near_integer),
+        .frac            (frac),
+        .bb              (bb_held),
+        .a_late          (a_late),
+        .shift_late      (shift_late),
+        .shift_live_late (shift_live_late),
+        .mu              (mu_now),
+        .g_preset        (g_preset),
+        .g               (g),
+        .g_limit         (g_limit),
+        .training        (training)
     );
 
     pll_lock lock_detector (

@@ -7,14 +7,18 @@ module pll_lms (
     input  logic        rst,
     input  logic        run,
     input  logic        load,
-    input  logic        frozen,
+    input  logic        track,
+    input  logic        near_integer,
     input  logic [15:0] frac,
     input  logic        bb,
     input  logic [15:0] a_late,
+    input  logic        shift_late,
+    input  logic        shift_live_late,
     input  logic [10:0] mu,
     input  logic [17:0] g_preset,
     output logic [17:0] g,
-    output logic        g_limit
+    output logic        g_limit,
+    output logic        training
 );
 
     // Code limits of g, 64 and 1023 codes in 10.24
@@ -58,6 +62,22 @@ module pll_lms (
     assign span      = {2'b0, increment[11:0], 3'd0};
     assign near_wrap = {1'b0, a_late} < span || {1'b0, a_late} >= 17'h10000 - span;
 
+    // Near-integer training
+    // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a
+    // carries the integral path's drift, so the update is weighted by the
+    // seeded shift of the modulator alone, +1/2 and -1/2, whose mean is zero
+    // whatever bb does. Training ends in track after a block of 256 shifted
+    // cycles over which g moved by at most mu/16 codes, and g is then frozen.
+    logic [7:0]  block;
+    logic [17:0] g_block;
+    logic [17:0] g_moved;
+    logic        trained;
+    logic        update;
+
+    assign training = run && near_integer && !trained;
+    assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
+    assign update   = run && (near_integer ? training && shift_live_late : slow ? near_wrap : informed);
+
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
 
@@ -69,8 +89,9 @@ module pll_lms (
     logic signed [24:0] a_error;
 
     assign a_error = $signed({1'b0, a_late, 8'd0}) - $signed({1'b0, a_mean});
-    assign centred = !slow     ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
-                   : a_late[15] ? 17'sd32767 : -17'sd32768;
+    assign centred = near_integer ? (shift_late ? -17'sd32768 : 17'sd32767)
+                   : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
+                   : a_late[15]   ? 17'sd32767 : -17'sd32768;
     assign step    = $signed({1'b0, mu}) * centred;
     assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step)
                         : $signed({2'b00, g_reg}) - 36'(step);
@@ -93,15 +114,30 @@ module pll_lms (
             g_limit <= 1'b0;
             history <= 16'h5555;
             a_mean  <= 24'h800000;
+            block   <= '0;
+            g_block <= '0;
+            trained <= 1'b0;
         end else begin
             history <= {history[14:0], bb};
             a_mean  <= 24'($signed({1'b0, a_mean}) + (a_error >>> 8));
             if (load) begin
                 g_reg   <= {g_preset, 16'd0};
                 g_limit <= 1'b0;
-            end else if (run && !frozen && (slow ? near_wrap : informed)) begin
+                trained <= 1'b0;
+            end else if (update) begin
                 g_reg   <= g_next;
                 g_limit <= g_limit | railed;
+            end
+
+            if (!track) begin
+                block   <= '0;
+                g_block <= g;
+            end else if (update && near_integer) begin
+                block <= block + 8'd1;
+                if (block == 8'd255) begin
+                    g_block <= g;
+                    trained <= g_moved <= {3'd0, mu, 4'd0};
+                end
             end
         end
     end

@@ -46,6 +46,7 @@ module pll_sequencer (
     output logic [2:0]  gear,
     output logic        lms_run,
     output logic        lms_load,
+    output logic        lms_track,
     output logic [10:0] mu_now,
     output logic        lock_run,
     output logic        trim_run,
@@ -502,6 +503,7 @@ module pll_sequencer (
         gear              = gear_now;
         lms_run           = 1'b0;
         lms_load          = 1'b0;
+        lms_track         = 1'b0;
         mu_now            = mu_reg;
         lock_run          = 1'b0;
         trim_run          = 1'b0;
@@ -557,6 +559,7 @@ module pll_sequencer (
             TRACK: begin
                 filter_run = 1'b1;
                 lms_run    = 1'b1;
+                lms_track  = 1'b1;
                 lock_run   = 1'b1;
                 trim_run   = trim_enable;
             end

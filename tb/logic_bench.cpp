@@ -183,6 +183,7 @@ struct Cycle {
     double g;
     int    a_used;
     int    p;
+    bool   carry;
     int    cb;
     int    fb;
     int    state;
@@ -313,6 +314,7 @@ public:
 
             cycle.g        = dut_->g / 256.0;
             cycle.p        = dut_->p;
+            cycle.carry    = dut_->carry;
             cycle.cb       = dut_->cb;
             cycle.fb       = dut_->fb;
             cycle.state    = dut_->state;
@@ -712,15 +714,56 @@ void check_lms(const Setup& setup, int window) {
                   window, since.c_str()));
 }
 
+// A cycle whose divider program differs from n_int plus the carry carries a
+// step of the near-integer shift.
+bool shifted(const Setup& setup, const Cycle& cycle) {
+    return cycle.p != setup.n_int - 16 + (cycle.carry ? 1 : 0);
+}
+
+// Last cycle with a step of the shift, -1 for none
+int last_shift(const Setup& setup, const Result& result) {
+    for (int j = static_cast<int>(result.cycles.size()) - 1; j >= 0; j--)
+        if (shifted(setup, result.cycles[j]))
+            return j;
+    return -1;
+}
+
+// Cycle from which the shift is known to have stopped. A run of equal bits
+// of its 15-bit sequence, up to 15 long, moves p nowhere, and the LMS pairs
+// bb with the shift two edges back, so the stop is taken 20 cycles after the
+// last step.
+int shift_stopped(const Setup& setup, const Result& result) {
+    int last = last_shift(setup, result);
+    return last < 0 ? -1 : last + 20;
+}
+
+// First accumulator wrap after the modulator's start, -1 for none
+int first_wrap(const Setup& setup, const Result& result) {
+    bool usual = setup.frac >= 32768;
+    for (size_t j = 8; j < result.cycles.size(); j++)
+        if (result.cycles[j].carry != usual && result.cycles[j].state >= ACQUIRE)
+            return static_cast<int>(j);
+    return -1;
+}
+
+int g_moves(const Result& result, int from) {
+    int moves = 0;
+    for (size_t j = std::max(from, 1); j < result.cycles.size(); j++)
+        moves += result.cycles[j].g != result.cycles[j - 1].g;
+    return moves;
+}
+
 void check_integer(const Setup& setup, int settle) {
     Result result = Loop(setup).run();
 
-    int moved = 0;
-    for (const Cycle& cycle : result.cycles)
-        if (std::lround(cycle.g * 256.0) != result.g_preset)
-            moved++;
-    report(moved == 0 && !result.cycles.back().cal_fail, setup.name + " LMS frozen",
-           format("g left its preset %d times in %d cycles, cal_fail %d", moved, setup.cycles,
+    int    stopped = shift_stopped(setup, result);
+    int    moved   = g_moves(result, stopped);
+    double g_held  = result.cycles.back().g;
+    report(stopped > 0 && stopped < setup.cycles - 1024 && moved == 0 && !result.cycles.back().cal_fail,
+           setup.name + " LMS frozen",
+           format("shift stopped at cycle %d, g held at %.2f against %.2f (%.2f %%) from preset %.2f, "
+                  "moved %d times after, cal_fail %d", stopped, g_held, result.g_true,
+                  (g_held / result.g_true - 1.0) * 100, result.g_preset / 256.0, moved,
                   result.cycles.back().cal_fail));
 
     double skew = worst_skew(result, settle);
@@ -738,6 +781,30 @@ void check_integer(const Setup& setup, int settle) {
         tracked += (result.cycles[last + j].fb - result.cycles[settle + j].fb) / 256.0;
     report(std::fabs(tracked - expected) <= 6.0, setup.name + " drift tracked",
            format("fb moved %.1f LSB, drift needs %.1f", tracked, expected));
+}
+
+// g from its preset near an integer, within 2 % over the 256 cycles before
+// the first wrap, or before cycle 4096 where the run has none, with the shift
+// stopped before that window and g held after it
+void check_near(const Setup& setup) {
+    Result result = Loop(setup).run();
+
+    int wrap    = first_wrap(setup, result);
+    int end     = wrap < 0 ? 4096 : wrap;
+    int stopped = shift_stopped(setup, result);
+    int moved   = g_moves(result, stopped);
+
+    double worst = 0;
+    for (int j = end - 256; j < end; j++)
+        worst = std::max(worst, std::fabs(result.cycles[j].g / result.g_true - 1.0));
+    double skew = stopped < setup.cycles ? worst_skew(result, stopped) : INFINITY;
+    report(worst <= 0.02 && stopped > 0 && stopped <= end - 256 && moved == 0 && !result.cycles.back().cal_fail,
+           setup.name + " trained",
+           format("g from %.2f to %.2f against %.2f, worst error %.3f %% before cycle %d (%s), shift "
+                  "stopped at cycle %d, g moved %d times after, |skew| <= %.2f ps after, cal_fail %d",
+                  result.g_preset / 256.0, result.cycles.back().g, result.g_true, worst * 100, end,
+                  wrap < 0 ? "no wrap" : "first wrap", stopped, moved, skew * 1e12,
+                  result.cycles.back().cal_fail));
 }
 
 // -----------------------------------------------------------------------------
@@ -782,6 +849,26 @@ void check_cold(Setup setup) {
                   ppm, c[CYCLES_20US - 1].g, g_final, g_error * 100, settled * T_REF * 1e6,
                   track * T_REF * 1e6, locked * T_REF * 1e6, c.back().cb, c.back().alpha / 32.0,
                   fail));
+}
+
+// Away from an integer the modulator must never shift.
+void check_no_shift(Setup setup) {
+    setup.cycles = 9000;
+    Result result = Loop(setup).run();
+    auto looping = [](const Cycle& cycle) {
+        return cycle.state == ACQUIRE || cycle.state == LMS || cycle.state == TRACK;
+    };
+
+    // The first edge in acquire still loads p for the gain count's modulus.
+    int steps = 0, running = 0;
+    for (size_t j = 1; j < result.cycles.size(); j++)
+        if (looping(result.cycles[j]) && looping(result.cycles[j - 1])) {
+            running++;
+            steps += shifted(setup, result.cycles[j]);
+        }
+    report(steps == 0 && running > 4000, setup.name + " no shift",
+           format("%d of %d cycles in acquire, lms and track with p other than n_int plus the carry",
+                  steps, running));
 }
 
 void check_cal_fail(Setup setup) {
@@ -1022,6 +1109,17 @@ int main(int argc, char** argv) {
         setup.drift = 0.003;
         check_integer(setup, 1000);
     }
+    {
+        Setup setup = preset("N=24-16/65536 drift", 23, 65520, 1.1, 128, 20000);
+        setup.drift = 0.003;
+        check_integer(setup, 1000);
+    }
+
+    // Near-integer training from 10 % and 40 % either side
+    for (auto [n_int, frac, label] : {std::tuple{24, 0, "24+0"}, std::tuple{24, 1, "24+1/65536"},
+                                      std::tuple{24, 16, "24+16/65536"}, std::tuple{23, 65520, "24-16/65536"}})
+        for (double start : {0.9, 1.1, 0.6, 1.4})
+            check_near(preset(format("N=%s g%+.0f%%", label, (start - 1) * 100), n_int, frac, start, 128, 6000));
 
     // Cold starts at every corner
     for (const Corner& corner : {TT, SS, FF}) {
@@ -1047,6 +1145,29 @@ int main(int argc, char** argv) {
             setup.measured = true;
             check_cold(setup);
         }
+    }
+
+    // Cold starts near an integer
+    for (const Corner& corner : {TT, SS, FF}) {
+        Setup setup;
+        setup.name   = format("%s N=24+16/65536", corner.name.c_str());
+        setup.corner = corner;
+        setup.n_int  = 24;
+        setup.frac   = 16;
+        check_cold(setup);
+        setup.cycles = 9000;
+        setup.name += " wrap";
+        check_near(setup);
+    }
+
+    // No shift away from an integer
+    for (auto [n_int, frac, label] : {std::tuple{25, 39322, "25.6"}, std::tuple{25, 1024, "25+1/64"},
+                                      std::tuple{20, 1024, "20+1/64"}}) {
+        Setup setup;
+        setup.name  = format("tt N=%s", label);
+        setup.n_int = n_int;
+        setup.frac  = frac;
+        check_no_shift(setup);
     }
 
     // Target 0.9 of a band step above a band, count phase swept
