@@ -10,14 +10,14 @@ The module files are listed in the next table.
 
 | File | Module | Content |
 |---|---|---|
-| `rtl/pll_ctrl.sv` | `pll_ctrl` | top, `bb` capture, LMS freeze |
+| `rtl/pll_ctrl.sv` | `pll_ctrl` | top, `bb` capture, near-integer flag |
 | `rtl/pll_regs.sv` | `pll_regs` | register block and bus |
 | `rtl/pll_sequencer.sv` | `pll_sequencer` | start-up, band search, FLL, gain counts, gears, monitor, `cal_fail` |
 | `rtl/pll_div_counter.sv` | `pll_div_counter` | `div` edge counter, Gray crossing to `ckr` |
-| `rtl/pll_dsm.sv` | `pll_dsm` | accumulator `a`, carry, `p`, the `a` two edges back |
-| `rtl/pll_dtc_code.sv` | `pll_dtc_code` | `d = round(g·(1 − a))` plus dither, saturated to 1023 |
+| `rtl/pll_dsm.sv` | `pll_dsm` | accumulator `a`, carry, `p`, near-integer shift, `a` and the shift two edges back |
+| `rtl/pll_dtc_code.sv` | `pll_dtc_code` | `d = round(g·(1 − a + m))` plus dither, saturated to 1023, headroom for the shift |
 | `rtl/pll_filter.sv` | `pll_filter` | PI filter in 10.14 with gear shift and delta-sigma on the fine LSB |
-| `rtl/pll_lms.sv` | `pll_lms` | sign-data LMS of `g`, limit flag |
+| `rtl/pll_lms.sv` | `pll_lms` | sign-data LMS of `g`, near-integer training, limit flag |
 | `rtl/pll_lock.sv` | `pll_lock` | lock and loss of lock over 1024-cycle windows, count slips |
 | `rtl/pll_trim.sv` | `pll_trim` | dither sequence, correlation with `bb`, loop-gain servo of `alpha` and `beta` |
 
@@ -122,9 +122,9 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
 | lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves | 768 to 6144 | 3.1 to 24.6 µs |
-| track | 7 | LMS at `mu`, dither and calibration running | | |
+| track | 7 | LMS at `mu`, dither and calibration running, near an integer until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the calibration. The lock flag rose between 16.3 and 22.2 µs in the bench's cold starts. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. Near an integer (N = 24 + 16/65536) the cold starts reached track at 17.3, 18.8 and 21.4 µs at tt, ss and ff, with `g` within 0.2 % of its final value at 20 µs. At ff the LMS gears repeat there, because the DTC headroom holds the training back until `a` has risen (section 5). The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the calibration. The lock flag rose between 16.3 and 22.2 µs in the bench's cold starts. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. In lms and track, a lock window judged bad (section 5) sends the sequencer back to acquire at the top gear without touching `g`.
 
@@ -144,7 +144,20 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +½ and −½ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). The LMS is frozen while `frac` is within 64/65536 of an integer, because the accumulator's period then exceeds 1024 cycles and `a − ā` carries the integral path's drift. It is stopped in every state but lms and track.
+The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +½ and −½ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). The LMS is stopped in every state but lms and track.
+
+Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. The modulator then adds a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −½ for m = 1 and +½ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it.
+
+The shift runs in lms and track until `g` is trained. Training ends in track after a block of 256 shifted cycles over which `g` moved by at most `mu`/16 codes, and `g` is then held until the next preset load. The shift runs only where it fits, and where it does not, `g` keeps its preset. The rules are given in the next table.
+
+| Rule | Reason |
+|---|---|
+| n_int plus the usual carry (1 when `frac` is near 1) within 17 to 30 | the shift moves the modulus by one either way |
+| `d` with the shift, plus 2·`dither` and a margin of 2 to 3 codes for rounding and the step of `a`, at most 1023 | the DTC's range |
+| m dropped on the carry of a small `frac`, held on the missing carry of a `frac` near 1 | the modulus never moves by two in one cycle, and `d` stays in range after the wrap |
+| samples where m was forced or held are not used | their mean is not zero |
+
+While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. At ff above an integer, where `g` exceeds about 500 codes and `a` is near 0, the headroom rule holds the training back until `a` has risen, and in the bench's ff cold start at 24 + 16/65536 the shift stopped at cycle 5626 (22.5 µs), before the first wrap at 6822. Outside the near-integer window m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
 The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum` over the window and over each of its 256-cycle quarters, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and a window centred there can balance its sum and show enough sign changes, but its outer quarters each hold one sign, so the quarter test keeps `lock` low.
 
@@ -185,12 +198,12 @@ The pipeline for the rising edge k of `ckr`, with `a(k)` the accumulator before 
 | Signal | Value loaded at edge k | Acts on |
 |---|---|---|
 | `a` | `a(k+1) = (a(k) + frac) mod 1` | |
-| `p` | `n_int − 16 + carry(a(k) + frac)` | the division cycle from the next divider edge |
-| `d` | `round(g·(1 − a(k)))` + 2n·s(k), with s(k) the dither bit | reference edge k + 1 |
+| `p` | `n_int − 16 + carry(a(k) + frac) + m(k+1) − m(k)` | the division cycle from the next divider edge |
+| `d` | `round(g·(1 − a(k) + m(k)))` + 2n·s(k), with s(k) the dither bit | reference edge k + 1 |
 | `fb` | filter output above | the DCO from edge k |
-| `g` | LMS with `a(k−2)` | `d` from edge k + 1 |
+| `g` | LMS with `a(k−2)`, or near an integer with `m(k−2)` | `d` from edge k + 1 |
 
-The `bb` used at edge k is the decision of reference edge k − 1, taken on the falling edge before edge k. That edge met the DTC code loaded from `a(k−2)`, which is why the LMS pairs them.
+The `bb` used at edge k is the decision of reference edge k − 1, taken on the falling edge before edge k. That edge met the DTC code loaded from `a(k−2)` and `m(k−2)`, which is why the LMS pairs them.
 
 ## 6. Monitor
 
@@ -232,7 +245,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 4 CPU seconds, and the whole script in about 20 s with the two Verilator builds.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 6.4 CPU seconds, and the whole script in about 30 s with the two Verilator builds.
 
 The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
@@ -251,11 +264,14 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start, N = 25.6, `g` from +5 %, mu = 4, 60,000 cycles | residue within 1 LSB over the last 8192 cycles | 0.58 LSB |
 | same at N = 25 + 1/64 | same | 0.88 LSB |
 | N = 25.6 and 25 + 1/64 | mean `p` equals the fraction | within 3·10^-5 |
+| cold start, tt, N = 25.6, 25 + 1/64 and 20 + 1/64 | `p` equals n_int − 16 + carry in acquire, lms and track | 0 cycles off |
 | preset start, N = 19.2, 25.6, 25 + 1/64, `g` from ±40 %, mu = 128 | `g` within 2 % over the last 2000 of 12,000 cycles | 0.32 to 1.20 % |
-| preset start, N = 24 + 0, 1 and 16/65536, `g` +10 %, DCO drifting 0.3 % | `g` never leaves its preset, no `cal_fail` | 0 moves at each |
-| same | \|skew\| below 20 ps after 1000 cycles | 8.6 and 8.9 ps, 22.5 ps at 16/65536, miss |
+| preset start, N = 24 + 0, 1, 16 and −16/65536, `g` +10 %, DCO drifting 0.3 % | shift stopped before the last 1024 cycles, `g` held after it, no `cal_fail` | stopped at cycle 983, `g` −0.01 to −0.29 %, 0 moves |
+| same | \|skew\| below 20 ps after 1000 cycles | 8.4 to 9.1 ps |
 | same | `fb`, averaged over 256 cycles at each end, follows the drift within 6 LSB | −61.9 against −62.6 at each |
 | preset start, N = 25.6 and 25 + 1/64, calibration on, mu = 16, 40,000 cycles | mean `g` over the last 20,000 cycles within 0.2 % of the same run with `dither` 0, mean of 2bb − 1 within ±0.01 | −0.059 and +0.025 %, −0.0009 and −0.0008 |
+| preset start, N = 24 + 0, 1, 16 and −16/65536, `g` from ±10 % and ±40 %, mu = 128, 6000 cycles | `g` within 2 % over the 256 cycles before the first wrap (before cycle 4096 without one), shift stopped before them, `g` held after, no `cal_fail` | 16 of 16, within 0.01 to 0.80 %, stopped at 983 to 1559 |
+| cold start, tt, ss, ff, N = 24 + 16/65536 | as the cold starts below, and `g` as in the row above | 3 of 3, within 0.23 to 0.85 % of its true value, stopped at cycles 4612 to 5626 against a first wrap at 6822 to 7087 |
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
@@ -282,10 +298,10 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run reports 53 passed and 1 failed, so `failures` reads 1. The miss is the drift case at N = 24 + 16/65536 with `g` 10 % off. The LMS is frozen near an integer, so every wrap of the accumulator, once in 4096 cycles, puts 10 % of a DCO period (16.6 ps) on the detector, and with the noise the skew peaks at 22.5 ps against the 20 ps of the integer case (`doc/fail-logic-frozen-lms-wrap.md`).
+The run reports 82 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
-The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7 and 99 the bench gave 53 and 54 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, and at both seeds the 16/65536 case passed with 18.4 and 18.6 ps. The cases at N = 25 + 1/64 and 24 + 16/65536 are therefore close to their limits, and a pass or a miss there depends on the noise record. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
+The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
-The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1` to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic/fault/copy`, `bash tb/run_logic.sh` there reported `failures = 42`, against 1 for the clean tree.
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1 --batch --forward` (fuzz 2, offset 21 lines) to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic_near/fault/copy`, the bench built there with Verilator reported 71 failed, against 0 for the clean tree, the near-integer cases included.
 
 The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
