@@ -49,9 +49,9 @@ module pll_dsm (
     endfunction
 
     // Near-integer shift
-    // While frac is near an integer, a seeded shift of one DCO cycle is taken
-    // out of the divider count and put back by g codes on the DTC, so the
-    // edges meet as before and only a gain error shows at bb. The shift needs
+    // While frac is near an integer, a seeded shift of one DCO cycle is added
+    // to the divider count and matched by g codes on the DTC, so the edges
+    // meet as before and only a gain error shows at bb. The shift needs
     // a modulus one step either side of its usual value and DTC codes up to
     // g * (2 - a), so it runs only where both fit. On a wrap of a small frac
     // the shift is dropped with the carry, and on the missing carry of a frac
