@@ -157,7 +157,7 @@ The shift runs in lms and track until `g` is trained. Training ends in track aft
 | m dropped on the carry of a small `frac`, held on the missing carry of a `frac` near 1 | the modulus never moves by two in one cycle, and `d` stays in range after the wrap |
 | samples where m was forced or held are not used | their mean is not zero |
 
-While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. At ff above an integer, where `g` exceeds about 500 codes and `a` is near 0, the headroom rule holds the training back until `a` has risen, and in the bench's ff cold start at 24 + 16/65536 the shift stopped at cycle 5626 (22.5 µs), before the first wrap at 6822. Outside the near-integer window m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
+While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. The headroom rule lets the shift run only while `a` ≥ 2 − 1020/g. `a` rises toward the wrap for a small `frac` and falls from it for a `frac` near 1, so either way the shift has at most 1020/g − 1 of the accumulator's period before the first wrap. At ff above an integer, where `g` exceeds about 500 codes and `a` starts near 0, the training waits until `a` has risen, and in the bench's ff cold start at 24 + 16/65536 the shift stopped at cycle 5626 (22.5 µs), before the first wrap at 6822. Where `g` exceeds about 680 codes (ff below about 5.9 GHz) the window can be too short for the LMS. In scratch runs of the bench's preset start at ff and N = 19 + 16/65536 (`g` 842 codes, preset 10 % high, mu = 128), `g` was still 6.0 % off at the first wrap, and with the DCO drifting 0.3 % the skew after cycle 1000 reached 23.1 ps. The shift stopped at cycle 11,707 with `g` 0.08 % off. At an exact integer at ff the shift never has room, which does no harm, because `a` never moves. Outside the near-integer window m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
 The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum` over the window and over each of its 256-cycle quarters, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and a window centred there can balance its sum and show enough sign changes, but its outer quarters each hold one sign, so the quarter test keeps `lock` low.
 
