@@ -1115,6 +1115,15 @@ int main(int argc, char** argv) {
         check_integer(setup, 1000);
     }
 
+    // Near-integer ratios at the fast corner, low end of the range, where the
+    // DTC has the least room for the shift
+    for (int n_int : {20, 22}) {
+        Setup setup  = preset(format("ff N=%d+16/65536 drift", n_int), n_int, 16, 1.1, 128, 20000);
+        setup.corner = FF;
+        setup.drift  = 0.003;
+        check_integer(setup, 1000);
+    }
+
     // Near-integer training from 10 % and 40 % either side
     for (auto [n_int, frac, label] : {std::tuple{24, 0, "24+0"}, std::tuple{24, 1, "24+1/65536"},
                                       std::tuple{24, 16, "24+16/65536"}, std::tuple{23, 65520, "24-16/65536"}})

@@ -16,4 +16,4 @@ Near an integer the modulator now adds a seeded shift of one DCO cycle to the di
 
 `SIGNOFF_DIR=build/logic_near bash tb/run_logic.sh` (tt, the bench's seed) then read 8.4 ps at 24 + 16/65536, where it had read 22.5 ps, and 8.8, 9.1 and 8.9 ps at 24 + 0, 1/65536 and −16/65536. The shift stopped at cycle 983 with `g` 0.15 % low. From presets 10 % and 40 % off at 24 + 0, 1, 16 and −16/65536, `g` was within 0.80 % before the first wrap in all 16 cases. The bench reported 82 passed and 0 failed, and `tb/logic_misses.txt` lists no miss. With seeds 7, 99, 5 and 11 the drift cases near an integer read 9.1 to 12.2 ps.
 
-The shift needs a modulus one step either side of its usual value and DTC codes up to g·(2 − a), so at ratios within 64/65536 of 16, 31 or 32 it does not run, and `g` keeps its preset there as before. At ff, where `g` exceeds 500 codes, it runs only while `a` ≥ 2 − 1020/g. Below about 5.9 GHz at ff that window can close before the LMS has converged. In scratch runs of the preset start at ff and N = 19 + 16/65536 with `g` 10 % high, `g` was still 6.0 % off at the first wrap, and with the drift the skew reached 23.1 ps. These runs are not bench cases. The DTC's INL between the codes the shift uses and those of a wrap is not covered by the bench, whose DTC is linear.
+The shift needs a modulus one step either side of its usual value and DTC codes up to g·(2 − a), so at ratios within 64/65536 of 16, 31 or 32 it does not run, and `g` keeps its preset there as before. At ff, where `g` exceeds 500 codes, it runs only while `a` ≥ 2 − 1020/g. Below about 5.9 GHz at ff that window can close before the LMS has converged. In scratch runs of the preset start at ff and N = 19 + 16/65536 with `g` 10 % high, `g` was still 6.0 % off at the first wrap, and with the drift the skew reached 23.1 ps. N = 19 + 16/65536 (4.75 GHz) lies below the specification's range. Inside it, the bench runs the same drift case at ff and N = 20 and 22 + 16/65536 (`make logic`): the shift stopped at cycles 7367 and 6844 with `g` within 0.48 %, and the skew after cycle 1000 read 19.62 and 19.85 ps against 20 ps, so these cases pass with little margin. The DTC's INL between the codes the shift uses and those of a wrap is not covered by the bench, whose DTC is linear.
