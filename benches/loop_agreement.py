@@ -2,13 +2,14 @@
 # -----------------------------------------------------------------------------
 # loop_agreement.py  Noise-free model against the transistor loop records
 # -----------------------------------------------------------------------------
-"""Usage: loop_agreement.py CORNER_FOLDER
+"""Usage: loop_agreement.py CORNER_FOLDER [RUN_FOLDER]
 
 CORNER_FOLDER is one corner's folder of a finished loop bench run, holding header.spice,
 cells.spice and either the two records of the split run (transistor/ and settle/) or the
 record of a whole transistor run (loop/). The model is fitted at that corner, started from
 each record's registers with the record's own first error, and its detector error is
-compared with the record's.
+compared with the record's. The model's runs go to RUN_FOLDER, by default the corner
+folder's agreement folder.
 """
 
 import math
@@ -281,16 +282,18 @@ def compare(spice_run, corner, corner_folder, log=print):
     return result
 
 
-def main(corner_folder):
+def main(corner_folder, out=None):
     started = cpu_seconds()
     corner_folder = Path(corner_folder).resolve()
+    out = Path(out).resolve() if out else corner_folder / "agreement"
     header = corner_folder / "header.spice"
     vdd = float(re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M).group(1))
     name = corner_folder.name
-    run = spicerun.Run(ROOT, header, corner_folder / "cells.spice", corner_folder / "agreement", name, vdd)
+    run = spicerun.Run(ROOT, header, corner_folder / "cells.spice", out, name, vdd)
     import loop
     run.steps_per_period = loop.STEPS.get(name, run.steps_per_period)
     corner = loop_runs.fit_corner(run)
+    print(f"fit_cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
     if (corner_folder / "transistor").is_dir() or (corner_folder / "settle").is_dir():
         result = compare(run, corner, corner_folder)
@@ -306,9 +309,9 @@ def main(corner_folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
     try:
-        main(sys.argv[1])
+        main(*sys.argv[1:])
     except (AgreementError, run_model.ModelError, fitting.FitError, spicerun.SimulationError) as error:
         raise SystemExit(f"loop_agreement: {error}") from None

@@ -25,6 +25,10 @@ module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
     parameter real pf    = 0.02e-12;
     parameter real pbf   = 0.0;
 
+    // Fine shape: u (1 + q2 u / 1023 + q3 (u / 1023)^2) in switched fine units u
+    parameter real q2    = 0.0;
+    parameter real q3    = 0.0;
+
     // Band correction: values c at rising band knots k, the last knots repeated
     parameter real k0 = 0;
     parameter real k1 = 16;
@@ -38,6 +42,10 @@ module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
     parameter real k9 = 127;
     parameter real k10 = 127;
     parameter real k11 = 127;
+    parameter real k12 = 127;
+    parameter real k13 = 127;
+    parameter real k14 = 127;
+    parameter real k15 = 127;
     parameter real c0 = 0.0;
     parameter real c1 = 0.0;
     parameter real c2 = 0.0;
@@ -50,6 +58,10 @@ module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
     parameter real c9 = 0.0;
     parameter real c10 = 0.0;
     parameter real c11 = 0.0;
+    parameter real c12 = 0.0;
+    parameter real c13 = 0.0;
+    parameter real c14 = 0.0;
+    parameter real c15 = 0.0;
 
     // Output wave
     parameter real trise  = 15e-12  from (0:inf);
@@ -94,12 +106,21 @@ module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
             corr = c9 + (c10 - c9) * (band - k9) / max(k10 - k9, 1e-9);
         else if (band <= k11)
             corr = c10 + (c11 - c10) * (band - k10) / max(k11 - k10, 1e-9);
+        else if (band <= k12)
+            corr = c11 + (c12 - c11) * (band - k11) / max(k12 - k11, 1e-9);
+        else if (band <= k13)
+            corr = c12 + (c13 - c12) * (band - k12) / max(k13 - k12, 1e-9);
+        else if (band <= k14)
+            corr = c13 + (c14 - c13) * (band - k13) / max(k14 - k13, 1e-9);
+        else if (band <= k15)
+            corr = c14 + (c15 - c14) * (band - k14) / max(k15 - k14, 1e-9);
         else
-            corr = c11;
+            corr = c15;
 
         // Frequency, with the injected noise in ppm
         units_b = 127 - band;
         units_f = 1023 - fine;
+        units_f = units_f * (1 + q2 * units_f / 1023 + q3 * units_f * units_f / (1023.0 * 1023.0));
         scaled = units_b / 127;
         period = p0 + (pb + pb2 * scaled + pb3 * scaled * scaled) * units_b
                + (pf + pbf * units_b) * units_f + corr;

@@ -24,7 +24,9 @@ LOOP_STEPS = 50
 SETTLE_NS = 2.0
 MONITOR_CODES = (256, 768)
 MC_CODES = 12
-MAX_KNOTS = 12
+MAX_KNOTS = 16
+FINE_SHAPE_MIN = 4
+FINE_SHAPE_CODES = (0, 256, 384, 512, 640, 768, 1023)
 
 
 class FitError(RuntimeError):
@@ -100,8 +102,10 @@ def fit_ring(points):
     """Period surface over the switched band and fine units, with a band correction.
 
     points holds (cb, fb, frequency). The period is a cubic in the switched
-    band units (127 - cb) plus a fine term (1023 - fb units) whose slope
-    moves with the band. The mean residual of each measured band becomes a
+    band units (127 - cb) plus a fine term whose slope moves with the band.
+    The fine term is a cubic in the switched fine units (1023 - fb), shaped
+    by the band measured at four or more fine codes and scaled in every band
+    by that band's slope. The mean residual of each measured band becomes a
     piecewise-linear correction over the band code, which takes up the
     uneven weights of the band bits.
     """
@@ -110,23 +114,71 @@ def fit_ring(points):
         raise FitError("the ring fit needs six or more (cb, fb, frequency) points")
     if not np.all(np.isfinite(data)) or np.any(data[:, 2] <= 0):
         raise FitError("a ring point is not a finite positive frequency")
-    band_units = FULL_BAND - data[:, 0]
-    fine_units = FULL_FINE - data[:, 1]
-    period = 1 / data[:, 2]
-    design = ring_design(band_units, fine_units)
-    coefficients, *_ = np.linalg.lstsq(design, period, rcond=None)
-    if coefficients[4] <= 0:
-        raise FitError("the period falls with the fine code's switched units")
-
-    residual = period - design @ coefficients
     if not any(len(np.unique(data[data[:, 0] == band, 1])) > 1 for band in np.unique(data[:, 0])):
         raise FitError("the ring fit needs two fine codes in one band")
+    band_units = FULL_BAND - data[:, 0]
+    period = 1 / data[:, 2]
+    q2, q3 = fine_shape_terms(data)
+    shaped = fine_shape(FULL_FINE - data[:, 1], q2, q3)
+
+    # The fine slope comes from the changes inside each band alone, so that the band bits'
+    # uneven weights at fine code 512 cannot lean on it.
+    changes, slopes, fine_bands = [], [], 0
+    for band in np.unique(data[:, 0]):
+        rows = data[:, 0] == band
+        if len(np.unique(data[rows, 1])) > 1:
+            changes.append(period[rows] - np.mean(period[rows]))
+            shift = shaped[rows] - np.mean(shaped[rows])
+            slopes.append(np.column_stack([shift, band_units[rows] * shift]))
+            fine_bands += 1
+    slopes, changes = np.vstack(slopes), np.concatenate(changes)
+
+    # One band with fine codes gives the slope but not its change with the band.
+    if fine_bands > 1:
+        fine, *_ = np.linalg.lstsq(slopes, changes, rcond=None)
+    else:
+        fine = np.array([np.linalg.lstsq(slopes[:, :1], changes, rcond=None)[0][0], 0.0])
+    if fine[0] + fine[1] * np.min(band_units) <= 0 or fine[0] + fine[1] * np.max(band_units) <= 0:
+        raise FitError("the period falls with the fine code's switched units")
+
+    design = ring_design(band_units, shaped)
+    rest = period - design[:, 4:] @ fine
+    band, *_ = np.linalg.lstsq(design[:, :4], rest, rcond=None)
+    coefficients = np.concatenate([band, fine])
+    residual = period - design @ coefficients
     corr_bands = np.unique(data[:, 0])
     if len(corr_bands) < 2 or len(corr_bands) > MAX_KNOTS:
         raise FitError(f"the ring fit needs 2 to {MAX_KNOTS} bands, not {len(corr_bands)}")
     corr = np.array([np.mean(residual[data[:, 0] == band]) for band in corr_bands])
     return {"p0": coefficients[0], "pb": coefficients[1], "pb2": coefficients[2], "pb3": coefficients[3],
-            "pf": coefficients[4], "pbf": coefficients[5], "corr_bands": corr_bands, "corr_s": corr}
+            "pf": coefficients[4], "pbf": coefficients[5], "q2": q2, "q3": q3,
+            "corr_bands": corr_bands, "corr_s": corr}
+
+
+def fine_shape_terms(data):
+    """Quadratic and cubic terms of the fine shape, from the band with the most fine codes.
+
+    The fine bank's step shrinks by some 40 % from one end of its range to the
+    other, so a period that is straight in the fine code puts the middle of a
+    band thousands of ppm off. Fewer than four fine codes in every band leave
+    the shape straight.
+    """
+    bands = np.unique(data[:, 0])
+    counts = [len(np.unique(data[data[:, 0] == band, 1])) for band in bands]
+    band = bands[int(np.argmax(counts))]
+    if max(counts) < FINE_SHAPE_MIN:
+        return 0.0, 0.0
+    rows = data[data[:, 0] == band]
+    cubic = np.polyfit((FULL_FINE - rows[:, 1]) / FULL_FINE, 1 / rows[:, 2], 3)
+    if cubic[2] <= 0:
+        raise FitError(f"the period falls with the fine code's switched units in band {band:.0f}")
+    return float(cubic[1] / cubic[2]), float(cubic[0] / cubic[2])
+
+
+def fine_shape(fine_units, q2, q3):
+    """Switched fine units bent by the fine shape: u (1 + q2 u / 1023 + q3 (u / 1023)^2)."""
+    scaled = np.asarray(fine_units, dtype=float) / FULL_FINE
+    return np.asarray(fine_units, dtype=float) * (1 + q2 * scaled + q3 * scaled ** 2)
 
 
 def ring_design(band_units, fine_units):
@@ -138,7 +190,8 @@ def ring_design(band_units, fine_units):
 
 
 def ring_period(fit, cb, fb):
-    terms = ring_design(FULL_BAND - np.asarray(cb), FULL_FINE - np.asarray(fb))
+    shaped = fine_shape(FULL_FINE - np.asarray(fb), fit.get("q2", 0.0), fit.get("q3", 0.0))
+    terms = ring_design(FULL_BAND - np.asarray(cb), shaped)
     base = terms @ np.array([fit[key] for key in ("p0", "pb", "pb2", "pb3", "pf", "pbf")])
     return base + np.interp(cb, fit["corr_bands"], fit["corr_s"])
 

@@ -34,11 +34,13 @@ Nref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 tn ckref ckr ckdtc tdtc vdd 0 refdtc
 Ndco cb0 cb1 cb2 cb3 cb4 cb5 cb6 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fn ring cyc vdd 0
 + ringdco
 .model ringdco dco_va p0={ring_p0} pb={ring_pb} pb2={ring_pb2} pb3={ring_pb3} pf={ring_pf}
-+ pbf={ring_pbf} trise={ring_rise} phase0={ring_phase0}
++ pbf={ring_pbf} q2={ring_q2} q3={ring_q3} trise={ring_rise} phase0={ring_phase0}
 + k0={ring_k0} k1={ring_k1} k2={ring_k2} k3={ring_k3} k4={ring_k4} k5={ring_k5}
 + k6={ring_k6} k7={ring_k7} k8={ring_k8} k9={ring_k9} k10={ring_k10} k11={ring_k11}
++ k12={ring_k12} k13={ring_k13} k14={ring_k14} k15={ring_k15}
 + c0={ring_c0} c1={ring_c1} c2={ring_c2} c3={ring_c3} c4={ring_c4} c5={ring_c5}
 + c6={ring_c6} c7={ring_c7} c8={ring_c8} c9={ring_c9} c10={ring_c10} c11={ring_c11}
++ c12={ring_c12} c13={ring_c13} c14={ring_c14} c15={ring_c15}
 
 * -----------------------------------------------------------------------------
 * Divider, a Vaucher chain of four 2/3 cells

@@ -54,6 +54,12 @@ class Record:
 # Parameters
 # -----------------------------------------------------------------------------
 
+# Parameters of dco_va that the fit sets, each given to the deck as ring_<name>
+RING_MODEL_NAMES = (("p0", "pb", "pb2", "pb3", "pf", "pbf", "q2", "q3")
+                    + tuple(f"k{index}" for index in range(fitting.MAX_KNOTS))
+                    + tuple(f"c{index}" for index in range(fitting.MAX_KNOTS)))
+
+
 def deck_params(corner, dtc, stop_s, tref0=FIRST_EDGE, reset=RESET):
     """Deck parameters from the corner's fit, with the DTC fit given."""
     ring = corner.ring
@@ -62,6 +68,7 @@ def deck_params(corner, dtc, stop_s, tref0=FIRST_EDGE, reset=RESET):
     values = {
         "vdd": corner.vdd, "trst": reset, "tref0": tref0, "tstop": stop_s,
         **{f"ring_{key}": ring[key] for key in ("p0", "pb", "pb2", "pb3", "pf", "pbf")},
+        "ring_q2": ring.get("q2", 0.0), "ring_q3": ring.get("q3", 0.0),
         **{f"ring_k{index}": value for index, value in enumerate(knots)},
         **{f"ring_c{index}": value for index, value in enumerate(values_at)},
         "dtc_t0": dtc["t0"], **{f"dtc_w{bit}": dtc["weights"][bit] for bit in range(10)},
@@ -174,24 +181,61 @@ def noise_free_run(corner, registers, tref0, cycles, folder, logic=None, reset=R
 # Corner fit
 # -----------------------------------------------------------------------------
 
-SWEEP_BANDS = (127, 112, 96, 80, 64, 48, 32, 16, 0)
-TARGETS = (6.4e9, 4.8e9)
+SWEEP_BANDS = (127, 112, 96, 80, 64, 48, 0)
+TARGETS = ((6.4e9, fitting.FINE_SHAPE_CODES), (4.8e9, (0, fitting.FULL_FINE)))
+BAND_REACH = 3
+
+
+def target_band(spice_run, target, points, log=print):
+    """Band at fine code 512 nearest the target, chosen as the transistor loop's search chooses it.
+
+    The bands on either side of the target are run at fine code 512, both of them kept
+    as points, so that the loop's band and its neighbour each carry their own correction.
+    """
+    known = {cb: frequency for cb, fb, frequency in points if fb == 512}
+
+    def at_mid(cb):
+        if cb not in known:
+            known[cb] = fitting.ring_frequency(spice_run, cb, 512, target)
+            points.append((cb, 512, known[cb]))
+            log(f"model: ring cb {cb:3d} fb  512 {known[cb] / 1e9:.4f} GHz")
+        return known[cb]
+
+    bands = np.array(sorted(known), dtype=float)
+    freqs = np.array([known[cb] for cb in sorted(known)])
+    order = np.argsort(freqs)
+    low = int(np.floor(np.interp(target, freqs[order], bands[order])))
+    low = min(max(low, 0), fitting.FULL_BAND - 1)
+    for _ in range(BAND_REACH):
+        if at_mid(low) > target and low > 0:
+            low -= 1
+        elif at_mid(low + 1) < target and low + 1 < fitting.FULL_BAND:
+            low += 1
+        else:
+            break
+    f_low, f_high = at_mid(low), at_mid(low + 1)
+    if not f_low <= target <= f_high:
+        raise fitting.FitError(f"bands {low} and {low + 1} do not straddle {target / 1e9:.3f} GHz")
+    return low if target - f_low <= f_high - target else low + 1
 
 
 def ring_points(spice_run, log=print):
-    """Transistor ring points: every 16th band at fine code 512, then the fine ends near each target."""
+    """Transistor ring points: the sweep bands at fine code 512, then the bands about each target.
+
+    At 6.4 GHz the loop's band is run at the fine codes that give the fine shape, at
+    4.8 GHz at the ends of its fine range.
+    """
     points, f_guess = [], 12e9
     for cb in SWEEP_BANDS:
         frequency = fitting.ring_frequency(spice_run, cb, 512, f_guess)
         points.append((cb, 512, frequency))
-        log(f"model: ring cb {cb:3d} fb 512 {frequency / 1e9:.4f} GHz")
+        log(f"model: ring cb {cb:3d} fb  512 {frequency / 1e9:.4f} GHz")
         f_guess = frequency * 0.8
-    bands = np.array([point[0] for point in points], dtype=float)
-    freqs = np.array([point[2] for point in points])
-    order = np.argsort(freqs)
-    for target in TARGETS:
-        cb = int(round(np.interp(target, freqs[order], bands[order])))
-        for fb in (0, fitting.FULL_FINE):
+    for target, codes in TARGETS:
+        cb = target_band(spice_run, target, points, log)
+        for fb in codes:
+            if any(point[:2] == (cb, fb) for point in points):
+                continue
             frequency = fitting.ring_frequency(spice_run, cb, fb, target)
             points.append((cb, fb, frequency))
             log(f"model: ring cb {cb:3d} fb {fb:4d} {frequency / 1e9:.4f} GHz")

@@ -30,12 +30,14 @@ LAND = 0.01e-12
 ADC_DELAY = 1e-12
 DECISION_MARGIN = 30e-12
 EVENT_REACH = 0.5e-12
+XSPICE_MIN_DELAY = 1e-12
+DIGITAL_DELAYS = ("ckd_delay", "cell_delay", "div_delay", "divb_delay", "sense_delay", "ctrl_delay", "gate_delay")
 NGSPICE_TIMEOUT_S = 3600
 MAX_WRITES = 256
 
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                   r"cannot open|failed to load|segmentation fault|mismatched xspice",
+                   r"cannot open|failed to load|segmentation fault|mismatched xspice|below limit",
                    re.I | re.M)
 END_MARK = re.compile(r"^loop_model\.end_ns = (\S+)\s*$", re.M)
 WAVE_VECTORS = ["v(cyc)", "v(tdtc)"]
@@ -54,10 +56,11 @@ NOMINAL = {
     "dtc_t0": 50e-12, **{f"dtc_w{bit}": 0.25e-12 * 2 ** bit for bit in range(10)},
     "dtc_bow2": 0.0, "dtc_bow3": 0.0,
     "ring_p0": 100e-12, "ring_pb": 1.0e-12, "ring_pb2": 0.0, "ring_pb3": 0.0, "ring_pf": 0.02e-12,
-    "ring_pbf": 0.0, **{f"ring_k{index}": min(16 * index, 127) for index in range(12)},
-    **{f"ring_c{index}": 0.0 for index in range(12)}, "ring_rise": 15e-12, "ring_phase0": 0.0,
+    "ring_pbf": 0.0, "ring_q2": 0.0, "ring_q3": 0.0,
+    **{f"ring_k{index}": min(16 * index, 127) for index in range(16)},
+    **{f"ring_c{index}": 0.0 for index in range(16)}, "ring_rise": 15e-12, "ring_phase0": 0.0,
     "ckd_delay": 10e-12, "cell_delay": 5e-12, "div_delay": 100e-12, "divb_delay": 92.5e-12,
-    "sense_delay": 30e-12, "ctrl_delay": 100e-12, "gate_delay": 0.1e-12,
+    "sense_delay": 30e-12, "ctrl_delay": 100e-12, "gate_delay": 1e-12,
     "zero_skew": 0.0, "tmax": 0.5e-9, "tstop": 100e-9,
 }
 
@@ -72,6 +75,12 @@ def deck_parameters(base, **changes):
     unknown = set(params) - set(NOMINAL) - {"data_delay", "sample_delay"}
     if unknown:
         raise ModelError(f"unknown deck parameters {sorted(unknown)}")
+
+    # XSPICE raises a digital delay under 1 ps to 1 ps with only a warning, which would
+    # move the detector's zero point away from the one placed here.
+    short = [name for name in DIGITAL_DELAYS if params[name] < XSPICE_MIN_DELAY]
+    if short:
+        raise ModelError(f"digital delays under 1 ps: {', '.join(short)}")
     zero = params["zero_skew"]
     params["data_delay"] = DECISION_MARGIN
     params["sample_delay"] = DECISION_MARGIN + zero - ADC_DELAY - LAND + params["gate_delay"]

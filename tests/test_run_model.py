@@ -213,3 +213,25 @@ def test_stop_time_is_raised_to_six_digits():
     assert run_model.stop_time(1.20228329e-07) == 1.20229e-07
     assert run_model.stop_time(4.6402e-05) == 4.6402e-05
     assert run_model.stop_time(9.999999e-08) == 1e-07
+
+
+@pytest.mark.parametrize("name", ["gate_delay", "cell_delay", "sense_delay"])
+def test_digital_delay_under_one_ps_fails(name):
+    # XSPICE would raise it to 1 ps and move the detector's zero point
+    with pytest.raises(ModelError):
+        run_model.deck_parameters(run_model.NOMINAL, **{name: 0.1e-12})
+
+
+def test_detector_zero_counts_the_compare_gate():
+    params = run_model.deck_parameters(run_model.NOMINAL, zero_skew=12e-12)
+    # data: div + gate + data delay; clock: ckdtc + land + adc + sample delay
+    data = params["gate_delay"] + params["data_delay"]
+    clock = run_model.LAND + run_model.ADC_DELAY + params["sample_delay"]
+    assert clock - data == pytest.approx(12e-12, abs=1e-18)
+    assert params["gate_delay"] == 1e-12
+
+
+def test_clamped_delay_warning_fails_the_log():
+    text = "Value 1e-13 below limit 1e-12 for parameter 'rise_delay' of model 'gate2'.\nloop_model.end_ns = 100\n"
+    with pytest.raises(ModelError):
+        run_model.check_log(text, 100e-9)
