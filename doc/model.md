@@ -15,7 +15,7 @@ The blocks of the deck are listed in the next table.
 | logic | `pll_ctrl` in Verilator, register image `pll_regs.mem` | register fields of each run |
 | noise | seeded held records through XSPICE `filesource` | the noise budget's sources |
 
-The ring integrates its frequency into a phase in cycles, writes that phase as the node `cyc` and drives `ring` with a steep function of it. Its period is a cubic in the switched band units (127 − cb) plus a fine term in the fine units (1023 − fb) whose slope moves with the band. A piecewise-linear correction over the band code, with a knot at every measured band, takes up the uneven weights of the band bits (`fail-model-ring-fit.md`). A seeded record adds a fractional frequency deviation in ppm through the pin `fn`.
+The ring integrates its frequency into a phase in cycles, writes that phase as the node `cyc` and drives `ring` with a steep function of it. Its period is a cubic in the switched band units (127 − cb) plus a fine term in the switched fine units u = 1023 − fb. The fine term is u·(1 + q2·u/1023 + q3·(u/1023)²) times a slope that moves with the band, because the fine step shrinks by some 40 % from one end of the fine range to the other (`fail-model-fine-shape.md`). A piecewise-linear correction over the band code, with a knot at every measured band (16 at most), takes up the uneven weights of the band bits (`fail-model-ring-fit.md`). A seeded record adds a fractional frequency deviation in ppm through the pin `fn`.
 
 The DTC delay is an offset, ten bit weights and a quadratic and cubic bow over the code, fitted by least squares. A seeded record adds a time in ps through the pin `tn`, and the module writes its present delay to the node `tdtc`. The fault of the specification (switches on the inverted code) gives negative weights, which the model runs without change.
 
@@ -27,17 +27,17 @@ Every delay of the XSPICE part is set explicitly, as given in the next table.
 |---|---|
 | ring crossing to `ckd` (adc bridge) | 10 |
 | each cell flop (clock delay plus output delay) | 10 |
-| each gate | 0.1 |
+| each gate | 1 (the least that XSPICE keeps, `fail-model-gate-delay.md`) |
 | last cell to `div` | 100 |
 | last cell to `divb` | 100 less the benched `divb` lead |
 | program word flops on `div` | 20 |
 | `ckdtc` and `ckr` adc bridges | 1 |
 | sense flop data path (after the compare gate) | 30 |
-| sense flop clock path | 30 + zero skew − 0.91 |
+| sense flop clock path | 30 + zero skew − 0.01 |
 | sense flop and retimer outputs | 60 each |
 | logic (`d_cosim`) and code lines (`dac_bridge`, 20 ps edges) | 100 |
 
-Every edge is placed exactly. The ring and the reference module call `$bound_step` so that a time point falls 0.01 ps after each mid-swing crossing that an adc bridge reads, so the ring needs two time points a cycle. The run takes about four points a DCO cycle in all. The detector skew is taken from the records, not from waveform crossings. A `ckdtc` edge is the reference edge plus `tdtc`, which holds from one `ckr` edge to the next. The divider edge is the ring edge from the phase record plus the fixed delay from the ring crossing to `div` (150 ps). Only a divider edge within half a ring period of `ckdtc` is paired, so skews are exact near lock only.
+Every edge is placed exactly. The ring and the reference module call `$bound_step` so that a time point falls 0.01 ps after each mid-swing crossing that an adc bridge reads, so the ring needs two time points a cycle. The run takes about four points a DCO cycle in all. The detector skew is taken from the records, not from waveform crossings. A `ckdtc` edge is the reference edge plus `tdtc`, which holds from one `ckr` edge to the next. The deck lists the rising edges of `div` with `eprint`, which costs no time points, and each `ckdtc` edge is paired with the nearest of them. The skew is taken from the ring edge that made that divider edge, from the phase record, plus the fixed delay from the ring crossing to `div` (150 ps), so it is exact up to half a reference period either way (`fail-model-agreement-pairing.md`).
 
 ## 2. Fit
 
@@ -45,14 +45,14 @@ The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOF
 
 | Run | Points | Result |
 |---|---|---|
-| ring (DCO, output buffer, first divider cell, 30 fF spine) | bands 0, 16, …, 112, 127 at fine code 512; fine codes 0 and 1023 in the bands nearest 6.4 and 4.8 GHz | period surface and band correction |
+| ring (DCO, output buffer, first divider cell, 30 fF spine) | bands 0, 48, 64, 80, 96, 112 and 127 at fine code 512; the bands on either side of 6.4 and of 4.8 GHz at fine code 512; fine codes 0, 256, 384, 640, 768 and 1023 in the band chosen at 6.4 GHz, 0 and 1023 in the band chosen at 4.8 GHz | period surface, fine shape and band correction |
 | `dtc` bench deck, code sweep cut to 48 codes | codes 0 to 7, both sides of every carry from bit 3, every 32nd code | DTC weights and bow |
 | `bbpd` bench deck, bracket and 5 bisection runs | divider-driven detector | `zero_skew_ps`, `divb_lead_ps` |
 | `dtc_mc` fixture, 20 seeds of `delvtrand` (15 mV) | code 0 and 12 codes over the span that the 1/64 pattern visits | worst seed by its 1/64 tone |
 | ring | fine codes 256 and 768 in the monitor run's band | the monitor's reference step |
 | noise budget (`model/budget.py`, `measure_sources`) | its own runs | ring, DTC, receiver, divider and detector noise |
 
-The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period) at and below 6.4 GHz. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
+The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. At tt the fit meets its 20 points within 40 ppm. The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period) at and below 6.4 GHz. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
 
 ## 3. Runs
 
@@ -133,9 +133,32 @@ The CPU time of one corner is split as given in the next table.
 
 The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 6 to 11 CPU minutes. At ff it also exceeds the 25-minute limit (26.2 CPU minutes), and ss stays under it by 1.2 minutes. The block runs take 10 to 15 of those minutes. These runs were made while other benches loaded the machine, and the same work took 17.3 (tt), 17.2 (ss) and 19.7 (ff) CPU minutes in earlier runs on a quieter machine with the earlier logic. With two workers a corner takes 11 to 14 minutes of wall time.
 
-## 6. Noise-free runs for the transistor loop
+## 6. Agreement with the transistor loop
 
-`model/loop_runs.py` provides `fit_corner(run, sources=None)`, which makes the block runs above (without the mismatch seeds) and returns a `Corner`, and `noise_free_run(corner, registers, tref0, cycles, folder)`. The latter runs the deck without noise from the given register fields and reference start (the first reference edge at `tref0`) for the given number of reference cycles. It returns the reference edge times, the `ckdtc` edges, the detector skews (t(div) − t(ckdtc), in the transistor bench's convention, so that the detector decides evenly at `zero_skew`) and the logic's trace by column with the time of each row. It serves the `agreement` row of the transistor loop bench, which compares the two phase-step responses.
+The `agreement` row compares the noise-free model with the transistor loop on the response to the same 20 ps phase step. `model/loop_runs.py` provides `fit_corner(run, sources=None, log=print)`, which makes the block runs of section 2 without the mismatch seeds and returns a `Corner`, and `noise_free_run(corner, registers, tref0, cycles, folder, reset=...)`, which runs the deck without noise from the given register fields, first reference edge and reset release. It returns the reference and `ckdtc` edges, the detector skews (t(div) − t(ckdtc), even at `zero_skew`, each paired with the divider's own edge) and the logic's trace.
+
+`compare(spice_run, corner, corner_folder, log)` in `benches/loop_agreement.py` is called by the loop bench at the end of each corner with the corner it has fitted, and fits nothing itself. It reads the two records of the bench's split run, given in the next table (columns `cycle,ref_cycle,t_ref_ns,skew_ps,error_ps,bb`).
+
+| Part | Files in the corner folder | Cycles compared |
+|---|---|---|
+| transistor | `transistor/lock_record.csv`, `transistor/pll_regs.mem` | all ten |
+| settle | `settle/lock_record.csv`, `settle/pll_regs.mem` | those before the hold window (the last 32 cycles) |
+
+For each record the model is started from the record's register image and set to the record's own first error by held runs of its own (8 recorded cycles, `hold` set). A held run moves the first reference edge and the reset release together, and the start is found by the secant method after a 0.3 ns probe, because the band write slows the ring from its reset band and a later start lowers the skew by only 0.68 of the move at tt. The integral preset is corrected by the drift of each held run, so the model runs at its own preset, which holds its ring at the loop's frequency. The start is accepted within 0.25 ps and 10 ppm, after at most eight held runs. The model then runs the record's cycles with the logic running, and each part's figure is the rms difference of the two error trajectories as a share of the 20 ps step. `step_err_pct` is the larger of the two parts. The dict returned also holds each part's figure, its cycles and both trajectories, and each part's run folder holds `step_record.csv`. A missing or garbled record or image, a short record and a model run that does not give every cycle all fail.
+
+`python3 benches/loop_agreement.py CORNER_FOLDER [RUN_FOLDER]` makes the same comparison by hand on a finished corner folder and fits the corner itself. A folder of the earlier whole transistor run (`loop/`) is compared over the cycles before its hold window.
+
+The comparison was first run at tt against the 72-cycle transistor run and gave 32.7 %. Three faults of the model were found in it (`fail-model-agreement-pairing.md`, `fail-model-fine-shape.md`, `fail-model-gate-delay.md`): the skew was paired with the nearest ring edge, which left the model's divider 1.6 ns from `ckdtc` and never locked; the ring fit was straight in the fine code and ran 937 ppm slow at the loop's codes; and the detector's zero point sat 0.9 ps early. The next table gives the figure before and after, each from `python3 benches/loop_agreement.py build/loop/final/spec/loop/tt` against the same transistor record (model against schematic, 40 cycles before the hold window).
+
+| Model | Model's integral preset (transistor 505.87) | `step_err_pct` | Run |
+|---|---|---|---|
+| first comparison | 526.98 | 32.7 | run folder `build/loop/final/spec/loop/tt/agreement`, 7.1 CPU minutes |
+| skews paired with the divider's own edge, first fit | 527.01 | 7.97 | the first comparison's deck parameters rerun in `build/agree/old_fit_newpair3` |
+| all three faults mended | 508.46 | 5.94 | run folder `build/agree/after_tt`, 8.47 CPU minutes under load |
+
+With every fault mended the model starts at 19.87 ps, crosses zero at cycle 26 against the transistors' 23, and settles within −2.1 to +0.5 ps with `bb` taking both signs. Its fitted ring runs 114 ppm slow at the transistor loop's preset. Most of what is left is a 5-cycle pattern of the transistor error that the model does not carry. In the transistor run the delay from the `refin` pin to `ckdtc` at the five codes of the pattern lies 1.0 to 4.1 ps below the dtc bench's delay at the same codes, unevenly (331: −3.3, 265: −2.3, 199: −1.0, 133: −4.1, 66: −1.8 ps), while the divider's delay from `ckout` is the same in every phase within 0.1 ps. The model's DTC is fitted to the dtc bench, so it leaves out that ±1.5 ps.
+
+The comparison costs about 0.15 CPU minutes a record at tt (five held runs and one loop run, with the Verilog-A compiled for each). The ring fit now takes 20 ring points where it took 13, 145 s against 84 s of run time at tt, and the `dtc` and `bbpd` runs (100 s and 305 s under load) are unchanged. The results of section 5 were made before these changes.
 
 ## 7. Limits
 
