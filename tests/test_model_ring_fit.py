@@ -99,3 +99,16 @@ def test_target_band_outside_the_reach_fails(monkeypatch):
     points = [(cb, 512, 5e9 + cb * 1e9) for cb in (0, 1)]
     with pytest.raises(FitError):
         loop_runs.target_band(None, 6.4e9, points, log=lambda text: None)
+
+
+def test_ring_model_names_cover_the_fitted_parameters():
+    pairs = SWEEP + [(93, fb) for fb in fit.FINE_SHAPE_CODES] + [(72, 0), (72, 512), (72, 1023)]
+    ring = fit.fit_ring(points_of(bent_period, pairs))
+    params = loop_runs.deck_params(loop_runs.Corner("tt", 0.7, ring, None, 12e-12, {}, -9.4e-12),
+                                   {"t0": 0, "weights": np.zeros(10), "bow2": 0, "bow3": 0}, 1e-6)
+    fitted = {name[len("ring_"):] for name in params if name.startswith("ring_")} - {"rise", "phase0"}
+    assert set(loop_runs.RING_MODEL_NAMES) == fitted
+    assert params["ring_q2"] == ring["q2"] != 0
+    text = (Path(__file__).resolve().parents[1] / "model" / "dco_va.va").read_text()
+    for name in loop_runs.RING_MODEL_NAMES:
+        assert f"parameter real {name} " in text, name
