@@ -4,7 +4,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-`define BIT(node, weight) ((V(node) > mid) ? (weight) : 0)
+// A code line counts in proportion to its level, so that a write changes the frequency
+// smoothly over the line's edge. A step inside an edge falls between time points, and
+// at a band write it put up to 5 ps of phase error into the integral.
+`define LEVEL(node) min(max(V(node, vss) / V(vdd, vss), 0.0), 1.0)
+`define BIT(node, weight) ((weight) * `LEVEL(node))
+`define MOVING(node) ((`LEVEL(node) > 1e-3 && `LEVEL(node) < 1 - 1e-3) ? 1 : 0)
 
 module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
               fb0, fb1, fb2, fb3, fb4, fb5, fb6, fb7, fb8, fb9,
@@ -67,6 +72,7 @@ module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
     parameter real trise  = 15e-12  from (0:inf);
     parameter real phase0 = 0.0;
     parameter real land   = 0.01e-12 from (0:inf);
+    parameter real band_step = 1e-12 from (0:inf);
 
     real mid, band, fine, units_b, units_f, scaled, corr, period, freq;
     real sharpness, cycles, ahead;
@@ -136,6 +142,12 @@ module dco_va(cb0, cb1, cb2, cb3, cb4, cb5, cb6,
         // divider edge is then off by land, not by up to a whole time step.
         ahead = (floor(2 * cycles + 1) / 2 - cycles) / freq;
         $bound_step(ahead + land);
+
+        // Short steps while a band line moves, so the integral follows the 4 GHz
+        // that a band write can change.
+        if (`MOVING(cb0) + `MOVING(cb1) + `MOVING(cb2) + `MOVING(cb3) + `MOVING(cb4)
+            + `MOVING(cb5) + `MOVING(cb6) > 0)
+            $bound_step(band_step);
 
         sharpness = 2.197 / (`M_TWO_PI * freq * trise);
         V(ring, vss) <+ V(vdd, vss) / 2 * (1 + tanh(sharpness * sin(`M_TWO_PI * cycles)));
