@@ -78,8 +78,12 @@ wrdata wave.txt v(ckout)
 
 
 def ring_frequency(run, cb, fb, f_guess, cycles=16):
-    """ckout frequency at static codes; the step follows the loop's own at 6.4 GHz and below."""
-    tstep = 1 / (LOOP_STEPS * max(6.4e9, f_guess))
+    """ckout frequency at static codes; the step follows the loop's own at 6.4 GHz and below.
+
+    The run's own steps a period are taken where it sets them (78 at ff), because the
+    simulated ring moves by some 700 ppm between 2 ps and 3.1 ps steps.
+    """
+    tstep = min(1 / (getattr(run, "steps_per_period", LOOP_STEPS) * 6.4e9), 1 / (LOOP_STEPS * f_guess))
     stop_ns = SETTLE_NS + 1e9 * (cycles + 2) / f_guess
     folder = run.folder(f"ring_cb{cb}_fb{fb}")
     try:
