@@ -183,7 +183,7 @@ def noise_free_run(corner, registers, tref0, cycles, folder, logic=None, reset=R
 
 SWEEP_BANDS = (127, 112, 96, 80, 64, 48, 0)
 TARGETS = ((6.4e9, fitting.FINE_SHAPE_CODES), (4.8e9, (0, fitting.FULL_FINE)))
-BAND_REACH = 3
+BAND_REACH = 6
 
 
 def target_band(spice_run, target, points, log=print):
@@ -201,10 +201,13 @@ def target_band(spice_run, target, points, log=print):
             log(f"model: ring cb {cb:3d} fb  512 {known[cb] / 1e9:.4f} GHz")
         return known[cb]
 
+    # first guess from a cubic of the period over the bands run so far
     bands = np.array(sorted(known), dtype=float)
-    freqs = np.array([known[cb] for cb in sorted(known)])
-    order = np.argsort(freqs)
-    low = int(np.floor(np.interp(target, freqs[order], bands[order])))
+    periods = np.array([1 / known[cb] for cb in sorted(known)])
+    every = np.arange(fitting.FULL_BAND + 1)
+    guess = 1 / np.polyval(np.polyfit(bands, periods, min(3, len(bands) - 1)), every)
+    below = every[guess <= target]
+    low = int(below.max()) if len(below) else 0
     low = min(max(low, 0), fitting.FULL_BAND - 1)
     for _ in range(BAND_REACH):
         if at_mid(low) > target and low > 0:
