@@ -34,7 +34,9 @@ The next table gives each block's figures at each crossing against the specifica
 | bbpd | X3 | zero skew 18.61 ps (13.59 ps with complementary drive), polarity 1, 1 mV decided in 76.6 ps, 0.00042 mW | polarity 1, 1 mV within 1.5 ns | met | `x3_bbpd` |
 | bbpd | X4 | zero skew 9.18 ps (7.10 ps with complementary drive), polarity 1, 1 mV decided in 42.2 ps, 0.00048 mW | polarity 1, 1 mV within 1.5 ns | met | `x4_bbpd` |
 | dco | X1 | fmin 1.621 GHz, fmax 8.829 GHz, overlap 34.8 %, K_DCO 0.271 MHz/LSB, 0.344 mW | `dco_fmin` ≤ 4.8, `dco_fmax` ≥ 6.4, `dco_overlap` ≥ 25, K_DCO 0.1 to 0.3, ≤ 1.5 mW | met | `dco` (ss, −40 °C) |
+| dco | X2 | fmin 3.290 GHz, fmax 14.264 GHz, overlap 71.3 %, K_DCO 0.322 MHz/LSB, 0.480 mW | as above | rows met, K_DCO budget missed | `x2_dco` (125 °C) |
 | dco | X3 | fmin 2.032 GHz, fmax 9.974 GHz, overlap 62.3 %, K_DCO 0.384 MHz/LSB, 0.298 mW | as above | rows met, K_DCO budget missed | `x3_dco` (125 °C) |
+| dco | X4 | fmin 3.152 GHz, fmax 15.087 GHz, overlap 57.8 %, K_DCO 0.205 MHz/LSB, 0.796 mW | as above | met | `x4_dco` (−40 °C) |
 | divider | X1 | moduli 16, 25, 26 and 31, fmax 17 GHz, 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.011 mW | moduli 16 + p, no sequence error, fmax ≥ 1.15 × DCO top (10.15 GHz), ≤ 1 mW | met | `r15_div_ss` (ss, −40 °C) |
 
 ## 3. DCO at the corners
@@ -73,8 +75,7 @@ At ff the first band tried (band 64) is the highest that the search visits, beca
 
 The runs were made one at a time on one core, and a `divider` run at both temperature ends takes about 30 minutes with the sweep to 30 GHz. The following runs were therefore not made:
 - `divider` at X2, X3 and X4 (an earlier run at X2 with the sweep to 11 GHz is given in `divider.md`);
-- `dco` at X2 and X4;
 - the divider sweep at tt, at both temperature ends;
 - `dtc_mc` at any crossing, noise at any crossing, and the doubled wire load.
 
-Nothing that was run missed a row. The DCO fine gain misses its budget at X3 by 28 %, for the cause kept in `fail-corners-kdco-passives.md`, and at tt and ff at 125 °C by up to 2 %.
+Nothing that was run missed a row. The DCO fine gain misses its budget at X3 by 28 %, for the cause kept in `fail-corners-kdco-passives.md`, at X2 by 7 %, for the cause kept in `fail-corners-kdco-supply.md`, and at tt and ff at 125 °C by up to 2 %.
