@@ -27,15 +27,15 @@ cosim: $(COSIM)
 $(COSIM): $(RTL) tb/cosim/pll_ctrl_cosim.sv tb/build_cosim.sh
 	bash tb/build_cosim.sh
 
-# Closed transistor loop at one corner
-# signoff sim exits non-zero while a row of the bench is still unmeasured (the model
-# comparison), so the loop's own figure decides.
+# Closed loop at one corner: the settling run and the ten-cycle transistor run
+# signoff sim exits non-zero while a row of the bench is unmet, so the bench's own
+# checks decide.
 loop: deps cosim
 	-signoff sim $(CONFIG) loop --corner $(CORNER)
-	@grep -q '^hold_err_ps = ' build/signoff/fracpll.sim.loop/spec/loop/$(CORNER)/command.log \
-	    || { echo "make loop: the loop bench printed no hold error" >&2; exit 1; }
-	@! grep -q 'slewing, not locked' build/signoff/fracpll.sim.loop/spec/loop/$(CORNER)/command.log \
-	    || { echo "make loop: bb took one sign only in the hold window" >&2; exit 1; }
+	@grep -q '^cpu_minutes = ' build/signoff/fracpll.sim.loop/spec/loop/$(CORNER)/command.log \
+	    || { echo "make loop: the loop bench did not finish" >&2; exit 1; }
+	@! grep -q '^loop failed: ' build/signoff/fracpll.sim.loop/spec/loop/$(CORNER)/command.log \
+	    || { echo "make loop: the loop bench failed its own checks" >&2; exit 1; }
 
 # Behavioural seed of the model at 6.4 GHz (nominal parameters, not fitted)
 model-seed: deps cosim

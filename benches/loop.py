@@ -1,25 +1,29 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# loop.py  Closed transistor loop at one corner
+# loop.py  Closed loop at one corner, settling and transistor runs
 # -----------------------------------------------------------------------------
-"""Runs the whole transistor deck with the logic in Verilator and prints the loop figures.
+"""Runs the loop's settling run and its transistor run, compares the model, prints the figures.
 
 Started by signoff as a command bench (or by `make loop CORNER=..`, which calls
 `signoff sim`); reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
 import math
-import re
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
+import fit as fitting  # noqa: E402
+import loop_runs  # noqa: E402
+import loop_settle  # noqa: E402
 import measure  # noqa: E402
 import pll_regs  # noqa: E402
 import spicerun  # noqa: E402
@@ -32,18 +36,20 @@ PATTERN_CYCLES = 5
 PHASE_STEP = 20e-12
 
 # Loop settings
-# The run holds a x4 gear throughout: alpha and beta are written at four times
+# The runs hold a x4 gear throughout: alpha and beta are written at four times
 # their calibrated values and the acquire gears are skipped. The logic's acquire
 # gears last 64 cycles each, so a run through them to x1 would take some 120
-# cycles and overrun the CPU budget, while at x1 alone the 20 ps step takes some
-# 130 cycles to slew in.
+# cycles, while at x1 alone the 20 ps step takes some 130 cycles to slew in.
 ALPHA_KDCO = 0.25e6
 BETA_PER_ALPHA = 2 * math.pi * (0.75e6) / F_REF
 TEST_GEAR = 4
 MU = 16
 HOLD_CYCLES = 32
 RUN_CYCLES = 64
+TRANSISTOR_CYCLES = 10
 SETTLE_PS = 8.0
+SIGN_MARGIN = 0.5e-12
+TRANSISTOR_SIGN_MARGIN = 1.0e-12
 
 # Start-up
 # The register writes are clocked by a 1 GHz burst of the reference, which saves
@@ -57,12 +63,18 @@ FINE_WRITE_CYCLE = 3
 HELD_CYCLES = 6
 DIVB_REACH = 50e-12
 BB_SAMPLE_NS = 3.0
+PROGRAM_SAMPLE = 20e-12
 
 # Time step
 # At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
 # small" when divb rises into a detector left undecided with both inputs low, so
-# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
+# every transistor deck of the ff run takes 78 steps a period
+# (doc/fail-loop-ff-timestep.md). The settling run's divider never leaves both
+# inputs low, and it keeps 50.
 STEPS = {"ff": 78}
+SETTLE_STEPS = 50
+
+WORKERS = 2
 
 
 # -----------------------------------------------------------------------------
@@ -92,6 +104,26 @@ def register_fields(preset, hold):
     return {name: value for name, value in fields.items()
             if name in ("enable", "preset_start", "hold")
             or pll_regs.FIELDS[name].code(value) != pll_regs.FIELDS[name].reset}
+
+
+def logic_lines(folder):
+    """The control logic in d_cosim, its outputs through 1 kOhm onto the code pins."""
+    outputs = spicerun.CORE_PINS
+    # d_cosim takes vector bits most significant first
+    digital = " ".join(f"{name}_d" for name in reversed(outputs))
+    analog = " ".join(f"{name}_l" for name in reversed(outputs))
+    links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
+    return f"""* control logic
+vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
+aadc [div bb rst ckr] [div_d bb_d rst_d ckr_d] adc_logic
+adut [div_d bb_d rst_d ckr_d] [{digital}] ctrl
+adac [{digital}] [{analog}] dac_logic
+{links}
+.model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+.model dac_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15
++ t_rise=20e-12 t_fall=20e-12)
+.model ctrl d_cosim simulation="{cosim_library(folder)}" delay=10p
+"""
 
 
 class Timeline:
@@ -127,31 +159,26 @@ class Timeline:
 
 
 # -----------------------------------------------------------------------------
-# Decks and records
+# Decks
 # -----------------------------------------------------------------------------
 
-def loop_deck(run, folder, timeline, cycles, period):
-    """The transistor deck: core, reference burst and train, logic through d_cosim, supply."""
-    outputs = spicerun.CORE_PINS
-    # d_cosim takes vector bits most significant first
-    digital = " ".join(f"{name}_d" for name in reversed(outputs))
-    analog = " ".join(f"{name}_l" for name in reversed(outputs))
-    links = "\n".join(f"rl_{name} {name}_l {name} {{1k*kres}}" for name in outputs)
-    tstep = period / run.steps_per_period
-    stop_ns = timeline.start_ns(cycles) + 0.5
-    deck = run.core_deck(f"closed loop at {run.corner}", FIRST_EDGE_NS, reference=timeline.source(cycles + 1))
-    return deck + f"""
-* control logic
-vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
-aadc [div bb rst ckr] [div_d bb_d rst_d ckr_d] adc_logic
-adut [div_d bb_d rst_d ckr_d] [{digital}] ctrl
-adac [{digital}] [{analog}] dac_logic
-{links}
-.model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-.model dac_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15
-+ t_rise=20e-12 t_fall=20e-12)
-.model ctrl d_cosim simulation="{cosim_library(folder)}" delay=10p
+class TransistorDecks:
+    """The corner's whole transistor core with the logic."""
 
+    name = "transistor"
+    ckdtc, divb = "v(xcore.ckdtc)", "v(xcore.divb)"
+
+    def __init__(self, run, period):
+        self.run, self.period = run, period
+
+    def deck(self, folder, timeline, cycles):
+        run = self.run
+        tstep = self.period / run.steps_per_period
+        stop_ns = timeline.start_ns(cycles) + 0.5
+        programs = " ".join(f"v(p{i})" for i in range(4))
+        deck = run.core_deck(f"closed loop at {run.corner}", FIRST_EDGE_NS, reference=timeline.source(cycles + 1))
+        return deck + f"""
+{logic_lines(folder)}
 {spicerun.DCO_START}
 .tran {tstep:.4g} {stop_ns:.4f}n 0 {tstep:.4g} uic
 .control
@@ -159,38 +186,66 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(xcore.divb) v(ckout) v(bb) i(vsup)
+wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(xcore.divb) v(ckout) v(bb) i(vsup) {programs}
 .endc
 .end
 """
 
+    def dco_edges(self, wave):
+        return edges(wave, "v(ckout)", self.run.vdd / 2)
+
+
+class SettleDecks:
+    """Fitted ring and XSPICE divider with the transistor receiver, DTC and detector."""
+
+    name = "settling"
+    ckdtc, divb = "v(ckdtc)", "v(divb)"
+
+    def __init__(self, run, corner, period, lead_digital, osdi_folder):
+        self.run, self.corner, self.period = run, corner, period
+        self.lead, self.osdi = lead_digital, osdi_folder
+
+    def deck(self, folder, timeline, cycles):
+        loop_settle.copy_osdi(self.osdi, folder)
+        stop_ns = timeline.start_ns(cycles) + 0.5
+        return loop_settle.settle_deck(self.run, self.corner, f"settling run at {self.run.corner}",
+                                       timeline.source(cycles + 1), logic_lines(folder), stop_ns,
+                                       self.period / SETTLE_STEPS, self.lead)
+
+    def dco_edges(self, wave):
+        return loop_runs.run_model.ring_edges(wave["time"], wave["v(cyc)"])
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
 
 def edges(wave, name, level, after=None):
     found = measure.crossings(wave["time"], wave[name], level, "rise")
     return found if after is None else found[found >= after]
 
 
-def divider_edges(wave, vdd, after):
+def divider_edges(wave, vdd, after, divb):
     """Divider edges as the detector sees them, midway between div rising and divb falling.
 
     The chain's divb falls some 10 ps before div rises, and between the two both inputs sit
     low, so div - divb hovers near zero and has no clean crossing of its own. The detector
     bench takes its zero point with the same definition.
     """
-    falling = measure.crossings(wave["time"], wave["v(xcore.divb)"], vdd / 2, "fall")
+    falling = measure.crossings(wave["time"], wave[divb], vdd / 2, "fall")
     return measure.pair_edges(edges(wave, "v(div)", vdd / 2, after), falling[falling >= after - DIVB_REACH],
                               DIVB_REACH)
 
 
-def detector_record(wave, vdd, timeline, last_cycle):
+def detector_record(wave, vdd, timeline, last_cycle, decks):
     """Reference edges of the record cycles, their detector skews and bb decisions."""
     ref = edges(wave, "v(refin)", vdd / 2)
     expected = timeline.start_ns(last_cycle) * 1e-9
     if len(ref) < last_cycle + 1 or abs(ref[last_cycle] - expected) > 0.2e-9:
         raise spicerun.SimulationError(f"reference edge {last_cycle} is missing or misplaced")
     ref = ref[timeline.first_record:last_cycle]
-    skews = measure.detector_skews(edges(wave, "v(xcore.ckdtc)", vdd / 2, ref[0] - 1e-9),
-                                   divider_edges(wave, vdd, ref[0] - 2e-9), ref)
+    skews = measure.detector_skews(edges(wave, decks.ckdtc, vdd / 2, ref[0] - 1e-9),
+                                   divider_edges(wave, vdd, ref[0] - 2e-9, decks.divb), ref)
     bits = measure.sample_bits(wave["time"], wave["v(bb)"], ref + BB_SAMPLE_NS * 1e-9, vdd)
     return ref, skews, bits
 
@@ -204,65 +259,98 @@ def write_lock_record(path, first_cycle, ref, skews, bits, zero_skew):
 
 
 # -----------------------------------------------------------------------------
-# Presets
+# Count and correction checks
 # -----------------------------------------------------------------------------
 
-def detector_zero(run, bisections=10):
-    """zero_skew_ps of the bbpd bench at this corner, in s, from its bracket and bisection runs alone.
+def division_counts(div_rises, dco_rises, ckdtc, reach):
+    """DCO rising edges between the divider edge of each cycle and the next divider edge.
 
-    The polarity, decision-time and power runs are left to the bbpd bench itself, and ten steps
-    leave a bracket of 0.05 ps on the divider drive.
+    ckdtc holds one detector clock edge a cycle; the divider edge nearest it (within reach)
+    opens the cycle's division. Returns the counts and the opening edges.
     """
-    deck = run.bench_deck("bbpd")
-    plan = re.compile(r"^let nbisect\s*=\s*\d+\s*$", re.M)
-    loop = re.compile(r"^while run le pwrrun\s*$", re.M)
-    if len(plan.findall(deck)) != 1 or len(loop.findall(deck)) != 1:
-        raise spicerun.SimulationError("the bbpd bench deck has no single bisection count and run loop")
-    deck = loop.sub("while run lt polrun", plan.sub(f"let nbisect = {bisections}", deck))
-    folder = run.folder("bench_bbpd_zero")
-    text = run.ngspice(folder, deck, "bbpd")
-    values = re.findall(r"^\s*zero_skew_ps\s*=\s*(\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        raise spicerun.SimulationError(f"the bbpd runs printed {len(values)} zero_skew_ps lines; see {folder}")
-    zero = float(values[0])
-    if not math.isfinite(zero) or not -10 < zero < 40:
-        raise spicerun.SimulationError(f"zero_skew_ps = {zero} lies outside the divider bracket; see {folder}")
-    return zero * 1e-12
+    div = np.asarray(div_rises, dtype=float)
+    dco = np.asarray(dco_rises, dtype=float)
+    ckdtc = np.asarray(ckdtc, dtype=float)
+    if len(ckdtc) == 0 or len(div) < 2 or len(dco) < 2:
+        raise measure.MeasureError("too few edges to count a division")
+    if np.any(np.diff(div) <= 0) or np.any(np.diff(dco) <= 0) or not np.all(np.isfinite(ckdtc)):
+        raise measure.MeasureError("edge times must rise and be finite")
+    counts, opening = [], []
+    for edge in ckdtc:
+        index = int(np.argmin(np.abs(div - edge)))
+        if abs(div[index] - edge) > reach:
+            raise measure.MeasureError(f"no divider edge within {reach * 1e12:.0f} ps of {edge:.6e} s")
+        if index + 1 >= len(div):
+            raise measure.MeasureError(f"the division opened at {div[index]:.6e} s has no closing edge")
+        if dco[0] > div[index] or dco[-1] < div[index + 1]:
+            raise measure.MeasureError(f"the DCO record does not cover the division at {div[index]:.6e} s")
+        counts.append(int(np.count_nonzero((dco >= div[index]) & (dco < div[index + 1]))))
+        opening.append(div[index])
+    return np.array(counts), np.array(opening)
 
+
+def programs_at(t, levels, times, vdd):
+    """Program word p (p0 first in levels) read just before each time, as 16 + p moduli."""
+    bits = [measure.sample_bits(t, level, np.asarray(times) - PROGRAM_SAMPLE, vdd) for level in levels]
+    return 16 + sum(bit << index for index, bit in enumerate(bits))
+
+
+def count_errors(counts, moduli):
+    counts, moduli = np.asarray(counts), np.asarray(moduli)
+    if counts.shape != moduli.shape or len(counts) == 0:
+        raise measure.MeasureError(f"{len(counts)} counts against {len(moduli)} moduli")
+    return int(np.count_nonzero(counts != moduli))
+
+
+def pattern_fall_ps(skews_s, zero_skew_s, pattern):
+    """Mean error over the first pattern less that over the last, in ps; positive when it falls."""
+    errors = np.asarray(skews_s, dtype=float) - zero_skew_s
+    if len(errors) < 2 * pattern or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{len(errors)} cycles, {2 * pattern} needed")
+    return float(np.mean(errors[:pattern]) - np.mean(errors[-pattern:])) * 1e12
+
+
+def least_fall_ps(alpha, kdco, f_target, pattern):
+    """Half the fall that the proportional path alone gives over the cycles between two patterns."""
+    return 0.5 * pattern * TEST_GEAR * alpha * kdco / f_target / F_REF * 1e12
+
+
+# -----------------------------------------------------------------------------
+# Presets
+# -----------------------------------------------------------------------------
 
 def pattern_residues():
     code = pll_regs.FIELDS["frac"].code(FRAC)
     return np.array([(cycle * code) % 65536 / 65536 for cycle in range(PATTERN_CYCLES)])
 
 
-def dtc_preset(run, period):
-    """DTC gain at the loop's own codes: the g that keeps the detector skew flat over the pattern."""
-    residues = pattern_residues()
-    ends = run.dtc_delays([0, 1023], "ends")
-    g_line = period / ((ends[1023] - ends[0]) / 1023)
-
-    # three codes about each phase's code, covering g within 10 % of the straight line
-    codes = sorted({min(1023, round(g_line * (1 - residue) * scale))
-                    for residue in residues for scale in (0.88, 1.0, 1.12)})
-    delays = run.dtc_delays(codes, "pattern")
-    g, ripple = measure.pattern_gain(codes, [delays[code] for code in codes], period, residues,
-                                     0.9 * g_line, 1.1 * g_line)
-
-    # the exact codes of that g, for the ripple that the preset leaves
-    used = [min(1023, math.floor(g * (1 - residue) + 0.5)) for residue in residues]
-    exact = run.dtc_delays(sorted(set(used)), "used")
-    skews = np.array([exact[code] for code in used]) + residues * period
-    print(f"loop: DTC gain {g:.2f} codes at the loop's codes ({g_line:.2f} from the end codes), "
-          f"pattern ripple {(skews.max() - skews.min()) / 2 * 1e12:.3f} ps measured at codes {used}, "
-          f"{ripple * 1e12:.3f} ps interpolated")
+def dtc_preset(corner, period, log):
+    """DTC gain at the loop's codes from the corner's short DTC table: the g that keeps the skew flat."""
+    codes, delays = corner.extra["dtc_table"]
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float) * 1e-12
+    g_line = period / ((delays[-1] - delays[0]) / (codes[-1] - codes[0]))
+    g, ripple = measure.pattern_gain(codes, delays, period, pattern_residues(), 0.9 * g_line, 1.1 * g_line)
+    log(f"loop: DTC gain {g:.2f} codes at the loop's codes ({g_line:.2f} from the end codes), "
+        f"pattern ripple {ripple * 1e12:.3f} ps interpolated from {len(codes)} codes")
     return g
 
 
+def ring_preset(corner, f_target):
+    """Band and fine code of the fitted ring at the target, and its fine gain there."""
+    cb, fb = fitting.band_for(corner.ring, f_target)
+    kdco = (fitting.ring_frequency_model(corner.ring, cb, fb + 8)
+            - fitting.ring_frequency_model(corner.ring, cb, fb - 8)) / 16
+    if not kdco > 0:
+        raise spicerun.SimulationError(f"the fitted ring falls with the fine code in band {cb}")
+    return cb, float(fb), float(kdco)
+
+
 # -----------------------------------------------------------------------------
-# Alignment and loop
+# Runs
 # -----------------------------------------------------------------------------
 
-def held_run(run, preset, kdco, zero_skew, period):
+def held_run(run, decks, preset, kdco, zero_skew, log):
     """One held run that sets the shift of the 250 MHz train and the integral preset.
 
     The held logic runs the modulator, the DTC code and the divider program with the filter at
@@ -270,68 +358,125 @@ def held_run(run, preset, kdco, zero_skew, period):
     train delays the detector clock, so the skew falls by as much, and the preset is
     corrected by the frequency that the run shows with the loop's own activity.
     """
-    folder = run.folder("held")
+    period = decks.period
+    folder = run.folder(f"{decks.name.replace('settling', 'settle')}_held")
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=True))
     timeline = Timeline(len(writes), 0.0)
     last = timeline.first_record + HELD_CYCLES
-    wave = run.simulate(folder, loop_deck(run, folder, timeline, last + 1, period), "held")
-    ref, skews, _ = detector_record(wave, run.vdd, timeline, last)
-    ckout = edges(wave, "v(ckout)", run.vdd / 2)
-    ppm = measure.freq_error_ppm(ckout, ref[0], ref[-1], 1 / period, PATTERN_CYCLES, F_REF)
+    wave = run.simulate(folder, decks.deck(folder, timeline, last + 1), "held")
+    ref, skews, _ = detector_record(wave, run.vdd, timeline, last, decks)
+    # The window is whole reference periods from the first recorded edge, because the measured
+    # last edge can fall a few femtoseconds short of a whole pattern.
+    t_end = ref[0] + (len(ref) - 1) / F_REF
+    ppm = measure.freq_error_ppm(decks.dco_edges(wave), ref[0], t_end, 1 / period, PATTERN_CYCLES, F_REF)
 
     # The corrected preset slows or speeds the ring from the fine-code write on, which
     # moves the first recorded skew by ppm times that time.
     since_write = (timeline.start_ns(timeline.first_record) - timeline.start_ns(FINE_WRITE_CYCLE)) * 1e-9
     error = skews[0] + ppm * 1e-6 * since_write - zero_skew - PHASE_STEP
-    print(f"loop: held run: {len(writes)} writes, skews {np.round(skews * 1e12, 2).tolist()} ps, "
-          f"off by {error * 1e12:.2f} ps and {ppm:.1f} ppm", flush=True)
+    log(f"loop: {decks.name} held run: {len(writes)} writes, skews {np.round(skews * 1e12, 2).tolist()} ps, "
+        f"off by {error * 1e12:.2f} ps and {ppm:.1f} ppm")
 
     # The train moves by the error itself, never by a wrapped period. A move of a whole
     # period carries the ckr edges past a divider edge, so the program word lands one
     # division cycle off and the modulator pattern no longer matches the DTC code.
     shift = error * 1e9
     if shift < 0.5 - TRAIN_GAP_NS:
-        raise SystemExit(f"loop: the held skew is {error * 1e12:.0f} ps off, beyond the reach of the train")
+        raise spicerun.SimulationError(f"the {decks.name} held skew is {error * 1e12:.0f} ps off, "
+                                       f"beyond the reach of the train")
     cb, fbi, *rest = preset
     return shift, (cb, fbi - ppm * 1e-6 / (period * kdco), *rest), ppm
 
 
-def closed_loop(run, preset, kdco, zero_skew, f_target):
-    """Sets the phase step and the preset, runs the loop and prints its figures."""
-    period = 1 / f_target
-    shift, preset, preset_ppm = held_run(run, preset, kdco, zero_skew, period)
-
-    folder = run.folder("loop")
+def loop_run(run, decks, preset, kdco, zero_skew, cycles, folder_name, log):
+    """Held run, then the loop from the 20 ps step; returns the wave, the record and the timeline."""
+    shift, preset, preset_ppm = held_run(run, decks, preset, kdco, zero_skew, log)
+    folder = run.folder(folder_name)
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=False))
     timeline = Timeline(len(writes), shift)
-    last = timeline.first_record + RUN_CYCLES
-    wave = run.simulate(folder, loop_deck(run, folder, timeline, last + 1, period), "loop")
-    ref, skews, bits = detector_record(wave, run.vdd, timeline, last)
+    last = timeline.first_record + cycles
+    wave = run.simulate(folder, decks.deck(folder, timeline, last + 1), "loop")
+    ref, skews, bits = detector_record(wave, run.vdd, timeline, last, decks)
     write_lock_record(folder / "lock_record.csv", timeline.first_record, ref, skews, bits, zero_skew)
+    return wave, ref, skews, bits, preset, preset_ppm
 
-    hold = measure.hold_error_ps(skews, zero_skew, HOLD_CYCLES)
-    mean = measure.hold_mean_ps(skews, zero_skew, HOLD_CYCLES)
-    ripple = measure.pattern_amplitude_ps(skews, zero_skew, HOLD_CYCLES, PATTERN_CYCLES)
-    ones = measure.ones_pct(bits[-HOLD_CYCLES:])
-    wrong = measure.sign_disagreements(skews[-HOLD_CYCLES:], zero_skew, bits[-HOLD_CYCLES:], 0.5e-12)
-    settle = measure.settle_cycle(skews, zero_skew, SETTLE_PS * 1e-12, HOLD_CYCLES)
+
+def settling_run(run, corner, preset, kdco, f_target, log):
+    """Detector zero with the settling drive, held run and 64-cycle run of the settling deck."""
+    period = 1 / f_target
+    osdi = loop_settle.prepare(run.folder("settle_ring"))
+    code = loop_settle.middle_code(preset[2])
+    zero, bracket, lead = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
+                                                    -corner.divider_skew, period / SETTLE_STEPS, log)
+    decks = SettleDecks(run, corner, period, lead, osdi)
+    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, RUN_CYCLES,
+                                                          "settle", log)
+
+    hold_bits = bits[-HOLD_CYCLES:]
     t_hold, t_end = ref[-HOLD_CYCLES], wave["time"][-1]
-    ppm = measure.freq_error_ppm(edges(wave, "v(ckout)", run.vdd / 2), t_hold, t_end, f_target,
-                                 PATTERN_CYCLES, F_REF)
-    power = measure.average_power_mw(wave["time"], wave["i(vsup)"], run.vdd, t_hold, t_end)
+    ppm = measure.freq_error_ppm(decks.dco_edges(wave), t_hold, t_end, f_target, PATTERN_CYCLES, F_REF)
+    settle = measure.settle_cycle(skews, zero, SETTLE_PS * 1e-12, HOLD_CYCLES)
+    figures = {
+        "step_ps": (skews[0] - zero) * 1e12,
+        "hold_err_ps": measure.hold_error_ps(skews, zero, HOLD_CYCLES),
+        "hold_mean_ps": measure.hold_mean_ps(skews, zero, HOLD_CYCLES),
+        "hold_ripple_ps": measure.pattern_amplitude_ps(skews, zero, HOLD_CYCLES, PATTERN_CYCLES),
+        "bb_ones_pct": measure.ones_pct(hold_bits),
+        "bb_sign_errors": measure.sign_disagreements(skews[-HOLD_CYCLES:], zero, hold_bits, SIGN_MARGIN),
+        "freq_err_ppm": abs(ppm),
+        "freq_err_signed_ppm": ppm,
+        "preset_err_ppm": preset_ppm,
+        "settle_cycles": settle if settle is not None else -1,
+        "settle_zero_ps": zero * 1e12,
+        "settle_zero_bracket_ps": bracket * 1e12,
+        "settle_zero_shift_ps": (zero - corner.zero_skew) * 1e12,
+    }
+    return figures, hold_bits
 
-    print(f"step_ps = {(skews[0] - zero_skew) * 1e12:.3f}")
-    print(f"hold_err_ps = {hold:.3f}")
-    print(f"hold_mean_ps = {mean:.3f}")
-    print(f"hold_ripple_ps = {ripple:.3f}")
-    print(f"bb_ones_pct = {ones:.1f}")
-    print(f"bb_sign_errors = {wrong}")
-    print(f"freq_err_ppm = {abs(ppm):.2f}")
-    print(f"freq_err_signed_ppm = {ppm:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"preset_err_ppm = {preset_ppm:.1f}")
-    print(f"settle_cycles = {settle if settle is not None else -1}")
-    return bits[-HOLD_CYCLES:]
+
+def transistor_run(run, corner, preset, kdco, f_target, log):
+    """Ten cycles of the whole transistor core from lock with the 20 ps step: count and correction."""
+    decks = TransistorDecks(run, 1 / f_target)
+    zero = corner.zero_skew
+    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, TRANSISTOR_CYCLES,
+                                                          "transistor", log)
+
+    ckdtc = edges(wave, decks.ckdtc, run.vdd / 2, ref[0] - 1e-9)
+    ckdtc = ckdtc[ckdtc < ref[-1] + 4e-9]
+    counts, opening = division_counts(edges(wave, "v(div)", run.vdd / 2), decks.dco_edges(wave), ckdtc,
+                                      0.5e-9)
+    moduli = programs_at(wave["time"], [wave[f"v(p{i})"] for i in range(4)], opening, run.vdd)
+    errors = (skews - zero) * 1e12
+    fall = pattern_fall_ps(skews, zero, PATTERN_CYCLES)
+    least = least_fall_ps(preset[3] / TEST_GEAR, kdco, f_target, PATTERN_CYCLES)
+    log(f"loop: transistor run: counts {counts.tolist()} against moduli {moduli.tolist()}, "
+        f"errors {np.round(errors, 2).tolist()} ps, bb {bits.tolist()}")
+    figures = {
+        "tr_step_ps": errors[0],
+        "tr_err_first_ps": errors[0],
+        "tr_err_last_ps": errors[-1],
+        "tr_fall_ps": fall,
+        "tr_least_fall_ps": least,
+        "tr_count_errors": count_errors(counts, moduli),
+        "tr_sign_errors": measure.sign_disagreements(skews, zero, bits, TRANSISTOR_SIGN_MARGIN),
+        "tr_preset_err_ppm": preset_ppm,
+        "power_mw": measure.average_power_mw(wave["time"], wave["i(vsup)"], run.vdd, ref[0], wave["time"][-1]),
+    }
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+FORMATS = {"bb_ones_pct": ".1f", "preset_err_ppm": ".1f", "tr_preset_err_ppm": ".1f", "freq_err_ppm": ".2f",
+           "freq_err_signed_ppm": ".2f", "bb_sign_errors": "d", "settle_cycles": "d",
+           "tr_count_errors": "d", "tr_sign_errors": "d"}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS.get(name, '.3f')}}")
 
 
 def main():
@@ -339,25 +484,63 @@ def main():
     started = time.process_time()
     run = spicerun.Run.from_environment(ROOT)
     run.steps_per_period = STEPS.get(run.corner, run.steps_per_period)
-
-    zero_skew = detector_zero(run)
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
-    g = dtc_preset(run, period)
-    cb, fbi, kdco = run.dco_search(f_target)
+
+    corner = loop_runs.fit_corner(run, log=print)
+    g = dtc_preset(corner, period, print)
+    cb, fbi, kdco = ring_preset(corner, f_target)
     alpha = math.floor(ALPHA_KDCO / kdco * 32 + 0.5) / 32
     beta = alpha * BETA_PER_ALPHA
-    print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz, "
+    print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz from the fitted ring, "
           f"alpha {alpha:.4f}, beta {beta:.6f} LSB at x1, run at x{TEST_GEAR}, "
-          f"zero skew {zero_skew * 1e12:.3f} ps (divider drive)")
-    alpha, beta = alpha * TEST_GEAR, beta * TEST_GEAR
-    hold_bits = closed_loop(run, (cb, fbi, g, alpha, beta), kdco, zero_skew, f_target)
-    cpu = (time.process_time() - started + run.child_seconds()) / 60
-    print(f"cpu_minutes = {cpu:.2f}")
+          f"zero skew {corner.zero_skew * 1e12:.3f} ps (transistor divider drive)")
+    preset = (cb, fbi, g, alpha * TEST_GEAR, beta * TEST_GEAR)
 
+    # The two runs share nothing, so they take the two workers.
+    with ThreadPoolExecutor(WORKERS) as pool:
+        settle_job = pool.submit(settling_run, run, corner, preset, kdco, f_target, print)
+        transistor_job = pool.submit(transistor_run, run, corner, preset, kdco, f_target, print)
+        failures = []
+        for job in (settle_job, transistor_job):
+            try:
+                job.result()
+            except (spicerun.SimulationError, measure.MeasureError, loop_runs.run_model.ModelError) as error:
+                failures.append(str(error))
+    if failures:
+        raise SystemExit("loop failed: " + "; ".join(failures))
+    settle, hold_bits = settle_job.result()
+    transistor = transistor_job.result()
+    print("loop: settling run, behavioural ring and divider with transistor receiver, DTC and detector")
+    print_figures(settle)
+    print("loop: transistor run, the whole core on transistors, ten cycles from lock")
+    print_figures(transistor)
+
+    # The agreement row is printed last, and a comparison that cannot run fails the bench.
+    agreement_error = None
+    try:
+        import loop_agreement
+        result = loop_agreement.compare(run, corner, run.base, log=print)
+        print(f"step_err_pct = {result['step_err_pct']:.2f}")
+    except Exception as error:  # noqa: BLE001
+        agreement_error = f"{type(error).__name__}: {error}"
+    print(f"cpu_minutes = {(time.process_time() - started + run.child_seconds()) / 60:.2f}")
+
+    problems = []
     if not measure.both_signs(hold_bits):
-        raise SystemExit(f"loop: bb stays {hold_bits[0]} over the last {HOLD_CYCLES} cycles, "
-                         f"so the loop is slewing, not locked")
+        problems.append(f"bb stays {hold_bits[0]} over the last {HOLD_CYCLES} cycles of the settling run, "
+                        f"so the loop is slewing, not locked")
+    if transistor["tr_count_errors"]:
+        problems.append(f"{transistor['tr_count_errors']} transistor cycles miscounted against the program")
+    if transistor["tr_sign_errors"]:
+        problems.append(f"{transistor['tr_sign_errors']} transistor cycles decided against the error")
+    if not transistor["tr_fall_ps"] >= transistor["tr_least_fall_ps"]:
+        problems.append(f"the transistor error fell by {transistor['tr_fall_ps']:.2f} ps, "
+                        f"less than {transistor['tr_least_fall_ps']:.2f} ps")
+    if agreement_error:
+        problems.append(f"the model comparison did not run ({agreement_error})")
+    if problems:
+        raise SystemExit("loop failed: " + "; ".join(problems))
 
 
 if __name__ == "__main__":

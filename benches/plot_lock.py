@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# plot_lock.py  Lock transient plot of a transistor loop run
+# plot_lock.py  Lock transient plot of a loop bench run
 # -----------------------------------------------------------------------------
 """Usage: plot_lock.py RUN_FOLDER OUTPUT.png [TITLE]
 
-RUN_FOLDER is the loop bench's `loop` folder, holding lock_record.csv and pll_trace.csv.
+RUN_FOLDER is the loop bench's `settle` or `transistor` folder, holding lock_record.csv and
+pll_trace.csv. TITLE defaults to the settling run's.
 """
 
 import sys
@@ -21,7 +22,7 @@ from spicerun import read_table  # noqa: E402
 HOLD_CYCLES = 32
 
 
-def main(folder, output, title="Transistor loop, 6.4 GHz, 20 ps phase step"):
+def main(folder, output, title="Settling run, behavioural ring and divider, 6.4 GHz, 20 ps step"):
     folder = Path(folder)
     record = read_table(folder / "lock_record.csv")
     trace = read_table(folder / "pll_trace.csv")
@@ -36,7 +37,8 @@ def main(folder, output, title="Transistor loop, 6.4 GHz, 20 ps phase step"):
     in_run = (trace["cycle"] >= first) & (trace["cycle"] <= record["ref_cycle"][-1])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True, dpi=100)
-    top.axvspan(cycles[-HOLD_CYCLES], cycles[-1], color="0.92", lw=0)
+    if len(cycles) > HOLD_CYCLES:
+        top.axvspan(cycles[-HOLD_CYCLES], cycles[-1], color="0.92", lw=0)
     top.plot(cycles, record["error_ps"], "-", color="0.5", lw=0.8)
     top.plot(cycles[ones], record["error_ps"][ones], "v", ms=3.5, color="tab:red", label="bb = 1")
     top.plot(cycles[~ones], record["error_ps"][~ones], "^", ms=3.5, color="tab:blue", label="bb = 0")
