@@ -36,12 +36,14 @@ SEED = 11
 
 # Run lengths in reference cycles
 LOCK_CYCLES = 5200
-BANDWIDTH_CYCLES = 6400
+HIGH_CYCLES = 17408
+BANDWIDTH_CYCLES = 3072
 SPUR_CYCLES = 4096
 SPUR_SETTLE = 512
+SPUR_ACQUIRE = 2048
 MONITOR_CYCLES = 8500
 MONITOR_GAP = 64
-LOW_HOLD_CYCLES = 1500
+LOW_HOLD_CYCLES = 800
 LMS_STATE = 6
 TRACK_STATE = 7
 MONITOR_STATE = 8
@@ -49,6 +51,11 @@ FAIL_STATE = 10
 SEGMENT = 256
 TONE_AMPLITUDE = 0.5e-12
 TONE_PERIOD = 60
+NOISE_TRANSFER_REACH = 1.4
+
+# Gain-count equivalents of a preset start (alpha = 688 / count in 1/32 LSB, beta = 10 alpha)
+GAIN_COUNT_PER_HZ = 21504 / F_REF
+ALPHA_COUNT = 688
 
 
 def log(text):
@@ -111,10 +118,10 @@ def lock_figure(record, f_target, fraction, end_time):
     return t_lock * 1e6, ppm
 
 
-def bandwidth_figures(record, zero_skew, start_time):
-    """Closed-loop transfer from the injected ring noise to the detector error."""
+def noise_transfer(record, zero_skew, start_time, end_time):
+    """Closed-loop transfer from the injected ring noise to the detector error, over a window."""
     noise = record.noise
-    keep = record.ckdtc >= start_time
+    keep = (record.ckdtc >= start_time) & (record.ckdtc < end_time)
     times, errors = record.ckdtc[keep], record.skews[keep] - zero_skew
     drive = -figures.held_integral(noise["times"], noise["ring"], times)
     freqs, error_transfer, coherence = figures.cross_transfer(drive, errors, SEGMENT)
@@ -126,8 +133,38 @@ def bandwidth_figures(record, zero_skew, start_time):
 
 def high_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, LOCK_CYCLES + BANDWIDTH_CYCLES, seed=SEED,
+    return loop_runs.run(folder, "high", corner, registers, HIGH_CYCLES, seed=SEED,
                          tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
+
+
+def calibrated_window(record):
+    """Trace rows of the bandwidth window, which opens once the gain calibration has settled."""
+    if "rho" not in record.trace:
+        raise run_model.ModelError(f"{record.name}: the trace has no rho column to follow the calibration")
+    track = record.trace["cycle"][first_state(record, TRACK_STATE)]
+    return figures.settled_window(record.trace["cycle"], record.trace["rho"], record.trace["alpha"], track,
+                                  BANDWIDTH_CYCLES)
+
+
+def model_kdco(corner, band):
+    return (fit.ring_frequency_model(corner.ring, band, 768) - fit.ring_frequency_model(corner.ring, band, 256)) / 512
+
+
+def preset_registers(corner, dtc, n_int, fraction):
+    """Preset start at the fitted band and fine code, with the gains that the gain counts would set.
+
+    The band search, FLL and gain counts are skipped. The acquire gears are
+    kept, because the fit between its measured bands can be further off than
+    the x1 gear's proportional step holds, and the LMS gears too, because at a
+    slow fraction the LMS at its final step takes longer than the run to pull
+    g from its preset.
+    """
+    f_target, _ = fraction_target(n_int, fraction)
+    cb, fb = fit.band_for(corner.ring, f_target)
+    count = max(1, round(model_kdco(corner, cb) * GAIN_COUNT_PER_HZ))
+    alpha = max(1, round(ALPHA_COUNT / count))
+    return {"enable": 1, "preset_start": 1, "n_int": n_int, "frac": fraction, "cb_preset": cb,
+            "fbi_preset": fb, "g_preset": abs(1 / f_target / fit.dtc_slope(dtc)), "kdco_preset": count, "alpha": alpha / 32, "beta": 10 * alpha / 16384}
 
 
 def low_run(folder, corner, logic):
@@ -154,28 +191,29 @@ def monitor_run(folder, corner, logic):
 
 
 def spur_run(folder, corner, dtc, n_int, seed, logic):
-    registers = {"enable": 1, "n_int": n_int, "frac": 1 / 64}
-    return loop_runs.run(folder, f"spur{n_int}", corner, registers,
-                         LOCK_CYCLES + SPUR_SETTLE + SPUR_CYCLES, dtc=dtc, seed=seed, logic=logic)
+    """Preset start at n_int + 1/64 with the worst seed's DTC; the LMS calibrates g from its preset."""
+    registers = preset_registers(corner, dtc, n_int, 1 / 64)
+    return loop_runs.run(folder, f"spur{n_int}", corner, registers, SPUR_ACQUIRE + SPUR_SETTLE + SPUR_CYCLES + 64,
+                         dtc=dtc, seed=seed, logic=logic)
 
 
 def spur_window(record):
     """Start and whole patterns of the spur window: after calibration, or up to a calibration failure."""
     states = record.trace["state"]
     track = np.flatnonzero(states == TRACK_STATE)
-    if len(track):
+    failed = np.flatnonzero(states == FAIL_STATE)
+    if len(track) and not len(failed):
         start = record.trace_times[track[0]] + SPUR_SETTLE / F_REF
         end = record.wave["time"][-1]
     else:
-        failed = np.flatnonzero(states == FAIL_STATE)
-        lms = np.flatnonzero(states == LMS_STATE)
-        if len(failed) == 0 or len(lms) == 0:
+        calibrating = np.flatnonzero((states == LMS_STATE) | (states == TRACK_STATE))
+        if len(failed) == 0 or len(calibrating) == 0:
             raise run_model.ModelError(f"{record.name}: calibration neither ended nor failed")
-        start, end = record.trace_times[lms[0]], record.trace_times[failed[0]]
+        start, end = record.trace_times[calibrating[0]], record.trace_times[failed[0]]
         log(f"model: {record.name} failed calibration at {end * 1e6:.2f} us; "
             "its spur is read over the LMS run before the failure")
     start = loop_runs.FIRST_EDGE + math.ceil((start - loop_runs.FIRST_EDGE) * F_REF) / F_REF
-    patterns = int((end - start) * F_REF // 64) - 1
+    patterns = min(int((end - start) * F_REF // 64) - 1, SPUR_CYCLES // 64)
     if patterns < 4:
         raise run_model.ModelError(f"{record.name}: only {patterns} whole patterns to read the spur from")
     return start, patterns
@@ -260,43 +298,65 @@ def main():
     breakdown["model runs"] = model_cpu
     simulated_us = sum(record.params["tstop"] for record in records.values()) * 1e6
     for name, record in records.items():
-        log(f"model: run {name}: {record.params['tstop'] * 1e6:.2f} us, {len(record.wave['time'])} points, "
+        log(f"model: run {name}: {record.params['tstop'] * 1e6:.2f} us in {record.seconds / 60:.2f} min, "
+            f"{len(record.wave['time'])} points, "
             f"{len(record.wave['time']) / record.wave['v(cyc)'][-1]:.2f} a DCO cycle, "
             f"cal_fail {int(record.trace['cal_fail'][-1])}, last state {int(record.trace['state'][-1])}")
 
-    # Cold start at 6.4 GHz, then the noisy bandwidth window
+    # Cold start at 6.4 GHz, then the noisy bandwidth window once the gain calibration has settled
     high = records.get("high")
     if high is not None:
         figure("lock_high_us", lambda: lock_figure(high, f_high, frac_high, high.params["tstop"])[0])
 
         def bandwidth():
-            start = high.trace_times[first_state(high, TRACK_STATE)] + SEGMENT / F_REF
-            inside = high.trace_times >= start
-            alphas = high.trace["alpha"][inside] / 32
-            if alphas.min() != alphas.max():
-                log(f"model: the gain trim moved alpha from {alphas[0]:.3f} to {alphas[-1]:.3f} LSB "
-                    "inside the bandwidth window, so the loop gain was still being calibrated")
-            result = bandwidth_figures(high, corner.zero_skew, start)
-            log(f"model: detector error {result[2] * 1e12:.2f} ps rms, median coherence {result[3]:.2f}")
-            return result
+            first, last = calibrated_window(high)
+            start, end = high.trace_times[first], high.trace_times[last]
+            alphas = high.trace["alpha"][first:last + 1] / 32
+            betas = high.trace["beta"][first:last + 1] / 16384
+            alpha, beta = float(np.mean(alphas)), float(np.mean(betas))
+            kdco = model_kdco(corner, int(high.trace["cb"][first]))
+            inside = (high.ckdtc >= start) & (high.ckdtc < end)
+            sigma_t = float(np.std(high.skews[inside] - corner.zero_skew))
+            f_3db, peaking = figures.linear_bandwidth(sigma_t, alpha * kdco, beta / alpha, f_high)
+            log(f"model: gain calibration settled at {(start - loop_runs.RESET) * 1e6:.2f} us from reset "
+                f"(cycle {high.trace['cycle'][first]}); window of {BANDWIDTH_CYCLES} cycles with alpha "
+                f"{alphas.min():.3f} to {alphas.max():.3f} LSB, K_DCO {kdco / 1e6:.4f} MHz, detector error "
+                f"{sigma_t * 1e12:.2f} ps rms")
+
+            # The measured noise transfer checks the linearised loop over the same window.
+            measured = noise_transfer(high, corner.zero_skew, start, end)
+            ratio = measured[0] / f_3db
+            log(f"model: noise transfer over the window: f_3dB {measured[0] / 1e6:.2f} MHz, peaking "
+                f"{measured[1]:.2f} dB, median coherence {measured[3]:.2f}; linearised loop "
+                f"{f_3db / 1e6:.2f} MHz, {peaking:.2f} dB")
+            if not 1 / NOISE_TRANSFER_REACH <= ratio <= NOISE_TRANSFER_REACH:
+                raise figures.FigureError(f"the measured noise transfer's f_3dB is {ratio:.2f} times the "
+                                          "linearised loop's, outside the check's reach")
+            if budget is not None and hasattr(budget, "jitter"):
+                expected = budget.jitter(sources, alpha * kdco, beta / alpha, f_high)
+                log(f"model: budget at the window's gain: f_3dB {expected['f_3db'] / 1e6:.2f} MHz, peaking "
+                    f"{expected['peaking_db']:.2f} dB, sigma_t {expected['sigma_t'] * 1e12:.2f} ps")
+            return f_3db, peaking, sigma_t, measured, start, end, alpha, beta, kdco
 
         bw = figure("bandwidth", bandwidth, None)
         if bw is not None:
             printed["bw_mhz"] = f"{bw[0] / 1e6:.3f}"
             printed["peaking_db"] = f"{bw[1]:.3f}"
+            printed["sigma_t_ps"] = f"{bw[2] * 1e12:.3f}"
+            printed["bw_noise_mhz"] = f"{bw[3][0] / 1e6:.3f}"
+            printed["trim_settled_us"] = f"{(bw[4] - loop_runs.RESET) * 1e6:.3f}"
 
             def tone_check():
-                start = high.trace_times[first_state(high, TRACK_STATE)] + SEGMENT / F_REF
-                start = loop_runs.FIRST_EDGE + math.ceil((start - loop_runs.FIRST_EDGE) * F_REF) / F_REF
-                periods = int((high.params["tstop"] - start) * F_REF // TONE_PERIOD) - 1
+                start = loop_runs.FIRST_EDGE + math.ceil((bw[4] - loop_runs.FIRST_EDGE) * F_REF) / F_REF
+                periods = int((bw[5] - start) * F_REF // TONE_PERIOD)
                 gain = figures.tone_gain(high.wave["time"], high.wave["v(cyc)"], f_high, start, periods,
                                          TONE_PERIOD, TONE_AMPLITUDE, loop_runs.FIRST_EDGE)
                 f_tone = F_REF / TONE_PERIOD
-                from_noise = float(np.interp(f_tone, bw[4], bw[5]))
+                linear = abs(figures.closed_loop([f_tone], bw[2], bw[6] * bw[8], bw[7] / bw[6], f_high)[0])
                 log(f"model: tone check at {f_tone / 1e6:.3f} MHz over {periods} periods: "
-                    f"{20 * math.log10(gain):.2f} dB from the tone, {20 * math.log10(from_noise):.2f} dB "
-                    "from the noise transfer")
-                return 20 * math.log10(gain) - 20 * math.log10(from_noise)
+                    f"{20 * math.log10(gain):.2f} dB from the tone, {20 * math.log10(linear):.2f} dB "
+                    "from the linearised loop")
+                return 20 * math.log10(gain) - 20 * math.log10(linear)
 
             figure("tone_check_db", tone_check)
 
@@ -319,9 +379,11 @@ def main():
                 raise run_model.ModelError("monitor: the logic gave no monitor step")
             monitor_hz = steps[done[0]] * pll_regs.MONITOR_STEP_HZ
             band = int(monitor.trace["cb"][row])
+            # The fit's ring points are the same runs where it measured this band at these codes.
             mark = cpu_seconds()
-            bench_low = fit.ring_frequency(spice_run, band, 256, f_high)
-            bench_high = fit.ring_frequency(spice_run, band, 768, f_high)
+            measured = {(cb, fb): f for cb, fb, f in corner.extra.get("ring_points", [])}
+            bench_low = measured.get((band, 256)) or fit.ring_frequency(spice_run, band, 256, f_high)
+            bench_high = measured.get((band, 768)) or fit.ring_frequency(spice_run, band, 768, f_high)
             breakdown["monitor reference runs"] = cpu_seconds() - mark
             log(f"model: monitor step {steps[done[0]]} in band {band}: {monitor_hz / 1e3:.2f} kHz a code "
                 f"against {(bench_high - bench_low) / 512 / 1e3:.2f} kHz from the transistor ring")
@@ -346,12 +408,15 @@ def main():
         missing.append("spur_dbc")
 
     # Calibrated gain, the budget and the hold
+    # The calibrated gain is the mean over the bandwidth window, because the calibration
+    # still wanders by single coarse steps after it, and the run's end where there is no window.
     if high is not None:
-        alpha = high.trace["alpha"][-1] / 32
-        beta = high.trace["beta"][-1] / 16384
-        cb_high = int(high.trace["cb"][-1])
-        kdco = (fit.ring_frequency_model(corner.ring, cb_high, 768)
-                - fit.ring_frequency_model(corner.ring, cb_high, 256)) / 512
+        if bw is not None:
+            alpha, beta, kdco = bw[6], bw[7], bw[8]
+        else:
+            alpha = high.trace["alpha"][-1] / 32
+            beta = high.trace["beta"][-1] / 16384
+            kdco = model_kdco(corner, int(high.trace["cb"][-1]))
         printed["alpha_lsb"] = f"{alpha:.4f}"
         printed["kdco_mhz"] = f"{kdco / 1e6:.4f}"
         printed["alpha_kdco_mhz"] = f"{alpha * kdco / 1e6:.4f}"

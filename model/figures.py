@@ -180,6 +180,93 @@ def bandwidth_peaking(freqs, closed_loop, top=None):
     return float(f_3db), peaking
 
 
+# -----------------------------------------------------------------------------
+# Calibrated loop
+# -----------------------------------------------------------------------------
+
+LONG_WINDOW = 2048
+SHORT_WINDOW = 1024
+
+
+def trim_updates(cycles, rho, alpha):
+    """Trace rows at which the gain calibration ended a window (rho or alpha changed)."""
+    cycles = _series(cycles, "the trace's cycles", 2)
+    rho = _series(rho, "the trace's rho", 2)
+    alpha = _series(alpha, "the trace's alpha", 2)
+    if not len(cycles) == len(rho) == len(alpha):
+        raise FigureError("the trace's columns differ in length")
+    if np.any(np.diff(cycles) <= 0):
+        raise FigureError("the trace's cycles must rise")
+    if np.any(alpha <= 0):
+        raise FigureError("alpha must stay positive")
+    return np.flatnonzero((np.diff(rho) != 0) | (np.diff(alpha) != 0)) + 1
+
+
+def fine_step(before, after):
+    """Whether a change of alpha (in 1/32 LSB) is at most the trim's fine step of 1/32, plus rounding."""
+    return abs(after - before) <= before / 32 + 1
+
+
+def settled_window(cycles, rho, alpha, from_cycle, length, long_window=LONG_WINDOW):
+    """First and last trace rows of a window of length cycles after the gain calibration settles.
+
+    The calibration settles at the first update that closes a long window
+    (at least long_window cycles after the update before it, so the short
+    windows of its start are over) and moves alpha by no more than the fine
+    step. The window starts there. A coarse step inside the window means the
+    loop is still being calibrated, and the window is refused.
+    """
+    updates = trim_updates(cycles, rho, alpha)
+    cycles = np.asarray(cycles, dtype=float)
+    alpha = np.asarray(alpha, dtype=float)
+    if not length > 0:
+        raise FigureError("the window needs a positive length")
+    updates = updates[cycles[updates] >= from_cycle]
+    start = None
+    for previous, row in zip(updates[:-1], updates[1:]):
+        if cycles[row] - cycles[previous] >= long_window - 8 and fine_step(alpha[row - 1], alpha[row]):
+            start = row
+            break
+    if start is None:
+        raise FigureError(f"the gain calibration had not settled when the run ended at cycle {cycles[-1]:.0f}")
+    end_cycle = cycles[start] + length
+    if end_cycle > cycles[-1]:
+        raise FigureError(f"the gain calibration settled at cycle {cycles[start]:.0f}, too late for a "
+                          f"{length}-cycle window before the run ends at cycle {cycles[-1]:.0f}")
+    end = int(np.searchsorted(cycles, end_cycle, side="right")) - 1
+    for row in updates[(updates > start) & (updates <= end)]:
+        if not fine_step(alpha[row - 1], alpha[row]):
+            raise FigureError(f"alpha moved from {alpha[row - 1]:.0f} to {alpha[row]:.0f} (1/32 LSB) at "
+                              f"cycle {cycles[row]:.0f}, inside the window")
+    return int(start), end
+
+
+def closed_loop(freqs, sigma_t, alpha_kdco_hz, beta_ratio, f_dco, latency=2, f_ref=F_REF):
+    """Linearised closed-loop transfer of the bang-bang loop, K_PD = sqrt(2/pi)/sigma_t."""
+    if not (sigma_t > 0 and alpha_kdco_hz > 0 and beta_ratio >= 0 and f_dco > 0):
+        raise FigureError("the linear loop needs positive sigma_t, gain and frequency")
+    gain = math.sqrt(2 / math.pi) / sigma_t * alpha_kdco_hz / (f_dco * f_ref)
+    if beta_ratio == 0:
+        characteristic = np.polyadd(np.polymul(np.eye(1, latency + 1, 0)[0], [1.0, -1.0]), [gain, 0.0])
+    else:
+        characteristic = np.polyadd(np.polymul(np.eye(1, latency + 1, 0)[0], [1.0, -2.0, 1.0]),
+                                    [gain * (1 + beta_ratio), -gain, 0.0])
+    if np.any(np.abs(np.roots(characteristic)) >= 1):
+        raise FigureError(f"the linearised loop is unstable at sigma_t {sigma_t * 1e12:.3f} ps")
+    inverse = np.exp(-2j * np.pi * np.asarray(freqs, dtype=float) / f_ref)
+    loop = gain * (1 + beta_ratio / (1 - inverse)) * inverse ** latency / (1 - inverse)
+    return loop / (1 + loop)
+
+
+def linear_bandwidth(sigma_t, alpha_kdco_hz, beta_ratio, f_dco, latency=2, f_ref=F_REF):
+    """-3 dB frequency and peaking of the linearised closed loop."""
+    freqs = np.geomspace(1e4, f_ref / 2 * (1 - 1e-9), 4000)
+    closed = closed_loop(freqs, sigma_t, alpha_kdco_hz, beta_ratio, f_dco, latency, f_ref)
+    f_3db, _ = bandwidth_peaking(freqs, closed)
+    peaking = max(0.0, float(20 * np.log10(np.max(np.abs(closed)))))
+    return f_3db, peaking
+
+
 def smooth(values, width=3):
     """Running mean over width bins, the ends on fewer bins."""
     values = np.asarray(values)

@@ -137,6 +137,105 @@ def test_bandwidth_rejects():
         figures.cross_transfer(np.arange(100.0), np.arange(100.0), 64)
 
 
+# -----------------------------------------------------------------------------
+# Calibrated window and linearised loop
+# -----------------------------------------------------------------------------
+
+def trim_trace(updates, alpha0=28, end=16000, start=4000):
+    """Trace of one row a cycle with the calibration's updates at the given (cycle, alpha) pairs."""
+    cycles = np.arange(start, end)
+    alpha = np.full(len(cycles), alpha0)
+    rho = np.zeros(len(cycles))
+    for number, (cycle, value) in enumerate(updates):
+        alpha[cycles >= cycle] = value
+        rho[cycles >= cycle] = 100 + number
+    return cycles, rho, alpha
+
+
+def test_settled_window_after_short_windows_and_coarse_steps():
+    # three short windows (x2, +1/32, x2), a coarse long step, then a fine one at 11020
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 101), (11144, 98), (13192, 101)]
+    cycles, rho, alpha = trim_trace(updates)
+    first, last = figures.settled_window(cycles, rho, alpha, 4000, 3072)
+    assert cycles[first] == 11144
+    assert cycles[last] == 11144 + 3072
+
+
+def test_settled_window_not_fooled_by_fine_short_step():
+    # a fine step at the second short window must not open the window
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 115), (11144, 114)]
+    cycles, rho, alpha = trim_trace(updates)
+    first, _ = figures.settled_window(cycles, rho, alpha, 4000, 2048)
+    assert cycles[first] == 9096
+
+
+def test_settled_window_counts_an_unchanged_alpha():
+    # a long window whose rho changes and alpha does not is settled
+    cycles, rho, alpha = trim_trace([(5000, 30), (6024, 34), (7048, 38), (9096, 38)])
+    rho[cycles >= 9096] = 7
+    first, _ = figures.settled_window(cycles, rho, alpha, 4000, 2048)
+    assert cycles[first] == 9096
+
+
+@pytest.mark.parametrize("updates, length", [
+    ([(5000, 56), (6024, 58), (7048, 116), (9096, 101), (11144, 88), (13192, 77)], 2048),
+    ([(5000, 56), (6024, 58), (7048, 116), (9096, 113), (11144, 99)], 3072),
+    ([(5000, 56), (6024, 58), (7048, 116), (14000, 115)], 3072),
+    ([], 2048),
+], ids=["never-settles", "coarse-step-inside", "too-late", "no-calibration"])
+def test_settled_window_refuses(updates, length):
+    cycles, rho, alpha = trim_trace(updates)
+    with pytest.raises(FigureError):
+        figures.settled_window(cycles, rho, alpha, 4000, length)
+
+
+def test_settled_window_rejects_garbled_trace():
+    cycles, rho, alpha = trim_trace([(5000, 56)])
+    with pytest.raises(FigureError):
+        figures.settled_window(cycles[::-1], rho, alpha, 4000, 2048)
+    with pytest.raises(FigureError):
+        figures.settled_window(cycles, rho[:-1], alpha, 4000, 2048)
+    with pytest.raises(FigureError):
+        figures.settled_window(cycles, rho, alpha * 0, 4000, 2048)
+
+
+def test_linear_loop_proportional_only():
+    # proportional path and one cycle of latency: H = g z^-1 / (1 - (1 - g) z^-1),
+    # whose -3 dB point for g = 0.1 is near 3.98 MHz
+    sigma_t = 2e-12
+    gain = 0.1
+    alpha_kdco = gain * 6.4e9 * F_REF / (math.sqrt(2 / math.pi) / sigma_t)
+    f_3db, peaking = figures.linear_bandwidth(sigma_t, alpha_kdco, 0.0, 6.4e9, latency=1)
+    freqs = np.geomspace(1e4, F_REF / 2 * 0.999, 4000)
+    w = 2 * np.pi * freqs / F_REF
+    exact = np.abs(gain / (1 - (1 - gain) * np.exp(-1j * w)))
+    f_exact, _ = figures.bandwidth_peaking(freqs, exact)
+    assert f_3db == pytest.approx(f_exact, rel=0.01)
+    assert 3.5e6 < f_3db < 4.5e6
+    assert peaking < 0.01
+
+
+def test_linear_loop_follows_sigma_t():
+    # halving sigma_t doubles K_PD, so the bandwidth rises by about 2
+    wide = figures.linear_bandwidth(4e-12, 0.6e6, 0.02, 6.4e9)
+    narrow = figures.linear_bandwidth(2e-12, 0.6e6, 0.02, 6.4e9)
+    assert 1.6 < narrow[0] / wide[0] < 2.4
+    # the budget's tt point: sigma_t 2.09 ps, alpha K_DCO 311 kHz, beta/alpha 0.0197 gives 4.21 MHz and 1.41 dB
+    f_3db, peaking = figures.linear_bandwidth(2.094e-12, 0.311e6, 0.0197, 6.4e9)
+    assert f_3db == pytest.approx(4.2e6, rel=0.02)
+    assert peaking == pytest.approx(1.41, abs=0.05)
+
+
+def test_linear_loop_rejects():
+    with pytest.raises(FigureError):
+        figures.linear_bandwidth(0.0, 0.3e6, 0.02, 6.4e9)
+    with pytest.raises(FigureError):
+        figures.linear_bandwidth(2e-12, -0.3e6, 0.02, 6.4e9)
+    # a gain far past the stability limit
+    with pytest.raises(FigureError):
+        figures.linear_bandwidth(0.05e-12, 3e6, 0.02, 6.4e9)
+
+
 @pytest.mark.parametrize("gain", [0.7, 1.3])
 def test_tone_gain_known(gain):
     tref0, period, amplitude = 2e-9, 60, 0.5e-12
