@@ -52,7 +52,7 @@ The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOF
 | ring | fine codes 256 and 768 in the monitor run's band | the monitor's reference step |
 | noise budget (`model/budget.py`, `measure_sources`) | its own runs | ring, DTC, receiver, divider and detector noise |
 
-The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. At tt the fit meets its 20 points within 40 ppm. The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period) at and below 6.4 GHz. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
+The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it, found from a cubic of the period over the bands already run. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. The fit meets its 19 to 22 points within 40 ppm (tt), 75 ppm (ss) and 17 ppm (ff). The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period, 78 at ff where the run sets it) at and below 6.4 GHz, and 50 points a period above. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
 
 ## 3. Runs
 
@@ -142,23 +142,32 @@ The `agreement` row compares the noise-free model with the transistor loop on th
 | Part | Files in the corner folder | Cycles compared |
 |---|---|---|
 | transistor | `transistor/lock_record.csv`, `transistor/pll_regs.mem` | all ten |
-| settle | `settle/lock_record.csv`, `settle/pll_regs.mem` | those before the hold window (the last 32 cycles) |
+| settle | `settle/lock_record.csv`, `settle/pll_regs.mem` | the 32 before the hold window, which is the last 32 |
 
-For each record the model is started from the record's register image and set to the record's own first error by held runs of its own (8 recorded cycles, `hold` set). A held run moves the first reference edge and the reset release together, and the start is found by the secant method after a 0.3 ns probe, because the band write slows the ring from its reset band and a later start lowers the skew by only 0.68 of the move at tt. The integral preset is corrected by the drift of each held run, so the model runs at its own preset, which holds its ring at the loop's frequency. The start is accepted within 0.25 ps and 10 ppm, after at most eight held runs. The model then runs the record's cycles with the logic running, and each part's figure is the rms difference of the two error trajectories as a share of the 20 ps step. `step_err_pct` is the larger of the two parts. The dict returned also holds each part's figure, its cycles and both trajectories, and each part's run folder holds `step_record.csv`. A missing or garbled record or image, a short record and a model run that does not give every cycle all fail.
+For each record the model is started from the record's register image and set to the record's own first error by held runs of its own (8 recorded cycles, `hold` set). A held run moves the first reference edge and the reset release together, and the start is found by the secant method after a 0.3 ns probe, because the band write moves the ring's phase with the start and a later start lowers the skew by 0.46 (ss) to 1.23 (ff) of the move. The integral preset is corrected by the drift of each held run, so the model runs at its own preset, which holds its ring at the loop's frequency. The start is accepted within 0.25 ps and 10 ppm, after at most eight held runs. The model then runs the record's cycles with the logic running, and each part's figure is the rms difference of the two error trajectories as a share of the 20 ps step. `step_err_pct` is the larger of the two parts. The dict returned also holds each part's figure, its cycles and both trajectories, and each part's run folder holds `step_record.csv`. A missing or garbled record or image, a short record and a model run that does not give every cycle all fail.
 
 `python3 benches/loop_agreement.py CORNER_FOLDER [RUN_FOLDER]` makes the same comparison by hand on a finished corner folder and fits the corner itself. A folder of the earlier whole transistor run (`loop/`) is compared over the cycles before its hold window.
 
-The comparison was first run at tt against the 72-cycle transistor run and gave 32.7 %. Three faults of the model were found in it (`fail-model-agreement-pairing.md`, `fail-model-fine-shape.md`, `fail-model-gate-delay.md`): the skew was paired with the nearest ring edge, which left the model's divider 1.6 ns from `ckdtc` and never locked; the ring fit was straight in the fine code and ran 937 ppm slow at the loop's codes; and the detector's zero point sat 0.9 ps early. The next table gives the figure before and after, each from `python3 benches/loop_agreement.py build/loop/final/spec/loop/tt` against the same transistor record (model against schematic, 40 cycles before the hold window).
+The comparison was first run at tt against the 72-cycle transistor run and gave 32.7 %. Four faults of the model were found in it and mended: the skew was paired with the nearest ring edge, which left the model's divider 1.6 ns from `ckdtc` so that it never locked (`fail-model-agreement-pairing.md`); the ring fit was straight in the fine code and ran 937 ppm slow at the loop's codes (`fail-model-fine-shape.md`); the detector's zero point sat 0.9 ps early (`fail-model-gate-delay.md`); and the band write scattered the ring's phase by up to 5 ps, so that the start could not be set at ss (`fail-model-band-write.md`). The next table gives the figure before and after, each from `python3 benches/loop_agreement.py build/loop/final/spec/loop/C` against the earlier transistor run at that corner (model against schematic, the 40 cycles before the hold window of the 72-cycle run).
 
-| Model | Model's integral preset (transistor 505.87) | `step_err_pct` | Run |
+| Corner | Model | Model's integral preset (transistor's) | `step_err_pct` | Run folder, CPU minutes |
+|---|---|---|---|---|
+| tt | first comparison | 526.98 (505.87) | 32.7 | `build/loop/final/spec/loop/tt/agreement`, 7.1 |
+| tt | skews paired with the divider's own edge, first fit | 527.01 | 7.97 | `build/agree/old_fit_newpair3`, the first comparison's deck parameters |
+| tt | all four faults mended | 508.46 | 5.77 | `build/agree/final_tt`, 7.35 |
+| ss | all four faults mended | 655.20 (650.77) | 9.90 | `build/agree/final_ss`, 6.23 |
+| ff | all four faults mended | 472.42 (471.88) | 5.57 | `build/agree/after_ff`, 9.21 |
+
+With every fault mended the model at tt starts at 19.6 ps, crosses zero at cycle 26 against the transistors' 23, and then stays within −2.3 to +0.4 ps with `bb` taking both signs. The fitted ring runs 114 ppm (tt), 180 ppm (ss) and 23 ppm (ff) slow at the transistor loop's preset. Most of what is left is a 5-cycle pattern of the transistor error that the model does not carry: taking each phase's mean difference out leaves 3.2 % at tt. In the transistor runs the delay from the `refin` pin to `ckdtc` at the five codes of the pattern lies below the dtc bench's delay at the same codes by amounts that differ from code to code, as the next table gives (ps, schematic).
+
+| Corner | Codes of the pattern | In the loop less the dtc bench (ps) | Spread about the mean (ps) |
 |---|---|---|---|
-| first comparison | 526.98 | 32.7 | run folder `build/loop/final/spec/loop/tt/agreement`, 7.1 CPU minutes |
-| skews paired with the divider's own edge, first fit | 527.01 | 7.97 | the first comparison's deck parameters rerun in `build/agree/old_fit_newpair3` |
-| all three faults mended | 508.46 | 5.94 | run folder `build/agree/after_tt`, 8.47 CPU minutes under load |
+| tt | 331, 265, 199, 133, 66 | −3.3, −2.3, −1.0, −4.1, −1.8 | ±1.6 |
+| ss | 180, 144, 108, 72, 36 | −12.4, −11.2, −8.6, −11.3, −8.4 | ±2.0 |
 
-With every fault mended the model starts at 19.87 ps, crosses zero at cycle 26 against the transistors' 23, and settles within −2.1 to +0.5 ps with `bb` taking both signs. Its fitted ring runs 114 ppm slow at the transistor loop's preset. Most of what is left is a 5-cycle pattern of the transistor error that the model does not carry. In the transistor run the delay from the `refin` pin to `ckdtc` at the five codes of the pattern lies 1.0 to 4.1 ps below the dtc bench's delay at the same codes, unevenly (331: −3.3, 265: −2.3, 199: −1.0, 133: −4.1, 66: −1.8 ps), while the divider's delay from `ckout` is the same in every phase within 0.1 ps. The model's DTC is fitted to the dtc bench, so it leaves out that ±1.5 ps.
+The divider's delay from `ckout` to `div` is the same in every phase within 0.1 ps. The model's DTC is fitted to the dtc bench, so it leaves out that spread, which is also the hold ripple of `doc/loop.md`.
 
-The comparison costs about 0.15 CPU minutes a record at tt (five held runs and one loop run, with the Verilog-A compiled for each). The ring fit now takes 20 ring points where it took 13, 145 s against 84 s of run time at tt, and the `dtc` and `bbpd` runs (100 s and 305 s under load) are unchanged. The results of section 5 were made before these changes.
+The comparison costs 0.12 to 0.15 CPU minutes a record (four to six held runs and one loop run, with the Verilog-A compiled for each). The ring fit takes 19 to 22 ring points where it took 13; at tt they took 116 s against 84 s of run time, while the `dtc` and `bbpd` runs (83 s and 235 s) are unchanged. The results of section 5 were made before these changes.
 
 ## 7. Limits
 
