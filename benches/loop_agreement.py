@@ -170,8 +170,9 @@ def align(corner, fields, record, folder, log):
     The step is the record's own first error, and the integral preset is the one that holds
     the model's ring at the loop's frequency, because the fitted ring need not run at the
     transistor ring's frequency at the same codes. A later start delays the detector clock
-    and the register writes, whose band write slows the ring from its reset band, so the
-    skew falls by less than the move. The first move is a short probe that measures this.
+    and the register writes with it, and the ring runs at its reset band until the band
+    write, so the skew moves by 0.5 to 1.2 times the move. The first move is a short probe
+    that measures this.
     """
     target = float(record["error_ps"][0])
     first_ref_cycle = int(record["ref_cycle"][0])
