@@ -68,11 +68,10 @@ PROGRAM_SAMPLE = 20e-12
 # Time step
 # At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
 # small" when divb rises into a detector left undecided with both inputs low, so
-# every transistor deck of the ff run takes 78 steps a period
-# (doc/fail-loop-ff-timestep.md). The settling run's divider never leaves both
-# inputs low, and it keeps 50.
+# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
+# The settling run's divider leaves both inputs low for the same 1.25 ns, so its
+# decks take the same step.
 STEPS = {"ff": 78}
-SETTLE_STEPS = 50
 
 WORKERS = 2
 
@@ -210,7 +209,7 @@ class SettleDecks:
         stop_ns = timeline.start_ns(cycles) + 0.5
         return loop_settle.settle_deck(self.run, self.corner, f"settling run at {self.run.corner}",
                                        timeline.source(cycles + 1), logic_lines(folder), stop_ns,
-                                       self.period / SETTLE_STEPS, self.lead)
+                                       self.period / self.run.steps_per_period, self.lead)
 
     def dco_edges(self, wave):
         return loop_runs.run_model.ring_edges(wave["time"], wave["v(cyc)"])
@@ -407,7 +406,7 @@ def settling_run(run, corner, preset, kdco, f_target, log):
     osdi = loop_settle.prepare(run.folder("settle_ring"))
     code = loop_settle.middle_code(preset[2])
     zero, bracket, lead = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
-                                                    -corner.divider_skew, period / SETTLE_STEPS, log)
+                                                    -corner.divider_skew, period / run.steps_per_period, log)
     decks = SettleDecks(run, corner, period, lead, osdi)
     wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, RUN_CYCLES,
                                                           "settle", log)

@@ -37,19 +37,20 @@ def main(folder, output, title="Settling run, behavioural ring and divider, 6.4 
     in_run = (trace["cycle"] >= first) & (trace["cycle"] <= record["ref_cycle"][-1])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True, dpi=100)
-    if len(cycles) > HOLD_CYCLES:
+    shaded = len(cycles) > HOLD_CYCLES
+    if shaded:
         top.axvspan(cycles[-HOLD_CYCLES], cycles[-1], color="0.92", lw=0)
     top.plot(cycles, record["error_ps"], "-", color="0.5", lw=0.8)
     top.plot(cycles[ones], record["error_ps"][ones], "v", ms=3.5, color="tab:red", label="bb = 1")
     top.plot(cycles[~ones], record["error_ps"][~ones], "^", ms=3.5, color="tab:blue", label="bb = 0")
     top.axhline(0, color="black", lw=0.5)
-    top.set_ylabel("skew − s0 (ps)")
+    top.set_ylabel("error against the zero point (ps)")
     top.set_title(title, fontsize=10)
     top.legend(fontsize=8, loc="upper right")
 
     bottom.step(trace["cycle"][in_run] - first, trace["fb"][in_run], where="post", lw=0.8)
     bottom.set_ylabel("fine code fb")
-    bottom.set_xlabel("reference cycle from the loop start (hold window shaded)")
+    bottom.set_xlabel("reference cycle from the loop start" + (" (hold window shaded)" if shaded else ""))
     figure.tight_layout()
     figure.savefig(output)
 
