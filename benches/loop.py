@@ -68,10 +68,12 @@ PROGRAM_SAMPLE = 20e-12
 # Time step
 # At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
 # small" when divb rises into a detector left undecided with both inputs low, so
-# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
-# The settling run's divider leaves both inputs low for the same 1.25 ns, so its
-# decks take the same step.
+# every transistor deck of the ff run takes 78 steps a period
+# (doc/fail-loop-ff-timestep.md). The settling run's divider leaves both inputs low
+# for the same 1.25 ns, so its decks start at 50 and run again at the corner's own
+# step if they stop on the time step.
 STEPS = {"ff": 78}
+SETTLE_STEPS = 50
 
 WORKERS = 2
 
@@ -200,16 +202,16 @@ class SettleDecks:
     name = "settling"
     ckdtc, divb = "v(ckdtc)", "v(divb)"
 
-    def __init__(self, run, corner, period, lead_digital, osdi_folder):
+    def __init__(self, run, corner, period, lead_digital, osdi_folder, steps):
         self.run, self.corner, self.period = run, corner, period
-        self.lead, self.osdi = lead_digital, osdi_folder
+        self.lead, self.osdi, self.steps = lead_digital, osdi_folder, steps
 
     def deck(self, folder, timeline, cycles):
         loop_settle.copy_osdi(self.osdi, folder)
         stop_ns = timeline.start_ns(cycles) + 0.5
         return loop_settle.settle_deck(self.run, self.corner, f"settling run at {self.run.corner}",
                                        timeline.source(cycles + 1), logic_lines(folder), stop_ns,
-                                       self.period / self.run.steps_per_period, self.lead)
+                                       self.period / self.steps, self.lead)
 
     def dco_edges(self, wave):
         return loop_runs.run_model.ring_edges(wave["time"], wave["v(cyc)"])
@@ -401,13 +403,26 @@ def loop_run(run, decks, preset, kdco, zero_skew, cycles, folder_name, log):
 
 
 def settling_run(run, corner, preset, kdco, f_target, log):
+    """The settling run at 50 steps a period, or at the corner's own step if that stops it."""
+    steps = min(SETTLE_STEPS, run.steps_per_period)
+    try:
+        return settling_steps(run, corner, preset, kdco, f_target, steps, log)
+    except spicerun.SimulationError as error:
+        if steps >= run.steps_per_period or "timestep too small" not in str(error).lower():
+            raise
+        log(f"loop: the settling run stopped at {steps} steps a period ({error}); "
+            f"running it again at {run.steps_per_period}")
+        return settling_steps(run, corner, preset, kdco, f_target, run.steps_per_period, log)
+
+
+def settling_steps(run, corner, preset, kdco, f_target, steps, log):
     """Detector zero with the settling drive, held run and 64-cycle run of the settling deck."""
     period = 1 / f_target
     osdi = loop_settle.prepare(run.folder("settle_ring"))
     code = loop_settle.middle_code(preset[2])
     zero, bracket, lead = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
-                                                    -corner.divider_skew, period / run.steps_per_period, log)
-    decks = SettleDecks(run, corner, period, lead, osdi)
+                                                    -corner.divider_skew, period / steps, log)
+    decks = SettleDecks(run, corner, period, lead, osdi, steps)
     wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, RUN_CYCLES,
                                                           "settle", log)
 
@@ -429,6 +444,7 @@ def settling_run(run, corner, preset, kdco, f_target, log):
         "settle_zero_ps": zero * 1e12,
         "settle_zero_bracket_ps": bracket * 1e12,
         "settle_zero_shift_ps": (zero - corner.zero_skew) * 1e12,
+        "settle_steps": steps,
     }
     return figures, hold_bits
 
@@ -470,7 +486,7 @@ def transistor_run(run, corner, preset, kdco, f_target, log):
 
 FORMATS = {"bb_ones_pct": ".1f", "preset_err_ppm": ".1f", "tr_preset_err_ppm": ".1f", "freq_err_ppm": ".2f",
            "freq_err_signed_ppm": ".2f", "bb_sign_errors": "d", "settle_cycles": "d",
-           "tr_count_errors": "d", "tr_sign_errors": "d"}
+           "tr_count_errors": "d", "tr_sign_errors": "d", "settle_steps": "d"}
 
 
 def print_figures(figures):

@@ -30,7 +30,7 @@ CODE_PINS = ([f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)]
 
 # Divider drive
 # The behavioural a and b of the last cell reach the output stages as 15 ps ramps,
-# the edge of a TSPC flop output in the dco and divider benches.
+# the clock edge with which the divider and bbpd benches drive their cells.
 DRIVE_EDGE = 15e-12
 
 # Zero point
@@ -49,12 +49,10 @@ MIDDLE_RESIDUE = 0.4
 # -----------------------------------------------------------------------------
 
 def prepare(folder):
-    """Compiles the model's ring into the run folder and loads it from .spiceinit."""
+    """Compiles the model's ring into the folder, from which each run folder copies it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "dco_va.osdi"
-    if not target.exists():
-        run_model.run_tool(["openvaf", str(ROOT / "model" / "dco_va.va"), "-o", str(target)])
+    run_model.run_tool(["openvaf", str(ROOT / "model" / "dco_va.va"), "-o", str(folder / "dco_va.osdi")])
     return folder
 
 
