@@ -38,6 +38,7 @@ The next table gives each block's figures at each crossing against the specifica
 | dco | X3 | fmin 2.032 GHz, fmax 9.974 GHz, overlap 62.3 %, K_DCO 0.384 MHz/LSB, 0.298 mW | as above | rows met, K_DCO budget missed | `x3_dco` (125 °C) |
 | dco | X4 | fmin 3.152 GHz, fmax 15.087 GHz, overlap 57.8 %, K_DCO 0.205 MHz/LSB, 0.796 mW | as above | met | `x4_dco` (−40 °C) |
 | divider | X1 | moduli 16, 25, 26 and 31, fmax 17 GHz, 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.011 mW | moduli 16 + p, no sequence error, fmax ≥ 1.15 × DCO top (10.15 GHz), ≤ 1 mW | met | `r15_div_ss` (ss, −40 °C) |
+| divider | X2 | moduli 16, 25, 26 and 31, fmax 26 GHz, 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.014 mW | as above, with the DCO top of X2 (16.40 GHz) | met | `x2_div` |
 | divider | X4 | moduli 16, 25, 26 and 31, fmax ≥ 30 GHz (top of sweep), 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.017 mW | as above, with the DCO top of X4 (17.35 GHz) | met | `x4_div` |
 
 ## 3. DCO at the corners
@@ -69,6 +70,7 @@ The divider's limit is `divider.fmax_ghz` from the `divider` deck, word 15 (ever
 | ss | 125 | 17 | 6.501 (band 120) | 6.648 | 7.553 | `r15_div_ss` |
 | tt | −40 | not run | 7.292 (band 96) | 7.447 | 13.179 | |
 | tt | 125 | not run | 8.405 (band 112) | 8.600 | 11.126 | |
+| X2 (ff, 0.665 V, kres and kcap 0.8) | 125 | 26 | 8.540 (band 96) | 8.758 | 14.264 | `x2_div`, `x2_dco` |
 | X4 (ff, 0.735 V, kres and kcap 1.2) | −40 | ≥ 30 (top of sweep) | 8.563 (band 96) | 8.707 | 15.087 | `x4_div`, `x4_dco` |
 
 At ff the first band tried (band 64) is the highest that the search visits, because every later step moves down. At tt and ss the highest is reached on the way up, near the target band. Where it was measured, the divider's limit is at least twice the highest visited band and above 1.15 times the top of the DCO, so no band that the search visits reads low. The tt runs were not made in the time. A tt divider is at least as fast as the ss one at the same temperature, so the ss limits bound them, but that is an inference and not a measurement.
@@ -76,7 +78,7 @@ At ff the first band tried (band 64) is the highest that the search visits, beca
 ## 5. Not run
 
 The runs were made one at a time on one core, and a `divider` run at both temperature ends takes about 30 minutes with the sweep to 30 GHz. The following runs were therefore not made:
-- `divider` at X2 and X3 (an earlier run at X2 with the sweep to 11 GHz is given in `divider.md`);
+- `divider` at X3;
 - the divider sweep at tt, at both temperature ends;
 - `dtc_mc` at any crossing, noise at any crossing, and the doubled wire load.
 
