@@ -68,12 +68,9 @@ PROGRAM_SAMPLE = 20e-12
 # Time step
 # At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
 # small" when divb rises into a detector left undecided with both inputs low, so
-# every transistor deck of the ff run takes 78 steps a period
-# (doc/fail-loop-ff-timestep.md). The settling run's divider leaves both inputs low
-# for the same 1.25 ns, so its decks start at 50 and run again at the corner's own
-# step if they stop on the time step.
+# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
+# The settling run's detector stopped the same way at 50, in a run of its zero point.
 STEPS = {"ff": 78}
-SETTLE_STEPS = 50
 
 WORKERS = 2
 
@@ -403,21 +400,9 @@ def loop_run(run, decks, preset, kdco, zero_skew, cycles, folder_name, log):
 
 
 def settling_run(run, corner, preset, kdco, f_target, log):
-    """The settling run at 50 steps a period, or at the corner's own step if that stops it."""
-    steps = min(SETTLE_STEPS, run.steps_per_period)
-    try:
-        return settling_steps(run, corner, preset, kdco, f_target, steps, log)
-    except spicerun.SimulationError as error:
-        if steps >= run.steps_per_period or "timestep too small" not in str(error).lower():
-            raise
-        log(f"loop: the settling run stopped at {steps} steps a period ({error}); "
-            f"running it again at {run.steps_per_period}")
-        return settling_steps(run, corner, preset, kdco, f_target, run.steps_per_period, log)
-
-
-def settling_steps(run, corner, preset, kdco, f_target, steps, log):
     """Detector zero with the settling drive, held run and 64-cycle run of the settling deck."""
     period = 1 / f_target
+    steps = run.steps_per_period
     osdi = loop_settle.prepare(run.folder("settle_ring"))
     code = loop_settle.middle_code(preset[2])
     zero, bracket, lead = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
