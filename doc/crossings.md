@@ -69,17 +69,16 @@ The divider's limit is `divider.fmax_ghz` from the `divider` deck, word 15 (ever
 | ss | −40 | 17 | 7.450 (band 120) | 7.604 | 8.829 | `r15_div_ss` |
 | ss | 125 | 17 | 6.501 (band 120) | 6.648 | 7.553 | `r15_div_ss` |
 | tt | −40 | 26 | 7.292 (band 96) | 7.447 | 13.179 | `tt_div_m40` |
-| tt | 125 | not run | 8.405 (band 112) | 8.600 | 11.126 | |
+| tt | 125 | 23 | 8.405 (band 112) | 8.600 | 11.126 | `tt_div_125` |
 | X2 (ff, 0.665 V, kres and kcap 0.8) | 125 | 26 | 8.540 (band 96) | 8.758 | 14.264 | `x2_div`, `x2_dco` |
 | X4 (ff, 0.735 V, kres and kcap 1.2) | −40 | ≥ 30 (top of sweep) | 8.563 (band 96) | 8.707 | 15.087 | `x4_div`, `x4_dco` |
 
-At ff the first band tried (band 64) is the highest that the search visits, because every later step moves down. At tt and ss the highest is reached on the way up, near the target band. Where it was measured, the divider's limit is at least twice the highest visited band and above 1.15 times the top of the DCO, so no band that the search visits reads low. The tt runs were not made in the time. A tt divider is at least as fast as the ss one at the same temperature, so the ss limits bound them, but that is an inference and not a measurement.
+At the ff corner the first band tried (band 64) is the highest that the search visits, because every later step moves down. At tt, ss and the crossings the highest is reached on the way up, near the target band. The crossing rows take their bands from the `dco_table.csv` of the crossing's own `dco` run, with the same method. At every corner and crossing in the table the divider's limit is at least twice the highest visited band and above 1.15 times the top of the DCO, so no band that the search visits reads low. The tt runs measure what was earlier only inferred from the ss limits, and their limits (26 and 23 GHz) lie between those of ss and ff at the same temperature.
 
 ## 5. Not run
 
 The runs were made one at a time on one core, and a `divider` run at both temperature ends takes about 30 minutes with the sweep to 30 GHz. The following runs were therefore not made:
 - `divider` at X3;
-- the divider sweep at tt and 125 °C;
 - `dtc_mc` at any crossing, noise at any crossing, and the doubled wire load.
 
 Nothing that was run missed a row. The DCO fine gain misses its budget at X3 by 28 %, for the cause kept in `fail-corners-kdco-passives.md`, at X2 by 7 %, for the cause kept in `fail-corners-kdco-supply.md`, and at tt and ff at 125 °C by up to 2 %.
