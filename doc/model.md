@@ -60,13 +60,15 @@ Each corner runs the deck five times, two at a time, with fixed seeds. The runs 
 
 | Run | Ratio | Start | Reference cycles | Noise | Figures |
 |---|---|---|---|---|---|
-| `high` | 25.6 | cold, from reset | 11,600 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us`, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
-| `low` | 19.2 | cold, from reset | 6,700 | budget sources | `lock_low_us` |
+| `high` | 25.6 | cold, from reset | 17,408 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us`, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
+| `low` | 19.2 | cold, from reset | 6,000 | budget sources | `lock_low_us` |
 | `monitor` | 25.6 | preset at the fitted band and fine code, straight into tracking, monitor requested 64 edges after enable | 8,500 | budget sources | `monitor_err_pct` |
-| `spur20` | 20 + 1/64 | cold, from reset | 9,808 | budget sources | spur at 20 + 1/64 |
-| `spur25` | 25 + 1/64 | cold, from reset | 9,808 | budget sources | spur at 25 + 1/64 |
+| `spur20` | 20 + 1/64 | preset at the fitted band and fine code and the worst seed's gain, through the acquire and LMS gears into tracking | 6,720 | budget sources | spur at 20 + 1/64 |
+| `spur25` | 25 + 1/64 | as `spur20` | 6,720 | budget sources | spur at 25 + 1/64 |
 
 The register fields are the logic's reset values except for the ratio and the fields named. The monitor request is a strobe that acts only in tracking, and the register image is written on the first `ckr` edges after reset. The `monitor` run therefore starts from presets with the gear and LMS timers at zero, which passes through acquisition in a few cycles, and writes the request later.
+
+The spur runs start from presets too, so that the 2,700 to 3,000 cycles of band search, FLL and gain counts that a cold start takes are not simulated again. Lock from a cold start is judged on the `high` and `low` runs. The acquire gears and the LMS gears run from their reset fields (`fail-model-spur-preset.md`), and the run allows 2,048 cycles for them before tracking. `g_preset` is one DCO period over the mean step of the worst seed's fitted table. `kdco_preset` is the gain count that the fitted ring's step in the preset band gives (K_DCO·21504/f_ref), and `alpha` and `beta` are the values that the gain counts set from it (688/count in 1/32 LSB, and 10·`alpha`), so the loop-gain calibration starts where it does after a cold start.
 
 ## 4. Figures
 
@@ -75,63 +77,104 @@ The bench prints the figures of the next table (`name = number`), all from the m
 | Figure | Definition |
 |---|---|
 | `lock_high_us`, `lock_low_us` | time from reset release to the later of two points: the start of the first 260-cycle window (52 modulator patterns) after which every window's mean frequency, from interpolated ring edges, is within 50 ppm; and the first trace sample after which `g` stays within 2 % of its value at the end of the run |
-| `bw_mhz`, `peaking_db` | −3 dB frequency and peak of the closed-loop transfer H = 1 − E, where E is the Welch cross-spectral estimate (256-cycle segments) from the injected ring time deviation to the detector error, both first differenced, over the `high` run from 256 cycles after tracking starts |
-| `tone_check_db` | \|H\| at f_ref/60 from the ring's response to the 0.5 ps reference tone, less \|H\| there from the noise transfer |
-| `spur_dbc` | worst of the two runs' line at f_ref/64 in the ring's phase, over whole patterns from 512 cycles after tracking starts, as 20·log10(π·A) for a peak phase deviation of A cycles |
+| `bw_mhz`, `peaking_db` | −3 dB frequency and peak of the linearised closed loop L/(1 + L) over the bandwidth window of the `high` run, with K_PD = sqrt(2/π)/σ_t, σ_t the rms detector error (skew − zero skew) in the window, one decision moving the divider edge by α·K_DCO/(f_DCO·f_ref), the integral path adding β/α of that for every decision held, and two cycles of latency |
+| `sigma_t_ps`, `trim_settled_us` | σ_t of the window, and the window's start from reset release |
+| `bw_noise_mhz` | −3 dB frequency of H = 1 − E, where E is the Welch cross-spectral estimate (256-cycle segments) from the injected ring time deviation to the detector error, both first differenced, over the same window; it must lie within a factor of 1.4 of `bw_mhz`, or neither figure is printed |
+| `tone_check_db` | \|H\| at f_ref/60 from the ring's response to the 0.5 ps reference tone over the window, less \|H\| there from the linearised loop |
+| `spur_dbc` | worst of the two runs' line at f_ref/64 in the ring's phase, over 64 whole patterns from 512 cycles after tracking starts, as 20·log10(π·A) for a peak phase deviation of A cycles |
 | `monitor_err_pct` | \|monitor step × 16 f_ref/(4096 × 512) ÷ transistor step − 1\| × 100, the transistor step being (f(768) − f(256))/512 in the band of the monitor run |
-| `rj_ps` | `budget.jitter` with the bench's sources, α·K_DCO and β/α read from the `high` run at its end |
-| `alpha_lsb`, `kdco_mhz`, `alpha_kdco_mhz` | calibrated α in fine LSB, the fitted ring's mean step from 256 to 768 in the final band, and their product |
+| `rj_ps` | `budget.jitter` with the bench's sources, α·K_DCO and β/α of the `high` run's bandwidth window (at the run's end where there is no window) |
+| `alpha_lsb`, `kdco_mhz`, `alpha_kdco_mhz` | calibrated α in fine LSB, the fitted ring's mean step from 256 to 768 in the band, and their product, over the same window as `rj_ps` |
 | `hold_err_ps` | largest \|skew − zero skew\| over the last 32 cycles of the noisy `high` run |
 | `freq_err_ppm` | mean ring frequency error over the 260-cycle windows of the `high` run from the start of tracking |
 | `us_per_cpu_minute`, `cpu_minutes` | simulated model time per CPU minute of the model runs, and the bench's CPU time with all its runs |
 
-A spur run whose calibration fails (the LMS reaches a code limit) has its spur read over the LMS run before the failure, so the planted inverted-code fault still prints a spur figure. A check of that case with the tt fit and the DTC weights negated (delay falling by 0.47 ps a code) ran the `spur25` run without a crash: the LMS drove `g` from 332 to 999 codes, the loop stayed in tracking, and the spur at 25 + 1/64 read −14.6 dBc over 21 patterns. That check used the model's own fit, not the transistor fault patch through `signoff`. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
+The bandwidth window opens once the loop-gain calibration has settled. The calibration ends a window of decisions where `rho` or `alpha` changes in the trace. The window opens at the first such end that comes 2,040 cycles or more after the one before it (a long window of 2,048), so that the three short windows of the calibration's start are over, and that moves `alpha` by no more than 1/32 of its value (one unit of 1/32 LSB more for rounding), which the calibration does only when it finds the loop gain within 25 % of its target. The window lasts 3,072 cycles. A step larger than that inside the window, or a calibration that settles too late for a whole window, leaves the bandwidth unmeasured, and the row fails (`fail-model-calibration-window.md`). α and β are their means over the window, and K_DCO is the fitted ring's mean step from fine code 256 to 768 in the window's band.
+
+A spur run whose calibration fails (the LMS reaches a code limit) has its spur read from the start of its calibration to the failure, so the planted inverted-code fault still prints a spur figure. A check of that case with the tt fit and the DTC weights negated (delay falling by 0.47 ps a code) ran the earlier cold-start `spur25` run without a crash: the LMS drove `g` from 332 to 999 codes, the loop stayed in tracking, and the spur at 25 + 1/64 read −14.6 dBc over 21 patterns. That check used the model's own fit, not the transistor fault patch through `signoff`. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
 
 ## 5. Results
 
-The next table gives the figures from `signoff sim signoff/fracpll.toml model --corner C` (model, fitted to the schematic blocks). The tt column comes from `make model CORNER=tt` with the logic whose gain calibration correlates a DTC dither with `bb`. Every column comes from that logic.
+Two sets of runs are given, all from the model fitted to the schematic blocks. The earlier runs are the CI runs of `signoff sim signoff/fracpll.toml model --corner C` (tt through `make model CORNER=tt`), made with the earlier bench, whose bandwidth window opened 256 cycles after tracking started, and with the ring fit before its fine shape (section 2). The present runs are `signoff sim signoff/fracpll.toml model --corner C --out build/modelcost/C`, made on an export of commit 0354cda with the bench as described here and the logic built from that commit. The next table gives both.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| `lock_high_us` | 13.31 | 17.57 | 14.06 | ≤ 20 |
-| `lock_low_us` | 13.27 | 14.12 | 14.76 | ≤ 20 |
-| `bw_mhz` | 3.13 | 3.59 | 4.74 | 2 to 10 |
-| `peaking_db` | 0.60 | 0.20 | 0.72 | ≤ 3 |
-| `tone_check_db` | 0.72 | −2.75 | 0.33 | |
-| `spur_dbc` | −52.66 | −42.35 | −49.31 | ≤ −32 (stretch −40) |
-| `monitor_err_pct` | 2.58 | 3.35 | 2.08 | ≤ 10 |
-| `rj_ps` | 1.44 | 2.04 | 0.87 | ≤ 5 (stretch 3.5) |
-| `alpha_lsb` | 1.094 | 3.156 | 0.813 | |
-| `kdco_mhz` | 0.284 | 0.276 | 0.258 | |
-| `alpha_kdco_mhz` | 0.311 | 0.872 | 0.209 | |
-| `hold_err_ps` (noisy run) | 5.61 | 11.40 | 3.45 | |
-| `freq_err_ppm` | 0.04 | 0.16 | 0.03 | |
-| worst DTC seed | 10 | 14 | 10 | |
-| `us_per_cpu_minute` | 18.5 | 16.8 | 16.6 | |
-| `cpu_minutes` | 21.5 | 23.8 | 26.2 | 15 (target), 25 |
+| Figure | tt earlier | tt present | ss earlier | ss present | ff earlier | ff present | Limit |
+|---|---|---|---|---|---|---|---|
+| `lock_high_us` | 13.31 | 12.38 | 17.57 | 15.21 | 14.06 | 14.51 | ≤ 20 |
+| `lock_low_us` | 13.27 | 13.25 | 14.12 | 14.65 | 14.76 | 14.82 | ≤ 20 |
+| `bw_mhz` | 3.13 | 4.45 | 3.59 | 4.03 | 4.74 | 5.34 | 2 to 10 |
+| `peaking_db` | 0.60 | 1.34 | 0.20 | 1.46 | 0.72 | 1.17 | ≤ 3 |
+| `sigma_t_ps` | | 2.15 | | 4.35 | | 1.19 | |
+| `bw_noise_mhz` | | 5.08 | | 3.48 | | 5.73 | |
+| `trim_settled_us` | | 35.76 | | 37.55 | | 38.32 | |
+| `tone_check_db` | 0.72 | −2.01 | −2.75 | −16.90 | 0.33 | −2.66 | |
+| `spur_dbc` | −52.66 | −52.48 | −42.35 | −44.47 | −49.31 | −52.03 | ≤ −32 (stretch −40) |
+| `monitor_err_pct` | 2.58 | 0.51 | 3.35 | 0.09 | 2.08 | 0.18 | ≤ 10 |
+| `rj_ps` | 1.44 | 1.38 | 2.04 | 2.16 | 0.87 | 0.84 | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 1.094 | 1.229 | 3.156 | 2.302 | 0.813 | 0.896 | |
+| `kdco_mhz` | 0.284 | 0.277 | 0.276 | 0.269 | 0.258 | 0.252 | |
+| `alpha_kdco_mhz` | 0.311 | 0.340 | 0.872 | 0.619 | 0.209 | 0.226 | |
+| `hold_err_ps` (noisy run) | 5.61 | 4.76 | 11.40 | 10.16 | 3.45 | 3.00 | |
+| `freq_err_ppm` | 0.04 | 0.03 | 0.16 | 0.05 | 0.03 | 0.01 | |
+| worst DTC seed | 10 | 10 | 14 | 14 | 10 | 10 | |
+| `cpu_minutes` | 21.5 | 24.8 | 23.8 | 24.5 | 26.2 | 24.8 | 15 (target), 25 |
 
-With the earlier logic the ss bandwidth missed the specification's 2 MHz (1.84 MHz, `fail-model-ss-bandwidth.md`). With the dither calibration it reads 3.59 MHz, but α rose from 0.875 to 3.156 LSB inside the bandwidth window, so the window saw a changing loop, and the tone check disagrees with the noise transfer by 2.75 dB. The budget with the final ss gain gives 5.90 MHz and 1.11 dB. The detector error at ss is 4.43 ps rms, about twice that at tt.
+At tt the present bench stopped its `high` run on the check in `run_model.detector_record` that pairs each detector skew with the divider's own edge. At cycle 10,983 (43.93 µs) the divider's listed edge came 0.82 ps after the ring edge that made it, while the other 17,408 edges agreed within 10⁻⁷ ps. That ring crossing fell 0.8 ps before a reference edge, and the divider's event came at the first time point after the reference edge. The run's records are complete, and the `high` figures of the tt column were computed from them with the bench's own functions, each skew taken from its ring edge, which differs from the checked pairing only at that cycle. The ss and ff runs passed the check and printed every figure themselves.
 
-At ff the budget, given the model's calibrated gain, puts f_3dB at 5.23 MHz and the peaking at 1.20 dB, against 4.74 MHz and 0.72 dB from the model's noisy run, and α fell from 0.969 to 0.813 LSB inside the window.
+With the window opened after the calibration settles, the tt figures agree with the noise budget at the window's gain, which gives 4.68 MHz and 1.30 dB against the model's 4.45 MHz and 1.34 dB. The linearised loop is the budget's own, so the difference comes from σ_t alone: the model's detector error is 2.15 ps rms against the budget's self-consistent 2.05 ps. The measured noise transfer over the same 3,072 cycles gives 5.08 MHz, 1.14 times the linearised figure, and the tone reads 2.0 dB below the linearised loop at 4.17 MHz. Over the 51 tone periods of the window a 0.5 ps tone is read within about 2 dB, which is the spread of the shorter readings in the earlier records. On the same tt records the earlier window (from 256 cycles after tracking to cycle 11,600, with α moving from 0.844 to 1.250 LSB) reads 3.50 MHz and 0.83 dB. At ss the window gives 4.03 MHz and 1.46 dB against the budget's 4.12 MHz and 1.44 dB at the same gain (σ_t 4.35 against 4.26 ps), and at ff 5.34 MHz and 1.17 dB against 5.81 MHz and 1.11 dB (σ_t 1.19 against 1.10 ps). The noise transfer gives 0.86 and 1.07 times the linearised figure. On the same records the earlier window reads 2.91 MHz and 1.09 dB at ss and 4.82 MHz and 0.90 dB at ff. At ss the tone is lost in the detector error, and over 51 periods it reads 16.9 dB below the linearised loop, so there the noise transfer is the only check on the linearised figure. With the logic before the dither calibration the ss bandwidth had missed the specification's 2 MHz (`fail-model-ss-bandwidth.md`).
 
-At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps, and the detector error in the noisy run was 2.29 ps rms. The gain calibration moved α from 0.844 to 1.094 LSB inside the bandwidth window, so that window saw a loop still being calibrated, and the budget with the final gain gives 4.21 MHz and 1.41 dB against the model's 3.13 MHz and 0.60 dB. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
+The calibration does not stop for good once it settles. At tt it took steps of 1/8 at the ends of its three short windows (0.844 to 1.188 LSB), a step of 1/32 at cycle 8,939 where the window opened, and then, after the window, a step of 1/8 up to 1.344 LSB at cycle 13,035 and back to 1.188 LSB at cycle 15,083. A single window of 2,048 decisions reads the loop gain with about 15 % of noise, so after calibration the gain, and the bandwidth with it, wanders by single steps of 1/8 about its settled value. At ss every step after the window's start was 1/32 or less, and at ff one step of 1/8 (0.844 to 0.750 LSB) came at cycle 15,723.
+
+At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, and the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
 
 The model cold start at 6.4 GHz and tt is shown below (`python3 doc/plots/plot_model_lock.py build/model/tt/spec/model/tt/model_runs/high high 6.4e9`, from the `high` run of `make model CORNER=tt`).
 
 ![Model cold start at tt](plots/model_lock_tt.png)
 
-The CPU time of one corner is split as given in the next table.
+The CPU time of one corner is split as given in the next table, in CPU minutes.
 
-| Part | tt | ss | ff |
+| Part | tt earlier | tt present | ss present | ff present |
+|---|---|---|---|---|
+| noise budget sources (`measure_sources`) | 2.86 | 2.73 | 2.55 | 2.92 |
+| ring, `dtc` and `bbpd` runs | 6.09 | 8.30 | 7.75 | 10.19 |
+| 20 mismatch seeds of the DTC | 2.32 | 2.92 | 2.88 | 1.68 |
+| five model runs | 10.06 (186 µs) | 10.87 (181 µs) | 11.25 (181 µs) | 10.03 (181 µs) |
+| monitor's transistor ring runs | 0.17 | 0 (from the fit's points) | 0 | 0 |
+| total | 21.5 | 24.8 | 24.5 | 24.8 |
+
+The ring fit of the present runs takes 20 points where the earlier one took 13. Every present run was made while other benches loaded the machine (load average about 5 on 8 cores). The block runs of the present tt run took the times in the next table, as the sum of each run's own wall time with one ngspice thread a run.
+
+| Block runs at tt | Runs | Minutes |
+|---|---|---|
+| `bbpd` bench deck, bracket and 5 bisections (0.2 ps steps) | 1 deck, 8 transients | 4.94 |
+| `dtc_mc`, 20 seeds at 13 codes | 20 decks, 300 transients | 2.96 |
+| ring fit points | 20 | 2.26 |
+| budget edge transient of the core (7 ns at 1 ps) | 1 | 1.53 |
+| `dtc` bench deck, 48 codes | 1 | 1.44 |
+| budget ring ISF, 48 kicks | 1 | 0.66 |
+| budget ring `.noise`, ring search, edge and detector `.noise` | 11 | 0.50 |
+
+The model runs of the present tt run took the CPU minutes in the next table, two at a time.
+
+| Run | Loop time (µs) | CPU minutes |
+|---|---|---|
+| `high` | 69.64 | 4.52 (the part's total less the other four) |
+| `low` | 24.01 | 1.35 |
+| `monitor` | 34.01 | 2.17 |
+| `spur20` | 26.89 | 1.42 |
+| `spur25` | 26.89 | 1.41 |
+
+The changes to the runs, what each saves at tt and what it costs in accuracy are given in the next table. Two cuts were tried and not kept, because each read a figure on less than the specification asks.
+
+| Change | Loop time or runs | CPU minutes at tt | Cost in accuracy, from a run |
 |---|---|---|---|
-| noise budget sources (`measure_sources`) | 2.86 | 2.69 | 3.20 |
-| ring, `dtc` and `bbpd` runs | 6.09 | 7.25 | 9.38 |
-| 20 mismatch seeds of the DTC | 2.32 | 2.69 | 2.05 |
-| five model runs (186 µs of loop time) | 10.06 | 11.03 | 11.21 |
-| monitor's transistor ring runs | 0.17 | 0.17 | 0.37 |
-| total (CPU minutes) | 21.5 | 23.8 | 26.2 |
+| spur runs from presets, through the acquire and LMS gears | 2 × 39.2 to 2 × 26.9 µs | −1.3 | on one tt fit with the same seeds, −56.3 and −54.0 dBc at 20 and 25 + 1/64 from presets against −59.5 and −48.7 dBc from cold starts, so the worse of the two read 5.3 dB lower; 32-pattern halves of the earlier records moved by 1 to 5 dB, so one 64-pattern reading holds to a few dB either way |
+| `low` run held 800 cycles after the 5,200 of the lock figure, not 1,500 | 26.8 to 24.0 µs | −0.15 | `lock_low_us` of the earlier CI records, cut at 800 cycles: 13.267 to 13.255 µs at tt, 14.115 to 14.275 µs at ss, 14.755 µs unchanged at ff |
+| monitor's reference ring runs taken from the fit's runs of the same band and codes | 2 ring runs | −0.17 | none, the decks and time steps are the fit's (277.06 kHz a code at tt either way) |
+| `high` run 17,408 cycles, not 11,600, so that the window follows the calibration | 46.4 to 69.6 µs | +1.3 | the bandwidth of a settled loop, as above |
+| DTC seeds ranked at 6 codes and the worst rerun at 12 (not kept) | 195 transients, not 300 | would save 0.8 | ranked seed 4 worst (21.0 fs of 1/64 tone at 12 codes) where the 12-code ranking finds seed 10 (25.2 fs), in a tt run |
+| budget ring ISF at 8 kicks a node, not 16 (not kept) | 24 kicks, not 48 | would save 0.4 | ring c 46.0 against 50.1 as (−8 %), L(1 MHz) −85.49 against −85.13 dBc/Hz, an optimistic jitter, from a rerun of the ISF on the tt run's ring |
 
-The model runs take about four time points a DCO cycle, against 54 in the unfitted seed deck, and simulate about 20 µs of loop a CPU minute. The whole bench misses the 15-minute target at every corner, by 6 to 11 CPU minutes. At ff it also exceeds the 25-minute limit (26.2 CPU minutes), and ss stays under it by 1.2 minutes. The block runs take 10 to 15 of those minutes. These runs were made while other benches loaded the machine, and the same work took 17.3 (tt), 17.2 (ss) and 19.7 (ff) CPU minutes in earlier runs on a quieter machine with the earlier logic. With two workers a corner takes 11 to 14 minutes of wall time.
+The bench stays above the 15-minute target. The bandwidth after calibration costs as much loop time as the spur runs now save, because the calibration settles 36 to 38 µs after reset, some 24 µs after lock. The block runs, which the bench cannot share with other benches, take 14 of the 24.8 minutes at tt, and a third of those is the `bbpd` deck at a 0.2 ps step. The ss and ff runs took 24.5 and 24.8 CPU minutes, against 23.8 and 26.2 in the earlier runs.
 
 ## 6. Agreement with the transistor loop
 
@@ -173,7 +216,7 @@ The comparison costs 0.12 to 0.15 CPU minutes a record (four to six held runs an
 
 The bench runs one cold start at each end of the range. The review's wider cases were not run with the model: cold starts with the target 0.9 of a band step above a band and the count phase swept (R3), bandwidth with K_DCO ±40 % and the ring noise doubled (R4), and 100 µs after lock at the noisiest corner for false loss of lock (R17).
 
-The bandwidth window opens 256 cycles after tracking starts, and the logic's gain calibration may still move α inside it. The bench logs when it does. A window that waits for the calibration to settle would lengthen the `high` run by the calibration's own time.
+The bandwidth figures are those of the linearised loop at the detector error that the model measured, with the loop's structure (two cycles of latency, the proportional and integral paths) taken from the logic. The noise transfer over the same window checks them only to a factor of 1.4, and the tone to about 2 dB. The `high` run is long enough for a calibration that settles by cycle 14,336. A later one leaves the bandwidth unmeasured, and so does a coarse step inside the window.
 
 The divider's delay from the ring to `div` is a fixed 150 ps at every corner, so the model's phase at lock differs from the transistors' by the difference, which the loop takes up. A tie at the detector (both inputs low) decides low, which no bench has measured. Bands between the measured knots carry the bit-weight error of their neighbours, so the model's band search can settle one band from the transistor ring's choice.
 
