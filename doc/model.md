@@ -141,7 +141,7 @@ The CPU time of one corner is split as given in the next table, in CPU minutes.
 | monitor's transistor ring runs | 0.17 | 0 (from the fit's points) | 0 | 0 |
 | total | 21.5 | 24.8 | 24.5 | 24.8 |
 
-The ring fit of the present runs takes 20 points where the earlier one took 13. Every present run was made while other benches loaded the machine (load average about 5 on 8 cores). The block runs of the present tt run took the times in the next table, as the sum of each run's own wall time with one ngspice thread a run.
+The ring fit of the present runs takes 20 to 22 points where the earlier one took 13. Every present run was made while other benches loaded the machine (load average about 5 on 8 cores). The block runs of the present tt run took the times in the next table, as the sum of each run's own wall time with one ngspice thread a run.
 
 | Block runs at tt | Runs | Minutes |
 |---|---|---|
