@@ -29,7 +29,10 @@ F_REF = 250e6
 LAND = 0.01e-12
 ADC_DELAY = 1e-12
 DECISION_MARGIN = 30e-12
-EVENT_REACH = 0.5e-12
+# The divider's event lands at the first time point after the ring's crossing. That is
+# within 1e-7 ps nearly always, but 0.82 ps late once at tt where a reference edge's
+# breakpoint followed the crossing. 5 ps still names one ring edge, a period being over 150 ps.
+EVENT_REACH = 5e-12
 XSPICE_MIN_DELAY = 1e-12
 DIGITAL_DELAYS = ("ckd_delay", "cell_delay", "div_delay", "divb_delay", "sense_delay", "ctrl_delay", "gate_delay")
 NGSPICE_TIMEOUT_S = 3600

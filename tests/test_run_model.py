@@ -168,8 +168,13 @@ def test_detector_skews_follow_the_divider_edge_far_from_lock():
     np.testing.assert_allclose(measured[:cycles], own - ckdtc, atol=1e-16)
     assert measured[0] == pytest.approx(8 * T_OUT + 0.3e-12, abs=1e-16)
     assert np.all(np.abs(nearest[:cycles]) < T_OUT / 2)
+    # an event a time point late still names its ring edge; one far off does not
+    late = own.copy()
+    late[3] += 0.82e-12
+    _, measured = run_model.detector_record(t, held, ring, tref0, div_delay, divider_rises=late)
+    np.testing.assert_allclose(measured[:cycles], own - ckdtc, atol=1e-16)
     with pytest.raises(ModelError):
-        run_model.detector_record(t, held, ring, tref0, div_delay, divider_rises=own + 2e-12)
+        run_model.detector_record(t, held, ring, tref0, div_delay, divider_rises=own + 8e-12)
 
 
 EVENTS = """
