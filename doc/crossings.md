@@ -2,7 +2,7 @@
 
 ## 1. Conditions
 
-The three sign-off corners tie the process to one supply, one temperature and one passive spread. The specification's ranges also allow their crossings, so the shortest bench of each block was run once at four of them, outside CI. Every figure below comes from the schematic with junctions and wire loads (`cwire` = 0.15 fF), run with `signoff sim signoff/fracpll.toml BENCH --corner C --at ...` and `--out build/corners/RUN`. `--at` sets the temperature, the supply and the corner parameters `kres` and `kcap` directly, so the locked corners were not touched. The circuits under `spice/` did not change during these runs, and the detector bench was that of commit a28202b.
+The three sign-off corners tie the process to one supply, one temperature and one passive spread. The specification's ranges also allow their crossings, so the shortest bench of each block was run once at four of them, outside CI. Every figure below comes from the schematic with junctions and wire loads (`cwire` = 0.15 fF), run with `signoff sim signoff/fracpll.toml BENCH --corner C --at ...` and `--out build/corners/RUN`. `--at` sets the temperature, the supply and the corner parameters `kres` and `kcap` directly, so the locked corners were not touched. The circuits under `spice/` did not change during these runs. The detector bench was that of commit a28202b and the divider bench that of commit 3522116, and the decks of each bench differ between runs only in their corner parameters.
 
 The crossings are given in the next table.
 
@@ -39,6 +39,7 @@ The next table gives each block's figures at each crossing against the specifica
 | dco | X4 | fmin 3.152 GHz, fmax 15.087 GHz, overlap 57.8 %, K_DCO 0.205 MHz/LSB, 0.796 mW | as above | met | `x4_dco` (−40 °C) |
 | divider | X1 | moduli 16, 25, 26 and 31, fmax 17 GHz, 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.011 mW | moduli 16 + p, no sequence error, fmax ≥ 1.15 × DCO top (10.15 GHz), ≤ 1 mW | met | `r15_div_ss` (ss, −40 °C) |
 | divider | X2 | moduli 16, 25, 26 and 31, fmax 26 GHz, 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.014 mW | as above, with the DCO top of X2 (16.40 GHz) | met | `x2_div` |
+| divider | X3 | moduli 16, 25, 26 and 31, fmax 17 GHz, 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.012 mW | as above, with the DCO top of X3 (11.47 GHz) | met | `x3_div` |
 | divider | X4 | moduli 16, 25, 26 and 31, fmax ≥ 30 GHz (top of sweep), 0 sequence errors in 8 cycles, word margin 1.71 ns, 0.017 mW | as above, with the DCO top of X4 (17.35 GHz) | met | `x4_div` |
 
 ## 3. DCO at the corners
@@ -71,14 +72,16 @@ The divider's limit is `divider.fmax_ghz` from the `divider` deck, word 15 (ever
 | tt | −40 | 26 | 7.292 (band 96) | 7.447 | 13.179 | `tt_div_m40` |
 | tt | 125 | 23 | 8.405 (band 112) | 8.600 | 11.126 | `tt_div_125` |
 | X2 (ff, 0.665 V, kres and kcap 0.8) | 125 | 26 | 8.540 (band 96) | 8.758 | 14.264 | `x2_div`, `x2_dco` |
+| X3 (ss, 0.665 V, kres and kcap 0.8) | 125 | 17 | 7.449 (band 112) | 7.672 | 9.974 | `x3_div`, `x3_dco` |
 | X4 (ff, 0.735 V, kres and kcap 1.2) | −40 | ≥ 30 (top of sweep) | 8.563 (band 96) | 8.707 | 15.087 | `x4_div`, `x4_dco` |
 
 At the ff corner the first band tried (band 64) is the highest that the search visits, because every later step moves down. At tt, ss and the crossings the highest is reached on the way up, near the target band. The crossing rows take their bands from the `dco_table.csv` of the crossing's own `dco` run, with the same method. At every corner and crossing in the table the divider's limit is at least twice the highest visited band and above 1.15 times the top of the DCO, so no band that the search visits reads low. The tt runs measure what was earlier only inferred from the ss limits, and their limits (26 and 23 GHz) lie between those of ss and ff at the same temperature.
 
 ## 5. Not run
 
-The runs were made one at a time on one core, and a `divider` run at both temperature ends takes about 30 minutes with the sweep to 30 GHz. The following runs were therefore not made:
-- `divider` at X3;
-- `dtc_mc` at any crossing, noise at any crossing, and the doubled wire load.
+Every run was made one at a time on one core of the shared machine. With the other cores busy, a `bbpd` run took 12 to 13 minutes, a `dco` run 7 to 8 minutes and a `divider` run with the sweep to 30 GHz 18 to 21 minutes at one temperature. Sections 2 and 4 hold every run that was planned for the four crossings. The following were not run:
+- `dtc_mc` at any crossing;
+- noise at any crossing;
+- the doubled wire load.
 
 Nothing that was run missed a row. The DCO fine gain misses its budget at X3 by 28 %, for the cause kept in `fail-corners-kdco-passives.md`, at X2 by 7 %, for the cause kept in `fail-corners-kdco-supply.md`, and at tt and ff at 125 °C by up to 2 %.

@@ -17,4 +17,4 @@ The fine legs are fixed resistors, and they raise the ring current by the same 8
 
 ## Fix
 
-None is made in the circuit. As for the passive crossing in `fail-corners-kdco-passives.md`, the rows do not depend on the fine gain, and the calibration sets the loop gain from the monitor's measured K_DCO. The crossings run so far put that gain between 0.205 MHz/LSB (X4) and 0.384 MHz/LSB (X3) at 6.4 GHz, and that span, not the corners' own, is the one the calibration must cover.
+None is made in the circuit. As for the passive crossing in `fail-corners-kdco-passives.md`, the rows do not depend on the fine gain, and the calibration sets the loop gain from the monitor's measured K_DCO. The four crossings put that gain between 0.205 MHz/LSB (X4) and 0.384 MHz/LSB (X3) at 6.4 GHz, and that span, not the corners' own, is the one the calibration must cover.
