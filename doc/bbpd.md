@@ -62,4 +62,4 @@ The figures below come from the schematic, run with `signoff sim signoff/fracpll
 
 The zero point with the divider drive lies 1.9 to 5.6 ps above the one with complementary inputs, a little less than half the lead of `divb` on `div` at each corner. The difference `div − divb` already reaches zero once `divb` has fallen, before `div` rises, so the pair acts on the sense amplifier earlier than the midpoint at which its skew is measured. The loop bench measures its hold error against the divider-drive figure at its own corner (`doc/fail-bbpd-divider-zero.md`).
 
-The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. Those crossings were not rerun with the divider drive. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.
+The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) use the divider drive and give 14.79, 13.46, 18.61 and 9.18 ps. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.

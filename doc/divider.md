@@ -86,7 +86,7 @@ The figures below come from the schematic, run with `signoff sim signoff/fracpll
 | ff | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −5.9 | 90.8 | 0 of 8 | 0.016 |
 | ff, 125 °C, 0.665 V | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −8.0 | 115.6 | 0 of 8 | 0.014 |
 
-At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. These runs swept only to 11.0 GHz, the top of the sweep at that time, so their fmax is a lower bound. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
+At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. These runs swept only to 11.0 GHz, the top of the sweep at that time, so their fmax is a lower bound. The later sweep to 30 GHz at the X2 crossing (ff, 125 °C, 0.665 V, run `x2_div` of `crossings.md`) reads 26 GHz. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
 
 ## 6. Top speed in the band search
 
@@ -98,9 +98,9 @@ The band search visits bands above the final one, and a band above the divider's
 | ff | 125 | 26 | 6.609 / 6.769 | 16.030 | 18.43 |
 | ss | −40 | 17 | 7.450 / 7.604 | 8.829 | 10.15 |
 | ss | 125 | 17 | 6.501 / 6.648 | 7.553 | 8.69 |
-| tt | −40 | not run | 7.292 / 7.447 | 13.179 | 15.16 |
-| tt | 125 | not run | 8.405 / 8.600 | 11.126 | 12.79 |
+| tt | −40 | 26 | 7.292 / 7.447 | 13.179 | 15.16 |
+| tt | 125 | 23 | 8.405 / 8.600 | 11.126 | 12.79 |
 
-Every corner run meets the budget of 1.15 times the top band, and its limit is at least twice the highest band that the search visits. The tt runs were not made. The other figures of these runs repeat those of section 5 (moduli 16, 25, 26 and 31, no sequence error in 8 cycles, word margin 1.71 ns).
+Every corner run meets the budget of 1.15 times the top band, and its limit is at least twice the highest band that the search visits. The tt rows come from `--corner tt --at temp=-40` and `--at temp=125` (runs `tt_div_m40` and `tt_div_125`), and the crossings X2 to X4 from the runs listed in `crossings.md`, section 4, where the limit is 26, 17 and at least 30 GHz. The other figures of these runs repeat those of section 5 (moduli 16, 25, 26 and 31, no sequence error in 8 cycles, word margin 1.71 ns).
 
 The doubled wire load was not run, and the bench was not run at 4.8 GHz, where the `div` phases are longest. Noise was not estimated.
