@@ -1,43 +1,104 @@
-# Closed transistor loop
+# Closed loop: settling run and transistor run
 
 ## 1. Design
 
-The loop bench (`benches/loop.py`, signoff command bench `loop`) runs the whole analog core as
-transistors with the control logic in Verilator through `d_cosim`. The core is
-`spice/pll_core.sp`, which holds the reference receiver, DTC, DCO, output buffer, divider and
-detector with a `{cwire}` capacitor on every net between them. The logic's outputs leave
-`d_cosim` through `dac_bridge` elements with 20 ps edges and 1 kΩ × `kres` of output
-resistance, and its inputs (`div`, `bb`, `rst`, `ckr`) are read through `adc_bridge` elements
-at mid-rail. The reference comes through 200 Ω × `kres` with 100 ps edges, and `ckout` drives
-30 fF × `kcap`.
+The loop bench (`benches/loop.py`, signoff command bench `loop`) closes the loop at 6.4 GHz
+(N = 25 + 0.6) at the corner that signoff gives, with the control logic in Verilator through
+`d_cosim`. A whole transistor run from a 20 ps phase step through a 32-cycle hold window took
+40 to 57 CPU minutes a corner, so the bench makes two runs in its place, as the
+specification allows past 30 minutes:
 
-The loop is closed at 6.4 GHz (N = 25 + 0.6) at the corner that signoff gives. Every
-simulation of the bench uses trapezoidal integration with 50 time steps a DCO period (78 at ff,
-section 6). The logic library is copied from `build/cosim` into each run folder before the run.
+- the settling run, in folder `settle/`, with the ring and the divider behavioural and
+  fitted at the corner, and the reference receiver, the DTC and the detector on transistors;
+- the transistor run, in folder `transistor/`, with the whole core on transistors
+  (`spice/pll_core.sp`), started in lock and recorded for ten reference cycles.
 
-## 2. Sequence
+The settling run gives the lock figures (`hold_err_ps`, `freq_err_ppm` and the rest). The
+transistor run shows that the divider counts the modulator's program in every cycle and that
+the detector corrects with the right sign, and gives the power. The bench then compares the
+noise-free model with both records (`benches/loop_agreement.py`) and prints `step_err_pct`.
 
-The bench takes its presets from short runs at the same corner and then runs the loop. The
-steps are listed in the next table.
+In both runs the logic's outputs leave `d_cosim` through `dac_bridge` elements with 20 ps
+edges and 1 kΩ × `kres` of output resistance, and its inputs (`div`, `bb`, `rst`, `ckr`)
+are read through `adc_bridge` elements at mid-rail. The reference comes through 200 Ω × `kres`
+with 100 ps edges. Every simulation uses trapezoidal integration, with 50 time steps a DCO
+period (78 at ff, section 8). The logic library is copied from
+`build/cosim` into each run folder before the run.
+
+## 2. Settling run
+
+The settling deck (`benches/loop_settle.py`) holds the corner's `refrx`, `dtc` and `bbpd`
+cells from `$SIGNOFF_NETLIST` with `cwire` on every net between blocks. The ring is the
+model's Verilog-A ring (`model/dco_va.va`, compiled into the run folder by OpenVAF) with the
+parameters that `loop_runs.fit_corner` fits to the transistor ring points at the corner. The
+divider is the model's XSPICE chain of four 2/3 cells with its retiming flops, as written in
+`model/loop_model.sp`, clocked by the ring's mid-rail crossings.
+
+The divider's two outputs reach the detector through transistor copies of the last `div23`
+cell's output stages. The behavioural `a` and `b` of the last cell are ramped to the rails in
+15 ps. `divb` is `a` through the cell's one-fin and two-fin inverters, and `div` is `b` through
+the cell's NAND with `modin` high and its three-fin inverter. `div` also carries the sixteen
+clock gates of `divsync` (kit devices with their channels at the rails), the logic's input
+and 0.5 fF × `kcap`. The digital lead of `a` over `b` is set so that `divb` falls before
+`div` rises by the `divb_lead_ps` of the bbpd bench's divider drive.
+
+The hold error of the settling run is taken against the detector's zero point with this
+drive. It is found by bisection in runs of the same transistor blocks, at the settling run's
+time step, with the DTC at the middle code of the pattern (round(0.6 g)) and the output stages
+fed by the same 15 ps ramps. Each run has two reference cycles. The first decides early and
+sets the latch, as the bbpd bench does, and the second is judged from `bb` 3 ns after its
+reference edge. The first run measures the delays of the two output stages, from which the
+digital lead is set. The bracket starts 10 ps either side of the transistor divider drive's
+zero point and closes by 5 bisections of the measured skew.
+
+The settling run takes its own held run, which sets its phase step and its integral preset,
+because the fitted ring need not run at the transistor ring's frequency at the same codes.
+
+## 3. Transistor run
+
+The transistor run uses the corner's whole core, with the loop's own loading: `ckout` drives
+30 fF × `kcap`, and `ckr`, `bb` and `div` carry the logic's inputs. It starts from the presets
+of section 4, with its own held run setting the reference's place and correcting the integral
+preset, and records ten reference cycles from the 20 ps step.
+
+The count is checked in every recorded cycle. The rising `ckout` edges between the divider
+edge of that cycle and the next are counted, and the count must equal 16 + p, where p is the
+program word on the core's `p` pins 20 ps before the divider edge that opens the division,
+which is the word that `divsync` retimes on that edge. The correction is checked as follows:
+
+- in every recorded cycle whose error lies more than 1 ps from the zero point, `bb` must be 1
+  for an error below it and 0 above it;
+- the mean error over the last five cycles must lie below that over the first five by at least
+  half of what the proportional path alone gives over five cycles at the run's gear.
+
+The error here is taken against the zero point of the bbpd bench's divider drive, measured by
+`fit_corner` with 5 bisections, which leave a bracket of about 1.6 ps, so the zero point is
+known to ±0.8 ps. The 1 ps margin of the sign check covers it.
+
+## 4. Sequence
+
+The steps of the bench are listed in the next table. The settling and transistor runs share
+nothing and take two workers side by side.
 
 | Step | Runs | Result |
 |---|---|---|
-| detector | `bbpd` bench, bracket and 10 bisection steps | zero-decision skew s0 with the divider drive (`doc/bbpd.md`) |
-| DTC | dtc bench circuit at 2, 15 and 5 codes | `g` that keeps the detector skew flat over the modulator pattern |
-| band search | core with static codes, fine code 512, 7 bisection steps | `cb` |
-| fine search | core at fine codes 384, 640 and the interpolated code | `fb` preset, K_DCO |
-| held run | core with the logic held, 6 recorded cycles | reference start for a 20 ps phase step, `fb` preset corrected by the held frequency |
-| loop run | core with the logic running, 64 recorded cycles | figures |
+| corner fit | `loop_runs.fit_corner`: transistor ring points, short DTC table, bbpd zero with the divider drive (5 bisections) | ring fit, DTC table, zero point s0, `divb` lead |
+| presets | none | `g` from the DTC table at the loop's codes, `cb`, `fb` and K_DCO from the fitted ring |
+| settling zero | 8 runs of the transistor blocks with the settling drive | zero point s0' of the settling run |
+| settling held run | settling deck with the logic held, 6 recorded cycles | reference start for the 20 ps step, integral preset |
+| settling run | settling deck, 64 recorded cycles | lock figures |
+| transistor held run | whole core with the logic held, 6 recorded cycles | reference start for the 20 ps step, integral preset |
+| transistor run | whole core, 10 recorded cycles | count, correction, power |
+| model comparison | `loop_agreement.compare` on both records, with the same corner fit | `step_err_pct` |
 
-The DTC gain is taken at the loop's own codes. The phase with accumulator value a meets the
-code round(g·(1 − a)) and a divider edge a DCO periods early, so `g` is chosen to make
-delay(code) + a·T equal over the five phases of N = 25.6. The delays come from the dtc bench's
-circuit run at three codes about each phase's code (±12 % of the straight-line gain), with
-linear interpolation between them, and the five codes of the chosen `g` are run once more to
-give the ripple that the preset leaves.
+The DTC gain is taken at the loop's codes. The phase with accumulator value a meets the code
+round(g·(1 − a)) and a divider edge a DCO periods early, so `g` is chosen to make
+delay(code) + a·T equal over the five phases of N = 25.6, with the delays interpolated
+linearly from the short DTC table of the corner fit (48 codes, every 32nd code and both sides
+of every carry).
 
 The logic is set through its register bus. `pll_regs.mem` is written by
-`tb/cosim/pll_regs.py` with the fields in section 3, and the writes are taken on consecutive
+`tb/cosim/pll_regs.py` with the fields in section 5, and the writes are taken on consecutive
 `ckr` edges after reset. To save simulated time, the reference runs at 1 GHz from 2 ns for all
 but the last two writes, and a 250 MHz train follows 3 ns after the burst. With n writes the
 modulator runs from the `ckr` edge n + 2, and the record starts at reference cycle n + 3.
@@ -45,14 +106,15 @@ modulator runs from the `ckr` edge n + 2, and the record starts at reference cyc
 The held run sets `hold` as well, so the logic waits in its held state with the modulator, the
 DTC code and the divider program running and the filter at its preset. Its first recorded skew
 is the skew that the loop run starts from. For the loop run the 250 MHz train is moved by the
-held run's error against s0 + 20 ps, and the integral preset is corrected once by the
-frequency error of the held run, with the phase that this correction gains before the record
-added to the move. The burst stays at fixed times, so the DCO codes are written at the same
-instants in both runs and the ring reaches the modulator start with the same phase. The move is
-never wrapped by a reference period, because that carries the `ckr` edges past a divider edge
-and puts the program word one division cycle off.
+held run's error against the zero point + 20 ps, and the integral preset is corrected once by
+the frequency error of the held run, with the phase that this correction gains before the
+record added to the move. The burst stays at fixed times, so the DCO codes are written at the
+same instants in both runs and the ring reaches the modulator start with the same phase. The
+move is never wrapped by a reference period, because that carries the `ckr` edges past a
+divider edge and puts the program word one division cycle off
+(`doc/fail-loop-held-start.md`).
 
-## 3. Loop settings
+## 5. Loop settings
 
 The register fields written by the bench are given in the next table. Fields at their reset
 values are not written, because each write costs a reference cycle.
@@ -60,114 +122,204 @@ values are not written, because each write costs a reference cycle.
 | Field | Value | Note |
 |---|---|---|
 | `enable`, `preset_start` | 1 | preset start, no band search, FLL or gain counts |
-| `hold` | 1 in the held run, 0 in the loop run | |
+| `hold` | 1 in the held runs, 0 in the loop runs | |
 | `trim_enable` | 0 | no loop-gain trim |
-| `cb_preset`, `fbi_preset` | from the searches | `fbi_preset` corrected by the held run |
-| `g_preset` | from the DTC runs | |
+| `cb_preset`, `fbi_preset` | from the fitted ring | `fbi_preset` corrected by each run's own held run |
+| `g_preset` | from the DTC table | |
 | `alpha` | 4 × round(0.25 MHz / K_DCO, 1/32 LSB) | ×4 gear held for the whole run |
 | `beta` | `alpha` × 2π · 0.75 MHz / f_ref | integral zero at 0.75 MHz |
 | `mu`, `mu_start` | 16 (2^-8 code) | `mu_cycles` 0 |
 | `gear_top`, `gear_cycles` | 0, 0 | no acquire gears |
 
-The run holds a ×4 gear throughout: `alpha` and `beta` are written at four times their
+The runs hold a ×4 gear throughout, with `alpha` and `beta` written at four times their
 calibrated values. The logic's acquire gears last at least 64 cycles each, so a run through
-them to ×1 takes some 120 cycles and overruns the CPU budget, while at ×1 alone the 20 ps step
-takes some 130 cycles to slew in. At ×4 the step is taken in about 20 cycles, which leaves the
-last 32 of the 64 recorded cycles for the hold window.
+them to ×1 takes some 120 cycles, while at ×1 alone the 20 ps step takes some 130 cycles to
+slew in. At ×4 the step is taken in about 20 cycles, which leaves the last 32 of the 64
+recorded cycles of the settling run for the hold window (`doc/fail-loop-slew.md`).
 
-## 4. Figures
+## 6. Figures
 
 The skew of a cycle is t(divider edge) − t(`ckdtc` rising through vdd/2), with the divider
 edge midway between `div` rising and `divb` falling, the same definition as the detector
-bench's s0. `bb` of a cycle is read from the retimer output 3 ns after its reference edge. The
-bench prints the figures in the next table.
+bench's zero point (`doc/fail-loop-detector-inputs.md`). `bb` of a cycle is read from the
+retimer output 3 ns after its reference edge. Both runs write `lock_record.csv` (columns
+`cycle`, `ref_cycle`, `t_ref_ns`, `skew_ps`, `error_ps`, `bb`) and keep their `pll_regs.mem`.
+
+The settling run prints the figures in the next table, with its errors taken against s0'.
 
 | Figure | Definition |
 |---|---|
-| `step_ps` | skew − s0 in the first recorded cycle, the phase step as applied |
-| `hold_err_ps` | largest \|skew − s0\| over the last 32 reference cycles (hold window) |
-| `hold_mean_ps` | mean of skew − s0 over the hold window |
-| `hold_ripple_ps` | half the spread of the five per-phase means of skew − s0 over the hold window |
+| `step_ps` | error in the first recorded cycle, the phase step as applied |
+| `hold_err_ps` | largest \|error\| over the last 32 reference cycles (hold window) |
+| `hold_mean_ps` | mean error over the hold window |
+| `hold_ripple_ps` | half the spread of the five per-phase mean errors over the hold window |
 | `bb_ones_pct` | share of `bb` = 1 over the hold window |
-| `bb_sign_errors` | cycles of the hold window whose `bb` disagrees with the sign of skew − s0 by more than 0.5 ps |
-| `freq_err_ppm` | \|mean ckout frequency error\| over the whole modulator patterns (5 reference cycles each) inside the hold window, from interpolated rising crossings |
-| `power_mw` | mean power from the core's supply over the hold window |
-| `preset_err_ppm` | frequency error of the held run |
-| `settle_cycles` | first cycle from which \|skew − s0\| stays within 8 ps |
-| `cpu_minutes` | CPU time of the bench with its ngspice runs |
+| `bb_sign_errors` | cycles of the hold window whose `bb` disagrees with the sign of the error by more than 0.5 ps |
+| `freq_err_ppm` | \|mean ring frequency error\| over the whole modulator patterns (5 reference cycles each) inside the hold window, from the ring's whole cycles |
+| `preset_err_ppm` | frequency error of the settling held run |
+| `settle_cycles` | first cycle from which \|error\| stays within 8 ps |
+| `settle_zero_ps`, `settle_zero_bracket_ps` | s0' and the width of its bracket |
+| `settle_zero_shift_ps` | s0' − s0 |
+| `settle_steps` | time steps a DCO period of the settling run's decks |
 
-The bench exits with an error, after printing its figures, when `bb` does not take both signs
-in the hold window, because the loop is then slewing and not locked. The power figure is the
-analog core alone.
+The transistor run prints the figures in the next table, with its errors taken against s0.
 
-## 5. Results
+| Figure | Definition |
+|---|---|
+| `tr_step_ps`, `tr_err_first_ps` | error in the first recorded cycle |
+| `tr_err_last_ps` | error in the tenth recorded cycle |
+| `tr_fall_ps` | mean error over the first five cycles less that over the last five |
+| `tr_least_fall_ps` | half the proportional path's move over five cycles, the least `tr_fall_ps` accepted |
+| `tr_count_errors` | cycles whose `ckout` count differs from 16 + p |
+| `tr_sign_errors` | cycles whose `bb` disagrees with the sign of the error by more than 1 ps |
+| `tr_preset_err_ppm` | frequency error of the transistor held run |
+| `power_mw` | mean power from the core's supply over the ten recorded cycles, analog core alone |
 
-Every figure below is from the schematic and names its run. The bench as committed records 64
-cycles (hold window from cycle 32). The next table gives the figures of
-`signoff sim signoff/fracpll.toml loop --corner tt,ss -j 2 --out build/loop/final64` (tt and ss)
-and, for ff, of `signoff sim signoff/fracpll.toml loop --corner tt,ss,ff -j 3 --out build/loop/final`,
-an earlier run of the same bench with 72 recorded cycles (hold window from cycle 40). The ff
-corner was not rerun with 64 cycles.
+`step_err_pct` comes from `loop_agreement.compare`, and `cpu_minutes` is the CPU time of the
+bench with all of its ngspice runs. After printing, the bench exits with an error (a line that
+starts `loop failed:`) when `bb` keeps one sign over the settling run's hold window, when a
+transistor cycle is miscounted or decided against its error, when the transistor error does
+not fall by `tr_least_fall_ps`, or when the model comparison does not run.
 
-| Figure | tt | ss | ff (72 cycles) | Specification |
-|---|---|---|---|---|
-| `step_ps` | 20.00 | 19.55 | 20.22 | |
-| `hold_err_ps` | 3.14 | 3.38 | 3.34 | ≤ 8 |
-| `hold_mean_ps` | 0.25 | −0.58 | 0.29 | |
-| `hold_ripple_ps` | 1.90 | 2.25 | 1.53 | |
-| `bb_ones_pct` | 65.6 | 68.8 | 62.5 | |
-| `bb_sign_errors` | 2 | 2 | 0 | |
-| `freq_err_ppm` (signed) | 2.78 (+) | 0.73 (+) | 4.93 (−) | ≤ 50 |
-| `power_mw` (analog core) | 0.650 | 0.459 | 0.971 | ≤ 32 at tt, with the logic |
-| `preset_err_ppm` | 70.0 | 16.2 | −0.1 | |
-| `settle_cycles` | 16 | 17 | 16 | |
-| `cpu_minutes` | 40.87 | 38.08 | 45.07 | 30 |
-| zero skew s0 (ps) | 12.493 | 19.173 | 8.940 | |
-| `cb`, `fbi_preset`, `g_preset` | 93, 505.87, 331.29 | 118, 650.38, 180.30 | 43, 471.88, 623.76 | |
+## 7. Results
 
-The 72-cycle run gave at tt and ss the same step and settling, hold errors of 3.14 and 3.23 ps,
-mean errors of 0.41 and −0.38 ps, frequency errors of +6.90 and −6.46 ppm and 30.29 and 27.86
-CPU minutes. The CPU time of the same decks moved by a third between the two runs, with the
-machine shared by other runs, so the 30-minute budget was not shown to hold at any corner.
+Every figure below names its run. The settling-run figures come from the behavioural ring
+and divider with the transistor receiver, DTC and detector; the transistor-run figures and
+`power_mw` come from the schematic of the whole core; `step_err_pct` compares the noise-free
+model with both records. The next table gives the figures of
+`signoff sim signoff/fracpll.toml loop --corner C --out build/loopsplit/C` (`build/loopsplit/ff2`
+at ff), run at each corner C one at a time with two workers, on a machine shared with other
+runs.
 
-The waveforms were read at every corner. After the step the error falls at about 0.8 ps a cycle
-with `bb` at 0, crosses s0 near cycle 22 and then stays within −3.4 to +4.0 ps, with `bb` taking both
-signs in every 5-cycle pattern. The lock transient at tt is shown below
-(`python3 benches/plot_lock.py build/loop/final/spec/loop/tt/loop doc/plots/lock_transient_tt.png`, from
-the 72-cycle run). The ss and ff transients of the same run are in `doc/plots/lock_transient_ss.png`
-and `doc/plots/lock_transient_ff.png`.
+| Figure | Run | tt | ss | ff | Specification |
+|---|---|---|---|---|---|
+| `step_ps` | settling | 19.77 | 20.62 | 20.32 | |
+| `hold_err_ps` | settling | 3.49 | 4.69 | 3.12 | ≤ 8 |
+| `hold_mean_ps` | settling | −0.68 | −1.57 | −0.79 | |
+| `hold_ripple_ps` | settling | 2.12 | 2.26 | 1.47 | |
+| `bb_ones_pct` | settling | 68.8 | 68.8 | 68.8 | |
+| `bb_sign_errors` | settling | 0 | 0 | 0 | |
+| `freq_err_ppm` (signed) | settling | 5.54 (−) | 2.88 (−) | 1.15 (−) | ≤ 50 |
+| `preset_err_ppm` | settling | 3.3 | 1.7 | −2.3 | |
+| `settle_cycles` | settling | 16 | 17 | 16 | |
+| `settle_zero_ps` (bracket) | settling drive | 12.586 (0.387) | 19.694 (0.419) | 9.005 (0.327) | |
+| `settle_zero_shift_ps` | settling drive | 0.432 | −0.105 | 0.027 | |
+| zero point s0 | bbpd, divider drive | 12.154 | 19.799 | 8.979 | |
+| `tr_step_ps` | transistor | 20.08 | 19.66 | 20.21 | |
+| `tr_err_last_ps` | transistor | 14.31 | 14.87 | 14.79 | |
+| `tr_fall_ps` (least) | transistor | 3.28 (1.56) | 3.34 (1.58) | 3.41 (1.55) | |
+| `tr_count_errors` | transistor | 0 | 0 | 0 | 0 |
+| `tr_sign_errors` | transistor | 0 | 0 | 0 | 0 |
+| `tr_preset_err_ppm` | transistor | 107.3 | 191.3 | 20.9 | |
+| `power_mw` | transistor, analog core | 0.650 | 0.459 | 0.972 | ≤ 32 at tt, with the logic |
+| `step_err_pct` | model against both | 5.57 | 8.75 | 5.13 | ≤ 20 |
+| `cpu_minutes` | whole bench | 26.68 | 25.22 | 36.77 | 30 |
+| `settle_steps` | settling | 50 | 50 | 78 | |
+| `cb`, `fb` preset, `g_preset` | fitted ring, DTC table | 93, 508.32, 331.29 | 118, 655.26, 180.35 | 43, 472.46, 623.59 | |
 
-![Lock transient at tt](plots/lock_transient_tt.png)
+The tt and ss runs were made before the bench printed `settle_steps`. Both ran their settling
+decks at 50 steps a period, as the final bench does at those corners, and every other step of
+the bench was as committed, so their figures stand for the final bench.
 
-The locked error carries a 5-cycle ripple of 1.5 to 2.2 ps. It is not the DTC gain, which the
-bench sets at the loop's own codes to leave 0.2 ps (tt), 0.1 ps (ss) and 0.05 ps (ff) of ripple,
-and only 0.5 ps per unit of the accumulator `a` of it is linear in `a` at tt. The decisions follow
-it, so `bb_ones_pct` reads 62 to 69 % while the mean error lies within 0.6 ps of s0. The few
-sign errors at tt and ss are cycles 0.5 to 0.9 ps above s0 that were decided as early, a sign
-that the detector's zero point moves by about a picosecond across the pattern.
+The bench stayed within 30 CPU minutes at tt and ss, though not at the 20 aimed at, and
+exceeded it at ff (36.8 minutes), where every deck takes 78 steps a period. At every corner
+the transistor part (held run and ten-cycle run) is the largest share, about half of the
+bench, the settling run about a third, and the corner fit most of the rest.
 
-## 6. Special cases
+At tt the corner fit took about 4.3 minutes, the settling zero 0.8, the settling held run 1.2
+and the settling run 6.5 minutes, side by side with 5.5 minutes for the transistor held run and
+about 8 for the transistor run, and the model comparison 0.3 minutes (wall times of the run
+folders). The transistor held run corrected the fitted ring's fine code by 107 ppm, and the
+settling held run by 3 ppm.
+
+The waveforms of both runs were read at tt. In the settling run the error falls at about
+0.8 ps a cycle with `bb` at 0, reaches the zero point at cycle 23 and then stays within
+−3.5 to +2.1 ps. Over the hold window `bb` takes both signs in every 5-cycle pattern, two
+cycles of 0 and three of 1, and the fine code steps between 505 or 506 and 512 or 513 with
+each decision while the integral path drifts down by 0.8 LSB over the window. The error is
+centred 0.7 ps below the zero point, so the loop is locked and the integral path is still
+trimming the last of the step's overshoot. In the transistor run the divider counted 26, 25,
+26, 26, 25, 26, 25, 26, 26, 25 DCO cycles, equal to 16 + p in every cycle, and `bb` stayed 0
+(divider late) while the error fell from 20.1 to 14.3 ps with the 5-cycle pattern on it, as
+the proportional path's 0.6 ps a cycle predicts. The lock transients are shown below
+(`python3 benches/plot_lock.py build/loopsplit/tt/spec/loop/tt/settle doc/plots/lock_transient_tt.png`
+and the same for `transistor` into `doc/plots/lock_transistor_tt.png`).
+
+![Settling run at tt](plots/lock_transient_tt.png)
+
+![Transistor run at tt](plots/lock_transistor_tt.png)
+
+At ss the settling run reaches the zero point at cycle 23. Over the hold window `bb`
+takes both signs in every 5-cycle pattern (68.8 % ones), and the error runs from −4.7 to
++2.1 ps with two cycles of each pattern near −4 ps. Its mean lies 1.6 ps below the zero point
+while the integral path drifts down by 1.1 LSB over the window, so the loop is locked but the
+last of the step's overshoot is still being trimmed when the record ends, further from the
+centre than at tt. The transistor run at ss counted 16 + p in every cycle, and `bb` stayed 0
+while the error fell from 19.7 to 14.9 ps. The settling transient at ss is in
+`doc/plots/lock_transient_ss.png`.
+
+At ff the settling run reaches the zero point at cycle 26. Over the hold window `bb` takes both
+signs in every 5-cycle pattern (68.8 % ones), the error runs from −3.1 to +2.2 ps with a mean
+0.8 ps below the zero point, and the integral path drifts down by 1.0 LSB over the window, the
+same picture as at tt. The transistor run at ff counted 16 + p in every cycle, and `bb` stayed 0
+while the error fell from 20.2 to 14.8 ps. The settling transient at ff is in
+`doc/plots/lock_transient_ff.png`.
+
+The settling run locks with the same 5-cycle ripple (2.1 ps at tt) as the earlier whole
+transistor runs (1.9 ps at tt, section 9), although its divider's delay does not depend on
+the modulus, so the divider is not needed to explain it. The receiver, the DTC and the
+detector remain, for instance a detector zero point that moves with the DTC code. The settling
+zero point was taken at the middle code of the pattern only, and its movement over the codes
+was not measured.
+
+## 8. Special cases
 
 At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too small" when `divb`
 rises into a detector left undecided while both divider outputs were low
 (`doc/fail-loop-ff-timestep.md`). Every deck of the ff run therefore takes 78 steps a period
-(2.0 ps), and the ff run went through. The finer step costs about half as much CPU time again at
-ff. Every corner read over 30 CPU minutes in at least one run, and the specification's two-run
-split (model settling run and ten transistor cycles started in lock) is not built.
+(2.0 ps), which costs about half as much CPU time again. The settling run's detector needs the
+same step at ff. In a first ff run of the split bench (`--out build/loopsplit/ff`) its decks
+started at 50 steps a period, and the first bisection run of its zero point stopped with
+"timestep too small"; made again at 78 steps, the whole settling run went through. The bench
+prints the settling run's step as `settle_steps`.
 
-The model comparison (`agreement` row, `step_err_pct`) is not printed by the bench. The model
-side (`noise_free_run` of `model/loop_runs.py`) needs its own corner fit, some 4.4 CPU minutes of
-block runs, on top of a bench that is already over its budget. `benches/loop_agreement.py` makes
-the comparison by hand for a finished run: it fits the model at the run's corner, runs the
-noise-free model from the run's register image, sets the model's own 20 ps step and its own
-integral preset with held model runs (the fitted ring need not run at the transistor ring's
-frequency at the same codes), and prints `step_err_pct`, the rms difference of the two error
-trajectories over the cycles before the hold window, as a share of the 20 ps step.
+The settling run's deck cannot take a longer time step away from the reference edges. At tt a
+maximum step of 6.25 ps (25 a DCO period) or about 10 ps stopped it with "timestep too small"
+at 2.3 to 5.2 ns, and a step bound that opened to 25 ps between the edges stopped it at the
+first switching event inside a wide step (`doc/fail-loop-settle-step.md`). The settling run
+therefore keeps the loop's step, and its cost is set by the 91 transistors of the receiver,
+the DTC, the detector, the output stages and the retiming load at that step.
 
-It was run once, at tt, against the 72-cycle run
-(`python3 benches/loop_agreement.py build/loop/final/spec/loop/tt`, 7.1 CPU minutes). The fitted
-ring ran 937 ppm slow at the loop's codes, so the model's integral preset came out 21 LSB higher
-(526.98 against 505.87), and its step was set to 18.9 ps. The two trajectories agree within about
-2 ps over the first 23 cycles, while the step is taken, but the model then keeps slewing past its
-zero point to −17 ps at cycle 40, where the transistor loop locks. `step_err_pct` reads 32.7 %
-against the specification's 20 %. The model's decision near its zero point has not been examined.
+## 9. Whole transistor runs before the split
+
+Before the split the bench ran the whole transistor core from the 20 ps step for 64 recorded
+cycles (72 at ff), with presets from a transistor DCO search and the bbpd bench's zero point
+at 10 bisections. Those runs (`signoff sim signoff/fracpll.toml loop --corner tt,ss -j 2`, and
+at ff an earlier 72-cycle run, all schematic) gave hold errors of 3.14, 3.38 and 3.34 ps,
+mean errors of 0.25, −0.58 and 0.29 ps, a 5-cycle ripple of 1.90, 2.25 and 1.53 ps, `bb` ones
+of 65.6, 68.8 and 62.5 %, frequency errors of +2.78, +0.73 and −4.93 ppm and 16, 17 and 16
+cycles to settle at tt, ss and ff. They took 40.9, 38.1 and 45.1 CPU minutes, of which the
+64-cycle loop run alone was some 24 at tt.
+
+The points of those runs that still hold are these:
+
+- a lock is read from the hold window's decisions, not from the hold error alone. The ×4 gear
+  takes the step in about 20 cycles, and `bb` of both signs over the hold window is required
+  (`doc/fail-loop-slew.md`);
+- the skew is taken midway between `div` rising and `divb` falling, and the zero point with the
+  drive that the detector sees in the run (`doc/fail-loop-detector-inputs.md`);
+- at ff every deck takes 78 steps a DCO period (`doc/fail-loop-ff-timestep.md`);
+- the held run places the step and corrects the preset without wrapping the reference
+  (`doc/fail-loop-held-start.md`), and every search or fit point takes the loop's own time step
+  (`doc/fail-loop-search-step.md`).
+
+The split changes what the lock figures rest on. The settling run's ring follows the fit of the
+transistor ring's points at the corner (40 ppm worst at tt), so it has no start-up transient,
+no supply or code-switching coupling and no dependence of its frequency on the simulator's step
+beyond that of the points, and its divider has a fixed delay that does not depend on the
+modulus. Its detector, DTC and receiver are the corner's transistors, and its zero point is
+taken with its own drive, which lies 0.43 ps from the transistor divider drive's zero at tt.
+The transistor run no longer shows a lock. It shows over ten cycles that the whole core counts
+the modulator's program and that the detector pulls the error toward the zero point. The
+presets no longer come from a transistor DCO search. The band and fine code come from the fitted
+ring, and each run's own held run corrects the fine code.
