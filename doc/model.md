@@ -118,7 +118,7 @@ Two sets of runs are given, all from the model fitted to the schematic blocks. T
 | worst DTC seed | 10 | 10 | 14 | 14 | 10 | 10 | |
 | `cpu_minutes` | 21.5 | 24.8 | 23.8 | 24.5 | 26.2 | 24.8 | 15 (target), 25 |
 
-At tt the present bench stopped its `high` run on the check in `run_model.detector_record` that pairs each detector skew with the divider's own edge. At cycle 10,983 (43.93 µs) the divider's listed edge came 0.82 ps after the ring edge that made it, while the other 17,408 edges agreed within 10⁻⁷ ps. That ring crossing fell 0.8 ps before a reference edge, and the divider's event came at the first time point after the reference edge. The run's records are complete, and the `high` figures of the tt column were computed from them with the bench's own functions, each skew taken from its ring edge, which differs from the checked pairing only at that cycle. The ss and ff runs passed the check and printed every figure themselves.
+At tt the bench as run then stopped its `high` run on the check in `run_model.detector_record` that pairs each detector skew with the divider's own edge, whose reach was 0.5 ps. At cycle 10,983 (43.93 µs) the divider's listed edge came 0.82 ps after the ring edge that made it, while the other 17,408 edges agreed within 10⁻⁷ ps. That ring crossing fell 0.8 ps before a reference edge, and the divider's event came at the first time point after the reference edge. The run's records are complete, and the `high` figures of the tt column were computed from them with the bench's own functions, each skew taken from its ring edge, which differs from the checked pairing only at that cycle. The ss and ff runs passed the check and printed every figure themselves. The reach is now 5 ps, which still names one ring edge. The tt bench was then rerun with the present bench, the present ring fit and the logic of the near-integer training (`signoff sim signoff/fracpll.toml model --corner tt --out build/modelfix/tt`), and printed every figure itself: `lock_high_us` 12.36, `lock_low_us` 13.25, `bw_mhz` 4.66, `peaking_db` 1.31, `sigma_t_ps` 2.13, `bw_noise_mhz` 5.16, `trim_settled_us` 35.76, `tone_check_db` −2.55, `spur_dbc` −53.15, `monitor_err_pct` 0.51, `rj_ps` 1.36, `alpha_lsb` 1.271, `kdco_mhz` 0.277, `cpu_minutes` 23.66.
 
 With the window opened after the calibration settles, the tt figures agree with the noise budget at the window's gain, which gives 4.68 MHz and 1.30 dB against the model's 4.45 MHz and 1.34 dB. The linearised loop is the budget's own, so the difference comes from σ_t alone: the model's detector error is 2.15 ps rms against the budget's self-consistent 2.05 ps. The measured noise transfer over the same 3,072 cycles gives 5.08 MHz, 1.14 times the linearised figure, and the tone reads 2.0 dB below the linearised loop at 4.17 MHz. Over the 51 tone periods of the window a 0.5 ps tone is read within about 2 dB, which is the spread of the shorter readings in the earlier records. On the same tt records the earlier window (from 256 cycles after tracking to cycle 11,600, with α moving from 0.844 to 1.250 LSB) reads 3.50 MHz and 0.83 dB. At ss the window gives 4.03 MHz and 1.46 dB against the budget's 4.12 MHz and 1.44 dB at the same gain (σ_t 4.35 against 4.26 ps), and at ff 5.34 MHz and 1.17 dB against 5.81 MHz and 1.11 dB (σ_t 1.19 against 1.10 ps). The noise transfer gives 0.86 and 1.07 times the linearised figure. On the same records the earlier window reads 2.91 MHz and 1.09 dB at ss and 4.82 MHz and 0.90 dB at ff. At ss the tone is lost in the detector error, and over 51 periods it reads 16.9 dB below the linearised loop, so there the noise transfer is the only check on the linearised figure. With the logic before the dither calibration the ss bandwidth had missed the specification's 2 MHz (`fail-model-ss-bandwidth.md`).
 
