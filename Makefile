@@ -61,7 +61,7 @@ pending:
 
 plots: deps
 	$(PYTHON) doc/plots/plot_dco.py build/signoff/fracpll.sim.dco/spec/dco/tt_temp_125/dco_table.csv doc/plots/dco_tuning_tt.png
-	$(PYTHON) benches/plot_lock.py build/signoff/fracpll.sim.loop/spec/loop/tt/loop doc/plots/lock_transient_tt.png
+	$(PYTHON) benches/plot_lock.py build/signoff/fracpll.sim.loop/spec/loop/tt/settle doc/plots/lock_transient_tt.png
 
 # Fitted loop model at one corner
 # signoff sim exits non-zero while a row is unmet or unmeasured, so the bench's own

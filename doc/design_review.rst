@@ -56,8 +56,9 @@ cover it; those parts stand in ``signoff/pending``.
      - Design to ``f_c`` = 3 MHz. The monitor measures ``K_DCO`` and sets α and β so that
        α·K_DCO = 0.25 MHz ± 25 %.
      - Superseded by R11 and R18: the gain is now calibrated from a DTC dither correlated
-       with ``bb``. Model ``bw_mhz`` 3.50, 3.59 and 4.74 MHz with 0.67, 0.20 and 0.72 dB of
-       peaking at tt, ss and ff, with noise. The runs with ``K_DCO`` ±40 % are not made.
+       with ``bb``. Model ``bw_mhz`` 4.66, 4.03 and 5.34 MHz with 1.31, 1.46 and 1.17 dB of
+       peaking at tt, ss and ff, with noise, read after the calibration settles
+       (``doc/model.md``). The runs with ``K_DCO`` ±40 % are not made.
    * - R5
      - Lock flag and frequency figures cannot resolve 50 ppm from ``div`` counts or single
        periods, and a raw skew includes the detector's own offset.
@@ -77,9 +78,10 @@ cover it; those parts stand in ``signoff/pending``.
      - serious
      - Preset ``cb`` and ``fb`` from a transistor DCO search with the loop's loading, a 20 ps
        step, an acquisition gear, and a run sized to about 0.3 µs.
-     - ``loop`` bench prints ``cpu_minutes``, ``preset_err_ppm`` and ``settle_cycles``. It
-       takes 40 to 57 CPU minutes a corner, and the two-run split is not built
-       (``signoff/pending``).
+     - ``loop`` bench prints ``cpu_minutes``, ``preset_err_ppm`` and ``settle_cycles``. The
+       whole transistor loop took 40 to 57 CPU minutes a corner, so the bench makes the
+       specification's two-run split: a settling run with the fitted behavioural ring and
+       divider, and ten transistor cycles from lock with a 20 ps step (``doc/loop.md``).
    * - R8
      - Return from the monitor takes 24 to 44 µs and corrupts ``g``.
      - serious
@@ -127,8 +129,10 @@ stands, and the table gives the result.
      - At integer ratios ``a`` stays at zero, so the LMS integrates the phase decisions and runs
        ``g`` to a limit, setting ``cal_fail`` on a healthy loop.
      - serious
-     - The LMS and its limit check are frozen while the fraction is zero.
-     - Logic bench case at N = 24 with 0.3 % oscillator drift: ``g`` stays at its preset.
+     - Near an integer ratio ``g`` is trained on a seeded one-cycle shift of the modulator and
+       then held (R20).
+     - Logic bench cases at N = 24 + 0, 1 and ±16/65,536 and at ff with N = 20 and 22 +
+       16/65,536, with 0.3 % oscillator drift: ``g`` held after training, no ``cal_fail``.
    * - C3
      - ``bb`` is launched by the retimer on ``ckr`` and captured by the logic on the same edge
        one cycle later, so a clock tree of 100 ps against a 30 ps retimer delay captures it one
@@ -172,7 +176,7 @@ the loop. The table gives each finding and the run that covers it now.
        it. α in steps of 1/32 LSB and β in 2^-14 LSB through a first-order ΔΣ on the fine code.
        The loop gain is calibrated in track (R18).
      - ``make budget``: 1.41, 2.12 and 0.94 ps at the design point, 2.72 ps at ss with ten times
-       the flicker. Model ``rj_ps`` 1.33, 2.04 and 0.87 ps with the calibrated gain, bandwidth
+       the flicker. Model ``rj_ps`` 1.36, 2.16 and 0.84 ps with the calibrated gain, bandwidth
        and peaking in their rows at every corner (estimates, ``model`` bench).
    * - R12
      - The transistor lock was a slew: ``bb`` stayed at 1 over the hold window.
@@ -180,15 +184,18 @@ the loop. The table gives each finding and the run that covers it now.
      - The ``loop`` bench runs its hold window in a ×4 gear from a DTC gain taken at the loop's
        own codes, prints ``bb_ones_pct``, ``hold_mean_ps`` and ``hold_ripple_ps``, and fails
        when ``bb`` keeps one sign over the hold window.
-     - ``loop`` bench: ``bb`` 65.6, 68.8 and 62.5 % ones, mean −0.6 to 0.3 ps, ripple 1.5 to
-       2.3 ps at tt, ss and ff (``doc/loop.md``). The 2 ps ripple is not explained yet.
+     - ``loop`` bench, settling run of the two-run split: ``bb`` 68.8 % ones at tt, ss and ff,
+       taking both signs in every 5-cycle pattern, mean −0.7, −1.6 and −0.8 ps, ripple 1.5 to
+       2.3 ps (``doc/loop.md``). The ripple follows the DTC's delay at the pattern's five codes,
+       which differs from the dtc bench's by up to ±2 ps (``doc/model.md``).
    * - R13
      - The transistor loop at ff stopped with "timestep too small".
      - serious
      - Cause: the detector is clocked while ``div`` and ``divb`` are both low, and its sense
        amplifier floats undecided. The ff decks take 78 steps a DCO period. A complementary
        ``divb`` or keepers would remove the cause and are not made.
-     - ``loop`` bench at ff in CI: hold error 3.34 ps, 1.51 ppm (``doc/fail-loop-ff-timestep.md``).
+     - ``loop`` bench at ff: transistor run of the split with right counts and correction
+       sign, settling run 3.12 ps and 1.15 ppm (``doc/fail-loop-ff-timestep.md``).
    * - R14
      - The zero point came from exactly complementary detector inputs.
      - serious
@@ -198,8 +205,8 @@ the loop. The table gives each finding and the run that covers it now.
      - The divider was shown only to 11 GHz.
      - minor
      - Divider sweep to 30 GHz.
-     - Limit 17 to 30 GHz at ss and ff at both temperature ends, at least twice the highest
-       band that the search visits (``doc/crossings.md``). tt is not run.
+     - Limit 17 to 30 GHz at tt, ss and ff at both temperature ends and at the crossings X2 to
+       X4, at least twice the highest band that the search visits (``doc/crossings.md``).
 
 2.4 Second reading of the plan against the design
 =================================================
@@ -223,8 +230,8 @@ budget with cycle models of the RTL. The table gives each finding and its cover.
      - LMS gears from μ = 1,024 down to 64, repeated while ``g`` moves. Every step of the
        sequence is counted in the lock-sequence table of ``doc/pll_ctrl.md``.
      - Logic bench cold starts with each corner's DTC LSB and the tt preset of ``g``.
-       Model ``lock_low_us`` 13.26, 14.12 and 14.76 µs and ``lock_high_us`` 13.31, 17.57 and
-       14.06 µs at tt, ss and ff.
+       Model ``lock_low_us`` 13.25, 14.65 and 14.82 µs and ``lock_high_us`` 12.36, 15.21 and
+       14.51 µs at tt, ss and ff (``doc/model.md``).
    * - R17
      - Lock windows of 64 cycles flagged false loss of lock every 4 to 9 µs.
      - serious
@@ -244,17 +251,20 @@ budget with cycle models of the RTL. The table gives each finding and its cover.
      - serious
      - Model at about four time points a DCO cycle (20 µs of loop a CPU minute), the worst
        DTC seed by its 1/64 component, bandwidth from the noisy run's own statistics.
-     - CI wall time in the closing note. The loop still takes 40 to 57 CPU minutes a corner
-       and the model 25 to 27, over the 30-minute and 15-minute targets.
+     - The specification's two-run split in the ``loop`` bench: 26.7, 25.2 and 36.8 CPU
+       minutes at tt, ss and ff against 40 to 57 before. The model takes 23.7 to 24.8 CPU
+       minutes, over its 15-minute target. CI wall time in ``README.md``.
    * - R20
      - Near an integer ratio the accumulator's mean is off ½ and the LMS would integrate the
        integral path's drift.
      - serious
-     - LMS frozen within 64/65,536 of an integer, balanced updates around each wrap below an
-       increment of 2,048/65,536.
-     - Logic bench drift cases at ``frac`` = 0, 1 and 16: ``g`` never leaves its preset and no
-       ``cal_fail``. At 16/65,536 the wrap step of a 10 % ``g`` error reads 22.5 ps against 20 ps,
-       a listed miss (``tb/logic_misses.txt``).
+     - Within 64/65,536 of an integer ``g`` is trained on a seeded one-cycle shift of the
+       modulator, which a right ``g`` cancels, and then held; balanced updates around each
+       wrap below an increment of 2,048/65,536.
+     - Logic bench drift cases at ``frac`` = 0, 1 and ±16: wrap error 8.4 to 9.1 ps against
+       20 ps with ``g`` preset 10 % high (22.5 ps before the shift), and 19.6 and 19.9 ps at ff
+       with N = 20 and 22 + 16/65,536. Training from ±10 % and ±40 % within 2 % before the
+       first wrap (``doc/fail-logic-frozen-lms-wrap.md``).
 
 Minor points of the same reading: frequency at lock is read over windows of 256 cycles or more
 in noisy runs, the top acquire gear is ×128 because the FLL can leave up to 25 MHz, the drift
