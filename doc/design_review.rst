@@ -185,7 +185,8 @@ the loop. The table gives each finding and the run that covers it now.
        own codes, prints ``bb_ones_pct``, ``hold_mean_ps`` and ``hold_ripple_ps``, and fails
        when ``bb`` keeps one sign over the hold window.
      - ``loop`` bench, settling run of the two-run split: ``bb`` 68.8 % ones at tt, ss and ff,
-       taking both signs in every 5-cycle pattern, mean −0.7, −1.6 and −0.8 ps, ripple 1.5 to
+       taking both signs with longest runs of 4, 7 and 8 equal decisions, mean −0.7, −1.6 and
+       −0.8 ps, ripple 1.5 to
        2.3 ps (``doc/loop.md``). The ripple follows the DTC's delay at the pattern's five codes,
        which differs from the dtc bench's by up to ±2 ps (``doc/model.md``).
    * - R13

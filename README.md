@@ -50,33 +50,33 @@ gives the results.
 | DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | same |
 | DCO band overlap, worse end | ≥ 25 % | 52.0 | 34.8 | 68.8 | 9.8 points | same |
 | DTC range | ≥ 230 ps | 480.2 | 877.5 | 255.7 | 25.7 ps (11 %) | schematic, `dtc` bench in CI |
-| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 (17 seeds) | 1.18 ps | schematic, `dtc_mc` bench in CI; at ff the run stopped at its time-out after 17 seeds |
-| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.25 | 14.65 | 14.82 | 5.2 µs | model, `model` bench (runs of `doc/model.md`, section 5) |
-| Lock at 6.4 GHz from reset | ≤ 20 µs | 12.36 | 15.21 | 14.51 | 4.8 µs | same |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.66 | 4.03 | 5.34 | 2.0 MHz | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.31 | 1.46 | 1.17 | 1.5 dB | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.36 | 2.16 | 0.84 | 2.8 ps | estimate, noise budget with the model's calibrated gain |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.2 | −44.5 | −52.0 | 12.5 dB | model |
-| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | model with logic |
-| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.49 | 4.69 | 3.12 | 3.3 ps | `loop` bench, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
+| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 | 1.18 ps | schematic, `dtc_mc` bench in CI |
+| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.25 | 14.64 | 14.41 | 5.4 µs | model, `model` bench in CI |
+| Lock at 6.4 GHz from reset | ≤ 20 µs | 12.36 | 14.34 | 14.49 | 5.5 µs | same |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.66 | 4.48 | 5.36 | 2.5 MHz | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.31 | 1.34 | 1.17 | 1.7 dB | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.36 | 2.10 | 0.84 | 2.9 ps | estimate, noise budget with the model's calibrated gain, in CI |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.2 | −50.2 | −50.7 | 18.2 dB | model in CI |
+| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | model with logic in CI |
+| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.49 | 4.69 | 3.12 | 3.3 ps | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
 | Loop frequency error | ≤ 50 ppm | 5.54 | 2.88 | 1.15 | 44 ppm | same |
-| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | schematic, `loop` bench, transistor run |
-| Model against the loop, phase step | ≤ 20 % | 5.57 | 8.75 | 5.13 | 11.3 points | model against both runs of the `loop` bench |
-| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | schematic, `loop` bench, transistor run, analog core only |
-| Logic bench | 0 failures | 0 of 88 checks | | | met | `make logic` |
+| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | schematic, `loop` bench in CI, transistor run |
+| Model against the loop, phase step | ≤ 20 % | 5.57 | 8.75 | 5.13 | 11.3 points | model against both runs of the `loop` bench in CI |
+| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | schematic, `loop` bench in CI, transistor run, analog core only |
+| Logic bench | 0 failures | 0 of 88 checks | | | met | `make logic` in CI |
 | Logic reset | 0 unknown outputs | 0 | | | | `make logic` (Icarus) |
 
-The DCO and DTC figures come from the CI run of `bash .ci/run` in a fresh clone on commit 434a999,
-whose `signoff run` ran every bench that a row needs. The model and loop figures come from the
-bench runs named in `doc/model.md` (section 5) and `doc/loop.md` (section 5), made one corner at
-a time with the present benches; the CI run after them is reported in the closing note of this
-work. The loop bench makes the specification's two-run split, because the whole loop on
+Every figure above comes from the CI run of `bash .ci/run` in a fresh clone with an empty HOME
+on commit 0bad3dc (66 minutes of wall time on 8 cores, `SIGNOFF OPEN` with only the flow's rows
+open), whose `signoff run` ran every bench that a row needs. The loop bench makes the specification's two-run split, because the whole loop on
 transistors took 40 to 57 CPU minutes a corner: the settling run with the ring and divider
 behavioural, fitted at the corner, gives the hold and frequency figures, and ten reference cycles
 on transistors alone, started in lock with a 20 ps step, show the right division count and a
-correction of the right sign. `bb` took both signs in every 5-cycle pattern of the settling hold
-window at each corner (68.8 % ones). The bench took 26.7, 25.2 and 36.8 CPU minutes and the model
-23.7 to 24.8. The noise budget (`make budget`) gives 1.41, 2.12 and 0.94 ps at the design point
+correction of the right sign. `bb` took both signs in the settling hold window at each corner
+(68.8 % ones), with longest runs of equal decisions of 4, 7 and 8 cycles at tt, ss and ff, read
+from the CI run's records; the mean error there lies 0.7, 1.6 and 0.8 ps below the zero point
+while the integral path still trims the step's overshoot. In that run the loop bench took 20.6, 19.3 and 24.3 CPU minutes
+and the model 19.1 to 19.9. The noise budget (`make budget`) gives 1.41, 2.12 and 0.94 ps at the design point
 of each corner and 2.72 ps at ss with ten times the flicker (`doc/budget.md`). The loop's gain
 calibration, the lock sequence and the register map are in `doc/pll_ctrl.md`, the model in
 `doc/model.md`, the transistor loop in `doc/loop.md` and the corner crossings, all run, in

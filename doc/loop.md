@@ -234,8 +234,8 @@ settling held run by 3 ppm.
 
 The waveforms of both runs were read at tt. In the settling run the error falls at about
 0.8 ps a cycle with `bb` at 0, reaches the zero point at cycle 23 and then stays within
-−3.5 to +2.1 ps. Over the hold window `bb` takes both signs in every 5-cycle pattern, two
-cycles of 0 and three of 1, and the fine code steps between 505 or 506 and 512 or 513 with
+−3.5 to +2.1 ps. Over the hold window `bb` takes both signs in every 5-cycle pattern, mostly two
+cycles of 0 and three of 1 (longest run of equal decisions 4 cycles), and the fine code steps between 505 or 506 and 512 or 513 with
 each decision while the integral path drifts down by 0.8 LSB over the window. The error is
 centred 0.7 ps below the zero point, so the loop is locked and the integral path is still
 trimming the last of the step's overshoot. In the transistor run the divider counted 26, 25,
@@ -250,7 +250,8 @@ and the same for `transistor` into `doc/plots/lock_transistor_tt.png`).
 ![Transistor run at tt](plots/lock_transistor_tt.png)
 
 At ss the settling run reaches the zero point at cycle 23. Over the hold window `bb`
-takes both signs in every 5-cycle pattern (68.8 % ones), and the error runs from −4.7 to
+takes both signs (68.8 % ones, `11011110001111111000111111100011`), though not in every
+5-cycle pattern: its longest run of equal decisions is 7 cycles. The error runs from −4.7 to
 +2.1 ps with two cycles of each pattern near −4 ps. Its mean lies 1.6 ps below the zero point
 while the integral path drifts down by 1.1 LSB over the window, so the loop is locked but the
 last of the step's overshoot is still being trimmed when the record ends, further from the
@@ -259,9 +260,11 @@ while the error fell from 19.7 to 14.9 ps. The settling transient at ss is in
 `doc/plots/lock_transient_ss.png`.
 
 At ff the settling run reaches the zero point at cycle 26. Over the hold window `bb` takes both
-signs in every 5-cycle pattern (68.8 % ones), the error runs from −3.1 to +2.2 ps with a mean
-0.8 ps below the zero point, and the integral path drifts down by 1.0 LSB over the window, the
-same picture as at tt. The transistor run at ff counted 16 + p in every cycle, and `bb` stayed 0
+signs (68.8 % ones, `11001110011111111000110011110111`), with a longest run of 8 equal
+decisions, so not in every 5-cycle pattern. The error runs from −3.1 to +2.2 ps with a mean
+0.8 ps below the zero point, and the integral path drifts down by 1.0 LSB over the window. The
+runs of ones at ss and ff come where the integral path's drift carries the error below the zero
+point for a few patterns, a loop still trimming the step's overshoot. The transistor run at ff counted 16 + p in every cycle, and `bb` stayed 0
 while the error fell from 20.2 to 14.8 ps. The settling transient at ff is in
 `doc/plots/lock_transient_ff.png`.
 
@@ -271,6 +274,8 @@ the modulus, so the divider is not needed to explain it. The receiver, the DTC a
 detector remain, for instance a detector zero point that moves with the DTC code. The settling
 zero point was taken at the middle code of the pattern only, and its movement over the codes
 was not measured.
+
+The CI run of `bash .ci/run` on commit 0bad3dc printed the same figures at every corner as the runs above, and its hold-window records (`settle/lock_record.csv` of each corner) were read again: `bb` holds 68.8 % ones at each corner, with longest runs of equal decisions of 4, 7 and 8 cycles at tt, ss and ff. The bench took 20.6, 19.3 and 24.3 CPU minutes there.
 
 ## 8. Special cases
 

@@ -176,6 +176,23 @@ The changes to the runs, what each saves at tt and what it costs in accuracy are
 
 The bench stays above the 15-minute target. The bandwidth after calibration costs as much loop time as the spur runs now save, because the calibration settles 36 to 38 µs after reset, some 24 µs after lock. The block runs, which the bench cannot share with other benches, take 14 of the 24.8 minutes at tt, and a third of those is the `bbpd` deck at a 0.2 ps step. The ss and ff runs took 24.5 and 24.8 CPU minutes, against 23.8 and 26.2 in the earlier runs.
 
+The CI run of `bash .ci/run` on commit 0bad3dc ran the bench at the three corners with the present ring fit and logic. Its figures are given in the next table, from the model.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `lock_high_us` | 12.36 | 14.34 | 14.49 | ≤ 20 |
+| `lock_low_us` | 13.25 | 14.64 | 14.41 | ≤ 20 |
+| `bw_mhz` | 4.66 | 4.48 | 5.36 | 2 to 10 |
+| `peaking_db` | 1.31 | 1.34 | 1.17 | ≤ 3 |
+| `sigma_t_ps` | 2.13 | 4.33 | 1.19 | |
+| `bw_noise_mhz` | 5.16 | 3.92 | 5.97 | |
+| `spur_dbc` | −53.15 | −50.17 | −50.67 | ≤ −32 (stretch −40) |
+| `monitor_err_pct` | 0.51 | 0.09 | 0.18 | ≤ 10 |
+| `rj_ps` (estimate) | 1.36 | 2.10 | 0.84 | ≤ 5 (stretch 3.5) |
+| `cpu_minutes` | 19.12 | 19.34 | 19.94 | 15 (target), 25 |
+
+The ss and ff figures differ from the present runs above, which were made on commit 0354cda before the ring fit took the loop's own band and fine shape at every corner. In the same CI run the planted fault with the DTC switched on the inverted code read −27.3 to −28.1 dBc of spur at the three corners.
+
 ## 6. Agreement with the transistor loop
 
 The `agreement` row compares the noise-free model with the transistor loop on the response to the same 20 ps phase step. `model/loop_runs.py` provides `fit_corner(run, sources=None, log=print)`, which makes the block runs of section 2 without the mismatch seeds and returns a `Corner`, and `noise_free_run(corner, registers, tref0, cycles, folder, reset=...)`, which runs the deck without noise from the given register fields, first reference edge and reset release. It returns the reference and `ckdtc` edges, the detector skews (t(div) − t(ckdtc), even at `zero_skew`, each paired with the divider's own edge) and the logic's trace.
