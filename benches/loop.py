@@ -163,7 +163,7 @@ class Timeline:
 class TransistorDecks:
     """The corner's whole transistor core with the logic."""
 
-    name = "transistor"
+    name, folder_name = "transistor", "transistor"
     ckdtc, divb = "v(xcore.ckdtc)", "v(xcore.divb)"
 
     def __init__(self, run, period):
@@ -174,19 +174,12 @@ class TransistorDecks:
         tstep = self.period / run.steps_per_period
         stop_ns = timeline.start_ns(cycles) + 0.5
         programs = " ".join(f"v(p{i})" for i in range(4))
+        vectors = f"v(refin) v(xcore.ckdtc) v(div) v(xcore.divb) v(ckout) v(bb) i(vsup) {programs}"
         deck = run.core_deck(f"closed loop at {run.corner}", FIRST_EDGE_NS, reference=timeline.source(cycles + 1))
         return deck + f"""
 {logic_lines(folder)}
 {spicerun.DCO_START}
-.tran {tstep:.4g} {stop_ns:.4f}n 0 {tstep:.4g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(xcore.divb) v(ckout) v(bb) i(vsup) {programs}
-.endc
-.end
+{spicerun.transient(tstep, f"{stop_ns:.4f}n", vectors)}.end
 """
 
     def dco_edges(self, wave):
@@ -196,7 +189,7 @@ wrdata wave.txt v(refin) v(xcore.ckdtc) v(div) v(xcore.divb) v(ckout) v(bb) i(vs
 class SettleDecks:
     """Fitted ring and XSPICE divider with the transistor receiver, DTC and detector."""
 
-    name = "settling"
+    name, folder_name = "settling", "settle"
     ckdtc, divb = "v(ckdtc)", "v(divb)"
 
     def __init__(self, run, corner, period, lead_digital, osdi_folder, steps):
@@ -357,7 +350,7 @@ def held_run(run, decks, preset, kdco, zero_skew, log):
     corrected by the frequency that the run shows with the loop's own activity.
     """
     period = decks.period
-    folder = run.folder(f"{decks.name.replace('settling', 'settle')}_held")
+    folder = run.folder(f"{decks.folder_name}_held")
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=True))
     timeline = Timeline(len(writes), 0.0)
     last = timeline.first_record + HELD_CYCLES
@@ -386,10 +379,10 @@ def held_run(run, decks, preset, kdco, zero_skew, log):
     return shift, (cb, fbi - ppm * 1e-6 / (period * kdco), *rest), ppm
 
 
-def loop_run(run, decks, preset, kdco, zero_skew, cycles, folder_name, log):
+def loop_run(run, decks, preset, kdco, zero_skew, cycles, log):
     """Held run, then the loop from the 20 ps step; returns the wave, the record and the timeline."""
     shift, preset, preset_ppm = held_run(run, decks, preset, kdco, zero_skew, log)
-    folder = run.folder(folder_name)
+    folder = run.folder(decks.folder_name)
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=False))
     timeline = Timeline(len(writes), shift)
     last = timeline.first_record + cycles
@@ -408,8 +401,7 @@ def settling_run(run, corner, preset, kdco, f_target, log):
     zero, bracket, lead = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
                                                     -corner.divider_skew, period / steps, log)
     decks = SettleDecks(run, corner, period, lead, osdi, steps)
-    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, RUN_CYCLES,
-                                                          "settle", log)
+    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, RUN_CYCLES, log)
 
     hold_bits = bits[-HOLD_CYCLES:]
     t_hold, t_end = ref[-HOLD_CYCLES], wave["time"][-1]
@@ -438,8 +430,7 @@ def transistor_run(run, corner, preset, kdco, f_target, log):
     """Ten cycles of the whole transistor core from lock with the 20 ps step: count and correction."""
     decks = TransistorDecks(run, 1 / f_target)
     zero = corner.zero_skew
-    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, TRANSISTOR_CYCLES,
-                                                          "transistor", log)
+    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, TRANSISTOR_CYCLES, log)
 
     ckdtc = edges(wave, decks.ckdtc, run.vdd / 2, ref[0] - 1e-9)
     ckdtc = ckdtc[ckdtc < ref[-1] + 4e-9]

@@ -25,8 +25,7 @@ import measure  # noqa: E402
 import run_model  # noqa: E402
 import spicerun  # noqa: E402
 
-CODE_PINS = ([f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)]
-             + [f"p{i}" for i in range(4)] + [f"d{i}" for i in range(10)])
+CODE_PINS = spicerun.CORE_PINS
 
 # Divider drive
 # The behavioural a and b of the last cell reach the output stages as 15 ps ramps,
@@ -123,8 +122,7 @@ def receiving_blocks(run, reference, codes=None):
     """
     static = ""
     if codes is not None:
-        static = "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{codes[pin]}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}"
-                           for pin in sorted(codes))
+        static = spicerun.static_sources(codes, sorted(codes))
     wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in
                       ["refin", "ckref", "ckr", "ckdtc", "div", "divb", "bb"] + CODE_PINS[17:])
     d_pins = " ".join(f"d{i}" for i in range(10))
@@ -225,15 +223,7 @@ Ndco {cb} {fb} fn ring cyc vdd 0 ringdco
 
 {divider_lines(params, divb_lead_digital)}
 {logic}
-.tran {tstep:.4g} {stop_ns:.4f}n 0 {tstep:.4g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(refin) v(ckdtc) v(div) v(divb) v(cyc) v(bb)
-.endc
-.end
+{spicerun.transient(tstep, f"{stop_ns:.4f}n", "v(refin) v(ckdtc) v(div) v(divb) v(cyc) v(bb)")}.end
 """
 
 
@@ -264,15 +254,7 @@ def zero_deck(run, code, lead_digital, b_rise_s, tstep):
 va as 0 pwl({" ".join(a_points)})
 vb bs 0 pwl({" ".join(b_points)})
 
-.tran {tstep:.4g} {ZERO_STOP_NS}n 0 {tstep:.4g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(refin) v(ckdtc) v(div) v(divb) v(as) v(bs) v(bb)
-.endc
-.end
+{spicerun.transient(tstep, f"{ZERO_STOP_NS}n", "v(refin) v(ckdtc) v(div) v(divb) v(as) v(bs) v(bb)")}.end
 """
 
 

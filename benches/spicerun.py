@@ -37,6 +37,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+def static_sources(codes, pins):
+    """Each pin held at its level (0 or 1) through 1 kOhm, as the logic's outputs drive it."""
+    return "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{codes[pin]}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}" for pin in pins)
+
+
+def transient(tstep, stop, vectors):
+    """The .tran line and the control block writing the wave.txt that Run.simulate reads."""
+    return f""".tran {tstep:.4g} {stop} 0 {tstep:.4g} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt {vectors}
+.endc
+"""
+
+
 class Run:
     """One corner's run folder with the header and cell netlist from signoff."""
 
@@ -161,18 +179,9 @@ cl_div div 0 {{0.5f*kcap}}
         """ckout frequency of the core at static codes, with the loop's own loading."""
         folder = self.folder(f"search_{name}")
         codes = {**bits("cb", cb, 7), **bits("fb", fb, 10), **bits("p", 9, 4), **bits("d", 512, 10)}
-        sources = "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{codes[pin]}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}"
-                            for pin in CORE_PINS)
+        sources = static_sources(codes, CORE_PINS)
         deck = self.core_deck(f"open-loop core at cb {cb} fb {fb}", 1.0, sources) + f"""{DCO_START}
-.tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(ckout)
-.endc
-.end
+{transient(tstep, f"{stop_ns}n", "v(ckout)")}.end
 """
         wave = self.simulate(folder, deck, "search")
         rises = measure.crossings(wave["time"], wave["v(ckout)"], self.vdd / 2, "rise")

@@ -41,8 +41,7 @@ def ring_deck(run, cb, fb, tstep, stop_ns):
     """DCO with the output buffer, the first divider cell and the 30 fF spine."""
     codes = {**spicerun.bits("cb", cb, 7), **spicerun.bits("fb", fb, 10)}
     pins = [f"cb{i}" for i in range(7)] + [f"fb{i}" for i in range(10)]
-    sources = "\n".join(f"v_{pin} {pin}_s 0 {{vdd*{codes[pin]}}}\nr_{pin} {pin}_s {pin} {{1k*kres}}"
-                        for pin in pins)
+    sources = spicerun.static_sources(codes, pins)
     wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in ["ring", "ckout", "ckd", "c1", "m1"] + pins)
     return f"""* ring fit point cb {cb} fb {fb}
 .include "{run.header}"
@@ -65,15 +64,7 @@ vp0 p0 0 0
 .ic v(ring)=0 v(xdco.n2)={{vdd}} v(xdco.n3)=0
 .ic {" ".join(f"v(xdco.{node})={{vdd}}" for node in
                ("p0", "p1", "p2", "p3", "p4a", "p4b", "p4c", "p5a", "p5b", "p5c", "p6a", "p6b", "p6c"))}
-.tran {tstep:.4g} {stop_ns}n 0 {tstep:.4g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(ckout)
-.endc
-.end
+{spicerun.transient(tstep, f"{stop_ns}n", "v(ckout)")}.end
 """
 
 
