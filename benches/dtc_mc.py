@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc_measure  # noqa: E402
 
 SEEDS = range(1, 21)
+WORKERS = 4
 SIGMA_V = 0.015
 MAX_CODES = 128
 SPAN_MARGIN = 1.2
@@ -251,12 +253,16 @@ def main():
         print(f"dtc_mc: {corner}, {len(names)} devices, {len(codes)} codes from 0 to {codes[-1]}, "
               f"sigma {1e3 * SIGMA_V:g} mV", file=sys.stderr)
 
-        inl = {}
-        for seed in SEEDS:
+        def one_seed(seed):
             offsets = draw_offsets(names, seed)
             seed_codes, delays = simulate(folder, header, netlist_text, f"dtc_mc_seed{seed}", codes, offsets)
-            inl[seed] = dtc_measure.inl_ps(seed_codes, delays)
-            print(f"dtc_mc: seed {seed} inl {inl[seed]:.3f} ps", file=sys.stderr)
+            return dtc_measure.inl_ps(seed_codes, delays)
+
+        # The seeds share nothing, so they run side by side; each keeps its own seeded draw.
+        with ThreadPoolExecutor(WORKERS) as pool:
+            inl = dict(zip(SEEDS, pool.map(one_seed, SEEDS)))
+        for seed, value in inl.items():
+            print(f"dtc_mc: seed {seed} inl {value:.3f} ps", file=sys.stderr)
 
         seed, value = dtc_measure.worst(inl)
     except (MonteCarloError, dtc_measure.TableError) as error:

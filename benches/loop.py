@@ -72,7 +72,8 @@ PROGRAM_SAMPLE = 20e-12
 # The settling run's detector stopped the same way at 50, in a run of its zero point.
 STEPS = {"ff": 78}
 
-WORKERS = 2
+# Detector and DTC runs beside the ring points, then the transistor and settling runs
+WORKERS = 3
 
 
 # -----------------------------------------------------------------------------
@@ -356,6 +357,9 @@ def held_run(run, decks, preset, kdco, zero_skew, log):
     last = timeline.first_record + HELD_CYCLES
     wave = run.simulate(folder, decks.deck(folder, timeline, last + 1), "held")
     ref, skews, _ = detector_record(wave, run.vdd, timeline, last, decks)
+    # The held run does not depend on the detector's zero point, so a zero point still being
+    # measured is waited for only here.
+    zero_skew = zero_skew() if callable(zero_skew) else zero_skew
     # The window is whole reference periods from the first recorded edge, because the measured
     # last edge can fall a few femtoseconds short of a whole pattern.
     t_end = ref[0] + (len(ref) - 1) / F_REF
@@ -382,6 +386,7 @@ def held_run(run, decks, preset, kdco, zero_skew, log):
 def loop_run(run, decks, preset, kdco, zero_skew, cycles, log):
     """Held run, then the loop from the 20 ps step; returns the wave, the record and the timeline."""
     shift, preset, preset_ppm = held_run(run, decks, preset, kdco, zero_skew, log)
+    zero_skew = zero_skew() if callable(zero_skew) else zero_skew
     folder = run.folder(decks.folder_name)
     writes = pll_regs.write_image(folder / "pll_regs.mem", register_fields(preset, hold=False))
     timeline = Timeline(len(writes), shift)
@@ -426,11 +431,15 @@ def settling_run(run, corner, preset, kdco, f_target, log):
     return figures, hold_bits
 
 
-def transistor_run(run, corner, preset, kdco, f_target, log):
-    """Ten cycles of the whole transistor core from lock with the 20 ps step: count and correction."""
+def transistor_run(run, zero_of, preset, kdco, f_target, log):
+    """Ten cycles of the whole transistor core from lock with the 20 ps step: count and correction.
+
+    zero_of gives the detector's zero skew; it is called once the held run has ended.
+    """
     decks = TransistorDecks(run, 1 / f_target)
-    zero = corner.zero_skew
-    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, TRANSISTOR_CYCLES, log)
+    wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero_of, TRANSISTOR_CYCLES,
+                                                          log)
+    zero = zero_of()
 
     ckdtc = edges(wave, decks.ckdtc, run.vdd / 2, ref[0] - 1e-9)
     ckdtc = ckdtc[ckdtc < ref[-1] + 4e-9]
@@ -478,20 +487,22 @@ def main():
     f_target = (N_INT + FRAC) * F_REF
     period = 1 / f_target
 
-    corner = loop_runs.fit_corner(run, log=print)
-    g = dtc_preset(corner, period, print)
-    cb, fbi, kdco = ring_preset(corner, f_target)
-    alpha = math.floor(ALPHA_KDCO / kdco * 32 + 0.5) / 32
-    beta = alpha * BETA_PER_ALPHA
-    print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz from the fitted ring, "
-          f"alpha {alpha:.4f}, beta {beta:.6f} LSB at x1, run at x{TEST_GEAR}, "
-          f"zero skew {corner.zero_skew * 1e12:.3f} ps (transistor divider drive)")
-    preset = (cb, fbi, g, alpha * TEST_GEAR, beta * TEST_GEAR)
-
-    # The two runs share nothing, so they take the two workers.
+    # Block runs side by side: the detector and DTC runs on the pool while the ring points run
+    # here; the transistor run's held run starts before the detector's zero point is in.
     with ThreadPoolExecutor(WORKERS) as pool:
+        fitted = loop_runs.CornerFit(run, pool, print)
+        g = dtc_preset(fitted, period, print)
+        cb, fbi, kdco = ring_preset(fitted, f_target)
+        alpha = math.floor(ALPHA_KDCO / kdco * 32 + 0.5) / 32
+        beta = alpha * BETA_PER_ALPHA
+        preset = (cb, fbi, g, alpha * TEST_GEAR, beta * TEST_GEAR)
+        transistor_job = pool.submit(transistor_run, run, lambda: fitted.zero_skew()[0], preset, kdco, f_target,
+                                     print)
+        corner = fitted.corner()
+        print(f"loop: preset cb {cb}, fb {fbi:.3f}, g {g:.2f} codes, K_DCO {kdco / 1e6:.4f} MHz from the fitted "
+              f"ring, alpha {alpha:.4f}, beta {beta:.6f} LSB at x1, run at x{TEST_GEAR}, "
+              f"zero skew {corner.zero_skew * 1e12:.3f} ps (transistor divider drive)")
         settle_job = pool.submit(settling_run, run, corner, preset, kdco, f_target, print)
-        transistor_job = pool.submit(transistor_run, run, corner, preset, kdco, f_target, print)
         failures = []
         for job in (settle_job, transistor_job):
             try:

@@ -31,7 +31,9 @@ import run_model  # noqa: E402
 import spicerun  # noqa: E402
 
 F_REF = 250e6
-WORKERS = 2
+# Block runs and model runs side by side; the mismatch seeds two at a time within them
+WORKERS = 4
+SEED_WORKERS = 2
 SEED = 11
 
 # Run lengths in reference cycles
@@ -258,47 +260,45 @@ def main():
             printed[name] = f"{value:.{digits}f}"
         return value
 
-    # Block runs and fit
-    mark = cpu_seconds()
-    sources, source_kind = noise_sources(spice_run, budget)
-    breakdown["noise sources"] = cpu_seconds() - mark
-    (Path(spice_run.base) / "noise_sources.json").write_text(json.dumps(sources, indent=1, default=str))
-    mark = cpu_seconds()
-    corner = loop_runs.fit_corner(spice_run, sources, log)
-    breakdown["ring, DTC and detector runs"] = cpu_seconds() - mark
-    sources.setdefault("dtc_lsb_s", abs(fit.dtc_slope(corner.dtc)))
-
-    f_high, frac_high = fraction_target(25, 0.6)
-    gain_codes = abs(1 / f_high / fit.dtc_slope(corner.dtc))
-    mark = cpu_seconds()
-    seed, tone, tones, table = fit.worst_seed_table(spice_run, gain_codes)
-    worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
-    breakdown["DTC mismatch seeds"] = cpu_seconds() - mark
-    log(f"model: worst DTC seed {seed}, 1/64 tone {tone * 1e15:.1f} fs "
-        f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")
-
-    # Model runs, two at a time
+    # Block runs side by side: noise sources, detector and DTC on the pool while the ring points
+    # run here, then the mismatch seeds; each model run starts as soon as what it needs is in.
     mark = cpu_seconds()
     records, failed_runs = {}, []
     with ThreadPoolExecutor(WORKERS) as pool:
+        sources_job = pool.submit(noise_sources, spice_run, budget)
+        fitted = loop_runs.CornerFit(spice_run, pool, log)
+        f_high, frac_high = fraction_target(25, 0.6)
+        gain_codes = abs(1 / f_high / fit.dtc_slope(fitted.dtc))
+        seeds_job = pool.submit(fit.worst_seed_table, spice_run, gain_codes, workers=SEED_WORKERS)
+        sources, source_kind = sources_job.result()
+        (Path(spice_run.base) / "noise_sources.json").write_text(json.dumps(sources, indent=1, default=str))
+        corner = fitted.corner(sources)
+        sources.setdefault("dtc_lsb_s", abs(fit.dtc_slope(corner.dtc)))
+
+        # The longest run first
         jobs = {
             "high": pool.submit(high_run, folder, corner, logic),
             "low": pool.submit(low_run, folder, corner, logic),
             "monitor": pool.submit(monitor_run, folder, corner, logic),
-            "spur20": pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2, logic),
-            "spur25": pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3, logic),
         }
-        for name, job in jobs.items():
+        seed, tone, tones, table = seeds_job.result()
+        worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
+        log(f"model: worst DTC seed {seed}, 1/64 tone {tone * 1e15:.1f} fs "
+            f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")
+        breakdown["block runs and fit"] = cpu_seconds() - mark
+        jobs["spur20"] = pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2, logic)
+        jobs["spur25"] = pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3, logic)
+        for name in ("high", "low", "monitor", "spur20", "spur25"):
             try:
-                records[name] = job.result()
+                records[name] = jobs[name].result()
             except run_model.ModelError as error:
                 failed_runs.append(name)
                 log(f"model: run {name} failed: {error}")
-    model_cpu = cpu_seconds() - mark
+    model_cpu = sum(record.seconds for record in records.values())
     breakdown["model runs"] = model_cpu
     simulated_us = sum(record.params["tstop"] for record in records.values()) * 1e6
     for name, record in records.items():
-        log(f"model: run {name}: {record.params['tstop'] * 1e6:.2f} us in {record.seconds / 60:.2f} min, "
+        log(f"model: run {name}: {record.params['tstop'] * 1e6:.2f} us in {record.seconds / 60:.2f} CPU min, "
             f"{len(record.wave['time'])} points, "
             f"{len(record.wave['time']) / record.wave['v(cyc)'][-1]:.2f} a DCO cycle, "
             f"cal_fail {int(record.trace['cal_fail'][-1])}, last state {int(record.trace['state'][-1])}")

@@ -928,7 +928,8 @@ def design_point(sources, f3db_target=4.5e6, zero_ratio=4.0, flicker_scale=1.0):
     low, high = math.log(1e5), math.log(4e6)
     if bandwidth(math.exp(low)) > f3db_target or bandwidth(math.exp(high)) < f3db_target:
         raise BudgetError(f"no loop gain between 0.1 and 4 MHz per decision gives f_3dB = {f3db_target:g} Hz")
-    for _ in range(40):
+    # 24 halvings of the log span leave the gain within 2.2e-7 of its value
+    for _ in range(24):
         middle = (low + high) / 2
         if bandwidth(math.exp(middle)) < f3db_target:
             low = middle

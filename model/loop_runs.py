@@ -245,28 +245,48 @@ def ring_points(spice_run, log=print):
     return points
 
 
-def fit_corner(spice_run, sources=None, log=print):
-    """Block runs at the corner and the nominal fit: ring, DTC and detector zero point.
+class CornerFit:
+    """Block runs of the corner fit, side by side.
 
-    sources are the noise budget's; a noise-free use may leave them out.
+    The detector and DTC runs go to the pool at once; the ring points run in the
+    caller's thread meanwhile, because each point's guess follows the one before.
+    ring, dtc and extra are ready on return; the detector's zero point is waited for
+    only where it is read.
     """
-    if sources is None:
-        sources = fitting.placeholder_sources(spice_run.corner)
-    points = ring_points(spice_run, log)
-    ring = fitting.fit_ring(points)
-    worst = max(abs(fitting.ring_frequency_model(ring, cb, fb) / f - 1) for cb, fb, f in points)
-    log(f"model: ring fit worst error {worst * 1e6:.0f} ppm over {len(points)} points")
 
-    # The DTC and detector runs are independent, so they share the two workers.
-    with ThreadPoolExecutor(2) as pool:
+    def __init__(self, spice_run, pool, log=print):
+        self.run, self.log = spice_run, log
+        self.detector_job = pool.submit(fitting.detector_figures, spice_run)
         dtc_job = pool.submit(fitting.short_dtc_table, spice_run)
-        detector_job = pool.submit(fitting.detector_figures, spice_run)
+        self.points = ring_points(spice_run, log)
+        self.ring = fitting.fit_ring(self.points)
+        worst = max(abs(fitting.ring_frequency_model(self.ring, cb, fb) / f - 1) for cb, fb, f in self.points)
+        log(f"model: ring fit worst error {worst * 1e6:.0f} ppm over {len(self.points)} points")
         codes, delays = dtc_job.result()
-        zero, divb_lead = detector_job.result()
-    dtc = fitting.fit_dtc(codes, delays)
-    log(f"model: DTC fit over {len(codes)} codes, slope {fitting.dtc_slope(dtc) * 1e12:.4f} ps a code, "
-        f"worst residual {dtc['residual_s'] * 1e12:.3f} ps")
+        self.dtc = fitting.fit_dtc(codes, delays)
+        log(f"model: DTC fit over {len(codes)} codes, slope {fitting.dtc_slope(self.dtc) * 1e12:.4f} ps a code, "
+            f"worst residual {self.dtc['residual_s'] * 1e12:.3f} ps")
+        self.extra = {"ring_points": self.points, "dtc_table": (codes, delays)}
+        self._zero = None
 
-    log(f"model: detector zero skew {zero * 1e12:.2f} ps, divb leads div by {divb_lead * 1e12:.2f} ps")
-    return Corner(spice_run.corner, spice_run.vdd, ring, dtc, zero, sources, divider_skew=-divb_lead,
-                  extra={"ring_points": points, "dtc_table": (codes, delays)})
+    def zero_skew(self):
+        """Detector zero skew and divb lead in seconds, once the detector run has ended."""
+        if self._zero is None:
+            self._zero = self.detector_job.result()
+            self.log(f"model: detector zero skew {self._zero[0] * 1e12:.2f} ps, "
+                     f"divb leads div by {self._zero[1] * 1e12:.2f} ps")
+        return self._zero
+
+    def corner(self, sources=None):
+        """The corner, once the detector run has ended; a noise-free use may leave sources out."""
+        if sources is None:
+            sources = fitting.placeholder_sources(self.run.corner)
+        zero, divb_lead = self.zero_skew()
+        return Corner(self.run.corner, self.run.vdd, self.ring, self.dtc, zero, sources,
+                      divider_skew=-divb_lead, extra=self.extra)
+
+
+def fit_corner(spice_run, sources=None, log=print, workers=2):
+    """Block runs at the corner and the nominal fit: ring, DTC and detector zero point."""
+    with ThreadPoolExecutor(workers) as pool:
+        return CornerFit(spice_run, pool, log).corner(sources)

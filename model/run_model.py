@@ -185,6 +185,28 @@ def check_log(text, stop_s):
     return end_s
 
 
+def run_counted(argv, folder, log):
+    """Exit code and CPU seconds of one process, or None for the code once it outlives the bound.
+
+    The process's own CPU time is read when it is reaped, so runs side by side in one
+    bench are each counted alone.
+    """
+    # A library built from the stock vlnggen shim hangs on $fatal without a
+    # message, so the run is bounded.
+    process = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + NGSPICE_TIMEOUT_S
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            return None, 0.0
+        time.sleep(0.2)
+
+
 def simulate(folder, name, params):
     """One run of the deck in the folder; returns the waveform record and CPU seconds."""
     folder = Path(folder)
@@ -192,18 +214,13 @@ def simulate(folder, name, params):
     for stale in ("wave.txt", "pll_trace.csv", "div_events.txt"):
         (folder / stale).unlink(missing_ok=True)
     log_path = folder / f"{name}.log"
-    started = time.time()
-    # A library built from the stock vlnggen shim hangs on $fatal without a
-    # message, so the run is bounded.
     with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "loop_model.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, check=False, timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"ngspice gave no result in {NGSPICE_TIMEOUT_S} s; see {log_path}") from None
+        returncode, seconds = run_counted(["ngspice", "-b", "loop_model.sp"], folder, log)
+    if returncode is None:
+        raise ModelError(f"ngspice gave no result in {NGSPICE_TIMEOUT_S} s; see {log_path}")
     text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        raise ModelError(f"ngspice exit {done.returncode}; see {log_path}")
+    if returncode != 0:
+        raise ModelError(f"ngspice exit {returncode}; see {log_path}")
     check_log(text, params["tstop"])
     wave = read_wave(folder / "wave.txt")
     if wave["time"][-1] < params["tstop"] * (1 - 1e-9):
@@ -212,7 +229,7 @@ def simulate(folder, name, params):
     for keep in ("wave.txt", "pll_trace.csv", "div_events.txt"):
         if (folder / keep).exists():
             os.replace(folder / keep, folder / f"{name}.{keep}")
-    return wave, time.time() - started
+    return wave, seconds
 
 
 def read_wave(path):
@@ -391,7 +408,7 @@ def main(argv=None):
     _, skews = edge_record(wave, params)
     cycles = wave["v(cyc)"][-1]
     print(f"run_model: {len(wave['time'])} points, {len(wave['time']) / cycles:.2f} a DCO cycle, "
-          f"{seconds:.1f} s")
+          f"{seconds:.1f} CPU s")
     print(f"run_model: last skews {np.round(skews[-8:] * 1e12, 2)} ps")
     return 0
 

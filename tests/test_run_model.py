@@ -240,3 +240,28 @@ def test_clamped_delay_warning_fails_the_log():
     text = "Value 1e-13 below limit 1e-12 for parameter 'rise_delay' of model 'gate2'.\nloop_model.end_ns = 100\n"
     with pytest.raises(ModelError):
         run_model.check_log(text, 100e-9)
+
+
+# Run time of one process
+BUSY = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
+
+
+def test_counted_cpu_of_a_busy_process(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        code, seconds = run_model.run_counted([sys.executable, "-c", BUSY], tmp_path, log)
+    assert code == 0
+    assert 0.38 <= seconds < 0.6
+
+
+def test_counted_cpu_of_a_sleeping_process_and_its_exit_code(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        code, seconds = run_model.run_counted(["bash", "-c", "sleep 0.5; exit 3"], tmp_path, log)
+    assert code == 3
+    assert seconds < 0.1
+
+
+def test_counted_run_past_the_bound_gives_no_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_model, "NGSPICE_TIMEOUT_S", 0.3)
+    with open(tmp_path / "log", "w") as log:
+        code, _ = run_model.run_counted(["sleep", "5"], tmp_path, log)
+    assert code is None

@@ -77,8 +77,14 @@ known to ±0.8 ps. The 1 ps margin of the sign check covers it.
 
 ## 4. Sequence
 
-The steps of the bench are listed in the next table. The settling and transistor runs share
-nothing and take two workers side by side.
+The steps of the bench are listed in the next table. They run on three workers: the `bbpd`
+and `dtc` decks of the fit start at once beside the ring points, the transistor run's held run
+starts as soon as the ring and DTC fits give the preset (its deck does not depend on the
+detector's zero point, which it reads only once the run has ended), and the settling run
+starts once the zero point is in. The figures are the same as with the steps one after the
+other: the ff bench run with `signoff sim signoff/fracpll.toml loop --corner ff --out
+build/loopff` printed every figure as the CI run of commit 6010277 did, in 17.3 minutes of wall
+time against 16.0 there, on a machine that a model bench at ff loaded at the same time.
 
 | Step | Runs | Result |
 |---|---|---|

@@ -174,6 +174,8 @@ The changes to the runs, what each saves at tt and what it costs in accuracy are
 | DTC seeds ranked at 6 codes and the worst rerun at 12 (not kept) | 195 transients, not 300 | would save 0.8 | ranked seed 4 worst (21.0 fs of 1/64 tone at 12 codes) where the 12-code ranking finds seed 10 (25.2 fs), in a tt run |
 | budget ring ISF at 8 kicks a node, not 16 (not kept) | 24 kicks, not 48 | would save 0.4 | ring c 46.0 against 50.1 as (−8 %), L(1 MHz) −85.49 against −85.13 dBc/Hz, an optimistic jitter, from a rerun of the ISF on the tt run's ring |
 
+The block runs and the model runs go side by side on four workers: the noise sources, the `bbpd` and `dtc` decks start at once beside the ring points; the 20 mismatch seeds follow the DTC fit, two at a time; the `high`, `low` and `monitor` runs start once the fit and the sources are in, and the spur runs once the worst seed is known. Each model run's CPU time is now read from its own ngspice process when it ends, so `us_per_cpu_minute` counts the model runs alone. `make model CORNER=ff` printed the same figures as the CI run of commit 6010277 at ff, apart from the CPU figures, in 9.0 minutes of wall time against 15.1 there (24.5 CPU minutes, with a loop bench at ff loading the machine at the same time; the CPU time of a run grows with the load on this machine).
+
 The bench stays above the 15-minute target. The bandwidth after calibration costs as much loop time as the spur runs now save, because the calibration settles 36 to 38 µs after reset, some 24 µs after lock. The block runs, which the bench cannot share with other benches, take 14 of the 24.8 minutes at tt, and a third of those is the `bbpd` deck at a 0.2 ps step. The ss and ff runs took 24.5 and 24.8 CPU minutes, against 23.8 and 26.2 in the earlier runs.
 
 The CI run of `bash .ci/run` on commit 0bad3dc ran the bench at the three corners with the present ring fit and logic. Its figures are given in the next table, from the model.
