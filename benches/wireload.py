@@ -237,6 +237,10 @@ def table_lines(rows, runs, problems):
     return lines, failures
 
 
+def listed(items, heading, none):
+    return [heading, "", *[f"- {item}" for item in items]] if items else [none]
+
+
 def document(rows, blocks, runs, folders, problems):
     row_lines, failures = table_lines(rows, runs, problems)
     block_lines, block_misses = table_lines(blocks, runs, problems)
@@ -284,19 +288,11 @@ def document(rows, blocks, runs, folders, problems):
         "## 4. Misses",
         "",
     ]
-    if failures:
-        text.append("The next rows miss their limit at the corners and loads given.")
-        text.append("")
-        text += [f"- {failure}" for failure in failures]
-    else:
-        text.append("No row misses its limit at either load.")
+    text += listed(failures, "The next rows miss their limit at the corners and loads given.",
+                   "No row misses its limit at either load.")
     text.append("")
-    if block_misses:
-        text.append("The next block figures miss their budget.")
-        text.append("")
-        text += [f"- {miss}" for miss in block_misses]
-    else:
-        text.append("Every block figure with a budget holds it at both loads.")
+    text += listed(block_misses, "The next block figures miss their budget.",
+                   "Every block figure with a budget holds it at both loads.")
     if problems:
         text += ["", "The next figures could not be read, so their rows are incomplete.", ""]
         text += [f"- {problem}" for problem in problems]
