@@ -4,11 +4,12 @@
 # -----------------------------------------------------------------------------
 """Writes the wire-load table from two sets of signoff sim runs.
 
-    wireload.py --base BUILD_BASE --double BUILD_DOUBLE --out doc/wireload.md
+    wireload.py --base BUILD_BASE [--base ...] --double BUILD_DOUBLE [--double ...] --out doc/wireload.md
 
-Each folder is the --out folder of one `signoff sim` over the benches below at
-tt, ss and ff; the double folder's runs carry cwire = 0.3 fF. Exits non-zero when a
-bench run is missing or printed no figure a row needs, after writing what it has.
+Each folder is the --out folder of a `signoff sim` (or `signoff run`) over the benches
+below at tt, ss and ff; the double folders' runs carry cwire = 0.3 fF. A bench is read
+from the first folder of its load that holds it. Exits non-zero when a bench run is
+missing or printed no figure a row needs, after writing what it has.
 """
 
 import argparse
@@ -256,14 +257,18 @@ def document(rows, blocks, runs, folders, problems):
         "below comes from the run of its load in the next table, at tt, ss and ff, and the dco bench "
         "at both temperature ends, whose worse figure stands for the corner.",
         "",
-        "| Load | Run folder | Command |",
+        "| Load | Run folder | Benches read from it |",
         "|---|---|---|",
     ]
     for load in LOADS:
-        at = "" if CWIRE[load] is None else " --at cwire=0.3e-15"
-        text.append(f"| {load} | `{folders[load]}` | `signoff sim signoff/fracpll.toml {' '.join(BENCHES)} "
-                    f"--corner tt,ss,ff{at}` |")
+        for folder, benches in folders[load].items():
+            text.append(f"| {load} | `{folder}` | {', '.join(benches)} |")
     text += [
+        "",
+        "`make wireload` makes both sets in `build/wireload/base` and `build/wireload/double` with "
+        f"`signoff sim signoff/fracpll.toml {' '.join(BENCHES)} --corner tt,ss,ff`, the second with "
+        "`--at cwire=0.3e-15`. A folder `build/signoff/fracpll` is a whole `signoff run` of the same "
+        "commit at the nominal load, whose bench runs are the same.",
         "",
         "The refrx and divider benches were not rerun, because no row reads them and both blocks "
         "run inside the loop bench's transistor run, which was. The logic has no wire load. The model "
@@ -301,23 +306,24 @@ def document(rows, blocks, runs, folders, problems):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--base", type=Path, required=True)
-    parser.add_argument("--double", type=Path, required=True)
+    parser.add_argument("--base", type=Path, action="append", required=True)
+    parser.add_argument("--double", type=Path, action="append", required=True)
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
 
-    problems, runs = [], {}
-    folders = {LOADS[0]: args.base, LOADS[1]: args.double}
-    for load, build in folders.items():
-        runs[load] = {}
+    problems, runs, used = [], {}, {}
+    for load, builds in zip(LOADS, (args.base, args.double)):
+        runs[load], used[load] = {}, {}
         for bench in BENCHES:
+            build = next((folder for folder in builds if (folder / "spec" / bench).is_dir()), builds[0])
             try:
                 runs[load][bench] = bench_runs(build, bench, CWIRE[load])
             except WireloadError as error:
                 problems.append(str(error))
-    shown = {load: folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
-             for load, folder in folders.items()}
-    text, failures, problems = document(spec_rows(), block_rows(), runs, shown, problems)
+                continue
+            shown = build.resolve().relative_to(ROOT) if build.resolve().is_relative_to(ROOT) else build
+            used[load].setdefault(shown, []).append(bench)
+    text, failures, problems = document(spec_rows(), block_rows(), runs, used, problems)
     args.out.write_text(text)
     print(f"wireload: wrote {args.out}; {len(failures)} misses, {len(problems)} figures not read")
     for problem in problems:

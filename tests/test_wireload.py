@@ -166,3 +166,16 @@ def test_every_rerun_row_of_the_limits_is_in_the_table():
             "analog_power"} <= names
     assert "logic_bench" not in names
     assert all(not math.isnan(row.low or 0) for row in wireload.spec_rows())
+
+
+def test_bench_is_read_from_the_first_folder_that_holds_it(tmp_path):
+    base = write_load(tmp_path / "base", leave_out=("bbpd",), changes={("dtc", "ff", ""): {"range_ps": 240.0}})
+    extra = write_load(tmp_path / "extra", changes={("dtc", "ff", ""): {"range_ps": 260.0}})
+    double = write_load(tmp_path / "double", cwire="3e-16")
+    out = tmp_path / "wireload.md"
+    assert wireload.main(["--base", str(base), "--base", str(extra), "--double", str(double),
+                          "--out", str(out)]) == 0
+    text = out.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| dtc_range |"))
+    assert [cell.strip() for cell in row.strip("|").split("|")][6] == "240"
+    assert f"| 0.15 fF | `{extra}` | bbpd |" in text
