@@ -10,4 +10,4 @@ Each fine bit is a resistor leg in the starving footer, and its resistor is scal
 
 ## Fix
 
-None is made in the circuit. The rows do not depend on the fine gain, and the calibration sets the loop gain from the monitor's measured K_DCO, so the gain range that the calibration and the α and β fields must cover is that of the crossings, not only of the corners. A leg made of a transistor alone would track the ring instead of the resistors, but that changes the bank's linearity and is a circuit decision.
+None is made in the circuit. The rows do not depend on the fine gain, and the calibration sets the loop gain from the monitor's measured K_DCO, so the gain range that the calibration and the α and β fields must cover is that of the crossings, not only of the corners. A leg made of a transistor alone tracks the ring instead of the resistors, but it carries the ring's whole process and temperature spread. A leg of slvt fins with a quarter of its resistance in a series resistor brought K_DCO to 0.296 MHz/LSB at this crossing and inside the budget everywhere else. It was not kept, because it narrowed the fmax and fmin margins (Attempt 1 in `fail-corners-kdco-supply.md`).
