@@ -73,4 +73,33 @@ K_DCO lay between 0.253 and 0.296 MHz/LSB at every corner and crossing, against 
 
 ### Result
 
-The attempt was not kept, and `spice/dco.sp` was restored. The lowest fmax fell from 7.553 to 7.528 GHz at ss, 125 °C, because K_DCO there fell by 9 % and band 127 lost 25 MHz of its fine range. The highest fmin rose from 4.5565 to 4.5577 GHz at ff, −40 °C, from the legs' own capacitance on `vs`. Both rows hold, but their margins are narrower than before, and the doubled wire load will narrow them further. The loop bench was not run. A next attempt would keep this bank and take the 25 MHz back at band 127, for example with slightly less fixed load and slightly more band capacitance. The overlap margin of 0.5 points at ss, 125 °C is the room for it.
+The attempt was not kept, and `spice/dco.sp` was restored. The lowest fmax fell from 7.553 to 7.528 GHz at ss, 125 °C, because K_DCO there fell by 9 % and band 127 lost 25 MHz of its fine range. The highest fmin rose from 4.5565 to 4.5577 GHz at ff, −40 °C, from the legs' own capacitance on `vs`. Both rows hold, but their margins are narrower than before, and the doubled wire load will narrow them further. The loop bench was not run. Attempt 2 keeps this bank and takes the lost margin back in the load.
+
+## Attempt 2
+
+### Change
+
+The fine bank of Attempt 1 was kept. The fixed load `Cf1` to `Cf3` went from 18 to 17.8 fF · kcap, and every band capacitor grew by 0.3 % (for example `Cb6a` from 57.75 to 57.92 fF · kcap).
+
+### Analysis
+
+The lowest fmax is band 127 at fine code 1023, where the fixed load is a large share of the node capacitance, and the highest fmin is band 0 at fine code 0, where the band bank dominates. Less fixed load therefore raises fmax more than fmin, and a slightly larger band bank brings fmin back. The short runs gave +57 MHz at band 127 (ss, 125 °C) and −3.6 MHz at band 0 (ff, −40 °C) against Attempt 1. The band step grows with the bank, and the overlap between bands 111 and 112 at ss, 125 °C fell from 35.4 % to 35.0 % in those runs, which still clears the 34.8 % of the old bank.
+
+### Runs and figures
+
+The runs were `signoff sim signoff/fracpll.toml dco --corner ss,ff -j 3 --out build/kdco/dco_2` and the X2 and X3 runs of Attempt 1 with `--out build/kdco/x2_2` and `build/kdco/x3_2`. Every figure comes from the schematic. The next table gives them.
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | Band at 6.4 GHz | K_DCO (MHz/LSB) | DCO power (mW) |
+|---|---|---|---|---|---|---|
+| ss, −40 °C (X1) | 1.620 | 8.923 | 39.4 | 113 | 0.296 | 0.345 |
+| ss, 125 °C | 1.391 | 7.585 | 34.9 | 118 | 0.256 | 0.291 |
+| ff, −40 °C | 4.554 | 19.372 | 78.5 | 43 | 0.283 | 0.801 |
+| ff, 125 °C | 3.802 | 16.078 | 66.4 | 61 | 0.281 | 0.670 |
+| X2 | 3.286 | 14.291 | 68.4 | 74 | 0.294 | 0.478 |
+| X3 | 2.030 | 9.922 | 50.0 | 104 | 0.298 | 0.293 |
+
+Against the old bank the highest fmin fell from 4.557 to 4.554 GHz, the lowest fmax rose from 7.553 to 7.585 GHz and the least overlap rose from 34.8 to 34.9 %, so every margin is at least as wide as before.
+
+### Result
+
+The attempt was not kept, and `spice/dco.sp` was restored. The tt corner and X4 were not run to the end, and the loop bench was not run, so the change has not passed every check it needs. The rows that these runs did cover hold with margins at least as wide as the old bank's, and K_DCO lies inside its budget at X2, X3, ss and ff, with only 0.7 % to spare at X3. The next step is the tt and X4 runs of this circuit and the loop bench at tt.
