@@ -84,4 +84,4 @@ Every run was made one at a time on one core of the shared machine. With the oth
 - noise at any crossing;
 - the doubled wire load.
 
-Nothing that was run missed a row. The DCO fine gain misses its budget at X3 by 28 %, for the cause kept in `fail-corners-kdco-passives.md`, at X2 by 7 %, for the cause kept in `fail-corners-kdco-supply.md`, and at tt and ff at 125 °C by up to 2 %. A fine bank of slvt legs with series resistors brought K_DCO to 0.253 to 0.296 MHz/LSB at the six corners and X1 to X4, but it narrowed the fmax and fmin margins. With a lighter fixed load the margins came back at ss and ff, but the tt corner, X4 and the loop bench were not run, so neither circuit was kept (Attempts 1 and 2 in `fail-corners-kdco-supply.md`).
+Nothing that was run missed a row. The DCO fine gain misses its budget at X3 by 28 %, for the cause kept in `fail-corners-kdco-passives.md`, at X2 by 7 %, for the cause kept in `fail-corners-kdco-supply.md`, and at tt and ff at 125 °C by up to 2 %. A fine bank of slvt legs with series resistors brought K_DCO to 0.253 to 0.296 MHz/LSB at the six corners and X1 to X4, but it narrowed the fmax and fmin margins. With a lighter fixed load the margins came back at every corner, but X4 and the loop bench were not run, so neither circuit was kept (Attempts 1 and 2 in `fail-corners-kdco-supply.md`).

@@ -87,10 +87,12 @@ The lowest fmax is band 127 at fine code 1023, where the fixed load is a large s
 
 ### Runs and figures
 
-The runs were `signoff sim signoff/fracpll.toml dco --corner ss,ff -j 3 --out build/kdco/dco_2` and the X2 and X3 runs of Attempt 1 with `--out build/kdco/x2_2` and `build/kdco/x3_2`. Every figure comes from the schematic. The next table gives them.
+The runs were `signoff sim signoff/fracpll.toml dco --corner ss,ff -j 3 --out build/kdco/dco_2`, the same with `--corner tt -j 2 --out build/kdco/tt_2`, and the X2 and X3 runs of Attempt 1 with `--out build/kdco/x2_2` and `build/kdco/x3_2`. Every figure comes from the schematic. The next table gives them.
 
 | Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | Band at 6.4 GHz | K_DCO (MHz/LSB) | DCO power (mW) |
 |---|---|---|---|---|---|---|
+| tt, −40 °C | 2.691 | 13.315 | 65.4 | 87 | 0.294 | 0.531 |
+| tt, 125 °C | 2.280 | 11.174 | 48.7 | 96 | 0.289 | 0.447 |
 | ss, −40 °C (X1) | 1.620 | 8.923 | 39.4 | 113 | 0.296 | 0.345 |
 | ss, 125 °C | 1.391 | 7.585 | 34.9 | 118 | 0.256 | 0.291 |
 | ff, −40 °C | 4.554 | 19.372 | 78.5 | 43 | 0.283 | 0.801 |
@@ -102,4 +104,4 @@ Against the old bank the highest fmin fell from 4.557 to 4.554 GHz, the lowest f
 
 ### Result
 
-The attempt was not kept, and `spice/dco.sp` was restored. The tt corner and X4 were not run to the end, and the loop bench was not run, so the change has not passed every check it needs. The rows that these runs did cover hold with margins at least as wide as the old bank's, and K_DCO lies inside its budget at X2, X3, ss and ff, with only 0.7 % to spare at X3. The next step is the tt and X4 runs of this circuit and the loop bench at tt.
+The attempt was not kept, and `spice/dco.sp` was restored. X4 and the loop bench were not run, so the change has not passed every check it needs. The rows that these runs did cover hold with margins at least as wide as the old bank's, and K_DCO lies inside its budget at every corner and at X1 to X3, with only 0.7 % to spare at X3. The next step is the X4 run of this circuit and the loop bench at tt.
