@@ -122,7 +122,12 @@ def bench_runs(build, bench, cwire):
 # -----------------------------------------------------------------------------
 
 def margin(value, low, high):
-    """Distance to the nearer limit, negative outside; the limit it is taken from."""
+    """Distance to the nearer limit, negative outside; the limit it is taken from.
+
+    A lower limit of zero beside an upper one bounds a magnitude, so it gives no margin.
+    """
+    if low == 0 and high is not None:
+        low = None
     sides = []
     if low is not None:
         sides.append((value - low, low))
@@ -149,8 +154,7 @@ def margin_moved(base, double, low, high):
     if margin_base is None:
         return None
     moved = margin_double - margin_base
-    # a limit of zero gives no scale, so the other limit is taken
-    scale = abs(limit) or abs(next((other for other in (low, high) if other not in (None, limit)), 0) or 0)
+    scale = abs(limit)
     share = 100 * moved / scale if scale else math.nan
     return margin_base, margin_double, moved, share
 
@@ -214,8 +218,10 @@ def table_lines(rows, runs, problems):
                     cells.append("")
                     continue
                 try:
+                    if row.bench not in runs[load]:
+                        raise WireloadError(f"no run of bench {row.bench}")
                     value = corner_value(runs[load][row.bench], corner, row.figure, row.low, row.high)
-                except (WireloadError, KeyError) as error:
+                except WireloadError as error:
                     problems.append(f"{row.name} at {corner}, {load}: {error}")
                     cells.append("no figure")
                     continue
@@ -279,7 +285,8 @@ def document(rows, blocks, runs, folders, problems):
         "",
         "The next table gives each row of the specification that the rerun benches measure, with the "
         "worst figure of each corner at each load. The margin is the distance to the nearer limit at "
-        "the worst corner, and a negative margin is a miss.",
+        "the worst corner, and a negative margin is a miss. A lower limit of 0 beside an upper one "
+        "bounds a magnitude and gives no margin.",
         "",
         *row_lines,
         "",

@@ -78,10 +78,16 @@ def test_margin_moved_in_unit_and_share_of_limit():
     assert share == pytest.approx(-100 * 10 / 230)
 
 
-def test_margin_moved_against_a_zero_limit_takes_the_other():
+def test_zero_lower_limit_of_a_magnitude_gives_no_margin():
+    assert wireload.margin(0.2, 0, 1.5) == pytest.approx((1.3, 1.5))
     _, _, moved, share = wireload.margin_moved(0.5, 0.4, 0, 5)
-    assert moved == pytest.approx(-0.1)
-    assert share == pytest.approx(-2.0)
+    assert moved == pytest.approx(0.1)
+    assert share == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.5], [0.5, 0.2]], ids=["rising", "falling"])
+def test_worst_of_a_magnitude_is_the_largest(values):
+    assert wireload.worst(values, 0, 1.5) == 0.5
 
 
 # -----------------------------------------------------------------------------
