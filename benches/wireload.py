@@ -7,8 +7,8 @@
     wireload.py --base BUILD_BASE [--base ...] --double BUILD_DOUBLE [--double ...] --out doc/wireload.md
 
 Each folder is the --out folder of a `signoff sim` (or `signoff run`) over the benches
-below at tt, ss and ff; the double folders' runs carry cwire = 0.3 fF. A bench is read
-from the first folder of its load that holds it. Exits non-zero when a bench run is
+below at tt, ss and ff; the double folders' runs carry cwire = 0.3 fF. Each corner of a
+bench is read from the first folder of its load that ran it. Exits non-zero when a bench run is
 missing or printed no figure a row needs, after writing what it has.
 """
 
@@ -99,22 +99,34 @@ def run_conditions(folder_name):
     return corner, dict(zip(rest[::2], rest[1::2]))
 
 
-def bench_runs(build, bench, cwire):
-    """{corner: [(settings, figures)]} of one bench in one signoff sim folder."""
-    folder = Path(build) / "spec" / bench
-    if not folder.is_dir():
-        raise WireloadError(f"{folder}: the bench was not run")
-    runs = {}
-    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-        corner, settings = run_conditions(run.name)
-        if settings.get("cwire") != cwire:
-            raise WireloadError(f"{run}: cwire {settings.get('cwire', 'default')} where {cwire or 'default'} "
-                                "was asked")
-        runs.setdefault(corner, []).append((settings, read_figures(run)))
+def bench_runs(builds, bench, cwire):
+    """{corner: [(settings, figures)]} of one bench, each corner from the first folder that ran it.
+
+    Returns the runs and {folder: [corner, ...]} of the folders they came from.
+    """
+    runs, used = {}, {}
+    for build in builds:
+        folder = Path(build) / "spec" / bench
+        if not folder.is_dir():
+            continue
+        taken = set()
+        for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+            corner, settings = run_conditions(run.name)
+            if settings.get("cwire") != cwire:
+                raise WireloadError(f"{run}: cwire {settings.get('cwire', 'default')} where "
+                                    f"{cwire or 'default'} was asked")
+            if corner in runs and corner not in taken:
+                continue
+            taken.add(corner)
+            runs.setdefault(corner, []).append((settings, read_figures(run)))
+        for corner in sorted(taken, key=CORNERS.index):
+            used.setdefault(build, []).append(corner)
+    if not runs:
+        raise WireloadError(f"{', '.join(str(build) for build in builds)}: bench {bench} was not run")
     missing = [corner for corner in CORNERS if corner not in runs]
     if missing:
-        raise WireloadError(f"{folder}: no run at {', '.join(missing)}")
-    return runs
+        raise WireloadError(f"bench {bench}: no run at {', '.join(missing)}")
+    return runs, used
 
 
 # -----------------------------------------------------------------------------
@@ -322,14 +334,15 @@ def main(argv=None):
     for load, builds in zip(LOADS, (args.base, args.double)):
         runs[load], used[load] = {}, {}
         for bench in BENCHES:
-            build = next((folder for folder in builds if (folder / "spec" / bench).is_dir()), builds[0])
             try:
-                runs[load][bench] = bench_runs(build, bench, CWIRE[load])
+                runs[load][bench], sources = bench_runs(builds, bench, CWIRE[load])
             except WireloadError as error:
                 problems.append(str(error))
                 continue
-            shown = build.resolve().relative_to(ROOT) if build.resolve().is_relative_to(ROOT) else build
-            used[load].setdefault(shown, []).append(bench)
+            for build, corners in sources.items():
+                shown = build.resolve().relative_to(ROOT) if build.resolve().is_relative_to(ROOT) else build
+                label = bench if len(corners) == len(CORNERS) else f"{bench} ({', '.join(corners)})"
+                used[load].setdefault(shown, []).append(label)
     text, failures, problems = document(spec_rows(), block_rows(), runs, used, problems)
     args.out.write_text(text)
     print(f"wireload: wrote {args.out}; {len(failures)} misses, {len(problems)} figures not read")

@@ -120,7 +120,7 @@ def test_folder_without_log_fails(tmp_path):
 def test_run_of_the_wrong_load_fails(tmp_path):
     build = write_load(tmp_path / "base", cwire="3e-16")
     with pytest.raises(WireloadError, match="cwire"):
-        wireload.bench_runs(build, "dtc", None)
+        wireload.bench_runs([build], "dtc", None)
 
 
 def test_missing_corner_fails(tmp_path):
@@ -130,12 +130,12 @@ def test_missing_corner_fails(tmp_path):
             log.unlink()
         run.rmdir()
     with pytest.raises(WireloadError, match="no run at ss"):
-        wireload.bench_runs(build, "dtc", None)
+        wireload.bench_runs([build], "dtc", None)
 
 
 def test_dco_corner_takes_the_worse_temperature(tmp_path):
     build = write_load(tmp_path / "base", changes={("dco", "ff", "_temp_-40"): {"fmin_ghz": 4.6}})
-    runs = wireload.bench_runs(build, "dco", None)
+    runs, _ = wireload.bench_runs([build], "dco", None)
     assert wireload.corner_value(runs, "ff", "fmin_ghz", None, 4.8) == 4.6
     assert wireload.corner_value(runs, "tt", "fmin_ghz", None, 4.8) == 4.0
 
@@ -185,3 +185,17 @@ def test_bench_is_read_from_the_first_folder_that_holds_it(tmp_path):
     row = next(line for line in text.splitlines() if line.startswith("| dtc_range |"))
     assert [cell.strip() for cell in row.strip("|").split("|")][6] == "240"
     assert f"| 0.15 fF | `{extra}` | bbpd |" in text
+
+
+def test_each_corner_is_read_from_the_first_folder_that_ran_it(tmp_path):
+    first = write_load(tmp_path / "first", changes={("model", "ss", ""): {"bw_mhz": 3.0}})
+    for corner in ("tt", "ff"):
+        for log in (first / "spec" / "model" / corner).iterdir():
+            log.unlink()
+        (first / "spec" / "model" / corner).rmdir()
+    second = write_load(tmp_path / "second", changes={("model", "ss", ""): {"bw_mhz": 9.0},
+                                                      ("model", "tt", ""): {"bw_mhz": 5.5}})
+    runs, used = wireload.bench_runs([first, second], "model", None)
+    assert runs["ss"][0][1]["bw_mhz"] == 3.0
+    assert runs["tt"][0][1]["bw_mhz"] == 5.5
+    assert used == {first: ["ss"], second: ["tt", "ff"]}

@@ -34,7 +34,7 @@ The first detector's `div` and `divb` are complementary 20 ps ramps through 200 
 
 The cell has no DC solution, so every run starts from zero with `uic`. Each run covers two reference cycles for the first detector. The first sets the latch (pre), and the second is judged from `bb` after the second `ckr` edge. The second detector's latch is set before its judged edge by a decision at a static input (`div` high for a latch holding 1, `divb` high for a latch holding 0), and its retimer reads the latch 0.3 ns before and 1.8 ns after the judged edge. A first run finds the divider's judged edge (near 4.19 ns), and every later run places the second detector's clock against it.
 
-The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +20 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
+The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +30 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. The complementary bracket reached only +20 ps until the doubled wire load put its zero point beyond it at ss (`doc/fail-bbpd-bracket-wireload.md`). A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
 
 The printed figures are given in the next table.
 
