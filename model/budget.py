@@ -296,6 +296,11 @@ def read_ascii_raw(path):
     return {name: table[:, column + 1] for column, name in enumerate(names)}
 
 
+# The ring's devices give at most 2e-10 A/sqrt(Hz) from 10 kHz up in the budget and model runs
+# at tt, ss and ff; BSIM-CMG has given a flat 6 A/sqrt(Hz) from one device at one frozen point.
+DENSITY_REACH = 1e-8
+
+
 def fit_white_flicker(freqs, density):
     """White level W and flicker coefficient F of W + F/f from a current-noise density in A/sqrt(Hz)."""
     freqs = np.asarray(freqs, dtype=float)
@@ -330,6 +335,11 @@ def device_noise(folder, points, nodes=len(RING_NODES)):
                 device = name[len("onoise_"):]
                 if device.rsplit("_", 1)[-1] in NOISE_PARTS:
                     continue
+                peak = float(np.max(np.abs(density)))
+                if peak > DENSITY_REACH:
+                    raise BudgetError(f"{path}: {device} gives {peak:.3g} A/sqrt(Hz) into the held node, beyond "
+                                      f"any device of the ring ({DENSITY_REACH:g}); the device noise model failed "
+                                      "at this bias point")
                 white, flicker = fit_white_flicker(freqs, density)
                 entry = table.setdefault(device, (np.zeros((points, nodes)), np.zeros((points, nodes))))
                 entry[0][point, k] = math.sqrt(white)

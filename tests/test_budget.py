@@ -122,6 +122,18 @@ def test_device_noise_reads_devices_not_their_parts(tmp_path):
     assert table["n.xdco.nn1"][0][1, 2] == pytest.approx(2e-12, rel=1e-6)
 
 
+def test_noise_model_glitch_fails(tmp_path):
+    lines = (CASES / "budget_noise_known.txt").read_text().splitlines()
+    # the fourth value of every point is onoise_n.xdco.np1
+    start = lines.index("Values:") + 1
+    for row in range(6):
+        lines[start + 5 * row + 4] = "\t6.042065240000000e+00"
+    for node in range(3):
+        (tmp_path / f"noise_0_{node}.raw").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BudgetError, match="n.xdco.np1 gives 6.04"):
+        budget.device_noise(tmp_path, 1)
+
+
 def test_garbled_noise_file_fails():
     with pytest.raises(BudgetError):
         budget.read_ascii_raw(CASES / "budget_noise_garbled.txt")
