@@ -229,7 +229,7 @@ def divider_edges(wave, vdd, after, divb):
                               DIVB_REACH)
 
 
-def detector_record(wave, vdd, timeline, last_cycle, decks):
+def detector_record(wave, vdd, timeline, last_cycle, decks, follow=False):
     """Reference edges of the record cycles, their detector skews and bb decisions."""
     ref = edges(wave, "v(refin)", vdd / 2)
     expected = timeline.start_ns(last_cycle) * 1e-9
@@ -237,7 +237,7 @@ def detector_record(wave, vdd, timeline, last_cycle, decks):
         raise spicerun.SimulationError(f"reference edge {last_cycle} is missing or misplaced")
     ref = ref[timeline.first_record:last_cycle]
     skews = measure.detector_skews(edges(wave, decks.ckdtc, vdd / 2, ref[0] - 1e-9),
-                                   divider_edges(wave, vdd, ref[0] - 2e-9, decks.divb), ref)
+                                   divider_edges(wave, vdd, ref[0] - 2e-9, decks.divb), ref, follow)
     bits = measure.sample_bits(wave["time"], wave["v(bb)"], ref + BB_SAMPLE_NS * 1e-9, vdd)
     return ref, skews, bits
 
@@ -356,7 +356,8 @@ def held_run(run, decks, preset, kdco, zero_skew, log):
     timeline = Timeline(len(writes), 0.0)
     last = timeline.first_record + HELD_CYCLES
     wave = run.simulate(folder, decks.deck(folder, timeline, last + 1), "held")
-    ref, skews, _ = detector_record(wave, run.vdd, timeline, last, decks)
+    # The held skew can lie anywhere in the reference period, half a period included.
+    ref, skews, _ = detector_record(wave, run.vdd, timeline, last, decks, follow=True)
     # The held run does not depend on the detector's zero point, so a zero point still being
     # measured is waited for only here.
     zero_skew = zero_skew() if callable(zero_skew) else zero_skew

@@ -193,11 +193,16 @@ def pair_edges(rising, falling, reach):
     return (rising + partners) / 2
 
 
-def detector_skews(ckdtc_rise, div_rise, t_ref_edges):
+def detector_skews(ckdtc_rise, div_rise, t_ref_edges, follow=False):
     """Skew t(div) - t(ckdtc) at the detector for every reference cycle, in s.
 
     Each t_ref_edges entry opens a cycle that must hold exactly one ckdtc edge,
-    so pass only the reference edges whose whole cycle is in the record.
+    so pass only the reference edges whose whole cycle is in the record. Each
+    ckdtc edge takes the nearest div edge. With follow, the cycles take
+    consecutive div edges from the one before or the one after the first ckdtc
+    edge, whichever gives the flatter skews (of two as flat, the nearer), which
+    holds a skew near half a period, and the skews must stay within a quarter
+    period of each other.
     """
     ckdtc = _edge_times(ckdtc_rise, "ckdtc")
     div = _edge_times(div_rise, "div")
@@ -207,17 +212,35 @@ def detector_skews(ckdtc_rise, div_rise, t_ref_edges):
     period = float(np.median(np.diff(reference)))
     ends = np.append(reference[1:], reference[-1] + period)
 
+    fired = []
+    for cycle, (start, end) in enumerate(zip(reference, ends)):
+        inside = ckdtc[(ckdtc >= start) & (ckdtc < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"reference cycle {cycle}: {len(inside)} ckdtc edges")
+        fired.append(inside[0])
+    fired = np.array(fired)
+
+    if follow:
+        before = int(np.searchsorted(div, fired[0], side="right")) - 1
+        runs = [div[first:first + len(fired)] - fired for first in (before, before + 1)
+                if first >= 0 and first + len(fired) <= len(div)]
+        if not runs:
+            raise MeasureError("div: too few edges to follow the reference")
+        # of two equally flat runs, the nearer one
+        flattest = min(np.ptp(run) for run in runs)
+        skews = min((run for run in runs if np.ptp(run) <= flattest + 1e-12), key=lambda run: abs(np.mean(run)))
+        if np.ptp(skews) > period / 4 or np.max(np.abs(skews)) > period / 2 + period / 4:
+            raise MeasureError("div edges do not follow the reference")
+        return skews
+
     skews = []
     used = set()
-    for cycle, (start, end) in enumerate(zip(reference, ends)):
-        fired = ckdtc[(ckdtc >= start) & (ckdtc < end)]
-        if len(fired) != 1:
-            raise MeasureError(f"reference cycle {cycle}: {len(fired)} ckdtc edges")
-        index = _nearest(div, fired[0], period / 2, f"div, reference cycle {cycle}")
+    for cycle, edge in enumerate(fired):
+        index = _nearest(div, edge, period / 2, f"div, reference cycle {cycle}")
         if index in used:
             raise MeasureError(f"reference cycle {cycle}: div edge already paired")
         used.add(index)
-        skews.append(div[index] - fired[0])
+        skews.append(div[index] - edge)
     return np.array(skews)
 
 

@@ -253,6 +253,38 @@ def test_detector_missing_or_extra_edge_raises():
         measure.detector_skews(ckdtc, div, reference[:1])
 
 
+def half_period_edges(skew, spacings=(3.8e-9, 4.2e-9), cycles=8):
+    reference = np.arange(cycles) * 4e-9
+    ckdtc = reference + 0.2e-9 + np.where(np.arange(cycles) % 2, 0.1e-9, -0.1e-9)
+    div = np.append(ckdtc + skew, ckdtc[-1] + skew + 4e-9)
+    return ckdtc, div, reference
+
+
+def test_held_skew_near_half_a_period_follows_the_reference():
+    ckdtc, div, reference = half_period_edges(-1.98e-9)
+    with pytest.raises(MeasureError, match="already paired"):
+        measure.detector_skews(ckdtc, div, reference)
+    skews = measure.detector_skews(ckdtc, div, reference, follow=True)
+    np.testing.assert_allclose(skews, -1.98e-9, rtol=0, atol=1e-15)
+
+
+def test_followed_skew_takes_the_flatter_side():
+    ckdtc, div, reference = half_period_edges(1.98e-9)
+    skews = measure.detector_skews(ckdtc, div, reference, follow=True)
+    np.testing.assert_allclose(skews, 1.98e-9, rtol=0, atol=1e-15)
+    ckdtc, div, reference = detector_edges(20e-12)
+    np.testing.assert_allclose(measure.detector_skews(ckdtc, div, reference[1:], follow=True), 20e-12,
+                               rtol=0, atol=1e-15)
+    np.testing.assert_allclose(measure.detector_skews(div, ckdtc, reference[1:], follow=True), -20e-12,
+                               rtol=0, atol=1e-15)
+
+
+def test_followed_skew_with_a_lost_div_edge_fails():
+    ckdtc, div, reference = half_period_edges(-1.98e-9)
+    with pytest.raises(MeasureError, match="do not follow"):
+        measure.detector_skews(ckdtc, np.delete(div, 4), reference, follow=True)
+
+
 @pytest.mark.parametrize("order", [(3e-12, -7e-12), (-7e-12, 3e-12)])
 def test_hold_error_picks_worst_in_either_order(order):
     zero = 20e-12
