@@ -273,3 +273,52 @@ test expects the fine code to follow the drift within 6 LSB, the monitor case co
 of ``g`` over 1,024 cycles before and after, and the model's detector compares ``div`` with
 ``divb`` so that both low decides as on transistors.
 
+
+2.5 Doubled wire loads
+======================
+
+Every wire capacitor was doubled to 0.3 fF and the ``dco``, ``dtc``, ``dtc_mc``, ``bbpd``,
+``model`` and ``loop`` benches were rerun at tt, ss and ff (``make wireload``, table in
+``doc/wireload.md``). The table gives what the reruns found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss the complementary-drive zero point of the detector moved past the late end of
+       the ``bbpd`` bench's bracket (15.5 ps at the pins), so the bench and the short deck of
+       the model and loop benches stopped.
+     - serious
+     - Bracket widened to −20 to +30 ps of programmed skew. The detector's zero points all
+       move later with the load (divider drive 12.5 to 16.4 ps at tt, 19.2 to 25.0 ps at ss),
+       and the loop measures against its own zero point at each load.
+     - ``bbpd`` bench at both loads and every corner (``doc/fail-bbpd-bracket-wireload.md``).
+   * - W2
+     - At tt one output-buffer device gave a flat 6 A/√Hz in the ring's ``.noise`` at one
+       frozen bias point, so the model injected ring noise of +127.6 dBc/Hz and its runs
+       crawled.
+     - serious
+     - The budget fails a run with any device density beyond 1e-8 A/√Hz. A bias at which
+       the kit's noise model holds was not sought.
+     - Known-answer test of ``device_noise``. The model's rows at tt with doubled loads stay
+       unmeasured and listed (``doc/fail-budget-noise-glitch.md``).
+   * - W3
+     - At ff the transistor held run's skew lay 1.96 ns from the ``div`` edges, near half a
+       reference period, and its nearest-edge pairing failed.
+     - serious
+     - The held run pairs consecutive ``div`` edges from the flatter side.
+     - Known-answer tests of ``detector_skews``; loop bench at ff with doubled loads
+       (``doc/fail-loop-held-half-period.md``).
+   * - W4
+     - The DTC's INL of the worst seed rose from 0.19 to 0.34 ps to 0.48 to 0.56 ps, because
+       every bit's switch node carries the same wire capacitor, which upsets the binary
+       weights of the low bits.
+     - minor
+     - None. The row's limit is 1.5 ps.
+     - ``dtc_mc`` bench at both loads.
