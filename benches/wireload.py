@@ -280,7 +280,7 @@ def document(rows, blocks, runs, folders, problems):
     ]
     for load in LOADS:
         for folder, benches in folders[load].items():
-            text.append(f"| {load} | `{folder}` | {', '.join(benches)} |")
+            text.append(f"| {load} | {folder} | {', '.join(benches)} |")
     text += [
         "",
         "`make wireload` makes both sets in `build/wireload/base` and `build/wireload/double` with "
@@ -328,7 +328,15 @@ def main(argv=None):
     parser.add_argument("--base", type=Path, action="append", required=True)
     parser.add_argument("--double", type=Path, action="append", required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--describe", action="append", default=[], metavar="FOLDER=TEXT",
+                        help="what made a run folder, shown beside it")
     args = parser.parse_args(argv)
+    described = {}
+    for entry in args.describe:
+        folder, separator, text = entry.partition("=")
+        if not separator or not text:
+            parser.error(f"--describe {entry}: FOLDER=TEXT expected")
+        described[Path(folder)] = text
 
     problems, runs, used = [], {}, {}
     for load, builds in zip(LOADS, (args.base, args.double)):
@@ -341,6 +349,7 @@ def main(argv=None):
                 continue
             for build, corners in sources.items():
                 shown = build.resolve().relative_to(ROOT) if build.resolve().is_relative_to(ROOT) else build
+                shown = f"`{shown}` ({described[build]})" if build in described else f"`{shown}`"
                 label = bench if len(corners) == len(CORNERS) else f"{bench} ({', '.join(corners)})"
                 used[load].setdefault(shown, []).append(label)
     text, failures, problems = document(spec_rows(), block_rows(), runs, used, problems)

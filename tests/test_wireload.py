@@ -187,6 +187,17 @@ def test_bench_is_read_from_the_first_folder_that_holds_it(tmp_path):
     assert f"| 0.15 fF | `{extra}` | bbpd |" in text
 
 
+def test_described_folder_shows_its_run(tmp_path):
+    base = write_load(tmp_path / "base")
+    double = write_load(tmp_path / "double", cwire="3e-16")
+    out = tmp_path / "wireload.md"
+    assert wireload.main(["--base", str(base), "--double", str(double), "--out", str(out),
+                          "--describe", f"{base}=the nominal run"]) == 0
+    assert f"| 0.15 fF | `{base}` (the nominal run) | dco, dtc, dtc_mc, bbpd, model, loop |" in out.read_text()
+    with pytest.raises(SystemExit):
+        wireload.main(["--base", str(base), "--double", str(double), "--out", str(out), "--describe", "nothing"])
+
+
 def test_each_corner_is_read_from_the_first_folder_that_ran_it(tmp_path):
     first = write_load(tmp_path / "first", changes={("model", "ss", ""): {"bw_mhz": 3.0}})
     for corner in ("tt", "ff"):
