@@ -310,15 +310,25 @@ Every wire capacitor was doubled to 0.3 fF and the ``dco``, ``dtc``, ``dtc_mc``,
        unmeasured and listed (``doc/fail-budget-noise-glitch.md``).
    * - W3
      - At ff the transistor held run's skew lay 1.96 ns from the ``div`` edges, near half a
-       reference period, and its nearest-edge pairing failed.
+       reference period, and its nearest-edge pairing failed (seen with the DTC buffer that
+       was later taken out, see W5).
      - serious
      - The held run pairs consecutive ``div`` edges from the flatter side.
      - Known-answer tests of ``detector_skews``; loop bench at ff with doubled loads
        (``doc/fail-loop-held-half-period.md``).
    * - W4
-     - The DTC's INL of the worst seed rose from 0.19 to 0.34 ps to 0.48 to 0.56 ps, because
-       every bit's switch node carries the same wire capacitor, which upsets the binary
-       weights of the low bits.
-     - minor
-     - None. The row's limit is 1.5 ps.
-     - ``dtc_mc`` bench at both loads.
+     - The doubled-load runs of the ``dtc``, ``dtc_mc``, ``model`` and ``loop`` benches were
+       made with a DTC buffer that was then taken out of the design (W5), so they do not
+       hold for the committed DTC. With that buffer the worst-seed INL rose from 0.24 to 0.34
+       ps to 0.48 to 0.56 ps, every row that ran held, and the loop at ff held 2.89 ps.
+     - open
+     - Rerun those benches with the committed DTC.
+     - ``wireload-dtc`` in ``signoff/pending``.
+   * - W5
+     - A DTC buffer with a 48-fin first stage loaded on ``mid`` more than halved the DTC's
+       noise, but with it the model at ff could not read its bandwidth (the gain calibration
+       moved α inside the window) and the ff spur rose to −41.2 dBc.
+     - serious
+     - Not kept; the earlier buffer is back.
+     - Whole sign-off run of ``bash .ci/run`` on commit 369d881
+       (``doc/fail-budget-dtc-noise.md``).

@@ -76,8 +76,8 @@ correction of the right sign. `bb` took both signs in the settling hold window a
 (68.8 % ones), with longest runs of equal decisions of 4, 7 and 8 cycles at tt, ss and ff, read
 from the CI run's records; the mean error there lies 0.7, 1.6 and 0.8 ps below the zero point
 while the integral path still trims the step's overshoot. In that run the loop bench took 20.6, 19.3 and 24.3 CPU minutes
-and the model 19.1 to 19.9. The noise budget (`make budget`) gives 1.35, 1.86 and 0.92 ps at the design point
-of each corner and 2.52 ps at ss with ten times the flicker (`doc/budget.md`). The loop's gain
+and the model 19.1 to 19.9. The noise budget (`make budget`) gives 1.41, 2.12 and 0.94 ps at the design point
+of each corner and 2.72 ps at ss with ten times the flicker (`doc/budget.md`). The loop's gain
 calibration, the lock sequence and the register map are in `doc/pll_ctrl.md`, the model in
 `doc/model.md`, the transistor loop in `doc/loop.md` and the corner crossings, all run, in
 `doc/crossings.md`. The flow of the logic, the doubled wire loads, the monitor's self-test, the

@@ -22,22 +22,22 @@ The next table gives the design point of every corner and its time-domain check.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| α·K_DCO (kHz per decision) | 242 | 379 | 159 |
+| α·K_DCO (kHz per decision) | 327 | 670 | 186 |
 | β/α | 0.0205 | 0.0205 | 0.0205 |
 | f_c (MHz) | 3.27 | 3.27 | 3.27 |
 | f_3dB (MHz) | 4.51 | 4.51 | 4.51 |
 | peaking (dB) | 1.40 | 1.40 | 1.40 |
-| σ_t, linear model (ps) | 1.53 | 2.40 | 1.00 |
-| σ_t, time domain (ps) | 1.61 | 2.43 | 1.09 |
-| jitter, 10 kHz to 100 MHz (ps rms) | 1.35 | 1.86 | 0.92 |
-| lag-1 autocorrelation of `bb` | 0.50 | 0.37 | 0.55 |
-| rms of Σ(2bb − 1) over 1,024 cycles | 33.5 | 25.4 | 39.2 |
-| largest \|Σ(2bb − 1)\| over 1,024 cycles, 256 windows | 124 | 98 | 138 |
-| mean square of Σ(2bb − 1) over 64 cycles | 472 | 329 | 555 |
+| σ_t, linear model (ps) | 2.07 | 4.24 | 1.18 |
+| σ_t, time domain (ps) | 2.08 | 4.23 | 1.21 |
+| jitter, 10 kHz to 100 MHz (ps rms) | 1.41 | 2.12 | 0.94 |
+| lag-1 autocorrelation of `bb` | 0.28 | 0.15 | 0.39 |
+| rms of Σ(2bb − 1) over 1,024 cycles | 25.0 | 14.8 | 33.5 |
+| largest \|Σ(2bb − 1)\| over 1,024 cycles, 256 windows | 88 | 56 | 116 |
+| mean square of Σ(2bb − 1) over 64 cycles | 266 | 116 | 408 |
 
-With K_DCO of 0.274, 0.265 and 0.250 MHz/LSB at tt, ss and ff (from the budget's ring search), α is 0.88, 1.43 and 0.64 LSB. The spread comes from σ_t, which the DTC's noise still raises at ss, and not from K_DCO.
+With K_DCO of 0.274, 0.265 and 0.250 MHz/LSB at tt, ss and ff (from the budget's ring search), α is 1.19, 2.53 and 0.75 LSB. The spread comes from σ_t, which the DTC's noise at ss doubles, and not from K_DCO.
 
-These figures are from the run of `make budget` with the DTC's present buffer, whose noise at full code is 2.3 to 2.7 times lower than the first buffer's (`doc/fail-budget-dtc-noise.md`). The next paragraph was written from the run with the first buffer and was not rerun. The block sum at 4.5 MHz is not one number over the corners. A trim that holds it at 416 would set α·K_DCO near 0.32 MHz at ss, where f_3dB is about 2.2 MHz with 2.5 dB of peaking (a sweep of α with `budget.simulate` at ss, on this run's sources, 65,536 cycles and seed 1, gave 389 at 2.32 MHz and 216 at 3.17 MHz), because the detector-side noise makes `bb` more random at the same bandwidth. The lag-1 autocorrelation moves the same way (0.15 to 0.39). With the first buffer the lock detector's windows of 1,024 cycles stayed well inside a threshold of 160 at every corner (largest 116 at ff in 256 windows). With the present buffer the loop gain is lower and `bb` more correlated, and the largest is 138 at ff, so the margin to 160 is thinner.
+The block sum at 4.5 MHz is not one number over the corners. A trim that holds it at 416 would set α·K_DCO near 0.32 MHz at ss, where f_3dB is about 2.2 MHz with 2.5 dB of peaking (a sweep of α with `budget.simulate` at ss, on this run's sources, 65,536 cycles and seed 1, gave 389 at 2.32 MHz and 216 at 3.17 MHz), because the detector-side noise makes `bb` more random at the same bandwidth. The lag-1 autocorrelation moves the same way (0.15 to 0.39). The lock detector's windows of 1,024 cycles stay well inside a threshold of 160 at every corner (largest 116 at ff in 256 windows).
 
 ## 3. Sources and jitter by corner
 
@@ -50,30 +50,30 @@ The next table gives the sources and the jitter at the design point. All are est
 | ring L(1 MHz) (dBc/Hz) | −85.1 | −82.9 | −88.1 |
 | ring c (as) | 50.1 | 98.5 | 21.6 |
 | ring 1/f³ corner (kHz) | 495 | 272 | 761 |
-| DTC at code 1023 (ps rms an edge) | 0.59 | 1.36 | 0.29 |
-| DTC at code 0, not in the total (ps rms an edge) | 0.11 | 0.22 | 0.06 |
+| DTC at code 1023 (ps rms an edge) | 1.46 | 3.61 | 0.66 |
+| DTC at code 0, not in the total (ps rms an edge) | 0.23 | 0.50 | 0.12 |
 | receiver (ps rms an edge) | 0.21 | 0.30 | 0.16 |
 | divider and its buffer (ps rms an edge) | 0.30 | 0.52 | 0.19 |
 | detector (ps rms an edge) | 0.006 | 0.04 | 0.012 |
-| DTC LSB (ps) | 0.479 | 0.893 | 0.250 |
+| DTC LSB (ps) | 0.481 | 0.897 | 0.251 |
 | jitter from the DCO (ps) | 1.31 | 1.77 | 0.90 |
-| BB quantization and limit cycle (ps) | 0.28 | 0.43 | 0.18 |
-| DTC (ps) | 0.16 | 0.35 | 0.08 |
+| BB quantization and limit cycle (ps) | 0.37 | 0.76 | 0.21 |
+| DTC (ps) | 0.35 | 0.87 | 0.16 |
 | receiver, divider and detector (ps) | 0.09 | 0.14 | 0.06 |
 | DTC quantization (ps) | 0.03 | 0.06 | 0.02 |
-| total (ps rms) | 1.35 | 1.86 | 0.92 |
-| flicker × 10, same α·K_DCO (ps) | 4.43 | 3.14 | 5.88 |
-| flicker × 10, gain trimmed to 4.5 MHz (ps) | 2.10 | 2.52 | 1.59 |
+| total (ps rms) | 1.41 | 2.12 | 0.94 |
+| flicker × 10, same α·K_DCO (ps) | 2.84 | 2.83 | 3.74 |
+| flicker × 10, gain trimmed to 4.5 MHz (ps) | 2.13 | 2.72 | 1.60 |
 
-The worst corner is ss, at 1.86 ps against the specification's 5 ps and the 3.5 ps stretch row. With the flicker ten times higher and the gain trimmed back to 4.5 MHz, ss gives 2.52 ps. At the same gain as nominal, flicker ten times higher pulls f_3dB at ff down to 1.2 MHz with 4.5 dB of peaking and 5.88 ps, outside the window and over the row, so the trim must act on the measured `bb` statistics and not on a fixed gain.
+The worst corner is ss, at 2.12 ps against the specification's 5 ps and the 3.5 ps stretch row. With the flicker ten times higher and the gain trimmed back to 4.5 MHz, ss gives 2.72 ps. At the same gain as nominal, flicker ten times higher pulls f_3dB at ff down to 1.7 MHz with 3.1 dB of peaking, outside the window, so the trim must act on the measured `bb` statistics and not on a fixed gain.
 
-The DTC exceeds its block budget of 0.3 ps at full code at tt and ss (0.59 and 1.36 ps) and meets it at ff (0.29 ps). Most of it is the first stage of its sharpening buffer, which meets the slow full-code ramp (0.54 V/ns at tt). The present first stage is wider and loaded on its output, which more than halved the noise, and the two recorded attempts are in `doc/fail-budget-dtc-noise.md`. At the codes that the loop uses (one DCO period, about a third of full code at tt and a sixth at ss) the ramp is faster and the figure lower, between the code-0 and full-code rows, so full code is the pessimistic end.
+The DTC exceeds its block budget of 0.3 ps at full code at tt and ss. Almost all of it is the first stage of its sharpening buffer, which meets the slow full-code ramp (0.54 V/ns at tt) with a wide output pole, so its own input-referred noise of about 0.8 mV becomes 1.4 ps (`doc/fail-budget-dtc-noise.md`). At the codes that the loop uses (one DCO period, about a third of full code at tt and a sixth at ss) the ramp is faster and the figure lower, between the code-0 and full-code rows, so full code is the pessimistic end.
 
 The phase noise by source of the worst corner is plotted in `doc/plots/phase_noise_worst.png`, made by `model/budget_plot.py` from the corners' `budget.json` records.
 
 ## 4. Ring against the stretch row
 
-The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.52 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.6 ps. For scale, with the first DTC buffer at ss and the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gave 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gave 1.69 ps. These were not rerun with the present buffer. The bench prints the factor by which the ring's noise power must fall for 3.5 ps with the flicker ten times higher (`ring_noise_factor_stretch`, from `budget.ring_scale_for`), and it is 1 at every corner.
+The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.4 ps. For scale, at ss with the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gives 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gives 1.69 ps. The bench prints the factor by which the ring's noise power must fall for 3.5 ps with the flicker ten times higher (`ring_noise_factor_stretch`, from `budget.ring_scale_for`), and it is 1 at every corner.
 
 ## 5. Bench figures
 
