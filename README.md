@@ -40,31 +40,35 @@ Every figure below names the run that made it and says whether it comes from the
 (transistor netlists with junctions and estimated wire loads of 0.15 fF a net) or from the model
 (the behavioural loop fitted at the corner to short schematic runs of its blocks, with the real
 logic). Random jitter is an estimate from simulated sensitivities and device noise with the kit's
-default noise model. The margin is the distance of the worst corner from the limit. Rows of the
+default noise model. The margin is the distance of the worst corner from the limit. The margin
+at 0.3 fF is the same with every wire load doubled, with its change in brackets, from the runs
+of `make wireload` in `doc/wireload.md` (dco bench with `--at cwire=0.3e-15`, schematic). Rows
+marked not rerun wait for doubled-load runs with the committed DTC (`wireload-dtc` in
+`signoff/pending`). Rows of the
 specification that are not met or not built yet are listed in `signoff/pending`. The next table
 gives the results.
 
-| Row | Limit | tt | ss | ff | Margin | Source and run |
-|---|---|---|---|---|---|---|
-| DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | schematic, `dco` bench in CI |
-| DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | same |
-| DCO band overlap, worse end | ≥ 25 % | 52.0 | 34.8 | 68.8 | 9.8 points | same |
-| DTC range | ≥ 230 ps | 480.2 | 877.5 | 255.7 | 25.7 ps (11 %) | schematic, `dtc` bench in CI |
-| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 | 1.18 ps | schematic, `dtc_mc` bench in CI |
-| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.25 | 14.64 | 14.41 | 5.4 µs | model, `model` bench in CI |
-| Lock at 6.4 GHz from reset | ≤ 20 µs | 12.36 | 14.34 | 14.49 | 5.5 µs | same |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.66 | 4.48 | 5.36 | 2.5 MHz | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.31 | 1.34 | 1.17 | 1.7 dB | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.36 | 2.10 | 0.84 | 2.9 ps | estimate, noise budget with the model's calibrated gain, in CI |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.2 | −50.2 | −50.7 | 18.2 dB | model in CI |
-| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | model with logic in CI |
-| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.49 | 4.69 | 3.12 | 3.3 ps | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
-| Loop frequency error | ≤ 50 ppm | 5.54 | 2.88 | 1.15 | 44 ppm | same |
-| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | schematic, `loop` bench in CI, transistor run |
-| Model against the loop, phase step | ≤ 20 % | 5.57 | 8.75 | 5.13 | 11.3 points | model against both runs of the `loop` bench in CI |
-| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 0 of 88 checks | | | met | `make logic` in CI |
-| Logic reset | 0 unknown outputs | 0 | | | | `make logic` (Icarus) |
+| Row | Limit | tt | ss | ff | Margin | Margin at 0.3 fF | Source and run |
+|---|---|---|---|---|---|---|---|
+| DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | 0.25 GHz (+0.007) | schematic, `dco` bench in CI |
+| DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | 0.97 GHz (−0.18) | same |
+| DCO band overlap, worse end | ≥ 25 % | 52.0 | 34.8 | 68.8 | 9.8 points | 8.3 points (−1.5) | same |
+| DTC range | ≥ 230 ps | 480.2 | 877.5 | 255.7 | 25.7 ps (11 %) | not rerun | schematic, `dtc` bench in CI |
+| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 | 1.18 ps | not rerun | schematic, `dtc_mc` bench in CI |
+| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.25 | 14.64 | 14.41 | 5.4 µs | not rerun | model, `model` bench in CI |
+| Lock at 6.4 GHz from reset | ≤ 20 µs | 12.36 | 14.34 | 14.49 | 5.5 µs | not rerun | same |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.66 | 4.48 | 5.36 | 2.5 MHz | not rerun | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.31 | 1.34 | 1.17 | 1.7 dB | not rerun | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.36 | 2.10 | 0.84 | 2.9 ps | not rerun | estimate, noise budget with the model's calibrated gain, in CI |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.2 | −50.2 | −50.7 | 18.2 dB | not rerun | model in CI |
+| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | not rerun | model with logic in CI |
+| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.49 | 4.69 | 3.12 | 3.3 ps | not rerun | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
+| Loop frequency error | ≤ 50 ppm | 5.54 | 2.88 | 1.15 | 44 ppm | not rerun | same |
+| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | not rerun | schematic, `loop` bench in CI, transistor run |
+| Model against the loop, phase step | ≤ 20 % | 5.57 | 8.75 | 5.13 | 11.3 points | not rerun | model against both runs of the `loop` bench in CI |
+| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | not rerun | schematic, `loop` bench in CI, transistor run, analog core only |
+| Logic bench | 0 failures | 0 of 88 checks | | | met | no wire load | `make logic` in CI |
+| Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 
 Every figure above comes from the CI run of `bash .ci/run` in a fresh clone with an empty HOME
 on commit 0bad3dc (66 minutes of wall time on 8 cores, `SIGNOFF OPEN` with only the flow's rows

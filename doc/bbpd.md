@@ -52,14 +52,17 @@ A run takes about 4 minutes on one core. A lost edge, a divider edge outside 4.0
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner C`.
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/wireload/bbpd_base2` at the nominal wire load and with `--at cwire=0.3e-15 --out build/wireload/bbpd_double2` at the doubled one (0.3 fF rows).
 
 | Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.700 | 25 | 12.491 | 9.307 | 3.185 | 9.42 | 1 | 56.7 | 0.00040 |
-| ss | 0.665 | 125 | 19.180 | 13.598 | 5.582 | 13.40 | 1 | 76.7 | 0.00040 |
-| ff | 0.735 | −40 | 8.929 | 7.076 | 1.853 | 6.86 | 1 | 42.2 | 0.00051 |
+| tt | 0.700 | 25 | 12.498 | 9.313 | 3.185 | 9.42 | 1 | 56.7 | 0.00040 |
+| ss | 0.665 | 125 | 19.180 | 13.597 | 5.583 | 13.40 | 1 | 76.6 | 0.00040 |
+| ff | 0.735 | −40 | 8.920 | 7.075 | 1.845 | 6.86 | 1 | 42.2 | 0.00051 |
+| tt, 0.3 fF | 0.700 | 25 | 16.444 | 12.103 | 4.341 | 11.42 | 1 | 80.1 | 0.00063 |
+| ss, 0.3 fF | 0.665 | 125 | 24.984 | 17.551 | 7.433 | 16.92 | 1 | 108.9 | 0.00062 |
+| ff, 0.3 fF | 0.735 | −40 | 11.622 | 9.202 | 2.420 | 8.21 | 1 | 58.7 | 0.00071 |
 
 The zero point with the divider drive lies 1.9 to 5.6 ps above the one with complementary inputs, a little less than half the lead of `divb` on `div` at each corner. The difference `div − divb` already reaches zero once `divb` has fallen, before `div` rises, so the pair acts on the sense amplifier earlier than the midpoint at which its skew is measured. The loop bench measures its hold error against the divider-drive figure at its own corner (`doc/fail-bbpd-divider-zero.md`).
 
-The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) use the divider drive and give 14.79, 13.46, 18.61 and 9.18 ps. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.
+The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) use the divider drive and give 14.79, 13.46, 18.61 and 9.18 ps. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. With every wire load doubled the detector is slower, and every zero point moves later, by 2.7 to 5.8 ps with the divider drive. Input noise and offset under mismatch were not run.
