@@ -174,10 +174,8 @@ let first   = 3
 let polrun  = first + nbisect
 let dcrun   = polrun + 2
 let pwrrun  = dcrun + 2
-* The complementary bracket reaches 30 ps, because the doubled wire load puts
-* its zero point beyond 15.5 ps at ss.
 let lo      = -20
-let hi      = 30
+let hi      = 20
 let lod     = -10
 let hid     = 40
 let skewlo  = 0

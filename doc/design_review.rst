@@ -295,10 +295,11 @@ Every wire capacitor was doubled to 0.3 fF and the ``dco``, ``dtc``, ``dtc_mc``,
        the ``bbpd`` bench's bracket (15.5 ps at the pins), so the bench and the short deck of
        the model and loop benches stopped.
      - serious
-     - Bracket widened to −20 to +30 ps of programmed skew. The detector's zero points all
-       move later with the load (divider drive 12.5 to 16.4 ps at tt, 19.2 to 25.0 ps at ss),
-       and the loop measures against its own zero point at each load.
-     - ``bbpd`` bench at both loads and every corner (``doc/fail-bbpd-bracket-wireload.md``).
+     - A bracket widened to −20 to +30 ps held the doubled-load zero points (divider drive
+       12.5 to 16.4 ps at tt, 19.2 to 25.0 ps at ss), but it moved the model's short-deck
+       zero point at ss at the nominal load and with it the model's lock at 6.4 GHz (61.4 µs),
+       so it was taken out again.
+     - Open, ``wireload-bbpd`` in ``signoff/pending`` (``doc/fail-bbpd-bracket-wireload.md``).
    * - W2
      - At tt one output-buffer device gave a flat 6 A/√Hz in the ring's ``.noise`` at one
        frozen bias point, so the model injected ring noise of +127.6 dBc/Hz and its runs

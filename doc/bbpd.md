@@ -34,7 +34,7 @@ The first detector's `div` and `divb` are complementary 20 ps ramps through 200 
 
 The cell has no DC solution, so every run starts from zero with `uic`. Each run covers two reference cycles for the first detector. The first sets the latch (pre), and the second is judged from `bb` after the second `ckr` edge. The second detector's latch is set before its judged edge by a decision at a static input (`div` high for a latch holding 1, `divb` high for a latch holding 0), and its retimer reads the latch 0.3 ns before and 1.8 ns after the judged edge. A first run finds the divider's judged edge (near 4.19 ns), and every later run places the second detector's clock against it.
 
-The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +30 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. The complementary bracket reached only +20 ps until the doubled wire load put its zero point beyond it at ss (`doc/fail-bbpd-bracket-wireload.md`). A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
+The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +20 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
 
 The printed figures are given in the next table.
 
@@ -52,17 +52,14 @@ A run takes about 4 minutes on one core. A lost edge, a divider edge outside 4.0
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/wireload/bbpd_base2` at the nominal wire load and with `--at cwire=0.3e-15 --out build/wireload/bbpd_double2` at the doubled one (0.3 fF rows).
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner C`.
 
 | Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.700 | 25 | 12.498 | 9.313 | 3.185 | 9.42 | 1 | 56.7 | 0.00040 |
-| ss | 0.665 | 125 | 19.180 | 13.597 | 5.583 | 13.40 | 1 | 76.6 | 0.00040 |
-| ff | 0.735 | −40 | 8.920 | 7.075 | 1.845 | 6.86 | 1 | 42.2 | 0.00051 |
-| tt, 0.3 fF | 0.700 | 25 | 16.444 | 12.103 | 4.341 | 11.42 | 1 | 80.1 | 0.00063 |
-| ss, 0.3 fF | 0.665 | 125 | 24.984 | 17.551 | 7.433 | 16.92 | 1 | 108.9 | 0.00062 |
-| ff, 0.3 fF | 0.735 | −40 | 11.622 | 9.202 | 2.420 | 8.21 | 1 | 58.7 | 0.00071 |
+| tt | 0.700 | 25 | 12.491 | 9.307 | 3.185 | 9.42 | 1 | 56.7 | 0.00040 |
+| ss | 0.665 | 125 | 19.180 | 13.598 | 5.582 | 13.40 | 1 | 76.7 | 0.00040 |
+| ff | 0.735 | −40 | 8.929 | 7.076 | 1.853 | 6.86 | 1 | 42.2 | 0.00051 |
 
 The zero point with the divider drive lies 1.9 to 5.6 ps above the one with complementary inputs, a little less than half the lead of `divb` on `div` at each corner. The difference `div − divb` already reaches zero once `divb` has fallen, before `div` rises, so the pair acts on the sense amplifier earlier than the midpoint at which its skew is measured. The loop bench measures its hold error against the divider-drive figure at its own corner (`doc/fail-bbpd-divider-zero.md`).
 
-The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) use the divider drive and give 14.79, 13.46, 18.61 and 9.18 ps. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. With every wire load doubled the detector is slower, and every zero point moves later, by 2.7 to 5.8 ps with the divider drive. Input noise and offset under mismatch were not run.
+The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) use the divider drive and give 14.79, 13.46, 18.61 and 9.18 ps. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.
