@@ -254,7 +254,7 @@ budget with cycle models of the RTL. The table gives each finding and its cover.
        DTC seed by its 1/64 component, bandwidth from the noisy run's own statistics.
      - The specification's two-run split in the ``loop`` bench: 26.7, 25.2 and 36.8 CPU
        minutes at tt, ss and ff against 40 to 57 before. The model takes 23.7 to 24.8 CPU
-       minutes, over its 15-minute target. CI wall time in ``README.md``.
+       minutes, over its 15-minute target. CI wall time in ``README.md``: 63 minutes in the run on commit 774b9cf, with the benches' own workers oversubscribing the spec phase (2458 s) while shortening the fault phase (1199 s against 1755 s).
    * - R20
      - Near an integer ratio the accumulator's mean is off ½ and the LMS would integrate the
        integral path's drift.

@@ -71,21 +71,32 @@ gives the results.
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 
 Every figure above comes from the CI run of `bash .ci/run` in a fresh clone with an empty HOME
-on commit 0bad3dc (66 minutes of wall time on 8 cores, `SIGNOFF OPEN` with only the flow's rows
-open), whose `signoff run` ran every bench that a row needs. The loop bench makes the specification's two-run split, because the whole loop on
+on commit 0bad3dc, whose `signoff run` ran every bench that a row needs, and the rerun on commit
+6010277 printed the same figures. The circuits and the benches that make them are the same in the
+present commit. The last CI run, on commit 774b9cf (63 minutes of wall time on 8 cores, spec phase 2458 s and faults 1199 s, SIGNOFF FAIL on that row), printed the same figures at tt and
+ff, but at ss its model and loop benches took a detector zero point moved by a widened `bbpd`
+bracket, and the model's lock at 6.4 GHz read 61.4 µs there, so that bracket was taken out again
+(`doc/fail-bbpd-bracket-wireload.md`). The loop bench makes the specification's two-run split, because the whole loop on
 transistors took 40 to 57 CPU minutes a corner: the settling run with the ring and divider
 behavioural, fitted at the corner, gives the hold and frequency figures, and ten reference cycles
 on transistors alone, started in lock with a 20 ps step, show the right division count and a
 correction of the right sign. `bb` took both signs in the settling hold window at each corner
 (68.8 % ones), with longest runs of equal decisions of 4, 7 and 8 cycles at tt, ss and ff, read
-from the CI run's records; the mean error there lies 0.7, 1.6 and 0.8 ps below the zero point
-while the integral path still trims the step's overshoot. In that run the loop bench took 20.6, 19.3 and 24.3 CPU minutes
-and the model 19.1 to 19.9. The noise budget (`make budget`) gives 1.41, 2.12 and 0.94 ps at the design point
-of each corner and 2.72 ps at ss with ten times the flicker (`doc/budget.md`). The loop's gain
-calibration, the lock sequence and the register map are in `doc/pll_ctrl.md`, the model in
-`doc/model.md`, the transistor loop in `doc/loop.md` and the corner crossings, all run, in
-`doc/crossings.md`. The flow of the logic, the doubled wire loads, the monitor's self-test, the
-datasheet and the quadrature output are not built yet.
+from the CI records of commit 0bad3dc. The mean error there lies 0.7, 1.6 and 0.8 ps below the
+zero point while the integral path still trims the step's overshoot. The noise budget (`make
+budget`) gives 1.41, 2.12 and 0.94 ps at the design point of each corner and 2.72 ps at ss with
+ten times the flicker (`doc/budget.md`). The loop's gain calibration, the lock sequence and the
+register map are in `doc/pll_ctrl.md`, the model in `doc/model.md`, the transistor loop in
+`doc/loop.md` and the corner crossings, all run, in `doc/crossings.md`.
+
+With every wire load doubled (`make wireload`, `doc/wireload.md`) the DCO keeps its rows with the
+margins of the table, and the detector is slower: with its bench's complementary bracket
+widened to +30 ps, a change that was not kept (`doc/fail-bbpd-bracket-wireload.md`), its zero
+point with the divider drive moved from 12.50, 19.18 and 8.92 ps to 16.44, 24.98 and 11.62 ps at
+tt, ss and ff, and its decision on 1 mV from 57, 77 and 42 ps to 80, 109 and 59 ps against 1.5 ns
+(`bbpd` bench, schematic). With the committed bracket the bench stops at ss. The doubled-load runs of the DTC, model and loop benches were made with a DTC buffer that was then
+taken out of the design (`doc/fail-budget-dtc-noise.md`), so they wait for a rerun. The flow of
+the logic, the monitor's self-test, the datasheet and the quadrature output are not built yet.
 
 Plots: DCO tuning at tt (`doc/plots/dco_tuning_tt.png`), lock transients
 (settling runs in `doc/plots/lock_transient_tt.png` and the ss and ff mates, the ten transistor cycles in `doc/plots/lock_transistor_tt.png`), the model cold start at tt
