@@ -78,7 +78,9 @@ module pll_ctrl (
     logic        lms_load;
     logic        lms_track;
     logic        near_integer;
+    logic        slow_fraction;
     logic        training;
+    logic        hold_accumulator;
     logic        shift;
     logic        shift_late;
     logic        shift_live_late;
@@ -219,8 +221,10 @@ module pll_ctrl (
     );
 
     // Near an integer the accumulator's period exceeds 1024 cycles, so the
-    // LMS trains on the modulator's shift alone and then holds g.
-    assign near_integer = frac < 16'd64 || frac > 16'd65472;
+    // LMS trains on the modulator's shift alone and then holds g. Within 1/32
+    // of an integer the shift trains g before the wrap updates take over.
+    assign near_integer  = frac < 16'd64 || frac > 16'd65472;
+    assign slow_fraction = frac < 16'd2048 || frac > 16'd63488;
 
     pll_dsm dsm (
         .ckr             (ckr),
@@ -229,7 +233,8 @@ module pll_ctrl (
         .modulus_select  (modulus_select),
         .n_int           (n_int),
         .frac            (frac),
-        .near_integer    (near_integer),
+        .shift_zone      (near_integer || slow_fraction),
+        .hold            (hold_accumulator),
         .shift_enable    (training),
         .headroom        (headroom),
         .a               (a),
@@ -285,7 +290,8 @@ module pll_ctrl (
         .g_preset        (g_preset),
         .g               (g),
         .g_limit         (g_limit),
-        .training        (training)
+        .training        (training),
+        .hold            (hold_accumulator)
     );
 
     pll_lock lock_detector (

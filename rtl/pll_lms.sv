@@ -18,7 +18,8 @@ module pll_lms (
     input  logic [17:0] g_preset,
     output logic [17:0] g,
     output logic        g_limit,
-    output logic        training
+    output logic        training,
+    output logic        hold
 );
 
     // Code limits of g, 64 and 1023 codes in 10.24
@@ -62,21 +63,27 @@ module pll_lms (
     assign span      = {2'b0, increment[11:0], 3'd0};
     assign near_wrap = {1'b0, a_late} < span || {1'b0, a_late} >= 17'h10000 - span;
 
-    // Near-integer training
+    // Training on the shift
     // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a
-    // carries the integral path's drift, so the update is weighted by the
-    // seeded shift of the modulator alone, +1/2 and -1/2, whose mean is zero
-    // whatever bb does. Training ends in track after a block of 256 shifted
-    // cycles over which g moved by at most mu/16 codes, and g is then frozen.
+    // carries the integral path's drift, and at slow fractions only the steps
+    // at the wraps reach bb, so g first trains on the seeded shift of the
+    // modulator alone, weighted +1/2 and -1/2, whose mean is zero whatever bb
+    // does. Training ends in track after a block of 256 shifted cycles over
+    // which g moved by at most mu/16 codes. Near an integer g is then frozen,
+    // and at slow fractions the wrap updates take over. The accumulator is
+    // held near an integer until then (pll_dsm).
     logic [7:0]  block;
     logic [17:0] g_block;
     logic [17:0] g_moved;
     logic        trained;
     logic        update;
 
-    assign training = run && near_integer && !trained;
+    assign training = run && (near_integer || slow) && !trained;
+    assign hold     = near_integer && !trained;
     assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
-    assign update   = run && (near_integer ? training && shift_live_late : slow ? near_wrap : informed);
+    assign update   = run && (training     ? shift_live_late
+                            : near_integer ? 1'b0
+                            : slow         ? near_wrap : informed);
 
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
@@ -89,7 +96,7 @@ module pll_lms (
     logic signed [24:0] a_error;
 
     assign a_error = $signed({1'b0, a_late, 8'd0}) - $signed({1'b0, a_mean});
-    assign centred = near_integer ? (shift_late ? -17'sd32768 : 17'sd32767)
+    assign centred = training     ? (shift_late ? -17'sd16384 : 17'sd16384)
                    : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
                    : a_late[15]   ? 17'sd32767 : -17'sd32768;
     assign step    = $signed({1'b0, mu}) * centred;
@@ -132,7 +139,7 @@ module pll_lms (
             if (!track) begin
                 block   <= '0;
                 g_block <= g;
-            end else if (update && near_integer) begin
+            end else if (update && training) begin
                 block <= block + 8'd1;
                 if (block == 8'd255) begin
                     g_block <= g;

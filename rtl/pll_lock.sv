@@ -17,117 +17,134 @@ module pll_lock (
     output logic        window_bad
 );
 
-    // Windows of 1024 cycles, slip checks every 256
-    localparam int          WINDOW_BITS     = 10;
+    // Window of four 256-cycle quarters, judged at every quarter end
     localparam logic [10:0] MIN_TRANSITIONS = 11'd32;
     localparam logic [11:0] MAX_DRIFT       = 12'd32;
 
-    logic [WINDOW_BITS-1:0] cycle;
-    logic signed [11:0]     sum;
-    logic [10:0]            toggles;
-    logic                   bb_last;
-    logic [11:0]            fbi_start;
-    logic [15:0]            count_start;
-    logic                   slipped;
-    logic [15:0]            counted;
-    logic                   slip_now;
-    logic signed [11:0]     sum_next;
-    logic [10:0]            toggles_next;
-    logic [11:0]            drift;
-    logic [10:0]            sum_size;
-    logic                   good;
-    logic                   bad;
-    logic signed [9:0]      quarter;
-    logic signed [9:0]      quarter_next;
-    logic [9:0]             quarter_size;
-    logic                   uneven;
-    logic                   uneven_now;
+    logic [7:0]         cycle;
+    logic [1:0]         filled;
+    logic               bb_last;
+    logic [15:0]        count_start;
+
+    // Quarter in progress
+    logic signed [9:0]  quarter;
+    logic [8:0]         toggles;
+    logic [11:0]        fbi_start;
+
+    // The three quarters before it, newest first
+    logic [2:0][9:0]    past_sum;
+    logic [2:0][8:0]    past_toggles;
+    logic [2:0][11:0]   past_fbi;
+    logic [2:0]         past_slip;
+    logic [2:0]         past_uneven;
 
     // Slip path
     // With the modulator running, exactly one divider edge falls in each
     // reference cycle on average, so 256 cycles hold 255 to 257 edges.
-    assign counted  = div_count - count_start;
-    assign slip_now = count_slips && cycle[7:0] == 8'hFF && (counted < 16'd255 || counted > 16'd257);
+    logic        quarter_end;
+    logic [15:0] counted;
+    logic        slip_now;
 
-    // Window sums, Σ(2bb - 1) and the sign changes
-    assign sum_next     = bb ? sum + 12'sd1 : sum - 12'sd1;
-    assign toggles_next = toggles + {10'd0, bb != bb_last};
+    assign quarter_end = cycle == 8'hFF;
+    assign counted     = div_count - count_start;
+    assign slip_now    = count_slips && quarter_end && (counted < 16'd255 || counted > 16'd257);
+
+    // Quarter totals with this cycle's decision
+    logic signed [9:0] quarter_next;
+    logic [8:0]        toggles_next;
+    logic [9:0]        quarter_size;
+    logic              uneven_now;
+
+    assign quarter_next = bb ? quarter + 10'sd1 : quarter - 10'sd1;
+    assign toggles_next = toggles + {8'd0, bb != bb_last};
+    assign quarter_size = quarter_next[9] ? 10'(-quarter_next) : quarter_next;
+
+    // A phase ramping through zero, as with a filter frozen off frequency,
+    // can balance a whole window while its outer quarters each hold one sign,
+    // so every quarter is held to lock_sum as well.
+    assign uneven_now = quarter_size > lock_sum;
+
+    // Window totals
+    logic signed [11:0] window_sum;
+    logic [10:0]        window_toggles;
+    logic [10:0]        window_size;
+    logic [11:0]        drift;
+    logic               judged;
+    logic               good;
+    logic               bad;
+
+    assign window_sum     = 12'(quarter_next) + 12'($signed(past_sum[0])) + 12'($signed(past_sum[1]))
+                          + 12'($signed(past_sum[2]));
+    assign window_toggles = 11'(toggles_next) + 11'(past_toggles[0]) + 11'(past_toggles[1])
+                          + 11'(past_toggles[2]);
+    assign window_size    = window_sum[11] ? 11'(-window_sum) : window_sum[10:0];
 
     // Integral drift over the window in quarter LSB
-    assign drift = (fbi_quarter >= fbi_start) ? fbi_quarter - fbi_start : fbi_start - fbi_quarter;
+    assign drift = (fbi_quarter >= past_fbi[2]) ? fbi_quarter - past_fbi[2] : past_fbi[2] - fbi_quarter;
 
-    assign sum_size = sum_next[11] ? 11'(-sum_next) : sum_next[10:0];
+    assign judged = quarter_end && filled == 2'd3;
+    assign good   = window_size <= {1'b0, lock_sum} && window_toggles >= MIN_TRANSITIONS
+                    && drift <= MAX_DRIFT && past_slip == '0 && !slip_now
+                    && past_uneven == '0 && !uneven_now;
 
-    // Quarter sums
-    // A phase ramping through zero, as with a filter frozen off frequency,
-    // can balance a whole window, but its outer quarters each hold one sign.
-    // A window sets lock only if no 256-cycle quarter exceeds lock_sum either.
-    assign quarter_next = bb ? quarter + 10'sd1 : quarter - 10'sd1;
-    assign quarter_size = quarter_next[9] ? 10'(-quarter_next) : quarter_next;
-    assign uneven_now   = cycle[7:0] == 8'hFF && quarter_size > lock_sum;
-    assign good = sum_size <= {1'b0, lock_sum} && toggles_next >= MIN_TRANSITIONS
-                  && drift <= MAX_DRIFT && !slipped && !slip_now && !uneven && !uneven_now;
-    assign bad  = sum_size > {1'b0, loss_sum} || toggles_next < (MIN_TRANSITIONS >> 1);
+    // A slip is judged in its own quarter alone, so a window that still holds
+    // an old slip keeps lock low without reporting the slip again.
+    assign bad = window_size > {1'b0, loss_sum} || window_toggles < (MIN_TRANSITIONS >> 1);
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
-            cycle       <= '0;
-            sum         <= '0;
-            toggles     <= '0;
-            bb_last     <= 1'b0;
-            fbi_start   <= '0;
-            count_start <= '0;
-            slipped     <= 1'b0;
-            lock        <= 1'b0;
-            lock_lost   <= 1'b0;
-            window_bad  <= 1'b0;
-            quarter     <= '0;
-            uneven      <= 1'b0;
+            cycle        <= '0;
+            filled       <= '0;
+            bb_last      <= 1'b0;
+            count_start  <= '0;
+            quarter      <= '0;
+            toggles      <= '0;
+            fbi_start    <= '0;
+            past_sum     <= '0;
+            past_toggles <= '0;
+            past_fbi     <= '0;
+            past_slip    <= '0;
+            past_uneven  <= '0;
+            lock         <= 1'b0;
+            lock_lost    <= 1'b0;
+            window_bad   <= 1'b0;
         end else if (!run) begin
             cycle       <= '0;
-            sum         <= '0;
-            toggles     <= '0;
+            filled      <= '0;
             bb_last     <= bb;
-            fbi_start   <= fbi_quarter;
             count_start <= div_count;
-            slipped     <= 1'b0;
+            quarter     <= '0;
+            toggles     <= '0;
+            fbi_start   <= fbi_quarter;
             lock        <= 1'b0;
             window_bad  <= 1'b0;
-            quarter     <= '0;
-            uneven      <= 1'b0;
         end else begin
-            cycle       <= cycle + 1'b1;
-            bb_last     <= bb;
-            window_bad  <= slip_now || (cycle == '1 && (bad || slipped));
+            cycle      <= cycle + 8'd1;
+            bb_last    <= bb;
+            window_bad <= slip_now || (judged && bad);
 
-            if (cycle[7:0] == 8'hFF) begin
-                count_start <= div_count;
-                quarter     <= '0;
-            end else
+            if (!quarter_end) begin
                 quarter <= quarter_next;
-
-            if (cycle == '1) begin
-                sum         <= '0;
-                toggles     <= '0;
-                slipped     <= 1'b0;
-                uneven      <= 1'b0;
-                fbi_start   <= fbi_quarter;
-                if (good)
-                    lock <= 1'b1;
-                else if (bad || slip_now || slipped) begin
-                    lock_lost <= lock_lost | lock;
-                    lock      <= 1'b0;
-                end
-            end else begin
-                sum     <= sum_next;
                 toggles <= toggles_next;
-                slipped <= slipped | slip_now;
-                uneven  <= uneven | uneven_now;
-                if (slip_now) begin
-                    lock_lost <= lock_lost | lock;
-                    lock      <= 1'b0;
-                end
+            end else begin
+                quarter         <= '0;
+                toggles         <= '0;
+                count_start     <= div_count;
+                fbi_start       <= fbi_quarter;
+                past_sum        <= {past_sum[1:0], quarter_next};
+                past_toggles    <= {past_toggles[1:0], toggles_next};
+                past_fbi        <= {past_fbi[1:0], fbi_start};
+                past_slip       <= {past_slip[1:0], slip_now};
+                past_uneven     <= {past_uneven[1:0], uneven_now};
+                if (filled != 2'd3)
+                    filled <= filled + 2'd1;
             end
+
+            if (slip_now || (judged && bad)) begin
+                lock_lost <= lock_lost | lock;
+                lock      <= 1'b0;
+            end else if (judged && good)
+                lock <= 1'b1;
         end
     end
 

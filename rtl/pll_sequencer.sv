@@ -413,8 +413,8 @@ module pll_sequencer (
                     end
 
                     // LMS gears, halving mu down to its field
-                    // A bad lock window in lms or track means the phase was
-                    // never captured or was lost, so the gears start again.
+                    // A bad lock window in lms means the phase was never
+                    // captured, so the gears start again.
                     // A gear is repeated, up to seven times, while g still
                     // moves by more than mu/64 codes over it, about 1.5 times
                     // the spread of its dither once converged.
@@ -443,17 +443,21 @@ module pll_sequencer (
                         end
                     end
 
+                    // A bad window in track resumes at x8 with the tracking mu,
+                    // as a monitor return does, so one window never puts the
+                    // top gear's steps on the output.
                     TRACK: begin
                         mu_reg <= mu_field;
                         if (g_limit) begin
                             state      <= FAIL;
                             fail_cause <= G_RAILED;
                         end else if (window_bad) begin
-                            state    <= ACQUIRE;
-                            gear_now <= gear_top;
-                            timer    <= '0;
-                            captured <= 1'b0;
-                            balanced <= 1'b0;
+                            state     <= ACQUIRE;
+                            gear_now  <= (gear_top > 3'd3) ? 3'd3 : gear_top;
+                            returning <= 1'b1;
+                            timer     <= '0;
+                            captured  <= 1'b0;
+                            balanced  <= 1'b0;
                         end else if (monitor_request) begin
                             state        <= MONITOR;
                             step         <= '0;

@@ -33,6 +33,8 @@ module pll_trim (
     assign dither = (active && prbs[22]) ? {dither_size, 1'b0} : 4'd0;
 
     // Correlation over 1024 decisions for the first three windows, 2048 after
+    // The window count is cleared by a load alone, so a return to track keeps
+    // the long windows.
     // The decision at this edge met the code loaded two edges back, the same
     // pairing the LMS uses for a, so the sign is taken from the same depth.
     logic [10:0]        count;
@@ -129,9 +131,8 @@ module pll_trim (
                 windows    <= '0;
                 sum        <= '0;
             end else if (!run || active_late != 2'b11) begin
-                count   <= '0;
-                windows <= '0;
-                sum     <= '0;
+                count <= '0;
+                sum   <= '0;
             end else if (!window_end) begin
                 count <= count + 11'd1;
                 sum   <= sum_next;

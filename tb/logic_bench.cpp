@@ -783,27 +783,30 @@ void check_integer(const Setup& setup, int settle) {
            format("fb moved %.1f LSB, drift needs %.1f", tracked, expected));
 }
 
-// g from its preset near an integer, within 2 % over the 256 cycles before
-// the first wrap, or before cycle 4096 where the run has none, with the shift
-// stopped before that window and g held after it
+// g from its preset near an integer, within 2 % over the 256 cycles after the
+// shift stopped, with g held from there on. The accumulator is held while g
+// trains, so the first wrap must come after the last step of the shift.
 void check_near(const Setup& setup) {
     Result result = Loop(setup).run();
 
     int wrap    = first_wrap(setup, result);
-    int end     = wrap < 0 ? 4096 : wrap;
+    int last    = last_shift(setup, result);
     int stopped = shift_stopped(setup, result);
+    int end     = std::min(stopped + 256, setup.cycles);
     int moved   = g_moves(result, stopped);
 
-    double worst = 0;
-    for (int j = end - 256; j < end; j++)
+    double worst = stopped > 0 ? 0 : INFINITY;
+    for (int j = std::max(stopped, 0); j < end; j++)
         worst = std::max(worst, std::fabs(result.cycles[j].g / result.g_true - 1.0));
-    double skew = stopped < setup.cycles ? worst_skew(result, stopped) : INFINITY;
-    report(worst <= 0.02 && stopped > 0 && stopped <= end - 256 && moved == 0 && !result.cycles.back().cal_fail,
+    double skew = stopped > 0 && stopped < setup.cycles ? worst_skew(result, stopped) : INFINITY;
+    report(worst <= 0.02 && stopped > 0 && end == stopped + 256 && (wrap < 0 || wrap > last) && moved == 0
+               && !result.cycles.back().cal_fail,
            setup.name + " trained",
-           format("g from %.2f to %.2f against %.2f, worst error %.3f %% before cycle %d (%s), shift "
-                  "stopped at cycle %d, g moved %d times after, |skew| <= %.2f ps after, cal_fail %d",
-                  result.g_preset / 256.0, result.cycles.back().g, result.g_true, worst * 100, end,
-                  wrap < 0 ? "no wrap" : "first wrap", stopped, moved, skew * 1e12,
+           format("g from %.2f to %.2f against %.2f, worst error %.3f %% over cycles %d to %d, shift "
+                  "stopped at cycle %d, first wrap %s, g moved %d times after, |skew| <= %.2f ps after, "
+                  "cal_fail %d",
+                  result.g_preset / 256.0, result.cycles.back().g, result.g_true, worst * 100, stopped, end,
+                  stopped, wrap < 0 ? "none" : format("at cycle %d", wrap).c_str(), moved, skew * 1e12,
                   result.cycles.back().cal_fail));
 }
 
@@ -851,24 +854,29 @@ void check_cold(Setup setup) {
                   fail));
 }
 
-// Away from an integer the modulator must never shift.
+// Beyond 1/32 of an integer the modulator must never shift, and within it
+// the shift must stop once g is trained, by the last 2048 cycles of the run.
 void check_no_shift(Setup setup) {
     setup.cycles = 9000;
     Result result = Loop(setup).run();
     auto looping = [](const Cycle& cycle) {
         return cycle.state == ACQUIRE || cycle.state == LMS || cycle.state == TRACK;
     };
+    int  increment = setup.frac >= 32768 ? 65536 - setup.frac : setup.frac;
+    bool zone      = increment < 2048;
 
     // The first edge in acquire still loads p for the gain count's modulus.
-    int steps = 0, running = 0;
+    int steps = 0, late = 0, running = 0;
     for (size_t j = 1; j < result.cycles.size(); j++)
         if (looping(result.cycles[j]) && looping(result.cycles[j - 1])) {
             running++;
             steps += shifted(setup, result.cycles[j]);
+            late += shifted(setup, result.cycles[j]) && j >= result.cycles.size() - 2048;
         }
-    report(steps == 0 && running > 4000, setup.name + " no shift",
-           format("%d of %d cycles in acquire, lms and track with p other than n_int plus the carry",
-                  steps, running));
+    report((zone ? late == 0 : steps == 0) && running > 4000, setup.name + " no shift",
+           format("%d of %d cycles in acquire, lms and track with p other than n_int plus the carry, "
+                  "%d in the last 2048 cycles (%s)", steps, running, late,
+                  zone ? "training zone" : "beyond the training zone"));
 }
 
 void check_cal_fail(Setup setup) {
@@ -1169,9 +1177,9 @@ int main(int argc, char** argv) {
         check_near(setup);
     }
 
-    // No shift away from an integer
+    // No shift away from an integer, nor once trained at a slow fraction
     for (auto [n_int, frac, label] : {std::tuple{25, 39322, "25.6"}, std::tuple{25, 1024, "25+1/64"},
-                                      std::tuple{20, 1024, "20+1/64"}}) {
+                                      std::tuple{20, 1024, "20+1/64"}, std::tuple{25, 4096, "25+1/16"}}) {
         Setup setup;
         setup.name  = format("tt N=%s", label);
         setup.n_int = n_int;
