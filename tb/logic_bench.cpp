@@ -173,6 +173,7 @@ struct Setup {
     int         trim_target = -1;
     int         dither      = -1;
     bool        measured    = false;   // band table of the dco bench at this corner
+    uint32_t    seed        = SEED;    // noise seed, LOGIC_SEED overrides it
 };
 
 struct Cycle {
@@ -190,6 +191,7 @@ struct Cycle {
     bool   lock;
     bool   cal_fail;
     int    alpha;
+    int    fbi;       // integral path in quarter fine LSB
     bool   bb;
 };
 
@@ -210,6 +212,11 @@ double ratio(const Setup& setup) {
     return setup.n_int + setup.frac / 65536.0;
 }
 
+uint32_t noise_seed(const Setup& setup) {
+    const char* seed = std::getenv("LOGIC_SEED");
+    return seed ? static_cast<uint32_t>(std::strtoul(seed, nullptr, 10)) : setup.seed;
+}
+
 // -----------------------------------------------------------------------------
 // Closed loop around pll_ctrl
 // -----------------------------------------------------------------------------
@@ -219,8 +226,7 @@ public:
     explicit Loop(const Setup& setup) : setup_(setup) {
         context_ = std::make_unique<VerilatedContext>();
         dut_     = std::make_unique<Vpll_ctrl>(context_.get());
-        const char* seed = std::getenv("LOGIC_SEED");
-        random_.seed(seed ? static_cast<uint32_t>(std::strtoul(seed, nullptr, 10)) : SEED);
+        random_.seed(noise_seed(setup));
         table_.scale = setup.corner.scale * setup.table_scale;
         if (setup.measured) {
             table_.scale = setup.table_scale;
@@ -321,6 +327,7 @@ public:
             cycle.lock     = dut_->lock;
             cycle.cal_fail = dut_->cal_fail;
             cycle.alpha    = dut_->alpha_now;
+            cycle.fbi      = static_cast<int>(dut_->fbi >> 12);
             result.cycles.push_back(cycle);
         }
         dump(result);
@@ -510,7 +517,7 @@ void report(bool pass, const std::string& name, const std::string& detail) {
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 std::string format(const char* pattern, ...) {
-    char    text[512];
+    char    text[1024];
     va_list args;
     va_start(args, pattern);
     std::vsnprintf(text, sizeof text, pattern, args);
@@ -813,42 +820,98 @@ void check_near(const Setup& setup) {
 
 constexpr int CYCLES_20US = 5000;
 
-// Lock to 50 ppm with g within 2 % of final by 20 us from reset
-void check_cold(Setup setup) {
+std::string microseconds(int cycle) {
+    return cycle < 0 ? std::string("never") : format("%.2f us", cycle * T_REF * 1e6);
+}
+
+// Cycle from which the lock flag stays high to the end of the run, -1 when
+// the run ends with it low
+int flag_from(const Result& result, int from) {
+    int size = static_cast<int>(result.cycles.size());
+    int j    = size;
+    while (j > from && result.cycles[j - 1].lock)
+        j--;
+    return j == size ? -1 : j;
+}
+
+// Window end from which the frequency stays within a limit, 256-cycle
+// windows judged every 64 cycles, -1 when the last window misses
+int ppm_from(const Result& result, int first_end, double limit) {
+    int settled = -1;
+    for (int end = first_end; end <= static_cast<int>(result.cycles.size()); end += 64) {
+        if (std::fabs(frequency_ppm(result, end, 256)) > limit)
+            settled = -1;
+        else if (settled < 0)
+            settled = end;
+    }
+    return settled;
+}
+
+// Cycle from which g stays within a fraction of a value, -1 when the last
+// cycle misses
+int g_from(const Result& result, int from, double value, double tolerance) {
+    int size = static_cast<int>(result.cycles.size());
+    int j    = size;
+    while (j > from && std::fabs(result.cycles[j - 1].g / value - 1.0) <= tolerance)
+        j--;
+    return j == size ? -1 : j;
+}
+
+int flag_falls(const Result& result, int from) {
+    int falls = 0;
+    for (size_t j = std::max(from, 1); j < result.cycles.size(); j++)
+        falls += result.cycles[j - 1].lock && !result.cycles[j].lock;
+    return falls;
+}
+
+bool any_cal_fail(const Result& result) {
+    return first_cycle(result, 0, [](const Cycle& x) { return x.cal_fail; }) >= 0;
+}
+
+// Lock as the SoC sees it, by 20 us from reset: the later of the flag's last
+// rise with the flag high to the end, and the times from which the frequency
+// stays within 50 ppm and g within 2 % of its final value
+Result check_cold(Setup setup) {
     setup.cycles = 9000;
     Result result = Loop(setup).run();
     if (!result.loaded) {
         report(false, setup.name + " cold start", "band table tests/cases/dco_bands_" + setup.corner.name +
                ".csv missing or garbled");
-        return;
+        return result;
     }
     const auto& c = result.cycles;
 
-    double ppm      = frequency_ppm(result, CYCLES_20US, 256);
-    double g_final  = mean_g(result, setup.cycles - 1024, 1024);
-    double g_error  = std::fabs(c[CYCLES_20US - 1].g / g_final - 1.0);
-    int    locked   = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
-    int    track    = first_cycle(result, 0, [](const Cycle& x) { return x.state == TRACK; });
-    bool   fail     = c.back().cal_fail;
-    double settle_ppm = 1e9;
-    int    settled  = -1;
-    for (int j = 512; j <= setup.cycles; j += 64) {
-        bool g_ok = std::fabs(c[j - 1].g / g_final - 1.0) <= 0.02;
-        if (std::fabs(frequency_ppm(result, j, 256)) <= 50 && g_ok && c[j - 1].state >= LMS) {
-            if (settled < 0)
-                settled = j;
-        } else
-            settled = -1;
-        settle_ppm = std::fabs(frequency_ppm(result, j, 256));
-    }
-    (void)settle_ppm;
-    report(std::fabs(ppm) <= 50 && g_error <= 0.02 && !fail && locked >= 0,
-           setup.name + " cold start",
-           format("at 20 us %.1f ppm, g %.2f against final %.2f (%.2f %%), settled at %.2f us, "
-                  "track at %.2f us, lock flag at %.2f us, cb %d, alpha %.3f LSB, cal_fail %d",
-                  ppm, c[CYCLES_20US - 1].g, g_final, g_error * 100, settled * T_REF * 1e6,
-                  track * T_REF * 1e6, locked * T_REF * 1e6, c.back().cb, c.back().alpha / 32.0,
-                  fail));
+    double g_final   = mean_g(result, setup.cycles - 1024, 1024);
+    int    flag      = flag_from(result, 0);
+    int    frequency = ppm_from(result, 320, 50);
+    int    gain      = g_from(result, 0, g_final, 0.02);
+    int    locked    = (flag < 0 || frequency < 0 || gain < 0) ? -1 : std::max({flag, frequency, gain});
+    int    rise      = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
+    int    track     = first_cycle(result, 0, [](const Cycle& x) { return x.state == TRACK; });
+    bool   fail      = any_cal_fail(result);
+    report(locked >= 0 && locked <= CYCLES_20US && !fail, setup.name + " cold start",
+           format("lock at %s from the flag at %s, 50 ppm at %s and g within 2 %% at %s, flag fell %d times "
+                  "after its first rise, track at %s, g final %.2f (%+.2f %% on the DTC's), cb %d, "
+                  "alpha %.3f LSB, cal_fail %d",
+                  microseconds(locked).c_str(), microseconds(flag).c_str(), microseconds(frequency).c_str(),
+                  microseconds(gain).c_str(), rise < 0 ? 0 : flag_falls(result, rise),
+                  microseconds(track).c_str(), g_final, (g_final / result.g_true - 1.0) * 100, c.back().cb,
+                  c.back().alpha / 32.0, fail));
+    return result;
+}
+
+// Near an integer g can hold an untrained preset past the end of a cold
+// start, where its own final value says nothing, so it is judged against the
+// DTC's gain as well.
+void check_dtc_gain(const Setup& setup, const Result& result) {
+    if (!result.loaded)
+        return;
+    int gain = g_from(result, 0, result.g_true, 0.02);
+    int at   = CYCLES_20US - 1;
+    report(gain >= 0 && gain <= CYCLES_20US, setup.name + " gain at 20 us",
+           format("g within 2 %% of the DTC's %.2f from %s, g %.2f at 20 us (%+.2f %%), %.2f at the end",
+                  result.g_true, microseconds(gain).c_str(), result.cycles[at].g,
+                  (result.cycles[at].g / result.g_true - 1.0) * 100, result.cycles.back().g));
 }
 
 // Away from an integer the modulator must never shift.
@@ -931,6 +994,47 @@ void check_jump(Setup setup) {
     report(was && lost >= 0 && lost - setup.jump_at <= 1100, setup.name + " loss of lock",
            format("lock before %d, lock low %d cycles after a %.1f %% jump", was,
                   lost < 0 ? -1 : lost - setup.jump_at, setup.jump * 100));
+}
+
+// DCO frequency step in track, relocked as the SoC sees it within 20 us
+// with g kept
+void check_step(Setup setup) {
+    setup.cycles  = 17000;
+    setup.jump_at = 9000;
+    setup.jump    = 0.001;
+    Result result = Loop(setup).run();
+    const auto& c    = result.cycles;
+    int         step = setup.jump_at;
+
+    bool   was_locked = c[step - 1].lock && c[step - 1].state == TRACK;
+    double peak_64 = 0, peak_256 = 0;
+    for (int end = step + 1; end <= setup.cycles; end++) {
+        peak_64  = std::max(peak_64, std::fabs(frequency_ppm(result, end, 64)));
+        peak_256 = std::max(peak_256, std::fabs(frequency_ppm(result, end, 256)));
+    }
+    int flag      = flag_from(result, step);
+    int frequency = ppm_from(result, step + 64, 50);
+    int relock    = (flag < 0 || frequency < 0) ? -1 : std::max(flag, frequency) - step;
+    int fell      = first_cycle(result, step, [](const Cycle& x) { return !x.lock; });
+    int lowest    = TRACK;
+    for (int j = step; j < setup.cycles; j++)
+        lowest = std::min(lowest, c[j].state);
+
+    double g_before = mean_g(result, step - 1024, 1024);
+    double g_after  = mean_g(result, setup.cycles - 1024, 1024);
+    double g_change = g_after / g_before - 1.0;
+    std::string flag_text = fell < 0 ? std::string("flag stayed high")
+                                     : format("flag fell %s after the step and %d times in all",
+                                              microseconds(fell - step).c_str(), flag_falls(result, step));
+    report(was_locked && relock >= 0 && relock <= CYCLES_20US && std::fabs(g_change) <= 0.005,
+           setup.name + " DCO step",
+           format("%.1f %% step at %s, locked in track before %d, peak error %.0f ppm over 64 cycles and "
+                  "%.0f ppm over 256, relocked %s after (flag %s, 50 ppm %s), %s, lowest state %d, "
+                  "mean g %.3f before and %.3f at the end (%+.3f %%)",
+                  setup.jump * 100, microseconds(step).c_str(), was_locked, peak_64, peak_256,
+                  microseconds(relock).c_str(), microseconds(flag < 0 ? -1 : flag - step).c_str(),
+                  microseconds(frequency < 0 ? -1 : frequency - step).c_str(), flag_text.c_str(), lowest,
+                  g_before, g_after, g_change * 100));
 }
 
 // The dither sign is independent of a, so g must settle where it does
@@ -1060,6 +1164,106 @@ void bandwidth_cases(int target, int dither) {
     }
 }
 
+// -----------------------------------------------------------------------------
+// Lock statistics
+// -----------------------------------------------------------------------------
+
+// One judgement every 256-cycle quarter
+constexpr double JUDGEMENTS_PER_HOUR = F_REF / 256 * 3600;
+
+// Magnitudes beyond each threshold, counted and as a Gaussian false-alarm
+// rate from the rms about zero
+void print_upper(const std::string& label, const std::vector<double>& values,
+                 std::initializer_list<int> thresholds) {
+    double square = 0, largest = 0;
+    for (double value : values) {
+        square += value * value;
+        largest = std::max(largest, std::fabs(value));
+    }
+    double rms = std::sqrt(square / values.size());
+    std::printf("%s: %zu samples, rms %.2f, largest %.0f\n", label.c_str(), values.size(), rms, largest);
+    std::printf("  %9s  %8s  %10s  %10s\n", "above", "count", "Gaussian P", "per hour");
+    for (int threshold : thresholds) {
+        long   count = std::count_if(values.begin(), values.end(),
+                                     [threshold](double v) { return std::fabs(v) > threshold; });
+        double p     = std::erfc(threshold / (rms * M_SQRT2));
+        std::printf("  %9d  %8ld  %10.3g  %10.3g\n", threshold, count, p, p * JUDGEMENTS_PER_HOUR);
+    }
+}
+
+// Counts below each threshold, and the Gaussian lower tail from the mean and
+// standard deviation
+void print_lower(const std::string& label, const std::vector<double>& values,
+                 std::initializer_list<int> thresholds) {
+    double sum = 0, square = 0, smallest = INFINITY;
+    for (double value : values) {
+        sum += value;
+        square += value * value;
+        smallest = std::min(smallest, value);
+    }
+    double mean      = sum / values.size();
+    double deviation = std::sqrt(std::max(square / values.size() - mean * mean, 0.0));
+    std::printf("%s: %zu samples, mean %.1f, standard deviation %.2f, smallest %.0f\n", label.c_str(),
+                values.size(), mean, deviation, smallest);
+    std::printf("  %9s  %8s  %10s  %10s\n", "below", "count", "Gaussian P", "per hour");
+    for (int threshold : thresholds) {
+        long   count = std::count_if(values.begin(), values.end(),
+                                     [threshold](double v) { return v < threshold; });
+        double p     = 0.5 * std::erfc((mean - threshold) / (deviation * M_SQRT2));
+        std::printf("  %9d  %8ld  %10.3g  %10.3g\n", threshold, count, p, p * JUDGEMENTS_PER_HOUR);
+    }
+}
+
+// Window statistics in track for the lock and loss thresholds: 1024-cycle
+// windows slid by 256 cycles, and the 256-cycle quarters
+void lock_statistics() {
+    constexpr int START  = 12000;
+    constexpr int LENGTH = 1 << 20;
+    for (auto [corner, noise] : {std::pair{TT_MIX, 1.0}, std::pair{SS_MIX, 1.0}, std::pair{FF_MIX, 1.0},
+                                 std::pair{FF_MIX, 2.0}}) {
+        Setup setup;
+        setup.name        = format("%s budget mix ring x%.1f N=25.6", corner.name.c_str(), noise);
+        setup.corner      = corner;
+        setup.noise_scale = noise;
+        setup.cycles      = START + LENGTH;
+        Result      result = Loop(setup).run();
+        const auto& c      = result.cycles;
+
+        int out_of_track = 0;
+        for (int j = START; j < setup.cycles; j++)
+            out_of_track += c[j].state != TRACK;
+        std::printf("lockstats %s: %d cycles from %.1f us, %d of them out of track, flag fell %d times, "
+                    "seed %u\n", setup.name.c_str(), LENGTH, START * T_REF * 1e6, out_of_track,
+                    flag_falls(result, START), noise_seed(setup));
+
+        std::vector<double> sums, toggles, drifts, quarters;
+        for (int start = START; start + 1024 <= setup.cycles; start += 256) {
+            int sum = 0, changes = 0;
+            for (int j = start; j < start + 1024; j++) {
+                sum += c[j].bb ? 1 : -1;
+                changes += c[j].bb != c[j - 1].bb;
+            }
+            sums.push_back(sum);
+            toggles.push_back(changes);
+
+            // Integral-path drift from the fbi port, as the detector takes it
+            drifts.push_back(c[start + 1023].fbi - c[start - 1].fbi);
+        }
+        for (int start = START; start + 256 <= setup.cycles; start += 256) {
+            int sum = 0;
+            for (int j = start; j < start + 256; j++)
+                sum += c[j].bb ? 1 : -1;
+            quarters.push_back(sum);
+        }
+
+        std::string label = "lockstats " + setup.name;
+        print_upper(label + " window sum", sums, {96, 128, 160, 192, 256, 320, 384});
+        print_upper(label + " quarter sum", quarters, {96, 128, 160, 192, 256, 320, 384});
+        print_lower(label + " window sign changes", toggles, {16, 32, 64, 128, 160, 192});
+        print_upper(label + " window drift of fbi in quarter LSB", drifts, {8, 16, 24, 32, 48, 64});
+    }
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -1087,6 +1291,10 @@ int main(int argc, char** argv) {
     }
     if (argc > 1 && std::strcmp(argv[1], "sweep") == 0) {
         sweep();
+        return 0;
+    }
+    if (argc > 1 && std::strcmp(argv[1], "lockstats") == 0) {
+        lock_statistics();
         return 0;
     }
     std::clock_t started = std::clock();
@@ -1130,16 +1338,55 @@ int main(int argc, char** argv) {
         for (double start : {0.9, 1.1, 0.6, 1.4})
             check_near(preset(format("N=%s g%+.0f%%", label, (start - 1) * 100), n_int, frac, start, 128, 6000));
 
-    // Cold starts at every corner
+    // Cold starts at every corner, four noise seeds each, the first under the
+    // case's one-seed name
     for (const Corner& corner : {TT, SS, FF}) {
         for (auto [n_int, frac, label] : {std::tuple{19, 13107, "19.2"}, std::tuple{25, 39322, "25.6"},
                                           std::tuple{25, 1024, "25+1/64"}}) {
+            for (uint32_t seed = 0; seed < 4; seed++) {
+                Setup setup;
+                setup.name   = seed == 0 ? format("%s N=%s", corner.name.c_str(), label)
+                                         : format("%s N=%s seed %u", corner.name.c_str(), label, seed);
+                setup.corner = corner;
+                setup.n_int  = n_int;
+                setup.frac   = frac;
+                setup.seed   = SEED + seed;
+                check_cold(setup);
+            }
+        }
+    }
+
+    // Cold starts near an integer at ff, low end of the range, where the shift
+    // has the least DTC headroom
+    for (int n_int : {20, 21, 22}) {
+        for (int frac : {1, 16}) {
             Setup setup;
-            setup.name   = format("%s N=%s", corner.name.c_str(), label);
-            setup.corner = corner;
+            setup.name   = format("ff N=%d+%d/65536", n_int, frac);
+            setup.corner = FF;
             setup.n_int  = n_int;
             setup.frac   = frac;
-            check_cold(setup);
+            check_dtc_gain(setup, check_cold(setup));
+        }
+    }
+
+    // Ratio grid with slow fractions either side of an integer, two further
+    // seeds at every corner
+    for (const Corner& corner : {TT, SS, FF}) {
+        for (auto [n_int, frac, label] :
+             {std::tuple{19, 13107, "19.2"}, std::tuple{19, 65236, "20-300/65536"},
+              std::tuple{20, 100, "20+100/65536"}, std::tuple{21, 400, "21+400/65536"},
+              std::tuple{21, 65466, "22-70/65536"}, std::tuple{22, 32768, "22.5"},
+              std::tuple{23, 200, "23+200/65536"}, std::tuple{23, 65086, "24-450/65536"},
+              std::tuple{24, 64, "24+64/65536"}, std::tuple{25, 39322, "25.6"}}) {
+            for (uint32_t seed : {4u, 5u}) {
+                Setup setup;
+                setup.name   = format("%s N=%s seed %u", corner.name.c_str(), label, seed);
+                setup.corner = corner;
+                setup.n_int  = n_int;
+                setup.frac   = frac;
+                setup.seed   = SEED + seed;
+                check_cold(setup);
+            }
         }
     }
 
@@ -1243,6 +1490,23 @@ int main(int argc, char** argv) {
         setup.noise_scale = noise;
         setup.cycles      = 8000 + 25000;
         check_steady(setup, 8000);
+    }
+
+    // 100 us in lock at the ff mix, which has the widest window sums
+    {
+        Setup setup;
+        setup.name   = "ff budget mix N=25.6";
+        setup.corner = FF_MIX;
+        setup.cycles = 8000 + 25000;
+        check_steady(setup, 8000);
+    }
+
+    // 0.1 % DCO step in track at the ss and ff mixes
+    for (const Corner& corner : {SS_MIX, FF_MIX}) {
+        Setup setup;
+        setup.name   = format("%s budget mix N=25.6", corner.name.c_str());
+        setup.corner = corner;
+        check_step(setup);
     }
 
     bandwidth_cases(-1, -1);
