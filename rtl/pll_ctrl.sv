@@ -89,6 +89,7 @@ module pll_ctrl (
     logic        lock_run;
     logic        lock_lost;
     logic        window_bad;
+    logic        slipped;
     logic        trim_run;
     logic        trim_load;
     logic [9:0]  alpha_value;
@@ -193,6 +194,8 @@ module pll_ctrl (
         .g                 (g),
         .g_limit           (g_limit),
         .window_bad        (window_bad),
+        .slipped           (slipped),
+        .lock              (lock),
         .state             (state),
         .cb                (cb),
         .force_code        (force_code),
@@ -306,7 +309,8 @@ module pll_ctrl (
         .loss_sum    (loss_sum),
         .lock        (lock),
         .lock_lost   (lock_lost),
-        .window_bad  (window_bad)
+        .window_bad  (window_bad),
+        .slipped     (slipped)
     );
 
     // A preset start skips the gain counts, so the field stands in for them.

@@ -98,7 +98,7 @@ module pll_lms (
     assign a_error = $signed({1'b0, a_late, 8'd0}) - $signed({1'b0, a_mean});
     assign centred = training     ? (shift_late ? -17'sd16384 : 17'sd16384)
                    : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
-                   : a_late[15]   ? 17'sd32767 : -17'sd32768;
+                   : a_late[15]   ? 17'sd16384 : -17'sd16384;
     assign step    = $signed({1'b0, mu}) * centred;
     assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step)
                         : $signed({2'b00, g_reg}) - 36'(step);

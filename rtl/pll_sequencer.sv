@@ -32,6 +32,8 @@ module pll_sequencer (
     input  logic [17:0] g,
     input  logic        g_limit,
     input  logic        window_bad,
+    input  logic        slipped,
+    input  logic        lock,
 
     // Controls
     output logic [3:0]  state,
@@ -124,6 +126,7 @@ module pll_sequencer (
     logic [1:0]  hops;
     logic [3:0]  windows;
     logic        returning;
+    logic        resumed;
     logic        load_pending;
     logic [23:0] load_value;
     logic [15:0] remainder;
@@ -204,6 +207,7 @@ module pll_sequencer (
             hops         <= '0;
             windows      <= '0;
             returning    <= 1'b0;
+            resumed      <= 1'b0;
             load_pending <= 1'b0;
             load_value   <= '0;
             remainder    <= '0;
@@ -256,6 +260,7 @@ module pll_sequencer (
                         hops       <= '0;
                         windows    <= '0;
                         returning  <= 1'b0;
+                        resumed    <= 1'b0;
                         cal_fail   <= 1'b0;
                         fail_cause <= '0;
                         if (preset_start) begin
@@ -403,7 +408,7 @@ module pll_sequencer (
                             if (gear_now > 3'd3 && gear_cycles != '0)
                                 gear_now <= 3'd3;
                             else begin
-                                gear_now   <= '0;
+                                gear_now   <= (returning || gear_cycles == '0) ? 3'd0 : gear_now;
                                 mu_reg     <= returning ? mu_field : mu_start;
                                 state      <= returning ? TRACK : LMS;
                                 g_start    <= g;
@@ -413,6 +418,10 @@ module pll_sequencer (
                     end
 
                     // LMS gears, halving mu down to its field
+                    // The first gear runs with the filter still at x8. A preset
+                    // of g up to 85 % off moves the mean DTC delay by tens of
+                    // picoseconds while it trains, a ramp that the x1 steps
+                    // follow only with a large frequency overshoot.
                     // A bad lock window in lms means the phase was never
                     // captured, so the gears start again.
                     // A gear is repeated, up to seven times, while g still
@@ -434,26 +443,34 @@ module pll_sequencer (
                             if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 3'd7 && mu_cycles != '0)
                                 repeats <= repeats + 3'd1;
                             else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
-                                mu_reg  <= mu_reg >> 1;
-                                repeats <= '0;
+                                mu_reg   <= mu_reg >> 1;
+                                repeats  <= '0;
+                                gear_now <= '0;
                             end else begin
-                                mu_reg <= mu_field;
-                                state  <= TRACK;
+                                mu_reg   <= mu_field;
+                                state    <= TRACK;
+                                gear_now <= '0;
                             end
                         end
                     end
 
                     // A bad window in track resumes at x8 with the tracking mu,
-                    // as a monitor return does, so one window never puts the
-                    // top gear's steps on the output.
+                    // so one window never puts the top gear's steps on the
+                    // output. A count slip, or a second bad window before lock
+                    // is back, means the phase runs away faster than x8
+                    // captures, so that resumes at the top gear, as a monitor
+                    // return does. Both keep g and the trim.
                     TRACK: begin
                         mu_reg <= mu_field;
+                        if (lock)
+                            resumed <= 1'b0;
                         if (g_limit) begin
                             state      <= FAIL;
                             fail_cause <= G_RAILED;
                         end else if (window_bad) begin
                             state     <= ACQUIRE;
-                            gear_now  <= (gear_top > 3'd3) ? 3'd3 : gear_top;
+                            gear_now  <= (gear_top > 3'd3 && !slipped && !resumed) ? 3'd3 : gear_top;
+                            resumed   <= 1'b1;
                             returning <= 1'b1;
                             timer     <= '0;
                             captured  <= 1'b0;
