@@ -121,12 +121,16 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 in the bench, at most 15 | 1.1 to 3.2 µs |
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
-| lms | 6 | gear ×1, LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves | 768 to 6144 | 3.1 to 24.6 µs |
-| track | 7 | LMS at `mu`, dither and calibration running, near an integer until `g` is trained (section 5) | | |
+| lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
+| track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. In the logic bench the cold starts reached track between 15.3 and 18.8 µs from reset, and at N = 25 + 1/64 at ss and ff, where the LMS gears repeat, at 20.9 and 22.2 µs, with `g` within 2 % of its final value by 20 µs. Near an integer (N = 24 + 16/65536) the cold starts reached track at 17.3, 18.8 and 21.4 µs at tt, ss and ff, with `g` within 0.2 % of its final value at 20 µs. At ff the LMS gears repeat there, because the DTC headroom holds the training back until `a` has risen (section 5). The design target is 17 µs and the specification's limit 20 µs. Lock is judged from the first window of the ×1 gear and does not wait for the calibration. The lock flag rose between 16.3 and 22.2 µs in the bench's cold starts. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit 9972d40 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
-The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. In lms and track, a lock window judged bad (section 5) sends the sequencer back to acquire at the top gear without touching `g`.
+The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero.
+
+The first LMS gear runs with the filter still at ×8. A preset of `g` up to 85 % off moves the mean DTC delay by g·(1 − ā) as it trains, a phase ramp of up to 0.2 ps a cycle at ss against a ×1 step of about 0.16 ps, so at ×1 the integral path overshoots by up to 190 ppm and the frequency and the lock windows settle late (`doc/fail-logic-lms-slew-x1.md`). The filter drops to ×1 at the first halving of `mu`.
+
+A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim (`doc/fail-logic-reentry-x8-step.md`). In the bench a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.3 µs (ss) and 0.8 µs (ff) after the step, and the loop was relocked as the SoC sees it 4.9 and 6.9 µs after the step, with mean `g` within 0.05 % of its value before. Over the eight other seeds the ff case relocked in 7 to 29 µs, beyond 20 µs in two of them, where the first ×8 return did not capture and the second return went through the top gear, and the ss case moved mean `g` by 0.55 % in one seed. These seeds are not cases of the bench, and the ff relock stays open in `signoff/pending`.
 
 An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
@@ -144,11 +148,13 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +½ and −½ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). The LMS is stopped in every state but lms and track.
+The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track.
 
-Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. The modulator then adds a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −½ for m = 1 and +½ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it.
+Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. Within 2048/65536 of one, only the steps at the wraps reach `bb`, which for a fraction within 1/128 of an integer come once in a hundred cycles or more. In both cases `g` first trains on a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −¼ for m = 1 and +¼ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it. Weights of ±½ made every LMS gear repeat at ss, because the spread of `g` over a gear then exceeded the repeat threshold of `mu`/64 codes (`doc/fail-logic-training-weight.md`).
 
-The shift runs in lms and track until `g` is trained. Training ends in track after a block of 256 shifted cycles over which `g` moved by at most `mu`/16 codes, and `g` is then held until the next preset load. The shift runs only where it fits, and where it does not, `g` keeps its preset. The rules are given in the next table.
+The shift needs DTC codes up to g·(2 − a). Near an integer `a` stays where the modulator started for a thousand cycles or more, and at ff, where `g` reaches 830 codes at 4.8 GHz, there is no room for g·(2 − a) while `a` is near 0, so a cold start near an integer could not train `g` by 20 µs (`doc/fail-logic-near-integer-headroom.md`). Near an integer the accumulator is therefore held at 15/16 from the start of the modulator until `g` is trained, so the shift fits up to g = 955 codes, and the loop runs at the integer ratio meanwhile, at most 64/65536 of a reference cycle, 51 ppm at N = 19, away from the target. On release `a` carries on from 15/16 and the integral path takes up the small frequency step. At slow fractions outside that zone the accumulator runs, and the shift runs wherever it fits, which at ff and 4.8 GHz is the 22 % of each accumulator period where `a` is above 0.78.
+
+The shift runs in lms and track until `g` is trained. Training ends in track after a block of 256 shifted cycles over which `g` moved by at most `mu`/16 codes. Near an integer `g` is then held until the next preset load, and at slow fractions the wrap updates take over. The rules are given in the next table.
 
 | Rule | Reason |
 |---|---|
@@ -157,11 +163,18 @@ The shift runs in lms and track until `g` is trained. Training ends in track aft
 | m dropped on the carry of a small `frac`, held on the missing carry of a `frac` near 1 | the modulus never moves by two in one cycle, and `d` stays in range after the wrap |
 | samples where m was forced or held are not used | their mean is not zero |
 
-While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. The headroom rule lets the shift run only while `a` ≥ 2 − 1020/g. `a` rises toward the wrap for a small `frac` and falls from it for a `frac` near 1, so either way the shift has at most 1020/g − 1 of the accumulator's period before the first wrap. At ff above an integer, where `g` exceeds about 500 codes and `a` starts near 0, the training waits until `a` has risen, and in the bench's ff cold start at 24 + 16/65536 the shift stopped at cycle 5626 (22.5 µs), before the first wrap at 6822. Where `g` exceeds about 680 codes (ff below about 5.9 GHz) the window can be too short for the LMS. In scratch runs of the bench's preset start at ff and N = 19 + 16/65536 (`g` 842 codes, preset 10 % high, mu = 128), `g` was still 6.0 % off at the first wrap, and with the DCO drifting 0.3 % the skew after cycle 1000 reached 23.1 ps. The shift stopped at cycle 11,707 with `g` 0.08 % off. At an exact integer at ff the shift never has room, which does no harm, because `a` never moves. Outside the near-integer window m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
+While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. In the logic bench's cold starts at ff with N = 20, 21 and 22 plus 1/65536 and 16/65536, `g` was within 2 % of the DTC's gain from 13.6 to 14.3 µs and within 0.23 % at 20 µs. Beyond 2048/65536 of an integer m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
-The lock detector works on windows of 1024 cycles from the ×1 gear on (and in held). A window sets `lock` when |Σ(2bb − 1)| ≤ `lock_sum` over the window and over each of its 256-cycle quarters, `bb` changes sign at least 32 times, `fbi` moves by at most 8 LSB and no count slip occurred. A window is bad, and clears `lock`, when |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in any 256 cycles, clears `lock` at once. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and a window centred there can balance its sum and show enough sign changes, but its outer quarters each hold one sign, so the quarter test keeps `lock` low.
+The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held), and judges at every quarter end. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. `lock` is cleared, and the window reported bad to the sequencer, when over the last four quarters |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in a quarter, clears `lock` at once. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit 9972d40 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
 
-The thresholds come from the noisiest corner's `bb` record. In the logic bench at ss with the ring noise 6 dB above nominal and the calibration running, |Σ(2bb − 1)| over 1024 cycles has an rms of 25.3 (24.4 at nominal noise) and reached 100 in 375 windows. With a Gaussian tail, a locked window fails `lock_sum` = 160 with a probability of 2.4·10^-10 and exceeds `loss_sum` = 192 with 2.9·10^-14. Before the calibration, whose gain rises with the noise, the same case gave an rms of 31.6, and the thresholds were set from that record. Both rates assume the Gaussian tail, and the records hold 375 windows.
+The thresholds come from the noisiest corner's `bb` record, ff at the budget's noise mix with the ring noise 6 dB up, made by the logic bench's statistics mode (`logic_bench lockstats`, 2^20 cycles in track at N = 25.6, seed 20261, behavioural loop with the real logic on commit 9972d40). The rates below assume a Gaussian tail and one judgement every 256 cycles, 3.5·10^9 an hour, while each record holds 4,093 overlapping windows, whose empirical counts bound a probability only near 10^-3. The next table gives the records and the rates.
+
+| Record | rms of Σ(2bb − 1) over 4 quarters | Largest | Loss, `loss_sum` = 192 (per hour) | Smallest sign count of 4 quarters | Loss, fewer than 16 changes (per hour) |
+|---|---|---|---|---|---|
+| ff mix | 19.5 | 66 | 1.1·10^-13 | 255 | 7·10^-36 |
+| ff mix, ring ×2 | 25.1 | 98 | 7.0·10^-5 | 150 | 6·10^-10 |
+
+The design's false-loss rate is set below 10^-3 an hour at the ff mix with its ring noise 6 dB up. `loss_sum` = 256 would give 7·10^-15 an hour there, but it detects a frequency step later, and in a scratch run of the bench with 256 the ff step case relocked in 14.1 µs against 6.9 µs with 192, so 192 is kept. A quarter sum at the ff mix with the ring ×2 has an rms of 24.9 and reached 104, so `lock_sum` = 160 over two quarters only rarely delays the flag, and a phase ramp of 50 ppm or more (0.2 ps a cycle) still leaves quarter sums well above it.
 
 The loop-gain calibration runs in track with `trim_enable` set and `dither` non-zero. It measures the detector's gain with a dither and sets `alpha` so that the crossover f_c stays at its target whatever mix of ring and detector-side noise sets the error spread σ_t. A 23-bit PRBS (x^23 + x^18 + 1), reset to 0x5A5A5A and stepped on every edge of `ckr`, adds 2n codes to `d` when its top bit is high, with n = `dither`. This is a dither of ±n codes around a constant offset of n codes, and the loop takes the offset up as a fixed phase. The decision at edge k met the code loaded at edge k − 2, so it is paired with the dither sign of that edge, the same pairing the LMS uses for `a`. Over a window the sum S counts +1 for each decision that agrees with its sign and −1 for each that does not. The first three windows after the calibration starts hold 1024 decisions and the rest 2048, and S is scaled to 2048 decisions, so ρ = S/2048.
 
