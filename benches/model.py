@@ -37,15 +37,13 @@ SEED_WORKERS = 2
 SEED = 11
 
 # Run lengths in reference cycles
-LOCK_CYCLES = 5200
-HIGH_CYCLES = 17408
+COLD_START_CYCLES = 17408
 BANDWIDTH_CYCLES = 3072
 SPUR_CYCLES = 4096
 SPUR_SETTLE = 512
 SPUR_ACQUIRE = 2048
 MONITOR_CYCLES = 8500
 MONITOR_GAP = 64
-LOW_HOLD_CYCLES = 800
 LMS_STATE = 6
 TRACK_STATE = 7
 MONITOR_STATE = 8
@@ -108,16 +106,17 @@ def first_state(record, state):
     return int(rows[0])
 
 
-def lock_figure(record, f_target, fraction, end_time):
-    """Cold-start lock time in us, judged up to end_time."""
+def frequency_windows(record, f_target, fraction):
+    """Window starts and frequency errors in ppm over the whole run, from reset release."""
     window = figures.window_cycles(fraction) / F_REF
-    release = loop_runs.RESET
-    starts, freqs = figures.window_frequencies(record.ring_edges, release, end_time, window)
-    ppm = (freqs / f_target - 1) * 1e6
-    keep = record.trace_times <= end_time
-    t_lock = figures.lock_time(starts, ppm, record.trace_times[keep], record.trace["g"][keep] / 256,
-                               release)
-    return t_lock * 1e6, ppm
+    starts, freqs = figures.window_frequencies(record.ring_edges, loop_runs.RESET, record.params["tstop"], window)
+    return starts, (freqs / f_target - 1) * 1e6
+
+
+def lock_times(record, f_target, fraction):
+    starts, ppm = frequency_windows(record, f_target, fraction)
+    return figures.lock_times(starts, ppm, record.trace_times, record.trace["g"] / 256, record.trace["lock"],
+                              loop_runs.RESET)
 
 
 def noise_transfer(record, zero_skew, start_time, end_time):
@@ -135,7 +134,7 @@ def noise_transfer(record, zero_skew, start_time, end_time):
 
 def high_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, HIGH_CYCLES, seed=SEED,
+    return loop_runs.run(folder, "high", corner, registers, COLD_START_CYCLES, seed=SEED,
                          tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
 
 
@@ -171,8 +170,7 @@ def preset_registers(corner, dtc, n_int, fraction):
 
 def low_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 19, "frac": 0.2}
-    return loop_runs.run(folder, "low", corner, registers, LOCK_CYCLES + LOW_HOLD_CYCLES, seed=SEED + 1,
-                         logic=logic)
+    return loop_runs.run(folder, "low", corner, registers, COLD_START_CYCLES, seed=SEED + 1, logic=logic)
 
 
 def monitor_run(folder, corner, logic):
@@ -234,17 +232,21 @@ def spur_figure(record, n_int):
 # Bench
 # -----------------------------------------------------------------------------
 
-def main():
-    started, wall = cpu_seconds(), time.time()
-    spice_run = spicerun.Run.from_environment(ROOT)
-    folder = spice_run.folder("model_runs")
-
-    # The shared library is copied once, so a rebuild during the bench cannot reach its runs.
+def copy_logic(folder):
+    """The shared library is copied once, so a rebuild during the bench cannot reach its runs."""
     shared = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
     if not shared.is_file():
         raise run_model.ModelError(f"{shared} is missing; build the co-simulated logic first (make cosim)")
     logic = folder / "pll_ctrl_cosim.so"
     shutil.copyfile(shared, logic)
+    return logic
+
+
+def main():
+    started, wall = cpu_seconds(), time.time()
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("model_runs")
+    logic = copy_logic(folder)
     budget = budget_module()
     os.environ["OMP_NUM_THREADS"] = "1"
     breakdown, printed, missing = {}, {}, []
@@ -259,6 +261,25 @@ def main():
         if digits is not None:
             printed[name] = f"{value:.{digits}f}"
         return value
+
+    # The SoC's lock time, and each of its three parts alone
+    def lock_figure(name, record, f_target, fraction):
+        release = loop_runs.RESET
+        figure(f"{name}_flag_us", lambda: (figures.flag_rise(record.trace_times, record.trace["lock"]) - release) * 1e6)
+
+        def settled():
+            starts, ppm = frequency_windows(record, f_target, fraction)
+            return figures.settled_times(starts, ppm, record.trace_times, record.trace["g"] / 256)
+
+        both = figure(f"{name}_ppm_us and {name}_g_us", settled, None)
+        if both is not None:
+            printed[f"{name}_ppm_us"] = f"{(both[0] - release) * 1e6:.3f}"
+            printed[f"{name}_g_us"] = f"{(both[1] - release) * 1e6:.3f}"
+        times = figure(f"{name}_us", lambda: lock_times(record, f_target, fraction), None)
+        if times is not None:
+            printed[f"{name}_us"] = f"{times.soc * 1e6:.3f}"
+            log(f"model: {name}_us {times.soc * 1e6:.3f} set by the {times.latest} (flag {times.flag * 1e6:.3f}, "
+                f"50 ppm {times.frequency * 1e6:.3f}, g {times.gain * 1e6:.3f} us)")
 
     # Block runs side by side: noise sources, detector and DTC on the pool while the ring points
     # run here, then the mismatch seeds; each model run starts as soon as what it needs is in.
@@ -306,7 +327,7 @@ def main():
     # Cold start at 6.4 GHz, then the noisy bandwidth window once the gain calibration has settled
     high = records.get("high")
     if high is not None:
-        figure("lock_high_us", lambda: lock_figure(high, f_high, frac_high, high.params["tstop"])[0])
+        lock_figure("lock_high", high, f_high, frac_high)
 
         def bandwidth():
             first, last = calibrated_window(high)
@@ -364,7 +385,7 @@ def main():
     low = records.get("low")
     if low is not None:
         f_low, frac_low = fraction_target(19, 0.2)
-        figure("lock_low_us", lambda: lock_figure(low, f_low, frac_low, low.params["tstop"])[0])
+        lock_figure("lock_low", low, f_low, frac_low)
 
     # Monitor on request, against short transistor runs in the same band
     monitor = records.get("monitor")

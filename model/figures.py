@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from dataclasses import dataclass
 from fractions import Fraction
 
 import numpy as np
@@ -16,7 +17,10 @@ class FigureError(ValueError):
 
 
 def _series(values, label, least=2):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FigureError(f"{label} holds a value that is not a number") from None
     if array.ndim != 1 or len(array) < least:
         raise FigureError(f"{label} needs {least} or more values")
     if not np.all(np.isfinite(array)):
@@ -74,9 +78,9 @@ def settled_from(values, final, tolerance):
     return 0 if len(outside) == 0 else int(outside[-1]) + 1
 
 
-def lock_time(window_starts, window_ppm, gain_times, gain_codes, t_release,
-              ppm_limit=50.0, gain_limit=0.02, hold_windows=2):
-    """Time from reset release until frequency and DTC gain both stay settled.
+def settled_times(window_starts, window_ppm, gain_times, gain_codes, ppm_limit=50.0, gain_limit=0.02,
+                  hold_windows=2):
+    """Times from which the frequency and the DTC gain stay settled to the end of the record.
 
     The frequency is settled from the first window after which every window
     lies within ppm_limit; the gain from the first sample after which it stays
@@ -97,9 +101,68 @@ def lock_time(window_starts, window_ppm, gain_times, gain_codes, t_release,
     if not final > 0:
         raise FigureError(f"final DTC gain {final} is not positive")
     gain_index = settled_from(gain, final, gain_limit * final)
-    t_frequency = starts[first]
     t_gain = times[gain_index] if gain_index < len(times) else times[-1]
-    return max(t_frequency, t_gain) - t_release
+    return float(starts[first]), float(t_gain)
+
+
+def flag_rise(times, flag):
+    """Time of the flag's last rise, after which it stays high to the end of the record.
+
+    A flag high from the first sample rises there. A flag low at the end has
+    no such rise, so no lock time can be given.
+    """
+    times = _series(times, "the flag's sample times", 1)
+    flag = _series(flag, "the lock flag", 1)
+    if len(times) != len(flag):
+        raise FigureError("the lock flag and its times differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise FigureError("the flag's sample times must rise")
+    if not np.all((flag == 0) | (flag == 1)):
+        raise FigureError("the lock flag holds a value other than 0 and 1")
+    if flag[-1] != 1:
+        raise FigureError(f"the lock flag is low at the end of the record ({times[-1] * 1e6:.3f} us)")
+    low = np.flatnonzero(flag == 0)
+    return float(times[0] if len(low) == 0 else times[low[-1] + 1])
+
+
+@dataclass(frozen=True)
+class LockTimes:
+    """Lock times from reset release, in seconds."""
+    flag: float
+    frequency: float
+    gain: float
+
+    @property
+    def soc(self):
+        """What a PHY polling the flag sees: the latest of the three."""
+        return max(self.flag, self.frequency, self.gain)
+
+    @property
+    def latest(self):
+        parts = {"flag": self.flag, "frequency": self.frequency, "gain": self.gain}
+        return max(parts, key=parts.get)
+
+
+def lock_times(window_starts, window_ppm, trace_times, gain_codes, flag, t_release, ppm_limit=50.0,
+               gain_limit=0.02, hold_windows=2):
+    """The flag's last rise, the 50 ppm time and the 2 % gain time, from reset release.
+
+    The gain and the flag are columns of one trace, sampled at trace_times.
+    """
+    t_frequency, t_gain = settled_times(window_starts, window_ppm, trace_times, gain_codes, ppm_limit,
+                                        gain_limit, hold_windows)
+    t_flag = flag_rise(trace_times, flag)
+    return LockTimes(t_flag - t_release, t_frequency - t_release, t_gain - t_release)
+
+
+def changes(times, values):
+    """(time, before, after) at every sample where a trace column changes."""
+    times = _series(times, "the trace's times", 1)
+    values = _series(values, "the trace column", 1)
+    if len(times) != len(values):
+        raise FigureError("a trace column and its times differ in length")
+    rows = np.flatnonzero(np.diff(values) != 0) + 1
+    return [(float(times[row]), int(values[row - 1]), int(values[row])) for row in rows]
 
 
 # -----------------------------------------------------------------------------

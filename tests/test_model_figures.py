@@ -46,20 +46,15 @@ def test_window_frequency_rejects():
 
 
 @pytest.mark.parametrize("ppm, gain, expected_us", [
-    ([900, 400, 80, 30, -20, 10, 5], [300] * 10 + [330] * 10, 3.0),
-    ([900, 400, 30, -20, 10, 5, 5], [300] * 14 + [331] * 6, 3.5),
-    ([10, 10, 10, 10], [332] * 8, 0.0),
+    ([900, 400, 80, 30, -20, 10, 5], [300] * 10 + [330] * 10, (3.0, 2.5)),
+    ([900, 400, 30, -20, 10, 5, 5], [300] * 14 + [331] * 6, (2.0, 3.5)),
+    ([10, 10, 10, 10], [332] * 8, (0.0, 0.0)),
 ], ids=["frequency-last", "gain-last", "at-once"])
-def test_lock_time(ppm, gain, expected_us):
+def test_settled_times(ppm, gain, expected_us):
     starts = np.arange(len(ppm)) * 1e-6
     times = np.arange(len(gain)) * 0.25e-6
-    assert figures.lock_time(starts, ppm, times, gain, 0.0) * 1e6 == pytest.approx(expected_us)
-
-
-def test_lock_time_counts_from_release():
-    starts = 0.2e-6 + np.arange(5) * 1e-6
-    t = figures.lock_time(starts, [500, 20, 20, 20, 20], starts, [330] * 5, 0.2e-6)
-    assert t == pytest.approx(1e-6)
+    settled = figures.settled_times(starts, ppm, times, gain)
+    assert np.array(settled) * 1e6 == pytest.approx(expected_us)
 
 
 @pytest.mark.parametrize("ppm, gain", [
@@ -68,9 +63,102 @@ def test_lock_time_counts_from_release():
     ([10, 10, 10, 10], [330, 330, 330, 0]),
     ([10, 10], [330]),
 ], ids=["unlocked-end", "nan", "zero-gain", "short-gain"])
-def test_lock_time_rejects(ppm, gain):
+def test_settled_times_rejects(ppm, gain):
     with pytest.raises(FigureError):
-        figures.lock_time(np.arange(len(ppm)) * 1e-6, ppm, np.arange(len(gain)) * 1e-6, gain, 0.0)
+        figures.settled_times(np.arange(len(ppm)) * 1e-6, ppm, np.arange(len(gain)) * 1e-6, gain)
+
+
+# Lock flag of a trace sampled every 0.5 us from 1 us
+FLAG_TIMES = 1e-6 + np.arange(12) * 0.5e-6
+
+
+@pytest.mark.parametrize("flag, expected_us", [
+    ([0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1], 3.5),
+    ([0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1], 5.0),
+    ([0, 1, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1], 5.0),
+    ([1] * 12, 1.0),
+    ([0] * 11 + [1], 6.5),
+], ids=["one-rise", "rise-fall-rise", "two-falls", "high-throughout", "last-sample"])
+def test_flag_rise_is_the_last_rise(flag, expected_us):
+    assert figures.flag_rise(FLAG_TIMES, flag) * 1e6 == pytest.approx(expected_us)
+
+
+@pytest.mark.parametrize("times, flag", [
+    (FLAG_TIMES, [0] * 12),
+    (FLAG_TIMES, [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0]),
+    (FLAG_TIMES, [0, 0, 1, 1, 1, 2, 1, 1, 1, 1, 1, 1]),
+    (FLAG_TIMES, [0, 0, 1, 1, 1, "x", 1, 1, 1, 1, 1, 1]),
+    (FLAG_TIMES, [0, 0, 1, 1, 1, float("nan"), 1, 1, 1, 1, 1, 1]),
+    (FLAG_TIMES, [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1]),
+    (FLAG_TIMES[::-1], [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]),
+    ([], []),
+], ids=["never-high", "falls-at-end", "not-a-bit", "garbled", "nan", "short", "times-fall", "empty"])
+def test_flag_rise_rejects(times, flag):
+    with pytest.raises(FigureError):
+        figures.flag_rise(times, flag)
+
+
+def lock_case(flag_rise_index, ppm_first, gain_change_index, release=0.5e-6):
+    """Trace of 40 samples every 0.5 us, frequency windows every 1 us, each part placed alone."""
+    times = release + np.arange(40) * 0.5e-6
+    flag = np.where(np.arange(40) >= flag_rise_index, 1, 0)
+    gain = np.where(np.arange(40) >= gain_change_index, 330.0, 250.0)
+    starts = release + np.arange(20) * 1e-6
+    ppm = np.where(np.arange(20) >= ppm_first, 5.0, 400.0)
+    return starts, ppm, times, gain, flag, release
+
+
+@pytest.mark.parametrize("parts, expected, latest", [
+    ((30, 4, 6), (15.0, 4.0, 3.0), "flag"),
+    ((6, 12, 8), (3.0, 12.0, 4.0), "frequency"),
+    ((6, 4, 26), (3.0, 4.0, 13.0), "gain"),
+], ids=["flag-latest", "frequency-latest", "gain-latest"])
+def test_lock_times_each_part_latest(parts, expected, latest):
+    times = figures.lock_times(*lock_case(*parts))
+    assert (times.flag * 1e6, times.frequency * 1e6, times.gain * 1e6) == pytest.approx(expected)
+    assert times.soc * 1e6 == pytest.approx(max(expected))
+    assert times.latest == latest
+
+
+def test_lock_times_flag_that_falls_and_rises_again():
+    starts, ppm, times, gain, flag, release = lock_case(6, 4, 6)
+    flag[10:14] = 0
+    result = figures.lock_times(starts, ppm, times, gain, flag, release)
+    assert result.flag * 1e6 == pytest.approx(7.0)
+    assert result.soc * 1e6 == pytest.approx(7.0)
+
+
+def test_lock_times_counts_from_release():
+    early = figures.lock_times(*lock_case(8, 2, 2, release=0.5e-6))
+    late = figures.lock_times(*lock_case(8, 2, 2, release=2.5e-6))
+    assert early.soc == pytest.approx(late.soc) == pytest.approx(4e-6)
+
+
+@pytest.mark.parametrize("damage", ["flag-never-high", "flag-short", "flag-garbled", "gain-short",
+                                    "ppm-short", "unsettled"])
+def test_lock_times_rejects(damage):
+    starts, ppm, times, gain, flag, release = lock_case(6, 4, 6)
+    if damage == "flag-never-high":
+        flag = np.zeros(40)
+    elif damage == "flag-short":
+        flag = flag[:-1]
+    elif damage == "flag-garbled":
+        flag = list(flag[:-1]) + ["1?"]
+    elif damage == "gain-short":
+        gain = gain[:-1]
+    elif damage == "ppm-short":
+        ppm = ppm[:-1]
+    else:
+        ppm[-1] = 80.0
+    with pytest.raises(FigureError):
+        figures.lock_times(starts, ppm, times, gain, flag, release)
+
+
+def test_changes_lists_each_step():
+    steps = figures.changes([1.0, 2.0, 3.0, 4.0, 5.0], [5, 5, 6, 5, 7])
+    assert steps == [(3.0, 5, 6), (4.0, 6, 5), (5.0, 5, 7)]
+    with pytest.raises(FigureError):
+        figures.changes([1.0, 2.0], [5, 5, 6])
 
 
 # -----------------------------------------------------------------------------
