@@ -10,7 +10,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 export TMPDIR := /tmp
 
-.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots model budget bist wireload datasheet flow clean
+.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots model lockstats budget bist wireload datasheet flow clean
 
 all: cosim
 
@@ -72,6 +72,33 @@ model: deps cosim
 	    || { echo "make model: the model bench did not finish" >&2; exit 1; }
 	@! grep -q '^model: run .* failed' build/model/$(CORNER)/spec/model/$(CORNER)/command.log \
 	    || { echo "make model: a model run failed" >&2; exit 1; }
+
+# Model lock times over noise seeds at tt, ss and ff, written to doc/lockstats.md
+# MODEL_LOCKSTATS=1 turns the model bench into these cold starts. signoff run never sets it,
+# so the bench that CI runs is unchanged. The corners run side by side with CORES shared
+# among them, and a corner's fit counts its ring points as one of its workers. signoff sim
+# exits non-zero because the model's rows print nothing in this mode, so each corner's
+# closing figure shows that it ran to the end.
+CORES             ?= 6
+LOCKSTATS_CORNERS ?= tt,ss,ff
+LOCKSTATS_SEEDS   ?= 8
+LOCKSTATS_RUN     := build/lockstats/run
+COMMA             := ,
+LOCKSTATS_LIST     = $(subst $(COMMA), ,$(LOCKSTATS_CORNERS))
+lockstats: deps cosim
+	-corners=$(words $(LOCKSTATS_LIST)); jobs=$$(( $(CORES) / 2 )); \
+	[ $$jobs -ge 1 ] || jobs=1; [ $$jobs -le $$corners ] || jobs=$$corners; \
+	workers=$$(( $(CORES) / jobs )); \
+	echo "make lockstats: $$jobs of $$corners corners side by side, $$workers workers each"; \
+	MODEL_LOCKSTATS=1 MODEL_LOCKSTATS_SEEDS=$(LOCKSTATS_SEEDS) MODEL_WORKERS=$$workers \
+	    signoff sim $(CONFIG) model --corner $(LOCKSTATS_CORNERS) -j $$jobs --out $(LOCKSTATS_RUN)
+	@for corner in $(LOCKSTATS_LIST); do \
+	    grep -q '^cpu_minutes = ' $(LOCKSTATS_RUN)/spec/model/$$corner/command.log \
+	        || { echo "make lockstats: the $$corner run did not finish" >&2; exit 1; }; \
+	done
+	$(PYTHON) model/lockstats.py --out doc/lockstats.md \
+	    --command "make lockstats CORES=$(CORES) LOCKSTATS_CORNERS=$(LOCKSTATS_CORNERS) LOCKSTATS_SEEDS=$(LOCKSTATS_SEEDS)" \
+	    $(foreach corner,$(LOCKSTATS_LIST),$(LOCKSTATS_RUN)/spec/model/$(corner)/lockstats.json)
 
 # Noise budget at tt, ss and ff: estimates from .noise at frozen points and the ring's
 # impulse sensitivity, with the kit's default noise model

@@ -8,14 +8,18 @@ Started by signoff as a command bench (or by `make model CORNER=..`); reads
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
+import contextlib
+import dataclasses
+import hashlib
 import json
 import math
 import os
 import resource
 import shutil
+import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +30,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
 import figures  # noqa: E402
 import fit  # noqa: E402
+import lockstats  # noqa: E402
 import loop_runs  # noqa: E402
 import run_model  # noqa: E402
 import spicerun  # noqa: E402
@@ -243,6 +248,8 @@ def copy_logic(folder):
 
 
 def main():
+    if os.environ.get("MODEL_LOCKSTATS"):
+        return lockstats_main()
     started, wall = cpu_seconds(), time.time()
     spice_run = spicerun.Run.from_environment(ROOT)
     folder = spice_run.folder("model_runs")
@@ -475,9 +482,131 @@ def main():
     return 1 if failed_runs else 0
 
 
+# -----------------------------------------------------------------------------
+# Lock statistics (MODEL_LOCKSTATS=1, make lockstats)
+# -----------------------------------------------------------------------------
+
+class InlinePool:
+    """Runs each job at once in the caller's thread, where one worker is all there is."""
+
+    def submit(self, function, *args):
+        job = Future()
+        try:
+            job.set_result(function(*args))
+        except Exception as error:
+            job.set_exception(error)
+        return job
+
+
+def logic_identity(library):
+    """Commit of the RTL that the library was built from, as git gives it."""
+    def git(*args):
+        done = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True, check=False)
+        if done.returncode != 0:
+            raise run_model.ModelError(f"git {' '.join(args)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    sources = ["rtl", "tb/cosim/pll_ctrl_cosim.sv", "tb/build_cosim.sh"]
+    return {"head": git("rev-parse", "HEAD"), "rtl_commit": git("log", "-1", "--format=%H", "--", *sources),
+            "rtl_changed": bool(git("status", "--porcelain", "--", *sources)),
+            "library_sha256": hashlib.sha256(Path(library).read_bytes()).hexdigest()}
+
+
+def lockstats_run(folder, corner, plan, logic):
+    shifted = dataclasses.replace(corner, zero_skew=corner.zero_skew + plan.zero_shift_ps * 1e-12)
+    registers = {"enable": 1, "n_int": plan.n_int, "frac": plan.fraction}
+    tone = (TONE_AMPLITUDE, TONE_PERIOD) if plan.tone else None
+    record = loop_runs.run(folder, plan.name, shifted, registers, plan.cycles, seed=plan.seed, tone=tone, logic=logic)
+    f_target, fraction = fraction_target(plan.n_int, plan.fraction)
+    starts, ppm = frequency_windows(record, f_target, fraction)
+    entry = lockstats.entry(plan, record.trace_times, record.trace["state"], record.trace["lock"],
+                            record.trace["g"] / 256, starts, ppm, loop_runs.RESET)
+    return entry, record.seconds, record.params["tstop"]
+
+
+def lockstats_main():
+    started, wall = cpu_seconds(), time.time()
+    seed_count, workers = lockstats.settings(os.environ)
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("lockstats_runs")
+    logic = copy_logic(folder)
+    identity = logic_identity(logic)
+    budget = budget_module()
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+    # Fit, with the pool one worker short, because the ring points run in this thread beside it
+    with (ThreadPoolExecutor(workers - 1) if workers > 1 else contextlib.nullcontext(InlinePool())) as pool:
+        sources_job = pool.submit(noise_sources, spice_run, budget)
+        fitted = loop_runs.CornerFit(spice_run, pool, log)
+        sources, source_kind = sources_job.result()
+        corner = fitted.corner(sources)
+    fit_minutes = (cpu_seconds() - started) / 60
+    log(f"model: lockstats at {corner.name}, {seed_count} seeds, {workers} workers; fit and block runs "
+        f"{fit_minutes:.2f} CPU min, noise from the {source_kind}")
+
+    # Cold starts, the longest first
+    plans = lockstats.plan(corner.name, seed_count, SEED)
+    runs, failed, model_seconds, simulated = [], [], 0.0, 0.0
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = {pool.submit(lockstats_run, folder, corner, plan, logic): plan for plan in plans}
+        for job in as_completed(jobs):
+            plan = jobs[job]
+            try:
+                entry, seconds, stop = job.result()
+            except (run_model.ModelError, figures.FigureError) as error:
+                failed.append(plan.name)
+                runs.append({"name": plan.name, "failed": str(error)})
+                log(f"model: run {plan.name} failed: {error}")
+                continue
+            runs.append(entry)
+            model_seconds += seconds
+            simulated += stop
+            log(f"model: run {plan.name}: flag {lockstats.number(entry['flag_us'], 'us')}, 50 ppm "
+                f"{lockstats.number(entry['ppm_us'], 'us')}, g {lockstats.number(entry['g_us'], 'us')}, SoC "
+                f"{lockstats.number(entry['soc_us'], 'us')} in {seconds / 60:.2f} CPU min")
+            if plan.zero_shift_ps:
+                changes = ([(when, "state", lockstats.state_name(before), lockstats.state_name(after))
+                            for when, before, after in entry["states"]]
+                           + [(when, "lock", before, after) for when, before, after in entry["flags"]])
+                for when, signal, before, after in sorted(changes, key=lambda change: change[0]):
+                    log(f"model: {plan.name} {when:9.3f} us  {signal:<5} {before} -> {after}")
+    runs.sort(key=lambda run: [plan.name for plan in plans].index(run["name"]))
+
+    cpu_minutes = (cpu_seconds() - started) / 60
+    record = {"corner": corner.name, "logic": identity, "seed_count": seed_count, "workers": workers,
+              "fit": {"zero_skew_ps": corner.zero_skew * 1e12, "divb_lead_ps": -corner.divider_skew * 1e12,
+                      "noise": source_kind},
+              "cpu_minutes": cpu_minutes, "runs": runs}
+    (Path(spice_run.base) / "lockstats.json").write_text(json.dumps(record, indent=1))
+    if failed:
+        log(f"model: lockstats runs failed: {', '.join(failed)}")
+        return 1
+
+    # Worst and median of each end
+    for end, _, _ in lockstats.ENDS:
+        seeds = lockstats.seed_runs(record, end)
+        last, middle = lockstats.worst(seeds), lockstats.median(seeds)
+        if last["soc_us"] is not None:
+            print(f"lock_{end}_worst_us = {last['soc_us']:.3f}")
+        if middle is not None:
+            print(f"lock_{end}_median_us = {middle:.3f}")
+        log(f"model: lockstats {end}: worst {lockstats.number(last['soc_us'], 'us')} (seed {last['seed']}), "
+            f"median {lockstats.number(middle, 'us')} over {len(seeds)} seeds")
+    for run in runs:
+        if run["zero_shift_ps"] and run["soc_us"] is not None:
+            side = "minus" if run["zero_shift_ps"] < 0 else "plus"
+            print(f"lock_zero_{side}_us = {run['soc_us']:.3f}")
+    if model_seconds > 0:
+        print(f"us_per_cpu_minute = {simulated * 1e6 / (model_seconds / 60):.3f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    log(f"model: wall {(time.time() - wall) / 60:.1f} min")
+    return 0
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError) as error:
+    except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError,
+            lockstats.LockstatsError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
