@@ -60,13 +60,17 @@ Each corner runs the deck five times, two at a time, with fixed seeds. The runs 
 
 | Run | Ratio | Start | Reference cycles | Noise | Figures |
 |---|---|---|---|---|---|
-| `high` | 25.6 | cold, from reset | 17,408 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us`, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
-| `low` | 19.2 | cold, from reset | 6,000 | budget sources | `lock_low_us` |
+| `high` | 25.6 | cold, from reset | 17,408 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us` and its parts, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
+| `low` | 19.2 | cold, from reset | 17,408 | budget sources | `lock_low_us` and its parts |
 | `monitor` | 25.6 | preset at the fitted band and fine code, straight into tracking, monitor requested 64 edges after enable | 8,500 | budget sources | `monitor_err_pct` |
 | `spur20` | 20 + 1/64 | preset at the fitted band and fine code and the worst seed's gain, through the acquire and LMS gears into tracking | 6,720 | budget sources | spur at 20 + 1/64 |
 | `spur25` | 25 + 1/64 | as `spur20` | 6,720 | budget sources | spur at 25 + 1/64 |
 
 The register fields are the logic's reset values except for the ratio and the fields named. The monitor request is a strobe that acts only in tracking, and the register image is written on the first `ckr` edges after reset. The `monitor` run therefore starts from presets with the gear and LMS timers at zero, which passes through acquisition in a few cycles, and writes the request later.
+
+The `low` run is as long as the `high` run, so that a re-entry of acquisition after lock shows at 4.8 GHz too. It costs about 3 CPU minutes a corner more than the 6,000 cycles that it ran before.
+
+`make lockstats` runs the same bench at tt, ss and ff with `MODEL_LOCKSTATS=1`, which CI never sets. After the same fit without the mismatch seeds, each corner makes cold starts at N = 19.2 and 25.6 over eight fixed noise seeds (31 to 38) of 8,192 cycles each, and at ss two reruns of the `high` run with the detector's zero point moved by −1 and +1 ps from its fitted value, which log every change of state and of `lock`. Each corner writes `lockstats.json` in its run folder, and `model/lockstats.py` writes `doc/lockstats.md` from them. `CORES` (default 6) caps the workers of the whole target, `LOCKSTATS_CORNERS` and `LOCKSTATS_SEEDS` (the first N seeds) give a reduced run.
 
 The spur runs start from presets too, so that the 2,700 to 3,000 cycles of band search, FLL and gain counts that a cold start takes are not simulated again. Lock from a cold start is judged on the `high` and `low` runs. The acquire gears and the LMS gears run from their reset fields (`fail-model-spur-preset.md`), and the run allows 2,048 cycles for them before tracking. `g_preset` is one DCO period over the mean step of the worst seed's fitted table. `kdco_preset` is the gain count that the fitted ring's step in the preset band gives (K_DCO·21504/f_ref), and `alpha` and `beta` are the values that the gain counts set from it (688/count in 1/32 LSB, and 10·`alpha`), so the loop-gain calibration starts where it does after a cold start.
 
@@ -76,7 +80,8 @@ The bench prints the figures of the next table (`name = number`), all from the m
 
 | Figure | Definition |
 |---|---|
-| `lock_high_us`, `lock_low_us` | time from reset release to the later of two points: the start of the first 260-cycle window (52 modulator patterns) after which every window's mean frequency, from interpolated ring edges, is within 50 ppm; and the first trace sample after which `g` stays within 2 % of its value at the end of the run |
+| `lock_high_us`, `lock_low_us` | time from reset release to the latest of three points, judged over the whole run: the last rise of `lock` after which it stays high to the end of the run (`_flag_us`); the start of the first 260-cycle window (52 modulator patterns) after which every window's mean frequency, from interpolated ring edges, is within 50 ppm (`_ppm_us`); and the first trace sample after which `g` stays within 2 % of its value at the end of the run (`_g_us`). A flag that is low at the end of the run gives no figure, and the row fails as unmeasured |
+| `lock_high_flag_us`, `lock_high_ppm_us`, `lock_high_g_us` and the `lock_low_` mates | each of the three points alone, from reset release, so that the one that set the lock time can be seen |
 | `bw_mhz`, `peaking_db` | −3 dB frequency and peak of the linearised closed loop L/(1 + L) over the bandwidth window of the `high` run, with K_PD = sqrt(2/π)/σ_t, σ_t the rms detector error (skew − zero skew) in the window, one decision moving the divider edge by α·K_DCO/(f_DCO·f_ref), the integral path adding β/α of that for every decision held, and two cycles of latency |
 | `sigma_t_ps`, `trim_settled_us` | σ_t of the window, and the window's start from reset release |
 | `bw_noise_mhz` | −3 dB frequency of H = 1 − E, where E is the Welch cross-spectral estimate (256-cycle segments) from the injected ring time deviation to the detector error, both first differenced, over the same window; it must lie within a factor of 1.4 of `bw_mhz`, or neither figure is printed |
@@ -194,6 +199,15 @@ The CI run of `bash .ci/run` on commit 0bad3dc ran the bench at the three corner
 | `cpu_minutes` | 19.12 | 19.34 | 19.94 | 15 (target), 25 |
 
 The ss and ff figures differ from the present runs above, which were made on commit 0354cda before the ring fit took the loop's own band and fine shape at every corner. In the same CI run the planted fault with the DTC switched on the inverted code read −27.3 to −28.1 dBc of spur at the three corners.
+
+With the lock flag in the lock figures and the `low` run at 17,408 cycles, `make model CORNER=ss` with the bench of commit 13e44b2 and the logic of commit 44b57ec printed the lock times in the next table, in µs from reset release, from the model. The fit read a detector zero skew of 19.80 ps with `divb` leading by 13.40 ps. Every other loop figure matched the CI run of commit 0bad3dc at ss in the table above to its printed digits, and the bench took 16.4 CPU minutes (5.2 minutes of wall time on an otherwise idle machine), of which the longer `low` run took 2.44.
+
+| Run | Flag | 50 ppm | g within 2 % | Lock time | Set by |
+|---|---|---|---|---|---|
+| `high`, 6.4 GHz | 16.807 | 14.336 | 14.191 | 16.807 | flag |
+| `low`, 4.8 GHz | 16.807 | 12.288 | 14.179 | 16.807 | flag |
+
+In both runs the LMS started at cycle 3,177 and the flag rose at cycle 4,201, at the end of the first 1,024-cycle lock window, some 2.5 µs after the frequency and `g` had settled. The flag therefore sets the lock time at ss, 3.2 µs inside the limit. The lockstats runs (`doc/lockstats.md`) reran the `high` run at ss with the detector's zero point moved by −1 and +1 ps from the fitted 19.80 ps. Both locked at 16.81 µs, set by the flag, with no re-entry of acquisition. The CI run on commit 774b9cf read the same 19.80 ps zero point with the widened `bbpd` bracket and gave 61.4 µs on this run, so that reading is not explained by the zero point alone, and its cause is still not shown.
 
 ## 6. Agreement with the transistor loop
 
