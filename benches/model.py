@@ -8,14 +8,18 @@ Started by signoff as a command bench (or by `make model CORNER=..`); reads
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
+import contextlib
+import dataclasses
+import hashlib
 import json
 import math
 import os
 import resource
 import shutil
+import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +30,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
 import figures  # noqa: E402
 import fit  # noqa: E402
+import lockstats  # noqa: E402
 import loop_runs  # noqa: E402
 import run_model  # noqa: E402
 import spicerun  # noqa: E402
@@ -37,15 +42,13 @@ SEED_WORKERS = 2
 SEED = 11
 
 # Run lengths in reference cycles
-LOCK_CYCLES = 5200
-HIGH_CYCLES = 17408
+COLD_START_CYCLES = 17408
 BANDWIDTH_CYCLES = 3072
 SPUR_CYCLES = 4096
 SPUR_SETTLE = 512
 SPUR_ACQUIRE = 2048
 MONITOR_CYCLES = 8500
 MONITOR_GAP = 64
-LOW_HOLD_CYCLES = 800
 LMS_STATE = 6
 TRACK_STATE = 7
 MONITOR_STATE = 8
@@ -108,16 +111,17 @@ def first_state(record, state):
     return int(rows[0])
 
 
-def lock_figure(record, f_target, fraction, end_time):
-    """Cold-start lock time in us, judged up to end_time."""
+def frequency_windows(record, f_target, fraction):
+    """Window starts and frequency errors in ppm over the whole run, from reset release."""
     window = figures.window_cycles(fraction) / F_REF
-    release = loop_runs.RESET
-    starts, freqs = figures.window_frequencies(record.ring_edges, release, end_time, window)
-    ppm = (freqs / f_target - 1) * 1e6
-    keep = record.trace_times <= end_time
-    t_lock = figures.lock_time(starts, ppm, record.trace_times[keep], record.trace["g"][keep] / 256,
-                               release)
-    return t_lock * 1e6, ppm
+    starts, freqs = figures.window_frequencies(record.ring_edges, loop_runs.RESET, record.params["tstop"], window)
+    return starts, (freqs / f_target - 1) * 1e6
+
+
+def lock_times(record, f_target, fraction):
+    starts, ppm = frequency_windows(record, f_target, fraction)
+    return figures.lock_times(starts, ppm, record.trace_times, record.trace["g"] / 256, record.trace["lock"],
+                              loop_runs.RESET)
 
 
 def noise_transfer(record, zero_skew, start_time, end_time):
@@ -135,7 +139,7 @@ def noise_transfer(record, zero_skew, start_time, end_time):
 
 def high_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, HIGH_CYCLES, seed=SEED,
+    return loop_runs.run(folder, "high", corner, registers, COLD_START_CYCLES, seed=SEED,
                          tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
 
 
@@ -171,8 +175,7 @@ def preset_registers(corner, dtc, n_int, fraction):
 
 def low_run(folder, corner, logic):
     registers = {"enable": 1, "n_int": 19, "frac": 0.2}
-    return loop_runs.run(folder, "low", corner, registers, LOCK_CYCLES + LOW_HOLD_CYCLES, seed=SEED + 1,
-                         logic=logic)
+    return loop_runs.run(folder, "low", corner, registers, COLD_START_CYCLES, seed=SEED + 1, logic=logic)
 
 
 def monitor_run(folder, corner, logic):
@@ -234,17 +237,23 @@ def spur_figure(record, n_int):
 # Bench
 # -----------------------------------------------------------------------------
 
-def main():
-    started, wall = cpu_seconds(), time.time()
-    spice_run = spicerun.Run.from_environment(ROOT)
-    folder = spice_run.folder("model_runs")
-
-    # The shared library is copied once, so a rebuild during the bench cannot reach its runs.
+def copy_logic(folder):
+    """The shared library is copied once, so a rebuild during the bench cannot reach its runs."""
     shared = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
     if not shared.is_file():
         raise run_model.ModelError(f"{shared} is missing; build the co-simulated logic first (make cosim)")
     logic = folder / "pll_ctrl_cosim.so"
     shutil.copyfile(shared, logic)
+    return logic
+
+
+def main():
+    if os.environ.get("MODEL_LOCKSTATS"):
+        return lockstats_main()
+    started, wall = cpu_seconds(), time.time()
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("model_runs")
+    logic = copy_logic(folder)
     budget = budget_module()
     os.environ["OMP_NUM_THREADS"] = "1"
     breakdown, printed, missing = {}, {}, []
@@ -259,6 +268,25 @@ def main():
         if digits is not None:
             printed[name] = f"{value:.{digits}f}"
         return value
+
+    # The SoC's lock time, and each of its three parts alone
+    def lock_figure(name, record, f_target, fraction):
+        release = loop_runs.RESET
+        figure(f"{name}_flag_us", lambda: (figures.flag_rise(record.trace_times, record.trace["lock"]) - release) * 1e6)
+
+        def settled():
+            starts, ppm = frequency_windows(record, f_target, fraction)
+            return figures.settled_times(starts, ppm, record.trace_times, record.trace["g"] / 256)
+
+        both = figure(f"{name}_ppm_us and {name}_g_us", settled, None)
+        if both is not None:
+            printed[f"{name}_ppm_us"] = f"{(both[0] - release) * 1e6:.3f}"
+            printed[f"{name}_g_us"] = f"{(both[1] - release) * 1e6:.3f}"
+        times = figure(f"{name}_us", lambda: lock_times(record, f_target, fraction), None)
+        if times is not None:
+            printed[f"{name}_us"] = f"{times.soc * 1e6:.3f}"
+            log(f"model: {name}_us {times.soc * 1e6:.3f} set by the {times.latest} (flag {times.flag * 1e6:.3f}, "
+                f"50 ppm {times.frequency * 1e6:.3f}, g {times.gain * 1e6:.3f} us)")
 
     # Block runs side by side: noise sources, detector and DTC on the pool while the ring points
     # run here, then the mismatch seeds; each model run starts as soon as what it needs is in.
@@ -306,7 +334,7 @@ def main():
     # Cold start at 6.4 GHz, then the noisy bandwidth window once the gain calibration has settled
     high = records.get("high")
     if high is not None:
-        figure("lock_high_us", lambda: lock_figure(high, f_high, frac_high, high.params["tstop"])[0])
+        lock_figure("lock_high", high, f_high, frac_high)
 
         def bandwidth():
             first, last = calibrated_window(high)
@@ -364,7 +392,7 @@ def main():
     low = records.get("low")
     if low is not None:
         f_low, frac_low = fraction_target(19, 0.2)
-        figure("lock_low_us", lambda: lock_figure(low, f_low, frac_low, low.params["tstop"])[0])
+        lock_figure("lock_low", low, f_low, frac_low)
 
     # Monitor on request, against short transistor runs in the same band
     monitor = records.get("monitor")
@@ -454,9 +482,131 @@ def main():
     return 1 if failed_runs else 0
 
 
+# -----------------------------------------------------------------------------
+# Lock statistics (MODEL_LOCKSTATS=1, make lockstats)
+# -----------------------------------------------------------------------------
+
+class InlinePool:
+    """Runs each job at once in the caller's thread, where one worker is all there is."""
+
+    def submit(self, function, *args):
+        job = Future()
+        try:
+            job.set_result(function(*args))
+        except Exception as error:
+            job.set_exception(error)
+        return job
+
+
+def logic_identity(library):
+    """Commit of the RTL that the library was built from, as git gives it."""
+    def git(*args):
+        done = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True, check=False)
+        if done.returncode != 0:
+            raise run_model.ModelError(f"git {' '.join(args)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    sources = ["rtl", "tb/cosim/pll_ctrl_cosim.sv", "tb/build_cosim.sh"]
+    return {"head": git("rev-parse", "HEAD"), "rtl_commit": git("log", "-1", "--format=%H", "--", *sources),
+            "rtl_changed": bool(git("status", "--porcelain", "--", *sources)),
+            "library_sha256": hashlib.sha256(Path(library).read_bytes()).hexdigest()}
+
+
+def lockstats_run(folder, corner, plan, logic):
+    shifted = dataclasses.replace(corner, zero_skew=corner.zero_skew + plan.zero_shift_ps * 1e-12)
+    registers = {"enable": 1, "n_int": plan.n_int, "frac": plan.fraction}
+    tone = (TONE_AMPLITUDE, TONE_PERIOD) if plan.tone else None
+    record = loop_runs.run(folder, plan.name, shifted, registers, plan.cycles, seed=plan.seed, tone=tone, logic=logic)
+    f_target, fraction = fraction_target(plan.n_int, plan.fraction)
+    starts, ppm = frequency_windows(record, f_target, fraction)
+    entry = lockstats.entry(plan, record.trace_times, record.trace["state"], record.trace["lock"],
+                            record.trace["g"] / 256, starts, ppm, loop_runs.RESET)
+    return entry, record.seconds, record.params["tstop"]
+
+
+def lockstats_main():
+    started, wall = cpu_seconds(), time.time()
+    seed_count, workers = lockstats.settings(os.environ)
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("lockstats_runs")
+    logic = copy_logic(folder)
+    identity = logic_identity(logic)
+    budget = budget_module()
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+    # Fit, with the pool one worker short, because the ring points run in this thread beside it
+    with (ThreadPoolExecutor(workers - 1) if workers > 1 else contextlib.nullcontext(InlinePool())) as pool:
+        sources_job = pool.submit(noise_sources, spice_run, budget)
+        fitted = loop_runs.CornerFit(spice_run, pool, log)
+        sources, source_kind = sources_job.result()
+        corner = fitted.corner(sources)
+    fit_minutes = (cpu_seconds() - started) / 60
+    log(f"model: lockstats at {corner.name}, {seed_count} seeds, {workers} workers; fit and block runs "
+        f"{fit_minutes:.2f} CPU min, noise from the {source_kind}")
+
+    # Cold starts, the longest first
+    plans = lockstats.plan(corner.name, seed_count, SEED)
+    runs, failed, model_seconds, simulated = [], [], 0.0, 0.0
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = {pool.submit(lockstats_run, folder, corner, plan, logic): plan for plan in plans}
+        for job in as_completed(jobs):
+            plan = jobs[job]
+            try:
+                entry, seconds, stop = job.result()
+            except (run_model.ModelError, figures.FigureError) as error:
+                failed.append(plan.name)
+                runs.append({"name": plan.name, "failed": str(error)})
+                log(f"model: run {plan.name} failed: {error}")
+                continue
+            runs.append(entry)
+            model_seconds += seconds
+            simulated += stop
+            log(f"model: run {plan.name}: flag {lockstats.number(entry['flag_us'], 'us')}, 50 ppm "
+                f"{lockstats.number(entry['ppm_us'], 'us')}, g {lockstats.number(entry['g_us'], 'us')}, SoC "
+                f"{lockstats.number(entry['soc_us'], 'us')} in {seconds / 60:.2f} CPU min")
+            if plan.zero_shift_ps:
+                changes = ([(when, "state", lockstats.state_name(before), lockstats.state_name(after))
+                            for when, before, after in entry["states"]]
+                           + [(when, "lock", before, after) for when, before, after in entry["flags"]])
+                for when, signal, before, after in sorted(changes, key=lambda change: change[0]):
+                    log(f"model: {plan.name} {when:9.3f} us  {signal:<5} {before} -> {after}")
+    runs.sort(key=lambda run: [plan.name for plan in plans].index(run["name"]))
+
+    cpu_minutes = (cpu_seconds() - started) / 60
+    record = {"corner": corner.name, "logic": identity, "seed_count": seed_count, "workers": workers,
+              "fit": {"zero_skew_ps": corner.zero_skew * 1e12, "divb_lead_ps": -corner.divider_skew * 1e12,
+                      "noise": source_kind},
+              "cpu_minutes": cpu_minutes, "runs": runs}
+    (Path(spice_run.base) / "lockstats.json").write_text(json.dumps(record, indent=1))
+    if failed:
+        log(f"model: lockstats runs failed: {', '.join(failed)}")
+        return 1
+
+    # Worst and median of each end
+    for end, _, _ in lockstats.ENDS:
+        seeds = lockstats.seed_runs(record, end)
+        last, middle = lockstats.worst(seeds), lockstats.median(seeds)
+        if last["soc_us"] is not None:
+            print(f"lock_{end}_worst_us = {last['soc_us']:.3f}")
+        if middle is not None:
+            print(f"lock_{end}_median_us = {middle:.3f}")
+        log(f"model: lockstats {end}: worst {lockstats.number(last['soc_us'], 'us')} (seed {last['seed']}), "
+            f"median {lockstats.number(middle, 'us')} over {len(seeds)} seeds")
+    for run in runs:
+        if run["zero_shift_ps"] and run["soc_us"] is not None:
+            side = "minus" if run["zero_shift_ps"] < 0 else "plus"
+            print(f"lock_zero_{side}_us = {run['soc_us']:.3f}")
+    if model_seconds > 0:
+        print(f"us_per_cpu_minute = {simulated * 1e6 / (model_seconds / 60):.3f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    log(f"model: wall {(time.time() - wall) / 60:.1f} min")
+    return 0
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError) as error:
+    except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError,
+            lockstats.LockstatsError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
