@@ -127,6 +127,7 @@ module pll_sequencer (
     logic [3:0]  windows;
     logic        returning;
     logic        resumed;
+    logic        retried;
     logic        load_pending;
     logic [23:0] load_value;
     logic [15:0] remainder;
@@ -208,6 +209,7 @@ module pll_sequencer (
             windows      <= '0;
             returning    <= 1'b0;
             resumed      <= 1'b0;
+            retried      <= 1'b0;
             load_pending <= 1'b0;
             load_value   <= '0;
             remainder    <= '0;
@@ -399,6 +401,10 @@ module pll_sequencer (
                     end
 
                     // Gear steps of the loop
+                    // A return whose x8 gear ends by its time limit, without
+                    // capture, starts once more from the top gear, because a
+                    // slipping phase at x8 gives no frequency information and
+                    // track would then hold the error.
                     ACQUIRE: begin
                         if (gear_cycles == '0 || (timer >= gear_cycles - 16'd1 && timer[5:0] == 6'd63
                                                   && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
@@ -407,7 +413,12 @@ module pll_sequencer (
                             balanced <= 1'b0;
                             if (gear_now > 3'd3 && gear_cycles != '0)
                                 gear_now <= 3'd3;
-                            else begin
+                            else if (returning && !captured && !retried && gear_top > 3'd3
+                                     && gear_cycles != '0) begin
+                                gear_now <= gear_top;
+                                retried  <= 1'b1;
+                            end else begin
+                                retried    <= 1'b0;
                                 gear_now   <= (returning || gear_cycles == '0) ? 3'd0 : gear_now;
                                 mu_reg     <= returning ? mu_field : mu_start;
                                 state      <= returning ? TRACK : LMS;
