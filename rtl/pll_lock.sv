@@ -109,36 +109,36 @@ module pll_lock (
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
-            cycle        <= '0;
-            filled       <= '0;
-            bb_last      <= 1'b0;
-            count_start  <= '0;
-            quarter      <= '0;
-            toggles      <= '0;
+            cycle          <= '0;
+            filled         <= '0;
+            bb_last        <= 1'b0;
+            count_start    <= '0;
+            quarter        <= '0;
+            toggles        <= '0;
             fbi_start      <= '0;
             fbi_pair_start <= '0;
-            past_sum     <= '0;
-            past_toggles <= '0;
-            past_slip    <= '0;
-            past_uneven  <= 1'b0;
-            lock         <= 1'b0;
-            lock_lost    <= 1'b0;
-            window_bad   <= 1'b0;
-            slipped      <= 1'b0;
+            past_sum       <= '0;
+            past_toggles   <= '0;
+            past_slip      <= '0;
+            past_uneven    <= 1'b0;
+            lock           <= 1'b0;
+            lock_lost      <= 1'b0;
+            window_bad     <= 1'b0;
+            slipped        <= 1'b0;
         end else if (!run) begin
-            cycle       <= '0;
-            filled      <= '0;
-            bb_last     <= bb;
-            count_start <= div_count;
-            quarter     <= '0;
-            toggles     <= '0;
+            cycle          <= '0;
+            filled         <= '0;
+            bb_last        <= bb;
+            count_start    <= div_count;
+            quarter        <= '0;
+            toggles        <= '0;
             fbi_start      <= fbi_quarter;
             fbi_pair_start <= fbi_quarter;
-            past_slip   <= '0;
-            past_uneven <= 1'b0;
-            lock        <= 1'b0;
-            window_bad  <= 1'b0;
-            slipped     <= 1'b0;
+            past_slip      <= '0;
+            past_uneven    <= 1'b0;
+            lock           <= 1'b0;
+            window_bad     <= 1'b0;
+            slipped        <= 1'b0;
         end else begin
             cycle      <= cycle + 8'd1;
             bb_last    <= bb;
@@ -154,10 +154,10 @@ module pll_lock (
                 count_start    <= div_count;
                 fbi_start      <= fbi_quarter;
                 fbi_pair_start <= fbi_start;
-                past_sum     <= {past_sum[1:0], quarter_next};
-                past_toggles <= {past_toggles[1:0], toggles_next};
-                past_slip    <= {past_slip[1:0], slip_now};
-                past_uneven  <= uneven_now;
+                past_sum       <= {past_sum[1:0], quarter_next};
+                past_toggles   <= {past_toggles[1:0], toggles_next};
+                past_slip      <= {past_slip[1:0], slip_now};
+                past_uneven    <= uneven_now;
                 if (filled != 2'd3)
                     filled <= filled + 2'd1;
             end

@@ -10,4 +10,4 @@ A 0.1 % step, 6.4 MHz at 6.4 GHz, needs about 1,300 one-sided decisions of the �
 
 ## Fix
 
-A return from track starts at ×8 after a bad window alone. A count slip, or a second bad window before `lock` has risen again, returns through the top gear, keeping `g` and the trim. On commit 9972d40 the bench's step cases relock in 4.9 µs (ss) and 6.9 µs (ff). Over eight other seeds the ff case relocked in 7 to 29 µs, beyond 20 µs in two, where the first return at ×8 did not capture. That stays open in `signoff/pending` (`relock-step-ff`).
+A return from track starts at ×8 after a bad window alone. A count slip, or a second bad window before `lock` has risen again, returns through the top gear, keeping `g` and the trim. That alone still left the ff case beyond 20 µs in two of eight seeds (25.6 and 29.0 µs): the trace showed the ×8 gear ending by its time limit of 8·`gear_cycles` without capture, and track then held a 1,000 ppm error for 3,700 cycles, because a phase slipping through whole DCO periods balances the window sums and moves the 256-cycle count by less than one. A return whose ×8 gear times out without capture therefore starts once more from the top gear. On commit 81e8999 the bench's step cases relock in 4.9 µs (ss) and 6.9 µs (ff), and over eight other seeds (scratch runs) the ff case relocked in 6.9 to 10.3 µs.
