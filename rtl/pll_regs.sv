@@ -114,7 +114,7 @@ module pll_regs (
             g_preset        <= 18'd84992;
             alpha           <= 10'd32;
             beta            <= 16'd320;
-            mu              <= 11'd64;
+            mu              <= 11'd32;
             mu_start        <= 11'd1024;
             mu_cycles       <= 16'd192;
             gear_top        <= 3'd7;

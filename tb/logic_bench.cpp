@@ -155,7 +155,7 @@ struct Setup {
     bool        trim        = true;
     double      g_start     = 1.0;     // preset over the true gain, preset start only
     double      g_cold      = 0;       // absolute preset in codes for a cold start, 0 for tt's
-    int         mu          = 64;
+    int         mu          = 32;
     int         mu_start    = 1024;
     int         mu_cycles   = 192;
     int         gear_top    = 7;

@@ -53,7 +53,7 @@ FIELDS = {field.name: field for field in [
     Field("g_preset", ((0x06, 0, 0, 16), (0x07, 0, 16, 2)), 18, 256, "DTC codes", 332 * 256),
     _field("alpha",        0x08, 10, 32, "fine LSB", 32),
     _field("beta",         0x09, 16, 16384, "fine LSB", 320),
-    _field("mu",           0x0A, 11, reset=64),
+    _field("mu",           0x0A, 11, reset=32),
     _field("mu_start",     0x0B, 11, reset=1024),
     _field("mu_cycles",    0x0C, 16, unit="cycles", reset=192),
     _field("gear_top",     0x0D, 3, reset=7),

@@ -74,7 +74,7 @@ Writable registers are given in the next table. A field narrower than its regist
 | 0x07 | `g_preset` high | 1:0 | 1 | 2^8 DTC codes (reset `g_preset` is 332.0 codes) |
 | 0x08 | `alpha` | 9:0 | 32 | 1/32 fine LSB |
 | 0x09 | `beta` | 15:0 | 320 | 2^-14 fine LSB |
-| 0x0A | `mu` | 10:0 | 64 | 2^-8 DTC code, LMS step in track |
+| 0x0A | `mu` | 10:0 | 32 | 2^-8 DTC code, LMS step in track |
 | 0x0B | `mu_start` | 10:0 | 1024 | 2^-8 DTC code, first LMS gear |
 | 0x0C | `mu_cycles` | 15:0 | 192 | cycles at each LMS gear, 0 goes straight to `mu` |
 | 0x0D | `gear_top` | 2:0 | 7 | first acquire gear, a left shift (7 is ×128) |
@@ -121,7 +121,7 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 in the bench, at most 15 | 1.1 to 3.2 µs |
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
-| lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 128), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
+| lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
 The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit 9972d40 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
