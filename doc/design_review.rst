@@ -333,3 +333,74 @@ Every wire capacitor was doubled to 0.3 fF and the ``dco``, ``dtc``, ``dtc_mc``,
      - Not kept; the earlier buffer is back.
      - Whole sign-off run of ``bash .ci/run`` on commit 369d881
        (``doc/fail-budget-dtc-noise.md``).
+
+
+2.6 Review of the calibrated loop
+=================================
+
+The calibrated loop was read once more against its lock sequence, by cycle models and runs of
+the logic bench that are not part of the project. The table gives the findings on the mode
+changes of the loop and their cover. The logic bench figures come from its behavioural loop with
+the real logic on commit 81e8999 (``mu`` 64 in track; the bench's cases gave the same
+lock times with 32 on commit f8d8cb3), and the model figures from ``make lockstats`` on commit f8d8cb3
+(``doc/lockstats.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The lock flag could rise after 20 µs. Fixed 1,024-cycle windows from lms entry
+       waited a whole window after a first one that held the LMS slew, and the flag rose at
+       22.2 µs at ss. No lock figure showed what a PHY polling ``lock`` sees.
+     - serious
+     - Lock judged at every 256-cycle quarter end over the last two quarters, loss over the
+       last four; the first LMS gear at filter gear ×8. The model's ``lock_low_us`` and
+       ``lock_high_us`` are the later of the flag's last rise and the 50 ppm and 2 % times,
+       and the flag's time is printed alone.
+     - Logic bench cold starts at tt, ss and ff with N = 19.2, 25.6 and 25 + 1/64, four seeds
+       each, flag, 50 ppm and ``g`` within 2 % by 20 µs: 14.2 to 18.4 µs over the bench's 115
+       cold starts. Model rows ``lock_low`` and ``lock_high`` in CI; ``make lockstats``, 48
+       model cold starts at tt, ss and ff, 19.2 and 25.6, eight seeds each: worst 15.27 µs
+       (``doc/fail-logic-lock-window-slew.md``, ``doc/fail-logic-lms-slew-x1.md``).
+   * - R22
+     - A bad window in lms or track restarted acquisition at the top gear with
+       ``mu_start``, and ``loss_sum`` = 192 was set from the ss record while ff is the
+       noisiest. A cold start of the model at ss and 6.4 GHz read 61.4 µs after the
+       detector's zero point moved by 0.6 ps.
+     - serious
+     - A bad window in track resumes at ×8 with the tracking μ, keeping ``g`` and the trim's
+       long windows. A count slip, a second bad window before ``lock`` is back, or a ×8 gear
+       that times out without capture goes through the top gear. ``loss_sum`` = 192 kept
+       after the ff record with the ring noise 6 dB up: 7·10^-5 false losses an hour on a
+       Gaussian tail.
+     - Logic bench: 0.1 % DCO step in track at the ss and ff mixes, relocked 4.9 and 6.9 µs
+       after the step with mean ``g`` within 0.05 %; 100 µs at the ff mix with no false loss.
+       ``logic_bench lockstats`` for the thresholds. Model at ss with the zero point moved by
+       −1 and +1 ps in ``make lockstats``: lock at 15.08 and 15.17 µs, one rise of ``lock``
+       and no return to acquire. The 61.4 µs reading was the LMS wander of ``g`` at ss against
+       the run's last sample, not a re-entry; ``mu`` in track is now 32
+       (``doc/fail-logic-reentry-x8-step.md``, ``doc/fail-model-lock-gain-wander.md``).
+   * - R23
+     - Near an integer at ff the training shift had no DTC headroom while ``a`` was near 0,
+       so ``g`` stayed up to 35 % off the DTC's gain at 20 µs.
+     - serious
+     - Near an integer the accumulator is held at 15/16 until ``g`` is trained, so the shift
+       fits up to g = 955 codes.
+     - Logic bench cold starts at ff with N = 20, 21 and 22 plus 1/65,536 and 16/65,536:
+       locked by 14.7 µs, ``g`` within 0.23 % of the DTC's gain at 20 µs
+       (``doc/fail-logic-near-integer-headroom.md``).
+   * - R27
+     - Slow fractions within 1/128 of an integer trained ``g`` only at the wraps, and ``g``
+       was still 45 to 52 % off at 20 µs at ss in every seed of one such ratio.
+     - serious
+     - The training shift runs within 2,048/65,536 of an integer, wherever it fits, until
+       ``g`` is trained, then the wrap updates take over; shift and wrap weights of ±¼.
+     - Logic bench grid of ten ratios from 19.2 to 25.6 at tt, ss and ff with two seeds each,
+       slow fractions from either side of an integer among them: every case locked by 18.4
+       µs (``doc/fail-logic-training-weight.md``).

@@ -124,13 +124,13 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit 9972d40 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero.
 
 The first LMS gear runs with the filter still at ×8. A preset of `g` up to 85 % off moves the mean DTC delay by g·(1 − ā) as it trains, a phase ramp of up to 0.2 ps a cycle at ss against a ×1 step of about 0.16 ps, so at ×1 the integral path overshoots by up to 190 ppm and the frequency and the lock windows settle late (`doc/fail-logic-lms-slew-x1.md`). The filter drops to ×1 at the first halving of `mu`.
 
-A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.3 µs (ss) and 0.8 µs (ff) after the step, and the loop was relocked as the SoC sees it 4.9 and 6.9 µs after the step, with mean `g` within 0.05 % of its value before. Over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208 on commit 81e8999) the ff case relocked in 6.9 to 10.3 µs and the ss case in 4.9 to 5.4 µs, and in one ss seed mean `g` moved by 0.55 %, against the bench's 0.5 %, by the LMS's own wander over the 32 µs between the two means.
+A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.3 µs (ss) and 0.8 µs (ff) after the step, and the loop was relocked as the SoC sees it 4.9 and 6.7 µs after the step, with mean `g` within 0.1 % of its value before (commit f8d8cb3). Over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
 
 An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
@@ -148,7 +148,7 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track.
+The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track. In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
 
 Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. Within 2048/65536 of one, only the steps at the wraps reach `bb`, which for a fraction within 1/128 of an integer come once in a hundred cycles or more. In both cases `g` first trains on a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −¼ for m = 1 and +¼ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it. Weights of ±½ made every LMS gear repeat at ss, because the spread of `g` over a gear then exceeded the repeat threshold of `mu`/64 codes (`doc/fail-logic-training-weight.md`).
 
@@ -165,7 +165,7 @@ The shift runs in lms and track until `g` is trained. Training ends in track aft
 
 While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. In the logic bench's cold starts at ff with N = 20, 21 and 22 plus 1/65536 and 16/65536, `g` was within 2 % of the DTC's gain from 13.6 to 14.3 µs and within 0.23 % at 20 µs. Beyond 2048/65536 of an integer m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
-The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held), and judges at every quarter end. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. `lock` is cleared, and the window reported bad to the sequencer, when over the last four quarters |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in a quarter, clears `lock` at once. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit 9972d40 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
+The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held), and judges at every quarter end. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. `lock` is cleared, and the window reported bad to the sequencer, when over the last four quarters |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in a quarter, clears `lock` at once. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit f8d8cb3 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
 
 The thresholds come from the noisiest corner's `bb` record, ff at the budget's noise mix with the ring noise 6 dB up, made by the logic bench's statistics mode (`logic_bench lockstats`, 2^20 cycles in track at N = 25.6, seed 20261, behavioural loop with the real logic on commit 9972d40). The rates below assume a Gaussian tail and one judgement every 256 cycles, 3.5·10^9 an hour, while each record holds 4,093 overlapping windows, whose empirical counts bound a probability only near 10^-3. The next table gives the records and the rates.
 
