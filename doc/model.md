@@ -207,7 +207,7 @@ With the lock flag in the lock figures and the `low` run at 17,408 cycles, `make
 | `high`, 6.4 GHz | 16.807 | 14.336 | 14.191 | 16.807 | flag |
 | `low`, 4.8 GHz | 16.807 | 12.288 | 14.179 | 16.807 | flag |
 
-In both runs the LMS started at cycle 3,177 and the flag rose at cycle 4,201, at the end of the first 1,024-cycle lock window, some 2.5 µs after the frequency and `g` had settled. The flag therefore sets the lock time at ss, 3.2 µs inside the limit. The lockstats runs (`doc/lockstats.md`) reran the `high` run at ss with the detector's zero point moved by −1 and +1 ps from the fitted 19.80 ps. Both locked at 16.81 µs, set by the flag, with no re-entry of acquisition. The CI run on commit 774b9cf read the same 19.80 ps zero point with the widened `bbpd` bracket and gave 61.4 µs on this run, so that reading is not explained by the zero point alone, and its cause is still not shown.
+In both runs the LMS started at cycle 3,177 and the flag rose at cycle 4,201, at the end of the first 1,024-cycle lock window, some 2.5 µs after the frequency and `g` had settled. The flag therefore sets the lock time at ss, 3.2 µs inside the limit. On that logic the lockstats runs reran the `high` run at ss with the detector's zero point moved by −1 and +1 ps from the fitted 19.80 ps, and both locked at 16.81 µs, set by the flag, with no re-entry of acquisition. The logic now judges lock over the last two quarters at every quarter end and runs the first LMS gear at ×8, and its `make lockstats` (`doc/lockstats.md`, commit f8d8cb3) gives 14.25 to 15.27 µs over 48 cold starts and 15.08 and 15.17 µs for the two moved zero points. On the logic between the two (commit 81e8999, tracking `mu` 64) the moved zero points read 60.86 and 61.04 µs, set by the wander of `g` against the run's last sample, which explains the 61.4 µs of the CI run on commit 774b9cf (`fail-model-lock-gain-wander.md`).
 
 ## 6. Agreement with the transistor loop
 
