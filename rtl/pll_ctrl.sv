@@ -77,6 +77,7 @@ module pll_ctrl (
     logic        lms_run;
     logic        lms_load;
     logic        lms_track;
+    logic        lms_coarse;
     logic        near_integer;
     logic        slow_fraction;
     logic        training;
@@ -209,6 +210,7 @@ module pll_ctrl (
         .lms_run           (lms_run),
         .lms_load          (lms_load),
         .lms_track         (lms_track),
+        .lms_coarse        (lms_coarse),
         .mu_now            (mu_now),
         .lock_run          (lock_run),
         .trim_run          (trim_run),
@@ -283,6 +285,7 @@ module pll_ctrl (
         .run             (lms_run),
         .load            (lms_load),
         .track           (lms_track),
+        .coarse          (lms_coarse),
         .near_integer    (near_integer),
         .frac            (frac),
         .bb              (bb_held),

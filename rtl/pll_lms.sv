@@ -8,6 +8,7 @@ module pll_lms (
     input  logic        run,
     input  logic        load,
     input  logic        track,
+    input  logic        coarse,
     input  logic        near_integer,
     input  logic [15:0] frac,
     input  logic        bb,
@@ -67,18 +68,23 @@ module pll_lms (
     // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a
     // carries the integral path's drift, and at slow fractions only the steps
     // at the wraps reach bb, so g first trains on the seeded shift of the
-    // modulator alone, weighted +1/2 and -1/2, whose mean is zero whatever bb
-    // does. Training ends in track after a block of 256 shifted cycles over
-    // which g moved by at most mu/16 codes. Near an integer g is then frozen,
-    // and at slow fractions the wrap updates take over. The accumulator is
-    // held near an integer until then (pll_dsm).
+    // modulator alone, weighted +1/4 and -1/4, whose mean is zero whatever bb
+    // does. Near an integer training ends in track after a block of 256
+    // shifted cycles over which g moved by at most mu/16 codes, and g is then
+    // frozen. The accumulator is held there until then (pll_dsm).
+    //
+    // The shift measures the DTC's step over the codes from d to d + g, while
+    // the residue uses those from 0 to g, and on a curved DTC the two differ
+    // by 6 % or more at ss on the worst mismatch seed. At slow fractions
+    // the shift therefore trains only in the first LMS gear, which removes a
+    // preset error of up to 85 %, and the wrap updates take the later gears.
     logic [7:0]  block;
     logic [17:0] g_block;
     logic [17:0] g_moved;
     logic        trained;
     logic        update;
 
-    assign training = run && (near_integer || slow) && !trained;
+    assign training = run && (near_integer || slow && coarse) && !trained;
     assign hold     = near_integer && !trained;
     assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
     assign update   = run && (training     ? shift_live_late

@@ -49,6 +49,7 @@ module pll_sequencer (
     output logic        lms_run,
     output logic        lms_load,
     output logic        lms_track,
+    output logic        lms_coarse,
     output logic [10:0] mu_now,
     output logic        lock_run,
     output logic        trim_run,
@@ -536,6 +537,7 @@ module pll_sequencer (
         lms_run           = 1'b0;
         lms_load          = 1'b0;
         lms_track         = 1'b0;
+        lms_coarse        = state == LMS && mu_reg == mu_start;
         mu_now            = mu_reg;
         lock_run          = 1'b0;
         trim_run          = 1'b0;

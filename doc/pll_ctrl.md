@@ -154,7 +154,7 @@ Near an integer, with `frac` within 64/65536 of one, the accumulator's period ex
 
 The shift needs DTC codes up to g·(2 − a). Near an integer `a` stays where the modulator started for a thousand cycles or more, and at ff, where `g` reaches 830 codes at 4.8 GHz, there is no room for g·(2 − a) while `a` is near 0, so a cold start near an integer could not train `g` by 20 µs (`doc/fail-logic-near-integer-headroom.md`). Near an integer the accumulator is therefore held at 15/16 from the start of the modulator until `g` is trained, so the shift fits up to g = 955 codes, and the loop runs at the integer ratio meanwhile, at most 64/65536 of a reference cycle, 51 ppm at N = 19, away from the target. On release `a` carries on from 15/16 and the integral path takes up the small frequency step. At slow fractions outside that zone the accumulator runs, and the shift runs wherever it fits, which at ff and 4.8 GHz is the 22 % of each accumulator period where `a` is above 0.78.
 
-The shift runs in lms and track until `g` is trained. Training ends in track after a block of 256 shifted cycles over which `g` moved by at most `mu`/16 codes. Near an integer `g` is then held until the next preset load, and at slow fractions the wrap updates take over. The rules are given in the next table.
+Near an integer the shift runs in lms and track until `g` is trained. Training ends in track after a block of 256 shifted cycles over which `g` moved by at most `mu`/16 codes, and `g` is then held until the next preset load. At slow fractions the shift runs only in the first LMS gear (`mu_start`, repeated while `g` still moves), and the wrap updates take the later gears and track. The shift measures the DTC's step over the codes from d to d + g, while the residue uses the codes from 0 to g, and on the curved DTC of the worst mismatch seed at ss the two differed by 6 % or more: with the shift training into track, the model's spur at 25 + 1/64 at ss rose from −50.2 to −33.6 dBc (`doc/fail-logic-slow-fraction-spur.md`). The rules are given in the next table.
 
 | Rule | Reason |
 |---|---|
@@ -163,7 +163,7 @@ The shift runs in lms and track until `g` is trained. Training ends in track aft
 | m dropped on the carry of a small `frac`, held on the missing carry of a `frac` near 1 | the modulus never moves by two in one cycle, and `d` stays in range after the wrap |
 | samples where m was forced or held are not used | their mean is not zero |
 
-While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear. In the logic bench's cold starts at ff with N = 20, 21 and 22 plus 1/65536 and 16/65536, `g` was within 2 % of the DTC's gain from 13.6 to 14.3 µs and within 0.23 % at 20 µs. Beyond 2048/65536 of an integer m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
+While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear, so the logic bench cannot show that difference and the model's spur runs cover it. In the logic bench's cold starts at ff with N = 20, 21 and 22 plus 1/65536 and 16/65536, `g` was within 2 % of the DTC's gain from 13.6 to 14.3 µs and within 0.23 % at 20 µs. Beyond 2048/65536 of an integer m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
 The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held), and judges at every quarter end. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. `lock` is cleared, and the window reported bad to the sequencer, when over the last four quarters |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in a quarter, clears `lock` at once. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit f8d8cb3 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
 
