@@ -399,8 +399,11 @@ lock times with 32 on commit f8d8cb3), and the model figures from ``make locksta
      - Slow fractions within 1/128 of an integer trained ``g`` only at the wraps, and ``g``
        was still 45 to 52 % off at 20 µs at ss in every seed of one such ratio.
      - serious
-     - The training shift runs within 2,048/65,536 of an integer, wherever it fits, until
-       ``g`` is trained, then the wrap updates take over; shift and wrap weights of ±¼.
+     - Within 2,048/65,536 of an integer the training shift runs in the first LMS gear,
+       wherever it fits, and the wrap updates take the later gears, because on a curved DTC
+       the shift's ``g`` is off the residue's by 6 % or more at ss; shift and wrap weights of
+       ±¼, ``mu`` 32 in track.
      - Logic bench grid of ten ratios from 19.2 to 25.6 at tt, ss and ff with two seeds each,
        slow fractions from either side of an integer among them: every case locked by 18.4
-       µs (``doc/fail-logic-training-weight.md``).
+       µs. Model spur at 20 and 25 + 1/64 at every corner in CI
+       (``doc/fail-logic-training-weight.md``, ``doc/fail-logic-slow-fraction-spur.md``).
