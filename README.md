@@ -55,28 +55,34 @@ gives the results.
 | DCO band overlap, worse end | ≥ 25 % | 52.0 | 34.8 | 68.8 | 9.8 points | 8.3 points (−1.5) | same |
 | DTC range | ≥ 230 ps | 480.2 | 877.5 | 255.7 | 25.7 ps (11 %) | not rerun | schematic, `dtc` bench in CI |
 | DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 | 1.18 ps | not rerun | schematic, `dtc_mc` bench in CI |
-| Lock at 4.8 GHz from reset | ≤ 20 µs | 13.25 | 14.64 | 14.41 | 5.4 µs | not rerun | model, `model` bench in CI |
-| Lock at 6.4 GHz from reset | ≤ 20 µs | 12.36 | 14.34 | 14.49 | 5.5 µs | not rerun | same |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.66 | 4.48 | 5.36 | 2.5 MHz | not rerun | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.31 | 1.34 | 1.17 | 1.7 dB | not rerun | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.36 | 2.10 | 0.84 | 2.9 ps | not rerun | estimate, noise budget with the model's calibrated gain, in CI |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.2 | −50.2 | −50.7 | 18.2 dB | not rerun | model in CI |
+| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.76 | 14.76 | 14.25 | 5.2 µs | not rerun | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 % |
+| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.25 | 15.32 | 15.27 | 4.7 µs | not rerun | same |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.22 | 4.21 | 4.78 | 2.2 MHz | not rerun | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.39 | 1.41 | 1.29 | 1.6 dB | not rerun | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.41 | 2.13 | 0.88 | 2.9 ps | not rerun | estimate, noise budget with the model's calibrated gain, in CI |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −50.7 | −45.3 | −48.6 | 13.3 dB | not rerun | model in CI |
 | Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | not rerun | model with logic in CI |
 | Loop hold error, 6.4 GHz | ≤ 8 ps | 3.49 | 4.69 | 3.12 | 3.3 ps | not rerun | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
 | Loop frequency error | ≤ 50 ppm | 5.54 | 2.88 | 1.15 | 44 ppm | not rerun | same |
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | not rerun | schematic, `loop` bench in CI, transistor run |
 | Model against the loop, phase step | ≤ 20 % | 5.57 | 8.75 | 5.13 | 11.3 points | not rerun | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | not rerun | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 0 of 88 checks | | | met | no wire load | `make logic` in CI |
+| Logic bench | 0 failures | 0 of 191 checks | | | met | no wire load | `make logic` in CI |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 
 Every figure above comes from the CI run of `bash .ci/run` in a fresh clone with an empty HOME
-on commit 0bad3dc, whose `signoff run` ran every bench that a row needs, and the rerun on commit
-6010277 printed the same figures. The circuits and the benches that make them are the same in the
-present commit. The last CI run, on commit 774b9cf (63 minutes of wall time on 8 cores, spec phase 2458 s and faults 1199 s, SIGNOFF FAIL on that row), printed the same figures at tt and
-ff, but at ss its model and loop benches took a detector zero point moved by a widened `bbpd`
-bracket, and the model's lock at 6.4 GHz read 61.4 µs there, so that bracket was taken out again
-(`doc/fail-bbpd-bracket-wireload.md`). The loop bench makes the specification's two-run split, because the whole loop on
+on commit 74dd7b3 (58 minutes of wall time on 8 cores, spec phase 2136 s), whose `signoff run`
+ran every bench that a row needs. The DCO, DTC and loop figures equal those of the CI runs on
+commits 0bad3dc and 6010277, whose circuits are the same. The lock times are
+as the SoC sees them: the latest of the rise of the `lock` flag (staying high to the end of the
+run), the time from which the frequency stays within 50 ppm, and the time from which `g` stays
+within 2 % of its final value. At ss and 6.4 GHz `g` set the time (flag 14.76 µs), elsewhere the
+flag. Over 48 model cold starts at tt, ss and ff, at 19.2 and 25.6 with eight noise seeds each,
+the worst was 15.27 µs (`make lockstats`, `doc/lockstats.md`), and the logic bench's 115 cold
+starts, slow fractions and near-integer ratios at ff among them, locked in 14.2 to 18.4 µs (logic
+bench, behavioural loop with the real logic, `doc/pll_ctrl.md`). The 61.4 µs that the CI run on
+commit 774b9cf read for the model's lock at ss and 6.4 GHz was the wander of `g` against the run's
+last sample, not a re-entry (`doc/fail-model-lock-gain-wander.md`). The loop bench makes the specification's two-run split, because the whole loop on
 transistors took 40 to 57 CPU minutes a corner: the settling run with the ring and divider
 behavioural, fitted at the corner, gives the hold and frequency figures, and ten reference cycles
 on transistors alone, started in lock with a 20 ps step, show the right division count and a
@@ -115,7 +121,11 @@ make test               # unit tests, logic bench and reset test
 ```
 
 `make model CORNER=c` runs the fitted model at one corner and `make budget` the noise budget at
-the three corners. `make wireload` reruns the `dco`, `dtc`, `dtc_mc`, `bbpd`, `model` and `loop`
+the three corners. `make lockstats` runs model cold starts at tt, ss and ff, at 19.2 and 25.6,
+over eight noise seeds each, and at ss with the detector's zero point moved by ±1 ps, on six
+cores (`CORES=n`), and writes `doc/lockstats.md` (generated by `model/lockstats.py`); it took 19
+minutes of wall time and 87 CPU minutes. `build/logic/obj/logic_bench lockstats` prints the
+`bb` window statistics from which the lock thresholds are set (`doc/pll_ctrl.md`). `make wireload` reruns the `dco`, `dtc`, `dtc_mc`, `bbpd`, `model` and `loop`
 benches at tt, ss and ff with every wire load at 0.15 fF and at 0.3 fF, side by side on four
 cores each, and writes the margin table `doc/wireload.md` (generated by `benches/wireload.py`). `make logic` passes when every failed check of the logic bench is one of the
 listed misses in `tb/logic_misses.txt` (none at present), which the sign-off row still counts.

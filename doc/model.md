@@ -131,7 +131,7 @@ The calibration does not stop for good once it settles. At tt it took steps of 1
 
 At tt the bands chosen were 93 at 6.4 GHz and 72 at 4.8 GHz, and the detector zero skew was 12.15 ps with `divb` leading by 9.42 ps. The `rj_ps` figure is the noise budget's estimate with the model's calibrated gain, and random jitter is never taken from the model's own waveforms. The hold error of the noisy run is the largest of 32 noisy cycles, not a settling figure.
 
-The model cold start at 6.4 GHz and tt is shown below (`python3 doc/plots/plot_model_lock.py build/model/tt/spec/model/tt/model_runs/high high 6.4e9`, from the `high` run of `make model CORNER=tt`).
+The model cold start at 6.4 GHz and tt is shown below (`python3 doc/plots/plot_model_lock.py RUN/spec/model/tt/model_runs/high high 6.4e9`, from the `high` run of the CI run of `bash .ci/run` on commit 74dd7b3, with the lock flag judged over the last two quarters and the first LMS gear at ×8).
 
 ![Model cold start at tt](plots/model_lock_tt.png)
 
