@@ -379,8 +379,10 @@ lock times with 32 on commit f8d8cb3), and the model figures from ``make locksta
        that times out without capture goes through the top gear. ``loss_sum`` = 192 kept
        after the ff record with the ring noise 6 dB up: 7·10^-5 false losses an hour on a
        Gaussian tail.
-     - Logic bench: 0.1 % DCO step in track at the ss and ff mixes, relocked 4.9 and 6.9 µs
-       after the step with mean ``g`` within 0.05 %; 100 µs at the ff mix with no false loss.
+     - Logic bench: 0.1 % DCO step in track at the ss and ff mixes over four seeds, relocked
+       in 4.9 to 5.2 and 6.7 to 8.7 µs, mean ``g`` within 0.25 % but at ss with seed 3
+       (0.61 %, a listed miss, ``doc/fail-logic-step-gain-wander.md``); monitor return at
+       four seeds, relocked in 3.3 µs; 100 µs at the ff mix with no false loss.
        ``logic_bench lockstats`` for the thresholds. Model at ss with the zero point moved by
        −1 and +1 ps in ``make lockstats``: lock at 15.08 and 15.17 µs, one rise of ``lock``
        and no return to acquire. The 61.4 µs reading was the LMS wander of ``g`` at ss against
@@ -407,3 +409,32 @@ lock times with 32 on commit f8d8cb3), and the model figures from ``make locksta
        slow fractions from either side of an integer among them: every case locked by 18.4
        µs. Model spur at 20 and 25 + 1/64 at every corner in CI
        (``doc/fail-logic-training-weight.md``, ``doc/fail-logic-slow-fraction-spur.md``).
+
+The same review's findings R24 to R26 and R28, and the findings Q1 to Q8 of the quadrature
+output plan, are not covered yet. The next table says where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - #
+     - State
+     - Listed in
+   * - R24
+     - The quieter DTC buffer is not back in; the calibration and the bandwidth reading were
+       not reworked for it.
+     - ``dtc-noise-budget`` in ``signoff/pending``
+   * - R25
+     - ``divb`` is not yet the true complement of ``div``, and the detector is not benched
+       when clocked in the window where both are low.
+     - not built; the ff loop bench still runs at 78 steps a period
+   * - R26
+     - The benches' own workers are not capped. The CI run on commit 74dd7b3 took 58 minutes
+       and about 370 CPU minutes on 8 cores, over the 200 CPU minutes that the finding sets.
+     - not built
+   * - R28
+     - The ``dtc`` bench's stop time is not yet taken from each code's own delay.
+     - not built
+   * - Q1 to Q8
+     - The quadrature output is not designed.
+     - ``quadrature-output`` in ``signoff/pending``

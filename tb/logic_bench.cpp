@@ -969,15 +969,22 @@ void check_monitor(Setup setup) {
     bool was_locked = c[setup.monitor_at - 1].lock;
     double ppm = back >= 0 && back + 1024 < setup.cycles ? frequency_ppm(result, back + 1024, 256) : 1e9;
 
+    // Relocked as the SoC sees it: the flag high from relock to the end, within 20 us of the return
+    int falls = 0;
+    for (int j = std::max(relock, 1); relock >= 0 && j < setup.cycles; j++)
+        falls += c[j - 1].lock && !c[j].lock;
+    bool in_time = relock >= 0 && back >= 0 && relock - back <= CYCLES_20US && falls == 0;
+
     int    cb     = c[setup.monitor_at - 1].cb;
     double step   = result.table.gain(cb, 256, 768);
     double read   = result.monitor_step * 16 * F_REF / (4096.0 * 512.0);
-    report(was_locked && back >= 0 && low && relock >= 0 && std::fabs(g_after / g_before - 1.0) <= 0.005,
+    report(was_locked && back >= 0 && low && in_time && std::fabs(g_after / g_before - 1.0) <= 0.005,
            setup.name + " monitor",
            format("lock before %d, low until relock %d, back in acquire after %.2f us, relock %.2f us "
-                  "after return, %.1f ppm 4 us after return, mean g %.3f before and %.3f after (%.3f %%)",
+                  "after return, flag fell %d times after, %.1f ppm 4 us after return, mean g %.3f before "
+                  "and %.3f after (%.3f %%)",
                   was_locked, low, (back - setup.monitor_at) * T_REF * 1e6,
-                  relock < 0 ? -1.0 : (relock - back) * T_REF * 1e6, ppm, g_before, g_after,
+                  relock < 0 ? -1.0 : (relock - back) * T_REF * 1e6, falls, ppm, g_before, g_after,
                   (g_after / g_before - 1.0) * 100));
     report(std::fabs(read / step - 1.0) <= 0.03 && !(result.status & 0x80), setup.name + " monitor step",
            format("mon_step %d reads %.1f kHz per LSB against the table's %.1f kHz (%.2f %%)",
@@ -1458,10 +1465,11 @@ int main(int argc, char** argv) {
         check_cal_fail(setup);
     }
 
-    // Monitor on request in lock
-    {
+    // Monitor on request in lock, four seeds
+    for (uint32_t seed = 0; seed < 4; seed++) {
         Setup setup;
-        setup.name = "tt N=25.6";
+        setup.name = seed == 0 ? std::string("tt N=25.6") : format("tt N=25.6 seed %u", seed);
+        setup.seed = SEED + seed;
         check_monitor(setup);
     }
 
@@ -1509,12 +1517,16 @@ int main(int argc, char** argv) {
         check_steady(setup, 8000);
     }
 
-    // 0.1 % DCO step in track at the ss and ff mixes
+    // 0.1 % DCO step in track at the ss and ff mixes, four seeds
     for (const Corner& corner : {SS_MIX, FF_MIX}) {
-        Setup setup;
-        setup.name   = format("%s budget mix N=25.6", corner.name.c_str());
-        setup.corner = corner;
-        check_step(setup);
+        for (uint32_t seed = 0; seed < 4; seed++) {
+            Setup setup;
+            setup.name   = seed == 0 ? format("%s budget mix N=25.6", corner.name.c_str())
+                                     : format("%s budget mix N=25.6 seed %u", corner.name.c_str(), seed);
+            setup.corner = corner;
+            setup.seed   = SEED + seed;
+            check_step(setup);
+        }
     }
 
     bandwidth_cases(-1, -1);

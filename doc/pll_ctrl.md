@@ -130,7 +130,7 @@ The detector samples the level of `div`, so it gives no frequency information wh
 
 The first LMS gear runs with the filter still at ×8. A preset of `g` up to 85 % off moves the mean DTC delay by g·(1 − ā) as it trains, a phase ramp of up to 0.2 ps a cycle at ss against a ×1 step of about 0.16 ps, so at ×1 the integral path overshoots by up to 190 ppm and the frequency and the lock windows settle late (`doc/fail-logic-lms-slew-x1.md`). The filter drops to ×1 at the first halving of `mu`.
 
-A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.3 µs (ss) and 0.8 µs (ff) after the step, and the loop was relocked as the SoC sees it 4.9 and 6.7 µs after the step, with mean `g` within 0.1 % of its value before (commit f8d8cb3). Over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
+A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.3 µs (ss) and 0.8 µs (ff) after the step, and over four seeds the loop was relocked as the SoC sees it 4.9 to 5.2 µs (ss) and 6.7 to 8.7 µs (ff) after the step. Mean `g` stayed within 0.25 % of its value before except at ss with seed 3, where it moved by 0.61 % by the LMS's wander, a listed miss of the bench (`doc/fail-logic-step-gain-wander.md`). The monitor's return relocked in 3.3 µs at four seeds. Over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
 
 An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
