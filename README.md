@@ -72,7 +72,8 @@ gives the results.
 
 Every figure above comes from the CI run of `bash .ci/run` in a fresh clone with an empty HOME
 on commit 74dd7b3 (3388 s of wall time on 8 cores, spec phase 2136 s, faults 1143 s), whose `signoff run`
-ran every bench that a row needs. The DCO, DTC and loop figures equal those of the CI runs on
+ran every bench that a row needs, and the final run on commit bb0f701 (3364 s, spec phase 2162 s)
+printed the same figures. The DCO, DTC and loop figures equal those of the CI runs on
 commits 0bad3dc and 6010277, whose circuits are the same. The lock times are
 as the SoC sees them: the latest of the rise of the `lock` flag (staying high to the end of the
 run), the time from which the frequency stays within 50 ppm, and the time from which `g` stays
