@@ -79,7 +79,6 @@ module pll_ctrl (
     logic        lms_track;
     logic        lms_coarse;
     logic        near_integer;
-    logic        slow_fraction;
     logic        training;
     logic        hold_accumulator;
     logic        shift;
@@ -226,10 +225,8 @@ module pll_ctrl (
     );
 
     // Near an integer the accumulator's period exceeds 1024 cycles, so the
-    // LMS trains on the modulator's shift alone and then holds g. Within 1/32
-    // of an integer the shift trains g before the wrap updates take over.
-    assign near_integer  = frac < 16'd64 || frac > 16'd65472;
-    assign slow_fraction = frac < 16'd2048 || frac > 16'd63488;
+    // LMS trains on the modulator's shift alone and then holds g.
+    assign near_integer = frac < 16'd64 || frac > 16'd65472;
 
     pll_dsm dsm (
         .ckr             (ckr),
@@ -238,7 +235,6 @@ module pll_ctrl (
         .modulus_select  (modulus_select),
         .n_int           (n_int),
         .frac            (frac),
-        .shift_zone      (near_integer || slow_fraction),
         .hold            (hold_accumulator),
         .shift_enable    (training),
         .headroom        (headroom),

@@ -9,7 +9,6 @@ module pll_dsm (
     input  logic [1:0]  modulus_select,
     input  logic [4:0]  n_int,
     input  logic [15:0] frac,
-    input  logic        shift_zone,
     input  logic        hold,
     input  logic        shift_enable,
     input  logic        headroom,
@@ -81,7 +80,7 @@ module pll_dsm (
     assign modulus_usual   = {1'b0, n_int} + {5'd0, frac[15]};
     assign in_range        = modulus_usual >= 6'd17 && modulus_usual <= 6'd30;
     assign wrap            = sum[16] != frac[15];
-    assign live            = fractional && shift_enable && shift_zone && in_range && headroom && !wrap;
+    assign live            = fractional && shift_enable && in_range && headroom && !wrap;
     assign shift_next      = !fractional ? 1'b0
                            : wrap        ? frac[15] && shift
                            :               live && sequence_bits[14];
