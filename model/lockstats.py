@@ -207,12 +207,16 @@ def _typed(value, kind):
     return isinstance(value, kind)
 
 
+def _require(mapping, keys, where):
+    for key, kind in keys.items():
+        if key not in mapping or not _typed(mapping[key], kind):
+            raise LockstatsError(f"{where}: {key} is missing or not a {kind.__name__}")
+
+
 def check_run(run, where):
     if "failed" in run:
         raise LockstatsError(f"{where}: the run failed: {run['failed']}")
-    for key, kind in RUN_KEYS.items():
-        if key not in run or not _typed(run[key], kind):
-            raise LockstatsError(f"{where}: {key} is missing or not a {kind.__name__}")
+    _require(run, RUN_KEYS, where)
     if run["end"] not in RATIO:
         raise LockstatsError(f"{where}: end {run['end']!r} is neither low nor high")
     for key in ("flag_us", "ppm_us", "g_us", "soc_us"):
@@ -243,9 +247,7 @@ def read_record(path):
         raise LockstatsError(f"{path}: {error}") from None
     if not isinstance(record, dict):
         raise LockstatsError(f"{path} holds no record")
-    for key, kind in RECORD_KEYS.items():
-        if key not in record or not _typed(record[key], kind):
-            raise LockstatsError(f"{path}: {key} is missing or not a {kind.__name__}")
+    _require(record, RECORD_KEYS, path)
     if record["corner"] not in CORNERS:
         raise LockstatsError(f"{path}: unknown corner {record['corner']!r}")
     if any(not isinstance(record["logic"].get(key), (str, bool)) for key in LOGIC_KEYS):
