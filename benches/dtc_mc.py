@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dtc_measure  # noqa: E402
+import workers  # noqa: E402
 
 SEEDS = range(1, 21)
 WORKERS = 4
@@ -259,7 +260,7 @@ def main():
             return dtc_measure.inl_ps(seed_codes, delays)
 
         # The seeds share nothing, so they run side by side; each keeps its own seeded draw.
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(workers.bench_workers(WORKERS)) as pool:
             inl = dict(zip(SEEDS, pool.map(one_seed, SEEDS)))
         for seed, value in inl.items():
             print(f"dtc_mc: seed {seed} inl {value:.3f} ps", file=sys.stderr)

@@ -27,6 +27,7 @@ import loop_settle  # noqa: E402
 import measure  # noqa: E402
 import pll_regs  # noqa: E402
 import spicerun  # noqa: E402
+import workers  # noqa: E402
 
 F_REF = 250e6
 
@@ -72,7 +73,8 @@ PROGRAM_SAMPLE = 20e-12
 # The settling run's detector stopped the same way at 50, in a run of its zero point.
 STEPS = {"ff": 78}
 
-# Detector and DTC runs beside the ring points, then the transistor and settling runs
+# Detector and DTC runs beside the ring points, then the transistor and settling runs,
+# at most three at a time
 WORKERS = 3
 
 
@@ -490,7 +492,9 @@ def main():
 
     # Block runs side by side: the detector and DTC runs on the pool while the ring points run
     # here; the transistor run's held run starts before the detector's zero point is in.
-    with ThreadPoolExecutor(WORKERS) as pool:
+    worker_count = workers.bench_workers(WORKERS)
+    print(f"loop: {worker_count} workers")
+    with ThreadPoolExecutor(worker_count) as pool:
         fitted = loop_runs.CornerFit(run, pool, print)
         g = dtc_preset(fitted, period, print)
         cb, fbi, kdco = ring_preset(fitted, f_target)

@@ -34,11 +34,12 @@ import lockstats  # noqa: E402
 import loop_runs  # noqa: E402
 import run_model  # noqa: E402
 import spicerun  # noqa: E402
+import workers  # noqa: E402
 
 F_REF = 250e6
-# Block runs and model runs side by side; the mismatch seeds two at a time within them
+# Block runs and model runs side by side, at most four at a time; the mismatch seeds
+# take half of the bench's workers
 WORKERS = 4
-SEED_WORKERS = 2
 SEED = 11
 
 # Run lengths in reference cycles
@@ -292,12 +293,14 @@ def main():
     # run here, then the mismatch seeds; each model run starts as soon as what it needs is in.
     mark = cpu_seconds()
     records, failed_runs = {}, []
-    with ThreadPoolExecutor(WORKERS) as pool:
+    worker_count = workers.bench_workers(WORKERS)
+    log(f"model: {worker_count} workers")
+    with ThreadPoolExecutor(worker_count) as pool:
         sources_job = pool.submit(noise_sources, spice_run, budget)
         fitted = loop_runs.CornerFit(spice_run, pool, log)
         f_high, frac_high = fraction_target(25, 0.6)
         gain_codes = abs(1 / f_high / fit.dtc_slope(fitted.dtc))
-        seeds_job = pool.submit(fit.worst_seed_table, spice_run, gain_codes, workers=SEED_WORKERS)
+        seeds_job = pool.submit(fit.worst_seed_table, spice_run, gain_codes, workers=max(1, worker_count // 2))
         sources, source_kind = sources_job.result()
         (Path(spice_run.base) / "noise_sources.json").write_text(json.dumps(sources, indent=1, default=str))
         corner = fitted.corner(sources)
