@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 CORNER  ?= tt
+CORES   ?= 6
 CONFIG  := signoff/fracpll.toml
 PYTHON  ?= python3
 COSIM   := build/cosim/pll_ctrl_cosim.so
@@ -10,7 +11,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 export TMPDIR := /tmp
 
-.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots model lockstats budget bist wireload datasheet flow clean
+.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots dco-sweep model lockstats budget bist wireload datasheet flow clean
 
 all: cosim
 
@@ -60,8 +61,20 @@ pending:
 	@cat signoff/pending
 
 plots: deps
-	$(PYTHON) doc/plots/plot_dco.py build/signoff/fracpll.sim.dco/spec/dco/tt_temp_125/dco_table.csv doc/plots/dco_tuning_tt.png
+	$(PYTHON) doc/plots/plot_dco.py $(DCO_SWEEP_RUN)/spec/dco/tt_temp_125/dco_table.csv doc/plots/dco_tuning_tt.png
 	$(PYTHON) benches/plot_lock.py build/signoff/fracpll.sim.loop/spec/loop/tt/settle doc/plots/lock_transient_tt.png
+
+# Every band of the DCO at fine codes 0 and 1023, at tt, ss and ff and both temperature ends
+# The dco bench that signoff runs takes only the bands that can reach 4.8 to 6.4 GHz. Here
+# each deck, as signoff wrote it, runs again with fullsweep set and signoff's start-up file,
+# and its figures over all 128 bands go to doc/dco_sweep.md. signoff sim exits non-zero
+# while a row is unmet, so the full runs' own figures decide.
+DCO_SWEEP_RUN := build/dco-sweep
+dco-sweep: deps
+	-signoff sim $(CONFIG) dco --corner tt,ss,ff -j $(CORES) --out $(DCO_SWEEP_RUN)
+	ls -d $(DCO_SWEEP_RUN)/spec/dco/*/ | SPICE_USERINIT_DIR=$(abspath $(DCO_SWEEP_RUN)/spice) xargs -P $(CORES) -I{} \
+	    sh -c 'cd {} && sed "s/^\.param fullsweep=0\$$/.param fullsweep=1/" run.sp > full.sp && ngspice -b full.sp > full.log 2>&1'
+	$(PYTHON) benches/dco_sweep.py --out doc/dco_sweep.md --command "make dco-sweep" $(DCO_SWEEP_RUN)/spec/dco/*/full.log
 
 # Fitted loop model at one corner
 # signoff sim exits non-zero while a row is unmet or unmeasured, so the bench's own
@@ -79,7 +92,6 @@ model: deps cosim
 # among them, and a corner's fit counts its ring points as one of its workers. signoff sim
 # exits non-zero because the model's rows print nothing in this mode, so each corner's
 # closing figure shows that it ran to the end.
-CORES             ?= 6
 LOCKSTATS_CORNERS ?= tt,ss,ff
 LOCKSTATS_SEEDS   ?= 8
 LOCKSTATS_RUN     := build/lockstats/run

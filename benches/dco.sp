@@ -7,6 +7,8 @@ dco testbench: band and fine sweep of the ring with its output buffer
 .include ../spice/outbuf.sp
 
 .param band=0 fine=0
+.param fullsweep=0
+.csparam fullsweep = {fullsweep}
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * Supplies
@@ -121,48 +123,91 @@ echo "band,fine,f_ghz" > dco_table.csv
 * -----------------------------------------------------------------------------
 * Band sweep at fine codes 0 and 1023
 * -----------------------------------------------------------------------------
-let band = 0
-while band < 128
-  let end = 0
-  while end < 2
-    let fine = 1023*end
-    alterparam band = $&band
-    alterparam fine = $&fine
-    reset
-    let tstep = 1/(perstep*festim*1.1)
-    if band = 0 and end = 0
-      let tstep = tfirst
+* The first pass takes every eighth band and the top one. The second takes the
+* bands between two first-pass bands whose joint span reaches 4.8 to 6.4 GHz.
+* The frequency rises with the band code, so no other band can reach that
+* range. fullsweep = 1 takes every band in the first pass (make dco-sweep).
+let measured = vector(128)*0
+let plan     = vector(128)*0
+let pass = 0
+while pass < 2
+  let nplan = 0
+  let band = 0
+  while band < 128
+    let take = 0
+    let below = 8*floor(band/8)
+    let above = below + 8
+    if above > 127
+      let above = 127
     end
-    let tstop = settle + (periods + 2)/festim
-    tran $&tstep $&tstop uic
-    let vhalf = mean(v(vdco))/2
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(ckout)=$&vhalf rise=1 td=$&settle
-    meas tran t2 when v(ckout)=$&vhalf rise=$&rlast td=$&settle
-    if t1 > 0 and t2 > t1
-      let freq = periods/(t2 - t1)/1e9
-    else
-      let freq = -1
-    end
-    set fvalue = "$&freq"
-    setplot const
-    if $fvalue > 0
-      if end = 0
-        let fband0[$&band] = $fvalue
-        let festim = $fvalue*1e9
-      else
-        let fband1[$&band] = $fvalue
+    if pass = 0
+      if fullsweep = 1 or band = below or band = 127
+        let take = 1
       end
     else
-      echo "error: no frequency at band $&band fine $&fine"
-      let fails = fails + 1
+      if measured[band] = 0
+        if fband0[below] <= fhigh and fband1[above] >= flow
+          let take = 1
+        end
+      end
     end
-    echo "$&band,$&fine,$fvalue" >> dco_table.csv
-    destroy all
-    let end = end + 1
+    if take = 1
+      let plan[$&nplan] = $&band
+      let nplan = nplan + 1
+    end
+    let band = band + 1
   end
-  let band = band + 1
+
+  let index = 0
+  while index < nplan
+    let band = plan[index]
+    let below = 8*floor(band/8)
+    if pass = 1
+      let festim = fband0[below]*1e9
+    end
+    let end = 0
+    while end < 2
+      let fine = 1023*end
+      alterparam band = $&band
+      alterparam fine = $&fine
+      reset
+      let tstep = 1/(perstep*festim*1.1)
+      if band = 0 and end = 0
+        let tstep = tfirst
+      end
+      let tstop = settle + (periods + 2)/festim
+      tran $&tstep $&tstop uic
+      let vhalf = mean(v(vdco))/2
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(ckout)=$&vhalf rise=1 td=$&settle
+      meas tran t2 when v(ckout)=$&vhalf rise=$&rlast td=$&settle
+      if t1 > 0 and t2 > t1
+        let freq = periods/(t2 - t1)/1e9
+      else
+        let freq = -1
+      end
+      set fvalue = "$&freq"
+      setplot const
+      if $fvalue > 0
+        if end = 0
+          let fband0[$&band] = $fvalue
+          let festim = $fvalue*1e9
+        else
+          let fband1[$&band] = $fvalue
+        end
+      else
+        echo "error: no frequency at band $&band fine $&fine"
+        let fails = fails + 1
+      end
+      echo "$&band,$&fine,$fvalue" >> dco_table.csv
+      destroy all
+      let end = end + 1
+    end
+    let measured[$&band] = 1
+    let index = index + 1
+  end
+  let pass = pass + 1
 end
 
 * -----------------------------------------------------------------------------
@@ -172,9 +217,14 @@ let overlap = 1000
 let band = 0
 while band < 127
   let next = band + 1
-  let lowin  = fband1[band] >= flow and fband0[band] <= fhigh
-  let highin = fband1[next] >= flow and fband0[next] <= fhigh
-  if lowin or highin
+  let both   = measured[band] eq 1 and measured[next] eq 1
+  let lowin  = measured[band] eq 1 and fband1[band] >= flow and fband0[band] <= fhigh
+  let highin = measured[next] eq 1 and fband1[next] >= flow and fband0[next] <= fhigh
+  if (lowin or highin) and both eq 0
+    echo "error: band $&band or $&next reaches 4.8 to 6.4 GHz but was not run"
+    let fails = fails + 1
+  end
+  if (lowin or highin) and both
     let share = 100*(fband1[band] - fband0[next])/(fband1[band] - fband0[band])
     if share < overlap
       let overlap = share
@@ -190,7 +240,7 @@ let top = -1
 let best = 1
 let band = 0
 while band < 128
-  if fband0[band] <= fhigh and fband1[band] >= fhigh
+  if measured[band] = 1 and fband0[band] <= fhigh and fband1[band] >= fhigh
     let place = abs((fhigh - fband0[band])/(fband1[band] - fband0[band]) - 0.5)
     if place < best
       let best = place
