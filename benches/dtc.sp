@@ -75,43 +75,31 @@ Cwd9   d9     0      {cwire}
 
 .control
 let half = vsup/2
+let edge = 0.9*vsup
 echo "code,delay_ps" > dtc_table.csv
-
-* end codes, long runs
-alterparam code = 0
-reset
-tran 1p 1.4n
-meas tran tin when v(refin)=half rise=1
-meas tran tout when v(ckdtc)=half rise=1
-let dmin = 1e12*(tout-tin)
-set dfirst = "$&dmin"
-set tinref = "$&tin"
-destroy all
-
-alterparam code = 1023
-reset
-tran 1p 2n
-meas tran tin when v(refin)=half rise=1
-meas tran tout when v(ckdtc)=half rise=1
-let dmax = 1e12*(tout-tin)
-set dlast = "$&dmax"
-destroy all
 
 * codes 0 to 6, then both ends of every 8-code block (262 codes)
 * Every carry of bits 3 to 9 lies inside the set. A run of all 1024 codes
 * with the detector load takes over 10 minutes at ff.
+* Each run stops once ckdtc has risen, so every code gets its own stop
+* whatever the curve. A code with no edge within the reference's 2 ns high
+* phase fails its measure, which voids the run, and leaves an empty delay.
 let k = 0
 while k < 262
   let m = k - 6
   let code = (k le 6)*k + (k gt 6)*(8*floor(m/2) + 7*(m - 2*floor(m/2)))
-  let tstop = $tinref + 1e-12*($dfirst + ($dlast - $dfirst)*code/1023) + 60p
   alterparam code = $&code
   reset
-  tran 1p $&tstop
+  stop when v(ckdtc) > $&edge
+  tran 1p 2n
+  delete all
   meas tran tin when v(refin)=half rise=1
   meas tran tout when v(ckdtc)=half rise=1
   let delay = 1e12*(tout-tin)
   echo "$&code,$&delay" >> dtc_table.csv
+  if code = 0
+    echo "dmin_ps = $&delay"
+  end
   destroy all
   let k = k + 1
 end
@@ -123,7 +111,6 @@ tran 2p 8.2n
 meas tran qdtc integ i(vdtc) from=4.1n to=8.1n
 let pwr = -1e3*vsup*qdtc/4n
 
-echo "dmin_ps = $dfirst"
 echo "power_mw = $&pwr"
 .endc
 

@@ -55,6 +55,19 @@ def read_table(path):
     return codes, delays
 
 
+def bench_codes():
+    """Codes of the dtc bench's sweep: 0 to 6, then both ends of every 8-code block."""
+    ends = {8 * block + 7 for block in range(128)} | {8 * block for block in range(1, 128)}
+    return sorted(set(range(7)) | ends)
+
+
+def check_bench_codes(codes):
+    missing = sorted(set(bench_codes()) - set(int(code) for code in codes))
+    if missing:
+        shown = " ".join(str(code) for code in missing[:8])
+        raise TableError(f"table lacks {len(missing)} of the bench's codes ({shown})")
+
+
 def write_table(path, codes, delays, note=None):
     with Path(path).open("w", newline="") as handle:
         if note:
@@ -131,6 +144,7 @@ def main(argv):
 
     try:
         codes, delays = read_table(path)
+        check_bench_codes(codes)
         print(f"range_ps = {range_ps(codes, delays):.3f}")
         print(f"span_ps = {reach_ps(codes, delays):.3f}")
     except TableError as error:

@@ -390,19 +390,24 @@ def short_codes():
 
 
 SWEEP = re.compile(r"^\* codes 0 to 6.*?^end\s*$", re.M | re.S)
+EDGE_LEVEL = re.compile(r"^let edge\s*=", re.M)
 
 
 def short_dtc_deck(deck, codes):
-    """The dtc bench deck with its code sweep cut to the given codes."""
-    if len(SWEEP.findall(deck)) != 1:
-        raise FitError("the dtc bench deck has no single code sweep to shorten")
+    """The dtc bench deck with its code sweep cut to the given codes.
+
+    Each run stops at the code's own edge, as in the bench.
+    """
+    if len(SWEEP.findall(deck)) != 1 or len(EDGE_LEVEL.findall(deck)) != 1:
+        raise FitError("the dtc bench deck has no single code sweep and edge level to shorten")
     sweep = "\n".join([
         "* codes of the model's fit",
         "foreach c " + " ".join(str(code) for code in codes),
-        "  let tstop = $tinref + 1e-12*($dfirst + ($dlast - $dfirst)*$c/1023) + 60p",
         "  alterparam code = $c",
         "  reset",
-        "  tran 1p $&tstop",
+        "  stop when v(ckdtc) > $&edge",
+        "  tran 1p 2n",
+        "  delete all",
         "  meas tran tin when v(refin)=half rise=1",
         "  meas tran tout when v(ckdtc)=half rise=1",
         "  let delay = 1e12*(tout-tin)",

@@ -57,6 +57,59 @@ def test_major_carry_step_is_seen():
     assert measure.inl_ps(codes, delays) > 0.5
 
 
+def test_bench_codes_hold_every_carry():
+    codes = measure.bench_codes()
+    assert len(codes) == 262 and codes[:9] == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert codes[-1] == 1023
+    for bit in range(3, 10):
+        assert 2 ** bit - 1 in codes and 2 ** bit in codes
+
+
+def test_msb_step_back_prints_its_range(capsys):
+    # 0.25 ps LSB stepping back by 65 ps at code 512 spans 190.75 ps, short
+    # of the 208 ps span, so the range prints without an INL.
+    assert measure.main(["dtc_measure", str(CASES / "dtc_table_msb_step.csv")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["range_ps"]) == pytest.approx(190.75, abs=0.001)
+    assert float(printed["span_ps"]) == pytest.approx(190.75, abs=0.001)
+    assert "inl_ps" not in printed
+
+
+def test_step_back_past_the_span_leaves_inl():
+    # At 0.47 ps a code the 208 ps span ends near code 443, below the step.
+    codes = np.array(measure.bench_codes())
+    step = 0.47 * 1023 / 4
+    delays = 84.0 + 0.47 * codes - np.where(codes >= 512, step, 0.0)
+    assert measure.range_ps(codes, delays) == pytest.approx(0.47 * 1023 - step, abs=1e-6)
+    assert measure.inl_ps(codes, delays) == pytest.approx(0.0, abs=1e-6)
+    assert measure.lsb_ps(codes, delays) == pytest.approx(0.47, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, -0.5), (-0.5, 1.0), (-1.0, 0.5), (0.5, -1.0)])
+def test_inl_takes_the_larger_deviation_in_both_orders(first, second):
+    codes = np.array(measure.bench_codes())
+    delays = 60.0 + 0.25 * codes
+    delays[codes == 200] += first
+    delays[codes == 400] += second
+    assert measure.inl_ps(codes, delays) == pytest.approx(1.0, abs=0.02)
+
+
+def test_table_short_of_a_bench_code_fails(tmp_path, capsys):
+    lines = (CASES / "dtc_table_msb_step.csv").read_text().splitlines(keepends=True)
+    path = tmp_path / "dtc_table.csv"
+    path.write_text("".join(line for line in lines if not line.startswith("512,")))
+    assert measure.main(["dtc_measure", str(path)]) == 1
+    assert "lacks 1 of the bench's codes (512)" in capsys.readouterr().err
+
+
+def test_code_without_an_edge_fails(tmp_path):
+    # A code whose edge never came is written with an empty delay.
+    text = (CASES / "dtc_table_msb_step.csv").read_text().replace("512,123.0000", "512,")
+    path = tmp_path / "dtc_table.csv"
+    path.write_text(text)
+    assert measure.main(["dtc_measure", str(path)]) == 1
+
+
 # sign of the slope
 
 def test_falling_delay_reads_negative():

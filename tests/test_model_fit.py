@@ -154,8 +154,7 @@ def test_mc_codes_span_the_pattern():
 # -----------------------------------------------------------------------------
 
 DTC_DECK = """* dtc
-* end codes, long runs
-tran 1p 2n
+let edge = 0.9*vsup
 * codes 0 to 6, then both ends of every 8-code block (262 codes)
 let k = 0
 while k < 262
@@ -170,8 +169,18 @@ def test_short_dtc_deck():
     deck = fit.short_dtc_deck(DTC_DECK, [0, 5, 1023])
     assert "foreach c 0 5 1023" in deck and "while k < 262" not in deck
     assert "* supply power" in deck
+    assert "stop when v(ckdtc) > $&edge" in deck and "tran 1p 2n" in deck and "tstop" not in deck
     with pytest.raises(FitError):
         fit.short_dtc_deck(DTC_DECK.replace("* codes 0 to 6", "* sweep"), [0])
+    with pytest.raises(FitError):
+        fit.short_dtc_deck(DTC_DECK.replace("let edge", "let level"), [0])
+
+
+def test_short_dtc_deck_of_the_bench():
+    bench = (Path(__file__).resolve().parents[1] / "benches" / "dtc.sp").read_text()
+    deck = fit.short_dtc_deck(bench, [0, 512, 1023])
+    assert "foreach c 0 512 1023" in deck and "while k < 262" not in deck
+    assert deck.count("stop when v(ckdtc) > $&edge") == 1 and "power_mw" in deck
 
 
 BBPD_DECK = "let nbisect = 12\nlet polrun = first + nbisect\nwhile run le pwrrun\n  run\nend\n"
