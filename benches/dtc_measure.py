@@ -56,9 +56,10 @@ def read_table(path):
 
 
 def bench_codes():
-    """Codes of the dtc bench's sweep: 0 to 6, then both ends of every 8-code block."""
-    ends = {8 * block + 7 for block in range(128)} | {8 * block for block in range(1, 128)}
-    return sorted(set(range(7)) | ends)
+    """Codes of the dtc bench's sweep: 0 to 8, the carries of bits 3 and 4 below 32, then
+    both ends of every 32-code block."""
+    ends = {32 * block + 31 for block in range(32)} | {32 * block for block in range(32)}
+    return sorted(set(range(9)) | {15, 16, 23, 24} | ends)
 
 
 def check_bench_codes(codes):

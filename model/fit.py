@@ -389,7 +389,7 @@ def short_codes():
     return sorted(codes)
 
 
-SWEEP = re.compile(r"^\* codes 0 to 6.*?^end\s*$", re.M | re.S)
+SWEEP = re.compile(r"^\* codes 0 to \d+.*?^end\s*$", re.M | re.S)
 EDGE_LEVEL = re.compile(r"^let edge\s*=", re.M)
 
 

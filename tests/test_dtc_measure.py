@@ -59,7 +59,7 @@ def test_major_carry_step_is_seen():
 
 def test_bench_codes_hold_every_carry():
     codes = measure.bench_codes()
-    assert len(codes) == 262 and codes[:9] == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert len(codes) == 76 and codes[:9] == [0, 1, 2, 3, 4, 5, 6, 7, 8]
     assert codes[-1] == 1023
     for bit in range(3, 10):
         assert 2 ** bit - 1 in codes and 2 ** bit in codes
@@ -89,8 +89,8 @@ def test_step_back_past_the_span_leaves_inl():
 def test_inl_takes_the_larger_deviation_in_both_orders(first, second):
     codes = np.array(measure.bench_codes())
     delays = 60.0 + 0.25 * codes
-    delays[codes == 200] += first
-    delays[codes == 400] += second
+    delays[codes == 192] += first
+    delays[codes == 415] += second
     assert measure.inl_ps(codes, delays) == pytest.approx(1.0, abs=0.02)
 
 
