@@ -154,36 +154,22 @@ Cwout  ckdtc  0      {cwire}
 
 
 def control(codes, table):
-    first, last = codes[0], codes[-1]
+    """Each code's run stops once ckdtc has risen, as in the dtc bench, whatever the curve.
+
+    A code with no edge within the reference's 2 ns high phase fails its measure and
+    leaves an empty delay, which the table reader rejects.
+    """
     lines = [
         ".control",
         "let half = vsup/2",
+        "let edge = 0.9*vsup",
         f'echo "code,delay_ps" > {table}',
-        "",
-        f"alterparam code = {first}",
-        "reset",
-        "tran 1p 1.4n",
-        "meas tran tin when v(refin)=half rise=1",
-        "meas tran tout when v(ckdtc)=half rise=1",
-        "let dmin = 1e12*(tout-tin)",
-        'set dfirst = "$&dmin"',
-        'set tinref = "$&tin"',
-        "destroy all",
-        "",
-        f"alterparam code = {last}",
-        "reset",
-        "tran 1p 2n",
-        "meas tran tin when v(refin)=half rise=1",
-        "meas tran tout when v(ckdtc)=half rise=1",
-        "let dmax = 1e12*(tout-tin)",
-        'set dlast = "$&dmax"',
-        "destroy all",
-        "",
         "foreach c " + " ".join(str(code) for code in codes),
-        f"  let tstop = $tinref + 1e-12*($dfirst + ($dlast - $dfirst)*($c - {first})/{max(last - first, 1)}) + 80p",
         "  alterparam code = $c",
         "  reset",
-        "  tran 1p $&tstop",
+        "  stop when v(ckdtc) > $&edge",
+        "  tran 1p 2n",
+        "  delete all",
         "  meas tran tin when v(refin)=half rise=1",
         "  meas tran tout when v(ckdtc)=half rise=1",
         "  let delay = 1e12*(tout-tin)",
