@@ -21,7 +21,7 @@ Each code's transient stops once `ckdtc` has risen past 90 % of the supply, so t
 
 Range is delay(1023) − delay(0), signed, so a delay that falls with code reads negative. `span_ps` is the largest distance of any delay from that of code 0. A table that spans less than 208 ps still gives its range and span, and the LSB and INL are left out with a note, so the range row judges it. INL is the largest deviation from a least-squares line over the codes from 0 to the first code 208 ps above code 0, and the LSB is that line's slope.
 
-The `dtc_mc` command draws a 15 mV sigma `delvtrand` for every DTC transistor from seeds 1 to 20, runs each seed over both ends of every carry up to 1.2 times the codes needed for 208 ps, and prints the worst INL. Each seed's table is kept as `dtc_mc_seed<N>.csv`. Each code's run stops at its own output edge, as in the `dtc` bench. The earlier rule, with two long runs at the end codes and a stop 80 ps after the straight line between them, gave the same worst INL at every corner (0.1882, 0.3154 and 0.3039 ps at tt, ss and ff, seeds 19, 14 and 19, schematic, `signoff sim signoff/fracpll.toml dtc_mc --corner tt,ss,ff -j 3 --out build/dtcmc_stop` against the CI run on commit bb0f701) for about 10 % less CPU time. To keep a corner under 15 minutes the detector is replaced there by its clock-pin gates (4-fin NMOS and 4-fin PMOS), which moved delays by at most 0.12 ps against the real detector at ff.
+The `dtc_mc` command draws a 15 mV sigma `delvtrand` for every DTC transistor from seeds 1 to 20, runs each seed over both ends of every carry up to 1.2 times the codes needed for 208 ps, and prints the worst INL. Each seed's table is kept as `dtc_mc_seed<N>.csv`. Each code's run stops at its own output edge, as in the `dtc` bench. The earlier rule, with two long runs at the end codes and a stop 80 ps after the straight line between them, gave the same worst INL at every corner (0.1882, 0.3154 and 0.3039 ps at tt, ss and ff, seeds 19, 14 and 19, schematic, `signoff sim signoff/fracpll.toml dtc_mc --corner tt,ss,ff -j 3 --out build/dtcmc_stop` against the CI run on commit bb0f701). The runs took 31.9 CPU minutes for the three corners while other runs shared the machine. To keep a corner under 15 minutes the detector is replaced there by its clock-pin gates (4-fin NMOS and 4-fin PMOS), which moved delays by at most 0.12 ps against the real detector at ff.
 
 The stop was checked against the earlier rule, which ended each code's run 60 ps after a straight line between the delays of codes 0 and 1023. Both rules were run on the schematic with `signoff sim signoff/fracpll.toml dtc --corner tt,ss,ff -j 2` (the earlier rule's folder moved to `build/stop/dtc-before`, the present one in `build/stop/dtc`). All 262 delays of every corner, and so every printed figure, came out the same to the table's last digit (the bench then ran 262 codes). The next table gives each corner's ngspice CPU time, read from the process every 0.5 s while other runs shared the machine.
 
