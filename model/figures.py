@@ -271,13 +271,14 @@ def fine_step(before, after):
 
 
 def settled_window(cycles, rho, alpha, from_cycle, length, long_window=LONG_WINDOW):
-    """First and last trace rows of a window of length cycles after the gain calibration settles.
+    """First and last trace rows of the first window of length cycles in which the calibration is settled.
 
-    The calibration settles at the first update that closes a long window
-    (at least long_window cycles after the update before it, so the short
-    windows of its start are over) and moves alpha by no more than the fine
-    step. The window starts there. A coarse step inside the window means the
-    loop is still being calibrated, and the window is refused.
+    The calibration is settled at an update that closes a long window (at
+    least long_window cycles after the update before it, so the short windows
+    of its start are over) and moves alpha by no more than the fine step. A
+    window opens at such an update and holds no coarse step. A coarse step
+    inside it means the loop was being calibrated again, so the window opens
+    afresh at the next settled update after that step.
     """
     updates = trim_updates(cycles, rho, alpha)
     cycles = np.asarray(cycles, dtype=float)
@@ -285,23 +286,29 @@ def settled_window(cycles, rho, alpha, from_cycle, length, long_window=LONG_WIND
     if not length > 0:
         raise FigureError("the window needs a positive length")
     updates = updates[cycles[updates] >= from_cycle]
-    start = None
-    for previous, row in zip(updates[:-1], updates[1:]):
-        if cycles[row] - cycles[previous] >= long_window - 8 and fine_step(alpha[row - 1], alpha[row]):
-            start = row
-            break
-    if start is None:
+    settled = [row for previous, row in zip(updates[:-1], updates[1:])
+               if cycles[row] - cycles[previous] >= long_window - 8 and fine_step(alpha[row - 1], alpha[row])]
+    coarse = [row for row in updates if not fine_step(alpha[row - 1], alpha[row])]
+    if not settled:
         raise FigureError(f"the gain calibration had not settled when the run ended at cycle {cycles[-1]:.0f}")
-    end_cycle = cycles[start] + length
-    if end_cycle > cycles[-1]:
-        raise FigureError(f"the gain calibration settled at cycle {cycles[start]:.0f}, too late for a "
+    last_coarse = None
+    for start in settled:
+        if last_coarse is not None and start < last_coarse:
+            continue
+        end_cycle = cycles[start] + length
+        if end_cycle > cycles[-1]:
+            break
+        end = int(np.searchsorted(cycles, end_cycle, side="right")) - 1
+        inside = [row for row in coarse if start < row <= end]
+        if not inside:
+            return int(start), end
+        last_coarse = inside[-1]
+    if last_coarse is None:
+        raise FigureError(f"the gain calibration settled at cycle {cycles[settled[0]]:.0f}, too late for a "
                           f"{length}-cycle window before the run ends at cycle {cycles[-1]:.0f}")
-    end = int(np.searchsorted(cycles, end_cycle, side="right")) - 1
-    for row in updates[(updates > start) & (updates <= end)]:
-        if not fine_step(alpha[row - 1], alpha[row]):
-            raise FigureError(f"alpha moved from {alpha[row - 1]:.0f} to {alpha[row]:.0f} (1/32 LSB) at "
-                              f"cycle {cycles[row]:.0f}, inside the window")
-    return int(start), end
+    raise FigureError(f"alpha moved from {alpha[last_coarse - 1]:.0f} to {alpha[last_coarse]:.0f} (1/32 LSB) at "
+                      f"cycle {cycles[last_coarse]:.0f}, and no settled {length}-cycle window follows before the "
+                      f"run ends at cycle {cycles[-1]:.0f}")
 
 
 def closed_loop(freqs, sigma_t, alpha_kdco_hz, beta_ratio, f_dco, latency=2, f_ref=F_REF):

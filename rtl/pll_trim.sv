@@ -69,6 +69,10 @@ module pll_trim (
     // in the log, so they come close from a gain-count start a factor of 3
     // off. The long windows step by 1/8 outside 25 % and 1/32 inside, so a
     // noisy window moves the gain little.
+    // Once a long window has found the gain within 25 %, a step of 1/8 needs
+    // two long windows in a row outside 25 % on the same side. A single
+    // window reads the gain with 10 to 15 % of noise, so a settled loop is
+    // otherwise stepped by 1/8 every few windows, which moves the bandwidth.
     logic [11:0] scale;
     logic [12:0] scale_next;
     logic [13:0] alpha_scaled;
@@ -77,24 +81,45 @@ module pll_trim (
     logic [19:0] beta_next;
     logic [9:0]  alpha_base;
     logic [15:0] beta_base;
+    logic        settled;
+    logic        far_low;
+    logic        far_high;
+    logic        was_low;
+    logic        was_high;
+    logic        coarse_up;
+    logic        coarse_down;
+
+    assign far_low     = product < goal - (goal >> 2);
+    assign far_high    = product > goal + (goal >> 2);
+    assign coarse_up   = !settled || was_low;
+    assign coarse_down = !settled || was_high;
 
     always_comb begin
-        if (product < (goal >> 1) && short_window)
-            scale_next = {scale, 1'b0};
-        else if (product < goal - (goal >> 2) && short_window)
-            scale_next = 13'(scale) + 13'(scale >> 2);
-        else if (product < goal - (goal >> 3) && short_window || product < goal - (goal >> 2))
+        if (short_window) begin
+            if (product < (goal >> 1))
+                scale_next = {scale, 1'b0};
+            else if (product < goal - (goal >> 2))
+                scale_next = 13'(scale) + 13'(scale >> 2);
+            else if (product < goal - (goal >> 3))
+                scale_next = 13'(scale) + 13'(scale >> 3);
+            else if (product < goal)
+                scale_next = 13'(scale) + 13'(scale >> 5);
+            else if (product <= goal + (goal >> 3))
+                scale_next = 13'(scale) - 13'(scale >> 5);
+            else if (product <= goal + (goal >> 1))
+                scale_next = 13'(scale) - 13'(scale >> 3);
+            else if (product <= (goal << 1))
+                scale_next = 13'(scale) - 13'(scale >> 2);
+            else
+                scale_next = 13'(scale >> 1);
+        end else if (far_low && coarse_up)
             scale_next = 13'(scale) + 13'(scale >> 3);
         else if (product < goal)
             scale_next = 13'(scale) + 13'(scale >> 5);
-        else if (product <= goal + (goal >> 3) || product <= goal + (goal >> 2) && !short_window)
-            scale_next = 13'(scale) - 13'(scale >> 5);
-        else if (product <= goal + (goal >> 1) || !short_window)
+        else if (far_high && coarse_down)
             scale_next = 13'(scale) - 13'(scale >> 3);
-        else if (product <= (goal << 1))
-            scale_next = 13'(scale) - 13'(scale >> 2);
         else
-            scale_next = 13'(scale >> 1);
+            scale_next = 13'(scale) - 13'(scale >> 5);
     end
 
     assign alpha_scaled = 14'((22'(alpha_base) * 22'(scale) + 22'd128) >> 8);
@@ -114,6 +139,9 @@ module pll_trim (
             alpha_base  <= 10'd32;
             beta_base   <= 16'd320;
             scale       <= 12'd256;
+            settled     <= 1'b0;
+            was_low     <= 1'b0;
+            was_high    <= 1'b0;
             count       <= '0;
             windows     <= '0;
             sum         <= '0;
@@ -127,6 +155,9 @@ module pll_trim (
                 alpha_base <= alpha_load;
                 beta_base  <= beta_load;
                 scale      <= 12'd256;
+                settled    <= 1'b0;
+                was_low    <= 1'b0;
+                was_high   <= 1'b0;
                 count      <= '0;
                 windows    <= '0;
                 sum        <= '0;
@@ -142,6 +173,11 @@ module pll_trim (
                 rho_sum <= short_window ? 13'(sum_next <<< 1) : sum_next;
                 if (short_window)
                     windows <= windows + 3'd1;
+                else begin
+                    settled  <= settled || !far_low && !far_high;
+                    was_low  <= far_low;
+                    was_high <= far_high;
+                end
 
                 // The scale stays within 1/16 to 16 and the gains below their field limits.
                 if (scale_next >= 13'd16 && scale_next <= 13'd4095 && alpha_next <= 14'd1023

@@ -140,6 +140,9 @@ const Corner TT_MIX{"tt", 0.481e-12, 0.4477e-12, 1.00, 1.4905e-12, 0.274e6};
 const Corner SS_MIX{"ss", 0.897e-12, 0.6277e-12, 1.12, 3.6224e-12, 0.265e6};
 const Corner FF_MIX{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.7250e-12, 0.250e6};
 
+// The ff mix with its detector-side noise 6 dB down, below that of the quieter DTC buffer
+const Corner FF_QUIET{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.3625e-12, 0.250e6};
+
 // -----------------------------------------------------------------------------
 // Cases
 // -----------------------------------------------------------------------------
@@ -191,6 +194,7 @@ struct Cycle {
     bool   lock;
     bool   cal_fail;
     int    alpha;
+    int    rho;       // correlation sum of the calibration's last window
     int    fbi;       // integral path in quarter fine LSB
     bool   bb;
 };
@@ -327,6 +331,7 @@ public:
             cycle.lock     = dut_->lock;
             cycle.cal_fail = dut_->cal_fail;
             cycle.alpha    = dut_->alpha_now;
+            cycle.rho      = dut_->rho_sum;
             cycle.fbi      = static_cast<int>(dut_->fbi >> 12);
             result.cycles.push_back(cycle);
         }
@@ -1128,6 +1133,79 @@ void check_bandwidth(Setup setup, int from) {
                   result.kdco_count, sigma * 1e12, r1, result.cycles.back().lock));
 }
 
+// Loop-gain calibration at low detector-side noise: lock by 20 us, the
+// calibration settled by a fixed cycle with no coarse step after it to the
+// end of the run, and alpha there within 25 % of the value that puts f_c at
+// its target for the loop's own sigma_t. Settled is read as in the model: the
+// first long window (2048 cycles after the update before it) that moves alpha
+// by 1/32 or less.
+constexpr int    SETTLE_BY   = 16384;
+constexpr double TRIM_F_C    = 1767 * 1850.0;
+
+void check_trim_settling(Setup setup, int hold) {
+    setup.cycles = SETTLE_BY + hold;
+    Result result = Loop(setup).run();
+    const auto& c = result.cycles;
+
+    // Lock
+    double g_final   = mean_g(result, CYCLES_20US, 1024);
+    int    rise      = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
+    int    frequency = ppm_from(result, 320, 50);
+    int    gain      = g_from(result, 0, g_final, 0.02);
+    int    falls     = rise < 0 ? 0 : flag_falls(result, rise);
+    int    locked    = (rise < 0 || frequency < 0 || gain < 0 || falls > 0) ? -1 : std::max({rise, frequency, gain});
+    bool   fail      = any_cal_fail(result);
+    report(locked >= 0 && locked <= CYCLES_20US && !fail, setup.name + " lock",
+           format("lock at %s from the flag at %s, 50 ppm at %s and g within 2 %% at %s, flag fell %d times "
+                  "in %.0f us, cal_fail %d", microseconds(locked).c_str(), microseconds(rise).c_str(),
+                  microseconds(frequency).c_str(), microseconds(gain).c_str(), falls, setup.cycles * T_REF * 1e6,
+                  fail));
+
+    // Calibration updates, settling and coarse steps after it
+    std::vector<int> updates;
+    for (int j = 1; j < setup.cycles; j++)
+        if (c[j].rho != c[j - 1].rho || c[j].alpha != c[j - 1].alpha)
+            updates.push_back(j);
+    auto fine = [&](int j) { return std::abs(c[j].alpha - c[j - 1].alpha) <= c[j - 1].alpha / 32.0 + 1; };
+    int settled = -1;
+    for (size_t k = 1; k < updates.size() && settled < 0; k++)
+        if (updates[k] - updates[k - 1] >= 2040 && fine(updates[k]))
+            settled = updates[k];
+    int coarse = 0, last_coarse = -1;
+    for (int j : updates)
+        if (settled >= 0 && j > settled && !fine(j)) {
+            coarse++;
+            last_coarse = j;
+        }
+    report(settled >= 0 && settled <= SETTLE_BY && coarse == 0, setup.name + " calibration settles",
+           format("settled at %s (cycle %d), %d coarse steps after it over %.0f us (last %s), %zu updates",
+                  microseconds(settled).c_str(), settled, coarse, (setup.cycles - std::max(settled, 0)) * T_REF * 1e6,
+                  microseconds(last_coarse).c_str(), updates.size()));
+
+    // Alpha against the value that puts f_c at the target
+    int    from     = std::max(settled, SETTLE_BY / 2);
+    double sigma    = 0;
+    bandwidth(result, from, &sigma);
+    double kdco     = kdco_near(result, from);
+    double expected = TRIM_F_C * 2 * M_PI * sigma * result.f_target / (std::sqrt(2.0 / M_PI) * kdco) * 32;
+    int    lowest   = c[from].alpha, highest = c[from].alpha;
+    for (int j = from; j < setup.cycles; j++) {
+        lowest  = std::min(lowest, c[j].alpha);
+        highest = std::max(highest, c[j].alpha);
+    }
+    report(lowest >= 0.75 * expected && highest <= 1.25 * expected, setup.name + " alpha",
+           format("alpha %d to %d (1/32 LSB) from %s against %.1f for f_c %.2f MHz at sigma_t %.3f ps and "
+                  "K_DCO %.0f kHz", lowest, highest, microseconds(from).c_str(), expected, TRIM_F_C / 1e6,
+                  sigma * 1e12, kdco / 1e3));
+}
+
+void quiet_trim_case() {
+    Setup setup;
+    setup.name   = "ff quiet mix N=25.6";
+    setup.corner = FF_QUIET;
+    check_trim_settling(setup, 32768);
+}
+
 // Open trim sweep for choosing the r1 target: prints r1 and f_3dB by alpha
 void sweep() {
     for (double noise : {0.5, 1.0, 2.0}) {
@@ -1302,6 +1380,10 @@ int main(int argc, char** argv) {
     }
     if (argc > 2 && std::strcmp(argv[1], "trim") == 0) {
         bandwidth_cases(std::atoi(argv[2]), argc > 3 ? std::atoi(argv[3]) : -1);
+        return 0;
+    }
+    if (argc > 1 && std::strcmp(argv[1], "settle") == 0) {
+        quiet_trim_case();
         return 0;
     }
     if (argc > 1 && std::strcmp(argv[1], "sweep") == 0) {
@@ -1528,6 +1610,9 @@ int main(int argc, char** argv) {
             check_step(setup);
         }
     }
+
+    // Calibration with the detector-side noise 6 dB below the ff mix
+    quiet_trim_case();
 
     bandwidth_cases(-1, -1);
 

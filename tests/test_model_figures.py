@@ -265,6 +265,31 @@ def test_settled_window_counts_an_unchanged_alpha():
     assert cycles[first] == 9096
 
 
+@pytest.mark.parametrize("coarse", [99, 129], ids=["down", "up"])
+def test_settled_window_opens_again_after_a_coarse_step(coarse):
+    # settled at 9096, a coarse step at 11144 inside that window, settled again at 13192
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 113), (11144, coarse), (13192, coarse + 1)]
+    cycles, rho, alpha = trim_trace(updates, end=17000)
+    first, last = figures.settled_window(cycles, rho, alpha, 4000, 3072)
+    assert cycles[first] == 13192
+    assert cycles[last] == 13192 + 3072
+
+
+def test_settled_window_skips_fine_updates_before_a_coarse_step():
+    # fine steps at 9096 and 11144, coarse at 12000 inside both windows, fine again at 14048
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 113), (11144, 112), (12000, 98), (14048, 97)]
+    cycles, rho, alpha = trim_trace(updates, end=17200)
+    first, _ = figures.settled_window(cycles, rho, alpha, 4000, 3072)
+    assert cycles[first] == 14048
+
+
+def test_settled_window_coarse_step_just_after_the_window():
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 113), (12169, 99)]
+    cycles, rho, alpha = trim_trace(updates)
+    first, last = figures.settled_window(cycles, rho, alpha, 4000, 3072)
+    assert (cycles[first], cycles[last]) == (9096, 12168)
+
+
 @pytest.mark.parametrize("updates, length", [
     ([(5000, 56), (6024, 58), (7048, 116), (9096, 101), (11144, 88), (13192, 77)], 2048),
     ([(5000, 56), (6024, 58), (7048, 116), (9096, 113), (11144, 99)], 3072),
