@@ -71,7 +71,7 @@ module pll_trim (
     // noisy window moves the gain little.
     // Once a long window has found the gain within 25 %, a step of 1/8 needs
     // two long windows in a row outside 25 % on the same side. A single
-    // window reads the gain with 10 to 15 % of noise, so a settled loop is
+    // window reads the gain with 11 to 17 % of noise, so a settled loop is
     // otherwise stepped by 1/8 every few windows, which moves the bandwidth.
     logic [11:0] scale;
     logic [12:0] scale_next;
