@@ -46,10 +46,16 @@ Ns9     b9     d9     vss  vss  nmos_lvt  l=20n  nfin=512
 * Sharpening buffer
 * The first stage is wide and low-threshold because its delay grows with the
 * input slope; a weak stage here bends the code-to-delay curve by over 1 ps.
-Nnbuf1  mid    ramp   vss  vss  nmos_slvt l=20n  nfin=8     $ high gm on a slow ramp
-Npbuf1  mid    ramp   vdd  vdd  pmos_slvt l=20n  nfin=8     $ trip point near vdd/2
-Nnbuf2  ckdtc  mid    vss  vss  nmos_lvt  l=20n  nfin=1     $ light load on mid
-Npbuf2  ckdtc  mid    vdd  vdd  pmos_lvt  l=20n  nfin=1     $ drives the sense-amplifier clock
+* Its own output noise, read through the slow ramp at full code, sets the DTC
+* noise, which falls as 1/sqrt(C) with the capacitance on mid. Width adds
+* that capacitance at a fixed pole but costs crowbar current, so the stage is
+* widened only partly and Cmid sets its pole near 7 ps, where the INL stays
+* below 0.3 ps.
+Nnbuf1  mid    ramp   vss  vss  nmos_slvt l=20n  nfin=48    $ 6x width for C on mid, DTC at 0.13 mW
+Npbuf1  mid    ramp   vdd  vdd  pmos_slvt l=20n  nfin=48    $ trip point near vdd/2, same 6x as the NMOS
+Cmid    mid    vss    {2f*kcap}                             $ 3.4 fF on mid, pole 7 ps, noise / 2.8
+Nnbuf2  ckdtc  mid    vss  vss  nmos_lvt  l=20n  nfin=2     $ steeper ckdtc edge for less noise, light on mid
+Npbuf2  ckdtc  mid    vdd  vdd  pmos_lvt  l=20n  nfin=2     $ matches the NMOS, drives the detector clock
 
 * Wire load
 Cwckb   ckb    vss    {cwire}
