@@ -2,7 +2,9 @@
 
 ## 1. Design
 
-The DTC delays the reference edge by a code-controlled time. An inverter (`ckb`) turns the rising `ckref` edge into a falling gate edge for a 10-fin PMOS driver, which charges the ramp node. The ramp carries a fixed 40 fF and ten binary capacitors of 0.5 fF × 2^i, each switched at its bottom plate by an NMOS whose gate is the code bit, so a high bit adds load and delay. An 8-fin slvt inverter and a 1-fin inverter sharpen the ramp into `ckdtc`, which clocks the detector. Every capacitor is scaled by `kcap`, and each bit capacitor holds 0.15 fF over its binary weight to offset the wire load of its floating bottom plate. The cell has 18 transistors.
+The DTC delays the reference edge by a code-controlled time. An inverter (`ckb`) turns the rising `ckref` edge into a falling gate edge for a 10-fin PMOS driver, which charges the ramp node. The ramp carries a fixed 40 fF and ten binary capacitors of 0.5 fF × 2^i, each switched at its bottom plate by an NMOS whose gate is the code bit, so a high bit adds load and delay. A 48-fin slvt inverter loaded by 2 fF on `mid` and a 2-fin inverter sharpen the ramp into `ckdtc`, which clocks the detector. Every capacitor is scaled by `kcap`, and each bit capacitor holds 0.15 fF over its binary weight to offset the wire load of its floating bottom plate. The cell has 18 transistors.
+
+At full code the ramp crosses the first stage's trip point slowly (0.54 V/ns at tt), and that stage's own output noise, read through the ramp's slope, sets the DTC's noise. With the stage's pole well ahead of the ramp, the time noise is √(kTγ/(A·C))/s for a stage gain A, a ramp slope s and a capacitance C on `mid`, so it falls as 1/√C. The width and `Cmid` together put about 3.4 fF on `mid` at a time constant near 7 ps, which keeps the stage's lag nearly the same at every code and the INL below 0.3 ps. Width alone would cost more crowbar current while the slow ramp crosses the trip point. The 2-fin second stage gives `ckdtc` a steeper edge at the detector for 0.1 fF more on `mid` (`doc/fail-budget-dtc-noise.md`).
 
 The ports are listed in the next table.
 
@@ -21,26 +23,28 @@ The `dtc_mc` command draws a 15 mV sigma `delvtrand` for every DTC transistor fr
 
 ## 3. Results
 
-The next table gives the schematic figures from `signoff sim signoff/fracpll.toml dtc --corner C` and `... dtc_mc --corner C`.
+The next table gives the schematic figures from `signoff sim signoff/fracpll.toml dtc --corner tt,ss,ff -j 3 --out build/dtcq/dtc` and `signoff sim signoff/fracpll.toml dtc_mc --corner tt,ss,ff -j 1 --out build/dtcq/dtc_mc`, with the present buffer. The figures of the earlier buffer (8-fin first stage, no `Cmid`, 1-fin second stage) from the CI runs of the `dtc` and `dtc_mc` benches are given in brackets.
 
 | Corner | Range (ps) | LSB (ps) | INL nominal (ps) | INL, worst of 20 seeds (ps) | Code-0 delay (ps) | Power at code 1023 (mW) |
 |---|---|---|---|---|---|---|
-| ff | 255.7 | 0.250 | 0.24 | 0.30 | 54.7 | 0.068 |
-| tt | 480.2 | 0.471 | 0.14 | 0.19 | 84.4 | 0.065 |
-| ss | 877.5 | 0.866 | 0.19 | 0.32 | 133.5 | 0.057 |
+| ff | 254.46 (255.7) | 0.2491 (0.250) | 0.24 (0.24) | 0.33, seed 13 (0.30) | 56.6 (54.7) | 0.122 (0.068) |
+| tt | 478.32 (480.2) | 0.4696 (0.471) | 0.19 (0.14) | 0.24, seed 5 (0.19) | 87.1 (84.4) | 0.131 (0.065) |
+| ss | 873.55 (877.5) | 0.8624 (0.866) | 0.22 (0.19) | 0.34, seed 19 (0.32) | 137.3 (133.5) | 0.130 (0.057) |
 
-The crossings of the specification's ranges were run once with the `dtc` deck, as given in the next table.
+The range keeps 24.5 ps (11 %) over the specification's 230 ps at ff, and the worst INL 1.16 ps under its 1.5 ps. The wider buffer doubles the DTC's power, because both devices of the first stage conduct while the slow ramp crosses its trip point.
+
+The crossings of the specification's ranges were run once with the `dtc` deck on the earlier buffer, as given in the next table. They were not rerun with the present buffer.
 
 | Condition | Range (ps) | INL nominal (ps) | Code-0 delay (ps) | Power (mW) |
 |---|---|---|---|---|
 | ss, −40 °C, 0.665 V | 709.6 | 0.17 | 111.5 | 0.051 |
 | ff, 125 °C, 0.665 V | 340.3 | 0.43 | 72.1 | 0.059 |
 
-The mismatch run was not repeated at the crossings. Noise at full code and the doubled wire load were not run.
+The mismatch run was not repeated at the crossings. The doubled wire load was not run with the present buffer (`wireload-dtc` in `signoff/pending`). The noise at full code is an estimate of the noise budget (`doc/budget.md`, section 3).
 
 ## 4. Planted faults
 
-Two slips of the DTC are kept as patches in `signoff/faults/`, each applied with `patch -p1` to a copy of the project. The next table gives the `dtc` deck's range at ff with each patch, from `signoff sim signoff/fracpll.toml dtc --corner ff` in that copy, and without it.
+Two slips of the DTC are kept as patches in `signoff/faults/`, each applied with `patch -p1` to a copy of the project. The next table gives the `dtc` deck's range at ff with each patch, from `signoff sim signoff/fracpll.toml dtc --corner ff` in that copy, and without it, both on the earlier buffer. The patches still apply to the present buffer (`git apply --check`), and were not rerun with it.
 
 | Patch | Slip | Row | Range with the patch (ps) | Range without (ps) |
 |---|---|---|---|---|
