@@ -94,13 +94,38 @@ The bench prints the figures of the next table (`name = number`), all from the m
 | `freq_err_ppm` | mean ring frequency error over the 260-cycle windows of the `high` run from the start of tracking |
 | `us_per_cpu_minute`, `cpu_minutes` | simulated model time per CPU minute of the model runs, and the bench's CPU time with all its runs |
 
-The bandwidth window opens once the loop-gain calibration has settled. The calibration ends a window of decisions where `rho` or `alpha` changes in the trace. The window opens at the first such end that comes 2,040 cycles or more after the one before it (a long window of 2,048), so that the three short windows of the calibration's start are over, and that moves `alpha` by no more than 1/32 of its value (one unit of 1/32 LSB more for rounding), which the calibration does only when it finds the loop gain within 25 % of its target. The window lasts 3,072 cycles. A step larger than that inside the window, or a calibration that settles too late for a whole window, leaves the bandwidth unmeasured, and the row fails (`fail-model-calibration-window.md`). α and β are their means over the window, and K_DCO is the fitted ring's mean step from fine code 256 to 768 in the window's band.
+The bandwidth window opens once the loop-gain calibration has settled. The calibration ends a window of decisions where `rho` or `alpha` changes in the trace. The window opens at the first such end that comes 2,040 cycles or more after the one before it (a long window of 2,048), so that the three short windows of the calibration's start are over, and that moves `alpha` by no more than 1/32 of its value (one unit of 1/32 LSB more for rounding), which the calibration does only when it finds the loop gain within 25 % of its target. The window lasts 3,072 cycles and never holds a step larger than that. If such a step falls inside it, the window opens afresh at the next long window end after that step that moves `alpha` by the fine step. A run with no such window, because the calibration settles too late or keeps stepping coarsely, leaves the bandwidth unmeasured, and the row fails (`fail-model-calibration-window.md`). Once a long window has found the gain within 25 %, the calibration takes a step of 1/8 only after two long windows in a row outside 25 % on the same side, so a settled loop is moved by single noisy windows in steps of 1/32 alone (`fail-logic-trim-settled-steps.md`). α and β are their means over the window, and K_DCO is the fitted ring's mean step from fine code 256 to 768 in the window's band.
 
 A spur run whose calibration fails (the LMS reaches a code limit) has its spur read from the start of its calibration to the failure, so the planted inverted-code fault still prints a spur figure. A check of that case with the tt fit and the DTC weights negated (delay falling by 0.47 ps a code) ran the earlier cold-start `spur25` run without a crash: the LMS drove `g` from 332 to 999 codes, the loop stayed in tracking, and the spur at 25 + 1/64 read −14.6 dBc over 21 patterns. That check used the model's own fit, not the transistor fault patch through `signoff`. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
 
 ## 5. Results
 
-Two sets of runs are given, all from the model fitted to the schematic blocks. The earlier runs are the CI runs of `signoff sim signoff/fracpll.toml model --corner C` (tt through `make model CORNER=tt`), made with the earlier bench, whose bandwidth window opened 256 cycles after tracking started, and with the ring fit before its fine shape (section 2). The present runs are `signoff sim signoff/fracpll.toml model --corner C --out build/modelcost/C`, made on an export of commit 0354cda with the bench as described here and the logic built from that commit. The next table gives both.
+The present runs are `signoff sim signoff/fracpll.toml model --corner C --out build/dtcq/model_C` at tt, ss and ff, one corner at a time, with the DTC buffer of 48 fins on its first stage, 2 fF on `mid` and a 2-fin second stage, and with the gain calibration that takes a step of 1/8 after settling only on two long windows in a row (commit a1b1b80, logic built from it). Their figures are given in the next table, from the model fitted to the schematic blocks, beside those of the CI run of `bash .ci/run` on commit 74dd7b3, whose DTC had the earlier buffer (8-fin first stage).
+
+| Figure | tt | tt, 74dd7b3 | ss | ss, 74dd7b3 | ff | ff, 74dd7b3 | Limit |
+|---|---|---|---|---|---|---|---|
+| `lock_high_us` | 14.25 (flag) | 14.25 | 14.76 (flag) | 15.32 | 15.27 (flag) | 15.27 | ≤ 20 |
+| `lock_low_us` | 14.76 (flag) | 14.76 | 15.02 (flag) | 14.76 | 14.40 (`g`) | 14.25 | ≤ 20 |
+| `bw_mhz` | 4.94 | 4.22 | 4.83 | 4.21 | 4.95 | 4.78 | 2 to 10 |
+| `peaking_db` | 1.23 | 1.39 | 1.27 | 1.41 | 1.26 | 1.29 | ≤ 3 |
+| `sigma_t_ps` | 1.61 | | 2.56 | | 1.03 | | |
+| `bw_noise_mhz` | 5.01 | | 4.32 | | 5.51 | | |
+| `trim_settled_us` | 36.53 | | 37.81 | | 39.09 | | |
+| `tone_check_db` | −4.05 | | −8.12 | | −3.88 | | |
+| `spur_dbc` | −53.54 | −50.7 | −48.75 | −45.3 | −40.85 | −48.6 | ≤ −32 (stretch −40) |
+| `monitor_err_pct` | 0.51 | 0.51 | 0.09 | 0.09 | 0.18 | 0.18 | ≤ 10 |
+| `rj_ps` (estimate) | 1.22 | 1.41 | 1.73 | 2.13 | 0.83 | 0.88 | ≤ 5 (stretch 3.5) |
+| `alpha_lsb` | 1.021 | | 1.635 | | 0.719 | | |
+| `alpha_kdco_mhz` | 0.282 | | 0.439 | | 0.181 | | |
+| `hold_err_ps` (noisy run) | 4.20 | | 5.47 | | 2.82 | | |
+| worst DTC seed, its 1/64 tone (fs) | 10, 87.3 | | 14, 116.4 | | 10, 119.6 | | |
+| `cpu_minutes` | 21.23 | | 20.25 | | 24.37 | | 15 (target), 25 |
+
+Every corner printed its bandwidth and peaking. The calibration settled 36.5 to 39.1 µs after reset. At tt and ss every step after that was 1/32 or less (at tt 33 down to 29 in 1/32 LSB over four windows). At ff it settled at 23 and held that value through the window, and at cycle 13,867, after the window, two long windows in a row found the loop gain more than 25 % high and it stepped to 20, then 21. The detector error fell from 2.13, 4.33 and 1.19 ps (CI run on commit 0bad3dc) to 1.61, 2.56 and 1.03 ps, so the calibration lowered `alpha` to keep f_c, and the estimated jitter fell at every corner.
+
+The ff spur rose from −48.6 to −40.85 dBc (−40.85 at 20 + 1/64, −41.58 at 25 + 1/64). It lies 8.9 dB inside the −32 dBc row and 0.85 dB inside the −40 dBc stretch row. It comes from the model's fit of the worst mismatch seed, not from the circuit. The seed's short table holds code 0 and 12 codes spread evenly from 10 to 628, and bit 2 is set at only the three highest of them, which also carry bit 9. The least-squares change to the nominal fit (`fit.fit_dtc_with_prior`) therefore trades bit 2's weight against the upper bits: it matches the 13 codes within 0.03 ps but puts 2.56 ps on bit 2 where the nominal fit has 1.00 ps. Over the codes that the spur runs visit (0 to 787 at 20 + 1/64, 0 to 632 at 25 + 1/64) the fitted DTC then carries 2.9 ps of INL peak to peak and a 1/64 tone of 475 and 494 fs, while the seed's own table lies within 0.17 ps of its line and carries a tone of 119.6 fs. The folded detector error of the spur runs has a 1/64 component of 574 and 421 fs, which is the fitted tone seen through a loop whose gain at 3.9 MHz is near 1. Scaled by the ratio of the table's tone to the fit's, the spur would read about −53 dBc at ff, close to tt. At tt and ss the fitted tone (75 and 65 fs at 20 + 1/64) lies below the table's, so those readings are not raised by the fit. These figures come from the run's own records (the deck parameters of the `spur20` and `high` runs and the seed's table in `dtc_mc/`), read back with scratch scripts. The fit is not changed here, so the ff spur figure stands as printed.
+
+Two sets of earlier runs follow, both with the earlier DTC buffer and calibration, all from the model fitted to the schematic blocks. The first are the CI runs of `signoff sim signoff/fracpll.toml model --corner C` (tt through `make model CORNER=tt`), made with the earlier bench, whose bandwidth window opened 256 cycles after tracking started, and with the ring fit before its fine shape (section 2). The second, headed present in the tables of this part, are `signoff sim signoff/fracpll.toml model --corner C --out build/modelcost/C`, made on an export of commit 0354cda with the bench as described here and the logic built from that commit. The next table gives both.
 
 | Figure | tt earlier | tt present | ss earlier | ss present | ff earlier | ff present | Limit |
 |---|---|---|---|---|---|---|---|
@@ -249,7 +274,9 @@ The comparison costs 0.12 to 0.15 CPU minutes a record (four to six held runs an
 
 The bench runs one cold start at each end of the range. The review's wider cases were not run with the model: cold starts with the target 0.9 of a band step above a band and the count phase swept (R3), bandwidth with K_DCO ±40 % and the ring noise doubled (R4), and 100 µs after lock at the noisiest corner for false loss of lock (R17).
 
-The bandwidth figures are those of the linearised loop at the detector error that the model measured, with the loop's structure (two cycles of latency, the proportional and integral paths) taken from the logic. The noise transfer over the same window checks them only to a factor of 1.4, and the tone to about 2 dB. The `high` run is long enough for a calibration that settles by cycle 14,336. A later one leaves the bandwidth unmeasured, and so does a coarse step inside the window.
+The bandwidth figures are those of the linearised loop at the detector error that the model measured, with the loop's structure (two cycles of latency, the proportional and integral paths) taken from the logic. The noise transfer over the same window checks them only to a factor of 1.4, and the tone to about 2 dB. The `high` run is long enough for a calibration that settles by cycle 14,336. A later one leaves the bandwidth unmeasured, and so does a run in which every settled window holds a coarse step.
+
+The worst mismatch seed is fitted from 13 codes as a change to the nominal bit weights, and codes that leave a bit nearly collinear with another let the fit move that bit's weight freely. At ff with the present DTC this raises the spur by about 12 dB over what the seed's table gives (section 5).
 
 The divider's delay from the ring to `div` is a fixed 150 ps at every corner, so the model's phase at lock differs from the transistors' by the difference, which the loop takes up. A tie at the detector (both inputs low) decides low, which no bench has measured. Bands between the measured knots carry the bit-weight error of their neighbours, so the model's band search can settle one band from the transistor ring's choice.
 
