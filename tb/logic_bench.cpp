@@ -1312,10 +1312,11 @@ void print_lower(const std::string& label, const std::vector<double>& values,
 void lock_statistics() {
     constexpr int START  = 12000;
     constexpr int LENGTH = 1 << 20;
-    for (auto [corner, noise] : {std::pair{TT_MIX, 1.0}, std::pair{SS_MIX, 1.0}, std::pair{FF_MIX, 1.0},
-                                 std::pair{FF_MIX, 2.0}}) {
+    for (auto [corner, noise, mix] : {std::tuple{TT_MIX, 1.0, "budget"}, std::tuple{SS_MIX, 1.0, "budget"},
+                                      std::tuple{FF_MIX, 1.0, "budget"}, std::tuple{FF_MIX, 2.0, "budget"},
+                                      std::tuple{FF_QUIET, 1.0, "quiet"}, std::tuple{FF_QUIET, 2.0, "quiet"}}) {
         Setup setup;
-        setup.name        = format("%s budget mix ring x%.1f N=25.6", corner.name.c_str(), noise);
+        setup.name        = format("%s %s mix ring x%.1f N=25.6", corner.name.c_str(), mix, noise);
         setup.corner      = corner;
         setup.noise_scale = noise;
         setup.cycles      = START + LENGTH;

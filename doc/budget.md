@@ -18,26 +18,26 @@ The design point of each corner is the α·K_DCO that puts f_3dB at 4.5 MHz with
 
 ## 2. Loop design numbers
 
-The next table gives the design point of every corner and its time-domain check. The figures come from `make budget` (`signoff sim signoff/fracpll.toml budget --corner tt,ss,ff -j 1 --out build/budget/run`), model with the sources of section 3. The block sum is the mean square of Σ(2bb − 1) over 64-cycle blocks, the statistic of the logic's gain trim.
+The next table gives the design point of every corner and its time-domain check. The figures come from `make budget` (`signoff sim signoff/fracpll.toml budget --corner tt,ss,ff -j 1 --out build/budget/run`) on commit a1b1b80, with the DTC buffer of 48 fins on its first stage, 2 fF on `mid` and a 2-fin second stage, model with the sources of section 3. The block sum is the mean square of Σ(2bb − 1) over 64-cycle blocks, the statistic of the logic's gain trim.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| α·K_DCO (kHz per decision) | 327 | 670 | 186 |
+| α·K_DCO (kHz per decision) | 242 | 379 | 159 |
 | β/α | 0.0205 | 0.0205 | 0.0205 |
 | f_c (MHz) | 3.27 | 3.27 | 3.27 |
 | f_3dB (MHz) | 4.51 | 4.51 | 4.51 |
 | peaking (dB) | 1.40 | 1.40 | 1.40 |
-| σ_t, linear model (ps) | 2.07 | 4.24 | 1.18 |
-| σ_t, time domain (ps) | 2.08 | 4.23 | 1.21 |
-| jitter, 10 kHz to 100 MHz (ps rms) | 1.41 | 2.12 | 0.94 |
-| lag-1 autocorrelation of `bb` | 0.28 | 0.15 | 0.39 |
-| rms of Σ(2bb − 1) over 1,024 cycles | 25.0 | 14.8 | 33.5 |
-| largest \|Σ(2bb − 1)\| over 1,024 cycles, 256 windows | 88 | 56 | 116 |
-| mean square of Σ(2bb − 1) over 64 cycles | 266 | 116 | 408 |
+| σ_t, linear model (ps) | 1.53 | 2.40 | 1.00 |
+| σ_t, time domain (ps) | 1.61 | 2.43 | 1.09 |
+| jitter, 10 kHz to 100 MHz (ps rms) | 1.35 | 1.86 | 0.92 |
+| lag-1 autocorrelation of `bb` | 0.50 | 0.37 | 0.55 |
+| rms of Σ(2bb − 1) over 1,024 cycles | 33.5 | 25.4 | 39.2 |
+| largest \|Σ(2bb − 1)\| over 1,024 cycles, 256 windows | 124 | 98 | 138 |
+| mean square of Σ(2bb − 1) over 64 cycles | 472 | 329 | 555 |
 
-With K_DCO of 0.274, 0.265 and 0.250 MHz/LSB at tt, ss and ff (from the budget's ring search), α is 1.19, 2.53 and 0.75 LSB. The spread comes from σ_t, which the DTC's noise at ss doubles, and not from K_DCO.
+With K_DCO of 0.274, 0.265 and 0.250 MHz/LSB at tt, ss and ff (from the budget's ring search), α is 0.88, 1.43 and 0.63 LSB. The spread comes from σ_t, in which the DTC at ss is still the largest detector-side term, and not from K_DCO. With the earlier buffer (8-fin first stage) α·K_DCO was 327, 670 and 186 kHz and σ_t 2.07, 4.24 and 1.18 ps.
 
-The block sum at 4.5 MHz is not one number over the corners. A trim that holds it at 416 would set α·K_DCO near 0.32 MHz at ss, where f_3dB is about 2.2 MHz with 2.5 dB of peaking (a sweep of α with `budget.simulate` at ss, on this run's sources, 65,536 cycles and seed 1, gave 389 at 2.32 MHz and 216 at 3.17 MHz), because the detector-side noise makes `bb` more random at the same bandwidth. The lag-1 autocorrelation moves the same way (0.15 to 0.39). The lock detector's windows of 1,024 cycles stay well inside a threshold of 160 at every corner (largest 116 at ff in 256 windows).
+The block sum at 4.5 MHz is not one number over the corners. A trim that holds it at 416 would set α·K_DCO near 0.32 MHz at ss, where f_3dB is about 2.2 MHz with 2.5 dB of peaking (a sweep of α with `budget.simulate` at ss, on the sources of the earlier buffer, 65,536 cycles and seed 1, gave 389 at 2.32 MHz and 216 at 3.17 MHz), because the detector-side noise makes `bb` more random at the same bandwidth. The lag-1 autocorrelation moves the same way (0.37 to 0.55). With the quieter DTC `bb` is less random at every corner, and the largest window sum over 1,024 cycles is 138 at ff in 256 windows, against 116 with the earlier buffer. The lock detector judges its own statistics from the logic bench (`doc/pll_ctrl.md`), whose loop reads lower sums than this model.
 
 ## 3. Sources and jitter by corner
 
@@ -50,30 +50,30 @@ The next table gives the sources and the jitter at the design point. All are est
 | ring L(1 MHz) (dBc/Hz) | −85.1 | −82.9 | −88.1 |
 | ring c (as) | 50.1 | 98.5 | 21.6 |
 | ring 1/f³ corner (kHz) | 495 | 272 | 761 |
-| DTC at code 1023 (ps rms an edge) | 1.46 | 3.61 | 0.66 |
-| DTC at code 0, not in the total (ps rms an edge) | 0.23 | 0.50 | 0.12 |
+| DTC at code 1023 (ps rms an edge) | 0.59 | 1.36 | 0.29 |
+| DTC at code 0, not in the total (ps rms an edge) | 0.11 | 0.22 | 0.06 |
 | receiver (ps rms an edge) | 0.21 | 0.30 | 0.16 |
 | divider and its buffer (ps rms an edge) | 0.30 | 0.52 | 0.19 |
 | detector (ps rms an edge) | 0.006 | 0.04 | 0.012 |
-| DTC LSB (ps) | 0.481 | 0.897 | 0.251 |
-| jitter from the DCO (ps) | 1.31 | 1.77 | 0.90 |
-| BB quantization and limit cycle (ps) | 0.37 | 0.76 | 0.21 |
-| DTC (ps) | 0.35 | 0.87 | 0.16 |
+| DTC LSB (ps) | 0.479 | 0.893 | 0.250 |
+| jitter from the DCO (ps) | 1.31 | 1.77 | 0.89 |
+| BB quantization and limit cycle (ps) | 0.28 | 0.43 | 0.18 |
+| DTC (ps) | 0.16 | 0.35 | 0.08 |
 | receiver, divider and detector (ps) | 0.09 | 0.14 | 0.06 |
 | DTC quantization (ps) | 0.03 | 0.06 | 0.02 |
-| total (ps rms) | 1.41 | 2.12 | 0.94 |
-| flicker × 10, same α·K_DCO (ps) | 2.84 | 2.83 | 3.74 |
-| flicker × 10, gain trimmed to 4.5 MHz (ps) | 2.13 | 2.72 | 1.60 |
+| total (ps rms) | 1.35 | 1.86 | 0.92 |
+| flicker × 10, same α·K_DCO (ps) | 4.43 | 3.14 | 5.88 |
+| flicker × 10, gain trimmed to 4.5 MHz (ps) | 2.10 | 2.52 | 1.59 |
 
-The worst corner is ss, at 2.12 ps against the specification's 5 ps and the 3.5 ps stretch row. With the flicker ten times higher and the gain trimmed back to 4.5 MHz, ss gives 2.72 ps. At the same gain as nominal, flicker ten times higher pulls f_3dB at ff down to 1.7 MHz with 3.1 dB of peaking, outside the window, so the trim must act on the measured `bb` statistics and not on a fixed gain.
+The worst corner is ss, at 1.86 ps against the specification's 5 ps and the 3.5 ps stretch row (2.12 ps with the earlier buffer). With the flicker ten times higher and the gain trimmed back to 4.5 MHz, ss gives 2.52 ps. At the same gain as nominal, flicker ten times higher pulls f_3dB at ff down to 1.17 MHz with 4.5 dB of peaking and the jitter up to 5.88 ps, above the specification's 5 ps, so the trim must act on the measured `bb` statistics and not on a fixed gain. The quieter DTC lowers the nominal gain, which makes this fixed-gain case worse than with the earlier buffer (3.74 ps at ff), while the trimmed figure is the same or lower at every corner.
 
-The DTC exceeds its block budget of 0.3 ps at full code at tt and ss. Almost all of it is the first stage of its sharpening buffer, which meets the slow full-code ramp (0.54 V/ns at tt) with a wide output pole, so its own input-referred noise of about 0.8 mV becomes 1.4 ps (`doc/fail-budget-dtc-noise.md`). At the codes that the loop uses (one DCO period, about a third of full code at tt and a sixth at ss) the ramp is faster and the figure lower, between the code-0 and full-code rows, so full code is the pessimistic end.
+The DTC exceeds its block budget of 0.3 ps at full code at tt and ss, and meets it at ff. Most of it is the first stage of its sharpening buffer, which meets the slow full-code ramp (0.54 V/ns at tt), so its own output noise, read through the ramp's slope, becomes time noise. The 48-fin stage with 2 fF on `mid` cut this from 1.42 to 0.53 ps at tt, and the ramp node (0.22 ps) and `ckdtc` (0.16 ps) give the rest (`doc/fail-budget-dtc-noise.md`). At the codes that the loop uses (one DCO period, about a third of full code at tt and a sixth at ss) the ramp is faster and the figure lower, between the code-0 and full-code rows, so full code is the pessimistic end.
 
 The phase noise by source of the worst corner is plotted in `doc/plots/phase_noise_worst.png`, made by `model/budget_plot.py` from the corners' `budget.json` records.
 
 ## 4. Ring against the stretch row
 
-The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.72 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.4 ps. For scale, at ss with the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gives 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gives 1.69 ps. The bench prints the factor by which the ring's noise power must fall for 3.5 ps with the flicker ten times higher (`ring_noise_factor_stretch`, from `budget.ring_scale_for`), and it is 1 at every corner.
+The ring as drawn meets the stretch row of 3.5 ps at every corner with f_3dB of 4.5 MHz and 1.4 dB of peaking, and it still does with the flicker ten times higher once the gain is trimmed (2.52 ps at ss). No change of ring power or sizing is needed for the stretch row on these estimates, and the margin at ss is 1.6 ps. For scale, on the sources of the earlier buffer at ss with the gain trimmed to 4.5 MHz, the DTC at its code-0 figure gives 1.82 ps (σ_t 2.0 ps), and a ring with half the noise power, that is twice its power at the same figure of merit, gives 1.69 ps. The bench prints the factor by which the ring's noise power must fall for 3.5 ps with the flicker ten times higher (`ring_noise_factor_stretch`, from `budget.ring_scale_for`), and it is 1 at every corner.
 
 ## 5. Bench figures
 
@@ -93,7 +93,7 @@ The `budget` bench prints one line `name = number` for each figure in the next t
 | `rj_flicker10_ps`, `peaking_flicker10_db`, `f3db_flicker10_mhz` | ps, dB, MHz | flicker × 10 at the nominal gain |
 | `rj_flicker10_retrimmed_ps`, `alpha_kdco_flicker10_khz` | ps, kHz | flicker × 10 with the gain set for 4.5 MHz |
 | `ring_noise_factor_stretch` | 1 | factor by which the ring's noise power must fall for 3.5 ps with flicker × 10 (1 when met) |
-| `cpu_minutes` | min | the corner's CPU time, 3.2 to 4.2 minutes in the run of section 2 |
+| `cpu_minutes` | min | the corner's CPU time, 3.3 to 4.2 minutes in the run of section 2 |
 
 The model bench calls `measure_sources(run)` and `jitter(sources, alpha_kdco_hz, beta_ratio, f_dco_hz)` from `model/budget.py`. `jitter` needs the keys `ring_c_s`, `ring_flicker_hz`, `ring_l1m_dbc`, `dtc_sigma_s`, `refrx_sigma_s`, `div_sigma_s`, `det_sigma_s`, `dtc_lsb_s` and `f_dco_hz`, each a finite number, and takes the edge blocks' flicker from the optional `NAME_flicker_s2` keys.
 

@@ -70,6 +70,27 @@ It was then taken out again after the whole sign-off run of `bash .ci/run` on co
 
 The budget retrims the loop gain to the lower σ_t (α·K_DCO of 242, 379 and 159 kHz per decision against 327, 670 and 186), so the model's check with the flicker ten times higher at the same gain reads higher (4.43, 3.14 and 5.88 ps against 2.84, 2.83 and 3.74), while its retrimmed figure is the same or lower (2.10, 2.52 and 1.59 ps against 2.13, 2.72 and 1.60).
 
+## Attempt 2 taken back in
+
+The two faults that had sent attempt 2 out lay in the calibration and in the model, not in the buffer. The gain calibration stepped a settled loop by 1/8 on a single noisy window, and it now takes such a step only on two long windows in a row outside 25 % on the same side. The model's bandwidth window now opens afresh after a coarse step (`doc/fail-logic-trim-settled-steps.md`). The ff spur came from the model's fit of the worst mismatch seed, which at ff puts 2.9 ps of INL on a seed whose own table lies within 0.17 ps of its line (`doc/fail-model-seed-fit-aliasing.md`). The buffer of attempt 2 was then put back unchanged. Its figures are given in the next table, from the schematic for the `dtc` and `dtc_mc` benches and from the model for the loop.
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| DTC noise at code 1023 (ps rms, estimate) | `make budget` (`signoff sim signoff/fracpll.toml budget --corner tt,ss,ff -j 1 --out build/budget/run`) | 0.592 | 1.360 | 0.289 |
+| rj at the design point (ps, estimate) | same | 1.349 | 1.859 | 0.918 |
+| range (ps) | `signoff sim signoff/fracpll.toml dtc --corner tt,ss,ff -j 3 --out build/dtcq/dtc` | 478.32 | 873.55 | 254.46 |
+| INL nominal (ps) | same | 0.19 | 0.22 | 0.24 |
+| power at code 1023 (mW) | same | 0.131 | 0.130 | 0.122 |
+| INL, worst of 20 seeds (ps) | `signoff sim signoff/fracpll.toml dtc_mc --corner tt,ss,ff -j 1 --out build/dtcq/dtc_mc` | 0.24 | 0.34 | 0.33 |
+| lock at 6.4 and 4.8 GHz (µs) | `signoff sim signoff/fracpll.toml model --corner C --out build/dtcq/model_C` | 14.25, 14.76 | 14.76, 15.02 | 15.27, 14.40 |
+| bandwidth (MHz), peaking (dB) | same | 4.94, 1.23 | 4.83, 1.27 | 4.95, 1.26 |
+| spur at 1/64 (dBc) | same | −53.54 | −48.75 | −40.85 |
+| rj with the model's gain (ps, estimate) | same | 1.22 | 1.73 | 0.83 |
+
+Every row of the specification that these runs print holds. The ff spur meets the −40 dBc stretch row by 0.85 dB, and about 12 dB of it is the fit's.
+
+With less detector-side noise `bb` is less random, and the lock detector's window sums grow. The logic bench's statistics mode (`logic_bench lockstats`, 2^20 cycles in track at N = 25.6, seed 20261, behavioural loop with the real logic) at the ff mix with its detector-side noise 6 dB down gave an rms window sum of 24.1 (19.5 at the ff mix), a Gaussian rate of 5·10^-6 an hour for a sum beyond `loss_sum` = 192, and no fall of the flag. With the ring noise 6 dB up as well the rms was 27.1 and the rate 5·10^-3 an hour, above the 10^-3 an hour at which the thresholds were set with the earlier mix (`doc/pll_ctrl.md`). The quieter DTC's own mix lies 4.8 dB below the ff mix (0.42 ps with the detector), between the two, and the thresholds were not changed here.
+
 ## What is left
 
 At tt and ss the remaining noise follows the ramp's slope at full code, which the range sets, so a further fall needs a DTC whose buffer sees a fixed slope at every code, or a much larger crowbar budget.
