@@ -40,7 +40,7 @@ The crossings of the specification's ranges were run once with the `dtc` deck on
 | ss, −40 °C, 0.665 V | 709.6 | 0.17 | 111.5 | 0.051 |
 | ff, 125 °C, 0.665 V | 340.3 | 0.43 | 72.1 | 0.059 |
 
-The mismatch run was not repeated at the crossings. The doubled wire load was not run with the present buffer (`wireload-dtc` in `signoff/pending`). The noise at full code is an estimate of the noise budget (`doc/budget.md`, section 3).
+The mismatch run was not repeated at the crossings. The doubled wire load was not run with the present buffer (`wireload-dtc` in `signoff/pending`). The noise budget (`make budget`, `doc/budget.md`) estimates the DTC's time noise at code 1023 at 0.59, 1.36 and 0.29 ps rms at tt, ss and ff (1.46, 3.61 and 0.66 ps with the earlier buffer), and at code 0 at 0.11, 0.22 and 0.06 ps, from `.noise` at frozen points of the schematic with the kit's default noise model. The block budget of 0.3 ps is met at ff only, and at tt most of what is left is the first stage on `mid` (0.53 ps) and the ramp node (0.22 ps).
 
 ## 4. Planted faults
 
