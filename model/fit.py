@@ -23,7 +23,6 @@ FULL_FINE = 1023
 LOOP_STEPS = 50
 SETTLE_NS = 2.0
 MONITOR_CODES = (256, 768)
-MC_CODES = 12
 MAX_KNOTS = 16
 FINE_SHAPE_MIN = 4
 FINE_SHAPE_CODES = (0, 256, 384, 512, 640, 768, 1023)
@@ -319,12 +318,21 @@ def worst_by_tone(tables, gain_codes):
     return seed, tones[seed], tones
 
 
-def mc_codes(gain_codes, steps=64, count=MC_CODES):
-    """Codes of the short mismatch run: the span that the 1/64 pattern visits."""
+def mc_codes(gain_codes, steps=64):
+    """Codes of the short mismatch run over the span that the 1/64 pattern visits.
+
+    The lowest visited code with each bit flipped in turn sets every bit weight
+    apart, and the span's ends, middle and quarter points give the bow. Evenly
+    spaced codes can leave a bit set only where a higher one is, and the fit
+    then trades their weights.
+    """
     visited = visited_codes(gain_codes, steps)
     low, high = int(visited.min()), int(visited.max())
+    width = high - low
+    codes = {0, low, high, (low + high) // 2, low + width // 4, low + 3 * width // 4}
+    codes |= {low ^ (1 << bit) for bit in range(10) if (1 << bit) <= width}
     # dtc_mc's table reader wants code 0 first
-    return sorted({0} | set(np.round(np.linspace(low, high, count)).astype(int).tolist()))
+    return sorted(codes)
 
 
 def worst_seed_table(run, gain_codes, seeds=dtc_mc.SEEDS, workers=2):

@@ -145,8 +145,35 @@ def test_worst_seed_both_orders(order):
 
 def test_mc_codes_span_the_pattern():
     codes = fit.mc_codes(332)
-    assert codes[0] == 0 and codes[-1] == 332 and codes[1] == 5
+    assert codes[0] == 0 and codes[-1] == 332 and 5 in codes
     assert fit.visited_codes(332)[:3].tolist() == [332, 327, 322]
+
+
+@pytest.mark.parametrize("gain", [332.0, 628.0, 787.0])
+def test_mc_codes_set_every_bit_apart(gain):
+    codes = set(fit.mc_codes(gain))
+    width = int(gain) - int(fit.visited_codes(gain).min())
+    for bit in range(10):
+        pairs = [code for code in codes if code ^ (1 << bit) in codes]
+        assert bool(pairs) == ((1 << bit) <= width), bit
+
+
+@pytest.mark.parametrize("gain, bit", [(332.0, 2), (628.0, 2), (628.0, 9), (787.0, 5)])
+def test_seed_fit_recovers_one_bit_weight(gain, bit):
+    # A seed whose only change is 0.3 ps more on one bit. The fit must put it on that
+    # bit, and its 1/64 tone must follow the seed's own delays, not a traded weight.
+    codes = np.array(fit.short_codes())
+    nominal = fit.fit_dtc(codes, table(codes) * 1e12)
+    seed_codes = np.array(fit.mc_codes(gain))
+    shifted = table(seed_codes) + 0.3e-12 * ((seed_codes >> bit) & 1)
+    seed = fit.fit_dtc_with_prior(seed_codes, shifted * 1e12, nominal)
+    change = seed["weights"] - nominal["weights"]
+    assert change[bit] == pytest.approx(0.3e-12, abs=0.03e-12)
+    assert np.max(np.abs(np.delete(change, bit))) < 0.05e-12
+    every = np.arange(0, 1024)
+    truth = table(every) + 0.3e-12 * ((every >> bit) & 1)
+    assert fit.tone_component(every, fit.dtc_delay(seed, every), gain) == pytest.approx(
+        fit.tone_component(every, truth, gain), abs=0.02e-12)
 
 
 # -----------------------------------------------------------------------------
