@@ -46,8 +46,8 @@ Ndco cb0 cb1 cb2 cb3 cb4 cb5 cb6 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fn ring
 * Divider, a Vaucher chain of four 2/3 cells
 * -----------------------------------------------------------------------------
 * Cell i: a <= nor(a, b & modin & p), b <= a, modout = b & modin, clocked by
-* the a of the cell before. The last cell's modin is high, so div is its b and
-* divb its a, as on transistors.
+* the a of the cell before. The last cell's modin is high, so div is its b, and
+* divb is div through an inverter, as on transistors.
 Ackd  [ring] [ckd] adc_ring
 Asw0  [b0 m1 q0] s0 gate3
 Anr0  [a0 s0] n0 nor2
@@ -76,14 +76,13 @@ Aq3   p3 b3 null null q3 null sync_flop
 
 * Output stage: divb leads div by the benched skew
 Adiv  b3 div div_out
-Adivb a3 divb divb_out
+Adivb b3 divb divb_out
 
 * -----------------------------------------------------------------------------
 * Detector
 * -----------------------------------------------------------------------------
-* The sense amplifier compares div with divb at the delayed ckdtc edge; a tie
-* (both low, 1.25 ns a cycle when p3 is set) decides low. Its zero point is
-* placed by the two delays, so that it decides evenly at the benched skew.
+* The sense amplifier compares div with divb at the delayed ckdtc edge. Its zero
+* point is placed by the two delays, so that it decides evenly at the benched skew.
 Aclk   [ckdtc ckr] [ckdtc_d ckr_d] adc_clock
 Aseen  [div ~divb] seen gate2
 Adata  seen data data_delay
@@ -120,7 +119,7 @@ Acode [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q
 .model gate3       d_and rise_delay={gate_delay} fall_delay={gate_delay}
 .model nor2        d_nor rise_delay={gate_delay} fall_delay={gate_delay}
 .model div_out     d_buffer rise_delay={div_delay} fall_delay={div_delay}
-.model divb_out    d_buffer rise_delay={divb_delay} fall_delay={divb_delay}
+.model divb_out    d_inverter rise_delay={divb_delay} fall_delay={divb_delay}
 .model data_delay  d_buffer rise_delay={data_delay} fall_delay={data_delay}
 .model sample_delay d_buffer rise_delay={sample_delay} fall_delay={sample_delay}
 .model sense_flop  d_dff clk_delay={sense_delay} set_delay=1p reset_delay=1p ic=0
