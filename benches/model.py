@@ -91,7 +91,11 @@ def noise_sources(spice_run, budget):
         log("model: model/budget.py has no measure_sources; placeholder ring noise "
             f"({'-82' if spice_run.corner == 'ss' else '-84'} dBc/Hz at 1 MHz)")
         return fit.placeholder_sources(spice_run.corner), "placeholder"
-    return budget.measure_sources(spice_run), "budget"
+    sources = budget.measure_sources(spice_run)
+    if sources.get("ring_moved_points"):
+        log(f"model: ring noise bias points {sources['ring_moved_points']} moved a quarter step later, "
+            "where the device noise model had failed")
+    return sources, "budget"
 
 
 # -----------------------------------------------------------------------------

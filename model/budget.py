@@ -16,6 +16,7 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -241,10 +242,15 @@ def ring_isf(run, cb, fb, period):
     if len(first) < 1:
         raise BudgetError("no undisturbed cycle before the first kick")
     sample_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    sample_times = first[-1] - fitted_period + sample_phases * fitted_period
-    bias = np.array([[np.interp(t, wave["time"], wave[vector]) for vector in vectors] for t in sample_times])
+
+    def bias_at(phases):
+        times = first[-1] - fitted_period + phases * fitted_period
+        return np.array([[np.interp(t, wave["time"], wave[vector]) for vector in vectors] for t in times])
+
     return {"phase": phases, "node": nodes, "h_s_per_c": steps / KICK_CHARGE, "period": fitted_period,
-            "bias_phase": sample_phases, "bias": bias}
+            "bias_phase": sample_phases, "bias": bias_at(sample_phases),
+            "moved_phase": sample_phases + MOVE_STEP / BIAS_POINTS,
+            "moved_bias": bias_at(sample_phases + MOVE_STEP / BIAS_POINTS)}
 
 
 # -----------------------------------------------------------------------------
@@ -300,6 +306,9 @@ def read_ascii_raw(path):
 # at tt, ss and ff; BSIM-CMG has given a flat 6 A/sqrt(Hz) from one device at one frozen point.
 DENSITY_REACH = 1e-8
 
+# A frozen point where the noise model fails is moved a quarter of a step later in the cycle
+MOVE_STEP = 0.25
+
 
 def fit_white_flicker(freqs, density):
     """White level W and flicker coefficient F of W + F/f from a current-noise density in A/sqrt(Hz)."""
@@ -311,6 +320,36 @@ def fit_white_flicker(freqs, density):
     matrix = np.column_stack([np.ones_like(freqs), 1 / freqs]) * weight[:, None]
     (white, flicker), *_ = np.linalg.lstsq(matrix, power * weight, rcond=None)
     return max(white, 0.0), max(flicker, 0.0)
+
+
+def failed_points(folder, points, nodes=len(RING_NODES)):
+    """Bias points at which some device gives more than DENSITY_REACH into a held node."""
+    failed = set()
+    for point in range(points):
+        for k in range(nodes):
+            path = folder / f"noise_{point}_{k}.raw"
+            if not path.is_file():
+                raise BudgetError(f"{path} is missing")
+            vectors = read_ascii_raw(path)
+            for name, density in vectors.items():
+                if not name.startswith("onoise_") or name == "onoise_spectrum":
+                    continue
+                if name[len("onoise_"):].rsplit("_", 1)[-1] in NOISE_PARTS:
+                    continue
+                if float(np.max(np.abs(density))) > DENSITY_REACH:
+                    failed.add(point)
+    return sorted(failed)
+
+
+def moved_points(isf, failed):
+    """The ISF record with each failed bias point replaced by its moved one."""
+    moved = dict(isf)
+    moved["bias"] = np.array(isf["bias"], dtype=float)
+    moved["bias_phase"] = np.array(isf["bias_phase"], dtype=float)
+    for point in failed:
+        moved["bias"][point] = isf["moved_bias"][point]
+        moved["bias_phase"][point] = isf["moved_phase"][point]
+    return moved
 
 
 def device_noise(folder, points, nodes=len(RING_NODES)):
@@ -404,11 +443,26 @@ def ring_sources(run):
     log = sparse_noise_log(run.ngspice(folder, ring_noise_deck(run, cb, fb, isf["bias"]), "noise"), folder)
     if "ring noise points done" not in log:
         raise spicerun.SimulationError(f"the ring noise run did not reach its end; see {folder}")
+
+    # A point where BSIM-CMG's noise model fails is run once more a quarter step later
+    failed = failed_points(folder, len(isf["bias"]))
+    if failed:
+        isf = moved_points(isf, failed)
+        again = run.folder("ring_noise_moved")
+        for stale in again.glob("noise_*.raw"):
+            stale.unlink()
+        log = sparse_noise_log(run.ngspice(again, ring_noise_deck(run, cb, fb, isf["bias"][failed]), "noise"),
+                               again)
+        if "ring noise points done" not in log:
+            raise spicerun.SimulationError(f"the moved ring noise run did not reach its end; see {again}")
+        for index, point in enumerate(failed):
+            for k in range(len(RING_NODES)):
+                shutil.copyfile(again / f"noise_{index}_{k}.raw", folder / f"noise_{point}_{k}.raw")
     noise = device_noise(folder, len(isf["bias"]))
     c, k_flicker = ring_constants(isf, noise)
     return {"cb": cb, "fb": fb, "kdco_hz": kdco, "f_dco_hz": f_dco, "ring_c_s": c,
             "ring_flicker_hz": k_flicker / (2 * c), "ring_l1m_dbc": phase_noise_dbc(c, k_flicker, f_dco, 1e6),
-            "isf_peak_s_per_c": float(np.max(np.abs(isf["h_s_per_c"])))}
+            "isf_peak_s_per_c": float(np.max(np.abs(isf["h_s_per_c"]))), "ring_moved_points": failed}
 
 
 # -----------------------------------------------------------------------------
@@ -1052,7 +1106,8 @@ def measure_sources(run):
     """Every noise source of the budget at one corner, from transistor runs."""
     ring = ring_sources(run)
     edges = edge_sources(run, ring["cb"], ring["fb"])
-    sources = {key: float(value) for key, value in ring.items()}
+    sources = {key: float(value) for key, value in ring.items() if key != "ring_moved_points"}
+    sources["ring_moved_points"] = [int(point) for point in ring["ring_moved_points"]]
     sources.update({key: value for key, value in edges.items() if key not in ("stages", "dtc_code0_flicker_s2")})
     sources["dtc_delays_s"] = [float(value) for value in edges["dtc_delays_s"]]
     sources["stages"] = edges["stages"]
@@ -1079,6 +1134,7 @@ def summary(design, check, sampled):
 def figures(sources, nominal, flicker10, fixed10):
     """Printed figures of one corner, as name = number."""
     lines = {"f_dco_ghz": sources["f_dco_hz"] / 1e9, "ring_l1m_dbc": sources["ring_l1m_dbc"],
+             "ring_moved_points": len(sources.get("ring_moved_points", ())),
              "ring_c_as": sources["ring_c_s"] * 1e18, "ring_flicker_khz": sources["ring_flicker_hz"] / 1e3,
              "dtc_sigma_fs": sources["dtc_sigma_s"] * 1e15, "refrx_sigma_fs": sources["refrx_sigma_s"] * 1e15,
              "div_sigma_fs": sources["div_sigma_s"] * 1e15, "det_sigma_fs": sources["det_sigma_s"] * 1e15,

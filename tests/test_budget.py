@@ -134,6 +134,33 @@ def test_noise_model_glitch_fails(tmp_path):
         budget.device_noise(tmp_path, 1)
 
 
+def test_failed_points_named(tmp_path):
+    good = (CASES / "budget_noise_known.txt").read_text()
+    lines = good.splitlines()
+    start = lines.index("Values:") + 1
+    for row in range(6):
+        lines[start + 5 * row + 4] = "\t6.042065240000000e+00"
+    for point in range(3):
+        for node in range(3):
+            text = "\n".join(lines) + "\n" if (point, node) == (1, 2) else good
+            (tmp_path / f"noise_{point}_{node}.raw").write_text(text)
+    assert budget.failed_points(tmp_path, 3) == [1]
+    (tmp_path / "noise_1_2.raw").write_text(good)
+    assert budget.failed_points(tmp_path, 3) == []
+    with pytest.raises(BudgetError):
+        budget.failed_points(tmp_path, 4)
+
+
+def test_moved_points_replace_only_the_failed_ones():
+    isf = {"bias": np.zeros((4, 3)), "bias_phase": np.arange(4) / 4,
+           "moved_bias": np.ones((4, 3)), "moved_phase": np.arange(4) / 4 + 1 / 16, "period": 1.0}
+    moved = budget.moved_points(isf, [2])
+    assert moved["bias"][2].tolist() == [1.0, 1.0, 1.0]
+    assert moved["bias"][[0, 1, 3]].sum() == 0
+    assert moved["bias_phase"].tolist() == [0.0, 0.25, 0.5 + 1 / 16, 0.75]
+    assert isf["bias"].sum() == 0 and isf["bias_phase"][2] == 0.5
+
+
 def test_garbled_noise_file_fails():
     with pytest.raises(BudgetError):
         budget.read_ascii_raw(CASES / "budget_noise_garbled.txt")

@@ -10,4 +10,6 @@ One device, the PMOS `npa1` of the output buffer, gave a flat 6.04 A/√Hz from 
 
 ## Fix
 
-`model/budget.py` now fails a run in which any device gives more than 1e-8 A/√Hz into a held node, naming the file, the device and the figure, so the model and budget benches stop at once with the reason instead of injecting the noise. The model's rows at tt with doubled wire loads were not measured for that reason (`doc/wireload.md`). Finding a bias at which the kit's noise model holds, for example by moving the frozen point by a fraction of a step, was not tried.
+`model/budget.py` now fails a run in which any device gives more than 1e-8 A/√Hz into a held node, naming the file, the device and the figure, so the model and budget benches stop at once with the reason instead of injecting the noise. The model's rows at tt with doubled wire loads were not measured for that reason (`doc/wireload.md`). That check alone left the model's rows at tt with doubled wire loads unmeasured.
+
+The frozen point is now moved. A bias point at which any device gives more than 1e-8 A/√Hz is run once more at the ring's state a quarter of a step later in the cycle (1/96 of the period), and its impulse sensitivity is read at that phase. The run fails only if the moved point fails as well, and the budget prints how many points were moved (`ring_moved_points`). With every wire load doubled at tt, point 6 failed again and was moved, and the ring read L(1 MHz) = −85.17 dBc/Hz against −85.1 dBc/Hz at the nominal load (`signoff sim signoff/fracpll.toml budget --corner tt --at cwire=0.3e-15 -j 1 --out build/w2/budget_tt_double`, an estimate from `.noise` at frozen points and the ring's impulse sensitivity).
