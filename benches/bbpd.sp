@@ -1,4 +1,4 @@
-bbpd testbench: zero-decision skew with divider and complementary drive, polarity, decision time, power
+bbpd testbench: zero-decision skew with divider and complementary drive, polarity, decision time, power, decision with div low
 
 * -----------------------------------------------------------------------------
 * bbpd.sp  Detector zero-decision skew by bisection
@@ -37,8 +37,9 @@ bbpd testbench: zero-decision skew with divider and complementary drive, polarit
 .param skewd  = 0
 .param tckd0  = 0.9n
 .param tckd1  = {tdd1-skewd*1p}
+.param crlag  = 1.8n
 .param tcrd0  = {tdd1-0.3n}
-.param tcrd1  = {tdd1+1.8n}
+.param tcrd1  = {tdd1+crlag}
 
 * supplies
 Vsup   vdd    0      {vdd}
@@ -163,8 +164,9 @@ let fails  = 0
 
 * run plan
 * 0 finds the divider's edge, 1 and 2 bracket, 3 to 14 bisect, 15 and 16
-* polarity, 17 and 18 1 mV DC input, 19 power over two cycles with bb
-* toggling. Both detectors are bisected in the same runs. The step is held at
+* polarity, 17 and 18 1 mV DC input, 19 the divider detector clocked with div
+* low, 20 power over two cycles with bb toggling. Both detectors are bisected
+* in the same runs. The step is held at
 * 1 ps because the zero-decision skew moves with it (0.006 ps against 0.5 ps
 * at tt). The dynamic nodes of the divider cell have no DC solution, so every
 * run starts from zero with uic.
@@ -173,9 +175,12 @@ let calrun  = 0
 let first   = 3
 let polrun  = first + nbisect
 let dcrun   = polrun + 2
-let pwrrun  = dcrun + 2
+let lowrun  = dcrun + 2
+let pwrrun  = lowrun + 1
 let lo      = -20
 let hi      = 20
+let himax   = 40
+let widened = 0
 let lod     = -10
 let hid     = 40
 let skewlo  = 0
@@ -189,7 +194,17 @@ let resolve = 0
 let power   = 0
 let tdd1    = 4.2e-9
 let divlead = 0
+let lowdec  = 0
+let lowmarg = 0
+let tjudge  = 4.2e-9
 let run     = 0
+
+* latch reading
+* With latchread set, each bracket and bisection run stops 0.5 ns after the
+* later of its two judged ckdtc edges and takes the decisions from the latches.
+* The short deck of the model and loop benches sets it to save run time. The
+* full bench reads bb and counts a latch that disagrees with it as a failure.
+let latchread = 0
 
 while run le pwrrun
 
@@ -233,6 +248,11 @@ while run le pwrrun
     let lo0   = vcm + 0.05
     let lo1   = vcm - 0.5e-3
   end
+  let crlag = 1.8e-9
+  if run eq lowrun
+    let skewd = -1500
+    let crlag = 3.3e-9
+  end
   if run eq pwrrun
     let skew  = -30
     let skewd = -30
@@ -241,6 +261,17 @@ while run le pwrrun
   end
   if (tdd1 + 2.2e-9) gt tstop
     let tstop = tdd1 + 2.2e-9
+  end
+  if run eq lowrun
+    let tstop = tdd1 + crlag + 0.4e-9
+  end
+  let treadd = tdd1 - skewd*1e-12 + 0.5e-9
+  let treadc = tjudge + 0.5e-9
+  if latchread
+    let tstop = treadc + 0.05e-9
+    if treadd gt treadc
+      let tstop = treadd + 0.05e-9
+    end
   end
   let tckd0 = tdd1 - 3.3e-9
   if pre gt 0
@@ -252,6 +283,7 @@ while run le pwrrun
   alterparam pre = $&pre
   alterparam tckd0 = $&tckd0
   alterparam tdd1 = $&tdd1
+  alterparam crlag = $&crlag
   if level eq 1
     alterparam lo0 = $&lo0
     alterparam hi0 = $&lo0
@@ -273,7 +305,9 @@ while run le pwrrun
   let bbfirst = -1
   let bbout   = -1
   meas tran bbfirst find v(bb) at=2.35n
-  meas tran bbout find v(bb) at=6.35n
+  if latchread eq 0
+    meas tran bbout find v(bb) at=6.35n
+  end
   set bbfirstv = "$&bbfirst"
   set bboutv   = "$&bbout"
   set skewv    = 0
@@ -282,13 +316,59 @@ while run le pwrrun
   set divedgev = 0
 
   let tbbd0 = tdd1 - 0.1e-9
-  let tbbd1 = tdd1 + 2.15e-9
+  let tbbd1 = tdd1 + crlag + 0.35e-9
   let bbfirstd = -1
   let bboutd   = -1
   meas tran bbfirstd find v(dbb) at=$&tbbd0
-  meas tran bboutd find v(dbb) at=$&tbbd1
+  if latchread eq 0
+    meas tran bboutd find v(dbb) at=$&tbbd1
+  end
   set bbfirstdv = "$&bbfirstd"
   set bboutdv   = "$&bboutd"
+
+  let latch  = -1
+  let latchd = -1
+  if run lt polrun
+    meas tran latch find v(xpd.q) at=$&treadc
+    meas tran latchd find v(xpdd.q) at=$&treadd
+  end
+  set latchv  = "$&latch"
+  set latchdv = "$&latchd"
+
+* decision with div low, from ckdtc to the later of the latch's two outputs
+  set lowdecv  = 0
+  set lowmargv = 0
+  if run eq lowrun
+    let tlow  = tdd1 + 1e-9
+    let tlck  = -1
+    let tlq   = -1
+    let tlqn  = -1
+    let tlckr = -1
+    meas tran tlck when v(dck)=half rise=1 td=$&tlow
+    meas tran tlq when v(xpdd.q)=half fall=1 td=$&tlow
+    meas tran tlqn when v(xpdd.qn)=half rise=1 td=$&tlow
+    meas tran tlckr when v(dckr)=half rise=1 td=$&tlow
+    let tlset = tlq
+    if tlqn gt tlq
+      let tlset = tlqn
+    end
+    let lowdec  = 1e12*(tlset-tlck)
+    let lowmarg = 1e12*(tlckr-tlset)
+    if tlck lt 0
+      let lowdec = 1e6
+    end
+    if tlq lt 0
+      let lowdec = 1e6
+    end
+    if tlqn lt 0
+      let lowdec = 1e6
+    end
+    if tlckr lt 0
+      let lowdec = 1e6
+    end
+    set lowdecv  = "$&lowdec"
+    set lowmargv = "$&lowmarg"
+  end
 
 * the pair's edge is midway between div rising and divb falling, as in the loop
   let tfrom = tdd1 - 0.3e-9
@@ -376,8 +456,26 @@ while run le pwrrun
   let skewps   = $skewv
   let skewdps  = $skewdv
   let value    = $valuev
+  let latch    = $latchv
+  let latchd   = $latchdv
   let one      = bbout gt half
   let oned     = bboutd gt half
+  if run lt polrun
+    if latchread
+      let one  = latch gt half
+      let oned = latchd gt half
+    end
+    if run gt calrun
+      if (latch gt half) ne one
+        echo "bbpd: run $&run latch and bb disagree"
+        let fails = fails + 1
+      end
+      if (latchd gt half) ne oned
+        echo "bbpd: run $&run divider latch and bb disagree"
+        let fails = fails + 1
+      end
+    end
+  end
   if run eq first - 2
     let ckedge  = 1e12*$ckedgev
     let divedge = 1e12*$divedgev
@@ -434,16 +532,29 @@ while run le pwrrun
       let fails = fails + 1
     end
   end
+* The complementary bracket widens by 10 ps and its late end is run again
+* only once that end has failed, so that a bracket which holds leaves the
+* divider's bisection runs exactly as they were. The divider figures of the
+* first late-end run are kept.
   if run eq first - 1
-    let skewhi  = skewps
-    let skewhid = skewdps
-    if one
-      echo "bbpd: bb is 1 at the late end of the bracket"
-      let fails = fails + 1
+    if widened eq 0
+      let skewhid = skewdps
+      if oned
+        echo "bbpd: bb is 1 at the late end of the divider bracket"
+        let fails = fails + 1
+      end
     end
-    if oned
-      echo "bbpd: bb is 1 at the late end of the divider bracket"
-      let fails = fails + 1
+    let skewhi = skewps
+    if one
+      if hi lt himax
+        echo "bbpd: bb is 1 at the late end of the bracket, $&hi ps, which widens by 10 ps"
+        let hi      = hi + 10
+        let widened = widened + 1
+        let run     = run - 1
+      else
+        echo "bbpd: bb is 1 at the late end of the bracket"
+        let fails = fails + 1
+      end
     end
   end
   if run ge first
@@ -518,6 +629,28 @@ while run le pwrrun
       let fails = fails + 1
     end
   end
+  if run eq lowrun
+    let lowdec  = $lowdecv
+    let lowmarg = $lowmargv
+    echo "bbpd: run $&run with div low decided after $&lowdec ps, $&lowmarg ps before ckr, bb $&bboutd"
+    if bbfirstd lt half
+      echo "bbpd: the divider detector's latch was not set before the run with div low"
+      let fails = fails + 1
+    end
+    if lowdec gt 1e5
+      echo "bbpd: no decision with div low"
+      let fails = fails + 1
+    else
+      if lowmarg le 0
+        echo "bbpd: the decision with div low came after ckr"
+        let fails = fails + 1
+      end
+    end
+    if oned
+      echo "bbpd: wrong decision with div low"
+      let fails = fails + 1
+    end
+  end
   if run eq pwrrun
     let power = -1e3*vsup*value/8e-9
   end
@@ -555,6 +688,10 @@ echo "resolve_ps = $&resolve"
 echo "power_mw = $&power"
 echo "ckdtc_edge_ps = $&ckedge"
 echo "div_edge_ps = $&divedge"
+echo "lowwin_decide_ps = $&lowdec"
+echo "lowwin_ckr_margin_ps = $&lowmarg"
+let widenps = 10*widened
+echo "bracket_widened_ps = $&widenps"
 .endc
 
 .end
