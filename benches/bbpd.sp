@@ -103,16 +103,16 @@ Npc3b  ck3    c3ab   vdd vdd pmos_lvt l=20n nfin=2
 Nnc3b  ck3    c3ab   0   0   nmos_lvt l=20n nfin=2
 
 * last cell, always enabled and set to swallow as at modulus 25 and 26
-Xlast  ck3    ddivb  vdd ddiv vdd vdd 0 div23
+Xlast  ck3    dck4   vdd ddiv vdd vdd 0 div23
 
-* program word retiming, the second load on div
+* program word retiming and divb, the second load on div
 Vsp0   sp0s   0      {vdd}
 Vsp3   sp3s   0      {vdd}
 Rsp0   sp0s   sp0    {1k*kres}
 Rsp1   0      sp1    {1k*kres}
 Rsp2   0      sp2    {1k*kres}
 Rsp3   sp3s   sp3    {1k*kres}
-Xsync  ddiv   sp0 sp1 sp2 sp3 sq0 sq1 sq2 sq3 vdd 0 divsync
+Xsync  ddiv   sp0 sp1 sp2 sp3 sq0 sq1 sq2 sq3 ddivb vdd 0 divsync
 
 * ckdtc and ckr of the second detector, placed on the divider's edges
 Vckd   dcksrc 0      pwl(0 {vdd} {tckd0-tedge} {vdd} {tckd0} 0 {tckd0+0.4n-tedge} 0 {tckd0+0.4n} {vdd}
@@ -196,15 +196,7 @@ let tdd1    = 4.2e-9
 let divlead = 0
 let lowdec  = 0
 let lowmarg = 0
-let tjudge  = 4.2e-9
 let run     = 0
-
-* latch reading
-* With latchread set, each bracket and bisection run stops 0.5 ns after the
-* later of its two judged ckdtc edges and takes the decisions from the latches.
-* The short deck of the model and loop benches sets it to save run time. The
-* full bench reads bb and counts a latch that disagrees with it as a failure.
-let latchread = 0
 
 while run le pwrrun
 
@@ -265,14 +257,6 @@ while run le pwrrun
   if run eq lowrun
     let tstop = tdd1 + crlag + 0.4e-9
   end
-  let treadd = tdd1 - skewd*1e-12 + 0.5e-9
-  let treadc = tjudge + 0.5e-9
-  if latchread
-    let tstop = treadc + 0.05e-9
-    if treadd gt treadc
-      let tstop = treadd + 0.05e-9
-    end
-  end
   let tckd0 = tdd1 - 3.3e-9
   if pre gt 0
     let tckd0 = tdd1 - 0.9e-9
@@ -305,9 +289,7 @@ while run le pwrrun
   let bbfirst = -1
   let bbout   = -1
   meas tran bbfirst find v(bb) at=2.35n
-  if latchread eq 0
-    meas tran bbout find v(bb) at=6.35n
-  end
+  meas tran bbout find v(bb) at=6.35n
   set bbfirstv = "$&bbfirst"
   set bboutv   = "$&bbout"
   set skewv    = 0
@@ -320,20 +302,9 @@ while run le pwrrun
   let bbfirstd = -1
   let bboutd   = -1
   meas tran bbfirstd find v(dbb) at=$&tbbd0
-  if latchread eq 0
-    meas tran bboutd find v(dbb) at=$&tbbd1
-  end
+  meas tran bboutd find v(dbb) at=$&tbbd1
   set bbfirstdv = "$&bbfirstd"
   set bboutdv   = "$&bboutd"
-
-  let latch  = -1
-  let latchd = -1
-  if run lt polrun
-    meas tran latch find v(xpd.q) at=$&treadc
-    meas tran latchd find v(xpdd.q) at=$&treadd
-  end
-  set latchv  = "$&latch"
-  set latchdv = "$&latchd"
 
 * decision with div low, from ckdtc to the later of the latch's two outputs
   set lowdecv  = 0
@@ -456,26 +427,8 @@ while run le pwrrun
   let skewps   = $skewv
   let skewdps  = $skewdv
   let value    = $valuev
-  let latch    = $latchv
-  let latchd   = $latchdv
   let one      = bbout gt half
   let oned     = bboutd gt half
-  if run lt polrun
-    if latchread
-      let one  = latch gt half
-      let oned = latchd gt half
-    end
-    if run gt calrun
-      if (latch gt half) ne one
-        echo "bbpd: run $&run latch and bb disagree"
-        let fails = fails + 1
-      end
-      if (latchd gt half) ne oned
-        echo "bbpd: run $&run divider latch and bb disagree"
-        let fails = fails + 1
-      end
-    end
-  end
   if run eq first - 2
     let ckedge  = 1e12*$ckedgev
     let divedge = 1e12*$divedgev
@@ -606,7 +559,7 @@ while run le pwrrun
   end
 
   if run ge dcrun
-    if run lt pwrrun
+    if run lt lowrun
       if value gt 0
         if 1e12*value gt resolve
           let resolve = 1e12*value

@@ -66,11 +66,10 @@ BB_SAMPLE_NS = 3.0
 PROGRAM_SAMPLE = 20e-12
 
 # Time step
-# At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
-# small" when divb rises into a detector left undecided with both inputs low, so
-# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
-# The settling run's detector stopped the same way at 50, in a run of its zero point.
-STEPS = {"ff": 78}
+# Every corner takes spicerun's 50 steps a DCO period. The ff decks took 78 while
+# divb was the last cell's ckout, whose both-low window left the detector
+# undecided and stopped the trapezoidal rule (doc/fail-loop-ff-timestep.md).
+STEPS = {}
 
 # Detector and DTC runs beside the ring points, then the transistor and settling runs
 WORKERS = 3

@@ -347,19 +347,13 @@ def worst_seed_table(run, gain_codes, seeds=dtc_mc.SEEDS, workers=2):
 
 BISECTIONS = re.compile(r"^let nbisect\s*=\s*\d+\s*$", re.M)
 PLAN_END = re.compile(r"^while run le pwrrun\s*$", re.M)
-LATCH_READ = re.compile(r"^let latchread\s*=\s*\d+\s*$", re.M)
 
 
 def short_bbpd_deck(deck, bisections):
-    """The bbpd bench deck cut to its zero-skew runs: the bracket and fewer bisection steps.
-
-    Each run stops 0.5 ns after its judged clock edges and reads the decisions at the latches,
-    which leaves every run's waveform up to that point as the bench simulates it.
-    """
-    if any(len(pattern.findall(deck)) != 1 for pattern in (BISECTIONS, PLAN_END, LATCH_READ)):
-        raise FitError("the bbpd bench deck has no single bisection count, run loop and latch switch to shorten")
+    """The bbpd bench deck cut to its zero-skew runs: the bracket and fewer bisection steps."""
+    if len(BISECTIONS.findall(deck)) != 1 or len(PLAN_END.findall(deck)) != 1:
+        raise FitError("the bbpd bench deck has no single bisection count and run loop to shorten")
     deck = BISECTIONS.sub(f"let nbisect = {bisections}", deck)
-    deck = LATCH_READ.sub("let latchread = 1", deck)
     return PLAN_END.sub("while run lt polrun", deck)
 
 

@@ -29,7 +29,7 @@ Nna8  na7   ya    vss   vss nmos_lvt l=20n nfin=2  $ two-high pull-down matched 
 * static buffers of a
 Npab  ab    a     vdd   vdd pmos_lvt l=20n nfin=1  $ three gate loads, minimum size
 Nnab  ab    a     vss   vss nmos_lvt l=20n nfin=1  $ three gate loads, minimum size
-Npck  ckout ab    vdd   vdd pmos_lvt l=20n nfin=2  $ next cell's clock gates or the detector input
+Npck  ckout ab    vdd   vdd pmos_lvt l=20n nfin=2  $ next cell's clock gates, open in the last cell
 Nnck  ckout ab    vss   vss nmos_lvt l=20n nfin=2  $ matched to the pmos for equal edges
 
 * state flop b, b <= a
@@ -37,10 +37,10 @@ Npb1  pb1   ab    vdd   vdd pmos_lvt l=20n nfin=1  $ b has a whole cycle to sett
 Npb2  xb    ckin  pb1   vdd pmos_lvt l=20n nfin=1  $ b has a whole cycle to settle, minimum size
 Nnb1  xb    ab    vss   vss nmos_lvt l=20n nfin=1  $ b has a whole cycle to settle, minimum size
 Npb3  yb    ckin  vdd   vdd pmos_lvt l=20n nfin=1  $ precharge has half a cycle, minimum size
-Nnb2  yb    xb    nb2   vss nmos_lvt l=20n nfin=2  $ 2 fins bring div level with divb
-Nnb3  nb2   ckin  vss   vss nmos_lvt l=20n nfin=2  $ 2 fins bring div level with divb
+Nnb2  yb    xb    nb2   vss nmos_lvt l=20n nfin=2  $ 2 fins for a short ckin-to-div delay
+Nnb3  nb2   ckin  vss   vss nmos_lvt l=20n nfin=2  $ 2 fins for a short ckin-to-div delay
 Nkb   xb    yb    nb2   vss nmos_rvt l=20n nfin=1  $ keeper as in flop a, rvt to stay weaker
-Npb4  b     yb    vdd   vdd pmos_lvt l=20n nfin=2  $ 2 fins bring div level with divb
+Npb4  b     yb    vdd   vdd pmos_lvt l=20n nfin=2  $ 2 fins for a short ckin-to-div delay
 Nnb4  b     ckin  nb4   vss nmos_lvt l=20n nfin=1  $ b falls away from the div edge, minimum size
 Nnb5  nb4   yb    vss   vss nmos_lvt l=20n nfin=1  $ b falls away from the div edge, minimum size
 
@@ -49,7 +49,7 @@ Npm1  mb    b     vdd   vdd pmos_lvt l=20n nfin=1  $ toggles only inside the mod
 Npm2  mb    modin vdd   vdd pmos_lvt l=20n nfin=1  $ toggles only inside the modin window, minimum size
 Nnm1  mb    b     nm1   vss nmos_lvt l=20n nfin=2  $ two-high pull-down sets the div rising edge
 Nnm2  nm1   modin vss   vss nmos_lvt l=20n nfin=2  $ two-high pull-down sets the div rising edge
-Npm3  modout mb   vdd   vdd pmos_lvt l=20n nfin=3  $ div also clocks divsync, 3 fins match divb
+Npm3  modout mb   vdd   vdd pmos_lvt l=20n nfin=3  $ div clocks divsync and drives the divb inverter
 Nnm3  modout mb   vss   vss nmos_lvt l=20n nfin=3  $ matched to the pmos for equal div edges
 
 * wire loads

@@ -5,15 +5,15 @@
 .subckt divider ckd p0 p1 p2 p3 div divb vdd vss
 
 * 2/3 chain, last cell always enabled
-* div is the last cell's modout and divb its ckout, which switch on the same edge
-* in opposite directions.
+* The last cell's ckout is left open. divb comes from divsync, because ckout
+* stays low with div for one cell period when the last cell swallows.
 xcell0 ckd   ck1   mod1  mod0  q0  vdd vss div23
 xcell1 ck1   ck2   mod2  mod1  q1  vdd vss div23
 xcell2 ck2   ck3   div   mod2  q2  vdd vss div23
-xcell3 ck3   divb  vdd   div   q3  vdd vss div23
+xcell3 ck3   ck4   vdd   div   q3  vdd vss div23
 
-* program word retiming
-xsync  div   p0 p1 p2 p3 q0 q1 q2 q3 vdd vss divsync
+* program word retiming and divb
+xsync  div   p0 p1 p2 p3 q0 q1 q2 q3 divb vdd vss divsync
 
 * wires between instances
 cw_ck1   ck1   vss {cwire}

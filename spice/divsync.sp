@@ -1,8 +1,8 @@
 * -----------------------------------------------------------------------------
-* divsync.sp  Program-word retiming flops on the divider output
+* divsync.sp  Program-word retiming and complement of div
 * -----------------------------------------------------------------------------
 
-.subckt divsync div p0 p1 p2 p3 q0 q1 q2 q3 vdd vss
+.subckt divsync div p0 p1 p2 p3 q0 q1 q2 q3 divb vdd vss
 
 * The flop output floats while div is low, so a static inverter gives q, and the
 * flop stores the complement of p.
@@ -58,6 +58,12 @@ Nn3d  z3    div   w3    vss nmos_lvt l=20n nfin=1  $ one inverter load, minimum 
 Nn3e  w3    y3    vss   vss nmos_lvt l=20n nfin=1  $ one inverter load, minimum size
 Np3e  q3    z3    vdd   vdd pmos_lvt l=20n nfin=1  $ static output into two chain gates
 Nn3f  q3    z3    vss   vss nmos_lvt l=20n nfin=1  $ static output into two chain gates
+
+* complement of div
+* divb is taken from div and not from the last cell, whose two flops leave both
+* outputs low for one cell period at moduli 24 to 31 and the detector undecided.
+Npdb  divb  div   vdd   vdd pmos_lvt l=20n nfin=2  $ detector gate of 4 fins at fanout 2
+Nndb  divb  div   vss   vss nmos_lvt l=20n nfin=2  $ matched to the pmos, divb falls one gate after div rises
 
 * wire loads
 Cu0   u0    vss   {cwire}

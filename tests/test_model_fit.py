@@ -174,21 +174,24 @@ def test_short_dtc_deck():
         fit.short_dtc_deck(DTC_DECK.replace("* codes 0 to 6", "* sweep"), [0])
 
 
-BBPD_DECK = ("let nbisect = 12\nlet polrun = first + nbisect\nlet latchread = 0\n"
-             "while run le pwrrun\n  run\nend\n")
+BBPD_DECK = "let nbisect = 12\nlet polrun = first + nbisect\nwhile run le pwrrun\n  run\nend\n"
 
 
 def test_short_bbpd_deck():
     deck = fit.short_bbpd_deck(BBPD_DECK, 6)
     assert "let nbisect = 6" in deck and "while run lt polrun" in deck
-    assert "let latchread = 1" in deck and "let latchread = 0" not in deck
 
 
 @pytest.mark.parametrize("broken", [
     BBPD_DECK.replace("while run le pwrrun", "while run le 9"),
-    BBPD_DECK.replace("let latchread = 0\n", ""),
-    BBPD_DECK + "let latchread = 0\n",
+    BBPD_DECK.replace("let nbisect = 12\n", ""),
+    BBPD_DECK + "let nbisect = 5\n",
 ])
 def test_short_bbpd_deck_refuses(broken):
     with pytest.raises(FitError):
         fit.short_bbpd_deck(broken, 6)
+
+
+def test_short_bbpd_deck_of_the_bench():
+    deck = fit.short_bbpd_deck((fit.ROOT / "benches" / "bbpd.sp").read_text(), 5)
+    assert "let nbisect = 5" in deck and "while run lt polrun" in deck
