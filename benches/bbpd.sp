@@ -139,6 +139,7 @@ Cwc3ab c3ab   0      {cwire}
 Cwck3  ck3    0      {cwire}
 Cwddv  ddiv   0      {cwire}
 Cwddvb ddivb  0      {cwire}
+Cwdck4 dck4   0      {cwire}
 Cwsp0  sp0    0      {cwire}
 Cwsp1  sp1    0      {cwire}
 Cwsp2  sp2    0      {cwire}
@@ -163,16 +164,18 @@ let vcm    = vsup/2
 let fails  = 0
 
 * run plan
-* 0 finds the divider's edge, 1 and 2 bracket, 3 to 14 bisect, 15 and 16
-* polarity, 17 and 18 1 mV DC input, 19 the divider detector clocked with div
-* low, 20 power over two cycles with bb toggling. Both detectors are bisected
-* in the same runs. The step is held at
+* 0 finds the divider's edge and is the early end of both brackets, 1 the late
+* end, 2 to 13 bisect, 14 and 15 polarity, 16 and 17 1 mV DC input, 18 the
+* divider detector clocked with div low, 19 power over two cycles with bb
+* toggling. Both detectors are bisected in the same runs. Run 0 places the
+* divider's ckdtc on a guessed edge, which only moves its early end by a few
+* ps, an end that the bisection always leaves. The step is held at
 * 1 ps because the zero-decision skew moves with it (0.006 ps against 0.5 ps
 * at tt). The dynamic nodes of the divider cell have no DC solution, so every
 * run starts from zero with uic.
 let nbisect = 12
 let calrun  = 0
-let first   = 3
+let first   = 2
 let polrun  = first + nbisect
 let dcrun   = polrun + 2
 let lowrun  = dcrun + 2
@@ -450,7 +453,7 @@ while run le pwrrun
     end
   end
 
-  if run gt calrun
+  if run ge first - 2
     if run le pwrrun
       if skewps gt 1e5
         if level eq 0
