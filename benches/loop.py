@@ -66,10 +66,11 @@ BB_SAMPLE_NS = 3.0
 PROGRAM_SAMPLE = 20e-12
 
 # Time step
-# Every corner takes spicerun's 50 steps a DCO period. The ff decks took 78 while
-# divb was the last cell's ckout, whose both-low window left the detector
-# undecided and stopped the trapezoidal rule (doc/fail-loop-ff-timestep.md).
-STEPS = {}
+# At ff every deck takes 78 steps a DCO period in place of 50. At 50 the
+# trapezoidal rule stops with "timestep too small" when divb rises while ckdtc
+# is high and the detector's precharged input node discharges into the tail
+# (doc/fail-loop-ff-timestep.md, doc/fail-loop-ff-divb-rise.md).
+STEPS = {"ff": 78}
 
 # Detector and DTC runs beside the ring points, then the transistor and settling runs
 WORKERS = 3

@@ -1,0 +1,31 @@
+# Transistor loop at the fast corner with the complementary divb
+
+## Seen
+With `divb` taken from `divsync` and the loop bench at 50 steps a DCO period at ff
+(`signoff sim signoff/fracpll.toml loop --corner ff -j 1 --out build/det/loop_ff`, schematic),
+the held run of the transistor core stopped with "timestep too small" at 1.271 ns, on the first
+`div` edge after start-up. With a wire load on the last cell's open `ckout` the same held deck
+ran on to 9.951 ns and stopped again (run alone in `build/det/held_probe`, with every node
+voltage saved up to the stop). The settling run stopped as well, at 2.67 ns in the first run of
+its detector zero point, while `div` fell and `divb` rose with `ckdtc` high.
+
+## Cause
+The first stop came from the last cell's `ckout`, which the divider had left open with no wire
+load. Its 2-fin driver then switched a node of little more than its own drain capacitance, too
+fast for the trapezoidal rule at a 3.125 ps step. The output keeps its `cwire` load now.
+
+The second stop comes at the falling edge of `div`, about 1.5 ns after the rising edge at
+moduli 25 and 26, while `ckdtc` is still high. The detector has decided by then, and its input
+node on the `divb` side (`xbar`) is isolated and still precharged, at 0.72 V. When `divb` rises,
+that node discharges into the tail within one step (0.72 to 0.39 V), `setn` is pushed to
+−0.04 V, and the step fails. With the earlier `divb` the inputs never changed while `ckdtc` was
+high at these moduli, because that `divb` stayed low until well after `ckdtc` fell. The event is
+harmless in the circuit, since the latch holds the decision.
+
+The settling run's divider copy in `benches/loop_settle.py` still takes `divb` from the last
+cell's a flop, so that run keeps the both-low window and stopped on the same kind of input swap.
+
+## Fix
+Not found in the time available. The loop bench keeps 78 steps a DCO period at ff for every deck
+and 50 at tt and ss. Slowing the rise of `divb` or holding `xbar` near ground after the decision
+are the circuit changes left to try.
