@@ -168,8 +168,9 @@ let fails  = 0
 * end, 2 to 13 bisect, 14 and 15 polarity, 16 and 17 1 mV DC input, 18 the
 * divider detector clocked with div low, 19 power over two cycles with bb
 * toggling. Both detectors are bisected in the same runs. Run 0 places the
-* divider's ckdtc on a guessed edge, which only moves its early end by a few
-* ps, an end that the bisection always leaves. The step is held at
+* divider's ckdtc on a guessed edge, up to 29 ps off at ss with doubled wire
+* loads, so its early end is programmed 40 ps before lod. The bisection starts
+* from lod and always leaves that end. The step is held at
 * 1 ps because the zero-decision skew moves with it (0.006 ps against 0.5 ps
 * at tt). The dynamic nodes of the divider cell have no DC solution, so every
 * run starts from zero with uic.
@@ -214,7 +215,7 @@ while run le pwrrun
   let tstop = 6.4e-9
   if run eq first - 2
     let skew  = lo
-    let skewd = lod
+    let skewd = lod - 40
   end
   if run eq first - 1
     let skew  = hi

@@ -24,17 +24,19 @@ The ports are listed below in SPICE order.
 
 ## 3. Timing
 
-The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.35 ns. For a 1 mV input the latch output crosses mid-rail within 80 ps of the `ckdtc` edge at every corner that was run. `ckr` rises at 2 ns and `bb` changes shortly after it. `bb` is stable from then until the next `ckr` rising edge.
+The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.35 ns. For a 1 mV input the latch output crosses mid-rail within 80 ps of the `ckdtc` edge at every corner that was run. `ckr` rises at 2 ns and `bb` changes shortly after it. `bb` is stable from then until the next `ckr` rising edge. Near the zero point the decision can still reverse after the latch has first switched. At ss the amplifier's losing side lost its path to the tail once `divb` fell, held about 0.27 V, and the amplifier regenerated the other way some 0.9 ns after `ckdtc` (`fail-bbpd-latch-reversal.md`). The decision is therefore taken from `bb`, after the `ckr` edge, which comes 1.65 to 1.95 ns after `ckdtc` in the loop.
 
 ## 4. Testbench
 
 `benches/bbpd.sp` holds two detectors, each with its own clock buffers and supply, and bisects both in the same runs. The first sees exactly complementary inputs and the second sees the divider's own output stage. For each detector `ckdtc` comes from a 20 ps edge through 200 Ω into a one-fin inverter, the size of the DTC's output stage, and `ckr` from a two-fin inverter. `bb` drives 1 fF, and every net between blocks carries `cwire`.
 
-The first detector's `div` and `divb` are complementary 20 ps ramps through 200 Ω. The second detector's inputs come from a `div23` cell wired as the last cell of the chain (modulus input and program bit high, as at moduli 25 and 26), with `divsync` and 0.5 fF of logic input on `div`. Its clock `ck3` is the output of a one-fin and a two-fin inverter, the stage that drives it in the chain, clocked every 4/3 ns, so the cell divides by 3 and its edges come every 4 ns. In this drive `divb` falls some picoseconds before `div` rises and both sit low in between, as in the loop. The second detector's skew is taken from the pair's edge, midway between `div` rising and `divb` falling, which is the definition that the loop bench uses.
+The first detector's `div` and `divb` are complementary 20 ps ramps through 200 Ω. The second detector's inputs come from a `div23` cell wired as the last cell of the chain (modulus input and program bit high, as at moduli 25 and 26), with `divsync` on `div`, which gives `divb` as in the divider, and 0.5 fF of logic input on `div`. Its clock `ck3` is the output of a one-fin and a two-fin inverter, the stage that drives it in the chain, clocked every 4/3 ns, so the cell divides by 3 and its edges come every 4 ns. `div` is high for one cell period (1.33 ns) of each cycle. In this drive `divb` falls a few picoseconds after `div` rises, as in the loop. The second detector's skew is taken from the pair's edge, midway between `div` rising and `divb` falling, which is the definition that the loop bench uses.
 
-The cell has no DC solution, so every run starts from zero with `uic`. Each run covers two reference cycles for the first detector. The first sets the latch (pre), and the second is judged from `bb` after the second `ckr` edge. The second detector's latch is set before its judged edge by a decision at a static input (`div` high for a latch holding 1, `divb` high for a latch holding 0), and its retimer reads the latch 0.3 ns before and 1.8 ns after the judged edge. A first run finds the divider's judged edge (near 4.19 ns), and every later run places the second detector's clock against it.
+The cell has no DC solution, so every run starts from zero with `uic`. Each run covers two reference cycles for the first detector. The first sets the latch (pre), and the second is judged from `bb` after the second `ckr` edge. The second detector's latch is set before its judged edge by a decision at a static input (`div` high for a latch holding 1, `divb` high for a latch holding 0), and its retimer reads the latch 0.3 ns before and 1.8 ns after the judged edge. A first run finds the divider's judged edge (near 4.19 ns) and also serves as the early end of both brackets, and every later run places the second detector's clock against that edge. The first run's clock is placed on a guessed edge, up to 29 ps off at ss with doubled wire loads, so that run is programmed 40 ps before the early end. The bisection starts from −10 ps as before and always leaves that end.
 
-The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +20 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
+The zero-decision skews are found by fixed 12-step bisections of the programmed skew, over −20 to +20 ps for the complementary drive and −10 to +40 ps for the divider drive, which leave brackets of 0.01 ps. When `bb` is still 1 at the late end of the complementary bracket, that end moves 10 ps later and its run is repeated, up to +40 ps, and the divider figures of the first late-end run are kept. A bracket that holds therefore leaves every run as it was, and the short deck of the model and loop benches (the same runs with 5 bisections) keeps its divider-drive zero point at the nominal load. With the earlier `divb` the short deck read 12.1537, 19.7993 and 8.9785 ps at tt, ss and ff before this change, after it, and after the first run became the early end (schematic, the short deck alone on the cells of `build/det/bbpd_before`, runs `build/det/short_old_C`, `short_w1b_C` and `short_w1c_C`). The last change saves one run of eight and cut the short deck's CPU time from 205 to 211 s to 170 s at tt, from 208 to 214 s to 182 s at ss and from 262 to 270 s to 253 s at ff, on a shared machine. A printed zero point is the mean of the skews measured at the pins in the two runs that bound its bracket. The polarity check then requires, for both detectors, `bb` = 1 at s0 − 1 ps from a latch holding 0, and `bb` = 0 at s0 + 1 ps from a latch holding 1. The decision time is taken on the first detector with a DC input of ±1 mV about vdd/2, in each direction from the opposite stored state, from `ckdtc` at mid-rail to the latch output at mid-rail, and the larger is printed. Power is the average supply current of the first detector over two cycles in which `bb` toggles.
+
+One run clocks the second detector while `div` is low and `divb` high, 1.5 ns after the judged `div` rising edge and so 0.17 ns after `div` falls, inside the cell period in which the earlier `divb` (the last cell's `ckout`) was low as well. Its latch holds 1 from the decision before, and `ckr` rises 1.8 ns after `ckdtc`, as in the other runs. The run measures the time from `ckdtc` at mid-rail to the later of the latch's two outputs crossing mid-rail, and requires a decision of 0 that settles before `ckr` rises.
 
 The printed figures are given in the next table.
 
@@ -47,19 +49,26 @@ The printed figures are given in the next table.
 | `polarity_ok` | 1 when both detectors pass the polarity check |
 | `resolve_ps` | decision time on a 1 mV input |
 | `power_mw` | detector power |
+| `lowwin_decide_ps` | decision time with `div` low, `ckdtc` to the settled latch |
+| `lowwin_ckr_margin_ps` | time from that settled latch to the `ckr` edge that retimes it |
+| `bracket_widened_ps` | how far the complementary bracket's late end was moved, 0 when it held |
 
-A run takes about 4 minutes on one core. A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a bracket that does not hold, a wrong decision or a missing latch transition ends ngspice with exit code 1 and prints no figures.
+A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a bracket that does not hold at +40 ps, a wrong decision, a missing latch transition or a decision with `div` low that comes after `ckr` ends ngspice with exit code 1 and prints no figures.
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner C`.
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, with `divb` taken from `divsync`.
 
-| Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.700 | 25 | 12.491 | 9.307 | 3.185 | 9.42 | 1 | 56.7 | 0.00040 |
-| ss | 0.665 | 125 | 19.180 | 13.598 | 5.582 | 13.40 | 1 | 76.7 | 0.00040 |
-| ff | 0.735 | −40 | 8.929 | 7.076 | 1.853 | 6.86 | 1 | 42.2 | 0.00051 |
+| Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.700 | 25 | 6.669 | 9.315 | −2.647 | −4.02 | 1 | 56.7 | 33.7 | 1762 | 0.00040 |
+| ss | 0.665 | 125 | 10.995 | 13.606 | −2.612 | −5.21 | 1 | 76.7 | 45.7 | 1749 | 0.00040 |
+| ff | 0.735 | −40 | 4.588 | 7.076 | −2.488 | −2.85 | 1 | 42.2 | 25.4 | 1771 | 0.00051 |
 
-The zero point with the divider drive lies 1.9 to 5.6 ps above the one with complementary inputs, a little less than half the lead of `divb` on `div` at each corner. The difference `div − divb` already reaches zero once `divb` has fallen, before `div` rises, so the pair acts on the sense amplifier earlier than the midpoint at which its skew is measured. The loop bench measures its hold error against the divider-drive figure at its own corner (`doc/fail-bbpd-divider-zero.md`).
+`divb` now falls 2.9 to 5.2 ps after `div` rises. Both inputs are high in between and carry equal currents, so the pair acts on the amplifier when `divb` falls, later than the midpoint at which its skew is measured, and the zero point with the divider drive lies 2.5 to 2.6 ps below the one with complementary inputs. The loop bench measures its hold error against the divider-drive figure at its own corner. With the earlier `divb`, the last cell's `ckout`, which led `div` by 6.9 to 13.4 ps, that zero point was 12.491, 19.180 and 8.929 ps at tt, ss and ff (`fail-bbpd-divider-zero.md`). The complementary zero points moved by 0.008 ps at tt and ss, because the two detectors share the simulator's time steps.
 
-The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) use the divider drive and give 14.79, 13.46, 18.61 and 9.18 ps. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise, offset under mismatch and the doubled wire load were not run.
+With `div` low the detector decides in 25 to 46 ps. With the earlier `divb` the same run decided only when `divb` rose, 1196 to 1215 ps after `ckdtc` (`fail-bbpd-both-low-window.md`).
+
+DOUBLED_LOAD
+
+The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) were made with the earlier `divb` and give 14.79, 13.46, 18.61 and 9.18 ps with the divider drive. They were not run again. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise and offset under mismatch were not run.

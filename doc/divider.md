@@ -10,13 +10,13 @@ Each cell holds two TSPC flops. Flop a is the divided clock and flop b is a one-
 
 With the swallow term low, a toggles and the cell divides by 2. When b, `modin` and p are all high at an edge, a stays low for one more input period and the cell divides by 3. The cell passes `modout = b & modin` to the cell before it. Since b is high only in the period after a falls, `modin` of every cell is high for exactly one of that cell's output periods, and each cell with its p bit set swallows one input period per division cycle. `modin` always changes at least one input period before the edge that reads it, so the chain has no race inside a cycle. `ckout` is a static two-inverter copy of a, so the next cell is clocked by a driven node.
 
-`div` is the last cell's `modout` and `divb` is its `ckout`. Both switch on the same edge of the last cell's clock (b rises as a falls), so they form a complementary pair around the rising edge of `div` without a separate buffer cell. `div` is high for 8 + (p mod 8) periods of `ckd` and low for 8 + 8·p3 periods, which is at least 1.25 ns each at 6.4 GHz.
+`div` is the last cell's `modout`, and `divb` is a static inverter on `div` inside `divsync`, so the pair is complementary in every part of the cycle. The last cell's `ckout` is left open with its wire load. It was once used as `divb`, but when the last cell swallows (moduli 24 to 31) its a and b are both low for one cell period, which left the detector without an input for 8 `ckd` periods of each cycle (`fail-bbpd-both-low-window.md`). `div` is high for 8 + (p mod 8) periods of `ckd` and low for 8 + 8·p3 periods, which is at least 1.25 ns each at 6.4 GHz. `divb` falls one inverter delay after `div` rises.
 
 A weak rvt keeper in each flop holds the first-stage node low through the evaluate phase after the flop output falls. Without it, clock coupling lifts that floating node, the precharged node droops and the later cells, which see long clock phases, are clocked twice (see `fail-div-tspc-floating-node.md`).
 
-`divsync` holds four TSPC flops clocked by the rising edge of `div`, each followed by a static inverter, so that the chain reads a driven level. The flops store the complement of p and the inverters restore it.
+`divsync` holds four TSPC flops clocked by the rising edge of `div`, each followed by a static inverter, so that the chain reads a driven level. The flops store the complement of p and the inverters restore it. Its last stage is the two-fin inverter that drives `divb` into the detector's four-fin input device.
 
-The divider has 188 devices: 36 in each `div23` and 44 in `divsync`. All are 20 nm, lvt except the two keepers of each cell.
+The divider has 190 devices: 36 in each `div23` and 46 in `divsync`. All are 20 nm, lvt except the two keepers of each cell.
 
 ## 2. Ports
 
@@ -27,7 +27,7 @@ The ports of the three subcircuits are listed below in SPICE order.
 | `divider` | `ckd` | in | DCO clock from the output buffer |
 | | `p0` to `p3` | in | program word, modulus 16 + p, from the logic |
 | | `div` | out | divided clock, rising edge compared by the detector |
-| | `divb` | out | complement of `div` around its rising edge |
+| | `divb` | out | complement of `div` |
 | | `vdd`, `vss` | supply | |
 | `div23` | `ckin` | in | input clock |
 | | `ckout` | out | divided clock to the next cell |
@@ -38,6 +38,7 @@ The ports of the three subcircuits are listed below in SPICE order.
 | `divsync` | `div` | in | retiming clock |
 | | `p0` to `p3` | in | program word from the logic |
 | | `q0` to `q3` | out | retimed word to the cells |
+| | `divb` | out | complement of `div` to the detector |
 | | `vdd`, `vss` | supply | |
 
 ## 3. Program-word timing
@@ -85,6 +86,8 @@ The figures below come from the schematic, run with `signoff sim signoff/fracpll
 | ss | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −9.7 | 2.4 | 0 of 8 | 0.012 |
 | ff | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −5.9 | 90.8 | 0 of 8 | 0.016 |
 | ff, 125 °C, 0.665 V | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −8.0 | 115.6 | 0 of 8 | 0.014 |
+
+These runs were made while `divb` was the last cell's `ckout`, and the skew column belongs to that pair. The divider bench was not run again after `divb` moved into `divsync`, so the delay and power above do not include the two-fin inverter that `div` now drives. In the detector bench's divider drive (one `div23` cell as the last cell with `divsync`, the detector and 0.5 fF on `div`) `divb` falls 4.02, 5.21 and 2.85 ps after `div` rises at tt, ss and ff (`signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, schematic).
 
 At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. These runs swept only to 11.0 GHz, the top of the sweep at that time, so their fmax is a lower bound. The later sweep to 30 GHz at the X2 crossing (ff, 125 °C, 0.665 V, run `x2_div` of `crossings.md`) reads 26 GHz. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
 
