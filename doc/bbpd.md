@@ -57,7 +57,7 @@ A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a b
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, with `divb` taken from `divsync`.
+The figures below come from the schematic on commit 473b81f, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, with `divb` taken from `divsync` and the last cell's `ckout` open without its wire load.
 
 | Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -69,6 +69,14 @@ The figures below come from the schematic, run with `signoff sim signoff/fracpll
 
 With `div` low the detector decides in 25 to 46 ps. With the earlier `divb` the same run decided only when `divb` rose, 1196 to 1215 ps after `ckdtc` (`fail-bbpd-both-low-window.md`).
 
-DOUBLED_LOAD
+With every wire load doubled the bench runs through at every corner. The figures below come from the schematic on commit faf4a72, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --at cwire=0.3e-15 --out build/det/bbpd_double`.
+
+| Corner | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Bracket widened (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.993 | 12.118 | −3.124 | −5.24 | 1 | 80.1 | 47.7 | 1748 | 0 | 0.00063 |
+| ss | 14.513 | 17.551 | −3.038 | −7.53 | 1 | 108.9 | 65.7 | 1728 | 10 | 0.00062 |
+| ff | 6.226 | 9.202 | −2.977 | −3.75 | 1 | 58.7 | 35.3 | 1761 | 0 | 0.00071 |
+
+At ss the complementary bracket's late end, +20 ps programmed and 15.54 ps at the pins, still read 1, so it moved to +30 ps. The complementary zero points at tt, ss and ff agree within 0.02 ps with those of the earlier run with the bracket widened by hand (12.10, 17.55 and 9.20 ps, `fail-bbpd-bracket-wireload.md`).
 
 The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) were made with the earlier `divb` and give 14.79, 13.46, 18.61 and 9.18 ps with the divider drive. They were not run again. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise and offset under mismatch were not run.
