@@ -24,3 +24,11 @@ least 1.75 ns before `ckr` (schematic, `signoff sim signoff/fracpll.toml bbpd --
 -j 3 --out build/det/bbpd_base`). The detector's zero point moves with the new edge and is
 given in `bbpd.md`. The ff loop bench still stops at 50 steps a DCO period, now where `divb`
 rises while `ckdtc` is high, and keeps 78 (`fail-loop-ff-divb-rise.md`).
+
+The loop bench at tt on commit 3db1f0c locks with this divider (`signoff sim
+signoff/fracpll.toml loop --corner tt -j 1 --out build/det/loop_tt`). The whole transistor core
+(schematic) counted every cycle of its ten against the program and its error fell from 20.5 to 14.9 ps. The
+settling run (fitted behavioural ring and divider, transistor detector) held 3.558 ps of error over its last 32 cycles, with `bb` at 68.8 % ones, and its
+record decays from the 19.8 ps step to about zero within 28 cycles and then alternates in sign.
+Its divider copy in `benches/loop_settle.py` still takes `divb` from the last cell's a flop, so
+that run still shows the 1.25 ns both-low window in every cycle.

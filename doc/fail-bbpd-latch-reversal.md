@@ -6,7 +6,7 @@ run was stopped 0.5 ns after its judged `ckdtc` edge, and the decision was read 
 latch's `q` there instead of from `bb` after the `ckr` edge 1.8 ns later. The measured skews of
 every run were unchanged, and the short deck's zero point stayed at 12.1537 ps at tt and
 8.9785 ps at ff with 22 to 34 % less CPU time. At ss it moved from 19.7993 to 18.0865 ps, because the
-fifth bisection run read 0 at the latch where `bb` reads 1 (schematic, short deck at each corner
+third bisection run read 0 at the latch where `bb` reads 1 (schematic, short deck at each corner
 from the cells of `build/det/bbpd_before`).
 
 ## Cause
@@ -21,6 +21,6 @@ The retimer samples the final state, so `bb` reads 1.
 
 ## Fix
 The latch reading was not kept. A run must last until the retimer has sampled, which leaves
-the short deck's time nearly as it was, so the short deck is unchanged (5 bisections, runs to
-6.4 ns). The reversal is part of the detector as the loop sees it: its zero point is defined by
+each run nearly as long as it was, so the short deck saves time only by making the first run
+the early end of its brackets, one run of eight (`bbpd.md`, section 4). The reversal is part of the detector as the loop sees it: its zero point is defined by
 `bb` at the `ckr` edge, 1.65 to 1.95 ns after `ckdtc` in the loop.
