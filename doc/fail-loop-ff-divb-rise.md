@@ -29,3 +29,12 @@ cell's a flop, so that run keeps the both-low window and stopped on the same kin
 Not found in the time available. The loop bench keeps 78 steps a DCO period at ff for every deck
 and 50 at tt and ss. Slowing the rise of `divb` or holding `xbar` near ground after the decision
 are the circuit changes left to try.
+
+At 78 steps a period the ff bench runs through with this divider on commit 466b2ce
+(`signoff sim signoff/fracpll.toml loop --corner ff -j 1 --out build/det/loop_ff78`). The
+whole transistor core (schematic) counted every cycle of its ten against the program and its
+error fell from 20.5 to 15.1 ps. The settling run (fitted behavioural ring and divider,
+transistor detector) held 3.234 ps of error over its last 32 cycles with `bb` at 65.6 % ones,
+its record decays from the 20.4 ps step to within 3.4 ps of zero in 28 cycles and then
+alternates in sign, and the agreement with the model reads 6.44 %. The bench took 36.2 CPU
+minutes.
