@@ -1,4 +1,4 @@
-bbpd testbench: zero-decision skew with divider and complementary drive, polarity, decision time, power
+bbpd testbench: zero-decision skew with divider and complementary drive, polarity, decision time, power, decision with div low
 
 * -----------------------------------------------------------------------------
 * bbpd.sp  Detector zero-decision skew by bisection
@@ -37,8 +37,9 @@ bbpd testbench: zero-decision skew with divider and complementary drive, polarit
 .param skewd  = 0
 .param tckd0  = 0.9n
 .param tckd1  = {tdd1-skewd*1p}
+.param crlag  = 1.8n
 .param tcrd0  = {tdd1-0.3n}
-.param tcrd1  = {tdd1+1.8n}
+.param tcrd1  = {tdd1+crlag}
 
 * supplies
 Vsup   vdd    0      {vdd}
@@ -102,16 +103,16 @@ Npc3b  ck3    c3ab   vdd vdd pmos_lvt l=20n nfin=2
 Nnc3b  ck3    c3ab   0   0   nmos_lvt l=20n nfin=2
 
 * last cell, always enabled and set to swallow as at modulus 25 and 26
-Xlast  ck3    ddivb  vdd ddiv vdd vdd 0 div23
+Xlast  ck3    dck4   vdd ddiv vdd vdd 0 div23
 
-* program word retiming, the second load on div
+* program word retiming and divb, the second load on div
 Vsp0   sp0s   0      {vdd}
 Vsp3   sp3s   0      {vdd}
 Rsp0   sp0s   sp0    {1k*kres}
 Rsp1   0      sp1    {1k*kres}
 Rsp2   0      sp2    {1k*kres}
 Rsp3   sp3s   sp3    {1k*kres}
-Xsync  ddiv   sp0 sp1 sp2 sp3 sq0 sq1 sq2 sq3 vdd 0 divsync
+Xsync  ddiv   sp0 sp1 sp2 sp3 sq0 sq1 sq2 sq3 ddivb vdd 0 divsync
 
 * ckdtc and ckr of the second detector, placed on the divider's edges
 Vckd   dcksrc 0      pwl(0 {vdd} {tckd0-tedge} {vdd} {tckd0} 0 {tckd0+0.4n-tedge} 0 {tckd0+0.4n} {vdd}
@@ -138,6 +139,7 @@ Cwc3ab c3ab   0      {cwire}
 Cwck3  ck3    0      {cwire}
 Cwddv  ddiv   0      {cwire}
 Cwddvb ddivb  0      {cwire}
+Cwdck4 dck4   0      {cwire}
 Cwsp0  sp0    0      {cwire}
 Cwsp1  sp1    0      {cwire}
 Cwsp2  sp2    0      {cwire}
@@ -162,20 +164,27 @@ let vcm    = vsup/2
 let fails  = 0
 
 * run plan
-* 0 finds the divider's edge, 1 and 2 bracket, 3 to 14 bisect, 15 and 16
-* polarity, 17 and 18 1 mV DC input, 19 power over two cycles with bb
-* toggling. Both detectors are bisected in the same runs. The step is held at
+* 0 finds the divider's edge and is the early end of both brackets, 1 the late
+* end, 2 to 13 bisect, 14 and 15 polarity, 16 and 17 1 mV DC input, 18 the
+* divider detector clocked with div low, 19 power over two cycles with bb
+* toggling. Both detectors are bisected in the same runs. Run 0 places the
+* divider's ckdtc on a guessed edge, up to 29 ps off at ss with doubled wire
+* loads, so its early end is programmed 40 ps before lod. The bisection starts
+* from lod and always leaves that end. The step is held at
 * 1 ps because the zero-decision skew moves with it (0.006 ps against 0.5 ps
 * at tt). The dynamic nodes of the divider cell have no DC solution, so every
 * run starts from zero with uic.
 let nbisect = 12
 let calrun  = 0
-let first   = 3
+let first   = 2
 let polrun  = first + nbisect
 let dcrun   = polrun + 2
-let pwrrun  = dcrun + 2
+let lowrun  = dcrun + 2
+let pwrrun  = lowrun + 1
 let lo      = -20
 let hi      = 20
+let himax   = 40
+let widened = 0
 let lod     = -10
 let hid     = 40
 let skewlo  = 0
@@ -189,6 +198,8 @@ let resolve = 0
 let power   = 0
 let tdd1    = 4.2e-9
 let divlead = 0
+let lowdec  = 0
+let lowmarg = 0
 let run     = 0
 
 while run le pwrrun
@@ -204,7 +215,7 @@ while run le pwrrun
   let tstop = 6.4e-9
   if run eq first - 2
     let skew  = lo
-    let skewd = lod
+    let skewd = lod - 40
   end
   if run eq first - 1
     let skew  = hi
@@ -233,6 +244,11 @@ while run le pwrrun
     let lo0   = vcm + 0.05
     let lo1   = vcm - 0.5e-3
   end
+  let crlag = 1.8e-9
+  if run eq lowrun
+    let skewd = -1500
+    let crlag = 3.3e-9
+  end
   if run eq pwrrun
     let skew  = -30
     let skewd = -30
@@ -241,6 +257,9 @@ while run le pwrrun
   end
   if (tdd1 + 2.2e-9) gt tstop
     let tstop = tdd1 + 2.2e-9
+  end
+  if run eq lowrun
+    let tstop = tdd1 + crlag + 0.4e-9
   end
   let tckd0 = tdd1 - 3.3e-9
   if pre gt 0
@@ -252,6 +271,7 @@ while run le pwrrun
   alterparam pre = $&pre
   alterparam tckd0 = $&tckd0
   alterparam tdd1 = $&tdd1
+  alterparam crlag = $&crlag
   if level eq 1
     alterparam lo0 = $&lo0
     alterparam hi0 = $&lo0
@@ -282,13 +302,48 @@ while run le pwrrun
   set divedgev = 0
 
   let tbbd0 = tdd1 - 0.1e-9
-  let tbbd1 = tdd1 + 2.15e-9
+  let tbbd1 = tdd1 + crlag + 0.35e-9
   let bbfirstd = -1
   let bboutd   = -1
   meas tran bbfirstd find v(dbb) at=$&tbbd0
   meas tran bboutd find v(dbb) at=$&tbbd1
   set bbfirstdv = "$&bbfirstd"
   set bboutdv   = "$&bboutd"
+
+* decision with div low, from ckdtc to the later of the latch's two outputs
+  set lowdecv  = 0
+  set lowmargv = 0
+  if run eq lowrun
+    let tlow  = tdd1 + 1e-9
+    let tlck  = -1
+    let tlq   = -1
+    let tlqn  = -1
+    let tlckr = -1
+    meas tran tlck when v(dck)=half rise=1 td=$&tlow
+    meas tran tlq when v(xpdd.q)=half fall=1 td=$&tlow
+    meas tran tlqn when v(xpdd.qn)=half rise=1 td=$&tlow
+    meas tran tlckr when v(dckr)=half rise=1 td=$&tlow
+    let tlset = tlq
+    if tlqn gt tlq
+      let tlset = tlqn
+    end
+    let lowdec  = 1e12*(tlset-tlck)
+    let lowmarg = 1e12*(tlckr-tlset)
+    if tlck lt 0
+      let lowdec = 1e6
+    end
+    if tlq lt 0
+      let lowdec = 1e6
+    end
+    if tlqn lt 0
+      let lowdec = 1e6
+    end
+    if tlckr lt 0
+      let lowdec = 1e6
+    end
+    set lowdecv  = "$&lowdec"
+    set lowmargv = "$&lowmarg"
+  end
 
 * the pair's edge is midway between div rising and divb falling, as in the loop
   let tfrom = tdd1 - 0.3e-9
@@ -399,7 +454,7 @@ while run le pwrrun
     end
   end
 
-  if run gt calrun
+  if run ge first - 2
     if run le pwrrun
       if skewps gt 1e5
         if level eq 0
@@ -434,16 +489,29 @@ while run le pwrrun
       let fails = fails + 1
     end
   end
+* The complementary bracket widens by 10 ps and its late end is run again
+* only once that end has failed, so that a bracket which holds leaves the
+* divider's bisection runs exactly as they were. The divider figures of the
+* first late-end run are kept.
   if run eq first - 1
-    let skewhi  = skewps
-    let skewhid = skewdps
-    if one
-      echo "bbpd: bb is 1 at the late end of the bracket"
-      let fails = fails + 1
+    if widened eq 0
+      let skewhid = skewdps
+      if oned
+        echo "bbpd: bb is 1 at the late end of the divider bracket"
+        let fails = fails + 1
+      end
     end
-    if oned
-      echo "bbpd: bb is 1 at the late end of the divider bracket"
-      let fails = fails + 1
+    let skewhi = skewps
+    if one
+      if hi lt himax
+        echo "bbpd: bb is 1 at the late end of the bracket, $&hi ps, which widens by 10 ps"
+        let hi      = hi + 10
+        let widened = widened + 1
+        let run     = run - 1
+      else
+        echo "bbpd: bb is 1 at the late end of the bracket"
+        let fails = fails + 1
+      end
     end
   end
   if run ge first
@@ -495,7 +563,7 @@ while run le pwrrun
   end
 
   if run ge dcrun
-    if run lt pwrrun
+    if run lt lowrun
       if value gt 0
         if 1e12*value gt resolve
           let resolve = 1e12*value
@@ -515,6 +583,28 @@ while run le pwrrun
   if run eq dcrun + 1
     if one
       echo "bbpd: wrong decision on -1 mV"
+      let fails = fails + 1
+    end
+  end
+  if run eq lowrun
+    let lowdec  = $lowdecv
+    let lowmarg = $lowmargv
+    echo "bbpd: run $&run with div low decided after $&lowdec ps, $&lowmarg ps before ckr, bb $&bboutd"
+    if bbfirstd lt half
+      echo "bbpd: the divider detector's latch was not set before the run with div low"
+      let fails = fails + 1
+    end
+    if lowdec gt 1e5
+      echo "bbpd: no decision with div low"
+      let fails = fails + 1
+    else
+      if lowmarg le 0
+        echo "bbpd: the decision with div low came after ckr"
+        let fails = fails + 1
+      end
+    end
+    if oned
+      echo "bbpd: wrong decision with div low"
       let fails = fails + 1
     end
   end
@@ -555,6 +645,10 @@ echo "resolve_ps = $&resolve"
 echo "power_mw = $&power"
 echo "ckdtc_edge_ps = $&ckedge"
 echo "div_edge_ps = $&divedge"
+echo "lowwin_decide_ps = $&lowdec"
+echo "lowwin_ckr_margin_ps = $&lowmarg"
+let widenps = 10*widened
+echo "bracket_widened_ps = $&widenps"
 .endc
 
 .end

@@ -67,10 +67,10 @@ BB_SAMPLE_NS = 3.0
 PROGRAM_SAMPLE = 20e-12
 
 # Time step
-# At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too
-# small" when divb rises into a detector left undecided with both inputs low, so
-# every deck of the ff run takes 78 steps a period (doc/fail-loop-ff-timestep.md).
-# The settling run's detector stopped the same way at 50, in a run of its zero point.
+# At ff every deck takes 78 steps a DCO period in place of 50. At 50 the
+# trapezoidal rule stops with "timestep too small" when divb rises while ckdtc
+# is high and the detector's precharged input node discharges into the tail
+# (doc/fail-loop-ff-timestep.md, doc/fail-loop-ff-divb-rise.md).
 STEPS = {"ff": 78}
 
 # Detector and DTC runs beside the ring points, then the transistor and settling runs,
