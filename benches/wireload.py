@@ -44,6 +44,8 @@ BLOCK_FIGURES = (
     ("dtc", "power_mw", None, 0.2, "mW", "DTC power"),
     ("bbpd", "zero_skew_ps", None, None, "ps", "detector zero skew, divider drive"),
     ("bbpd", "resolve_ps", None, 1500, "ps", "detector decision on 1 mV"),
+    ("bbpd", "lowwin_decide_ps", None, None, "ps", "detector decision when clocked while div is low"),
+    ("bbpd", "lowwin_ckr_margin_ps", 0, None, "ps", "that decision's lead on the retimer's ckr edge"),
     ("loop", "tr_count_errors", None, 0, "cycles", "transistor run, division counts off the program"),
     ("loop", "tr_sign_errors", None, 0, "cycles", "transistor run, bb against the error"),
 )

@@ -16,7 +16,7 @@ FIGURES = {
     "dco": {"fmin_ghz": 4.0, "fmax_ghz": 7.5, "overlap_pct": 40.0, "kdco_mhz": 0.25, "power_mw": 0.5},
     "dtc": {"range_ps": 300.0, "lsb_ps": 0.3, "power_mw": 0.05},
     "dtc_mc": {"inl_ps": 0.2},
-    "bbpd": {"zero_skew_ps": 9.0, "resolve_ps": 60.0},
+    "bbpd": {"zero_skew_ps": 9.0, "resolve_ps": 60.0, "lowwin_decide_ps": 34.0, "lowwin_ckr_margin_ps": 1760.0},
     "model": {"lock_low_us": 13.0, "lock_high_us": 12.0, "bw_mhz": 4.5, "peaking_db": 1.3, "rj_ps": 1.4,
               "spur_dbc": -50.0, "monitor_err_pct": 0.5},
     "loop": {"hold_err_ps": 3.5, "freq_err_ppm": 5.0, "step_err_pct": 6.0, "power_mw": 0.65,
