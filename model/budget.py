@@ -480,9 +480,11 @@ EDGE_PATHS = {
     "refrx": ("refin", "xcore.xrefrx.mid", "xcore.ckref"),
     "dtc": ("xcore.ckref", "xcore.xdtc.ckb", "xcore.xdtc.ramp", "xcore.xdtc.mid", "xcore.ckdtc"),
     "div": ("xcore.ring", "xcore.xoutbuf.od1", "xcore.ckd",
-            *[node for cell in range(4) for node in
+            *[node for cell in range(3) for node in
               (f"xcore.xdivider.xcell{cell}.ya", f"xcore.xdivider.xcell{cell}.a", f"xcore.xdivider.xcell{cell}.ab",
-               f"xcore.xdivider.ck{cell + 1}" if cell < 3 else "xcore.divb")]),
+               f"xcore.xdivider.ck{cell + 1}")],
+            "xcore.xdivider.xcell3.yb", "xcore.xdivider.xcell3.b", "xcore.xdivider.xcell3.mb", "div",
+            "xcore.divb"),
 }
 DETECTOR_NODES = ("xcore.xbbpd.setn", "xcore.xbbpd.rstn")
 DETECTOR_FREE = ("xcore.xbbpd.xdiv", "xcore.xbbpd.xbar", "xcore.xbbpd.tail")
