@@ -195,16 +195,16 @@ class SettleDecks:
     name, folder_name = "settling", "settle"
     ckdtc, divb = "v(ckdtc)", "v(divb)"
 
-    def __init__(self, run, corner, period, lead_digital, osdi_folder, steps):
+    def __init__(self, run, corner, period, osdi_folder, steps):
         self.run, self.corner, self.period = run, corner, period
-        self.lead, self.osdi, self.steps = lead_digital, osdi_folder, steps
+        self.osdi, self.steps = osdi_folder, steps
 
     def deck(self, folder, timeline, cycles):
         loop_settle.copy_osdi(self.osdi, folder)
         stop_ns = timeline.start_ns(cycles) + 0.5
         return loop_settle.settle_deck(self.run, self.corner, f"settling run at {self.run.corner}",
                                        timeline.source(cycles + 1), logic_lines(folder), stop_ns,
-                                       self.period / self.steps, self.lead)
+                                       self.period / self.steps)
 
     def dco_edges(self, wave):
         return loop_runs.run_model.ring_edges(wave["time"], wave["v(cyc)"])
@@ -222,9 +222,9 @@ def edges(wave, name, level, after=None):
 def divider_edges(wave, vdd, after, divb):
     """Divider edges as the detector sees them, midway between div rising and divb falling.
 
-    The chain's divb falls some 10 ps before div rises, and between the two both inputs sit
-    low, so div - divb hovers near zero and has no clean crossing of its own. The detector
-    bench takes its zero point with the same definition.
+    divb falls a few picoseconds after div rises, through divsync's inverter, so div - divb
+    crosses zero between the two. The detector bench takes its zero point with the same
+    definition.
     """
     falling = measure.crossings(wave["time"], wave[divb], vdd / 2, "fall")
     return measure.pair_edges(edges(wave, "v(div)", vdd / 2, after), falling[falling >= after - DIVB_REACH],
@@ -406,9 +406,9 @@ def settling_run(run, corner, preset, kdco, f_target, log):
     steps = run.steps_per_period
     osdi = loop_settle.prepare(run.folder("settle_ring"))
     code = loop_settle.middle_code(preset[2])
-    zero, bracket, lead = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
+    zero, bracket, _ = loop_settle.detector_zero(run, "settle_zero", code, corner.zero_skew,
                                                     -corner.divider_skew, period / steps, log)
-    decks = SettleDecks(run, corner, period, lead, osdi, steps)
+    decks = SettleDecks(run, corner, period, osdi, steps)
     wave, ref, skews, bits, preset, preset_ppm = loop_run(run, decks, preset, kdco, zero, RUN_CYCLES, log)
 
     hold_bits = bits[-HOLD_CYCLES:]

@@ -28,7 +28,7 @@ import spicerun  # noqa: E402
 CODE_PINS = spicerun.CORE_PINS
 
 # Divider drive
-# The behavioural a and b of the last cell reach the output stages as 15 ps ramps,
+# The behavioural b of the last cell reaches the output stages as a 15 ps ramp,
 # the clock edge with which the divider and bbpd benches drive their cells.
 DRIVE_EDGE = 15e-12
 
@@ -78,22 +78,19 @@ def copy_osdi(source, folder):
 
 
 def output_stages():
-    """Transistor copies of the last div23 cell's output stages, sized as in the cell."""
-    return """* divider output stages, as in the last div23 cell
-* divb is a through two inverters, div is nand(b, modin) through one, modin high
-Npab  ab    as    vdd   vdd pmos_lvt l=20n nfin=1  $ cell's buffer of a
-Nnab  ab    as    0     0   nmos_lvt l=20n nfin=1  $ cell's buffer of a
-Npck  divb  ab    vdd   vdd pmos_lvt l=20n nfin=2  $ cell's ckout driver
-Nnck  divb  ab    0     0   nmos_lvt l=20n nfin=2  $ cell's ckout driver
+    """Transistor copies of the divider's output stages: div as in the last div23 cell, divb as in divsync."""
+    return """* divider output stages
+* div is nand(b, modin) through one inverter with modin high, and divb is div
+* through divsync's inverter
 Npm1  mb    bs    vdd   vdd pmos_lvt l=20n nfin=1  $ cell's modout gate
 Npm2  mb    vdd   vdd   vdd pmos_lvt l=20n nfin=1  $ cell's modout gate, modin high
 Nnm1  mb    bs    nm1   0   nmos_lvt l=20n nfin=2  $ cell's modout gate
 Nnm2  nm1   vdd   0     0   nmos_lvt l=20n nfin=2  $ cell's modout gate, modin high
 Npm3  div   mb    vdd   vdd pmos_lvt l=20n nfin=3  $ cell's div driver
 Nnm3  div   mb    0     0   nmos_lvt l=20n nfin=3  $ cell's div driver
-cw_as as 0 {cwire}
+Npdb  divb  div   vdd   vdd pmos_lvt l=20n nfin=2  $ divsync's divb inverter
+Nndb  divb  div   0     0   nmos_lvt l=20n nfin=2  $ divsync's divb inverter
 cw_bs bs 0 {cwire}
-cw_ab ab 0 {cwire}
 cw_mb mb 0 {cwire}
 cw_nm1 nm1 0 {cwire}
 """
@@ -158,13 +155,9 @@ def ring_model(corner, stop_s):
     return f".model ringdco dco_va {values} trise={params['ring_rise']:.6g} phase0=0", params
 
 
-def divider_lines(params, divb_lead_digital):
-    """The model's XSPICE divider chain, its outputs ramped onto the output stages."""
+def divider_lines(params):
+    """The model's XSPICE divider chain, its last b flop ramped onto the output stages."""
     div_delay = params["div_delay"]
-    divb_delay = div_delay - divb_lead_digital
-    if divb_delay <= 0:
-        raise spicerun.SimulationError(f"divb would lead div by {divb_lead_digital * 1e12:.1f} ps, "
-                                       f"more than the divider's {div_delay * 1e12:.0f} ps output delay")
     return f"""* behavioural divider, the model's Vaucher chain of four 2/3 cells
 Ackd  [ring] [ckd] adc_ring
 Asw0  [b0 m1 q0d] s0 gate3
@@ -190,8 +183,7 @@ Aq1   p1_d b3 null null q1d null sync_flop
 Aq2   p2_d b3 null null q2d null sync_flop
 Aq3   p3_d b3 null null q3d null sync_flop
 Adiv  b3 bq div_out
-Adivb a3 aq divb_out
-Aramp [aq bq] [as bs] ramp
+Aramp [bq] [bs] ramp
 .model adc_ring  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={params['ckd_delay']:.6g}
 + fall_delay={params['ckd_delay']:.6g}
 .model cell_flop d_dff clk_delay={params['cell_delay']:.6g} set_delay=1p reset_delay=1p ic=0
@@ -201,13 +193,12 @@ Aramp [aq bq] [as bs] ramp
 .model gate3 d_and rise_delay={params['gate_delay']:.6g} fall_delay={params['gate_delay']:.6g}
 .model nor2 d_nor rise_delay={params['gate_delay']:.6g} fall_delay={params['gate_delay']:.6g}
 .model div_out d_buffer rise_delay={div_delay:.6g} fall_delay={div_delay:.6g}
-.model divb_out d_buffer rise_delay={divb_delay:.6g} fall_delay={divb_delay:.6g}
 .model ramp dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15
 + t_rise={DRIVE_EDGE:.4g} t_fall={DRIVE_EDGE:.4g}
 """
 
 
-def settle_deck(run, corner, title, reference, logic, stop_ns, tstep, divb_lead_digital):
+def settle_deck(run, corner, title, reference, logic, stop_ns, tstep):
     """Settling-run deck: fitted ring, XSPICE divider, transistor receiver, DTC and detector, logic."""
     model_line, params = ring_model(corner, stop_ns * 1e-9)
     cb = " ".join(f"cb{i}" for i in range(7))
@@ -221,7 +212,7 @@ vfn fn 0 0
 Ndco {cb} {fb} fn ring cyc vdd 0 ringdco
 {model_line}
 
-{divider_lines(params, divb_lead_digital)}
+{divider_lines(params)}
 {logic}
 {spicerun.transient(tstep, f"{stop_ns:.4f}n", "v(refin) v(ckdtc) v(div) v(divb) v(cyc) v(bb)")}.end
 """
@@ -231,7 +222,7 @@ Ndco {cb} {fb} fn ring cyc vdd 0 ringdco
 # Zero point of the detector with this drive
 # -----------------------------------------------------------------------------
 
-def zero_deck(run, code, lead_digital, b_rise_s, tstep):
+def zero_deck(run, code, b_rise_s, tstep):
     """Two reference cycles: the first sets the latch early, the second is judged at b_rise_s."""
     references = []
     for start in ZERO_REF_NS:
@@ -240,27 +231,23 @@ def zero_deck(run, code, lead_digital, b_rise_s, tstep):
     reference = "vref refsrc 0 pwl(0 0 " + " ".join(references) + ")"
     codes = {**spicerun.bits("d", code, 10), **spicerun.bits("p", 9, 4)}
 
-    # a falls lead_digital before b rises, and both return 1.5 ns later
+    # b rises, and returns 1.5 ns later
     pre = b_rise_s - (ZERO_REF_NS[1] - ZERO_REF_NS[0]) * 1e-9 + ZERO_PRE_SKEW
-    a_points, b_points = ["0 {vdd}"], ["0 0"]
+    b_points = ["0 0"]
     for rise in (pre, b_rise_s):
-        fall = rise - lead_digital
-        a_points += [f"{fall:.6e} {{vdd}}", f"{fall + DRIVE_EDGE:.6e} 0",
-                     f"{fall + 1.5e-9:.6e} 0", f"{fall + 1.5e-9 + DRIVE_EDGE:.6e} {{vdd}}"]
         b_points += [f"{rise:.6e} 0", f"{rise + DRIVE_EDGE:.6e} {{vdd}}",
                      f"{rise + 1.5e-9:.6e} {{vdd}}", f"{rise + 1.5e-9 + DRIVE_EDGE:.6e} 0"]
     return f"""* detector zero point with the settling run's divider drive
 {receiving_blocks(run, reference, codes)}
-va as 0 pwl({" ".join(a_points)})
 vb bs 0 pwl({" ".join(b_points)})
 
-{spicerun.transient(tstep, f"{ZERO_STOP_NS}n", "v(refin) v(ckdtc) v(div) v(divb) v(as) v(bs) v(bb)")}.end
+{spicerun.transient(tstep, f"{ZERO_STOP_NS}n", "v(refin) v(ckdtc) v(div) v(divb) v(bs) v(bb)")}.end
 """
 
 
-def zero_run(run, folder, code, lead_digital, b_rise_s, tstep, name):
-    """One judged cycle: its skew, its decision and the output stages' delays."""
-    wave = run.simulate(run.folder(f"{folder}/{name}"), zero_deck(run, code, lead_digital, b_rise_s, tstep), "zero")
+def zero_run(run, folder, code, b_rise_s, tstep, name):
+    """One judged cycle: its skew, its decision, the div stage's delay and divb's lag behind div."""
+    wave = run.simulate(run.folder(f"{folder}/{name}"), zero_deck(run, code, b_rise_s, tstep), "zero")
     half = run.vdd / 2
     judged = ZERO_REF_NS[1] * 1e-9
 
@@ -277,27 +264,26 @@ def zero_run(run, folder, code, lead_digital, b_rise_s, tstep, name):
     before = measure.sample_bits(wave["time"], wave["v(bb)"], np.array([judged - 0.5e-9]), run.vdd)[0]
     if before != 1:
         raise spicerun.SimulationError(f"zero run {name}: the early first cycle did not set bb")
-    delays = (div - first("v(bs)", "rise"), divb - first("v(as)", "fall"))
+    delays = (div - first("v(bs)", "rise"), divb - div)
     return skew, bit, ckdtc, delays
 
 
 def detector_zero(run, folder, code, transistor_zero, transistor_lead, tstep, log=print):
     """Zero-decision skew of the transistor detector with the settling run's divider drive.
 
-    The first run measures the two output stages' delays, so that the digital lead is set
-    to give the transistor chain's lead of divb over div at the detector. Returns the zero
-    skew in s, its bracket width and the digital lead.
+    The first run measures the div stage's delay and divb's lag behind div, which place
+    the judged runs. Returns the zero skew in s, its bracket width and divb's lead over div
+    in this drive, to be set beside the divider bench's transistor_lead.
     """
     guess = ZERO_REF_NS[1] * 1e-9 + 60e-12
-    skew, bit, ckdtc, (div_delay, divb_delay) = zero_run(run, folder, code, transistor_lead, guess, tstep, "calibrate")
-    lead_digital = transistor_lead - div_delay + divb_delay
-    offset = transistor_lead / 2
+    skew, bit, ckdtc, (div_delay, divb_lag) = zero_run(run, folder, code, guess, tstep, "calibrate")
+    offset = -divb_lag / 2
 
     # Each run's skew corrects the placement of the next, since the skew follows it one for one.
     def judge(target, name):
         nonlocal offset
         placement = ckdtc + target - div_delay + offset
-        skew, bit, _, _ = zero_run(run, folder, code, lead_digital, placement, tstep, name)
+        skew, bit, _, _ = zero_run(run, folder, code, placement, tstep, name)
         offset += target - skew
         return skew, bit
 
@@ -314,10 +300,10 @@ def detector_zero(run, folder, code, transistor_zero, transistor_lead, tstep, lo
             high = min(high, skew)
     if not high > low:
         raise spicerun.SimulationError("the zero bracket of the settling drive closed on itself")
-    log(f"loop: settling drive: output stages {div_delay * 1e12:.2f} ps (div) and {divb_delay * 1e12:.2f} ps "
-        f"(divb), digital lead {lead_digital * 1e12:.2f} ps for {transistor_lead * 1e12:.2f} ps at the detector, "
+    log(f"loop: settling drive: div stage {div_delay * 1e12:.2f} ps, divb {divb_lag * 1e12:.2f} ps after div "
+        f"(the detector bench's chain {-transistor_lead * 1e12:.2f} ps), "
         f"zero skew bracket {low * 1e12:.3f} to {high * 1e12:.3f} ps")
-    return (low + high) / 2, high - low, lead_digital
+    return (low + high) / 2, high - low, -divb_lag
 
 
 def middle_code(gain):

@@ -12,7 +12,7 @@ import loop_settle  # noqa: E402
 import spicerun  # noqa: E402
 
 CKDTC = 5.3e-9
-DIV_STAGE, DIVB_STAGE = 15e-12, 11e-12
+DIV_STAGE, DIVB_LAG = 15e-12, 4e-12
 
 
 def fake_detector(zero, polarity=1, drift=0.0):
@@ -23,11 +23,11 @@ def fake_detector(zero, polarity=1, drift=0.0):
     """
     calls = []
 
-    def zero_run(run, folder, code, lead, b_rise, tstep, name):
-        skew = b_rise + DIV_STAGE - CKDTC - 3e-12 + drift * len(calls)
-        calls.append((name, lead, skew))
+    def zero_run(run, folder, code, b_rise, tstep, name):
+        skew = b_rise + DIV_STAGE + DIVB_LAG / 2 - CKDTC + drift * len(calls)
+        calls.append((name, b_rise, skew))
         bit = int(skew < zero) if polarity > 0 else int(skew >= zero)
-        return skew, bit, CKDTC, (DIV_STAGE, DIVB_STAGE)
+        return skew, bit, CKDTC, (DIV_STAGE, DIVB_LAG)
 
     return zero_run, calls
 
@@ -42,14 +42,15 @@ def test_zero_found_within_its_bracket(monkeypatch, zero):
     assert len(calls) == 3 + loop_settle.ZERO_BISECTIONS
 
 
-def test_digital_lead_gives_the_chain_lead_at_the_detector(monkeypatch):
+def test_placement_lands_on_the_target_at_once(monkeypatch):
+    # divb lags div by half of DIVB_LAG at the midpoint, so the first judged run lands
+    # exactly on its target, and the lead returned is divb's, negative when it lags.
     zero_run, calls = fake_detector(12e-12)
     monkeypatch.setattr(loop_settle, "zero_run", zero_run)
-    _, _, lead = loop_settle.detector_zero(None, "zero", 199, 10e-12, 9.4e-12, 3e-12, log=lambda _: None)
-    # divb falls at a's edge plus its stage, div rises at b's edge plus its own
-    assert lead + DIV_STAGE - DIVB_STAGE == pytest.approx(9.4e-12)
-    assert lead == pytest.approx(5.4e-12)
-    assert all(call[1] == pytest.approx(lead) for call in calls[1:])
+    _, _, lead = loop_settle.detector_zero(None, "zero", 199, 10e-12, -4e-12, 3e-12, log=lambda _: None)
+    assert lead == pytest.approx(-DIVB_LAG)
+    assert calls[1][2] == pytest.approx(10e-12 - loop_settle.ZERO_REACH)
+    assert calls[2][2] == pytest.approx(10e-12 + loop_settle.ZERO_REACH)
 
 
 def test_swapped_decision_fails(monkeypatch):

@@ -22,8 +22,13 @@ that node discharges into the tail within one step (0.72 to 0.39 V), `setn` is p
 high at these moduli, because that `divb` stayed low until well after `ckdtc` fell. The event is
 harmless in the circuit, since the latch holds the decision.
 
-The settling run's divider copy in `benches/loop_settle.py` still takes `divb` from the last
-cell's a flop, so that run keeps the both-low window and stopped on the same kind of input swap.
+The settling run's divider copy in `benches/loop_settle.py` took `divb` from the last cell's a
+flop, so that run kept the both-low window and stopped on the same kind of input swap. It now
+takes `divb` from a copy of divsync's inverter on `div`. In its detector zero runs `divb` falls
+3.95 and 2.82 ps after `div` at tt and ff, against 4.01 and 2.85 ps in the detector bench, and the
+loop bench with it (`signoff sim signoff/fracpll.toml loop --corner tt,ff -j 2 --out
+build/settle_divb`, ff at 78 steps) held 3.21 and 3.11 ps with `bb` at 68.8 % ones, 9.13 and
+0.18 ppm, no count or sign errors in the ten transistor cycles, and agreement 8.64 and 6.91 %.
 
 ## Fix
 Not found in the time available. The loop bench keeps 78 steps a DCO period at ff for every deck
