@@ -192,7 +192,7 @@ For a small dither δ = n·T_DCO/g, ρ = K_PD·δ (√(2/π)·δ/σ_t for a Gaus
 | 1.5 to 2 | −1/4 | −1/8 |
 | above 2 | ×½ | −1/8 |
 
-The factor stays within 1/16 and 16, and a step that would take `alpha` above 1023 or `beta` above 65535 is not taken. The reset target of 1767 is the budget's design f_c of 3.27 MHz (f_3dB 4.5 MHz).
+Once a long window has found r within 0.75 to 1.25, a long-window step of 1/8 needs two long windows in a row outside that band on the same side, and a single such window steps by 1/32 towards it, so that noise alone does not step a settled loop coarsely (`doc/fail-logic-trim-settled-steps.md`). The factor stays within 1/16 and 16, and a step that would take `alpha` above 1023 or `beta` above 65535 is not taken. The reset target of 1767 is the budget's design f_c of 3.27 MHz (f_3dB 4.5 MHz).
 
 ρ has a standard deviation of about 1/√2048 = 0.022 over a long window against 0.13 to 0.2 at the design points, so near the target the factor wanders by a few steps. In the logic bench at the ss mix below, `alpha` went from 29 (1/32 LSB) to between 63 and 91 over the three short windows at five seeds, and then moved in steps of 1/32 around about 80. The window's S is read at 0x29 and traced as `rho`.
 
