@@ -125,18 +125,19 @@ budget: deps
 	$(PYTHON) model/budget_plot.py doc/plots/phase_noise_worst.png \
 	    $(BUDGET_RUN)/tt/budget.json $(BUDGET_RUN)/ss/budget.json $(BUDGET_RUN)/ff/budget.json
 
-# Not built yet (listed in signoff/pending)
 # Doubled wire loads: the benches that the wire load moves, at 0.15 fF and at 0.3 fF
-# The two sets run side by side on four cores each. signoff sim exits non-zero while a
-# row is unmet, so the table's generator decides, and it fails on any run that is missing.
+# The two sets run side by side on four cores each, one thread a bench. signoff sim exits
+# non-zero while a row is unmet, so the table's generator decides, and it fails on any run
+# that is missing.
 WIRELOAD_BENCHES := dco dtc dtc_mc bbpd model loop
-WIRELOAD_SIM     := signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff -j 4
+WIRELOAD_SIM     := BENCH_WORKERS=1 signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff -j 4
 wireload: deps cosim
 	$(WIRELOAD_SIM) --out build/wireload/base > build/wireload-base.log 2>&1 & \
 	$(WIRELOAD_SIM) --at cwire=0.3e-15 --out build/wireload/double > build/wireload-double.log 2>&1 & \
 	wait
 	$(PYTHON) benches/wireload.py --base build/wireload/base --double build/wireload/double --out doc/wireload.md
 
+# Not built yet (listed in signoff/pending)
 bist datasheet flow:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1

@@ -295,44 +295,47 @@ Every wire capacitor was doubled to 0.3 fF and the ``dco``, ``dtc``, ``dtc_mc``,
        the ``bbpd`` bench's bracket (15.5 ps at the pins), so the bench and the short deck of
        the model and loop benches stopped.
      - serious
-     - A bracket widened to −20 to +30 ps held the doubled-load zero points (divider drive
-       12.5 to 16.4 ps at tt, 19.2 to 25.0 ps at ss), but it moved the model's short-deck
-       zero point at ss at the nominal load and with it the model's lock at 6.4 GHz (61.4 µs),
-       so it was taken out again.
-     - Open, ``wireload-bbpd`` in ``signoff/pending`` (``doc/fail-bbpd-bracket-wireload.md``).
+     - The complementary bracket's late end moves 10 ps later, up to +40 ps, only after it
+       has failed, so a bracket that holds leaves every run as it was. The short deck's
+       divider-drive zero point moved by 0.000 ps at every corner with the old divider.
+     - ``bbpd`` bench at tt, ss and ff with doubled loads: runs through, the bracket widened
+       once at ss (``doc/bbpd.md``, ``doc/fail-bbpd-bracket-wireload.md``).
    * - W2
      - At tt one output-buffer device gave a flat 6 A/√Hz in the ring's ``.noise`` at one
        frozen bias point, so the model injected ring noise of +127.6 dBc/Hz and its runs
        crawled.
      - serious
-     - The budget fails a run with any device density beyond 1e-8 A/√Hz. A bias at which
-       the kit's noise model holds was not sought.
-     - Known-answer test of ``device_noise``. The model's rows at tt with doubled loads stay
-       unmeasured and listed (``doc/fail-budget-noise-glitch.md``).
+     - The budget fails a device density beyond 1e-8 A/√Hz, and such a point is run once
+       more at the ring's state a quarter step later in the cycle, with its sensitivity read
+       at that phase. Only a moved point that fails again fails the run.
+     - Known-answer tests of ``failed_points`` and ``moved_points``. With doubled loads at tt
+       point 6 moved and the ring read −85.17 dBc/Hz (``budget`` bench) and the model at tt
+       measured every row (``doc/fail-budget-noise-glitch.md``).
    * - W3
      - At ff the transistor held run's skew lay 1.96 ns from the ``div`` edges, near half a
-       reference period, and its nearest-edge pairing failed (seen with the DTC buffer that
-       was later taken out, see W5).
+       reference period, and its nearest-edge pairing failed.
      - serious
      - The held run pairs consecutive ``div`` edges from the flatter side.
-     - Known-answer tests of ``detector_skews``; loop bench at ff with doubled loads
-       (``doc/fail-loop-held-half-period.md``).
+     - Known-answer tests of ``detector_skews``; loop bench at ff with doubled loads and the
+       committed DTC, held run 1.96 ns off (``doc/fail-loop-held-half-period.md``).
    * - W4
-     - The doubled-load runs of the ``dtc``, ``dtc_mc``, ``model`` and ``loop`` benches were
-       made with a DTC buffer that was then taken out of the design (W5), so they do not
-       hold for the committed DTC. With that buffer the worst-seed INL rose from 0.24 to 0.34
-       ps to 0.48 to 0.56 ps, every row that ran held, and the loop at ff held 2.89 ps.
+     - The doubled-load runs of the ``dtc``, ``dtc_mc``, ``model`` and ``loop`` benches had
+       been made with a DTC buffer that was then taken out, so they did not hold for the
+       design.
      - open
-     - Rerun those benches with the committed DTC.
-     - ``wireload-dtc`` in ``signoff/pending``.
+     - Rerun with the committed blocks: every row of ``doc/wireload.md`` has a figure at both
+       loads and every corner. One row misses at 0.3 fF: the cold start at 6.4 GHz at tt,
+       22.96 µs, where the band search takes band 94 and the first tracking judgement sends
+       the loop back to acquisition.
+     - ``doc/wireload.md``; ``wireload-lock-high-tt`` in ``signoff/pending``
+       (``doc/fail-model-wireload-tt-reentry.md``).
    * - W5
      - A DTC buffer with a 48-fin first stage loaded on ``mid`` more than halved the DTC's
        noise, but with it the model at ff could not read its bandwidth (the gain calibration
        moved α inside the window) and the ff spur rose to −41.2 dBc.
      - serious
-     - Not kept; the earlier buffer is back.
-     - Whole sign-off run of ``bash .ci/run`` on commit 369d881
-       (``doc/fail-budget-dtc-noise.md``).
+     - The buffer is back in, with the calibration and the bandwidth reading of R24.
+     - See R24.
 
 
 2.6 Review of the calibrated loop
@@ -410,31 +413,61 @@ lock times with 32 on commit f8d8cb3), and the model figures from ``make locksta
        µs. Model spur at 20 and 25 + 1/64 at every corner in CI
        (``doc/fail-logic-training-weight.md``, ``doc/fail-logic-slow-fraction-spur.md``).
 
-The same review's findings R24 to R26 and R28, and the findings Q1 to Q8 of the quadrature
-output plan, are not covered yet. The next table says where each stands.
+The same review's findings R24 to R26 and R28 were covered next. The next table gives them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 58 30
+   :widths: 5 35 8 27 25
 
    * - #
-     - State
-     - Listed in
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R24
-     - The quieter DTC buffer is not back in; the calibration and the bandwidth reading were
-       not reworked for it.
-     - ``dtc-noise-budget`` in ``signoff/pending``
+     - A quieter DTC buffer was taken out because the gain calibration stepped α by 1/8
+       inside the model's bandwidth window at ff, so the bandwidth went unread, and the ff
+       spur rose to −41.2 dBc.
+     - serious
+     - Once a long window has found the gain within 25 %, a step of 1/8 needs two long
+       windows in a row outside 25 % on the same side. The bandwidth window opens afresh after
+       a coarse step. The 48-fin buffer is back in. The ff spur of −40.85 dBc was an artefact
+       of the worst seed's fit, whose evenly spaced codes could not tell bit 2 from bit 9;
+       the seed runs now flip each bit of the lowest visited code in turn.
+     - Logic-bench case ``ff quiet mix N=25.6`` (detector-side noise 6 dB below the ff mix):
+       no coarse step after settling. ``make budget``: DTC noise 0.59, 1.36 and 0.29 ps.
+       Model at tt, ss and ff with bandwidth and peaking read; spur at ff −54.1 dBc with
+       doubled loads and the fixed seed fit (``doc/fail-logic-trim-settled-steps.md``,
+       ``doc/fail-model-seed-fit-aliasing.md``, ``doc/fail-budget-dtc-noise.md``).
    * - R25
-     - ``divb`` is not yet the true complement of ``div``, and the detector is not benched
-       when clocked in the window where both are low.
-     - not built; the ff loop bench still runs at 78 steps a period
+     - ``div`` and ``divb`` were both low for 1.25 ns of every cycle at moduli 24 to 31, so a
+       detector clocked there decided only when ``divb`` rose, 1.2 ns later.
+     - minor
+     - ``divb`` is a 2-fin inverter on ``div`` in ``divsync``, in the circuit, the model and
+       the settling run. The ff loop bench still stops at 50 steps a period, now where
+       ``divb`` rises while ``ckdtc`` is high and the detector's isolated ``xbar`` node
+       discharges within one step, so ff keeps 78 steps.
+     - ``bbpd`` bench clocked 1.5 ns after ``div`` rises: decision in 33.7, 45.7 and 25.4 ps at
+       tt, ss and ff, 47.7, 65.7 and 35.3 ps with doubled loads, at least 1.7 ns before ``ckr``
+       (``doc/fail-bbpd-both-low-window.md``, ``doc/fail-loop-ff-divb-rise.md``).
    * - R26
-     - The benches' own workers are not capped. The CI run on commit 74dd7b3 took 58 minutes
-       and about 370 CPU minutes on 8 cores, over the 200 CPU minutes that the finding sets.
-     - not built
+     - CI took 61 minutes and about 370 CPU minutes on 8 cores, with the benches' own workers
+       oversubscribing the machine.
+     - serious
+     - Each command bench takes ``BENCH_WORKERS`` threads (two in CI on four cores or more)
+       and signoff runs as many benches as leaves one thread a core. The ``dco`` bench runs
+       every eighth band and then the bands that can reach 4.8 to 6.4 GHz (``make dco-sweep``
+       runs all 128), the ``dtc`` bench 76 codes in place of 262, and the ``dtc`` and
+       ``dtc_mc`` runs stop at each code's own edge.
+     - CI wall and CPU time in the README (R26_CI).
    * - R28
-     - The ``dtc`` bench's stop time is not yet taken from each code's own delay.
-     - not built
-   * - Q1 to Q8
-     - The quadrature output is not designed.
-     - ``quadrature-output`` in ``signoff/pending``
+     - The ``dtc`` bench stopped each code 60 ps after a straight line between the end codes,
+       so a curve that steps back voided the run.
+     - minor
+     - Each code's run stops once ``ckdtc`` has risen, bounded at 2 ns, and a code with no
+       edge fails its measure.
+     - ``dtc-msb`` fault in CI: ``dtc_range`` printed at every corner and missed at ff
+       (``doc/dtc.md``).
+
+The findings Q1 to Q8 of the quadrature output plan are not covered yet, because the quadrature
+output is not designed (``quadrature-output`` in ``signoff/pending``).
