@@ -34,13 +34,14 @@ parameters that `loop_runs.fit_corner` fits to the transistor ring points at the
 divider is the model's XSPICE chain of four 2/3 cells with its retiming flops, as written in
 `model/loop_model.sp`, clocked by the ring's mid-rail crossings.
 
-The divider's two outputs reach the detector through transistor copies of the last `div23`
-cell's output stages. The behavioural `a` and `b` of the last cell are ramped to the rails in
-15 ps. `divb` is `a` through the cell's one-fin and two-fin inverters, and `div` is `b` through
-the cell's NAND with `modin` high and its three-fin inverter. `div` also carries the sixteen
-clock gates of `divsync` (kit devices with their channels at the rails), the logic's input
-and 0.5 fF × `kcap`. The digital lead of `a` over `b` is set so that `divb` falls before
-`div` rises by the `divb_lead_ps` of the bbpd bench's divider drive.
+The divider's two outputs reach the detector through transistor copies of the divider's
+output stages. The behavioural `b` of the last cell is ramped to the rails in 15 ps. `div` is
+`b` through the cell's NAND with `modin` high and its three-fin inverter, and `divb` is `div`
+through `divsync`'s two-fin inverter, as in the divider. `div` also carries the sixteen clock
+gates of `divsync` (kit devices with their channels at the rails), the logic's input and 0.5 fF
+× `kcap`. In the zero runs `divb` fell 3.95 and 2.82 ps after `div` rose at tt and ff, against
+4.01 and 2.85 ps in the bbpd bench's divider drive (`signoff sim signoff/fracpll.toml loop
+--corner tt,ff -j 2 --out build/settle_divb`, schematic).
 
 The hold error of the settling run is taken against the detector's zero point with this
 drive. It is found by bisection in runs of the same transistor blocks, at the settling run's

@@ -19,7 +19,7 @@ The ring integrates its frequency into a phase in cycles, writes that phase as t
 
 The DTC delay is an offset, ten bit weights and a quadratic and cubic bow over the code, fitted by least squares. A seeded record adds a time in ps through the pin `tn`, and the module writes its present delay to the node `tdtc`. The fault of the specification (switches on the inverted code) gives negative weights, which the model runs without change.
 
-The divider cells follow `a <= nor(a, b & modin & p)`, `b <= a` and `modout = b & modin`, each cell clocked by the `a` of the cell before, the last with `modin` high. So `div` is high for 8 + (p mod 8) `ckd` periods and low for 8 + 8·p3, and `div` and `divb` are both low for 8 periods a cycle when p3 is set, as on transistors. The detector decides high when `div` is high and `divb` low at the sampling edge, so a tie decides low. Its two delays place the even decision at the benched zero skew.
+The divider cells follow `a <= nor(a, b & modin & p)`, `b <= a` and `modout = b & modin`, each cell clocked by the `a` of the cell before, the last with `modin` high. So `div` is high for 8 + (p mod 8) `ckd` periods and low for 8 + 8·p3. `divb` is `div` through an inverter, as on transistors, so the pair is complementary in every part of the cycle. The detector decides high when `div` is high and `divb` low at the sampling edge. Its two delays place the even decision at the benched zero skew.
 
 Every delay of the XSPICE part is set explicitly, as given in the next table.
 
@@ -29,7 +29,7 @@ Every delay of the XSPICE part is set explicitly, as given in the next table.
 | each cell flop (clock delay plus output delay) | 10 |
 | each gate | 1 (the least that XSPICE keeps, `fail-model-gate-delay.md`) |
 | last cell to `div` | 100 |
-| last cell to `divb` | 100 less the benched `divb` lead |
+| last cell to `divb`, through the inverter | 100 less the benched `divb` lead |
 | program word flops on `div` | 20 |
 | `ckdtc` and `ckr` adc bridges | 1 |
 | sense flop data path (after the compare gate) | 30 |
