@@ -42,73 +42,66 @@ Every figure below names the run that made it and says whether it comes from the
 logic). Random jitter is an estimate from simulated sensitivities and device noise with the kit's
 default noise model. The margin is the distance of the worst corner from the limit. The margin
 at 0.3 fF is the same with every wire load doubled, with its change in brackets, from the runs
-of `make wireload` in `doc/wireload.md` (dco bench with `--at cwire=0.3e-15`, schematic). Rows
-marked not rerun wait for doubled-load runs with the committed DTC (`wireload-dtc` in
-`signoff/pending`). Rows of the
-specification that are not met or not built yet are listed in `signoff/pending`. The next table
-gives the results.
+listed in `doc/wireload.md`, which stand in for layout because nothing analog is drawn on this
+kit. Rows of the specification that are not met or not built yet are listed in
+`signoff/pending`. The next table gives the results.
 
 | Row | Limit | tt | ss | ff | Margin | Margin at 0.3 fF | Source and run |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | 0.25 GHz (+0.007) | schematic, `dco` bench in CI |
+| DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | 0.25 GHz (+0.006) | schematic, `dco` bench in CI |
 | DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | 0.97 GHz (−0.18) | same |
-| DCO band overlap, worse end | ≥ 25 % | 52.0 | 34.8 | 68.8 | 9.8 points | 8.3 points (−1.5) | same |
-| DTC range | ≥ 230 ps | 480.2 | 877.5 | 255.7 | 25.7 ps (11 %) | not rerun | schematic, `dtc` bench in CI |
-| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.19 | 0.32 | 0.30 | 1.18 ps | not rerun | schematic, `dtc_mc` bench in CI |
-| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.76 | 14.76 | 14.25 | 5.2 µs | not rerun | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 % |
-| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.25 | 15.32 | 15.27 | 4.7 µs | not rerun | same |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.22 | 4.21 | 4.78 | 2.2 MHz | not rerun | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.39 | 1.41 | 1.29 | 1.6 dB | not rerun | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.41 | 2.13 | 0.88 | 2.9 ps | not rerun | estimate, noise budget with the model's calibrated gain, in CI |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −50.7 | −45.3 | −48.6 | 13.3 dB | not rerun | model in CI |
-| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | not rerun | model with logic in CI |
-| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.49 | 4.69 | 3.12 | 3.3 ps | not rerun | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
-| Loop frequency error | ≤ 50 ppm | 5.54 | 2.88 | 1.15 | 44 ppm | not rerun | same |
-| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | not rerun | schematic, `loop` bench in CI, transistor run |
-| Model against the loop, phase step | ≤ 20 % | 5.57 | 8.75 | 5.13 | 11.3 points | not rerun | model against both runs of the `loop` bench in CI |
-| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.65 | | | | not rerun | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 1 of 203 checks | | | 1 listed miss, pending | no wire load | `make logic`; the miss is mean `g` after a DCO step at ss, seed 3 (`doc/fail-logic-step-gain-wander.md`) |
+| DCO band overlap, worse end | ≥ 25 % | 52.4 | 35.4 | 68.7 | 10.4 points | 8.7 points (−1.7) | same; 34.8 at ss over every band (`make dco-sweep`) |
+| DTC range | ≥ 230 ps | 478.3 | 873.6 | 254.5 | 24.5 ps (11 %) | 24.1 ps (−0.4) | schematic, `dtc` bench in CI |
+| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.24 | 0.34 | 0.33 | 1.16 ps | 0.94 ps (−0.22) | schematic, `dtc_mc` bench in CI |
+| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 15.02 | 15.02 | 14.26 | 5.0 µs | 3.9 µs (−1.1) | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 % |
+| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.25 | 14.76 | 15.27 | 4.7 µs | **−2.96 µs at tt (22.96 µs), listed** | same (`doc/fail-model-wireload-tt-reentry.md`) |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 5.00 | 4.26 | 5.41 | 2.3 MHz | 2.3 MHz (+0.07) | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.22 | 1.39 | 1.16 | 1.6 dB | 1.6 dB (0.0) | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.22 | 1.82 | 0.79 | 3.2 ps | 3.3 ps (+0.1) | estimate, noise budget with the model's calibrated gain, in CI |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.6 | −49.7 | −53.1 | 17.7 dB | 12.0 dB (−5.7) | model in CI |
+| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic in CI |
+| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.21 | 5.92 | 3.11 | 2.1 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
+| Loop frequency error | ≤ 50 ppm | 9.13 | 1.63 | 0.18 | 40.9 ppm | 42.2 ppm (+1.3) | same |
+| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
+| Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
+| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
+| Logic bench | 0 failures | 1 of 206 checks | | | 1 listed miss, pending | no wire load | `make logic`; the miss is mean `g` after a DCO step at ss, seed 3 (`doc/fail-logic-step-gain-wander.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 
-Every figure above comes from the CI run of `bash .ci/run` in a fresh clone with an empty HOME
-on commit 74dd7b3 (3388 s of wall time on 8 cores, spec phase 2136 s, faults 1143 s), whose `signoff run`
-ran every bench that a row needs, and the final run on commit bb0f701 (3364 s, spec phase 2162 s)
-printed the same figures. The DCO, DTC and loop figures equal those of the CI runs on
-commits 0bad3dc and 6010277, whose circuits are the same. The lock times are
-as the SoC sees them: the latest of the rise of the `lock` flag (staying high to the end of the
-run), the time from which the frequency stays within 50 ppm, and the time from which `g` stays
-within 2 % of its final value. At ss and 6.4 GHz `g` set the time (flag 14.76 µs), elsewhere the
-flag. Over 48 model cold starts at tt, ss and ff, at 19.2 and 25.6 with eight noise seeds each,
-the worst was 15.27 µs (`make lockstats`, `doc/lockstats.md`), and the logic bench's 115 cold
-starts, slow fractions and near-integer ratios at ff among them, locked in 14.2 to 18.4 µs (logic
-bench, behavioural loop with the real logic, `doc/pll_ctrl.md`). The 61.4 µs that the CI run on
-commit 774b9cf read for the model's lock at ss and 6.4 GHz was the wander of `g` against the run's
-last sample, not a re-entry (`doc/fail-model-lock-gain-wander.md`). The loop bench makes the specification's two-run split, because the whole loop on
-transistors took 40 to 57 CPU minutes a corner: the settling run with the ring and divider
-behavioural, fitted at the corner, gives the hold and frequency figures, and ten reference cycles
-on transistors alone, started in lock with a 20 ps step, show the right division count and a
-correction of the right sign. `bb` took both signs in the settling hold window at each corner
-(68.8 % ones), with longest runs of equal decisions of 4, 7 and 8 cycles at tt, ss and ff, read
-from the CI records of commit 0bad3dc. The mean error there lies 0.7, 1.6 and 0.8 ps below the
-zero point while the integral path still trims the step's overshoot. The noise budget (`make
-budget`) gives 1.41, 2.12 and 0.94 ps at the design point of each corner and 2.72 ps at ss with
-ten times the flicker (`doc/budget.md`). The loop's gain calibration, the lock sequence and the
-register map are in `doc/pll_ctrl.md`, the model in `doc/model.md`, the transistor loop in
-`doc/loop.md` and the corner crossings, all run, in `doc/crossings.md`.
+Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
+HOME on commit 4e31902 (4991 s (83 minutes) of wall time on 8 cores, spec phase 2383 s, faults 2522 s,
+about 297 CPU minutes, over the 60 minutes and 200 CPU minutes that CI may take, `ci-cost` in
+`signoff/pending`). The lock times are as the SoC sees them: the latest of the
+rise of the `lock` flag (staying high to the end of the run), the time from which the frequency
+stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. The flag
+set every lock time of that run but the one at 4.8 GHz at ff, where `g` came 8 ns after it. The one miss at 0.3 fF is the cold start at 6.4 GHz at tt: the
+doubled load moves the band that holds 6.4 GHz, the acquisition hands over with the fine code
+still slewing, and the first judgement in tracking sends the loop back to acquisition at ×8
+(`wireload-lock-high-tt` in `signoff/pending`). The spur and the DTC's noise changed with the
+quieter DTC buffer (a 48-fin first stage with 2 fF on `mid`, `doc/dtc.md`), whose noise at full
+code is 0.59, 1.36 and 0.29 ps at tt, ss and ff (`make budget`, estimate), and with the seed fit
+that now sets every bit weight apart (`doc/fail-model-seed-fit-aliasing.md`). The hold error at
+ss is 5.92 ps against 4.69 ps in the CI run on commit bb0f701, before the quieter DTC and the
+complementary `divb` (`doc/divider.md`), and no run separates the two. `bb` took both signs in
+the settling hold window at every corner (68.8 % ones at each corner at 0.15 fF).
 
-With every wire load doubled (`make wireload`, `doc/wireload.md`) the DCO keeps its rows with the
-margins of the table, and the detector is slower: with its bench's complementary bracket
-widened to +30 ps, a change that was not kept (`doc/fail-bbpd-bracket-wireload.md`), its zero
-point with the divider drive moved from 12.50, 19.18 and 8.92 ps to 16.44, 24.98 and 11.62 ps at
-tt, ss and ff, and its decision on 1 mV from 57, 77 and 42 ps to 80, 109 and 59 ps against 1.5 ns
-(`bbpd` bench, schematic). With the committed bracket the bench stops at ss. The doubled-load runs of the DTC, model and loop benches were made with a DTC buffer that was then
-taken out of the design (`doc/fail-budget-dtc-noise.md`), so they wait for a rerun. The flow of
-the logic, the monitor's self-test, the datasheet and the quadrature output are not built yet.
+The loop bench makes the specification's two-run split, because the whole loop on transistors
+took 40 to 57 CPU minutes a corner: the settling run with the ring and divider behavioural,
+fitted at the corner, gives the hold and frequency figures, and ten reference cycles on
+transistors alone, started in lock with a 20 ps step, show the right division count and a
+correction of the right sign. Over 48 model cold starts at tt, ss and ff, at 19.2 and 25.6 with
+eight noise seeds each, the worst lock was 15.27 µs with the earlier DTC buffer and divider
+(`make lockstats` on commit f8d8cb3, `doc/lockstats.md`); it was not rerun with the present
+blocks. The loop's gain calibration, the lock sequence and the register map are in
+`doc/pll_ctrl.md`, the model in `doc/model.md`, the transistor loop in `doc/loop.md`, the
+detector in `doc/bbpd.md` and the corner crossings in `doc/crossings.md`. The flow of the
+logic, the monitor's self-test, the datasheet and the quadrature output are not built yet.
 
 Plots: DCO tuning at tt (`doc/plots/dco_tuning_tt.png`), lock transients
-(settling runs in `doc/plots/lock_transient_tt.png` and the ss and ff mates, the ten transistor cycles in `doc/plots/lock_transistor_tt.png`), the model cold start at tt
-(`doc/plots/model_lock_tt.png`) and the phase noise by source at the worst corner
-(`doc/plots/phase_noise_worst.png`).
+(settling runs in `doc/plots/lock_transient_tt.png` and the ss and ff mates, the ten transistor
+cycles in `doc/plots/lock_transistor_tt.png`, both from runs before the complementary `divb`),
+the model cold start at tt (`doc/plots/model_lock_tt.png`) and the phase noise by source at the
+worst corner (`doc/plots/phase_noise_worst.png`, `make budget` with the quieter DTC).
 
 ## 2. Set-up and use
 

@@ -8,8 +8,12 @@ Every net of the analog blocks carries one wire capacitor of `cwire` (0.15 fF in
 
 | Load | Run folder | Benches read from it |
 |---|---|---|
-| 0.15 fF | `build/wireload/base_dco` (the dco runs of the signoff run of bash .ci/run in a fresh clone on commit 774b9cf, whose dco bench is the committed one) | dco |
-| 0.3 fF | `build/wireload/double_dco` (the dco runs of signoff sim signoff/fracpll.toml dco model loop --corner tt,ss,ff --at cwire=0.3e-15 --out build/wireload/double_core) | dco |
+| 0.15 fF | `build/wireload/base_ci` (the spec phase of the signoff run of bash .ci/run in a fresh clone with an empty HOME on commit 4e31902) | dco, dtc, dtc_mc, model, loop |
+| 0.15 fF | `build/wireload/base_bbpd` (signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 on commit 4e31902) | bbpd |
+| 0.3 fF | `build/wireload/double_dco` (signoff sim signoff/fracpll.toml dco --corner tt,ss,ff --at cwire=0.3e-15 -j 2 on commit 5941bf3) | dco |
+| 0.3 fF | `build/wireload/double_dtc` (signoff sim signoff/fracpll.toml dtc dtc_mc --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit cb22f06, whose dtc, dtc_mc, receiver and detector are the committed ones) | dtc, dtc_mc |
+| 0.3 fF | `build/wireload/double_model` (signoff sim signoff/fracpll.toml model bbpd --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit 6378f5c) | bbpd, model |
+| 0.3 fF | `build/wireload/double_loop` (signoff sim signoff/fracpll.toml loop --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit 775e09e) | loop |
 
 `make wireload` makes both sets in `build/wireload/base` and `build/wireload/double` with `signoff sim signoff/fracpll.toml dco dtc dtc_mc bbpd model loop --corner tt,ss,ff`, the second with `--at cwire=0.3e-15`. A folder `build/signoff/fracpll` is a whole `signoff run` of the same commit at the nominal load, whose bench runs are the same.
 
@@ -22,24 +26,24 @@ The next table gives each row of the specification that the rerun benches measur
 | Row | Limit | Unit | From | 0.15 fF tt | 0.15 fF ss | 0.15 fF ff | 0.3 fF tt | 0.3 fF ss | 0.3 fF ff | Margin at 0.15 fF | Margin at 0.3 fF | Moved | Moved (% of limit) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dco_fmin | ≤ 4.8 | GHz | schematic | 2.693 | 1.621 | 4.557 | 2.69 | 1.619 | 4.55 | 0.2435 | 0.2496 | +0.00615 | +0.1 |
-| dco_fmax | ≥ 6.4 | GHz | schematic | 11.13 | 7.553 | 16.03 | 10.85 | 7.373 | 15.62 | 1.153 | 0.9731 | -0.1795 | -2.8 |
-| dco_overlap | ≥ 25 | % | schematic | 52.02 | 34.85 | 68.79 | 43.75 | 33.3 | 57.42 | 9.847 | 8.3 | -1.547 | -6.2 |
-| dtc_range | ≥ 230 | ps | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| dtc_inl | 0 to 1.5 | ps | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| lock_low | ≤ 20 | us | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| lock_high | ≤ 20 | us | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| bandwidth | 2 to 10 | MHz | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| peaking | ≤ 3 | dB | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| jitter | 0 to 5 | ps | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| jitter_stretch | ≤ 3.5 | ps | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| spur | ≤ -32 | dBc | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| spur_stretch | ≤ -40 | dBc | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| monitor | 0 to 10 | % | model | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| tr_lock_typical | 0 to 8 | ps | settling run | no figure |  |  | no figure |  |  |  |  |  |  |
-| tr_lock | 0 to 8 | ps | settling run | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| tr_ppm | 0 to 50 | ppm | settling run | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| agreement | 0 to 20 | % | settling run | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| analog_power | 0 to 32 | mW | schematic | no figure |  |  | no figure |  |  |  |  |  |  |
+| dco_fmax | ≥ 6.4 | GHz | schematic | 11.13 | 7.553 | 16.03 | 10.85 | 7.373 | 15.62 | 1.153 | 0.9732 | -0.1795 | -2.8 |
+| dco_overlap | ≥ 25 | % | schematic | 52.37 | 35.43 | 68.75 | 44.07 | 33.74 | 57.62 | 10.43 | 8.736 | -1.696 | -6.8 |
+| dtc_range | ≥ 230 | ps | schematic | 478.3 | 873.6 | 254.5 | 477.9 | 872.9 | 254.1 | 24.46 | 24.09 | -0.366 | -0.2 |
+| dtc_inl | 0 to 1.5 | ps | schematic | 0.2374 | 0.3407 | 0.325 | 0.4809 | 0.5573 | 0.5222 | 1.159 | 0.9427 | -0.2166 | -14.4 |
+| lock_low | ≤ 20 | us | model | 15.02 | 15.02 | 14.26 | 15.31 | 16.07 | 14.76 | 4.985 | 3.925 | -1.06 | -5.3 |
+| lock_high | ≤ 20 | us | model | 14.25 | 14.76 | 15.27 | 22.95 | 15.02 | 15.31 | 4.729 | -2.955 | -7.684 | -38.4 |
+| bandwidth | 2 to 10 | MHz | model | 5.004 | 4.256 | 5.414 | 4.327 | 5.002 | 4.875 | 2.256 | 2.327 | +0.071 | +3.5 |
+| peaking | ≤ 3 | dB | model | 1.221 | 1.389 | 1.159 | 1.39 | 1.239 | 1.257 | 1.611 | 1.61 | -0.001 | -0.0 |
+| jitter | 0 to 5 | ps | model | 1.22 | 1.818 | 0.7885 | 1.322 | 1.683 | 0.8412 | 3.182 | 3.317 | +0.135 | +2.7 |
+| jitter_stretch | ≤ 3.5 | ps | model | 1.22 | 1.818 | 0.7885 | 1.322 | 1.683 | 0.8412 | 1.682 | 1.817 | +0.135 | +3.9 |
+| spur | ≤ -32 | dBc | model | -51.58 | -49.73 | -53.14 | -52.77 | -44.01 | -54.14 | 17.73 | 12.01 | -5.722 | -17.9 |
+| spur_stretch | ≤ -40 | dBc | model | -51.58 | -49.73 | -53.14 | -52.77 | -44.01 | -54.14 | 9.729 | 4.007 | -5.722 | -14.3 |
+| monitor | 0 to 10 | % | model | 0.511 | 0.087 | 0.179 | 0.024 | 0.24 | 1.311 | 9.489 | 8.689 | -0.8 | -8.0 |
+| tr_lock_typical | 0 to 8 | ps | settling run | 3.213 |  |  | 3.375 |  |  | 4.787 | 4.625 | -0.162 | -2.0 |
+| tr_lock | 0 to 8 | ps | settling run | 3.213 | 5.923 | 3.113 | 3.375 | 5.299 | 2.897 | 2.077 | 2.701 | +0.624 | +7.8 |
+| tr_ppm | 0 to 50 | ppm | settling run | 9.13 | 1.63 | 0.18 | 7.63 | 1.12 | 7.85 | 40.87 | 42.15 | +1.28 | +2.6 |
+| agreement | 0 to 20 | % | settling run | 8.64 | 10.55 | 6.91 | 9.29 | 10.76 | 6.98 | 9.45 | 9.24 | -0.21 | -1.0 |
+| analog_power | 0 to 32 | mW | schematic | 0.671 |  |  | 0.678 |  |  | 31.33 | 31.32 | -0.007 | -0.0 |
 
 ## 3. Block figures
 
@@ -49,16 +53,20 @@ The next table gives the block figures with no row of their own against the plan
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dco.kdco_mhz | 0.1 to 0.3 | MHz/LSB | schematic | 0.3054 | 0.2775 | 0.3011 | 0.3053 | 0.2819 | 0.3008 | -0.005445 | -0.005269 | +0.000176 | +0.1 |
 | dco.power_mw | ≤ 1.5 | mW | schematic | 0.5283 | 0.3438 | 0.7971 | 0.5287 | 0.3434 | 0.7973 | 0.7029 | 0.7027 | -0.000229 | -0.0 |
-| dtc.lsb_ps | none | ps | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| dtc.power_mw | ≤ 0.2 | mW | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| bbpd.zero_skew_ps | none | ps | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| bbpd.resolve_ps | ≤ 1500 | ps | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| loop.tr_count_errors | ≤ 0 | cycles | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
-| loop.tr_sign_errors | ≤ 0 | cycles | schematic | no figure | no figure | no figure | no figure | no figure | no figure |  |  |  |  |
+| dtc.lsb_ps | none | ps | schematic | 0.4698 | 0.8626 | 0.2492 | 0.4697 | 0.8612 | 0.2493 |  |  |  |  |
+| dtc.power_mw | ≤ 0.2 | mW | schematic | 0.1312 | 0.13 | 0.1216 | 0.1313 | 0.1297 | 0.1216 | 0.06876 | 0.06873 | -2.3e-05 | -0.0 |
+| bbpd.zero_skew_ps | none | ps | schematic | 6.668 | 10.99 | 4.588 | 8.993 | 14.51 | 6.226 |  |  |  |  |
+| bbpd.resolve_ps | ≤ 1500 | ps | schematic | 56.68 | 76.65 | 42.18 | 80.12 | 108.9 | 58.71 | 1423 | 1391 | -32.28 | -2.2 |
+| bbpd.lowwin_decide_ps | none | ps | schematic | 33.72 | 45.67 | 25.44 | 47.7 | 65.71 | 35.25 |  |  |  |  |
+| bbpd.lowwin_ckr_margin_ps | ≥ 0 | ps | schematic | 1762 | 1749 | 1771 | 1748 | 1728 | 1761 | 1749 | 1728 | -20.82 |  |
+| loop.tr_count_errors | ≤ 0 | cycles | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | +0 |  |
+| loop.tr_sign_errors | ≤ 0 | cycles | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | +0 |  |
 
 ## 4. Misses
 
-No row misses its limit at either load.
+The next rows miss their limit at the corners and loads given.
+
+- lock_high at tt, 0.3 fF: 22.95 us
 
 The next block figures miss their budget.
 
@@ -66,140 +74,3 @@ The next block figures miss their budget.
 - dco.kdco_mhz at ff, 0.15 fF: 0.3011 MHz/LSB
 - dco.kdco_mhz at tt, 0.3 fF: 0.3053 MHz/LSB
 - dco.kdco_mhz at ff, 0.3 fF: 0.3008 MHz/LSB
-
-The next figures could not be read, so their rows are incomplete.
-
-- build/wireload/base_dco: bench dtc was not run
-- build/wireload/base_dco: bench dtc_mc was not run
-- build/wireload/base_dco: bench bbpd was not run
-- build/wireload/base_dco: bench model was not run
-- build/wireload/base_dco: bench loop was not run
-- build/wireload/double_dco: bench dtc was not run
-- build/wireload/double_dco: bench dtc_mc was not run
-- build/wireload/double_dco: bench bbpd was not run
-- build/wireload/double_dco: bench model was not run
-- build/wireload/double_dco: bench loop was not run
-- dtc_range at tt, 0.15 fF: no run of bench dtc
-- dtc_range at ss, 0.15 fF: no run of bench dtc
-- dtc_range at ff, 0.15 fF: no run of bench dtc
-- dtc_range at tt, 0.3 fF: no run of bench dtc
-- dtc_range at ss, 0.3 fF: no run of bench dtc
-- dtc_range at ff, 0.3 fF: no run of bench dtc
-- dtc_inl at tt, 0.15 fF: no run of bench dtc_mc
-- dtc_inl at ss, 0.15 fF: no run of bench dtc_mc
-- dtc_inl at ff, 0.15 fF: no run of bench dtc_mc
-- dtc_inl at tt, 0.3 fF: no run of bench dtc_mc
-- dtc_inl at ss, 0.3 fF: no run of bench dtc_mc
-- dtc_inl at ff, 0.3 fF: no run of bench dtc_mc
-- lock_low at tt, 0.15 fF: no run of bench model
-- lock_low at ss, 0.15 fF: no run of bench model
-- lock_low at ff, 0.15 fF: no run of bench model
-- lock_low at tt, 0.3 fF: no run of bench model
-- lock_low at ss, 0.3 fF: no run of bench model
-- lock_low at ff, 0.3 fF: no run of bench model
-- lock_high at tt, 0.15 fF: no run of bench model
-- lock_high at ss, 0.15 fF: no run of bench model
-- lock_high at ff, 0.15 fF: no run of bench model
-- lock_high at tt, 0.3 fF: no run of bench model
-- lock_high at ss, 0.3 fF: no run of bench model
-- lock_high at ff, 0.3 fF: no run of bench model
-- bandwidth at tt, 0.15 fF: no run of bench model
-- bandwidth at ss, 0.15 fF: no run of bench model
-- bandwidth at ff, 0.15 fF: no run of bench model
-- bandwidth at tt, 0.3 fF: no run of bench model
-- bandwidth at ss, 0.3 fF: no run of bench model
-- bandwidth at ff, 0.3 fF: no run of bench model
-- peaking at tt, 0.15 fF: no run of bench model
-- peaking at ss, 0.15 fF: no run of bench model
-- peaking at ff, 0.15 fF: no run of bench model
-- peaking at tt, 0.3 fF: no run of bench model
-- peaking at ss, 0.3 fF: no run of bench model
-- peaking at ff, 0.3 fF: no run of bench model
-- jitter at tt, 0.15 fF: no run of bench model
-- jitter at ss, 0.15 fF: no run of bench model
-- jitter at ff, 0.15 fF: no run of bench model
-- jitter at tt, 0.3 fF: no run of bench model
-- jitter at ss, 0.3 fF: no run of bench model
-- jitter at ff, 0.3 fF: no run of bench model
-- jitter_stretch at tt, 0.15 fF: no run of bench model
-- jitter_stretch at ss, 0.15 fF: no run of bench model
-- jitter_stretch at ff, 0.15 fF: no run of bench model
-- jitter_stretch at tt, 0.3 fF: no run of bench model
-- jitter_stretch at ss, 0.3 fF: no run of bench model
-- jitter_stretch at ff, 0.3 fF: no run of bench model
-- spur at tt, 0.15 fF: no run of bench model
-- spur at ss, 0.15 fF: no run of bench model
-- spur at ff, 0.15 fF: no run of bench model
-- spur at tt, 0.3 fF: no run of bench model
-- spur at ss, 0.3 fF: no run of bench model
-- spur at ff, 0.3 fF: no run of bench model
-- spur_stretch at tt, 0.15 fF: no run of bench model
-- spur_stretch at ss, 0.15 fF: no run of bench model
-- spur_stretch at ff, 0.15 fF: no run of bench model
-- spur_stretch at tt, 0.3 fF: no run of bench model
-- spur_stretch at ss, 0.3 fF: no run of bench model
-- spur_stretch at ff, 0.3 fF: no run of bench model
-- monitor at tt, 0.15 fF: no run of bench model
-- monitor at ss, 0.15 fF: no run of bench model
-- monitor at ff, 0.15 fF: no run of bench model
-- monitor at tt, 0.3 fF: no run of bench model
-- monitor at ss, 0.3 fF: no run of bench model
-- monitor at ff, 0.3 fF: no run of bench model
-- tr_lock_typical at tt, 0.15 fF: no run of bench loop
-- tr_lock_typical at tt, 0.3 fF: no run of bench loop
-- tr_lock at tt, 0.15 fF: no run of bench loop
-- tr_lock at ss, 0.15 fF: no run of bench loop
-- tr_lock at ff, 0.15 fF: no run of bench loop
-- tr_lock at tt, 0.3 fF: no run of bench loop
-- tr_lock at ss, 0.3 fF: no run of bench loop
-- tr_lock at ff, 0.3 fF: no run of bench loop
-- tr_ppm at tt, 0.15 fF: no run of bench loop
-- tr_ppm at ss, 0.15 fF: no run of bench loop
-- tr_ppm at ff, 0.15 fF: no run of bench loop
-- tr_ppm at tt, 0.3 fF: no run of bench loop
-- tr_ppm at ss, 0.3 fF: no run of bench loop
-- tr_ppm at ff, 0.3 fF: no run of bench loop
-- agreement at tt, 0.15 fF: no run of bench loop
-- agreement at ss, 0.15 fF: no run of bench loop
-- agreement at ff, 0.15 fF: no run of bench loop
-- agreement at tt, 0.3 fF: no run of bench loop
-- agreement at ss, 0.3 fF: no run of bench loop
-- agreement at ff, 0.3 fF: no run of bench loop
-- analog_power at tt, 0.15 fF: no run of bench loop
-- analog_power at tt, 0.3 fF: no run of bench loop
-- dtc.lsb_ps at tt, 0.15 fF: no run of bench dtc
-- dtc.lsb_ps at ss, 0.15 fF: no run of bench dtc
-- dtc.lsb_ps at ff, 0.15 fF: no run of bench dtc
-- dtc.lsb_ps at tt, 0.3 fF: no run of bench dtc
-- dtc.lsb_ps at ss, 0.3 fF: no run of bench dtc
-- dtc.lsb_ps at ff, 0.3 fF: no run of bench dtc
-- dtc.power_mw at tt, 0.15 fF: no run of bench dtc
-- dtc.power_mw at ss, 0.15 fF: no run of bench dtc
-- dtc.power_mw at ff, 0.15 fF: no run of bench dtc
-- dtc.power_mw at tt, 0.3 fF: no run of bench dtc
-- dtc.power_mw at ss, 0.3 fF: no run of bench dtc
-- dtc.power_mw at ff, 0.3 fF: no run of bench dtc
-- bbpd.zero_skew_ps at tt, 0.15 fF: no run of bench bbpd
-- bbpd.zero_skew_ps at ss, 0.15 fF: no run of bench bbpd
-- bbpd.zero_skew_ps at ff, 0.15 fF: no run of bench bbpd
-- bbpd.zero_skew_ps at tt, 0.3 fF: no run of bench bbpd
-- bbpd.zero_skew_ps at ss, 0.3 fF: no run of bench bbpd
-- bbpd.zero_skew_ps at ff, 0.3 fF: no run of bench bbpd
-- bbpd.resolve_ps at tt, 0.15 fF: no run of bench bbpd
-- bbpd.resolve_ps at ss, 0.15 fF: no run of bench bbpd
-- bbpd.resolve_ps at ff, 0.15 fF: no run of bench bbpd
-- bbpd.resolve_ps at tt, 0.3 fF: no run of bench bbpd
-- bbpd.resolve_ps at ss, 0.3 fF: no run of bench bbpd
-- bbpd.resolve_ps at ff, 0.3 fF: no run of bench bbpd
-- loop.tr_count_errors at tt, 0.15 fF: no run of bench loop
-- loop.tr_count_errors at ss, 0.15 fF: no run of bench loop
-- loop.tr_count_errors at ff, 0.15 fF: no run of bench loop
-- loop.tr_count_errors at tt, 0.3 fF: no run of bench loop
-- loop.tr_count_errors at ss, 0.3 fF: no run of bench loop
-- loop.tr_count_errors at ff, 0.3 fF: no run of bench loop
-- loop.tr_sign_errors at tt, 0.15 fF: no run of bench loop
-- loop.tr_sign_errors at ss, 0.15 fF: no run of bench loop
-- loop.tr_sign_errors at ff, 0.15 fF: no run of bench loop
-- loop.tr_sign_errors at tt, 0.3 fF: no run of bench loop
-- loop.tr_sign_errors at ss, 0.3 fF: no run of bench loop
-- loop.tr_sign_errors at ff, 0.3 fF: no run of bench loop
