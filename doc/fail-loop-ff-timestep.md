@@ -36,5 +36,6 @@ tt and ss keep 50 steps a period. With 78 steps the ff bench ran its searches, h
 --out build/loop/final`, 3.34 ps hold error). The finer step costs about half as much CPU time
 again at ff, and that run took 45 CPU minutes.
 
-A circuit change that removes the cause (a `divb` taken as the complement of `div`, or keepers on
-the sense amplifier's internal nodes) is for the owners of `spice/` to decide.
+`divb` is now the complement of `div`, taken through an inverter in `divsync`, so the both-low
+window is gone (`fail-bbpd-both-low-window.md`). The ff bench still stops at 50 steps a period,
+now where `divb` rises while `ckdtc` is high, and keeps 78 (`fail-loop-ff-divb-rise.md`).
