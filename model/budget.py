@@ -322,23 +322,34 @@ def fit_white_flicker(freqs, density):
     return max(white, 0.0), max(flicker, 0.0)
 
 
-def failed_points(folder, points, nodes=len(RING_NODES)):
-    """Bias points at which some device gives more than DENSITY_REACH into a held node."""
-    failed = set()
+def device_densities(folder, points, nodes=len(RING_NODES)):
+    """Each device's current-noise density into each held node at each point.
+
+    Yields (path, point, node, frequencies, device, density) from noise_<point>_<node>.raw,
+    leaving out the total and each device's named parts.
+    """
     for point in range(points):
         for k in range(nodes):
             path = folder / f"noise_{point}_{k}.raw"
             if not path.is_file():
                 raise BudgetError(f"{path} is missing")
             vectors = read_ascii_raw(path)
+            freqs = vectors.get("frequency")
+            if freqs is None or "onoise_spectrum" not in vectors:
+                raise BudgetError(f"{path} holds no noise spectrum")
             for name, density in vectors.items():
                 if not name.startswith("onoise_") or name == "onoise_spectrum":
                     continue
-                if name[len("onoise_"):].rsplit("_", 1)[-1] in NOISE_PARTS:
+                device = name[len("onoise_"):]
+                if device.rsplit("_", 1)[-1] in NOISE_PARTS:
                     continue
-                if float(np.max(np.abs(density))) > DENSITY_REACH:
-                    failed.add(point)
-    return sorted(failed)
+                yield path, point, k, freqs, device, density
+
+
+def failed_points(folder, points, nodes=len(RING_NODES)):
+    """Bias points at which some device gives more than DENSITY_REACH into a held node."""
+    return sorted({point for _, point, _, _, _, density in device_densities(folder, points, nodes)
+                   if float(np.max(np.abs(density))) > DENSITY_REACH})
 
 
 def moved_points(isf, failed):
@@ -359,30 +370,16 @@ def device_noise(folder, points, nodes=len(RING_NODES)):
     A*sqrt(Hz/Hz) (the square root of the 1/f coefficient).
     """
     table = {}
-    for point in range(points):
-        for k in range(nodes):
-            path = folder / f"noise_{point}_{k}.raw"
-            if not path.is_file():
-                raise BudgetError(f"{path} is missing")
-            vectors = read_ascii_raw(path)
-            freqs = vectors.get("frequency")
-            if freqs is None or "onoise_spectrum" not in vectors:
-                raise BudgetError(f"{path} holds no noise spectrum")
-            for name, density in vectors.items():
-                if not name.startswith("onoise_") or name == "onoise_spectrum":
-                    continue
-                device = name[len("onoise_"):]
-                if device.rsplit("_", 1)[-1] in NOISE_PARTS:
-                    continue
-                peak = float(np.max(np.abs(density)))
-                if peak > DENSITY_REACH:
-                    raise BudgetError(f"{path}: {device} gives {peak:.3g} A/sqrt(Hz) into the held node, beyond "
-                                      f"any device of the ring ({DENSITY_REACH:g}); the device noise model failed "
-                                      "at this bias point")
-                white, flicker = fit_white_flicker(freqs, density)
-                entry = table.setdefault(device, (np.zeros((points, nodes)), np.zeros((points, nodes))))
-                entry[0][point, k] = math.sqrt(white)
-                entry[1][point, k] = math.sqrt(flicker)
+    for path, point, k, freqs, device, density in device_densities(folder, points, nodes):
+        peak = float(np.max(np.abs(density)))
+        if peak > DENSITY_REACH:
+            raise BudgetError(f"{path}: {device} gives {peak:.3g} A/sqrt(Hz) into the held node, beyond "
+                              f"any device of the ring ({DENSITY_REACH:g}); the device noise model failed "
+                              "at this bias point")
+        white, flicker = fit_white_flicker(freqs, density)
+        entry = table.setdefault(device, (np.zeros((points, nodes)), np.zeros((points, nodes))))
+        entry[0][point, k] = math.sqrt(white)
+        entry[1][point, k] = math.sqrt(flicker)
     if not table:
         raise BudgetError(f"no device noise in {folder}")
     return table
