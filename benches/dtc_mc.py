@@ -153,17 +153,13 @@ Cwout  ckdtc  0      {cwire}
 """ + "".join(f"Cwd{bit}   d{bit}     0      {{cwire}}\n" for bit in range(10))
 
 
-def control(codes, table):
-    """Each code's run stops once ckdtc has risen, as in the dtc bench, whatever the curve.
+def code_sweep(codes, table):
+    """Control lines that run each code until ckdtc has risen, as the dtc bench does.
 
     A code with no edge within the reference's 2 ns high phase fails its measure and
-    leaves an empty delay, which the table reader rejects.
+    leaves an empty delay, which the table reader rejects. Needs half and edge set.
     """
-    lines = [
-        ".control",
-        "let half = vsup/2",
-        "let edge = 0.9*vsup",
-        f'echo "code,delay_ps" > {table}',
+    return [
         "foreach c " + " ".join(str(code) for code in codes),
         "  alterparam code = $c",
         "  reset",
@@ -176,8 +172,12 @@ def control(codes, table):
         f'  echo "$c,$&delay" >> {table}',
         "  destroy all",
         "end",
-        ".endc",
     ]
+
+
+def control(codes, table):
+    lines = [".control", "let half = vsup/2", "let edge = 0.9*vsup", f'echo "code,delay_ps" > {table}',
+             *code_sweep(codes, table), ".endc"]
     return "\n".join(lines) + "\n"
 
 

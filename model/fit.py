@@ -408,21 +408,7 @@ def short_dtc_deck(deck, codes):
     """
     if len(SWEEP.findall(deck)) != 1 or len(EDGE_LEVEL.findall(deck)) != 1:
         raise FitError("the dtc bench deck has no single code sweep and edge level to shorten")
-    sweep = "\n".join([
-        "* codes of the model's fit",
-        "foreach c " + " ".join(str(code) for code in codes),
-        "  alterparam code = $c",
-        "  reset",
-        "  stop when v(ckdtc) > $&edge",
-        "  tran 1p 2n",
-        "  delete all",
-        "  meas tran tin when v(refin)=half rise=1",
-        "  meas tran tout when v(ckdtc)=half rise=1",
-        "  let delay = 1e12*(tout-tin)",
-        '  echo "$c,$&delay" >> dtc_table.csv',
-        "  destroy all",
-        "end",
-    ])
+    sweep = "\n".join(["* codes of the model's fit", *dtc_mc.code_sweep(codes, "dtc_table.csv")])
     return SWEEP.sub(lambda _: sweep, deck)
 
 
