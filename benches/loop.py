@@ -117,7 +117,7 @@ def logic_lines(folder):
     return f"""* control logic
 vrst rst 0 pwl(0 {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 0.02}n 0)
 aadc [div bb rst ckr] [div_d bb_d rst_d ckr_d] adc_logic
-adut [div_d bb_d rst_d ckr_d] [{digital}] ctrl
+adut [div_d bb_d rst_d ckr_d] [halt_d {digital}] ctrl
 adac [{digital}] [{analog}] dac_logic
 {links}
 .model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)

@@ -119,7 +119,7 @@ def first_state(record, state):
 def frequency_windows(record, f_target, fraction):
     """Window starts and frequency errors in ppm over the whole run, from reset release."""
     window = figures.window_cycles(fraction) / F_REF
-    starts, freqs = figures.window_frequencies(record.ring_edges, loop_runs.RESET, record.params["tstop"], window)
+    starts, freqs = figures.window_frequencies(record.ring_edges, loop_runs.RESET, record.end, window)
     return starts, (freqs / f_target - 1) * 1e6
 
 
@@ -331,12 +331,15 @@ def main():
                 log(f"model: run {name} failed: {error}")
     model_cpu = sum(record.seconds for record in records.values())
     breakdown["model runs"] = model_cpu
-    simulated_us = sum(record.params["tstop"] for record in records.values()) * 1e6
+    simulated_us = sum(record.end for record in records.values()) * 1e6
     for name, record in records.items():
-        log(f"model: run {name}: {record.params['tstop'] * 1e6:.2f} us in {record.seconds / 60:.2f} CPU min, "
+        log(f"model: run {name}: {record.end * 1e6:.2f} us in {record.seconds / 60:.2f} CPU min, "
             f"{len(record.wave['time'])} points, "
             f"{len(record.wave['time']) / record.wave['v(cyc)'][-1]:.2f} a DCO cycle, "
             f"cal_fail {int(record.trace['cal_fail'][-1])}, last state {int(record.trace['state'][-1])}")
+        if record.end < record.params["tstop"] * (1 - 1e-5):
+            log(f"model: run {name} halted at {record.end * 1e6:.2f} of {record.params['tstop'] * 1e6:.2f} us, "
+                f"{run_model.HALT_CYCLES} cycles after the logic entered its terminal FAIL state")
 
     # Cold start at 6.4 GHz, then the noisy bandwidth window once the gain calibration has settled
     high = records.get("high")
@@ -471,7 +474,7 @@ def main():
         def frequency_error():
             window = figures.window_cycles(frac_high) / F_REF
             start = high.trace_times[first_state(high, TRACK_STATE)]
-            _, freqs = figures.window_frequencies(high.ring_edges, start, high.params["tstop"], window)
+            _, freqs = figures.window_frequencies(high.ring_edges, start, high.end, window)
             return abs(np.mean(freqs) / f_high - 1) * 1e6
 
         figure("freq_err_ppm", frequency_error)
@@ -528,7 +531,7 @@ def lockstats_run(folder, corner, plan, logic):
     starts, ppm = frequency_windows(record, f_target, fraction)
     entry = lockstats.entry(plan, record.trace_times, record.trace["state"], record.trace["lock"],
                             record.trace["g"] / 256, starts, ppm, loop_runs.RESET)
-    return entry, record.seconds, record.params["tstop"]
+    return entry, record.seconds, record.end
 
 
 def lockstats_main():

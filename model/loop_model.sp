@@ -95,7 +95,7 @@ Aretm  sense ckr_d null null bb null retimer
 * -----------------------------------------------------------------------------
 Arst  [rst] [rst_d] adc_clock
 Actrl [div bb rst_d ckr_d]
-+ [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q p3 p2 p1 p0
++ [halt_q d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q p3 p2 p1 p0
 +  fb9_q fb8_q fb7_q fb6_q fb5_q fb4_q fb3_q fb2_q fb1_q fb0_q
 +  cb6_q cb5_q cb4_q cb3_q cb2_q cb1_q cb0_q] ctrl
 Acode [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q
@@ -103,6 +103,9 @@ Acode [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q
 +      cb6_q cb5_q cb4_q cb3_q cb2_q cb1_q cb0_q]
 + [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 fb9 fb8 fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0
 +  cb6 cb5 cb4 cb3 cb2 cb1 cb0] dac_code
+
+* The logic raises halt once it has held its terminal FAIL state for 64 cycles.
+Ahalt [halt_q] [halt] dac_halt
 
 * -----------------------------------------------------------------------------
 * Digital models
@@ -128,6 +131,8 @@ Acode [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q
 + rise_delay=30p fall_delay=30p
 .model dac_code    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=20p t_fall=20p
+.model dac_halt    dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f
++ t_rise=20p t_fall=20p
 .model ctrl        d_cosim simulation="./pll_ctrl_cosim.so" delay={ctrl_delay}
 
 * -----------------------------------------------------------------------------
@@ -135,7 +140,8 @@ Acode [d9_q d8_q d7_q d6_q d5_q d4_q d3_q d2_q d1_q d0_q
 * -----------------------------------------------------------------------------
 .csparam tmax={tmax} tstop={tstop}
 .control
-save v(cyc) v(tdtc)
+save v(cyc) v(tdtc) v(halt)
+stop when v(halt) > 0.5
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames

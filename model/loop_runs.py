@@ -48,6 +48,7 @@ class Record:
     noise: dict
     seconds: float
     divider_rises: np.ndarray = None
+    end: float = None
 
 
 # -----------------------------------------------------------------------------
@@ -160,7 +161,8 @@ def run(folder, name, corner, registers, cycles, dtc=None, seed=None, tref0=FIRS
     ckdtc, skews = run_model.edge_record(wave, params, rises)
     edges = run_model.ring_edges(wave["time"], wave["v(cyc)"])
     trace_times = first_ckr_after_reset(tref0, reset) + trace["cycle"] / F_REF
-    return Record(folder, name, params, wave, trace, ckdtc, skews, edges, trace_times, noise, seconds, rises)
+    return Record(folder, name, params, wave, trace, ckdtc, skews, edges, trace_times, noise, seconds, rises,
+                  float(wave["time"][-1]))
 
 
 def noise_free_run(corner, registers, tref0, cycles, folder, logic=None, reset=RESET):

@@ -42,6 +42,9 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) ab
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
                    r"cannot open|failed to load|segmentation fault|mismatched xspice|below limit",
                    re.I | re.M)
+# The co-simulation wrapper raises halt after this many cycles in FAIL, and the deck stops there
+FAIL_STATE = 10
+HALT_CYCLES = 64
 END_MARK = re.compile(r"^loop_model\.end_ns = (\S+)\s*$", re.M)
 WAVE_VECTORS = ["v(cyc)", "v(tdtc)"]
 
@@ -167,8 +170,8 @@ def run_tool(command):
         raise ModelError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
 
 
-def check_log(text, stop_s):
-    """Raises unless the log shows a clean run that reached stop_s."""
+def check_log(text, stop_s, halted=False):
+    """Raises unless the log shows a clean run that reached stop_s, or ended earlier when halted."""
     bad = [match.group(0).strip() for match in FATAL.finditer(text)]
     if bad:
         raise ModelError(f"ngspice reported: {'; '.join(bad[:3])}")
@@ -180,7 +183,7 @@ def check_log(text, stop_s):
     except ValueError:
         raise ModelError(f"unparsed end-of-analysis value {ends[-1]!r}") from None
     # The log prints six digits; the wave record is checked to the end exactly.
-    if not end_s >= stop_s * (1 - 1e-5):
+    if not end_s >= stop_s * (1 - 1e-5) and not (halted and end_s > 0):
         raise ModelError(f"the analysis stopped at {end_s * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
     return end_s
 
@@ -221,15 +224,25 @@ def simulate(folder, name, params):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         raise ModelError(f"ngspice exit {returncode}; see {log_path}")
-    check_log(text, params["tstop"])
+    halted = halted_in_fail(folder / "pll_trace.csv")
+    end_s = check_log(text, params["tstop"], halted)
     wave = read_wave(folder / "wave.txt")
-    if wave["time"][-1] < params["tstop"] * (1 - 1e-9):
+    if wave["time"][-1] < min(end_s, params["tstop"]) * (1 - 1e-5):
         raise ModelError(f"wave.txt ends at {wave['time'][-1]:.4g} s; see {log_path}")
     # Kept under the run's name, so a later run in the folder cannot overwrite them
     for keep in ("wave.txt", "pll_trace.csv", "div_events.txt"):
         if (folder / keep).exists():
             os.replace(folder / keep, folder / f"{name}.{keep}")
     return wave, seconds
+
+
+def halted_in_fail(path):
+    """True when the trace ends with the logic held in FAIL for the wrapper's HALT_CYCLES."""
+    if not Path(path).is_file():
+        return False
+    trace = read_trace(path, ("cycle", "state"))
+    last = trace["state"][-HALT_CYCLES:]
+    return len(last) == HALT_CYCLES and bool(np.all(last == FAIL_STATE))
 
 
 def read_wave(path):

@@ -78,6 +78,41 @@ def test_log_failures(text, stop_s):
         run_model.check_log(text, stop_s)
 
 
+def test_log_of_a_halted_run():
+    early = GOOD_LOG.replace("= 30.5", "= 12.25")
+    with pytest.raises(ModelError):
+        run_model.check_log(early, 30.5e-9)
+    assert run_model.check_log(early, 30.5e-9, halted=True) == pytest.approx(12.25e-9)
+    with pytest.raises(ModelError):
+        run_model.check_log(early + "Error: no such vector v(cyc)\n", 30.5e-9, halted=True)
+    with pytest.raises(ModelError):
+        run_model.check_log(early.replace("loop_model.end_ns = 12.25\n", ""), 30.5e-9, halted=True)
+
+
+def fail_trace(path, states):
+    rows = ["cycle,state,g,bb"] + [f"{cycle},{state},0,0" for cycle, state in enumerate(states)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("states, halted", [
+    ([5] * 10 + [10] * 64, True),
+    ([5] * 10 + [10] * 63, False),
+    ([10] * 80 + [7], False),
+    ([10] * 30, False),
+    ([7] * 100, False),
+], ids=["held-64", "held-63", "left-fail", "short-trace", "never-failed"])
+def test_halt_needs_the_whole_fail_hold(tmp_path, states, halted):
+    assert run_model.halted_in_fail(fail_trace(tmp_path / "pll_trace.csv", states)) is halted
+
+
+def test_halt_without_a_trace(tmp_path):
+    assert run_model.halted_in_fail(tmp_path / "pll_trace.csv") is False
+    (tmp_path / "pll_trace.csv").write_text("cycle,state\n1,x\n")
+    with pytest.raises(ModelError):
+        run_model.halted_in_fail(tmp_path / "pll_trace.csv")
+
+
 def test_wave_read_and_rejects(tmp_path):
     good = "time v(cyc) v(tdtc)\n0 0 80\n1e-10 0.64 80\n2e-10 1.28 81\n3e-10 1.92 81\n"
     (tmp_path / "wave.txt").write_text(good)

@@ -6,7 +6,7 @@
 
 module pll_ctrl_cosim (
     input  logic [3:0]  in,
-    output logic [30:0] out
+    output logic [31:0] out
 );
 
     // -------------------------------------------------------------------------
@@ -132,6 +132,8 @@ module pll_ctrl_cosim (
     logic [15:0] bus_write_data;
     logic        bus_error;
     int          write_index;
+    logic        halt;
+    int          fail_cycles;
 
     assign ckr = in[0];
     assign rst = in[1];
@@ -184,7 +186,32 @@ module pll_ctrl_cosim (
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
-    assign out = {d, p, fb, cb};
+    assign out = {halt, d, p, fb, cb};
+
+    // -------------------------------------------------------------------------
+    // Halt
+    // -------------------------------------------------------------------------
+
+    // FAIL holds until enable is written low, so once the writes are done and the
+    // state has stayed there for a while nothing more can change. halt lets the
+    // deck end the run there rather than at its full length.
+    localparam logic [3:0] FAIL_STATE  = 4'd10;
+    localparam int         HALT_CYCLES = 64;
+
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
+            fail_cycles <= 0;
+            halt        <= 1'b0;
+        end else if (state == FAIL_STATE && !bus_write) begin
+            if (fail_cycles < HALT_CYCLES)
+                fail_cycles <= fail_cycles + 1;
+            else
+                halt <= 1'b1;
+        end else begin
+            fail_cycles <= 0;
+            halt        <= 1'b0;
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Trace

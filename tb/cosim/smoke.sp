@@ -43,7 +43,7 @@ Ain [div bb rst ckr] [xdiv xbb xrst xckr] adc
 .model adc adc_bridge in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p
 
 * Vector bits enter and leave d_cosim most significant first.
-Alogic [xdiv xbb xrst xckr] [ xd9 xd8 xd7 xd6 xd5 xd4 xd3 xd2 xd1 xd0 xp3
+Alogic [xdiv xbb xrst xckr] [ xhalt xd9 xd8 xd7 xd6 xd5 xd4 xd3 xd2 xd1 xd0 xp3
 + xp2 xp1 xp0 xfb9 xfb8 xfb7 xfb6 xfb5 xfb4 xfb3 xfb2 xfb1 xfb0 xcb6 xcb5
 + xcb4 xcb3 xcb2 xcb1 xcb0 ] logic
 .model logic d_cosim simulation="./pll_ctrl_cosim.so" delay=10p
