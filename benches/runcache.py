@@ -1,0 +1,127 @@
+# -----------------------------------------------------------------------------
+# runcache.py  Finished ngspice runs kept by what they read
+# -----------------------------------------------------------------------------
+"""Finished ngspice runs, kept by the content of every file that ngspice reads.
+
+The model and loop benches fit the same blocks at a corner with equal decks. A deck
+whose key matches a finished run gets that run's files in place of a new run.
+"""
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+(?:"([^"]+)"|(\S+))(.*)$', re.I)
+# A deck that reads a file other than its includes can't be keyed by its text
+READS = re.compile(r"\bfile\s*=|^\s*(source|load|osdi|pre_osdi)\b|\bfilesource\b|\bd_source\b", re.I | re.M)
+OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.I | re.M)
+ORIGIN = "reused_from.txt"
+
+
+class CacheError(RuntimeError):
+    pass
+
+
+def _digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def _file_digest(path):
+    data = Path(path).read_bytes()
+    return hashlib.sha256(data).hexdigest()
+
+
+def normalized(text, base, title=True, seen=()):
+    """The text without comments and blank lines, each include replaced by its content's digest."""
+    lines = []
+    for number, line in enumerate(text.splitlines()):
+        stripped = line.strip()
+        if title and number == 0:
+            continue
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line.rstrip())
+            continue
+        target = Path(match.group(2) or match.group(3))
+        path = target if target.is_absolute() else Path(base) / target
+        if not path.is_file():
+            raise CacheError(f"included file {path} is missing")
+        resolved = path.resolve()
+        if resolved in seen:
+            raise CacheError(f"{path} includes itself")
+        included = normalized(path.read_text(errors="replace"), resolved.parent, False, (*seen, resolved))
+        lines.append(f".{match.group(1).lower()} {_digest(included)}{match.group(4).rstrip()}")
+    return "\n".join(lines)
+
+
+def startup_text(folder, environ=None):
+    """The start-up files that ngspice reads for a run in the folder, with their osdi libraries."""
+    environ = os.environ if environ is None else environ
+    places = [environ.get("SPICE_USERINIT_DIR"), environ.get("HOME"), str(folder)]
+    parts = []
+    for place in places:
+        if not place:
+            continue
+        path = Path(place) / ".spiceinit"
+        if path.is_file():
+            text = path.read_text(errors="replace")
+            libraries = [_file_digest(library) for library in OSDI.findall(text)]
+            parts.append(f"{place}: {text} {libraries}")
+    return "\n".join(parts)
+
+
+def ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    text = (done.stdout + done.stderr).strip()
+    if done.returncode != 0 or "ngspice" not in text.lower():
+        raise CacheError(f"ngspice -v gave no version: {text[:200]!r}")
+    return text
+
+
+class RunCache:
+    """Finished runs under folder/<key>, each a copy of the files that the run wrote."""
+
+    def __init__(self, folder, version=None):
+        self.folder = Path(folder)
+        self._version = version
+
+    def key(self, deck, run_folder, environ=None):
+        if READS.search(deck):
+            raise CacheError("the deck reads a file other than its includes")
+        if self._version is None:
+            self._version = ngspice_version()
+        return _digest("\n".join([self._version, startup_text(run_folder, environ),
+                                  normalized(deck, run_folder)]))
+
+    def fetch(self, key, run_folder):
+        """Copies a finished run's files into run_folder; returns its origin, or None."""
+        entry = self.folder / key
+        origin = entry / ORIGIN
+        if not origin.is_file():
+            return None
+        for path in entry.iterdir():
+            if path.name != ORIGIN:
+                shutil.copy2(path, Path(run_folder) / path.name)
+        source = origin.read_text().strip()
+        (Path(run_folder) / ORIGIN).write_text(f"{source}\n{key}\n")
+        return source
+
+    def store(self, key, run_folder, names):
+        """Keeps the named files of a finished run; an entry already kept stays as it is."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if (self.folder / key).exists():
+            return
+        staging = Path(tempfile.mkdtemp(prefix=f".{key[:12]}-", dir=self.folder))
+        for name in names:
+            shutil.copy2(Path(run_folder) / name, staging / name)
+        (staging / ORIGIN).write_text(f"{Path(run_folder).resolve()}\n")
+        try:
+            os.rename(staging, self.folder / key)
+        except OSError:
+            shutil.rmtree(staging, ignore_errors=True)
