@@ -35,14 +35,17 @@ def _file_digest(path):
     return hashlib.sha256(data).hexdigest()
 
 
-def normalized(text, base, title=True, seen=()):
-    """The text without comments and blank lines, each include replaced by its content's digest."""
+def flattened(text, base, title=True, seen=()):
+    """Lines of the text with continuations joined, each include in place, without comments."""
     lines = []
     for number, line in enumerate(text.splitlines()):
         stripped = line.strip()
         if title and number == 0:
             continue
         if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] = f"{lines[-1]} {stripped[1:].strip()}"
             continue
         match = INCLUDE.match(line)
         if not match:
@@ -55,9 +58,59 @@ def normalized(text, base, title=True, seen=()):
         resolved = path.resolve()
         if resolved in seen:
             raise CacheError(f"{path} includes itself")
-        included = normalized(path.read_text(errors="replace"), resolved.parent, False, (*seen, resolved))
-        lines.append(f".{match.group(1).lower()} {_digest(included)}{match.group(4).rstrip()}")
-    return "\n".join(lines)
+        if match.group(1).lower() == "lib":
+            lines.append(f".lib {_file_digest(path)}{match.group(4).rstrip()}")
+            continue
+        lines += flattened(path.read_text(errors="replace"), resolved.parent, False, (*seen, resolved))
+    return lines
+
+
+def _subcircuit_of(line):
+    """The subcircuit that an X line instantiates, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() != "x":
+        return None
+    names = [word for word in words[1:] if "=" not in word and not word.endswith(":")]
+    if not names:
+        raise CacheError(f"unparsed instance line: {line}")
+    return names[-1].lower()
+
+
+def used_lines(lines):
+    """The lines without the subcircuits that nothing instantiates; they can't change a run."""
+    blocks, top, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise CacheError(f"unparsed subcircuit line: {line}")
+            current = words[1].lower()
+            if current in blocks:
+                raise CacheError(f"subcircuit {current} is defined twice")
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if keyword == ".ends":
+                current = None
+        else:
+            top.append(line)
+    if current is not None:
+        raise CacheError(f"subcircuit {current} has no .ends")
+    needed, pending = set(), [name for name in map(_subcircuit_of, top) if name]
+    while pending:
+        name = pending.pop()
+        if name in needed or name not in blocks:
+            continue
+        needed.add(name)
+        pending += [inner for inner in map(_subcircuit_of, blocks[name][1:]) if inner]
+    kept = [line for name, block in blocks.items() if name in needed for line in block]
+    return top + kept
+
+
+def normalized(text, base):
+    """The deck as ngspice reads it, less comments, titles and subcircuits that no instance uses."""
+    return "\n".join(used_lines(flattened(text, base)))
 
 
 def startup_text(folder, environ=None):

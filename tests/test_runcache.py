@@ -157,3 +157,47 @@ def test_equal_decks_run_once_and_a_changed_one_runs_again(tmp_path, monkeypatch
     value = [float(line.split("=")[1]) for line in runs[1][1].splitlines() if line.startswith("vout")]
     other = [float(line.split("=")[1]) for line in runs[2][1].splitlines() if line.startswith("vout")]
     assert len(value) == 1 and len(other) == 1 and value[0] > other[0]
+
+
+# -----------------------------------------------------------------------------
+# Subcircuits that no instance uses
+# -----------------------------------------------------------------------------
+
+CELLS = """* cells
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+.ends inv
+.subckt ring y vdd vss
+x1 y m vdd vss inv
+x2 m n vdd vss inv
+x3 n y vdd vss
++ inv
+.ends ring
+.subckt dtc in out vdd vss
+Nd out in vss vss nmos_lvt l=20n nfin={fins}
+.ends dtc
+"""
+
+
+def ring_key(tmp_path, cells):
+    netlist = write(tmp_path / "cells.spice", cells)
+    deck = f'* ring\n.include "{netlist}"\nxr y vdd 0 ring\nvdd vdd 0 0.7\n.tran 1p 1n\n.end\n'
+    return RunCache(tmp_path, version="a").key(deck, tmp_path, environ={})
+
+
+def test_a_subcircuit_that_no_instance_uses_leaves_the_key(tmp_path):
+    key = ring_key(tmp_path, CELLS.replace("{fins}", "4"))
+    assert ring_key(tmp_path, CELLS.replace("{fins}", "8")) == key
+    assert ring_key(tmp_path, CELLS.replace("{fins}", "4").replace("pmos_lvt l=20n nfin=2",
+                                                                   "pmos_lvt l=20n nfin=3")) != key
+    assert ring_key(tmp_path, CELLS.replace("{fins}", "4").replace("+ inv", "+ dtc")) != key
+
+
+@pytest.mark.parametrize("cells", [
+    CELLS.replace(".ends ring\n", ""),
+    CELLS + ".subckt inv a y\n.ends\n",
+], ids=["no-ends", "twice"])
+def test_a_garbled_netlist_has_no_key(tmp_path, cells):
+    with pytest.raises(CacheError):
+        ring_key(tmp_path, cells.replace("{fins}", "4"))
