@@ -54,6 +54,8 @@ The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOF
 
 The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it, found from a cubic of the period over the bands already run. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. The fit meets its 19 to 22 points within 40 ppm (tt), 75 ppm (ss) and 17 ppm (ff). The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period, 78 at ff where the run sets it) at and below 6.4 GHz, and 50 points a period above. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
 
+The ring points, the `bbpd` and `dtc` short decks and the budget's ring search, impulse and ring noise runs are kept in `build/runcache/` once they have run, under a key made of the ngspice version, its start-up files and the deck with every include in place, less comments and subcircuits that no instance uses (`benches/runcache.py`). A later run of an equal deck, such as the `loop` bench's ring points and short decks at tt and ss after the `model` bench at that corner, takes the kept files and leaves a `reused_from.txt` naming the first run, and the bench prints how many runs it took. A deck that reads any file other than its includes can't be keyed, and the bench then fails. The ring points of the `loop` bench at ff run at 78 points a period and are not equal to the model's.
+
 ## 3. Runs
 
 Each corner runs the deck five times, two at a time, with fixed seeds. The runs are given in the next table.
@@ -67,6 +69,8 @@ Each corner runs the deck five times, two at a time, with fixed seeds. The runs 
 | `spur25` | 25 + 1/64 | as `spur20` | 6,720 | budget sources | spur at 25 + 1/64 |
 
 The register fields are the logic's reset values except for the ratio and the fields named. The monitor request is a strobe that acts only in tracking, and the register image is written on the first `ckr` edges after reset. The `monitor` run therefore starts from presets with the gear and LMS timers at zero, which passes through acquisition in a few cycles, and writes the request later.
+
+A run whose logic enters FAIL, where it stays until `enable` is written low, ends 64 reference cycles later: the co-simulation wrapper raises a `halt` bit and the deck stops on it. Such a run is accepted short only if its trace ends with those 64 cycles in FAIL, and its figures are read over the record up to the stop.
 
 The `low` run is as long as the `high` run, so that a re-entry of acquisition after lock shows at 4.8 GHz too. It costs about 3 CPU minutes a corner more than the 6,000 cycles that it ran before.
 
@@ -206,7 +210,7 @@ The changes to the runs, what each saves at tt and what it costs in accuracy are
 
 The block runs and the model runs go side by side on four workers: the noise sources, the `bbpd` and `dtc` decks start at once beside the ring points; the 20 mismatch seeds follow the DTC fit, two at a time; the `high`, `low` and `monitor` runs start once the fit and the sources are in, and the spur runs once the worst seed is known. Each model run's CPU time is now read from its own ngspice process when it ends, so `us_per_cpu_minute` counts the model runs alone. `make model CORNER=ff` printed the same figures as the CI run of commit 6010277 at ff, apart from the CPU figures, in 9.0 minutes of wall time against 15.1 there (24.5 CPU minutes, with a loop bench at ff loading the machine at the same time; the CPU time of a run grows with the load on this machine).
 
-The bench stays above the 15-minute target. The bandwidth after calibration costs as much loop time as the spur runs now save, because the calibration settles 36 to 38 µs after reset, some 24 µs after lock. The block runs, which the bench cannot share with other benches, take 14 of the 24.8 minutes at tt, and a third of those is the `bbpd` deck at a 0.2 ps step. The ss and ff runs took 24.5 and 24.8 CPU minutes, against 23.8 and 26.2 in the earlier runs.
+The bench stays above the 15-minute target. The bandwidth after calibration costs as much loop time as the spur runs now save, because the calibration settles 36 to 38 µs after reset, some 24 µs after lock. The block runs took 14 of the 24.8 minutes at tt, and a third of those is the `bbpd` deck at a 0.2 ps step. The ss and ff runs took 24.5 and 24.8 CPU minutes, against 23.8 and 26.2 in the earlier runs.
 
 The CI run of `bash .ci/run` on commit 0bad3dc ran the bench at the three corners with the present ring fit and logic. Its figures are given in the next table, from the model.
 
