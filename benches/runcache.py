@@ -19,6 +19,7 @@ INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+(?:"([^"]+)"|(\S+))(.*)$', re.I
 # A deck that reads a file other than its includes can't be keyed by its text
 READS = re.compile(r"\bfile\s*=|^\s*(source|load|osdi|pre_osdi)\b|\bfilesource\b|\bd_source\b", re.I | re.M)
 OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.I | re.M)
+SOURCEPATH = re.compile(r"^\s*setc?s?\s+sourcepath\b", re.I)
 ORIGIN = "reused_from.txt"
 
 
@@ -125,8 +126,10 @@ def startup_text(folder, environ=None):
         if path.is_file():
             text = path.read_text(errors="replace")
             libraries = [_file_digest(library) for library in OSDI.findall(text)]
-            parts.append(f"{place}: {text} {libraries}")
-    return "\n".join(parts)
+            # The search path names the project's folder, and every file it could find is in the key
+            kept = [line.strip() for line in text.splitlines() if not SOURCEPATH.match(line)]
+            parts.append("\n".join(kept + libraries))
+    return "\n\n".join(parts)
 
 
 def ngspice_version():

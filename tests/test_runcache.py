@@ -201,3 +201,14 @@ def test_a_subcircuit_that_no_instance_uses_leaves_the_key(tmp_path):
 def test_a_garbled_netlist_has_no_key(tmp_path, cells):
     with pytest.raises(CacheError):
         ring_key(tmp_path, cells.replace("{fins}", "4"))
+
+
+def test_the_search_path_leaves_the_key(tmp_path):
+    header = write(tmp_path / "header.spice", ".temp 25\n")
+    keys = []
+    for root in ("/work/one", "/var/tmp/two"):
+        init = write(tmp_path / root.strip("/").replace("/", "_") / ".spiceinit",
+                     f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+        keys.append(RunCache(tmp_path, version="a").key(deck_with(header), tmp_path,
+                                                         environ={"SPICE_USERINIT_DIR": str(init.parent)}))
+    assert keys[0] == keys[1]
