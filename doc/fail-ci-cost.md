@@ -14,6 +14,10 @@ The wall time has two tails. In the spec phase the `loop` bench at ff started la
 
 Each command bench takes `BENCH_WORKERS` threads (two in CI) and signoff runs with `-j` of the cores over that. The `dco` bench runs every eighth band and then only the bands that can reach 4.8 to 6.4 GHz (CPU time about a third of the full sweep; `make dco-sweep` keeps the full one). The `dtc` bench runs 76 codes in place of 262, and the `dtc` and `dtc_mc` runs stop at each code's own edge. The detector's short deck saves one run of eight. The CPU time fell from about 361 to about 297 minutes, and the wall time rose from 3364 to 4991 s, most of it in the fault phase.
 
+## Attempt 2
+
+Two costs are cut without a change to any deck or figure. A model run whose logic enters FAIL now ends 64 reference cycles later, because the logic stays there until `enable` is written low (`doc/model.md`, section 3). Under the planted inverted-DTC fault every run but `monitor` fails calibration, and the model runs of the fault at ff took 4.75 CPU minutes against 12.68 in the CI run on 4e31902 (`signoff sim signoff/fracpll.toml model --corner ff` on a patched copy of commit a28873e, one worker); the spur still read −13.7 and −10.9 dBc. The fit runs that the `model` and `loop` benches both make (the ring points at tt and ss, the short `bbpd` and `dtc` decks) and the budget's ring runs, which the fault does not touch, are kept by the content of all that ngspice reads and reused (`doc/model.md`, section 2). The `model` bench at tt on commit a28873e printed the same figures as the CI run on 4e31902.
+
 ## What is left
 
 The next attempts are a `-j` that gives the fault phase's model corners a slot each (for example `-j 8` with one thread a bench), and a cheaper `model` bench, whose fit and noise runs take about half of its time. The item stays open as `ci-cost` in `signoff/pending`.
