@@ -109,12 +109,13 @@ def write_params(folder, params):
     (Path(folder) / "loop_params.inc").write_text("\n".join(lines) + "\n")
 
 
-def write_registers(folder, fields, later=None, gap=0):
+def write_registers(folder, fields, later=None, gap=0, at=None):
     """Register image pll_regs.mem of the logic, from field values in their units.
 
     The logic takes one write a ckr edge from reset. A second group of fields
     (later) is written gap edges after the first, with the first group's last
-    register written again in between, which changes nothing.
+    register written again in between, which changes nothing, or from ckr edge
+    at on, counted from reset.
     """
     sys.path.insert(0, str(ROOT / "tb" / "cosim"))
     import pll_regs
@@ -126,7 +127,13 @@ def write_registers(folder, fields, later=None, gap=0):
         raise ModelError(str(error)) from None
     if len(writes) > MAX_WRITES:
         raise ModelError(f"the register image holds {len(writes)} writes, more than {MAX_WRITES}")
-    (Path(folder) / "pll_regs.mem").write_text("".join(f"{address:02x} {data:04x}\n" for address, data in writes))
+    lines = [f"{address:02x} {data:04x}" for address, data in writes]
+    if at is not None:
+        first = len(writes) - len(pll_regs.register_writes(later or {}))
+        if not later or not first <= at < 2 ** 28:
+            raise ModelError(f"a timed write needs a later group and an edge from {first} on, not {at}")
+        lines[first] += f" {at:x}"
+    (Path(folder) / "pll_regs.mem").write_text("".join(f"{line}\n" for line in lines))
     return writes
 
 

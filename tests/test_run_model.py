@@ -300,3 +300,26 @@ def test_counted_run_past_the_bound_gives_no_code(tmp_path, monkeypatch):
     with open(tmp_path / "log", "w") as log:
         code, _ = run_model.run_counted(["sleep", "5"], tmp_path, log)
     assert code is None
+
+
+# -----------------------------------------------------------------------------
+# Register image
+# -----------------------------------------------------------------------------
+
+def test_register_image_with_a_timed_later_group(tmp_path):
+    first = run_model.write_registers(tmp_path, {"enable": 1, "n_int": 25})
+    plain = (tmp_path / "pll_regs.mem").read_text().splitlines()
+    assert all(len(line.split()) == 2 for line in plain)
+    writes = run_model.write_registers(tmp_path, {"enable": 1, "n_int": 25}, later={"monitor": 1}, at=9000)
+    lines = (tmp_path / "pll_regs.mem").read_text().splitlines()
+    assert lines[:len(first)] == plain
+    assert lines[len(first)].split()[2] == f"{9000:x}"
+    assert all(len(line.split()) == 2 for line in lines[len(first) + 1:])
+    assert len(lines) == len(writes)
+
+
+@pytest.mark.parametrize("later, at", [(None, 9000), ({"monitor": 1}, 1), ({"monitor": 1}, 2 ** 28)],
+                         ids=["no-later-group", "before-its-place", "too-far"])
+def test_register_image_rejects_a_bad_timed_write(tmp_path, later, at):
+    with pytest.raises(ModelError):
+        run_model.write_registers(tmp_path, {"enable": 1, "n_int": 25}, later=later, at=at)

@@ -17,6 +17,7 @@ module pll_ctrl_cosim (
 
     logic [5:0]  write_address [MAX_WRITES];
     logic [15:0] write_data [MAX_WRITES];
+    int          write_edge [MAX_WRITES + 1];
     int          writes;
     int          trace;
 
@@ -35,16 +36,20 @@ module pll_ctrl_cosim (
         return character == " " || character == "\t" || character == "\r" || character == "\n";
     endfunction
 
-    // A line holds exactly two hex numbers separated by blanks. Returns the
-    // count of numbers found, or -1 for any other character or a number too long.
-    function automatic int parse_line(input string line, output int address, output logic [15:0] data);
-        int  values [2];
+    // A line holds two hex numbers separated by blanks, the address and the data,
+    // and may add a third, the ckr edge from reset at which the write may land
+    // at the earliest. Returns the count of numbers found, or -1 for any other
+    // character or a number too long.
+    function automatic int parse_line(input string line, output int address, output logic [15:0] data,
+                                      output int edge_index);
+        int  values [3];
         int  found = 0;
         int  digits = 0;
         int  digit;
 
         values[0] = 0;
         values[1] = 0;
+        values[2] = 0;
         for (int i = 0; i < line.len(); i++) begin
             if (is_blank(line.getc(i))) begin
                 if (digits > 0)
@@ -52,7 +57,7 @@ module pll_ctrl_cosim (
                 digits = 0;
             end else begin
                 digit = hex_digit(line.getc(i));
-                if (digit < 0 || found > 1 || digits == 4)
+                if (digit < 0 || found > 2 || digits == (found == 2 ? 7 : 4))
                     return -1;
                 values[found] = values[found] * 16 + digit;
                 digits++;
@@ -60,8 +65,9 @@ module pll_ctrl_cosim (
         end
         if (digits > 0)
             found++;
-        address = values[0];
-        data    = 16'(values[1]);
+        address    = values[0];
+        data       = 16'(values[1]);
+        edge_index = values[2];
         return found;
     endfunction
 
@@ -70,6 +76,7 @@ module pll_ctrl_cosim (
         int          number;
         int          address;
         logic [15:0] data;
+        int          edge_index;
         int          found;
         string       line;
 
@@ -80,15 +87,16 @@ module pll_ctrl_cosim (
         number = 0;
         while ($fgets(line, file) != 0) begin
             number++;
-            found = parse_line(line, address, data);
+            found = parse_line(line, address, data, edge_index);
             if (found == 0)
                 continue;
-            if (found != 2 || address > 63)
+            if (found < 2 || address > 63)
                 $fatal(1, "pll_ctrl_cosim: pll_regs.mem line %0d is garbled: %s", number, line);
             if (writes == MAX_WRITES)
                 $fatal(1, "pll_ctrl_cosim: pll_regs.mem holds more than %0d writes", MAX_WRITES);
             write_address[writes] = 6'(address);
             write_data[writes]    = data;
+            write_edge[writes]    = edge_index;
             writes++;
         end
         $fclose(file);
@@ -140,18 +148,25 @@ module pll_ctrl_cosim (
     assign bb  = in[2];
     assign div = in[3];
 
-    // Writes on consecutive ckr edges from the first edge after reset
-    assign bus_write      = write_index < writes;
+    // Writes in order, one a ckr edge from the first edge after reset, each no
+    // earlier than its own edge
+    int ckr_edges;
+
+    assign bus_write      = write_index < writes && ckr_edges >= write_edge[write_index];
     assign bus_address    = bus_write ? write_address[write_index] : 6'd0;
     assign bus_write_data = bus_write ? write_data[write_index] : 16'd0;
 
     always_ff @(posedge ckr or posedge rst) begin
-        if (rst)
+        if (rst) begin
             write_index <= 0;
-        else if (bus_write) begin
-            if (bus_error)
-                $fatal(1, "pll_ctrl_cosim: pll_regs.mem writes unknown address %0h", bus_address);
-            write_index <= write_index + 1;
+            ckr_edges   <= 0;
+        end else begin
+            ckr_edges <= ckr_edges + 1;
+            if (bus_write) begin
+                if (bus_error)
+                    $fatal(1, "pll_ctrl_cosim: pll_regs.mem writes unknown address %0h", bus_address);
+                write_index <= write_index + 1;
+            end
         end
     end
 
@@ -192,7 +207,7 @@ module pll_ctrl_cosim (
     // Halt
     // -------------------------------------------------------------------------
 
-    // FAIL holds until enable is written low, so once the writes are done and the
+    // FAIL holds until enable is written low, so once every write is done and the
     // state has stayed there for a while nothing more can change. halt lets the
     // deck end the run there rather than at its full length.
     localparam logic [3:0] FAIL_STATE  = 4'd10;
@@ -202,7 +217,7 @@ module pll_ctrl_cosim (
         if (rst) begin
             fail_cycles <= 0;
             halt        <= 1'b0;
-        end else if (state == FAIL_STATE && !bus_write) begin
+        end else if (state == FAIL_STATE && write_index == writes) begin
             if (fail_cycles < HALT_CYCLES)
                 fail_cycles <= fail_cycles + 1;
             else

@@ -31,12 +31,23 @@ cp tests/cases/cosim_smoke.mem "$run/good/pll_regs.mem"
 }
 grep '^smoke\.' "$run/good/smoke.log"
 
+# The enable write held back to ckr edge 20
+prepare timed
+sed '$ s/$/ 14/' tests/cases/cosim_smoke.mem > "$run/timed/pll_regs.mem"
+(cd "$run/timed" && ngspice -b "$root/tb/cosim/smoke.sp" > smoke.log 2>&1) || {
+    tail -n 20 "$run/timed/smoke.log" >&2
+    echo "run_smoke: ngspice failed on the timed write" >&2
+    exit 1
+}
+
 # Bad register files, each of which must stop the run
 prepare missing
 prepare garbled
 printf '06 5800\n07 0O02\n00 0003\n' > "$run/garbled/pll_regs.mem"
 prepare unknown
 printf '06 5800\n3f 0001\n00 0003\n' > "$run/unknown/pll_regs.mem"
+prepare long_edge
+printf '06 5800\n07 0002 12345678\n00 0003\n' > "$run/long_edge/pll_regs.mem"
 stopped() {
     local status=0
     (cd "$run/$1" && timeout 60 ngspice -b "$root/tb/cosim/smoke.sp" > smoke.log 2>&1) || status=$?
@@ -55,6 +66,10 @@ fb_high=$(figure fb_after_bb_high)
 fb_low=$(figure fb_after_bb_low)
 trace_lines=$(wc -l < "$run/good/pll_trace.csv" 2>/dev/null || echo 0)
 header=$(head -n 1 "$run/good/pll_trace.csv" 2>/dev/null || true)
+# First cycle whose state differs from the first line's
+first_change() { awk -F, 'NR == 2 { first = $2 } NR > 2 && $2 != first { print $1; exit }' "$run/$1/pll_trace.csv" 2>/dev/null; }
+good_start=$(first_change good)
+timed_start=$(first_change timed)
 
 status=0
 check() {
@@ -82,7 +97,10 @@ check "fb falls while bb is high"       "\"$fb_high\" != \"\" && $fb_high + 0 < 
 check "fb rises once bb is low"         "\"$fb_low\" != \"\" && $fb_low + 0 > $fb_high + 0"
 check "trace written"                   "$trace_lines > 55"
 check "trace header"                    "\"$header\" == \"cycle,state,a,carry,p,d,cb,fb,fbi,g,bb,lock,cal_fail,alpha,beta,mu,mon_step,gear,rho\""
+check "untimed enable acts before edge 20"   "\"$good_start\" != \"\" && $good_start + 0 < 20"
+check "timed enable acts from edge 20"     "\"$timed_start\" != \"\" && $timed_start + 0 >= 20 && $timed_start + 0 <= 22"
 verdict "missing pll_regs.mem stops the run"  stopped missing "pll_regs.mem not found"
 verdict "garbled line stops the run"          stopped garbled "pll_regs.mem line 2 is garbled"
 verdict "unknown address stops the run"       stopped unknown "pll_regs.mem writes unknown address 3f"
+verdict "edge of eight digits stops the run"  stopped long_edge "pll_regs.mem line 2 is garbled"
 exit "$status"
