@@ -237,7 +237,14 @@ module pll_sequencer (
             trim_load    <= 1'b0;
 
             // High decisions over 64-cycle blocks
-            if (timer[5:0] == 6'd63) begin
+            // The blocks count in acquire alone. Decisions from the gain counts
+            // or from before a return would otherwise fill the first block and
+            // could pass a top gear that never captured.
+            if (state != ACQUIRE) begin
+                balanced <= 1'b0;
+                captured <= 1'b0;
+                ones     <= '0;
+            end else if (timer[5:0] == 6'd63) begin
                 balanced <= ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
                 captured <= balanced && ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
                 ones     <= '0;
@@ -447,8 +454,6 @@ module pll_sequencer (
                             state    <= ACQUIRE;
                             gear_now <= gear_top;
                             timer    <= '0;
-                            captured <= 1'b0;
-                            balanced <= 1'b0;
                         end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
                             timer   <= '0;
                             g_start <= g;
@@ -485,8 +490,6 @@ module pll_sequencer (
                             resumed   <= 1'b1;
                             returning <= 1'b1;
                             timer     <= '0;
-                            captured  <= 1'b0;
-                            balanced  <= 1'b0;
                         end else if (monitor_request) begin
                             state        <= MONITOR;
                             step         <= '0;

@@ -285,14 +285,15 @@ public:
             int    d_used = dut_->d;
             double t_dtc  = t_j + DTC_OFFSET + d_used * lsb_;
 
-            // Detector: div sampled by the DTC edge, high for half its cycle
+            // Detector: div sampled by the DTC edge, high for 8 + (p mod 8) DCO
+            // cycles after its rise as in the divider
             advance(t_j + CKR_DELAY);
             double sample = t_dtc + setup_.corner.detector * gaussian();
             bool   bb     = false;
             auto   after  = std::upper_bound(edge_time_.begin(), edge_time_.end(), sample);
             if (after != edge_time_.begin()) {
                 size_t last = (after - edge_time_.begin()) - 1;
-                bb = sample - edge_time_[last] < 0.5 * edge_length_[last];
+                bb = sample - edge_time_[last] < edge_high_[last];
             }
             double nearest = INFINITY;
             for (auto it = (after == edge_time_.begin() ? after : after - 1);
@@ -474,7 +475,7 @@ private:
             edge_time_.push_back(time_);
             edge_phase_.push_back(phase_);
             edge_freq_.push_back(f_now_);
-            edge_length_.push_back(modulus / f_now_);
+            edge_high_.push_back((8 + dut_->p % 8) / f_now_);
             next_phase_ += modulus;
             dut_->div = 1;
             dut_->eval();
@@ -504,7 +505,7 @@ private:
     std::vector<double>               edge_time_;
     std::vector<double>               edge_phase_;
     std::vector<double>               edge_freq_;
-    std::vector<double>               edge_length_;
+    std::vector<double>               edge_high_;
 };
 
 // -----------------------------------------------------------------------------
@@ -1358,6 +1359,30 @@ void lock_statistics() {
     }
 }
 
+// Cold starts at the tt mix on the tt band table, scaled so that 6.4 GHz lies
+// 73 fine LSB either side of mid-range in band 97, as the doubled wire loads
+// leave it in band 94 of the model. The start phase and the noise seed step
+// together, because the phase at the top gear's start sets its first slew.
+void offset_cases() {
+    Table table;
+    if (!load_bands(table, "tt")) {
+        report(false, "tt mix fine offset cold start", "band table tests/cases/dco_bands_tt.csv missing or garbled");
+        return;
+    }
+    for (int offset : {-73, 73}) {
+        for (uint32_t step = 0; step < 20; step++) {
+            Setup setup;
+            setup.name        = format("tt mix fine %+d phase %.2f", offset, step * 1.3);
+            setup.corner      = TT_MIX;
+            setup.measured    = true;
+            setup.table_scale = 1.0 / (25.6 * F_REF * table.period(97, 512 + offset));
+            setup.start_phase = step * 1.3;
+            setup.seed        = SEED + step;
+            check_cold(setup);
+        }
+    }
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -1394,6 +1419,11 @@ int main(int argc, char** argv) {
     if (argc > 1 && std::strcmp(argv[1], "lockstats") == 0) {
         lock_statistics();
         return 0;
+    }
+    if (argc > 1 && std::strcmp(argv[1], "offset") == 0) {
+        offset_cases();
+        std::printf("%d passed, %d failed\n", passed, failed);
+        return failed == 0 ? 0 : 1;
     }
     std::clock_t started = std::clock();
 
@@ -1539,6 +1569,9 @@ int main(int argc, char** argv) {
             check_cold(setup);
         }
     }
+
+    // Target 73 fine LSB either side of mid-range at the tt mix
+    offset_cases();
 
     // Target out of reach above the top band
     {
