@@ -124,13 +124,13 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
-The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero.
+The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. The blocks are counted in acquire only, from the first cycle of each gear, and the count and both block flags are cleared in every other state. When the decisions of the gain counts, where `div` at modulus 16 makes about half of the decisions high, filled the first block, the model's top gear was left after 128 cycles in the middle of its first slew (`doc/fail-model-wireload-tt-reentry.md`).
 
 The first LMS gear runs with the filter still at ×8. A preset of `g` up to 85 % off moves the mean DTC delay by g·(1 − ā) as it trains, a phase ramp of up to 0.2 ps a cycle at ss against a ×1 step of about 0.16 ps, so at ×1 the integral path overshoots by up to 190 ppm and the frequency and the lock windows settle late (`doc/fail-logic-lms-slew-x1.md`). The filter drops to ×1 at the first halving of `mu`.
 
-A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.3 µs (ss) and 0.8 µs (ff) after the step, and over four seeds the loop was relocked as the SoC sees it 4.9 to 5.2 µs (ss) and 6.7 to 8.7 µs (ff) after the step. Mean `g` stayed within 0.25 % of its value before except at ss with seed 3, where it moved by 0.61 % by the LMS's wander, a listed miss of the bench (`doc/fail-logic-step-gain-wander.md`). The monitor's return relocked in 3.3 µs at four seeds. Over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
+A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench on commit 4f25339 a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.05 µs after the step at both mixes, and over four seeds the loop was relocked as the SoC sees it 4.6 to 4.9 µs (ss) and 9.0 µs (ff) after the step. Mean `g` stayed within 0.37 % of its value before. The ss case at seed 3, which had moved mean `g` by 0.61 % by the LMS's wander (`doc/fail-logic-step-gain-wander.md`), reads 0.37 % since the capture blocks count in acquire alone, because its return now takes a different path through the gears. The monitor's return relocked in 3.6 to 3.8 µs at four seeds. Before that change, over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
 
 An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
@@ -258,7 +258,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 6.4 CPU seconds, and the whole script in about 30 s with the two Verilator builds.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 8 CPU seconds, and the whole script in about 30 s with the two Verilator builds.
 
 The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
@@ -266,7 +266,7 @@ The bench closes the loop around `pll_ctrl` in C++ and drives it through its reg
 |---|---|---|---|---|---|---|
 | tt | 50.1 | 0.448 | 1.46 | 1.49 | 0.481 | 0.274 |
 | ss | 98.5 | 0.628 | 3.61 | 3.62 | 0.897 | 0.265 |
-| ff | 21.6 | 0.294 | 0.66 | 0.73 | 0.251 | 0.250 | The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The divider takes the modulus that it reads at each edge, the detector samples the level of `div` (high for half its cycle) with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
+| ff | 21.6 | 0.294 | 0.66 | 0.73 | 0.251 | 0.250 | The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The bench's divider takes the modulus that it reads at each edge and holds `div` high for 8 + (p mod 8) DCO cycles after its rising edge, as the transistor divider does. The detector samples the level of `div` with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
 
 Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The detector-side noise of the mixes reaches the increments without being part of the kicks, so those cases average four times as many segments (196,608 cycles). The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
 
@@ -288,6 +288,7 @@ The cases and the results of the last run of `make logic` are given in the next 
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
+| cold start, tt mix, tt dco table scaled so that 6.4 GHz lies 73 fine LSB below and above mid-range of band 97, first divider edge at 0 to 24.7 DCO cycles in steps of 1.3, a noise seed each | same | 40 of 40, lock at 14.49 to 15.26 µs |
 | cold start, table scaled so that the top band is 3 times too slow | `cal_fail` and never lock | `cal_fail` at 6.64 µs (band railed), no lock |
 | cold start, tt, N = 25.6, monitor requested at 36 µs | lock low from the request until relock, mean `g` over 1024 cycles within 0.5 % | relock 5.4 µs after the return, −3.7 ppm 4 µs after it, `g` +0.08 % |
 | same | monitor step within 3 % of the table's mean step from 256 to 768 | 314.7 against 315.4 kHz/LSB |
@@ -311,7 +312,7 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run reports 82 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
