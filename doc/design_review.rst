@@ -324,11 +324,12 @@ Every wire capacitor was doubled to 0.3 fF and the ``dco``, ``dtc``, ``dtc_mc``,
        design.
      - open
      - Rerun with the committed blocks: every row of ``doc/wireload.md`` has a figure at both
-       loads and every corner. One row misses at 0.3 fF: the cold start at 6.4 GHz at tt,
-       22.96 µs, where the band search takes band 94 and the first tracking judgement sends
-       the loop back to acquisition.
-     - ``doc/wireload.md``; ``wireload-lock-high-tt`` in ``signoff/pending``
-       (``doc/fail-model-wireload-tt-reentry.md``).
+       loads and every corner. The cold start at 6.4 GHz at tt missed at 0.3 fF with 22.96 µs,
+       because acquisition's capture test kept the decisions of the gain counts; with the
+       count cleared outside acquire it reads 15.02 µs.
+     - ``doc/wireload.md`` (model at tt with doubled loads and at the three corners at 0.15 fF
+       on commit 4f25339), ``doc/fail-model-wireload-tt-reentry.md``; logic bench's cold starts
+       with the target 73 fine LSB from mid.
    * - W5
      - A DTC buffer with a 48-fin first stage loaded on ``mid`` more than halved the DTC's
        noise, but with it the model at ff could not read its bandwidth (the gain calibration
@@ -384,7 +385,8 @@ lock times with 32 on commit f8d8cb3), and the model figures from ``make locksta
        Gaussian tail.
      - Logic bench: 0.1 % DCO step in track at the ss and ff mixes over four seeds, relocked
        in 4.9 to 5.2 and 6.7 to 8.7 µs, mean ``g`` within 0.25 % but at ss with seed 3
-       (0.61 %, a listed miss, ``doc/fail-logic-step-gain-wander.md``); monitor return at
+       (0.61 %, then a listed miss; 0.37 % with the capture fix of commit 4f25339, which
+       relocks the ff cases in 9.0 µs, ``doc/fail-logic-step-gain-wander.md``); monitor return at
        four seeds, relocked in 3.3 µs; 100 µs at the ff mix with no false loss.
        ``logic_bench lockstats`` for the thresholds. Model at ss with the zero point moved by
        −1 and +1 ps in ``make lockstats``: lock at 15.08 and 15.17 µs, one rise of ``lock``

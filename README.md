@@ -53,31 +53,33 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | DCO band overlap, worse end | ≥ 25 % | 52.4 | 35.4 | 68.7 | 10.4 points | 8.7 points (−1.7) | same; 34.8 at ss over every band (`make dco-sweep`) |
 | DTC range | ≥ 230 ps | 478.3 | 873.6 | 254.5 | 24.5 ps (11 %) | 24.1 ps (−0.4) | schematic, `dtc` bench in CI |
 | DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.24 | 0.34 | 0.33 | 1.16 ps | 0.94 ps (−0.22) | schematic, `dtc_mc` bench in CI |
-| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 15.02 | 15.02 | 14.26 | 5.0 µs | 3.9 µs (−1.1) | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 % |
-| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.25 | 14.76 | 15.27 | 4.7 µs | **−2.96 µs at tt (22.96 µs), listed** | same (`doc/fail-model-wireload-tt-reentry.md`) |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 5.00 | 4.26 | 5.41 | 2.3 MHz | 2.3 MHz (+0.07) | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.22 | 1.39 | 1.16 | 1.6 dB | 1.6 dB (0.0) | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.22 | 1.82 | 0.79 | 3.2 ps | 3.3 ps (+0.1) | estimate, noise budget with the model's calibrated gain, in CI |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.6 | −49.7 | −53.1 | 17.7 dB | 12.0 dB (−5.7) | model in CI |
-| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic in CI |
+| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.50 | 15.02 | 14.57 | 5.0 µs | 3.9 µs (−1.1) | model, `model` bench runs with the acquisition's capture fix (`doc/wireload.md`): the latest of the lock flag's rise, 50 ppm and `g` within 2 % |
+| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.76 | 15.02 | 15.27 | 4.7 µs | 4.7 µs (0.0); 15.02 µs at tt, 22.96 before the fix | same (`doc/fail-model-wireload-tt-reentry.md`) |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 5.14 | 4.82 | 5.41 | 2.8 MHz | 2.7 MHz (−0.09) | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.20 | 1.27 | 1.16 | 1.7 dB | 1.7 dB (0.0) | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.22 | 1.73 | 0.79 | 3.3 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.6 | −49.3 | −53.1 | 17.3 dB | 12.0 dB (−5.3) | model, same runs |
+| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic, same runs |
 | Loop hold error, 6.4 GHz | ≤ 8 ps | 3.21 | 5.92 | 3.11 | 2.1 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
 | Loop frequency error | ≤ 50 ppm | 9.13 | 1.63 | 0.18 | 40.9 ppm | 42.2 ppm (+1.3) | same |
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
 | Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 1 of 206 checks | | | 1 listed miss, pending | no wire load | `make logic`; the miss is mean `g` after a DCO step at ss, seed 3 (`doc/fail-logic-step-gain-wander.md`) |
+| Logic bench | 0 failures | 0 of 246 checks | | | met | no wire load | `make logic` on commit 4f25339; the former miss, mean `g` after a DCO step at ss, seed 3, passes with the capture fix (`doc/fail-logic-step-gain-wander.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
 HOME on commit 4e31902 (4991 s (83 minutes) of wall time on 8 cores, spec phase 2383 s, faults 2522 s,
 about 297 CPU minutes, over the 60 minutes and 200 CPU minutes that CI may take, `ci-cost` in
-`signoff/pending`). The lock times are as the SoC sees them: the latest of the
+`signoff/pending`), except the model's, which come from `signoff sim` runs at each corner on commit
+4f25339 with the acquisition's capture fix (`doc/wireload.md` names each run). The lock times are as the SoC sees them: the latest of the
 rise of the `lock` flag (staying high to the end of the run), the time from which the frequency
-stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. The flag
-set every lock time of that run but the one at 4.8 GHz at ff, where `g` came 8 ns after it. The one miss at 0.3 fF is the cold start at 6.4 GHz at tt: the
-doubled load moves the band that holds 6.4 GHz, the acquisition hands over with the fine code
-still slewing, and the first judgement in tracking sends the loop back to acquisition at ×8
-(`wireload-lock-high-tt` in `signoff/pending`). The spur and the DTC's noise changed with the
+stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. Every row is
+met at 0.3 fF. The cold start at 6.4 GHz at tt with doubled loads read 22.96 µs before the capture fix:
+the capture test of acquisition kept the decisions and flags of the gain counts, so the top gear
+handed over while still slewing and the first judgement in tracking sent the loop back to
+acquisition at ×8. With the count cleared outside acquire it locks in 15.02 µs
+(`doc/fail-model-wireload-tt-reentry.md`). The spur and the DTC's noise changed with the
 quieter DTC buffer (a 48-fin first stage with 2 fF on `mid`, `doc/dtc.md`), whose noise at full
 code is 0.59, 1.36 and 0.29 ps at tt, ss and ff (`make budget`, estimate), and with the seed fit
 that now sets every bit weight apart (`doc/fail-model-seed-fit-aliasing.md`). The hold error at
@@ -122,7 +124,7 @@ minutes of wall time and 87 CPU minutes. `build/logic/obj/logic_bench lockstats`
 `bb` window statistics from which the lock thresholds are set (`doc/pll_ctrl.md`). `make wireload` reruns the `dco`, `dtc`, `dtc_mc`, `bbpd`, `model` and `loop`
 benches at tt, ss and ff with every wire load at 0.15 fF and at 0.3 fF, side by side on four
 cores each, and writes the margin table `doc/wireload.md` (generated by `benches/wireload.py`). `make logic` passes when every failed check of the logic bench is one of the
-listed misses in `tb/logic_misses.txt` (one at present), which the sign-off row still counts.
+listed misses in `tb/logic_misses.txt` (none at present), which the sign-off row still counts.
 
 `make dco-sweep` runs the `dco` bench over all 128 bands at tt, ss and ff and both temperature
 ends and writes `doc/dco_sweep.md` (generated by `benches/dco_sweep.py`). The bench that signoff

@@ -17,3 +17,7 @@ The return after a bad window keeps `g`: the LMS is stopped in acquire and resum
 | 16 | seed 3 reads 0.49 %, every other check passed | scratch build of the logic bench with `mu` = 16 |
 
 `mu` = 32 is kept. At 16 the case passes by 0.01 % of `g`, so a further seed would likely miss it as well, and the model and the loop were not run with it. The case stays in the bench as a listed miss (`tb/logic_misses.txt`), and the `logic_bench` row stands in `signoff/pending`.
+
+## Present state
+
+With the acquisition's capture fix of commit 4f25339 (`doc/fail-model-wireload-tt-reentry.md`), the case reads 0.37 % at seed 3 (`make logic`, 246 checks, none failed), and it is no longer listed. The fix changes the relock after the step, which passes through acquisition, and `mu` stays at 32. Why the wander of `g` at this seed is now smaller was not traced further, so a further seed may still miss.

@@ -8,11 +8,15 @@ Every net of the analog blocks carries one wire capacitor of `cwire` (0.15 fF in
 
 | Load | Run folder | Benches read from it |
 |---|---|---|
-| 0.15 fF | `build/wireload/base_ci` (the spec phase of the signoff run of bash .ci/run in a fresh clone with an empty HOME on commit 4e31902) | dco, dtc, dtc_mc, model, loop |
+| 0.15 fF | `build/wireload/base_ci` (the spec phase of the signoff run of bash .ci/run in a fresh clone with an empty HOME on commit 4e31902) | dco, dtc, dtc_mc, loop |
 | 0.15 fF | `build/wireload/base_bbpd` (signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 on commit 4e31902) | bbpd |
+| 0.15 fF | `build/wireload/acq_base_tt` (signoff sim signoff/fracpll.toml model --corner tt on commit 4f25339, the acquisition's capture fix) | model (tt) |
+| 0.15 fF | `build/wireload/acq_base_ss` (signoff sim signoff/fracpll.toml model --corner ss on commit 4f25339) | model (ss) |
+| 0.15 fF | `build/wireload/acq_base_ff` (signoff sim signoff/fracpll.toml model --corner ff on commit 4f25339) | model (ff) |
 | 0.3 fF | `build/wireload/double_dco` (signoff sim signoff/fracpll.toml dco --corner tt,ss,ff --at cwire=0.3e-15 -j 2 on commit 5941bf3) | dco |
 | 0.3 fF | `build/wireload/double_dtc` (signoff sim signoff/fracpll.toml dtc dtc_mc --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit cb22f06, whose dtc, dtc_mc, receiver and detector are the committed ones) | dtc, dtc_mc |
-| 0.3 fF | `build/wireload/double_model` (signoff sim signoff/fracpll.toml model bbpd --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit 6378f5c) | bbpd, model |
+| 0.3 fF | `build/wireload/double_model` (signoff sim signoff/fracpll.toml model bbpd --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit 6378f5c, the logic before the acquisition's capture fix) | bbpd, model (ss, ff) |
+| 0.3 fF | `build/wireload/acq_double_tt` (signoff sim signoff/fracpll.toml model --corner tt --at cwire=0.3e-15 on commit 4f25339, the acquisition's capture fix) | model (tt) |
 | 0.3 fF | `build/wireload/double_loop` (signoff sim signoff/fracpll.toml loop --corner tt,ss,ff --at cwire=0.3e-15 -j 3 on commit 775e09e) | loop |
 
 `make wireload` makes both sets in `build/wireload/base` and `build/wireload/double` with `signoff sim signoff/fracpll.toml dco dtc dtc_mc bbpd model loop --corner tt,ss,ff`, the second with `--at cwire=0.3e-15`. A folder `build/signoff/fracpll` is a whole `signoff run` of the same commit at the nominal load, whose bench runs are the same.
@@ -30,14 +34,14 @@ The next table gives each row of the specification that the rerun benches measur
 | dco_overlap | ≥ 25 | % | schematic | 52.37 | 35.43 | 68.75 | 44.07 | 33.74 | 57.62 | 10.43 | 8.736 | -1.696 | -6.8 |
 | dtc_range | ≥ 230 | ps | schematic | 478.3 | 873.6 | 254.5 | 477.9 | 872.9 | 254.1 | 24.46 | 24.09 | -0.366 | -0.2 |
 | dtc_inl | 0 to 1.5 | ps | schematic | 0.2374 | 0.3407 | 0.325 | 0.4809 | 0.5573 | 0.5222 | 1.159 | 0.9427 | -0.2166 | -14.4 |
-| lock_low | ≤ 20 | us | model | 15.02 | 15.02 | 14.26 | 15.31 | 16.07 | 14.76 | 4.985 | 3.925 | -1.06 | -5.3 |
-| lock_high | ≤ 20 | us | model | 14.25 | 14.76 | 15.27 | 22.95 | 15.02 | 15.31 | 4.729 | -2.955 | -7.684 | -38.4 |
-| bandwidth | 2 to 10 | MHz | model | 5.004 | 4.256 | 5.414 | 4.327 | 5.002 | 4.875 | 2.256 | 2.327 | +0.071 | +3.5 |
-| peaking | ≤ 3 | dB | model | 1.221 | 1.389 | 1.159 | 1.39 | 1.239 | 1.257 | 1.611 | 1.61 | -0.001 | -0.0 |
-| jitter | 0 to 5 | ps | model | 1.22 | 1.818 | 0.7885 | 1.322 | 1.683 | 0.8412 | 3.182 | 3.317 | +0.135 | +2.7 |
-| jitter_stretch | ≤ 3.5 | ps | model | 1.22 | 1.818 | 0.7885 | 1.322 | 1.683 | 0.8412 | 1.682 | 1.817 | +0.135 | +3.9 |
-| spur | ≤ -32 | dBc | model | -51.58 | -49.73 | -53.14 | -52.77 | -44.01 | -54.14 | 17.73 | 12.01 | -5.722 | -17.9 |
-| spur_stretch | ≤ -40 | dBc | model | -51.58 | -49.73 | -53.14 | -52.77 | -44.01 | -54.14 | 9.729 | 4.007 | -5.722 | -14.3 |
+| lock_low | ≤ 20 | us | model | 14.5 | 15.02 | 14.57 | 15.56 | 16.07 | 14.76 | 4.985 | 3.925 | -1.06 | -5.3 |
+| lock_high | ≤ 20 | us | model | 14.76 | 15.02 | 15.27 | 15.02 | 15.02 | 15.31 | 4.729 | 4.693 | -0.036 | -0.2 |
+| bandwidth | 2 to 10 | MHz | model | 5.137 | 4.821 | 5.414 | 4.731 | 5.002 | 4.875 | 2.821 | 2.731 | -0.09 | -4.5 |
+| peaking | ≤ 3 | dB | model | 1.198 | 1.272 | 1.159 | 1.268 | 1.239 | 1.257 | 1.728 | 1.732 | +0.004 | +0.1 |
+| jitter | 0 to 5 | ps | model | 1.22 | 1.732 | 0.7885 | 1.264 | 1.683 | 0.8412 | 3.268 | 3.317 | +0.0487 | +1.0 |
+| jitter_stretch | ≤ 3.5 | ps | model | 1.22 | 1.732 | 0.7885 | 1.264 | 1.683 | 0.8412 | 1.768 | 1.817 | +0.0487 | +1.4 |
+| spur | ≤ -32 | dBc | model | -51.58 | -49.27 | -53.14 | -52.77 | -44.01 | -54.14 | 17.27 | 12.01 | -5.261 | -16.4 |
+| spur_stretch | ≤ -40 | dBc | model | -51.58 | -49.27 | -53.14 | -52.77 | -44.01 | -54.14 | 9.268 | 4.007 | -5.261 | -13.2 |
 | monitor | 0 to 10 | % | model | 0.511 | 0.087 | 0.179 | 0.024 | 0.24 | 1.311 | 9.489 | 8.689 | -0.8 | -8.0 |
 | tr_lock_typical | 0 to 8 | ps | settling run | 3.213 |  |  | 3.375 |  |  | 4.787 | 4.625 | -0.162 | -2.0 |
 | tr_lock | 0 to 8 | ps | settling run | 3.213 | 5.923 | 3.113 | 3.375 | 5.299 | 2.897 | 2.077 | 2.701 | +0.624 | +7.8 |
@@ -64,9 +68,7 @@ The next table gives the block figures with no row of their own against the plan
 
 ## 4. Misses
 
-The next rows miss their limit at the corners and loads given.
-
-- lock_high at tt, 0.3 fF: 22.95 us
+No row misses its limit at either load.
 
 The next block figures miss their budget.
 
