@@ -43,3 +43,7 @@ transistor detector) held 3.234 ps of error over its last 32 cycles with `bb` at
 its record decays from the 20.4 ps step to within 3.4 ps of zero in 28 cycles and then
 alternates in sign, and the agreement with the model reads 6.44 %. The bench took 36.2 CPU
 minutes.
+
+## Later check at 50 steps
+
+With every deck at 50 steps a period at ff on commit ef658b9 (a scratch copy with the step table emptied, `signoff sim signoff/fracpll.toml loop --corner ff`, one worker), the bench stopped in its first detector zero run (`settle_zero/calibrate`) with "timestep too small" at 2.556 ns on node `refin`. The same copy with `rshunt=1e12` added to the decks' options stopped at the same time and node, so a leak to ground at every node does not carry the run through. At 50 steps the ring points at ff also needed their half-step rerun. The bench keeps 78 steps at ff.
