@@ -78,18 +78,18 @@ A sweep point passes only when `ckd` runs within 2 % of its set frequency and ev
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml divider --corner C`, with `--at temp=125 --at vdd=0.665` for ff hot at low supply, the case with the most leakage on the dynamic nodes.
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml divider --corner tt,ss,ff -j 3 --out build/divider_now` on commit ef658b9, and with `--corner ff --at temp=125 --at vdd=0.665 --out build/divider_ffhot` for ff hot at low supply, the case with the most leakage on the dynamic nodes. `divb` is the two-fin inverter in `divsync`, loaded as the bench describes.
 
 | Corner | mod p0/p9/p10/p15 | fmax (GHz) | high/low (ps) | skew (ps) | delay (ps) | seq errors | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −7.5 | 117.9 | 0 of 8 | 0.014 |
-| ss | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −9.7 | 2.4 | 0 of 8 | 0.012 |
-| ff | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −5.9 | 90.8 | 0 of 8 | 0.016 |
-| ff, 125 °C, 0.665 V | 16/25/26/31 | ≥ 11.0 | 1252/1248 | −8.0 | 115.6 | 0 of 8 | 0.014 |
+| tt | 16/25/26/31 | 23 | 1252/1248 | 7.2 | 118.5 | 0 of 8 | 0.014 |
+| ss | 16/25/26/31 | 17 | 1252/1248 | 11.2 | 3.2 | 0 of 8 | 0.012 |
+| ff | 16/25/26/31 | ≥ 30 | 1252/1248 | 4.6 | 91.3 | 0 of 8 | 0.017 |
+| ff, 125 °C, 0.665 V | 16/25/26/31 | 26 | 1252/1248 | 5.9 | 116.2 | 0 of 8 | 0.014 |
 
-These runs were made while `divb` was the last cell's `ckout`, and the skew column belongs to that pair. The divider bench was not run again after `divb` moved into `divsync`, so the delay and power above do not include the two-fin inverter that `div` now drives. In the detector bench's divider drive (one `div23` cell as the last cell with `divsync`, the detector and 0.5 fF on `div`) `divb` falls 4.02, 5.21 and 2.85 ps after `div` rises at tt, ss and ff (`signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, schematic).
+The skew is now positive, since `divb` falls one inverter delay after `div` rises. In the detector bench's own divider drive (one `div23` cell as the last cell with `divsync` and the detector's input device) `divb` falls 4.02, 5.21 and 2.85 ps after `div` rises at tt, ss and ff (`signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, schematic). The divider bench's 0.5 fF stand-in gate load is heavier than that device.
 
-At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.1 ps, and the word margin was 1.71 ns. These runs swept only to 11.0 GHz, the top of the sweep at that time, so their fmax is a lower bound. The later sweep to 30 GHz at the X2 crossing (ff, 125 °C, 0.665 V, run `x2_div` of `crossings.md`) reads 26 GHz. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 2.4 ps.
+At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.05 ps, and the word margin was 1.71 ns. The sweep reaches 30 GHz, so fmax at ff is a lower bound, and the slowest corner, ss, divides by 31 up to 17 GHz, 2.7 times the top of the range. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 3.2 ps.
 
 ## 6. Top speed in the band search
 
