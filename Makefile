@@ -137,8 +137,29 @@ wireload: deps cosim
 	wait
 	$(PYTHON) benches/wireload.py --base build/wireload/base --double build/wireload/double --out doc/wireload.md
 
+# Monitor self-test on the model at tt, ss and ff, written to doc/bist.md
+# MODEL_BIST=1 turns the model bench into the self-test run. signoff run never sets it, so
+# the bench that CI runs is unchanged. The corners run one after another. signoff sim exits
+# non-zero because the model's rows print nothing in this mode, so each corner's closing
+# figure shows that it ran to the end. The generator writes a failed corner down with its
+# reasons and then fails.
+BIST_CORNERS ?= tt,ss,ff
+BIST_WORKERS ?= 2
+BIST_RUN     := build/bist/run
+BIST_LIST     = $(subst $(COMMA), ,$(BIST_CORNERS))
+bist: deps cosim
+	-MODEL_BIST=1 MODEL_WORKERS=$(BIST_WORKERS) \
+	    signoff sim $(CONFIG) model --corner $(BIST_CORNERS) -j 1 --out $(BIST_RUN)
+	@for corner in $(BIST_LIST); do \
+	    grep -q '^cpu_minutes = ' $(BIST_RUN)/spec/model/$$corner/command.log \
+	        || { echo "make bist: the $$corner run did not finish" >&2; exit 1; }; \
+	done
+	$(PYTHON) model/bist.py --out doc/bist.md \
+	    --command "make bist BIST_CORNERS=$(BIST_CORNERS) BIST_WORKERS=$(BIST_WORKERS)" \
+	    $(foreach corner,$(BIST_LIST),$(BIST_RUN)/spec/model/$(corner)/bist.json)
+
 # Not built yet (listed in signoff/pending)
-bist datasheet flow:
+datasheet flow:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
+import bist  # noqa: E402
 import figures  # noqa: E402
 import fit  # noqa: E402
 import lockstats  # noqa: E402
@@ -255,6 +256,8 @@ def copy_logic(folder):
 def main():
     if os.environ.get("MODEL_LOCKSTATS"):
         return lockstats_main()
+    if os.environ.get("MODEL_BIST"):
+        return bist_main()
     started, wall = cpu_seconds(), time.time()
     spice_run = spicerun.Run.from_environment(ROOT)
     folder = spice_run.folder("model_runs")
@@ -613,10 +616,108 @@ def lockstats_main():
     return 0
 
 
+# -----------------------------------------------------------------------------
+# Monitor self-test (MODEL_BIST=1, make bist)
+# -----------------------------------------------------------------------------
+
+BIST_CYCLES = 13312
+BIST_SEED = SEED + 4
+
+
+def bist_plan(corner):
+    """Registers of the self-test: a preset start into tracking, then the request with the last write.
+
+    The wrapper takes one write a cycle from reset and no more than MAX_WRITES,
+    so the request can come no later than that. gear_cycles goes back to its
+    reset value with the request, because the return from the monitor must
+    run the acquire gears as the chip does.
+    """
+    import pll_regs
+    f_target, _ = fraction_target(25, 0.6)
+    cb, fb = fit.band_for(corner.ring, f_target)
+    gain = abs(1 / f_target / fit.dtc_slope(corner.dtc))
+    start = {"enable": 1, "preset_start": 1, "n_int": 25, "frac": 0.6, "cb_preset": cb,
+             "fbi_preset": fb, "g_preset": gain, "gear_cycles": 0, "mu_cycles": 0}
+    request = {"enable": 1, "preset_start": 1, "monitor": 1,
+               "gear_cycles": pll_regs.FIELDS["gear_cycles"].reset}
+    used = len(pll_regs.register_writes(start)) + len(pll_regs.register_writes(request))
+    gap = run_model.MAX_WRITES - used
+    if gap < 0:
+        raise bist.BistError(f"the self-test's registers take {used} writes, more than {run_model.MAX_WRITES}")
+    plan = {"name": "bist", "cycles": BIST_CYCLES, "seed": BIST_SEED, "n_int": 25, "fraction": 0.6,
+            "band_preset": int(cb), "fine_preset": float(fb), "writes": run_model.MAX_WRITES, "gap": gap}
+    return start, request, plan
+
+
+def bist_main():
+    started, wall = cpu_seconds(), time.time()
+    worker_count = bist.workers(os.environ)
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("bist_runs")
+    logic = copy_logic(folder)
+    identity = logic_identity(logic)
+    budget = budget_module()
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+    # Fit, with the pool one worker short, because the ring points run in this thread beside it
+    with (ThreadPoolExecutor(worker_count - 1) if worker_count > 1 else contextlib.nullcontext(InlinePool())) as pool:
+        sources_job = pool.submit(noise_sources, spice_run, budget)
+        fitted = loop_runs.CornerFit(spice_run, pool, log)
+        sources, source_kind = sources_job.result()
+        corner = fitted.corner(sources)
+    log(f"model: self-test at {corner.name}, {worker_count} workers; fit and block runs "
+        f"{(cpu_seconds() - started) / 60:.2f} CPU min, noise from the {source_kind}")
+
+    start, request, plan = bist_plan(corner)
+    f_high, _ = fraction_target(25, 0.6)
+    measured = {(cb, fb): frequency for cb, fb, frequency in corner.extra.get("ring_points", [])}
+
+    # Transistor ring at the monitor's codes, from the fit's points where it ran them
+    def reference(band):
+        try:
+            pair = []
+            for code in bist.MONITOR_CODES:
+                if (band, code) not in measured:
+                    log(f"model: transistor ring at band {band}, fine code {code} for the self-test's reference")
+                    measured[(band, code)] = fit.ring_frequency(spice_run, band, code, f_high)
+                pair.append(measured[(band, code)])
+        except (fit.FitError, spicerun.SimulationError) as error:
+            raise bist.BistError(f"no transistor ring frequency in band {band}: {error}") from None
+        return pair
+
+    try:
+        record = loop_runs.run(folder, plan["name"], corner, start, plan["cycles"], seed=plan["seed"],
+                               later=request, gap=plan["gap"], logic=logic)
+        writes = bist.image_writes(record.folder / "pll_regs.mem")
+        figures_read, extra, reasons = bist.measure(record.trace, writes, reference)
+        log(f"model: run bist: {record.end * 1e6:.2f} us in {record.seconds / 60:.2f} CPU min, last state "
+            f"{record.trace['state'][-1]}")
+    except (run_model.ModelError, bist.BistError) as error:
+        figures_read = {name: None for name in bist.FIGURES}
+        extra, reasons = bist.empty_extra(), [f"run: {error}"]
+    failures = bist.verdict(figures_read, reasons)
+
+    cpu_minutes = (cpu_seconds() - started) / 60
+    result = {"corner": corner.name, "logic": identity, "workers": worker_count, "run": plan,
+              "fit": {"zero_skew_ps": corner.zero_skew * 1e12, "divb_lead_ps": -corner.divider_skew * 1e12,
+                      "noise": source_kind},
+              "figures": figures_read, "extra": extra, "failures": failures, "cpu_minutes": cpu_minutes}
+    (Path(spice_run.base) / "bist.json").write_text(json.dumps(result, indent=1))
+    for reason in failures:
+        log(f"model: self-test failed: {reason}")
+
+    for name, value in figures_read.items():
+        if value is not None:
+            print(f"bist_{name} = {int(value) if isinstance(value, bool) else f'{value:.4f}'}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    log(f"model: wall {(time.time() - wall) / 60:.1f} min")
+    return 1 if failures else 0
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
     except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError,
-            lockstats.LockstatsError) as error:
+            lockstats.LockstatsError, bist.BistError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
