@@ -395,7 +395,8 @@ def read_records(paths):
     corners = [record["corner"] for record in records]
     if len(set(corners)) != len(corners):
         raise BistError(f"a corner appears twice: {', '.join(corners)}")
-    identities = {json.dumps(record["logic"], sort_keys=True) for record in records}
+    identities = {json.dumps({key: record["logic"][key] for key in LOGIC_KEYS if key != "head"}, sort_keys=True)
+                  for record in records}
     if len(identities) != 1:
         raise BistError("the records were made with different logic")
     return sorted(records, key=lambda record: CORNERS.index(record["corner"]))

@@ -292,6 +292,10 @@ def test_records_rejected(tmp_path):
     other["logic"]["rtl_commit"] = "4" * 40
     with pytest.raises(BistError):
         bist.read_records([KNOWN_TT, written(tmp_path, other)])
+    later = copy.deepcopy(known(KNOWN_SS))
+    later["logic"]["head"] = "5" * 40
+    assert [record["corner"] for record in bist.read_records([written(tmp_path, later, "later.json"), KNOWN_TT])] \
+        == ["tt", "ss"]
 
 
 def test_generator_writes_nothing_on_bad_input(tmp_path):
