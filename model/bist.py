@@ -431,6 +431,10 @@ def reference_words(extra):
     return f"{(f_high - f_low) / (MONITOR_CODES[1] - MONITOR_CODES[0]) / 1e3:.2f}"
 
 
+def corner_words(corners):
+    return corners[0] if len(corners) == 1 else ", ".join(corners[:-1]) + f" and {corners[-1]}"
+
+
 def logic_words(logic):
     words = f"commit {logic['rtl_commit'][:7]}"
     if logic["rtl_changed"]:
@@ -551,12 +555,12 @@ def document(records, command):
             lines += ["", f"In this model the request can come no later than cycle {latest}, the last write that "
                       "the wrapper takes, while `lock` can first rise 512 cycles after tracking begins, because "
                       "the lock detector judges pairs of 256-cycle quarters. The figures of "
-                      f"{' and '.join(record['corner'] for record in early)} are therefore not taken from lock, "
+                      f"{corner_words([record['corner'] for record in early])} are therefore not taken from lock, "
                       "and the window of `g` before the request lies in the first cycles of tracking, where `g` "
                       "is still near its preset."]
     left_out = [corner for corner in CORNERS if corner not in [record["corner"] for record in records]]
     if left_out:
-        lines += ["", f"The corner{'s' * (len(left_out) > 1)} {' and '.join(left_out)} "
+        lines += ["", f"The corner{'s' * (len(left_out) > 1)} {corner_words(left_out)} "
                   f"{'were' if len(left_out) > 1 else 'was'} not run."]
 
     lines += ["", "## 4. Cost", "",
