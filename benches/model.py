@@ -622,17 +622,20 @@ def lockstats_main():
 # Monitor self-test (MODEL_BIST=1, make bist)
 # -----------------------------------------------------------------------------
 
-BIST_CYCLES = 13312
+# Request well after lock, which rises near cycle 1,100 to 1,300 from the preset start.
+# The run then holds the monitor, a relock allowance and the window of g after the relock.
+BIST_REQUEST = 3000
+BIST_MONITOR_CYCLES = 8210
+BIST_RELOCK_ALLOWANCE = 2048
+BIST_CYCLES = BIST_REQUEST + BIST_MONITOR_CYCLES + BIST_RELOCK_ALLOWANCE + bist.AFTER_CYCLES
 BIST_SEED = SEED + 4
 
 
 def bist_plan(corner):
-    """Registers of the self-test: a preset start into tracking, then the request with the last write.
+    """Registers of the self-test: a preset start into tracking, then the request group from edge BIST_REQUEST.
 
-    The wrapper takes one write a cycle from reset and no more than MAX_WRITES,
-    so the request can come no later than that. gear_cycles goes back to its
-    reset value with the request, because the return from the monitor must
-    run the acquire gears as the chip does.
+    gear_cycles goes back to its reset value with the request, because the
+    return from the monitor must run the acquire gears as the chip does.
     """
     import pll_regs
     f_target, _ = fraction_target(25, 0.6)
@@ -643,12 +646,26 @@ def bist_plan(corner):
     request = {"enable": 1, "preset_start": 1, "monitor": 1,
                "gear_cycles": pll_regs.FIELDS["gear_cycles"].reset}
     used = len(pll_regs.register_writes(start)) + len(pll_regs.register_writes(request))
-    gap = run_model.MAX_WRITES - used
-    if gap < 0:
-        raise bist.BistError(f"the self-test's registers take {used} writes, more than {run_model.MAX_WRITES}")
+    if used > BIST_REQUEST:
+        raise bist.BistError(f"the self-test's registers take {used} writes, more than the {BIST_REQUEST} "
+                             "edges before the request")
     plan = {"name": "bist", "cycles": BIST_CYCLES, "seed": BIST_SEED, "n_int": 25, "fraction": 0.6,
-            "band_preset": int(cb), "fine_preset": float(fb), "writes": run_model.MAX_WRITES, "gap": gap}
+            "band_preset": int(cb), "fine_preset": float(fb), "writes": used, "later_edge": BIST_REQUEST}
     return start, request, plan
+
+
+def bist_run(folder, corner, start, request, plan, logic):
+    """loop_runs.run with the later group held back to the plan's request edge."""
+    folder = Path(folder) / plan["name"]
+    run_model.prepare(folder, logic)
+    stop = run_model.stop_time(loop_runs.FIRST_EDGE + (plan["cycles"] + 1) / F_REF)
+    params = loop_runs.deck_params(corner, corner.dtc, stop)
+    loop_runs.write_noise(folder, corner, plan["cycles"], plan["seed"])
+    run_model.write_registers(folder, start, later=request, at=plan["later_edge"])
+    wave, seconds = run_model.simulate(folder, plan["name"], params)
+    trace = run_model.read_trace(folder / f"{plan['name']}.pll_trace.csv", ("cycle", "state", "cb", "g", "lock",
+                                                                            "mon_step"))
+    return folder, trace, seconds, float(wave["time"][-1])
 
 
 def bist_main():
@@ -688,12 +705,10 @@ def bist_main():
         return pair
 
     try:
-        record = loop_runs.run(folder, plan["name"], corner, start, plan["cycles"], seed=plan["seed"],
-                               later=request, gap=plan["gap"], logic=logic)
-        writes = bist.image_writes(record.folder / "pll_regs.mem")
-        figures_read, extra, reasons = bist.measure(record.trace, writes, reference)
-        log(f"model: run bist: {record.end * 1e6:.2f} us in {record.seconds / 60:.2f} CPU min, last state "
-            f"{record.trace['state'][-1]}")
+        run_folder, trace, seconds, end = bist_run(folder, corner, start, request, plan, logic)
+        writes = bist.image_writes(run_folder / "pll_regs.mem")
+        figures_read, extra, reasons = bist.measure(trace, writes, reference)
+        log(f"model: run bist: {end * 1e6:.2f} us in {seconds / 60:.2f} CPU min, last state {trace['state'][-1]}")
     except (run_model.ModelError, bist.BistError) as error:
         figures_read = {name: None for name in bist.FIGURES}
         extra, reasons = bist.empty_extra(), [f"run: {error}"]

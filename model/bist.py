@@ -29,7 +29,7 @@ CORNERS = ("tt", "ss", "ff")
 TRACK, MONITOR = 7, 8
 MONITOR_CODES = (256, 768)
 LIMIT_PCT = 10.0
-BEFORE_CYCLES = 128
+BEFORE_CYCLES = 1024
 AFTER_CYCLES = 1024
 
 CONTROL = pll_regs.CONTROL
@@ -49,7 +49,12 @@ class BistError(RuntimeError):
 # -----------------------------------------------------------------------------
 
 def image_writes(path):
-    """(address, data) of every line of a pll_regs.mem image, in the order the logic takes them."""
+    """(address, data, cycle) of every line of a pll_regs.mem image, in the order the logic takes them.
+
+    A line may name, in a third number, the ckr edge from reset before which its
+    write does not land. Writes land in order, one an edge at most, so the cycle
+    of each is the later of its own edge and the edge after the write before it.
+    """
     path = Path(path)
     if not path.is_file():
         raise BistError(f"{path} is missing")
@@ -59,36 +64,35 @@ def image_writes(path):
         if not words:
             continue
         try:
-            if len(words) != 2 or any(len(word) > 4 for word in words):
+            if len(words) not in (2, 3) or any(len(word) > 4 for word in words[:2]) or len(words[-1]) > 7:
                 raise ValueError
             address, data = int(words[0], 16), int(words[1], 16)
+            edge = int(words[2], 16) if len(words) == 3 else 0
         except ValueError:
             raise BistError(f"{path}:{number}: unparsed register write {line!r}") from None
         if address > 63:
             raise BistError(f"{path}:{number}: address {address:#x} is outside the map")
-        writes.append((address, data))
+        cycle = max(edge, writes[-1][2] + 1 if writes else 0)
+        writes.append((address, data, cycle))
     if not writes:
         raise BistError(f"{path} holds no writes")
     return writes
 
 
 def request_cycle(writes):
-    """Trace cycle at which the logic takes the one monitor request of the image.
-
-    The k-th write (from 0) is taken on the rising edge of trace cycle k.
-    """
-    requests = [index for index, (address, data) in enumerate(writes) if address == CONTROL and data & REQUEST_BIT]
+    """Trace cycle at which the logic takes the one monitor request of the image."""
+    requests = [cycle for address, data, cycle in writes if address == CONTROL and data & REQUEST_BIT]
     if len(requests) != 1:
         raise BistError(f"the image holds {len(requests)} monitor requests, not one")
     return requests[0]
 
 
-def monitor_window(writes, before):
-    """monitor_min and monitor_max in force at the request, as written or at reset."""
+def monitor_window(writes, request):
+    """monitor_min and monitor_max in force at the request, as written before it or at reset."""
     window = []
     for field in (MONITOR_MIN, MONITOR_MAX):
         address = field.pieces[0][0]
-        written = [data for index, (at, data) in enumerate(writes) if at == address and index < before]
+        written = [data for at, data, cycle in writes if at == address and cycle < request]
         window.append(written[-1] if written else field.reset)
     if window[0] > window[1]:
         raise BistError(f"the monitor window {window[0]} to {window[1]} is empty")
@@ -221,7 +225,9 @@ def relock(trace, request):
 def gain_change(trace, request, relocked, before=BEFORE_CYCLES, after=AFTER_CYCLES):
     """Change of the mean of g in percent, from a window before the request to one from the relock.
 
-    Returns the change and the two windows as [first, last] cycles.
+    The window before the request must find lock high throughout, so that both
+    means are taken from lock. Returns the change and the two windows as
+    [first, last] cycles.
     """
     cycles = _checked(trace)
     if before < 1 or after < 1:
@@ -234,6 +240,10 @@ def gain_change(trace, request, relocked, before=BEFORE_CYCLES, after=AFTER_CYCL
                         f"fewer than the {after} of the window")
     first = _row(cycles, request - before)
     second = _row(cycles, relocked)
+    low = np.flatnonzero(trace["lock"][first:first + before] == 0)
+    if len(low):
+        raise BistError(f"lock was low at cycle {cycles[first + low[-1]]}, inside the window "
+                        f"{request - before} to {request - 1} before the request")
     gains = np.asarray(trace["g"], dtype=float)
     mean_before = float(np.mean(gains[first:first + before]))
     mean_after = float(np.mean(gains[second:second + after]))
@@ -336,7 +346,7 @@ def verdict(figures, reasons, limit_pct=LIMIT_PCT):
 RECORD_KEYS = {"corner": str, "logic": dict, "run": dict, "figures": dict, "extra": dict, "failures": list,
                "workers": int, "cpu_minutes": float}
 RUN_KEYS = {"name": str, "cycles": int, "seed": int, "n_int": int, "fraction": float, "band_preset": int,
-            "fine_preset": float, "writes": int, "gap": int}
+            "fine_preset": float, "writes": int, "later_edge": int}
 LOGIC_KEYS = ("head", "rtl_commit", "rtl_changed", "library_sha256")
 
 
