@@ -60,10 +60,10 @@ def test_known_trace_figures():
     assert figures["monitor_fail"] is False
     assert figures["relock_us"] == pytest.approx(1.6, abs=1e-9)
     assert figures["g_change_pct"] == pytest.approx(1.5, abs=1e-9)
-    assert extra["request_cycle"] == 600 and extra["lock_rise_cycle"] == 520
-    assert extra["monitor_cycles"] == [601, 700] and extra["count"] == 146 and extra["band"] == 93
-    assert extra["relock_cycle"] == 1000
-    assert extra["g_windows"] == [[472, 599], [1000, 2023]]
+    assert extra["request_cycle"] == 1500 and extra["lock_rise_cycle"] == 420
+    assert extra["monitor_cycles"] == [1501, 1600] and extra["count"] == 146 and extra["band"] == 93
+    assert extra["relock_cycle"] == 1900
+    assert extra["g_windows"] == [[476, 1499], [1900, 2923]]
     assert bist.verdict(figures, reasons) == []
 
 
@@ -100,31 +100,45 @@ def test_window_flag(window, flag):
 
 def test_window_from_image(tmp_path):
     lines = (CASES / "regs.mem").read_text().split("\n")[:-1]
-    assert bist.monitor_window(writes(), 600) == (40, 200)
+    assert bist.monitor_window(writes(), 1500) == (40, 200)
     moved = image(tmp_path, lines[:10] + ["12 0093", "13 00c8"] + lines[12:])
     figures, extra, reasons = bist.measure(trace(), bist.image_writes(moved), lambda band: REFERENCE)
     assert extra["window"] == [147, 200] and figures["monitor_fail"] is True
     assert bist.verdict(figures, reasons) == ["window flag: the step lies outside the monitor's window"]
     late = image(tmp_path, lines + ["12 0093"], "late.mem")
     with pytest.raises(BistError):
-        bist.request_cycle(bist.image_writes(late) + [(0, 0x1B)])
-    assert bist.monitor_window(bist.image_writes(late), 600) == (40, 200)
+        bist.request_cycle(bist.image_writes(late) + [(0, 0x1B, 5000)])
+    assert bist.monitor_window(bist.image_writes(late), 1500) == (40, 200)
+
+
+def test_timed_writes_land_in_order(tmp_path):
+    timed = bist.image_writes(image(tmp_path, ["01 0019", "00 0013 10", "02 999a", "00 001b 5"]))
+    assert [cycle for _, _, cycle in timed] == [0, 16, 17, 18]
+    assert bist.request_cycle(timed) == 18
+    assert bist.request_cycle(writes()) == 1500
 
 
 def test_relock_takes_the_last_rise():
-    rise, seconds = bist.relock(trace(), 600)
-    assert rise == 1000 and seconds == pytest.approx(400 / 250e6)
+    rise, seconds = bist.relock(trace(), 1500)
+    assert rise == 1900 and seconds == pytest.approx(400 / 250e6)
 
 
 def test_gain_windows_in_both_orders():
     records = trace()
-    change, _ = bist.gain_change(records, 600, 1000)
+    change, _ = bist.gain_change(records, 1500, 1900)
     assert change == pytest.approx(1.5)
     swapped = dict(records)
     swapped["g"] = records["g"].copy()
-    swapped["g"][472:600], swapped["g"][1000:2024] = records["g"][1000:1128].copy(), records["g"][472:600].repeat(8)
-    change, _ = bist.gain_change(swapped, 600, 1000)
+    swapped["g"][476:1500], swapped["g"][1900:2924] = records["g"][1900:2924].copy(), records["g"][476:1500].copy()
+    change, _ = bist.gain_change(swapped, 1500, 1900)
     assert change == pytest.approx(80000 / 81200 * 100 - 100, abs=1e-9)
+
+
+def test_gain_window_before_the_request_must_find_lock():
+    with pytest.raises(BistError, match="lock was low at cycle 419, inside the window 176 to 1199"):
+        bist.gain_change(trace(), 1200, 1900)
+    change, windows = bist.gain_change(trace(), 1444, 1900)
+    assert windows == [[420, 1443], [1900, 2923]] and change > 1.5
 
 
 # -----------------------------------------------------------------------------
@@ -133,8 +147,8 @@ def test_gain_windows_in_both_orders():
 
 def test_request_before_lock_fails(tmp_path):
     lines = (CASES / "regs.mem").read_text().split("\n")[:-1]
-    for cycle, words in ((400, "it fell at cycle 351"), (200, "it had not risen since reset")):
-        early = image(tmp_path, lines[:cycle - 1] + lines[-2:], f"early{cycle}.mem")
+    for cycle, words in ((400, "it fell at cycle 251"), (150, "it had not risen since reset")):
+        early = image(tmp_path, lines[:-2] + [f"0e 0080 {cycle - 1:x}", "00 001b"], f"early{cycle}.mem")
         assert bist.request_cycle(bist.image_writes(early)) == cycle
         with pytest.raises(BistError, match=words):
             bist.lock_before_request(trace(), cycle)
@@ -152,11 +166,14 @@ def test_error_outside_limit_fails():
 @pytest.mark.parametrize("lines", [
     ["01 0019", "00 0013"],
     ["00 001b", "00 0013", "00 001b"],
-    ["01 0019 00", "00 001b"],
+    ["01 0019 00 1", "00 001b"],
     ["01 00019", "00 001b"],
+    ["01 0019 12345678", "00 001b"],
+    ["01 0019 5o0", "00 001b"],
     ["7f 0000", "00 001b"],
     [""],
-], ids=["no-request", "two-requests", "three-words", "long-word", "outside-map", "empty"])
+], ids=["no-request", "two-requests", "four-words", "long-word", "long-edge", "edge-not-hex", "outside-map",
+        "empty"])
 def test_bad_image_fails(tmp_path, lines):
     path = image(tmp_path, lines)
     with pytest.raises(BistError):
@@ -175,17 +192,17 @@ def damaged_trace(damage):
     if damage == "no-lock":
         del records["lock"]
     elif damage == "lock-two":
-        records["lock"][800] = 2
+        records["lock"][1700] = 2
     elif damage == "lock-low-at-end":
         records["lock"][-1] = 0
     elif damage == "short-after":
-        records = {name: values[:2000] for name, values in records.items()}
+        records = {name: values[:2900] for name, values in records.items()}
     elif damage == "monitor-never-ends":
-        records["state"][601:] = 8
+        records["state"][1501:] = 8
     elif damage == "no-monitor":
-        records["state"][601:701] = 7
+        records["state"][1501:1601] = 7
     elif damage == "skipped-cycle":
-        records["cycle"][900:] += 1
+        records["cycle"][1800:] += 1
     elif damage == "no-step":
         records["mon_step"][:] = 0
     return records
@@ -236,13 +253,15 @@ def test_document_of_known_records(tmp_path):
             in lines)
     assert ("| ss | 255.59 | 292.10 | −12.50 | 40 to 200 (76.3 to 381.5) | 0 | 38.100 | no figure | failed |"
             in lines)
-    assert "| ss | 93 | 134 | 256 to 8464 | never | 9780 | no figure |" in lines
-    assert ("| ss | lock before the request: the request was written at cycle 255 while lock was low "
+    assert "| tt | 93 | 146 | 3002 to 11210 | from 1180 | 12051 | 1977 to 3000 and 12051 to 13074 |" in lines
+    assert "| ss | 93 | 134 | 1002 to 9210 | never | 10526 | no figure |" in lines
+    assert ("| ss | lock before the request: the request was written at cycle 1001 while lock was low "
             "(it had not risen since reset) |") in lines
+    assert "held back to `ckr` edge 3,000" in text
     assert "The corner ff was not run." in text
-    assert "The figures of ss are therefore not taken from lock" in text
-    assert "The figures of tt" not in text
-    assert lines.index("| tt | 93 | 508.33 | 700 | 13312 |") < lines.index("| ss | 93 | 508.33 | 255 | 13312 |")
+    assert "At ss the request found `lock` low" in text
+    assert "At tt" not in text
+    assert lines.index("| tt | 93 | 508.33 | 3001 | 14282 |") < lines.index("| ss | 93 | 508.33 | 1001 | 14282 |")
 
 
 def test_passing_records_exit_zero(tmp_path):
