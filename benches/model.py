@@ -622,9 +622,10 @@ def lockstats_main():
 # Monitor self-test (MODEL_BIST=1, make bist)
 # -----------------------------------------------------------------------------
 
-# Request well after lock, which rises near cycle 1,100 to 1,300 from the preset start.
-# The run then holds the monitor, a relock allowance and the window of g after the relock.
-BIST_REQUEST = 3000
+# The preset start runs the acquire and LMS gears, so tracking begins near cycle 1,300 and lock
+# can rise about 500 cycles later. The request comes well after that, and the run then holds
+# the monitor, a relock allowance and the window of g after the relock.
+BIST_REQUEST = 5000
 BIST_MONITOR_CYCLES = 8210
 BIST_RELOCK_ALLOWANCE = 2048
 BIST_CYCLES = BIST_REQUEST + BIST_MONITOR_CYCLES + BIST_RELOCK_ALLOWANCE + bist.AFTER_CYCLES
@@ -632,30 +633,19 @@ BIST_SEED = SEED + 4
 
 
 def bist_plan(corner):
-    """Registers of the self-test: a preset start into tracking, then the request group from edge BIST_REQUEST.
-
-    gear_cycles goes back to its reset value with the request, because the
-    return from the monitor must run the acquire gears as the chip does.
-    """
+    """Registers of the self-test: the spur runs' preset start, then the request from edge BIST_REQUEST."""
     import pll_regs
-    f_target, _ = fraction_target(25, 0.6)
-    cb, fb = fit.band_for(corner.ring, f_target)
-    gain = abs(1 / f_target / fit.dtc_slope(corner.dtc))
-    start = {"enable": 1, "preset_start": 1, "n_int": 25, "frac": 0.6, "cb_preset": cb,
-             "fbi_preset": fb, "g_preset": gain, "gear_cycles": 0, "mu_cycles": 0}
-    request = {"enable": 1, "preset_start": 1, "monitor": 1,
-               "gear_cycles": pll_regs.FIELDS["gear_cycles"].reset}
+    start = preset_registers(corner, corner.dtc, 25, 0.6)
+    request = {"enable": 1, "preset_start": 1, "monitor": 1}
     used = len(pll_regs.register_writes(start)) + len(pll_regs.register_writes(request))
-    if used > BIST_REQUEST:
-        raise bist.BistError(f"the self-test's registers take {used} writes, more than the {BIST_REQUEST} "
-                             "edges before the request")
     plan = {"name": "bist", "cycles": BIST_CYCLES, "seed": BIST_SEED, "n_int": 25, "fraction": 0.6,
-            "band_preset": int(cb), "fine_preset": float(fb), "writes": used, "later_edge": BIST_REQUEST}
+            "band_preset": int(start["cb_preset"]), "fine_preset": float(start["fbi_preset"]), "writes": used,
+            "later_edge": BIST_REQUEST}
     return start, request, plan
 
 
 def bist_run(folder, corner, start, request, plan, logic):
-    """loop_runs.run with the later group held back to the plan's request edge."""
+    """loop_runs.run with the request held back to the plan's edge."""
     folder = Path(folder) / plan["name"]
     run_model.prepare(folder, logic)
     stop = run_model.stop_time(loop_runs.FIRST_EDGE + (plan["cycles"] + 1) / F_REF)
