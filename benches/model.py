@@ -622,9 +622,9 @@ def lockstats_main():
 # Monitor self-test (MODEL_BIST=1, make bist)
 # -----------------------------------------------------------------------------
 
-# The preset start runs the acquire and LMS gears, so tracking begins near cycle 1,300 and lock
-# can rise about 500 cycles later. The request comes well after that, and the run then holds
-# the monitor, a relock allowance and the window of g after the relock.
+# From the preset start lock rises near cycle 1,000, in the LMS gears. The request comes
+# well after that, and the run then holds the monitor, a relock allowance and the window of
+# g after the relock.
 BIST_REQUEST = 5000
 BIST_MONITOR_CYCLES = 8210
 BIST_RELOCK_ALLOWANCE = 2048

@@ -488,15 +488,14 @@ def document(records, command):
         f"{logic['library_sha256'][:12]}). The records were made by `{command}`, which runs the `model` bench "
         "in its self-test mode through `signoff sim`.",
         "",
-        f"Each run is a preset start into tracking at N = {run['n_int'] + run['fraction']:.1f} "
+        f"Each run is a preset start at N = {run['n_int'] + run['fraction']:.1f} "
         f"({(run['n_int'] + run['fraction']) * F_REF / 1e9:.1f} GHz) with the noise budget's seeded sources "
-        "(seed "
-        f"{run['seed']}). The acquire and LMS gears are skipped at the start, and `gear_cycles` is written back "
-        "to its reset value of 128 with the request, so the return runs the gears as the chip does. The writes "
-        "of the request are held back to `ckr` edge "
-        f"{run['later_edge']:,} by a third number on their first line of `pll_regs.mem`, so the request is taken "
-        "one cycle later, well after the first rise of `lock`. The request must find `lock` high, or the corner "
-        "fails. The settings of each run are given in the next table.",
+        f"(seed {run['seed']}). As in the model's spur runs, the band search, the FLL and the gain counts are "
+        "skipped, `kdco_preset`, `alpha` and `beta` are set to what the gain counts would give from the fitted "
+        "ring, and the acquire and LMS gears run from their reset fields. The request is held back to `ckr` edge "
+        f"{run['later_edge']:,} by a third number on its line of `pll_regs.mem`, well after the first rise of "
+        "`lock`. It must find `lock` high, or the corner fails. The settings of each run are given in the next "
+        "table.",
         "",
         "| Corner | Band | Preset fine code | Request cycle | Run length (cycles) |",
         "|---|---|---|---|---|",
@@ -572,7 +571,9 @@ def document(records, command):
                   f"{'were' if len(left_out) > 1 else 'was'} not run."]
 
     lines += ["", "## 4. Cost", "",
-              "The next table gives the CPU time of each corner's bench, its block runs and fit included.", "",
+              "The next table gives the CPU time of each corner's bench, its block runs and fit included. Block "
+              "and fit runs whose deck equals one that ran before are reused from `build/runcache/`, so a corner "
+              "costs less where its runs were made earlier.", "",
               "| Corner | Workers | CPU minutes |", "|---|---|---|"]
     for record in records:
         lines.append(f"| {record['corner']} | {record['workers']} | {record['cpu_minutes']:.1f} |")

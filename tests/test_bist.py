@@ -257,7 +257,7 @@ def test_document_of_known_records(tmp_path):
     assert "| ss | 93 | 134 | 1002 to 9210 | never | 10526 | no figure |" in lines
     assert ("| ss | lock before the request: the request was written at cycle 1001 while lock was low "
             "(it had not risen since reset) |") in lines
-    assert "held back to `ckr` edge 3,000" in text
+    assert "held back to `ckr` edge 3,000" in text and "the acquire and LMS gears run" in text
     assert "The corner ff was not run." in text
     assert "At ss the request found `lock` low" in text
     assert "At tt" not in text
