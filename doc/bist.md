@@ -6,17 +6,17 @@
 
 The monitor runs on a request written in tracking. It holds the filter, freezes the LMS and the lock detector, fixes the modulus at 16 and counts `div` over 4096 reference cycles at fine codes 256 and 768. The difference of the two counts is the mean fine step (one count is 1.9073 kHz a code), which is stored as `monitor_step`, and `monitor_fail` is asserted when it lies outside `monitor_min` to `monitor_max`. The loop then returns through the acquire gears, and `lock` stays low until the lock detector judges it again.
 
-Every figure in this file comes from the loop model, not from the schematic. The behavioural ring, divider, DTC and detector are fitted at each corner to short schematic runs of the blocks, with the real logic in `d_cosim`. The logic that ran is the RTL of commit a28873e (library SHA-256 600884b91ccf). The records were made by `make bist BIST_CORNERS=tt,ss,ff BIST_WORKERS=2`, which runs the `model` bench in its self-test mode through `signoff sim`.
+Every figure in this file comes from the loop model, not from the schematic. The behavioural ring, divider, DTC and detector are fitted at each corner to short schematic runs of the blocks, with the real logic in `d_cosim`. The logic that ran is the RTL of commit 5b216d0 (library SHA-256 f27f4013fb5a). The records were made by `make bist BIST_CORNERS=tt,ss,ff BIST_WORKERS=2`, which runs the `model` bench in its self-test mode through `signoff sim`.
 
-Each run is a preset start into tracking at N = 25.6 (6.4 GHz) with the noise budget's seeded sources (seed 15). The acquire and LMS gears are skipped at the start, and `gear_cycles` is written back to its reset value of 128 with the request, so the return runs the gears as the chip does. The request must find `lock` high. It is written with the last register write that the co-simulation wrapper takes (256 writes, one a reference cycle from reset), at cycle 255. The settings of each run are given in the next table.
+Each run is a preset start at N = 25.6 (6.4 GHz) with the noise budget's seeded sources (seed 15). As in the model's spur runs, the band search, the FLL and the gain counts are skipped, `kdco_preset`, `alpha` and `beta` are set to what the gain counts would give from the fitted ring, and the acquire and LMS gears run from their reset fields. The request is held back to `ckr` edge 5,000 by a third number on its line of `pll_regs.mem`, well after the first rise of `lock`. It must find `lock` high, or the corner fails. The settings of each run are given in the next table.
 
 | Corner | Band | Preset fine code | Request cycle | Run length (cycles) |
 |---|---|---|---|---|
-| tt | 93 | 508.33 | 255 | 13312 |
-| ss | 118 | 655.26 | 255 | 13312 |
-| ff | 43 | 467.59 | 255 | 13312 |
+| tt | 93 | 508.33 | 5000 | 16282 |
+| ss | 118 | 655.26 | 5000 | 16282 |
+| ff | 43 | 467.59 | 5000 | 16282 |
 
-The error is taken against the transistor DCO's mean step over fine codes 256 to 768 in the band that the monitor ran in, from the short transistor ring runs of the bench's fit at the same corner (`fit.ring_frequency`, the reference of `monitor_err_pct`). A positive error means that the model's monitor reads a larger step than the transistor ring. The relock time runs from the cycle in which the request is taken to the rise of `lock` after which it stays high to the end of the run. The change of g compares the mean of `g` over the 128 cycles before the request with its mean over the 1024 cycles from that rise. The specification's limit on the error is 10 %.
+The error is taken against the transistor DCO's mean step over fine codes 256 to 768 in the band that the monitor ran in, from the short transistor ring runs of the bench's fit at the same corner (`fit.ring_frequency`, the reference of `monitor_err_pct`). A positive error means that the model's monitor reads a larger step than the transistor ring. The relock time runs from the cycle in which the request is taken to the rise of `lock` after which it stays high to the end of the run. The change of g compares the mean of `g` over the 1,024 cycles before the request with its mean over the 1,024 cycles from that rise. `lock` must be high in every cycle of the first window, so both means are taken in lock. The change is the monitor's effect on `g` together with the LMS's own wander between the two windows. The relock time and the change of g are reported and not judged against a limit. The specification's limit on the error is 10 %.
 
 ## 2. Results
 
@@ -24,36 +24,28 @@ The next table gives the self-test figures of each corner. Steps are in kHz a co
 
 | Corner | Monitor step | Transistor step | Error (%) | Window | `monitor_fail` | Relock (µs) | Change of g (%) | Result |
 |---|---|---|---|---|---|---|---|---|
-| tt | 276.57 | 277.06 | −0.18 | 40 to 200 (76.3 to 381.5) | 0 | 36.172 | −0.695 | failed |
-| ss | 268.94 | 268.70 | +0.09 | 40 to 200 (76.3 to 381.5) | 0 | 36.684 | −1.566 | failed |
-| ff | 251.77 | 252.22 | −0.18 | 40 to 200 (76.3 to 381.5) | 0 | 36.684 | −0.356 | failed |
+| tt | 276.57 | 277.06 | −0.18 | 40 to 200 (76.3 to 381.5) | 0 | 36.172 | +0.130 | passed |
+| ss | 268.94 | 268.70 | +0.09 | 40 to 200 (76.3 to 381.5) | 0 | 36.172 | +0.200 | passed |
+| ff | 251.77 | 252.22 | −0.18 | 40 to 200 (76.3 to 381.5) | 0 | 36.172 | +0.018 | passed |
 
 The next table gives the cycles behind these figures.
 
-| Corner | Band | Monitor count | Monitor cycles | Lock before the request | Relock cycle | g windows (cycles) |
+| Corner | Band | Monitor count | Monitor cycles | Lock high before the request | Relock cycle | g windows (cycles) |
 |---|---|---|---|---|---|---|
-| tt | 93 | 145 | 256 to 8465 | never | 9298 | 127 to 254 and 9298 to 10321 |
-| ss | 118 | 141 | 256 to 8465 | never | 9426 | 127 to 254 and 9426 to 10449 |
-| ff | 43 | 132 | 256 to 8465 | never | 9426 | 127 to 254 and 9426 to 10449 |
+| tt | 93 | 145 | 5001 to 13210 | from 907 | 14043 | 3976 to 4999 and 14043 to 15066 |
+| ss | 118 | 141 | 5001 to 13210 | from 1035 | 14043 | 3976 to 4999 and 14043 to 15066 |
+| ff | 43 | 132 | 5001 to 13210 | from 971 | 14043 | 3976 to 4999 and 14043 to 15066 |
 
 ## 3. Failures
 
-A corner fails when a figure cannot be read, when the request does not find `lock` high, when `monitor_fail` is asserted or when the error lies outside the specification's limit. The reasons of each failed corner are listed in the next table.
-
-| Corner | Reason |
-|---|---|
-| tt | lock before the request: the request was written at cycle 255 while lock was low (it had not risen since reset) |
-| ss | lock before the request: the request was written at cycle 255 while lock was low (it had not risen since reset) |
-| ff | lock before the request: the request was written at cycle 255 while lock was low (it had not risen since reset) |
-
-In this model the request can come no later than cycle 255, the last write that the wrapper takes, while `lock` can first rise 512 cycles after tracking begins, because the lock detector judges pairs of 256-cycle quarters. The figures of tt, ss and ff are therefore not taken from lock, and the window of `g` before the request lies in the first cycles of tracking, where `g` is still near its preset.
+Every corner that ran passed its self-test.
 
 ## 4. Cost
 
-The next table gives the CPU time of each corner's bench, its block runs and fit included.
+The next table gives the CPU time of each corner's bench, its block runs and fit included. Block and fit runs whose deck equals one that ran before are reused from `build/runcache/`, so a corner costs less where its runs were made earlier.
 
 | Corner | Workers | CPU minutes |
 |---|---|---|
-| tt | 2 | 11.2 |
-| ss | 2 | 10.8 |
-| ff | 2 | 12.6 |
+| tt | 2 | 9.0 |
+| ss | 2 | 4.7 |
+| ff | 2 | 13.0 |
