@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
+import bist  # noqa: E402
 import figures  # noqa: E402
 import fit  # noqa: E402
 import lockstats  # noqa: E402
@@ -255,6 +256,8 @@ def copy_logic(folder):
 def main():
     if os.environ.get("MODEL_LOCKSTATS"):
         return lockstats_main()
+    if os.environ.get("MODEL_BIST"):
+        return bist_main()
     started, wall = cpu_seconds(), time.time()
     spice_run = spicerun.Run.from_environment(ROOT)
     folder = spice_run.folder("model_runs")
@@ -615,10 +618,113 @@ def lockstats_main():
     return 0
 
 
+# -----------------------------------------------------------------------------
+# Monitor self-test (MODEL_BIST=1, make bist)
+# -----------------------------------------------------------------------------
+
+# From the preset start lock rises near cycle 1,000, in the LMS gears. The request comes
+# well after that, and the run then holds the monitor, a relock allowance and the window of
+# g after the relock.
+BIST_REQUEST = 5000
+BIST_MONITOR_CYCLES = 8210
+BIST_RELOCK_ALLOWANCE = 2048
+BIST_CYCLES = BIST_REQUEST + BIST_MONITOR_CYCLES + BIST_RELOCK_ALLOWANCE + bist.AFTER_CYCLES
+BIST_SEED = SEED + 4
+
+
+def bist_plan(corner):
+    """Registers of the self-test: the spur runs' preset start, then the request from edge BIST_REQUEST."""
+    import pll_regs
+    start = preset_registers(corner, corner.dtc, 25, 0.6)
+    request = {"enable": 1, "preset_start": 1, "monitor": 1}
+    used = len(pll_regs.register_writes(start)) + len(pll_regs.register_writes(request))
+    plan = {"name": "bist", "cycles": BIST_CYCLES, "seed": BIST_SEED, "n_int": 25, "fraction": 0.6,
+            "band_preset": int(start["cb_preset"]), "fine_preset": float(start["fbi_preset"]), "writes": used,
+            "later_edge": BIST_REQUEST}
+    return start, request, plan
+
+
+def bist_run(folder, corner, start, request, plan, logic):
+    """loop_runs.run with the request held back to the plan's edge."""
+    folder = Path(folder) / plan["name"]
+    run_model.prepare(folder, logic)
+    stop = run_model.stop_time(loop_runs.FIRST_EDGE + (plan["cycles"] + 1) / F_REF)
+    params = loop_runs.deck_params(corner, corner.dtc, stop)
+    loop_runs.write_noise(folder, corner, plan["cycles"], plan["seed"])
+    run_model.write_registers(folder, start, later=request, at=plan["later_edge"])
+    wave, seconds = run_model.simulate(folder, plan["name"], params)
+    trace = run_model.read_trace(folder / f"{plan['name']}.pll_trace.csv", ("cycle", "state", "cb", "g", "lock",
+                                                                            "mon_step"))
+    return folder, trace, seconds, float(wave["time"][-1])
+
+
+def bist_main():
+    started, wall = cpu_seconds(), time.time()
+    worker_count = bist.workers(os.environ)
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder("bist_runs")
+    logic = copy_logic(folder)
+    identity = logic_identity(logic)
+    budget = budget_module()
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+    # Fit, with the pool one worker short, because the ring points run in this thread beside it
+    with (ThreadPoolExecutor(worker_count - 1) if worker_count > 1 else contextlib.nullcontext(InlinePool())) as pool:
+        sources_job = pool.submit(noise_sources, spice_run, budget)
+        fitted = loop_runs.CornerFit(spice_run, pool, log)
+        sources, source_kind = sources_job.result()
+        corner = fitted.corner(sources)
+    log(f"model: self-test at {corner.name}, {worker_count} workers; fit and block runs "
+        f"{(cpu_seconds() - started) / 60:.2f} CPU min, noise from the {source_kind}")
+
+    start, request, plan = bist_plan(corner)
+    f_high, _ = fraction_target(25, 0.6)
+    measured = {(cb, fb): frequency for cb, fb, frequency in corner.extra.get("ring_points", [])}
+
+    # Transistor ring at the monitor's codes, from the fit's points where it ran them
+    def reference(band):
+        try:
+            pair = []
+            for code in bist.MONITOR_CODES:
+                if (band, code) not in measured:
+                    log(f"model: transistor ring at band {band}, fine code {code} for the self-test's reference")
+                    measured[(band, code)] = fit.ring_frequency(spice_run, band, code, f_high)
+                pair.append(measured[(band, code)])
+        except (fit.FitError, spicerun.SimulationError) as error:
+            raise bist.BistError(f"no transistor ring frequency in band {band}: {error}") from None
+        return pair
+
+    try:
+        run_folder, trace, seconds, end = bist_run(folder, corner, start, request, plan, logic)
+        writes = bist.image_writes(run_folder / "pll_regs.mem")
+        figures_read, extra, reasons = bist.measure(trace, writes, reference)
+        log(f"model: run bist: {end * 1e6:.2f} us in {seconds / 60:.2f} CPU min, last state {trace['state'][-1]}")
+    except (run_model.ModelError, bist.BistError) as error:
+        figures_read = {name: None for name in bist.FIGURES}
+        extra, reasons = bist.empty_extra(), [f"run: {error}"]
+    failures = bist.verdict(figures_read, reasons)
+
+    cpu_minutes = (cpu_seconds() - started) / 60
+    result = {"corner": corner.name, "logic": identity, "workers": worker_count, "run": plan,
+              "fit": {"zero_skew_ps": corner.zero_skew * 1e12, "divb_lead_ps": -corner.divider_skew * 1e12,
+                      "noise": source_kind},
+              "figures": figures_read, "extra": extra, "failures": failures, "cpu_minutes": cpu_minutes}
+    (Path(spice_run.base) / "bist.json").write_text(json.dumps(result, indent=1))
+    for reason in failures:
+        log(f"model: self-test failed: {reason}")
+
+    for name, value in figures_read.items():
+        if value is not None:
+            print(f"bist_{name} = {int(value) if isinstance(value, bool) else f'{value:.4f}'}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    log(f"model: wall {(time.time() - wall) / 60:.1f} min")
+    return 1 if failures else 0
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
     except (run_model.ModelError, fit.FitError, figures.FigureError, spicerun.SimulationError,
-            lockstats.LockstatsError) as error:
+            lockstats.LockstatsError, bist.BistError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
