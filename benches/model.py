@@ -539,22 +539,31 @@ def lockstats_run(folder, corner, plan, logic):
     return entry, record.seconds, record.end
 
 
-def lockstats_main():
-    started, wall = cpu_seconds(), time.time()
-    seed_count, workers = lockstats.settings(os.environ)
-    spice_run = spicerun.Run.from_environment(ROOT)
-    folder = spice_run.folder("lockstats_runs")
-    logic = copy_logic(folder)
-    identity = logic_identity(logic)
-    budget = budget_module()
-    os.environ["OMP_NUM_THREADS"] = "1"
-
-    # Fit, with the pool one worker short, because the ring points run in this thread beside it
+def fit_alone(spice_run, budget, workers):
+    """The corner's fit and noise sources without the mismatch seeds, for the runs that need no spur."""
+    # The pool is one worker short, because the ring points run in this thread beside it
     with (ThreadPoolExecutor(workers - 1) if workers > 1 else contextlib.nullcontext(InlinePool())) as pool:
         sources_job = pool.submit(noise_sources, spice_run, budget)
         fitted = loop_runs.CornerFit(spice_run, pool, log)
         sources, source_kind = sources_job.result()
-        corner = fitted.corner(sources)
+        return fitted.corner(sources), source_kind
+
+
+def side_setup(folder_name):
+    """Run folder, logic copy and its identity, and the budget module of a make-target mode."""
+    spice_run = spicerun.Run.from_environment(ROOT)
+    folder = spice_run.folder(folder_name)
+    logic = copy_logic(folder)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    return spice_run, folder, logic, logic_identity(logic), budget_module()
+
+
+def lockstats_main():
+    started, wall = cpu_seconds(), time.time()
+    seed_count, workers = lockstats.settings(os.environ)
+    spice_run, folder, logic, identity, budget = side_setup("lockstats_runs")
+
+    corner, source_kind = fit_alone(spice_run, budget, workers)
     fit_minutes = (cpu_seconds() - started) / 60
     log(f"model: lockstats at {corner.name}, {seed_count} seeds, {workers} workers; fit and block runs "
         f"{fit_minutes:.2f} CPU min, noise from the {source_kind}")
@@ -661,19 +670,9 @@ def bist_run(folder, corner, start, request, plan, logic):
 def bist_main():
     started, wall = cpu_seconds(), time.time()
     worker_count = bist.workers(os.environ)
-    spice_run = spicerun.Run.from_environment(ROOT)
-    folder = spice_run.folder("bist_runs")
-    logic = copy_logic(folder)
-    identity = logic_identity(logic)
-    budget = budget_module()
-    os.environ["OMP_NUM_THREADS"] = "1"
+    spice_run, folder, logic, identity, budget = side_setup("bist_runs")
 
-    # Fit, with the pool one worker short, because the ring points run in this thread beside it
-    with (ThreadPoolExecutor(worker_count - 1) if worker_count > 1 else contextlib.nullcontext(InlinePool())) as pool:
-        sources_job = pool.submit(noise_sources, spice_run, budget)
-        fitted = loop_runs.CornerFit(spice_run, pool, log)
-        sources, source_kind = sources_job.result()
-        corner = fitted.corner(sources)
+    corner, source_kind = fit_alone(spice_run, budget, worker_count)
     log(f"model: self-test at {corner.name}, {worker_count} workers; fit and block runs "
         f"{(cpu_seconds() - started) / 60:.2f} CPU min, noise from the {source_kind}")
 

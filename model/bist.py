@@ -23,6 +23,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb" / "cosim"))
 import pll_regs  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import figures  # noqa: E402
+import lockstats  # noqa: E402
 
 F_REF = 250e6
 CORNERS = ("tt", "ss", "ff")
@@ -190,12 +193,10 @@ def step_error_pct(monitor_hz, f_low, f_high, codes=MONITOR_CODES):
     values = (monitor_hz, f_low, f_high)
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise BistError("a monitor step or reference frequency is not a finite number")
-    reference = (f_high - f_low) / (codes[1] - codes[0])
-    if not reference > 0:
-        raise BistError(f"the reference step {reference:.4g} Hz a code is not positive")
-    if not monitor_hz > 0:
-        raise BistError(f"the monitor step {monitor_hz:.4g} Hz a code is not positive")
-    return (monitor_hz / reference - 1) * 100
+    try:
+        return figures.monitor_step_error_pct(monitor_hz, f_low, f_high, codes)
+    except figures.FigureError as error:
+        raise BistError(str(error)) from None
 
 
 def window_flag(count, window):
@@ -570,13 +571,9 @@ def document(records, command):
         lines += ["", f"The corner{'s' * (len(left_out) > 1)} {corner_words(left_out)} "
                   f"{'were' if len(left_out) > 1 else 'was'} not run."]
 
-    lines += ["", "## 4. Cost", "",
-              "The next table gives the CPU time of each corner's bench, its block runs and fit included. Block "
-              "and fit runs whose deck equals one that ran before are reused from `build/runcache/`, so a corner "
-              "costs less where its runs were made earlier.", "",
-              "| Corner | Workers | CPU minutes |", "|---|---|---|"]
-    for record in records:
-        lines.append(f"| {record['corner']} | {record['workers']} | {record['cpu_minutes']:.1f} |")
+    lines += ["", "## 4. Cost", ""] + lockstats.cost_lines(
+        records, "Block and fit runs whose deck equals one that ran before are reused from `build/runcache/`, "
+        "so a corner costs less where its runs were made earlier.")
     return "\n".join(lines) + "\n"
 
 

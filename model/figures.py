@@ -409,6 +409,11 @@ def spur_dbc(times, cycles, f_out, t_start, patterns, pattern_cycles_count, samp
 
 def monitor_error_pct(monitor_hz_per_lsb, bench_low_hz, bench_high_hz, codes=(256, 768)):
     """Monitor's mean fine step against the transistor runs' mean step, in percent."""
+    return abs(monitor_step_error_pct(monitor_hz_per_lsb, bench_low_hz, bench_high_hz, codes))
+
+
+def monitor_step_error_pct(monitor_hz_per_lsb, bench_low_hz, bench_high_hz, codes=(256, 768)):
+    """Signed error of the monitor's mean fine step against the transistor runs' mean step, in percent."""
     if not all(math.isfinite(value) for value in (monitor_hz_per_lsb, bench_low_hz, bench_high_hz)):
         raise FigureError("a monitor or bench frequency is not finite")
     step = (bench_high_hz - bench_low_hz) / (codes[1] - codes[0])
@@ -416,4 +421,4 @@ def monitor_error_pct(monitor_hz_per_lsb, bench_low_hz, bench_high_hz, codes=(25
         raise FigureError(f"the bench's fine step {step:.4g} Hz is not positive")
     if not monitor_hz_per_lsb > 0:
         raise FigureError(f"the monitor's step {monitor_hz_per_lsb:.4g} Hz is not positive")
-    return abs(monitor_hz_per_lsb / step - 1) * 100
+    return (monitor_hz_per_lsb / step - 1) * 100

@@ -417,12 +417,17 @@ def document(records, command):
             for time, signal, before, after in sorted(changes, key=lambda change: change[0]):
                 lines.append(f"| {time:.3f} | {signal} | {before} | {after} |")
 
-    lines += ["", "## 5. Cost", "",
-              "The next table gives the CPU time of each corner's bench, its block runs and fit included.", "",
-              "| Corner | Workers | CPU minutes |", "|---|---|---|"]
+    lines += ["", "## 5. Cost", ""] + cost_lines(records)
+    return "\n".join(lines) + "\n"
+
+
+def cost_lines(records, note=""):
+    """The table of each corner's CPU time, with its sentence."""
+    lines = ["The next table gives the CPU time of each corner's bench, its block runs and fit included."
+             + (f" {note}" if note else ""), "", "| Corner | Workers | CPU minutes |", "|---|---|---|"]
     for record in records:
         lines.append(f"| {record['corner']} | {record['workers']} | {record['cpu_minutes']:.1f} |")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main(argv=None):
