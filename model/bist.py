@@ -351,18 +351,8 @@ RUN_KEYS = {"name": str, "cycles": int, "seed": int, "n_int": int, "fraction": f
 LOGIC_KEYS = ("head", "rtl_commit", "rtl_changed", "library_sha256")
 
 
-def _typed(value, kind):
-    if kind is float:
-        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-    if kind is int:
-        return isinstance(value, int) and not isinstance(value, bool)
-    return isinstance(value, kind)
-
-
 def _require(mapping, keys, where):
-    for key, kind in keys.items():
-        if key not in mapping or not _typed(mapping[key], kind):
-            raise BistError(f"{where}: {key} is missing or not a {kind.__name__}")
+    lockstats.require(mapping, keys, where, BistError)
 
 
 def read_record(path):
@@ -389,7 +379,7 @@ def read_record(path):
         if name not in figures:
             raise BistError(f"{path}: no entry for {name}")
         kind = bool if name == "monitor_fail" else float
-        if figures[name] is not None and not _typed(figures[name], kind):
+        if figures[name] is not None and not lockstats.typed(figures[name], kind):
             raise BistError(f"{path}: {name} is not a {kind.__name__}")
     if not all(isinstance(reason, str) and reason for reason in record["failures"]):
         raise BistError(f"{path}: a failure has no reason")

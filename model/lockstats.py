@@ -199,7 +199,7 @@ RECORD_KEYS = {"corner": str, "logic": dict, "fit": dict, "runs": list, "seed_co
 LOGIC_KEYS = ("head", "rtl_commit", "rtl_changed", "library_sha256")
 
 
-def _typed(value, kind):
+def typed(value, kind):
     if kind is float:
         return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
     if kind is int:
@@ -207,20 +207,21 @@ def _typed(value, kind):
     return isinstance(value, kind)
 
 
-def _require(mapping, keys, where):
+def require(mapping, keys, where, error=None):
+    """Raises error (LockstatsError by default) unless each key is present with its type."""
     for key, kind in keys.items():
-        if key not in mapping or not _typed(mapping[key], kind):
-            raise LockstatsError(f"{where}: {key} is missing or not a {kind.__name__}")
+        if key not in mapping or not typed(mapping[key], kind):
+            raise (error or LockstatsError)(f"{where}: {key} is missing or not a {kind.__name__}")
 
 
 def check_run(run, where):
     if "failed" in run:
         raise LockstatsError(f"{where}: the run failed: {run['failed']}")
-    _require(run, RUN_KEYS, where)
+    require(run, RUN_KEYS, where)
     if run["end"] not in RATIO:
         raise LockstatsError(f"{where}: end {run['end']!r} is neither low nor high")
     for key in ("flag_us", "ppm_us", "g_us", "soc_us"):
-        if key not in run or not (run[key] is None or _typed(run[key], float)):
+        if key not in run or not (run[key] is None or typed(run[key], float)):
             raise LockstatsError(f"{where}: {key} is missing or not a number")
     measured = [run[f"{part}_us"] is not None for part in PARTS]
     if (run["soc_us"] is not None) != all(measured):
@@ -232,8 +233,8 @@ def check_run(run, where):
             raise LockstatsError(f"{where}: no {part} time and no reason for it")
     for key in ("states", "flags"):
         for change in run[key]:
-            if (not isinstance(change, list) or len(change) != 3 or not _typed(change[0], float)
-                    or not all(_typed(value, int) for value in change[1:])):
+            if (not isinstance(change, list) or len(change) != 3 or not typed(change[0], float)
+                    or not all(typed(value, int) for value in change[1:])):
                 raise LockstatsError(f"{where}: a change in {key} is not [time, before, after]")
 
 
@@ -247,7 +248,7 @@ def read_record(path):
         raise LockstatsError(f"{path}: {error}") from None
     if not isinstance(record, dict):
         raise LockstatsError(f"{path} holds no record")
-    _require(record, RECORD_KEYS, path)
+    require(record, RECORD_KEYS, path)
     if record["corner"] not in CORNERS:
         raise LockstatsError(f"{path}: unknown corner {record['corner']!r}")
     if any(not isinstance(record["logic"].get(key), (str, bool)) for key in LOGIC_KEYS):
