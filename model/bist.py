@@ -12,7 +12,6 @@ its reasons and makes the exit status non-zero. A record that is missing or
 garbled stops the generator before anything is written.
 """
 
-import argparse
 import json
 import math
 import sys
@@ -568,17 +567,7 @@ def document(records, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--command", required=True, help="the command that made the records, for the document")
-    parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("records", nargs="+", type=Path)
-    args = parser.parse_args(argv)
-    records = read_records(args.records)
-    text = document(records, args.command)
-    for line in summary_lines(records):
-        print(line)
-    args.out.write_text(text)
-    print(f"bist: wrote {args.out}")
+    records = lockstats.write_document(argv, __doc__, "bist", read_records, document, summary_lines)
     failed = [record["corner"] for record in records if record["failures"]]
     if failed:
         print(f"bist: the self-test failed at {', '.join(failed)}", file=sys.stderr)

@@ -431,18 +431,24 @@ def cost_lines(records, note=""):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+def write_document(argv, description, name, read, write, summary):
+    """Reads the records named on the command line, writes the document and prints its summary."""
+    parser = argparse.ArgumentParser(description=description, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--command", required=True, help="the command that made the records, for the document")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("records", nargs="+", type=Path)
     args = parser.parse_args(argv)
-    records = read_records(args.records)
-    text = document(records, args.command)
-    for line in summary_lines(records):
+    records = read(args.records)
+    text = write(records, args.command)
+    for line in summary(records):
         print(line)
     args.out.write_text(text)
-    print(f"lockstats: wrote {args.out}")
+    print(f"{name}: wrote {args.out}")
+    return records
+
+
+def main(argv=None):
+    write_document(argv, __doc__, "lockstats", read_records, document, summary_lines)
     return 0
 
 
