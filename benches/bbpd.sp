@@ -200,6 +200,8 @@ let tdd1    = 4.2e-9
 let divlead = 0
 let lowdec  = 0
 let lowmarg = 0
+let retimefall = 0
+let retimerise = 0
 let run     = 0
 
 while run le pwrrun
@@ -309,6 +311,31 @@ while run le pwrrun
   meas tran bboutd find v(dbb) at=$&tbbd1
   set bbfirstdv = "$&bbfirstd"
   set bboutdv   = "$&bboutd"
+
+* retimer clock to output at the judged ckr edge
+* The polarity runs move bb at the 6 ns edge, falling in the first and rising
+* in the second, so the two give the retimer's fall and rise delays.
+  set retimev = 0
+  if run ge polrun
+    if run le polrun + 1
+      let tcr = -1
+      let tbb = -1
+      meas tran tcr when v(ckr)=half rise=1 td=5n
+      if run eq polrun
+        meas tran tbb when v(bb)=half fall=1 td=5n
+      else
+        meas tran tbb when v(bb)=half rise=1 td=5n
+      end
+      let retime = 1e12*(tbb-tcr)
+      if tcr lt 0
+        let retime = -1
+      end
+      if tbb lt 0
+        let retime = -1
+      end
+      set retimev = "$&retime"
+    end
+  end
 
 * decision with div low, from ckdtc to the later of the latch's two outputs
   set lowdecv  = 0
@@ -431,6 +458,7 @@ while run le pwrrun
   let skewps   = $skewv
   let skewdps  = $skewdv
   let value    = $valuev
+  let retime   = $retimev
   let one      = bbout gt half
   let oned     = bboutd gt half
   if run eq first - 2
@@ -547,6 +575,14 @@ while run le pwrrun
       let polok = 0
     end
   end
+  if run eq polrun
+    let retimefall = retime
+    echo "bbpd: retimer clock to bb falling $&retime ps"
+  end
+  if run eq polrun + 1
+    let retimerise = retime
+    echo "bbpd: retimer clock to bb rising $&retime ps"
+  end
   if run eq polrun + 1
     if bbfirst gt half
       let polok = 0
@@ -649,6 +685,16 @@ echo "lowwin_decide_ps = $&lowdec"
 echo "lowwin_ckr_margin_ps = $&lowmarg"
 let widenps = 10*widened
 echo "bracket_widened_ps = $&widenps"
+* A polarity run that moved no bb gives no retimer delay, and its figure is
+* left out rather than failing the bench, because polarity_ok already reports it.
+if run gt polrun + 1
+  if retimefall gt 0
+    echo "retime_fall_ps = $&retimefall"
+  end
+  if retimerise gt 0
+    echo "retime_rise_ps = $&retimerise"
+  end
+end
 .endc
 
 .end
