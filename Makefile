@@ -137,8 +137,13 @@ wireload: deps cosim
 	wait
 	$(PYTHON) benches/wireload.py --base build/wireload/base --double build/wireload/double --out doc/wireload.md
 
+# Stock ORFS flow of the logic to a routed block, with its slack, violations,
+# power and area
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
+
 # Not built yet (listed in signoff/pending)
-bist datasheet flow:
+bist datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

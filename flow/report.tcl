@@ -1,0 +1,88 @@
+# -----------------------------------------------------------------------------
+# report.tcl  Slack, violations, power and area of the routed pll_ctrl
+# -----------------------------------------------------------------------------
+
+# The flow's own corner list may differ from what sign-off needs, so this
+# session loads the slow and fast corners itself, and typical for power.
+
+set report $::env(FLOW_REPORT)
+
+# =============================================================================
+# Design and corners
+# =============================================================================
+
+define_corners slow fast typical
+foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
+foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
+foreach lib $::env(TC_NLDM_LIB_FILES) { read_liberty -corner typical $lib }
+
+read_db $::env(RESULTS_DIR)/5_route.odb
+set ::clock_tree_built 1
+read_sdc $::env(PLL_CTRL_SDC)
+
+# Extraction
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $::env(RESULTS_DIR)/pll_ctrl.spef
+foreach corner {slow fast typical} {
+    read_spef -corner $corner $::env(RESULTS_DIR)/pll_ctrl.spef
+}
+
+# =============================================================================
+# Slack
+# =============================================================================
+
+set out [open $report w]
+puts $out "section slack"
+foreach corner {slow fast} {
+    puts $out "setup $corner [sta::worst_slack -max -corner $corner]"
+    puts $out "hold $corner [sta::worst_slack -min -corner $corner]"
+}
+
+# =============================================================================
+# Routing
+# =============================================================================
+
+puts $out "section routing"
+puts $out "antenna [check_antennas]"
+puts $out "unrouted [expr {[design_is_routed] ? 0 : 1}]"
+
+# =============================================================================
+# Area and power
+# =============================================================================
+
+# Fill and tap cells are left out of the cell area.
+set block [ord::get_db_block]
+set micron [[ord::get_db_tech] getDbUnitsPerMicron]
+set physical [concat $::env(FILL_CELLS) $::env(TAP_CELL_NAME)]
+set cells 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[lsearch -exact $physical [$master getName]] < 0} {
+        set cells [expr {$cells + double([$master getWidth]) * [$master getHeight]}]
+    }
+}
+set die [$block getDieArea]
+
+puts $out "section area"
+puts $out "die_um2 [expr {double([$die dx]) * [$die dy] / $micron / $micron}]"
+puts $out "cells_um2 [expr {$cells / $micron / $micron}]"
+puts $out "design_um2 [expr {[rsz::design_area] * 1e12}]"
+puts $out "utilization_pct [expr {[rsz::utilization] * 100}]"
+close $out
+
+# In lock div averages the reference rate, so its power is taken at 4 ns.
+create_clock -name div -period 4000 [get_ports div]
+set_power_activity -input -activity 0 -duty 0.5
+set_power_activity -input_ports bb -activity 0.5 -duty 0.5
+set_power_activity -global -activity $::env(FLOW_ACTIVITY) -duty 0.5
+report_power -corner typical > $::env(FLOW_POWER)
+
+# =============================================================================
+# Paths
+# =============================================================================
+
+report_checks -path_delay max -corner slow -group_path_count 5 > $::env(FLOW_PATHS)
+report_checks -path_delay min -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)
+report_checks -path_delay min -corner slow -group_path_count 5 >> $::env(FLOW_PATHS)
+report_checks -path_delay max -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)
