@@ -71,6 +71,13 @@ puts $out "design_um2 [expr {[rsz::design_area] * 1e12}]"
 puts $out "utilization_pct [expr {[rsz::utilization] * 100}]"
 close $out
 
+# Worst paths, before div is redefined for power
+report_checks -path_delay max -corner slow -group_path_count 5 > $::env(FLOW_PATHS)
+report_checks -path_delay min -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)
+report_checks -path_delay min -corner slow -group_path_count 5 >> $::env(FLOW_PATHS)
+report_checks -path_delay max -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)
+
+# Power
 # In lock div averages the reference rate, so its power is taken at 4 ns.
 create_clock -name div -period 4000 [get_ports div]
 set_power_activity -input -activity 0 -duty 0.5
@@ -78,11 +85,3 @@ set_power_activity -input_ports bb -activity 0.5 -duty 0.5
 set_power_activity -global -activity $::env(FLOW_ACTIVITY) -duty 0.5
 report_power -corner typical > $::env(FLOW_POWER)
 
-# =============================================================================
-# Paths
-# =============================================================================
-
-report_checks -path_delay max -corner slow -group_path_count 5 > $::env(FLOW_PATHS)
-report_checks -path_delay min -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)
-report_checks -path_delay min -corner slow -group_path_count 5 >> $::env(FLOW_PATHS)
-report_checks -path_delay max -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)

@@ -6,7 +6,7 @@ the synthesised netlist already missed setup by 4.2 ns before placement, and the
 floorplan, placement and the clock tree recovered less than 0.4 ns of it. The worst endpoints are
 `trim.scale`, `trim.was_low`, `trim.settled` and `trim.was_high`, followed by `lms.g_reg`, about
 0.7 ns short before placement. Every one of these paths starts at `bb_held`, the flop that takes
-`bb` on the falling edge of `ckr`. The routed figures are in `flow.md`.
+`bb` on the falling edge of `ckr`. The figures after global routing are in `flow.md`.
 
 ## Cause
 `bb_held` launches on the falling edge and its loads capture on the rising edge, so every path
