@@ -107,7 +107,7 @@ The worst slack at each corner, with the 5 % derate and propagated clocks, is gi
 | slow | −4.169 | 0.045 |
 | fast | −0.930 | 0.019 |
 
-Setup fails at both corners on the paths from `bb_held`, the falling-edge capture of `bb`, into `trim.scale` and its neighbours and into `lms.g_reg`, which have half a cycle for a chain of multipliers (`fail-flow-bb-half-cycle.md`). The repair took the worst slack at the slow corner from −4.68 ns before the floorplan's repair to −3.87 ns after the tree, with placement parasitics. The `div` counter also misses its 833 ps period at the slow corner, by about 0.17 ns on the ripple increment into `counter.binary[15]` (1067 ps of arrival, read from the path listing). That period takes the DCO's top band at ff, while the top band at ss is 8.83 GHz (1812 ps over 16), so the slow corner is timed against a frequency that it cannot reach; one SDC serves both corners here, and a period for each corner is not set. The Gray crossing into `ckr` met its 833 ps bound with 0.67 ns to spare before placement, and the reset paths met their bounds. Hold was repaired once after the tree at both corners, with 294 buffers for 873 failing endpoints, most of them register fields behind the bus inputs, whose minimum delay is 0. With global-route parasitics both corners hold with margin.
+Setup fails at both corners on the paths from `bb_held`, the falling-edge capture of `bb`, into `trim.scale` and its neighbours and into `lms.g_reg`, which have half a cycle for a chain of multipliers (`fail-flow-bb-half-cycle.md`). The repair took the worst slack at the slow corner from −4.68 ns before the floorplan's repair to −3.87 ns after the tree, with placement parasitics. The `div` counter also misses its 833 ps period at the slow corner, by about 0.17 ns on the ripple increment into `counter.binary[15]` (1067 ps of arrival, read from the path listing). That period takes the DCO's top band at ff, while the top band at ss is 8.83 GHz (1812 ps over 16), so the slow corner is timed against a frequency that it cannot reach; one SDC serves both corners here, and a period for each corner is not set. The Gray crossing into `ckr` met its 833 ps bound with 0.67 ns to spare before placement, and the reset paths met their bounds. Hold was repaired once after the tree at both corners, with 294 buffers for 873 failing endpoints, among them the register fields behind the bus inputs and the reset pins, whose minimum input delay is 0. With global-route parasitics both corners hold with margin.
 
 ### 4.3 Power
 
@@ -149,7 +149,7 @@ It ran in a copy of the tree with the patch applied (`/tmp/flow_fault`, same com
 | hold slack, fast (ns) | 0.019 | −0.011 |
 | setup slack, slow (ns) | −4.169 | −4.174 |
 
-The fast corner's hold goes negative once the repair leaves it out, so `flow.hold_slack_ns` fails the `flow_hold` row. The fault relies on no path added for it: the failing endpoints are the bus registers and reset pins that the design's own repair fixes at the fast corner. The figure comes from global-route parasitics, because neither run reached the bench's own reports.
+The fast corner's hold goes negative once the repair leaves it out, so `flow.hold_slack_ns` fails the `flow_hold` row. The fault relies on no path added for it: the worst endpoints at the fast corner are register fields behind `bus_write_data` (−10.9 ps at `regs.lock_sum[8]`) and the reset's removal checks at `lms.g_reg`, which the design's own repair fixes. The figure comes from global-route parasitics, because neither run reached the bench's own reports.
 
 ## 6. What is not checked
 
