@@ -158,8 +158,15 @@ bist: deps cosim
 	    --command "make bist BIST_CORNERS=$(BIST_CORNERS) BIST_WORKERS=$(BIST_WORKERS)" \
 	    $(foreach corner,$(BIST_LIST),$(BIST_RUN)/spec/model/$(corner)/bist.json)
 
+# Stock ORFS flow of the logic to a routed block, with its slack, violations,
+# power and area
+# Not in the sign-off configuration yet: one run took over 70 CPU minutes on one thread
+# without finishing detailed routing (doc/flow.md).
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
+
 # Not built yet (listed in signoff/pending)
-datasheet flow:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
