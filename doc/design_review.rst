@@ -140,8 +140,9 @@ stands, and the table gives the result.
      - serious
      - The logic captures ``bb`` on the falling edge of ``ckr``, half a cycle after the
        retimer, which leaves 2 ns of margin both ways.
-     - RTL and logic bench. The flow's hold check on the ``bb`` path is not built yet
-       (``signoff/pending``).
+     - RTL and logic bench. The flow's SDC times ``bb`` from the retimer's launch with the
+       ``bbpd`` bench's clock-to-output at ff and ss (``doc/flow.md``); the flow is not in
+       sign-off yet (``flow`` in ``signoff/pending``).
    * - C4
      - The spur row taken from the nominal DTC curve never sees mismatch INL, so a 1.5 ps
        seed can give −30.6 dBc while the model reports −44 dBc.

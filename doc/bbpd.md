@@ -52,6 +52,7 @@ The printed figures are given in the next table.
 | `lowwin_decide_ps` | decision time with `div` low, `ckdtc` to the settled latch |
 | `lowwin_ckr_margin_ps` | time from that settled latch to the `ckr` edge that retimes it |
 | `bracket_widened_ps` | how far the complementary bracket's late end was moved, 0 when it held |
+| `retime_fall_ps`, `retime_rise_ps` | retimer's `ckr` to `bb` delay at mid-rail in the two polarity runs, `bb` falling and rising |
 
 A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a bracket that does not hold at +40 ps, a wrong decision, a missing latch transition or a decision with `div` low that comes after `ckr` ends ngspice with exit code 1 and prints no figures.
 
@@ -80,3 +81,5 @@ With every wire load doubled the bench runs through at every corner. The figures
 At ss the complementary bracket's late end, +20 ps programmed and 15.54 ps at the pins, still read 1, so it moved to +30 ps. The complementary zero points at tt, ss and ff agree within 0.02 ps with those of the earlier run with the bracket widened by hand (12.10, 17.55 and 9.20 ps, `fail-bbpd-bracket-wireload.md`).
 
 The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) were made with the earlier `divb` and give 14.79, 13.46, 18.61 and 9.18 ps with the divider drive. They were not run again. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise and offset under mismatch were not run.
+
+The retimer's delays were added to the bench later and read 31.28 ps (`bb` falling) and 27.70 ps (rising) at ss and 15.47 and 13.46 ps at ff (`signoff sim signoff/fracpll.toml bbpd --corner ss,ff -j 2 --out build/bbpd_retime` on commit 1202d89, schematic). They set the input delays of `bb` in the flow's SDC (`doc/flow.md`). The same run read `divb_lead_ps` of −5.73 ps at ss, where the table above gives −5.21 ps; the table was not rerun.

@@ -4,7 +4,7 @@
 
 ## 1. Runs
 
-Every figure in this file comes from the loop model, not from the schematic: the behavioural ring, divider, DTC and detector fitted at the corner to short schematic runs of the blocks, with the real logic in `d_cosim`. The logic that ran is the RTL of commit f8d8cb3 (library SHA-256 e75af6f4976f). The records were made by `make lockstats CORES=6 LOCKSTATS_CORNERS=tt,ss,ff LOCKSTATS_SEEDS=8`, which runs the `model` bench in its lockstats mode through `signoff sim`.
+Every figure in this file comes from the loop model, not from the schematic: the behavioural ring, divider, DTC and detector fitted at the corner to short schematic runs of the blocks, with the real logic in `d_cosim`. The logic that ran is the RTL of commit ef658b9 (library SHA-256 74d17264b2bd). The records were made by `make lockstats CORES=5 LOCKSTATS_CORNERS=tt,ss,ff LOCKSTATS_SEEDS=8`, which runs the `model` bench in its lockstats mode through `signoff sim`.
 
 Each run is a cold start from reset with the noise budget's seeded sources. The SoC lock time is the latest of three times from reset release: the last rise of `lock` after which it stays high to the end of the run, the start of the first 260-cycle window after which the ring frequency stays within 50 ppm, and the first trace sample after which `g` stays within 2 % of its value at the end of the run. The specification's limit is 20 µs. A run whose flag is low at its end has no lock time. The runs are listed in the next table.
 
@@ -23,11 +23,11 @@ The next table gives the median and the worst SoC lock time of each corner and e
 
 | Corner | Ratio | Seeds | Median | Worst | Worst seed | Over 20 µs |
 |---|---|---|---|---|---|---|
-| tt | 19.2 | 8 | 14.76 | 15.25 | 34 | 0 |
-| tt | 25.6 | 8 | 14.25 | 14.50 | 36 | 0 |
-| ss | 19.2 | 8 | 14.91 | 15.27 | 34 | 0 |
-| ss | 25.6 | 8 | 14.86 | 15.16 | 35 | 0 |
-| ff | 19.2 | 8 | 14.25 | 14.28 | 36 | 0 |
+| tt | 19.2 | 8 | 14.50 | 14.50 | 38 | 0 |
+| tt | 25.6 | 8 | 14.50 | 14.76 | 38 | 0 |
+| ss | 19.2 | 8 | 14.76 | 15.01 | 31 | 0 |
+| ss | 25.6 | 8 | 15.01 | 15.01 | 38 | 0 |
+| ff | 19.2 | 8 | 14.52 | 14.57 | 36 | 0 |
 | ff | 25.6 | 8 | 14.76 | 15.27 | 35 | 0 |
 
 ## 3. Every run
@@ -36,63 +36,63 @@ The next table gives each run's three times and its SoC lock time, in µs from r
 
 | Corner | Ratio | Seed | Flag | 50 ppm | g | SoC lock | Set by | Cause of a miss |
 |---|---|---|---|---|---|---|---|---|
-| tt | 19.2 | 31 | 15.01 | 11.26 | 13.41 | 15.01 | flag |  |
-| tt | 19.2 | 32 | 14.76 | 12.29 | 13.13 | 14.76 | flag |  |
-| tt | 19.2 | 33 | 14.76 | 12.29 | 13.17 | 14.76 | flag |  |
-| tt | 19.2 | 34 | 15.01 | 11.26 | 15.25 | 15.25 | g |  |
-| tt | 19.2 | 35 | 14.76 | 11.26 | 13.97 | 14.76 | flag |  |
-| tt | 19.2 | 36 | 15.01 | 11.26 | 13.39 | 15.01 | flag |  |
-| tt | 19.2 | 37 | 14.76 | 11.26 | 13.71 | 14.76 | flag |  |
-| tt | 19.2 | 38 | 14.76 | 11.26 | 13.27 | 14.76 | flag |  |
-| tt | 25.6 | 31 | 14.50 | 11.26 | 12.81 | 14.50 | flag |  |
-| tt | 25.6 | 32 | 14.25 | 11.26 | 12.42 | 14.25 | flag |  |
-| tt | 25.6 | 33 | 14.25 | 11.26 | 12.42 | 14.25 | flag |  |
-| tt | 25.6 | 34 | 14.25 | 11.26 | 12.85 | 14.25 | flag |  |
-| tt | 25.6 | 35 | 14.25 | 11.26 | 12.87 | 14.25 | flag |  |
-| tt | 25.6 | 36 | 14.50 | 11.26 | 13.21 | 14.50 | flag |  |
-| tt | 25.6 | 37 | 14.25 | 11.26 | 12.28 | 14.25 | flag |  |
-| tt | 25.6 | 38 | 14.25 | 11.26 | 12.36 | 14.25 | flag |  |
-| ss | 19.2 | 31 | 14.76 | 12.29 | 14.19 | 14.76 | flag |  |
-| ss | 19.2 | 32 | 15.01 | 11.26 | 14.47 | 15.01 | flag |  |
-| ss | 19.2 | 33 | 15.01 | 11.26 | 14.42 | 15.01 | flag |  |
-| ss | 19.2 | 34 | 14.76 | 12.29 | 15.27 | 15.27 | g |  |
+| tt | 19.2 | 31 | 14.50 | 11.26 | 13.38 | 14.50 | flag |  |
+| tt | 19.2 | 32 | 14.50 | 11.26 | 12.89 | 14.50 | flag |  |
+| tt | 19.2 | 33 | 14.50 | 11.26 | 12.89 | 14.50 | flag |  |
+| tt | 19.2 | 34 | 14.50 | 12.29 | 12.88 | 14.50 | flag |  |
+| tt | 19.2 | 35 | 14.50 | 11.26 | 12.91 | 14.50 | flag |  |
+| tt | 19.2 | 36 | 14.50 | 11.26 | 12.99 | 14.50 | flag |  |
+| tt | 19.2 | 37 | 14.50 | 11.26 | 12.99 | 14.50 | flag |  |
+| tt | 19.2 | 38 | 14.50 | 11.26 | 12.91 | 14.50 | flag |  |
+| tt | 25.6 | 31 | 14.76 | 11.26 | 12.84 | 14.76 | flag |  |
+| tt | 25.6 | 32 | 14.50 | 11.26 | 12.55 | 14.50 | flag |  |
+| tt | 25.6 | 33 | 14.50 | 11.26 | 0.00 | 14.50 | flag |  |
+| tt | 25.6 | 34 | 14.50 | 11.26 | 0.00 | 14.50 | flag |  |
+| tt | 25.6 | 35 | 14.50 | 11.26 | 13.18 | 14.50 | flag |  |
+| tt | 25.6 | 36 | 14.50 | 11.26 | 13.03 | 14.50 | flag |  |
+| tt | 25.6 | 37 | 14.76 | 11.26 | 0.00 | 14.76 | flag |  |
+| tt | 25.6 | 38 | 14.76 | 11.26 | 12.78 | 14.76 | flag |  |
+| ss | 19.2 | 31 | 15.01 | 11.26 | 14.35 | 15.01 | flag |  |
+| ss | 19.2 | 32 | 14.76 | 12.29 | 14.25 | 14.76 | flag |  |
+| ss | 19.2 | 33 | 14.76 | 12.29 | 14.21 | 14.76 | flag |  |
+| ss | 19.2 | 34 | 14.76 | 12.29 | 14.18 | 14.76 | flag |  |
 | ss | 19.2 | 35 | 14.76 | 12.29 | 14.63 | 14.76 | flag |  |
-| ss | 19.2 | 36 | 15.01 | 12.29 | 14.29 | 15.01 | flag |  |
-| ss | 19.2 | 37 | 14.76 | 11.26 | 14.37 | 14.76 | flag |  |
-| ss | 19.2 | 38 | 14.76 | 12.29 | 14.81 | 14.81 | g |  |
-| ss | 25.6 | 31 | 14.76 | 13.31 | 14.96 | 14.96 | g |  |
-| ss | 25.6 | 32 | 14.76 | 13.31 | 14.98 | 14.98 | g |  |
-| ss | 25.6 | 33 | 14.50 | 13.31 | 13.86 | 14.50 | flag |  |
-| ss | 25.6 | 34 | 14.25 | 13.31 | 14.23 | 14.25 | flag |  |
-| ss | 25.6 | 35 | 14.50 | 13.31 | 15.16 | 15.16 | g |  |
-| ss | 25.6 | 36 | 14.25 | 13.31 | 14.33 | 14.33 | g |  |
-| ss | 25.6 | 37 | 14.76 | 13.31 | 14.25 | 14.76 | flag |  |
-| ss | 25.6 | 38 | 14.25 | 13.31 | 14.98 | 14.98 | g |  |
-| ff | 19.2 | 31 | 14.25 | 11.26 | 14.21 | 14.25 | flag |  |
-| ff | 19.2 | 32 | 14.25 | 11.26 | 14.27 | 14.27 | g |  |
-| ff | 19.2 | 33 | 14.25 | 11.26 | 14.21 | 14.25 | flag |  |
-| ff | 19.2 | 34 | 14.25 | 11.26 | 14.23 | 14.25 | flag |  |
-| ff | 19.2 | 35 | 14.25 | 11.26 | 14.25 | 14.25 | g |  |
-| ff | 19.2 | 36 | 14.25 | 11.26 | 14.28 | 14.28 | g |  |
-| ff | 19.2 | 37 | 14.25 | 11.26 | 14.23 | 14.25 | flag |  |
-| ff | 19.2 | 38 | 14.25 | 11.26 | 14.23 | 14.25 | flag |  |
-| ff | 25.6 | 31 | 14.76 | 11.26 | 13.95 | 14.76 | flag |  |
-| ff | 25.6 | 32 | 14.76 | 11.26 | 13.94 | 14.76 | flag |  |
-| ff | 25.6 | 33 | 15.27 | 12.29 | 14.39 | 15.27 | flag |  |
+| ss | 19.2 | 36 | 14.76 | 12.29 | 14.15 | 14.76 | flag |  |
+| ss | 19.2 | 37 | 14.50 | 11.26 | 13.75 | 14.50 | flag |  |
+| ss | 19.2 | 38 | 14.76 | 12.29 | 14.21 | 14.76 | flag |  |
+| ss | 25.6 | 31 | 15.01 | 12.29 | 14.45 | 15.01 | flag |  |
+| ss | 25.6 | 32 | 15.01 | 12.29 | 14.51 | 15.01 | flag |  |
+| ss | 25.6 | 33 | 15.01 | 12.29 | 14.50 | 15.01 | flag |  |
+| ss | 25.6 | 34 | 15.01 | 12.29 | 14.56 | 15.01 | flag |  |
+| ss | 25.6 | 35 | 15.01 | 12.29 | 14.08 | 15.01 | flag |  |
+| ss | 25.6 | 36 | 15.01 | 12.29 | 14.55 | 15.01 | flag |  |
+| ss | 25.6 | 37 | 15.01 | 12.29 | 14.44 | 15.01 | flag |  |
+| ss | 25.6 | 38 | 15.01 | 12.29 | 14.54 | 15.01 | flag |  |
+| ff | 19.2 | 31 | 14.50 | 11.26 | 14.53 | 14.53 | g |  |
+| ff | 19.2 | 32 | 14.50 | 11.26 | 14.57 | 14.57 | g |  |
+| ff | 19.2 | 33 | 14.50 | 11.26 | 14.47 | 14.50 | flag |  |
+| ff | 19.2 | 34 | 14.50 | 11.26 | 14.51 | 14.51 | g |  |
+| ff | 19.2 | 35 | 14.50 | 11.26 | 14.49 | 14.50 | flag |  |
+| ff | 19.2 | 36 | 14.50 | 11.26 | 14.57 | 14.57 | g |  |
+| ff | 19.2 | 37 | 14.50 | 11.26 | 14.52 | 14.52 | g |  |
+| ff | 19.2 | 38 | 14.50 | 11.26 | 14.51 | 14.51 | g |  |
+| ff | 25.6 | 31 | 14.76 | 11.26 | 13.91 | 14.76 | flag |  |
+| ff | 25.6 | 32 | 14.76 | 11.26 | 13.92 | 14.76 | flag |  |
+| ff | 25.6 | 33 | 15.01 | 12.29 | 14.16 | 15.01 | flag |  |
 | ff | 25.6 | 34 | 14.76 | 11.26 | 13.88 | 14.76 | flag |  |
-| ff | 25.6 | 35 | 15.27 | 12.29 | 14.54 | 15.27 | flag |  |
-| ff | 25.6 | 36 | 14.76 | 11.26 | 13.90 | 14.76 | flag |  |
-| ff | 25.6 | 37 | 14.76 | 11.26 | 13.87 | 14.76 | flag |  |
-| ff | 25.6 | 38 | 14.76 | 11.26 | 13.88 | 14.76 | flag |  |
+| ff | 25.6 | 35 | 15.27 | 12.29 | 14.46 | 15.27 | flag |  |
+| ff | 25.6 | 36 | 14.76 | 11.26 | 13.91 | 14.76 | flag |  |
+| ff | 25.6 | 37 | 14.76 | 11.26 | 13.90 | 14.76 | flag |  |
+| ff | 25.6 | 38 | 14.76 | 11.26 | 13.90 | 14.76 | flag |  |
 
 ## 4. Detector zero point moved
 
-The bench's own 6.4 GHz cold start at ss (17408 cycles, seed 11, with its 0.5 ps reference tone) was run again with the detector's zero point moved from its fitted 19.80 ps to 18.80 ps and 20.80 ps. The next table gives its lock times in µs.
+The bench's own 6.4 GHz cold start at ss (17408 cycles, seed 11, with its 0.5 ps reference tone) was run again with the detector's zero point moved from its fitted 10.84 ps to 9.84 ps and 11.84 ps. The next table gives its lock times in µs.
 
 | Zero point moved by | Flag | 50 ppm | g | SoC lock | Final state | Cause of a miss |
 |---|---|---|---|---|---|---|
-| −1 ps | 14.76 | 13.31 | 15.08 | 15.08 | TRACK |  |
-| +1 ps | 14.76 | 13.31 | 15.17 | 15.17 | TRACK |  |
+| −1 ps | 15.01 | 12.29 | 14.50 | 15.01 | TRACK |  |
+| +1 ps | 15.01 | 12.29 | 14.84 | 15.01 | TRACK |  |
 
 Every change of state and of `lock` in the run with the zero point moved by −1 ps is given in the next table.
 
@@ -103,9 +103,9 @@ Every change of state and of `lock` in the run with the zero point moved by −1
 | 6.647 | state | BAND | FLL |
 | 7.707 | state | FLL | GAIN |
 | 10.919 | state | GAIN | ACQUIRE |
-| 12.711 | state | ACQUIRE | LMS |
-| 14.759 | lock | 0 | 1 |
-| 17.319 | state | LMS | TRACK |
+| 12.967 | state | ACQUIRE | LMS |
+| 15.015 | lock | 0 | 1 |
+| 17.575 | state | LMS | TRACK |
 
 Every change of state and of `lock` in the run with the zero point moved by +1 ps is given in the next table.
 
@@ -116,9 +116,9 @@ Every change of state and of `lock` in the run with the zero point moved by +1 p
 | 6.647 | state | BAND | FLL |
 | 7.707 | state | FLL | GAIN |
 | 10.919 | state | GAIN | ACQUIRE |
-| 12.711 | state | ACQUIRE | LMS |
-| 14.759 | lock | 0 | 1 |
-| 18.087 | state | LMS | TRACK |
+| 12.967 | state | ACQUIRE | LMS |
+| 15.015 | lock | 0 | 1 |
+| 17.575 | state | LMS | TRACK |
 
 ## 5. Cost
 
@@ -126,6 +126,6 @@ The next table gives the CPU time of each corner's bench, its block runs and fit
 
 | Corner | Workers | CPU minutes |
 |---|---|---|
-| tt | 2 | 25.8 |
-| ss | 2 | 32.8 |
-| ff | 2 | 28.0 |
+| tt | 2 | 29.7 |
+| ss | 2 | 44.1 |
+| ff | 2 | 35.9 |
