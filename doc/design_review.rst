@@ -462,8 +462,10 @@ The same review's findings R24 to R26 and R28 were covered next. The next table 
        every eighth band and then the bands that can reach 4.8 to 6.4 GHz (``make dco-sweep``
        runs all 128), the ``dtc`` bench 76 codes in place of 262, and the ``dtc`` and
        ``dtc_mc`` runs stop at each code's own edge.
-     - Not met: the CI run on commit 4e31902 took 4991 s (83 minutes) and about 297 CPU minutes on 8 cores
-       (``ci-cost`` in ``signoff/pending``, ``doc/fail-ci-cost.md``).
+     - Not met after two attempts: the CI run on commit a2be5a4 took 3645 s (60.75 minutes) and
+       about 235 CPU minutes on 8 cores, with model runs that halt in FAIL and reused fit runs
+       (4991 s and 297 CPU minutes on 4e31902; ``ci-cost`` in ``signoff/pending``,
+       ``doc/fail-ci-cost.md``).
    * - R28
      - The ``dtc`` bench stopped each code 60 ps after a straight line between the end codes,
        so a curve that steps back voided the run.

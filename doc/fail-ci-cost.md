@@ -16,8 +16,24 @@ Each command bench takes `BENCH_WORKERS` threads (two in CI) and signoff runs wi
 
 ## Attempt 2
 
-Two costs are cut without a change to any deck or figure. A model run whose logic enters FAIL now ends 64 reference cycles later, because the logic stays there until `enable` is written low (`doc/model.md`, section 3). Under the planted inverted-DTC fault every run but `monitor` fails calibration, and the model runs of the fault at ff took 4.75 CPU minutes against 12.68 in the CI run on 4e31902 (`signoff sim signoff/fracpll.toml model --corner ff` on a patched copy of commit a28873e, one worker); the spur still read −13.7 and −10.9 dBc. The fit runs that the `model` and `loop` benches both make (the ring points at tt and ss, the short `bbpd` and `dtc` decks) and the budget's ring runs, which the fault does not touch, are kept by the content of all that ngspice reads and reused (`doc/model.md`, section 2). The `model` bench at tt on commit a28873e printed the same figures as the CI run on 4e31902.
+Two costs are cut without a change to any deck or figure. A model run whose logic enters FAIL now ends 64 reference cycles later, because the logic stays there until `enable` is written low (`doc/model.md`, section 3). Under the planted inverted-DTC fault every run but `monitor` fails calibration. The fit runs that the `model` and `loop` benches both make (the ring points at tt and ss, the short `bbpd` and `dtc` decks) and the budget's ring runs, which the fault does not touch, are kept by the content of all that ngspice reads and reused (`doc/model.md`, section 2). The fault phase's copy of the project carries the spec phase's kept runs, so the spur fault's model takes them too.
+
+The CI run of `bash .ci/run` on commit a2be5a4 (fresh clone, empty HOME, 8 cores) ended with SIGNOFF OPEN and every failure on `signoff/pending`. Its costs are given in the next table, against the run on 4e31902.
+
+| Figure | 4e31902 | a2be5a4 |
+|---|---|---|
+| wall time (s) | 4991 | 3645 |
+| spec phase (s) | 2383 | 2193 |
+| fault phase (s) | 2522 | 1343 |
+| CPU time, user and system (minutes) | 297 | 235 |
+| `loop` bench at tt, ss, ff (CPU minutes) | 20.6, 18.4, 33.4 | 15.3, 14.7, 24.1 |
+| `model` bench at tt, ss, ff (CPU minutes) | 22.5, 22.2, 24.0 | 22.6, 22.8, 23.7 |
+| `model` bench under the spur fault at tt, ss, ff (CPU minutes) | 28.8, 28.7, 27.9 | 13.2, 15.3, 11.7 |
+
+The loop reused 22, 21 and 5 runs at tt, ss and ff (its ring points at ff run at 78 steps a period and are not equal to the model's), and the spur fault's model 29 to 30 runs a corner. The spur under the fault read −17.2 to −9.6 dBc, as before. The model's figures at the three corners and the loop's at tt equal those of separate `signoff sim` runs of the same blocks without reuse (the model runs named in `doc/wireload.md`, and `build/halt_loop_tt` on commit a28873e).
+
+Neither limit is met: 235 CPU minutes against 200, and 60.75 minutes against 60.
 
 ## What is left
 
-The next attempts are a `-j` that gives the fault phase's model corners a slot each (for example `-j 8` with one thread a bench), and a cheaper `model` bench, whose fit and noise runs take about half of its time. The item stays open as `ci-cost` in `signoff/pending`.
+The remaining cost is the work that the rows need. The `model` bench runs five loop runs a corner (about 11.5 CPU minutes, at about 4 time points a DCO cycle) and its fit (about 11), twice over with the spur fault. The `loop` bench at ff runs every deck at 78 steps a period (`doc/fail-loop-ff-divb-rise.md`), and as the last bench of the spec phase it sets the phase's tail, since signoff starts the benches in the order of the rows. The `dtc_mc` bench runs 20 seeds at every corner. Next attempts are a loop at 50 steps at ff (a detector that keeps `xbar` defined when `divb` rises while `ckdtc` is high), and a faster model deck (a ring and divider that need fewer time points a cycle). The OpenROAD flow, when it enters CI, must first come down from over 70 CPU minutes a run. The item stays open as `ci-cost` in `signoff/pending`, with two recorded attempts.
