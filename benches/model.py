@@ -307,7 +307,9 @@ def main():
         fitted = loop_runs.CornerFit(spice_run, pool, log)
         f_high, frac_high = fraction_target(25, 0.6)
         gain_codes = abs(1 / f_high / fit.dtc_slope(fitted.dtc))
-        seeds_job = pool.submit(fit.worst_seed_table, spice_run, gain_codes, workers=max(1, worker_count // 2))
+        # Each mismatch seed is a job of this pool, so the seeds take every worker that the
+        # fit and the model runs leave free.
+        seed_runs = fit.seed_jobs(spice_run, gain_codes, pool.submit)
         sources, source_kind = sources_job.result()
         (Path(spice_run.base) / "noise_sources.json").write_text(json.dumps(sources, indent=1, default=str))
         corner = fitted.corner(sources)
@@ -319,7 +321,8 @@ def main():
             "low": pool.submit(low_run, folder, corner, logic),
             "monitor": pool.submit(monitor_run, folder, corner, logic),
         }
-        seed, tone, tones, table = seeds_job.result()
+        seed, tone, tones, table = fit.worst_seed({seed: job.result() for seed, job in seed_runs.items()},
+                                                  gain_codes)
         worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
         log(f"model: worst DTC seed {seed}, 1/64 tone {tone * 1e15:.1f} fs "
             f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")

@@ -335,8 +335,8 @@ def mc_codes(gain_codes, steps=64):
     return sorted(codes)
 
 
-def worst_seed_table(run, gain_codes, seeds=dtc_mc.SEEDS, workers=2):
-    """Short dtc_mc runs at the codes the 1/64 pattern visits; the worst seed's table."""
+def seed_jobs(run, gain_codes, submit, seeds=dtc_mc.SEEDS):
+    """Short dtc_mc runs at the codes the 1/64 pattern visits, one job a seed through submit."""
     folder = run.folder("dtc_mc")
     netlist_text = Path(run.netlist).read_text()
     names = dtc_mc.device_names(netlist_text)
@@ -347,10 +347,21 @@ def worst_seed_table(run, gain_codes, seeds=dtc_mc.SEEDS, workers=2):
         seed_codes, delays = dtc_mc.simulate(folder, run.header, netlist_text, f"seed{seed}", codes, offsets)
         return np.asarray(seed_codes, dtype=float), np.asarray(delays, dtype=float) * 1e-12
 
-    with ThreadPoolExecutor(workers) as pool:
-        tables = dict(zip(seeds, pool.map(one_seed, seeds)))
+    return {seed: submit(one_seed, seed) for seed in seeds}
+
+
+def worst_seed(tables, gain_codes):
+    """Seed, 1/64 tone, every seed's tone and the table of the worst seed."""
     seed, tone, tones = worst_by_tone(tables, gain_codes)
     return seed, tone, tones, tables[seed]
+
+
+def worst_seed_table(run, gain_codes, seeds=dtc_mc.SEEDS, workers=2):
+    """The worst seed's table from short dtc_mc runs on a pool of its own."""
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = seed_jobs(run, gain_codes, pool.submit, seeds)
+        tables = {seed: job.result() for seed, job in jobs.items()}
+    return worst_seed(tables, gain_codes)
 
 
 BISECTIONS = re.compile(r"^let nbisect\s*=\s*\d+\s*$", re.M)
