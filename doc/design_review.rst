@@ -462,9 +462,10 @@ The same review's findings R24 to R26 and R28 were covered next. The next table 
        every eighth band and then the bands that can reach 4.8 to 6.4 GHz (``make dco-sweep``
        runs all 128), the ``dtc`` bench 76 codes in place of 262, and the ``dtc`` and
        ``dtc_mc`` runs stop at each code's own edge.
-     - Not met after two attempts: the CI run on commit a2be5a4 took 3645 s (60.75 minutes) and
-       about 235 CPU minutes on 8 cores, with model runs that halt in FAIL and reused fit runs
-       (4991 s and 297 CPU minutes on 4e31902; ``ci-cost`` in ``signoff/pending``,
+     - Wall time met, CPU time not after three attempts: the CI run on commit 005d23b took
+       3498 s (58.3 minutes) and about 237 CPU minutes on 8 cores, with model runs that halt
+       in FAIL, reused fit runs and the mismatch seeds on the model bench's own pool (4991 s
+       and 297 CPU minutes on 4e31902; ``ci-cost`` in ``signoff/pending``,
        ``doc/fail-ci-cost.md``).
    * - R28
      - The ``dtc`` bench stopped each code 60 ps after a straight line between the end codes,

@@ -65,14 +65,14 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
 | Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 0 of 246 checks | | | met | no wire load | `make logic` and CI on commit a2be5a4; the former miss, mean `g` after a DCO step at ss, seed 3, passes with the capture fix (`doc/fail-logic-step-gain-wander.md`) |
+| Logic bench | 0 failures | 0 of 246 checks | | | met | no wire load | `make logic` and CI on commit 005d23b; the former miss, mean `g` after a DCO step at ss, seed 3, passes with the capture fix (`doc/fail-logic-step-gain-wander.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 | Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | not measured | | | pending | no wire load | the flow is built (`make flow`) but not in sign-off; after global routing, estimates: setup −4.17 ns at slow, hold 0.019 ns at fast, 3.09 mW with a stated activity (`doc/flow.md`) |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
-HOME on commit a2be5a4 (3645 s (60.75 minutes) of wall time on 8 cores, spec phase 2193 s, faults
-1343 s, about 235 CPU minutes, over the 60 minutes and 200 CPU minutes that CI may take, `ci-cost`
-in `signoff/pending`). The model's figures there equal those of the `signoff sim` runs on commit
+HOME on commit 005d23b (3498 s (58.3 minutes) of wall time on 8 cores, spec phase 2303 s, faults
+1097 s, about 237 CPU minutes, over the 200 CPU minutes that CI may take, `ci-cost` in
+`signoff/pending`); the run on a2be5a4 printed the same figures. The model's figures there equal those of the `signoff sim` runs on commit
 4f25339 that `doc/wireload.md` reads. The lock times are as the SoC sees them: the latest of the
 rise of the `lock` flag (staying high to the end of the run), the time from which the frequency
 stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. Every row is

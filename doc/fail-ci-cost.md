@@ -34,6 +34,12 @@ The loop reused 22, 21 and 5 runs at tt, ss and ff (its ring points at ff run at
 
 Neither limit is met: 235 CPU minutes against 200, and 60.75 minutes against 60.
 
+## Attempt 3
+
+In the spur fault of the run above, the `model` bench at ss took 16 minutes of wall time for 15 CPU minutes. The 20 mismatch seeds ran on a nested pool of one worker, the inverted DTC's long delays made each seed slow, and the model runs had halted, so one thread worked alone. Each seed is now a job of the bench's own pool and takes any worker that the fit and the model runs leave free. The `model` bench at tt printed the same figures with the change (`signoff sim signoff/fracpll.toml model --corner tt --out build/seeds_model_tt` on commit 005d23b, 10.2 minutes of wall time against 11.5).
+
+The CI run of `bash .ci/run` on commit 005d23b (fresh clone, empty HOME, 8 cores) exited 0 with SIGNOFF OPEN, every failure on `signoff/pending`, 4 of 4 faults caught, and every row figure equal to the run on a2be5a4. It took 3498 s (58.3 minutes) of wall time: spec phase 2303 s, faults 1097 s, with the spur fault's model at 11.2, 13.2 and 11.0 CPU minutes. CPU time was user 229.2 and system 8.2, about 237 minutes. The wall time is met. The CPU time is not, after three recorded attempts.
+
 ## What is left
 
-The remaining cost is the work that the rows need. The `model` bench runs five loop runs a corner (about 11.5 CPU minutes, at about 4 time points a DCO cycle) and its fit (about 11), twice over with the spur fault. The `loop` bench at ff runs every deck at 78 steps a period (`doc/fail-loop-ff-divb-rise.md`), and as the last bench of the spec phase it sets the phase's tail, since signoff starts the benches in the order of the rows. The `dtc_mc` bench runs 20 seeds at every corner. Next attempts are a loop at 50 steps at ff (a detector that keeps `xbar` defined when `divb` rises while `ckdtc` is high), and a faster model deck (a ring and divider that need fewer time points a cycle). The OpenROAD flow, when it enters CI, must first come down from over 70 CPU minutes a run. The item stays open as `ci-cost` in `signoff/pending`, with two recorded attempts.
+The remaining cost is the work that the rows need. The `model` bench runs five loop runs a corner (about 11.5 CPU minutes, at about 4 time points a DCO cycle) and its fit (about 11), twice over with the spur fault. The `loop` bench at ff runs every deck at 78 steps a period (`doc/fail-loop-ff-divb-rise.md`), and as the last bench of the spec phase it sets the phase's tail, since signoff starts the benches in the order of the rows. The `dtc_mc` bench runs 20 seeds at every corner. Further cuts would come from a loop at 50 steps at ff (a detector that keeps `xbar` defined when `divb` rises while `ckdtc` is high) and a faster model deck (a ring and divider that need fewer time points a cycle). The OpenROAD flow, when it enters CI, must first come down from over 70 CPU minutes a run. The item stays printed as unmet in `signoff/pending` with its best figure.
