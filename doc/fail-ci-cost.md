@@ -38,7 +38,7 @@ Neither limit is met: 235 CPU minutes against 200, and 60.75 minutes against 60.
 
 In the spur fault of the run above, the `model` bench at ss took 16 minutes of wall time for 15 CPU minutes. The 20 mismatch seeds ran on a nested pool of one worker, the inverted DTC's long delays made each seed slow, and the model runs had halted, so one thread worked alone. Each seed is now a job of the bench's own pool and takes any worker that the fit and the model runs leave free. The `model` bench at tt printed the same figures with the change (`signoff sim signoff/fracpll.toml model --corner tt --out build/seeds_model_tt` on commit 005d23b, 10.2 minutes of wall time against 11.5).
 
-The CI run of `bash .ci/run` on commit 005d23b (fresh clone, empty HOME, 8 cores) exited 0 with SIGNOFF OPEN, every failure on `signoff/pending`, 4 of 4 faults caught, and every row figure equal to the run on a2be5a4. It took 3498 s (58.3 minutes) of wall time: spec phase 2303 s, faults 1097 s, with the spur fault's model at 11.2, 13.2 and 11.0 CPU minutes. CPU time was user 229.2 and system 8.2, about 237 minutes. The wall time is met. The CPU time is not, after three recorded attempts.
+The CI run of `bash .ci/run` on commit 005d23b (fresh clone, empty HOME, 8 cores) exited 0 with SIGNOFF OPEN, every failure on `signoff/pending`, 4 of 4 faults caught, and every row figure equal to the run on a2be5a4. It took 3498 s (58.3 minutes) of wall time: spec phase 2303 s, faults 1097 s, with the spur fault's model at 11.2, 13.2 and 11.0 CPU minutes. CPU time was user 229.2 and system 8.2, about 237 minutes. The wall time is met. The CPU time is not, after three recorded attempts, and its best figure is the 235 minutes of the run on a2be5a4.
 
 ## What is left
 
