@@ -5,7 +5,6 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -354,14 +353,6 @@ def worst_seed(tables, gain_codes):
     """Seed, 1/64 tone, every seed's tone and the table of the worst seed."""
     seed, tone, tones = worst_by_tone(tables, gain_codes)
     return seed, tone, tones, tables[seed]
-
-
-def worst_seed_table(run, gain_codes, seeds=dtc_mc.SEEDS, workers=2):
-    """The worst seed's table from short dtc_mc runs on a pool of its own."""
-    with ThreadPoolExecutor(workers) as pool:
-        jobs = seed_jobs(run, gain_codes, pool.submit, seeds)
-        tables = {seed: job.result() for seed, job in jobs.items()}
-    return worst_seed(tables, gain_codes)
 
 
 BISECTIONS = re.compile(r"^let nbisect\s*=\s*\d+\s*$", re.M)

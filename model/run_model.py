@@ -119,19 +119,22 @@ def write_registers(folder, fields, later=None, gap=0, at=None):
     """
     sys.path.insert(0, str(ROOT / "tb" / "cosim"))
     import pll_regs
+    first = None
     try:
         writes = pll_regs.register_writes(fields)
         if later:
-            writes = writes + [writes[-1]] * gap + pll_regs.register_writes(later)
+            writes = writes + [writes[-1]] * gap
+            first = len(writes)
+            writes = writes + pll_regs.register_writes(later)
     except (KeyError, ValueError) as error:
         raise ModelError(str(error)) from None
     if len(writes) > MAX_WRITES:
         raise ModelError(f"the register image holds {len(writes)} writes, more than {MAX_WRITES}")
     lines = [f"{address:02x} {data:04x}" for address, data in writes]
     if at is not None:
-        first = len(writes) - len(pll_regs.register_writes(later or {}))
-        if not later or not first <= at < 2 ** 28:
-            raise ModelError(f"a timed write needs a later group and an edge from {first} on, not {at}")
+        if first is None or not first <= at < 2 ** 28:
+            place = "a later group" if first is None else f"an edge from {first} on"
+            raise ModelError(f"a timed write needs {place}, not edge {at}")
         lines[first] += f" {at:x}"
     (Path(folder) / "pll_regs.mem").write_text("".join(f"{line}\n" for line in lines))
     return writes
