@@ -58,15 +58,15 @@ A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a b
 
 ## 5. Results
 
-The figures below come from the schematic on commit 473b81f, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, with `divb` taken from `divsync` and the last cell's `ckout` open without its wire load.
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base` on commit 473b81f at tt and ff, with `divb` taken from `divsync` and the last cell's `ckout` open without its wire load, and with `signoff sim signoff/fracpll.toml bbpd --corner ss` on commit 8d72d61 at ss, where that open `ckout` carries its wire load (commit 9580367).
 
 | Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.700 | 25 | 6.669 | 9.315 | −2.647 | −4.02 | 1 | 56.7 | 33.7 | 1762 | 0.00040 |
-| ss | 0.665 | 125 | 10.995 | 13.606 | −2.612 | −5.21 | 1 | 76.7 | 45.7 | 1749 | 0.00040 |
+| ss | 0.665 | 125 | 10.994 | 13.603 | −2.609 | −5.73 | 1 | 76.6 | 45.7 | 1749 | 0.00040 |
 | ff | 0.735 | −40 | 4.588 | 7.076 | −2.488 | −2.85 | 1 | 42.2 | 25.4 | 1771 | 0.00051 |
 
-`divb` now falls 2.9 to 5.2 ps after `div` rises. Both inputs are high in between and carry equal currents, so the pair acts on the amplifier when `divb` falls, later than the midpoint at which its skew is measured, and the zero point with the divider drive lies 2.5 to 2.6 ps below the one with complementary inputs. The loop bench measures its hold error against the divider-drive figure at its own corner. With the earlier `divb`, the last cell's `ckout`, which led `div` by 6.9 to 13.4 ps, that zero point was 12.491, 19.180 and 8.929 ps at tt, ss and ff (`fail-bbpd-divider-zero.md`). The complementary zero points moved by 0.008 ps at tt and ss, because the two detectors share the simulator's time steps.
+`divb` now falls 2.9 to 5.7 ps after `div` rises. Both inputs are high in between and carry equal currents, so the pair acts on the amplifier when `divb` falls, later than the midpoint at which its skew is measured, and the zero point with the divider drive lies 2.5 to 2.6 ps below the one with complementary inputs. The loop bench measures its hold error against the divider-drive figure at its own corner. With the earlier `divb`, the last cell's `ckout`, which led `div` by 6.9 to 13.4 ps, that zero point was 12.491, 19.180 and 8.929 ps at tt, ss and ff (`fail-bbpd-divider-zero.md`). The complementary zero points moved by 0.008 ps at tt and ss, because the two detectors share the simulator's time steps.
 
 With `div` low the detector decides in 25 to 46 ps. With the earlier `divb` the same run decided only when `divb` rose, 1196 to 1215 ps after `ckdtc` (`fail-bbpd-both-low-window.md`).
 
@@ -82,4 +82,4 @@ At ss the complementary bracket's late end, +20 ps programmed and 15.54 ps at th
 
 The complementary zero points agree with the earlier runs of the complementary bench alone, which also gave 10.948 ps at ss and −40 °C and 10.355 ps at ff, 125 °C and 0.665 V. The crossing runs of `crossings.md` (X1 to X4) were made with the earlier `divb` and give 14.79, 13.46, 18.61 and 9.18 ps with the divider drive. They were not run again. The time step is held at 1 ps. At tt a 0.5 ps step moves the complementary s0 by 0.006 ps. Input noise and offset under mismatch were not run.
 
-The retimer's delays were added to the bench later and read 31.28 ps (`bb` falling) and 27.70 ps (rising) at ss and 15.47 and 13.46 ps at ff (`signoff sim signoff/fracpll.toml bbpd --corner ss,ff -j 2 --out build/bbpd_retime` on commit 1202d89, schematic). They set the input delays of `bb` in the flow's SDC (`doc/flow.md`). The same run read `divb_lead_ps` of −5.73 ps at ss, where the table above gives −5.21 ps; the table was not rerun.
+The retimer's delays were added to the bench later and read 31.28 ps (`bb` falling) and 27.70 ps (rising) at ss and 15.47 and 13.46 ps at ff (`signoff sim signoff/fracpll.toml bbpd --corner ss,ff -j 2 --out build/bbpd_retime` on commit 1202d89, schematic). They set the input delays of `bb` in the flow's SDC (`doc/flow.md`). The same run read `divb_lead_ps` of −5.73 ps at ss against −5.21 ps on commit 473b81f. The difference is the wire load that commit 9580367 put back on the last cell's open `ckout`, which slows `divsync` and so `divb`. The ss row of the table above was rerun on commit 8d72d61 and reads −5.73 ps with the same retimer delays (31.28 and 27.70 ps), and its zero points moved by 0.003 ps. The tt and ff rows were not rerun, so their `divb` leads are those without that load.

@@ -87,7 +87,7 @@ The figures below come from the schematic, run with `signoff sim signoff/fracpll
 | ff | 16/25/26/31 | ≥ 30 | 1252/1248 | 4.6 | 91.3 | 0 of 8 | 0.017 |
 | ff, 125 °C, 0.665 V | 16/25/26/31 | 26 | 1252/1248 | 5.9 | 116.2 | 0 of 8 | 0.014 |
 
-The skew is now positive, since `divb` falls one inverter delay after `div` rises. In the detector bench's own divider drive (one `div23` cell as the last cell with `divsync` and the detector's input device) `divb` falls 4.02, 5.21 and 2.85 ps after `div` rises at tt, ss and ff (`signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, schematic). The divider bench's 0.5 fF stand-in gate load is heavier than that device.
+The skew is now positive, since `divb` falls one inverter delay after `div` rises. In the detector bench's own divider drive (one `div23` cell as the last cell with `divsync` and the detector's input device) `divb` falls 4.02, 5.21 and 2.85 ps after `div` rises at tt, ss and ff (`signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base`, schematic). With the wire load on the last cell's open `ckout` (commit 9580367) the ss figure reads 5.73 ps (`signoff sim signoff/fracpll.toml bbpd --corner ss` on commit 8d72d61, schematic). The divider bench's 0.5 fF stand-in gate load is heavier than that device.
 
 At every corner run the spread of the `ckd`-to-`div` delay between the 25 and 26 cycles was below 0.05 ps, and the word margin was 1.71 ns. The sweep reaches 30 GHz, so fmax at ff is a lower bound, and the slowest corner, ss, divides by 31 up to 17 GHz, 2.7 times the top of the range. At ss the delay from `ckd` to `div` is a little over one `ckd` period, so the figure wraps to 3.2 ps.
 
