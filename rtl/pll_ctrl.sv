@@ -96,6 +96,7 @@ module pll_ctrl (
     logic [15:0] beta_value;
     logic [3:0]  fail_cause;
     logic        monitor_done;
+    logic        monitor_taken;
     logic        monitor_fail;
     logic [15:0] kdco_count;
     logic [15:0] kdco_used;
@@ -147,6 +148,7 @@ module pll_ctrl (
         .lock            (lock),
         .cal_fail        (cal_fail),
         .monitor_done    (monitor_done),
+        .monitor_taken   (monitor_taken),
         .monitor_fail    (monitor_fail),
         .g_limit         (g_limit),
         .lock_lost       (lock_lost),
@@ -191,6 +193,8 @@ module pll_ctrl (
         .monitor_max       (monitor_max),
         .bb                (bb_held),
         .div_count         (div_count),
+        .fine_integral     (fbi[23:14]),
+        .alpha_now         (alpha_now),
         .g                 (g),
         .g_limit           (g_limit),
         .window_bad        (window_bad),
@@ -218,6 +222,7 @@ module pll_ctrl (
         .beta_value        (beta_value),
         .cal_fail          (cal_fail),
         .fail_cause        (fail_cause),
+        .monitor_taken     (monitor_taken),
         .monitor_step      (monitor_step),
         .monitor_done      (monitor_done),
         .monitor_fail      (monitor_fail),

@@ -44,6 +44,7 @@ module pll_regs (
     input  logic        lock,
     input  logic        cal_fail,
     input  logic        monitor_done,
+    input  logic        monitor_taken,
     input  logic        monitor_fail,
     input  logic        g_limit,
     input  logic        lock_lost,
@@ -127,16 +128,23 @@ module pll_regs (
             dither_size     <= 3'd1;
             kdco_preset     <= 8'd24;
         end else begin
-            // The request is a strobe, so a write of 1 starts exactly one monitor run.
-            monitor_request <= 1'b0;
+            // Monitor request pending
+            // The sequencer takes the request in track alone, so a write of 1
+            // is kept until then. A write with enable clear drops it, and a
+            // write on the edge that takes an earlier one is kept.
+            if (monitor_taken)
+                monitor_request <= 1'b0;
             if (bus_write) begin
                 case (bus_address)
                     CONTROL: begin
-                        enable          <= bus_write_data[0];
-                        preset_start    <= bus_write_data[1];
-                        hold            <= bus_write_data[2];
-                        monitor_request <= bus_write_data[3];
-                        trim_enable     <= bus_write_data[4];
+                        enable       <= bus_write_data[0];
+                        preset_start <= bus_write_data[1];
+                        hold         <= bus_write_data[2];
+                        trim_enable  <= bus_write_data[4];
+                        if (!bus_write_data[0])
+                            monitor_request <= 1'b0;
+                        else if (bus_write_data[3])
+                            monitor_request <= 1'b1;
                     end
                     N_INT:       n_int             <= bus_write_data[4:0];
                     FRAC:        frac              <= bus_write_data;
@@ -205,8 +213,9 @@ module pll_regs (
             MONITOR_MAX:  bus_read_data = monitor_max;
             DITHER:       bus_read_data = {13'd0, dither_size};
             KDCO_PRESET:  bus_read_data = {8'd0, kdco_preset};
-            STATUS:       bus_read_data = {fail_cause, 2'd0, lock_lost, g_limit, monitor_fail,
-                                           monitor_done, cal_fail, lock, state};
+            STATUS:       bus_read_data = {fail_cause, 1'b0, monitor_request, lock_lost, g_limit,
+                                           monitor_fail, monitor_done && !monitor_request, cal_fail,
+                                           lock, state};
             MONITOR_STEP: bus_read_data = monitor_step;
             KDCO_COUNT:   bus_read_data = kdco_count;
             G_NOW_LOW:    bus_read_data = g[15:0];

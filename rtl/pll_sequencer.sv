@@ -29,6 +29,8 @@ module pll_sequencer (
     // Loop
     input  logic        bb,
     input  logic [15:0] div_count,
+    input  logic [9:0]  fine_integral,
+    input  logic [9:0]  alpha_now,
     input  logic [17:0] g,
     input  logic        g_limit,
     input  logic        window_bad,
@@ -60,6 +62,7 @@ module pll_sequencer (
     // Status
     output logic        cal_fail,
     output logic [3:0]  fail_cause,
+    output logic        monitor_taken,
     output logic [15:0] monitor_step,
     output logic        monitor_done,
     output logic        monitor_fail,
@@ -91,6 +94,7 @@ module pll_sequencer (
     localparam logic [3:0] G_RAILED     = 4'd3;
     localparam logic [3:0] FLL_OPEN     = 4'd4;
     localparam logic [3:0] NO_GAIN      = 4'd5;
+    localparam logic [3:0] DRIFT_RAILED = 4'd6;
 
     localparam logic [15:0] SETTLE_CYCLES  = 16'd50;
     localparam logic [15:0] COUNT_SETTLE   = 16'd8;
@@ -115,6 +119,17 @@ module pll_sequencer (
     localparam logic [9:0] FINE_MID     = 10'd512;
     localparam logic [9:0] MONITOR_LOW  = 10'd256;
     localparam logic [9:0] MONITOR_HIGH = 10'd768;
+
+    // Integral within 8 LSB of either end counts as railed
+    localparam logic [9:0] RAIL_LOW  = 10'd8;
+    localparam logic [9:0] RAIL_HIGH = 10'd1015;
+
+    // A relock's FLL leaves the code at least 192 LSB from either end, and
+    // its top gear keeps the proportional step within 192 LSB (6144 in
+    // 1/32 LSB), so the step is not clipped at an end.
+    localparam logic signed [17:0] RELOCK_LOW  = 18'sd192;
+    localparam logic signed [17:0] RELOCK_HIGH = 18'sd832;
+    localparam logic [16:0]        RELOCK_KICK = 17'd6144;
 
     logic [15:0] timer;
     logic [2:0]  step;
@@ -141,6 +156,11 @@ module pll_sequencer (
     logic [17:0] g_start;
     logic [2:0]  repeats;
     logic [17:0] g_moved;
+    logic        relocking;
+    logic        pulling_in;
+    logic        relocked;
+    logic        low_block;
+    logic        high_block;
 
     // -------------------------------------------------------------------------
     // Counts
@@ -186,9 +206,63 @@ module pll_sequencer (
     assign fll_clipped = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
     assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
 
+    // Band hops of the FLL
+    // A cold start hops when the next code would pass 64 or 960. A relock
+    // hops as well on a close at a code outside its narrower range, so it
+    // never closes on a railed code.
+    logic signed [17:0] fll_wanted;
+    logic               fll_up;
+    logic               fll_down;
+
+    assign fll_wanted = fll_close ? $signed({8'd0, fine}) : fll_fine;
+    assign fll_up     = relocking ? fll_wanted > RELOCK_HIGH : !fll_close && fll_fine > 18'sd960;
+    assign fll_down   = relocking ? fll_wanted < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
+
     assign gain_count        = counted - count_first;
     assign g_moved           = (g > g_start) ? g - g_start : g_start - g;
     assign remainder_shifted = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+
+    // Rail of the fine integral, now and over a whole 64-cycle block
+    logic at_low;
+    logic at_high;
+    logic block_railed;
+    logic relock_fails;
+    logic hop_first;
+
+    assign at_low       = fine_integral < RAIL_LOW;
+    assign at_high      = fine_integral > RAIL_HIGH;
+    assign block_railed = timer[5:0] == 6'd63 && (low_block && at_low || high_block && at_high);
+    assign relock_fails = at_low ? cb == 7'd0 : cb == 7'd127;
+    assign hop_first    = state == TRACK && block_railed;
+
+    // Top gear after a relock
+    // The trim can raise alpha threefold at ss, where gear_top would put a
+    // step of 360 LSB on the code, clipped at the nearer end, and that bias
+    // rails the integral again. The gear is taken down until the step fits.
+    logic [2:0] relock_gear;
+
+    always_comb begin
+        relock_gear = (gear_top < 3'd3) ? gear_top : 3'd3;
+        for (int shift = 4; shift < 8; shift++)
+            if (3'(shift) <= gear_top && ({7'd0, alpha_now} << shift) <= RELOCK_KICK)
+                relock_gear = 3'(shift);
+    end
+
+    // Relock paths
+    // The first top-gear pull-in after the FLL or a preset may sweep the
+    // integral through a rail, so a railed block counts only after it. A
+    // count slip in track means an error of 0.8 % or more, beyond what the
+    // top gear captures from a slipping phase, so it is counted in the FLL.
+    logic relock_now;
+
+    always_comb begin
+        case (state)
+            ACQUIRE: relock_now = block_railed && !pulling_in;
+            LMS:     relock_now = block_railed && !g_limit;
+            TRACK:   relock_now = (block_railed || slipped) && !g_limit;
+            default: relock_now = 1'b0;
+        endcase
+    end
 
     // -------------------------------------------------------------------------
     // Sequence
@@ -196,45 +270,61 @@ module pll_sequencer (
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
-            state        <= IDLE;
-            timer        <= '0;
-            step         <= '0;
-            cb           <= 7'd64;
-            fine         <= FINE_MID;
-            count_start  <= '0;
-            count_first  <= '0;
-            band_base    <= '0;
-            band_last    <= '0;
-            error_last   <= '0;
-            hops         <= '0;
-            windows      <= '0;
-            returning    <= 1'b0;
-            resumed      <= 1'b0;
-            retried      <= 1'b0;
-            load_pending <= 1'b0;
-            load_value   <= '0;
-            remainder    <= '0;
-            quotient     <= '0;
-            gear_now     <= '0;
-            mu_reg       <= '0;
-            ones         <= '0;
-            balanced     <= 1'b0;
-            captured     <= 1'b0;
-            g_start      <= '0;
-            repeats      <= '0;
-            trim_load    <= 1'b0;
-            alpha_value  <= 10'd32;
-            beta_value   <= 16'd320;
-            cal_fail     <= 1'b0;
-            fail_cause   <= '0;
-            monitor_step <= '0;
-            monitor_done <= 1'b0;
-            monitor_fail <= 1'b0;
-            kdco_count   <= '0;
+            state         <= IDLE;
+            timer         <= '0;
+            step          <= '0;
+            cb            <= 7'd64;
+            fine          <= FINE_MID;
+            count_start   <= '0;
+            count_first   <= '0;
+            band_base     <= '0;
+            band_last     <= '0;
+            error_last    <= '0;
+            hops          <= '0;
+            windows       <= '0;
+            returning     <= 1'b0;
+            resumed       <= 1'b0;
+            retried       <= 1'b0;
+            load_pending  <= 1'b0;
+            load_value    <= '0;
+            remainder     <= '0;
+            quotient      <= '0;
+            gear_now      <= '0;
+            mu_reg        <= '0;
+            ones          <= '0;
+            balanced      <= 1'b0;
+            captured      <= 1'b0;
+            g_start       <= '0;
+            repeats       <= '0;
+            relocking     <= 1'b0;
+            pulling_in    <= 1'b0;
+            relocked      <= 1'b0;
+            low_block     <= 1'b0;
+            high_block    <= 1'b0;
+            trim_load     <= 1'b0;
+            alpha_value   <= 10'd32;
+            beta_value    <= 16'd320;
+            cal_fail      <= 1'b0;
+            fail_cause    <= '0;
+            monitor_step  <= '0;
+            monitor_done  <= 1'b0;
+            monitor_fail  <= 1'b0;
+            monitor_taken <= 1'b0;
+            kdco_count    <= '0;
         end else begin
-            timer        <= timer + 16'd1;
-            load_pending <= 1'b0;
-            trim_load    <= 1'b0;
+            timer         <= timer + 16'd1;
+            load_pending  <= 1'b0;
+            trim_load     <= 1'b0;
+            monitor_taken <= 1'b0;
+
+            // Integral at a rail over the block so far
+            if (timer[5:0] == 6'd0) begin
+                low_block  <= at_low;
+                high_block <= at_high;
+            end else begin
+                low_block  <= low_block && at_low;
+                high_block <= high_block && at_high;
+            end
 
             // High decisions over 64-cycle blocks
             // The blocks count in acquire alone. Decisions from the gain counts
@@ -260,6 +350,33 @@ module pll_sequencer (
                 trim_load   <= 1'b1;
                 alpha_value <= alpha_field;
                 beta_value  <= beta_field;
+
+            // Relock through the FLL from a railed integral
+            // g, alpha, beta and the trim are kept, and the windows count
+            // afresh because a warming die can need a relock every few
+            // milliseconds. A rail found in track while the loop followed a
+            // drift starts one band toward it with the fine code centred.
+            // Elsewhere the phase was slipping, when the integral rails on
+            // either side, so the FLL first counts at the railed code.
+            end else if (relock_now) begin
+                timer     <= '0;
+                windows   <= '0;
+                retried   <= 1'b0;
+                resumed   <= 1'b1;
+                returning <= returning || state == TRACK;
+                if (!hop_first) begin
+                    state     <= FLL;
+                    relocking <= 1'b1;
+                    fine      <= fine_integral;
+                end else if (relock_fails) begin
+                    state      <= FAIL;
+                    fail_cause <= DRIFT_RAILED;
+                end else begin
+                    state     <= FLL;
+                    relocking <= 1'b1;
+                    fine      <= FINE_MID;
+                    cb        <= at_low ? cb - 7'd1 : cb + 7'd1;
+                end
             end else begin
                 case (state)
 
@@ -271,6 +388,8 @@ module pll_sequencer (
                         windows    <= '0;
                         returning  <= 1'b0;
                         resumed    <= 1'b0;
+                        relocking  <= 1'b0;
+                        relocked   <= 1'b0;
                         cal_fail   <= 1'b0;
                         fail_cause <= '0;
                         if (preset_start) begin
@@ -278,6 +397,7 @@ module pll_sequencer (
                             load_value   <= {fbi_preset, 4'd0};
                             state        <= hold ? HELD : ACQUIRE;
                             gear_now     <= gear_top;
+                            pulling_in   <= 1'b1;
                         end else begin
                             state <= SETTLE;
                             cb    <= 7'd64;
@@ -292,6 +412,7 @@ module pll_sequencer (
                             load_value   <= {fbi_preset, 4'd0};
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
+                            pulling_in   <= 1'b1;
                         end
                     end
 
@@ -345,21 +466,31 @@ module pll_sequencer (
                         if (count_end) begin
                             timer   <= '0;
                             windows <= windows + 4'd1;
-                            if (fll_close) begin
-                                state <= GAIN;
-                                step  <= '0;
-                            end else if (fll_fine > 18'sd960 || fll_fine < 18'sd64) begin
-                                if ((fll_fine > 18'sd960 && cb == 7'd127) || (fll_fine < 18'sd64 && cb == 7'd0)) begin
+                            // A relock's hops are bounded by the window limit and
+                            // the band ends, because a supply step can need more
+                            // than two.
+                            if (fll_up || fll_down) begin
+                                if ((fll_up && cb == 7'd127) || (fll_down && cb == 7'd0)) begin
                                     state      <= FAIL;
-                                    fail_cause <= BAND_RAILED;
-                                end else if (hops == 2'd2) begin
+                                    fail_cause <= relocking ? DRIFT_RAILED : BAND_RAILED;
+                                end else if (hops == 2'd2 && !relocking) begin
                                     state      <= FAIL;
                                     fail_cause <= THREE_HOPS;
                                 end else begin
                                     hops <= hops + 2'd1;
-                                    cb   <= (fll_fine > 18'sd960) ? cb + 7'd1 : cb - 7'd1;
+                                    cb   <= fll_up ? cb + 7'd1 : cb - 7'd1;
                                     fine <= FINE_MID;
                                 end
+                            end else if (fll_close && relocking) begin
+                                load_pending <= 1'b1;
+                                load_value   <= {fine, 14'd0};
+                                state        <= ACQUIRE;
+                                gear_now     <= relock_gear;
+                                relocking    <= 1'b0;
+                                relocked     <= 1'b1;
+                            end else if (fll_close) begin
+                                state <= GAIN;
+                                step  <= '0;
                             end else
                                 fine <= fll_fine[9:0];
                             if (windows == FLL_WINDOWS - 4'd1 && !fll_close) begin
@@ -404,6 +535,7 @@ module pll_sequencer (
                             load_value   <= {fine, 14'd0};
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
+                            pulling_in   <= 1'b1;
                             timer        <= '0;
                         end
                     end
@@ -416,17 +548,19 @@ module pll_sequencer (
                     ACQUIRE: begin
                         if (gear_cycles == '0 || (timer >= gear_cycles - 16'd1 && timer[5:0] == 6'd63
                                                   && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
-                            timer    <= '0;
-                            captured <= 1'b0;
-                            balanced <= 1'b0;
+                            timer      <= '0;
+                            captured   <= 1'b0;
+                            balanced   <= 1'b0;
+                            pulling_in <= 1'b0;
                             if (gear_now > 3'd3 && gear_cycles != '0)
                                 gear_now <= 3'd3;
                             else if (returning && !captured && !retried && gear_top > 3'd3
                                      && gear_cycles != '0) begin
-                                gear_now <= gear_top;
+                                gear_now <= relocked ? relock_gear : gear_top;
                                 retried  <= 1'b1;
                             end else begin
                                 retried    <= 1'b0;
+                                relocked   <= 1'b0;
                                 gear_now   <= (returning || gear_cycles == '0) ? 3'd0 : gear_now;
                                 mu_reg     <= returning ? mu_field : mu_start;
                                 state      <= returning ? TRACK : LMS;
@@ -473,10 +607,10 @@ module pll_sequencer (
 
                     // A bad window in track resumes at x8 with the tracking mu,
                     // so one window never puts the top gear's steps on the
-                    // output. A count slip, or a second bad window before lock
-                    // is back, means the phase runs away faster than x8
-                    // captures, so that resumes at the top gear, as a monitor
-                    // return does. Both keep g and the trim.
+                    // output. A second bad window before lock is back means
+                    // the phase runs away faster than x8 captures, so that
+                    // resumes at the top gear, as a monitor return does. Both
+                    // keep g and the trim. A count slip relocks through the FLL.
                     TRACK: begin
                         mu_reg <= mu_field;
                         if (lock)
@@ -486,15 +620,15 @@ module pll_sequencer (
                             fail_cause <= G_RAILED;
                         end else if (window_bad) begin
                             state     <= ACQUIRE;
-                            gear_now  <= (gear_top > 3'd3 && !slipped && !resumed) ? 3'd3 : gear_top;
+                            gear_now  <= (gear_top > 3'd3 && !resumed) ? 3'd3 : gear_top;
                             resumed   <= 1'b1;
                             returning <= 1'b1;
                             timer     <= '0;
                         end else if (monitor_request) begin
-                            state        <= MONITOR;
-                            step         <= '0;
-                            timer        <= '0;
-                            monitor_done <= 1'b0;
+                            state         <= MONITOR;
+                            step          <= '0;
+                            timer         <= '0;
+                            monitor_taken <= 1'b1;
                         end
                     end
 
@@ -521,6 +655,10 @@ module pll_sequencer (
                     end
                 endcase
             end
+
+            // A pending request hides the last result until its own run ends.
+            if (monitor_request)
+                monitor_done <= 1'b0;
         end
     end
 
@@ -572,7 +710,7 @@ module pll_sequencer (
                 force_code        = 1'b1;
                 filter_load       = 1'b1;
                 filter_load_value = {fine, 14'd0};
-                lms_load          = 1'b1;
+                lms_load          = !relocking;
             end
             GAIN: begin
                 force_code     = step < 3'd2;

@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <ctime>
+#include <functional>
 #include <map>
 #include <memory>
 #include <numeric>
@@ -147,6 +148,8 @@ const Corner FF_QUIET{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.3625e-12, 0.250e6};
 // Cases
 // -----------------------------------------------------------------------------
 
+struct Cycle;
+
 struct Setup {
     std::string name;
     Corner      corner      = TT;
@@ -177,6 +180,16 @@ struct Setup {
     int         dither      = -1;
     bool        measured    = false;   // band table of the dco bench at this corner
     uint32_t    seed        = SEED;    // noise seed, LOGIC_SEED overrides it
+    int         ramp_at     = -1;
+    double      ramp        = 0;       // relative DCO drift a cycle from ramp_at
+    double      ramp_span   = 0;       // largest relative drift of the ramp
+    bool        record      = true;    // false keeps no cycle record, for long runs
+
+    // Host and observer of long runs, called every cycle when set: the host
+    // sees the last cycle and STATUS before the rising edge and returns true
+    // to write a monitor request on it, the observer sees each cycle.
+    std::function<bool(int, const Cycle&, int)> host;
+    std::function<void(int, const Cycle&)>      watch;
 };
 
 struct Cycle {
@@ -310,7 +323,12 @@ public:
 
             // ckr rises and the logic loads its codes, with the monitor
             // request written on this edge when due
-            if (j == setup_.monitor_at) {
+            bool request = false;
+            if (setup_.host) {
+                int status = read(STATUS);
+                request    = setup_.host(j, last_, status);
+            }
+            if (j == setup_.monitor_at || request) {
                 dut_->bus_write      = 1;
                 dut_->bus_address    = CONTROL;
                 dut_->bus_write_data = control() | 0x8;
@@ -334,7 +352,20 @@ public:
             cycle.alpha    = dut_->alpha_now;
             cycle.rho      = dut_->rho_sum;
             cycle.fbi      = static_cast<int>(dut_->fbi >> 12);
-            result.cycles.push_back(cycle);
+            if (setup_.watch)
+                setup_.watch(j, cycle);
+            last_ = cycle;
+            if (setup_.record)
+                result.cycles.push_back(cycle);
+
+            // Without a record only the latest divider edges are needed.
+            if (!setup_.record && setup_.cold && edge_time_.size() > 8192) {
+                size_t old = edge_time_.size() - 64;
+                edge_time_.erase(edge_time_.begin(), edge_time_.begin() + old);
+                edge_phase_.erase(edge_phase_.begin(), edge_phase_.begin() + old);
+                edge_freq_.erase(edge_freq_.begin(), edge_freq_.begin() + old);
+                edge_high_.erase(edge_high_.begin(), edge_high_.begin() + old);
+            }
         }
         dump(result);
         result.monitor_step = read(MONITOR_STEP);
@@ -462,6 +493,8 @@ private:
         f *= 1.0 + setup_.drift * j / setup_.cycles;
         if (setup_.jump_at >= 0 && j >= setup_.jump_at)
             f *= 1.0 + setup_.jump;
+        if (setup_.ramp_at >= 0 && j >= setup_.ramp_at)
+            f *= 1.0 + std::clamp(setup_.ramp * (j - setup_.ramp_at), -setup_.ramp_span, setup_.ramp_span);
         return f;
     }
 
@@ -502,6 +535,7 @@ private:
     double                            time_       = 0;
     double                            phase_      = 0;
     double                            next_phase_ = 0;
+    Cycle                             last_{};
     std::vector<double>               edge_time_;
     std::vector<double>               edge_phase_;
     std::vector<double>               edge_freq_;
@@ -1383,6 +1417,385 @@ void offset_cases() {
     }
 }
 
+// -----------------------------------------------------------------------------
+// Relocks after drift and supply steps, monitor requests
+// -----------------------------------------------------------------------------
+
+constexpr int    RAMP_AT    = 9000;
+constexpr double RAMP_SLOPE = 9e-6 * T_REF * 1e6;   // 9 ppm/us a cycle
+constexpr double RAMP_SPAN  = 0.15;
+constexpr int    RAMP_TAIL  = 12000;
+
+// A relock opens where the loop leaves track with the lock flag high, or
+// where the flag falls, and closes at the next one or at the end of the run.
+// A relock through the FLL changes state a cycle before the flag falls,
+// while a bad window drops the flag a cycle before the state changes.
+struct Relock {
+    int    fell      = -1;
+    int    band_from = -1;
+    int    band_to   = -1;
+    int    entries   = 0;     // entries into the FLL
+    int    flag      = -1;    // last rise of the flag
+    int    frequency = -1;    // window end from which the error stays within 50 ppm
+    int    gain      = -1;    // cycle from which g stays within 2 % of its mean before
+    double g_before  = 0;
+
+    int locked() const {
+        return (flag < 0 || frequency < 0 || gain < 0) ? -1 : std::max({flag, frequency, gain});
+    }
+    int time() const {
+        return locked() < 0 ? -1 : locked() - fell;
+    }
+};
+
+// Relocks judged on the fly, so a run of millions of cycles keeps no record
+class Relocks {
+public:
+    explicit Relocks(double f_target) : f_target_(f_target), phase_(512), g_(1024) {}
+
+    void see(int j, const Cycle& c) {
+        phase_[j % 512] = c.phase;
+        g_sum_ += c.g - g_[j % 1024];
+        g_[j % 1024] = c.g;
+
+        if (c.cal_fail && fail_at < 0)
+            fail_at = j;
+        if (c.lock && first_lock < 0)
+            first_lock = j;
+
+        // Flag
+        bool leaving = last_lock_ && last_state_ == TRACK && c.state != TRACK;
+        bool falling = last_lock_ && !c.lock;
+        if ((leaving || falling) && (list.empty() || j - list.back().fell > 2)) {
+            Relock next;
+            next.fell      = j;
+            next.band_from = last_band_;
+            next.g_before  = g_sum_ / 1024;
+            list.push_back(next);
+        }
+        bool open = !list.empty();
+        if (open && !last_lock_ && c.lock)
+            list.back().flag = j;
+        if (open && c.state == FLL && last_state_ != FLL)
+            list.back().entries++;
+        if (open)
+            list.back().band_to = c.cb;
+
+        // g within 2 % of its mean before the fall
+        if (open) {
+            Relock& now = list.back();
+            if (std::fabs(c.g / now.g_before - 1.0) > 0.02)
+                now.gain = -1;
+            else if (now.gain < 0)
+                now.gain = j;
+        }
+
+        // Frequency over 256 cycles, judged every 64
+        if (j >= 256 && j % 64 == 63) {
+            double f   = (phase_[j % 512] - phase_[(j - 256) % 512]) / (256 * T_REF);
+            double ppm = (f / f_target_ - 1.0) * 1e6;
+            if (c.lock && first_lock >= 0 && j - first_lock >= 256 && std::fabs(ppm) > 50) {
+                false_windows++;
+                worst_locked = std::max(worst_locked, std::fabs(ppm));
+            }
+            if (open && j - list.back().fell >= 64) {
+                Relock& now = list.back();
+                if (std::fabs(ppm) > 50)
+                    now.frequency = -1;
+                else if (now.frequency < 0)
+                    now.frequency = j + 1;
+            }
+        }
+        last_lock_  = c.lock;
+        last_state_ = c.state;
+        last_band_  = c.cb;
+        band_end    = c.cb;
+        state_end   = c.state;
+    }
+
+    // A relock still open must end with the flag high.
+    void finish() {
+        if (!list.empty() && !last_lock_)
+            list.back().flag = -1;
+    }
+
+    std::vector<Relock> list;
+    int    first_lock    = -1;
+    int    fail_at       = -1;
+    int    false_windows = 0;
+    double worst_locked  = 0;
+    int    band_end      = -1;
+    int    state_end     = IDLE;
+
+private:
+    double              f_target_;
+    std::vector<double> phase_;
+    std::vector<double> g_;
+    double              g_sum_       = 0;
+    bool                last_lock_   = false;
+    int                 last_state_  = IDLE;
+    int                 last_band_   = -1;
+};
+
+std::string milliseconds(int cycle) {
+    return format("%.3f ms", cycle * T_REF * 1e3);
+}
+
+Relocks run_ramp(Setup& setup, Result& result) {
+    setup.ramp_at   = RAMP_AT;
+    setup.ramp_span = RAMP_SPAN;
+    setup.cycles    = RAMP_AT + static_cast<int>(RAMP_SPAN / std::fabs(setup.ramp)) + RAMP_TAIL;
+    setup.record    = false;
+    Relocks relocks(ratio(setup) * F_REF);
+    setup.watch = [&relocks](int j, const Cycle& c) { relocks.see(j, c); };
+    result = Loop(setup).run();
+    relocks.finish();
+    for (size_t k = 0; k < relocks.list.size(); k++) {
+        const Relock& r = relocks.list[k];
+        std::printf("relock %s %zu: from %s, band %d to %d, %d FLL entries, relocked %s after "
+                    "(flag %s, 50 ppm %s, g %s)\n", setup.name.c_str(), k + 1, milliseconds(r.fell).c_str(),
+                    r.band_from, r.band_to, r.entries, microseconds(r.time()).c_str(),
+                    microseconds(r.flag < 0 ? -1 : r.flag - r.fell).c_str(),
+                    microseconds(r.frequency < 0 ? -1 : r.frequency - r.fell).c_str(),
+                    microseconds(r.gain < 0 ? -1 : r.gain - r.fell).c_str());
+    }
+    return relocks;
+}
+
+// DCO drift of 15 % at 9 ppm/us from 36 us, after lock
+void check_drift(const Corner& corner, double sign) {
+    Setup setup;
+    setup.name   = format("%s budget mix drift %+.0f %%", corner.name.c_str(), sign * RAMP_SPAN * 100);
+    setup.corner = corner;
+    setup.ramp   = sign * RAMP_SLOPE;
+    Result  result;
+    Relocks relocks = run_ramp(setup, result);
+
+    int worst = 0, slow = 0, entries = 0;
+    for (const Relock& r : relocks.list) {
+        worst = r.time() < 0 ? INT32_MAX : std::max(worst, r.time());
+        slow += r.time() < 0 || r.time() > CYCLES_20US;
+        entries += r.entries;
+    }
+    bool locked_end = !relocks.list.empty() ? relocks.list.back().flag >= 0 : relocks.first_lock >= 0;
+    report(relocks.first_lock >= 0 && relocks.first_lock < RAMP_AT && entries > 0 && slow == 0 && locked_end
+               && relocks.fail_at < 0,
+           setup.name,
+           format("%zu flag falls, %d FLL entries, %d relocks over 20 us, worst %s, band %d at the end, "
+                  "lock at the end %d, %d windows locked beyond 50 ppm (worst %.0f ppm), cal_fail %s",
+                  relocks.list.size(), entries, slow, worst == INT32_MAX ? "never" : microseconds(worst).c_str(),
+                  relocks.band_end, locked_end, relocks.false_windows, relocks.worst_locked,
+                  relocks.fail_at < 0 ? "never" : milliseconds(relocks.fail_at).c_str()));
+}
+
+// A drift past band 127: FAIL with its own cause, and no lock once the band
+// bank cannot hold the target
+void check_drift_end() {
+    Setup setup;
+    setup.name        = "tt budget mix drift past band 127";
+    setup.corner      = TT_MIX;
+    setup.table_scale = 2.0;
+    setup.ramp        = -RAMP_SLOPE;
+    Result  result;
+    Relocks relocks = run_ramp(setup, result);
+
+    int cause = result.status >> 12;
+    int rises = 0;
+    for (const Relock& r : relocks.list)
+        rises += r.flag >= 0 && relocks.fail_at >= 0 && r.flag > relocks.fail_at;
+    report(relocks.first_lock >= 0 && relocks.fail_at >= 0 && cause == 6 && relocks.state_end == FAIL
+               && rises == 0 && relocks.false_windows == 0,
+           setup.name + " fails",
+           format("first lock at %s, %zu flag falls, cal_fail at %s, cause %d, band %d at the end, state %d, "
+                  "%d windows locked beyond 50 ppm, %d rises after the failure",
+                  microseconds(relocks.first_lock).c_str(), relocks.list.size(),
+                  relocks.fail_at < 0 ? "never" : milliseconds(relocks.fail_at).c_str(), cause, relocks.band_end,
+                  relocks.state_end, relocks.false_windows, rises));
+}
+
+// State changes from a cycle on, for the case named by LOGIC_TRACE
+void trace_states(const std::string& name, const Result& result, int from) {
+    const char* traced = std::getenv("LOGIC_TRACE");
+    if (!traced || name != traced)
+        return;
+    const auto& c = result.cycles;
+    for (size_t j = std::max(from, 1); j < c.size(); j++)
+        if (c[j].state != c[j - 1].state || c[j].lock != c[j - 1].lock || c[j].cb != c[j - 1].cb)
+            std::printf("states %6zu state %2d cb %3d fb %4d fbi %7.2f lock %d\n", j, c[j].state, c[j].cb,
+                        c[j].fb, c[j].fbi / 4.0, c[j].lock);
+}
+
+int fll_entries(const Result& result, int from) {
+    int entries = 0;
+    for (size_t j = std::max(from, 1); j < result.cycles.size(); j++)
+        entries += result.cycles[j].state == FLL && result.cycles[j - 1].state != FLL;
+    return entries;
+}
+
+// Supply step after lock as a DCO frequency step, relocked as the SoC sees it
+// within 20 us with g kept
+void check_supply(const Corner& corner, double jump) {
+    Setup setup;
+    setup.name    = format("%s budget mix supply step %+.1f %%", corner.name.c_str(), jump * 100);
+    setup.corner  = corner;
+    setup.cycles  = 17000;
+    setup.jump_at = 9000;
+    setup.jump    = jump;
+    Result result = Loop(setup).run();
+    const auto& c    = result.cycles;
+    int         step = setup.jump_at;
+    trace_states(setup.name, result, step - 1);
+
+    double g_before  = mean_g(result, step - 1024, 1024);
+    int    flag      = flag_from(result, step);
+    int    frequency = ppm_from(result, step + 64, 50);
+    int    gain      = g_from(result, step, g_before, 0.02);
+    int    relock    = (flag < 0 || frequency < 0 || gain < 0) ? -1 : std::max({flag, frequency, gain}) - step;
+    int    fell      = first_cycle(result, step, [](const Cycle& x) { return !x.lock; });
+    bool   fail      = any_cal_fail(result);
+    report(c[step - 1].lock && relock >= 0 && relock <= CYCLES_20US && !fail, setup.name,
+           format("lock before %d, flag fell %s after the step, relocked %s after (flag %s, 50 ppm %s, g %s), "
+                  "%d FLL entries, band %d to %d, fine code %d before, mean g %+.3f %%, cal_fail %d",
+                  c[step - 1].lock, microseconds(fell < 0 ? -1 : fell - step).c_str(),
+                  microseconds(relock).c_str(), microseconds(flag < 0 ? -1 : flag - step).c_str(),
+                  microseconds(frequency < 0 ? -1 : frequency - step).c_str(),
+                  microseconds(gain < 0 ? -1 : gain - step).c_str(), fll_entries(result, step), c[step - 1].cb,
+                  c.back().cb, c[step - 1].fb, (mean_g(result, setup.cycles - 1024, 1024) / g_before - 1.0) * 100,
+                  fail));
+}
+
+// Monitor runs: the cycles where the sequencer entered and left the monitor
+std::vector<std::pair<int, int>> monitor_runs(const Result& result) {
+    std::vector<std::pair<int, int>> runs;
+    const auto& c = result.cycles;
+    for (size_t j = 1; j < c.size(); j++) {
+        if (c[j].state == MONITOR && c[j - 1].state != MONITOR)
+            runs.push_back({static_cast<int>(j), -1});
+        if (c[j].state != MONITOR && c[j - 1].state == MONITOR && !runs.empty())
+            runs.back().second = static_cast<int>(j);
+    }
+    return runs;
+}
+
+// Relock after a monitor run that ended at a cycle, as the SoC sees it and
+// before a later request
+int monitor_relock(const Result& result, int back, int until) {
+    Result part;
+    part.cycles.assign(result.cycles.begin(), result.cycles.begin() + until);
+    part.f_target = result.f_target;
+    int flag      = flag_from(part, back);
+    int frequency = ppm_from(part, back + 256, 50);
+    int gain      = g_from(part, back, mean_g(part, until - 1024, 1024), 0.02);
+    return (flag < 0 || frequency < 0 || gain < 0) ? -1 : std::max({flag, frequency, gain}) - back;
+}
+
+// A request on the first rise of lock, in the LMS gears, and a second one
+// written once the first result reads done and lock is back
+void check_monitor_requests() {
+    constexpr int DONE = 0x40, PENDING = 0x400;
+    struct Host {
+        int first = -1, second = -1, done_at_second = 0, done_early = 0, state_at_first = -1;
+    } host;
+    Setup setup;
+    setup.name   = "tt N=25.6 monitor on the first lock";
+    setup.cycles = 40000;
+    setup.host   = [&host](int j, const Cycle& last, int status) {
+        if (host.first < 0 && last.lock) {
+            host.first          = j;
+            host.state_at_first = last.state;
+            return true;
+        }
+        if (host.first >= 0 && host.second < 0 && j > host.first + 8300 && (status & DONE) && last.lock
+            && last.state == TRACK) {
+            host.second         = j;
+            host.done_at_second = 1;
+            return true;
+        }
+        if (host.second >= 0 && j > host.second && last.state != MONITOR && (status & DONE) && !(status & PENDING)
+            && host.done_early == 0)
+            host.done_early = -j;
+        return false;
+    };
+    Result result = Loop(setup).run();
+    auto   runs   = monitor_runs(result);
+
+    // First request
+    int  taken  = runs.empty() ? -1 : runs[0].first;
+    int  back   = runs.empty() ? -1 : runs[0].second;
+    int  until  = host.second > 0 ? host.second : setup.cycles;
+    int  relock = back < 0 ? -1 : monitor_relock(result, back, until);
+    int  track  = first_cycle(result, std::max(host.first, 0), [](const Cycle& x) { return x.state == TRACK; });
+    int  cb     = result.cycles[std::max(host.first, 0)].cb;
+    double read = result.monitor_step * 16 * F_REF / (4096.0 * 512.0);
+    double step = result.table.gain(cb, 256, 768);
+    report(host.first >= 0 && taken >= 0 && taken == track + 1 && back > 0 && relock >= 0 && relock <= CYCLES_20US
+               && std::fabs(read / step - 1.0) <= 0.03,
+           setup.name,
+           format("request at %s in state %d, track at %s, monitor from %s to %s, relocked %s after the return, "
+                  "step %.1f against %.1f kHz per LSB (%+.2f %%)", microseconds(host.first).c_str(),
+                  host.state_at_first, microseconds(track).c_str(), microseconds(taken).c_str(),
+                  microseconds(back).c_str(), microseconds(relock).c_str(), read / 1e3, step / 1e3,
+                  (read / step - 1.0) * 100));
+
+    // Second request: done hidden from the write to the end of its own run
+    int  second_back = runs.size() > 1 ? runs[1].second : -1;
+    int  hidden_end  = host.done_early < 0 ? -host.done_early : -1;
+    int  relock_2    = second_back < 0 ? -1 : monitor_relock(result, second_back, setup.cycles);
+    bool done_end    = (result.status & DONE) != 0;
+    report(host.second > 0 && runs.size() == 2 && second_back > 0 && hidden_end > second_back && relock_2 >= 0
+               && relock_2 <= CYCLES_20US && done_end,
+           "tt N=25.6 second monitor request",
+           format("written at %s with done read 1, %zu monitor runs, second from %s to %s, done read 0 until %s, "
+                  "relocked %s after the return, done %d at the end", microseconds(host.second).c_str(),
+                  runs.size(), microseconds(runs.size() > 1 ? runs[1].first : -1).c_str(),
+                  microseconds(second_back).c_str(), microseconds(hidden_end).c_str(),
+                  microseconds(relock_2).c_str(), done_end));
+}
+
+// A request written in the FLL of a relock after a supply step
+void check_monitor_relock() {
+    int written = -1;
+    Setup setup;
+    setup.name    = "tt budget mix monitor during a relock";
+    setup.corner  = TT_MIX;
+    setup.cycles  = 32000;
+    setup.jump_at = 9000;
+    setup.jump    = -0.045;
+    setup.host    = [&written, &setup](int j, const Cycle& last, int) {
+        if (written < 0 && j > setup.jump_at && last.state == FLL) {
+            written = j;
+            return true;
+        }
+        return false;
+    };
+    Result result = Loop(setup).run();
+    auto   runs   = monitor_runs(result);
+    int    back   = runs.empty() ? -1 : runs[0].second;
+    int    relock = back < 0 ? -1 : monitor_relock(result, back, setup.cycles);
+    int    track  = first_cycle(result, std::max(written, 0), [](const Cycle& x) { return x.state == TRACK; });
+    report(written > 0 && runs.size() == 1 && runs[0].first == track + 1 && relock >= 0 && relock <= CYCLES_20US
+               && (result.status & 0x40) && !any_cal_fail(result),
+           setup.name,
+           format("request at %s in the FLL, track at %s, %zu monitor runs, first from %s to %s, relocked %s after "
+                  "the return, done %d, cal_fail %d", microseconds(written).c_str(), microseconds(track).c_str(),
+                  runs.size(), microseconds(runs.empty() ? -1 : runs[0].first).c_str(), microseconds(back).c_str(),
+                  microseconds(relock).c_str(), (result.status & 0x40) != 0, any_cal_fail(result)));
+}
+
+void relock_cases(bool drifts) {
+    for (const Corner& corner : {TT_MIX, SS_MIX, FF_MIX})
+        for (double jump : {-0.015, -0.045, 0.015, 0.045})
+            check_supply(corner, jump);
+    check_monitor_requests();
+    check_monitor_relock();
+    if (!drifts)
+        return;
+    for (const Corner& corner : {TT_MIX, SS_MIX, FF_MIX})
+        for (double sign : {1.0, -1.0})
+            check_drift(corner, sign);
+    check_drift_end();
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -1419,6 +1832,11 @@ int main(int argc, char** argv) {
     if (argc > 1 && std::strcmp(argv[1], "lockstats") == 0) {
         lock_statistics();
         return 0;
+    }
+    if (argc > 1 && (std::strcmp(argv[1], "relock") == 0 || std::strcmp(argv[1], "steps") == 0)) {
+        relock_cases(std::strcmp(argv[1], "relock") == 0);
+        std::printf("%d passed, %d failed\n", passed, failed);
+        return failed == 0 ? 0 : 1;
     }
     if (argc > 1 && std::strcmp(argv[1], "offset") == 0) {
         offset_cases();
@@ -1647,6 +2065,9 @@ int main(int argc, char** argv) {
 
     // Calibration with the detector-side noise 6 dB below the ff mix
     quiet_trim_case();
+
+    // Relocks after drift and supply steps, monitor requests
+    relock_cases(true);
 
     bandwidth_cases(-1, -1);
 
