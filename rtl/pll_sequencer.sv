@@ -258,7 +258,7 @@ module pll_sequencer (
     always_comb begin
         case (state)
             ACQUIRE: relock_now = block_railed && !pulling_in;
-            LMS:     relock_now = block_railed && !g_limit;
+            LMS:     relock_now = (block_railed || slipped) && !g_limit;
             TRACK:   relock_now = (block_railed || slipped) && !g_limit;
             default: relock_now = 1'b0;
         endcase

@@ -1634,33 +1634,36 @@ int fll_entries(const Result& result, int from) {
 
 // Supply step after lock as a DCO frequency step, relocked as the SoC sees it
 // within 20 us with g kept
-void check_supply(const Corner& corner, double jump) {
+void check_supply(const Corner& corner, double jump, int at = 9000) {
     Setup setup;
-    setup.name    = format("%s budget mix supply step %+.1f %%", corner.name.c_str(), jump * 100);
+    setup.name    = format("%s budget mix supply step %+.1f %%%s", corner.name.c_str(), jump * 100,
+                           at < 9000 ? format(" at %.0f us", at * T_REF * 1e6).c_str() : "");
     setup.corner  = corner;
-    setup.cycles  = 17000;
-    setup.jump_at = 9000;
+    setup.cycles  = at + 8000;
+    setup.jump_at = at;
     setup.jump    = jump;
     Result result = Loop(setup).run();
     const auto& c    = result.cycles;
     int         step = setup.jump_at;
     trace_states(setup.name, result, step - 1);
 
+    // Before the first lock g is still training, so it is judged against its final value.
     double g_before  = mean_g(result, step - 1024, 1024);
+    double g_final   = mean_g(result, setup.cycles - 1024, 1024);
     int    flag      = flag_from(result, step);
     int    frequency = ppm_from(result, step + 64, 50);
-    int    gain      = g_from(result, step, g_before, 0.02);
+    int    gain      = g_from(result, step, at < 9000 ? g_final : g_before, 0.02);
     int    relock    = (flag < 0 || frequency < 0 || gain < 0) ? -1 : std::max({flag, frequency, gain}) - step;
     int    fell      = first_cycle(result, step, [](const Cycle& x) { return !x.lock; });
     bool   fail      = any_cal_fail(result);
-    report(c[step - 1].lock && relock >= 0 && relock <= CYCLES_20US && !fail, setup.name,
-           format("lock before %d, flag fell %s after the step, relocked %s after (flag %s, 50 ppm %s, g %s), "
-                  "%d FLL entries, band %d to %d, fine code %d before, mean g %+.3f %%, cal_fail %d",
-                  c[step - 1].lock, microseconds(fell < 0 ? -1 : fell - step).c_str(),
+    report((c[step - 1].lock || at < 9000) && relock >= 0 && relock <= CYCLES_20US && !fail, setup.name,
+           format("state %d and lock %d before, flag fell %s after the step, relocked %s after (flag %s, 50 ppm %s, "
+                  "g %s), %d FLL entries, band %d to %d, fine code %d before, mean g %+.3f %%, cal_fail %d",
+                  c[step - 1].state, c[step - 1].lock, microseconds(fell < 0 ? -1 : fell - step).c_str(),
                   microseconds(relock).c_str(), microseconds(flag < 0 ? -1 : flag - step).c_str(),
                   microseconds(frequency < 0 ? -1 : frequency - step).c_str(),
                   microseconds(gain < 0 ? -1 : gain - step).c_str(), fll_entries(result, step), c[step - 1].cb,
-                  c.back().cb, c[step - 1].fb, (mean_g(result, setup.cycles - 1024, 1024) / g_before - 1.0) * 100,
+                  c.back().cb, c[step - 1].fb, (g_final / g_before - 1.0) * 100,
                   fail));
 }
 
@@ -1786,6 +1789,10 @@ void relock_cases(bool drifts) {
     for (const Corner& corner : {TT_MIX, SS_MIX, FF_MIX})
         for (double jump : {-0.015, -0.045, 0.015, 0.045})
             check_supply(corner, jump);
+    for (const Corner& corner : {TT_MIX, SS_MIX, FF_MIX})
+        for (int at : {3000, 3600, 4000})
+            for (double jump : {-0.045, 0.045})
+                check_supply(corner, jump, at);
     check_monitor_requests();
     check_monitor_relock();
     if (!drifts)
