@@ -208,15 +208,15 @@ module pll_sequencer (
 
     // Band hops of the FLL
     // A cold start hops when the next code would pass 64 or 960. A relock
-    // hops as well on a close at a code outside its narrower range, so it
-    // never closes on a railed code.
-    logic signed [17:0] fll_wanted;
-    logic               fll_up;
-    logic               fll_down;
+    // takes the step of a closing window as well, because a count within
+    // one can hide an error of nearly two (150 LSB at tt), and it hops on
+    // any code outside its narrower range, so it never closes on a railed
+    // code.
+    logic fll_up;
+    logic fll_down;
 
-    assign fll_wanted = fll_close ? $signed({8'd0, fine}) : fll_fine;
-    assign fll_up     = relocking ? fll_wanted > RELOCK_HIGH : !fll_close && fll_fine > 18'sd960;
-    assign fll_down   = relocking ? fll_wanted < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
+    assign fll_up   = relocking ? fll_fine > RELOCK_HIGH : !fll_close && fll_fine > 18'sd960;
+    assign fll_down = relocking ? fll_fine < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
 
     assign gain_count        = counted - count_first;
     assign g_moved           = (g > g_start) ? g - g_start : g_start - g;
@@ -483,7 +483,7 @@ module pll_sequencer (
                                 end
                             end else if (fll_close && relocking) begin
                                 load_pending <= 1'b1;
-                                load_value   <= {fine, 14'd0};
+                                load_value   <= {fll_fine[9:0], 14'd0};
                                 state        <= ACQUIRE;
                                 gear_now     <= relock_gear;
                                 relocking    <= 1'b0;
