@@ -1425,9 +1425,12 @@ constexpr int    RAMP_AT    = 9000;
 constexpr double RAMP_SLOPE = 9e-6 * T_REF * 1e6;   // 9 ppm/us a cycle
 constexpr double RAMP_SPAN  = 0.15;
 constexpr int    RAMP_TAIL  = 12000;
+constexpr int    HORIZON    = 10000;   // cycles after a relock's start that judge it
 
 // A relock opens where the loop leaves track with the lock flag high, or
 // where the flag falls, and closes at the next one or at the end of the run.
+// Its frequency and g are judged over 40 us from its start, so the LMS's
+// own wander over milliseconds of track is not taken for the relock's.
 // A relock through the FLL changes state a cycle before the flag falls,
 // while a bad window drops the flag a cycle before the state changes.
 struct Relock {
@@ -1451,7 +1454,7 @@ struct Relock {
 // Relocks judged on the fly, so a run of millions of cycles keeps no record
 class Relocks {
 public:
-    explicit Relocks(double f_target) : f_target_(f_target), phase_(512), g_(1024) {}
+    Relocks(double f_target, double g_true) : f_target_(f_target), g_true_(g_true), phase_(512), g_(1024) {}
 
     void see(int j, const Cycle& c) {
         phase_[j % 512] = c.phase;
@@ -1462,6 +1465,8 @@ public:
             fail_at = j;
         if (c.lock && first_lock < 0)
             first_lock = j;
+        if (c.lock)
+            worst_g = std::max(worst_g, std::fabs(c.g / g_true_ - 1.0));
 
         // Flag
         bool leaving = last_lock_ && last_state_ == TRACK && c.state != TRACK;
@@ -1482,7 +1487,7 @@ public:
             list.back().band_to = c.cb;
 
         // g within 2 % of its mean before the fall
-        if (open) {
+        if (open && j - list.back().fell < HORIZON) {
             Relock& now = list.back();
             if (std::fabs(c.g / now.g_before - 1.0) > 0.02)
                 now.gain = -1;
@@ -1498,7 +1503,7 @@ public:
                 false_windows++;
                 worst_locked = std::max(worst_locked, std::fabs(ppm));
             }
-            if (open && j - list.back().fell >= 64) {
+            if (open && j - list.back().fell >= 64 && j - list.back().fell < HORIZON) {
                 Relock& now = list.back();
                 if (std::fabs(ppm) > 50)
                     now.frequency = -1;
@@ -1524,11 +1529,13 @@ public:
     int    fail_at       = -1;
     int    false_windows = 0;
     double worst_locked  = 0;
+    double worst_g       = 0;     // largest error of g on the DTC's gain with lock high
     int    band_end      = -1;
     int    state_end     = IDLE;
 
 private:
     double              f_target_;
+    double              g_true_;
     std::vector<double> phase_;
     std::vector<double> g_;
     double              g_sum_       = 0;
@@ -1542,12 +1549,20 @@ std::string milliseconds(int cycle) {
 }
 
 Relocks run_ramp(Setup& setup, Result& result) {
-    setup.ramp_at   = RAMP_AT;
-    setup.ramp_span = RAMP_SPAN;
-    setup.cycles    = RAMP_AT + static_cast<int>(RAMP_SPAN / std::fabs(setup.ramp)) + RAMP_TAIL;
+    setup.ramp_at = RAMP_AT;
+    setup.cycles  = RAMP_AT + static_cast<int>(setup.ramp_span / std::fabs(setup.ramp)) + RAMP_TAIL;
     setup.record    = false;
-    Relocks relocks(ratio(setup) * F_REF);
-    setup.watch = [&relocks](int j, const Cycle& c) { relocks.see(j, c); };
+    Relocks     relocks(ratio(setup) * F_REF, 1.0 / (ratio(setup) * F_REF) / setup.corner.dtc_lsb);
+    const char* traced = std::getenv("LOGIC_TRACE");
+    bool        trace  = traced && setup.name == traced;
+    int         state  = IDLE;
+    setup.watch = [&relocks, &state, trace](int j, const Cycle& c) {
+        relocks.see(j, c);
+        if (trace && c.state != state)
+            std::printf("states %7d state %2d cb %3d fb %4d fbi %7.2f lock %d\n", j, c.state, c.cb, c.fb,
+                        c.fbi / 4.0, c.lock);
+        state = c.state;
+    };
     result = Loop(setup).run();
     relocks.finish();
     for (size_t k = 0; k < relocks.list.size(); k++) {
@@ -1566,8 +1581,9 @@ Relocks run_ramp(Setup& setup, Result& result) {
 void check_drift(const Corner& corner, double sign) {
     Setup setup;
     setup.name   = format("%s budget mix drift %+.0f %%", corner.name.c_str(), sign * RAMP_SPAN * 100);
-    setup.corner = corner;
-    setup.ramp   = sign * RAMP_SLOPE;
+    setup.corner    = corner;
+    setup.ramp      = sign * RAMP_SLOPE;
+    setup.ramp_span = RAMP_SPAN;
     Result  result;
     Relocks relocks = run_ramp(setup, result);
 
@@ -1582,20 +1598,24 @@ void check_drift(const Corner& corner, double sign) {
                && relocks.fail_at < 0,
            setup.name,
            format("%zu flag falls, %d FLL entries, %d relocks over 20 us, worst %s, band %d at the end, "
-                  "lock at the end %d, %d windows locked beyond 50 ppm (worst %.0f ppm), cal_fail %s",
+                  "lock at the end %d, %d windows locked beyond 50 ppm (worst %.0f ppm), g within %.2f %% of the "
+                  "DTC's while locked, cal_fail %s",
                   relocks.list.size(), entries, slow, worst == INT32_MAX ? "never" : microseconds(worst).c_str(),
-                  relocks.band_end, locked_end, relocks.false_windows, relocks.worst_locked,
+                  relocks.band_end, locked_end, relocks.false_windows, relocks.worst_locked, relocks.worst_g * 100,
                   relocks.fail_at < 0 ? "never" : milliseconds(relocks.fail_at).c_str()));
 }
 
 // A drift past band 127: FAIL with its own cause, and no lock once the band
-// bank cannot hold the target
+// bank cannot hold the target. The table is scaled so that the target lies
+// in band 109, and the ramp runs twice as fast over 45 %, which takes the
+// target past the top band.
 void check_drift_end() {
     Setup setup;
     setup.name        = "tt budget mix drift past band 127";
     setup.corner      = TT_MIX;
-    setup.table_scale = 2.0;
-    setup.ramp        = -RAMP_SLOPE;
+    setup.table_scale = 1.3;
+    setup.ramp        = -2 * RAMP_SLOPE;
+    setup.ramp_span   = 0.45;
     Result  result;
     Relocks relocks = run_ramp(setup, result);
 
@@ -1657,13 +1677,15 @@ void check_supply(const Corner& corner, double jump, int at = 9000) {
     int    fell      = first_cycle(result, step, [](const Cycle& x) { return !x.lock; });
     bool   fail      = any_cal_fail(result);
     report((c[step - 1].lock || at < 9000) && relock >= 0 && relock <= CYCLES_20US && !fail, setup.name,
-           format("state %d and lock %d before, flag fell %s after the step, relocked %s after (flag %s, 50 ppm %s, "
-                  "g %s), %d FLL entries, band %d to %d, fine code %d before, mean g %+.3f %%, cal_fail %d",
+           format("state %d and lock %d before, flag low %s after the step, relocked %s after (flag %s, 50 ppm %s, "
+                  "g %s), %d FLL entries, band %d to %d, fine code %d before, %s, cal_fail %d",
                   c[step - 1].state, c[step - 1].lock, microseconds(fell < 0 ? -1 : fell - step).c_str(),
                   microseconds(relock).c_str(), microseconds(flag < 0 ? -1 : flag - step).c_str(),
                   microseconds(frequency < 0 ? -1 : frequency - step).c_str(),
                   microseconds(gain < 0 ? -1 : gain - step).c_str(), fll_entries(result, step), c[step - 1].cb,
-                  c.back().cb, c[step - 1].fb, (g_final / g_before - 1.0) * 100,
+                  c.back().cb, c[step - 1].fb,
+                  at < 9000 ? format("g final %+.2f %% on the DTC's", (g_final / result.g_true - 1.0) * 100).c_str()
+                            : format("mean g %+.3f %%", (g_final / g_before - 1.0) * 100).c_str(),
                   fail));
 }
 
