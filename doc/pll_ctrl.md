@@ -56,14 +56,14 @@ The ports of `pll_ctrl` are given in the next table.
 
 ## 3. Registers
 
-Writable registers are given in the next table. A field narrower than its register takes the low bits, and the rest read as zero. The CONTROL bit `monitor` is a strobe: a write of 1 starts one monitor run and the bit reads 0. Writes to a read-only or unused address assert `bus_error` and change nothing.
+Writable registers are given in the next table. A field narrower than its register takes the low bits, and the rest read as zero. A write of 1 to the CONTROL bit `monitor` with `enable` set requests one monitor run, which stays pending until the loop reaches track (section 6). The bit reads 0, and a write with `enable` clear drops a pending request. Writes to a read-only or unused address assert `bus_error` and change nothing.
 
 | Address | Field | Bits | Reset | Unit |
 |---|---|---|---|---|
 | 0x00 | `enable` | 0 | 0 | starts the sequencer, 0 returns it to idle |
 | 0x00 | `preset_start` | 1 | 0 | skip band search, FLL and gain counts |
 | 0x00 | `hold` | 2 | 0 | with `preset_start`, filter and LMS held at their presets |
-| 0x00 | `monitor` | 3 | 0 | monitor request (strobe) |
+| 0x00 | `monitor` | 3 | 0 | monitor request, kept pending until track |
 | 0x00 | `trim_enable` | 4 | 1 | loop-gain calibration in track |
 | 0x01 | `n_int` | 4:0 | 25 | integer part of N, 16 to 31 |
 | 0x02 | `frac` | 15:0 | 0x999A | fractional part of N, ×2^-16 |
@@ -94,11 +94,12 @@ The reset values give a cold start at N = 25.6 (6.4 GHz) once `enable` is writte
 | 0x20 | `state` | 3:0 | sequencer state |
 | 0x20 | `lock` | 4 | lock flag |
 | 0x20 | `cal_fail` | 5 | calibration failed |
-| 0x20 | `monitor_done` | 6 | monitor result valid |
+| 0x20 | `monitor_done` | 6 | monitor result valid, 0 while a request is pending |
 | 0x20 | `monitor_fail` | 7 | monitor step outside `monitor_min` to `monitor_max` |
 | 0x20 | `g_limit` | 8 | `g` reached 64 or 1023 codes |
 | 0x20 | `lock_lost` | 9 | lock fell since enable (sticky until reset) |
-| 0x20 | `fail_cause` | 15:12 | 1 band railed, 2 three band hops, 3 `g` railed, 4 FLL open after 15 windows, 5 gain count below 8 |
+| 0x20 | `monitor_pending` | 10 | monitor request pending |
+| 0x20 | `fail_cause` | 15:12 | 1 band railed, 2 three band hops, 3 `g` railed, 4 FLL open after 15 windows, 5 gain count below 8, 6 drift past band 0 or 127 in a relock |
 | 0x21 | `monitor_step` | 15:0 | monitor count difference, 1.907 kHz per fine LSB a count |
 | 0x22 | `kdco_count` | 15:0 | gain count difference between fine codes 64 and 960 over 384 cycles |
 | 0x23 | `g` low | 15:0 | 2^-8 DTC code |
@@ -130,13 +131,27 @@ The detector samples the level of `div`, so it gives no frequency information wh
 
 The first LMS gear runs with the filter still at ×8. A preset of `g` up to 85 % off moves the mean DTC delay by g·(1 − ā) as it trains, a phase ramp of up to 0.2 ps a cycle at ss against a ×1 step of about 0.16 ps, so at ×1 the integral path overshoots by up to 190 ppm and the frequency and the lock windows settle late (`doc/fail-logic-lms-slew-x1.md`). The filter drops to ×1 at the first halving of `mu`.
 
-A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A count slip, or a second bad window before `lock` has risen again, means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench on commit 4f25339 a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.05 µs after the step at both mixes, and over four seeds the loop was relocked as the SoC sees it 4.6 to 4.9 µs (ss) and 9.0 µs (ff) after the step. Mean `g` stayed within 0.37 % of its value before. The ss case at seed 3, which had moved mean `g` by 0.61 % by the LMS's wander (`doc/fail-logic-step-gain-wander.md`), reads 0.37 % since the capture blocks count in acquire alone, because its return now takes a different path through the gears. The monitor's return relocked in 3.6 to 3.8 µs at four seeds. Before that change, over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
+A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A second bad window before `lock` has risen again means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A count slip relocks through the FLL (below). A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench on commit 4f25339 a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.05 µs after the step at both mixes, and over four seeds the loop was relocked as the SoC sees it 4.6 to 4.9 µs (ss) and 9.0 µs (ff) after the step. Mean `g` stayed within 0.37 % of its value before. The ss case at seed 3, which had moved mean `g` by 0.61 % by the LMS's wander (`doc/fail-logic-step-gain-wander.md`), reads 0.37 % since the capture blocks count in acquire alone, because its return now takes a different path through the gears. The monitor's return relocked in 3.6 to 3.8 µs at four seeds. Before that change, over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
+
+When the fine integral reaches either end of the fine bank, or the phase slips, the loop relocks through the FLL without the band search and the gain counts. `g`, `alpha`, `beta`, the trim's scale and its window count are kept, the LMS and the lock detector stop, and `lock` is low until the detector passes a window after the return. The integral counts as railed when it stays below 8 or above 1015 LSB for a whole 64-cycle block. The paths into a relock are given in the next table.
+
+| Trigger | State | FLL start |
+|---|---|---|
+| integral railed over a block | track | one band toward the rail, `fb` 512 |
+| count slip | lms, track | integral's code, band kept |
+| integral railed over a block | lms, and acquire after the first top gear of a start | integral's code, band kept |
+
+A rail found in track while the loop followed a drift gives the direction of the band step, so the FLL starts one band toward it. Elsewhere the phase was slipping, and since the detector samples the level of `div`, a slipping phase carries no frequency information and the integral rails on either side. The FLL then counts at the railed code first (`doc/fail-logic-relock-rail-direction.md`). A count slip needs two `div` edges off 256 in a quarter, an error of 0.8 % or more, which the top gear cannot capture from a slipping phase, so it is counted in the FLL as well (`doc/fail-logic-slip-top-gear.md`). The first top gear after the FLL of a cold start, or after a preset start, is left out because its slew can sweep the integral through a rail.
+
+In a relock the FLL takes the step of every window, the closing one included, and hops one band with `fb` back to 512 whenever the next code lies outside 192 to 832, so it never closes on a railed code. Its windows count from zero, and its hops are limited by the window limit and the band ends alone, because a 3 % supply step can need three hops and a warming die a relock every few milliseconds. The loop then returns through the acquire gears like a monitor return, skipping the gain counts and the LMS gears, from the highest gear up to `gear_top` whose proportional step `alpha_now`·2^gear/32 is at most 192 LSB. The trim can raise `alpha` threefold at ss, and at `gear_top` the step of about 360 LSB was clipped at the nearer end of the bank, whose bias railed the integral again (`doc/fail-logic-relock-clipped-step.md`). The range of 192 to 832 needs a band step below 640 fine LSB. A relock before the loop first reached track returns through the LMS gears, because `g` may still be far off.
+
+The bench's drift, supply-step and band-end cases are in section 8. Over nine noise seeds (scratch runs of `logic_bench steps` with `LOGIC_SEED` 11 to 18 and the default on commit ab05fe9, whose logic is that of 61b0e02, behavioural loop with the real logic) the supply steps in track relocked in 6.76 to 11.00 µs and those during a cold start in 7.34 to 18.20 µs. At seeds 31 and 32 (`logic_bench relock`, same logic) every relock of the ±15 % drifts took 4.64 to 6.22 µs.
 
 An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
 With `preset_start` set the sequencer goes from idle straight to acquire with `cb_preset`, `fbi_preset`, `g_preset`, `alpha` and `beta`, and the gears and LMS gears follow from their fields. With `hold` set as well it waits in state 9 (held) with the modulator, the DTC code and the divider program running and the filter and the LMS loaded from their presets every cycle. The lock detector runs in held. A write that clears `hold` starts acquire. The alignment runs of the transistor loop use held, and a preset start with `gear_cycles` and `mu_cycles` at 0 runs the loop at ×1 from the second edge after idle.
 
-Calibration fails, with `cal_fail` set and the sequencer in state 10 holding its codes, when the FLL needs a hop beyond band 0 or 127, when a third band hop is needed, when the FLL does not close in 15 windows, when the gain count difference is below 8, or when `g` reaches a code limit in the lms or track states.
+Calibration fails, with `cal_fail` set and the sequencer in state 10 holding its codes, when the FLL needs a hop beyond band 0 or 127, when a third band hop is needed in a cold start, when the FLL does not close in 15 windows, when the gain count difference is below 8, when `g` reaches a code limit in the lms or track states, or when a relock needs a band beyond 0 or 127 (`fail_cause` 6).
 
 ## 5. Loop
 
@@ -220,7 +235,7 @@ The `bb` used at edge k is the decision of reference edge k − 1, taken on the 
 
 ## 6. Monitor
 
-A write of CONTROL with bit 3 set in track starts the monitor (state 8). The filter holds `fbi`, the LMS and the lock detector stop, and `lock` stays low until a new window passes after the return. The modulus is fixed at 16 and `div` is counted over 4096 cycles at `fb` 256 and then at 768, after 8 settling cycles each. The difference D is `monitor_step`, and the mean fine step is D/512 counts a code, that is D × 16·f_ref/(4096·512) = D × 1.907 kHz per LSB. `monitor_fail` is set when D is outside `monitor_min` to `monitor_max`. The monitor takes 8208 cycles (32.8 µs) and returns through acquire at the top gear and ×8 to track, with the LMS at `mu`, because the divider phase is random after it.
+A write of CONTROL with bits 0 and 3 set requests a monitor run. The request is held in `pll_regs` (`monitor_pending`) until the sequencer is in track, where it starts the monitor (state 8) and clears the request. A request written in the LMS gears, in a return, in a relock or during a monitor run therefore waits for track, and a write with `enable` clear drops it. While a request is pending `monitor_done` reads 0, so a second request hides the first result until its own run ends. The bench's cases of a request on the first rise of `lock`, a second request and a request during a relock are in section 8. The filter holds `fbi`, the LMS and the lock detector stop, and `lock` stays low until a new window passes after the return. The modulus is fixed at 16 and `div` is counted over 4096 cycles at `fb` 256 and then at 768, after 8 settling cycles each. The difference D is `monitor_step`, and the mean fine step is D/512 counts a code, that is D × 16·f_ref/(4096·512) = D × 1.907 kHz per LSB. `monitor_fail` is set when D is outside `monitor_min` to `monitor_max`. The monitor takes 8208 cycles (32.8 µs) and returns through acquire at the top gear and ×8 to track, with the LMS at `mu`, because the divider phase is random after it.
 
 ## 7. Co-simulation
 
@@ -258,7 +273,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 8 CPU seconds, and the whole script in about 30 s with the two Verilator builds.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 70 CPU seconds, of which the relock cases take 60, and the whole script in about 80 s with the two Verilator builds. The drift cases of about 4 million cycles keep no record of cycles and judge each relock as it runs.
 
 The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
@@ -295,6 +310,12 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
 | cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 327 cycles |
 | cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | raised at 22.2 and 26.3 µs, 0 cycles low |
+| budget mix at tt, ss, ff, N = 25.6, frequency step of ±1.5 and ±4.5 % at 36 µs in track (supply steps of 1 and 3 %) | relocked as the SoC sees it within 20 µs (flag, 50 ppm, `g` within 2 % of its mean before), no `cal_fail` | 12 of 12, 6.76 to 11.00 µs, one FLL entry each, band moved by up to 3 |
+| same, ±4.5 % at 12, 14 and 16 µs of the cold start | locked within 20 µs of the step, `g` within 2 % of its final value | 18 of 18, 7.60 to 10.86 µs |
+| cold start, tt, N = 25.6, monitor requested on the first rise of `lock`, and again once its result reads done | taken when track begins, `monitor_done` 0 from the second request until its run ends, one run each, relocked within 20 µs of each return | taken at 17.60 µs, 3.58 and 3.84 µs after the returns, step −0.23 % on the table's |
+| tt mix, −4.5 % step at 36 µs, monitor requested in the relock's FLL | one run once track is reached, relocked within 20 µs of its return | 1 run from 42.84 µs, relocked 3.84 µs after |
+| budget mix at tt, ss, ff, N = 25.6, DCO drift of +15 % and −15 % at 9 ppm/µs from 36 µs | every relock within 20 µs, `lock` high at the end, no `cal_fail` | 6 of 6, 7 to 10 relocks a case, 4.64 to 5.96 µs each, band 96 to 88 and 104 at tt, 102 to 95 and 109 at ss, 88 to 79 and 98 at ff |
+| tt mix, table scaled so that the target lies in band 109, drift of −45 % at 18 ppm/µs | FAIL with cause 6, no 256-cycle window beyond 50 ppm with `lock` high, no lock after the failure | 18 relocks of 4.64 to 5.70 µs, FAIL at 24.14 ms in band 127 |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, calibrated | measured f_3dB within 2 to 10 MHz, peaking at most 3 dB, lock, at 112 to 308 µs | 7 of 7, table below |
 | cold start, N = 25.6, budget mix at tt, ss, ff, and ss with the ring 6 dB up, calibrated | same at 112 to 898 µs | |
 
@@ -312,7 +333,7 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. With the relock and monitor-request cases the run on commit 61b0e02 reports 286 passed and 0 failed, with the results of the 246 earlier checks unchanged. `build/logic/obj/logic_bench relock` runs the relock cases alone, `steps` the short ones among them, and `LOGIC_TRACE` set to a relock case's name prints its state changes. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
