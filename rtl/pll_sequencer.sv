@@ -214,9 +214,11 @@ module pll_sequencer (
     // code.
     logic fll_up;
     logic fll_down;
+    logic fll_done;
 
     assign fll_up   = relocking ? fll_fine > RELOCK_HIGH : !fll_close && fll_fine > 18'sd960;
     assign fll_down = relocking ? fll_fine < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
+    assign fll_done = fll_close && !fll_up && !fll_down;
 
     assign gain_count        = counted - count_first;
     assign g_moved           = (g > g_start) ? g - g_start : g_start - g;
@@ -356,7 +358,7 @@ module pll_sequencer (
             // afresh because a warming die can need a relock every few
             // milliseconds. A rail found in track while the loop followed a
             // drift starts one band toward it with the fine code centred.
-            // Elsewhere the phase was slipping, when the integral rails on
+            // Elsewhere the phase was slipping and the integral can rail on
             // either side, so the FLL first counts at the railed code.
             end else if (relock_now) begin
                 timer     <= '0;
@@ -481,19 +483,19 @@ module pll_sequencer (
                                     cb   <= fll_up ? cb + 7'd1 : cb - 7'd1;
                                     fine <= FINE_MID;
                                 end
-                            end else if (fll_close && relocking) begin
+                            end else if (fll_done && relocking) begin
                                 load_pending <= 1'b1;
                                 load_value   <= {fll_fine[9:0], 14'd0};
                                 state        <= ACQUIRE;
                                 gear_now     <= relock_gear;
                                 relocking    <= 1'b0;
                                 relocked     <= 1'b1;
-                            end else if (fll_close) begin
+                            end else if (fll_done) begin
                                 state <= GAIN;
                                 step  <= '0;
                             end else
                                 fine <= fll_fine[9:0];
-                            if (windows == FLL_WINDOWS - 4'd1 && !fll_close) begin
+                            if (windows == FLL_WINDOWS - 4'd1 && !fll_done) begin
                                 state      <= FAIL;
                                 fail_cause <= FLL_OPEN;
                             end
