@@ -145,7 +145,7 @@ A rail found in track while the loop followed a drift gives the direction of the
 
 In a relock the FLL takes the step of every window, the closing one included, and hops one band with `fb` back to 512 whenever the next code lies outside 192 to 832, so it never closes on a railed code. Its windows count from zero, and its hops are limited by the window limit and the band ends alone, because a 3 % supply step can need three hops and a warming die a relock every few milliseconds. The loop then returns through the acquire gears like a monitor return, skipping the gain counts and the LMS gears, from the highest gear up to `gear_top` whose proportional step `alpha_now`·2^gear/32 is at most 192 LSB. The trim can raise `alpha` threefold at ss, and at `gear_top` the step of about 360 LSB was clipped at the nearer end of the bank, whose bias railed the integral again (`doc/fail-logic-relock-clipped-step.md`). The range of 192 to 832 needs a band step below 640 fine LSB. A relock before the loop first reached track returns through the LMS gears, because `g` may still be far off.
 
-The bench's drift, supply-step and band-end cases are in section 8. Over nine noise seeds (scratch runs of `logic_bench steps` with `LOGIC_SEED` 11 to 18 and the default on commit ab05fe9, whose logic is that of 61b0e02, behavioural loop with the real logic) the supply steps in track relocked in 6.76 to 11.00 µs and those during a cold start in 7.34 to 18.20 µs. At seeds 31 and 32 (`logic_bench relock`, same logic) every relock of the ±15 % drifts took 4.64 to 6.22 µs.
+The bench's drift, supply-step and band-end cases are in section 8. Over nine noise seeds (scratch runs of `logic_bench steps` with `LOGIC_SEED` 11 to 18 and the default on commit ab05fe9, behavioural loop with the real logic) the supply steps in track relocked in 6.76 to 11.00 µs and those during a cold start in 7.34 to 18.20 µs. At seeds 31 and 32 (`logic_bench relock` on commit 61b0e02) every relock of the ±15 % drifts took 4.64 to 6.22 µs. Both commits differ from d8bc6c0 only in the window limit of a relock's FLL.
 
 An LMS gear is repeated while `g` moved by more than `mu`/64 codes over it, about 1.5 times the spread of its dither once converged, and at most seven times. This gives a preset that is far off (the tt preset of `g` at ff is 47 % low at 4.8 GHz) the time it needs without slowing a preset that is close.
 
@@ -273,7 +273,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 70 CPU seconds, of which the relock cases take 60, and the whole script in about 80 s with the two Verilator builds. The drift cases of about 4 million cycles keep no record of cycles and judge each relock as it runs.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 65 CPU seconds, of which the relock cases take about 55, and the whole script in about 80 s with the two Verilator builds. The drift cases of about 4 million cycles keep no record of cycles and judge each relock as it runs.
 
 The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
@@ -333,7 +333,7 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. With the relock and monitor-request cases the run on commit 61b0e02 reports 286 passed and 0 failed, with the results of the 246 earlier checks unchanged. `build/logic/obj/logic_bench relock` runs the relock cases alone, `steps` the short ones among them, and `LOGIC_TRACE` set to a relock case's name prints its state changes. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. With the relock and monitor-request cases the run of `make logic` on commit d8bc6c0 reports 286 passed and 0 failed, with the results of the 246 earlier checks unchanged. `build/logic/obj/logic_bench relock` runs the relock cases alone, `steps` the short ones among them, and `LOGIC_TRACE` set to a relock case's name prints its state changes. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
