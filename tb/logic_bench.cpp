@@ -898,12 +898,16 @@ Result check_cold(Setup setup) {
     int    rise      = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
     int    track     = first_cycle(result, 0, [](const Cycle& x) { return x.state == TRACK; });
     bool   fail      = any_cal_fail(result);
+
+    // The latest of the three sets the lock time
+    const char* setter = (flag < 0 || flag == locked)           ? "the flag"
+                       : (frequency < 0 || frequency == locked) ? "50 ppm" : "g";
     report(locked >= 0 && locked <= CYCLES_20US && !fail, setup.name + " cold start",
-           format("lock at %s from the flag at %s, 50 ppm at %s and g within 2 %% at %s, flag fell %d times "
-                  "after its first rise, track at %s, g final %.2f (%+.2f %% on the DTC's), cb %d, "
+           format("lock at %s set by %s, from the flag at %s, 50 ppm at %s and g within 2 %% at %s, flag fell %d "
+                  "times after its first rise, track at %s, g final %.2f (%+.2f %% on the DTC's), cb %d, "
                   "alpha %.3f LSB, cal_fail %d",
-                  microseconds(locked).c_str(), microseconds(flag).c_str(), microseconds(frequency).c_str(),
-                  microseconds(gain).c_str(), rise < 0 ? 0 : flag_falls(result, rise),
+                  microseconds(locked).c_str(), setter, microseconds(flag).c_str(),
+                  microseconds(frequency).c_str(), microseconds(gain).c_str(), rise < 0 ? 0 : flag_falls(result, rise),
                   microseconds(track).c_str(), g_final, (g_final / result.g_true - 1.0) * 100, c.back().cb,
                   c.back().alpha / 32.0, fail));
     return result;
@@ -1383,6 +1387,33 @@ void offset_cases() {
     }
 }
 
+// Cold starts at ss a little above and below an integer, at both ends of the
+// range. Only the accumulator's wraps reach the LMS there, and the tt preset
+// of g is 85 % high. 19 + k and 26 - k lie outside 4.8 to 6.4 GHz, so the low
+// end takes 20 - k and 20 + k and the high end 25 - k and 25 + k.
+void slow_fraction_cases() {
+    const std::pair<const Corner*, const char*> corners[] = {{&SS, "ss"}, {&SS_MIX, "ss budget mix"}};
+    const std::pair<int, int>                   ratios[]  = {{20, -1}, {20, 1}, {22, 1},
+                                                                 {23, -1}, {25, -1}, {25, 1}};
+    for (auto [corner, label] : corners) {
+        for (auto [integer, side] : ratios) {
+            for (int divisor : {256, 192, 128, 96, 64}) {
+                int offset = static_cast<int>(std::lround(65536.0 / divisor));
+                for (uint32_t seed = 6; seed < 10; seed++) {
+                    Setup setup;
+                    setup.name   = format("%s N=%d%c1/%d seed %u", label, integer, side > 0 ? '+' : '-',
+                                          divisor, seed);
+                    setup.corner = *corner;
+                    setup.n_int  = side > 0 ? integer : integer - 1;
+                    setup.frac   = side > 0 ? offset : 65536 - offset;
+                    setup.seed   = SEED + seed;
+                    check_cold(setup);
+                }
+            }
+        }
+    }
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -1422,6 +1453,11 @@ int main(int argc, char** argv) {
     }
     if (argc > 1 && std::strcmp(argv[1], "offset") == 0) {
         offset_cases();
+        std::printf("%d passed, %d failed\n", passed, failed);
+        return failed == 0 ? 0 : 1;
+    }
+    if (argc > 1 && std::strcmp(argv[1], "slow") == 0) {
+        slow_fraction_cases();
         std::printf("%d passed, %d failed\n", passed, failed);
         return failed == 0 ? 0 : 1;
     }
@@ -1517,6 +1553,9 @@ int main(int argc, char** argv) {
             }
         }
     }
+
+    // Slow fractions either side of an integer at ss, four further seeds
+    slow_fraction_cases();
 
     // Cold starts on the band tables of the dco bench
     for (const Corner& corner : {TT, SS, FF}) {
