@@ -124,7 +124,7 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8, commit 58a0783) locked between 14.50 and 21.20 µs, median 16.57 µs, from the same behavioural loop. 28 of them, all at 1/128 and 1/192, locked after 20 µs, the worst at N = 25 + 1/192 (21.20 µs, set by `g`) and at the ss mix at N = 20 ± 1/128 (21.18 µs, set by the flag), because the ×8 acquire gear ended there by its time limit (`doc/fail-logic-slow-fraction-capture.md`). They are listed misses. Over eight other noise seeds (scratch runs with `LOGIC_SEED` 301 to 308, 480 cold starts) the worst was 21.95 µs at N = 25 − 1/192, and 58 locked after 20 µs. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. The blocks are counted in acquire only, from the first cycle of each gear, and the count and both block flags are cleared in every other state. When the decisions of the gain counts, where `div` at modulus 16 makes about half of the decisions high, filled the first block, the model's top gear was left after 128 cycles in the middle of its first slew (`doc/fail-model-wireload-tt-reentry.md`).
 
@@ -148,7 +148,7 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track. In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
+The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track, so a cold start carries the preset's error of `g` through acquire as a sawtooth on the DTC delay. At an accumulator period of two or three capture blocks (1/128 and 1/192) with the tt preset at ss, that sawtooth can hold the ×8 gear to its time limit (`doc/fail-logic-slow-fraction-capture.md`). In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
 
 Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. Within 2048/65536 of one, only the steps at the wraps reach `bb`, which for a fraction within 1/128 of an integer come once in a hundred cycles or more. In both cases `g` first trains on a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −¼ for m = 1 and +¼ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it. Weights of ±½ made every LMS gear repeat at ss, because the spread of `g` over a gear then exceeded the repeat threshold of `mu`/64 codes (`doc/fail-logic-training-weight.md`).
 
@@ -258,7 +258,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 8 CPU seconds, and the whole script in about 30 s with the two Verilator builds.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 12 CPU seconds, and the whole script in about 30 s with the two Verilator builds.
 
 The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
@@ -286,6 +286,7 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start, N = 24 + 0, 1, 16 and −16/65536, `g` from ±10 % and ±40 %, mu = 128, 6000 cycles | `g` within 2 % over the 256 cycles before the first wrap (before cycle 4096 without one), shift stopped before them, `g` held after, no `cal_fail` | 16 of 16, within 0.01 to 0.80 %, stopped at 983 to 1559 |
 | cold start, tt, ss, ff, N = 24 + 16/65536 | as the cold starts below, and `g` as in the row above | 3 of 3, within 0.23 to 0.85 % of its true value, stopped at cycles 4612 to 5626 against a first wrap at 6822 to 7087 |
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
+| cold start, ss and ss mix, N = 20 ± k, 22 + k, 23 − k and 25 ± k with k = 1/256, 1/192, 1/128, 1/96 and 1/64, four noise seeds | same, with the lock time and what set it printed | 212 of 240, lock at 14.50 to 21.20 µs, median 16.57 µs, and the 28 at 1/128 and 1/192 that lock at 20.12 to 21.20 µs are listed misses |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
 | cold start, tt mix, tt dco table scaled so that 6.4 GHz lies 73 fine LSB below and above mid-range of band 97, first divider edge at 0 to 24.7 DCO cycles in steps of 1.3, a noise seed each | same | 40 of 40, lock at 14.49 to 15.26 µs |
@@ -312,7 +313,7 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The run on commit 58a0783 reports 458 passed and 28 failed, so `failures` reads 28, and the 28 are the slow-fraction cold starts listed in `tb/logic_misses.txt`. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
