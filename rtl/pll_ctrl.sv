@@ -65,6 +65,7 @@ module pll_ctrl (
 
     // Internal
     logic        bb_held;
+    logic        bb_late;
     logic [15:0] a_late;
     logic [15:0] div_count;
     logic        force_code;
@@ -104,11 +105,21 @@ module pll_ctrl (
     // Decision capture
     // The retimer launches bb on the rising edge of ckr, so it is taken on the
     // falling edge to leave half a cycle of margin against skew either way.
+    // Only the filter's update takes that capture, on half a cycle, so the
+    // proportional path keeps its delay. Every other block takes the
+    // rising-edge copy, one edge later, and has a full cycle.
     always_ff @(negedge ckr or posedge rst) begin
         if (rst)
             bb_held <= 1'b0;
         else
             bb_held <= bb;
+    end
+
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst)
+            bb_late <= 1'b0;
+        else
+            bb_late <= bb_held;
     end
 
     pll_regs regs (
@@ -189,7 +200,7 @@ module pll_ctrl (
         .gear_cycles       (gear_cycles),
         .monitor_min       (monitor_min),
         .monitor_max       (monitor_max),
-        .bb                (bb_held),
+        .bb                (bb_late),
         .div_count         (div_count),
         .g                 (g),
         .g_limit           (g_limit),
@@ -284,7 +295,7 @@ module pll_ctrl (
         .coarse          (lms_coarse),
         .near_integer    (near_integer),
         .frac            (frac),
-        .bb              (bb_held),
+        .bb              (bb_late),
         .a_late          (a_late),
         .shift_late      (shift_late),
         .shift_live_late (shift_live_late),
@@ -301,7 +312,7 @@ module pll_ctrl (
         .rst         (rst),
         .run         (lock_run),
         .count_slips (lock_run),
-        .bb          (bb_held),
+        .bb          (bb_late),
         .fbi_quarter (fbi[23:12]),
         .div_count   (div_count),
         .lock_sum    (lock_sum),
@@ -322,7 +333,7 @@ module pll_ctrl (
         .alpha_load  (alpha_value),
         .beta_load   (beta_value),
         .run         (trim_run),
-        .bb          (bb_held),
+        .bb          (bb_late),
         .target      (trim_target),
         .dither_size (dither_size),
         .kdco        (kdco_used),

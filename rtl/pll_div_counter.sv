@@ -9,24 +9,52 @@ module pll_div_counter (
     output logic [15:0] count
 );
 
-    logic [15:0] binary;
+    // Counter on div
+    // A 4-bit prescaler counts every edge, and its registered carry steps the
+    // upper 12 bits on the edge after it wraps. The upper bits then hold for
+    // at least 16 edges, so the flags of their all-ones nibbles are
+    // registered in between and no path carries through more than 4 bits.
+    // The Gray code is taken from the upper bits after the edge and the
+    // prescaler before it, which line up as the count one edge late.
+    logic [3:0]  prescaler;
+    logic        carry;
+    logic [11:0] upper;
+    logic [1:0]  nibble_ones;
+    logic [11:0] toggle;
+    logic [11:0] upper_next;
     logic [15:0] binary_next;
     logic [15:0] gray;
     logic [15:0] gray_meta;
     logic [15:0] gray_sync;
 
-    // Counter on div
+    always_comb begin
+        for (int i = 0; i < 12; i++) begin
+            toggle[i] = 1'b1;
+            for (int j = 4 * (i / 4); j < i; j++)
+                toggle[i] = toggle[i] & upper[j];
+            for (int k = 0; k < i / 4; k++)
+                toggle[i] = toggle[i] & nibble_ones[k];
+        end
+    end
+
+    assign upper_next  = carry ? upper ^ toggle : upper;
+    assign binary_next = {upper_next, prescaler};
+
     // The count crosses to ckr in Gray code, so a sample taken while it
     // changes is off by at most one.
-    assign binary_next = binary + 16'd1;
-
     always_ff @(posedge div or posedge rst) begin
         if (rst) begin
-            binary <= '0;
-            gray   <= '0;
+            prescaler   <= '0;
+            carry       <= 1'b0;
+            upper       <= '0;
+            nibble_ones <= '0;
+            gray        <= '0;
         end else begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
+            prescaler   <= prescaler + 4'd1;
+            carry       <= prescaler == 4'hF;
+            upper       <= upper_next;
+            nibble_ones <= {&upper[7:4], &upper[3:0]};
+            gray        <= binary_next ^ (binary_next >> 1);
         end
     end
 

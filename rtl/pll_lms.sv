@@ -30,6 +30,7 @@ module pll_lms (
     logic [33:0]        g_reg;
     logic signed [16:0] centred;
     logic signed [27:0] step;
+    logic signed [27:0] step_held;
     logic signed [35:0] g_sum;
     logic [33:0]        g_next;
     logic               railed;
@@ -42,11 +43,6 @@ module pll_lms (
     // says nothing of the residue. Because a - 1/2 averages -1/(2M) over an
     // accumulator period of M cycles, such runs would drag g, so the update
     // is taken only while 4 to 12 of the last 16 decisions are high.
-    always_comb begin
-        ones = '0;
-        for (int i = 0; i < 16; i++)
-            ones = ones + {4'd0, history[i]};
-    end
     assign informed = ones >= 5'd4 && ones <= 5'd12;
 
     // Slow fractions
@@ -83,13 +79,15 @@ module pll_lms (
     logic [17:0] g_moved;
     logic        trained;
     logic        update;
+    logic        live_held;
+    logic        near_wrap_held;
 
     assign training = run && (near_integer || slow && coarse) && !trained;
     assign hold     = near_integer && !trained;
     assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
-    assign update   = run && (training     ? shift_live_late
+    assign update   = run && (training     ? live_held
                             : near_integer ? 1'b0
-                            : slow         ? near_wrap : informed);
+                            : slow         ? near_wrap_held : informed);
 
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
@@ -98,6 +96,9 @@ module pll_lms (
     // The mean of a over an accumulator period of M cycles is 1/2 - 1/(2M),
     // so it is tracked with a time constant of 256 cycles instead of taken
     // as 1/2.
+    // bb comes from a rising-edge copy one edge after the decision, so the
+    // step from a two edges back is registered and meets it an edge later,
+    // and the product and the update each have a full cycle.
     logic [23:0]        a_mean;
     logic signed [24:0] a_error;
 
@@ -106,8 +107,8 @@ module pll_lms (
                    : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
                    : a_late[15]   ? 17'sd16384 : -17'sd16384;
     assign step    = $signed({1'b0, mu}) * centred;
-    assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step)
-                        : $signed({2'b00, g_reg}) - 36'(step);
+    assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step_held)
+                        : $signed({2'b00, g_reg}) - 36'(step_held);
 
     always_comb begin
         railed = 1'b1;
@@ -123,16 +124,25 @@ module pll_lms (
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
-            g_reg   <= 34'd5570035712;
-            g_limit <= 1'b0;
-            history <= 16'h5555;
-            a_mean  <= 24'h800000;
-            block   <= '0;
-            g_block <= '0;
-            trained <= 1'b0;
+            g_reg          <= 34'd5570035712;
+            g_limit        <= 1'b0;
+            step_held      <= '0;
+            live_held      <= 1'b0;
+            near_wrap_held <= 1'b0;
+            history        <= 16'h5555;
+            ones           <= 5'd8;
+            a_mean         <= 24'h800000;
+            block          <= '0;
+            g_block        <= '0;
+            trained        <= 1'b0;
         end else begin
-            history <= {history[14:0], bb};
-            a_mean  <= 24'($signed({1'b0, a_mean}) + (a_error >>> 8));
+            step_held      <= step;
+            live_held      <= shift_live_late;
+            near_wrap_held <= near_wrap;
+            history        <= {history[14:0], bb};
+            ones           <= ones + {4'd0, bb} - {4'd0, history[15]};
+            a_mean         <= 24'($signed({1'b0, a_mean}) + (a_error >>> 8));
+
             if (load) begin
                 g_reg   <= {g_preset, 16'd0};
                 g_limit <= 1'b0;

@@ -26,8 +26,8 @@ module pll_trim (
     // dither of +-n codes around a constant offset of n codes.
     logic [22:0] prbs;
     logic        active;
-    logic [1:0]  sign_late;
-    logic [1:0]  active_late;
+    logic [2:0]  sign_late;
+    logic [2:0]  active_late;
 
     assign active = run && dither_size != '0;
     assign dither = (active && prbs[22]) ? {dither_size, 1'b0} : 4'd0;
@@ -35,34 +35,128 @@ module pll_trim (
     // Correlation over 1024 decisions for the first three windows, 2048 after
     // The window count is cleared by a load alone, so a return to track keeps
     // the long windows.
-    // The decision at this edge met the code loaded two edges back, the same
-    // pairing the LMS uses for a, so the sign is taken from the same depth.
+    // bb arrives one edge after the code that it met was loaded two edges
+    // back, so the sign is taken three edges back.
     logic [10:0]        count;
     logic [2:0]         windows;
     logic               short_window;
     logic               window_end;
     logic signed [12:0] sum;
     logic signed [12:0] sum_next;
+    logic signed [12:0] window_sum;
     logic               agree;
 
-    assign agree        = bb == sign_late[1];
+    assign agree        = bb == sign_late[2];
     assign sum_next     = agree ? sum + 13'sd1 : sum - 13'sd1;
     assign short_window = windows != 3'd3;
     assign window_end   = short_window ? count[9:0] == '1 : count == '1;
 
-    // Loop gain against the target
+    // =========================================================================
+    // Window decision on one shift-add unit
+    // =========================================================================
+
     // rho * alpha * K_DCO * g / n equals 2 pi f_c, so the window sum, scaled
     // to 2048 decisions, times alpha, the gain count and g is compared with
-    // target * n * 2^16.
-    logic [7:0]  kdco_short;
-    logic [11:0] sum_positive;
-    logic [39:0] product;
-    logic [39:0] goal;
+    // target * n * 2^16. The decision runs over the cycles after a window end
+    // and lands well before the next one.
+    //
+    // The unit is a 43-bit register whose top 13 bits take an operand on
+    // each step while the whole register shifts right, so 30 steps leave the
+    // top's start value plus the operand times the low 30 bits.
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] SUM     = 3'd1;
+    localparam logic [2:0] GAIN    = 3'd2;
+    localparam logic [2:0] ALPHA   = 3'd3;
+    localparam logic [2:0] COMPARE = 3'd4;
+    localparam logic [2:0] SCALE_A = 3'd5;
+    localparam logic [2:0] SCALE_B = 3'd6;
+    localparam logic [2:0] COMMIT  = 3'd7;
 
+    localparam logic [5:0] PRODUCT_STEPS = 6'd29;
+    localparam logic [5:0] COMPARE_STEPS = 6'd42;
+    localparam logic [5:0] ALPHA_STEPS   = 6'd9;
+    localparam logic [5:0] BETA_STEPS    = 6'd15;
+
+    logic [2:0]  phase;
+    logic [5:0]  step;
+    logic [42:0] shifter;
+    logic [12:0] operand;
+    logic [13:0] top_sum;
+    logic        last_step;
+
+    // Operands
+    logic [11:0] sum_positive;
+    logic [7:0]  kdco_short;
+    logic [12:0] scale_next;
+
+    assign sum_positive = window_sum[12] ? 12'd0 : window_sum[11:0];
     assign kdco_short   = (kdco[15:8] != '0) ? 8'hFF : kdco[7:0];
-    assign sum_positive = sum_next[12] ? 12'd0 : short_window ? {sum_next[10:0], 1'b0} : sum_next[11:0];
-    assign product      = 40'(sum_positive) * 40'(alpha) * 40'(kdco_short) * 40'(g_codes);
-    assign goal         = (40'(target) * 40'(dither_size)) << 16;
+
+    always_comb begin
+        case (phase)
+            SUM:     operand = {1'b0, sum_positive};
+            GAIN:    operand = {5'd0, kdco_short};
+            ALPHA:   operand = {3'd0, alpha};
+            SCALE_A,
+            SCALE_B: operand = scale_next;
+            default: operand = '0;
+        endcase
+    end
+
+    assign top_sum   = {1'b0, shifter[42:30]} + ((phase != COMPARE && shifter[0]) ? {1'b0, operand} : 14'd0);
+    assign last_step = phase == COMPARE ? step == COMPARE_STEPS
+                     : phase == SCALE_A ? step == ALPHA_STEPS
+                     : phase == SCALE_B ? step == BETA_STEPS : step == PRODUCT_STEPS;
+
+    // Serial compares
+    // The product leaves the register LSB first. r = product - goal is formed
+    // bit by bit, and each threshold is r plus or minus goal / 2^k, whose
+    // sign after 43 bits is the compare. A "<=" test adds the complement,
+    // r - x - 1 < 0. goal / 8 is target * n from bit 13 and the coarser
+    // shifts follow it through a three-flop delay.
+    logic [14:0] goal_base;
+    logic        goal_eighth;
+    logic [2:0]  goal_delay;
+    logic        goal_quarter;
+    logic        goal_half;
+    logic        goal_whole;
+    logic [7:0]  carry_in;
+    logic [7:0]  carry;
+    logic [7:0]  addend_b;
+    logic [7:0]  serial_sum;
+    logic [7:0]  serial_carry;
+    logic        first_bit;
+
+    assign goal_base    = 15'(target) * 15'(dither_size);
+    assign goal_eighth  = step >= 6'd13 && step <= 6'd27 && goal_base[4'(step - 6'd13)];
+    assign goal_quarter = goal_delay[0];
+    assign goal_half    = goal_delay[1];
+    assign goal_whole   = goal_delay[2];
+    assign first_bit    = step == '0;
+
+    // Adder 0 forms r, adders 1 to 7 the tests on r
+    assign addend_b = {!goal_whole, !goal_half, !goal_quarter, !goal_eighth,
+                       goal_eighth, goal_quarter, goal_half, !goal_whole};
+    assign carry_in = first_bit ? 8'd1 : carry;
+
+    always_comb begin
+        serial_sum[0]   = shifter[0] ^ addend_b[0] ^ carry_in[0];
+        serial_carry[0] = shifter[0] & addend_b[0] | carry_in[0] & (shifter[0] ^ addend_b[0]);
+        for (int i = 1; i < 8; i++) begin
+            serial_sum[i]   = serial_sum[0] ^ addend_b[i] ^ carry_in[i];
+            serial_carry[i] = serial_sum[0] & addend_b[i] | carry_in[i] & (serial_sum[0] ^ addend_b[i]);
+        end
+    end
+
+    // Signs after the last bit
+    logic below_1;
+    logic below_half;
+    logic below_3_4;
+    logic below_7_8;
+    logic within_9_8;
+    logic within_5_4;
+    logic within_3_2;
+    logic within_2;
 
     // Gain scale in 4.8, applied to the loaded alpha and beta alike
     // In the short windows the step grows with the error, about half of it
@@ -74,13 +168,10 @@ module pll_trim (
     // window reads the gain with 11 to 17 % of noise, so a settled loop is
     // otherwise stepped by 1/8 every few windows, which moves the bandwidth.
     logic [11:0] scale;
-    logic [12:0] scale_next;
-    logic [13:0] alpha_scaled;
-    logic [19:0] beta_scaled;
-    logic [13:0] alpha_next;
-    logic [19:0] beta_next;
     logic [9:0]  alpha_base;
     logic [15:0] beta_base;
+    logic [9:0]  alpha_candidate;
+    logic        fits;
     logic        settled;
     logic        far_low;
     logic        far_high;
@@ -89,101 +180,220 @@ module pll_trim (
     logic        coarse_up;
     logic        coarse_down;
 
-    assign far_low     = product < goal - (goal >> 2);
-    assign far_high    = product > goal + (goal >> 2);
+    assign far_low     = below_3_4;
+    assign far_high    = !within_5_4;
     assign coarse_up   = !settled || was_low;
     assign coarse_down = !settled || was_high;
 
+    // Scale step: the shift of the scale that is added or taken off
+    localparam logic [1:0] DOUBLE  = 2'd0;
+    localparam logic [1:0] QUARTER = 2'd1;
+    localparam logic [1:0] EIGHTH  = 2'd2;
+    localparam logic [1:0] FINE    = 2'd3;
+
+    logic [1:0]  step_shift;
+    logic        step_down;
+    logic        halve;
+    logic [12:0] scale_base;
+    logic [12:0] scale_step;
+
     always_comb begin
+        halve      = 1'b0;
+        step_down  = 1'b0;
+        step_shift = FINE;
         if (short_window) begin
-            if (product < (goal >> 1))
-                scale_next = {scale, 1'b0};
-            else if (product < goal - (goal >> 2))
-                scale_next = 13'(scale) + 13'(scale >> 2);
-            else if (product < goal - (goal >> 3))
-                scale_next = 13'(scale) + 13'(scale >> 3);
-            else if (product < goal)
-                scale_next = 13'(scale) + 13'(scale >> 5);
-            else if (product <= goal + (goal >> 3))
-                scale_next = 13'(scale) - 13'(scale >> 5);
-            else if (product <= goal + (goal >> 1))
-                scale_next = 13'(scale) - 13'(scale >> 3);
-            else if (product <= (goal << 1))
-                scale_next = 13'(scale) - 13'(scale >> 2);
-            else
-                scale_next = 13'(scale >> 1);
+            if (below_half)
+                step_shift = DOUBLE;
+            else if (below_3_4)
+                step_shift = QUARTER;
+            else if (below_7_8)
+                step_shift = EIGHTH;
+            else if (!below_1) begin
+                step_down = 1'b1;
+                if (within_9_8)
+                    step_shift = FINE;
+                else if (within_3_2)
+                    step_shift = EIGHTH;
+                else if (within_2)
+                    step_shift = QUARTER;
+                else
+                    halve = 1'b1;
+            end
         end else if (far_low && coarse_up)
-            scale_next = 13'(scale) + 13'(scale >> 3);
-        else if (product < goal)
-            scale_next = 13'(scale) + 13'(scale >> 5);
-        else if (far_high && coarse_down)
-            scale_next = 13'(scale) - 13'(scale >> 3);
-        else
-            scale_next = 13'(scale) - 13'(scale >> 5);
+            step_shift = EIGHTH;
+        else if (!below_1) begin
+            step_down = 1'b1;
+            if (far_high && coarse_down)
+                step_shift = EIGHTH;
+        end
     end
 
-    assign alpha_scaled = 14'((22'(alpha_base) * 22'(scale) + 22'd128) >> 8);
-    assign beta_scaled  = 20'((28'(beta_base) * 28'(scale) + 28'd128) >> 8);
-    assign alpha_next   = 14'((23'(alpha_base) * 23'(scale_next) + 23'd128) >> 8);
-    assign beta_next    = 20'((29'(beta_base) * 29'(scale_next) + 29'd128) >> 8);
-    assign alpha        = (alpha_scaled > 14'd1023) ? 10'd1023
-                        : (alpha_scaled == '0)      ? 10'd1 : alpha_scaled[9:0];
-    assign beta         = (beta_scaled > 20'd65535) ? 16'hFFFF
-                        : (beta_scaled == '0)       ? 16'd1 : beta_scaled[15:0];
+    always_comb begin
+        case (step_shift)
+            DOUBLE:  scale_step = 13'(scale);
+            QUARTER: scale_step = 13'(scale >> 2);
+            EIGHTH:  scale_step = 13'(scale >> 3);
+            default: scale_step = 13'(scale >> 5);
+        endcase
+    end
+
+    assign scale_base = halve ? 13'(scale >> 1) : 13'(scale);
+    assign scale_next = halve     ? scale_base
+                      : step_down ? scale_base - scale_step : scale_base + scale_step;
+
+    // New gains
+    // The scaling steps start the top at 128 for the rounding and stop after
+    // the base's own width, so alpha or beta times 2^8 sits at bit 28 or 22
+    // and either overflows its field when bits 42 to 38 are not all zero.
+    // alpha is taken as the last step shifts it into place.
+    logic [9:0]  alpha_rounded;
+    logic [15:0] beta_rounded;
+
+    assign alpha_rounded = {top_sum[8:0], shifter[29]};
+    assign beta_rounded  = shifter[37:22];
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
             prbs        <= 23'h5A5A5A;
             sign_late   <= '0;
             active_late <= '0;
-            alpha_base  <= 10'd32;
-            beta_base   <= 16'd320;
-            scale       <= 12'd256;
-            settled     <= 1'b0;
-            was_low     <= 1'b0;
-            was_high    <= 1'b0;
             count       <= '0;
             windows     <= '0;
             sum         <= '0;
+            window_sum  <= '0;
             rho_sum     <= '0;
         end else begin
             prbs        <= {prbs[21:0], prbs[22] ^ prbs[17]};
-            sign_late   <= {sign_late[0], prbs[22]};
-            active_late <= {active_late[0], active};
+            sign_late   <= {sign_late[1:0], prbs[22]};
+            active_late <= {active_late[1:0], active};
 
             if (load) begin
-                alpha_base <= alpha_load;
-                beta_base  <= beta_load;
-                scale      <= 12'd256;
-                settled    <= 1'b0;
-                was_low    <= 1'b0;
-                was_high   <= 1'b0;
-                count      <= '0;
-                windows    <= '0;
-                sum        <= '0;
-            end else if (!run || active_late != 2'b11) begin
-                count <= '0;
-                sum   <= '0;
-            end else if (!window_end) begin
-                count <= count + 11'd1;
-                sum   <= sum_next;
-            end else begin
                 count   <= '0;
+                windows <= '0;
                 sum     <= '0;
-                rho_sum <= short_window ? 13'(sum_next <<< 1) : sum_next;
-                if (short_window)
-                    windows <= windows + 3'd1;
-                else begin
-                    settled  <= settled || !far_low && !far_high;
-                    was_low  <= far_low;
-                    was_high <= far_high;
+            end else begin
+                if (!run || active_late != 3'b111) begin
+                    count <= '0;
+                    sum   <= '0;
+                end else if (!window_end) begin
+                    count <= count + 11'd1;
+                    sum   <= sum_next;
+                end else begin
+                    count      <= '0;
+                    sum        <= '0;
+                    window_sum <= short_window ? 13'(sum_next <<< 1) : sum_next;
                 end
 
-                // The scale stays within 1/16 to 16 and the gains below their field limits.
-                if (scale_next >= 13'd16 && scale_next <= 13'd4095 && alpha_next <= 14'd1023
-                    && beta_next <= 20'd65535)
-                    scale <= scale_next[11:0];
+                // The window's sum is shown with the decision that it made.
+                if (phase == COMMIT) begin
+                    rho_sum <= window_sum;
+                    if (short_window)
+                        windows <= windows + 3'd1;
+                end
             end
+        end
+    end
+
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
+            phase           <= IDLE;
+            step            <= '0;
+            shifter         <= '0;
+            carry           <= '0;
+            goal_delay      <= '0;
+            below_1         <= 1'b0;
+            below_half      <= 1'b0;
+            below_3_4       <= 1'b0;
+            below_7_8       <= 1'b0;
+            within_9_8      <= 1'b0;
+            within_5_4      <= 1'b0;
+            within_3_2      <= 1'b0;
+            within_2        <= 1'b0;
+            alpha_candidate <= '0;
+            fits            <= 1'b0;
+            alpha_base      <= 10'd32;
+            beta_base       <= 16'd320;
+            alpha           <= 10'd32;
+            beta            <= 16'd320;
+            scale           <= 12'd256;
+            settled         <= 1'b0;
+            was_low         <= 1'b0;
+            was_high        <= 1'b0;
+        end else if (load) begin
+            phase      <= IDLE;
+            step       <= '0;
+            alpha_base <= alpha_load;
+            beta_base  <= beta_load;
+            alpha      <= (alpha_load == '0) ? 10'd1 : alpha_load;
+            beta       <= (beta_load == '0) ? 16'd1 : beta_load;
+            scale      <= 12'd256;
+            settled    <= 1'b0;
+            was_low    <= 1'b0;
+            was_high   <= 1'b0;
+        end else begin
+            step       <= (phase == IDLE || last_step) ? 6'd0 : step + 6'd1;
+            goal_delay <= (phase == COMPARE) ? {goal_delay[1:0], goal_eighth} : 3'd0;
+
+            if (phase != IDLE && phase != COMMIT)
+                shifter <= {top_sum, shifter[29:1]};
+
+            // Window sum times g, the gain count and alpha
+            case (phase)
+                IDLE: begin
+                    if (run && active_late == 3'b111 && window_end) begin
+                        phase   <= SUM;
+                        shifter <= {33'd0, g_codes};
+                    end
+                end
+                SUM:   if (last_step) phase <= GAIN;
+                GAIN:  if (last_step) phase <= ALPHA;
+                ALPHA: if (last_step) phase <= COMPARE;
+
+                // Against the goal
+                COMPARE: begin
+                    carry <= serial_carry;
+                    if (last_step) begin
+                        below_1    <= serial_sum[0];
+                        below_half <= serial_sum[1];
+                        below_3_4  <= serial_sum[2];
+                        below_7_8  <= serial_sum[3];
+                        within_9_8 <= serial_sum[4];
+                        within_5_4 <= serial_sum[5];
+                        within_3_2 <= serial_sum[6];
+                        within_2   <= serial_sum[7];
+                        phase      <= SCALE_A;
+                        shifter    <= {13'd128, 20'd0, alpha_base};
+                    end
+                end
+
+                // Scale limits, then alpha and beta at the new scale
+                SCALE_A: begin
+                    if (last_step) begin
+                        alpha_candidate <= alpha_rounded;
+                        fits            <= scale_next >= 13'd16 && scale_next <= 13'd4095
+                                           && top_sum[13:9] == '0;
+                        phase           <= SCALE_B;
+                        shifter         <= {13'd128, 14'd0, beta_base};
+                    end
+                end
+                SCALE_B: if (last_step) phase <= COMMIT;
+
+                default: begin
+                    phase <= IDLE;
+                    if (!short_window) begin
+                        settled  <= settled || !far_low && !far_high;
+                        was_low  <= far_low;
+                        was_high <= far_high;
+                    end
+
+                    // The scale stays within 1/16 to 16 and the gains below their field limits.
+                    if (fits && shifter[42:38] == '0) begin
+                        scale <= scale_next[11:0];
+                        alpha <= (alpha_candidate == '0) ? 10'd1 : alpha_candidate;
+                        beta  <= (beta_rounded == '0) ? 16'd1 : beta_rounded;
+                    end
+                end
+            endcase
         end
     end
 
