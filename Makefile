@@ -11,7 +11,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 export TMPDIR := /tmp
 
-.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots dco-sweep model lockstats budget bist wireload datasheet flow clean
+.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots dco-sweep model lockstats budget bist wireload datasheet flow synth clean
 
 all: cosim
 
@@ -164,6 +164,10 @@ bist: deps cosim
 # without finishing detailed routing (doc/flow.md).
 flow:
 	$(PYTHON) benches/flow.py --work build/flow
+
+# Instance count of the logic on the flow's slow asap7 libraries, a module a line
+synth:
+	bash flow/synth.sh build/synth
 
 # Not built yet (listed in signoff/pending)
 datasheet:
