@@ -17,14 +17,16 @@ products of the scale with the base gains, whose limits enable the write of `sca
 about 6.2 ns of logic at the slow corner before placement. In `pll_lms` the add or subtract of
 the step, chosen by `bb`, and the limit compares on the 36-bit sum take about 2.6 ns.
 
-The falling-edge capture itself is the fix of review finding C3 and leaves 2 ns of margin on the
+The falling-edge capture itself stays, because it leaves 2 ns of margin on the
 `bb` input both ways (13.4 to 31.3 ps of retimer delay against a 2 ns half cycle).
 
 ## Fix
-None in the flow: no constraint or repair can give these paths more time, and the RTL is not
-part of this work. Two RTL changes would serve. The window decision in `pll_trim` can take the
-window's last sum from a register and run over the following cycles, because `scale` changes
-once a window of 1024 or 2048 cycles. The LMS can form both `g + step` and `g − step` with their
-limits before `bb` arrives and select between them with `bb` at the end, which leaves `bb` a
-single multiplexer to drive. The row `flow_setup` stays in `signoff/pending` until the RTL
-closes timing.
+The RTL now keeps every path from the `bb` capture but the filter's update within a full cycle (commit 4d17876).
+
+- `pll_ctrl` copies `bb_held` into `bb_late` on the next rising edge of `ckr`. Only the filter takes `bb_held`, so the proportional path keeps its delay, and the LMS, the calibration, the lock detector and the sequencer take `bb_late`.
+- The calibration latches the window's sum at the window end and runs its product, compares and scaling over the next 160 cycles on one shift-add unit of 43 bits, with `alpha` and `beta` held in registers. The decision is the same as before and lands 160 cycles after the window end, well inside a window of 1024 or 2048 cycles.
+- The LMS registers its step `mu`·(a − ā) from `a` two edges back, so the step meets `bb_late` one edge later and the add and limit compares have a full cycle after it.
+- The calibration pairs `bb_late` with the dither sign three edges back.
+- The `div` counter became a 4-bit prescaler whose registered carry steps the upper 12 bits, with the all-ones flags of their nibbles registered in between, which also fixes its 0.17 ns miss of the 833 ps period.
+
+The logic bench passed all 246 checks on that commit. The flow then routed with no violation, and with setup at +0.255 ns at slow and +0.630 ns at fast after routing, with no setup repair (`flow.md` section 4). The row `flow_setup` can leave `signoff/pending` once the flow bench is in the sign-off configuration.

@@ -16,6 +16,7 @@ The files are listed in the next table.
 | `flow/post_cts.tcl` | timing repair once the clock tree is built |
 | `flow/report.tcl` | extraction, slack, antenna check, area and power of the routed block |
 | `benches/flow.py` | the `flow` bench and its report reader |
+| `flow/synth.sh`, `flow/synth.tcl` | `make synth`: Yosys instance count on the slow libraries, a module a line |
 | `tests/test_flow.py` | known-answer tests of the report reader |
 
 ## 2. Flow settings
@@ -35,7 +36,7 @@ The settings that differ from the platform's defaults are given in the next tabl
 | `SYNTH_HDL_FRONTEND` | `slang` | the RTL is SystemVerilog |
 | `CORNER` | `WC` | synthesis on the slow corner |
 | `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `slow fast` | the stock flow otherwise repairs one corner |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 %, 0.50 | room for the router, which met some 3800 violations in its first pass at 45 % and 0.60 |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | the repair after the tree reads the project's SDC again with the tree built |
 | `HOLD_SLACK_MARGIN` | 20 ps | covers the move from placement to routed parasitics |
 | `TNS_END_PERCENT` | 5 | setup repair on the worst 5 % of the failing endpoints |
@@ -44,7 +45,7 @@ The settings that differ from the platform's defaults are given in the next tabl
 | `SKIP_REPORT_METRICS` | 1 | run time |
 | `NUM_CORES` | `FLOW_CORES`, default 2 | the bench runs beside others |
 
-The setup repair is bounded because the trim's window decision misses setup by about 4 ns at the slow corner (section 4.2), which no sizing or buffering recovers, and an unbounded repair spent most of the run's time on it. For the same reason the repair after global routing is skipped. Hold is repaired once, after the tree, with placement parasitics and a 20 ps margin, and the report session judges it on the routed, extracted block.
+The setup repair is bounded so that a path which fails by more than sizing can recover does not take the run's time, as the half-cycle paths of the logic before commit 4d17876 did (`fail-flow-bb-half-cycle.md`). The repair after global routing is skipped. Hold is repaired once, after the tree, with placement parasitics and a 20 ps margin, and the report session judges it on the routed, extracted block.
 
 ## 3. Constraints
 
@@ -94,53 +95,84 @@ No clock groups, multicycle paths or case analysis are set.
 
 ### 4.1 Runs
 
-The flow ran once on commit b5f5697 with `FLOW_CORES=1 python3 benches/flow.py --work build/flow`, side by side with the fault run of section 5 on a shared machine, one thread each. Detailed routing did not finish. Its first iteration took 31 minutes of CPU and left 3836 violations, and both runs were stopped in the second iteration because they could not end in the time available. The bench therefore printed no figures, and signoff has not run it.
+The flow ran to the end on commit 4d17876 with `FLOW_CORES=4 python3 benches/flow.py --work build/flow` on a host of 8 cores shared with other jobs. Detailed routing left no violation after its fifth iteration, and the bench printed its figures. The slack after the clock tree comes from a separate OpenROAD session on that run's `4_cts.odb` with placement parasitics, the project's SDC and propagated clocks. Signoff has not run the bench.
 
-The slack, power and area below come from the layout after global routing (`5_1_grt.odb`), read by a copy of `flow/report.tcl` of that commit with OpenRCX replaced by `estimate_parasitics -global_routing` and the antenna check left out, because both need detailed routes. They are estimates of the routed block, not its figures. In that version the path listing came after `div` was redefined at 4 ns for power, so its `div` paths were timed at 4 ns; the listing now comes first, and the slack figures, taken before the redefinition, are not affected.
+The logic before commit 4d17876 was read after global routing only, on commit b5f5697 with one thread, where detailed routing was stopped in its second iteration after 31 CPU minutes of its first (3836 violations left). Its figures are estimates with global-route parasitics and are given for comparison in section 4.6.
 
 ### 4.2 Slack
 
 The worst slack at each corner, with the 5 % derate and propagated clocks, is given in the next table.
 
-| Corner | Setup (ns) | Hold (ns) |
-|---|---|---|
-| slow | −4.169 | 0.045 |
-| fast | −0.930 | 0.019 |
+| Corner | Setup after the tree (ns) | Hold after the tree (ns) | Setup routed (ns) | Hold routed (ns) |
+|---|---|---|---|---|
+| slow | 0.223 | 0.051 | 0.255 | 0.050 |
+| fast | 0.627 | 0.020 | 0.630 | 0.020 |
 
-Setup fails at both corners on the paths from `bb_held`, the falling-edge capture of `bb`, into `trim.scale` and its neighbours and into `lms.g_reg`, which have half a cycle for a chain of multipliers (`fail-flow-bb-half-cycle.md`). The repair took the worst slack at the slow corner from −4.68 ns before the floorplan's repair to −3.87 ns after the tree, with placement parasitics. The `div` counter also misses its 833 ps period at the slow corner, by about 0.17 ns on the ripple increment into `counter.binary[15]` (1067 ps of arrival, read from the path listing). That period takes the DCO's top band at ff, while the top band at ss is 8.83 GHz (1812 ps over 16), so the slow corner is timed against a frequency that it cannot reach; one SDC serves both corners here, and a period for each corner is not set. The Gray crossing into `ckr` met its 833 ps bound with 0.67 ns to spare before placement, and the reset paths met their bounds. Hold was repaired once after the tree at both corners, with 294 buffers for 873 failing endpoints, among them the register fields behind the bus inputs and the reset pins, whose minimum input delay is 0. With global-route parasitics both corners hold with margin.
+Setup is met at both corners without setup repair: the repair after the tree found no violation, and the floorplan's repair only resized the reset's fanout into `bb_held`, whose recovery check missed with the ideal clock of synthesis. The worst setup path at the slow corner runs from the synchronised Gray count (`counter.gray_sync[15]`) through its decode and the sequencer's count difference into `sequencer.state`. The `div` counter meets its 833 ps period at the slow corner with 0.408 ns to spare, on the path from the prescaler's registered carry into `counter.gray[15]`, and the Gray crossing meets its 833 ps bound with 0.673 ns. The worst hold at the fast corner is on the crossing's second flop (`counter.gray_sync[9]`), and the hold repair after the tree inserted 366 buffers, mostly behind the bus inputs and the reset, whose minimum input delay is 0.
 
 ### 4.3 Power
 
-The power at the typical corner (TT, 0.70 V, 25 °C) is 3.09 mW: 1.42 mW internal, 1.67 mW switching and 1.3 µW leakage, of which the registers take 0.48 mW, the gates 2.28 mW and the clock trees 0.33 mW. Both clocks run at 250 MHz, because in lock `div` averages the reference rate. The activity is a stated figure, not a simulation's: `set_power_activity -global -activity 0.5` per `ckr` cycle, `bb` at 0.5, and the bus and reset inputs static. An activity of 0.5 is that of random data on every net, more than the logic in lock shows, where the register file, the sequencer and the monitor hold still. With the 0.67 mW of analog power at tt from the loop bench the total is 3.76 mW against the specification's 32 mW, but the bench has not printed the figure, so the rows stay open.
+The power at the typical corner (TT, 0.70 V, 25 °C) is 2.30 mW: 1.19 mW internal, 1.11 mW switching and 0.9 µW leakage, of which the registers take 0.55 mW, the gates 1.37 mW and the clock trees 0.38 mW. Both clocks run at 250 MHz, because in lock `div` averages the reference rate. The activity is a stated figure, not a simulation's: `set_power_activity -global -activity 0.5` per `ckr` cycle, `bb` at 0.5, and the bus and reset inputs static. An activity of 0.5 is that of random data on every net, more than the logic in lock shows, where the register file, the sequencer and the monitor hold still.
 
 ### 4.4 Area
 
-The die is 72.49 µm square, 5254.7 µm². The standard cells without fill and tap cells take 2307.4 µm² after the repairs, and synthesis gave 18,696 instances with 2110.9 µm² of cells.
+The die is 5862.0 µm². The standard cells without fill and tap cells take 1699.8 µm² after the repairs, 32.9 % of the core, and synthesis gave 12,867 instances with 1579.7 µm² of cells.
+
+`make synth` (`flow/synth.sh`) runs Yosys with the slang frontend and maps onto the slow RVT libraries of the flow, with the hierarchy kept, so that it can count each module. It does not run the flow's adder mapping or timing-driven ABC script, so its counts differ slightly from the flow's synthesis. Its counts before and after the change, on commits 8d72d61 and 4d17876, are given in the next table, with the generic cells of Yosys's `synth` beside them.
+
+| Module | Instances before | Instances after | Generic cells before | Generic cells after |
+|---|---|---|---|---|
+| `pll_trim` | 7,032 | 1,645 | 8,943 | 1,382 |
+| `pll_lms` | 2,092 | 2,119 | 2,539 | 2,529 |
+| `pll_dtc_code` | 1,687 | 1,687 | 2,046 | 2,046 |
+| `pll_dsm` | 393 | 393 | 281 | 281 |
+| `pll_div_counter` | 231 | 233 | 137 | 144 |
+| `pll_sequencer` | 3,287 | 3,279 | 3,500 | 3,473 |
+| `pll_regs` | 1,486 | 1,486 | 1,008 | 1,008 |
+| `pll_lock` | 1,074 | 1,078 | 1,092 | 1,076 |
+| `pll_filter` | 918 | 918 | 885 | 885 |
+| `pll_ctrl` (top) | 26 | 29 | 57 | 58 |
+| total | 18,226 | 12,867 | 20,488 | 12,882 |
+
+The block is about 70 % of its former size, against the aim of about 10,000 instances. The trim's window arithmetic, which was evaluated on every cycle, now takes 1,645 instances. Of the rest, the sequencer, the register block, the lock detector and the filter take 6,761 and were not changed here. The two per-cycle products remain: the DTC code's 18 × 18 product, which must give the same code as before, and the LMS step's 11 × 17 product, about 1,200 generic cells each. A flip-flop of the kit has only an inverted output, so each one costs two instances.
 
 ### 4.5 Run time
 
-The run times on one thread are given in the next table, from the flow's own logs. The CPU time of each step equals its wall time within 2 %.
+The run took 32.8 minutes of wall time and 104.5 CPU minutes on 4 threads of a host with 8 cores, which other jobs shared. The steps are given in the next table, from the flow's own logs.
 
-| Step | Time (min) |
-|---|---|
-| synthesis | 4.3 |
-| floorplan, with setup repair | 2.0 |
-| placement | 2.8 |
-| clock tree and repair (`post_cts.tcl` 4.7) | 5.1 |
-| global routing (pin access 11.7) | 12.6 |
-| detailed routing: pin access | 11.8 |
-| detailed routing: first iteration | 31.1 |
-| total at the stop | 69.7 |
+| Step | Wall (min) | CPU (min) |
+|---|---|---|
+| synthesis | 1.4 | 1.4 |
+| floorplan | 0.7 | 0.8 |
+| placement | 2.0 | 3.1 |
+| clock tree and repair | 0.9 | 1.5 |
+| global routing | 2.9 | 9.3 |
+| detailed routing | 23.4 | 86.3 |
+| fill | 0.2 | 0.2 |
+| report session and the flow's own steps between | 1.3 | 1.9 |
 
-Pin access alone takes 23.5 minutes of the run, twice over, and the router meets some 3800 violations in its first pass at 45 % utilisation and a placement density of 0.60. The flow as it stands is far over what CI can carry twice. A lower placement density, two or more threads, and RTL that closes timing (fewer repair buffers and no setup repair) are the next attempts.
+Detailed routing takes most of the run, as before. The bench and its fault are therefore still not in `signoff/fracpll.toml`, and the flow's rows stand in `signoff/pending`.
 
-The bench and its fault are therefore not in `signoff/fracpll.toml` yet, and the flow's rows stand in `signoff/pending`: CI runs the flow once for the rows and once under the fault, and the two runs alone would take it past its two hours. `make flow` runs the bench by hand. The runs here set `FLOW_CORES=1`, and the bench's default of two threads was not timed.
+### 4.6 Before and after
+
+The next table sets the figures of this run beside those of the logic before the change, which were read after global routing on commit b5f5697 (section 4.1).
+
+| Figure | Commit b5f5697, after global routing | Commit 4d17876, routed |
+|---|---|---|
+| setup, slow and fast (ns) | −4.169, −0.930 | 0.255, 0.630 |
+| hold, slow and fast (ns) | 0.045, 0.019 | 0.050, 0.020 |
+| `div` counter at the slow corner (ns) | about −0.17 | 0.408 |
+| power at 0.5 activity (mW) | 3.09 | 2.30 |
+| cell area (µm²) | 2307.4 | 1699.8 |
+| synthesis instances | 18,696 | 12,867 |
+
+The setup failure came from the half-cycle paths of the falling-edge capture of `bb` into the trim's window decision and the LMS (`fail-flow-bb-half-cycle.md`).
 
 ## 5. Planted fault
 
 The fault `flow-hold`, to be entered in `signoff/fracpll.toml` with the bench, applies `signoff/faults/flow_hold.patch`, which sets `CORNERS = slow` in `flow/config.mk`. The flow then repairs setup and hold at the slow corner alone, while `flow/report.tcl` still reads both corners. It is a slip of the stock flow, which repairs one corner unless told otherwise.
 
-It ran in a copy of the tree with the patch applied (`/tmp/flow_fault`, same commit and command as section 4.1), and was stopped in detailed routing like the design's run. Read in the same way after global routing, the comparison is given in the next table.
+It ran in a copy of the tree with the patch applied (`/tmp/flow_fault`, commit b5f5697, `FLOW_CORES=1`), and was stopped in detailed routing like the design's run of that commit. It has not been run on the logic of commit 4d17876. Read in the same way after global routing, the comparison is given in the next table.
 
 | Figure | Design | Fault |
 |---|---|---|

@@ -4,22 +4,22 @@
 
 `pll_ctrl` runs on `ckr`, which rises 2 ns after each reference edge. A sequencer takes the loop from reset through a band search, a fine FLL and two gain counts to the bang-bang loop, whose proportional-integral filter drives the fine code `fb`. A first-order delta-sigma modulator loads the divider program `p`, and the DTC code `d = round(g·(1 − a))` cancels its residue. In track a small pseudo-random dither is added to `d`. A sign-data LMS holds the DTC gain `g` at one DCO period. Lock is judged from the sign statistics of `bb` and from counts of `div` edges, and a calibration sets the loop gain from the correlation of `bb` with the dither. A DCO-gain monitor runs on request. Every field is set through a register bus on `ckr`.
 
-The decision `bb` from the detector's retimer is taken on the falling edge of `ckr`, half a cycle after the retimer launched it. `div` clocks a 16-bit counter whose Gray code is brought into the `ckr` domain by two flops, so each count is sampled at a `ckr` edge and is off by at most one. Reset is asynchronous and active high, and every flop resets to a constant. While the sequencer is idle the codes follow the register fields one edge after each write (`cb` from `cb_preset`, `fb` from `fbi_preset`, `p` from `n_int`, `d` from `g_preset`).
+The decision `bb` from the detector's retimer is taken on the falling edge of `ckr`, half a cycle after the retimer launched it. Only the filter's update takes that capture, so the proportional path keeps its delay, and the LMS, the calibration, the lock detector and the sequencer take a copy of it made on the next rising edge, which leaves each of them a full cycle. `div` clocks a 16-bit counter, a 4-bit prescaler whose registered carry steps the upper 12 bits. Its Gray code, one `div` edge late, is brought into the `ckr` domain by two flops, so each count is sampled at a `ckr` edge and is off by at most one. The sequencer and the lock detector use only differences of the count, which the fixed lag does not change. Every arithmetic path fits a full 4 ns cycle at the slow corner with a 5 % derate, except the filter's update, which has the half cycle after the falling edge. Reset is asynchronous and active high, and every flop resets to a constant. While the sequencer is idle the codes follow the register fields one edge after each write (`cb` from `cb_preset`, `fb` from `fbi_preset`, `p` from `n_int`, `d` from `g_preset`).
 
 The module files are listed in the next table.
 
 | File | Module | Content |
 |---|---|---|
-| `rtl/pll_ctrl.sv` | `pll_ctrl` | top, `bb` capture, near-integer flag |
+| `rtl/pll_ctrl.sv` | `pll_ctrl` | top, `bb` capture and its rising-edge copy, near-integer flag |
 | `rtl/pll_regs.sv` | `pll_regs` | register block and bus |
 | `rtl/pll_sequencer.sv` | `pll_sequencer` | start-up, band search, FLL, gain counts, gears, monitor, `cal_fail` |
-| `rtl/pll_div_counter.sv` | `pll_div_counter` | `div` edge counter, Gray crossing to `ckr` |
+| `rtl/pll_div_counter.sv` | `pll_div_counter` | `div` edge counter with a 4-bit prescaler, Gray crossing to `ckr` |
 | `rtl/pll_dsm.sv` | `pll_dsm` | accumulator `a`, carry, `p`, near-integer shift, `a` and the shift two edges back |
 | `rtl/pll_dtc_code.sv` | `pll_dtc_code` | `d = round(g·(1 − a + m))` plus dither, saturated to 1023, headroom for the shift |
 | `rtl/pll_filter.sv` | `pll_filter` | PI filter in 10.14 with gear shift and delta-sigma on the fine LSB |
-| `rtl/pll_lms.sv` | `pll_lms` | sign-data LMS of `g`, near-integer training, limit flag |
+| `rtl/pll_lms.sv` | `pll_lms` | sign-data LMS of `g` with a registered step, near-integer training, limit flag |
 | `rtl/pll_lock.sv` | `pll_lock` | lock and loss of lock over 1024-cycle windows, count slips |
-| `rtl/pll_trim.sv` | `pll_trim` | dither sequence, correlation with `bb`, loop-gain servo of `alpha` and `beta` |
+| `rtl/pll_trim.sv` | `pll_trim` | dither sequence, correlation with `bb`, loop-gain servo of `alpha` and `beta` on one shift-add unit |
 
 ## 2. Ports
 
@@ -148,7 +148,7 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−2) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track. In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
+The LMS updates `g <- g + mu·2^-8·(a(k−3) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track. In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
 
 Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. Within 2048/65536 of one, only the steps at the wraps reach `bb`, which for a fraction within 1/128 of an integer come once in a hundred cycles or more. In both cases `g` first trains on a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −¼ for m = 1 and +¼ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it. Weights of ±½ made every LMS gear repeat at ss, because the spread of `g` over a gear then exceeded the repeat threshold of `mu`/64 codes (`doc/fail-logic-training-weight.md`).
 
@@ -176,7 +176,7 @@ The thresholds come from the noisiest corner's `bb` record, ff at the budget's n
 
 The design's false-loss rate is set below 10^-3 an hour at the ff mix with its ring noise 6 dB up. `loss_sum` = 256 would give 7·10^-15 an hour there, but it detects a frequency step later, and in a scratch run of the bench with 256 the ff step case relocked in 14.1 µs against 6.9 µs with 192, so 192 is kept. A quarter sum at the ff mix with the ring ×2 has an rms of 24.9 and reached 104, so `lock_sum` = 160 over two quarters only rarely delays the flag, and a phase ramp of 50 ppm or more (0.2 ps a cycle) still leaves quarter sums well above it.
 
-The loop-gain calibration runs in track with `trim_enable` set and `dither` non-zero. It measures the detector's gain with a dither and sets `alpha` so that the crossover f_c stays at its target whatever mix of ring and detector-side noise sets the error spread σ_t. A 23-bit PRBS (x^23 + x^18 + 1), reset to 0x5A5A5A and stepped on every edge of `ckr`, adds 2n codes to `d` when its top bit is high, with n = `dither`. This is a dither of ±n codes around a constant offset of n codes, and the loop takes the offset up as a fixed phase. The decision at edge k met the code loaded at edge k − 2, so it is paired with the dither sign of that edge, the same pairing the LMS uses for `a`. Over a window the sum S counts +1 for each decision that agrees with its sign and −1 for each that does not. The first three windows after the calibration starts hold 1024 decisions and the rest 2048, and S is scaled to 2048 decisions, so ρ = S/2048.
+The loop-gain calibration runs in track with `trim_enable` set and `dither` non-zero. It measures the detector's gain with a dither and sets `alpha` so that the crossover f_c stays at its target whatever mix of ring and detector-side noise sets the error spread σ_t. A 23-bit PRBS (x^23 + x^18 + 1), reset to 0x5A5A5A and stepped on every edge of `ckr`, adds 2n codes to `d` when its top bit is high, with n = `dither`. This is a dither of ±n codes around a constant offset of n codes, and the loop takes the offset up as a fixed phase. The decision that the calibration takes at edge k met the code loaded at edge k − 3, so it is paired with the dither sign of that edge, the same pairing the LMS uses for `a`. Over a window the sum S counts +1 for each decision that agrees with its sign and −1 for each that does not. The first three windows after the calibration starts hold 1024 decisions and the rest 2048, and S is scaled to 2048 decisions, so ρ = S/2048.
 
 For a small dither δ = n·T_DCO/g, ρ = K_PD·δ (√(2/π)·δ/σ_t for a Gaussian error). One decision moves the divider edge by α·K_DCO/(f_DCO·f_ref), so the loop gain per cycle is ρ·α·K_DCO·g/(n·f_ref), N cancels, and f_c = ρ·α·K_DCO·g/(2π·n). K_DCO is taken from the gain count, `kdco_count` = K_DCO·21504/f_ref, or from `kdco_preset` after a preset start. At the end of each window the product S·`alpha_now`·C·⌊g⌋, with C the gain count in use, is compared with `trim_target`·n·2^16, so one LSB of `trim_target` is 1.850 kHz of f_c and no divider is needed. A factor held in 1/256 scales the loaded `alpha` and `beta` alike, so β/α keeps its loaded ratio (10/512 after the gain counts, an integral zero at 0.78 MHz, near f_c/4). The factor's steps are given in the next table, with r the product over its target. The short windows take large steps so that a start from the gain counts, up to a factor of 3 low at ss, comes within about 20 % in 12 µs, and the long windows take small ones so that a noisy window moves the gain little.
 
@@ -194,9 +194,23 @@ For a small dither δ = n·T_DCO/g, ρ = K_PD·δ (√(2/π)·δ/σ_t for a Gaus
 
 Once a long window has found r within 0.75 to 1.25, a long-window step of 1/8 needs two long windows in a row outside that band on the same side, and a single such window steps by 1/32 towards it, so that noise alone does not step a settled loop coarsely (`doc/fail-logic-trim-settled-steps.md`). The factor stays within 1/16 and 16, and a step that would take `alpha` above 1023 or `beta` above 65535 is not taken. The reset target of 1767 is the budget's design f_c of 3.27 MHz (f_3dB 4.5 MHz).
 
+The window decision runs once a window on one shift-add unit, a 43-bit register whose top 13 bits take an operand on every step while the whole register shifts right by one. After 30 steps it holds the operand times its low 30 bits plus the start value of its top. `alpha` and `beta` are registers, written only by a load and by the decision. The unit's schedule after the edge that ends a window is given in the next table.
+
+| Phase | Steps | Operation |
+|---|---|---|
+| product, S | 30 | ⌊g⌋, taken at the window end, times S (0 when S is negative) |
+| product, C | 30 | times the gain count C, limited to 255 |
+| product, `alpha` | 30 | times `alpha_now`, a 40-bit product |
+| compare | 43 | r = product − `trim_target`·n·2^16 and r ± goal/2^j for the eight bounds of the step table, bit-serial from the LSB, each sign kept after bit 42 |
+| `alpha` | 10 | base `alpha` times the new factor plus 128, with its field limit |
+| `beta` | 16 | base `beta` times the new factor plus 128, with its field limit |
+| write | 1 | factor, `alpha`, `beta`, `rho_sum`, the window count and the settled and side flags |
+
+The decision is exact, with the same products, bounds and limits as the step table, and is written on the 160th edge after the window's last decision instead of on that edge. `rho_sum` is written on the same edge, so the observed S moves with the step that it caused. A load abandons a decision in progress. Windows hold at least 1024 decisions, so a decision always lands before the next window ends. A scratch testbench ran this unit beside the combinational one it replaced, with `bb` one edge later, over 60 runs of 40,000 cycles with random fields and decision rates, and `alpha`, `beta` and `rho_sum` agreed at every cycle 161 cycles apart over 976 changes of `alpha` (`doc/fail-logic-trim-decision-latency.md`).
+
 ρ has a standard deviation of about 1/√2048 = 0.022 over a long window against 0.13 to 0.2 at the design points, so near the target the factor wanders by a few steps. In the logic bench at the ss mix below, `alpha` went from 29 (1/32 LSB) to between 63 and 91 over the three short windows at five seeds, and then moved in steps of 1/32 around about 80. The window's S is read at 0x29 and traced as `rho`.
 
-The dither sign is independent of `a`, so the LMS correlation of `bb` with a(k−2) − ā takes no bias from it, only a little noise. Its mean is the fixed offset, so the lock detector's sums stay centred. The dither acts as white detector-side noise of n DTC LSB rms (0.48, 0.90 and 0.25 ps at tt, ss and ff for n = 1). Through the closed loop's noise bandwidth of about 7 MHz about a quarter of it reaches the output, 0.12, 0.22 and 0.06 ps rms. The budget's time-domain loop model (`budget.simulate` of `model/budget.py` on the sources of `make budget`, at the design α·K_DCO, 65,536 cycles, seed 1) with the dither added as white noise of one LSB rms gave the jitter in the next table. These are estimates from simulated sensitivities and device noise through the loop model, not from a transistor run.
+The dither sign is independent of `a`, so the LMS correlation of `bb` with a(k−3) − ā takes no bias from it, only a little noise. Its mean is the fixed offset, so the lock detector's sums stay centred. The dither acts as white detector-side noise of n DTC LSB rms (0.48, 0.90 and 0.25 ps at tt, ss and ff for n = 1). Through the closed loop's noise bandwidth of about 7 MHz about a quarter of it reaches the output, 0.12, 0.22 and 0.06 ps rms. The budget's time-domain loop model (`budget.simulate` of `model/budget.py` on the sources of `make budget`, at the design α·K_DCO, 65,536 cycles, seed 1) with the dither added as white noise of one LSB rms gave the jitter in the next table. These are estimates from simulated sensitivities and device noise through the loop model, not from a transistor run.
 
 | Corner | Without dither (ps rms) | With a 1-code dither (ps rms) | σ_t without and with (ps) |
 |---|---|---|---|
@@ -214,9 +228,13 @@ The pipeline for the rising edge k of `ckr`, with `a(k)` the accumulator before 
 | `p` | `n_int − 16 + carry(a(k) + frac) + m(k+1) − m(k)` | the division cycle from the next divider edge |
 | `d` | `round(g·(1 − a(k) + m(k)))` + 2n·s(k), with s(k) the dither bit | reference edge k + 1 |
 | `fb` | filter output above | the DCO from edge k |
-| `g` | LMS with `a(k−2)`, or near an integer with `m(k−2)` | `d` from edge k + 1 |
+| `bb_held` | taken on the falling edge before edge k, the decision of reference edge k − 1 | the filter at edge k |
+| `bb_late` | `bb_held` | the LMS, the calibration, the lock detector and the sequencer at edge k + 1 |
+| LMS step | `mu`·2^-8·(`a(k−2)` − ā), or ±`mu`/4 by `m(k−2)` | `g` at edge k + 1 |
+| `g` | LMS with the step of edge k − 1 and `bb_late`, so with `a(k−3)` or `m(k−3)` | `d` from edge k + 1 |
+| `alpha`, `beta` | the calibration's decision on the window whose last decision was taken at edge k − 160 | the filter from edge k + 1 |
 
-The `bb` used at edge k is the decision of reference edge k − 1, taken on the falling edge before edge k. That edge met the DTC code loaded from `a(k−2)` and `m(k−2)`, which is why the LMS pairs them.
+The filter's `bb` at edge k is the decision of reference edge k − 1. That edge met the DTC code loaded at edge k − 2. The other blocks take the same decision one edge later, through `bb_late`, so at edge k they see the decision of reference edge k − 2, which met the code loaded from `a(k−3)`, `m(k−3)` and the dither bit s(k−3). The LMS forms its step from `a` two edges back and holds it for one edge, and the calibration takes the dither sign three edges back, so both pair the decision with the code that it met. Against the logic with every block on `bb_held`, the LMS, the lock detector and the sequencer act one edge later, which is negligible against their time constants of 256 cycles and more.
 
 ## 6. Monitor
 
@@ -312,10 +330,24 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The figures in the two tables above come from the run on commit 4f25339, which reported 246 passed and 0 failed. The logic with the rising-edge copy of `bb`, the sequential calibration decision, the registered LMS step and the prescaled counter (commit 4d17876) also reports 246 passed and 0 failed (`bash tb/run_logic.sh`, behavioural loop with the real logic), so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. Its key figures against the run of the same bench on the logic before the change (commit 8d72d61) are given in the next table.
+
+| Figure | Commit 8d72d61 | Commit 4d17876 |
+|---|---|---|
+| worst residue, N = 25.6 and 25 + 1/64 (LSB) | 0.633, 0.828 | 0.644, 0.817 |
+| `g` error over the last 2000 cycles from ±40 % (%) | 0.336 to 0.833 | 0.363 to 0.906 |
+| near-integer training, worst `g` error (%) | 0.238 | 0.264 |
+| lock over the 155 cold starts (µs) | 14.49 to 18.98 | 14.49 to 18.39 |
+| calibrated f_3dB, ring-only cases (MHz) | 3.40 to 3.83 | 3.37 to 3.94 |
+| calibrated f_3dB, budget mixes (MHz) | 4.33 to 4.53 | 4.17 to 4.88 |
+| largest peaking of the calibrated cases (dB) | 1.61 | 1.63 |
+| `ff quiet mix`, settled, coarse steps after | 40.90 µs, 0 | 57.93 µs, 0 |
+| monitor step (kHz/LSB) | 314.7 | 314.7 |
+
+The runs differ because each block after the filter now acts one edge later and the calibration's steps land 160 cycles later, which changes the course of every noisy run. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
-The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`. Applied with `patch -p1 --batch --forward` (fuzz 2, offset 21 lines) to a copy of `rtl/`, `tb/` and `signoff/` under `build/logic_near/fault/copy`, the bench built there with Verilator reported 71 failed, against 0 for the clean tree, the near-integer cases included.
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`, where the held step is added to or taken from `g`. Applied with `patch -p1 --batch --forward` to a copy of `rtl/`, `tb/` and `signoff/` of commit 4d17876, the bench built there by `bash tb/run_logic.sh` reported 18 passed and 189 failed, against 0 failed for the clean tree, the near-integer cases included.
 
 The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
