@@ -79,6 +79,7 @@ module pll_ctrl (
     logic        lms_load;
     logic        lms_track;
     logic        lms_coarse;
+    logic        lms_acquire;
     logic        near_integer;
     logic        training;
     logic        hold_accumulator;
@@ -225,6 +226,7 @@ module pll_ctrl (
         .lms_load          (lms_load),
         .lms_track         (lms_track),
         .lms_coarse        (lms_coarse),
+        .lms_acquire       (lms_acquire),
         .mu_now            (mu_now),
         .lock_run          (lock_run),
         .trim_run          (trim_run),
@@ -298,6 +300,7 @@ module pll_ctrl (
         .load            (lms_load),
         .track           (lms_track),
         .coarse          (lms_coarse),
+        .acquire         (lms_acquire),
         .near_integer    (near_integer),
         .frac            (frac),
         .bb              (bb_late),

@@ -9,6 +9,7 @@ module pll_lms (
     input  logic        load,
     input  logic        track,
     input  logic        coarse,
+    input  logic        acquire,
     input  logic        near_integer,
     input  logic [15:0] frac,
     input  logic        bb,
@@ -74,6 +75,7 @@ module pll_lms (
     // by 6 % or more at ss on the worst mismatch seed. At slow fractions
     // the shift therefore trains only in the first LMS gear, which removes a
     // preset error of up to 85 %, and the wrap updates take the later gears.
+    // In acquire the shift's training is the only update.
     logic [7:0]  block;
     logic [17:0] g_block;
     logic [17:0] g_moved;
@@ -86,6 +88,7 @@ module pll_lms (
     assign hold     = near_integer && !trained;
     assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
     assign update   = run && (training     ? live_held
+                            : acquire      ? 1'b0
                             : near_integer ? 1'b0
                             : slow         ? near_wrap_held : informed);
 

@@ -52,6 +52,7 @@ module pll_sequencer (
     output logic        lms_load,
     output logic        lms_track,
     output logic        lms_coarse,
+    output logic        lms_acquire,
     output logic [10:0] mu_now,
     output logic        lock_run,
     output logic        trim_run,
@@ -681,6 +682,7 @@ module pll_sequencer (
         lms_load          = 1'b0;
         lms_track         = 1'b0;
         lms_coarse        = state == LMS && mu_reg == mu_start;
+        lms_acquire       = 1'b0;
         mu_now            = mu_reg;
         lock_run          = 1'b0;
         trim_run          = 1'b0;
@@ -725,8 +727,17 @@ module pll_sequencer (
                     filter_load_value = {fine, 14'd0};
                 end
             end
+            // The x8 gear of a start trains g on the shift alone. At slow
+            // fractions the preset's error of g puts a sawtooth of up to 0.9
+            // of a DCO period on the DTC delay, and with an accumulator period
+            // of two or three capture blocks it can hold the gear to its time
+            // limit.
             ACQUIRE: begin
-                filter_run = !load_pending;
+                filter_run  = !load_pending;
+                lms_run     = gear_now <= 3'd3 && !returning && gear_cycles != '0;
+                lms_acquire = 1'b1;
+                lms_coarse  = 1'b1;
+                mu_now      = mu_start;
             end
             LMS: begin
                 filter_run = 1'b1;
