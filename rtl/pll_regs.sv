@@ -121,7 +121,7 @@ module pll_regs (
             gear_cycles     <= 16'd128;
             trim_target     <= 12'd1767;
             lock_sum        <= 10'd160;
-            loss_sum        <= 10'd192;
+            loss_sum        <= 10'd384;
             monitor_min     <= 16'd40;
             monitor_max     <= 16'd200;
             dither_size     <= 3'd1;

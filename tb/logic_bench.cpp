@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdarg>
 #include <cstdint>
 #include <cstdio>
@@ -33,6 +34,7 @@ constexpr double DTC_OFFSET = 50e-12;      // DTC delay at code 0
 constexpr double DETECTOR   = 0.3e-12;     // rms time noise of the detector input
 constexpr double PHASE_STEP = 20e-12;      // divider edge early at a preset start
 constexpr uint32_t SEED     = 20261;
+constexpr double WARMING    = -9.0;        // DCO slope of a die warming 10 C a millisecond, ppm/us
 
 // Register addresses
 enum Address : int {
@@ -128,20 +130,116 @@ struct Corner {
     double      scale;                // period scale of the band table
     double      detector = DETECTOR;  // rms detector-side noise an edge
     double      kdco     = 0;         // fine gain near 6.4 GHz, Hz per LSB, 0 for the table's own
+    double      flicker  = 0;         // 1/f^3 corner of the ring, Hz, 0 for white FM alone
 };
 
 const Corner TT{"tt", 0.47e-12, 0.60e-12, 1.00};
 const Corner SS{"ss", 0.87e-12, 0.755e-12, 1.12};
 const Corner FF{"ff", 0.25e-12, 0.60e-12, 0.88};
 
-// Noise mixes of the budget's design points: the ring as sqrt(c T_ref) and
-// the DTC's noise at full code with the detector's 0.3 ps, in quadrature
-const Corner TT_MIX{"tt", 0.481e-12, 0.4477e-12, 1.00, 1.4905e-12, 0.274e6};
-const Corner SS_MIX{"ss", 0.897e-12, 0.6277e-12, 1.12, 3.6224e-12, 0.265e6};
-const Corner FF_MIX{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.7250e-12, 0.250e6};
+// Noise mixes of the budget's design points: the ring as sqrt(c T_ref) with
+// its flicker corner, and the DTC's noise at full code with the detector's
+// 0.3 ps, in quadrature
+const Corner TT_MIX{"tt", 0.481e-12, 0.4477e-12, 1.00, 1.4905e-12, 0.274e6, 495e3};
+const Corner SS_MIX{"ss", 0.897e-12, 0.6277e-12, 1.12, 3.6224e-12, 0.265e6, 272e3};
+const Corner FF_MIX{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.7250e-12, 0.250e6, 761e3};
 
 // The ff mix with its detector-side noise 6 dB down, below that of the quieter DTC buffer
-const Corner FF_QUIET{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.3625e-12, 0.250e6};
+const Corner FF_QUIET{"ff", 0.251e-12, 0.2939e-12, 0.88, 0.3625e-12, 0.250e6, 761e3};
+
+// -----------------------------------------------------------------------------
+// Noise
+// -----------------------------------------------------------------------------
+
+// Box-Muller on mt19937, whose sequence is fixed by the standard, so every
+// library draws the same noise.
+double gaussian(std::mt19937& random) {
+    double u1 = (random() + 1.0) / 4294967297.0;
+    double u2 = random() / 4294967296.0;
+    return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * M_PI * u2);
+}
+
+// Flicker FM of the ring as time kicks a reference cycle. First-order
+// sections with poles two a decade from 10 Hz to 30 MHz, each of equal
+// variance s^2 and with its own draws, sum to a one-sided density of
+// s^2 / (f ln r) for a pole ratio r. s is set so that this equals the white
+// kicks' density 2 sigma^2 / f_ref at the corner. The draws come from a
+// stream of their own, so the white noise of a seed stays as it was.
+class Flicker {
+public:
+    static constexpr int    POLES     = 14;
+    static constexpr double POLE_LOW  = 10.0;
+    static constexpr double POLE_HIGH = 30e6;
+
+    Flicker(double white, double corner, uint32_t seed) {
+        if (!(white > 0 && corner > 0))
+            return;
+        std::seed_seq stream{seed, 1u};
+        random_.seed(stream);
+        double ratio = std::pow(POLE_HIGH / POLE_LOW, 1.0 / (POLES - 1));
+        double size  = white * std::sqrt(2.0 * corner * std::log(ratio) / F_REF);
+        for (int k = 0; k < POLES; k++) {
+            double pole = std::exp(-2.0 * M_PI * POLE_LOW * std::pow(ratio, k) / F_REF);
+            sections_.push_back({pole, size * std::sqrt(1.0 - pole * pole), size * draw()});
+        }
+    }
+
+    double next() {
+        double sum = 0;
+        for (Section& section : sections_) {
+            section.state = section.pole * section.state + section.drive * draw();
+            sum += section.state;
+        }
+        return sum;
+    }
+
+private:
+    // Box-Muller with both values of each pair used
+    double draw() {
+        spare_ = !spare_;
+        if (!spare_)
+            return second_;
+        double u1     = (random_() + 1.0) / 4294967297.0;
+        double u2     = random_() / 4294967296.0;
+        double radius = std::sqrt(-2.0 * std::log(u1));
+        second_       = radius * std::sin(2.0 * M_PI * u2);
+        return radius * std::cos(2.0 * M_PI * u2);
+    }
+
+    struct Section {
+        double pole;
+        double drive;
+        double state;
+    };
+    std::vector<Section> sections_;
+    std::mt19937         random_;
+    bool                 spare_  = false;
+    double               second_ = 0;
+};
+
+// In-place radix-2 FFT, the size a power of two
+void fft(std::vector<std::complex<double>>& x) {
+    size_t size = x.size();
+    for (size_t i = 1, j = 0; i < size; i++) {
+        size_t bit = size >> 1;
+        for (; j & bit; bit >>= 1)
+            j ^= bit;
+        j ^= bit;
+        if (i < j)
+            std::swap(x[i], x[j]);
+    }
+    for (size_t length = 2; length <= size; length <<= 1) {
+        for (size_t start = 0; start < size; start += length) {
+            for (size_t k = 0; k < length / 2; k++) {
+                std::complex<double> turn = std::polar(1.0, -2.0 * M_PI * k / length);
+                std::complex<double> a    = x[start + k];
+                std::complex<double> b    = x[start + k + length / 2] * turn;
+                x[start + k]              = a + b;
+                x[start + k + length / 2] = a - b;
+            }
+        }
+    }
+}
 
 // -----------------------------------------------------------------------------
 // Cases
@@ -170,6 +268,7 @@ struct Setup {
     double      table_scale = 1.0;
     double      start_phase = 0.0;     // first divider edge, in DCO cycles
     double      drift       = 0;       // relative DCO drift over the run
+    double      ramp        = 0;       // DCO slope from reset, ppm/us
     int         monitor_at  = -1;
     int         jump_at     = -1;
     double      jump        = 0;       // relative frequency jump
@@ -231,6 +330,7 @@ public:
         context_ = std::make_unique<VerilatedContext>();
         dut_     = std::make_unique<Vpll_ctrl>(context_.get());
         random_.seed(noise_seed(setup));
+        flicker_ = Flicker(setup.corner.ring_noise, setup.corner.flicker, noise_seed(setup));
         table_.scale = setup.corner.scale * setup.table_scale;
         if (setup.measured) {
             table_.scale = setup.table_scale;
@@ -273,7 +373,8 @@ public:
 
             // ckr falls with the reference edge, taking the retimed bb
             advance(t_j);
-            double kick = setup_.corner.ring_noise * setup_.noise_scale * gaussian();
+            double kick = setup_.corner.ring_noise * setup_.noise_scale * gaussian(random_)
+                        + flicker_.next() * setup_.noise_scale;
             phase_ -= f_now_ * kick;
             Cycle cycle{};
             cycle.kick  = kick;
@@ -288,7 +389,7 @@ public:
             // Detector: div sampled by the DTC edge, high for 8 + (p mod 8) DCO
             // cycles after its rise as in the divider
             advance(t_j + CKR_DELAY);
-            double sample = t_dtc + setup_.corner.detector * gaussian();
+            double sample = t_dtc + setup_.corner.detector * gaussian(random_);
             bool   bb     = false;
             auto   after  = std::upper_bound(edge_time_.begin(), edge_time_.end(), sample);
             if (after != edge_time_.begin()) {
@@ -449,17 +550,10 @@ private:
         dut_->eval();
     }
 
-    // Box-Muller on mt19937, whose sequence is fixed by the standard, so
-    // every library draws the same noise.
-    double gaussian() {
-        double u1 = (random_() + 1.0) / 4294967297.0;
-        double u2 = random_() / 4294967296.0;
-        return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * M_PI * u2);
-    }
-
     double frequency(int j) const {
         double f = table_.frequency(dut_->cb, dut_->fb);
         f *= 1.0 + setup_.drift * j / setup_.cycles;
+        f *= 1.0 + setup_.ramp * 1e-6 * (j * T_REF * 1e6);
         if (setup_.jump_at >= 0 && j >= setup_.jump_at)
             f *= 1.0 + setup_.jump;
         return f;
@@ -495,6 +589,7 @@ private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpll_ctrl>        dut_;
     std::mt19937                      random_;
+    Flicker                           flicker_{0, 0, 0};
     double                            f_target_   = 0;
     double                            lsb_        = 0;
     double                            g_true_     = 0;
@@ -1079,6 +1174,55 @@ void check_dither(Setup setup, int from) {
                   with.cycles.back().alpha / 32.0, without.cycles.back().alpha / 32.0));
 }
 
+// The loss statistic of pll_lock from a bb record: window sums of four
+// 256-cycle quarters from a start, each less the running mean of the sums
+// before it, the mean held in 2^-6 and starting from zero. Only the windows
+// that begin at or after `from` are kept.
+constexpr int MEAN_SHIFT = 6;
+
+struct Windows {
+    std::vector<double> sums;
+    std::vector<double> deviations;
+    std::vector<int>    starts;
+};
+
+Windows loss_windows(const Result& result, int start, int from) {
+    Windows            windows;
+    std::vector<int>   quarters;
+    long               level = 0;
+    const auto&        c     = result.cycles;
+    for (int begin = start; begin + 256 <= static_cast<int>(c.size()); begin += 256) {
+        int sum = 0;
+        for (int j = begin; j < begin + 256; j++)
+            sum += c[j].bb ? 1 : -1;
+        quarters.push_back(sum);
+        size_t k = quarters.size();
+        if (k < 4)
+            continue;
+        int  window    = quarters[k - 1] + quarters[k - 2] + quarters[k - 3] + quarters[k - 4];
+        long mean      = static_cast<long>(std::floor(level / double(1 << MEAN_SHIFT)));
+        long deviation = window - mean;
+        level += deviation;
+        if (begin - 768 >= from) {
+            windows.sums.push_back(window);
+            windows.deviations.push_back(static_cast<double>(deviation));
+            windows.starts.push_back(begin - 768);
+        }
+    }
+    return windows;
+}
+
+double mean_of(const std::vector<double>& values) {
+    return values.empty() ? 0 : std::accumulate(values.begin(), values.end(), 0.0) / values.size();
+}
+
+double rms_of(const std::vector<double>& values) {
+    double square = 0;
+    for (double value : values)
+        square += value * value;
+    return values.empty() ? 0 : std::sqrt(square / values.size());
+}
+
 void check_steady(Setup setup, int from) {
     Result result = Loop(setup).run();
     int  locked = first_cycle(result, 0, [](const Cycle& x) { return x.lock; });
@@ -1093,20 +1237,16 @@ void check_steady(Setup setup, int from) {
                   "f_3dB %.2f MHz estimated", locked * T_REF * 1e6, drops, (setup.cycles - from) * T_REF * 1e6,
                   from * T_REF * 1e6, sigma * 1e12, r1, f3 / 1e6));
 
-    // Window sums for the lock thresholds, every 1024-cycle window from every 64th cycle
-    double square = 0, largest = 0;
-    int    windows = 0;
-    for (int start = from; start + 1024 <= setup.cycles; start += 64, windows++) {
-        int sum = 0;
-        for (int k = 0; k < 1024; k++)
-            sum += result.cycles[start + k].bb ? 1 : -1;
-        square += double(sum) * sum;
-        largest = std::max(largest, std::fabs(double(sum)));
-    }
-    double rms = std::sqrt(square / windows);
-    std::printf("lock statistics %s: |sum| over 1024 cycles rms %.1f, largest %.0f in %d windows, "
-                "Gaussian P(|sum| > 160) %.2g, P(|sum| > 192) %.2g\n", setup.name.c_str(), rms, largest,
-                windows, std::erfc(160 / (rms * M_SQRT2)), std::erfc(192 / (rms * M_SQRT2)));
+    // Window sums and the loss statistic, the mean started at the lock flag
+    if (locked < 0)
+        return;
+    Windows windows = loss_windows(result, locked, from);
+    double  largest = 0;
+    for (double deviation : windows.deviations)
+        largest = std::max(largest, std::fabs(deviation));
+    std::printf("lock statistics %s: window sum mean %.1f, rms %.1f; less its running mean rms %.1f, largest "
+                "%.0f in %zu windows\n", setup.name.c_str(), mean_of(windows.sums), rms_of(windows.sums),
+                rms_of(windows.deviations), largest, windows.deviations.size());
 }
 
 // Fine gain of the table at the mean code from a cycle on
@@ -1258,6 +1398,42 @@ void bandwidth_cases(int target, int dither) {
     }
 }
 
+// Flicker generator of the ff mix against its intended density over 2^21
+// draws: the mean Hann periodogram, over each decade from 10 kHz to 10 MHz,
+// against 2 sigma^2 / f_ref times corner / f, and the slope between the outer
+// decades. The top decade sits 4 % low because the sections end at 30 MHz.
+void check_flicker() {
+    constexpr int SIZE   = 1 << 21;
+    const Corner& corner = FF_MIX;
+    Flicker       flicker(corner.ring_noise, corner.flicker, SEED);
+    std::vector<std::complex<double>> x(SIZE);
+    double window = 0;
+    for (int n = 0; n < SIZE; n++) {
+        double hann = 0.5 - 0.5 * std::cos(2.0 * M_PI * n / SIZE);
+        x[n] = hann * flicker.next();
+        window += hann * hann;
+    }
+    fft(x);
+
+    double level = 2.0 * corner.ring_noise * corner.ring_noise / F_REF * corner.flicker;
+    double ratio[3];
+    for (int decade = 0; decade < 3; decade++) {
+        double low = 1e4 * std::pow(10.0, decade), sum = 0;
+        int    bins = 0;
+        for (int k = static_cast<int>(std::ceil(low * SIZE / F_REF)); k < 10 * low * SIZE / F_REF; k++, bins++)
+            sum += 2.0 * std::norm(x[k]) / (F_REF * window) * (k * F_REF / SIZE) / level;
+        ratio[decade] = sum / bins;
+    }
+    double slope = -1.0 + std::log10(ratio[2] / ratio[0]) / 2;
+    bool   level_ok = true;
+    for (double r : ratio)
+        level_ok = level_ok && std::fabs(10 * std::log10(r)) <= 1.0;
+    report(level_ok && std::fabs(slope + 1.0) <= 0.05, "ff mix flicker density",
+           format("density over its target %.3f, %.3f and %.3f in the decades from 10 kHz, 100 kHz and 1 MHz, "
+                  "slope %.3f against -1, corner %.0f kHz, white %.4f ps", ratio[0], ratio[1], ratio[2], slope,
+                  corner.flicker / 1e3, corner.ring_noise * 1e12));
+}
+
 // -----------------------------------------------------------------------------
 // Lock statistics
 // -----------------------------------------------------------------------------
@@ -1269,13 +1445,12 @@ constexpr double JUDGEMENTS_PER_HOUR = F_REF / 256 * 3600;
 // rate from the rms about zero
 void print_upper(const std::string& label, const std::vector<double>& values,
                  std::initializer_list<int> thresholds) {
-    double square = 0, largest = 0;
-    for (double value : values) {
-        square += value * value;
+    double largest = 0;
+    for (double value : values)
         largest = std::max(largest, std::fabs(value));
-    }
-    double rms = std::sqrt(square / values.size());
-    std::printf("%s: %zu samples, rms %.2f, largest %.0f\n", label.c_str(), values.size(), rms, largest);
+    double rms = rms_of(values);
+    std::printf("%s: %zu samples, mean %.2f, rms %.2f, largest %.0f\n", label.c_str(), values.size(),
+                mean_of(values), rms, largest);
     std::printf("  %9s  %8s  %10s  %10s\n", "above", "count", "Gaussian P", "per hour");
     for (int threshold : thresholds) {
         long   count = std::count_if(values.begin(), values.end(),
@@ -1308,54 +1483,76 @@ void print_lower(const std::string& label, const std::vector<double>& values,
     }
 }
 
-// Window statistics in track for the lock and loss thresholds: 1024-cycle
-// windows slid by 256 cycles, and the 256-cycle quarters
+// Window statistics in track for the lock and loss thresholds, with the
+// ring's flicker and a warming die: 1024-cycle windows slid by 256 cycles,
+// their sums less the running mean as pll_lock forms it, the two-quarter
+// pairs of the lock test and the quarters. Each record joins eight runs of
+// 2^17 cycles in track, because the ramp would carry one long run past the
+// fine bank's end within about 2 ms. The mean starts at cycle 12,000 and
+// settles over four time constants before a run's record begins.
 void lock_statistics() {
     constexpr int START  = 12000;
-    constexpr int LENGTH = 1 << 20;
+    constexpr int SETTLE = 256 << (MEAN_SHIFT + 2);
+    constexpr int LENGTH = 1 << 17;
+    constexpr int RUNS   = 8;
     for (auto [corner, noise, mix] : {std::tuple{TT_MIX, 1.0, "budget"}, std::tuple{SS_MIX, 1.0, "budget"},
-                                      std::tuple{FF_MIX, 1.0, "budget"}, std::tuple{FF_MIX, 2.0, "budget"},
+                                      std::tuple{FF_MIX, 1.0, "budget"}, std::tuple{TT_MIX, 2.0, "budget"},
+                                      std::tuple{SS_MIX, 2.0, "budget"}, std::tuple{FF_MIX, 2.0, "budget"},
                                       std::tuple{FF_QUIET, 1.0, "quiet"}, std::tuple{FF_QUIET, 2.0, "quiet"}}) {
-        Setup setup;
-        setup.name        = format("%s %s mix ring x%.1f N=25.6", corner.name.c_str(), mix, noise);
-        setup.corner      = corner;
-        setup.noise_scale = noise;
-        setup.cycles      = START + LENGTH;
-        Result      result = Loop(setup).run();
-        const auto& c      = result.cycles;
+        std::string         name = format("%s %s mix ring x%.1f warming N=25.6", corner.name.c_str(), mix, noise);
+        std::vector<double> sums, deviations, toggles, pairs, quarters, drifts;
+        int                 out_of_track = 0, falls = 0;
+        uint32_t            seeds[RUNS];
+        for (uint32_t run = 0; run < RUNS; run++) {
+            Setup setup;
+            setup.name        = name;
+            setup.corner      = corner;
+            setup.noise_scale = noise;
+            setup.ramp        = WARMING;
+            setup.seed        = SEED + run;
+            setup.cycles      = START + SETTLE + LENGTH;
+            seeds[run]        = noise_seed(setup);
+            Result      result = Loop(setup).run();
+            const auto& c      = result.cycles;
+            int         first  = START + SETTLE;
+            for (int j = first; j < setup.cycles; j++)
+                out_of_track += c[j].state != TRACK;
+            falls += flag_falls(result, first);
 
-        int out_of_track = 0;
-        for (int j = START; j < setup.cycles; j++)
-            out_of_track += c[j].state != TRACK;
-        std::printf("lockstats %s: %d cycles from %.1f us, %d of them out of track, flag fell %d times, "
-                    "seed %u\n", setup.name.c_str(), LENGTH, START * T_REF * 1e6, out_of_track,
-                    flag_falls(result, START), noise_seed(setup));
-
-        std::vector<double> sums, toggles, drifts, quarters;
-        for (int start = START; start + 1024 <= setup.cycles; start += 256) {
-            int sum = 0, changes = 0;
-            for (int j = start; j < start + 1024; j++) {
-                sum += c[j].bb ? 1 : -1;
-                changes += c[j].bb != c[j - 1].bb;
+            Windows windows = loss_windows(result, START, first);
+            sums.insert(sums.end(), windows.sums.begin(), windows.sums.end());
+            deviations.insert(deviations.end(), windows.deviations.begin(), windows.deviations.end());
+            for (int start : windows.starts) {
+                int changes = 0;
+                for (int j = start; j < start + 1024; j++)
+                    changes += c[j].bb != c[j - 1].bb;
+                toggles.push_back(changes);
             }
-            sums.push_back(sum);
-            toggles.push_back(changes);
+            for (int start = first; start + 512 <= setup.cycles; start += 256) {
+                int pair = 0, quarter = 0;
+                for (int j = start; j < start + 512; j++) {
+                    pair += c[j].bb ? 1 : -1;
+                    quarter += j < start + 256 ? (c[j].bb ? 1 : -1) : 0;
+                }
+                pairs.push_back(pair);
+                quarters.push_back(quarter);
 
-            // Integral-path drift from the fbi port, as the detector takes it
-            drifts.push_back(c[start + 1023].fbi - c[start - 1].fbi);
+                // Integral-path drift over the pair from the fbi port, as the detector takes it
+                drifts.push_back(c[start + 511].fbi - c[start - 1].fbi);
+            }
         }
-        for (int start = START; start + 256 <= setup.cycles; start += 256) {
-            int sum = 0;
-            for (int j = start; j < start + 256; j++)
-                sum += c[j].bb ? 1 : -1;
-            quarters.push_back(sum);
-        }
+        std::printf("lockstats %s: %d runs of %d cycles from %.1f us, seeds %u to %u, %d cycles out of track, "
+                    "flag fell %d times, ring flicker corner %.0f kHz, ramp %.1f ppm/us\n", name.c_str(), RUNS,
+                    LENGTH, (START + SETTLE) * T_REF * 1e6, seeds[0], seeds[RUNS - 1], out_of_track, falls,
+                    corner.flicker / 1e3, WARMING);
 
-        std::string label = "lockstats " + setup.name;
+        std::string label = "lockstats " + name;
         print_upper(label + " window sum", sums, {96, 128, 160, 192, 256, 320, 384});
-        print_upper(label + " quarter sum", quarters, {96, 128, 160, 192, 256, 320, 384});
+        print_upper(label + " window sum less its running mean", deviations, {192, 256, 320, 384, 448, 512, 640});
+        print_upper(label + " pair sum", pairs, {96, 128, 160, 192, 256});
+        print_upper(label + " quarter sum", quarters, {96, 128, 160, 192, 256});
         print_lower(label + " window sign changes", toggles, {16, 32, 64, 128, 160, 192});
-        print_upper(label + " window drift of fbi in quarter LSB", drifts, {8, 16, 24, 32, 48, 64});
+        print_upper(label + " pair drift of fbi in quarter LSB", drifts, {8, 12, 16, 24, 32});
     }
 }
 
@@ -1426,6 +1623,8 @@ int main(int argc, char** argv) {
         return failed == 0 ? 0 : 1;
     }
     std::clock_t started = std::clock();
+
+    check_flicker();
 
     // Residue at the detector once g has settled
     check_residue(preset("N=25.6",    25, 39322, 1.05, 4, 60000), 8192);
@@ -1629,6 +1828,16 @@ int main(int argc, char** argv) {
         Setup setup;
         setup.name   = "ff budget mix N=25.6";
         setup.corner = FF_MIX;
+        setup.cycles = 8000 + 25000;
+        check_steady(setup, 8000);
+    }
+
+    // 100 us in lock at each mix with the ring's flicker and a warming die
+    for (const Corner& corner : {TT_MIX, SS_MIX, FF_MIX}) {
+        Setup setup;
+        setup.name   = format("%s budget mix warming N=25.6", corner.name.c_str());
+        setup.corner = corner;
+        setup.ramp   = WARMING;
         setup.cycles = 8000 + 25000;
         check_steady(setup, 8000);
     }

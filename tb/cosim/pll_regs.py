@@ -60,7 +60,7 @@ FIELDS = {field.name: field for field in [
     _field("gear_cycles",  0x0E, 16, unit="cycles", reset=128),
     _field("trim_target",  0x0F, 12, unit="1.850 kHz of f_c", reset=1767),
     _field("lock_sum",     0x10, 10, reset=160),
-    _field("loss_sum",     0x11, 10, reset=192),
+    _field("loss_sum",     0x11, 10, reset=384),
     _field("monitor_min",  0x12, 16, unit="monitor step", reset=40),
     _field("monitor_max",  0x13, 16, unit="monitor step", reset=200),
     _field("dither",       0x14, 3, unit="DTC codes", reset=1),
