@@ -530,11 +530,12 @@ def logic_identity(library):
             "library_sha256": hashlib.sha256(Path(library).read_bytes()).hexdigest()}
 
 
-def lockstats_run(folder, corner, plan, logic):
+def lockstats_run(folder, corner, plan, logic, ramp=0.0):
     shifted = dataclasses.replace(corner, zero_skew=corner.zero_skew + plan.zero_shift_ps * 1e-12)
     registers = {"enable": 1, "n_int": plan.n_int, "frac": plan.fraction}
     tone = (TONE_AMPLITUDE, TONE_PERIOD) if plan.tone else None
-    record = loop_runs.run(folder, plan.name, shifted, registers, plan.cycles, seed=plan.seed, tone=tone, logic=logic)
+    record = loop_runs.run(folder, plan.name, shifted, registers, plan.cycles, seed=plan.seed, tone=tone, logic=logic,
+                           ramp=ramp)
     f_target, fraction = fraction_target(plan.n_int, plan.fraction)
     starts, ppm = frequency_windows(record, f_target, fraction)
     entry = lockstats.entry(plan, record.trace_times, record.trace["state"], record.trace["lock"],
@@ -564,18 +565,20 @@ def side_setup(folder_name):
 def lockstats_main():
     started, wall = cpu_seconds(), time.time()
     seed_count, workers = lockstats.settings(os.environ)
+    ramp = lockstats.ramp_setting(os.environ)
     spice_run, folder, logic, identity, budget = side_setup("lockstats_runs")
 
     corner, source_kind = fit_alone(spice_run, budget, workers)
     fit_minutes = (cpu_seconds() - started) / 60
     log(f"model: lockstats at {corner.name}, {seed_count} seeds, {workers} workers; fit and block runs "
-        f"{fit_minutes:.2f} CPU min, noise from the {source_kind}")
+        f"{fit_minutes:.2f} CPU min, noise from the {source_kind}"
+        + (f", warming ramp {ramp:+.1f} ppm/us" if ramp else ""))
 
     # Cold starts, the longest first
     plans = lockstats.plan(corner.name, seed_count, SEED)
     runs, failed, model_seconds, simulated = [], [], 0.0, 0.0
     with ThreadPoolExecutor(workers) as pool:
-        jobs = {pool.submit(lockstats_run, folder, corner, plan, logic): plan for plan in plans}
+        jobs = {pool.submit(lockstats_run, folder, corner, plan, logic, ramp): plan for plan in plans}
         for job in as_completed(jobs):
             plan = jobs[job]
             try:
@@ -604,6 +607,8 @@ def lockstats_main():
               "fit": {"zero_skew_ps": corner.zero_skew * 1e12, "divb_lead_ps": -corner.divider_skew * 1e12,
                       "noise": source_kind},
               "cpu_minutes": cpu_minutes, "runs": runs}
+    if ramp:
+        record["ramp_ppm_us"] = ramp
     (Path(spice_run.base) / "lockstats.json").write_text(json.dumps(record, indent=1))
     if failed:
         log(f"model: lockstats runs failed: {', '.join(failed)}")

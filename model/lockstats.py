@@ -7,7 +7,8 @@
     lockstats.py --command TEXT --out doc/lockstats.md RECORD [RECORD ...]
 
 Each RECORD is the lockstats.json that benches/model.py writes in its lockstats
-mode (MODEL_LOCKSTATS=1) for one corner. Exits non-zero, and writes nothing,
+mode (MODEL_LOCKSTATS=1) for one corner, with a warming ramp of the ring where
+MODEL_LOCKSTATS_RAMP gives one in ppm/us. Exits non-zero, and writes nothing,
 when a record is missing, garbled or holds a run that did not finish.
 """
 
@@ -90,6 +91,23 @@ def settings(environment):
         raise LockstatsError(f"MODEL_LOCKSTATS_SEEDS is {values['MODEL_LOCKSTATS_SEEDS']}, but only "
                              f"{len(SEEDS)} seeds are listed")
     return values["MODEL_LOCKSTATS_SEEDS"], values["MODEL_WORKERS"]
+
+
+def ramp_setting(environment):
+    """Warming ramp of the ring in ppm/us from MODEL_LOCKSTATS_RAMP, 0 (off) when unset."""
+    text = environment.get("MODEL_LOCKSTATS_RAMP", "0").strip()
+    try:
+        ramp = float(text)
+    except ValueError:
+        raise LockstatsError(f"MODEL_LOCKSTATS_RAMP must be a number in ppm/us, not {text!r}") from None
+    if not math.isfinite(ramp):
+        raise LockstatsError(f"MODEL_LOCKSTATS_RAMP must be finite, not {text!r}")
+    return ramp
+
+
+def record_ramp(record):
+    """The record's warming ramp in ppm/us; records made before the ramp existed carry none."""
+    return record.get("ramp_ppm_us", 0.0)
 
 
 # -----------------------------------------------------------------------------
@@ -253,6 +271,8 @@ def read_record(path):
         raise LockstatsError(f"{path}: unknown corner {record['corner']!r}")
     if any(not isinstance(record["logic"].get(key), (str, bool)) for key in LOGIC_KEYS):
         raise LockstatsError(f"{path}: the logic's identity is incomplete")
+    if not typed(record_ramp(record), float):
+        raise LockstatsError(f"{path}: ramp_ppm_us is not a number")
     for index, run in enumerate(record["runs"]):
         if not isinstance(run, dict):
             raise LockstatsError(f"{path}: run {index} is not a record")
@@ -276,6 +296,8 @@ def read_records(paths):
     identities = {json.dumps(record["logic"], sort_keys=True) for record in records}
     if len(identities) != 1:
         raise LockstatsError("the records were made with different logic")
+    if len({record_ramp(record) for record in records}) != 1:
+        raise LockstatsError("the records were made with different warming ramps")
     return sorted(records, key=lambda record: CORNERS.index(record["corner"]))
 
 
@@ -341,7 +363,11 @@ def document(records, command):
         f"{logic['library_sha256'][:12]}). The records were made by "
         f"`{command}`, which runs the `model` bench in its lockstats mode through `signoff sim`.",
         "",
-        "Each run is a cold start from reset with the noise budget's seeded sources. The SoC lock time is the "
+        "Each run is a cold start from reset with the noise budget's seeded sources"
+        + (f", the ring's white and flicker FM with a warming ramp of its frequency of "
+           f"{record_ramp(records[0]):+.1f} ppm/µs from reset (`MODEL_LOCKSTATS_RAMP`)".replace("-", "−")
+           if record_ramp(records[0]) else "")
+        + ". The SoC lock time is the "
         "latest of three times from reset release: the last rise of `lock` after which it stays high to the "
         "end of the run, the start of the first 260-cycle window after which the ring frequency stays within "
         "50 ppm, and the first trace sample after which `g` stays within 2 % of its value at the end of the "

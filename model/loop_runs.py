@@ -111,25 +111,34 @@ def ring_sequence(sources, cycles, rng, f_ref=F_REF):
     return white
 
 
+def warming_ramp(cycles, slope_ppm_us, f_ref=F_REF):
+    """Held fractional frequency of a steady drift from the first reference cycle, slope in ppm/us."""
+    return slope_ppm_us * np.arange(cycles) / f_ref
+
+
 def time_sigma(sources):
     return math.sqrt(sum(sources[key] ** 2 for key in ("dtc_sigma_s", "refrx_sigma_s", "div_sigma_s",
                                                         "det_sigma_s")))
 
 
-def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, scale=1.0, tone=None):
+def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, scale=1.0, tone=None, ramp=0.0):
     """Seeded ring and time noise records, changing half a reference cycle after each edge.
 
     tone, as (amplitude in s, period in reference cycles), adds a sine to the
     time noise that reference edge m sees as amplitude * sin(2 pi m / period).
+    ramp adds a steady drift of the ring's frequency in ppm/us (negative as a
+    die warms), which scale leaves alone.
     """
     folder = Path(folder)
     stop = tref0 + (cycles + 4) / F_REF
+    if quiet and ramp:
+        raise run_model.ModelError("a noise-free run takes no warming ramp")
     if quiet:
         run_model.write_quiet(folder, stop)
         return {"times": np.array([0.0]), "ring": np.zeros(1), "time": np.zeros(1), "seed": None}
     rng = np.random.default_rng(seed)
     times = tref0 + (np.arange(cycles + 4) + NOISE_PHASE) / F_REF
-    ring = scale * ring_sequence(corner.sources, cycles + 4, rng)
+    ring = scale * ring_sequence(corner.sources, cycles + 4, rng) + warming_ramp(cycles + 4, ramp)
     time_noise = scale * rng.standard_normal(cycles + 4) * time_sigma(corner.sources)
     if tone is not None:
         amplitude, period = tone
@@ -144,14 +153,14 @@ def write_noise(folder, corner, cycles, seed, tref0=FIRST_EDGE, quiet=False, sca
 # -----------------------------------------------------------------------------
 
 def run(folder, name, corner, registers, cycles, dtc=None, seed=None, tref0=FIRST_EDGE,
-        logic=None, scale=1.0, later=None, gap=0, tone=None, reset=RESET):
+        logic=None, scale=1.0, later=None, gap=0, tone=None, reset=RESET, ramp=0.0):
     """One model run from reset; seed None runs it noise-free."""
     folder = Path(folder) / name
     logic = Path(logic) if logic else ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
     run_model.prepare(folder, logic)
     stop = run_model.stop_time(tref0 + (cycles + 1) / F_REF)
     params = deck_params(corner, dtc or corner.dtc, stop, tref0, reset)
-    noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale, tone=tone)
+    noise = write_noise(folder, corner, cycles, seed, tref0, quiet=seed is None, scale=scale, tone=tone, ramp=ramp)
     run_model.write_registers(folder, registers, later, gap)
     wave, seconds = run_model.simulate(folder, name, params)
     trace = run_model.read_trace(folder / f"{name}.pll_trace.csv",

@@ -58,6 +58,14 @@ def test_settings_read():
     assert lockstats.settings({"MODEL_LOCKSTATS_SEEDS": "2", "MODEL_WORKERS": "5"}) == (2, 5)
 
 
+def test_ramp_off_unless_given():
+    assert lockstats.ramp_setting({}) == 0.0
+    assert lockstats.ramp_setting({"MODEL_LOCKSTATS_RAMP": " -9 "}) == -9.0
+    for text in ("warm", "", "nan", "inf"):
+        with pytest.raises(LockstatsError):
+            lockstats.ramp_setting({"MODEL_LOCKSTATS_RAMP": text})
+
+
 # -----------------------------------------------------------------------------
 # One run from a known trace
 # -----------------------------------------------------------------------------
@@ -168,6 +176,22 @@ def test_document_of_known_records(tmp_path):
     assert "| −1 ps | 14.00 | 13.60 | 12.90 | 14.00 | TRACK |  |" in lines
     assert lines.index("| tt | 19.2 | 2 | 14.65 | 15.20 | 32 | 0 |") \
         < lines.index("| ss | 19.2 | 2 | no figure | no figure | 31 | 1 |")
+
+
+def test_document_names_the_ramp_only_when_run(tmp_path):
+    out = tmp_path / "lockstats.md"
+    lockstats.main(["--command", "make lockstats", "--out", str(out), str(KNOWN_TT)])
+    assert "ramp" not in out.read_text()
+    warm = known(KNOWN_TT)
+    warm["ramp_ppm_us"] = -9.0
+    lockstats.main(["--command", "make lockstats", "--out", str(out), str(written(tmp_path, warm))])
+    assert "a warming ramp of its frequency of −9.0 ppm/µs from reset" in out.read_text()
+    other = known(KNOWN_SS)
+    with pytest.raises(LockstatsError):
+        lockstats.read_records([written(tmp_path, warm, "warm.json"), written(tmp_path, other, "other.json")])
+    warm["ramp_ppm_us"] = "warm"
+    with pytest.raises(LockstatsError):
+        lockstats.read_record(written(tmp_path, warm))
 
 
 def test_records_rejected(tmp_path):

@@ -69,6 +69,33 @@ def test_tone_lands_on_its_edges(tmp_path):
                                0.5e-12 * np.sin(2 * np.pi * np.arange(1, 590) / 60), atol=1e-20)
 
 
+def ring_file(folder):
+    values = np.loadtxt(folder / "ring_noise.txt")
+    return values[1:, 0], values[1:, 1]
+
+
+def test_warming_ramp_has_its_slope(tmp_path):
+    # -9 ppm/us: the ring's frequency falls by 9 ppm each microsecond, 250 reference cycles
+    warm = loop_runs.write_noise(tmp_path, corner(), 2500, seed=4, ramp=-9.0)
+    times, warm_ppm = ring_file(tmp_path)
+    still = loop_runs.write_noise(tmp_path, corner(), 2500, seed=4)
+    _, still_ppm = ring_file(tmp_path)
+    drift = warm["ring"] - still["ring"]
+    assert drift[0] == 0.0
+    assert drift[250] == pytest.approx(-9e-6, rel=1e-9)
+    # fractional frequency a second
+    assert np.polyfit(warm["times"], drift, 1)[0] == pytest.approx(-9.0, rel=1e-9)
+    np.testing.assert_allclose(warm_ppm - still_ppm, -9.0 * (times - times[0]) * 1e6, atol=1e-5)
+
+
+def test_warming_ramp_is_not_scaled_and_needs_noise(tmp_path):
+    warm = loop_runs.write_noise(tmp_path, corner(), 600, seed=4, scale=2.0, ramp=9.0)
+    still = loop_runs.write_noise(tmp_path, corner(), 600, seed=4, scale=2.0)
+    np.testing.assert_allclose(warm["ring"] - still["ring"], 9.0 * np.arange(604) / F_REF, atol=1e-18)
+    with pytest.raises(run_model.ModelError):
+        loop_runs.write_noise(tmp_path, corner(), 600, seed=None, quiet=True, ramp=9.0)
+
+
 def test_first_ckr_after_reset():
     # ckr rises half a cycle after each reference edge; reset falls at 5 ns
     assert loop_runs.first_ckr_after_reset(2e-9) == pytest.approx(8e-9)
