@@ -80,8 +80,8 @@ Writable registers are given in the next table. A field narrower than its regist
 | 0x0D | `gear_top` | 2:0 | 7 | first acquire gear, a left shift (7 is ×128) |
 | 0x0E | `gear_cycles` | 15:0 | 128 | least cycles at each acquire gear, 0 goes straight to ×1 |
 | 0x0F | `trim_target` | 11:0 | 1767 | 1.850 kHz of f_c (1767 is 3.27 MHz) |
-| 0x10 | `lock_sum` | 9:0 | 160 | largest \|Σ(2bb − 1)\| of a window that can set lock |
-| 0x11 | `loss_sum` | 9:0 | 192 | \|Σ(2bb − 1)\| of a window that clears lock |
+| 0x10 | `lock_sum` | 9:0 | 160 | largest \|Σ(2bb − 1)\| of two quarters, and of each, that can set lock |
+| 0x11 | `loss_sum` | 9:0 | 384 | \|Σ(2bb − 1)\| of a window less its running mean that clears lock |
 | 0x12 | `monitor_min` | 15:0 | 40 | monitor step, lower end of the window |
 | 0x13 | `monitor_max` | 15:0 | 200 | monitor step, upper end of the window |
 | 0x14 | `dither` | 2:0 | 1 | DTC codes, dither amplitude n, 0 stops the calibration |
@@ -165,16 +165,28 @@ Near an integer the shift runs in lms and track until `g` is trained. Training e
 
 While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear, so the logic bench cannot show that difference and the model's spur runs cover it. In the logic bench's cold starts at ff with N = 20, 21 and 22 plus 1/65536 and 16/65536, `g` was within 2 % of the DTC's gain from 13.6 to 14.3 µs and within 0.23 % at 20 µs. Beyond 2048/65536 of an integer m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
-The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held), and judges at every quarter end. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. `lock` is cleared, and the window reported bad to the sequencer, when over the last four quarters |Σ(2bb − 1)| > `loss_sum` or `bb` changes sign fewer than 16 times. A count slip, more than one `div` edge off 256 in a quarter, clears `lock` at once. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit f8d8cb3 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
+The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held). It judges from registers after every quarter end: one cycle later it forms the totals of the last two and the last four quarters, and one cycle after that it gives its verdict. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit f8d8cb3 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
 
-The thresholds come from the noisiest corner's `bb` record, ff at the budget's noise mix with the ring noise 6 dB up, made by the logic bench's statistics mode (`logic_bench lockstats`, 2^20 cycles in track at N = 25.6, seed 20261, behavioural loop with the real logic on commit 9972d40). The rates below assume a Gaussian tail and one judgement every 256 cycles, 3.5·10^9 an hour, while each record holds 4,093 overlapping windows, whose empirical counts bound a probability only near 10^-3. The next table gives the records and the rates.
+Loss is judged on the window sum W, Σ(2bb − 1) over the last four quarters, less its running mean M. Each decision moves the integral path by its step, so W is the integral's change over the window in steps, and a steady slew such as a warming die needs moves W by its slope (by −61 at the ff mix at −9 ppm/µs, below). M is updated at every verdict by (W − M)/64, held in 1/64 and started from zero with the detector, so its time constant is 64 quarters (16 windows) and a steady slew leaves W − M alone. `lock` is cleared, and the window reported bad to the sequencer, when |W − M| > `loss_sum` or `bb` changes sign fewer than 16 times over the four quarters.
 
-| Record | rms of Σ(2bb − 1) over 4 quarters | Largest | Loss, `loss_sum` = 192 (per hour) | Smallest sign count of 4 quarters | Loss, fewer than 16 changes (per hour) |
-|---|---|---|---|---|---|
-| ff mix | 19.5 | 66 | 1.1·10^-13 | 255 | 7·10^-36 |
-| ff mix, ring ×2 | 25.1 | 98 | 7.0·10^-5 | 150 | 6·10^-10 |
+A count slip clears `lock` at its verdict, two cycles after the quarter end. The count of `div` edges is held to 256 a quarter from the detector's start rather than quarter by quarter, and any difference is a slip, after which the count starts again. In lock every reference cycle holds exactly one edge, about 1.9 ns before `ckr` samples the count, so the count moves once the phase has moved by about 2 ns. A 0.1 % step at ff carries the phase out of the detector's range within about 400 cycles, long before the integral has slewed, and the window sum then need not reach `loss_sum`. The count of 255 to 257 edges in each quarter that the detector used before never saw it (`doc/fail-logic-step-slip-range.md`).
 
-The design's false-loss rate is set below 10^-3 an hour at the ff mix with its ring noise 6 dB up. `loss_sum` = 256 would give 7·10^-15 an hour there, but it detects a frequency step later, and in a scratch run of the bench with 256 the ff step case relocked in 14.1 µs against 6.9 µs with 192, so 192 is kept. A quarter sum at the ff mix with the ring ×2 has an rms of 24.9 and reached 104, so `lock_sum` = 160 over two quarters only rarely delays the flag, and a phase ramp of 50 ppm or more (0.2 ps a cycle) still leaves quarter sums well above it.
+The thresholds come from `bb` records with the ring's flicker FM and a warming ramp of −9 ppm/µs (10 °C a millisecond), made by the logic bench's statistics mode (`build/logic/obj/logic_bench lockstats` after `make logic`, behavioural loop with the real logic, commit 1d6a15c). Each record joins eight runs at N = 25.6 (seeds 20261 to 20268), each of 2^17 cycles in track after 12,000 cycles of cold start and 65,536 cycles in which the bench's copy of M settles, because at the ramp one run of a few milliseconds would carry the fine code to its end. The bench forms W − M from the record as `pll_lock` does. The mixes carry the budget's ring noise with its flicker corner, and "ring ×2" is the ring noise, white and flicker, 6 dB up. The rates assume a Gaussian tail about zero, and for the sign count about its mean, and one judgement every 256 cycles, 3.5·10^9 an hour. They are estimates from 4,072 overlapping windows a record, whose own counts bound a probability only near 10^-3. The next table gives the records.
+
+| Record | Mean of W | rms of W − M | Largest \|W − M\| | Loss, `loss_sum` = 384 (per hour) | Largest pair sum | Sign changes of 4 quarters, mean and standard deviation | Loss, fewer than 16 changes (per hour) |
+|---|---|---|---|---|---|---|---|
+| tt mix | −33.9 | 23.6 | 88 | 8·10^-50 | 98 | 371, 22.3 | 9·10^-48 |
+| ss mix | −17.3 | 14.9 | 56 | 9·10^-138 | 58 | 434, 18.9 | 3·10^-99 |
+| ff mix | −60.9 | 31.9 | 123 | 6·10^-24 | 144 | 317, 25.1 | 7·10^-24 |
+| tt mix, ring ×2 | −23.3 | 32.4 | 122 | 8·10^-23 | 118 | 265, 24.7 | 1·10^-14 |
+| ss mix, ring ×2 | −13.9 | 23.3 | 90 | 3·10^-51 | 90 | 350, 23.2 | 8·10^-38 |
+| ff mix, ring ×2 | −37.9 | 39.7 | 156 | 1.3·10^-12 | 150 | 217, 25.5 | 5.5·10^-6 |
+| ff, detector-side 6 dB down | −73.9 | 38.8 | 138 | 1.6·10^-13 | 166 | 235, 25.7 | 3·10^-8 |
+| ff, detector-side 6 dB down, ring ×2 | −41.1 | 43.1 | 158 | 1.8·10^-9 | 188 | 165, 22.3 | 4·10^-2 |
+
+The design's false-loss rate is set below 10^-3 an hour at the noisiest corner, ff, with its ring noise 6 dB up, where `loss_sum` = 384 gives 1.3·10^-12 an hour and the sign count 5.5·10^-6. On W alone, without its mean, 192 would give 1.8·10^7 an hour at the ff mix, and 384 would still give 1.4·10^4 an hour with the detector-side noise 6 dB down (`doc/fail-logic-lock-flicker-warming.md`). That mix lies below the quieter DTC's own (`doc/fail-budget-dtc-noise.md`), and with its ring ×2 the sum gives 1.8·10^-9 an hour, but the Gaussian tail of its sign count gives 0.04 an hour for fewer than 16 changes, where the smallest of 4,072 windows held 71. That rate is above the target, and it is left open, because the count cannot fall below zero and no record here shows how far the Gaussian tail overstates it. A pair sum reached 188 in that record and 150 at the ff mix with the ring ×2, so `lock_sum` = 160 can delay a rise by a quarter there, and it is kept.
+
+In `make logic` on commit 1d6a15c the 0.1 % DCO step in track dropped `lock` 1.57 to 2.08 µs after the step at the ss mix and 2.08 to 3.11 µs after it at the ff mix over four seeds, and the loop relocked, as the SoC sees it, 4.66 to 6.19 µs (ss) and 7.22 to 10.54 µs (ff) after the step, with mean `g` within 0.42 % of its value before. At ff the slip now ends the step, so the return starts at the top gear and the peak error over 64 cycles reached 5,100 to 9,400 ppm. The 1 % jump dropped `lock` 73 cycles after it, the held case never raised it, the 155 cold starts locked between 14.50 and 18.98 µs with no fall of the flag, and over the 100 µs tracks with flicker and the ramp at the tt, ss and ff mixes the flag stayed high.
 
 The loop-gain calibration runs in track with `trim_enable` set and `dither` non-zero. It measures the detector's gain with a dither and sets `alpha` so that the crossover f_c stays at its target whatever mix of ring and detector-side noise sets the error spread σ_t. A 23-bit PRBS (x^23 + x^18 + 1), reset to 0x5A5A5A and stepped on every edge of `ckr`, adds 2n codes to `d` when its top bit is high, with n = `dither`. This is a dither of ±n codes around a constant offset of n codes, and the loop takes the offset up as a fixed phase. The decision at edge k met the code loaded at edge k − 2, so it is paired with the dither sign of that edge, the same pairing the LMS uses for `a`. Over a window the sum S counts +1 for each decision that agrees with its sign and −1 for each that does not. The first three windows after the calibration starts hold 1024 decisions and the rest 2048, and S is scaled to 2048 decisions, so ρ = S/2048.
 
@@ -268,6 +280,8 @@ The bench closes the loop around `pll_ctrl` in C++ and drives it through its reg
 | ss | 98.5 | 0.628 | 3.61 | 3.62 | 0.897 | 0.265 |
 | ff | 21.6 | 0.294 | 0.66 | 0.73 | 0.251 | 0.250 | The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The bench's divider takes the modulus that it reads at each edge and holds `div` high for 8 + (p mod 8) DCO cycles after its rising edge, as the transistor divider does. The detector samples the level of `div` with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
 
+The mixes carry the ring's flicker FM as well, with the budget's 1/f³ corners of 495, 272 and 761 kHz at tt, ss and ff. It is the sum of 14 seeded first-order sections with poles two a decade from 10 Hz to 30 MHz, drawn from a stream of its own, so the white noise of a seed is as it was. A case can add a steady DCO ramp from reset (−9 ppm/µs for a die warming 10 °C a millisecond).
+
 Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The detector-side noise of the mixes reaches the increments without being part of the kicks, so those cases average four times as many segments (196,608 cycles). The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
 
 The cases and the results of the last run of `make logic` are given in the next table.
@@ -293,10 +307,12 @@ The cases and the results of the last run of `make logic` are given in the next 
 | cold start, tt, N = 25.6, monitor requested at 36 µs | lock low from the request until relock, mean `g` over 1024 cycles within 0.5 % | relock 5.4 µs after the return, −3.7 ppm 4 µs after it, `g` +0.08 % |
 | same | monitor step within 3 % of the table's mean step from 256 to 768 | 314.7 against 315.4 kHz/LSB |
 | preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
-| cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 327 cycles |
+| cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 73 cycles |
 | cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | raised at 22.2 and 26.3 µs, 0 cycles low |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, calibrated | measured f_3dB within 2 to 10 MHz, peaking at most 3 dB, lock, at 112 to 308 µs | 7 of 7, table below |
 | cold start, N = 25.6, budget mix at tt, ss, ff, and ss with the ring 6 dB up, calibrated | same at 112 to 898 µs | |
+| flicker generator of the ff mix, 2^21 draws | mean periodogram over its target within ±1 dB in each decade from 10 kHz to 10 MHz, slope between the outer decades −1 ± 0.05 | 1.009, 0.987 and 0.946, slope −1.014 |
+| cold start, N = 25.6, budget mix at tt, ss and ff, DCO warming at −9 ppm/µs | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | 3 of 3, raised at 15.56 µs, 0 cycles low |
 
 The calibrated cases gave the figures in the next table. `alpha` is the value at the end of the run, and the budget's α·K_DCO for 4.5 MHz is given for the mixes.
 
@@ -312,7 +328,7 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The run on commit 4f25339 reports 246 passed and 0 failed, so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The run on commit 1d6a15c reports 249 passed and 1 failed, so `failures` reads 1, and `tb/logic_misses.txt` lists that miss, the calibration's settling at the ff mix with its detector-side noise 6 dB down (`doc/fail-logic-trim-flicker.md`). The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
