@@ -21,3 +21,16 @@ The return after a bad window keeps `g`: the LMS is stopped in acquire and resum
 ## Present state
 
 With the acquisition's capture fix of commit 4f25339 (`doc/fail-model-wireload-tt-reentry.md`), the case reads 0.37 % at seed 3 (`make logic`, 246 checks, none failed), and it is no longer listed. The fix changes the relock after the step, which passes through acquisition, and `mu` stays at 32. Why the wander of `g` at this seed is now smaller was not traced further, so a further seed may still miss.
+
+## With the ring's flicker
+
+With the ring's flicker FM in the noise mixes and the relock, lock-detector and arithmetic changes merged, the case reads +0.68 % at seed 3 (`make logic` on commit 28d333b). Scratch builds of the same bench ran the ss case at twelve other seeds (20361 to 20372) and gave the results in the next table.
+
+| Run | Mean `g` change over twelve seeds |
+|---|---|
+| as committed, `mu` = 32 in track | −0.69 to +0.53 %, two of twelve beyond 0.5 % |
+| `mu` = 16 in track | −0.46 to +0.57 %, one beyond |
+| LMS run gate narrowed to 6 to 10 of 16 high | −0.69 to +1.33 %, five beyond |
+| no DCO step, the same two 1,024-cycle means 32 µs apart | −0.54 to +0.50 %, one beyond |
+
+The last row shows that the relock adds nothing measurable. The spread is the LMS's own wander in track at the ss mix, whose detector-side noise and flicker leave little of a small gain error in `bb`, and neither a smaller `mu` nor a narrower run gate removes it. The bench's 0.5 % lies at about 1.5 times the rms of that wander, so the case stays in the bench as a listed miss (`tb/logic_misses.txt`). The specification's 2 % on `g` is met by every case.
