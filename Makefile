@@ -87,6 +87,8 @@ model: deps cosim
 	    || { echo "make model: a model run failed" >&2; exit 1; }
 
 # Model lock times over noise seeds at tt, ss and ff, written to doc/lockstats.md
+# The ring carries the budget's white and flicker FM and a warming ramp of LOCKSTATS_RAMP
+# ppm/us from reset (-9 is 10 C a millisecond).
 # MODEL_LOCKSTATS=1 turns the model bench into these cold starts. signoff run never sets it,
 # so the bench that CI runs is unchanged. The corners run side by side with CORES shared
 # among them, and a corner's fit counts its ring points as one of its workers. signoff sim
@@ -94,6 +96,7 @@ model: deps cosim
 # closing figure shows that it ran to the end.
 LOCKSTATS_CORNERS ?= tt,ss,ff
 LOCKSTATS_SEEDS   ?= 8
+LOCKSTATS_RAMP    ?= -9
 LOCKSTATS_RUN     := build/lockstats/run
 COMMA             := ,
 LOCKSTATS_LIST     = $(subst $(COMMA), ,$(LOCKSTATS_CORNERS))
@@ -102,14 +105,14 @@ lockstats: deps cosim
 	[ $$jobs -ge 1 ] || jobs=1; [ $$jobs -le $$corners ] || jobs=$$corners; \
 	workers=$$(( $(CORES) / jobs )); \
 	echo "make lockstats: $$jobs of $$corners corners side by side, $$workers workers each"; \
-	MODEL_LOCKSTATS=1 MODEL_LOCKSTATS_SEEDS=$(LOCKSTATS_SEEDS) MODEL_WORKERS=$$workers \
+	MODEL_LOCKSTATS=1 MODEL_LOCKSTATS_SEEDS=$(LOCKSTATS_SEEDS) MODEL_LOCKSTATS_RAMP=$(LOCKSTATS_RAMP) MODEL_WORKERS=$$workers \
 	    signoff sim $(CONFIG) model --corner $(LOCKSTATS_CORNERS) -j $$jobs --out $(LOCKSTATS_RUN)
 	@for corner in $(LOCKSTATS_LIST); do \
 	    grep -q '^cpu_minutes = ' $(LOCKSTATS_RUN)/spec/model/$$corner/command.log \
 	        || { echo "make lockstats: the $$corner run did not finish" >&2; exit 1; }; \
 	done
 	$(PYTHON) model/lockstats.py --out doc/lockstats.md \
-	    --command "make lockstats CORES=$(CORES) LOCKSTATS_CORNERS=$(LOCKSTATS_CORNERS) LOCKSTATS_SEEDS=$(LOCKSTATS_SEEDS)" \
+	    --command "make lockstats CORES=$(CORES) LOCKSTATS_CORNERS=$(LOCKSTATS_CORNERS) LOCKSTATS_SEEDS=$(LOCKSTATS_SEEDS) LOCKSTATS_RAMP=$(LOCKSTATS_RAMP)" \
 	    $(foreach corner,$(LOCKSTATS_LIST),$(LOCKSTATS_RUN)/spec/model/$(corner)/lockstats.json)
 
 # Noise budget at tt, ss and ff: estimates from .noise at frozen points and the ring's
