@@ -186,7 +186,7 @@ The thresholds come from `bb` records with the ring's flicker FM and a warming r
 
 The design's false-loss rate is set below 10^-3 an hour at the noisiest corner, ff, with its ring noise 6 dB up, where `loss_sum` = 384 gives 1.3·10^-12 an hour and the sign count 5.5·10^-6. On W alone, without its mean, 192 would give 1.8·10^7 an hour at the ff mix, and 384 would still give 1.4·10^4 an hour with the detector-side noise 6 dB down (`doc/fail-logic-lock-flicker-warming.md`). That mix lies below the quieter DTC's own (`doc/fail-budget-dtc-noise.md`), and with its ring ×2 the sum gives 1.8·10^-9 an hour, but the Gaussian tail of its sign count gives 0.04 an hour for fewer than 16 changes, where the smallest of 4,072 windows held 71. That rate is above the target, and it is left open, because the count cannot fall below zero and no record here shows how far the Gaussian tail overstates it. A pair sum reached 188 in that record and 150 at the ff mix with the ring ×2, so `lock_sum` = 160 can delay a rise by a quarter there, and it is kept.
 
-In `make logic` on commit 1d6a15c the 0.1 % DCO step in track dropped `lock` 1.57 to 2.08 µs after the step at the ss mix and 2.08 to 3.11 µs after it at the ff mix over four seeds, and the loop relocked, as the SoC sees it, 4.66 to 6.19 µs (ss) and 7.22 to 10.54 µs (ff) after the step, with mean `g` within 0.42 % of its value before. At ff the slip now ends the step, so the return starts at the top gear and the peak error over 64 cycles reached 5,100 to 9,400 ppm. The 1 % jump dropped `lock` 73 cycles after it, the held case never raised it, the 155 cold starts locked between 14.50 and 18.98 µs with no fall of the flag, and over the 100 µs tracks with flicker and the ramp at the tt, ss and ff mixes the flag stayed high. The model bench (`make model CORNER=tt`, `ss` and `ff` on commit 3907cc6, the fitted model with the real logic and no ramp) met every row, with lock at 4.8 and 6.4 GHz at 14.51 and 14.77 µs (tt), 15.02 and 15.02 µs (ss) and 14.57 and 15.28 µs (ff), as in the README's runs before this change within 0.01 µs. `make lockstats` was not run.
+In `make logic` on commit 1d6a15c the 0.1 % DCO step in track dropped `lock` 1.57 to 2.08 µs after the step at the ss mix and 2.08 to 3.11 µs after it at the ff mix over four seeds, and the loop relocked, as the SoC sees it, 4.66 to 6.19 µs (ss) and 7.22 to 10.54 µs (ff) after the step, with mean `g` within 0.42 % of its value before. At ff the slip now ends the step, so the return starts at the top gear and the peak error over 64 cycles reached 5,100 to 9,400 ppm. The 1 % jump dropped `lock` 73 cycles after it, the held case never raised it, the 155 cold starts locked between 14.50 and 18.98 µs with no fall of the flag, and over the 100 µs tracks with flicker and the ramp at the tt, ss and ff mixes the flag stayed high. The model bench (`make model CORNER=tt`, `ss` and `ff` on commit 3907cc6, the fitted model with the real logic and no ramp) met every row, with lock at 4.8 and 6.4 GHz at 14.51 and 14.77 µs (tt), 15.02 and 15.02 µs (ss) and 14.57 and 15.28 µs (ff), as in the README's runs before this change to within about 0.01 µs. `make lockstats` was not run.
 
 The loop-gain calibration runs in track with `trim_enable` set and `dither` non-zero. It measures the detector's gain with a dither and sets `alpha` so that the crossover f_c stays at its target whatever mix of ring and detector-side noise sets the error spread σ_t. A 23-bit PRBS (x^23 + x^18 + 1), reset to 0x5A5A5A and stepped on every edge of `ckr`, adds 2n codes to `d` when its top bit is high, with n = `dither`. This is a dither of ±n codes around a constant offset of n codes, and the loop takes the offset up as a fixed phase. The decision at edge k met the code loaded at edge k − 2, so it is paired with the dither sign of that edge, the same pairing the LMS uses for `a`. Over a window the sum S counts +1 for each decision that agrees with its sign and −1 for each that does not. The first three windows after the calibration starts hold 1024 decisions and the rest 2048, and S is scaled to 2048 decisions, so ρ = S/2048.
 
