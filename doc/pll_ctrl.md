@@ -131,7 +131,7 @@ The detector samples the level of `div`, so it gives no frequency information wh
 
 The first LMS gear runs with the filter still at ×8. A preset of `g` up to 85 % off moves the mean DTC delay by g·(1 − ā) as it trains, a phase ramp of up to 0.2 ps a cycle at ss against a ×1 step of about 0.16 ps, so at ×1 the integral path overshoots by up to 190 ppm and the frequency and the lock windows settle late (`doc/fail-logic-lms-slew-x1.md`). The filter drops to ×1 at the first halving of `mu`.
 
-A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A second bad window before `lock` has risen again means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A count slip relocks through the FLL (below). A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and in track neither the window sums nor the count slips see an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench on commit 4f25339 a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.05 µs after the step at both mixes, and over four seeds the loop was relocked as the SoC sees it 4.6 to 4.9 µs (ss) and 9.0 µs (ff) after the step. Mean `g` stayed within 0.37 % of its value before. The ss case at seed 3, which had moved mean `g` by 0.61 % by the LMS's wander (`doc/fail-logic-step-gain-wander.md`), reads 0.37 % since the capture blocks count in acquire alone, because its return now takes a different path through the gears. The monitor's return relocked in 3.6 to 3.8 µs at four seeds. Before that change, over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
+A bad lock window in lms sends the sequencer back to acquire at the top gear. In track it resumes acquire at ×8 with the tracking `mu` and returns to track without the LMS gears, the path of a monitor return, and `g` and the trim's window count are kept, so that one window never puts the ×128 steps (12,000 ppm at ss) on the output. A second bad window before `lock` has risen again means that the phase runs away faster than ×8 captures, and that resumes at the top gear, still keeping `g` and the trim. A count slip relocks through the FLL (below). A return whose ×8 gear ends by its time limit without capture starts once more from the top gear, because a phase slipping at ×8 gives the detector no frequency information, and before the count was held to 256 a quarter from the detector's start (section 5) neither the window sums nor the count slips in track saw an error of 1,000 ppm (`doc/fail-logic-reentry-x8-step.md`). In the bench on commit 4f25339 a 0.1 % DCO step in track at the budget's noise mixes dropped `lock` 1.05 µs after the step at both mixes, and over four seeds the loop was relocked as the SoC sees it 4.6 to 4.9 µs (ss) and 9.0 µs (ff) after the step. Mean `g` stayed within 0.37 % of its value before. The ss case at seed 3, which had moved mean `g` by 0.61 % by the LMS's wander (`doc/fail-logic-step-gain-wander.md`), reads 0.37 % since the capture blocks count in acquire alone, because its return now takes a different path through the gears. The monitor's return relocked in 3.6 to 3.8 µs at four seeds. Before that change, over eight other noise seeds (scratch runs with `LOGIC_SEED` 201 to 208) the ff case relocked in 6.9 to 10.0 µs and the ss case in 4.4 to 5.2 µs, with mean `g` within 0.41 %. With `mu` = 64 in track one ss seed had moved mean `g` by 0.55 %, against the bench's 0.5 %, by the LMS's own wander.
 
 When the fine integral reaches either end of the fine bank, or the phase slips, the loop relocks through the FLL without the band search and the gain counts. `g`, `alpha`, `beta`, the trim's scale and its window count are kept, the LMS and the lock detector stop, and `lock` is low until the detector passes a window after the return. The integral counts as railed when it stays below 8 or above 1015 LSB for a whole 64-cycle block. The paths into a relock are given in the next table.
 
@@ -311,7 +311,9 @@ The bench closes the loop around `pll_ctrl` in C++ and drives it through its reg
 |---|---|---|---|---|---|---|
 | tt | 50.1 | 0.448 | 1.46 | 1.49 | 0.481 | 0.274 |
 | ss | 98.5 | 0.628 | 3.61 | 3.62 | 0.897 | 0.265 |
-| ff | 21.6 | 0.294 | 0.66 | 0.73 | 0.251 | 0.250 | The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The bench's divider takes the modulus that it reads at each edge and holds `div` high for 8 + (p mod 8) DCO cycles after its rising edge, as the transistor divider does. The detector samples the level of `div` with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
+| ff | 21.6 | 0.294 | 0.66 | 0.73 | 0.251 | 0.250 |
+
+The DTC LSB is 0.47, 0.87 and 0.25 ps at tt, ss and ff. The bench's divider takes the modulus that it reads at each edge and holds `div` high for 8 + (p mod 8) DCO cycles after its rising edge, as the transistor divider does. The detector samples the level of `div` with the DTC edge, and `div` clocks the logic's counter. A cold start writes `n_int`, `frac`, the LMS and gear fields, `g_preset` (tt's gain at the ratio, so 47 % low at ff and 85 % high at ss) and `enable`, and nothing else.
 
 The mixes carry the ring's flicker FM as well, with the budget's 1/f³ corners of 495, 272 and 761 kHz at tt, ss and ff. It is the sum of 14 seeded first-order sections with poles two a decade from 10 Hz to 30 MHz, drawn from a stream of its own, so the white noise of a seed is as it was. A case can add a steady DCO ramp from reset (−9 ppm/µs for a die warming 10 °C a millisecond).
 
