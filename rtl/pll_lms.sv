@@ -31,6 +31,7 @@ module pll_lms (
     logic [33:0]        g_reg;
     logic signed [16:0] centred;
     logic signed [27:0] step;
+    logic [3:0]         mu_shift;
     logic signed [27:0] step_held;
     logic signed [35:0] g_sum;
     logic [33:0]        g_next;
@@ -95,6 +96,16 @@ module pll_lms (
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
 
+    // Step size
+    // mu is a power of two in every use, so its highest set bit is applied
+    // as a shift instead of a product (15 stands for mu = 0).
+    always_comb begin
+        mu_shift = 4'd15;
+        for (int bit_index = 0; bit_index < 11; bit_index++)
+            if (mu[bit_index])
+                mu_shift = 4'(bit_index);
+    end
+
     // Step mu * 2^-8 * (a - mean a) in units of 2^-24 code
     // The mean of a over an accumulator period of M cycles is 1/2 - 1/(2M),
     // so it is tracked with a time constant of 256 cycles instead of taken
@@ -109,7 +120,7 @@ module pll_lms (
     assign centred = training     ? (shift_late ? -17'sd16384 : 17'sd16384)
                    : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
                    : a_late[15]   ? 17'sd16384 : -17'sd16384;
-    assign step    = $signed({1'b0, mu}) * centred;
+    assign step    = mu_shift == 4'd15 ? '0 : 28'(centred) <<< mu_shift;
     assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step_held)
                         : $signed({2'b00, g_reg}) - 36'(step_held);
 
