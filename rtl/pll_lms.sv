@@ -79,6 +79,7 @@ module pll_lms (
     // In acquire the shift's training is the only update.
     logic [7:0]  block;
     logic [17:0] g_block;
+    logic signed [18:0] g_change;
     logic [17:0] g_moved;
     logic        trained;
     logic        update;
@@ -87,7 +88,8 @@ module pll_lms (
 
     assign training = run && (near_integer || slow && coarse) && !trained;
     assign hold     = near_integer && !trained;
-    assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
+    assign g_change = $signed({1'b0, g}) - $signed({1'b0, g_block});
+    assign g_moved  = g_change[18] ? 18'(-g_change) : g_change[17:0];
     assign update   = run && (training     ? live_held
                             : acquire      ? 1'b0
                             : near_integer ? 1'b0

@@ -133,13 +133,14 @@ module pll_sequencer (
     localparam logic [16:0]        RELOCK_KICK = 17'd6144;
 
     logic [15:0] timer;
+    logic [15:0] timer_next;
     logic [2:0]  step;
     logic [9:0]  fine;
     logic [15:0] count_start;
     logic [15:0] count_first;
     logic [6:0]  band_base;
     logic [6:0]  band_last;
-    logic [39:0] error_last;
+    logic [24:0] error_last;
     logic [1:0]  hops;
     logic [3:0]  windows;
     logic        returning;
@@ -156,6 +157,7 @@ module pll_sequencer (
     logic        captured;
     logic [17:0] g_start;
     logic [2:0]  repeats;
+    logic signed [18:0] g_difference;
     logic [17:0] g_moved;
     logic        relocking;
     logic        pulling_in;
@@ -170,19 +172,24 @@ module pll_sequencer (
     logic [15:0]        counted;
     logic [15:0]        count_length;
     logic               count_end;
-    logic [3:0]         band_shift;
-    logic [39:0]        band_measured;
-    logic [39:0]        band_target;
+    logic [15:0]        product_operand;
+    logic [15:0]        product;
+    logic [24:0]        band_measured;
+    logic [24:0]        band_target;
+    logic signed [25:0] band_difference;
     logic               band_low;
-    logic [39:0]        band_error;
+    logic [24:0]        band_error;
     logic signed [16:0] fll_error;
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
+    logic signed [17:0] fll_step;
     logic signed [17:0] fll_fine;
     logic [15:0]        gain_count;
     logic [16:0]        remainder_shifted;
+    logic signed [17:0] remainder_difference;
 
-    assign counted = div_count - count_start;
+    assign counted    = div_count - count_start;
+    assign timer_next = timer + 16'd1;
 
     always_comb begin
         case (state)
@@ -194,18 +201,25 @@ module pll_sequencer (
     end
     assign count_end = timer == COUNT_SETTLE + count_length;
 
+    // Product with n_int, shared by the band count and the FLL step
+    assign product_operand = (state == FLL) ? 16'(fll_clipped) : counted;
+    assign product         = 16'(product_operand * {11'd0, n_int});
+
     // Band count against K * N / M at M = n_int, compared as count * M against K * N
-    assign band_shift    = (step < 3'd4) ? 4'd7 : 4'd8;
-    assign band_measured = {8'd0, 16'(counted) * 16'({11'd0, n_int}), 16'd0};
-    assign band_target   = {19'd0, n_int, frac} << band_shift;
-    assign band_low      = band_measured <= band_target;
-    assign band_error    = band_low ? band_target - band_measured : band_measured - band_target;
+    // Both sides are in units of 2^-9 count, where neither loses a bit. The
+    // product keeps 16 bits, far beyond any band count.
+    assign band_measured   = {product, 9'd0};
+    assign band_target     = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
+    assign band_difference = $signed({1'b0, band_target}) - $signed({1'b0, band_measured});
+    assign band_low        = !band_difference[25];
+    assign band_error      = band_low ? band_difference[24:0] : 25'(-band_difference);
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
     assign fll_error   = $signed({1'b0, counted}) - $signed({1'b0, FLL_WINDOW});
     assign fll_close   = fll_error >= -17'sd1 && fll_error <= 17'sd1;
     assign fll_clipped = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
-    assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
+    assign fll_step    = 18'($signed(product));
+    assign fll_fine    = $signed({8'd0, fine}) - fll_step - (fll_step <<< 1);
 
     // Band hops of the FLL
     // A cold start hops when the next code would pass 64 or 960. A relock
@@ -222,8 +236,10 @@ module pll_sequencer (
     assign fll_done = fll_close && !fll_up && !fll_down;
 
     assign gain_count        = counted - count_first;
-    assign g_moved           = (g > g_start) ? g - g_start : g_start - g;
-    assign remainder_shifted = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+    assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, g_start});
+    assign g_moved              = g_difference[18] ? 18'(-g_difference) : g_difference[17:0];
+    assign remainder_shifted    = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+    assign remainder_difference = $signed({1'b0, remainder_shifted}) - $signed({2'd0, kdco_count});
 
     // Rail of the fine integral, now and over a whole 64-cycle block
     logic at_low;
@@ -315,7 +331,7 @@ module pll_sequencer (
             monitor_taken <= 1'b0;
             kdco_count    <= '0;
         end else begin
-            timer         <= timer + 16'd1;
+            timer         <= timer_next;
             load_pending  <= 1'b0;
             trim_load     <= 1'b0;
             monitor_taken <= 1'b0;
@@ -521,8 +537,8 @@ module pll_sequencer (
                             end else
                                 step <= 3'd2;
                         end else if (step == 3'd2) begin
-                            if (remainder_shifted >= {1'b0, kdco_count}) begin
-                                remainder <= 16'(remainder_shifted - {1'b0, kdco_count});
+                            if (remainder_difference >= 18'sd0) begin
+                                remainder <= remainder_difference[15:0];
                                 quotient  <= {quotient[14:0], 1'b1};
                             end else begin
                                 remainder <= remainder_shifted[15:0];
@@ -591,7 +607,7 @@ module pll_sequencer (
                             state    <= ACQUIRE;
                             gear_now <= gear_top;
                             timer    <= '0;
-                        end else if (mu_cycles == '0 || timer == mu_cycles - 16'd1) begin
+                        end else if (mu_cycles == '0 || timer_next == mu_cycles) begin
                             timer   <= '0;
                             g_start <= g;
                             if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 3'd7 && mu_cycles != '0)
