@@ -60,7 +60,7 @@ module pll_lms (
     assign increment = frac[15] ? 16'(17'h10000 - {1'b0, frac}) : frac;
     assign slow      = increment < 16'd2048;
     assign span      = {2'b0, increment[11:0], 3'd0};
-    assign near_wrap = {1'b0, a_late} < span || {1'b0, a_late} >= 17'h10000 - span;
+    assign near_wrap = {1'b0, a_late} < span || 17'({1'b0, a_late} + span) >= 17'h10000;
 
     // Training on the shift
     // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a

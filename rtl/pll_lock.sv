@@ -80,10 +80,11 @@ module pll_lock (
     assign slip_now = count_slips && quarter_end && counted != 16'd256;
 
     // Integral drift over the two quarters in quarter LSB
-    logic [11:0] drift;
+    logic signed [12:0] drift_signed;
+    logic [11:0]        drift;
 
-    assign drift = (fbi_quarter >= fbi_pair_start) ? fbi_quarter - fbi_pair_start
-                                                   : fbi_pair_start - fbi_quarter;
+    assign drift_signed = $signed({1'b0, fbi_quarter}) - $signed({1'b0, fbi_pair_start});
+    assign drift        = drift_signed[12] ? 12'(-drift_signed) : drift_signed[11:0];
 
     // Lock test over the last two quarters
     // The LMS slew that ends the acquisition leaves the older quarters, so
