@@ -133,7 +133,7 @@ module pll_sequencer (
     localparam logic [16:0]        RELOCK_KICK = 17'd6144;
 
     logic [15:0] timer;
-    logic [15:0] timer_next;
+    logic [16:0] timer_next;
     logic [2:0]  step;
     logic [9:0]  fine;
     logic [15:0] count_start;
@@ -189,7 +189,7 @@ module pll_sequencer (
     logic signed [17:0] remainder_difference;
 
     assign counted    = div_count - count_start;
-    assign timer_next = timer + 16'd1;
+    assign timer_next = {1'b0, timer} + 17'd1;
 
     always_comb begin
         case (state)
@@ -331,7 +331,7 @@ module pll_sequencer (
             monitor_taken <= 1'b0;
             kdco_count    <= '0;
         end else begin
-            timer         <= timer_next;
+            timer         <= timer_next[15:0];
             load_pending  <= 1'b0;
             trim_load     <= 1'b0;
             monitor_taken <= 1'b0;
@@ -565,7 +565,7 @@ module pll_sequencer (
                     // slipping phase at x8 gives no frequency information and
                     // track would then hold the error.
                     ACQUIRE: begin
-                        if (gear_cycles == '0 || (timer >= gear_cycles - 16'd1 && timer[5:0] == 6'd63
+                        if (gear_cycles == '0 || (timer_next >= {1'b0, gear_cycles} && timer[5:0] == 6'd63
                                                   && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
                             timer      <= '0;
                             captured   <= 1'b0;
@@ -607,7 +607,7 @@ module pll_sequencer (
                             state    <= ACQUIRE;
                             gear_now <= gear_top;
                             timer    <= '0;
-                        end else if (mu_cycles == '0 || timer_next == mu_cycles) begin
+                        end else if (mu_cycles == '0 || timer_next[15:0] == mu_cycles) begin
                             timer   <= '0;
                             g_start <= g;
                             if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 3'd7 && mu_cycles != '0)

@@ -74,8 +74,8 @@ Writable registers are given in the next table. A field narrower than its regist
 | 0x07 | `g_preset` high | 1:0 | 1 | 2^8 DTC codes (reset `g_preset` is 332.0 codes) |
 | 0x08 | `alpha` | 9:0 | 32 | 1/32 fine LSB |
 | 0x09 | `beta` | 15:0 | 320 | 2^-14 fine LSB |
-| 0x0A | `mu` | 10:0 | 32 | 2^-8 DTC code, LMS step in track |
-| 0x0B | `mu_start` | 10:0 | 1024 | 2^-8 DTC code, first LMS gear |
+| 0x0A | `mu` | 10:0 | 32 | 2^-8 DTC code, LMS step in track, applied as its highest set bit |
+| 0x0B | `mu_start` | 10:0 | 1024 | 2^-8 DTC code, first LMS gear, applied as its highest set bit |
 | 0x0C | `mu_cycles` | 15:0 | 192 | cycles at each LMS gear, 0 goes straight to `mu` |
 | 0x0D | `gear_top` | 2:0 | 7 | first acquire gear, a left shift (7 is ×128) |
 | 0x0E | `gear_cycles` | 15:0 | 128 | least cycles at each acquire gear, 0 goes straight to ×1 |
