@@ -172,8 +172,6 @@ module pll_sequencer (
     logic [15:0]        counted;
     logic [15:0]        count_length;
     logic               count_end;
-    logic [15:0]        product_operand;
-    logic [15:0]        product;
     logic [24:0]        band_measured;
     logic [24:0]        band_target;
     logic signed [25:0] band_difference;
@@ -182,7 +180,6 @@ module pll_sequencer (
     logic signed [16:0] fll_error;
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
-    logic signed [17:0] fll_step;
     logic signed [17:0] fll_fine;
     logic [15:0]        gain_count;
     logic [16:0]        remainder_shifted;
@@ -201,14 +198,10 @@ module pll_sequencer (
     end
     assign count_end = timer == COUNT_SETTLE + count_length;
 
-    // Product with n_int, shared by the band count and the FLL step
-    assign product_operand = (state == FLL) ? 16'(fll_clipped) : counted;
-    assign product         = 16'(product_operand * {11'd0, n_int});
-
     // Band count against K * N / M at M = n_int, compared as count * M against K * N
     // Both sides are in units of 2^-9 count, where neither loses a bit. The
     // product keeps 16 bits, far beyond any band count.
-    assign band_measured   = {product, 9'd0};
+    assign band_measured   = {16'(counted * {11'd0, n_int}), 9'd0};
     assign band_target     = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
     assign band_difference = $signed({1'b0, band_target}) - $signed({1'b0, band_measured});
     assign band_low        = !band_difference[25];
@@ -218,8 +211,7 @@ module pll_sequencer (
     assign fll_error   = $signed({1'b0, counted}) - $signed({1'b0, FLL_WINDOW});
     assign fll_close   = fll_error >= -17'sd1 && fll_error <= 17'sd1;
     assign fll_clipped = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
-    assign fll_step    = 18'($signed(product));
-    assign fll_fine    = $signed({8'd0, fine}) - fll_step - (fll_step <<< 1);
+    assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
 
     // Band hops of the FLL
     // A cold start hops when the next code would pass 64 or 960. A relock
@@ -235,7 +227,7 @@ module pll_sequencer (
     assign fll_down = relocking ? fll_fine < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
     assign fll_done = fll_close && !fll_up && !fll_down;
 
-    assign gain_count        = counted - count_first;
+    assign gain_count           = counted - count_first;
     assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, g_start});
     assign g_moved              = g_difference[18] ? 18'(-g_difference) : g_difference[17:0];
     assign remainder_shifted    = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
