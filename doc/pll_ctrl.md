@@ -423,4 +423,4 @@ The gear halving, the repeat threshold of `mu`/64 codes and the training thresho
 
 Two forms were tried and not kept. One 16 × 5 product shared by the band count and the FLL step saved about 300 instances more, but it put a multiplexer and an adder on the sequencer's path from the Gray count, which is the block's worst setup path (`doc/flow.md` section 4.2). A scratch timing run of OpenSTA on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave 0.255 ns of `ckr` setup slack with the shared product (on the tree of commit 0df2537), against 0.387 ns on commit 73636d5 and 0.539 ns on commit e4497c9. The DTC code's product written as g·(1 + m)·2^16 − g·a, an 18 × 16 product, mapped to the same 1,687 instances and was left as it was.
 
-On commit e4497c9 `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit e4497c9 made the bench report 18 passed and 512 failed. The flow was not run on these commits.
+On commit e4497c9 `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit e4497c9 made the bench report 18 passed and 512 failed. After `make cosim`, `bash tb/cosim/run_smoke.sh` passed its 15 checks on the same logic, with no error in `p`, `d` or `fb`. The flow was not run on these commits.
