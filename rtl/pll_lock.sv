@@ -111,10 +111,8 @@ module pll_lock (
     logic signed [11:0] window_sum;
     logic [10:0]        window_toggles;
 
-    assign window_sum     = 12'($signed(past_sum[0])) + 12'($signed(past_sum[1])) + 12'($signed(past_sum[2]))
-                          + 12'($signed(past_sum[3]));
-    assign window_toggles = 11'(past_toggles[0]) + 11'(past_toggles[1]) + 11'(past_toggles[2])
-                          + 11'(past_toggles[3]);
+    assign window_sum     = 12'(pair_sum) + 12'($signed(past_sum[2])) + 12'($signed(past_sum[3]));
+    assign window_toggles = 11'(pair_toggles) + 11'(past_toggles[2]) + 11'(past_toggles[3]);
 
     // Loss test on the window sum less its running mean
     // A steady slew of the integral, such as a warming die asks for, biases
