@@ -392,21 +392,21 @@ The reset test applies reset over three edges, then runs a cold start through th
 
 ## 9. Synthesis
 
-`make synth` (`flow/synth.sh`) maps `pll_ctrl` with Yosys onto the slow RVT cells of the kit and counts the instances of each module. The counts of `make synth` on commit 73636d5 and on commit e4497c9 are given in the next table.
+`make synth` (`flow/synth.sh`) maps `pll_ctrl` with Yosys onto the slow RVT cells of the kit and counts the instances of each module. Its counts on commit 73636d5 and on commit 84042ab are given in the next table.
 
-| Module | Instances on 73636d5 | Instances on e4497c9 |
+| Module | Instances on 73636d5 | Instances on 84042ab |
 |---|---|---|
 | `pll_sequencer` | 3,437 | 3,269 |
 | `pll_lms` | 2,142 | 1,269 |
 | `pll_dtc_code` | 1,687 | 1,687 |
 | `pll_trim` | 1,672 | 1,650 |
 | `pll_regs` | 1,492 | 1,492 |
-| `pll_lock` | 1,476 | 1,434 |
+| `pll_lock` | 1,476 | 1,406 |
 | `pll_filter` | 918 | 918 |
 | `pll_dsm` | 393 | 393 |
 | `pll_div_counter` | 233 | 233 |
 | `pll_ctrl` (top) | 29 | 29 |
-| total | 13,479 | 12,374 |
+| total | 13,479 | 12,346 |
 
 The total is 68 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), against the aim of about 10,000. `pll_trim` was not changed, and its count moves by a few tens from one run to the next as ABC maps the rest differently. The changes are given in the next table. Each gives the same value as the arithmetic it replaces for every input, except the LMS step for a `mu` that is not a power of two. The shift alone took `pll_lms` from 2,142 to 1,336 instances (`make synth` on commit 81381b7).
 
@@ -417,10 +417,10 @@ The total is 68 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), aga
 | `pll_sequencer` | The band compare runs on 25 bits in units of 2^-9 count instead of 40, because the low 7 bits of both sides were zero, and one subtraction gives both the side of the target and the error. |
 | `pll_sequencer` | The movement of `g` over an LMS gear and the trial subtraction of the alpha division take one subtractor each. |
 | `pll_sequencer` | The gear ends compare the timer's increment with `gear_cycles` and `mu_cycles` instead of the timer with the field less one. |
-| `pll_lock` | The integral's drift over a pair of quarters takes one subtraction and a negation. |
+| `pll_lock` | The integral's drift over a pair of quarters takes one subtraction and a negation, and the window totals add the two older quarters to the lock test's sums of the newer two. |
 
 The gear halving, the repeat threshold of `mu`/64 codes and the training threshold of `mu`/16 codes still take `mu` and `mu_start` as written, which for a power of two is the value that the step uses. The band count's product keeps its low 16 bits as before. They hold a band count of up to 2,114 at `n_int` = 31, against a few hundred in a 256-cycle window.
 
-Two forms were tried and not kept. One 16 × 5 product shared by the band count and the FLL step saved about 300 instances more, but it put a multiplexer and an adder on the sequencer's path from the Gray count, which is the block's worst setup path (`doc/flow.md` section 4.2). A scratch timing run of OpenSTA on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave 0.255 ns of `ckr` setup slack with the shared product (on the tree of commit 0df2537), against 0.387 ns on commit 73636d5 and 0.539 ns on commit e4497c9. The DTC code's product written as g·(1 + m)·2^16 − g·a, an 18 × 16 product, mapped to the same 1,687 instances and was left as it was.
+Two forms were tried and not kept. One 16 × 5 product shared by the band count and the FLL step saved about 300 instances more, but it put a multiplexer and an adder on the sequencer's path from the Gray count, which is the block's worst setup path (`doc/flow.md` section 4.2). A scratch timing run of OpenSTA on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave 0.255 ns of `ckr` setup slack with the shared product (on the tree of commit 0df2537), against 0.387 ns on commit 73636d5 and 0.551 ns on commit 84042ab. The DTC code's product written as g·(1 + m)·2^16 − g·a, an 18 × 16 product, mapped to the same 1,687 instances and was left as it was.
 
-On commit e4497c9 `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit e4497c9 made the bench report 18 passed and 512 failed. After `make cosim`, `bash tb/cosim/run_smoke.sh` passed its 15 checks on the same logic, with no error in `p`, `d` or `fb`. The flow was not run on these commits.
+On commit 84042ab `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit 84042ab made the bench report 18 passed and 512 failed. After `make cosim`, `bash tb/cosim/run_smoke.sh` passed its 15 checks on the same logic, with no error in `p`, `d` or `fb`. The flow was not run on these commits.
