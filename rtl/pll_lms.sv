@@ -31,6 +31,7 @@ module pll_lms (
     logic [33:0]        g_reg;
     logic signed [16:0] centred;
     logic signed [27:0] step;
+    logic [3:0]         mu_shift;
     logic signed [27:0] step_held;
     logic signed [35:0] g_sum;
     logic [33:0]        g_next;
@@ -59,7 +60,7 @@ module pll_lms (
     assign increment = frac[15] ? 16'(17'h10000 - {1'b0, frac}) : frac;
     assign slow      = increment < 16'd2048;
     assign span      = {2'b0, increment[11:0], 3'd0};
-    assign near_wrap = {1'b0, a_late} < span || {1'b0, a_late} >= 17'h10000 - span;
+    assign near_wrap = {1'b0, a_late} < span || 17'({1'b0, a_late} + span) >= 17'h10000;
 
     // Training on the shift
     // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a
@@ -78,6 +79,7 @@ module pll_lms (
     // In acquire the shift's training is the only update.
     logic [7:0]  block;
     logic [17:0] g_block;
+    logic signed [18:0] g_change;
     logic [17:0] g_moved;
     logic        trained;
     logic        update;
@@ -86,7 +88,8 @@ module pll_lms (
 
     assign training = run && (near_integer || slow && coarse) && !trained;
     assign hold     = near_integer && !trained;
-    assign g_moved  = (g > g_block) ? g - g_block : g_block - g;
+    assign g_change = $signed({1'b0, g}) - $signed({1'b0, g_block});
+    assign g_moved  = g_change[18] ? 18'(-g_change) : g_change[17:0];
     assign update   = run && (training     ? live_held
                             : acquire      ? 1'b0
                             : near_integer ? 1'b0
@@ -94,6 +97,16 @@ module pll_lms (
 
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
+
+    // Step size
+    // mu is a power of two in every use, so its highest set bit is applied
+    // as a shift instead of a product (15 stands for mu = 0).
+    always_comb begin
+        mu_shift = 4'd15;
+        for (int bit_index = 0; bit_index < 11; bit_index++)
+            if (mu[bit_index])
+                mu_shift = 4'(bit_index);
+    end
 
     // Step mu * 2^-8 * (a - mean a) in units of 2^-24 code
     // The mean of a over an accumulator period of M cycles is 1/2 - 1/(2M),
@@ -109,7 +122,7 @@ module pll_lms (
     assign centred = training     ? (shift_late ? -17'sd16384 : 17'sd16384)
                    : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
                    : a_late[15]   ? 17'sd16384 : -17'sd16384;
-    assign step    = $signed({1'b0, mu}) * centred;
+    assign step    = mu_shift == 4'd15 ? '0 : 28'(centred) <<< mu_shift;
     assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step_held)
                         : $signed({2'b00, g_reg}) - 36'(step_held);
 

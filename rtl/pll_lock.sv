@@ -80,10 +80,11 @@ module pll_lock (
     assign slip_now = count_slips && quarter_end && counted != 16'd256;
 
     // Integral drift over the two quarters in quarter LSB
-    logic [11:0] drift;
+    logic signed [12:0] drift_signed;
+    logic [11:0]        drift;
 
-    assign drift = (fbi_quarter >= fbi_pair_start) ? fbi_quarter - fbi_pair_start
-                                                   : fbi_pair_start - fbi_quarter;
+    assign drift_signed = $signed({1'b0, fbi_quarter}) - $signed({1'b0, fbi_pair_start});
+    assign drift        = drift_signed[12] ? 12'(-drift_signed) : drift_signed[11:0];
 
     // Lock test over the last two quarters
     // The LMS slew that ends the acquisition leaves the older quarters, so
@@ -110,10 +111,8 @@ module pll_lock (
     logic signed [11:0] window_sum;
     logic [10:0]        window_toggles;
 
-    assign window_sum     = 12'($signed(past_sum[0])) + 12'($signed(past_sum[1])) + 12'($signed(past_sum[2]))
-                          + 12'($signed(past_sum[3]));
-    assign window_toggles = 11'(past_toggles[0]) + 11'(past_toggles[1]) + 11'(past_toggles[2])
-                          + 11'(past_toggles[3]);
+    assign window_sum     = 12'(pair_sum) + 12'($signed(past_sum[2])) + 12'($signed(past_sum[3]));
+    assign window_toggles = 11'(pair_toggles) + 11'(past_toggles[2]) + 11'(past_toggles[3]);
 
     // Loss test on the window sum less its running mean
     // A steady slew of the integral, such as a warming die asks for, biases
