@@ -4,9 +4,9 @@
 
 ## 1. Runs
 
-Every figure in this file comes from the loop model, not from the schematic: the behavioural ring, divider, DTC and detector fitted at the corner to short schematic runs of the blocks, with the real logic in `d_cosim`. The logic that ran is the RTL of commit ef658b9 (library SHA-256 74d17264b2bd). The records were made by `make lockstats CORES=5 LOCKSTATS_CORNERS=tt,ss,ff LOCKSTATS_SEEDS=8`, which runs the `model` bench in its lockstats mode through `signoff sim`.
+Every figure in this file comes from the loop model, not from the schematic: the behavioural ring, divider, DTC and detector fitted at the corner to short schematic runs of the blocks, with the real logic in `d_cosim`. The logic that ran is the RTL of commit 28d333b (library SHA-256 c23e7a6cb7c4). The records were made by `make lockstats CORES=6 LOCKSTATS_CORNERS=tt,ss,ff LOCKSTATS_SEEDS=8 LOCKSTATS_RAMP=-9`, which runs the `model` bench in its lockstats mode through `signoff sim`.
 
-Each run is a cold start from reset with the noise budget's seeded sources. The SoC lock time is the latest of three times from reset release: the last rise of `lock` after which it stays high to the end of the run, the start of the first 260-cycle window after which the ring frequency stays within 50 ppm, and the first trace sample after which `g` stays within 2 % of its value at the end of the run. The specification's limit is 20 µs. A run whose flag is low at its end has no lock time. The runs are listed in the next table.
+Each run is a cold start from reset with the noise budget's seeded sources, the ring's white and flicker FM with a warming ramp of its frequency of −9.0 ppm/µs from reset (`MODEL_LOCKSTATS_RAMP`). The SoC lock time is the latest of three times from reset release: the last rise of `lock` after which it stays high to the end of the run, the start of the first 260-cycle window after which the ring frequency stays within 50 ppm, and the first trace sample after which `g` stays within 2 % of its value at the end of the run. The specification's limit is 20 µs. A run whose flag is low at its end has no lock time. The runs are listed in the next table.
 
 | Corner | Ratio | Seeds | Reference cycles | Run length (µs) |
 |---|---|---|---|---|
@@ -23,12 +23,12 @@ The next table gives the median and the worst SoC lock time of each corner and e
 
 | Corner | Ratio | Seeds | Median | Worst | Worst seed | Over 20 µs |
 |---|---|---|---|---|---|---|
-| tt | 19.2 | 8 | 14.50 | 14.50 | 38 | 0 |
-| tt | 25.6 | 8 | 14.50 | 14.76 | 38 | 0 |
-| ss | 19.2 | 8 | 14.76 | 15.01 | 31 | 0 |
-| ss | 25.6 | 8 | 15.01 | 15.01 | 38 | 0 |
-| ff | 19.2 | 8 | 14.52 | 14.57 | 36 | 0 |
-| ff | 25.6 | 8 | 14.76 | 15.27 | 35 | 0 |
+| tt | 19.2 | 8 | 14.51 | 14.77 | 37 | 0 |
+| tt | 25.6 | 8 | 14.77 | 15.02 | 37 | 0 |
+| ss | 19.2 | 8 | 14.77 | 14.96 | 36 | 0 |
+| ss | 25.6 | 8 | 14.77 | 15.02 | 33 | 0 |
+| ff | 19.2 | 8 | 14.69 | 15.01 | 33 | 0 |
+| ff | 25.6 | 8 | 14.51 | 14.77 | 37 | 0 |
 
 ## 3. Every run
 
@@ -36,54 +36,54 @@ The next table gives each run's three times and its SoC lock time, in µs from r
 
 | Corner | Ratio | Seed | Flag | 50 ppm | g | SoC lock | Set by | Cause of a miss |
 |---|---|---|---|---|---|---|---|---|
-| tt | 19.2 | 31 | 14.50 | 11.26 | 13.38 | 14.50 | flag |  |
-| tt | 19.2 | 32 | 14.50 | 11.26 | 12.89 | 14.50 | flag |  |
-| tt | 19.2 | 33 | 14.50 | 11.26 | 12.89 | 14.50 | flag |  |
-| tt | 19.2 | 34 | 14.50 | 12.29 | 12.88 | 14.50 | flag |  |
-| tt | 19.2 | 35 | 14.50 | 11.26 | 12.91 | 14.50 | flag |  |
-| tt | 19.2 | 36 | 14.50 | 11.26 | 12.99 | 14.50 | flag |  |
-| tt | 19.2 | 37 | 14.50 | 11.26 | 12.99 | 14.50 | flag |  |
-| tt | 19.2 | 38 | 14.50 | 11.26 | 12.91 | 14.50 | flag |  |
-| tt | 25.6 | 31 | 14.76 | 11.26 | 12.84 | 14.76 | flag |  |
-| tt | 25.6 | 32 | 14.50 | 11.26 | 12.55 | 14.50 | flag |  |
-| tt | 25.6 | 33 | 14.50 | 11.26 | 0.00 | 14.50 | flag |  |
-| tt | 25.6 | 34 | 14.50 | 11.26 | 0.00 | 14.50 | flag |  |
-| tt | 25.6 | 35 | 14.50 | 11.26 | 13.18 | 14.50 | flag |  |
-| tt | 25.6 | 36 | 14.50 | 11.26 | 13.03 | 14.50 | flag |  |
-| tt | 25.6 | 37 | 14.76 | 11.26 | 0.00 | 14.76 | flag |  |
-| tt | 25.6 | 38 | 14.76 | 11.26 | 12.78 | 14.76 | flag |  |
-| ss | 19.2 | 31 | 15.01 | 11.26 | 14.35 | 15.01 | flag |  |
-| ss | 19.2 | 32 | 14.76 | 12.29 | 14.25 | 14.76 | flag |  |
-| ss | 19.2 | 33 | 14.76 | 12.29 | 14.21 | 14.76 | flag |  |
-| ss | 19.2 | 34 | 14.76 | 12.29 | 14.18 | 14.76 | flag |  |
-| ss | 19.2 | 35 | 14.76 | 12.29 | 14.63 | 14.76 | flag |  |
-| ss | 19.2 | 36 | 14.76 | 12.29 | 14.15 | 14.76 | flag |  |
-| ss | 19.2 | 37 | 14.50 | 11.26 | 13.75 | 14.50 | flag |  |
-| ss | 19.2 | 38 | 14.76 | 12.29 | 14.21 | 14.76 | flag |  |
-| ss | 25.6 | 31 | 15.01 | 12.29 | 14.45 | 15.01 | flag |  |
-| ss | 25.6 | 32 | 15.01 | 12.29 | 14.51 | 15.01 | flag |  |
-| ss | 25.6 | 33 | 15.01 | 12.29 | 14.50 | 15.01 | flag |  |
-| ss | 25.6 | 34 | 15.01 | 12.29 | 14.56 | 15.01 | flag |  |
-| ss | 25.6 | 35 | 15.01 | 12.29 | 14.08 | 15.01 | flag |  |
-| ss | 25.6 | 36 | 15.01 | 12.29 | 14.55 | 15.01 | flag |  |
-| ss | 25.6 | 37 | 15.01 | 12.29 | 14.44 | 15.01 | flag |  |
-| ss | 25.6 | 38 | 15.01 | 12.29 | 14.54 | 15.01 | flag |  |
-| ff | 19.2 | 31 | 14.50 | 11.26 | 14.53 | 14.53 | g |  |
-| ff | 19.2 | 32 | 14.50 | 11.26 | 14.57 | 14.57 | g |  |
-| ff | 19.2 | 33 | 14.50 | 11.26 | 14.47 | 14.50 | flag |  |
-| ff | 19.2 | 34 | 14.50 | 11.26 | 14.51 | 14.51 | g |  |
-| ff | 19.2 | 35 | 14.50 | 11.26 | 14.49 | 14.50 | flag |  |
-| ff | 19.2 | 36 | 14.50 | 11.26 | 14.57 | 14.57 | g |  |
-| ff | 19.2 | 37 | 14.50 | 11.26 | 14.52 | 14.52 | g |  |
-| ff | 19.2 | 38 | 14.50 | 11.26 | 14.51 | 14.51 | g |  |
-| ff | 25.6 | 31 | 14.76 | 11.26 | 13.91 | 14.76 | flag |  |
-| ff | 25.6 | 32 | 14.76 | 11.26 | 13.92 | 14.76 | flag |  |
-| ff | 25.6 | 33 | 15.01 | 12.29 | 14.16 | 15.01 | flag |  |
-| ff | 25.6 | 34 | 14.76 | 11.26 | 13.88 | 14.76 | flag |  |
-| ff | 25.6 | 35 | 15.27 | 12.29 | 14.46 | 15.27 | flag |  |
-| ff | 25.6 | 36 | 14.76 | 11.26 | 13.91 | 14.76 | flag |  |
-| ff | 25.6 | 37 | 14.76 | 11.26 | 13.90 | 14.76 | flag |  |
-| ff | 25.6 | 38 | 14.76 | 11.26 | 13.90 | 14.76 | flag |  |
+| tt | 19.2 | 31 | 14.77 | 11.26 | 13.23 | 14.77 | flag |  |
+| tt | 19.2 | 32 | 14.51 | 11.26 | 12.89 | 14.51 | flag |  |
+| tt | 19.2 | 33 | 14.77 | 11.26 | 13.17 | 14.77 | flag |  |
+| tt | 19.2 | 34 | 14.51 | 11.26 | 12.88 | 14.51 | flag |  |
+| tt | 19.2 | 35 | 14.51 | 11.26 | 12.89 | 14.51 | flag |  |
+| tt | 19.2 | 36 | 14.51 | 11.26 | 12.96 | 14.51 | flag |  |
+| tt | 19.2 | 37 | 14.77 | 11.26 | 13.78 | 14.77 | flag |  |
+| tt | 19.2 | 38 | 14.51 | 11.26 | 12.96 | 14.51 | flag |  |
+| tt | 25.6 | 31 | 14.77 | 11.26 | 13.04 | 14.77 | flag |  |
+| tt | 25.6 | 32 | 14.77 | 11.26 | 13.21 | 14.77 | flag |  |
+| tt | 25.6 | 33 | 14.77 | 11.26 | 0.00 | 14.77 | flag |  |
+| tt | 25.6 | 34 | 14.51 | 11.26 | 0.00 | 14.51 | flag |  |
+| tt | 25.6 | 35 | 14.51 | 11.26 | 0.00 | 14.51 | flag |  |
+| tt | 25.6 | 36 | 14.77 | 11.26 | 0.00 | 14.77 | flag |  |
+| tt | 25.6 | 37 | 15.02 | 12.29 | 0.00 | 15.02 | flag |  |
+| tt | 25.6 | 38 | 14.77 | 11.26 | 0.00 | 14.77 | flag |  |
+| ss | 19.2 | 31 | 14.77 | 11.26 | 14.20 | 14.77 | flag |  |
+| ss | 19.2 | 32 | 14.77 | 11.26 | 14.25 | 14.77 | flag |  |
+| ss | 19.2 | 33 | 14.77 | 11.26 | 14.80 | 14.80 | g |  |
+| ss | 19.2 | 34 | 14.77 | 12.29 | 14.20 | 14.77 | flag |  |
+| ss | 19.2 | 35 | 14.77 | 12.29 | 14.81 | 14.81 | g |  |
+| ss | 19.2 | 36 | 14.77 | 12.29 | 14.96 | 14.96 | g |  |
+| ss | 19.2 | 37 | 14.77 | 12.29 | 14.37 | 14.77 | flag |  |
+| ss | 19.2 | 38 | 14.77 | 12.29 | 14.21 | 14.77 | flag |  |
+| ss | 25.6 | 31 | 14.77 | 11.26 | 14.69 | 14.77 | flag |  |
+| ss | 25.6 | 32 | 14.77 | 11.26 | 14.28 | 14.77 | flag |  |
+| ss | 25.6 | 33 | 15.02 | 14.34 | 14.50 | 15.02 | flag |  |
+| ss | 25.6 | 34 | 14.77 | 11.26 | 14.23 | 14.77 | flag |  |
+| ss | 25.6 | 35 | 14.51 | 13.31 | 13.88 | 14.51 | flag |  |
+| ss | 25.6 | 36 | 14.77 | 11.26 | 14.33 | 14.77 | flag |  |
+| ss | 25.6 | 37 | 14.77 | 11.26 | 14.87 | 14.87 | g |  |
+| ss | 25.6 | 38 | 14.77 | 13.31 | 14.17 | 14.77 | flag |  |
+| ff | 19.2 | 31 | 14.51 | 11.26 | 14.55 | 14.55 | g |  |
+| ff | 19.2 | 32 | 14.51 | 11.26 | 14.50 | 14.51 | flag |  |
+| ff | 19.2 | 33 | 14.77 | 11.26 | 15.01 | 15.01 | g |  |
+| ff | 19.2 | 34 | 14.77 | 11.26 | 14.78 | 14.78 | g |  |
+| ff | 19.2 | 35 | 14.51 | 11.26 | 14.61 | 14.61 | g |  |
+| ff | 19.2 | 36 | 14.77 | 11.26 | 14.79 | 14.79 | g |  |
+| ff | 19.2 | 37 | 14.77 | 11.26 | 14.75 | 14.77 | flag |  |
+| ff | 19.2 | 38 | 14.51 | 11.26 | 14.49 | 14.51 | flag |  |
+| ff | 25.6 | 31 | 14.51 | 11.26 | 13.67 | 14.51 | flag |  |
+| ff | 25.6 | 32 | 14.51 | 11.26 | 13.65 | 14.51 | flag |  |
+| ff | 25.6 | 33 | 14.77 | 11.26 | 13.89 | 14.77 | flag |  |
+| ff | 25.6 | 34 | 14.51 | 11.26 | 13.63 | 14.51 | flag |  |
+| ff | 25.6 | 35 | 14.77 | 11.26 | 13.91 | 14.77 | flag |  |
+| ff | 25.6 | 36 | 14.51 | 11.26 | 13.68 | 14.51 | flag |  |
+| ff | 25.6 | 37 | 14.77 | 11.26 | 13.89 | 14.77 | flag |  |
+| ff | 25.6 | 38 | 14.51 | 11.26 | 13.64 | 14.51 | flag |  |
 
 ## 4. Detector zero point moved
 
@@ -91,8 +91,8 @@ The bench's own 6.4 GHz cold start at ss (17408 cycles, seed 11, with its 0.5 ps
 
 | Zero point moved by | Flag | 50 ppm | g | SoC lock | Final state | Cause of a miss |
 |---|---|---|---|---|---|---|
-| −1 ps | 15.01 | 12.29 | 14.50 | 15.01 | TRACK |  |
-| +1 ps | 15.01 | 12.29 | 14.84 | 15.01 | TRACK |  |
+| −1 ps | 15.02 | 12.29 | 14.42 | 15.02 | TRACK |  |
+| +1 ps | 15.02 | 12.29 | 14.85 | 15.02 | TRACK |  |
 
 Every change of state and of `lock` in the run with the zero point moved by −1 ps is given in the next table.
 
@@ -104,7 +104,7 @@ Every change of state and of `lock` in the run with the zero point moved by −1
 | 7.707 | state | FLL | GAIN |
 | 10.919 | state | GAIN | ACQUIRE |
 | 12.967 | state | ACQUIRE | LMS |
-| 15.015 | lock | 0 | 1 |
+| 15.023 | lock | 0 | 1 |
 | 17.575 | state | LMS | TRACK |
 
 Every change of state and of `lock` in the run with the zero point moved by +1 ps is given in the next table.
@@ -117,7 +117,7 @@ Every change of state and of `lock` in the run with the zero point moved by +1 p
 | 7.707 | state | FLL | GAIN |
 | 10.919 | state | GAIN | ACQUIRE |
 | 12.967 | state | ACQUIRE | LMS |
-| 15.015 | lock | 0 | 1 |
+| 15.023 | lock | 0 | 1 |
 | 17.575 | state | LMS | TRACK |
 
 ## 5. Cost
@@ -126,6 +126,6 @@ The next table gives the CPU time of each corner's bench, its block runs and fit
 
 | Corner | Workers | CPU minutes |
 |---|---|---|
-| tt | 2 | 29.7 |
-| ss | 2 | 44.1 |
-| ff | 2 | 35.9 |
+| tt | 2 | 34.1 |
+| ss | 2 | 35.3 |
+| ff | 2 | 27.5 |
