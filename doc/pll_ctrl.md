@@ -303,7 +303,7 @@ The wrapper writes `pll_trace.csv`, one line per rising edge of `ckr` after rese
 
 ## 8. Verification
 
-`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 65 CPU seconds, of which the relock cases take about 55, and the whole script in about 80 s with the two Verilator builds. The drift cases of about 4 million cycles keep no record of cycles and judge each relock as it runs.
+`make logic` runs `tb/run_logic.sh`. It lints the RTL with `verilator --lint-only -Wall` (clean, no waivers in `rtl/`), builds and runs the closed-loop bench `tb/logic_bench.cpp` and runs the Icarus reset test `tb/reset_tb.sv`. It prints `failures` and `x_outputs` for signoff (bench `logic`). The bench runs in about 112 CPU seconds on commit 2deb270, of which the relock cases take about 55, and the whole script in about 2 minutes with the two Verilator builds. The drift cases of about 4 million cycles keep no record of cycles and judge each relock as it runs.
 
 The bench closes the loop around `pll_ctrl` in C++ and drives it through its register bus like a host. The DCO period is linear in the band and fine capacitance (68 ps + 2.77 ps per band below 127 + 7.6 fs per fine code below 1023 at tt, scaled by 1.12 at ss and 0.88 at ff, with a weight error of up to 2 % on each band bit), shaped like the tt table of the dco bench at 125 °C. The cases marked "dco table" use instead the band tables of `tests/cases/dco_bands_<corner>.csv`, written by `tests/cases/make_dco_bands.py` from the dco bench's `dco_table.csv` at tt and ss at 125 °C and ff at −40 °C, with the period linear in the fine code between the two measured ends of each band. The ring adds a random walk of 0.60 ps rms a reference cycle at tt and ff and 0.755 ps at ss (L(1 MHz) of about −84 and −82 dBc/Hz), and the detector adds 0.3 ps rms. The cases marked "budget mix" take the sources of `doc/budget.md` section 3 instead, as given in the next table. The ring's walk is √(c·T_ref), the detector-side noise is the DTC's figure at full code and the bench's 0.3 ps in quadrature, and the fine step is set so that K_DCO near 6.4 GHz is the budget's.
 
@@ -319,7 +319,7 @@ The mixes carry the ring's flicker FM as well, with the budget's 1/f³ corners o
 
 Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The detector-side noise of the mixes reaches the increments without being part of the kicks, so those cases average four times as many segments (196,608 cycles). The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
 
-The cases and the results of the last run of `make logic` are given in the next table.
+The cases and their results are given in the next table. The rows of the relock, monitor-request, slow-fraction and flicker cases come from the run on commit 2deb270. The other rows come from the run on commit 4f25339, and the table after the calibrated cases gives their figures on commit 2deb270.
 
 | Case | Check | Result |
 |---|---|---|
@@ -335,7 +335,7 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start, N = 24 + 0, 1, 16 and −16/65536, `g` from ±10 % and ±40 %, mu = 128, 6000 cycles | `g` within 2 % over the 256 cycles before the first wrap (before cycle 4096 without one), shift stopped before them, `g` held after, no `cal_fail` | 16 of 16, within 0.01 to 0.80 %, stopped at 983 to 1559 |
 | cold start, tt, ss, ff, N = 24 + 16/65536 | as the cold starts below, and `g` as in the row above | 3 of 3, within 0.23 to 0.85 % of its true value, stopped at cycles 4612 to 5626 against a first wrap at 6822 to 7087 |
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
-| cold start, ss and ss mix, N = 20 ± k, 22 + k, 23 − k and 25 ± k with k = 1/256, 1/192, 1/128, 1/96 and 1/64, four noise seeds | same, with the lock time and what set it printed | 212 of 240, lock at 14.50 to 21.20 µs, median 16.57 µs, and the 28 at 1/128 and 1/192 that lock at 20.12 to 21.20 µs are listed misses |
+| cold start, ss and ss mix, N = 20 ± k, 22 + k, 23 − k and 25 ± k with k = 1/256, 1/192, 1/128, 1/96 and 1/64, four noise seeds | same, with the lock time and what set it printed | 240 of 240, lock at 14.50 to 17.61 µs, median 15.56 µs (before the ×8 gear trained `g`, 28 locked at 20.12 to 21.20 µs) |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
 | cold start, tt mix, tt dco table scaled so that 6.4 GHz lies 73 fine LSB below and above mid-range of band 97, first divider edge at 0 to 24.7 DCO cycles in steps of 1.3, a noise seed each | same | 40 of 40, lock at 14.49 to 15.26 µs |
@@ -345,12 +345,12 @@ The cases and the results of the last run of `make logic` are given in the next 
 | preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
 | cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 73 cycles |
 | cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | raised at 22.2 and 26.3 µs, 0 cycles low |
-| budget mix at tt, ss, ff, N = 25.6, frequency step of ±1.5 and ±4.5 % at 36 µs in track (supply steps of 1 and 3 %) | relocked as the SoC sees it within 20 µs (flag, 50 ppm, `g` within 2 % of its mean before), no `cal_fail` | 12 of 12, 6.76 to 11.00 µs, one FLL entry each, band moved by up to 3 |
-| same, ±4.5 % at 12, 14 and 16 µs of the cold start | locked within 20 µs of the step, `g` within 2 % of its final value | 18 of 18, 7.60 to 10.86 µs |
-| cold start, tt, N = 25.6, monitor requested on the first rise of `lock`, and again once its result reads done | taken when track begins, `monitor_done` 0 from the second request until its run ends, one run each, relocked within 20 µs of each return | taken at 17.60 µs, 3.58 and 3.84 µs after the returns, step −0.23 % on the table's |
-| tt mix, −4.5 % step at 36 µs, monitor requested in the relock's FLL | one run once track is reached, relocked within 20 µs of its return | 1 run from 42.84 µs, relocked 3.84 µs after |
-| budget mix at tt, ss, ff, N = 25.6, DCO drift of +15 % and −15 % at 9 ppm/µs from 36 µs | every relock within 20 µs, `lock` high at the end, no `cal_fail` | 6 of 6, 7 to 10 relocks a case, 4.64 to 5.96 µs each, band 96 to 88 and 104 at tt, 102 to 95 and 109 at ss, 88 to 79 and 98 at ff |
-| tt mix, table scaled so that the target lies in band 109, drift of −45 % at 18 ppm/µs | FAIL with cause 6, no 256-cycle window beyond 50 ppm with `lock` high, no lock after the failure | 18 relocks of 4.64 to 5.70 µs, FAIL at 24.14 ms in band 127 |
+| budget mix at tt, ss, ff, N = 25.6, frequency step of ±1.5 and ±4.5 % at 36 µs in track (supply steps of 1 and 3 %) | relocked as the SoC sees it within 20 µs (flag, 50 ppm, `g` within 2 % of its mean before), no `cal_fail` | 12 of 12, 6.26 to 10.47 µs, one FLL entry each, band moved by up to 3 |
+| same, ±4.5 % at 12, 14 and 16 µs of the cold start | locked within 20 µs of the step, `g` within 2 % of its final value | 18 of 18, 7.36 to 11.72 µs |
+| cold start, tt, N = 25.6, monitor requested on the first rise of `lock`, and again once its result reads done | taken when track begins, `monitor_done` 0 from the second request until its run ends, one run each, relocked within 20 µs of each return | taken at 17.60 µs, 3.59 and 3.85 µs after the returns, step −0.23 % on the table's |
+| tt mix, −4.5 % step at 36 µs, monitor requested in the relock's FLL | one run once track is reached, relocked within 20 µs of its return | 1 run from 43.36 µs, relocked 3.59 µs after |
+| budget mix at tt, ss, ff, N = 25.6, DCO drift of +15 % and −15 % at 9 ppm/µs from 36 µs | every relock within 20 µs, `lock` high at the end, no `cal_fail` | 6 of 6, 7 to 10 relocks a case, at most 5.97 µs each, band 96 to 88 and 104 at tt, 102 to 95 and 109 at ss, 88 to 79 and 98 at ff |
+| tt mix, table scaled so that the target lies in band 109, drift of −45 % at 18 ppm/µs | FAIL with cause 6, no 256-cycle window beyond 50 ppm with `lock` high, no lock after the failure | 19 falls of the flag, FAIL at 24.145 ms in band 127, no rise after it |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, calibrated | measured f_3dB within 2 to 10 MHz, peaking at most 3 dB, lock, at 112 to 308 µs | 7 of 7, table below |
 | cold start, N = 25.6, budget mix at tt, ss, ff, and ss with the ring 6 dB up, calibrated | same at 112 to 898 µs | |
 | flicker generator of the ff mix, 2^21 draws | mean periodogram over its target within ±1 dB in each decade from 10 kHz to 10 MHz, slope between the outer decades −1 ± 0.05 | 1.009, 0.987 and 0.946, slope −1.014 |
@@ -370,25 +370,25 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The figures in the two tables above come from the run on commit 4f25339, which reported 246 passed and 0 failed. The logic with the rising-edge copy of `bb`, the sequential calibration decision, the registered LMS step and the prescaled counter (commit 4d17876) also reports 246 passed and 0 failed (`bash tb/run_logic.sh`, behavioural loop with the real logic), so `failures` reads 0, and `tb/logic_misses.txt` lists no miss. Its key figures against the run of the same bench on the logic before the change (commit 8d72d61) are given in the next table.
+The figures in the two tables above come from the run on commit 4f25339, which reported 246 passed and 0 failed. The logic with the rising-edge copy of `bb`, the sequential calibration decision, the registered LMS step and the prescaled counter (commit 4d17876) also reported 246 passed and 0 failed. With the relock paths, the pending monitor request, the lock detector's new loss statistic and slip count, the shift training in the ×8 gear, the smaller arithmetic and the bench's flicker, warming, relock and slow-fraction cases, the run of `make logic` on commit 2deb270 reports 528 passed and 2 failed (`bash tb/run_logic.sh`, behavioural loop with the real logic, 112 CPU seconds for the bench). `failures` reads 2, and both are listed misses in `tb/logic_misses.txt`: the calibration's coarse step after settling at the ff mix with its detector-side noise 6 dB down (`doc/fail-logic-trim-flicker.md`) and the LMS's own wander of `g` over 32 µs of track at the ss mix, seed 3, of 0.68 % against the bench's 0.5 % (`doc/fail-logic-step-gain-wander.md`). Both follow from the ring's flicker in the mixes. The key figures of the three runs are given in the next table.
 
-| Figure | Commit 8d72d61 | Commit 4d17876 |
-|---|---|---|
-| worst residue, N = 25.6 and 25 + 1/64 (LSB) | 0.633, 0.828 | 0.644, 0.817 |
-| `g` error over the last 2000 cycles from ±40 % (%) | 0.336 to 0.833 | 0.363 to 0.906 |
-| near-integer training, worst `g` error (%) | 0.238 | 0.264 |
-| lock over the 155 cold starts (µs) | 14.49 to 18.98 | 14.49 to 18.39 |
-| calibrated f_3dB, ring-only cases (MHz) | 3.40 to 3.83 | 3.37 to 3.94 |
-| calibrated f_3dB, budget mixes (MHz) | 4.33 to 4.53 | 4.17 to 4.88 |
-| largest peaking of the calibrated cases (dB) | 1.61 | 1.63 |
-| `ff quiet mix`, settled, coarse steps after | 40.90 µs, 0 | 57.93 µs, 0 |
-| monitor step (kHz/LSB) | 314.7 | 314.7 |
+| Figure | Commit 8d72d61 | Commit 4d17876 | Commit 2deb270 |
+|---|---|---|---|
+| worst residue, N = 25.6 and 25 + 1/64 (LSB) | 0.633, 0.828 | 0.644, 0.817 | 0.616, 0.805 |
+| `g` error over the last 2000 cycles from ±40 % (%) | 0.336 to 0.833 | 0.363 to 0.906 | 0.391 to 0.870 |
+| near-integer training, worst `g` error (%) | 0.238 | 0.264 | 0.271 |
+| lock over the 155 cold starts (µs) | 14.49 to 18.98 | 14.49 to 18.39 | 14.50 to 17.11 |
+| calibrated f_3dB, ring-only cases (MHz) | 3.40 to 3.83 | 3.37 to 3.94 | 3.31 to 3.86 |
+| calibrated f_3dB, budget mixes (MHz) | 4.33 to 4.53 | 4.17 to 4.88 | 4.24 to 4.81 |
+| largest peaking of the calibrated cases (dB) | 1.61 | 1.63 | 1.53 |
+| `ff quiet mix`, settled, coarse steps after | 40.90 µs, 0 | 57.93 µs, 0 | 56.39 µs, 1 (listed miss) |
+| monitor step (kHz/LSB) | 314.7 | 314.7 | 314.7 |
 
-The runs differ because each block after the filter now acts one edge later and the calibration's steps land 160 cycles later, which changes the course of every noisy run. `build/logic/obj/logic_bench relock` runs the relock cases alone, `steps` the short ones among them, and `LOGIC_TRACE` set to a relock case's name prints its state changes. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
+The runs differ because each block after the filter acts one edge later, the calibration's steps land 160 cycles later and the mixes carry flicker, which changes the course of every noisy run. `build/logic/obj/logic_bench relock` runs the relock cases alone, `steps` the short ones among them, and `LOGIC_TRACE` set to a relock case's name prints its state changes. The bench cannot see m itself. A step of m shows as a `p` other than n_int − 16 plus the carry, but a run of equal PRBS bits shows nothing, so the shift is taken as stopped 20 cycles after its last step.
 
 The noise of the bench comes from one fixed seed, which `LOGIC_SEED` replaces for a scratch run. With seeds 7, 99, 5 and 11 the bench gave 81, 82, 82 and 82 passed. At seed 7 the cold start at ss and N = 25 + 1/64 missed with `g` 2.26 % from its final value at 20 µs, so that case is close to its limit. At these seeds the drift cases near an integer read 9.1 to 12.2 ps, and the near-integer cold starts reached track at 16.3 to 23.7 µs with `g` within 0.91 % of its final value at 20 µs. `build/logic/obj/logic_bench trim <target>` runs the calibrated cases alone at another `trim_target`, and a third argument sets `dither`.
 
-The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`, where the held step is added to or taken from `g`. Applied with `patch -p1 --batch --forward` to a copy of `rtl/`, `tb/` and `signoff/` of commit 4d17876, the bench built there by `bash tb/run_logic.sh` reported 18 passed and 189 failed, against 0 failed for the clean tree, the near-integer cases included.
+The planted fault `signoff/faults/lms_sign.patch` inverts the sign of the LMS update in `rtl/pll_lms.sv`, where the held step is added to or taken from `g`. Applied with `patch -p1 --batch --forward` to a copy of `rtl/`, `tb/` and `signoff/` of commit 4d17876, the bench built there by `bash tb/run_logic.sh` reported 18 passed and 189 failed, against 0 failed for the clean tree, the near-integer cases included. On commit 84042ab, with the step as a shift and the bench's new cases, it reported 18 passed and 512 failed, against the two listed misses of the clean tree.
 
 The reset test applies reset over three edges, then runs a cold start through the band search and a preset start with the loop, the LMS and the lock detector running, and after each step counts the output ports with an x or z bit, the read data of all 64 bus addresses included. It reads 0, and it read 1 in a scratch copy whose `lock_lost` flop had lost its reset.
 
