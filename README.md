@@ -13,7 +13,9 @@ edge against the delayed reference. The control logic starts the loop from reset
 counter band search, a fine FLL and two gain counts, filters the decision `bb` into the fine
 code, runs a geared sign-data LMS that holds the DTC gain `g` at one DCO period, and calibrates
 the loop gain from a small DTC dither correlated with `bb`. Lock and loss of lock come from the
-sign statistics of `bb`, and a DCO-gain monitor runs on request through the register bus.
+sign statistics of `bb` and a count of `div` edges. A fine code that rails after lock, from a
+warming die or a supply step, relocks through the counted FLL keeping `g` and the loop gain, and
+a DCO-gain monitor runs on request through the register bus.
 
 ```
             +-------+ ckref      +-------+ ckdtc  +------------+ bb
@@ -65,7 +67,7 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
 | Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 0 of 246 checks | | | met | no wire load | `make logic` and CI on commit 005d23b; the former miss, mean `g` after a DCO step at ss, seed 3, passes with the capture fix (`doc/fail-logic-step-gain-wander.md`) |
+| Logic bench | 0 failures | 2 of 530 checks | | | unmet, pending | no wire load | `make logic` on commit 2deb270; both are listed misses under the ring's flicker: the calibration's step after settling at the quiet ff mix and the LMS's own wander of `g` (0.68 % against the bench's 0.5 %) after a DCO step at ss, seed 3 (`doc/fail-logic-trim-flicker.md`, `doc/fail-logic-step-gain-wander.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 | Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | not measured | | | pending | no wire load | the flow is built (`make flow`) but not in sign-off; after global routing, estimates: setup −4.17 ns at slow, hold 0.019 ns at fast, 3.09 mW with a stated activity (`doc/flow.md`) |
 
@@ -94,15 +96,22 @@ fitted at the corner, gives the hold and frequency figures, and ten reference cy
 transistors alone, started in lock with a 20 ps step, show the right division count and a
 correction of the right sign. Over 48 model cold starts at tt, ss and ff, at 19.2 and 25.6 with
 eight noise seeds each, the worst lock was 15.27 µs (ff, 25.6) and the median 14.50 to 15.01 µs
-(`make lockstats CORES=5` on commit ef658b9, with the capture fix, `doc/lockstats.md`, model).
+(`make lockstats CORES=5` on commit ef658b9, with the capture fix, model). With the ring's
+flicker and a warming ramp of −9 ppm/µs (10 °C a millisecond) from reset, the same 48 cold starts
+locked by 15.02 µs, median 14.51 to 14.77 µs (`make lockstats CORES=6` on the logic of commit
+28d333b, `doc/lockstats.md`, model).
 The loop's gain calibration, the lock sequence and the register map are in
 `doc/pll_ctrl.md`, the model in `doc/model.md`, the transistor loop in `doc/loop.md`, the
 detector in `doc/bbpd.md` and the corner crossings in `doc/crossings.md`. The monitor's
 self-test is in `doc/bist.md`. The logic's stock OpenROAD flow (`make flow`, `doc/flow.md`) is
-built but not yet in sign-off, because one run took over 70 CPU minutes without finishing
-detailed routing, and its setup misses by about 4.2 ns at the slow corner on half-cycle paths
-from the `bb` capture (`doc/fail-flow-bb-half-cycle.md`). The datasheet and the quadrature
-output are not built yet.
+built but not yet in sign-off. With only the filter on the half cycle of the `bb` capture, the
+calibration's window decision on one sequential shift-add unit and a prescaled `div` counter,
+FLOWSENTENCE `make synth` gives 12,346 instances against 18,226 before, above the plan's
+10,000 (`logic-size` in `signoff/pending`). In the logic bench a fine code railed by a drift of
+±15 % at 9 ppm/µs or by a supply step of 1 or 3 % relocks within 12 µs, and a monitor request
+waits for track (`doc/pll_ctrl.md`, behavioural loop with the real logic). The datasheet, the
+tracking bank that would keep `lock` high through a warming die and the quadrature output are
+not built yet.
 
 Plots: DCO tuning at tt (`doc/plots/dco_tuning_tt.png`), lock transients
 (settling runs in `doc/plots/lock_transient_tt.png` and the ss and ff mates, the ten transistor
@@ -124,12 +133,16 @@ make test               # unit tests, logic bench and reset test
 `make model CORNER=c` runs the fitted model at one corner and `make budget` the noise budget at
 the three corners. `make lockstats` runs model cold starts at tt, ss and ff, at 19.2 and 25.6,
 over eight noise seeds each, and at ss with the detector's zero point moved by ±1 ps, on six
-cores (`CORES=n`), and writes `doc/lockstats.md` (generated by `model/lockstats.py`); its last
-run took 36 minutes of wall time and 110 CPU minutes on five cores. `build/logic/obj/logic_bench lockstats` prints the
+cores (`CORES=n`), with the budget's white and flicker FM on the ring and a warming ramp of
+`LOCKSTATS_RAMP` ppm/µs from reset (−9 by default), and writes `doc/lockstats.md` (generated by
+`model/lockstats.py`); its last run took 20 minutes of wall time and 97 CPU minutes on six
+threads of an 8-core host. `build/logic/obj/logic_bench lockstats` prints the
 `bb` window statistics from which the lock thresholds are set (`doc/pll_ctrl.md`). `make bist` runs the monitor's self-test on the model at tt, ss and ff, with the request written at cycle 5,000 after lock, and writes `doc/bist.md` (generated by `model/bist.py`). Its last run took 25 minutes of wall time and 27 CPU minutes on two cores, with the block runs of ss and part of tt reused from a run stopped before it. `make wireload` reruns the `dco`, `dtc`, `dtc_mc`, `bbpd`, `model` and `loop`
 benches at tt, ss and ff with every wire load at 0.15 fF and at 0.3 fF, side by side on four
 cores each, and writes the margin table `doc/wireload.md` (generated by `benches/wireload.py`). `make logic` passes when every failed check of the logic bench is one of the
-listed misses in `tb/logic_misses.txt` (none at present), which the sign-off row still counts.
+listed misses in `tb/logic_misses.txt` (two at present), which the sign-off row still counts.
+`make synth` prints the Yosys instance count of `pll_ctrl` and its modules on the kit's slow
+libraries, and `make flow` runs the stock OpenROAD flow of the logic by hand.
 
 `make dco-sweep` runs the `dco` bench over all 128 bands at tt, ss and ff and both temperature
 ends and writes `doc/dco_sweep.md` (generated by `benches/dco_sweep.py`). The bench that signoff
