@@ -478,3 +478,115 @@ The same review's findings R24 to R26 and R28 were covered next. The next table 
 
 The findings Q1 to Q8 of the quadrature output plan are not covered yet, because the quadrature
 output is not designed (``quadrature-output`` in ``signoff/pending``).
+
+2.7 Review of the wire-load, self-test and flow work
+====================================================
+
+The design was reviewed again once the doubled wire loads, the monitor's self-test and the first
+flow runs had landed, by reading the RTL, the flow and its reports, the divider, detector and DTC
+netlists, the benches and the CI records, by running the project's phase-domain loop model with
+the noise sources of the model bench, and by synthesising each logic module to generic gates. A
+second reading of the relock plan followed, with a phase-domain model of the loop and a cycle
+model of the sequencer. The findings are R29 to R36. Cold starts at ratios and seeds that the
+logic bench did not use also showed the slow-fraction case of R27 again, at ss within 1/128 of an
+integer. The next table gives the findings and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - Cold starts at ss with a fraction within 1/128 of an integer locked at 20.1 to 21.2 µs.
+       With the tt preset of ``g`` 85 % high the DTC delay carries a sawtooth of most of a DCO
+       period, and at accumulator periods of 128 and 192 cycles (two and three capture blocks)
+       the ×8 acquire gear ran to its time limit.
+     - serious
+     - The ×8 gear of a start trains ``g`` on the modulator's seeded shift alone, at
+       ``mu_start``, so ``g`` is near its value before the capture test judges the blocks
+       (``doc/fail-logic-slow-fraction-capture.md``).
+     - Logic bench: 240 cold starts at ss and the ss mix, 1/256 to 1/64 either side of an
+       integer at 20, 22, 23 and 25, four seeds each, every one locked by 17.61 µs, median 15.56 µs (``make logic`` on commit 2deb270), where 28 had locked at 20.12 to 21.20 µs before the fix.
+   * - R29
+     - The lock thresholds ignored the ring's flicker, whose 1/f³ corner lies above the loss
+       window's rate, so ``loss_sum`` = 192 gave tens of false losses an hour at tt and ff.
+     - serious
+     - The logic bench's noise mixes carry the budget's flicker FM (checked against its
+       density), and the thresholds are set from records with flicker and the ring 6 dB up.
+     - ``logic_bench lockstats``: at the ff mix with the ring 6 dB up, its flicker and a ramp of −9 ppm/µs, the window sum less its running mean has an rms of 39.7, and ``loss_sum`` = 384 gives 1.3·10⁻¹² false losses an hour (Gaussian estimate, commit 1d6a15c, ``doc/pll_ctrl.md`` section 5). ``make lockstats`` with flicker and the
+       ramp: 48 model cold starts at tt, ss and ff locked by 15.02 µs (``doc/lockstats.md``).
+   * - R30
+     - A monitor request written when ``lock`` rose in the LMS gears was lost, and a later
+       lost request still read done with the old result.
+     - serious
+     - The request is a pending bit in ``pll_regs``, set in any enabled state and taken in
+       track; ``monitor_done`` reads 0 while it is pending.
+     - Logic bench: a request on the first rise of ``lock``, a second while the first reads
+       done, a request in a relock, each one run and relocked 3.6 to 3.9 µs after its return
+       (``make logic`` on commit 2deb270).
+   * - R31
+     - A drift of about 20 °C after lock railed the fine code, and the loop cycled between a
+       bad window, the gears and track without end.
+     - serious
+     - A fine integral held at either end for a 64-cycle block in track relocks through the
+       counted FLL one band toward the rail, keeping ``g``, α, β and the trim; a relock past
+       band 0 or 127 ends in FAIL with cause 6 (``doc/fail-logic-relock-rail-direction.md``).
+     - Logic bench: ±15 % at 9 ppm/µs at the tt, ss and ff mixes, 7 to 10 relocks a case, each within 5.97 µs, ``lock`` high at the end and no FAIL (``make logic`` on commit 2deb270); a drift past
+       band 127 ends in FAIL with cause 6 and no false lock. The model run of a drift is not
+       built yet.
+   * - R32
+     - Setup failed by 4.17 ns at slow on half-cycle paths from the falling-edge ``bb``
+       capture, and the logic was twice the size it needed.
+     - serious
+     - Only the filter takes ``bb`` on the half cycle; the calibration's window decision runs
+       once a window on one shift-add unit; the LMS step is registered a cycle ahead; the
+       ``div`` counter has a 4-bit prescaler with a registered carry. The LMS step is a shift by the highest set bit of ``mu``, and the sequencer's and lock detector's compares are narrowed.
+     - ``make synth``: 12,346 instances on commit 84042ab against 18,226 on commit 8d72d61,
+       above the plan's 10,000, which stays open (``logic-size`` in ``signoff/pending``).
+       Flow on commit 2deb270, outside sign-off: routed with no violation, setup +0.319 ns at slow
+       and +0.632 ns at fast, hold +0.051 and +0.020 ns (``doc/flow.md``). The flow bench
+       is not in sign-off yet (R33).
+   * - R33
+     - CI kept runs between benches and could not take the flow; five fault entries.
+     - serious
+     - Not built yet: the flow bench in sign-off, no kept runs and four fault entries.
+     - Open (``flow``, ``ci-cost`` and the flow rows in ``signoff/pending``).
+   * - R34
+     - A band's step in fine codes cannot be known well enough for a seamless band step in
+       track, so each relock of R31 drops ``lock``.
+     - serious
+     - A thermometer-coded tracking bank that keeps ``lock`` through a warming die.
+     - Open (``tracking-bank`` in ``signoff/pending``). Until it is built each relock drops
+       ``lock`` for about 5 µs.
+   * - R35
+     - A supply step that railed the fine code in track relocked in 25 to 39 µs through the
+       uncaptured gears.
+     - serious
+     - A count slip, or a block that finds the integral railed outside the first top-gear
+       pull-in, relocks through the FLL's counted hops with no hop limit but the window
+       limit and the band ends, and the relock's top gear is capped at a step of 192 LSB
+       (``doc/fail-logic-slip-top-gear.md``, ``doc/fail-logic-relock-clipped-step.md``).
+     - Logic bench: supply steps of 1 and 3 % (±1.5 and ±4.5 % of frequency) at the three
+       mixes, relocked within 6.26 to 10.47 µs in track and 7.36 to 11.72 µs during a cold start (``make logic`` on commit 2deb270).
+   * - R36
+     - A warming die biases the window sum by up to 62 at ff at 10 °C a millisecond, which
+       with the flicker gave about 10⁵ false losses an hour.
+     - serious
+     - Loss is judged on the window sum less its running mean over 64 quarters, with the
+       count of ``div`` edges held to 256 a quarter from the detector's start as the fast
+       path (``doc/fail-logic-lock-flicker-warming.md``, ``doc/fail-logic-step-slip-range.md``).
+     - Logic bench: 100 µs tracks with flicker and the ramp at the tt, ss and ff mixes, no
+       false loss; the 0.1 % step still detected and relocked in 4.66 to 6.19 µs at ss and 7.76 to 10.54 µs at ff, and the 1 % jump drops ``lock`` within 73 cycles.
+
+The review noted three minor findings. The noise budget takes the DTC's noise at code 1,023,
+while the loop at ss uses codes up to about 240, so that term overstates ss. It is still open,
+under ``dtc-noise-budget`` in ``signoff/pending``. The detector datasheet gave the ss ``divb`` lead
+as 5.21 ps in one run and 5.73 ps in another. The ss row was rerun on commit 8d72d61 and reads
+5.73 ps, and the difference is the wire load that a later commit put back on the last divider
+cell's open ``ckout`` (``doc/bbpd.md``). ``div`` and ``divb`` are both high for 2.9 to 5.7 ps
+around the sampling instant, which the ``bbpd`` bench measures as a zero-point shift that the loop
+uses, so it needs no fix.

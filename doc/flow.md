@@ -99,6 +99,19 @@ The flow ran to the end on commit 4d17876 with `FLOW_CORES=4 python3 benches/flo
 
 The logic before commit 4d17876 was read after global routing only, on commit b5f5697 with one thread, where detailed routing was stopped in its second iteration after 31 CPU minutes of its first (3836 violations left). Its figures are estimates with global-route parasitics and are given for comparison in section 4.6.
 
+The flow ran again on commit 2deb270, the logic with the relock paths, the pending monitor request, the lock detector's loss statistic and running slip count, the shift training in the ×8 gear and the smaller arithmetic of section 4.4's later counts (`FLOW_CORES=4 make flow` on a host of 8 cores that ran little else). Detailed routing left no violation, and the bench printed the figures in the next table. The slack after the clock tree was not read in that run. Synthesis in the flow gave 12,211 instances.
+
+| Figure | Commit 2deb270 |
+|---|---|
+| violations (routing, DRC, antenna) | 0, 0, 0 |
+| setup slack, slow and fast (ns) | +0.319, +0.632 |
+| hold slack, slow and fast (ns) | +0.051, +0.020 |
+| power at a stated activity of 0.5 (mW) | 2.28 |
+| die and cell area (µm²) | 5740.6, 1666.1 |
+| wall and CPU time on 4 threads (min) | 25.1, 81.0 |
+
+The sections below give the run on commit 4d17876 in detail.
+
 ### 4.2 Slack
 
 The worst slack at each corner, with the 5 % derate and propagated clocks, is given in the next table.
