@@ -19,3 +19,7 @@ The attempts are given in the next table. Each was a scratch build of the logic 
 | The shift's training run through the first ×8 acquire gear of a cold start at `mu_start`, with no other LMS update in acquire (near an integer the training then starts in that gear as well) | 486 passed and 0 failed, the 240 locked by 17.34 µs and the 480 scratch cold starts with `LOGIC_SEED` 301 to 308 by 17.38 µs, and the worst other cold start fell from 18.98 to 17.10 µs |
 
 The first two leave the cause in place and were not kept. The third removes it, because `g` is trained before the capture test judges the blocks, but it sets the LMS controls of the acquire state in `rtl/pll_sequencer.sv` and needs a port from the sequencer to `pll_lms` through `rtl/pll_ctrl.sv`, so it was not committed with these cases. The 28 cases stay in the bench as listed misses (`tb/logic_misses.txt`).
+
+## Fix
+
+The third attempt is now in the design. In the ×8 acquire gear of a start, but not of a return, the sequencer runs the LMS at `mu_start` with the coarse flag, and `pll_lms` takes only the shift's training updates in acquire. On commit 2deb270, with the other changes of the logic merged, the 240 cold starts locked between 14.50 and 17.61 µs, median 15.56 µs (`make logic`), and over eight other noise seeds (scratch runs of `logic_bench slow` with `LOGIC_SEED` 301 to 308, 1,920 cold starts) between 14.50 and 18.62 µs, all from the behavioural loop with the real logic. The 28 cases are no longer listed misses. The model's cold starts at 19.2 and 25.6 are not slow fractions and do not train in acquire.

@@ -125,7 +125,7 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8, commit 58a0783) locked between 14.50 and 21.20 µs, median 16.57 µs, from the same behavioural loop. 28 of them, all at 1/128 and 1/192, locked after 20 µs, the worst at N = 25 + 1/192 (21.20 µs, set by `g`) and at the ss mix at N = 20 ± 1/128 (21.18 µs, set by the flag), because the ×8 acquire gear ended there by its time limit (`doc/fail-logic-slow-fraction-capture.md`). They are listed misses. Over eight other noise seeds (scratch runs with `LOGIC_SEED` 301 to 308, 480 cold starts) the worst was 21.95 µs at N = 25 − 1/192, and 58 locked after 20 µs. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8) first locked between 14.50 and 21.20 µs (commit 58a0783), and 28 of them, all at 1/128 and 1/192, locked after 20 µs, because the ×8 acquire gear ended there by its time limit. The ×8 gear of a start now trains `g` on the modulator's shift (section 5), and on commit 2deb270 the 240 locked between 14.50 and 17.61 µs, median 15.56 µs, and over eight other noise seeds (scratch runs of `logic_bench slow` with `LOGIC_SEED` 301 to 308, 1,920 cold starts) between 14.50 and 18.62 µs (`doc/fail-logic-slow-fraction-capture.md`), all from the behavioural loop with the real logic. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. The blocks are counted in acquire only, from the first cycle of each gear, and the count and both block flags are cleared in every other state. When the decisions of the gain counts, where `div` at modulus 16 makes about half of the decisions high, filled the first block, the model's top gear was left after 128 cycles in the middle of its first slew (`doc/fail-model-wireload-tt-reentry.md`).
 
@@ -163,7 +163,7 @@ The filter keeps the integral path `fbi` in 10.14. At gear shift s, with bb high
 
 so the 10-bit code carries the fraction of `v` in its average.
 
-The LMS updates `g <- g + mu·2^-8·(a(k−3) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track, so a cold start carries the preset's error of `g` through acquire as a sawtooth on the DTC delay. At an accumulator period of two or three capture blocks (1/128 and 1/192) with the tt preset at ss, that sawtooth can hold the ×8 gear to its time limit (`doc/fail-logic-slow-fraction-capture.md`). In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
+The LMS updates `g <- g + mu·2^-8·(a(k−3) − ā)·(2bb − 1)`, with `g` held in 10.24 and limited to 64 and 1023 codes. The mean ā of `a` is tracked with a time constant of 256 cycles, because over an accumulator period of M cycles `a` averages ½ − 1/(2M) (0.4 at N = 19.2), and with ½ in its place every run of equal decisions would drag `g` (`doc/fail-logic-lms-slew.md`). An update is taken only while 4 to 12 of the last 16 decisions were high, since a run says nothing of the residue. When the accumulator's period exceeds 32 cycles (an increment of `frac` or of 1 − `frac` below 2048/65536), the loop follows most of the residue's ramp and only the step at each wrap reaches `bb`. The update then takes only the 8 cycles on either side of each wrap, with weights of +¼ and −¼ by the side of ½ that `a` is on, and no run gate, because the balanced weights cancel any run of equal decisions (`doc/fail-logic-lms-slow-fraction.md`). With weights of ±½ the tracking `g` wandered by more than 2 % over 14 µs at ss and N = 25 + 1/64 (`doc/fail-logic-training-weight.md`). The LMS is stopped in every state but lms and track, except that in the ×8 acquire gear of a start (not a return) it trains `g` on the shift alone at `mu_start`, wherever the shift trains in the first LMS gear. Without it a cold start carried the preset's error of `g` through acquire as a sawtooth on the DTC delay, and at an accumulator period of two or three capture blocks (1/128 and 1/192) with the tt preset at ss that sawtooth held the ×8 gear to its time limit (`doc/fail-logic-slow-fraction-capture.md`). In track `mu` is 32, because at ss a DTC code is 0.55 % of `g`, and at 64 the wander of `g` in the logic bench's 100 µs at ss reached ±0.9 % (±0.55 % at 32), and in the model with the budget's detector-side noise it reached 2 % of the run's last sample, which set the lock time (`doc/fail-model-lock-gain-wander.md`).
 
 Near an integer, with `frac` within 64/65536 of one, the accumulator's period exceeds 1024 cycles, and `a − ā` carries the integral path's drift, which the update would integrate. Within 2048/65536 of one, only the steps at the wraps reach `bb`, which for a fraction within 1/128 of an integer come once in a hundred cycles or more. In both cases `g` first trains on a seeded shift m of one DCO cycle. A step of m from 0 to 1 lengthens one division cycle by one DCO cycle, and `d` takes g·m codes more, so with the right `g` the two edges still meet and nothing moves. With a gain error, each edge at m = 1 is off by the error times one DCO period. The LMS weights the decision by −¼ for m = 1 and +¼ for m = 0, with no run gate, and takes nothing from `a`. m is independent of `a` and of the drift, so the weights average zero whatever `bb` does. m is bit 14 of a PRBS (x^15 + x^14 + 1, reset to 0x2B4D, stepped on every edge of `ckr`), so the shift is white and the loop does not follow it. Weights of ±½ made every LMS gear repeat at ss, because the spread of `g` over a gear then exceeded the repeat threshold of `mu`/64 codes (`doc/fail-logic-training-weight.md`).
 
