@@ -74,9 +74,10 @@ module pll_lms (
     // The shift measures the DTC's step over the codes from d to d + g, while
     // the residue uses those from 0 to g, and on a curved DTC the two differ
     // by 6 % or more at ss on the worst mismatch seed. At slow fractions
-    // the shift therefore trains only in the first LMS gear, which removes a
-    // preset error of up to 85 %, and the wrap updates take the later gears.
-    // In acquire the shift's training is the only update.
+    // the shift therefore trains only in the x8 acquire gear of a start and
+    // the first LMS gear, which remove a preset error of up to 85 %, and the
+    // wrap updates take the later gears. In acquire the shift's training is
+    // the only update.
     logic [7:0]  block;
     logic [17:0] g_block;
     logic signed [18:0] g_change;
