@@ -115,7 +115,7 @@ module pll_lms (
     // as 1/2.
     // bb comes from a rising-edge copy one edge after the decision, so the
     // step from a two edges back is registered and meets it an edge later,
-    // and the product and the update each have a full cycle.
+    // and the shift and the update each have a full cycle.
     logic [23:0]        a_mean;
     logic signed [24:0] a_error;
 

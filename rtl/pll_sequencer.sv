@@ -739,13 +739,16 @@ module pll_sequencer (
             // fractions the preset's error of g puts a sawtooth of up to 0.9
             // of a DCO period on the DTC delay, and with an accumulator period
             // of two or three capture blocks it can hold the gear to its time
-            // limit.
+            // limit. A return keeps mu_reg, because the LMS registers its step
+            // an edge ahead and the first update in track would otherwise
+            // take a step of mu_start.
             ACQUIRE: begin
                 filter_run  = !load_pending;
                 lms_run     = gear_now <= 3'd3 && !returning && gear_cycles != '0;
                 lms_acquire = 1'b1;
                 lms_coarse  = 1'b1;
-                mu_now      = mu_start;
+                if (lms_run)
+                    mu_now = mu_start;
             end
             LMS: begin
                 filter_run = 1'b1;
