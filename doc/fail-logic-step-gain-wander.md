@@ -33,4 +33,8 @@ With the ring's flicker FM in the noise mixes and the relock, lock-detector and 
 | LMS run gate narrowed to 6 to 10 of 16 high | −0.69 to +1.33 %, five beyond |
 | no DCO step, the same two 1,024-cycle means 32 µs apart | −0.54 to +0.50 %, one beyond |
 
-The last row shows that the relock adds nothing measurable. The spread is the LMS's own wander in track at the ss mix, whose detector-side noise and flicker leave little of a small gain error in `bb`, and neither a smaller `mu` nor a narrower run gate removes it. The bench's 0.5 % lies at about 1.5 times the rms of that wander, so the case stays in the bench as a listed miss (`tb/logic_misses.txt`). The specification's 2 % on `g` is met by every case.
+The last row shows that the relock adds little. The spread is the LMS's own wander in track at the ss mix, whose detector-side noise and flicker leave little of a small gain error in `bb`, and neither a smaller `mu` nor a narrower run gate removes it. The bench's 0.5 % lies at about 1.5 times the rms of that wander, so the case stays in the bench as a listed miss (`tb/logic_misses.txt`). The specification's 2 % on `g` is met by every case.
+
+## A step of mu_start on the return
+
+Reading the change once more showed a fault of its own. The ×8 acquire gear of a start, which trains `g` on the shift, put `mu_start` on the LMS's `mu` in every acquire, returns included. The LMS registers its step an edge ahead, so the first update in track after a return took a step of `mu_start` (1024) where `mu` (32) was due, up to 2 codes of `g`, 1.1 % at ss. A return now keeps the tracking `mu`. With that fix the case reads +0.43 % at seed 3 and is no longer listed (`make logic` on commit 535e906), and the twelve-seed scan of the step case reads −0.64 to +0.43 %, one of twelve beyond 0.5 %. Without the step the scan is unchanged. The case therefore stays within about 1.5 times the rms of the LMS's wander, and a further seed can still miss it.

@@ -370,7 +370,7 @@ The calibrated cases gave the figures in the next table. `alpha` is the value at
 
 The mixes land within 0.2 MHz of 4.5 MHz, and the servo's wander shows in `alpha`. Runs of `build/logic/obj/logic_bench trim 1767` with `LOGIC_SEED` at 5, 7, 11 and 99 gave 3.87 to 5.00 MHz for the mixes, with α·K_DCO of 325 to 351, 654 to 712 and 164 to 187 kHz at tt, ss and ff, and peaking of at most 2.0 dB in any case. The ring-only cases settle 15 to 25 % lower, at 2.7 to 3.8 MHz over the same seeds. With little detector-side noise the error at the detector is more sharply peaked than a Gaussian, and a dither of ±1 code reads the slope at zero, which is steeper than the mean gain that the ring's wander sees, so the servo sets `alpha` low. With an earlier servo on long windows alone, a dither of 2 or 3 codes did not narrow that spread.
 
-The figures in the two tables above come from the run on commit 4f25339, which reported 246 passed and 0 failed. The logic with the rising-edge copy of `bb`, the sequential calibration decision, the registered LMS step and the prescaled counter (commit 4d17876) also reported 246 passed and 0 failed. With the relock paths, the pending monitor request, the lock detector's new loss statistic and slip count, the shift training in the ×8 gear, the smaller arithmetic and the bench's flicker, warming, relock and slow-fraction cases, the run of `make logic` on commit 2deb270 reports 528 passed and 2 failed (`bash tb/run_logic.sh`, behavioural loop with the real logic, 112 CPU seconds for the bench). `failures` reads 2, and both are listed misses in `tb/logic_misses.txt`: the calibration's coarse step after settling at the ff mix with its detector-side noise 6 dB down (`doc/fail-logic-trim-flicker.md`) and the LMS's own wander of `g` over 32 µs of track at the ss mix, seed 3, of 0.68 % against the bench's 0.5 % (`doc/fail-logic-step-gain-wander.md`). Both follow from the ring's flicker in the mixes. The key figures of the three runs are given in the next table.
+The figures in the two tables above come from the run on commit 4f25339, which reported 246 passed and 0 failed. The logic with the rising-edge copy of `bb`, the sequential calibration decision, the registered LMS step and the prescaled counter (commit 4d17876) also reported 246 passed and 0 failed. With the relock paths, the pending monitor request, the lock detector's new loss statistic and slip count, the shift training in the ×8 gear, the smaller arithmetic and the bench's flicker, warming, relock and slow-fraction cases, the run of `make logic` on commit 2deb270 reports 528 passed and 2 failed (`bash tb/run_logic.sh`, behavioural loop with the real logic, 112 CPU seconds for the bench). With a return through acquire keeping the tracking `mu` (commit 535e906, `doc/fail-logic-step-gain-wander.md`) it reports 529 passed and 1 failed, and the step case at ss, seed 3, reads +0.43 %. On commit 2deb270 `failures` read 2, and both were listed misses: the calibration's coarse step after settling at the ff mix with its detector-side noise 6 dB down (`doc/fail-logic-trim-flicker.md`) and the LMS's own wander of `g` over 32 µs of track at the ss mix, seed 3, of 0.68 % against the bench's 0.5 % (`doc/fail-logic-step-gain-wander.md`). The first stays listed in `tb/logic_misses.txt`. The key figures of the three runs are given in the next table.
 
 | Figure | Commit 8d72d61 | Commit 4d17876 | Commit 2deb270 |
 |---|---|---|---|
