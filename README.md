@@ -62,19 +62,20 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.18 | 1.73 | 0.86 | 3.3 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
 | Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.3 | −49.4 | −51.8 | 17.4 dB | 12.0 dB (−5.3) | model, same runs |
 | Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic, same runs |
-| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.21 | 5.92 | 3.11 | 2.1 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
-| Loop frequency error | ≤ 50 ppm | 9.13 | 1.63 | 0.18 | 40.9 ppm | 42.2 ppm (+1.3) | same |
+| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.28 | 5.92 | 3.11 | 2.1 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
+| Loop frequency error | ≤ 50 ppm | 1.76 | 1.63 | 0.18 | 48.2 ppm | 42.2 ppm (+1.3) | same |
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
-| Model against the loop, phase step | ≤ 20 % | 8.71 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
+| Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 1 of 530 checks | | | unmet, pending | no wire load | `make logic` on commit 535e906; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`); the CI run on dc108e1 read 2, with the LMS's step at `mu_start` on a return since mended (`doc/fail-logic-step-gain-wander.md`) |
+| Logic bench | 0 failures | 1 of 530 checks | | | unmet, pending | no wire load | `make logic` and CI on commit 4845c4f; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 | Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | 0, +0.32 ns (slow), +0.020 ns (fast), 2.28 mW | | | pending | no wire load | routed by `FLOW_CORES=4 make flow` on commit 2deb270, outside sign-off; the power is at a stated activity of 0.5, not from a simulation (`doc/flow.md`) |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
-HOME on commit dc108e1 (2784 s (46.4 minutes) of wall time on 8 cores, spec phase 1697 s, faults
-929 s, about 187 CPU minutes). The schematic benches printed the same figures as on commit
-005d23b. The model's figures moved with the logic of this commit (the relock paths, the lock
+HOME on commit 4845c4f (2775 s (46.3 minutes) of wall time on 8 cores, spec phase 1688 s, faults
+898 s, about 187 CPU minutes). The schematic benches printed the same figures as on commit
+005d23b, and the loop's settling run at tt, which the logic drives, read 3.28 ps and 1.76 ppm
+against 3.21 ps and 9.13 ppm there. The model's figures moved with the logic of this commit (the relock paths, the lock
 detector's new loss statistic and slip count, the rising-edge copy of `bb` and the sequential
 calibration decision), by up to 0.85 MHz of bandwidth at ff, so they now differ from those of the
 `signoff sim` runs on commit 4f25339 that `doc/wireload.md` reads, from which the doubled-load
@@ -91,7 +92,7 @@ code is 0.59, 1.36 and 0.29 ps at tt, ss and ff (`make budget`, estimate), and w
 that now sets every bit weight apart (`doc/fail-model-seed-fit-aliasing.md`). The hold error at
 ss is 5.92 ps against 4.69 ps in the CI run on commit bb0f701, before the quieter DTC and the
 complementary `divb` (`doc/divider.md`), and no run separates the two. `bb` took both signs in
-the settling hold window at every corner (68.8 % ones at each corner at 0.15 fF).
+the settling hold window at every corner (65.6 % ones at tt and 68.8 % at ss and ff at 0.15 fF).
 
 The loop bench makes the specification's two-run split, because the whole loop on transistors
 took 40 to 57 CPU minutes a corner: the settling run with the ring and divider behavioural,
