@@ -14,21 +14,54 @@ module pll_dtc_code (
     output logic        headroom
 );
 
-    logic [17:0] span;
+    logic [15:0] a_inverse;
+    logic [19:0] triple;
+    logic [19:0] rows [8];
+    logic [18:0] shift_row;
     logic [35:0] product;
     logic [11:0] whole;
     logic [11:0] dithered;
-    logic [11:0] shifted;
+    logic [12:0] room;
 
-    // Product in 10.24
-    assign span     = 18'h10000 - {2'b0, a} + {1'b0, shift, 16'd0};
-    assign product  = {18'd0, g} * {18'd0, span};
-    assign whole    = 12'((product + 36'h800000) >> 24);
+    // Radix-4 rows of g * (~a + 1 + shift * 2^16) in 10.24
+    // Row 0 takes the digit plus one, which is the +1 of the negation, so no
+    // extra row is needed (4g is a shift).
+    assign a_inverse = ~a;
+    assign triple    = {2'd0, g} + {1'd0, g, 1'b0};
+
+    always_comb begin
+        case (a_inverse[1:0])
+            2'd0:    rows[0] = {2'd0, g};
+            2'd1:    rows[0] = {1'd0, g, 1'b0};
+            2'd2:    rows[0] = triple;
+            default: rows[0] = {g, 2'b0};
+        endcase
+
+        for (int i = 1; i < 8; i++)
+            case (a_inverse[2*i +: 2])
+                2'd0:    rows[i] = 20'd0;
+                2'd1:    rows[i] = {2'd0, g};
+                2'd2:    rows[i] = {1'd0, g, 1'b0};
+                default: rows[i] = triple;
+            endcase
+    end
+
+    assign shift_row = shift ? {1'b0, g} : 19'd0;
+
+    // Sum with the rounding half
+    always_comb begin
+        product = {1'b0, shift_row, 16'd0} + 36'h800000;
+        for (int i = 0; i < 8; i++)
+            product = product + ({16'd0, rows[i]} << (2 * i));
+    end
+
+    assign whole    = product[35:24];
     assign dithered = whole + {8'd0, dither};
 
     // Code with the shift, allowing for the largest dither and a step of a
-    assign shifted  = shift ? whole : whole + {2'd0, g[17:8]} + 12'd1;
-    assign headroom = shifted + {8'd0, dither_size, 1'b0} + 12'd2 <= 12'd1023;
+    assign room     = {1'b0, whole} + {3'd0, g[17:8] & {10{~shift}}}
+                    + {9'd0, dither_size, ~shift} + 13'd2;
+    assign headroom = room < 13'd1024;
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst)
