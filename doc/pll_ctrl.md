@@ -425,6 +425,6 @@ The gear halving, the repeat threshold of `mu`/64 codes and the training thresho
 
 Two forms were tried and not kept. One 16 × 5 product shared by the band count and the FLL step saved about 300 instances more, but it put a multiplexer and an adder on the sequencer's path from the Gray count, which is the block's worst setup path (`doc/flow.md` section 4.2). A scratch timing run of OpenSTA on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave 0.255 ns of `ckr` setup slack with the shared product (on the tree of commit 0df2537), against 0.387 ns on commit 73636d5 and 0.551 ns on commit 84042ab. The DTC code's product written as g·(1 + m)·2^16 − g·a, an 18 × 16 product, mapped to the same 1,687 instances.
 
-The DTC code now sums g·(~a + 1 + m·2^16) from nine rows. Each of eight radix-4 rows selects 0, g, 2g or 3g by a pair of bits of ~a, and the lowest row takes its pair plus one (g to 4g), which is the +1 of the negation. The ninth row is g·m at 2^16. One adder forms 3g, and the rows and the rounding half go into one carry-save sum. The headroom test takes the code, `g` in whole codes without the shift and the small terms in one sum. `make synth` on commit 80da1d2 gave 1,069 instances for `pll_dtc_code` and 11,785 for the block. A scratch Verilator harness compared the code and `headroom` of this form with the product form for every `a` and `m` at 1,014 values of `g` (the ends of the range and random values) with random dither fields, 133 million inputs, and found no difference. On the same commit `bash tb/run_logic.sh` gave a log identical to that of commit 99876db but for the CPU time (529 passed and 1 failed, a listed miss). A scratch OpenSTA run on the Yosys netlist, without wires or buffering, gave 1.413 ns of `ckr` setup slack on the worst path through the module (from `a` through `headroom` into the modulator), against 1.243 ns on commit 99876db.
+The DTC code now sums g·(~a + 1 + m·2^16) from nine rows. Each of eight radix-4 rows selects 0, g, 2g or 3g by a pair of bits of ~a, and the lowest row takes its pair plus one (g to 4g), which is the +1 of the negation. The ninth row is g·m at 2^16. One adder forms 3g, and the rows and the rounding half go into one carry-save sum. The headroom test takes the code, `g` in whole codes without the shift and the small terms in one sum. `make synth` on commit 80da1d2 gave 1,069 instances for `pll_dtc_code` and 11,785 for the block. A scratch Verilator harness compared the code and `headroom` of this form with the product form for every `a` and `m` at 1,014 values of `g` (the ends of the range and random values) with random dither fields, 133 million inputs, and found no difference. On the same commit `bash tb/run_logic.sh` gave a log identical to that of commit 99876db but for the CPU time (529 passed and 1 failed, a listed miss). A scratch OpenSTA run on the Yosys netlist, without wires or buffering, gave 1.413 ns of `ckr` setup slack on the worst path through the module (from `a` through `headroom` into the modulator), against 1.243 ns on commit 99876db. `python3 -m pytest -q tests` passed its 586 tests, and after `make cosim` `bash tb/cosim/run_smoke.sh` passed its 15 checks. The flow was not run on this commit.
 
 On commit 84042ab `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit 84042ab made the bench report 18 passed and 512 failed. After `make cosim`, `bash tb/cosim/run_smoke.sh` passed its 15 checks on the same logic, with no error in `p`, `d` or `fb`. The flow was not run on these commits.
