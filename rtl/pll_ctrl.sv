@@ -322,7 +322,7 @@ module pll_ctrl (
         .count_slips (lock_run),
         .bb          (bb_late),
         .fbi_quarter (fbi[23:12]),
-        .div_count   (div_count),
+        .div_count   (div_count[10:0]),
         .lock_sum    (lock_sum),
         .loss_sum    (loss_sum),
         .lock        (lock),

@@ -9,7 +9,7 @@ module pll_lock (
     input  logic        count_slips,
     input  logic        bb,
     input  logic [11:0] fbi_quarter,
-    input  logic [15:0] div_count,
+    input  logic [10:0] div_count,
     input  logic [9:0]  lock_sum,
     input  logic [9:0]  loss_sum,
     output logic        lock,
@@ -18,10 +18,10 @@ module pll_lock (
     output logic        slipped
 );
 
-    // Quarters of 256 cycles, judged after every quarter end: lock over the
+    // Quarters of 256 cycles, judged at every quarter end: lock over the
     // last two, loss over the last four
-    localparam logic [10:0] MIN_TRANSITIONS = 11'd16;
-    localparam logic [11:0] MAX_DRIFT       = 12'd16;
+    localparam logic [4:0]         MIN_TRANSITIONS = 5'd16;
+    localparam logic signed [12:0] MAX_DRIFT       = 13'sd16;
 
     // The running mean of the window sum has a time constant of 2^6 quarters
     // (16 windows).
@@ -30,41 +30,53 @@ module pll_lock (
     logic [7:0]         cycle;
     logic [2:0]         filled;
     logic               bb_last;
-    logic [15:0]        count_start;
+    logic [10:0]        count_expected;
 
     // Quarter in progress
-    logic signed [9:0]  quarter;
-    logic [8:0]         toggles;
+    // A quarter holds 256 decisions, so its Σ(2bb − 1) is even and is kept
+    // halved, as the count of high decisions less 128. The pair count starts
+    // from the last quarter's half sum, so at the quarter end it holds the
+    // half sum of the last two. Sign changes saturate at 16, the only bound
+    // that the tests read.
+    logic signed [8:0]  half;
+    logic signed [9:0]  pair_count;
+    logic [4:0]         toggles;
+    logic [4:0]         pair_toggles;
     logic [11:0]        fbi_start;
     logic [11:0]        fbi_pair_start;
 
-    // The last four quarters, newest first
-    logic [3:0][9:0]    past_sum;
-    logic [3:0][8:0]    past_toggles;
-    logic [3:0]         past_slip;
-    logic               steady;
+    // Earlier quarters
+    logic               older_fits;
+    logic signed [9:0]  pair_mid;
+    logic signed [9:0]  pair_old;
+    logic [4:0]         pair_toggles_mid;
+    logic [4:0]         pair_toggles_old;
+    logic [2:0]         past_slip;
 
-    // Pipeline of the judgement: totals one cycle after the quarter end, the
-    // verdict one cycle later
+    // Pipeline of the judgement: both tests at the quarter end, the verdict
+    // two cycles later
     logic               totals_due;
     logic               verdict_due;
     logic               lock_ok;
-    logic               loss_due;
-    logic               sparse;
-    logic               slip_last;
-    logic signed [11:0] window;
+    logic               loss_bad;
 
     // Window-sum mean, in 2^-6
     logic signed [17:0] level;
 
     // Quarter totals with this cycle's decision
-    logic        quarter_end;
-    logic signed [9:0] quarter_next;
-    logic [8:0]  toggles_next;
+    logic              quarter_end;
+    logic              toggled;
+    logic signed [8:0] half_next;
+    logic signed [9:0] pair_next;
+    logic [4:0]        toggles_next;
+    logic [4:0]        pair_toggles_next;
 
-    assign quarter_end  = cycle == 8'hFF;
-    assign quarter_next = bb ? quarter + 10'sd1 : quarter - 10'sd1;
-    assign toggles_next = toggles + {8'd0, bb != bb_last};
+    assign quarter_end       = cycle == 8'hFF;
+    assign toggled           = bb != bb_last;
+    assign half_next         = half + 9'(bb);
+    assign pair_next         = pair_count + 10'(bb);
+    assign toggles_next      = toggles[4] ? toggles : toggles + 5'(toggled);
+    assign pair_toggles_next = pair_toggles[4] ? pair_toggles : pair_toggles + 5'(toggled);
 
     // Slip path
     // In lock each reference cycle holds exactly one divider edge, about
@@ -73,102 +85,113 @@ module pll_lock (
     // 0.1 % step at ff slips the phase past the detector's range before the
     // window sum grows, and the running count sees it once the phase has
     // moved by about 2 ns. Each slip starts the count again.
-    logic [15:0] counted;
+    // Only the low 11 bits of the count are compared. The counter is timed
+    // for div at 1.2 GHz, at most 1,229 edges a quarter, so no count can
+    // alias to 256 modulo 2048.
     logic        slip_now;
+    logic [10:0] count_base;
 
-    assign counted  = div_count - count_start;
-    assign slip_now = count_slips && quarter_end && counted != 16'd256;
+    assign slip_now   = count_slips && quarter_end && div_count != count_expected;
+    assign count_base = (!run || slip_now) ? div_count : count_expected;
 
     // Integral drift over the two quarters in quarter LSB
-    logic signed [12:0] drift_signed;
-    logic [11:0]        drift;
+    logic signed [12:0] drift;
+    logic               steady;
 
-    assign drift_signed = $signed({1'b0, fbi_quarter}) - $signed({1'b0, fbi_pair_start});
-    assign drift        = drift_signed[12] ? 12'(-drift_signed) : drift_signed[11:0];
+    assign drift  = $signed({1'b0, fbi_quarter}) - $signed({1'b0, fbi_pair_start});
+    assign steady = drift >= -MAX_DRIFT && drift <= MAX_DRIFT;
+
+    // Half sum against lock_sum
+    // A negative half sum x is taken as its one's complement, −x − 1, so no
+    // negation is needed.
+    function automatic logic fits(input logic signed [9:0] value, input logic [9:0] limit);
+        logic [8:0] size;
+        size = value[8:0] ^ {9{value[9]}};
+        return value[9] ? {size, 1'b1} < limit : {size, 1'b0} <= limit;
+    endfunction
 
     // Lock test over the last two quarters
     // The LMS slew that ends the acquisition leaves the older quarters, so
     // the flag can rise within two quarters of the loop settling.
     // A phase ramping through zero, as with a filter frozen off frequency,
     // can balance two quarters that each hold one sign, so each quarter is
-    // held to lock_sum as well.
-    logic signed [10:0] pair_sum;
-    logic [10:0]        pair_size;
-    logic [9:0]         newer_size;
-    logic [9:0]         older_size;
-    logic [9:0]         pair_toggles;
-    logic               good;
+    // held to lock_sum as well. The older quarter keeps the result of its
+    // own quarter end.
+    logic newest_fits;
+    logic good;
 
-    assign pair_sum     = 11'($signed(past_sum[0])) + 11'($signed(past_sum[1]));
-    assign pair_size    = pair_sum[10] ? 11'(-pair_sum) : pair_sum;
-    assign newer_size   = past_sum[0][9] ? 10'(-past_sum[0]) : past_sum[0];
-    assign older_size   = past_sum[1][9] ? 10'(-past_sum[1]) : past_sum[1];
-    assign pair_toggles = 10'(past_toggles[0]) + 10'(past_toggles[1]);
-    assign good         = pair_size <= {1'b0, lock_sum} && newer_size <= lock_sum && older_size <= lock_sum
-                          && pair_toggles >= 10'(MIN_TRANSITIONS) && steady && past_slip == '0;
+    assign newest_fits = fits(10'(half_next), lock_sum);
+    assign good        = fits(pair_next, lock_sum) && newest_fits && older_fits
+                         && pair_toggles_next >= MIN_TRANSITIONS && steady
+                         && past_slip == '0 && !slip_now;
 
     // Window totals over the last four quarters
-    logic signed [11:0] window_sum;
-    logic [10:0]        window_toggles;
+    logic signed [10:0] window_half;
+    logic [5:0]         window_toggles;
 
-    assign window_sum     = 12'(pair_sum) + 12'($signed(past_sum[2])) + 12'($signed(past_sum[3]));
-    assign window_toggles = 11'(pair_toggles) + 11'(past_toggles[2]) + 11'(past_toggles[3]);
+    assign window_half    = 11'(pair_next) + 11'(pair_old);
+    assign window_toggles = 6'(pair_toggles_next) + 6'(pair_toggles_old);
 
     // Loss test on the window sum less its running mean
     // A steady slew of the integral, such as a warming die asks for, biases
     // the window sum by its slope, and the mean takes that bias out.
+    // |W − M| > loss_sum is taken as a sign of loss_sum − |W − M|, with a
+    // negative W − M in one's complement as above.
     logic signed [11:0] mean;
     logic signed [12:0] deviation;
-    logic [12:0]        deviation_size;
+    logic [11:0]        deviation_size;
+    logic signed [12:0] loss_margin;
     logic               bad;
 
     assign mean           = 12'(level >>> MEAN_SHIFT);
-    assign deviation      = 13'(window) - 13'(mean);
-    assign deviation_size = deviation[12] ? 13'(-deviation) : deviation;
-    assign bad            = sparse || deviation_size > {3'd0, loss_sum};
+    assign deviation      = 13'($signed({window_half, 1'b0})) - 13'(mean);
+    assign deviation_size = deviation[11:0] ^ {12{deviation[12]}};
+    assign loss_margin    = $signed({3'd0, loss_sum}) - $signed({1'b0, deviation_size}) - 13'(deviation[12]);
+    assign bad            = window_toggles < 6'(MIN_TRANSITIONS) || loss_margin < 13'sd0;
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
-            cycle          <= '0;
-            filled         <= '0;
-            bb_last        <= 1'b0;
-            count_start    <= '0;
-            quarter        <= '0;
-            toggles        <= '0;
-            fbi_start      <= '0;
-            fbi_pair_start <= '0;
-            past_sum       <= '0;
-            past_toggles   <= '0;
-            past_slip      <= '0;
-            steady         <= 1'b0;
-            totals_due     <= 1'b0;
-            verdict_due    <= 1'b0;
-            lock_ok        <= 1'b0;
-            loss_due       <= 1'b0;
-            sparse         <= 1'b0;
-            slip_last      <= 1'b0;
-            window         <= '0;
-            level          <= '0;
-            lock           <= 1'b0;
-            lock_lost      <= 1'b0;
-            window_bad     <= 1'b0;
-            slipped        <= 1'b0;
+            cycle            <= '0;
+            filled           <= '0;
+            bb_last          <= 1'b0;
+            count_expected   <= '0;
+            half             <= 9'(-128);
+            pair_count       <= '0;
+            toggles          <= '0;
+            pair_toggles     <= '0;
+            fbi_start        <= '0;
+            fbi_pair_start   <= '0;
+            older_fits       <= 1'b0;
+            pair_mid         <= '0;
+            pair_old         <= '0;
+            pair_toggles_mid <= '0;
+            pair_toggles_old <= '0;
+            past_slip        <= '0;
+            totals_due       <= 1'b0;
+            verdict_due      <= 1'b0;
+            lock_ok          <= 1'b0;
+            loss_bad         <= 1'b0;
+            level            <= '0;
+            lock             <= 1'b0;
+            lock_lost        <= 1'b0;
+            window_bad       <= 1'b0;
+            slipped          <= 1'b0;
         end else if (!run) begin
-            cycle          <= '0;
-            filled         <= '0;
-            bb_last        <= bb;
-            count_start    <= div_count;
-            quarter        <= '0;
-            toggles        <= '0;
-            fbi_start      <= fbi_quarter;
-            fbi_pair_start <= fbi_quarter;
-            past_slip      <= '0;
-            totals_due     <= 1'b0;
-            verdict_due    <= 1'b0;
-            level          <= '0;
-            lock           <= 1'b0;
-            window_bad     <= 1'b0;
-            slipped        <= 1'b0;
+            cycle            <= '0;
+            filled           <= '0;
+            bb_last          <= bb;
+            count_expected   <= {count_base[10:8] + 3'd1, count_base[7:0]};
+            half             <= 9'(-128);
+            toggles          <= '0;
+            fbi_start        <= fbi_quarter;
+            fbi_pair_start   <= fbi_quarter;
+            past_slip        <= '0;
+            totals_due       <= 1'b0;
+            verdict_due      <= 1'b0;
+            level            <= '0;
+            lock             <= 1'b0;
+            window_bad       <= 1'b0;
+            slipped          <= 1'b0;
         end else begin
             cycle       <= cycle + 8'd1;
             bb_last     <= bb;
@@ -176,42 +199,44 @@ module pll_lock (
             verdict_due <= totals_due;
 
             // Quarter end
+            // The tests take the counts with this cycle's decision. The
+            // first quarter's pair count and the history before the fourth
+            // are not read, as filled holds the tests back.
             if (!quarter_end) begin
-                quarter <= quarter_next;
-                toggles <= toggles_next;
+                half         <= half_next;
+                pair_count   <= pair_next;
+                toggles      <= toggles_next;
+                pair_toggles <= pair_toggles_next;
             end else begin
-                quarter        <= '0;
-                toggles        <= '0;
-                count_start    <= slip_now ? div_count : count_start + 16'd256;
-                fbi_start      <= fbi_quarter;
-                fbi_pair_start <= fbi_start;
-                past_sum       <= {past_sum[2:0], quarter_next};
-                past_toggles   <= {past_toggles[2:0], toggles_next};
-                past_slip      <= {past_slip[2:0], slip_now};
-                steady         <= drift <= MAX_DRIFT;
+                half             <= 9'(-128);
+                pair_count       <= 10'(half_next) - 10'sd128;
+                toggles          <= '0;
+                pair_toggles     <= toggles_next;
+                count_expected   <= {count_base[10:8] + 3'd1, count_base[7:0]};
+                fbi_start        <= fbi_quarter;
+                fbi_pair_start   <= fbi_start;
+                older_fits       <= newest_fits;
+                pair_mid         <= pair_next;
+                pair_old         <= pair_mid;
+                pair_toggles_mid <= pair_toggles_next;
+                pair_toggles_old <= pair_toggles_mid;
+                past_slip        <= {past_slip[1:0], slip_now};
+                lock_ok          <= filled != 3'd0 && good;
+                loss_bad         <= filled >= 3'd3 && bad;
+                if (filled >= 3'd3)
+                    level <= level + 18'(deviation);
                 if (filled != 3'd4)
                     filled <= filled + 3'd1;
-            end
-
-            // Totals
-            if (totals_due) begin
-                lock_ok   <= filled >= 3'd2 && good;
-                loss_due  <= filled == 3'd4;
-                sparse    <= window_toggles < MIN_TRANSITIONS;
-                slip_last <= past_slip[0];
-                window    <= window_sum;
             end
 
             // Verdict
             // A slip is judged in its own quarter alone, so a window that
             // still holds an old slip keeps lock low without reporting the
             // slip again.
-            window_bad <= verdict_due && (slip_last || (loss_due && bad));
-            slipped    <= verdict_due && slip_last;
+            window_bad <= verdict_due && (past_slip[0] || loss_bad);
+            slipped    <= verdict_due && past_slip[0];
             if (verdict_due) begin
-                if (loss_due)
-                    level <= level + 18'(deviation);
-                if (slip_last || (loss_due && bad)) begin
+                if (past_slip[0] || loss_bad) begin
                     lock_lost <= lock_lost | lock;
                     lock      <= 1'b0;
                 end else if (lock_ok)
