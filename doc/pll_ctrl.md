@@ -180,11 +180,11 @@ Near an integer the shift runs in lms and track until `g` is trained. Training e
 
 While `g` is wrong, the shift puts a white error of ±ε·T/2 on the detector for a gain error ε and DCO period T, 8.3 ps at 10 % and 33 ps at 40 % near 6 GHz, until the LMS has removed it. The trained `g` is the DTC's mean step over the codes between d and d + g, while a wrap uses the codes from 0 to g. With a DTC that is not linear, the two differ by the INL between those ranges, and the bench's DTC is linear, so the logic bench cannot show that difference and the model's spur runs cover it. In the logic bench's cold starts at ff with N = 20, 21 and 22 plus 1/65536 and 16/65536, `g` was within 2 % of the DTC's gain from 13.6 to 14.3 µs and within 0.23 % at 20 µs. Beyond 2048/65536 of an integer m stays 0, and the codes and the LMS are exactly those of the design without the shift (`doc/fail-logic-frozen-lms-wrap.md`).
 
-The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held). It judges from registers after every quarter end: one cycle later it forms the totals of the last two and the last four quarters, and one cycle after that it gives its verdict. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit f8d8cb3 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low.
+The lock detector counts `bb` in quarters of 256 cycles in the lms and track states (and in held). It judges at every quarter end, from running counts that take that cycle's decision, and gives its verdict two cycles later. `lock` is set when, over the last two quarters, |Σ(2bb − 1)| ≤ `lock_sum` and each quarter's |Σ(2bb − 1)| ≤ `lock_sum` as well, `bb` changes sign at least 16 times, `fbi` moves by at most 4 LSB, and no count slip occurred in the detector's last four quarters. A first detector judged fixed windows of 1024 cycles with every quarter held to `lock_sum`, so the last of the LMS slew kept the flag low for up to four quarters after the loop had settled, and it rose at 22.2 µs at ss (`doc/fail-logic-lock-window-slew.md`). Judged over the last two quarters, the flag can rise two quarters after the loop has settled, and in the bench's cold starts on commit f8d8cb3 it rose at most 2.75 µs after the later of the 50 ppm and 2 % times. A filter frozen off frequency gives a ramp of phase error. With the ring noise, the phase wanders around zero for some tens of cycles as the ramp passes it, and two quarters centred there can balance their sum and show enough sign changes, but each holds mostly one sign, so the quarter test keeps `lock` low. Each quarter is held to `lock_sum` at its own end.
 
-Loss is judged on the window sum W, Σ(2bb − 1) over the last four quarters, less its running mean M. Each decision moves the integral path by its step, so W is the integral's change over the window in steps, and a steady slew such as a warming die needs moves W by its slope (by −61 at the ff mix at −9 ppm/µs, below). M is updated at every verdict by (W − M)/64, held in 1/64 and started from zero with the detector, so its time constant is 64 quarters (16 windows) and a steady slew leaves W − M alone. `lock` is cleared, and the window reported bad to the sequencer, when |W − M| > `loss_sum` or `bb` changes sign fewer than 16 times over the four quarters.
+Loss is judged on the window sum W, Σ(2bb − 1) over the last four quarters, less its running mean M. Each decision moves the integral path by its step, so W is the integral's change over the window in steps, and a steady slew such as a warming die needs moves W by its slope (by −61 at the ff mix at −9 ppm/µs, below). M is updated at every judgement by (W − M)/64, held in 1/64 and started from zero with the detector, so its time constant is 64 quarters (16 windows) and a steady slew leaves W − M alone. `lock` is cleared, and the window reported bad to the sequencer, when |W − M| > `loss_sum` or `bb` changes sign fewer than 16 times over the four quarters.
 
-A count slip clears `lock` at its verdict, two cycles after the quarter end. The count of `div` edges is held to 256 a quarter from the detector's start rather than quarter by quarter, and any difference is a slip, after which the count starts again. In lock every reference cycle holds exactly one edge, about 1.9 ns before `ckr` samples the count, so the count moves once the phase has moved by about 2 ns. A 0.1 % step at ff carries the phase out of the detector's range within about 400 cycles, long before the integral has slewed, and the window sum then need not reach `loss_sum`. The count of 255 to 257 edges in each quarter that the detector used before never saw it (`doc/fail-logic-step-slip-range.md`).
+A count slip clears `lock` at its verdict, two cycles after the quarter end. The count of `div` edges is held to 256 a quarter from the detector's start rather than quarter by quarter, and any difference is a slip, after which the count starts again. Its low 11 bits suffice, because the counter, timed for `div` at 1.2 GHz, takes at most 1,229 edges in a quarter. In lock every reference cycle holds exactly one edge, about 1.9 ns before `ckr` samples the count, so the count moves once the phase has moved by about 2 ns. A 0.1 % step at ff carries the phase out of the detector's range within about 400 cycles, long before the integral has slewed, and the window sum then need not reach `loss_sum`. The count of 255 to 257 edges in each quarter that the detector used before never saw it (`doc/fail-logic-step-slip-range.md`).
 
 The thresholds come from `bb` records with the ring's flicker FM and a warming ramp of −9 ppm/µs (10 °C a millisecond), made by the logic bench's statistics mode (`build/logic/obj/logic_bench lockstats` after `make logic`, behavioural loop with the real logic, commit 1d6a15c). Each record joins eight runs at N = 25.6 (seeds 20261 to 20268), each of 2^17 cycles in track after 12,000 cycles of cold start and 65,536 cycles in which the bench's copy of M settles, because at the ramp one run of a few milliseconds would carry the fine code to its end. The bench forms W − M from the record as `pll_lock` does. The mixes carry the budget's ring noise with its flicker corner, and "ring ×2" is the ring noise, white and flicker, 6 dB up. The rates assume a Gaussian tail about zero, and for the sign count about its mean, and one judgement every 256 cycles, 3.5·10^9 an hour. They are estimates from 4,072 overlapping windows a record, whose own counts bound a probability only near 10^-3. The next table gives the records.
 
@@ -419,7 +419,7 @@ The total is 68 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), aga
 | `pll_sequencer` | The band compare runs on 25 bits in units of 2^-9 count instead of 40, because the low 7 bits of both sides were zero, and one subtraction gives both the side of the target and the error. |
 | `pll_sequencer` | The movement of `g` over an LMS gear and the trial subtraction of the alpha division take one subtractor each. |
 | `pll_sequencer` | The gear ends compare the timer's increment with `gear_cycles` and `mu_cycles` instead of the timer with the field less one. |
-| `pll_lock` | The integral's drift over a pair of quarters takes one subtraction and a negation, and the window totals add the two older quarters to the lock test's sums of the newer two. |
+| `pll_lock` | Both tests are made at the quarter end. The quarter sums are kept halved, since 256 decisions give an even sum, and a second count started from the last quarter's sum gives the pair sum without an adder. The window adds the pair sum of two quarters before, the sign changes saturate at 16, and a negative sum is compared in one's complement. The slip count is compared in its low 11 bits and the drift by its range. The outputs are the same as before for every count that the counter can give, except after a write of `lock_sum` within a quarter, which the older quarter's test sees only from the next quarter. On commit 62dd283 `make synth` gives 928 instances, and the log of `bash tb/run_logic.sh` matches that of commit 99876db line for line but for the CPU time. |
 
 The gear halving, the repeat threshold of `mu`/64 codes and the training threshold of `mu`/16 codes still take `mu` and `mu_start` as written, which for a power of two is the value that the step uses. The band count's product keeps its low 16 bits as before. They hold a band count of up to 2,114 at `n_int` = 31, against a few hundred in a 256-cycle window.
 
