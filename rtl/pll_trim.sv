@@ -26,7 +26,7 @@ module pll_trim (
     // dither of +-n codes around a constant offset of n codes.
     logic [22:0] prbs;
     logic        active;
-    logic [2:0]  sign_late;
+    logic        sign_late;
     logic [2:0]  active_late;
 
     assign active = run && dither_size != '0;
@@ -36,20 +36,31 @@ module pll_trim (
     // The window count is cleared by a load alone, so a return to track keeps
     // the long windows.
     // bb arrives one edge after the code that it met was loaded two edges
-    // back, so the sign is taken three edges back.
+    // back, so the sign is taken three edges back. That bit has left the
+    // PRBS, and it is rebuilt from taps 2 and 20, which hold it XORed with
+    // the tap that the feedback took with it.
+    //
+    // The window counts its agreeing decisions A, so S is 2A - 2048 in a
+    // long window and 2 (2A - 1024) in a short one. S is always even, and
+    // half of it is kept.
     logic [10:0]        count;
     logic [2:0]         windows;
     logic               short_window;
     logic               window_end;
-    logic signed [12:0] sum;
-    logic signed [12:0] sum_next;
-    logic signed [12:0] window_sum;
+    logic [10:0]        agrees;
+    logic [11:0]        agrees_next;
+    logic [11:0]        agrees_scaled;
+    logic signed [11:0] window_half;
+    logic signed [11:0] rho_half;
     logic               agree;
 
-    assign agree        = bb == sign_late[2];
-    assign sum_next     = agree ? sum + 13'sd1 : sum - 13'sd1;
-    assign short_window = windows != 3'd3;
-    assign window_end   = short_window ? count[9:0] == '1 : count == '1;
+    assign sign_late     = prbs[2] ^ prbs[20];
+    assign agree         = bb == sign_late;
+    assign agrees_next   = {1'b0, agrees} + {11'd0, agree};
+    assign agrees_scaled = short_window ? {agrees_next[10:0], 1'b0} : agrees_next;
+    assign short_window  = windows != 3'd3;
+    assign window_end    = short_window ? count[9:0] == '1 : count == '1;
+    assign rho_sum       = {rho_half, 1'b0};
 
     // =========================================================================
     // Window decision on one shift-add unit
@@ -89,7 +100,7 @@ module pll_trim (
     logic [7:0]  kdco_short;
     logic [12:0] scale_next;
 
-    assign sum_positive = window_sum[12] ? 12'd0 : window_sum[11:0];
+    assign sum_positive = window_half[11] ? 12'd0 : {window_half[10:0], 1'b0};
     assign kdco_short   = (kdco[15:8] != '0) ? 8'hFF : kdco[7:0];
 
     always_comb begin
@@ -148,7 +159,7 @@ module pll_trim (
         end
     end
 
-    // Signs after the last bit
+    // Signs after the last bit, held in the carry flops
     logic below_1;
     logic below_half;
     logic below_3_4;
@@ -157,6 +168,9 @@ module pll_trim (
     logic within_5_4;
     logic within_3_2;
     logic within_2;
+
+    assign {within_2, within_3_2, within_5_4, within_9_8,
+            below_7_8, below_3_4, below_half, below_1} = carry;
 
     // Gain scale in 4.8, applied to the loaded alpha and beta alike
     // In the short windows the step grows with the error, about half of it
@@ -168,10 +182,6 @@ module pll_trim (
     // window reads the gain with 11 to 17 % of noise, so a settled loop is
     // otherwise stepped by 1/8 every few windows, which moves the bandwidth.
     logic [11:0] scale;
-    logic [9:0]  alpha_base;
-    logic [15:0] beta_base;
-    logic [9:0]  alpha_candidate;
-    logic        fits;
     logic        settled;
     logic        far_low;
     logic        far_high;
@@ -246,47 +256,53 @@ module pll_trim (
     // the base's own width, so alpha or beta times 2^8 sits at bit 28 or 22
     // and either overflows its field when bits 42 to 38 are not all zero.
     // alpha is taken as the last step shifts it into place.
+    // The new alpha and its limit flag wait out the beta steps in bits 26 to
+    // 16 of the unit, which the 16 steps never reach and leave at 10 to 0.
     logic [9:0]  alpha_rounded;
+    logic        alpha_fits;
     logic [15:0] beta_rounded;
+    logic [9:0]  alpha_candidate;
+    logic        fits;
 
-    assign alpha_rounded = {top_sum[8:0], shifter[29]};
-    assign beta_rounded  = shifter[37:22];
+    assign alpha_rounded   = {top_sum[8:0], shifter[29]};
+    assign alpha_fits      = scale_next >= 13'd16 && scale_next <= 13'd4095 && top_sum[13:9] == '0;
+    assign beta_rounded    = shifter[37:22];
+    assign alpha_candidate = shifter[9:0];
+    assign fits            = shifter[10];
 
     always_ff @(posedge ckr or posedge rst) begin
         if (rst) begin
             prbs        <= 23'h5A5A5A;
-            sign_late   <= '0;
             active_late <= '0;
             count       <= '0;
             windows     <= '0;
-            sum         <= '0;
-            window_sum  <= '0;
-            rho_sum     <= '0;
+            agrees      <= '0;
+            window_half <= '0;
+            rho_half    <= '0;
         end else begin
             prbs        <= {prbs[21:0], prbs[22] ^ prbs[17]};
-            sign_late   <= {sign_late[1:0], prbs[22]};
             active_late <= {active_late[1:0], active};
 
             if (load) begin
                 count   <= '0;
                 windows <= '0;
-                sum     <= '0;
+                agrees  <= '0;
             end else begin
                 if (!run || active_late != 3'b111) begin
-                    count <= '0;
-                    sum   <= '0;
+                    count  <= '0;
+                    agrees <= '0;
                 end else if (!window_end) begin
-                    count <= count + 11'd1;
-                    sum   <= sum_next;
+                    count  <= count + 11'd1;
+                    agrees <= agrees_next[10:0];
                 end else begin
-                    count      <= '0;
-                    sum        <= '0;
-                    window_sum <= short_window ? 13'(sum_next <<< 1) : sum_next;
+                    count       <= '0;
+                    agrees      <= '0;
+                    window_half <= agrees_scaled - 12'd1024;
                 end
 
                 // The window's sum is shown with the decision that it made.
                 if (phase == COMMIT) begin
-                    rho_sum <= window_sum;
+                    rho_half <= window_half;
                     if (short_window)
                         windows <= windows + 3'd1;
                 end
@@ -301,18 +317,6 @@ module pll_trim (
             shifter         <= '0;
             carry           <= '0;
             goal_delay      <= '0;
-            below_1         <= 1'b0;
-            below_half      <= 1'b0;
-            below_3_4       <= 1'b0;
-            below_7_8       <= 1'b0;
-            within_9_8      <= 1'b0;
-            within_5_4      <= 1'b0;
-            within_3_2      <= 1'b0;
-            within_2        <= 1'b0;
-            alpha_candidate <= '0;
-            fits            <= 1'b0;
-            alpha_base      <= 10'd32;
-            beta_base       <= 16'd320;
             alpha           <= 10'd32;
             beta            <= 16'd320;
             scale           <= 12'd256;
@@ -322,8 +326,6 @@ module pll_trim (
         end else if (load) begin
             phase      <= IDLE;
             step       <= '0;
-            alpha_base <= alpha_load;
-            beta_base  <= beta_load;
             alpha      <= (alpha_load == '0) ? 10'd1 : alpha_load;
             beta       <= (beta_load == '0) ? 16'd1 : beta_load;
             scale      <= 12'd256;
@@ -350,30 +352,21 @@ module pll_trim (
                 ALPHA: if (last_step) phase <= COMPARE;
 
                 // Against the goal
+                // The sequencer holds alpha_load and beta_load from one load
+                // to the next, so they are the base of the scaling.
                 COMPARE: begin
-                    carry <= serial_carry;
+                    carry <= last_step ? serial_sum : serial_carry;
                     if (last_step) begin
-                        below_1    <= serial_sum[0];
-                        below_half <= serial_sum[1];
-                        below_3_4  <= serial_sum[2];
-                        below_7_8  <= serial_sum[3];
-                        within_9_8 <= serial_sum[4];
-                        within_5_4 <= serial_sum[5];
-                        within_3_2 <= serial_sum[6];
-                        within_2   <= serial_sum[7];
-                        phase      <= SCALE_A;
-                        shifter    <= {13'd128, 20'd0, alpha_base};
+                        phase   <= SCALE_A;
+                        shifter <= {13'd128, 20'd0, alpha_load};
                     end
                 end
 
                 // Scale limits, then alpha and beta at the new scale
                 SCALE_A: begin
                     if (last_step) begin
-                        alpha_candidate <= alpha_rounded;
-                        fits            <= scale_next >= 13'd16 && scale_next <= 13'd4095
-                                           && top_sum[13:9] == '0;
-                        phase           <= SCALE_B;
-                        shifter         <= {13'd128, 14'd0, beta_base};
+                        phase   <= SCALE_B;
+                        shifter <= {13'd128, 3'd0, alpha_fits, alpha_rounded, beta_load};
                     end
                 end
                 SCALE_B: if (last_step) phase <= COMMIT;
