@@ -125,7 +125,13 @@ module pll_trim (
     // sign after 43 bits is the compare. A "<=" test adds the complement,
     // r - x - 1 < 0. goal / 8 is target * n from bit 13 and the coarser
     // shifts follow it through a three-flop delay.
-    logic [14:0] goal_base;
+    // target * n is formed serially too. Each step adds the target's bits
+    // at 0, 1 and 2 below the current one, gated by the bits of n, to a
+    // carry of at most 2.
+    logic        target_bit;
+    logic [1:0]  target_delay;
+    logic [1:0]  goal_carry;
+    logic [2:0]  goal_partial;
     logic        goal_eighth;
     logic [2:0]  goal_delay;
     logic        goal_quarter;
@@ -138,8 +144,10 @@ module pll_trim (
     logic [7:0]  serial_carry;
     logic        first_bit;
 
-    assign goal_base    = 15'(target) * 15'(dither_size);
-    assign goal_eighth  = step >= 6'd13 && step <= 6'd27 && goal_base[4'(step - 6'd13)];
+    assign target_bit   = step >= 6'd13 && step <= 6'd24 && target[4'(step - 6'd13)];
+    assign goal_partial = {2'd0, target_bit & dither_size[0]} + {2'd0, target_delay[0] & dither_size[1]}
+                        + {2'd0, target_delay[1] & dither_size[2]} + {1'b0, goal_carry};
+    assign goal_eighth  = goal_partial[0];
     assign goal_quarter = goal_delay[0];
     assign goal_half    = goal_delay[1];
     assign goal_whole   = goal_delay[2];
@@ -317,6 +325,8 @@ module pll_trim (
             shifter         <= '0;
             carry           <= '0;
             goal_delay      <= '0;
+            target_delay    <= '0;
+            goal_carry      <= '0;
             alpha           <= 10'd32;
             beta            <= 16'd320;
             scale           <= 12'd256;
@@ -334,7 +344,9 @@ module pll_trim (
             was_high   <= 1'b0;
         end else begin
             step       <= (phase == IDLE || last_step) ? 6'd0 : step + 6'd1;
-            goal_delay <= (phase == COMPARE) ? {goal_delay[1:0], goal_eighth} : 3'd0;
+            goal_delay   <= (phase == COMPARE) ? {goal_delay[1:0], goal_eighth} : 3'd0;
+            target_delay <= (phase == COMPARE) ? {target_delay[0], target_bit} : 2'd0;
+            goal_carry   <= (phase == COMPARE) ? goal_partial[2:1] : 2'd0;
 
             if (phase != IDLE && phase != COMMIT)
                 shifter <= {top_sum, shifter[29:1]};
