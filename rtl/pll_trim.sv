@@ -44,7 +44,7 @@ module pll_trim (
     // long window and 2 (2A - 1024) in a short one. S is always even, and
     // half of it is kept.
     logic [10:0]        count;
-    logic [2:0]         windows;
+    logic [1:0]         windows;
     logic               short_window;
     logic               window_end;
     logic [10:0]        agrees;
@@ -58,7 +58,7 @@ module pll_trim (
     assign agree         = bb == sign_late;
     assign agrees_next   = {1'b0, agrees} + {11'd0, agree};
     assign agrees_scaled = short_window ? {agrees_next[10:0], 1'b0} : agrees_next;
-    assign short_window  = windows != 3'd3;
+    assign short_window  = windows != 2'd3;
     assign window_end    = short_window ? count[9:0] == '1 : count == '1;
     assign rho_sum       = {rho_half, 1'b0};
 
@@ -139,8 +139,9 @@ module pll_trim (
     logic        goal_whole;
     logic [7:0]  carry_in;
     logic [7:0]  carry;
+    logic        r_last;
     logic [7:0]  addend_b;
-    logic [7:0]  serial_sum;
+    logic        r_bit;
     logic [7:0]  serial_carry;
     logic        first_bit;
 
@@ -159,15 +160,16 @@ module pll_trim (
     assign carry_in = first_bit ? 8'd1 : carry;
 
     always_comb begin
-        serial_sum[0]   = shifter[0] ^ addend_b[0] ^ carry_in[0];
+        r_bit           = shifter[0] ^ addend_b[0] ^ carry_in[0];
         serial_carry[0] = shifter[0] & addend_b[0] | carry_in[0] & (shifter[0] ^ addend_b[0]);
-        for (int i = 1; i < 8; i++) begin
-            serial_sum[i]   = serial_sum[0] ^ addend_b[i] ^ carry_in[i];
-            serial_carry[i] = serial_sum[0] & addend_b[i] | carry_in[i] & (serial_sum[0] ^ addend_b[i]);
-        end
+        for (int i = 1; i < 8; i++)
+            serial_carry[i] = r_bit & addend_b[i] | carry_in[i] & (r_bit ^ addend_b[i]);
     end
 
-    // Signs after the last bit, held in the carry flops
+    // Signs at the last step
+    // The product is below 2^39 and twice the goal below 2^32, so bit 42
+    // of both is zero and each sign follows from the carries alone. The new
+    // scale is taken on that step from the carry flops.
     logic below_1;
     logic below_half;
     logic below_3_4;
@@ -177,8 +179,10 @@ module pll_trim (
     logic within_3_2;
     logic within_2;
 
+    assign r_last = !carry[0];
     assign {within_2, within_3_2, within_5_4, within_9_8,
-            below_7_8, below_3_4, below_half, below_1} = carry;
+            below_7_8, below_3_4, below_half, below_1}
+        = {{4{!r_last}} ^ carry[7:4], {3{r_last}} ^ carry[3:1], r_last};
 
     // Gain scale in 4.8, applied to the loaded alpha and beta alike
     // In the short windows the step grows with the error, about half of it
@@ -193,6 +197,8 @@ module pll_trim (
     logic        settled;
     logic        far_low;
     logic        far_high;
+    logic        window_low;
+    logic        window_high;
     logic        was_low;
     logic        was_high;
     logic        coarse_up;
@@ -214,6 +220,7 @@ module pll_trim (
     logic        halve;
     logic [12:0] scale_base;
     logic [12:0] scale_step;
+    logic [12:0] scale_stepped;
 
     always_comb begin
         halve      = 1'b0;
@@ -256,8 +263,16 @@ module pll_trim (
     end
 
     assign scale_base = halve ? 13'(scale >> 1) : 13'(scale);
-    assign scale_next = halve     ? scale_base
-                      : step_down ? scale_base - scale_step : scale_base + scale_step;
+    assign scale_stepped = halve     ? scale_base
+                         : step_down ? scale_base - scale_step : scale_base + scale_step;
+
+    // Compare state, then the new scale and the window's side
+    // The serial compare's flops are idle from its last step to the write,
+    // and they hold its outcome until then.
+    logic [14:0] serial_state;
+
+    assign {goal_carry, target_delay, goal_delay, carry} = serial_state;
+    assign {window_high, window_low, scale_next}         = serial_state;
 
     // New gains
     // The scaling steps start the top at 128 for the rounding and stop after
@@ -312,7 +327,7 @@ module pll_trim (
                 if (phase == COMMIT) begin
                     rho_half <= window_half;
                     if (short_window)
-                        windows <= windows + 3'd1;
+                        windows <= windows + 2'd1;
                 end
             end
         end
@@ -323,10 +338,7 @@ module pll_trim (
             phase           <= IDLE;
             step            <= '0;
             shifter         <= '0;
-            carry           <= '0;
-            goal_delay      <= '0;
-            target_delay    <= '0;
-            goal_carry      <= '0;
+            serial_state    <= '0;
             alpha           <= 10'd32;
             beta            <= 16'd320;
             scale           <= 12'd256;
@@ -344,12 +356,17 @@ module pll_trim (
             was_high   <= 1'b0;
         end else begin
             step       <= (phase == IDLE || last_step) ? 6'd0 : step + 6'd1;
-            goal_delay   <= (phase == COMPARE) ? {goal_delay[1:0], goal_eighth} : 3'd0;
-            target_delay <= (phase == COMPARE) ? {target_delay[0], target_bit} : 2'd0;
-            goal_carry   <= (phase == COMPARE) ? goal_partial[2:1] : 2'd0;
+            case (phase)
+                COMPARE: serial_state <= last_step ? {far_high, far_low, scale_stepped}
+                                       : {goal_partial[2:1], target_delay[0], target_bit,
+                                          goal_delay[1:0], goal_eighth, serial_carry};
+                SCALE_A,
+                SCALE_B,
+                COMMIT:  ;
+                default: serial_state <= '0;
+            endcase
 
-            if (phase != IDLE && phase != COMMIT)
-                shifter <= {top_sum, shifter[29:1]};
+            shifter <= {top_sum, shifter[29:1]};
 
             // Window sum times g, the gain count and alpha
             case (phase)
@@ -367,7 +384,6 @@ module pll_trim (
                 // The sequencer holds alpha_load and beta_load from one load
                 // to the next, so they are the base of the scaling.
                 COMPARE: begin
-                    carry <= last_step ? serial_sum : serial_carry;
                     if (last_step) begin
                         phase   <= SCALE_A;
                         shifter <= {13'd128, 20'd0, alpha_load};
@@ -386,9 +402,9 @@ module pll_trim (
                 default: begin
                     phase <= IDLE;
                     if (!short_window) begin
-                        settled  <= settled || !far_low && !far_high;
-                        was_low  <= far_low;
-                        was_high <= far_high;
+                        settled  <= settled || !window_low && !window_high;
+                        was_low  <= window_low;
+                        was_high <= window_high;
                     end
 
                     // The scale stays within 1/16 to 16 and the gains below their field limits.
