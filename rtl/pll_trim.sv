@@ -84,8 +84,8 @@ module pll_trim (
     localparam logic [2:0] COMMIT  = 3'd7;
 
     localparam logic [5:0] PRODUCT_STEPS = 6'd29;
-    localparam logic [5:0] COMPARE_STEPS = 6'd42;
-    localparam logic [5:0] ALPHA_STEPS   = 6'd9;
+    localparam logic [5:0] COMPARE_STEPS = 6'd39;
+    localparam logic [5:0] ALPHA_STEPS   = 6'd12;
     localparam logic [5:0] BETA_STEPS    = 6'd15;
 
     logic [2:0]  phase;
@@ -93,6 +93,8 @@ module pll_trim (
     logic [42:0] shifter;
     logic [12:0] operand;
     logic [13:0] top_sum;
+    logic        multiplier_bit;
+    logic        scale_bit;
     logic        last_step;
 
     // Operands
@@ -108,21 +110,22 @@ module pll_trim (
             SUM:     operand = {1'b0, sum_positive};
             GAIN:    operand = {5'd0, kdco_short};
             ALPHA:   operand = {3'd0, alpha};
-            SCALE_A,
+            SCALE_A: operand = {3'd0, alpha_load};
             SCALE_B: operand = scale_next;
             default: operand = '0;
         endcase
     end
 
-    assign top_sum   = {1'b0, shifter[42:30]} + ((phase != COMPARE && shifter[0]) ? {1'b0, operand} : 14'd0);
-    assign last_step = phase == COMPARE ? step == COMPARE_STEPS
+    assign multiplier_bit = (phase == SCALE_A) ? scale_bit : shifter[0];
+    assign top_sum        = {1'b0, shifter[42:30]} + ((phase != COMPARE && multiplier_bit) ? {1'b0, operand} : 14'd0);
+    assign last_step      = phase == COMPARE ? step == COMPARE_STEPS
                      : phase == SCALE_A ? step == ALPHA_STEPS
                      : phase == SCALE_B ? step == BETA_STEPS : step == PRODUCT_STEPS;
 
     // Serial compares
     // The product leaves the register LSB first. r = product - goal is formed
     // bit by bit, and each threshold is r plus or minus goal / 2^k, whose
-    // sign after 43 bits is the compare. A "<=" test adds the complement,
+    // sign after 40 bits is the compare. A "<=" test adds the complement,
     // r - x - 1 < 0. goal / 8 is target * n from bit 13 and the coarser
     // shifts follow it through a three-flop delay.
     // target * n is formed serially too. Each step adds the target's bits
@@ -167,9 +170,10 @@ module pll_trim (
     end
 
     // Signs at the last step
-    // The product is below 2^39 and twice the goal below 2^32, so bit 42
-    // of both is zero and each sign follows from the carries alone. The new
-    // scale is taken on that step from the carry flops.
+    // The product is below 2^39 and twice the goal below 2^32, so every
+    // test lies within +-2^39 and its bit 39 is the sign. Bit 39 of the
+    // product and of the goal is zero, so each sign follows from the
+    // carries alone, and the step of the scale is taken from the carry flops.
     logic below_1;
     logic below_half;
     logic below_3_4;
@@ -218,9 +222,6 @@ module pll_trim (
     logic [1:0]  step_shift;
     logic        step_down;
     logic        halve;
-    logic [12:0] scale_base;
-    logic [12:0] scale_step;
-    logic [12:0] scale_stepped;
 
     always_comb begin
         halve      = 1'b0;
@@ -253,32 +254,52 @@ module pll_trim (
         end
     end
 
+    // Compare state, then the scale step, then the new scale
+    // The serial compare's flops are idle from its last step to the write.
+    // Over the alpha steps they hold the scale step and a serial carry, and
+    // from then on the new scale. The window's side stays in the top two.
+    logic [14:0] serial_state;
+    logic [1:0]  held_shift;
+    logic        held_halve;
+    logic        held_down;
+    logic        scale_carry;
+
+    assign {goal_carry, target_delay, goal_delay, carry}    = serial_state;
+    assign {window_high, window_low, scale_next}            = serial_state;
+    assign {held_shift, held_halve, held_down, scale_carry} = serial_state[4:0];
+
+    // New scale, LSB first
+    // The alpha steps take the new scale serially as their multiplier, with
+    // the loaded alpha as the operand. The old scale sits in the low bits of
+    // the unit, so taps 0 to 5 give its bits at the step and above it, and
+    // the new bits enter at bit 18, out of the taps' reach. A subtraction
+    // adds the complement with a carry in of 1.
+    logic scale_addend;
+    logic scale_tap;
+    logic scale_term;
+    logic scale_carry_next;
+
+    assign scale_addend = held_halve ? shifter[1] : shifter[0];
+
     always_comb begin
-        case (step_shift)
-            DOUBLE:  scale_step = 13'(scale);
-            QUARTER: scale_step = 13'(scale >> 2);
-            EIGHTH:  scale_step = 13'(scale >> 3);
-            default: scale_step = 13'(scale >> 5);
+        case (held_shift)
+            DOUBLE:  scale_tap = shifter[0];
+            QUARTER: scale_tap = shifter[2];
+            EIGHTH:  scale_tap = shifter[3];
+            default: scale_tap = shifter[5];
         endcase
     end
 
-    assign scale_base = halve ? 13'(scale >> 1) : 13'(scale);
-    assign scale_stepped = halve     ? scale_base
-                         : step_down ? scale_base - scale_step : scale_base + scale_step;
-
-    // Compare state, then the new scale and the window's side
-    // The serial compare's flops are idle from its last step to the write,
-    // and they hold its outcome until then.
-    logic [14:0] serial_state;
-
-    assign {goal_carry, target_delay, goal_delay, carry} = serial_state;
-    assign {window_high, window_low, scale_next}         = serial_state;
+    assign scale_term       = !held_halve && (scale_tap ^ held_down);
+    assign scale_bit        = scale_addend ^ scale_term ^ scale_carry;
+    assign scale_carry_next = scale_addend & scale_term | scale_carry & (scale_addend ^ scale_term);
 
     // New gains
     // The scaling steps start the top at 128 for the rounding and stop after
-    // the base's own width, so alpha or beta times 2^8 sits at bit 28 or 22
-    // and either overflows its field when bits 42 to 38 are not all zero.
-    // alpha is taken as the last step shifts it into place.
+    // the multiplier's own width, 13 bits of scale or 16 of beta. alpha
+    // times 2^8 is taken as the last step shifts it to bit 25, with its
+    // overflow in the top's bits 13 to 6. beta times 2^8 sits at bit 22 and
+    // overflows when bits 42 to 38 are not all zero.
     // The new alpha and its limit flag wait out the beta steps in bits 26 to
     // 16 of the unit, which the 16 steps never reach and leave at 10 to 0.
     logic [9:0]  alpha_rounded;
@@ -287,8 +308,8 @@ module pll_trim (
     logic [9:0]  alpha_candidate;
     logic        fits;
 
-    assign alpha_rounded   = {top_sum[8:0], shifter[29]};
-    assign alpha_fits      = scale_next >= 13'd16 && scale_next <= 13'd4095 && top_sum[13:9] == '0;
+    assign alpha_rounded   = {top_sum[5:0], shifter[29:26]};
+    assign alpha_fits      = top_sum[13:6] == '0;
     assign beta_rounded    = shifter[37:22];
     assign alpha_candidate = shifter[9:0];
     assign fits            = shifter[10];
@@ -357,10 +378,13 @@ module pll_trim (
         end else begin
             step       <= (phase == IDLE || last_step) ? 6'd0 : step + 6'd1;
             case (phase)
-                COMPARE: serial_state <= last_step ? {far_high, far_low, scale_stepped}
+                COMPARE: serial_state <= last_step
+                                       ? {far_high, far_low, 8'd0, step_shift, halve, step_down, step_down && !halve}
                                        : {goal_partial[2:1], target_delay[0], target_bit,
                                           goal_delay[1:0], goal_eighth, serial_carry};
-                SCALE_A,
+                SCALE_A: serial_state <= last_step
+                                       ? {window_high, window_low, scale_bit, shifter[18:7]}
+                                       : {serial_state[14:1], scale_carry_next};
                 SCALE_B,
                 COMMIT:  ;
                 default: serial_state <= '0;
@@ -386,12 +410,13 @@ module pll_trim (
                 COMPARE: begin
                     if (last_step) begin
                         phase   <= SCALE_A;
-                        shifter <= {13'd128, 20'd0, alpha_load};
+                        shifter <= {13'd128, 18'd0, scale};
                     end
                 end
 
                 // Scale limits, then alpha and beta at the new scale
                 SCALE_A: begin
+                    shifter[18] <= scale_bit;
                     if (last_step) begin
                         phase   <= SCALE_B;
                         shifter <= {13'd128, 3'd0, alpha_fits, alpha_rounded, beta_load};
@@ -408,7 +433,7 @@ module pll_trim (
                     end
 
                     // The scale stays within 1/16 to 16 and the gains below their field limits.
-                    if (fits && shifter[42:38] == '0) begin
+                    if (fits && scale_next >= 13'd16 && scale_next <= 13'd4095 && shifter[42:38] == '0) begin
                         scale <= scale_next[11:0];
                         alpha <= (alpha_candidate == '0) ? 10'd1 : alpha_candidate;
                         beta  <= (beta_rounded == '0) ? 16'd1 : beta_rounded;

@@ -228,8 +228,8 @@ The window decision runs once a window on one shift-add unit, a 43-bit register 
 | product, S | 30 | ⌊g⌋, taken at the window end, times S (0 when S is negative) |
 | product, C | 30 | times the gain count C, limited to 255 |
 | product, `alpha` | 30 | times `alpha_now`, a 40-bit product |
-| compare | 43 | r = product − `trim_target`·n·2^16 and r ± goal/2^j for the eight bounds of the step table, bit-serial from the LSB, each sign kept after bit 42 |
-| `alpha` | 10 | base `alpha` times the new factor plus 128, with its field limit |
+| compare | 40 | r = product − `trim_target`·n·2^16 and r ± goal/2^j for the eight bounds of the step table, bit-serial from the LSB with `trim_target`·n formed alongside, each sign taken at bit 39 |
+| `alpha` | 13 | base `alpha` times the new factor plus 128, with its field limit, the factor formed serially as the multiplier |
 | `beta` | 16 | base `beta` times the new factor plus 128, with its field limit |
 | write | 1 | factor, `alpha`, `beta`, `rho_sum`, the window count and the settled and side flags |
 
