@@ -119,8 +119,8 @@ module pll_trim (
     assign multiplier_bit = (phase == SCALE_A) ? scale_bit : shifter[0];
     assign top_sum        = {1'b0, shifter[42:30]} + ((phase != COMPARE && multiplier_bit) ? {1'b0, operand} : 14'd0);
     assign last_step      = phase == COMPARE ? step == COMPARE_STEPS
-                     : phase == SCALE_A ? step == ALPHA_STEPS
-                     : phase == SCALE_B ? step == BETA_STEPS : step == PRODUCT_STEPS;
+                          : phase == SCALE_A ? step == ALPHA_STEPS
+                          : phase == SCALE_B ? step == BETA_STEPS : step == PRODUCT_STEPS;
 
     // Serial compares
     // The product leaves the register LSB first. r = product - goal is formed
@@ -405,8 +405,6 @@ module pll_trim (
                 ALPHA: if (last_step) phase <= COMPARE;
 
                 // Against the goal
-                // The sequencer holds alpha_load and beta_load from one load
-                // to the next, so they are the base of the scaling.
                 COMPARE: begin
                     if (last_step) begin
                         phase   <= SCALE_A;
@@ -414,7 +412,9 @@ module pll_trim (
                     end
                 end
 
-                // Scale limits, then alpha and beta at the new scale
+                // New scale and alpha, then beta
+                // The sequencer holds alpha_load and beta_load from one load
+                // to the next, so they are the base of the scaling.
                 SCALE_A: begin
                     shifter[18] <= scale_bit;
                     if (last_step) begin
