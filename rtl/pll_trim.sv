@@ -4,7 +4,7 @@
 
 module pll_trim (
     input  logic               ckr,
-    input  logic               rst,
+    input  logic               rst_n,
     input  logic               load,
     input  logic [9:0]         alpha_load,
     input  logic [15:0]        beta_load,
@@ -26,7 +26,7 @@ module pll_trim (
     // dither of +-n codes around a constant offset of n codes.
     logic [22:0] prbs;
     logic        active;
-    logic [2:0]  sign_late;
+    logic        sign_late;
     logic [2:0]  active_late;
 
     assign active = run && dither_size != '0;
@@ -36,20 +36,31 @@ module pll_trim (
     // The window count is cleared by a load alone, so a return to track keeps
     // the long windows.
     // bb arrives one edge after the code that it met was loaded two edges
-    // back, so the sign is taken three edges back.
+    // back, so the sign is taken three edges back. That bit has left the
+    // PRBS, and it is rebuilt from taps 2 and 20, which hold it XORed with
+    // the tap that the feedback took with it.
+    //
+    // The window counts its agreeing decisions A, so S is 2A - 2048 in a
+    // long window and 2 (2A - 1024) in a short one. S is always even, and
+    // half of it is kept.
     logic [10:0]        count;
-    logic [2:0]         windows;
+    logic [1:0]         windows;
     logic               short_window;
     logic               window_end;
-    logic signed [12:0] sum;
-    logic signed [12:0] sum_next;
-    logic signed [12:0] window_sum;
+    logic [10:0]        agrees;
+    logic [11:0]        agrees_next;
+    logic [11:0]        agrees_scaled;
+    logic signed [11:0] window_half;
+    logic signed [11:0] rho_half;
     logic               agree;
 
-    assign agree        = bb == sign_late[2];
-    assign sum_next     = agree ? sum + 13'sd1 : sum - 13'sd1;
-    assign short_window = windows != 3'd3;
-    assign window_end   = short_window ? count[9:0] == '1 : count == '1;
+    assign sign_late     = prbs[2] ^ prbs[20];
+    assign agree         = bb == sign_late;
+    assign agrees_next   = {1'b0, agrees} + {11'd0, agree};
+    assign agrees_scaled = short_window ? {agrees_next[10:0], 1'b0} : agrees_next;
+    assign short_window  = windows != 2'd3;
+    assign window_end    = short_window ? count[9:0] == '1 : count == '1;
+    assign rho_sum       = {rho_half, 1'b0};
 
     // =========================================================================
     // Window decision on one shift-add unit
@@ -73,8 +84,8 @@ module pll_trim (
     localparam logic [2:0] COMMIT  = 3'd7;
 
     localparam logic [5:0] PRODUCT_STEPS = 6'd29;
-    localparam logic [5:0] COMPARE_STEPS = 6'd42;
-    localparam logic [5:0] ALPHA_STEPS   = 6'd9;
+    localparam logic [5:0] COMPARE_STEPS = 6'd39;
+    localparam logic [5:0] ALPHA_STEPS   = 6'd12;
     localparam logic [5:0] BETA_STEPS    = 6'd15;
 
     logic [2:0]  phase;
@@ -82,6 +93,8 @@ module pll_trim (
     logic [42:0] shifter;
     logic [12:0] operand;
     logic [13:0] top_sum;
+    logic        multiplier_bit;
+    logic        scale_bit;
     logic        last_step;
 
     // Operands
@@ -89,7 +102,7 @@ module pll_trim (
     logic [7:0]  kdco_short;
     logic [12:0] scale_next;
 
-    assign sum_positive = window_sum[12] ? 12'd0 : window_sum[11:0];
+    assign sum_positive = window_half[11] ? 12'd0 : {window_half[10:0], 1'b0};
     assign kdco_short   = (kdco[15:8] != '0) ? 8'hFF : kdco[7:0];
 
     always_comb begin
@@ -97,24 +110,31 @@ module pll_trim (
             SUM:     operand = {1'b0, sum_positive};
             GAIN:    operand = {5'd0, kdco_short};
             ALPHA:   operand = {3'd0, alpha};
-            SCALE_A,
+            SCALE_A: operand = {3'd0, alpha_load};
             SCALE_B: operand = scale_next;
             default: operand = '0;
         endcase
     end
 
-    assign top_sum   = {1'b0, shifter[42:30]} + ((phase != COMPARE && shifter[0]) ? {1'b0, operand} : 14'd0);
-    assign last_step = phase == COMPARE ? step == COMPARE_STEPS
-                     : phase == SCALE_A ? step == ALPHA_STEPS
-                     : phase == SCALE_B ? step == BETA_STEPS : step == PRODUCT_STEPS;
+    assign multiplier_bit = (phase == SCALE_A) ? scale_bit : shifter[0];
+    assign top_sum        = {1'b0, shifter[42:30]} + ((phase != COMPARE && multiplier_bit) ? {1'b0, operand} : 14'd0);
+    assign last_step      = phase == COMPARE ? step == COMPARE_STEPS
+                          : phase == SCALE_A ? step == ALPHA_STEPS
+                          : phase == SCALE_B ? step == BETA_STEPS : step == PRODUCT_STEPS;
 
     // Serial compares
     // The product leaves the register LSB first. r = product - goal is formed
     // bit by bit, and each threshold is r plus or minus goal / 2^k, whose
-    // sign after 43 bits is the compare. A "<=" test adds the complement,
+    // sign after 40 bits is the compare. A "<=" test adds the complement,
     // r - x - 1 < 0. goal / 8 is target * n from bit 13 and the coarser
     // shifts follow it through a three-flop delay.
-    logic [14:0] goal_base;
+    // target * n is formed serially too. Each step adds the target's bits
+    // at 0, 1 and 2 below the current one, gated by the bits of n, to a
+    // carry of at most 2.
+    logic        target_bit;
+    logic [1:0]  target_delay;
+    logic [1:0]  goal_carry;
+    logic [2:0]  goal_partial;
     logic        goal_eighth;
     logic [2:0]  goal_delay;
     logic        goal_quarter;
@@ -122,13 +142,16 @@ module pll_trim (
     logic        goal_whole;
     logic [7:0]  carry_in;
     logic [7:0]  carry;
+    logic        r_last;
     logic [7:0]  addend_b;
-    logic [7:0]  serial_sum;
+    logic        r_bit;
     logic [7:0]  serial_carry;
     logic        first_bit;
 
-    assign goal_base    = 15'(target) * 15'(dither_size);
-    assign goal_eighth  = step >= 6'd13 && step <= 6'd27 && goal_base[4'(step - 6'd13)];
+    assign target_bit   = step >= 6'd13 && step <= 6'd24 && target[4'(step - 6'd13)];
+    assign goal_partial = {2'd0, target_bit & dither_size[0]} + {2'd0, target_delay[0] & dither_size[1]}
+                        + {2'd0, target_delay[1] & dither_size[2]} + {1'b0, goal_carry};
+    assign goal_eighth  = goal_partial[0];
     assign goal_quarter = goal_delay[0];
     assign goal_half    = goal_delay[1];
     assign goal_whole   = goal_delay[2];
@@ -140,15 +163,17 @@ module pll_trim (
     assign carry_in = first_bit ? 8'd1 : carry;
 
     always_comb begin
-        serial_sum[0]   = shifter[0] ^ addend_b[0] ^ carry_in[0];
+        r_bit           = shifter[0] ^ addend_b[0] ^ carry_in[0];
         serial_carry[0] = shifter[0] & addend_b[0] | carry_in[0] & (shifter[0] ^ addend_b[0]);
-        for (int i = 1; i < 8; i++) begin
-            serial_sum[i]   = serial_sum[0] ^ addend_b[i] ^ carry_in[i];
-            serial_carry[i] = serial_sum[0] & addend_b[i] | carry_in[i] & (serial_sum[0] ^ addend_b[i]);
-        end
+        for (int i = 1; i < 8; i++)
+            serial_carry[i] = r_bit & addend_b[i] | carry_in[i] & (r_bit ^ addend_b[i]);
     end
 
-    // Signs after the last bit
+    // Signs at the last step
+    // The product is below 2^39 and twice the goal below 2^32, so every
+    // test lies within +-2^39 and its bit 39 is the sign. Bit 39 of the
+    // product and of the goal is zero, so each sign follows from the
+    // carries alone, and the step of the scale is taken from the carry flops.
     logic below_1;
     logic below_half;
     logic below_3_4;
@@ -157,6 +182,11 @@ module pll_trim (
     logic within_5_4;
     logic within_3_2;
     logic within_2;
+
+    assign r_last = !carry[0];
+    assign {within_2, within_3_2, within_5_4, within_9_8,
+            below_7_8, below_3_4, below_half, below_1}
+        = {{4{!r_last}} ^ carry[7:4], {3{r_last}} ^ carry[3:1], r_last};
 
     // Gain scale in 4.8, applied to the loaded alpha and beta alike
     // In the short windows the step grows with the error, about half of it
@@ -168,13 +198,11 @@ module pll_trim (
     // window reads the gain with 11 to 17 % of noise, so a settled loop is
     // otherwise stepped by 1/8 every few windows, which moves the bandwidth.
     logic [11:0] scale;
-    logic [9:0]  alpha_base;
-    logic [15:0] beta_base;
-    logic [9:0]  alpha_candidate;
-    logic        fits;
     logic        settled;
     logic        far_low;
     logic        far_high;
+    logic        window_low;
+    logic        window_high;
     logic        was_low;
     logic        was_high;
     logic        coarse_up;
@@ -194,8 +222,6 @@ module pll_trim (
     logic [1:0]  step_shift;
     logic        step_down;
     logic        halve;
-    logic [12:0] scale_base;
-    logic [12:0] scale_step;
 
     always_comb begin
         halve      = 1'b0;
@@ -228,91 +254,112 @@ module pll_trim (
         end
     end
 
+    // Compare state, then the scale step, then the new scale
+    // The serial compare's flops are idle from its last step to the write.
+    // Over the alpha steps they hold the scale step and a serial carry, and
+    // from then on the new scale. The window's side stays in the top two.
+    logic [14:0] serial_state;
+    logic [1:0]  held_shift;
+    logic        held_halve;
+    logic        held_down;
+    logic        scale_carry;
+
+    assign {goal_carry, target_delay, goal_delay, carry}    = serial_state;
+    assign {window_high, window_low, scale_next}            = serial_state;
+    assign {held_shift, held_halve, held_down, scale_carry} = serial_state[4:0];
+
+    // New scale, LSB first
+    // The alpha steps take the new scale serially as their multiplier, with
+    // the loaded alpha as the operand. The old scale sits in the low bits of
+    // the unit, so taps 0 to 5 give its bits at the step and above it, and
+    // the new bits enter at bit 18, out of the taps' reach. A subtraction
+    // adds the complement with a carry in of 1.
+    logic scale_addend;
+    logic scale_tap;
+    logic scale_term;
+    logic scale_carry_next;
+
+    assign scale_addend = held_halve ? shifter[1] : shifter[0];
+
     always_comb begin
-        case (step_shift)
-            DOUBLE:  scale_step = 13'(scale);
-            QUARTER: scale_step = 13'(scale >> 2);
-            EIGHTH:  scale_step = 13'(scale >> 3);
-            default: scale_step = 13'(scale >> 5);
+        case (held_shift)
+            DOUBLE:  scale_tap = shifter[0];
+            QUARTER: scale_tap = shifter[2];
+            EIGHTH:  scale_tap = shifter[3];
+            default: scale_tap = shifter[5];
         endcase
     end
 
-    assign scale_base = halve ? 13'(scale >> 1) : 13'(scale);
-    assign scale_next = halve     ? scale_base
-                      : step_down ? scale_base - scale_step : scale_base + scale_step;
+    assign scale_term       = !held_halve && (scale_tap ^ held_down);
+    assign scale_bit        = scale_addend ^ scale_term ^ scale_carry;
+    assign scale_carry_next = scale_addend & scale_term | scale_carry & (scale_addend ^ scale_term);
 
     // New gains
     // The scaling steps start the top at 128 for the rounding and stop after
-    // the base's own width, so alpha or beta times 2^8 sits at bit 28 or 22
-    // and either overflows its field when bits 42 to 38 are not all zero.
-    // alpha is taken as the last step shifts it into place.
+    // the multiplier's own width, 13 bits of scale or 16 of beta. alpha
+    // times 2^8 is taken as the last step shifts it to bit 25, with its
+    // overflow in the top's bits 13 to 6. beta times 2^8 sits at bit 22 and
+    // overflows when bits 42 to 38 are not all zero.
+    // The new alpha and its limit flag wait out the beta steps in bits 26 to
+    // 16 of the unit, which the 16 steps never reach and leave at 10 to 0.
     logic [9:0]  alpha_rounded;
+    logic        alpha_fits;
     logic [15:0] beta_rounded;
+    logic [9:0]  alpha_candidate;
+    logic        fits;
 
-    assign alpha_rounded = {top_sum[8:0], shifter[29]};
-    assign beta_rounded  = shifter[37:22];
+    assign alpha_rounded   = {top_sum[5:0], shifter[29:26]};
+    assign alpha_fits      = top_sum[13:6] == '0;
+    assign beta_rounded    = shifter[37:22];
+    assign alpha_candidate = shifter[9:0];
+    assign fits            = shifter[10];
 
-    always_ff @(posedge ckr or posedge rst) begin
-        if (rst) begin
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
             prbs        <= 23'h5A5A5A;
-            sign_late   <= '0;
             active_late <= '0;
             count       <= '0;
             windows     <= '0;
-            sum         <= '0;
-            window_sum  <= '0;
-            rho_sum     <= '0;
+            agrees      <= '0;
+            window_half <= '0;
+            rho_half    <= '0;
         end else begin
             prbs        <= {prbs[21:0], prbs[22] ^ prbs[17]};
-            sign_late   <= {sign_late[1:0], prbs[22]};
             active_late <= {active_late[1:0], active};
 
             if (load) begin
                 count   <= '0;
                 windows <= '0;
-                sum     <= '0;
+                agrees  <= '0;
             end else begin
                 if (!run || active_late != 3'b111) begin
-                    count <= '0;
-                    sum   <= '0;
+                    count  <= '0;
+                    agrees <= '0;
                 end else if (!window_end) begin
-                    count <= count + 11'd1;
-                    sum   <= sum_next;
+                    count  <= count + 11'd1;
+                    agrees <= agrees_next[10:0];
                 end else begin
-                    count      <= '0;
-                    sum        <= '0;
-                    window_sum <= short_window ? 13'(sum_next <<< 1) : sum_next;
+                    count       <= '0;
+                    agrees      <= '0;
+                    window_half <= agrees_scaled - 12'd1024;
                 end
 
                 // The window's sum is shown with the decision that it made.
                 if (phase == COMMIT) begin
-                    rho_sum <= window_sum;
+                    rho_half <= window_half;
                     if (short_window)
-                        windows <= windows + 3'd1;
+                        windows <= windows + 2'd1;
                 end
             end
         end
     end
 
-    always_ff @(posedge ckr or posedge rst) begin
-        if (rst) begin
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
             phase           <= IDLE;
             step            <= '0;
             shifter         <= '0;
-            carry           <= '0;
-            goal_delay      <= '0;
-            below_1         <= 1'b0;
-            below_half      <= 1'b0;
-            below_3_4       <= 1'b0;
-            below_7_8       <= 1'b0;
-            within_9_8      <= 1'b0;
-            within_5_4      <= 1'b0;
-            within_3_2      <= 1'b0;
-            within_2        <= 1'b0;
-            alpha_candidate <= '0;
-            fits            <= 1'b0;
-            alpha_base      <= 10'd32;
-            beta_base       <= 16'd320;
+            serial_state    <= '0;
             alpha           <= 10'd32;
             beta            <= 16'd320;
             scale           <= 12'd256;
@@ -322,8 +369,6 @@ module pll_trim (
         end else if (load) begin
             phase      <= IDLE;
             step       <= '0;
-            alpha_base <= alpha_load;
-            beta_base  <= beta_load;
             alpha      <= (alpha_load == '0) ? 10'd1 : alpha_load;
             beta       <= (beta_load == '0) ? 16'd1 : beta_load;
             scale      <= 12'd256;
@@ -332,10 +377,20 @@ module pll_trim (
             was_high   <= 1'b0;
         end else begin
             step       <= (phase == IDLE || last_step) ? 6'd0 : step + 6'd1;
-            goal_delay <= (phase == COMPARE) ? {goal_delay[1:0], goal_eighth} : 3'd0;
+            case (phase)
+                COMPARE: serial_state <= last_step
+                                       ? {far_high, far_low, 8'd0, step_shift, halve, step_down, step_down && !halve}
+                                       : {goal_partial[2:1], target_delay[0], target_bit,
+                                          goal_delay[1:0], goal_eighth, serial_carry};
+                SCALE_A: serial_state <= last_step
+                                       ? {window_high, window_low, scale_bit, shifter[18:7]}
+                                       : {serial_state[14:1], scale_carry_next};
+                SCALE_B,
+                COMMIT:  ;
+                default: serial_state <= '0;
+            endcase
 
-            if (phase != IDLE && phase != COMMIT)
-                shifter <= {top_sum, shifter[29:1]};
+            shifter <= {top_sum, shifter[29:1]};
 
             // Window sum times g, the gain count and alpha
             case (phase)
@@ -351,29 +406,20 @@ module pll_trim (
 
                 // Against the goal
                 COMPARE: begin
-                    carry <= serial_carry;
                     if (last_step) begin
-                        below_1    <= serial_sum[0];
-                        below_half <= serial_sum[1];
-                        below_3_4  <= serial_sum[2];
-                        below_7_8  <= serial_sum[3];
-                        within_9_8 <= serial_sum[4];
-                        within_5_4 <= serial_sum[5];
-                        within_3_2 <= serial_sum[6];
-                        within_2   <= serial_sum[7];
-                        phase      <= SCALE_A;
-                        shifter    <= {13'd128, 20'd0, alpha_base};
+                        phase   <= SCALE_A;
+                        shifter <= {13'd128, 18'd0, scale};
                     end
                 end
 
-                // Scale limits, then alpha and beta at the new scale
+                // New scale and alpha, then beta
+                // The sequencer holds alpha_load and beta_load from one load
+                // to the next, so they are the base of the scaling.
                 SCALE_A: begin
+                    shifter[18] <= scale_bit;
                     if (last_step) begin
-                        alpha_candidate <= alpha_rounded;
-                        fits            <= scale_next >= 13'd16 && scale_next <= 13'd4095
-                                           && top_sum[13:9] == '0;
-                        phase           <= SCALE_B;
-                        shifter         <= {13'd128, 14'd0, beta_base};
+                        phase   <= SCALE_B;
+                        shifter <= {13'd128, 3'd0, alpha_fits, alpha_rounded, beta_load};
                     end
                 end
                 SCALE_B: if (last_step) phase <= COMMIT;
@@ -381,13 +427,13 @@ module pll_trim (
                 default: begin
                     phase <= IDLE;
                     if (!short_window) begin
-                        settled  <= settled || !far_low && !far_high;
-                        was_low  <= far_low;
-                        was_high <= far_high;
+                        settled  <= settled || !window_low && !window_high;
+                        was_low  <= window_low;
+                        was_high <= window_high;
                     end
 
                     // The scale stays within 1/16 to 16 and the gains below their field limits.
-                    if (fits && shifter[42:38] == '0) begin
+                    if (fits && scale_next >= 13'd16 && scale_next <= 13'd4095 && shifter[42:38] == '0) begin
                         scale <= scale_next[11:0];
                         alpha <= (alpha_candidate == '0) ? 10'd1 : alpha_candidate;
                         beta  <= (beta_rounded == '0) ? 16'd1 : beta_rounded;

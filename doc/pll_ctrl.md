@@ -221,15 +221,15 @@ For a small dither δ = n·T_DCO/g, ρ = K_PD·δ (√(2/π)·δ/σ_t for a Gaus
 
 Once a long window has found r within 0.75 to 1.25, a long-window step of 1/8 needs two long windows in a row outside that band on the same side, and a single such window steps by 1/32 towards it, so that noise alone does not step a settled loop coarsely (`doc/fail-logic-trim-settled-steps.md`). The factor stays within 1/16 and 16, and a step that would take `alpha` above 1023 or `beta` above 65535 is not taken. The reset target of 1767 is the budget's design f_c of 3.27 MHz (f_3dB 4.5 MHz).
 
-The window decision runs once a window on one shift-add unit, a 43-bit register whose top 13 bits take an operand on every step while the whole register shifts right by one. After 30 steps it holds the operand times its low 30 bits plus the start value of its top. `alpha` and `beta` are registers, written only by a load and by the decision. The unit's schedule after the edge that ends a window is given in the next table.
+The window decision runs once a window on one shift-add unit, a 43-bit register whose top 13 bits take an operand on every step while the whole register shifts right by one. After 30 steps it holds the operand times its low 30 bits plus the start value of its top. `alpha` and `beta` are registers, written only by a load and by the decision. The base values that the factor scales are the sequencer's loaded `alpha` and `beta`, which it holds from one load to the next. The unit's schedule after the edge that ends a window is given in the next table.
 
 | Phase | Steps | Operation |
 |---|---|---|
 | product, S | 30 | ⌊g⌋, taken at the window end, times S (0 when S is negative) |
 | product, C | 30 | times the gain count C, limited to 255 |
 | product, `alpha` | 30 | times `alpha_now`, a 40-bit product |
-| compare | 43 | r = product − `trim_target`·n·2^16 and r ± goal/2^j for the eight bounds of the step table, bit-serial from the LSB, each sign kept after bit 42 |
-| `alpha` | 10 | base `alpha` times the new factor plus 128, with its field limit |
+| compare | 40 | r = product − `trim_target`·n·2^16 and r ± goal/2^j for the eight bounds of the step table, bit-serial from the LSB with `trim_target`·n formed alongside, each sign taken at bit 39 |
+| `alpha` | 13 | base `alpha` times the new factor plus 128, with its field limit, the factor formed serially as the multiplier |
 | `beta` | 16 | base `beta` times the new factor plus 128, with its field limit |
 | write | 1 | factor, `alpha`, `beta`, `rho_sum`, the window count and the settled and side flags |
 
