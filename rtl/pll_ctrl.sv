@@ -103,7 +103,6 @@ module pll_ctrl (
     logic [15:0] kdco_count;
     logic [15:0] kdco_used;
     logic [3:0]  dither;
-    logic        rst_n;
 
     // Decision capture
     // The retimer launches bb on the rising edge of ckr, so it is taken on the
@@ -335,14 +334,9 @@ module pll_ctrl (
     // A preset start skips the gain counts, so the field stands in for them.
     assign kdco_used = (kdco_count != '0) ? kdco_count : {8'd0, kdco_preset};
 
-    // The kit's flops reset on a low pin. The trim takes the reset inverted
-    // once here, since a high reset inside the block maps to an inverter at
-    // each of its flops.
-    assign rst_n = !rst;
-
     pll_trim trim (
         .ckr         (ckr),
-        .rst_n       (rst_n),
+        .rst         (rst),
         .load        (trim_load),
         .alpha_load  (alpha_value),
         .beta_load   (beta_value),

@@ -4,7 +4,7 @@
 
 module pll_trim (
     input  logic               ckr,
-    input  logic               rst_n,
+    input  logic               rst,
     input  logic               load,
     input  logic [9:0]         alpha_load,
     input  logic [15:0]        beta_load,
@@ -314,8 +314,8 @@ module pll_trim (
     assign alpha_candidate = shifter[9:0];
     assign fits            = shifter[10];
 
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
             prbs        <= 23'h5A5A5A;
             active_late <= '0;
             count       <= '0;
@@ -354,8 +354,8 @@ module pll_trim (
         end
     end
 
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
             phase           <= IDLE;
             step            <= '0;
             shifter         <= '0;
