@@ -64,6 +64,7 @@ module pll_ctrl (
     logic [15:0] monitor_max;
 
     // Internal
+    logic        rst_n;
     logic        bb_held;
     logic        bb_late;
     logic [15:0] a_late;
@@ -124,9 +125,14 @@ module pll_ctrl (
             bb_late <= bb_held;
     end
 
+    // Active-low reset
+    // The kit's resettable flop takes an active-low reset, so the blocks that
+    // take this copy need no inverter at each flop.
+    assign rst_n = !rst;
+
     pll_regs regs (
         .ckr             (ckr),
-        .rst             (rst),
+        .rst_n           (rst_n),
         .bus_write       (bus_write),
         .bus_address     (bus_address),
         .bus_write_data  (bus_write_data),
@@ -279,7 +285,7 @@ module pll_ctrl (
 
     pll_filter filter (
         .ckr        (ckr),
-        .rst        (rst),
+        .rst_n      (rst_n),
         .run        (filter_run),
         .load       (filter_load),
         .load_value (filter_load_value),

@@ -4,7 +4,7 @@
 
 module pll_filter (
     input  logic        ckr,
-    input  logic        rst,
+    input  logic        rst_n,
     input  logic        run,
     input  logic        load,
     input  logic [23:0] load_value,
@@ -23,7 +23,9 @@ module pll_filter (
     logic [13:0]        residue;
     logic [25:0]        kp;
     logic [22:0]        ki;
-    logic signed [27:0] target;
+    logic               down;
+    logic [27:0]        proportional;
+    logic [25:0]        integral;
     logic signed [27:0] shaped;
     logic signed [25:0] fbi_sum;
     logic [23:0]        fbi_next;
@@ -35,23 +37,19 @@ module pll_filter (
     assign ki = {7'd0, beta} << gear;
 
     // bb high means the DCO leads, so both paths step down.
-    always_comb begin
-        if (!run)
-            target = $signed({4'b0000, fbi});
-        else if (bb)
-            target = $signed({4'b0000, fbi}) - $signed({2'b00, kp});
-        else
-            target = $signed({4'b0000, fbi}) + $signed({2'b00, kp});
-    end
+    // A step down adds the inverted gain and a carry, so each path keeps one
+    // adder for both signs.
+    assign down         = run && bb;
+    assign proportional = {2'b00, run ? kp : 26'd0} ^ {28{down}};
+    assign integral     = {3'd0, ki} ^ {26{bb}};
 
-    assign fbi_sum = bb ? $signed({2'b00, fbi}) - $signed({3'd0, ki})
-                        : $signed({2'b00, fbi}) + $signed({3'd0, ki});
+    assign fbi_sum  = $signed({2'b00, fbi} + integral + {25'd0, bb});
     assign fbi_next = fbi_sum[25] ? 24'd0 : (fbi_sum[24] ? FBI_MAX : fbi_sum[23:0]);
 
     // First-order delta-sigma on the fine code
     // The fraction below one fine LSB is carried into the next cycle, so the
     // 10-bit code averages to the 10.14 value.
-    assign shaped = target + $signed({14'd0, residue});
+    assign shaped = $signed({4'b0000, fbi} + {14'd0, residue} + proportional + {27'd0, down});
 
     always_comb begin
         if (shaped < 28'sd0) begin
@@ -66,8 +64,8 @@ module pll_filter (
         end
     end
 
-    always_ff @(posedge ckr or posedge rst) begin
-        if (rst) begin
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
             fbi     <= 24'd8388608;
             fb      <= 10'd512;
             residue <= '0;
