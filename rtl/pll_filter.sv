@@ -21,35 +21,42 @@ module pll_filter (
     localparam logic [23:0] FBI_MAX = '1;
 
     logic [13:0]        residue;
-    logic [25:0]        kp;
+    logic [16:0]        kp;
     logic [22:0]        ki;
     logic               down;
-    logic [27:0]        proportional;
-    logic [25:0]        integral;
+    logic [18:0]        proportional;
+    logic [24:0]        integral_up;
+    logic [24:0]        integral_down;
+    logic [24:0]        carried;
     logic signed [27:0] shaped;
-    logic signed [25:0] fbi_sum;
     logic [23:0]        fbi_next;
     logic [9:0]         fb_next;
     logic [13:0]        residue_next;
 
-    // Gains in 10.14, shifted by the gear
-    assign kp = {16'd0, alpha} << (5'd9 + {2'b00, gear});
+    // Gains shifted by the gear
+    // alpha is in 1/32 LSB, so the proportional step enters the 10.14 sum at bit 9.
+    assign kp = {7'd0, alpha} << gear;
     assign ki = {7'd0, beta} << gear;
 
     // bb high means the DCO leads, so both paths step down.
     // A step down adds the inverted gain and a carry, so each path keeps one
     // adder for both signs.
     assign down         = run && bb;
-    assign proportional = {2'b00, run ? kp : 26'd0} ^ {28{down}};
-    assign integral     = {3'd0, ki} ^ {26{bb}};
+    assign proportional = {2'b00, run ? kp : 17'd0} ^ {19{down}};
 
-    assign fbi_sum  = $signed({2'b00, fbi} + integral + {25'd0, bb});
-    assign fbi_next = fbi_sum[25] ? 24'd0 : (fbi_sum[24] ? FBI_MAX : fbi_sum[23:0]);
+    // Both integral steps are formed ahead of bb, which only selects one.
+    assign integral_up   = {1'b0, fbi} + {2'd0, ki};
+    assign integral_down = {1'b0, fbi} - {2'd0, ki};
+    assign fbi_next      = bb ? (integral_down[24] ? 24'd0 : integral_down[23:0])
+                              : (integral_up[24] ? FBI_MAX : integral_up[23:0]);
 
     // First-order delta-sigma on the fine code
     // The fraction below one fine LSB is carried into the next cycle, so the
     // 10-bit code averages to the 10.14 value.
-    assign shaped = $signed({4'b0000, fbi} + {14'd0, residue} + proportional + {27'd0, down});
+    // The residue is added ahead of the step, so the carry chain that bb
+    // feeds starts at bit 9.
+    assign carried = {1'b0, fbi} + {11'd0, residue};
+    assign shaped  = $signed({{3'b000, carried[24:9]} + proportional + {18'd0, down}, carried[8:0]});
 
     always_comb begin
         if (shaped < 28'sd0) begin
