@@ -101,148 +101,84 @@ module pll_regs (
     // Writable fields
     // -------------------------------------------------------------------------
 
-    typedef struct packed {
-        logic        enable;
-        logic        preset_start;
-        logic        hold;
-        logic        monitor_request;
-        logic        trim_enable;
-        logic [4:0]  n_int;
-        logic [15:0] frac;
-        logic [6:0]  cb_preset;
-        logic [19:0] fbi_preset;
-        logic [17:0] g_preset;
-        logic [9:0]  alpha;
-        logic [15:0] beta;
-        logic [10:0] mu;
-        logic [10:0] mu_start;
-        logic [15:0] mu_cycles;
-        logic [2:0]  gear_top;
-        logic [15:0] gear_cycles;
-        logic [11:0] trim_target;
-        logic [9:0]  lock_sum;
-        logic [9:0]  loss_sum;
-        logic [15:0] monitor_min;
-        logic [15:0] monitor_max;
-        logic [2:0]  dither_size;
-        logic [7:0]  kdco_preset;
-    } fields_t;
+    logic rst;
 
-    localparam fields_t RESET_FIELDS = {
-        1'b0,       // enable
-        1'b0,       // preset_start
-        1'b0,       // hold
-        1'b0,       // monitor_request
-        1'b1,       // trim_enable
-        5'd25,      // n_int
-        16'h999A,   // frac
-        7'd64,      // cb_preset
-        20'd524288, // fbi_preset
-        18'd84992,  // g_preset
-        10'd32,     // alpha
-        16'd320,    // beta
-        11'd32,     // mu
-        11'd1024,   // mu_start
-        16'd192,    // mu_cycles
-        3'd7,       // gear_top
-        16'd128,    // gear_cycles
-        12'd1767,   // trim_target
-        10'd160,    // lock_sum
-        10'd384,    // loss_sum
-        16'd40,     // monitor_min
-        16'd200,    // monitor_max
-        3'd1,       // dither_size
-        8'd24       // kdco_preset
-    };
+    // Active-high copy of the reset
+    // It is taken from rst_n so that the flops map onto the kit's active-low
+    // reset and set pins without an inverter at each flop.
+    assign rst = !rst_n;
 
-    fields_t fields;
-    fields_t fields_next;
-    fields_t fields_inverted;
-
-    always_comb begin
-        fields_next = fields;
-
-        // Monitor request pending
-        // The sequencer takes the request in track alone, so a write of 1
-        // is kept until then. A write with enable clear drops it, and a
-        // write on the edge that takes an earlier one is kept.
-        if (monitor_taken)
-            fields_next.monitor_request = 1'b0;
-        if (bus_write) begin
-            case (bus_address)
-                CONTROL: begin
-                    fields_next.enable       = bus_write_data[0];
-                    fields_next.preset_start = bus_write_data[1];
-                    fields_next.hold         = bus_write_data[2];
-                    fields_next.trim_enable  = bus_write_data[4];
-                    if (!bus_write_data[0])
-                        fields_next.monitor_request = 1'b0;
-                    else if (bus_write_data[3])
-                        fields_next.monitor_request = 1'b1;
-                end
-                N_INT:       fields_next.n_int             = bus_write_data[4:0];
-                FRAC:        fields_next.frac              = bus_write_data;
-                CB_PRESET:   fields_next.cb_preset         = bus_write_data[6:0];
-                FBI_INT:     fields_next.fbi_preset[19:10] = bus_write_data[9:0];
-                FBI_FRAC:    fields_next.fbi_preset[9:0]   = bus_write_data[9:0];
-                G_LOW:       fields_next.g_preset[15:0]    = bus_write_data;
-                G_HIGH:      fields_next.g_preset[17:16]   = bus_write_data[1:0];
-                ALPHA:       fields_next.alpha             = bus_write_data[9:0];
-                BETA:        fields_next.beta              = bus_write_data;
-                MU:          fields_next.mu                = bus_write_data[10:0];
-                MU_START:    fields_next.mu_start          = bus_write_data[10:0];
-                MU_CYCLES:   fields_next.mu_cycles         = bus_write_data;
-                GEAR_TOP:    fields_next.gear_top          = bus_write_data[2:0];
-                GEAR_CYCLES: fields_next.gear_cycles       = bus_write_data;
-                TRIM_TARGET: fields_next.trim_target       = bus_write_data[11:0];
-                LOCK_SUM:    fields_next.lock_sum          = bus_write_data[9:0];
-                LOSS_SUM:    fields_next.loss_sum          = bus_write_data[9:0];
-                MONITOR_MIN: fields_next.monitor_min       = bus_write_data;
-                MONITOR_MAX: fields_next.monitor_max       = bus_write_data;
-                DITHER:      fields_next.dither_size       = bus_write_data[2:0];
-                KDCO_PRESET: fields_next.kdco_preset       = bus_write_data[7:0];
-                default: ;
-            endcase
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
+            enable          <= 1'b0;
+            preset_start    <= 1'b0;
+            hold            <= 1'b0;
+            monitor_request <= 1'b0;
+            trim_enable     <= 1'b1;
+            n_int           <= 5'd25;
+            frac            <= 16'h999A;
+            cb_preset       <= 7'd64;
+            fbi_preset      <= 20'd524288;
+            g_preset        <= 18'd84992;
+            alpha           <= 10'd32;
+            beta            <= 16'd320;
+            mu              <= 11'd32;
+            mu_start        <= 11'd1024;
+            mu_cycles       <= 16'd192;
+            gear_top        <= 3'd7;
+            gear_cycles     <= 16'd128;
+            trim_target     <= 12'd1767;
+            lock_sum        <= 10'd160;
+            loss_sum        <= 10'd384;
+            monitor_min     <= 16'd40;
+            monitor_max     <= 16'd200;
+            dither_size     <= 3'd1;
+            kdco_preset     <= 8'd24;
+        end else begin
+            // Monitor request pending
+            // The sequencer takes the request in track alone, so a write of 1
+            // is kept until then. A write with enable clear drops it, and a
+            // write on the edge that takes an earlier one is kept.
+            if (monitor_taken)
+                monitor_request <= 1'b0;
+            if (bus_write) begin
+                case (bus_address)
+                    CONTROL: begin
+                        enable       <= bus_write_data[0];
+                        preset_start <= bus_write_data[1];
+                        hold         <= bus_write_data[2];
+                        trim_enable  <= bus_write_data[4];
+                        if (!bus_write_data[0])
+                            monitor_request <= 1'b0;
+                        else if (bus_write_data[3])
+                            monitor_request <= 1'b1;
+                    end
+                    N_INT:       n_int             <= bus_write_data[4:0];
+                    FRAC:        frac              <= bus_write_data;
+                    CB_PRESET:   cb_preset         <= bus_write_data[6:0];
+                    FBI_INT:     fbi_preset[19:10] <= bus_write_data[9:0];
+                    FBI_FRAC:    fbi_preset[9:0]   <= bus_write_data[9:0];
+                    G_LOW:       g_preset[15:0]    <= bus_write_data;
+                    G_HIGH:      g_preset[17:16]   <= bus_write_data[1:0];
+                    ALPHA:       alpha             <= bus_write_data[9:0];
+                    BETA:        beta              <= bus_write_data;
+                    MU:          mu                <= bus_write_data[10:0];
+                    MU_START:    mu_start          <= bus_write_data[10:0];
+                    MU_CYCLES:   mu_cycles         <= bus_write_data;
+                    GEAR_TOP:    gear_top          <= bus_write_data[2:0];
+                    GEAR_CYCLES: gear_cycles       <= bus_write_data;
+                    TRIM_TARGET: trim_target       <= bus_write_data[11:0];
+                    LOCK_SUM:    lock_sum          <= bus_write_data[9:0];
+                    LOSS_SUM:    loss_sum          <= bus_write_data[9:0];
+                    MONITOR_MIN: monitor_min       <= bus_write_data;
+                    MONITOR_MAX: monitor_max       <= bus_write_data;
+                    DITHER:      dither_size       <= bus_write_data[2:0];
+                    KDCO_PRESET: kdco_preset       <= bus_write_data[7:0];
+                    default: ;
+                endcase
+            end
         end
     end
-
-    // Inverted storage
-    // The kit's only resettable flop has an inverted output alone, so the
-    // fields are held inverted and the ports and the read data take that
-    // output with no inverter in between.
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            fields_inverted <= ~RESET_FIELDS;
-        else
-            fields_inverted <= ~fields_next;
-    end
-
-    assign fields = ~fields_inverted;
-
-    assign enable          = fields.enable;
-    assign preset_start    = fields.preset_start;
-    assign hold            = fields.hold;
-    assign monitor_request = fields.monitor_request;
-    assign trim_enable     = fields.trim_enable;
-    assign n_int           = fields.n_int;
-    assign frac            = fields.frac;
-    assign cb_preset       = fields.cb_preset;
-    assign fbi_preset      = fields.fbi_preset;
-    assign g_preset        = fields.g_preset;
-    assign alpha           = fields.alpha;
-    assign beta            = fields.beta;
-    assign mu              = fields.mu;
-    assign mu_start        = fields.mu_start;
-    assign mu_cycles       = fields.mu_cycles;
-    assign gear_top        = fields.gear_top;
-    assign gear_cycles     = fields.gear_cycles;
-    assign trim_target     = fields.trim_target;
-    assign lock_sum        = fields.lock_sum;
-    assign loss_sum        = fields.loss_sum;
-    assign monitor_min     = fields.monitor_min;
-    assign monitor_max     = fields.monitor_max;
-    assign dither_size     = fields.dither_size;
-    assign kdco_preset     = fields.kdco_preset;
 
     // Status fields are read only, so a write to them is an error like an unused address.
     always_comb begin
@@ -260,44 +196,57 @@ module pll_regs (
     // Read data
     // -------------------------------------------------------------------------
 
+    logic [15:0] field_data;
+    logic [15:0] status_data;
+
+    // Fields from 0x00 and status from 0x20, told apart by bits 5 and 4
     always_comb begin
-        case (bus_address)
-            CONTROL:      bus_read_data = {11'd0, trim_enable, 1'b0, hold, preset_start, enable};
-            N_INT:        bus_read_data = {11'd0, n_int};
-            FRAC:         bus_read_data = frac;
-            CB_PRESET:    bus_read_data = {9'd0, cb_preset};
-            FBI_INT:      bus_read_data = {6'd0, fbi_preset[19:10]};
-            FBI_FRAC:     bus_read_data = {6'd0, fbi_preset[9:0]};
-            G_LOW:        bus_read_data = g_preset[15:0];
-            G_HIGH:       bus_read_data = {14'd0, g_preset[17:16]};
-            ALPHA:        bus_read_data = {6'd0, alpha};
-            BETA:         bus_read_data = beta;
-            MU:           bus_read_data = {5'd0, mu};
-            MU_START:     bus_read_data = {5'd0, mu_start};
-            MU_CYCLES:    bus_read_data = mu_cycles;
-            GEAR_TOP:     bus_read_data = {13'd0, gear_top};
-            GEAR_CYCLES:  bus_read_data = gear_cycles;
-            TRIM_TARGET:  bus_read_data = {4'd0, trim_target};
-            LOCK_SUM:     bus_read_data = {6'd0, lock_sum};
-            LOSS_SUM:     bus_read_data = {6'd0, loss_sum};
-            MONITOR_MIN:  bus_read_data = monitor_min;
-            MONITOR_MAX:  bus_read_data = monitor_max;
-            DITHER:       bus_read_data = {13'd0, dither_size};
-            KDCO_PRESET:  bus_read_data = {8'd0, kdco_preset};
-            STATUS:       bus_read_data = {fail_cause, 1'b0, monitor_request, lock_lost, g_limit,
-                                           monitor_fail, monitor_done && !monitor_request, cal_fail,
-                                           lock, state};
-            MONITOR_STEP: bus_read_data = monitor_step;
-            KDCO_COUNT:   bus_read_data = kdco_count;
-            G_NOW_LOW:    bus_read_data = g[15:0];
-            G_NOW_HIGH:   bus_read_data = {14'd0, g[17:16]};
-            ALPHA_NOW:    bus_read_data = {6'd0, alpha_now};
-            BETA_NOW:     bus_read_data = beta_now;
-            CB_NOW:       bus_read_data = {9'd0, cb};
-            FB_NOW:       bus_read_data = {6'd0, fb};
-            RHO_SUM:      bus_read_data = {{3{rho_sum[12]}}, rho_sum};
-            default:      bus_read_data = '0;
+        case (bus_address[4:0])
+            CONTROL[4:0]:      field_data = {11'd0, trim_enable, 1'b0, hold, preset_start, enable};
+            N_INT[4:0]:        field_data = {11'd0, n_int};
+            FRAC[4:0]:         field_data = frac;
+            CB_PRESET[4:0]:    field_data = {9'd0, cb_preset};
+            FBI_INT[4:0]:      field_data = {6'd0, fbi_preset[19:10]};
+            FBI_FRAC[4:0]:     field_data = {6'd0, fbi_preset[9:0]};
+            G_LOW[4:0]:        field_data = g_preset[15:0];
+            G_HIGH[4:0]:       field_data = {14'd0, g_preset[17:16]};
+            ALPHA[4:0]:        field_data = {6'd0, alpha};
+            BETA[4:0]:         field_data = beta;
+            MU[4:0]:           field_data = {5'd0, mu};
+            MU_START[4:0]:     field_data = {5'd0, mu_start};
+            MU_CYCLES[4:0]:    field_data = mu_cycles;
+            GEAR_TOP[4:0]:     field_data = {13'd0, gear_top};
+            GEAR_CYCLES[4:0]:  field_data = gear_cycles;
+            TRIM_TARGET[4:0]:  field_data = {4'd0, trim_target};
+            LOCK_SUM[4:0]:     field_data = {6'd0, lock_sum};
+            LOSS_SUM[4:0]:     field_data = {6'd0, loss_sum};
+            MONITOR_MIN[4:0]:  field_data = monitor_min;
+            MONITOR_MAX[4:0]:  field_data = monitor_max;
+            DITHER[4:0]:       field_data = {13'd0, dither_size};
+            KDCO_PRESET[4:0]:  field_data = {8'd0, kdco_preset};
+            default:           field_data = '0;
         endcase
+
+        case (bus_address[3:0])
+            STATUS[3:0]:       status_data = {fail_cause, 1'b0, monitor_request, lock_lost, g_limit,
+                                              monitor_fail, monitor_done && !monitor_request, cal_fail,
+                                              lock, state};
+            MONITOR_STEP[3:0]: status_data = monitor_step;
+            KDCO_COUNT[3:0]:   status_data = kdco_count;
+            G_NOW_LOW[3:0]:    status_data = g[15:0];
+            G_NOW_HIGH[3:0]:   status_data = {14'd0, g[17:16]};
+            ALPHA_NOW[3:0]:    status_data = {6'd0, alpha_now};
+            BETA_NOW[3:0]:     status_data = beta_now;
+            CB_NOW[3:0]:       status_data = {9'd0, cb};
+            FB_NOW[3:0]:       status_data = {6'd0, fb};
+            RHO_SUM[3:0]:      status_data = {{3{rho_sum[12]}}, rho_sum};
+            default:           status_data = '0;
+        endcase
+
+        if (bus_address[5])
+            bus_read_data = bus_address[4] ? '0 : status_data;
+        else
+            bus_read_data = field_data;
     end
 
 endmodule
