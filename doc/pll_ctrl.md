@@ -10,7 +10,7 @@ The module files are listed in the next table.
 
 | File | Module | Content |
 |---|---|---|
-| `rtl/pll_ctrl.sv` | `pll_ctrl` | top, `bb` capture and its rising-edge copy, near-integer flag |
+| `rtl/pll_ctrl.sv` | `pll_ctrl` | top, `bb` capture and its rising-edge copy, near-integer flag, active-low reset `rst_n` |
 | `rtl/pll_regs.sv` | `pll_regs` | register block and bus |
 | `rtl/pll_sequencer.sv` | `pll_sequencer` | start-up, band search, FLL, gain counts, gears, monitor, `cal_fail` |
 | `rtl/pll_div_counter.sv` | `pll_div_counter` | `div` edge counter with a 4-bit prescaler, Gray crossing to `ckr` |
@@ -420,9 +420,14 @@ The total is 68 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), aga
 | `pll_sequencer` | The movement of `g` over an LMS gear and the trial subtraction of the alpha division take one subtractor each. |
 | `pll_sequencer` | The gear ends compare the timer's increment with `gear_cycles` and `mu_cycles` instead of the timer with the field less one. |
 | `pll_lock` | The integral's drift over a pair of quarters takes one subtraction and a negation, and the window totals add the two older quarters to the lock test's sums of the newer two. |
+| `pll_regs` | The read data selects the writable fields on address bits 4 to 0 and the status on bits 3 to 0, and bits 5 and 4 then choose between the two. |
+| `pll_filter` | The residue is added to `fbi` first, and the proportional step of either sign is one adder from bit 9 up, fed with the gain inverted and a carry for a step down. Both integral steps are formed before `bb` selects one, so no half-cycle path is longer than before. |
+| `pll_regs`, `pll_filter` | The flops take `rst_n`, one inverter of `rst` in the top, because the kit's resettable flop has active-low reset and set pins and a reset taken from `rst` costs an inverter at each flop. |
 
 The gear halving, the repeat threshold of `mu`/64 codes and the training threshold of `mu`/16 codes still take `mu` and `mu_start` as written, which for a power of two is the value that the step uses. The band count's product keeps its low 16 bits as before. They hold a band count of up to 2,114 at `n_int` = 31, against a few hundred in a 256-cycle window.
 
 Two forms were tried and not kept. One 16 × 5 product shared by the band count and the FLL step saved about 300 instances more, but it put a multiplexer and an adder on the sequencer's path from the Gray count, which is the block's worst setup path (`doc/flow.md` section 4.2). A scratch timing run of OpenSTA on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave 0.255 ns of `ckr` setup slack with the shared product (on the tree of commit 0df2537), against 0.387 ns on commit 73636d5 and 0.551 ns on commit 84042ab. The DTC code's product written as g·(1 + m)·2^16 − g·a, an 18 × 16 product, mapped to the same 1,687 instances and was left as it was.
+
+On commit e112a98 `make synth` gives 1,218 instances for `pll_regs` and 712 for `pll_filter`, against 1,492 and 918 on commit 99876db. A field bit of the register block still takes four instances (the flop, the inverter of its output and two gates of its hold multiplexer), because the kit has neither an enable flop nor a multiplexer cell, so its 229 field bits take about 920 instances. Fields held inverted, with the read data and the hold multiplexers on the flop's own output, gave 1,199 instances in a scratch synthesis of the block alone, but the reset block would then no longer hold one line a field, which `tests/test_pll_regs.py` reads to compare the reset values with `tb/cosim/pll_regs.py`. A scratch OpenSTA run on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave the filter's worst setup slack, on the half-cycle path from `bb_held`, as 0.636 ns on commit 6eb0e00 against 0.590 ns on commit 99876db. `rst_n` drives the 277 reset pins of the two blocks from one inverter, and its buffering is left to the flow, which was not run on these commits. On commit e112a98 the log of `bash tb/run_logic.sh` matches that of commit 99876db line for line but for the CPU time, with 529 passed and the one listed miss. On the same commit `python3 -m pytest -q tests` passed its 586 tests, and after `make cosim` `bash tb/cosim/run_smoke.sh` passed its 15 checks.
 
 On commit 84042ab `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit 84042ab made the bench report 18 passed and 512 failed. After `make cosim`, `bash tb/cosim/run_smoke.sh` passed its 15 checks on the same logic, with no error in `p`, `d` or `fb`. The flow was not run on these commits.
