@@ -189,44 +189,57 @@ module pll_regs (
     // Read data
     // -------------------------------------------------------------------------
 
+    logic [15:0] field_data;
+    logic [15:0] status_data;
+
+    // Fields from 0x00 and status from 0x20, told apart by bits 5 and 4
     always_comb begin
-        case (bus_address)
-            CONTROL:      bus_read_data = {11'd0, trim_enable, 1'b0, hold, preset_start, enable};
-            N_INT:        bus_read_data = {11'd0, n_int};
-            FRAC:         bus_read_data = frac;
-            CB_PRESET:    bus_read_data = {9'd0, cb_preset};
-            FBI_INT:      bus_read_data = {6'd0, fbi_preset[19:10]};
-            FBI_FRAC:     bus_read_data = {6'd0, fbi_preset[9:0]};
-            G_LOW:        bus_read_data = g_preset[15:0];
-            G_HIGH:       bus_read_data = {14'd0, g_preset[17:16]};
-            ALPHA:        bus_read_data = {6'd0, alpha};
-            BETA:         bus_read_data = beta;
-            MU:           bus_read_data = {5'd0, mu};
-            MU_START:     bus_read_data = {5'd0, mu_start};
-            MU_CYCLES:    bus_read_data = mu_cycles;
-            GEAR_TOP:     bus_read_data = {13'd0, gear_top};
-            GEAR_CYCLES:  bus_read_data = gear_cycles;
-            TRIM_TARGET:  bus_read_data = {4'd0, trim_target};
-            LOCK_SUM:     bus_read_data = {6'd0, lock_sum};
-            LOSS_SUM:     bus_read_data = {6'd0, loss_sum};
-            MONITOR_MIN:  bus_read_data = monitor_min;
-            MONITOR_MAX:  bus_read_data = monitor_max;
-            DITHER:       bus_read_data = {13'd0, dither_size};
-            KDCO_PRESET:  bus_read_data = {8'd0, kdco_preset};
-            STATUS:       bus_read_data = {fail_cause, 1'b0, monitor_request, lock_lost, g_limit,
-                                           monitor_fail, monitor_done && !monitor_request, cal_fail,
-                                           lock, state};
-            MONITOR_STEP: bus_read_data = monitor_step;
-            KDCO_COUNT:   bus_read_data = kdco_count;
-            G_NOW_LOW:    bus_read_data = g[15:0];
-            G_NOW_HIGH:   bus_read_data = {14'd0, g[17:16]};
-            ALPHA_NOW:    bus_read_data = {6'd0, alpha_now};
-            BETA_NOW:     bus_read_data = beta_now;
-            CB_NOW:       bus_read_data = {9'd0, cb};
-            FB_NOW:       bus_read_data = {6'd0, fb};
-            RHO_SUM:      bus_read_data = {{3{rho_sum[12]}}, rho_sum};
-            default:      bus_read_data = '0;
+        case (bus_address[4:0])
+            CONTROL[4:0]:      field_data = {11'd0, trim_enable, 1'b0, hold, preset_start, enable};
+            N_INT[4:0]:        field_data = {11'd0, n_int};
+            FRAC[4:0]:         field_data = frac;
+            CB_PRESET[4:0]:    field_data = {9'd0, cb_preset};
+            FBI_INT[4:0]:      field_data = {6'd0, fbi_preset[19:10]};
+            FBI_FRAC[4:0]:     field_data = {6'd0, fbi_preset[9:0]};
+            G_LOW[4:0]:        field_data = g_preset[15:0];
+            G_HIGH[4:0]:       field_data = {14'd0, g_preset[17:16]};
+            ALPHA[4:0]:        field_data = {6'd0, alpha};
+            BETA[4:0]:         field_data = beta;
+            MU[4:0]:           field_data = {5'd0, mu};
+            MU_START[4:0]:     field_data = {5'd0, mu_start};
+            MU_CYCLES[4:0]:    field_data = mu_cycles;
+            GEAR_TOP[4:0]:     field_data = {13'd0, gear_top};
+            GEAR_CYCLES[4:0]:  field_data = gear_cycles;
+            TRIM_TARGET[4:0]:  field_data = {4'd0, trim_target};
+            LOCK_SUM[4:0]:     field_data = {6'd0, lock_sum};
+            LOSS_SUM[4:0]:     field_data = {6'd0, loss_sum};
+            MONITOR_MIN[4:0]:  field_data = monitor_min;
+            MONITOR_MAX[4:0]:  field_data = monitor_max;
+            DITHER[4:0]:       field_data = {13'd0, dither_size};
+            KDCO_PRESET[4:0]:  field_data = {8'd0, kdco_preset};
+            default:           field_data = '0;
         endcase
+
+        case (bus_address[3:0])
+            STATUS[3:0]:       status_data = {fail_cause, 1'b0, monitor_request, lock_lost, g_limit,
+                                              monitor_fail, monitor_done && !monitor_request, cal_fail,
+                                              lock, state};
+            MONITOR_STEP[3:0]: status_data = monitor_step;
+            KDCO_COUNT[3:0]:   status_data = kdco_count;
+            G_NOW_LOW[3:0]:    status_data = g[15:0];
+            G_NOW_HIGH[3:0]:   status_data = {14'd0, g[17:16]};
+            ALPHA_NOW[3:0]:    status_data = {6'd0, alpha_now};
+            BETA_NOW[3:0]:     status_data = beta_now;
+            CB_NOW[3:0]:       status_data = {9'd0, cb};
+            FB_NOW[3:0]:       status_data = {6'd0, fb};
+            RHO_SUM[3:0]:      status_data = {{3{rho_sum[12]}}, rho_sum};
+            default:           status_data = '0;
+        endcase
+
+        if (bus_address[5])
+            bus_read_data = bus_address[4] ? '0 : status_data;
+        else
+            bus_read_data = field_data;
     end
 
 endmodule
