@@ -4,7 +4,7 @@
 
 module pll_lms (
     input  logic        ckr,
-    input  logic        rst,
+    input  logic        rst_n,
     input  logic        run,
     input  logic        load,
     input  logic        track,
@@ -29,10 +29,12 @@ module pll_lms (
     localparam logic signed [35:0] G_MAX = 36'sd17163091968;
 
     logic [33:0]        g_reg;
-    logic signed [16:0] centred;
-    logic signed [27:0] step;
+    logic signed [16:0] weight_less;
     logic [3:0]         mu_shift;
-    logic signed [27:0] step_held;
+    logic signed [16:0] weight_held;
+    logic [3:0]         shift_held;
+    logic               add;
+    logic signed [27:0] step;
     logic signed [35:0] g_sum;
     logic [33:0]        g_next;
     logic               railed;
@@ -51,16 +53,20 @@ module pll_lms (
     // With an accumulator period above 32 cycles the loop follows most of the
     // residue's ramp, and only the step at each wrap reaches bb. The update
     // then takes the 8 cycles on either side of a wrap alone, with weights
-    // of +1/2 and -1/2, which also cancel any run of equal decisions.
-    logic [15:0] increment;
+    // of +1/4 and -1/4, which also cancel any run of equal decisions.
+    // Above 1/2 the increment 1 - frac is compared as the ones' complement of
+    // frac with at most instead of below, which saves the negation.
     logic        slow;
-    logic [16:0] span;
+    logic [11:0] increment_folded;
+    logic [14:3] wrap_distance;
     logic        near_wrap;
 
-    assign increment = frac[15] ? 16'(17'h10000 - {1'b0, frac}) : frac;
-    assign slow      = increment < 16'd2048;
-    assign span      = {2'b0, increment[11:0], 3'd0};
-    assign near_wrap = {1'b0, a_late} < span || 17'({1'b0, a_late} + span) >= 17'h10000;
+    assign slow             = frac[15] ? frac[14:11] == 4'b1111 && frac[10:0] != 11'd0
+                                       : frac[14:11] == 4'b0000;
+    assign increment_folded = frac[11:0] ^ {12{frac[15]}};
+    assign wrap_distance    = a_late[14:3] ^ {12{a_late[15]}};
+    assign near_wrap        = !(frac[15] && frac[11:0] == 12'd0)
+                           && {wrap_distance, !frac[15]} < {increment_folded, 1'b1};
 
     // Training on the shift
     // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a
@@ -81,7 +87,8 @@ module pll_lms (
     logic [7:0]  block;
     logic [17:0] g_block;
     logic signed [18:0] g_change;
-    logic [17:0] g_moved;
+    logic        change_small;
+    logic [14:0] change_folded;
     logic        trained;
     logic        update;
     logic        live_held;
@@ -89,21 +96,27 @@ module pll_lms (
 
     assign training = run && (near_integer || slow && coarse) && !trained;
     assign hold     = near_integer && !trained;
-    assign g_change = $signed({1'b0, g}) - $signed({1'b0, g_block});
-    assign g_moved  = g_change[18] ? 18'(-g_change) : g_change[17:0];
     assign update   = run && (training     ? live_held
                             : acquire      ? 1'b0
                             : near_integer ? 1'b0
                             : slow         ? near_wrap_held : informed);
+
+    // Movement of g over a block
+    // |g - g_block| <= 16 mu is tested without a negation. A negative change
+    // is folded onto its ones' complement, which is one below its magnitude,
+    // and an appended sign bit turns the compare into a strict one for it.
+    assign g_change      = $signed({1'b0, g}) - $signed({1'b0, g_block});
+    assign change_small  = g_change[18:15] == 4'b0000 || g_change[18:15] == 4'b1111;
+    assign change_folded = g_change[14:0] ^ {15{g_change[18]}};
 
     // Gain in 10.24, shown in 10.8
     assign g = g_reg[33:16];
 
     // Step size
     // mu is a power of two in every use, so its highest set bit is applied
-    // as a shift instead of a product (15 stands for mu = 0).
+    // as a shift instead of a product, and mu = 0 clears the weight.
     always_comb begin
-        mu_shift = 4'd15;
+        mu_shift = 4'd0;
         for (int bit_index = 0; bit_index < 11; bit_index++)
             if (mu[bit_index])
                 mu_shift = 4'(bit_index);
@@ -114,18 +127,52 @@ module pll_lms (
     // so it is tracked with a time constant of 256 cycles instead of taken
     // as 1/2.
     // bb comes from a rising-edge copy one edge after the decision, so the
-    // step from a two edges back is registered and meets it an edge later,
-    // and the shift and the update each have a full cycle.
+    // weight from a two edges back is registered with its shift and meets
+    // it an edge later.
+    // The weight w is formed and registered as w - 1. A subtraction of
+    // w 2^s is then the register's ones' complement shifted in with zeros,
+    // and an addition is the register shifted in with ones plus a carry.
     logic [23:0]        a_mean;
-    logic signed [24:0] a_error;
+    logic signed [16:0] a_offset;
 
-    assign a_error = $signed({1'b0, a_late, 8'd0}) - $signed({1'b0, a_mean});
-    assign centred = training     ? (shift_late ? -17'sd16384 : 17'sd16384)
-                   : !slow        ? 17'(($signed({1'b0, a_late}) - $signed({1'b0, a_mean[23:8]})))
-                   : a_late[15]   ? 17'sd16384 : -17'sd16384;
-    assign step    = mu_shift == 4'd15 ? '0 : 28'(centred) <<< mu_shift;
-    assign g_sum   = bb ? $signed({2'b00, g_reg}) + 36'(step_held)
-                        : $signed({2'b00, g_reg}) - 36'(step_held);
+    assign a_offset    = $signed({1'b0, a_late}) + $signed({1'b1, ~a_mean[23:8]});
+    assign weight_less = training   ? (shift_late ? -17'sd16385 : 17'sd16383)
+                       : !slow      ? a_offset
+                       : a_late[15] ? 17'sd16383 : -17'sd16385;
+
+    // Running mean
+    // a_mean + floor((256 a - a_mean) / 256) is a_mean + a_offset plus one
+    // when the low byte of a_mean is zero, which goes in as the carry.
+
+    // Update
+    // The shift runs as two one-hot stages, by 0 to 3 and then by 0, 4 or
+    // 8, whose and-or form maps onto fewer cells than a barrel shifter.
+    logic signed [19:0] weight;
+    logic signed [19:0] step_fine;
+    logic [3:0]         fine_select;
+    logic [2:0]         coarse_select;
+
+    assign add    = bb;
+    assign weight = 20'($signed(weight_held ^ {17{!add}}));
+
+    always_comb begin
+        for (int k = 0; k < 4; k++)
+            fine_select[k] = shift_held[1:0] == 2'(k);
+        for (int k = 0; k < 3; k++)
+            coarse_select[k] = shift_held[3:2] == 2'(k);
+
+        step_fine = '0;
+        for (int j = 0; j < 20; j++)
+            for (int k = 0; k < 4; k++)
+                step_fine[j] = step_fine[j] | fine_select[k] & (j >= k ? weight[j - k] : add);
+
+        step = '0;
+        for (int j = 0; j < 28; j++)
+            for (int k = 0; k < 3; k++)
+                step[j] = step[j] | coarse_select[k] & (j >= 4 * k ? step_fine[j - 4 * k > 19 ? 19 : j - 4 * k] : add);
+    end
+
+    assign g_sum = $signed({2'b00, g_reg}) + 36'(step) + 36'(add);
 
     always_comb begin
         railed = 1'b1;
@@ -139,11 +186,12 @@ module pll_lms (
         end
     end
 
-    always_ff @(posedge ckr or posedge rst) begin
-        if (rst) begin
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
             g_reg          <= 34'd5570035712;
             g_limit        <= 1'b0;
-            step_held      <= '0;
+            weight_held    <= -17'sd1;
+            shift_held     <= '0;
             live_held      <= 1'b0;
             near_wrap_held <= 1'b0;
             history        <= 16'h5555;
@@ -153,12 +201,13 @@ module pll_lms (
             g_block        <= '0;
             trained        <= 1'b0;
         end else begin
-            step_held      <= step;
+            weight_held    <= mu == 11'd0 ? -17'sd1 : weight_less;
+            shift_held     <= mu_shift;
             live_held      <= shift_live_late;
             near_wrap_held <= near_wrap;
             history        <= {history[14:0], bb};
             ones           <= ones + {4'd0, bb} - {4'd0, history[15]};
-            a_mean         <= 24'($signed({1'b0, a_mean}) + (a_error >>> 8));
+            a_mean         <= a_mean + 24'(a_offset) + 24'(a_mean[7:0] == 8'd0);
 
             if (load) begin
                 g_reg   <= {g_preset, 16'd0};
@@ -176,7 +225,7 @@ module pll_lms (
                 block <= block + 8'd1;
                 if (block == 8'd255) begin
                     g_block <= g;
-                    trained <= g_moved <= {3'd0, mu, 4'd0};
+                    trained <= change_small && {change_folded, g_change[18]} < {mu, 5'b00001};
                 end
             end
         end
