@@ -28,6 +28,27 @@ module pll_lms (
     localparam logic signed [35:0] G_MIN = 36'sd1073741824;
     localparam logic signed [35:0] G_MAX = 36'sd17163091968;
 
+    // Ripple arithmetic
+    // Sums and compares are written as ripple chains, which map onto fewer
+    // cells than the prefix adders that synthesis infers and still fit the
+    // cycle. Operands are extended to 36 bits, and the unused top of a chain
+    // is trimmed away.
+    function automatic logic [35:0] ripple_sum(input logic [35:0] left, input logic [35:0] right,
+                                               input logic carry_in);
+        logic chain;
+        chain = carry_in;
+        for (int i = 0; i < 36; i++) begin
+            ripple_sum[i] = left[i] ^ right[i] ^ chain;
+            chain         = left[i] & right[i] | chain & (left[i] ^ right[i]);
+        end
+    endfunction
+
+    function automatic logic ripple_below(input logic [35:0] left, input logic [35:0] right);
+        ripple_below = 1'b0;
+        for (int i = 0; i < 36; i++)
+            ripple_below = !left[i] & right[i] | !(left[i] ^ right[i]) & ripple_below;
+    endfunction
+
     logic [33:0]        g_reg;
     logic signed [16:0] weight_less;
     logic [3:0]         mu_shift;
@@ -47,6 +68,9 @@ module pll_lms (
     // says nothing of the residue. Because a - 1/2 averages -1/(2M) over an
     // accumulator period of M cycles, such runs would drag g, so the update
     // is taken only while 4 to 12 of the last 16 decisions are high.
+    // The decisions are inverted at every stage of their shift register, so
+    // that each flop takes its predecessor's inverted output directly, and
+    // the odd stages hold complements.
     assign informed = ones >= 5'd4 && ones <= 5'd12;
 
     // Slow fractions
@@ -66,7 +90,7 @@ module pll_lms (
     assign increment_folded = frac[11:0] ^ {12{frac[15]}};
     assign wrap_distance    = a_late[14:3] ^ {12{a_late[15]}};
     assign near_wrap        = !(frac[15] && frac[11:0] == 12'd0)
-                           && {wrap_distance, !frac[15]} < {increment_folded, 1'b1};
+                           && ripple_below(36'({wrap_distance, !frac[15]}), 36'({increment_folded, 1'b1}));
 
     // Training on the shift
     // Near an integer the accumulator's period exceeds 1024 cycles and a - mean a
@@ -105,7 +129,7 @@ module pll_lms (
     // |g - g_block| <= 16 mu is tested without a negation. A negative change
     // is folded onto its ones' complement, which is one below its magnitude,
     // and an appended sign bit turns the compare into a strict one for it.
-    assign g_change      = $signed({1'b0, g}) - $signed({1'b0, g_block});
+    assign g_change      = 19'(ripple_sum(36'(g), ~36'(g_block), 1'b1));
     assign change_small  = g_change[18:15] == 4'b0000 || g_change[18:15] == 4'b1111;
     assign change_folded = g_change[14:0] ^ {15{g_change[18]}};
 
@@ -114,7 +138,7 @@ module pll_lms (
 
     // Step size
     // mu is a power of two in every use, so its highest set bit is applied
-    // as a shift instead of a product, and mu = 0 clears the weight.
+    // as a shift instead of a product, and mu = 0 gives a weight of 0.
     always_comb begin
         mu_shift = 4'd0;
         for (int bit_index = 0; bit_index < 11; bit_index++)
@@ -133,9 +157,10 @@ module pll_lms (
     // w 2^s is then the register's ones' complement shifted in with zeros,
     // and an addition is the register shifted in with ones plus a carry.
     logic [23:0]        a_mean;
+    logic [23:0]        a_mean_next;
     logic signed [16:0] a_offset;
 
-    assign a_offset    = $signed({1'b0, a_late}) + $signed({1'b1, ~a_mean[23:8]});
+    assign a_offset    = 17'(ripple_sum(36'(a_late), 36'({1'b1, ~a_mean[23:8]}), 1'b0));
     assign weight_less = training   ? (shift_late ? -17'sd16385 : 17'sd16383)
                        : !slow      ? a_offset
                        : a_late[15] ? 17'sd16383 : -17'sd16385;
@@ -143,6 +168,7 @@ module pll_lms (
     // Running mean
     // a_mean + floor((256 a - a_mean) / 256) is a_mean + a_offset plus one
     // when the low byte of a_mean is zero, which goes in as the carry.
+    assign a_mean_next = 24'(ripple_sum(36'(a_mean), 36'(a_offset), a_mean[7:0] == 8'd0));
 
     // Update
     // The shift runs as two one-hot stages, by 0 to 3 and then by 0, 4 or
@@ -172,19 +198,17 @@ module pll_lms (
                 step[j] = step[j] | coarse_select[k] & (j >= 4 * k ? step_fine[j - 4 * k > 19 ? 19 : j - 4 * k] : add);
     end
 
-    assign g_sum = $signed({2'b00, g_reg}) + 36'(step) + 36'(add);
+    assign g_sum = ripple_sum(36'(g_reg), 36'(step), add);
 
-    always_comb begin
-        railed = 1'b1;
-        if (g_sum < G_MIN)
-            g_next = 34'(G_MIN);
-        else if (g_sum > G_MAX)
-            g_next = 34'(G_MAX);
-        else begin
-            g_next = g_sum[33:0];
-            railed = 1'b0;
-        end
-    end
+    // Limits
+    // g_sum lies within 2^35 of zero, so its top bits decide both limits.
+    logic below;
+    logic above;
+
+    assign below  = g_sum[35] || g_sum[34:30] == 5'd0;
+    assign above  = !g_sum[35] && (g_sum[34] || g_sum[33:24] == 10'h3FF && g_sum[23:0] != 24'd0);
+    assign railed = below || above;
+    assign g_next = below ? 34'(G_MIN) : above ? 34'(G_MAX) : g_sum[33:0];
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -194,7 +218,7 @@ module pll_lms (
             shift_held     <= '0;
             live_held      <= 1'b0;
             near_wrap_held <= 1'b0;
-            history        <= 16'h5555;
+            history        <= 16'hFFFF;
             ones           <= 5'd8;
             a_mean         <= 24'h800000;
             block          <= '0;
@@ -205,9 +229,9 @@ module pll_lms (
             shift_held     <= mu_shift;
             live_held      <= shift_live_late;
             near_wrap_held <= near_wrap;
-            history        <= {history[14:0], bb};
-            ones           <= ones + {4'd0, bb} - {4'd0, history[15]};
-            a_mean         <= a_mean + 24'(a_offset) + 24'(a_mean[7:0] == 8'd0);
+            history        <= {~history[14:0], bb};
+            ones           <= ones + {4'd0, bb} - {4'd0, !history[15]};
+            a_mean         <= a_mean_next;
 
             if (load) begin
                 g_reg   <= {g_preset, 16'd0};
@@ -225,7 +249,7 @@ module pll_lms (
                 block <= block + 8'd1;
                 if (block == 8'd255) begin
                     g_block <= g;
-                    trained <= change_small && {change_folded, g_change[18]} < {mu, 5'b00001};
+                    trained <= change_small && ripple_below(36'({change_folded, g_change[18]}), 36'({mu, 5'b00001}));
                 end
             end
         end
