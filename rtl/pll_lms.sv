@@ -53,7 +53,6 @@ module pll_lms (
     logic signed [16:0] weight_less;
     logic [3:0]         mu_shift;
     logic signed [16:0] weight_held;
-    logic [3:0]         shift_held;
     logic               add;
     logic signed [27:0] step;
     logic signed [35:0] g_sum;
@@ -172,7 +171,8 @@ module pll_lms (
 
     // Update
     // The shift runs as two one-hot stages, by 0 to 3 and then by 0, 4 or
-    // 8, whose and-or form maps onto fewer cells than a barrel shifter.
+    // 8, whose and-or form maps onto fewer cells than a barrel shifter. Their
+    // selects are registered with the weight.
     logic signed [19:0] weight;
     logic signed [19:0] step_fine;
     logic [3:0]         fine_select;
@@ -182,11 +182,6 @@ module pll_lms (
     assign weight = 20'($signed(weight_held ^ {17{!add}}));
 
     always_comb begin
-        for (int k = 0; k < 4; k++)
-            fine_select[k] = shift_held[1:0] == 2'(k);
-        for (int k = 0; k < 3; k++)
-            coarse_select[k] = shift_held[3:2] == 2'(k);
-
         step_fine = '0;
         for (int j = 0; j < 20; j++)
             for (int k = 0; k < 4; k++)
@@ -215,7 +210,8 @@ module pll_lms (
             g_reg          <= 34'd5570035712;
             g_limit        <= 1'b0;
             weight_held    <= -17'sd1;
-            shift_held     <= '0;
+            fine_select    <= 4'b0001;
+            coarse_select  <= 3'b001;
             live_held      <= 1'b0;
             near_wrap_held <= 1'b0;
             history        <= 16'hFFFF;
@@ -226,7 +222,10 @@ module pll_lms (
             trained        <= 1'b0;
         end else begin
             weight_held    <= mu == 11'd0 ? -17'sd1 : weight_less;
-            shift_held     <= mu_shift;
+            for (int k = 0; k < 4; k++)
+                fine_select[k] <= mu_shift[1:0] == 2'(k);
+            for (int k = 0; k < 3; k++)
+                coarse_select[k] <= mu_shift[3:2] == 2'(k);
             live_held      <= shift_live_late;
             near_wrap_held <= near_wrap;
             history        <= {~history[14:0], bb};
