@@ -205,6 +205,9 @@ module pll_lms (
     assign railed = below || above;
     assign g_next = below ? 34'(G_MIN) : above ? 34'(G_MAX) : g_sum[33:0];
 
+    // Registers
+    // Reset comes in active low, so that the flops share the one inverter in
+    // pll_ctrl instead of each taking its own in mapping.
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             g_reg          <= 34'd5570035712;
