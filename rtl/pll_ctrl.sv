@@ -295,7 +295,7 @@ module pll_ctrl (
 
     pll_lms lms (
         .ckr             (ckr),
-        .rst_n           (!rst),
+        .rst             (rst),
         .run             (lms_run),
         .load            (lms_load),
         .track           (lms_track),

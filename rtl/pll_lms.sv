@@ -4,7 +4,7 @@
 
 module pll_lms (
     input  logic        ckr,
-    input  logic        rst_n,
+    input  logic        rst,
     input  logic        run,
     input  logic        load,
     input  logic        track,
@@ -206,10 +206,8 @@ module pll_lms (
     assign g_next = below ? 34'(G_MIN) : above ? 34'(G_MAX) : g_sum[33:0];
 
     // Registers
-    // Reset comes in active low, so that the flops share the one inverter in
-    // pll_ctrl instead of each taking its own in mapping.
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ckr or posedge rst) begin
+        if (rst) begin
             g_reg          <= 34'd5570035712;
             g_limit        <= 1'b0;
             weight_held    <= -17'sd1;

@@ -415,7 +415,7 @@ The total is 68 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), aga
 | Module | Change |
 |---|---|
 | `pll_lms` | The step shifts a − ā (or the training weight) left by the position of the highest set bit of `mu`, instead of the 11 × 17 product. A `mu` of 0 gives a step of 0. |
-| `pll_lms` | The weight is registered less one, so that the sign from `bb` acts as an inversion, a fill of the vacated bits and a carry, and the running mean takes one adder. The shift runs in two one-hot stages, the movement of `g` over a training block and the wrap window are compared without a negation, sums and compares are ripple chains, and an active-low copy of `rst` saves an inverter at each flop. |
+| `pll_lms` | The weight is registered less one, so that the sign from `bb` acts as an inversion, a fill of the vacated bits and a carry, and the running mean takes one adder. The shift runs in two one-hot stages, the movement of `g` over a training block and the wrap window are compared without a negation, and sums and compares are ripple chains. |
 | `pll_sequencer` | The band compare runs on 25 bits in units of 2^-9 count instead of 40, because the low 7 bits of both sides were zero, and one subtraction gives both the side of the target and the error. |
 | `pll_sequencer` | The movement of `g` over an LMS gear and the trial subtraction of the alpha division take one subtractor each. |
 | `pll_sequencer` | The gear ends compare the timer's increment with `gear_cycles` and `mu_cycles` instead of the timer with the field less one. |
