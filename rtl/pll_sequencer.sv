@@ -147,9 +147,9 @@ module pll_sequencer (
     logic        resumed;
     logic        retried;
     logic        load_pending;
-    logic [23:0] load_value;
-    logic [15:0] remainder;
-    logic [15:0] quotient;
+    logic        load_preset;
+    logic [9:0]  remainder;
+    logic [6:0]  quotient;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
     logic [6:0]  ones;
@@ -182,8 +182,8 @@ module pll_sequencer (
     logic signed [7:0]  fll_clipped;
     logic signed [17:0] fll_fine;
     logic [15:0]        gain_count;
-    logic [16:0]        remainder_shifted;
-    logic signed [17:0] remainder_difference;
+    logic [10:0]        remainder_shifted;
+    logic signed [16:0] remainder_difference;
 
     assign counted    = div_count - count_start;
     assign timer_next = {1'b0, timer} + 17'd1;
@@ -231,7 +231,17 @@ module pll_sequencer (
     assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, g_start});
     assign g_moved              = g_difference[18] ? 18'(-g_difference) : g_difference[17:0];
     assign remainder_shifted    = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
-    assign remainder_difference = $signed({1'b0, remainder_shifted}) - $signed({2'd0, kdco_count});
+    assign remainder_difference = $signed({6'd0, remainder_shifted}) - $signed({1'd0, kdco_count});
+
+    // Gains for the trim
+    // A gain count below 8 fails, so the quotient is at most 86 and the
+    // remainder stays below the numerator. The trim takes these on trim_load
+    // alone, the edge after the gain counts or after a disable.
+    logic [6:0] alpha_counted;
+
+    assign alpha_counted = (quotient == '0) ? 7'd1 : quotient;
+    assign alpha_value   = (state == IDLE) ? alpha_field : {3'd0, alpha_counted};
+    assign beta_value    = (state == IDLE) ? beta_field : {6'd0, {alpha_counted, 3'd0} + {2'd0, alpha_counted, 1'b0}};
 
     // Rail of the fine integral, now and over a whole 64-cycle block
     logic at_low;
@@ -297,7 +307,7 @@ module pll_sequencer (
             resumed       <= 1'b0;
             retried       <= 1'b0;
             load_pending  <= 1'b0;
-            load_value    <= '0;
+            load_preset   <= 1'b0;
             remainder     <= '0;
             quotient      <= '0;
             gear_now      <= '0;
@@ -313,8 +323,6 @@ module pll_sequencer (
             low_block     <= 1'b0;
             high_block    <= 1'b0;
             trim_load     <= 1'b0;
-            alpha_value   <= 10'd32;
-            beta_value    <= 16'd320;
             cal_fail      <= 1'b0;
             fail_cause    <= '0;
             monitor_step  <= '0;
@@ -325,6 +333,7 @@ module pll_sequencer (
         end else begin
             timer         <= timer_next[15:0];
             load_pending  <= 1'b0;
+            load_preset   <= 1'b0;
             trim_load     <= 1'b0;
             monitor_taken <= 1'b0;
 
@@ -359,8 +368,6 @@ module pll_sequencer (
                 timer       <= '0;
                 cb          <= cb_preset;
                 trim_load   <= 1'b1;
-                alpha_value <= alpha_field;
-                beta_value  <= beta_field;
 
             // Relock through the FLL from a railed integral
             // g, alpha, beta and the trim are kept, and the windows count
@@ -405,7 +412,7 @@ module pll_sequencer (
                         fail_cause <= '0;
                         if (preset_start) begin
                             load_pending <= 1'b1;
-                            load_value   <= {fbi_preset, 4'd0};
+                            load_preset  <= 1'b1;
                             state        <= hold ? HELD : ACQUIRE;
                             gear_now     <= gear_top;
                             pulling_in   <= 1'b1;
@@ -420,7 +427,7 @@ module pll_sequencer (
                         timer <= '0;
                         if (!hold) begin
                             load_pending <= 1'b1;
-                            load_value   <= {fbi_preset, 4'd0};
+                            load_preset  <= 1'b1;
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
                             pulling_in   <= 1'b1;
@@ -494,7 +501,7 @@ module pll_sequencer (
                                 end
                             end else if (fll_done && relocking) begin
                                 load_pending <= 1'b1;
-                                load_value   <= {fll_fine[9:0], 14'd0};
+                                fine         <= fll_fine[9:0];
                                 state        <= ACQUIRE;
                                 gear_now     <= relock_gear;
                                 relocking    <= 1'b0;
@@ -529,21 +536,18 @@ module pll_sequencer (
                             end else
                                 step <= 3'd2;
                         end else if (step == 3'd2) begin
-                            if (remainder_difference >= 18'sd0) begin
-                                remainder <= remainder_difference[15:0];
-                                quotient  <= {quotient[14:0], 1'b1};
+                            if (remainder_difference >= 17'sd0) begin
+                                remainder <= remainder_difference[9:0];
+                                quotient  <= {quotient[5:0], 1'b1};
                             end else begin
-                                remainder <= remainder_shifted[15:0];
-                                quotient  <= {quotient[14:0], 1'b0};
+                                remainder <= remainder_shifted[9:0];
+                                quotient  <= {quotient[5:0], 1'b0};
                             end
                             if (timer[3:0] == 4'd15)
                                 step <= 3'd3;
                         end else if (step == 3'd3) begin
                             trim_load    <= 1'b1;
-                            alpha_value  <= (quotient == '0) ? 10'd1 : (quotient > 16'd1023) ? 10'd1023 : quotient[9:0];
-                            beta_value   <= (quotient == '0) ? 16'd10 : (quotient > 16'd1023) ? 16'd10230 : 16'(quotient * 16'd10);
                             load_pending <= 1'b1;
-                            load_value   <= {fine, 14'd0};
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
                             pulling_in   <= 1'b1;
@@ -557,8 +561,8 @@ module pll_sequencer (
                     // slipping phase at x8 gives no frequency information and
                     // track would then hold the error.
                     ACQUIRE: begin
-                        if (gear_cycles == '0 || (timer_next >= {1'b0, gear_cycles} && timer[5:0] == 6'd63
-                                                  && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
+                        if (gear_cycles == '0 || (timer[5:0] == 6'd63 && {timer_next[16:6], 6'd0} >= {1'b0, gear_cycles}
+                                                  && (captured || {timer[15:6], 6'h3f} >= {gear_cycles[12:0], 3'd0}))) begin
                             timer      <= '0;
                             captured   <= 1'b0;
                             balanced   <= 1'b0;
@@ -684,7 +688,7 @@ module pll_sequencer (
         modulus_select    = FRACTIONAL;
         filter_run        = 1'b0;
         filter_load       = load_pending;
-        filter_load_value = load_value;
+        filter_load_value = load_preset ? {fbi_preset, 4'd0} : {fine, 14'd0};
         gear              = gear_now;
         lms_run           = 1'b0;
         lms_load          = 1'b0;
