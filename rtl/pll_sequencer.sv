@@ -138,6 +138,8 @@ module pll_sequencer (
     logic [9:0]  fine;
     logic [15:0] count_start;
     logic [15:0] count_first;
+    logic        multiplying;
+    logic [15:0] product;
     logic [6:0]  band_base;
     logic [6:0]  band_last;
     logic [24:0] error_last;
@@ -172,6 +174,10 @@ module pll_sequencer (
     logic [15:0]        counted;
     logic [15:0]        count_length;
     logic               count_end;
+    logic               product_step;
+    logic               product_ready;
+    logic [15:0]        multiplicand;
+    logic [7:0]         multiplier;
     logic [24:0]        band_measured;
     logic [24:0]        band_target;
     logic signed [25:0] band_difference;
@@ -180,6 +186,7 @@ module pll_sequencer (
     logic signed [16:0] fll_error;
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
+    logic [6:0]         fll_magnitude;
     logic signed [17:0] fll_fine;
     logic [15:0]        gain_count;
     logic [10:0]        remainder_shifted;
@@ -198,20 +205,33 @@ module pll_sequencer (
     end
     assign count_end = timer == COUNT_SETTLE + count_length;
 
+    // Products of a band or FLL count
+    // The count is held in count_start when it ends, and its product is
+    // formed by shift and add, a bit of the multiplier an edge, MSB first.
+    // The decision waits the eight edges, which also keeps the Gray count
+    // off the products.
+    assign product_step  = multiplying && timer[2:0] != 3'd0;
+    assign product_ready = multiplying && timer[2:0] == 3'd0;
+    assign multiplicand  = (state == BAND) ? count_start : {9'd0, fll_magnitude};
+    assign multiplier    = (state == BAND) ? {3'd0, n_int} : {1'b0, 7'(n_int) * 7'd3};
+
     // Band count against K * N / M at M = n_int, compared as count * M against K * N
     // Both sides are in units of 2^-9 count, where neither loses a bit. The
     // product keeps 16 bits, far beyond any band count.
-    assign band_measured   = {16'(counted * {11'd0, n_int}), 9'd0};
+    assign band_measured   = {product, 9'd0};
     assign band_target     = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
     assign band_difference = $signed({1'b0, band_target}) - $signed({1'b0, band_measured});
     assign band_low        = !band_difference[25];
     assign band_error      = band_low ? band_difference[24:0] : 25'(-band_difference);
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
-    assign fll_error   = $signed({1'b0, counted}) - $signed({1'b0, FLL_WINDOW});
-    assign fll_close   = fll_error >= -17'sd1 && fll_error <= 17'sd1;
-    assign fll_clipped = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
-    assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
+    // The product of the clipped error's magnitude is at most 127 * 93.
+    assign fll_error     = $signed({1'b0, count_start}) - $signed({1'b0, FLL_WINDOW});
+    assign fll_close     = fll_error >= -17'sd1 && fll_error <= 17'sd1;
+    assign fll_clipped   = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
+    assign fll_magnitude = fll_clipped[7] ? 7'(-fll_clipped) : fll_clipped[6:0];
+    assign fll_fine      = fll_clipped[7] ? $signed({8'd0, fine}) + $signed({2'd0, product})
+                                          : $signed({8'd0, fine}) - $signed({2'd0, product});
 
     // Band hops of the FLL
     // A cold start hops when the next code would pass 64 or 960. A relock
@@ -298,6 +318,8 @@ module pll_sequencer (
             fine          <= FINE_MID;
             count_start   <= '0;
             count_first   <= '0;
+            multiplying   <= 1'b0;
+            product       <= '0;
             band_base     <= '0;
             band_last     <= '0;
             error_last    <= '0;
@@ -360,8 +382,16 @@ module pll_sequencer (
                 ones     <= '0;
             end else
                 ones <= ones + {6'd0, bb};
+            // Count held for its product
+            multiplying <= (state == BAND || state == FLL) && (count_end || product_step);
             if (timer == COUNT_SETTLE)
                 count_start <= div_count;
+            else if (count_end)
+                count_start <= counted;
+            if (count_end)
+                product <= '0;
+            else if (product_step)
+                product <= {product[14:0], 1'b0} + (multiplier[3'd7 - timer[2:0]] ? multiplicand : 16'd0);
 
             if (!enable) begin
                 state       <= IDLE;
@@ -447,7 +477,7 @@ module pll_sequencer (
                     // Binary search of the band, then the nearer of the two bands
                     // around the target
                     BAND: begin
-                        if (count_end) begin
+                        if (product_ready) begin
                             timer <= '0;
                             if (step < 3'd6) begin
                                 band_base <= band_low ? cb : band_base;
@@ -481,7 +511,7 @@ module pll_sequencer (
 
                     // Fine FLL on the count of divider edges with the modulator running
                     FLL: begin
-                        if (count_end) begin
+                        if (product_ready) begin
                             timer   <= '0;
                             windows <= windows + 4'd1;
                             // A relock's hops are bounded by the window limit and
