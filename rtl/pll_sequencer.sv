@@ -137,12 +137,10 @@ module pll_sequencer (
     logic [2:0]  step;
     logic [9:0]  fine;
     logic [15:0] count_start;
-    logic [15:0] count_first;
     logic        multiplying;
     logic [15:0] product;
     logic [6:0]  band_base;
     logic [6:0]  band_last;
-    logic [24:0] error_last;
     logic [1:0]  hops;
     logic [3:0]  windows;
     logic        returning;
@@ -150,17 +148,17 @@ module pll_sequencer (
     logic        retried;
     logic        load_pending;
     logic        load_preset;
-    logic [9:0]  remainder;
     logic [6:0]  quotient;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
     logic [6:0]  ones;
     logic        balanced;
     logic        captured;
-    logic [17:0] g_start;
+    logic [17:0] baseline;
     logic [2:0]  repeats;
     logic signed [18:0] g_difference;
-    logic [17:0] g_moved;
+    logic [17:0] g_ones;
+    logic        g_moved_far;
     logic        relocking;
     logic        pulling_in;
     logic        relocked;
@@ -178,11 +176,13 @@ module pll_sequencer (
     logic               product_ready;
     logic [15:0]        multiplicand;
     logic [7:0]         multiplier;
-    logic [24:0]        band_measured;
     logic [24:0]        band_target;
-    logic signed [25:0] band_difference;
+    logic signed [16:0] band_excess;
     logic               band_low;
-    logic [24:0]        band_error;
+    logic signed [16:0] excess_last;
+    logic               band_mixed;
+    logic signed [17:0] band_sum;
+    logic               band_farther;
     logic signed [16:0] fll_error;
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
@@ -216,13 +216,24 @@ module pll_sequencer (
     assign multiplier    = (state == BAND) ? {3'd0, n_int} : {1'b0, 7'(n_int) * 7'd3};
 
     // Band count against K * N / M at M = n_int, compared as count * M against K * N
-    // Both sides are in units of 2^-9 count, where neither loses a bit. The
-    // product keeps 16 bits, far beyond any band count.
-    assign band_measured   = {product, 9'd0};
-    assign band_target     = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
-    assign band_difference = $signed({1'b0, band_target}) - $signed({1'b0, band_measured});
-    assign band_low        = !band_difference[25];
-    assign band_error      = band_low ? band_difference[24:0] : 25'(-band_difference);
+    // The target is in units of 2^-9 count, and its integer part less the
+    // product, held in 16 bits far beyond any band count, gives the side.
+    assign band_target = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
+    assign band_excess = $signed({1'b0, band_target[24:9]}) - $signed({1'b0, product});
+    assign band_low    = !band_excess[16];
+
+    // Nearer band of the final pair
+    // The errors are 512 * excess + fraction, with one fraction for both.
+    // On one side the excesses compare, and across the target their sum
+    // with the fraction's upper bit does, a sum of zero going by the lower
+    // bits.
+    assign excess_last  = $signed(baseline[16:0]);
+    assign band_mixed   = band_excess[16] ^ excess_last[16];
+    assign band_sum     = $signed({band_excess[16], band_excess})
+                        + $signed(band_mixed ? {excess_last[16], excess_last} : ~{excess_last[16], excess_last})
+                        + $signed({17'd0, band_mixed ? band_target[8] : 1'b1});
+    assign band_farther = band_excess[16] ? band_sum[17] || (band_sum == '0 && !(band_mixed && band_target[7:0] != '0))
+                                          : !band_sum[17];
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
     // The product of the clipped error's magnitude is at most 127 * 93.
@@ -247,10 +258,11 @@ module pll_sequencer (
     assign fll_down = relocking ? fll_fine < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
     assign fll_done = fll_close && !fll_up && !fll_down;
 
-    assign gain_count           = counted - count_first;
-    assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, g_start});
-    assign g_moved              = g_difference[18] ? 18'(-g_difference) : g_difference[17:0];
-    assign remainder_shifted    = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+    assign gain_count           = counted - product;
+    assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, baseline});
+    assign g_ones               = g_difference[17:0] ^ {18{g_difference[18]}};
+    assign g_moved_far          = {g_ones, 1'b1} > {5'd0, mu_reg, 2'd0, !g_difference[18]};
+    assign remainder_shifted    = {product[9:0], ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
     assign remainder_difference = $signed({6'd0, remainder_shifted}) - $signed({1'd0, kdco_count});
 
     // Gains for the trim
@@ -317,12 +329,10 @@ module pll_sequencer (
             cb            <= 7'd64;
             fine          <= FINE_MID;
             count_start   <= '0;
-            count_first   <= '0;
             multiplying   <= 1'b0;
             product       <= '0;
             band_base     <= '0;
             band_last     <= '0;
-            error_last    <= '0;
             hops          <= '0;
             windows       <= '0;
             returning     <= 1'b0;
@@ -330,14 +340,13 @@ module pll_sequencer (
             retried       <= 1'b0;
             load_pending  <= 1'b0;
             load_preset   <= 1'b0;
-            remainder     <= '0;
             quotient      <= '0;
             gear_now      <= '0;
             mu_reg        <= '0;
             ones          <= '0;
             balanced      <= 1'b0;
             captured      <= 1'b0;
-            g_start       <= '0;
+            baseline      <= '0;
             repeats       <= '0;
             relocking     <= 1'b0;
             pulling_in    <= 1'b0;
@@ -486,7 +495,7 @@ module pll_sequencer (
                             end else if (step == 3'd6) begin
                                 band_base  <= band_low ? cb : band_base;
                                 band_last  <= cb;
-                                error_last <= band_error;
+                                baseline    <= 18'(band_excess);
                                 step       <= 3'd7;
                                 if (!band_low)
                                     cb <= band_base;
@@ -499,7 +508,7 @@ module pll_sequencer (
                                     windows <= '0;
                                 end
                             end else begin
-                                if (band_error >= error_last)
+                                if (band_farther)
                                     cb <= band_last;
                                 state   <= FLL;
                                 fine    <= FINE_MID;
@@ -553,12 +562,11 @@ module pll_sequencer (
                     GAIN: begin
                         if (step == 3'd0 && count_end) begin
                             timer       <= '0;
-                            count_first <= counted;
+                            product     <= counted;
                             step        <= 3'd1;
                         end else if (step == 3'd1 && count_end) begin
                             timer      <= '0;
                             kdco_count <= gain_count;
-                            remainder  <= '0;
                             quotient   <= '0;
                             if (gain_count < MIN_GAIN_COUNT) begin
                                 state      <= FAIL;
@@ -567,10 +575,10 @@ module pll_sequencer (
                                 step <= 3'd2;
                         end else if (step == 3'd2) begin
                             if (remainder_difference >= 17'sd0) begin
-                                remainder <= remainder_difference[9:0];
+                                product   <= {6'd0, remainder_difference[9:0]};
                                 quotient  <= {quotient[5:0], 1'b1};
                             end else begin
-                                remainder <= remainder_shifted[9:0];
+                                product   <= {6'd0, remainder_shifted[9:0]};
                                 quotient  <= {quotient[5:0], 1'b0};
                             end
                             if (timer[3:0] == 4'd15)
@@ -609,7 +617,7 @@ module pll_sequencer (
                                 gear_now   <= (returning || gear_cycles == '0) ? 3'd0 : gear_now;
                                 mu_reg     <= returning ? mu_field : mu_start;
                                 state      <= returning ? TRACK : LMS;
-                                g_start    <= g;
+                                baseline   <= g;
                                 repeats    <= '0;
                             end
                         end
@@ -635,8 +643,8 @@ module pll_sequencer (
                             timer    <= '0;
                         end else if (mu_cycles == '0 || timer_next[15:0] == mu_cycles) begin
                             timer   <= '0;
-                            g_start <= g;
-                            if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 3'd7 && mu_cycles != '0)
+                            baseline <= g;
+                            if (g_moved_far && repeats != 3'd7 && mu_cycles != '0)
                                 repeats <= repeats + 3'd1;
                             else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
                                 mu_reg   <= mu_reg >> 1;
@@ -681,7 +689,7 @@ module pll_sequencer (
                     MONITOR: begin
                         if (step == 3'd0 && count_end) begin
                             timer       <= '0;
-                            count_first <= counted;
+                            product     <= counted;
                             step        <= 3'd1;
                         end else if (step == 3'd1 && count_end) begin
                             monitor_step <= gain_count;
