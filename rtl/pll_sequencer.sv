@@ -140,7 +140,6 @@ module pll_sequencer (
     logic        multiplying;
     logic [15:0] product;
     logic [6:0]  band_base;
-    logic [6:0]  band_last;
     logic [1:0]  hops;
     logic [3:0]  windows;
     logic        returning;
@@ -215,34 +214,54 @@ module pll_sequencer (
     assign multiplicand  = (state == BAND) ? count_start : {9'd0, fll_magnitude};
     assign multiplier    = (state == BAND) ? {3'd0, n_int} : {1'b0, 7'(n_int) * 7'd3};
 
-    // Band count against K * N / M at M = n_int, compared as count * M against K * N
-    // The target is in units of 2^-9 count, and its integer part less the
-    // product, held in 16 bits far beyond any band count, gives the side.
-    assign band_target = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
-    assign band_excess = $signed({1'b0, band_target[24:9]}) - $signed({1'b0, product});
-    assign band_low    = !band_excess[16];
-
-    // Nearer band of the final pair
-    // The errors are 512 * excess + fraction, with one fraction for both.
-    // On one side the excesses compare, and across the target their sum
-    // with the fraction's upper bit does, a sum of zero going by the lower
-    // bits.
-    assign excess_last  = $signed(baseline[16:0]);
-    assign band_mixed   = band_excess[16] ^ excess_last[16];
-    assign band_sum     = $signed({band_excess[16], band_excess})
-                        + $signed(band_mixed ? {excess_last[16], excess_last} : ~{excess_last[16], excess_last})
-                        + $signed({17'd0, band_mixed ? band_target[8] : 1'b1});
-    assign band_farther = band_excess[16] ? band_sum[17] || (band_sum == '0 && !(band_mixed && band_target[7:0] != '0))
-                                          : !band_sum[17];
-
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
     // The product of the clipped error's magnitude is at most 127 * 93.
     assign fll_error     = $signed({1'b0, count_start}) - $signed({1'b0, FLL_WINDOW});
     assign fll_close     = fll_error >= -17'sd1 && fll_error <= 17'sd1;
     assign fll_clipped   = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
     assign fll_magnitude = fll_clipped[7] ? 7'(-fll_clipped) : fll_clipped[6:0];
-    assign fll_fine      = fll_clipped[7] ? $signed({8'd0, fine}) + $signed({2'd0, product})
-                                          : $signed({8'd0, fine}) - $signed({2'd0, product});
+
+    // Band count against K * N / M at M = n_int, compared as count * M against K * N
+    // The target is in units of 2^-9 count, and its integer part less the
+    // product, held in 16 bits far beyond any band count, gives the side.
+    assign band_target = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
+
+    // Product adder, the band's excess or the FLL's next code
+    logic [16:0]        product_base;
+    logic               product_subtract;
+    logic signed [17:0] product_sum;
+
+    assign product_base     = (state == BAND) ? {1'b0, band_target[24:9]} : {7'd0, fine};
+    assign product_subtract = state == BAND || !fll_clipped[7];
+    assign product_sum      = $signed({1'b0, product_base})
+                            + $signed(product_subtract ? ~{2'd0, product} : {2'd0, product})
+                            + $signed({17'd0, product_subtract});
+    assign band_excess      = product_sum[16:0];
+    assign band_low         = !band_excess[16];
+    assign fll_fine         = product_sum;
+
+    // Baseline adder, the band pair's compare or the movement of g
+    // The band errors are 512 * excess + fraction, with one fraction for
+    // both. On one side of the target the excesses compare, and across it
+    // their sum with the fraction's upper bit does, a sum of zero going by
+    // the lower bits.
+    logic [18:0]        baseline_side;
+    logic [18:0]        baseline_operand;
+    logic               baseline_add;
+    logic signed [18:0] baseline_sum;
+
+    assign excess_last      = $signed(baseline[16:0]);
+    assign band_mixed       = band_excess[16] ^ excess_last[16];
+    assign baseline_side    = (state == BAND) ? 19'(band_excess) : {1'b0, g};
+    assign baseline_operand = (state == BAND) ? 19'(excess_last) : {1'b0, baseline};
+    assign baseline_add     = state == BAND && band_mixed;
+    assign baseline_sum     = $signed(baseline_side)
+                            + $signed(baseline_add ? baseline_operand : ~baseline_operand)
+                            + $signed({18'd0, baseline_add ? band_target[8] : 1'b1});
+    assign band_sum         = baseline_sum[17:0];
+    assign band_farther     = band_excess[16] ? band_sum[17] || (band_sum == '0 && !(band_mixed && band_target[7:0] != '0))
+                                              : !band_sum[17];
+    assign g_difference     = baseline_sum;
 
     // Band hops of the FLL
     // A cold start hops when the next code would pass 64 or 960. A relock
@@ -259,7 +278,6 @@ module pll_sequencer (
     assign fll_done = fll_close && !fll_up && !fll_down;
 
     assign gain_count           = counted - product;
-    assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, baseline});
     assign g_ones               = g_difference[17:0] ^ {18{g_difference[18]}};
     assign g_moved_far          = {g_ones, 1'b1} > {5'd0, mu_reg, 2'd0, !g_difference[18]};
     assign remainder_shifted    = {product[9:0], ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
@@ -287,6 +305,22 @@ module pll_sequencer (
     assign block_railed = timer[5:0] == 6'd63 && (low_block && at_low || high_block && at_high);
     assign relock_fails = at_low ? cb == 7'd0 : cb == 7'd127;
     assign hop_first    = state == TRACK && block_railed;
+
+    // Band steps by one
+    // The final pair of the search is an odd band and the one below or
+    // above it, so the other band of the pair is one step back toward the
+    // first, whose side of the target the excess kept.
+    logic       cb_up;
+    logic [6:0] cb_stepped;
+
+    always_comb begin
+        case (state)
+            BAND:    cb_up = step == 3'd6 || excess_last[16];
+            FLL:     cb_up = fll_up;
+            default: cb_up = !at_low;
+        endcase
+    end
+    assign cb_stepped = cb_up ? cb + 7'd1 : cb - 7'd1;
 
     // Top gear after a relock
     // The trim can raise alpha threefold at ss, where gear_top would put a
@@ -332,7 +366,6 @@ module pll_sequencer (
             multiplying   <= 1'b0;
             product       <= '0;
             band_base     <= '0;
-            band_last     <= '0;
             hops          <= '0;
             windows       <= '0;
             returning     <= 1'b0;
@@ -432,7 +465,7 @@ module pll_sequencer (
                     state     <= FLL;
                     relocking <= 1'b1;
                     fine      <= FINE_MID;
-                    cb        <= at_low ? cb - 7'd1 : cb + 7'd1;
+                    cb        <= cb_stepped;
                 end
             end else begin
                 case (state)
@@ -494,13 +527,12 @@ module pll_sequencer (
                                 step      <= step + 3'd1;
                             end else if (step == 3'd6) begin
                                 band_base  <= band_low ? cb : band_base;
-                                band_last  <= cb;
                                 baseline    <= 18'(band_excess);
                                 step       <= 3'd7;
                                 if (!band_low)
                                     cb <= band_base;
                                 else if (cb != 7'd127)
-                                    cb <= cb + 7'd1;
+                                    cb <= cb_stepped;
                                 else begin
                                     state   <= FLL;
                                     fine    <= FINE_MID;
@@ -509,7 +541,7 @@ module pll_sequencer (
                                 end
                             end else begin
                                 if (band_farther)
-                                    cb <= band_last;
+                                    cb <= cb_stepped;
                                 state   <= FLL;
                                 fine    <= FINE_MID;
                                 hops    <= '0;
@@ -535,7 +567,7 @@ module pll_sequencer (
                                     fail_cause <= THREE_HOPS;
                                 end else begin
                                     hops <= hops + 2'd1;
-                                    cb   <= fll_up ? cb + 7'd1 : cb - 7'd1;
+                                    cb   <= cb_stepped;
                                     fine <= FINE_MID;
                                 end
                             end else if (fll_done && relocking) begin
