@@ -185,11 +185,8 @@ module pll_sequencer (
     logic signed [16:0] fll_error;
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
-    logic [6:0]         fll_magnitude;
     logic signed [17:0] fll_fine;
     logic [15:0]        gain_count;
-    logic [10:0]        remainder_shifted;
-    logic signed [16:0] remainder_difference;
 
     assign counted    = div_count - count_start;
     assign timer_next = {1'b0, timer} + 17'd1;
@@ -208,18 +205,29 @@ module pll_sequencer (
     // The count is held in count_start when it ends, and its product is
     // formed by shift and add, a bit of the multiplier an edge, MSB first.
     // The decision waits the eight edges, which also keeps the Gray count
-    // off the products.
+    // off the products. The FLL's clipped error enters signed, and its
+    // product of at most 127 * 93 stays within 16 bits.
     assign product_step  = multiplying && timer[2:0] != 3'd0;
     assign product_ready = multiplying && timer[2:0] == 3'd0;
-    assign multiplicand  = (state == BAND) ? count_start : {9'd0, fll_magnitude};
+    assign multiplicand  = (state == BAND) ? count_start : 16'(fll_clipped);
     assign multiplier    = (state == BAND) ? {3'd0, n_int} : {1'b0, 7'(n_int) * 7'd3};
+
+    // Shift and add, also the trial subtraction of the alpha division
+    logic        dividing;
+    logic [15:0] product_shifted;
+    logic [15:0] product_addend;
+    logic [16:0] product_next;
+
+    assign dividing        = state == GAIN;
+    assign product_shifted = {product[14:0], dividing && ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+    assign product_addend  = dividing ? ~kdco_count : multiplier[3'd7 - timer[2:0]] ? multiplicand : 16'd0;
+    assign product_next    = {1'b0, product_shifted} + {1'b0, product_addend} + {16'd0, dividing};
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
     // The product of the clipped error's magnitude is at most 127 * 93.
     assign fll_error     = $signed({1'b0, count_start}) - $signed({1'b0, FLL_WINDOW});
     assign fll_close     = fll_error >= -17'sd1 && fll_error <= 17'sd1;
     assign fll_clipped   = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
-    assign fll_magnitude = fll_clipped[7] ? 7'(-fll_clipped) : fll_clipped[6:0];
 
     // Band count against K * N / M at M = n_int, compared as count * M against K * N
     // The target is in units of 2^-9 count, and its integer part less the
@@ -228,14 +236,10 @@ module pll_sequencer (
 
     // Product adder, the band's excess or the FLL's next code
     logic [16:0]        product_base;
-    logic               product_subtract;
     logic signed [17:0] product_sum;
 
     assign product_base     = (state == BAND) ? {1'b0, band_target[24:9]} : {7'd0, fine};
-    assign product_subtract = state == BAND || !fll_clipped[7];
-    assign product_sum      = $signed({1'b0, product_base})
-                            + $signed(product_subtract ? ~{2'd0, product} : {2'd0, product})
-                            + $signed({17'd0, product_subtract});
+    assign product_sum      = $signed({1'b0, product_base}) - $signed({{2{state == FLL && product[15]}}, product});
     assign band_excess      = product_sum[16:0];
     assign band_low         = !band_excess[16];
     assign fll_fine         = product_sum;
@@ -280,8 +284,6 @@ module pll_sequencer (
     assign gain_count           = counted - product;
     assign g_ones               = g_difference[17:0] ^ {18{g_difference[18]}};
     assign g_moved_far          = {g_ones, 1'b1} > {5'd0, mu_reg, 2'd0, !g_difference[18]};
-    assign remainder_shifted    = {product[9:0], ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
-    assign remainder_difference = $signed({6'd0, remainder_shifted}) - $signed({1'd0, kdco_count});
 
     // Gains for the trim
     // A gain count below 8 fails, so the quotient is at most 86 and the
@@ -433,7 +435,7 @@ module pll_sequencer (
             if (count_end)
                 product <= '0;
             else if (product_step)
-                product <= {product[14:0], 1'b0} + (multiplier[3'd7 - timer[2:0]] ? multiplicand : 16'd0);
+                product <= product_next[15:0];
 
             if (!enable) begin
                 state       <= IDLE;
@@ -606,13 +608,8 @@ module pll_sequencer (
                             end else
                                 step <= 3'd2;
                         end else if (step == 3'd2) begin
-                            if (remainder_difference >= 17'sd0) begin
-                                product   <= {6'd0, remainder_difference[9:0]};
-                                quotient  <= {quotient[5:0], 1'b1};
-                            end else begin
-                                product   <= {6'd0, remainder_shifted[9:0]};
-                                quotient  <= {quotient[5:0], 1'b0};
-                            end
+                            product  <= product_next[16] ? product_next[15:0] : product_shifted;
+                            quotient <= {quotient[5:0], product_next[16]};
                             if (timer[3:0] == 4'd15)
                                 step <= 3'd3;
                         end else if (step == 3'd3) begin
