@@ -139,7 +139,6 @@ module pll_sequencer (
     logic [15:0] count_start;
     logic        multiplying;
     logic [15:0] product;
-    logic [6:0]  band_base;
     logic [1:0]  hops;
     logic [3:0]  windows;
     logic        returning;
@@ -147,7 +146,8 @@ module pll_sequencer (
     logic        retried;
     logic        load_pending;
     logic        load_preset;
-    logic [6:0]  quotient;
+    logic [6:0]  approximation;
+    logic        first_gear;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
     logic [6:0]  ones;
@@ -286,12 +286,13 @@ module pll_sequencer (
     assign g_moved_far          = {g_ones, 1'b1} > {5'd0, mu_reg, 2'd0, !g_difference[18]};
 
     // Gains for the trim
-    // A gain count below 8 fails, so the quotient is at most 86 and the
+    // The quotient is built in approximation, like the band before it. A
+    // gain count below 8 fails, so the quotient is at most 86 and the
     // remainder stays below the numerator. The trim takes these on trim_load
     // alone, the edge after the gain counts or after a disable.
     logic [6:0] alpha_counted;
 
-    assign alpha_counted = (quotient == '0) ? 7'd1 : quotient;
+    assign alpha_counted = (approximation == '0) ? 7'd1 : approximation;
     assign alpha_value   = (state == IDLE) ? alpha_field : {3'd0, alpha_counted};
     assign beta_value    = (state == IDLE) ? beta_field : {6'd0, {alpha_counted, 3'd0} + {2'd0, alpha_counted, 1'b0}};
 
@@ -367,7 +368,6 @@ module pll_sequencer (
             count_start   <= '0;
             multiplying   <= 1'b0;
             product       <= '0;
-            band_base     <= '0;
             hops          <= '0;
             windows       <= '0;
             returning     <= 1'b0;
@@ -375,7 +375,8 @@ module pll_sequencer (
             retried       <= 1'b0;
             load_pending  <= 1'b0;
             load_preset   <= 1'b0;
-            quotient      <= '0;
+            approximation <= '0;
+            first_gear    <= 1'b0;
             gear_now      <= '0;
             mu_reg        <= '0;
             ones          <= '0;
@@ -510,11 +511,11 @@ module pll_sequencer (
 
                     SETTLE: begin
                         if (timer == SETTLE_CYCLES - 16'd1) begin
-                            state     <= BAND;
-                            timer     <= '0;
-                            step      <= '0;
-                            band_base <= '0;
-                            cb        <= 7'd64;
+                            state         <= BAND;
+                            timer         <= '0;
+                            step          <= '0;
+                            approximation <= '0;
+                            cb            <= 7'd64;
                         end
                     end
 
@@ -524,15 +525,14 @@ module pll_sequencer (
                         if (product_ready) begin
                             timer <= '0;
                             if (step < 3'd6) begin
-                                band_base <= band_low ? cb : band_base;
-                                cb        <= (band_low ? cb : band_base) | (7'd32 >> step);
-                                step      <= step + 3'd1;
+                                approximation <= band_low ? cb : approximation;
+                                cb            <= (band_low ? cb : approximation) | (7'd32 >> step);
+                                step          <= step + 3'd1;
                             end else if (step == 3'd6) begin
-                                band_base  <= band_low ? cb : band_base;
-                                baseline    <= 18'(band_excess);
-                                step       <= 3'd7;
+                                baseline <= 18'(band_excess);
+                                step     <= 3'd7;
                                 if (!band_low)
-                                    cb <= band_base;
+                                    cb <= approximation;
                                 else if (cb != 7'd127)
                                     cb <= cb_stepped;
                                 else begin
@@ -601,15 +601,14 @@ module pll_sequencer (
                         end else if (step == 3'd1 && count_end) begin
                             timer      <= '0;
                             kdco_count <= gain_count;
-                            quotient   <= '0;
                             if (gain_count < MIN_GAIN_COUNT) begin
                                 state      <= FAIL;
                                 fail_cause <= NO_GAIN;
                             end else
                                 step <= 3'd2;
                         end else if (step == 3'd2) begin
-                            product  <= product_next[16] ? product_next[15:0] : product_shifted;
-                            quotient <= {quotient[5:0], product_next[16]};
+                            product       <= product_next[16] ? product_next[15:0] : product_shifted;
+                            approximation <= {approximation[5:0], product_next[16]};
                             if (timer[3:0] == 4'd15)
                                 step <= 3'd3;
                         end else if (step == 3'd3) begin
@@ -645,6 +644,7 @@ module pll_sequencer (
                                 relocked   <= 1'b0;
                                 gear_now   <= (returning || gear_cycles == '0) ? 3'd0 : gear_now;
                                 mu_reg     <= returning ? mu_field : mu_start;
+                                first_gear <= 1'b1;
                                 state      <= returning ? TRACK : LMS;
                                 baseline   <= g;
                                 repeats    <= '0;
@@ -671,14 +671,15 @@ module pll_sequencer (
                             gear_now <= gear_top;
                             timer    <= '0;
                         end else if (mu_cycles == '0 || timer_next[15:0] == mu_cycles) begin
-                            timer   <= '0;
+                            timer    <= '0;
                             baseline <= g;
                             if (g_moved_far && repeats != 3'd7 && mu_cycles != '0)
                                 repeats <= repeats + 3'd1;
-                            else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
-                                mu_reg   <= mu_reg >> 1;
-                                repeats  <= '0;
-                                gear_now <= '0;
+                            else if ({1'b0, mu_reg[10:1]} > mu_field && mu_cycles != '0) begin
+                                mu_reg     <= mu_reg >> 1;
+                                first_gear <= 1'b0;
+                                repeats    <= '0;
+                                gear_now   <= '0;
                             end else begin
                                 mu_reg   <= mu_field;
                                 state    <= TRACK;
@@ -755,12 +756,12 @@ module pll_sequencer (
         modulus_select    = FRACTIONAL;
         filter_run        = 1'b0;
         filter_load       = load_pending;
-        filter_load_value = load_preset ? {fbi_preset, 4'd0} : {fine, 14'd0};
+        filter_load_value = (load_preset || state == IDLE || state == HELD) ? {fbi_preset, 4'd0} : {fine, 14'd0};
         gear              = gear_now;
         lms_run           = 1'b0;
         lms_load          = 1'b0;
         lms_track         = 1'b0;
-        lms_coarse        = state == LMS && mu_reg == mu_start;
+        lms_coarse        = state == LMS && first_gear;
         lms_acquire       = 1'b0;
         mu_now            = mu_reg;
         lock_run          = 1'b0;
@@ -771,20 +772,16 @@ module pll_sequencer (
                 dsm_run           = 1'b0;
                 modulus_select    = INTEGER;
                 filter_load       = 1'b1;
-                filter_load_value = {fbi_preset, 4'd0};
                 lms_load          = 1'b1;
             end
             HELD: begin
                 filter_load       = 1'b1;
-                filter_load_value = {fbi_preset, 4'd0};
                 lms_load          = 1'b1;
                 lock_run          = 1'b1;
             end
             SETTLE, BAND: begin
                 force_code        = 1'b1;
-                forced            = FINE_MID;
                 filter_load       = 1'b1;
-                filter_load_value = {FINE_MID, 14'd0};
                 dsm_run        = 1'b0;
                 modulus_select = INTEGER;
                 lms_load       = 1'b1;
@@ -792,7 +789,6 @@ module pll_sequencer (
             FLL: begin
                 force_code        = 1'b1;
                 filter_load       = 1'b1;
-                filter_load_value = {fine, 14'd0};
                 lms_load          = !relocking;
             end
             GAIN: begin
@@ -801,10 +797,7 @@ module pll_sequencer (
                 dsm_run        = 1'b0;
                 modulus_select = SIXTEEN;
                 lms_load       = 1'b1;
-                if (step < 3'd3) begin
-                    filter_load       = 1'b1;
-                    filter_load_value = {fine, 14'd0};
-                end
+                filter_load    = step < 3'd3;
             end
             // The x8 gear of a start trains g on the shift alone. At slow
             // fractions the preset's error of g puts a sawtooth of up to 0.9
