@@ -112,20 +112,20 @@ The reset values give a cold start at N = 25.6 (6.4 GHz) once `enable` is writte
 
 ## 4. Lock sequence
 
-With `enable` written and `preset_start` clear, the sequencer runs the steps in the next table. Cycles are reference cycles from the write of `enable`, and a count step includes 8 cycles for the codes and the counter's synchroniser to settle.
+With `enable` written and `preset_start` clear, the sequencer runs the steps in the next table. Cycles are reference cycles from the write of `enable`, and a count step includes 8 cycles for the codes and the counter's synchroniser to settle. In the band search and the FLL the decision is taken 8 cycles after the count ends, once the shift-and-add product of the count is formed.
 
 | State | Code | Step | Cycles | Time |
 |---|---|---|---|---|
 | idle | 0 | codes follow the fields, modulator stopped | | |
 | settle | 1 | `cb` 64, `fb` 512 | 50 | 0.2 µs |
-| band | 2 | 7-step binary search of `cb` at modulus `n_int`, counting `div` over K = 128 (4 steps) and 256 (3 steps) against K·N/`n_int`, then the other band of the final pair counted over 256 and the nearer one kept | 4·136 + 4·264 = 1600 | 6.4 µs |
-| fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 264 a window, 1 to 3 in the bench, at most 15 | 1.1 to 3.2 µs |
+| band | 2 | 7-step binary search of `cb` at modulus `n_int`, counting `div` over K = 128 (4 steps) and 256 (3 steps) against K·N/`n_int`, then the other band of the final pair counted over 256 and the nearer one kept | 4·144 + 4·272 = 1664 | 6.7 µs |
+| fll | 3 | modulator running, `div` counted over 256 cycles, `fb` moved by 3·`n_int` LSB a count of error until the error is within ±1, a band hop with `fb` back to 512 when `fb` would pass 64 or 960 | 272 a window, 1 to 3 in the bench, at most 15 | 1.1 to 3.3 µs |
 | gain | 4 | modulus 16, `div` counted over 384 cycles at `fb` 64 and 960, `alpha` = 688 / difference in 1/32 LSB (so that `alpha`·K_DCO = 0.25 MHz), `beta` = 10·`alpha` | 2·392 + 17 = 801 | 3.2 µs |
 | acquire | 5 | filter from the FLL code at gear ×128 then ×8, each gear for at least `gear_cycles` and until the phase is captured (below) | 256 to 2048 | 1.0 to 8.2 µs |
 | lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.0 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8) first locked between 14.50 and 21.20 µs (commit 58a0783), and 28 of them, all at 1/128 and 1/192, locked after 20 µs, because the ×8 acquire gear ended there by its time limit. The ×8 gear of a start now trains `g` on the modulator's shift (section 5), and on commit 2deb270 the 240 locked between 14.50 and 17.61 µs, median 15.56 µs, and over eight other noise seeds (scratch runs of `logic_bench slow` with `LOGIC_SEED` 301 to 308, 1,920 cold starts) between 14.50 and 18.62 µs (`doc/fail-logic-slow-fraction-capture.md`), all from the behavioural loop with the real logic. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.2 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8) first locked between 14.50 and 21.20 µs (commit 58a0783), and 28 of them, all at 1/128 and 1/192, locked after 20 µs, because the ×8 acquire gear ended there by its time limit. The ×8 gear of a start now trains `g` on the modulator's shift (section 5), and on commit 2deb270 the 240 locked between 14.50 and 17.61 µs, median 15.56 µs, and over eight other noise seeds (scratch runs of `logic_bench slow` with `LOGIC_SEED` 301 to 308, 1,920 cold starts) between 14.50 and 18.62 µs (`doc/fail-logic-slow-fraction-capture.md`), all from the behavioural loop with the real logic. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. The blocks are counted in acquire only, from the first cycle of each gear, and the count and both block flags are cleared in every other state. When the decisions of the gain counts, where `div` at modulus 16 makes about half of the decisions high, filled the first block, the model's top gear was left after 128 cycles in the middle of its first slew (`doc/fail-model-wireload-tt-reentry.md`).
 
@@ -260,6 +260,7 @@ The pipeline for the rising edge k of `ckr`, with `a(k)` the accumulator before 
 | LMS step | `mu`·2^-8·(`a(k−2)` − ā), or ±`mu`/4 by `m(k−2)` | `g` at edge k + 1 |
 | `g` | LMS with the step of edge k − 1 and `bb_late`, so with `a(k−3)` or `m(k−3)` | `d` from edge k + 1 |
 | `alpha`, `beta` | the calibration's decision on the window whose last decision was taken at edge k − 160 | the filter from edge k + 1 |
+| `cb`, forced `fb` in band and fll | the decision on the `div` count that ended at edge k − 8, with its product formed over the 7 edges between | the settling cycles of the next count |
 
 The filter's `bb` at edge k is the decision of reference edge k − 1. That edge met the DTC code loaded at edge k − 2. The other blocks take the same decision one edge later, through `bb_late`, so at edge k they see the decision of reference edge k − 2, which met the code loaded from `a(k−3)`, `m(k−3)` and the dither bit s(k−3). The LMS forms its step from `a` two edges back and holds it for one edge, and the calibration takes the dither sign three edges back, so both pair the decision with the code that it met. Against the logic with every block on `bb_held`, the LMS, the lock detector and the sequencer act one edge later, which is negligible against their time constants of 256 cycles and more.
 
