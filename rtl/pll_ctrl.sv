@@ -204,7 +204,7 @@ module pll_ctrl (
         .monitor_min       (monitor_min),
         .monitor_max       (monitor_max),
         .bb                (bb_late),
-        .div_count         (div_count),
+        .div_count         (div_count[13:0]),
         .fine_integral     (fbi[23:14]),
         .alpha_now         (alpha_now),
         .g                 (g),

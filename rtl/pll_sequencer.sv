@@ -28,7 +28,7 @@ module pll_sequencer (
 
     // Loop
     input  logic        bb,
-    input  logic [15:0] div_count,
+    input  logic [13:0] div_count,
     input  logic [9:0]  fine_integral,
     input  logic [9:0]  alpha_now,
     input  logic [17:0] g,
@@ -136,7 +136,9 @@ module pll_sequencer (
     logic [16:0] timer_next;
     logic [2:0]  step;
     logic [9:0]  fine;
-    logic [15:0] count_start;
+    logic [13:0] count_start;
+    logic [13:0] kdco_held;
+    logic [13:0] monitor_held;
     logic        multiplying;
     logic [15:0] product;
     logic [1:0]  hops;
@@ -168,7 +170,7 @@ module pll_sequencer (
     // Counts
     // -------------------------------------------------------------------------
 
-    logic [15:0]        counted;
+    logic [13:0]        counted;
     logic [15:0]        count_length;
     logic               count_end;
     logic               product_step;
@@ -186,8 +188,12 @@ module pll_sequencer (
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
     logic signed [17:0] fll_fine;
-    logic [15:0]        gain_count;
+    logic [13:0]        gain_count;
 
+    // Counts in 14 bits
+    // The longest count, 4096 cycles at modulus 16, reaches 16,384 only
+    // with the DCO at 16 GHz, so the counter's low 14 bits give every
+    // difference that the sequencer takes.
     assign counted    = div_count - count_start;
     assign timer_next = {1'b0, timer} + 17'd1;
 
@@ -209,7 +215,7 @@ module pll_sequencer (
     // product of at most 127 * 93 stays within 16 bits.
     assign product_step  = multiplying && timer[2:0] != 3'd0;
     assign product_ready = multiplying && timer[2:0] == 3'd0;
-    assign multiplicand  = (state == BAND) ? count_start : 16'(fll_clipped);
+    assign multiplicand  = (state == BAND) ? {2'd0, count_start} : 16'(fll_clipped);
     assign multiplier    = (state == BAND) ? {3'd0, n_int} : {1'b0, 7'(n_int) * 7'd3};
 
     // Shift and add, also the trial subtraction of the alpha division
@@ -220,12 +226,12 @@ module pll_sequencer (
 
     assign dividing        = state == GAIN;
     assign product_shifted = {product[14:0], dividing && ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
-    assign product_addend  = dividing ? ~kdco_count : multiplier[3'd7 - timer[2:0]] ? multiplicand : 16'd0;
+    assign product_addend  = dividing ? ~{2'd0, kdco_held} : multiplier[3'd7 - timer[2:0]] ? multiplicand : 16'd0;
     assign product_next    = {1'b0, product_shifted} + {1'b0, product_addend} + {16'd0, dividing};
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
     // The product of the clipped error's magnitude is at most 127 * 93.
-    assign fll_error     = $signed({1'b0, count_start}) - $signed({1'b0, FLL_WINDOW});
+    assign fll_error     = $signed({3'd0, count_start}) - $signed({1'b0, FLL_WINDOW});
     assign fll_close     = fll_error >= -17'sd1 && fll_error <= 17'sd1;
     assign fll_clipped   = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
 
@@ -281,7 +287,9 @@ module pll_sequencer (
     assign fll_down = relocking ? fll_fine < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
     assign fll_done = fll_close && !fll_up && !fll_down;
 
-    assign gain_count           = counted - product;
+    assign gain_count           = counted - product[13:0];
+    assign kdco_count           = {2'd0, kdco_held};
+    assign monitor_step         = {2'd0, monitor_held};
     assign g_ones               = g_difference[17:0] ^ {18{g_difference[18]}};
     assign g_moved_far          = {g_ones, 1'b1} > {5'd0, mu_reg, 2'd0, !g_difference[18]};
 
@@ -392,11 +400,11 @@ module pll_sequencer (
             trim_load     <= 1'b0;
             cal_fail      <= 1'b0;
             fail_cause    <= '0;
-            monitor_step  <= '0;
+            monitor_held  <= '0;
             monitor_done  <= 1'b0;
             monitor_fail  <= 1'b0;
             monitor_taken <= 1'b0;
-            kdco_count    <= '0;
+            kdco_held     <= '0;
         end else begin
             timer         <= timer_next[15:0];
             load_pending  <= 1'b0;
@@ -596,12 +604,12 @@ module pll_sequencer (
                     GAIN: begin
                         if (step == 3'd0 && count_end) begin
                             timer       <= '0;
-                            product     <= counted;
+                            product     <= {2'd0, counted};
                             step        <= 3'd1;
                         end else if (step == 3'd1 && count_end) begin
                             timer      <= '0;
-                            kdco_count <= gain_count;
-                            if (gain_count < MIN_GAIN_COUNT) begin
+                            kdco_held  <= gain_count;
+                            if (gain_count < 14'(MIN_GAIN_COUNT)) begin
                                 state      <= FAIL;
                                 fail_cause <= NO_GAIN;
                             end else
@@ -719,12 +727,12 @@ module pll_sequencer (
                     MONITOR: begin
                         if (step == 3'd0 && count_end) begin
                             timer       <= '0;
-                            product     <= counted;
+                            product     <= {2'd0, counted};
                             step        <= 3'd1;
                         end else if (step == 3'd1 && count_end) begin
-                            monitor_step <= gain_count;
+                            monitor_held <= gain_count;
                             monitor_done <= 1'b1;
-                            monitor_fail <= gain_count < monitor_min || gain_count > monitor_max;
+                            monitor_fail <= {2'd0, gain_count} < monitor_min || {2'd0, gain_count} > monitor_max;
                             returning    <= 1'b1;
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
