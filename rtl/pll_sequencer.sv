@@ -152,7 +152,7 @@ module pll_sequencer (
     logic        first_gear;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
-    logic [6:0]  ones;
+    logic [5:0]  ones;
     logic        balanced;
     logic        captured;
     logic [17:0] baseline;
@@ -424,17 +424,18 @@ module pll_sequencer (
             // High decisions over 64-cycle blocks
             // The blocks count in acquire alone. Decisions from the gain counts
             // or from before a return would otherwise fill the first block and
-            // could pass a top gear that never captured.
+            // could pass a top gear that never captured. Each block starts
+            // with the timer's low bits at 0, so ones holds at most 63.
             if (state != ACQUIRE) begin
                 balanced <= 1'b0;
                 captured <= 1'b0;
                 ones     <= '0;
             end else if (timer[5:0] == 6'd63) begin
-                balanced <= ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
-                captured <= balanced && ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
+                balanced <= {1'b0, ones} + {6'd0, bb} >= CAPTURE_LOW && {1'b0, ones} + {6'd0, bb} <= CAPTURE_HIGH;
+                captured <= balanced && {1'b0, ones} + {6'd0, bb} >= CAPTURE_LOW && {1'b0, ones} + {6'd0, bb} <= CAPTURE_HIGH;
                 ones     <= '0;
             end else
-                ones <= ones + {6'd0, bb};
+                ones <= ones + {5'd0, bb};
             // Count held for its product
             multiplying <= (state == BAND || state == FLL) && (count_end || product_step);
             if (timer == COUNT_SETTLE)
