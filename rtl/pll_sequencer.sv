@@ -230,7 +230,6 @@ module pll_sequencer (
     assign product_next    = {1'b0, product_shifted} + {1'b0, product_addend} + {16'd0, dividing};
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
-    // The product of the clipped error's magnitude is at most 127 * 93.
     assign fll_error     = $signed({3'd0, count_start}) - $signed({1'b0, FLL_WINDOW});
     assign fll_close     = fll_error >= -17'sd1 && fll_error <= 17'sd1;
     assign fll_clipped   = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
@@ -518,8 +517,9 @@ module pll_sequencer (
                         end
                     end
 
+                    // Settle starts with the timer at zero, so its low bits suffice.
                     SETTLE: begin
-                        if (timer == SETTLE_CYCLES - 16'd1) begin
+                        if (timer[5:0] == 6'(SETTLE_CYCLES - 16'd1)) begin
                             state         <= BAND;
                             timer         <= '0;
                             step          <= '0;
