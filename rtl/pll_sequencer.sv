@@ -28,7 +28,7 @@ module pll_sequencer (
 
     // Loop
     input  logic        bb,
-    input  logic [15:0] div_count,
+    input  logic [13:0] div_count,
     input  logic [9:0]  fine_integral,
     input  logic [9:0]  alpha_now,
     input  logic [17:0] g,
@@ -136,29 +136,30 @@ module pll_sequencer (
     logic [16:0] timer_next;
     logic [2:0]  step;
     logic [9:0]  fine;
-    logic [15:0] count_start;
-    logic [15:0] count_first;
-    logic [6:0]  band_base;
-    logic [6:0]  band_last;
-    logic [24:0] error_last;
+    logic [13:0] count_start;
+    logic [13:0] kdco_held;
+    logic [13:0] monitor_held;
+    logic        multiplying;
+    logic [15:0] product;
     logic [1:0]  hops;
     logic [3:0]  windows;
     logic        returning;
     logic        resumed;
     logic        retried;
     logic        load_pending;
-    logic [23:0] load_value;
-    logic [15:0] remainder;
-    logic [15:0] quotient;
+    logic        load_preset;
+    logic [6:0]  approximation;
+    logic        first_gear;
     logic [2:0]  gear_now;
     logic [10:0] mu_reg;
-    logic [6:0]  ones;
+    logic [5:0]  ones;
     logic        balanced;
     logic        captured;
-    logic [17:0] g_start;
+    logic [17:0] baseline;
     logic [2:0]  repeats;
     logic signed [18:0] g_difference;
-    logic [17:0] g_moved;
+    logic [17:0] g_ones;
+    logic        g_moved_far;
     logic        relocking;
     logic        pulling_in;
     logic        relocked;
@@ -169,22 +170,30 @@ module pll_sequencer (
     // Counts
     // -------------------------------------------------------------------------
 
-    logic [15:0]        counted;
+    logic [13:0]        counted;
     logic [15:0]        count_length;
     logic               count_end;
-    logic [24:0]        band_measured;
+    logic               product_step;
+    logic               product_ready;
+    logic [15:0]        multiplicand;
+    logic [7:0]         multiplier;
     logic [24:0]        band_target;
-    logic signed [25:0] band_difference;
+    logic signed [16:0] band_excess;
     logic               band_low;
-    logic [24:0]        band_error;
+    logic signed [16:0] excess_last;
+    logic               band_mixed;
+    logic signed [17:0] band_sum;
+    logic               band_farther;
     logic signed [16:0] fll_error;
     logic               fll_close;
     logic signed [7:0]  fll_clipped;
     logic signed [17:0] fll_fine;
-    logic [15:0]        gain_count;
-    logic [16:0]        remainder_shifted;
-    logic signed [17:0] remainder_difference;
+    logic [13:0]        gain_count;
 
+    // Counts in 14 bits
+    // The longest count, 4096 cycles at modulus 16, reaches 16,384 only
+    // with the DCO at 16 GHz, so the counter's low 14 bits give every
+    // difference that the sequencer takes.
     assign counted    = div_count - count_start;
     assign timer_next = {1'b0, timer} + 17'd1;
 
@@ -198,20 +207,70 @@ module pll_sequencer (
     end
     assign count_end = timer == COUNT_SETTLE + count_length;
 
-    // Band count against K * N / M at M = n_int, compared as count * M against K * N
-    // Both sides are in units of 2^-9 count, where neither loses a bit. The
-    // product keeps 16 bits, far beyond any band count.
-    assign band_measured   = {16'(counted * {11'd0, n_int}), 9'd0};
-    assign band_target     = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
-    assign band_difference = $signed({1'b0, band_target}) - $signed({1'b0, band_measured});
-    assign band_low        = !band_difference[25];
-    assign band_error      = band_low ? band_difference[24:0] : 25'(-band_difference);
+    // Products of a band or FLL count
+    // The count is held in count_start when it ends, and its product is
+    // formed by shift and add, a bit of the multiplier an edge, MSB first.
+    // The decision waits the eight edges, which also keeps the Gray count
+    // off the products. The FLL's clipped error enters signed, and its
+    // product of at most 127 * 93 stays within 16 bits.
+    assign product_step  = multiplying && timer[2:0] != 3'd0;
+    assign product_ready = multiplying && timer[2:0] == 3'd0;
+    assign multiplicand  = (state == BAND) ? {2'd0, count_start} : 16'(fll_clipped);
+    assign multiplier    = (state == BAND) ? {3'd0, n_int} : {1'b0, 7'(n_int) * 7'd3};
+
+    // Shift and add, also the trial subtraction of the alpha division
+    logic        dividing;
+    logic [15:0] product_shifted;
+    logic [15:0] product_addend;
+    logic [16:0] product_next;
+
+    assign dividing        = state == GAIN;
+    assign product_shifted = {product[14:0], dividing && ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
+    assign product_addend  = dividing ? ~{2'd0, kdco_held} : multiplier[3'd7 - timer[2:0]] ? multiplicand : 16'd0;
+    assign product_next    = {1'b0, product_shifted} + {1'b0, product_addend} + {16'd0, dividing};
 
     // FLL step of 3 * n_int fine LSB per count, about 3/4 of one count at nominal K_DCO
-    assign fll_error   = $signed({1'b0, counted}) - $signed({1'b0, FLL_WINDOW});
-    assign fll_close   = fll_error >= -17'sd1 && fll_error <= 17'sd1;
-    assign fll_clipped = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
-    assign fll_fine    = $signed({8'd0, fine}) - 18'(fll_clipped * $signed({1'b0, 7'(n_int) * 7'd3}));
+    assign fll_error     = $signed({3'd0, count_start}) - $signed({1'b0, FLL_WINDOW});
+    assign fll_close     = fll_error >= -17'sd1 && fll_error <= 17'sd1;
+    assign fll_clipped   = (fll_error > 17'sd127) ? 8'sd127 : (fll_error < -17'sd127) ? -8'sd127 : fll_error[7:0];
+
+    // Band count against K * N / M at M = n_int, compared as count * M against K * N
+    // The target is in units of 2^-9 count, and its integer part less the
+    // product, held in 16 bits far beyond any band count, gives the side.
+    assign band_target = (step < 3'd4) ? {4'd0, n_int, frac} : {3'd0, n_int, frac, 1'b0};
+
+    // Product adder, the band's excess or the FLL's next code
+    logic [16:0]        product_base;
+    logic signed [17:0] product_sum;
+
+    assign product_base     = (state == BAND) ? {1'b0, band_target[24:9]} : {7'd0, fine};
+    assign product_sum      = $signed({1'b0, product_base}) - $signed({{2{state == FLL && product[15]}}, product});
+    assign band_excess      = product_sum[16:0];
+    assign band_low         = !band_excess[16];
+    assign fll_fine         = product_sum;
+
+    // Baseline adder, the band pair's compare or the movement of g
+    // The band errors are 512 * excess + fraction, with one fraction for
+    // both. On one side of the target the excesses compare, and across it
+    // their sum with the fraction's upper bit does, a sum of zero going by
+    // the lower bits.
+    logic [18:0]        baseline_side;
+    logic [18:0]        baseline_operand;
+    logic               baseline_add;
+    logic signed [18:0] baseline_sum;
+
+    assign excess_last      = $signed(baseline[16:0]);
+    assign band_mixed       = band_excess[16] ^ excess_last[16];
+    assign baseline_side    = (state == BAND) ? 19'(band_excess) : {1'b0, g};
+    assign baseline_operand = (state == BAND) ? 19'(excess_last) : {1'b0, baseline};
+    assign baseline_add     = state == BAND && band_mixed;
+    assign baseline_sum     = $signed(baseline_side)
+                            + $signed(baseline_add ? baseline_operand : ~baseline_operand)
+                            + $signed({18'd0, baseline_add ? band_target[8] : 1'b1});
+    assign band_sum         = baseline_sum[17:0];
+    assign band_farther     = band_excess[16] ? band_sum[17] || (band_sum == '0 && !(band_mixed && band_target[7:0] != '0))
+                                              : !band_sum[17];
+    assign g_difference     = baseline_sum;
 
     // Band hops of the FLL
     // A cold start hops when the next code would pass 64 or 960. A relock
@@ -227,11 +286,22 @@ module pll_sequencer (
     assign fll_down = relocking ? fll_fine < RELOCK_LOW : !fll_close && fll_fine < 18'sd64;
     assign fll_done = fll_close && !fll_up && !fll_down;
 
-    assign gain_count           = counted - count_first;
-    assign g_difference         = $signed({1'b0, g}) - $signed({1'b0, g_start});
-    assign g_moved              = g_difference[18] ? 18'(-g_difference) : g_difference[17:0];
-    assign remainder_shifted    = {remainder, ALPHA_NUMERATOR[4'd15 - timer[3:0]]};
-    assign remainder_difference = $signed({1'b0, remainder_shifted}) - $signed({2'd0, kdco_count});
+    assign gain_count           = counted - product[13:0];
+    assign kdco_count           = {2'd0, kdco_held};
+    assign monitor_step         = {2'd0, monitor_held};
+    assign g_ones               = g_difference[17:0] ^ {18{g_difference[18]}};
+    assign g_moved_far          = {g_ones, 1'b1} > {5'd0, mu_reg, 2'd0, !g_difference[18]};
+
+    // Gains for the trim
+    // The quotient is built in approximation, like the band before it. A
+    // gain count below 8 fails, so the quotient is at most 86 and the
+    // remainder stays below the numerator. The trim takes these on trim_load
+    // alone, the edge after the gain counts or after a disable.
+    logic [6:0] alpha_counted;
+
+    assign alpha_counted = (approximation == '0) ? 7'd1 : approximation;
+    assign alpha_value   = (state == IDLE) ? alpha_field : {3'd0, alpha_counted};
+    assign beta_value    = (state == IDLE) ? beta_field : {6'd0, {alpha_counted, 3'd0} + {2'd0, alpha_counted, 1'b0}};
 
     // Rail of the fine integral, now and over a whole 64-cycle block
     logic at_low;
@@ -245,6 +315,22 @@ module pll_sequencer (
     assign block_railed = timer[5:0] == 6'd63 && (low_block && at_low || high_block && at_high);
     assign relock_fails = at_low ? cb == 7'd0 : cb == 7'd127;
     assign hop_first    = state == TRACK && block_railed;
+
+    // Band steps by one
+    // The final pair of the search is an odd band and the one below or
+    // above it, so the other band of the pair is one step back toward the
+    // first, whose side of the target the excess kept.
+    logic       cb_up;
+    logic [6:0] cb_stepped;
+
+    always_comb begin
+        case (state)
+            BAND:    cb_up = step == 3'd6 || excess_last[16];
+            FLL:     cb_up = fll_up;
+            default: cb_up = !at_low;
+        endcase
+    end
+    assign cb_stepped = cb_up ? cb + 7'd1 : cb - 7'd1;
 
     // Top gear after a relock
     // The trim can raise alpha threefold at ss, where gear_top would put a
@@ -287,25 +373,23 @@ module pll_sequencer (
             cb            <= 7'd64;
             fine          <= FINE_MID;
             count_start   <= '0;
-            count_first   <= '0;
-            band_base     <= '0;
-            band_last     <= '0;
-            error_last    <= '0;
+            multiplying   <= 1'b0;
+            product       <= '0;
             hops          <= '0;
             windows       <= '0;
             returning     <= 1'b0;
             resumed       <= 1'b0;
             retried       <= 1'b0;
             load_pending  <= 1'b0;
-            load_value    <= '0;
-            remainder     <= '0;
-            quotient      <= '0;
+            load_preset   <= 1'b0;
+            approximation <= '0;
+            first_gear    <= 1'b0;
             gear_now      <= '0;
             mu_reg        <= '0;
             ones          <= '0;
             balanced      <= 1'b0;
             captured      <= 1'b0;
-            g_start       <= '0;
+            baseline      <= '0;
             repeats       <= '0;
             relocking     <= 1'b0;
             pulling_in    <= 1'b0;
@@ -313,18 +397,17 @@ module pll_sequencer (
             low_block     <= 1'b0;
             high_block    <= 1'b0;
             trim_load     <= 1'b0;
-            alpha_value   <= 10'd32;
-            beta_value    <= 16'd320;
             cal_fail      <= 1'b0;
             fail_cause    <= '0;
-            monitor_step  <= '0;
+            monitor_held  <= '0;
             monitor_done  <= 1'b0;
             monitor_fail  <= 1'b0;
             monitor_taken <= 1'b0;
-            kdco_count    <= '0;
+            kdco_held     <= '0;
         end else begin
             timer         <= timer_next[15:0];
             load_pending  <= 1'b0;
+            load_preset   <= 1'b0;
             trim_load     <= 1'b0;
             monitor_taken <= 1'b0;
 
@@ -340,27 +423,34 @@ module pll_sequencer (
             // High decisions over 64-cycle blocks
             // The blocks count in acquire alone. Decisions from the gain counts
             // or from before a return would otherwise fill the first block and
-            // could pass a top gear that never captured.
+            // could pass a top gear that never captured. Each block starts
+            // with the timer's low bits at 0, so ones holds at most 63.
             if (state != ACQUIRE) begin
                 balanced <= 1'b0;
                 captured <= 1'b0;
                 ones     <= '0;
             end else if (timer[5:0] == 6'd63) begin
-                balanced <= ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
-                captured <= balanced && ones + {6'd0, bb} >= CAPTURE_LOW && ones + {6'd0, bb} <= CAPTURE_HIGH;
+                balanced <= {1'b0, ones} + {6'd0, bb} >= CAPTURE_LOW && {1'b0, ones} + {6'd0, bb} <= CAPTURE_HIGH;
+                captured <= balanced && {1'b0, ones} + {6'd0, bb} >= CAPTURE_LOW && {1'b0, ones} + {6'd0, bb} <= CAPTURE_HIGH;
                 ones     <= '0;
             end else
-                ones <= ones + {6'd0, bb};
+                ones <= ones + {5'd0, bb};
+            // Count held for its product
+            multiplying <= (state == BAND || state == FLL) && (count_end || product_step);
             if (timer == COUNT_SETTLE)
                 count_start <= div_count;
+            else if (count_end)
+                count_start <= counted;
+            if (count_end)
+                product <= '0;
+            else if (product_step)
+                product <= product_next[15:0];
 
             if (!enable) begin
                 state       <= IDLE;
                 timer       <= '0;
                 cb          <= cb_preset;
                 trim_load   <= 1'b1;
-                alpha_value <= alpha_field;
-                beta_value  <= beta_field;
 
             // Relock through the FLL from a railed integral
             // g, alpha, beta and the trim are kept, and the windows count
@@ -386,7 +476,7 @@ module pll_sequencer (
                     state     <= FLL;
                     relocking <= 1'b1;
                     fine      <= FINE_MID;
-                    cb        <= at_low ? cb - 7'd1 : cb + 7'd1;
+                    cb        <= cb_stepped;
                 end
             end else begin
                 case (state)
@@ -405,7 +495,7 @@ module pll_sequencer (
                         fail_cause <= '0;
                         if (preset_start) begin
                             load_pending <= 1'b1;
-                            load_value   <= {fbi_preset, 4'd0};
+                            load_preset  <= 1'b1;
                             state        <= hold ? HELD : ACQUIRE;
                             gear_now     <= gear_top;
                             pulling_in   <= 1'b1;
@@ -420,41 +510,40 @@ module pll_sequencer (
                         timer <= '0;
                         if (!hold) begin
                             load_pending <= 1'b1;
-                            load_value   <= {fbi_preset, 4'd0};
+                            load_preset  <= 1'b1;
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
                             pulling_in   <= 1'b1;
                         end
                     end
 
+                    // Settle starts with the timer at zero, so its low bits suffice.
                     SETTLE: begin
-                        if (timer == SETTLE_CYCLES - 16'd1) begin
-                            state     <= BAND;
-                            timer     <= '0;
-                            step      <= '0;
-                            band_base <= '0;
-                            cb        <= 7'd64;
+                        if (timer[5:0] == 6'(SETTLE_CYCLES - 16'd1)) begin
+                            state         <= BAND;
+                            timer         <= '0;
+                            step          <= '0;
+                            approximation <= '0;
+                            cb            <= 7'd64;
                         end
                     end
 
                     // Binary search of the band, then the nearer of the two bands
                     // around the target
                     BAND: begin
-                        if (count_end) begin
+                        if (product_ready) begin
                             timer <= '0;
                             if (step < 3'd6) begin
-                                band_base <= band_low ? cb : band_base;
-                                cb        <= (band_low ? cb : band_base) | (7'd32 >> step);
-                                step      <= step + 3'd1;
+                                approximation <= band_low ? cb : approximation;
+                                cb            <= (band_low ? cb : approximation) | (7'd32 >> step);
+                                step          <= step + 3'd1;
                             end else if (step == 3'd6) begin
-                                band_base  <= band_low ? cb : band_base;
-                                band_last  <= cb;
-                                error_last <= band_error;
-                                step       <= 3'd7;
+                                baseline <= 18'(band_excess);
+                                step     <= 3'd7;
                                 if (!band_low)
-                                    cb <= band_base;
+                                    cb <= approximation;
                                 else if (cb != 7'd127)
-                                    cb <= cb + 7'd1;
+                                    cb <= cb_stepped;
                                 else begin
                                     state   <= FLL;
                                     fine    <= FINE_MID;
@@ -462,8 +551,8 @@ module pll_sequencer (
                                     windows <= '0;
                                 end
                             end else begin
-                                if (band_error >= error_last)
-                                    cb <= band_last;
+                                if (band_farther)
+                                    cb <= cb_stepped;
                                 state   <= FLL;
                                 fine    <= FINE_MID;
                                 hops    <= '0;
@@ -474,7 +563,7 @@ module pll_sequencer (
 
                     // Fine FLL on the count of divider edges with the modulator running
                     FLL: begin
-                        if (count_end) begin
+                        if (product_ready) begin
                             timer   <= '0;
                             windows <= windows + 4'd1;
                             // A relock's hops are bounded by the window limit and
@@ -489,12 +578,12 @@ module pll_sequencer (
                                     fail_cause <= THREE_HOPS;
                                 end else begin
                                     hops <= hops + 2'd1;
-                                    cb   <= fll_up ? cb + 7'd1 : cb - 7'd1;
+                                    cb   <= cb_stepped;
                                     fine <= FINE_MID;
                                 end
                             end else if (fll_done && relocking) begin
                                 load_pending <= 1'b1;
-                                load_value   <= {fll_fine[9:0], 14'd0};
+                                fine         <= fll_fine[9:0];
                                 state        <= ACQUIRE;
                                 gear_now     <= relock_gear;
                                 relocking    <= 1'b0;
@@ -516,34 +605,24 @@ module pll_sequencer (
                     GAIN: begin
                         if (step == 3'd0 && count_end) begin
                             timer       <= '0;
-                            count_first <= counted;
+                            product     <= {2'd0, counted};
                             step        <= 3'd1;
                         end else if (step == 3'd1 && count_end) begin
                             timer      <= '0;
-                            kdco_count <= gain_count;
-                            remainder  <= '0;
-                            quotient   <= '0;
-                            if (gain_count < MIN_GAIN_COUNT) begin
+                            kdco_held  <= gain_count;
+                            if (gain_count < 14'(MIN_GAIN_COUNT)) begin
                                 state      <= FAIL;
                                 fail_cause <= NO_GAIN;
                             end else
                                 step <= 3'd2;
                         end else if (step == 3'd2) begin
-                            if (remainder_difference >= 18'sd0) begin
-                                remainder <= remainder_difference[15:0];
-                                quotient  <= {quotient[14:0], 1'b1};
-                            end else begin
-                                remainder <= remainder_shifted[15:0];
-                                quotient  <= {quotient[14:0], 1'b0};
-                            end
+                            product       <= product_next[16] ? product_next[15:0] : product_shifted;
+                            approximation <= {approximation[5:0], product_next[16]};
                             if (timer[3:0] == 4'd15)
                                 step <= 3'd3;
                         end else if (step == 3'd3) begin
                             trim_load    <= 1'b1;
-                            alpha_value  <= (quotient == '0) ? 10'd1 : (quotient > 16'd1023) ? 10'd1023 : quotient[9:0];
-                            beta_value   <= (quotient == '0) ? 16'd10 : (quotient > 16'd1023) ? 16'd10230 : 16'(quotient * 16'd10);
                             load_pending <= 1'b1;
-                            load_value   <= {fine, 14'd0};
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
                             pulling_in   <= 1'b1;
@@ -557,8 +636,8 @@ module pll_sequencer (
                     // slipping phase at x8 gives no frequency information and
                     // track would then hold the error.
                     ACQUIRE: begin
-                        if (gear_cycles == '0 || (timer_next >= {1'b0, gear_cycles} && timer[5:0] == 6'd63
-                                                  && (captured || timer >= {gear_cycles[12:0], 3'd0}))) begin
+                        if (gear_cycles == '0 || (timer[5:0] == 6'd63 && {timer_next[16:6], 6'd0} >= {1'b0, gear_cycles}
+                                                  && (captured || {timer[15:6], 6'h3f} >= {gear_cycles[12:0], 3'd0}))) begin
                             timer      <= '0;
                             captured   <= 1'b0;
                             balanced   <= 1'b0;
@@ -574,8 +653,9 @@ module pll_sequencer (
                                 relocked   <= 1'b0;
                                 gear_now   <= (returning || gear_cycles == '0) ? 3'd0 : gear_now;
                                 mu_reg     <= returning ? mu_field : mu_start;
+                                first_gear <= 1'b1;
                                 state      <= returning ? TRACK : LMS;
-                                g_start    <= g;
+                                baseline   <= g;
                                 repeats    <= '0;
                             end
                         end
@@ -600,14 +680,15 @@ module pll_sequencer (
                             gear_now <= gear_top;
                             timer    <= '0;
                         end else if (mu_cycles == '0 || timer_next[15:0] == mu_cycles) begin
-                            timer   <= '0;
-                            g_start <= g;
-                            if (g_moved > {5'd0, mu_reg, 2'd0} && repeats != 3'd7 && mu_cycles != '0)
+                            timer    <= '0;
+                            baseline <= g;
+                            if (g_moved_far && repeats != 3'd7 && mu_cycles != '0)
                                 repeats <= repeats + 3'd1;
-                            else if ((mu_reg >> 1) > mu_field && mu_cycles != '0) begin
-                                mu_reg   <= mu_reg >> 1;
-                                repeats  <= '0;
-                                gear_now <= '0;
+                            else if ({1'b0, mu_reg[10:1]} > mu_field && mu_cycles != '0) begin
+                                mu_reg     <= mu_reg >> 1;
+                                first_gear <= 1'b0;
+                                repeats    <= '0;
+                                gear_now   <= '0;
                             end else begin
                                 mu_reg   <= mu_field;
                                 state    <= TRACK;
@@ -647,12 +728,12 @@ module pll_sequencer (
                     MONITOR: begin
                         if (step == 3'd0 && count_end) begin
                             timer       <= '0;
-                            count_first <= counted;
+                            product     <= {2'd0, counted};
                             step        <= 3'd1;
                         end else if (step == 3'd1 && count_end) begin
-                            monitor_step <= gain_count;
+                            monitor_held <= gain_count;
                             monitor_done <= 1'b1;
-                            monitor_fail <= gain_count < monitor_min || gain_count > monitor_max;
+                            monitor_fail <= {2'd0, gain_count} < monitor_min || {2'd0, gain_count} > monitor_max;
                             returning    <= 1'b1;
                             state        <= ACQUIRE;
                             gear_now     <= gear_top;
@@ -684,12 +765,12 @@ module pll_sequencer (
         modulus_select    = FRACTIONAL;
         filter_run        = 1'b0;
         filter_load       = load_pending;
-        filter_load_value = load_value;
+        filter_load_value = (load_preset || state == IDLE || state == HELD) ? {fbi_preset, 4'd0} : {fine, 14'd0};
         gear              = gear_now;
         lms_run           = 1'b0;
         lms_load          = 1'b0;
         lms_track         = 1'b0;
-        lms_coarse        = state == LMS && mu_reg == mu_start;
+        lms_coarse        = state == LMS && first_gear;
         lms_acquire       = 1'b0;
         mu_now            = mu_reg;
         lock_run          = 1'b0;
@@ -700,20 +781,16 @@ module pll_sequencer (
                 dsm_run           = 1'b0;
                 modulus_select    = INTEGER;
                 filter_load       = 1'b1;
-                filter_load_value = {fbi_preset, 4'd0};
                 lms_load          = 1'b1;
             end
             HELD: begin
                 filter_load       = 1'b1;
-                filter_load_value = {fbi_preset, 4'd0};
                 lms_load          = 1'b1;
                 lock_run          = 1'b1;
             end
             SETTLE, BAND: begin
                 force_code        = 1'b1;
-                forced            = FINE_MID;
                 filter_load       = 1'b1;
-                filter_load_value = {FINE_MID, 14'd0};
                 dsm_run        = 1'b0;
                 modulus_select = INTEGER;
                 lms_load       = 1'b1;
@@ -721,7 +798,6 @@ module pll_sequencer (
             FLL: begin
                 force_code        = 1'b1;
                 filter_load       = 1'b1;
-                filter_load_value = {fine, 14'd0};
                 lms_load          = !relocking;
             end
             GAIN: begin
@@ -730,10 +806,7 @@ module pll_sequencer (
                 dsm_run        = 1'b0;
                 modulus_select = SIXTEEN;
                 lms_load       = 1'b1;
-                if (step < 3'd3) begin
-                    filter_load       = 1'b1;
-                    filter_load_value = {fine, 14'd0};
-                end
+                filter_load    = step < 3'd3;
             end
             // The x8 gear of a start trains g on the shift alone. At slow
             // fractions the preset's error of g puts a sawtooth of up to 0.9
