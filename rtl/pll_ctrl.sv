@@ -67,7 +67,7 @@ module pll_ctrl (
     logic        bb_held;
     logic        bb_late;
     logic [15:0] a_late;
-    logic [15:0] div_count;
+    logic [13:0] div_count;
     logic        force_code;
     logic [9:0]  forced;
     logic        dsm_run;
@@ -204,7 +204,7 @@ module pll_ctrl (
         .monitor_min       (monitor_min),
         .monitor_max       (monitor_max),
         .bb                (bb_late),
-        .div_count         (div_count[13:0]),
+        .div_count         (div_count),
         .fine_integral     (fbi[23:14]),
         .alpha_now         (alpha_now),
         .g                 (g),

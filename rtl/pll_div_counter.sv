@@ -6,29 +6,29 @@ module pll_div_counter (
     input  logic        div,
     input  logic        ckr,
     input  logic        rst,
-    output logic [15:0] count
+    output logic [13:0] count
 );
 
     // Counter on div
     // A 4-bit prescaler counts every edge, and its registered carry steps the
-    // upper 12 bits on the edge after it wraps. The upper bits then hold for
+    // upper 10 bits on the edge after it wraps. The upper bits then hold for
     // at least 16 edges, so the flags of their all-ones nibbles are
     // registered in between and no path carries through more than 4 bits.
     // The Gray code is taken from the upper bits after the edge and the
     // prescaler before it, which line up as the count one edge late.
     logic [3:0]  prescaler;
     logic        carry;
-    logic [11:0] upper;
+    logic [9:0]  upper;
     logic [1:0]  nibble_ones;
-    logic [11:0] toggle;
-    logic [11:0] upper_next;
-    logic [15:0] binary_next;
-    logic [15:0] gray;
-    logic [15:0] gray_meta;
-    logic [15:0] gray_sync;
+    logic [9:0]  toggle;
+    logic [9:0]  upper_next;
+    logic [13:0] binary_next;
+    logic [13:0] gray;
+    logic [13:0] gray_meta;
+    logic [13:0] gray_sync;
 
     always_comb begin
-        for (int i = 0; i < 12; i++) begin
+        for (int i = 0; i < 10; i++) begin
             toggle[i] = 1'b1;
             for (int j = 4 * (i / 4); j < i; j++)
                 toggle[i] = toggle[i] & upper[j];
@@ -69,10 +69,10 @@ module pll_div_counter (
         end
     end
 
-    function automatic logic [15:0] from_gray(input logic [15:0] code);
-        logic [15:0] value;
-        value[15] = code[15];
-        for (int i = 14; i >= 0; i--)
+    function automatic logic [13:0] from_gray(input logic [13:0] code);
+        logic [13:0] value;
+        value[13] = code[13];
+        for (int i = 12; i >= 0; i--)
             value[i] = value[i + 1] ^ code[i];
         return value;
     endfunction

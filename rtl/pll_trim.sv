@@ -91,6 +91,8 @@ module pll_trim (
     logic [2:0]  phase;
     logic [5:0]  step;
     logic [42:0] shifter;
+    logic [9:0]  alpha_base;
+    logic [15:0] beta_base;
     logic [12:0] operand;
     logic [13:0] top_sum;
     logic        multiplier_bit;
@@ -110,7 +112,7 @@ module pll_trim (
             SUM:     operand = {1'b0, sum_positive};
             GAIN:    operand = {5'd0, kdco_short};
             ALPHA:   operand = {3'd0, alpha};
-            SCALE_A: operand = {3'd0, alpha_load};
+            SCALE_A: operand = {3'd0, alpha_base};
             SCALE_B: operand = scale_next;
             default: operand = '0;
         endcase
@@ -362,6 +364,8 @@ module pll_trim (
             serial_state    <= '0;
             alpha           <= 10'd32;
             beta            <= 16'd320;
+            alpha_base      <= 10'd32;
+            beta_base       <= 16'd320;
             scale           <= 12'd256;
             settled         <= 1'b0;
             was_low         <= 1'b0;
@@ -371,6 +375,8 @@ module pll_trim (
             step       <= '0;
             alpha      <= (alpha_load == '0) ? 10'd1 : alpha_load;
             beta       <= (beta_load == '0) ? 16'd1 : beta_load;
+            alpha_base <= alpha_load;
+            beta_base  <= beta_load;
             scale      <= 12'd256;
             settled    <= 1'b0;
             was_low    <= 1'b0;
@@ -413,13 +419,11 @@ module pll_trim (
                 end
 
                 // New scale and alpha, then beta
-                // The sequencer holds alpha_load and beta_load from one load
-                // to the next, so they are the base of the scaling.
                 SCALE_A: begin
                     shifter[18] <= scale_bit;
                     if (last_step) begin
                         phase   <= SCALE_B;
-                        shifter <= {13'd128, 3'd0, alpha_fits, alpha_rounded, beta_load};
+                        shifter <= {13'd128, 3'd0, alpha_fits, alpha_rounded, beta_base};
                     end
                 end
                 SCALE_B: if (last_step) phase <= COMMIT;

@@ -221,7 +221,7 @@ For a small dither δ = n·T_DCO/g, ρ = K_PD·δ (√(2/π)·δ/σ_t for a Gaus
 
 Once a long window has found r within 0.75 to 1.25, a long-window step of 1/8 needs two long windows in a row outside that band on the same side, and a single such window steps by 1/32 towards it, so that noise alone does not step a settled loop coarsely (`doc/fail-logic-trim-settled-steps.md`). The factor stays within 1/16 and 16, and a step that would take `alpha` above 1023 or `beta` above 65535 is not taken. The reset target of 1767 is the budget's design f_c of 3.27 MHz (f_3dB 4.5 MHz).
 
-The window decision runs once a window on one shift-add unit, a 43-bit register whose top 13 bits take an operand on every step while the whole register shifts right by one. After 30 steps it holds the operand times its low 30 bits plus the start value of its top. `alpha` and `beta` are registers, written only by a load and by the decision. The base values that the factor scales are the sequencer's loaded `alpha` and `beta`, which it holds from one load to the next. The unit's schedule after the edge that ends a window is given in the next table.
+The window decision runs once a window on one shift-add unit, a 43-bit register whose top 13 bits take an operand on every step while the whole register shifts right by one. After 30 steps it holds the operand times its low 30 bits plus the start value of its top. `alpha` and `beta` are registers, written only by a load and by the decision. The base values that the factor scales are copies of `alpha` and `beta` taken at the load, because the sequencer's values change after it (a preset start, a band search). The unit's schedule after the edge that ends a window is given in the next table.
 
 | Phase | Steps | Operation |
 |---|---|---|
