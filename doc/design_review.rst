@@ -510,7 +510,7 @@ integer. The next table gives the findings and what covers them.
        ``mu_start``, so ``g`` is near its value before the capture test judges the blocks
        (``doc/fail-logic-slow-fraction-capture.md``).
      - Logic bench: 240 cold starts at ss and the ss mix, 1/256 to 1/64 either side of an
-       integer at 20, 22, 23 and 25, four seeds each, every one locked by 17.61 µs, median 15.56 µs (``make logic`` on commit 2deb270), where 28 had locked at 20.12 to 21.20 µs before the fix.
+       integer at 20, 22, 23 and 25, four seeds each, every one locked by 18.96 µs, median 15.99 µs (``make logic`` on commit 3eb2e6c; 17.61 µs and 15.56 µs on commit 2deb270), where 28 had locked at 20.12 to 21.20 µs before the fix.
    * - R29
      - The lock thresholds ignored the ring's flicker, whose 1/f³ corner lies above the loss
        window's rate, so ``loss_sum`` = 192 gave tens of false losses an hour at tt and ff.
@@ -535,7 +535,7 @@ integer. The next table gives the findings and what covers them.
      - A fine integral held at either end for a 64-cycle block in track relocks through the
        counted FLL one band toward the rail, keeping ``g``, α, β and the trim; a relock past
        band 0 or 127 ends in FAIL with cause 6 (``doc/fail-logic-relock-rail-direction.md``).
-     - Logic bench: ±15 % at 9 ppm/µs at the tt, ss and ff mixes, 7 to 10 relocks a case, each within 5.97 µs, ``lock`` high at the end and no FAIL (``make logic`` on commit 2deb270); a drift past
+     - Logic bench: ±15 % at 9 ppm/µs at the tt, ss and ff mixes, 7 to 10 relocks a case, each within 6.03 µs, ``lock`` high at the end and no FAIL (``make logic`` on commit 3eb2e6c; 5.97 µs on commit 2deb270); a drift past
        band 127 ends in FAIL with cause 6 and no false lock. The model run of a drift is not
        built yet.
    * - R32
@@ -571,7 +571,7 @@ integer. The next table gives the findings and what covers them.
        limit and the band ends, and the relock's top gear is capped at a step of 192 LSB
        (``doc/fail-logic-slip-top-gear.md``, ``doc/fail-logic-relock-clipped-step.md``).
      - Logic bench: supply steps of 1 and 3 % (±1.5 and ±4.5 % of frequency) at the three
-       mixes, relocked within 6.26 to 10.47 µs in track and 7.36 to 11.72 µs during a cold start (``make logic`` on commit 2deb270).
+       mixes, relocked within 6.14 to 9.92 µs in track and 7.58 to 13.75 µs during a cold start (``make logic`` on commit 3eb2e6c; 6.26 to 10.47 and 7.36 to 11.72 µs on commit 2deb270).
    * - R36
      - A warming die biases the window sum by up to 62 at ff at 10 °C a millisecond, which
        with the flicker gave about 10⁵ false losses an hour.

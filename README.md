@@ -114,7 +114,7 @@ a run of the flow outside sign-off on commit 2deb270 routed with no violation, s
 slow and +0.63 ns at fast, hold +0.051 and +0.020 ns, and 2.28 mW at a stated activity of 0.5
 (25 minutes and 81 CPU minutes on four threads of an 8-core host, `doc/flow.md`). `make synth` gives 12,346 instances against 18,226 before, above the plan's
 10,000 (`logic-size` in `signoff/pending`). In the logic bench a fine code railed by a drift of
-±15 % at 9 ppm/µs or by a supply step of 1 or 3 % relocks within 12 µs, and a monitor request
+±15 % at 9 ppm/µs or by a supply step of 1 or 3 % relocks within 14 µs, and a monitor request
 waits for track (`doc/pll_ctrl.md`, behavioural loop with the real logic). The datasheet, the
 tracking bank that would keep `lock` high through a warming die and the quadrature output are
 not built yet.

@@ -47,3 +47,11 @@ minutes.
 ## Later check at 50 steps
 
 With every deck at 50 steps a period at ff on commit ef658b9 (a scratch copy with the step table emptied, `signoff sim signoff/fracpll.toml loop --corner ff`, one worker), the bench stopped in its first detector zero run (`settle_zero/calibrate`) with "timestep too small" at 2.556 ns on node `refin`. The same copy with `rshunt=1e12` added to the decks' options stopped at the same time and node, so a leak to ground at every node does not carry the run through. At 50 steps the ring points at ff also needed their half-step rerun. The bench keeps 78 steps at ff.
+
+## Keepers at 50 steps (not kept)
+
+A copy of commit 99876db was given a keeper pair in the detector, `Nkpd xdiv rst vss` and `Nkpb xbar set vss` (nmos_lvt, l = 20 nm, one fin each, gates from the opposite side's buffered outputs), so that the losing side's input node is held at ground once the latch has decided. Its `bbpd` bench at tt, ss and ff (`signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 1`, schematic) met every row, with the zero points moved by 0.05 to 0.12 ps and the detector's power up by 10 to 11 %.
+
+With the step table emptied (`signoff sim signoff/fracpll.toml loop --corner ff -j 1`, schematic), the calibrate run that had stopped at 2.556 ns went through, but two runs still stopped with "timestep too small". The first bisection run of the settling zero point stopped at 5.210 ns, with `div` crossing 6.7 ps after `ckdtc`: the isolated `xdiv` had risen with the clock to 0.79 V and fell to 0.42 V within one step as the `div` device turned on, before the latch decided, so the keepers were still off. The transistor run stopped at 43.83 ns in an evaluation with `div` low, where `xbar` and the tail moved by 0.2 to 0.4 V within one 3.125 ps step. A tail of three fins in place of four carried the transistor run and four bisection runs through, but the fifth stopped at 5.207 ns in the same way.
+
+The keepers therefore remove the stop after the decision but not the one inside the evaluation, and the loop at ff still needs 78 steps a period. With the keepers and 78 steps the ff bench met every row (hold error 3.109 ps with `bb` taking both signs, 0.18 ppm). The detector was left as it is, because the change bought no step count. A circuit that keeps the input nodes defined during the evaluation, or a slower `ckdtc` edge at the detector, is left to try.

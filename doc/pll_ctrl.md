@@ -125,7 +125,7 @@ With `enable` written and `preset_start` clear, the sequencer runs the steps in 
 | lms | 6 | LMS from `mu_start`, halved every `mu_cycles` down to `mu` (1024 to 64), a gear repeated up to seven times while `g` still moves; the first LMS gear at filter gear ×8, the rest at ×1 | 768 to 6144 | 3.1 to 24.6 µs |
 | track | 7 | LMS at `mu`, dither and calibration running, near an integer and at slow fractions until `g` is trained (section 5) | | |
 
-The short path sums to 15.2 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8) first locked between 14.50 and 21.20 µs (commit 58a0783), and 28 of them, all at 1/128 and 1/192, locked after 20 µs, because the ×8 acquire gear ended there by its time limit. The ×8 gear of a start now trains `g` on the modulator's shift (section 5), and on commit 2deb270 the 240 locked between 14.50 and 17.61 µs, median 15.56 µs, and over eight other noise seeds (scratch runs of `logic_bench slow` with `LOGIC_SEED` 301 to 308, 1,920 cold starts) between 14.50 and 18.62 µs (`doc/fail-logic-slow-fraction-capture.md`), all from the behavioural loop with the real logic. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
+The short path sums to 15.2 µs. The lock time that the SoC sees is the later of the rise of `lock` (staying high) and the times from which the frequency stays within 50 ppm and `g` within 2 % of its final value. In the logic bench on commit f8d8cb3 the 115 cold starts (tt, ss and ff, N = 19.2 to 25.6 with slow fractions from either side of an integer, near-integer ratios at ff, four noise seeds at 19.2, 25.6 and 25 + 1/64) locked between 14.2 and 18.4 µs from reset, median 15.3 µs, and the same cases rerun with eight other noise seeds (920 cold starts) reached at most 19.0 µs. The worst of them are slow fractions at ss, where the LMS gears repeat. These figures come from the logic bench's behavioural loop with the real logic, not from a transistor run. With `div` high for its real time in the bench and the capture blocks counted in acquire alone (commit 4f25339), the same 115 cold starts locked between 14.5 and 19.0 µs, median 15.2 µs, and the 40 cold starts at the tt mix with the target 73 fine LSB from mid-range between 14.5 and 15.3 µs. The 240 cold starts at ss and at the ss mix at fractions of 1/256 to 1/64 either side of an integer (section 8) first locked between 14.50 and 21.20 µs (commit 58a0783), and 28 of them, all at 1/128 and 1/192, locked after 20 µs, because the ×8 acquire gear ended there by its time limit. The ×8 gear of a start now trains `g` on the modulator's shift (section 5), and on commit 2deb270 the 240 locked between 14.50 and 17.61 µs, median 15.56 µs, and over eight other noise seeds (scratch runs of `logic_bench slow` with `LOGIC_SEED` 301 to 308, 1,920 cold starts) between 14.50 and 18.62 µs (`doc/fail-logic-slow-fraction-capture.md`). With the sequencer's products formed by shift and add (commit 3eb2e6c, section 9) the 240 locked between 14.78 and 18.96 µs, median 15.99 µs, and the same eight seeds between 14.78 and 17.70 µs, median 15.84 µs, all from the behavioural loop with the real logic. The design target is 17 µs and the specification's limit 20 µs. `beta` = 10·`alpha` puts the integral zero at 0.78 MHz, about a quarter of the crossover.
 
 The detector samples the level of `div`, so it gives no frequency information while the phase slips, and the loop holds a frequency error only up to the proportional step, `alpha`·K_DCO times the gear (32 MHz at ×128). The FLL's exit at ±1 count in 256 cycles leaves up to 25 MHz at N = 25.6, which is why the top gear is ×128 (`doc/fail-logic-acquire-capture.md`). An acquire gear ends after `gear_cycles` once two consecutive 64-cycle blocks each held 16 to 48 high decisions, or after 8·`gear_cycles`. A slipping phase shows at most one such block as it passes zero. The blocks are counted in acquire only, from the first cycle of each gear, and the count and both block flags are cleared in every other state. When the decisions of the gain counts, where `div` at modulus 16 makes about half of the decisions high, filled the first block, the model's top gear was left after 128 cycles in the middle of its first slew (`doc/fail-model-wireload-tt-reentry.md`).
 
@@ -320,7 +320,7 @@ The mixes carry the ring's flicker FM as well, with the budget's 1/f³ corners o
 
 Frequency is taken from the DCO phase at the reference edges over 256 cycles. The bandwidth is measured from the ring's own noise: its kicks n(j) are white, the DCO's time increments follow them through 1 − H, and H = 1 − ⟨dX·N*⟩/⟨|N|²⟩ over 2048-cycle Hann-windowed segments gives |H| at 0.5 to 16 MHz, from which f_3dB is interpolated. The detector-side noise of the mixes reaches the increments without being part of the kicks, so those cases average four times as many segments (196,608 cycles). The estimate from the detector statistics, 1.6·f_c with f_c = sqrt(2/π)/σ_t·α·K_DCO/(2π·f), is printed beside it.
 
-The cases and their results are given in the next table. The rows of the relock, monitor-request, slow-fraction and flicker cases come from the run on commit 2deb270. The other rows come from the run on commit 4f25339, and the table after the calibrated cases gives their figures on commit 2deb270.
+The cases and their results are given in the next table. The rows of the relock, monitor-request and slow-fraction cases come from the run on commit 3eb2e6c, and those of the flicker cases from the run on commit 2deb270. The other rows come from the run on commit 4f25339, and the table after the calibrated cases gives their figures on commit 2deb270.
 
 | Case | Check | Result |
 |---|---|---|
@@ -336,7 +336,7 @@ The cases and their results are given in the next table. The rows of the relock,
 | preset start, N = 24 + 0, 1, 16 and −16/65536, `g` from ±10 % and ±40 %, mu = 128, 6000 cycles | `g` within 2 % over the 256 cycles before the first wrap (before cycle 4096 without one), shift stopped before them, `g` held after, no `cal_fail` | 16 of 16, within 0.01 to 0.80 %, stopped at 983 to 1559 |
 | cold start, tt, ss, ff, N = 24 + 16/65536 | as the cold starts below, and `g` as in the row above | 3 of 3, within 0.23 to 0.85 % of its true value, stopped at cycles 4612 to 5626 against a first wrap at 6822 to 7087 |
 | cold start, tt, ss, ff, N = 19.2, 25.6, 25 + 1/64 | 50 ppm and `g` within 2 % of final at 20 µs, lock flag raised, no `cal_fail` | 9 of 9, within 2.5 ppm, `g` within 0.89 % but 1.79 % at ff and 25 + 1/64 |
-| cold start, ss and ss mix, N = 20 ± k, 22 + k, 23 − k and 25 ± k with k = 1/256, 1/192, 1/128, 1/96 and 1/64, four noise seeds | same, with the lock time and what set it printed | 240 of 240, lock at 14.50 to 17.61 µs, median 15.56 µs (before the ×8 gear trained `g`, 28 locked at 20.12 to 21.20 µs) |
+| cold start, ss and ss mix, N = 20 ± k, 22 + k, 23 − k and 25 ± k with k = 1/256, 1/192, 1/128, 1/96 and 1/64, four noise seeds | same, with the lock time and what set it printed | 240 of 240, lock at 14.78 to 18.96 µs, median 15.99 µs (before the ×8 gear trained `g`, 28 locked at 20.12 to 21.20 µs) |
 | cold start on the dco bench's tables, tt, ss, ff, N = 19.2 and 25.6 | same | 6 of 6, within 2.5 ppm and 0.41 % |
 | cold start, tt, target 0.9 of a band step above band 98, first divider edge at 0, 6.5, 12.25 and 19.75 DCO cycles | same | 4 of 4, 1.6 to 2.3 ppm |
 | cold start, tt mix, tt dco table scaled so that 6.4 GHz lies 73 fine LSB below and above mid-range of band 97, first divider edge at 0 to 24.7 DCO cycles in steps of 1.3, a noise seed each | same | 40 of 40, lock at 14.49 to 15.26 µs |
@@ -346,11 +346,11 @@ The cases and their results are given in the next table. The rows of the relock,
 | preset start held, fine code 100 ppm off | lock never raised in 20,000 cycles | never raised |
 | cold start, tt, N = 25.6, DCO 1 % up at 36 µs | lock low within 1100 cycles | 73 cycles |
 | cold start, ss, N = 25.6, at nominal ring noise and 6 dB above | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | raised at 22.2 and 26.3 µs, 0 cycles low |
-| budget mix at tt, ss, ff, N = 25.6, frequency step of ±1.5 and ±4.5 % at 36 µs in track (supply steps of 1 and 3 %) | relocked as the SoC sees it within 20 µs (flag, 50 ppm, `g` within 2 % of its mean before), no `cal_fail` | 12 of 12, 6.26 to 10.47 µs, one FLL entry each, band moved by up to 3 |
-| same, ±4.5 % at 12, 14 and 16 µs of the cold start | locked within 20 µs of the step, `g` within 2 % of its final value | 18 of 18, 7.36 to 11.72 µs |
-| cold start, tt, N = 25.6, monitor requested on the first rise of `lock`, and again once its result reads done | taken when track begins, `monitor_done` 0 from the second request until its run ends, one run each, relocked within 20 µs of each return | taken at 17.60 µs, 3.59 and 3.85 µs after the returns, step −0.23 % on the table's |
-| tt mix, −4.5 % step at 36 µs, monitor requested in the relock's FLL | one run once track is reached, relocked within 20 µs of its return | 1 run from 43.36 µs, relocked 3.59 µs after |
-| budget mix at tt, ss, ff, N = 25.6, DCO drift of +15 % and −15 % at 9 ppm/µs from 36 µs | every relock within 20 µs, `lock` high at the end, no `cal_fail` | 6 of 6, 7 to 10 relocks a case, at most 5.97 µs each, band 96 to 88 and 104 at tt, 102 to 95 and 109 at ss, 88 to 79 and 98 at ff |
+| budget mix at tt, ss, ff, N = 25.6, frequency step of ±1.5 and ±4.5 % at 36 µs in track (supply steps of 1 and 3 %) | relocked as the SoC sees it within 20 µs (flag, 50 ppm, `g` within 2 % of its mean before), no `cal_fail` | 12 of 12, 6.14 to 9.92 µs, one FLL entry each, band moved by up to 3 |
+| same, ±4.5 % at 12, 14 and 16 µs of the cold start | locked within 20 µs of the step, `g` within 2 % of its final value | 18 of 18, 7.58 to 13.75 µs |
+| cold start, tt, N = 25.6, monitor requested on the first rise of `lock`, and again once its result reads done | taken when track begins, `monitor_done` 0 from the second request until its run ends, one run each, relocked within 20 µs of each return | taken at 18.18 µs, 3.59 µs after each return, step −0.23 % on the table's |
+| tt mix, −4.5 % step at 36 µs, monitor requested in the relock's FLL | one run once track is reached, relocked within 20 µs of its return | 1 run from 41.18 µs, relocked 3.59 µs after |
+| budget mix at tt, ss, ff, N = 25.6, DCO drift of +15 % and −15 % at 9 ppm/µs from 36 µs | every relock within 20 µs, `lock` high at the end, no `cal_fail` | 6 of 6, 7 to 10 relocks a case, at most 6.03 µs each, band 97 to 88 and 104 at tt, 102 to 95 and 109 at ss, 88 to 79 and 98 at ff |
 | tt mix, table scaled so that the target lies in band 109, drift of −45 % at 18 ppm/µs | FAIL with cause 6, no 256-cycle window beyond 50 ppm with `lock` high, no lock after the failure | 19 falls of the flag, FAIL at 24.145 ms in band 127, no rise after it |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, calibrated | measured f_3dB within 2 to 10 MHz, peaking at most 3 dB, lock, at 112 to 308 µs | 7 of 7, table below |
 | cold start, N = 25.6, budget mix at tt, ss, ff, and ss with the ring 6 dB up, calibrated | same at 112 to 898 µs | |
@@ -395,41 +395,41 @@ The reset test applies reset over three edges, then runs a cold start through th
 
 ## 9. Synthesis
 
-`make synth` (`flow/synth.sh`) maps `pll_ctrl` with Yosys onto the slow RVT cells of the kit and counts the instances of each module. Its counts on commit 73636d5 and on commit 84042ab are given in the next table.
+`make synth` (`flow/synth.sh`) maps `pll_ctrl` with Yosys onto the slow RVT cells of the kit, with the hierarchy kept, and counts the instances of each module. Its counts on commit 99876db and on commit 3eb2e6c are given in the next table. ABC maps the whole block at once, so a module that did not change moves by a few tens from one run to the next.
 
-| Module | Instances on 73636d5 | Instances on 84042ab |
+| Module | Instances on 99876db | Instances on 3eb2e6c |
 |---|---|---|
-| `pll_sequencer` | 3,437 | 3,269 |
-| `pll_lms` | 2,142 | 1,269 |
-| `pll_dtc_code` | 1,687 | 1,687 |
-| `pll_trim` | 1,672 | 1,650 |
-| `pll_regs` | 1,492 | 1,492 |
-| `pll_lock` | 1,476 | 1,406 |
-| `pll_filter` | 918 | 918 |
-| `pll_dsm` | 393 | 393 |
-| `pll_div_counter` | 233 | 233 |
+| `pll_sequencer` | 3,339 | 2,208 |
+| `pll_regs` | 1,492 | 1,442 |
+| `pll_trim` | 1,650 | 1,236 |
+| `pll_dtc_code` | 1,687 | 1,069 |
+| `pll_lms` | 1,269 | 1,024 |
+| `pll_lock` | 1,406 | 916 |
+| `pll_filter` | 918 | 765 |
+| `pll_dsm` | 393 | 395 |
+| `pll_div_counter` | 233 | 203 |
 | `pll_ctrl` (top) | 29 | 29 |
-| total | 13,479 | 12,346 |
+| total | 12,416 | 9,287 |
 
-The total is 68 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), against the aim of about 10,000. `pll_trim` was not changed, and its count moves by a few tens from one run to the next as ABC maps the rest differently. The changes are given in the next table. Each gives the same value as the arithmetic it replaces for every input, except the LMS step for a `mu` that is not a power of two. The shift alone took `pll_lms` from 2,142 to 1,336 instances (`make synth` on commit 81381b7).
+The total is 51 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), within the aim of 10,000. Of the 9,287 instances, 1,076 are flops and 2,082 are inverters. The kit's only resettable flop has active-low reset and set pins and an inverted output, and the mapping gives each flop its own inverter of `rst` (130 of the LMS's 243 inverters and 229 of the register block's 469 on their branches).
+
+The changes are given in the next table. All of them except the sequencer's products give the same outputs as before, cycle for cycle.
 
 | Module | Change |
 |---|---|
-| `pll_lms` | The step shifts a − ā (or the training weight) left by the position of the highest set bit of `mu`, instead of the 11 × 17 product. A `mu` of 0 gives a step of 0. |
-| `pll_lms` | The weight is registered less one, so that the sign from `bb` acts as an inversion, a fill of the vacated bits and a carry, and the running mean takes one adder. The shift runs in two one-hot stages, the movement of `g` over a training block and the wrap window are compared without a negation, and sums and compares are ripple chains. |
-| `pll_sequencer` | The band compare runs on 25 bits in units of 2^-9 count instead of 40, because the low 7 bits of both sides were zero, and one subtraction gives both the side of the target and the error. |
-| `pll_sequencer` | The movement of `g` over an LMS gear and the trial subtraction of the alpha division take one subtractor each. |
-| `pll_sequencer` | The gear ends compare the timer's increment with `gear_cycles` and `mu_cycles` instead of the timer with the field less one. |
-| `pll_lock` | Both tests are made at the quarter end. The quarter sums are kept halved, since 256 decisions give an even sum, and a second count started from the last quarter's sum gives the pair sum without an adder. The window adds the pair sum of two quarters before, the sign changes saturate at 16, and a negative sum is compared in one's complement. The slip count is compared in its low 11 bits and the drift by its range. The outputs are the same as before for every count that the counter can give, except after a write of `lock_sum` within a quarter, which the older quarter's test sees only from the next quarter. On commit 62dd283 `make synth` gives 928 instances, and the log of `bash tb/run_logic.sh` matches that of commit 99876db line for line but for the CPU time. |
-| `pll_regs` | The read data selects the writable fields on address bits 4 to 0 and the status on bits 3 to 0, and bits 5 and 4 then choose between the two. |
-| `pll_filter` | The residue is added to `fbi` first, and the proportional step of either sign is one adder from bit 9 up, fed with the gain inverted and a carry for a step down. Both integral steps are formed before `bb` selects one, so no half-cycle path is longer than before. |
+| `pll_sequencer` | The band and FLL products are formed by shift and add over the eight edges after each count, from the count held in `count_start`, so the band search takes 64 cycles more and each FLL window 8 (section 4). |
+| `pll_sequencer` | The filter is loaded from a preset flag and the fine code, the trim's gains come from the quotient, one band-step adder serves the search, the FLL hops and the relock, and the alpha division runs on the shift-and-add adder. |
+| `pll_sequencer` | Registers of states that never coexist are shared (the band search base and the quotient, the band excess and `g`, the product and the first count), and the counts are held in 14 bits. |
+| `pll_dtc_code` | The code sums g·(~a + 1 + m·2^16) from nine rows. Each of eight radix-4 rows selects 0, g, 2g or 3g by a pair of bits of ~a, the lowest row takes its pair plus one, and the ninth is g·m at 2^16. The headroom test is one sum. |
+| `pll_trim` | The late dither sign is rebuilt from the PRBS taps, the window counts agreeing decisions, target × dither is formed bit-serially during the compare, and the new scale is formed one bit a step as the multiplier of the alpha steps. |
+| `pll_lms` | The step shifts a − ā (or the training weight) left by the position of the highest set bit of `mu`. The weight is registered less one, so the sign from `bb` is an inversion and a carry, the shift runs in two one-hot stages, and sums and compares are ripple chains. |
+| `pll_lock` | Both tests are made at the quarter end. Quarter sums are kept halved, a second count started from the last quarter's sum gives the pair sum, the sign changes saturate at 16 and the slip count is compared in its low 11 bits. |
+| `pll_regs` | The read data selects the writable fields and the status separately. |
+| `pll_filter` | The residue is added to `fbi` first, the proportional step of either sign is one adder, and both integral steps are formed before `bb` selects one. |
+| `pll_div_counter` | The count is 14 bits, which is all that the sequencer and the lock detector read. |
 
-The gear halving, the repeat threshold of `mu`/64 codes and the training threshold of `mu`/16 codes still take `mu` and `mu_start` as written, which for a power of two is the value that the step uses. The band count's product keeps its low 16 bits as before. They hold a band count of up to 2,114 at `n_int` = 31, against a few hundred in a 256-cycle window.
+The lock detector's outputs differ from before only after a write of `lock_sum` within a quarter, which the older quarter's test sees from the next quarter. The trim keeps its own copies of the `alpha` and `beta` it was loaded with, because the sequencer's values change after the load.
 
-Two forms were tried and not kept. One 16 × 5 product shared by the band count and the FLL step saved about 300 instances more, but it put a multiplexer and an adder on the sequencer's path from the Gray count, which is the block's worst setup path (`doc/flow.md` section 4.2). A scratch timing run of OpenSTA on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave 0.255 ns of `ckr` setup slack with the shared product (on the tree of commit 0df2537), against 0.387 ns on commit 73636d5 and 0.551 ns on commit 84042ab. The DTC code's product written as g·(1 + m)·2^16 − g·a, an 18 × 16 product, mapped to the same 1,687 instances.
+The module changes were checked one at a time on their own branches from commit 99876db. Each module except the sequencer gave a `bash tb/run_logic.sh` log identical to that of commit 99876db but for the CPU time, and each was also compared with the module it replaces in a scratch side-by-side simulation on random inputs (the lock detector over 64 million cycles, the LMS over 6.4 million, the trim over 7.5 million, the register block over 400,000, the DTC code over 133 million inputs) with no difference. The filter was proven equivalent by Yosys's `equiv_induct`. With the sequencer's products the log moved from the band search on (section 8): the 395 cold starts locked between 14.78 and 18.96 µs, median 15.55 µs, against 14.50 to 17.61 µs, median 15.51 µs, on commit 99876db. The 18.96 µs is the slow fraction 25 − 1/64 at ss, seed 9, set by `g`, where the LMS gears repeat at a shifted time.
 
-The DTC code now sums g·(~a + 1 + m·2^16) from nine rows. Each of eight radix-4 rows selects 0, g, 2g or 3g by a pair of bits of ~a, and the lowest row takes its pair plus one (g to 4g), which is the +1 of the negation. The ninth row is g·m at 2^16. One adder forms 3g, and the rows and the rounding half go into one carry-save sum. The headroom test takes the code, `g` in whole codes without the shift and the small terms in one sum. `make synth` on commit 80da1d2 gave 1,069 instances for `pll_dtc_code` and 11,785 for the block. A scratch Verilator harness compared the code and `headroom` of this form with the product form for every `a` and `m` at 1,014 values of `g` (the ends of the range and random values) with random dither fields, 133 million inputs, and found no difference. On the same commit `bash tb/run_logic.sh` gave a log identical to that of commit 99876db but for the CPU time (529 passed and 1 failed, a listed miss). A scratch OpenSTA run on the Yosys netlist, without wires or buffering, gave 1.413 ns of `ckr` setup slack on the worst path through the module (from `a` through `headroom` into the modulator), against 1.243 ns on commit 99876db. `python3 -m pytest -q tests` passed its 586 tests, and after `make cosim` `bash tb/cosim/run_smoke.sh` passed its 15 checks. The flow was not run on this commit.
-
-On commit e112a98 `make synth` gives 1,218 instances for `pll_regs` and 712 for `pll_filter`, against 1,492 and 918 on commit 99876db. A field bit of the register block still takes four instances (the flop, the inverter of its output and two gates of its hold multiplexer), because the kit has neither an enable flop nor a multiplexer cell, so its 229 field bits take about 920 instances. Fields held inverted, with the read data and the hold multiplexers on the flop's own output, gave 1,199 instances in a scratch synthesis of the block alone, but the reset block would then no longer hold one line a field, which `tests/test_pll_regs.py` reads to compare the reset values with `tb/cosim/pll_regs.py`. A scratch OpenSTA run on the Yosys netlist, without wires or buffering, against `flow/pll_ctrl.sdc` gave the filter's worst setup slack, on the half-cycle path from `bb_held`, as 0.636 ns on commit 6eb0e00 against 0.590 ns on commit 99876db. On commit e112a98 the log of `bash tb/run_logic.sh` matches that of commit 99876db line for line but for the CPU time, with 529 passed and the one listed miss. On the same commit `python3 -m pytest -q tests` passed its 586 tests, and after `make cosim` `bash tb/cosim/run_smoke.sh` passed its 15 checks.
-
-On commit 84042ab `bash tb/run_logic.sh` (the behavioural loop with the real logic) reported 528 passed and 2 failed, the two listed misses of `tb/logic_misses.txt`, and `bash tb/check_misses.sh build/logic/bench.log` passed. Its log matches that of the same bench on commit 73636d5 line for line but for the CPU time, so every decision of the logic in the bench, including the band, the FLL codes, the hops, the gain counts and `alpha` and `beta`, is unchanged cycle for cycle. The bench writes only powers of two to `mu` and `mu_start`. `signoff/faults/lms_sign.patch`, whose context now holds the shift, applied to a copy of commit 84042ab made the bench report 18 passed and 512 failed. After `make cosim`, `bash tb/cosim/run_smoke.sh` passed its 15 checks on the same logic, with no error in `p`, `d` or `fb`. The flow was not run on these commits.
+Two forms were tried and not kept. An active-low copy of `rst` passed to a module from one inverter in the top took about one instance a flop off that module's count in `make synth`, but the flow's synthesis flattens the block and folds the inverter back into each flop: a flattened synthesis of the trim with and without it gave 11,276 and 11,274 instances for the block. A 16 × 5 product shared by the band count and the FLL step saved about 300 instances, but it put a multiplexer and an adder on the path from the Gray count, the block's worst setup path.
