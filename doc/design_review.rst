@@ -544,12 +544,15 @@ integer. The next table gives the findings and what covers them.
      - serious
      - Only the filter takes ``bb`` on the half cycle; the calibration's window decision runs
        once a window on one shift-add unit; the LMS step is registered a cycle ahead; the
-       ``div`` counter has a 4-bit prescaler with a registered carry. The LMS step is a shift by the highest set bit of ``mu``, and the sequencer's and lock detector's compares are narrowed.
-     - ``make synth``: 12,346 instances on commit 84042ab against 18,226 on commit 8d72d61,
-       above the plan's 10,000, which stays open (``logic-size`` in ``signoff/pending``).
-       Flow on commit 2deb270, outside sign-off: routed with no violation, setup +0.319 ns at slow
-       and +0.632 ns at fast, hold +0.051 and +0.020 ns (``doc/flow.md``). The flow bench
-       is not in sign-off yet (R33).
+       ``div`` counter has a 4-bit prescaler with a registered carry. The LMS step is a shift by the highest set bit of ``mu``, the DTC product is summed from radix-4 rows, the
+       sequencer's band and FLL products run by shift and add after each count, and registers
+       of disjoint states are shared.
+     - ``make synth``: 9,287 instances on commit 3eb2e6c against 18,226 on commit 8d72d61.
+       Flow on commit 3eb2e6c, outside sign-off: routed with no violation, setup +0.441 and
+       +0.645 ns after the tree and +0.411 and +0.631 ns routed at slow and fast, hold +0.045
+       and +0.018 ns routed, in 37.5 CPU minutes on four threads (``doc/flow.md``). Every
+       logic-bench case passes but the one listed miss (``make logic`` on commit 3eb2e6c).
+       The flow bench is not in sign-off yet (R33).
    * - R33
      - CI kept runs between benches and could not take the flow; five fault entries.
      - serious

@@ -69,7 +69,7 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
 | Logic bench | 0 failures | 1 of 530 checks | | | unmet, pending | no wire load | `make logic` and CI on commit 4845c4f; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
-| Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | 0, +0.32 ns (slow), +0.020 ns (fast), 2.28 mW | | | pending | no wire load | routed by `FLOW_CORES=4 make flow` on commit 2deb270, outside sign-off; the power is at a stated activity of 0.5, not from a simulation (`doc/flow.md`) |
+| Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | 0, +0.41 ns (slow), +0.018 ns (fast), 1.86 mW | | | pending | no wire load | routed by `FLOW_CORES=4 make flow` on commit 3eb2e6c, outside sign-off; the power is at a stated activity of 0.5, not from a simulation (`doc/flow.md`) |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
 HOME on commit 4845c4f (2775 s (46.3 minutes) of wall time on 8 cores, spec phase 1688 s, faults
@@ -109,11 +109,11 @@ The loop's gain calibration, the lock sequence and the register map are in
 detector in `doc/bbpd.md` and the corner crossings in `doc/crossings.md`. The monitor's
 self-test is in `doc/bist.md`. The logic's stock OpenROAD flow (`make flow`, `doc/flow.md`) is
 built but not yet in sign-off. With only the filter on the half cycle of the `bb` capture, the
-calibration's window decision on one sequential shift-add unit and a prescaled `div` counter,
-a run of the flow outside sign-off on commit 2deb270 routed with no violation, setup slack +0.32 ns at
-slow and +0.63 ns at fast, hold +0.051 and +0.020 ns, and 2.28 mW at a stated activity of 0.5
-(25 minutes and 81 CPU minutes on four threads of an 8-core host, `doc/flow.md`). `make synth` gives 12,346 instances against 18,226 before, above the plan's
-10,000 (`logic-size` in `signoff/pending`). In the logic bench a fine code railed by a drift of
+calibration's window decision and the sequencer's products on shift-add units and a prescaled
+`div` counter, `make synth` gives 9,287 instances against 18,226 before, and a run of the flow
+outside sign-off on commit 3eb2e6c routed with no violation, setup slack +0.41 ns at slow and
++0.63 ns at fast, hold +0.045 and +0.018 ns, and 1.86 mW at a stated activity of 0.5 (12 minutes
+and 37.5 CPU minutes on four threads of an 8-core host, `doc/flow.md`). In the logic bench a fine code railed by a drift of
 ±15 % at 9 ppm/µs or by a supply step of 1 or 3 % relocks within 14 µs, and a monitor request
 waits for track (`doc/pll_ctrl.md`, behavioural loop with the real logic). The datasheet, the
 tracking bank that would keep `lock` high through a warming die and the quadrature output are

@@ -99,16 +99,22 @@ The flow ran to the end on commit 4d17876 with `FLOW_CORES=4 python3 benches/flo
 
 The logic before commit 4d17876 was read after global routing only, on commit b5f5697 with one thread, where detailed routing was stopped in its second iteration after 31 CPU minutes of its first (3836 violations left). Its figures are estimates with global-route parasitics and are given for comparison in section 4.6.
 
-The flow ran again on commit 2deb270, the logic with the relock paths, the pending monitor request, the lock detector's loss statistic and running slip count, the shift training in the ×8 gear and the smaller arithmetic of section 4.4's later counts (`FLOW_CORES=4 make flow` on a host of 8 cores that ran little else). Detailed routing left no violation, and the bench printed the figures in the next table. The slack after the clock tree was not read in that run. Synthesis in the flow gave 12,211 instances.
+The flow ran again on commit 2deb270, the logic with the relock paths, the pending monitor request, the lock detector's loss statistic and running slip count, the shift training in the ×8 gear and the smaller arithmetic of section 4.4's later counts (`FLOW_CORES=4 make flow` on a host of 8 cores that ran little else). Detailed routing left no violation. The slack after the clock tree was not read in that run. Synthesis in the flow gave 12,211 instances.
 
-| Figure | Commit 2deb270 |
-|---|---|
-| violations (routing, DRC, antenna) | 0, 0, 0 |
-| setup slack, slow and fast (ns) | +0.319, +0.632 |
-| hold slack, slow and fast (ns) | +0.051, +0.020 |
-| power at a stated activity of 0.5 (mW) | 2.28 |
-| die and cell area (µm²) | 5740.6, 1666.1 |
-| wall and CPU time on 4 threads (min) | 25.1, 81.0 |
+The flow ran a third time on commit 3eb2e6c, the logic of 9,287 instances in `make synth` (`doc/pll_ctrl.md` section 9), with `FLOW_CORES=4 make flow` on a host of 8 cores that ran few other jobs. Synthesis in the flow gave 9,365 instances with 1208.1 µm² of cells. Detailed routing left 2,566, 342, 164, 5 and then no violations after its five iterations. The slack after the clock tree comes from a separate OpenROAD session on that run's `4_cts.odb`, as for commit 4d17876. The figures of the last two runs are given in the next table.
+
+| Figure | Commit 2deb270 | Commit 3eb2e6c |
+|---|---|---|
+| violations (routing, DRC, antenna) | 0, 0, 0 | 0, 0, 0 |
+| setup slack after the tree, slow and fast (ns) | not read | +0.441, +0.645 |
+| hold slack after the tree, slow and fast (ns) | not read | +0.043, +0.016 |
+| setup slack routed, slow and fast (ns) | +0.319, +0.632 | +0.411, +0.631 |
+| hold slack routed, slow and fast (ns) | +0.051, +0.020 | +0.045, +0.018 |
+| power at a stated activity of 0.5 (mW) | 2.28 | 1.86 |
+| die and cell area (µm²) | 5740.6, 1666.1 | 4550.7, 1312.0 |
+| wall and CPU time on 4 threads (min) | 25.1, 81.0 | 11.8, 37.5 |
+
+On commit 3eb2e6c the worst setup path after the tree is in the `div` counter, from its registered carry into the Gray code (`counter.carry` to `counter.gray[7]`, 833 ps period). The worst `ckr` path is the filter's half-cycle update from `bb_held`, at +0.573 ns. The sequencer's path from the Gray count, the worst on commit 2deb270, no longer leads, because its products moved to the shift-and-add unit. Detailed routing took 8.4 minutes of wall time and 31.5 CPU minutes of the 37.5. The power splits into 0.50 mW in the registers, 1.03 mW in the gates and 0.34 mW in the clock trees.
 
 The sections below give the run on commit 4d17876 in detail.
 
@@ -147,7 +153,7 @@ The die is 5862.0 µm². The standard cells without fill and tap cells take 1699
 | `pll_ctrl` (top) | 26 | 29 | 57 | 58 |
 | total | 18,226 | 12,867 | 20,488 | 12,882 |
 
-The block is about 70 % of its former size, against the aim of about 10,000 instances. The trim's window arithmetic, which was evaluated on every cycle, now takes 1,645 instances. Of the rest, the sequencer, the register block, the lock detector and the filter take 6,761 and were not changed here. The two per-cycle products remain: the DTC code's 18 × 18 product, which must give the same code as before, and the LMS step's 11 × 17 product, about 1,200 generic cells each. A flip-flop of the kit has only an inverted output, so each one costs two instances.
+The block is about 70 % of its former size, against the aim of about 10,000 instances. The trim's window arithmetic, which was evaluated on every cycle, now takes 1,645 instances. Of the rest, the sequencer, the register block, the lock detector and the filter take 6,761 and were not changed here. The two per-cycle products remain: the DTC code's 18 × 18 product, which must give the same code as before, and the LMS step's 11 × 17 product, about 1,200 generic cells each. A flip-flop of the kit has only an inverted output, so each one costs two instances. On commit 3eb2e6c `make synth` gives 9,287 instances, 51 % of the 18,226 of commit 8d72d61, and the flow's synthesis 9,365 (section 4.1 and `doc/pll_ctrl.md` section 9).
 
 ### 4.5 Run time
 
