@@ -55,31 +55,30 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | DCO band overlap, worse end | ≥ 25 % | 52.4 | 35.4 | 68.7 | 10.4 points | 8.7 points (−1.7) | same; 34.8 at ss over every band (`make dco-sweep`) |
 | DTC range | ≥ 230 ps | 478.3 | 873.6 | 254.5 | 24.5 ps (11 %) | 24.1 ps (−0.4) | schematic, `dtc` bench in CI |
 | DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.24 | 0.34 | 0.33 | 1.16 ps | 0.94 ps (−0.22) | schematic, `dtc_mc` bench in CI |
-| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.51 | 15.02 | 14.51 | 5.0 µs | 3.9 µs (−1.1) | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 %; the doubled-load column is from the runs of `doc/wireload.md` |
-| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.77 | 15.02 | 15.28 | 4.7 µs | 4.7 µs (0.0); 15.02 µs at tt, 22.96 before the fix | same (`doc/fail-model-wireload-tt-reentry.md`) |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 5.50 | 4.75 | 4.56 | 2.6 MHz | 2.7 MHz (−0.09) | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.15 | 1.29 | 1.33 | 1.7 dB | 1.7 dB (0.0) | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.18 | 1.73 | 0.86 | 3.3 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.3 | −49.4 | −51.8 | 17.4 dB | 12.0 dB (−5.3) | model, same runs |
+| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 14.80 | 15.06 | 4.9 µs | 3.9 µs (−1.1) | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 %; the doubled-load column is from the runs of `doc/wireload.md` |
+| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 16.38 | 15.06 | 3.6 µs | 4.7 µs (0.0); 15.02 µs at tt, 22.96 before the fix | same (`doc/fail-model-wireload-tt-reentry.md`) |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.80 | 4.58 | 5.57 | 2.6 MHz | 2.7 MHz (−0.09) | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.28 | 1.32 | 1.14 | 1.7 dB | 1.7 dB (0.0) | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.24 | 1.76 | 0.79 | 3.2 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.5 | −49.3 | −53.3 | 17.3 dB | 12.0 dB (−5.3) | model, same runs |
 | Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic, same runs |
 | Loop hold error, 6.4 GHz | ≤ 8 ps | 3.28 | 5.92 | 3.11 | 2.1 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
 | Loop frequency error | ≤ 50 ppm | 1.76 | 1.63 | 0.18 | 48.2 ppm | 42.2 ppm (+1.3) | same |
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
 | Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 1 of 530 checks | | | unmet, pending | no wire load | `make logic` and CI on commit 4845c4f; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
+| Logic bench | 0 failures | 1 of 530 checks | | | unmet, pending | no wire load | `make logic` and CI on commit ba68534; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 | Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | 0, +0.41 ns (slow), +0.018 ns (fast), 1.86 mW | | | pending | no wire load | routed by `FLOW_CORES=4 make flow` on commit 3eb2e6c, outside sign-off; the power is at a stated activity of 0.5, not from a simulation (`doc/flow.md`) |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
-HOME on commit 4845c4f (2775 s (46.3 minutes) of wall time on 8 cores, spec phase 1688 s, faults
-898 s, about 187 CPU minutes). The schematic benches printed the same figures as on commit
-005d23b, and the loop's settling run at tt, which the logic drives, read 3.28 ps and 1.76 ppm
-against 3.21 ps and 9.13 ppm there. The model's figures moved with the logic of this commit (the relock paths, the lock
-detector's new loss statistic and slip count, the rising-edge copy of `bb` and the sequential
-calibration decision), by up to 0.85 MHz of bandwidth at ff, so they now differ from those of the
-`signoff sim` runs on commit 4f25339 that `doc/wireload.md` reads, from which the doubled-load
-column comes. The lock times are as the SoC sees them: the latest of the
+HOME on commit ba68534 (1584 s (26.4 minutes) of wall time on 8 cores, spec phase 958 s, faults
+518 s, 107 CPU minutes). The schematic benches' rows read as on commit 4845c4f to the digits of the table. The
+model's figures moved with the smaller logic of this commit, whose sequencer forms its band and FLL
+products by shift and add after each count: the lock at 6.4 GHz at ss from 15.02 to 16.38 µs, and
+the bandwidth at ff from 4.56 to 5.57 MHz. They therefore differ from those of the `signoff sim`
+runs on commit 4f25339 that `doc/wireload.md` reads, from which the doubled-load column and its
+differences come. The lock times are as the SoC sees them: the latest of the
 rise of the `lock` flag (staying high to the end of the run), the time from which the frequency
 stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. Every row is
 met at 0.3 fF. The cold start at 6.4 GHz at tt with doubled loads read 22.96 µs before the capture fix:
