@@ -413,7 +413,7 @@ The reset test applies reset over three edges, then runs a cold start through th
 
 The total is 51 % of the 18,226 instances of commit 8d72d61 (`doc/flow.md`), within the aim of 10,000. Of the 9,287 instances, 1,076 are flops and 2,082 are inverters. The kit's only resettable flop has active-low reset and set pins and an inverted output, and the mapping gives each flop its own inverter of `rst` (130 of the LMS's 243 inverters and 229 of the register block's 469 on their branches).
 
-The changes are given in the next table. All of them except the sequencer's products give the same outputs as before, cycle for cycle.
+The changes are given in the next table. Apart from the sequencer's products and the exceptions given after the table, they give the same outputs as before, cycle for cycle.
 
 | Module | Change |
 |---|---|
@@ -428,7 +428,7 @@ The changes are given in the next table. All of them except the sequencer's prod
 | `pll_filter` | The residue is added to `fbi` first, the proportional step of either sign is one adder, and both integral steps are formed before `bb` selects one. |
 | `pll_div_counter` | The count is 14 bits, which is all that the sequencer and the lock detector read. |
 
-The lock detector's outputs differ from before only after a write of `lock_sum` within a quarter, which the older quarter's test sees from the next quarter. The trim keeps its own copies of the `alpha` and `beta` it was loaded with, because the sequencer's values change after the load.
+The exceptions follow from register writes or counts that the loop does not make. The lock detector's outputs differ from before only after a write of `lock_sum` within a quarter, which the older quarter's test sees from the next quarter. The sequencer's coarse LMS flag now marks the first LMS gear, where it compared `mu` with `mu_start`, so the two differ only after a write of `mu_start` during the LMS gears. Its band-pair compare assumes that `n_int` and `frac` are not written between the last two band counts. `kdco_count` and `monitor_step` are held in 14 bits, exact below 16,384 edges, so a gain count made negative by a broken DCO wraps at 14 bits in place of 16. The trim keeps its own copies of the `alpha` and `beta` it was loaded with, because the sequencer's values change after the load.
 
 The module changes were checked one at a time on their own branches from commit 99876db. Each module except the sequencer gave a `bash tb/run_logic.sh` log identical to that of commit 99876db but for the CPU time, and each was also compared with the module it replaces in a scratch side-by-side simulation on random inputs (the lock detector over 64 million cycles, the LMS over 6.4 million, the trim over 7.5 million, the register block over 400,000, the DTC code over 133 million inputs) with no difference. The filter was proven equivalent by Yosys's `equiv_induct`. With the sequencer's products the log moved from the band search on (section 8): the 395 cold starts locked between 14.78 and 18.96 µs, median 15.55 µs, against 14.50 to 17.61 µs, median 15.51 µs, on commit 99876db. The 18.96 µs is the slow fraction 25 − 1/64 at ss, seed 9, set by `g`, where the LMS gears repeat at a shifted time.
 
