@@ -531,8 +531,6 @@ def main():
         print(f"step_err_pct = {result['step_err_pct']:.2f}")
     except Exception as error:  # noqa: BLE001
         agreement_error = f"{type(error).__name__}: {error}"
-    if run.reuse_note("loop"):
-        print(run.reuse_note("loop"))
     print(f"cpu_minutes = {(time.process_time() - started + run.child_seconds()) / 60:.2f}")
 
     problems = []

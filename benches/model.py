@@ -491,8 +491,6 @@ def main():
     printed["cpu_minutes"] = f"{(cpu_seconds() - started) / 60:.2f}"
     log("model: CPU minutes by part: " + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in breakdown.items())
         + f"; wall {(time.time() - wall) / 60:.1f} min; noise from the {source_kind}")
-    if spice_run.reuse_note("model"):
-        log(spice_run.reuse_note("model"))
     for name, value in printed.items():
         print(f"{name} = {value}")
     if missing:

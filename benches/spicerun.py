@@ -13,7 +13,6 @@ from pathlib import Path
 import numpy as np
 
 import measure
-import runcache
 
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|failed to load",
@@ -66,8 +65,6 @@ class Run:
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
         self.base, self.corner, self.vdd = Path(folder), corner, vdd
         self._figures = {}
-        self.cache = runcache.RunCache(self.root / "build" / "runcache")
-        self.reused = []
 
     @classmethod
     def from_environment(cls, root):
@@ -87,41 +84,13 @@ class Run:
         path.mkdir(parents=True, exist_ok=True)
         return path
 
-    def ngspice(self, folder, deck, name, reuse=False):
-        """Runs one deck; returns its log text; raises on any sign of a failed run.
-
-        With reuse, a deck equal in all that ngspice reads to one that ran before takes
-        that run's files, and a new run is kept for later decks.
-        """
+    def ngspice(self, folder, deck, name):
+        """Runs one deck; returns its log text; raises on any sign of a failed run."""
         (folder / f"{name}.sp").write_text(deck)
-        key = None
-        if reuse:
-            try:
-                key = self.cache.key(deck, folder)
-            except (runcache.CacheError, OSError) as error:
-                raise SimulationError(f"{folder / name}.sp can't be keyed for reuse: {error}") from None
-            origin = self.cache.fetch(key, folder)
-            if origin is not None:
-                self.reused.append((folder, origin))
-                return self._checked(folder, name, 0)
-        started = os.stat(folder / f"{name}.sp").st_mtime
         with open(folder / f"{name}.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                   stderr=subprocess.STDOUT, check=False)
-        text = self._checked(folder, name, done.returncode)
-        if key is not None:
-            written = [path.name for path in folder.iterdir()
-                       if path.is_file() and path.name != f"{name}.sp" and path.stat().st_mtime >= started]
-            self.cache.store(key, folder, written)
-        return text
-
-    def reuse_note(self, bench):
-        """One line naming the runs taken from equal decks run before, or None."""
-        if not self.reused:
-            return None
-        names = ", ".join(folder.name for folder, _ in self.reused)
-        origins = sorted({str(Path(origin).parent) for _, origin in self.reused})
-        return f"{bench}: {len(self.reused)} runs taken from equal decks run before ({names}; from {', '.join(origins)})"
+        return self._checked(folder, name, done.returncode)
 
     @staticmethod
     def _checked(folder, name, returncode):
@@ -132,12 +101,12 @@ class Run:
                                   f"{'; '.join(bad[:3])}")
         return text
 
-    def simulate(self, folder, deck, name, stop_s=None, reuse=False):
+    def simulate(self, folder, deck, name, stop_s=None):
         """Runs a transient deck that writes wave.txt and reads it back, checking it reached its end."""
         wave_file = folder / "wave.txt"
         if wave_file.exists():
             wave_file.unlink()
-        self.ngspice(folder, deck, name, reuse)
+        self.ngspice(folder, deck, name)
         written = re.search(r"^\s*wrdata\s+wave\.txt\s+(.+)$", deck, re.M)
         if not written:
             raise SimulationError("the deck writes no wave.txt")

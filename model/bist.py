@@ -561,8 +561,7 @@ def document(records, command):
                   f"{'were' if len(left_out) > 1 else 'was'} not run."]
 
     lines += ["", "## 4. Cost", ""] + lockstats.cost_lines(
-        records, "Block and fit runs whose deck equals one that ran before are reused from `build/runcache/`, "
-        "so a corner costs less where its runs were made earlier.")
+        records, "Each corner's bench makes every block and fit run that it reads.")
     return "\n".join(lines) + "\n"
 
 

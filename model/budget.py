@@ -126,7 +126,7 @@ def ring_frequency(run, cb, fb):
     folder = run.folder(f"ring_search/cb{cb}_fb{fb}")
     tstep = 1 / (spicerun.STEPS_PER_PERIOD * F_TARGET)
     deck = ring_deck(run, f"ring at cb {cb} fb {fb}", cb, fb, _transient(tstep, SEARCH_NS * 1e-9, ["v(ring)"]))
-    wave = run.simulate(folder, deck, "ring", reuse=True)
+    wave = run.simulate(folder, deck, "ring")
     rises = measure.crossings(wave["time"], wave["v(ring)"], run.vdd / 2, "rise")
     rises = rises[rises > SEARCH_SETTLE_NS * 1e-9]
     if len(rises) < 3:
@@ -229,7 +229,7 @@ def ring_isf(run, cb, fb, period):
     vectors = [f"v({name})" for name in RING_NODES]
     deck = ring_deck(run, f"ring impulse sensitivity at cb {cb} fb {fb}", cb, fb,
                      sources + "\n" + _transient(ISF_STEP, stop, vectors))
-    wave = run.simulate(folder, deck, "isf", reuse=True)
+    wave = run.simulate(folder, deck, "isf")
     rises = measure.crossings(wave["time"], wave["v(ring)"], run.vdd / 2, "rise")
     rises = rises[rises > (KICK_SETTLE_NS - 2.0) * 1e-9]
     kick_times = [t for t, _ in plan]
@@ -437,7 +437,7 @@ def ring_sources(run):
     folder = run.folder("ring_noise")
     for stale in folder.glob("noise_*.raw"):
         stale.unlink()
-    log = sparse_noise_log(run.ngspice(folder, ring_noise_deck(run, cb, fb, isf["bias"]), "noise", reuse=True), folder)
+    log = sparse_noise_log(run.ngspice(folder, ring_noise_deck(run, cb, fb, isf["bias"]), "noise"), folder)
     if "ring noise points done" not in log:
         raise spicerun.SimulationError(f"the ring noise run did not reach its end; see {folder}")
 
@@ -448,7 +448,7 @@ def ring_sources(run):
         again = run.folder("ring_noise_moved")
         for stale in again.glob("noise_*.raw"):
             stale.unlink()
-        log = sparse_noise_log(run.ngspice(again, ring_noise_deck(run, cb, fb, isf["bias"][failed]), "noise", reuse=True),
+        log = sparse_noise_log(run.ngspice(again, ring_noise_deck(run, cb, fb, isf["bias"][failed]), "noise"),
                                again)
         if "ring noise points done" not in log:
             raise spicerun.SimulationError(f"the moved ring noise run did not reach its end; see {again}")

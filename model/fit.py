@@ -76,14 +76,14 @@ def ring_frequency(run, cb, fb, f_guess, cycles=16):
     stop_ns = SETTLE_NS + 1e9 * (cycles + 2) / f_guess
     folder = run.folder(f"ring_cb{cb}_fb{fb}")
     try:
-        wave = run.simulate(folder, ring_deck(run, cb, fb, tstep, stop_ns), "ring", reuse=True)
+        wave = run.simulate(folder, ring_deck(run, cb, fb, tstep, stop_ns), "ring")
     except spicerun.SimulationError as error:
         # The first divider cell can stop a run on "timestep too small" (fail-model-ring-step.md);
         # half the step passes, so the point is run once more at half the step.
         if "timestep too small" not in str(error).lower():
             raise
         folder = run.folder(f"ring_cb{cb}_fb{fb}_half")
-        wave = run.simulate(folder, ring_deck(run, cb, fb, tstep / 2, stop_ns), "ring", reuse=True)
+        wave = run.simulate(folder, ring_deck(run, cb, fb, tstep / 2, stop_ns), "ring")
     rises = measure.crossings(wave["time"], wave["v(ckout)"], run.vdd / 2, "rise")
     rises = rises[rises > SETTLE_NS * 1e-9]
     if len(rises) < 6:
@@ -386,7 +386,7 @@ def detector_figures(run, bisections=5):
     Only the bench's bracket and bisection runs are made, with fewer steps.
     """
     folder = run.folder("bench_bbpd_short")
-    text = run.ngspice(folder, short_bbpd_deck(run.bench_deck("bbpd"), bisections), "bbpd", reuse=True)
+    text = run.ngspice(folder, short_bbpd_deck(run.bench_deck("bbpd"), bisections), "bbpd")
     return (printed_figure(text, "zero_skew_ps", folder) * 1e-12,
             printed_figure(text, "divb_lead_ps", folder) * 1e-12)
 
@@ -418,7 +418,7 @@ def short_dtc_table(run, codes=None):
     """The dtc bench at this corner, at the codes the fit needs; codes and delays in ps."""
     codes = short_codes() if codes is None else codes
     folder = run.folder("bench_dtc_short")
-    run.ngspice(folder, short_dtc_deck(run.bench_deck("dtc"), codes), "dtc", reuse=True)
+    run.ngspice(folder, short_dtc_deck(run.bench_deck("dtc"), codes), "dtc")
     measured, delays = dtc_measure.read_table(folder / "dtc_table.csv")
     if list(measured) != list(codes):
         raise FitError(f"the short dtc run wrote other codes than it ran; see {folder}")

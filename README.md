@@ -158,9 +158,9 @@ from source, runs `make test`, then `signoff run signoff/fracpll.toml` whole, an
 `signoff/pending`. Each command bench (`model`, `loop`, `dtc_mc`) takes `BENCH_WORKERS` threads,
 or a quarter of the machine's cores when that is unset, because signoff runs the benches and
 corners side by side. CI sets two threads a bench on four cores or more and one below, and runs
-signoff with as many benches at once as leaves one thread a core. The block runs that the `model`
-and `loop` benches both make are kept in `build/runcache/` by the content of all that ngspice reads
-(`benches/runcache.py`), so an equal deck runs once; `make clean` empties it.
+signoff with as many benches at once as leaves one thread a core. Every bench makes each run that it
+reads in its own `$SIGNOFF_DIR`, so the `model`, `loop` and `budget` benches each run their own
+block decks at a corner.
 
 The project needs the sign-off tool `signoff`, which judges every bench at the typical, slow and
 fast corners against the locked rows in `signoff/fracpll.limits.toml`. Only its last line

@@ -42,7 +42,7 @@ Every corner that ran passed its self-test.
 
 ## 4. Cost
 
-The next table gives the CPU time of each corner's bench, its block runs and fit included. Block and fit runs whose deck equals one that ran before are reused from `build/runcache/`, so a corner costs less where its runs were made earlier.
+The next table gives the CPU time of each corner's bench, its block runs and fit included. The run that made this table still reused block and fit runs of equal decks that had run before, which no bench does any longer, so a corner that had its runs made earlier shows less than a run now takes.
 
 | Corner | Workers | CPU minutes |
 |---|---|---|
