@@ -92,9 +92,9 @@ cover it; those parts stand in ``signoff/pending``.
    * - R9
      - The planted fault "DTC switches on the inverted code" need not fail the lock row.
      - minor
-     - That fault targets ``spur`` and ``dtc_range`` (printed signed).
-     - Faults ``dtc-inverted-range`` (``dtc.range_ps`` −257.7 ps at ff) and
-       ``dtc-inverted-spur`` in ``signoff/fracpll.toml``.
+     - That fault targets ``spur``; ``dtc_range`` is printed signed, so the slip also reads
+       −257.7 ps there at ff, but ``dtc-msb`` already stands on that row.
+     - Fault ``dtc-inverted`` on ``spur`` in ``signoff/fracpll.toml``.
    * - R10
      - The bang-bang entry of the noise budget was five times the detector model.
      - minor

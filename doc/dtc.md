@@ -82,4 +82,4 @@ Two slips of the DTC are kept as patches in `signoff/faults/`, each applied with
 
 With the MSB patch the delay steps back from 182.7 ps at code 511 to 117.5 ps at code 512. The `dtc_inl` row cannot catch this slip. At tt and ss the 208 ps span ends below code 512 (near codes 441 and 240), so the INL fit never reaches the MSB. At ff the faulty table spans only 190.4 ps, so `dtc_mc` cannot form the INL and stops with an error (read from `benches/dtc_mc.py`, not run with the patch). The range row also costs about 3 minutes a corner, against up to 15 for `dtc_mc`.
 
-With the inverted code the code-0 delay is 310.3 ps and the INL over the span stays at 0.48 ps, so only the signed range and the loop see the slip. In the loop the LMS is expected to clamp, so the model's spur row is the main catch of this slip. That run belongs to the model bench and was not made here.
+With the inverted code the code-0 delay is 310.3 ps and the INL over the span stays at 0.48 ps, so only the signed range and the loop see the slip. Sign-off plants this slip against the model's spur row alone (fault `dtc-inverted`), since `dtc-msb` already stands on the range row. Under it the loop-gain calibration fails and the spur reads far above its limit (section 3 of `doc/model.md` and the CI runs in `doc/ci_cost.md`).
