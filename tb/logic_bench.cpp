@@ -306,6 +306,7 @@ struct Cycle {
     bool   lock;
     bool   cal_fail;
     int    alpha;
+    int    beta;
     int    rho;       // correlation sum of the calibration's last window
     int    fbi;       // integral path in quarter fine LSB
     bool   bb;
@@ -451,6 +452,7 @@ public:
             cycle.lock     = dut_->lock;
             cycle.cal_fail = dut_->cal_fail;
             cycle.alpha    = dut_->alpha_now;
+            cycle.beta     = dut_->beta_now;
             cycle.rho      = dut_->rho_sum;
             cycle.fbi      = static_cast<int>(dut_->fbi >> 12);
             if (setup_.watch)
@@ -1436,6 +1438,37 @@ void bandwidth_cases(int target, int dither) {
     }
 }
 
+// Trimmed after a preset start: the gains are loaded a factor of three low,
+// and the calibration must scale them up as loaded, with beta over alpha kept
+// within the quantisation of the scaled alpha.
+void check_preset_trim(Setup setup, int from) {
+    Result result = Loop(setup).run();
+    double peak   = 0;
+    double f3     = measured_bandwidth(result, from, &peak);
+    int    alpha  = result.cycles.back().alpha;
+    int    beta   = result.cycles.back().beta;
+    double loaded = std::lround(setup.beta * 16384) / double(std::lround(setup.alpha * 32));
+    double kept   = alpha > 0 ? double(beta) / alpha / loaded : 0;
+    report(f3 >= 2e6 && f3 <= 10e6 && peak <= std::pow(10.0, 3.0 / 20) && result.cycles.back().lock &&
+               std::fabs(kept - 1) <= 1.0 / alpha + 0.01 && alpha >= 2 * std::lround(setup.alpha * 32),
+           setup.name + " trimmed after a preset start",
+           format("f_3dB %.2f MHz measured, peak %.2f dB, alpha %.3f LSB from %.3f loaded, beta over alpha "
+                  "%.3f of the loaded ratio, lock %d", f3 / 1e6, 20 * std::log10(peak), alpha / 32.0, setup.alpha,
+                  kept, result.cycles.back().lock));
+}
+
+void preset_trim_cases() {
+    for (const Corner& corner : {TT_MIX, SS_MIX}) {
+        Setup setup  = preset(format("%s budget mix N=25.6 alpha/3", corner.name.c_str()), 25, 39322, 1.0, 64,
+                              28000 + 4 * 49152);
+        setup.corner = corner;
+        setup.trim   = true;
+        setup.alpha  = 0.375;
+        setup.beta   = setup.alpha * 10.0 / 512.0;
+        check_preset_trim(setup, 28000);
+    }
+}
+
 // Flicker generator of the ff mix against its intended density over 2^21
 // draws: the mean Hann periodogram, over each decade from 10 kHz to 10 MHz,
 // against 2 sigma^2 / f_ref times corner / f, and the slope between the outer
@@ -2347,6 +2380,7 @@ int main(int argc, char** argv) {
     relock_cases(true);
 
     bandwidth_cases(-1, -1);
+    preset_trim_cases();
 
     std::printf("bench CPU time %.1f s\n", double(std::clock() - started) / CLOCKS_PER_SEC);
     std::printf("%d passed, %d failed\n", passed, failed);

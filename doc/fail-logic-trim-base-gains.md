@@ -10,4 +10,4 @@ Each side relied on the other to hold the loaded values, and neither did. The lo
 
 ## Fix
 
-The trim keeps `alpha_base` and `beta_base` again, written only by a load (commit 3eb2e6c). The merged logic gave the same `bash tb/run_logic.sh` log as the sequencer's branch, with 529 passed and the one listed miss. No bench case has yet been added for a trim decision after a preset start.
+The trim keeps `alpha_base` and `beta_base` again, written only by a load (commit 3eb2e6c). The merged logic gave the same `bash tb/run_logic.sh` log as the sequencer's branch, with 529 passed and the one listed miss. The logic bench now starts the loop from a preset with `alpha` and `beta` loaded a factor of three low, at the tt and ss mixes with the calibration on (`trimmed after a preset start`). The calibration must bring the measured f_3dB into 2 to 10 MHz with at most 3 dB of peaking and at least double `alpha`, keeping β/α at its loaded ratio within the quantisation of the scaled `alpha`. With the fix, `bash tb/run_logic.sh` on the present logic gave 4.48 and 4.52 MHz with `alpha` at 1.281 and 2.656 LSB (531 passed and the one listed miss). In a scratch copy whose trim took its scaling base from the sequencer's `alpha_value` and `beta_value` again, both cases failed at 1.24 and 0.87 MHz with `alpha` stuck at 0.438 LSB, and every other case but the listed miss passed.
