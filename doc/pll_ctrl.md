@@ -354,6 +354,7 @@ The cases and their results are given in the next table. The rows of the relock,
 | tt mix, table scaled so that the target lies in band 109, drift of −45 % at 18 ppm/µs | FAIL with cause 6, no 256-cycle window beyond 50 ppm with `lock` high, no lock after the failure | 19 falls of the flag, FAIL at 24.145 ms in band 127, no rise after it |
 | cold start, tt, N = 25.6, ring noise 6 dB below, at and above nominal, calibrated | measured f_3dB within 2 to 10 MHz, peaking at most 3 dB, lock, at 112 to 308 µs | 7 of 7, table below |
 | cold start, N = 25.6, budget mix at tt, ss, ff, and ss with the ring 6 dB up, calibrated | same at 112 to 898 µs | |
+| preset start, N = 25.6, budget mix at tt and ss, `alpha` and `beta` loaded at a third of their trimmed values (0.375 LSB), calibrated, 224,608 cycles | measured f_3dB within 2 to 10 MHz over the last 196,608 cycles, peaking at most 3 dB, lock, `alpha` at least doubled, β/α at its loaded ratio within one LSB of `alpha` | 2 of 2, 4.48 and 4.52 MHz, 1.45 and 1.50 dB, `alpha` 1.281 and 2.656 LSB, β/α at 1.010 and 1.004 of the loaded ratio (`bash tb/run_logic.sh` on commit 2e60306) |
 | flicker generator of the ff mix, 2^21 draws | mean periodogram over its target within ±1 dB in each decade from 10 kHz to 10 MHz, slope between the outer decades −1 ± 0.05 | 1.009, 0.987 and 0.946, slope −1.014 |
 | cold start, N = 25.6, budget mix at tt, ss and ff, DCO warming at −9 ppm/µs | lock raised by 32 µs and held to 132 µs, `lock_lost` clear | 3 of 3, raised at 15.56 µs, 0 cycles low |
 
