@@ -162,9 +162,7 @@ bist: deps cosim
 	    $(foreach corner,$(BIST_LIST),$(BIST_RUN)/spec/model/$(corner)/bist.json)
 
 # Stock ORFS flow of the logic to a routed block, with its slack, violations,
-# power and area
-# Not in the sign-off configuration yet: one run took over 70 CPU minutes on one thread
-# without finishing detailed routing (doc/flow.md).
+# power from a dump of the locked loop, and area: the flow bench outside sign-off
 flow:
 	$(PYTHON) benches/flow.py --work build/flow
 

@@ -77,11 +77,46 @@ report_checks -path_delay min -corner fast -group_path_count 5 >> $::env(FLOW_PA
 report_checks -path_delay min -corner slow -group_path_count 5 >> $::env(FLOW_PATHS)
 report_checks -path_delay max -corner fast -group_path_count 5 >> $::env(FLOW_PATHS)
 
+# =============================================================================
 # Power
-# In lock div averages the reference rate, so its power is taken at 4 ns.
-create_clock -name div -period 4000 [get_ports div]
-set_power_activity -input -activity 0 -duty 0.5
-set_power_activity -input_ports bb -activity 0.5 -duty 0.5
-set_power_activity -global -activity $::env(FLOW_ACTIVITY) -duty 0.5
-report_power -corner typical > $::env(FLOW_POWER)
+# =============================================================================
 
+# In lock div averages the reference rate, so its clock is taken at 4 ns.
+# Each SAIF of FLOW_SAIF annotates the register outputs and the inputs from a
+# dump of the locked loop, and OpenSTA propagates that activity through the
+# gates. The annotated counts go into the report, so that a dump whose names
+# miss the netlist is seen. The clock inputs are left out of the count,
+# because OpenSTA reports a clock pin's activity from its clock, and the
+# dump's ckr and div run at the clocks' 250 MHz.
+create_clock -name div -period 4000 [get_ports div]
+
+set out [open $report a]
+if {$::env(FLOW_SAIF) ne ""} {
+    foreach {label saif} $::env(FLOW_SAIF) {
+        read_saif -scope pll_ctrl $saif
+        set registers 0
+        set registers_annotated 0
+        foreach pin [all_registers -output_pins] {
+            incr registers
+            if {[lindex [get_property $pin activity] 2] eq "saif"} { incr registers_annotated }
+        }
+        set inputs 0
+        set inputs_annotated 0
+        foreach port [all_inputs -no_clocks] {
+            incr inputs
+            if {[lindex [get_property $port activity] 2] eq "saif"} { incr inputs_annotated }
+        }
+        puts $out "section activity_$label"
+        puts $out "registers $registers"
+        puts $out "registers_annotated $registers_annotated"
+        puts $out "inputs $inputs"
+        puts $out "inputs_annotated $inputs_annotated"
+        report_power -corner typical > $::env(FLOW_POWER)_$label.txt
+    }
+} else {
+    set_power_activity -input -activity 0 -duty 0.5
+    set_power_activity -input_ports bb -activity 0.5 -duty 0.5
+    set_power_activity -global -activity $::env(FLOW_ACTIVITY) -duty 0.5
+    report_power -corner typical > $::env(FLOW_POWER)_stated.txt
+}
+close $out

@@ -4,6 +4,9 @@
 
 #include "Vpll_ctrl.h"
 #include "verilated.h"
+#if VM_TRACE
+#include "verilated_vcd_c.h"
+#endif
 
 #include <algorithm>
 #include <cmath>
@@ -341,6 +344,9 @@ class Loop {
 public:
     explicit Loop(const Setup& setup) : setup_(setup) {
         context_ = std::make_unique<VerilatedContext>();
+#if VM_TRACE
+        context_->traceEverOn(true);
+#endif
         dut_     = std::make_unique<Vpll_ctrl>(context_.get());
         random_.seed(noise_seed(setup));
         flicker_ = Flicker(setup.corner.ring_noise, setup.corner.flicker, noise_seed(setup));
@@ -394,6 +400,9 @@ public:
             cycle.phase = phase_;
             dut_->ckr = 0;
             dut_->eval();
+#if VM_TRACE
+            dump_at(t_j);
+#endif
 
             // DTC edge from the code loaded at the last rise
             int    d_used = dut_->d;
@@ -441,6 +450,9 @@ public:
             f_now_ = frequency(j);
             dut_->bb = bb;
             dut_->eval();
+#if VM_TRACE
+            dump_at(t_j + CKR_DELAY);
+#endif
 
             cycle.g        = dut_->g / 256.0;
             cycle.p        = dut_->p;
@@ -458,6 +470,10 @@ public:
             last_ = cycle;
             if (setup_.record)
                 result.cycles.push_back(cycle);
+#if VM_TRACE
+            if (dump_window(j, cycle))
+                break;
+#endif
 
             // Without a record only the latest divider edges are needed.
             if (!setup_.record && setup_.cold && edge_time_.size() > 8192) {
@@ -598,6 +614,9 @@ private:
         while (phase_ + f_now_ * (t - time_) >= next_phase_) {
             time_ += (next_phase_ - phase_) / f_now_;
             phase_ = next_phase_;
+#if VM_TRACE
+            div_fall(time_);
+#endif
             int modulus = 16 + dut_->p;
             edge_time_.push_back(time_);
             edge_phase_.push_back(phase_);
@@ -606,12 +625,86 @@ private:
             next_phase_ += modulus;
             dut_->div = 1;
             dut_->eval();
+#if VM_TRACE
+            // In a dump div stays high for its divider's high time, so that
+            // its duty is the divider's. Only its rising edge acts.
+            if (vcd_) {
+                dump_at(time_);
+                fall_at_ = time_ + edge_high_.back();
+                continue;
+            }
+#endif
             dut_->div = 0;
             dut_->eval();
         }
+#if VM_TRACE
+        div_fall(t);
+#endif
         phase_ += f_now_ * (t - time_);
         time_ = t;
     }
+
+#if VM_TRACE
+public:
+    // Every net of pll_ctrl over `cycles` reference cycles, from the first
+    // cycle in track with the lock flag up
+    void dump_track(const std::string& path, int cycles) {
+        dump_path_   = path;
+        dump_cycles_ = cycles;
+    }
+
+    int dump_start() const {
+        return dump_start_;
+    }
+
+    bool dump_done() const {
+        return dump_done_;
+    }
+
+private:
+    void dump_at(double t) {
+        if (vcd_)
+            vcd_->dump(static_cast<uint64_t>(std::llround(t * 1e12)));
+    }
+
+    void div_fall(double t) {
+        if (fall_at_ < 0 || fall_at_ > t)
+            return;
+        dut_->div = 0;
+        dut_->eval();
+        dump_at(fall_at_);
+        fall_at_ = -1;
+    }
+
+    bool dump_window(int j, const Cycle& cycle) {
+        if (dump_path_.empty() || dump_done_)
+            return false;
+        if (!vcd_ && cycle.state == TRACK && cycle.lock) {
+            vcd_ = std::make_unique<VerilatedVcdC>();
+            dut_->trace(vcd_.get(), 99);
+            vcd_->set_time_unit("1ps");
+            vcd_->set_time_resolution("1ps");
+            vcd_->open(dump_path_.c_str());
+            dump_start_ = j;
+            dump_at(j * T_REF + CKR_DELAY);
+            return false;
+        }
+        if (vcd_ && j - dump_start_ >= dump_cycles_) {
+            vcd_->close();
+            vcd_.reset();
+            dump_done_ = true;
+            return true;
+        }
+        return false;
+    }
+
+    std::string                   dump_path_;
+    int                           dump_cycles_ = 0;
+    int                           dump_start_  = -1;
+    bool                          dump_done_   = false;
+    double                        fall_at_     = -1;
+    std::unique_ptr<VerilatedVcdC> vcd_;
+#endif
 
 public:
     bool                              loaded_ = true;
@@ -2059,8 +2152,45 @@ void slow_fraction_cases() {
 // Cases
 // -----------------------------------------------------------------------------
 
+// -----------------------------------------------------------------------------
+// Activity dump of the locked loop
+// -----------------------------------------------------------------------------
+
+// Cold start at tt to lock, then a dump of every net over `cycles` reference
+// cycles in track, at 6.4 and 4.8 GHz, for the flow's power.
+int activity_dump(const std::string& folder, int cycles) {
+#if VM_TRACE
+    int status = 0;
+    for (auto [n_int, frac, label] : {std::tuple{25, 39322, "25.6"}, std::tuple{19, 13107, "19.2"}}) {
+        Setup setup;
+        setup.name   = format("tt N=%s", label);
+        setup.n_int  = n_int;
+        setup.frac   = frac;
+        setup.cycles = CYCLES_20US * 4 + cycles;
+        setup.record = false;
+        std::string path = format("%s/activity_%s.vcd", folder.c_str(), label);
+        Loop loop(setup);
+        loop.dump_track(path, cycles);
+        loop.run();
+        if (!loop.dump_done()) {
+            std::printf("activity N=%s: no complete window of %d cycles in track\n", label, cycles);
+            status = 1;
+            continue;
+        }
+        std::printf("activity N=%s: track with lock from cycle %d (%s), %d cycles to %s\n", label,
+                    loop.dump_start(), microseconds(loop.dump_start()).c_str(), cycles, path.c_str());
+    }
+    return status;
+#else
+    std::printf("activity: the bench was built without --trace (%s, %d cycles)\n", folder.c_str(), cycles);
+    return 1;
+#endif
+}
+
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
+    if (argc > 2 && std::strcmp(argv[1], "activity") == 0)
+        return activity_dump(argv[2], argc > 3 ? std::atoi(argv[3]) : 4096);
     if (argc > 1 && std::strcmp(argv[1], "bias") == 0) {
         for (double noise : {0.0, 0.5, 1.0, 2.0}) {
             for (int frac : {1024, 39322}) {

@@ -12,6 +12,19 @@ fail() {
     exit 1
 }
 
+# Activity dump of the locked loop for the flow's power, in its own build
+# with tracing, so that the bench below stays as it is
+if [ "${1:-}" = activity ]; then
+    folder=${2:?usage: run_logic.sh activity FOLDER [CYCLES]}
+    mkdir -p "$folder"
+    rm -rf "$folder/obj"
+    verilator --cc --exe --build -j 1 --trace --top-module pll_ctrl -Mdir "$folder/obj" -o logic_bench \
+        rtl/*.sv tb/logic_bench.cpp > "$folder/build.log" 2>&1 \
+        || { tail -n 30 "$folder/build.log" >&2; fail "traced bench build failed"; }
+    "$folder/obj/logic_bench" activity "$folder" "${3:-4096}" || fail "activity dump failed"
+    exit 0
+fi
+
 # Lint
 verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv > "$out/lint.log" 2>&1 \
     || { cat "$out/lint.log" >&2; fail "Verilator lint failed"; }
