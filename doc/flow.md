@@ -137,7 +137,7 @@ The bench ran once in full on commit 83bca4c, with `BENCH_WORKERS=2 signoff sim 
 | hold buffers after the tree | 302 |
 | wall and CPU time on 2 threads (min) | 20.7, 37.9 |
 
-The slack and the area equal those of the run on commit 3eb2e6c (section 4.3), which had the same RTL and settings. The slack after the tree is that of `flow/stage.tcl`. The power of 1.57 mW at 6.4 GHz splits into 0.29 mW in the registers, 0.95 mW in the gates and 0.34 mW in the clock trees. At 4.8 GHz the gates take 0.90 mW and the rest is the same. The same block at the stated activity of 0.5 drew 1.86 mW on commit 3eb2e6c, where the registers took 0.50 mW. In track most registers hold still, so the registers draw less from the dump than at the stated activity, while the gates draw close to it.
+The bench ran again in full on commit f9d16d0, whose code differs only in the place of the dump's functions in `tb/logic_bench.cpp`, with the same command and `--out build/flow_sim_final`. It printed the same figures in 21.0 minutes of wall time and 38.4 CPU minutes. The slack and the area equal those of the run on commit 3eb2e6c (section 4.3), which had the same RTL and settings. The slack after the tree is that of `flow/stage.tcl`. The power of 1.57 mW at 6.4 GHz splits into 0.29 mW in the registers, 0.95 mW in the gates and 0.34 mW in the clock trees. At 4.8 GHz the gates take 0.90 mW and the rest is the same. The same block at the stated activity of 0.5 drew 1.86 mW on commit 3eb2e6c, where the registers took 0.50 mW. In track most registers hold still, so the registers draw less from the dump than at the stated activity, while the gates draw close to it.
 
 ### 4.2 Run time
 
@@ -265,7 +265,7 @@ On the present logic the dump holds 1,068 of the 1,076 registers and all 25 non-
 
 The fault `flow-hold` applies `signoff/faults/flow_hold.patch`, which sets `CORNERS = slow` in `flow/config.mk`. The flow then repairs setup and hold at the slow corner alone, while `flow/stage.tcl` and `flow/report.tcl` still read both corners. It is a slip of the stock flow, which repairs one corner unless told otherwise.
 
-It ran on the present logic in a copy of commit 83bca4c with the patch applied (`build/fault_tree`), with `BENCH_WORKERS=2 signoff sim signoff/fracpll.toml flow --out build/fault_sim` in that copy. The hold repair after the tree inserted 187 buffers against the design's 302, and `flow/stage.tcl` read the slacks in the next table. The fast corner's hold was negative after the tree, so the bench ended there, without routing, after 2.2 minutes of wall time and 2.7 CPU minutes on 2 threads. It printed `hold_slack_ns = -0.02019`, and `signoff sim` reported the `flow_hold` row missed.
+It ran on the present logic in a copy of commit 83bca4c with the patch applied (`build/fault_tree`), with `BENCH_WORKERS=2 signoff sim signoff/fracpll.toml flow --out build/fault_sim` in that copy. The hold repair after the tree inserted 187 buffers against the design's 302, and `flow/stage.tcl` read the slacks in the next table. The fast corner's hold was negative after the tree, so the bench ended there, without routing, after 2.2 minutes of wall time and 2.7 CPU minutes on 2 threads. It printed `hold_slack_ns = -0.02019`, and `signoff sim` reported the `flow_hold` row missed. The same run in a patched copy of commit f9d16d0 printed the same slacks in 2.5 minutes of wall time and 3.0 CPU minutes.
 
 | Figure after the tree | Design | Fault |
 |---|---|---|
