@@ -143,9 +143,9 @@ def noise_transfer(record, zero_skew, start_time, end_time):
     return f_3db, peaking, float(np.std(errors)), float(np.median(coherence[band])), freqs, closed
 
 
-def high_run(folder, corner, logic):
+def high_run(folder, corner, logic, seed=SEED):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, COLD_START_CYCLES, seed=SEED,
+    return loop_runs.run(folder, "high", corner, registers, COLD_START_CYCLES, seed=seed,
                          tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
 
 
@@ -179,12 +179,12 @@ def preset_registers(corner, dtc, n_int, fraction):
             "fbi_preset": fb, "g_preset": abs(1 / f_target / fit.dtc_slope(dtc)), "kdco_preset": count, "alpha": alpha / 32, "beta": 10 * alpha / 16384}
 
 
-def low_run(folder, corner, logic):
+def low_run(folder, corner, logic, seed=SEED + 1):
     registers = {"enable": 1, "n_int": 19, "frac": 0.2}
-    return loop_runs.run(folder, "low", corner, registers, COLD_START_CYCLES, seed=SEED + 1, logic=logic)
+    return loop_runs.run(folder, "low", corner, registers, COLD_START_CYCLES, seed=seed, logic=logic)
 
 
-def monitor_run(folder, corner, logic):
+def monitor_run(folder, corner, logic, seed=SEED + 4):
     """Preset start straight into tracking at 6.4 GHz, then one monitor request.
 
     The monitor runs only on a request in tracking, and the register image is
@@ -197,7 +197,7 @@ def monitor_run(folder, corner, logic):
     registers = {"enable": 1, "preset_start": 1, "n_int": 25, "frac": 0.6, "cb_preset": cb,
                  "fbi_preset": fb, "g_preset": gain, "gear_cycles": 0, "mu_cycles": 0}
     request = {"enable": 1, "preset_start": 1, "monitor": 1}
-    return loop_runs.run(folder, "monitor", corner, registers, MONITOR_CYCLES, seed=SEED + 4,
+    return loop_runs.run(folder, "monitor", corner, registers, MONITOR_CYCLES, seed=seed,
                          later=request, gap=MONITOR_GAP, logic=logic)
 
 
@@ -265,6 +265,7 @@ def main():
     budget = budget_module()
     os.environ["OMP_NUM_THREADS"] = "1"
     breakdown, printed, missing = {}, {}, []
+    seed = SEED + loop_runs.seed_offset(os.environ)
 
     def figure(name, compute, digits=3):
         try:
@@ -317,18 +318,18 @@ def main():
 
         # The longest run first
         jobs = {
-            "high": pool.submit(high_run, folder, corner, logic),
-            "low": pool.submit(low_run, folder, corner, logic),
-            "monitor": pool.submit(monitor_run, folder, corner, logic),
+            "high": pool.submit(high_run, folder, corner, logic, seed),
+            "low": pool.submit(low_run, folder, corner, logic, seed + 1),
+            "monitor": pool.submit(monitor_run, folder, corner, logic, seed + 4),
         }
-        seed, tone, tones, table = fit.worst_seed({seed: job.result() for seed, job in seed_runs.items()},
+        worst, tone, tones, table = fit.worst_seed({mismatch: job.result() for mismatch, job in seed_runs.items()},
                                                   gain_codes)
         worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
-        log(f"model: worst DTC seed {seed}, 1/64 tone {tone * 1e15:.1f} fs "
+        log(f"model: worst DTC seed {worst}, 1/64 tone {tone * 1e15:.1f} fs "
             f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")
         breakdown["block runs and fit"] = cpu_seconds() - mark
-        jobs["spur20"] = pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2, logic)
-        jobs["spur25"] = pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3, logic)
+        jobs["spur20"] = pool.submit(spur_run, folder, corner, worst_dtc, 20, seed + 2, logic)
+        jobs["spur25"] = pool.submit(spur_run, folder, corner, worst_dtc, 25, seed + 3, logic)
         for name in ("high", "low", "monitor", "spur20", "spur25"):
             try:
                 records[name] = jobs[name].result()
@@ -485,7 +486,8 @@ def main():
 
         figure("freq_err_ppm", frequency_error)
 
-    printed["dtc_worst_seed"] = f"{seed}"
+    printed["dtc_worst_seed"] = f"{worst}"
+    printed["noise_seed"] = f"{seed}"
     if model_cpu > 0:
         printed["us_per_cpu_minute"] = f"{simulated_us / (model_cpu / 60):.3f}"
     printed["cpu_minutes"] = f"{(cpu_seconds() - started) / 60:.2f}"

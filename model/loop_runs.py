@@ -116,6 +116,20 @@ def warming_ramp(cycles, slope_ppm_us, f_ref=F_REF):
     return slope_ppm_us * np.arange(cycles) / f_ref
 
 
+def seed_offset(environ, name="MODEL_NOISE_SEED"):
+    """Whole offset added to every noise seed of a bench run, from the environment; 0 when unset."""
+    text = environ.get(name)
+    if text is None or text.strip() == "":
+        return 0
+    try:
+        offset = int(text.strip())
+    except ValueError:
+        raise run_model.ModelError(f"{name}={text!r} is not a whole number") from None
+    if offset < 0:
+        raise run_model.ModelError(f"{name}={offset} is negative, and the seeds must stay at 0 or above")
+    return offset
+
+
 def time_sigma(sources):
     return math.sqrt(sum(sources[key] ** 2 for key in ("dtc_sigma_s", "refrx_sigma_s", "div_sigma_s",
                                                         "det_sigma_s")))
