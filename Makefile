@@ -11,7 +11,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 export TMPDIR := /tmp
 
-.PHONY: all deps cosim loop model-seed test unit logic signoff pending plots dco-sweep model lockstats budget bist wireload datasheet flow synth clean
+.PHONY: all deps cosim loop model-seed model-seeds test unit logic signoff pending plots dco-sweep model lockstats budget bist wireload datasheet flow synth clean
 
 all: cosim
 
@@ -85,6 +85,25 @@ model: deps cosim
 	    || { echo "make model: the model bench did not finish" >&2; exit 1; }
 	@! grep -q '^model: run .* failed' build/model/$(CORNER)/spec/model/$(CORNER)/command.log \
 	    || { echo "make model: a model run failed" >&2; exit 1; }
+
+# Model figures over four noise seeds at one corner, written to doc/model_seeds.md
+# MODEL_NOISE_SEED shifts every noise seed of the bench, and 0 is the bench's own draw. The
+# runs go one after another. The bench runs its ring points beside its pool, so two
+# workers keep a run to three threads. signoff sim exits non-zero while a row is unmet, so
+# each run's closing figure shows that it ran to the end.
+MODEL_SEEDS         ?= 0 100 200 300
+MODEL_SEEDS_WORKERS ?= 2
+MODEL_SEEDS_RUN     ?= build/model-seeds/$(CORNER)
+model-seeds: deps cosim
+	@for offset in $(MODEL_SEEDS); do \
+	    MODEL_NOISE_SEED=$$offset BENCH_WORKERS=$(MODEL_SEEDS_WORKERS) \
+	        signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_SEEDS_RUN)/offset$$offset; \
+	    grep -q '^cpu_minutes = ' $(MODEL_SEEDS_RUN)/offset$$offset/spec/model/$(CORNER)/command.log \
+	        || { echo "make model-seeds: the run at seed offset $$offset did not finish" >&2; exit 1; }; \
+	done
+	$(PYTHON) model/seeds.py --out doc/model_seeds.md --corner $(CORNER) \
+	    --command "make model-seeds CORNER=$(CORNER)" --commit "$$(git rev-parse --short HEAD)" \
+	    $(foreach offset,$(MODEL_SEEDS),$(offset)=$(MODEL_SEEDS_RUN)/offset$(offset)/spec/model/$(CORNER)/command.log)
 
 # Model lock times over noise seeds at tt, ss and ff, written to doc/lockstats.md
 # The ring carries the budget's white and flicker FM and a warming ramp of LOCKSTATS_RAMP
