@@ -56,6 +56,8 @@ TRACK_STATE = 7
 MONITOR_STATE = 8
 FAIL_STATE = 10
 SEGMENT = 256
+SPUR_TAPS = 64
+SPUR_LEAD = 4
 TONE_AMPLITUDE = 0.5e-12
 TONE_PERIOD = 60
 NOISE_TRANSFER_REACH = 1.4
@@ -150,12 +152,12 @@ def high_run(folder, corner, logic, seed=SEED):
 
 
 def calibrated_window(record):
-    """Trace rows of the bandwidth window, which opens once the gain calibration has settled."""
+    """Trace rows of the bandwidth window, from the calibration's first settled window to its next coarse step."""
     if "rho" not in record.trace:
         raise run_model.ModelError(f"{record.name}: the trace has no rho column to follow the calibration")
     track = record.trace["cycle"][first_state(record, TRACK_STATE)]
-    return figures.settled_window(record.trace["cycle"], record.trace["rho"], record.trace["alpha"], track,
-                                  BANDWIDTH_CYCLES)
+    return figures.settled_span(record.trace["cycle"], record.trace["rho"], record.trace["alpha"], track,
+                                BANDWIDTH_CYCLES)
 
 
 def model_kdco(corner, band):
@@ -230,10 +232,26 @@ def spur_window(record):
     return start, patterns
 
 
+def noise_drives(record, f_out, start, count):
+    """The run's ring and time noise in output cycles at the reference edges that the spur fit reads."""
+    at = start + np.arange(-SPUR_TAPS, count + SPUR_LEAD) / F_REF
+    noise = record.noise
+    ring = figures.held_integral(noise["times"], noise["ring"], at) * f_out
+    held = np.clip(np.searchsorted(noise["times"], at, side="right") - 1, 0, len(noise["times"]) - 1)
+    return [ring, noise["time"][held] * f_out]
+
+
 def spur_figure(record, n_int):
     f_out, _ = fraction_target(n_int, 1 / 64)
     start, patterns = spur_window(record)
-    level = figures.spur_dbc(record.wave["time"], record.wave["v(cyc)"], f_out, start, patterns, 64)
+    count = patterns * 64
+    at = start + np.arange(count) / F_REF
+    if at[-1] + SPUR_LEAD / F_REF > record.wave["time"][-1]:
+        raise figures.FigureError(f"{record.name}: the record ends before {patterns} patterns from "
+                                  f"{start * 1e6:.3f} us")
+    phase = np.interp(at, record.wave["time"], record.wave["v(cyc)"])
+    drives = noise_drives(record, f_out, start, count)
+    level = figures.line_dbc(figures.pattern_line(phase, 64, drives, SPUR_TAPS, SPUR_LEAD))
     gain = record.trace["g"][record.trace_times >= start] / 256
     drift = (gain.max() - gain.min()) / gain.mean() * 100
     return level, drift, gain.mean(), patterns
@@ -361,10 +379,11 @@ def main():
             alpha, beta = float(np.mean(alphas)), float(np.mean(betas))
             kdco = model_kdco(corner, int(high.trace["cb"][first]))
             inside = (high.ckdtc >= start) & (high.ckdtc < end)
-            sigma_t = float(np.std(high.skews[inside] - corner.zero_skew))
+            sigma_t = figures.robust_sigma(high.skews[inside] - corner.zero_skew)
             f_3db, peaking = figures.linear_bandwidth(sigma_t, alpha * kdco, beta / alpha, f_high)
             log(f"model: gain calibration settled at {(start - loop_runs.RESET) * 1e6:.2f} us from reset "
-                f"(cycle {high.trace['cycle'][first]}); window of {BANDWIDTH_CYCLES} cycles with alpha "
+                f"(cycle {high.trace['cycle'][first]}); window of {high.trace['cycle'][last] - high.trace['cycle'][first]} "
+                f"cycles with alpha "
                 f"{alphas.min():.3f} to {alphas.max():.3f} LSB, K_DCO {kdco / 1e6:.4f} MHz, detector error "
                 f"{sigma_t * 1e12:.2f} ps rms")
 

@@ -311,6 +311,33 @@ def settled_window(cycles, rho, alpha, from_cycle, length, long_window=LONG_WIND
                       f"run ends at cycle {cycles[-1]:.0f}")
 
 
+def settled_span(cycles, rho, alpha, from_cycle, least, long_window=LONG_WINDOW):
+    """First and last trace rows of the settled calibration, from its first settled window to the run's end.
+
+    The span opens where settled_window opens a window of least cycles and
+    runs on to the end of the trace, or to the row before the first coarse
+    step after that window, because the loop is then being calibrated again.
+    """
+    first, last = settled_window(cycles, rho, alpha, from_cycle, least, long_window)
+    alpha = np.asarray(alpha, dtype=float)
+    coarse = [row for row in trim_updates(cycles, rho, alpha)
+              if row > last and not fine_step(alpha[row - 1], alpha[row])]
+    return first, (coarse[0] - 1 if coarse else len(alpha) - 1)
+
+
+def robust_sigma(errors):
+    """Standard deviation of the core of a record, 1.4826 times its median absolute deviation.
+
+    This equals the standard deviation of a Gaussian record, and a burst of
+    large errors moves it far less.
+    """
+    errors = _series(errors, "the error record", 16)
+    deviation = 1.4826 * float(np.median(np.abs(errors - np.median(errors))))
+    if not deviation > 0:
+        raise FigureError("the error record has no spread about its median")
+    return deviation
+
+
 def closed_loop(freqs, sigma_t, alpha_kdco_hz, beta_ratio, f_dco, latency=2, f_ref=F_REF):
     """Linearised closed-loop transfer of the bang-bang loop, K_PD = sqrt(2/pi)/sigma_t."""
     if not (sigma_t > 0 and alpha_kdco_hz > 0 and beta_ratio >= 0 and f_dco > 0):
@@ -376,31 +403,47 @@ def tone_gain(times, cycles, f_out, t_start, periods, period_cycles, amplitude_s
 # Fractional spur
 # -----------------------------------------------------------------------------
 
-def spur_dbc(times, cycles, f_out, t_start, patterns, pattern_cycles_count, samples_per_cycle=16,
-             f_ref=F_REF):
-    """Level of the first fractional spur (f_ref / pattern) in dBc, from the ring's phase.
+def pattern_line(phase, pattern_cycles_count, drives=(), taps=64, lead=4):
+    """Peak amplitude of the line at one pattern's rate in a phase record, with the noise's share taken out.
 
-    The phase in cycles is sampled uniformly over whole patterns from t_start,
-    the mean frequency is taken out, and the line at f_ref / pattern is read
-    with a rectangular window, which is exact for a whole number of periods.
-    A small phase tone of peak A cycles gives sidebands of pi A.
+    phase holds the phase in cycles at consecutive reference edges over whole
+    patterns. Each drive is a noise input sampled at the same edges, from taps
+    edges before the first to lead edges after the last. The record is fitted
+    by least squares to a quadratic, the line's cosine and sine, and the
+    responses of a filter of taps + lead coefficients to each drive, so that the
+    part of the line that the loop's linear response to the noise puts there is
+    not counted.
     """
-    times = _series(times, "the phase record's times", 4)
-    cycles = _series(cycles, "the phase record", 4)
-    if len(times) != len(cycles) or np.any(np.diff(times) < 0):
-        raise FigureError("the phase record needs rising times, one per value")
-    if not f_out > 0 or patterns < 2 or pattern_cycles_count < 2:
-        raise FigureError("the spur needs a positive frequency and two or more whole patterns")
-    count = patterns * pattern_cycles_count * samples_per_cycle
-    at = t_start + np.arange(count) / (samples_per_cycle * f_ref)
-    if at[-1] > times[-1] or at[0] < times[0]:
-        raise FigureError(f"the record ends before {patterns} patterns from {t_start * 1e6:.3f} us")
-    phase = np.interp(at, times, cycles)
-    phase -= np.polyval(np.polyfit(at - at[0], phase, 1), at - at[0])
-    bin_index = patterns
-    component = np.sum(phase * np.exp(-2j * np.pi * bin_index * np.arange(count) / count)) / count
-    amplitude = 2 * abs(component)
-    return 20 * math.log10(max(math.pi * amplitude, 1e-15))
+    phase = _series(phase, "the phase record", 2 * pattern_cycles_count)
+    count = len(phase)
+    if pattern_cycles_count < 2 or count % pattern_cycles_count:
+        raise FigureError("the phase record must hold whole patterns")
+    if taps < 0 or lead < 0:
+        raise FigureError("the drive filters need non-negative lengths")
+    edge = np.arange(count)
+    columns = [np.ones(count), edge / count, (edge / count) ** 2,
+               np.cos(2 * np.pi * edge / pattern_cycles_count), np.sin(2 * np.pi * edge / pattern_cycles_count)]
+    for number, drive in enumerate(drives):
+        drive = _series(drive, f"drive {number}", 1)
+        if len(drive) != count + taps + lead:
+            raise FigureError(f"drive {number} holds {len(drive)} samples, not {count + taps + lead}")
+        scale = np.std(drive)
+        if not scale > 0:
+            raise FigureError(f"drive {number} does not move")
+        for lag in range(-lead, taps):
+            columns.append(drive[taps - lag:taps - lag + count] / scale)
+    if count < 4 * len(columns):
+        raise FigureError(f"{count} edges are too few to fit {len(columns)} terms")
+    basis = np.array(columns).T
+    coefficients, *_ = np.linalg.lstsq(basis, phase - phase[0], rcond=None)
+    return float(math.hypot(coefficients[3], coefficients[4]))
+
+
+def line_dbc(amplitude_cycles):
+    """Sideband level of a small phase tone of the given peak in cycles."""
+    if not amplitude_cycles >= 0:
+        raise FigureError("a line amplitude cannot be negative")
+    return 20 * math.log10(max(math.pi * amplitude_cycles, 1e-15))
 
 
 # -----------------------------------------------------------------------------

@@ -302,6 +302,41 @@ def test_settled_window_refuses(updates, length):
         figures.settled_window(cycles, rho, alpha, 4000, length)
 
 
+def test_settled_span_runs_to_the_end_of_the_trace():
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 113), (11144, 112), (13192, 114)]
+    cycles, rho, alpha = trim_trace(updates)
+    first, last = figures.settled_span(cycles, rho, alpha, 4000, 3072)
+    assert (cycles[first], last) == (9096, len(cycles) - 1)
+
+
+def test_settled_span_ends_before_a_later_coarse_step():
+    updates = [(5000, 56), (6024, 58), (7048, 116), (9096, 113), (12169, 99), (14217, 98)]
+    cycles, rho, alpha = trim_trace(updates)
+    first, last = figures.settled_span(cycles, rho, alpha, 4000, 3072)
+    assert (cycles[first], cycles[last]) == (9096, 12168)
+
+
+def test_settled_span_refuses_what_the_window_refuses():
+    cycles, rho, alpha = trim_trace([(5000, 56), (6024, 58), (7048, 116), (14000, 115)])
+    with pytest.raises(FigureError):
+        figures.settled_span(cycles, rho, alpha, 4000, 3072)
+
+
+def test_robust_sigma_known_answer_and_bursts():
+    rng = np.random.default_rng(5)
+    errors = rng.standard_normal(20000) * 1.6e-12 + 4e-12
+    assert figures.robust_sigma(errors) == pytest.approx(1.6e-12, rel=0.03)
+    errors[::20] = 12e-12
+    assert figures.robust_sigma(errors) == pytest.approx(1.6e-12, rel=0.1)
+    assert np.std(errors) > 1.3 * 1.6e-12
+
+
+@pytest.mark.parametrize("errors", [[1e-12] * 40, [1e-12] * 5, [1e-12, np.nan] * 20, "garbled"])
+def test_robust_sigma_rejects(errors):
+    with pytest.raises(FigureError):
+        figures.robust_sigma(errors)
+
+
 def test_settled_window_rejects_garbled_trace():
     cycles, rho, alpha = trim_trace([(5000, 56)])
     with pytest.raises(FigureError):
@@ -374,26 +409,73 @@ def test_tone_gain_rejects():
 
 @pytest.mark.parametrize("amplitude_cycles", [0.01, 0.002])
 def test_spur_known_phase_tone(amplitude_cycles):
-    f_out = (20 + 1 / 64) * F_REF
-    t = np.arange(0, 20e-6, 50e-12)
-    cycles = f_out * t + amplitude_cycles * np.sin(2 * np.pi * F_REF / 64 * t + 0.3)
-    level = figures.spur_dbc(t, cycles, f_out, 1e-6, 64, 64)
+    edge = np.arange(64 * 64)
+    phase = (20 + 1 / 64) * edge + amplitude_cycles * np.sin(2 * np.pi * edge / 64 + 0.3)
+    level = figures.line_dbc(figures.pattern_line(phase, 64))
     assert level == pytest.approx(20 * math.log10(math.pi * amplitude_cycles), abs=0.05)
 
 
 def test_spur_ignores_other_tones_and_drift():
-    f_out = 25.6 * F_REF
-    t = np.arange(0, 20e-6, 50e-12)
-    cycles = (f_out * 1.00001) * t + 0.01 * np.sin(2 * np.pi * F_REF / 32 * t)
-    assert figures.spur_dbc(t, cycles, f_out, 1e-6, 64, 64) < -80
+    edge = np.arange(64 * 64)
+    phase = 25.6 * 1.00001 * edge + 0.01 * np.sin(2 * np.pi * edge / 32)
+    assert figures.line_dbc(figures.pattern_line(phase, 64)) < -80
 
 
-def test_spur_rejects_short_record():
-    t = np.arange(0, 5e-6, 50e-12)
+def filtered_noise(count, taps, lead, seed=3):
+    """Two noise drives and the response of fixed filters to them, as a loop would give."""
+    rng = np.random.default_rng(seed)
+    ring = np.cumsum(rng.standard_normal(count + taps + lead)) * 1e-2
+    time = rng.standard_normal(count + taps + lead) * 1e-2
+    high_pass = np.array([1.0, -0.6, -0.25, -0.1])
+    low_pass = 0.5 ** np.arange(12) * 0.4
+    response = np.zeros(count)
+    for drive, taps_of in ((ring, high_pass), (time, low_pass)):
+        for lag, weight in enumerate(taps_of):
+            response += weight * drive[taps - lag:taps - lag + count]
+    return [ring, time], response
+
+
+@pytest.mark.parametrize("amplitude", [4e-4, 1e-4])
+def test_pattern_line_takes_out_the_noise_response(amplitude):
+    count, taps, lead = 64 * 64, 32, 4
+    drives, response = filtered_noise(count, taps, lead)
+    edge = np.arange(count)
+    phase = 1e5 + 25.015625 * edge + amplitude * np.cos(2 * np.pi * edge / 64 + 0.7) + response
+    line = figures.pattern_line(phase, 64, drives, taps, lead)
+    assert line == pytest.approx(amplitude, rel=0.02)
+    plain = figures.pattern_line(phase, 64)
+    assert abs(plain / amplitude - 1) > 0.1
+
+
+def test_pattern_line_dbc_known_answer():
+    edge = np.arange(64 * 32)
+    phase = 1e-3 * np.sin(2 * np.pi * edge / 64)
+    assert figures.line_dbc(figures.pattern_line(phase, 64)) == pytest.approx(20 * math.log10(math.pi * 1e-3),
+                                                                               abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["short-drive", "nan-phase", "flat-drive", "part-pattern", "too-few"])
+def test_pattern_line_rejects(damage):
+    count, taps, lead = 64 * 16, 32, 4
+    drives, response = filtered_noise(count, taps, lead)
+    phase = response.copy()
+    if damage == "short-drive":
+        drives[1] = drives[1][:-1]
+    elif damage == "nan-phase":
+        phase[10] = np.nan
+    elif damage == "flat-drive":
+        drives[0] = np.ones_like(drives[0])
+    elif damage == "part-pattern":
+        phase = phase[:-5]
+    else:
+        phase, drives = phase[:64 * 4], [drive[:64 * 4 + taps + lead] for drive in drives]
     with pytest.raises(FigureError):
-        figures.spur_dbc(t, 6e9 * t, 6e9, 1e-6, 64, 64)
+        figures.pattern_line(phase, 64, drives, taps, lead)
+
+
+def test_line_dbc_rejects_a_negative_amplitude():
     with pytest.raises(FigureError):
-        figures.spur_dbc(t, 6e9 * t, 6e9, 1e-6, 1, 64)
+        figures.line_dbc(-1e-4)
 
 
 # -----------------------------------------------------------------------------
