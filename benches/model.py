@@ -45,8 +45,10 @@ SEED = 11
 
 # Run lengths in reference cycles
 COLD_START_CYCLES = 17408
+# The high run goes on after its calibration settles, so that the bandwidth window spans the trim's wander
+HIGH_CYCLES = 25600
 BANDWIDTH_CYCLES = 3072
-SPUR_CYCLES = 12288
+SPUR_CYCLES = 8192
 SPUR_SETTLE = 512
 SPUR_ACQUIRE = 2048
 MONITOR_CYCLES = 8500
@@ -147,7 +149,7 @@ def noise_transfer(record, zero_skew, start_time, end_time):
 
 def high_run(folder, corner, logic, seed=SEED):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, COLD_START_CYCLES, seed=seed,
+    return loop_runs.run(folder, "high", corner, registers, HIGH_CYCLES, seed=seed,
                          tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
 
 
