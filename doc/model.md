@@ -62,19 +62,21 @@ Each corner runs the deck five times, two at a time, with fixed seeds. The runs 
 
 | Run | Ratio | Start | Reference cycles | Noise | Figures |
 |---|---|---|---|---|---|
-| `high` | 25.6 | cold, from reset | 17,408 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us` and its parts, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
+| `high` | 25.6 | cold, from reset | 25,600 | budget sources, plus a 0.5 ps tone at f_ref/60 on the reference | `lock_high_us` and its parts, `bw_mhz`, `peaking_db`, `tone_check_db`, calibrated gain, `rj_ps`, hold and frequency error |
 | `low` | 19.2 | cold, from reset | 17,408 | budget sources | `lock_low_us` and its parts |
 | `monitor` | 25.6 | preset at the fitted band and fine code, straight into tracking, monitor requested 64 edges after enable | 8,500 | budget sources | `monitor_err_pct` |
-| `spur20` | 20 + 1/64 | preset at the fitted band and fine code and the worst seed's gain, through the acquire and LMS gears into tracking | 6,720 | budget sources | spur at 20 + 1/64 |
-| `spur25` | 25 + 1/64 | as `spur20` | 6,720 | budget sources | spur at 25 + 1/64 |
+| `spur20` | 20 + 1/64 | preset at the fitted band and fine code and the worst seed's gain, through the acquire and LMS gears into tracking | 10,816 | budget sources | spur at 20 + 1/64 |
+| `spur25` | 25 + 1/64 | as `spur20` | 10,816 | budget sources | spur at 25 + 1/64 |
 
 The register fields are the logic's reset values except for the ratio and the fields named. The monitor request is a strobe that acts only in tracking, and the register image is written on the first `ckr` edges after reset. The `monitor` run therefore starts from presets with the gear and LMS timers at zero, which passes through acquisition in a few cycles, and writes the request later.
 
 A run whose logic enters FAIL, where it stays until `enable` is written low, ends 64 reference cycles later: the co-simulation wrapper raises a `halt` bit and the deck stops on it. Such a run is accepted short only if its trace ends with those 64 cycles in FAIL, and its figures are read over the record up to the stop.
 
-The `low` run is as long as the `high` run, so that a re-entry of acquisition after lock shows at 4.8 GHz too. It costs about 3 CPU minutes a corner more than the 6,000 cycles that it ran before.
+The `low` run is 17,408 cycles long, so that a re-entry of acquisition after lock shows at 4.8 GHz too. It costs about 3 CPU minutes a corner more than the 6,000 cycles that it ran before. The `high` run goes on for 8,192 cycles more, so that its bandwidth window holds about eight of the calibration's long windows (section 6).
 
 `make lockstats` runs the same bench at tt, ss and ff with `MODEL_LOCKSTATS=1`, which CI never sets. After the same fit without the mismatch seeds, each corner makes cold starts at N = 19.2 and 25.6 over eight fixed noise seeds (31 to 38) of 8,192 cycles each, and at ss two reruns of the `high` run with the detector's zero point moved by −1 and +1 ps from its fitted value, which log every change of state and of `lock`. Each corner writes `lockstats.json` in its run folder, and `model/lockstats.py` writes `doc/lockstats.md` from them. `CORES` (default 6) caps the workers of the whole target, `LOCKSTATS_CORNERS` and `LOCKSTATS_SEEDS` (the first N seeds) give a reduced run.
+
+The seed of each run's noise is 11 plus a fixed step, 0 for `high`, 1 for `low`, 2 and 3 for the spur runs and 4 for `monitor`. `MODEL_NOISE_SEED`, a whole number that CI never sets, is added to all five, and the bench prints the `high` run's seed as `noise_seed`. `make model-seeds CORNER=c` runs the bench at offsets 0, 100, 200 and 300 one after another, each through `signoff sim` into its own folder under `build/model-seeds/c/`, and `model/seeds.py` writes each noisy figure per seed, with its spread, to `doc/model_seeds.md` (section 6). The runs take two workers each, because the bench runs its ring points in its own thread beside its pool, so a run holds three threads at most. The lockstats and self-test modes keep their own seeds.
 
 The spur runs start from presets too, so that the 2,700 to 3,000 cycles of band search, FLL and gain counts that a cold start takes are not simulated again. Lock from a cold start is judged on the `high` and `low` runs. The acquire gears and the LMS gears run from their reset fields (`fail-model-spur-preset.md`), and the run allows 2,048 cycles for them before tracking. `g_preset` is one DCO period over the mean step of the worst seed's fitted table. `kdco_preset` is the gain count that the fitted ring's step in the preset band gives (K_DCO·21504/f_ref), and `alpha` and `beta` are the values that the gain counts set from it (688/count in 1/32 LSB, and 10·`alpha`), so the loop-gain calibration starts where it does after a cold start.
 
@@ -86,11 +88,11 @@ The bench prints the figures of the next table (`name = number`), all from the m
 |---|---|
 | `lock_high_us`, `lock_low_us` | time from reset release to the latest of three points, judged over the whole run: the last rise of `lock` after which it stays high to the end of the run (`_flag_us`); the start of the first 260-cycle window (52 modulator patterns) after which every window's mean frequency, from interpolated ring edges, is within 50 ppm (`_ppm_us`); and the first trace sample after which `g` stays within 2 % of its value at the end of the run (`_g_us`). A flag that is low at the end of the run gives no figure, and the row fails as unmeasured |
 | `lock_high_flag_us`, `lock_high_ppm_us`, `lock_high_g_us` and the `lock_low_` mates | each of the three points alone, from reset release, so that the one that set the lock time can be seen |
-| `bw_mhz`, `peaking_db` | −3 dB frequency and peak of the linearised closed loop L/(1 + L) over the bandwidth window of the `high` run, with K_PD = sqrt(2/π)/σ_t, σ_t the rms detector error (skew − zero skew) in the window, one decision moving the divider edge by α·K_DCO/(f_DCO·f_ref), the integral path adding β/α of that for every decision held, and two cycles of latency |
+| `bw_mhz`, `peaking_db` | −3 dB frequency and peak of the linearised closed loop L/(1 + L) over the bandwidth window of the `high` run, with K_PD = sqrt(2/π)/σ_t, σ_t the spread of the detector error (skew − zero skew) in the window taken as 1.4826 times its median absolute deviation, one decision moving the divider edge by α·K_DCO/(f_DCO·f_ref), the integral path adding β/α of that for every decision held, and two cycles of latency |
 | `sigma_t_ps`, `trim_settled_us` | σ_t of the window, and the window's start from reset release |
 | `bw_noise_mhz` | −3 dB frequency of H = 1 − E, where E is the Welch cross-spectral estimate (256-cycle segments) from the injected ring time deviation to the detector error, both first differenced, over the same window; it must lie within a factor of 1.4 of `bw_mhz`, or neither figure is printed |
 | `tone_check_db` | \|H\| at f_ref/60 from the ring's response to the 0.5 ps reference tone over the window, less \|H\| there from the linearised loop |
-| `spur_dbc` | worst of the two runs' line at f_ref/64 in the ring's phase, over 64 whole patterns from 512 cycles after tracking starts, as 20·log10(π·A) for a peak phase deviation of A cycles |
+| `spur_dbc` | worst of the two runs' line at f_ref/64 in the ring's phase, read at the reference edges over 128 whole patterns from 512 cycles after tracking starts, as 20·log10(π·A) for a peak phase deviation of A cycles. A is fitted by least squares together with a quadratic and with filters of 68 taps (4 of them ahead) on the run's ring noise, integrated to phase, and on its time noise, so the loop's linear response to the injected noise is not read as spur |
 | `monitor_err_pct` | \|monitor step × 16 f_ref/(4096 × 512) ÷ transistor step − 1\| × 100, the transistor step being (f(768) − f(256))/512 in the band of the monitor run |
 | `rj_ps` | `budget.jitter` with the bench's sources, α·K_DCO and β/α of the `high` run's bandwidth window (at the run's end where there is no window) |
 | `alpha_lsb`, `kdco_mhz`, `alpha_kdco_mhz` | calibrated α in fine LSB, the fitted ring's mean step from 256 to 768 in the band, and their product, over the same window as `rj_ps` |
@@ -98,7 +100,7 @@ The bench prints the figures of the next table (`name = number`), all from the m
 | `freq_err_ppm` | mean ring frequency error over the 260-cycle windows of the `high` run from the start of tracking |
 | `us_per_cpu_minute`, `cpu_minutes` | simulated model time per CPU minute of the model runs, and the bench's CPU time with all its runs |
 
-The bandwidth window opens once the loop-gain calibration has settled. The calibration ends a window of decisions where `rho` or `alpha` changes in the trace. The window opens at the first such end that comes 2,040 cycles or more after the one before it (a long window of 2,048), so that the three short windows of the calibration's start are over, and that moves `alpha` by no more than 1/32 of its value (one unit of 1/32 LSB more for rounding), which the calibration does only when it finds the loop gain within 25 % of its target. The window lasts 3,072 cycles and never holds a step larger than that. If such a step falls inside it, the window opens afresh at the next long window end after that step that moves `alpha` by the fine step. A run with no such window, because the calibration settles too late or keeps stepping coarsely, leaves the bandwidth unmeasured, and the row fails (`fail-model-calibration-window.md`). Once a long window has found the gain within 25 %, the calibration takes a step of 1/8 only after two long windows in a row outside 25 % on the same side, so a settled loop is moved by single noisy windows in steps of 1/32 alone (`fail-logic-trim-settled-steps.md`). α and β are their means over the window, and K_DCO is the fitted ring's mean step from fine code 256 to 768 in the window's band.
+The bandwidth window opens once the loop-gain calibration has settled. The calibration ends a window of decisions where `rho` or `alpha` changes in the trace. The window opens at the first such end that comes 2,040 cycles or more after the one before it (a long window of 2,048), so that the three short windows of the calibration's start are over, and that moves `alpha` by no more than 1/32 of its value (one unit of 1/32 LSB more for rounding), which the calibration does only when it finds the loop gain within 25 % of its target. The window runs from there to the end of the run, or to the last trace sample before the next step larger than that, and holds at least 3,072 cycles. If such a step falls inside the first 3,072 cycles, the window opens afresh at the next long window end after that step that moves `alpha` by the fine step. A run with no such window, because the calibration settles too late or keeps stepping coarsely, leaves the bandwidth unmeasured, and the row fails (`fail-model-calibration-window.md`). Once a long window has found the gain within 25 %, the calibration takes a step of 1/8 only after two long windows in a row outside 25 % on the same side, so a settled loop is moved by single noisy windows in steps of 1/32 alone (`fail-logic-trim-settled-steps.md`). α and β are their means over the window, and K_DCO is the fitted ring's mean step from fine code 256 to 768 in the window's band.
 
 A spur run whose calibration fails (the LMS reaches a code limit) has its spur read from the start of its calibration to the failure, so the planted inverted-code fault still prints a spur figure. A check of that case with the tt fit and the DTC weights negated (delay falling by 0.47 ps a code) ran the earlier cold-start `spur25` run without a crash: the LMS drove `g` from 332 to 999 codes, the loop stayed in tracking, and the spur at 25 + 1/64 read −14.6 dBc over 21 patterns. That check used the model's own fit, not the transistor fault patch through `signoff`. Every random figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise enters as the budget's estimated sources.
 
@@ -238,7 +240,28 @@ With the lock flag in the lock figures and the `low` run at 17,408 cycles, `make
 
 In both runs the LMS started at cycle 3,177 and the flag rose at cycle 4,201, at the end of the first 1,024-cycle lock window, some 2.5 µs after the frequency and `g` had settled. The flag therefore sets the lock time at ss, 3.2 µs inside the limit. On that logic the lockstats runs reran the `high` run at ss with the detector's zero point moved by −1 and +1 ps from the fitted 19.80 ps, and both locked at 16.81 µs, set by the flag, with no re-entry of acquisition. The logic now judges lock over the last two quarters at every quarter end and runs the first LMS gear at ×8, and its `make lockstats` (`doc/lockstats.md`, commit f8d8cb3) gives 14.25 to 15.27 µs over 48 cold starts and 15.08 and 15.17 µs for the two moved zero points. On the logic between the two (commit 81e8999, tracking `mu` 64) the moved zero points read 60.86 and 61.04 µs, set by the wander of `g` against the run's last sample, which explains the 61.4 µs of the CI run on commit 774b9cf (`fail-model-lock-gain-wander.md`).
 
-## 6. Agreement with the transistor loop
+## 6. Spread over noise seeds
+
+A figure read from a noisy run moves with the noise draw. `make model-seeds CORNER=tt` (section 3) runs the bench at the seed offsets 0, 100, 200 and 300, so that the `high` run takes the seeds 11, 111, 211 and 311, and `model/seeds.py` writes the latest table to `doc/model_seeds.md`. A figure's spread is its largest value less its smallest over the four runs, and the target is a spread of no more than 5 % of its mean. Every run below was made on an export of the commit named, with the logic built from it, while other benches loaded the machine, and every figure comes from the model fitted to the schematic blocks at tt. The block runs and the fit were the same in every run.
+
+The attempts are given in the next table, with each figure's spread in % of its mean and the spread itself in parentheses. The CPU minutes are the mean of the four runs' `cpu_minutes`.
+
+| Attempt | Commit | Change | `bw_mhz` | `peaking_db` | `rj_ps` | `spur_dbc` | `lock_high_us`, `lock_low_us` | `monitor_err_pct` | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | bc7300d | the bench before this work | 20.9 (0.91 MHz) | 16.6 (0.23 dB) | 10.3 (0.13 ps) | 23.8 (12.2 dB) | 1.7 (0.26 µs) | 0 | 11.23 |
+| 1 | 6c96b0b | bandwidth window from the settled calibration to the end of the run, σ_t from the median absolute deviation, spur line fitted with the noise inputs | 17.1 (0.75 MHz) | 12.9 (0.18 dB) | 10.4 (0.13 ps) | 12.3 (6.8 dB) | 1.7 (0.26 µs) | 0 | 9.82 |
+| 2 | fea831e | spur over 192 patterns, not 64 | 17.1 (0.75 MHz) | 12.9 (0.18 dB) | 10.4 (0.13 ps) | 9.6 (5.4 dB) | 1.7 (0.26 µs) | 0 | 11.76 |
+| 3 | 9d9f8b8 | `high` run of 25,600 cycles, spur over 128 patterns | 11.0 (0.48 MHz) | 7.9 (0.11 dB) | 8.0 (0.10 ps) | 7.7 (4.3 dB) | 1.7 (0.26 µs) | 0 | 12.02 |
+
+The lock times and the monitor error met the target from the start. The lock flag is judged at fixed quarter ends, so the lock times take one of two values, 14.799 and 15.055 µs, and the monitor reads the same step at every seed.
+
+The bandwidth, peaking and jitter move with the calibrated loop itself, not with the way it is read. On the records of attempt 2 the bandwidth was read with σ_t taken as the standard deviation, from the median absolute deviation, from the interquartile range and from the density of the error at zero, each over the window and as the mean of the readings of the calibration's long windows. Every one of these eight readings spread by 15.7 to 19.4 %. The calibration sets `alpha` against the gain count C, and C differs between draws. In attempts 0 to 2, whose `high` runs are the same draws, the first `alpha` after the gain counts, 688/C rounded down, was 27 (C = 25) at the seeds 11, 111 and 211 and 29 (C = 23) at the seed 311, where the fitted ring gives 23.8. The calibration then holds the loop gain in proportion to 1/C, so at the seed 311 it aims 8.7 % higher than at the others. The trim moves `alpha` by one step of 1/32 a window, on a correlation that a window reads with about 10 % of noise. At the seed 11 the last coarse step left `alpha` at 33 (1/32 LSB), and the trim took it down one step a window to 29 by the end of the 17,408-cycle run, while the seed 211 held 27 to 28 throughout. At the seed 111 the dither correlation ρ read 0.20 against 0.24 at the other seeds and σ_t read 1.80 ps against 1.61 to 1.64 ps, so that loop ran with a lower detector gain over the whole window. The longer `high` run of attempt 3 holds about eight long windows in its bandwidth window where the run of 17,408 cycles held four, and the bandwidth spread fell to 11.0 % with `alpha` over the window at 0.90 to 1.02 LSB. Its gain counts were 25 at the seeds 11 and 111 and 24 at 211 and 311, because the noise records are drawn and shaped over the whole run, so a run of another length takes another draw of every sample. The same holds for the spur runs of attempts 2 and 3.
+
+The spur reading at 64 patterns was mostly noise. In the plain reading of the seed 11 at 25 + 1/64 the bins beside the line lay at −47 to −60 dBc, about the line's own level, and the four readings spread by 12.2 dB. The fit with the noise inputs lowered the residual between 3.5 and 4.5 MHz from −50 to −58 dBc a bin in that run. What remains did not fall when the dither's codes were fitted too, and is taken to be the detector's own decision noise, which is no linear response to any input and falls only as the record grows. The four readings spread by 6.8 dB over 64 patterns, 5.4 dB over 192 and 4.3 dB over 128, each set on its own draws. On the records of attempt 2 filters of 128 and 256 taps gave 6.0 and 5.4 dB against 5.4 dB with 64 (scratch scripts reading the run folders). The worst mismatch seed's DTC carries a 1/64 tone of 82.1 fs at tt, and through a loop of unit gain at 3.9 MHz that gives lines of −57.8 and −55.9 dBc at 20 + 1/64 and 25 + 1/64 (a hand estimate), about which the fitted readings of −53.3 to −59.0 dBc scatter.
+
+Four figures stay above the target after three attempts, and their spreads at tt in attempt 3 are `bw_mhz` 11.0 % (4.08 to 4.56 MHz), `peaking_db` 7.9 % (1.32 to 1.43 dB), `rj_ps` 8.0 % (1.22 to 1.32 ps) and `spur_dbc` 7.7 % (−57.6 to −53.3 dBc). The first three follow the calibrated gain, which the logic sets from a gain count of 384 cycles and a trim that steps by 1/32 on a noisy correlation, so the loop itself differs from draw to draw by about that much, and a still longer run narrows only the trim's share. Every reading lies well inside its limits at every seed: the bandwidth within 2 to 10 MHz, the peaking under 3 dB, the jitter under 3.5 ps and the spur under −40 dBc. The bench at tt took 12.02 CPU minutes on the mean of attempt 3 against 11.23 before, and its model runs 6.92 against 5.99. Only tt was run over seeds. The figures of section 5 were read with the bench before attempt 1.
+
+## 7. Agreement with the transistor loop
 
 The `agreement` row compares the noise-free model with the transistor loop on the response to the same 20 ps phase step. `model/loop_runs.py` provides `fit_corner(run, sources=None, log=print)`, which makes the block runs of section 2 without the mismatch seeds and returns a `Corner`, and `noise_free_run(corner, registers, tref0, cycles, folder, reset=...)`, which runs the deck without noise from the given register fields, first reference edge and reset release. It returns the reference and `ckdtc` edges, the detector skews (t(div) − t(ckdtc), even at `zero_skew`, each paired with the divider's own edge) and the logic's trace.
 
@@ -274,11 +297,11 @@ The divider's delay from `ckout` to `div` is the same in every phase within 0.1 
 
 The comparison costs 0.12 to 0.15 CPU minutes a record (four to six held runs and one loop run, with the Verilog-A compiled for each). The ring fit takes 19 to 22 ring points where it took 13; at tt they took 116 s against 84 s of run time, while the `dtc` and `bbpd` runs (83 s and 235 s) are unchanged. The results of section 5 were made before these changes.
 
-## 7. Limits
+## 8. Limits
 
 The bench runs one cold start at each end of the range. The review's wider cases were not run with the model: cold starts with the target 0.9 of a band step above a band and the count phase swept (R3), bandwidth with K_DCO ±40 % and the ring noise doubled (R4), and 100 µs after lock at the noisiest corner for false loss of lock (R17).
 
-The bandwidth figures are those of the linearised loop at the detector error that the model measured, with the loop's structure (two cycles of latency, the proportional and integral paths) taken from the logic. The noise transfer over the same window checks them only to a factor of 1.4, and the tone to about 2 dB. The `high` run is long enough for a calibration that settles by cycle 14,336. A later one leaves the bandwidth unmeasured, and so does a run in which every settled window holds a coarse step.
+The bandwidth figures are those of the linearised loop at the detector error that the model measured, with the loop's structure (two cycles of latency, the proportional and integral paths) taken from the logic. The noise transfer over the same window checks them only to a factor of 1.4, and the tone to about 2 dB. The `high` run is long enough for a calibration that settles by cycle 22,528. A later one leaves the bandwidth unmeasured, and so does a run in which every settled window holds a coarse step.
 
 The worst mismatch seed is fitted from 13 codes as a change to the nominal bit weights, and codes that leave a bit nearly collinear with another let the fit move that bit's weight freely. At ff with the present DTC this raises the spur by about 12 dB over what the seed's table gives (section 5).
 
