@@ -307,4 +307,4 @@ The worst mismatch seed is fitted from 13 codes as a change to the nominal bit w
 
 The divider's delay from the ring to `div` is a fixed 150 ps at every corner, so the model's phase at lock differs from the transistors' by the difference, which the loop takes up. A tie at the detector (both inputs low) decides low, which no bench has measured. Bands between the measured knots carry the bit-weight error of their neighbours, so the model's band search can settle one band from the transistor ring's choice.
 
-The planted fault that drives the DTC's switches with the inverted code (`signoff/faults/dtc_inverted.patch`) gives a delay that falls by 0.472 ps a code at tt. The model bench run on a patched copy (`signoff sim signoff/fracpll.toml model --corner tt`) fitted that table, and the LMS ran `g` to its limit. It printed `spur_dbc` = −10.0 dBc, against −49.1 dBc without the fault in CI, and no lock or bandwidth figure, because the loop never met the lock condition.
+The planted fault that drives the DTC's switches with the inverted code (`signoff/faults/dtc_inverted.patch`) gives a delay that falls by 0.472 ps a code at tt. The model bench run on a patched copy (`signoff sim signoff/fracpll.toml model --corner tt`) fitted that table, and the LMS ran `g` to its limit. It printed `spur_dbc` = −10.0 dBc, against −49.1 dBc without the fault in CI, and no lock or bandwidth figure, because the loop never met the lock condition. With the spur fit of section 4 the bench of commit 9d9f8b8 on a patched export (`signoff sim signoff/fracpll.toml model --corner tt`, two workers) read −16.4 and −15.8 dBc over the 34 patterns before both spur runs failed calibration, so `spur_dbc` = −15.8 dBc missed the −32 dBc row.
