@@ -45,8 +45,10 @@ SEED = 11
 
 # Run lengths in reference cycles
 COLD_START_CYCLES = 17408
+# The high run goes on after its calibration settles, so that the bandwidth window spans the trim's wander
+HIGH_CYCLES = 25600
 BANDWIDTH_CYCLES = 3072
-SPUR_CYCLES = 4096
+SPUR_CYCLES = 8192
 SPUR_SETTLE = 512
 SPUR_ACQUIRE = 2048
 MONITOR_CYCLES = 8500
@@ -56,6 +58,8 @@ TRACK_STATE = 7
 MONITOR_STATE = 8
 FAIL_STATE = 10
 SEGMENT = 256
+SPUR_TAPS = 64
+SPUR_LEAD = 4
 TONE_AMPLITUDE = 0.5e-12
 TONE_PERIOD = 60
 NOISE_TRANSFER_REACH = 1.4
@@ -143,19 +147,19 @@ def noise_transfer(record, zero_skew, start_time, end_time):
     return f_3db, peaking, float(np.std(errors)), float(np.median(coherence[band])), freqs, closed
 
 
-def high_run(folder, corner, logic):
+def high_run(folder, corner, logic, seed=SEED):
     registers = {"enable": 1, "n_int": 25, "frac": 0.6}
-    return loop_runs.run(folder, "high", corner, registers, COLD_START_CYCLES, seed=SEED,
+    return loop_runs.run(folder, "high", corner, registers, HIGH_CYCLES, seed=seed,
                          tone=(TONE_AMPLITUDE, TONE_PERIOD), logic=logic)
 
 
 def calibrated_window(record):
-    """Trace rows of the bandwidth window, which opens once the gain calibration has settled."""
+    """Trace rows of the bandwidth window, from the calibration's first settled window to its next coarse step."""
     if "rho" not in record.trace:
         raise run_model.ModelError(f"{record.name}: the trace has no rho column to follow the calibration")
     track = record.trace["cycle"][first_state(record, TRACK_STATE)]
-    return figures.settled_window(record.trace["cycle"], record.trace["rho"], record.trace["alpha"], track,
-                                  BANDWIDTH_CYCLES)
+    return figures.settled_span(record.trace["cycle"], record.trace["rho"], record.trace["alpha"], track,
+                                BANDWIDTH_CYCLES)
 
 
 def model_kdco(corner, band):
@@ -179,12 +183,12 @@ def preset_registers(corner, dtc, n_int, fraction):
             "fbi_preset": fb, "g_preset": abs(1 / f_target / fit.dtc_slope(dtc)), "kdco_preset": count, "alpha": alpha / 32, "beta": 10 * alpha / 16384}
 
 
-def low_run(folder, corner, logic):
+def low_run(folder, corner, logic, seed=SEED + 1):
     registers = {"enable": 1, "n_int": 19, "frac": 0.2}
-    return loop_runs.run(folder, "low", corner, registers, COLD_START_CYCLES, seed=SEED + 1, logic=logic)
+    return loop_runs.run(folder, "low", corner, registers, COLD_START_CYCLES, seed=seed, logic=logic)
 
 
-def monitor_run(folder, corner, logic):
+def monitor_run(folder, corner, logic, seed=SEED + 4):
     """Preset start straight into tracking at 6.4 GHz, then one monitor request.
 
     The monitor runs only on a request in tracking, and the register image is
@@ -197,7 +201,7 @@ def monitor_run(folder, corner, logic):
     registers = {"enable": 1, "preset_start": 1, "n_int": 25, "frac": 0.6, "cb_preset": cb,
                  "fbi_preset": fb, "g_preset": gain, "gear_cycles": 0, "mu_cycles": 0}
     request = {"enable": 1, "preset_start": 1, "monitor": 1}
-    return loop_runs.run(folder, "monitor", corner, registers, MONITOR_CYCLES, seed=SEED + 4,
+    return loop_runs.run(folder, "monitor", corner, registers, MONITOR_CYCLES, seed=seed,
                          later=request, gap=MONITOR_GAP, logic=logic)
 
 
@@ -230,10 +234,26 @@ def spur_window(record):
     return start, patterns
 
 
+def noise_drives(record, f_out, start, count):
+    """The run's ring and time noise in output cycles at the reference edges that the spur fit reads."""
+    at = start + np.arange(-SPUR_TAPS, count + SPUR_LEAD) / F_REF
+    noise = record.noise
+    ring = figures.held_integral(noise["times"], noise["ring"], at) * f_out
+    held = np.clip(np.searchsorted(noise["times"], at, side="right") - 1, 0, len(noise["times"]) - 1)
+    return [ring, noise["time"][held] * f_out]
+
+
 def spur_figure(record, n_int):
     f_out, _ = fraction_target(n_int, 1 / 64)
     start, patterns = spur_window(record)
-    level = figures.spur_dbc(record.wave["time"], record.wave["v(cyc)"], f_out, start, patterns, 64)
+    count = patterns * 64
+    at = start + np.arange(count) / F_REF
+    if at[-1] + SPUR_LEAD / F_REF > record.wave["time"][-1]:
+        raise figures.FigureError(f"{record.name}: the record ends before {patterns} patterns from "
+                                  f"{start * 1e6:.3f} us")
+    phase = np.interp(at, record.wave["time"], record.wave["v(cyc)"])
+    drives = noise_drives(record, f_out, start, count)
+    level = figures.line_dbc(figures.pattern_line(phase, 64, drives, SPUR_TAPS, SPUR_LEAD))
     gain = record.trace["g"][record.trace_times >= start] / 256
     drift = (gain.max() - gain.min()) / gain.mean() * 100
     return level, drift, gain.mean(), patterns
@@ -265,6 +285,7 @@ def main():
     budget = budget_module()
     os.environ["OMP_NUM_THREADS"] = "1"
     breakdown, printed, missing = {}, {}, []
+    seed = SEED + loop_runs.seed_offset(os.environ)
 
     def figure(name, compute, digits=3):
         try:
@@ -317,18 +338,18 @@ def main():
 
         # The longest run first
         jobs = {
-            "high": pool.submit(high_run, folder, corner, logic),
-            "low": pool.submit(low_run, folder, corner, logic),
-            "monitor": pool.submit(monitor_run, folder, corner, logic),
+            "high": pool.submit(high_run, folder, corner, logic, seed),
+            "low": pool.submit(low_run, folder, corner, logic, seed + 1),
+            "monitor": pool.submit(monitor_run, folder, corner, logic, seed + 4),
         }
-        seed, tone, tones, table = fit.worst_seed({seed: job.result() for seed, job in seed_runs.items()},
+        worst, tone, tones, table = fit.worst_seed({mismatch: job.result() for mismatch, job in seed_runs.items()},
                                                   gain_codes)
         worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
-        log(f"model: worst DTC seed {seed}, 1/64 tone {tone * 1e15:.1f} fs "
+        log(f"model: worst DTC seed {worst}, 1/64 tone {tone * 1e15:.1f} fs "
             f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")
         breakdown["block runs and fit"] = cpu_seconds() - mark
-        jobs["spur20"] = pool.submit(spur_run, folder, corner, worst_dtc, 20, SEED + 2, logic)
-        jobs["spur25"] = pool.submit(spur_run, folder, corner, worst_dtc, 25, SEED + 3, logic)
+        jobs["spur20"] = pool.submit(spur_run, folder, corner, worst_dtc, 20, seed + 2, logic)
+        jobs["spur25"] = pool.submit(spur_run, folder, corner, worst_dtc, 25, seed + 3, logic)
         for name in ("high", "low", "monitor", "spur20", "spur25"):
             try:
                 records[name] = jobs[name].result()
@@ -360,10 +381,11 @@ def main():
             alpha, beta = float(np.mean(alphas)), float(np.mean(betas))
             kdco = model_kdco(corner, int(high.trace["cb"][first]))
             inside = (high.ckdtc >= start) & (high.ckdtc < end)
-            sigma_t = float(np.std(high.skews[inside] - corner.zero_skew))
+            sigma_t = figures.robust_sigma(high.skews[inside] - corner.zero_skew)
             f_3db, peaking = figures.linear_bandwidth(sigma_t, alpha * kdco, beta / alpha, f_high)
             log(f"model: gain calibration settled at {(start - loop_runs.RESET) * 1e6:.2f} us from reset "
-                f"(cycle {high.trace['cycle'][first]}); window of {BANDWIDTH_CYCLES} cycles with alpha "
+                f"(cycle {high.trace['cycle'][first]}); window of {high.trace['cycle'][last] - high.trace['cycle'][first]} "
+                f"cycles with alpha "
                 f"{alphas.min():.3f} to {alphas.max():.3f} LSB, K_DCO {kdco / 1e6:.4f} MHz, detector error "
                 f"{sigma_t * 1e12:.2f} ps rms")
 
@@ -485,7 +507,8 @@ def main():
 
         figure("freq_err_ppm", frequency_error)
 
-    printed["dtc_worst_seed"] = f"{seed}"
+    printed["dtc_worst_seed"] = f"{worst}"
+    printed["noise_seed"] = f"{seed}"
     if model_cpu > 0:
         printed["us_per_cpu_minute"] = f"{simulated_us / (model_cpu / 60):.3f}"
     printed["cpu_minutes"] = f"{(cpu_seconds() - started) / 60:.2f}"
