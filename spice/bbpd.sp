@@ -17,13 +17,15 @@ Nprr  rstn  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ mirror of nprs
 Npxd  xdiv  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ clears the memory of the last decision
 Npxb  xbar  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ mirror of npxd
 
-* input node loads
-* Each input node carries a capacitor so that it swings over several of the
-* loop's 3.125 ps time steps at ff. Bare, a node that its input device turned
-* on against the tail fell 0.35 V within one step, and the trapezoidal rule
-* stopped there.
+* inner node loads
+* The input nodes and the tail carry capacitors so that they swing over several
+* of the loop's 3.125 ps time steps at ff. Bare, an input node that its device
+* turned on against the tail fell 0.35 V within one step, and the tail fell
+* 0.28 V in one step at a ckdtc edge with both inputs high, and the trapezoidal
+* rule stopped at either.
 Cind  xdiv  vss  {0.3f*kcap}  $ 0.1 fF still let one step fail, 0.3 fF for margin
 Cinb  xbar  vss  {0.3f*kcap}  $ mirror of cind
+Ctlc  tail  vss  {0.5f*kcap}  $ carried every ckdtc edge of the swept zero runs
 
 * output buffers
 * The amplifier outputs drive two equal inverters, not the latch, because the
