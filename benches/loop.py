@@ -67,11 +67,10 @@ BB_SAMPLE_NS = 3.0
 PROGRAM_SAMPLE = 20e-12
 
 # Time step
-# At ff every deck takes 78 steps a DCO period in place of 50. At 50 the
-# trapezoidal rule stops with "timestep too small" when divb rises while ckdtc
-# is high and the detector's precharged input node discharges into the tail
-# (doc/fail-loop-ff-timestep.md, doc/fail-loop-ff-divb-rise.md).
-STEPS = {"ff": 78}
+# A corner listed here takes its own count of time steps a DCO period in place
+# of spicerun's 50. None needs one since the detector's inner nodes carry
+# capacitors (doc/fail-loop-ff-divb-rise.md).
+STEPS = {}
 
 # Detector and DTC runs beside the ring points, then the transistor and settling runs,
 # at most three at a time

@@ -18,12 +18,11 @@ Npxd  xdiv  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ clears the memory of the las
 Npxb  xbar  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ mirror of npxd
 
 * inner node loads
-* The input nodes and the tail carry capacitors so that they swing over several
-* of the loop's 3.125 ps time steps at ff. Bare, an input node that its device
-* turned on against the tail fell 0.35 V within one step, and the tail fell
-* 0.28 V in one step at a ckdtc edge with both inputs high, and the trapezoidal
-* rule stopped at either.
-Cind  xdiv  vss  {0.3f*kcap}  $ 0.1 fF still let one step fail, 0.3 fF for margin
+* The input nodes and the tail carry capacitors for the loop's 3.125 ps time
+* step at ff. Without them ngspice stopped with "timestep too small" where an
+* input node or the tail fell about 0.3 V within one step. The capacitors make
+* those edges only a little slower, but the runs then converge.
+Cind  xdiv  vss  {0.3f*kcap}  $ 0.1 fF still let one run stop, 0.3 fF for margin
 Cinb  xbar  vss  {0.3f*kcap}  $ mirror of cind
 Ctlc  tail  vss  {0.5f*kcap}  $ carried every ckdtc edge of the swept zero runs
 

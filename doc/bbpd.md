@@ -6,7 +6,42 @@ The detector is a StrongARM sense amplifier clocked by `ckdtc`. It compares `div
 
 `bb` is high when the divider edge came first, that is when `div` is already high as `ckdtc` rises. The skew is defined as s = t(`div` rising through vdd/2) − t(`ckdtc` rising through vdd/2). `bb` is therefore 1 for s below the zero-decision skew s0 and 0 above it. The amplifier decides some picoseconds after the clock crosses mid-rail, so s0 is positive. It only moves the lock point, and the loop measures its hold error against it.
 
-The subcircuit has 41 devices. Every device is lvt at 20 nm, and the input pair and the tail have 4 fins each.
+The subcircuit has 41 transistors and three capacitors. Every transistor is lvt at 20 nm, and the input pair and the tail have 4 fins each. The sense amplifier is drawn below, without the precharge devices of `setn` and `rstn`. `npxs` takes its gate from `rstn` and `npxr` from `setn`, and `npxd` and `npxb` take theirs from `ckdtc`.
+
+```
+              vdd                            vdd
+               |                              |
+      npxs ----+                              +---- npxr
+               |                              |
+             setn                           rstn
+               |                              |
+      nnxs (gate rstn)               nnxr (gate setn)
+               |                              |
+   npxd ---- xdiv ---- cind      cinb ---- xbar ---- npxb
+               |                              |
+      nindv (gate div)               ninbr (gate divb)
+               |                              |
+               +------------ tail ------------+
+                              |  ctlc
+                     ntail (gate ckdtc)
+                              |
+                             vss
+```
+
+The devices of the sense amplifier are listed in the next table.
+
+| Device | Drain | Gate | Source | Type | Fins | Role |
+|---|---|---|---|---|---|---|
+| `Ntail` | `tail` | `ckdtc` | `vss` | nmos_lvt | 4 | tail, evaluates while `ckdtc` is high |
+| `Nindv`, `Ninbr` | `xdiv`, `xbar` | `div`, `divb` | `tail` | nmos_lvt | 4 | input pair |
+| `Nnxs`, `Nnxr` | `setn`, `rstn` | `rstn`, `setn` | `xdiv`, `xbar` | nmos_lvt | 2 | regeneration |
+| `Npxs`, `Npxr` | `setn`, `rstn` | `rstn`, `setn` | `vdd` | pmos_lvt | 2 | regeneration, holds the losing output high |
+| `Nprs`, `Nprr` | `setn`, `rstn` | `ckdtc` | `vdd` | pmos_lvt | 1 | output precharge |
+| `Npxd`, `Npxb` | `xdiv`, `xbar` | `ckdtc` | `vdd` | pmos_lvt | 1 | input node precharge |
+| `Cind`, `Cinb` | `xdiv`, `xbar` | | `vss` | capacitor | 0.3 fF × kcap | input node load |
+| `Ctlc` | `tail` | | `vss` | capacitor | 0.5 fF × kcap | tail load |
+
+The three capacitors are there for the transistor loop at 50 time steps a DCO period. At ff (−40 °C) ngspice stopped with "timestep too small" where an inner node of the amplifier fell 0.28 V or more within one 3.125 ps step. An input node whose device turned on against a tail already at ground fell about 0.35 V in one step, and the tail fell 0.28 V in one step at a `ckdtc` edge that found both inputs high. With the capacitors the same edges are only a little slower, but the runs converge, and the loop at ff runs at 50 steps (`fail-loop-ff-divb-rise.md`). They are about two and three wire loads of a net, and the detector's figures move the way they do with doubled wire loads (section 5).
 
 ## 2. Ports
 
@@ -24,7 +59,7 @@ The ports are listed below in SPICE order.
 
 ## 3. Timing
 
-The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.35 ns. For a 1 mV input the latch output crosses mid-rail within 80 ps of the `ckdtc` edge at every corner that was run. `ckr` rises at 2 ns and `bb` changes shortly after it. `bb` is stable from then until the next `ckr` rising edge. Near the zero point the decision can still reverse after the latch has first switched. At ss the amplifier's losing side lost its path to the tail once `divb` fell, held about 0.27 V, and the amplifier regenerated the other way some 0.9 ns after `ckdtc` (`fail-bbpd-latch-reversal.md`). The decision is therefore taken from `bb`, after the `ckr` edge, which comes 1.65 to 1.95 ns after `ckdtc` in the loop.
+The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.35 ns. For a 1 mV input the latch output crosses mid-rail within 95 ps of the `ckdtc` edge at every corner that was run. `ckr` rises at 2 ns and `bb` changes shortly after it. `bb` is stable from then until the next `ckr` rising edge. Near the zero point the decision can still reverse after the latch has first switched. At ss the amplifier's losing side lost its path to the tail once `divb` fell, held about 0.27 V, and the amplifier regenerated the other way some 0.9 ns after `ckdtc` (`fail-bbpd-latch-reversal.md`). The decision is therefore taken from `bb`, after the `ckr` edge, which comes 1.65 to 1.95 ns after `ckdtc` in the loop.
 
 ## 4. Testbench
 
@@ -58,19 +93,31 @@ A lost edge, a divider edge outside 4.0 to 4.5 ns, a latch that was not set, a b
 
 ## 5. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base` on commit 473b81f at tt and ff, with `divb` taken from `divsync` and the last cell's `ckout` open without its wire load, and with `signoff sim signoff/fracpll.toml bbpd --corner ss` on commit 8d72d61 at ss, where that open `ckout` carries its wire load (commit 9580367).
+The figures below come from the schematic with the three capacitors, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 2 --out build/bbpd_tail` on commit 07bd6e3.
 
-| Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.700 | 25 | 6.669 | 9.315 | −2.647 | −4.02 | 1 | 56.7 | 33.7 | 1762 | 0.00040 |
-| ss | 0.665 | 125 | 10.994 | 13.603 | −2.609 | −5.73 | 1 | 76.6 | 45.7 | 1749 | 0.00040 |
-| ff | 0.735 | −40 | 4.588 | 7.076 | −2.488 | −2.85 | 1 | 42.2 | 25.4 | 1771 | 0.00051 |
+| Corner | vdd (V) | T (°C) | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Bracket widened (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.700 | 25 | 9.594 | 13.087 | −3.493 | −4.03 | 1 | 67.9 | 37.8 | 1758 | 0 | 0.00053 |
+| ss | 0.665 | 125 | 16.065 | 19.400 | −3.335 | −5.76 | 1 | 93.1 | 52.9 | 1742 | 10 | 0.00054 |
+| ff | 0.735 | −40 | 6.331 | 9.550 | −3.219 | −2.87 | 1 | 48.8 | 27.8 | 1768 | 0 | 0.00062 |
 
-`divb` now falls 2.9 to 5.7 ps after `div` rises. Both inputs are high in between and carry equal currents, so the pair acts on the amplifier when `divb` falls, later than the midpoint at which its skew is measured, and the zero point with the divider drive lies 2.5 to 2.6 ps below the one with complementary inputs. The loop bench measures its hold error against the divider-drive figure at its own corner. With the earlier `divb`, the last cell's `ckout`, which led `div` by 6.9 to 13.4 ps, that zero point was 12.491, 19.180 and 8.929 ps at tt, ss and ff (`fail-bbpd-divider-zero.md`). The complementary zero points moved by 0.008 ps at tt and ss, because the two detectors share the simulator's time steps.
+The same run read the retimer's delays as 21.70 ps (`bb` falling) and 19.03 ps (rising) at tt, 31.28 and 27.69 ps at ss and 15.47 and 13.46 ps at ff. At ss the complementary bracket's late end read 1 at +20 ps and moved to +30 ps.
 
-With `div` low the detector decides in 25 to 46 ps. With the earlier `divb` the same run decided only when `divb` rose, 1196 to 1215 ps after `ckdtc` (`fail-bbpd-both-low-window.md`).
+Without the capacitors the same figures were taken with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --out build/det/bbpd_base` on commit 473b81f at tt and ff, where the last cell's open `ckout` still had no wire load, and with `signoff sim signoff/fracpll.toml bbpd --corner ss` on commit 8d72d61 at ss, where it has (commit 9580367). They are given in the next table.
 
-With every wire load doubled the bench runs through at every corner. The figures below come from the schematic on commit faf4a72, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --at cwire=0.3e-15 --out build/det/bbpd_double`.
+| Corner | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.669 | 9.315 | −2.647 | −4.02 | 56.7 | 33.7 | 1762 | 0.00040 |
+| ss | 10.994 | 13.603 | −2.609 | −5.73 | 76.6 | 45.7 | 1749 | 0.00040 |
+| ff | 4.588 | 7.076 | −2.488 | −2.85 | 42.2 | 25.4 | 1771 | 0.00051 |
+
+The capacitors move the divider-drive zero point later by 2.92, 5.07 and 1.74 ps at tt, ss and ff, lengthen the 1 mV decision by 16 to 22 % and raise the detector's power by about 21 to 36 %. Every check of the bench passes at every corner. The loop measures its hold error against the zero point at its own corner, so the later zero point moves the lock point and not the error. The input node capacitors alone (commit 2abd63d, `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 2 --out build/bbpd_new`) moved the zero point by 1.06, 1.56 and 0.65 ps, and the tail capacitor the rest.
+
+`divb` falls 2.9 to 5.8 ps after `div` rises. Both inputs are high in between and carry equal currents, so the pair acts on the amplifier when `divb` falls, later than the midpoint at which its skew is measured, and the zero point with the divider drive lies 3.2 to 3.5 ps below the one with complementary inputs. The loop bench measures its hold error against the divider-drive figure at its own corner. With the earlier `divb`, the last cell's `ckout`, which led `div` by 6.9 to 13.4 ps, that zero point was 12.491, 19.180 and 8.929 ps at tt, ss and ff (`fail-bbpd-divider-zero.md`), without the capacitors.
+
+With `div` low the detector decides in 28 to 53 ps. With the earlier `divb` the same run decided only when `divb` rose, 1196 to 1215 ps after `ckdtc` (`fail-bbpd-both-low-window.md`).
+
+With every wire load doubled the bench ran through at every corner without the capacitors, and it was not run again with them. The figures below come from the schematic on commit faf4a72, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --at cwire=0.3e-15 --out build/det/bbpd_double`.
 
 | Corner | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Bracket widened (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|

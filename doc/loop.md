@@ -22,7 +22,7 @@ In both runs the logic's outputs leave `d_cosim` through `dac_bridge` elements w
 edges and 1 kΩ × `kres` of output resistance, and its inputs (`div`, `bb`, `rst`, `ckr`)
 are read through `adc_bridge` elements at mid-rail. The reference comes through 200 Ω × `kres`
 with 100 ps edges. Every simulation uses trapezoidal integration, with 50 time steps a DCO
-period (78 at ff, section 8). The logic library is copied from
+period at every corner (section 8). The logic library is copied from
 `build/cosim` into each run folder before the run.
 
 ## 2. Settling run
@@ -229,7 +229,7 @@ decks at 50 steps a period, as the final bench does at those corners, and every 
 the bench was as committed, so their figures stand for the final bench.
 
 The bench stayed within 30 CPU minutes at tt and ss, though not at the 20 aimed at, and
-exceeded it at ff (36.8 minutes), where every deck takes 78 steps a period. At every corner
+exceeded it at ff (36.8 minutes), where every deck then took 78 steps a period. At every corner
 the transistor part (held run and ten-cycle run) is the largest share, about half of the
 bench, the settling run about a third, and the corner fit most of the rest.
 
@@ -286,14 +286,18 @@ The CI run of `bash .ci/run` on commit 0bad3dc printed the same figures at every
 
 ## 8. Special cases
 
-At ff the trapezoidal rule at 50 steps a DCO period stops with "timestep too small" when `divb`
-rises into a detector left undecided while both divider outputs were low
-(`doc/fail-loop-ff-timestep.md`). Every deck of the ff run therefore takes 78 steps a period
-(2.0 ps), which costs about half as much CPU time again. The settling run's detector needs the
-same step at ff. In a first ff run of the split bench (`--out build/loopsplit/ff`) its decks
-started at 50 steps a period, and the first bisection run of its zero point stopped with
-"timestep too small"; made again at 78 steps, the whole settling run went through. The bench
-prints the settling run's step as `settle_steps`.
+At ff (−40 °C) the trapezoidal rule at 50 steps a DCO period stopped with "timestep too small"
+in the detector's sense amplifier. It stopped first when `divb` rose into a detector left
+undecided while both divider outputs were low (`doc/fail-loop-ff-timestep.md`). With the
+complementary `divb` it stopped where an inner node fell 0.28 V or more within one 3.125 ps
+step, when an input turned on against a tail already at ground, before or after the decision,
+and at a `ckdtc` edge that found both inputs high (`doc/fail-loop-ff-divb-rise.md`). Every deck of the ff run therefore took 78 steps a period
+(2.0 ps), which cost about half as much CPU time again. The detector's input nodes now carry
+0.3 fF and its tail 0.5 fF (both times `kcap`, `doc/bbpd.md`), and every deck at every corner
+takes 50 steps. With them the ff bench (`signoff sim signoff/fracpll.toml loop --corner ff -j 1
+--out build/loop_ff50b` on commit 07bd6e3, schematic) met every row at 50 steps, with a hold
+error of 3.732 ps, `bb` at 65.6 % ones and of both signs about the zero point, 12.49 ppm and an
+agreement of 6.85 %. The bench prints the settling run's step as `settle_steps`.
 
 The settling run's deck cannot take a longer time step away from the reference edges. At tt a
 maximum step of 6.25 ps (25 a DCO period) or about 10 ps stopped it with "timestep too small"
@@ -320,7 +324,6 @@ The points of those runs that still hold are these:
   (`doc/fail-loop-slew.md`);
 - the skew is taken midway between `div` rising and `divb` falling, and the zero point with the
   drive that the detector sees in the run (`doc/fail-loop-detector-inputs.md`);
-- at ff every deck takes 78 steps a DCO period (`doc/fail-loop-ff-timestep.md`);
 - the held run places the step and corrects the preset without wrapping the reference
   (`doc/fail-loop-held-start.md`), and every search or fit point takes the loop's own time step
   (`doc/fail-loop-search-step.md`).
