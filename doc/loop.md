@@ -297,7 +297,11 @@ and at a `ckdtc` edge that found both inputs high (`doc/fail-loop-ff-divb-rise.m
 takes 50 steps. With them the ff bench (`signoff sim signoff/fracpll.toml loop --corner ff -j 1
 --out build/loop_ff50b` on commit 07bd6e3, schematic) met every row at 50 steps, with a hold
 error of 3.732 ps, `bb` at 65.6 % ones and of both signs about the zero point, 12.49 ppm and an
-agreement of 6.85 %. The bench prints the settling run's step as `settle_steps`.
+agreement of 6.85 %. At tt the bench on the same detector (`signoff sim signoff/fracpll.toml
+loop --corner tt -j 1 --out build/loop_tt`, schematic) held 3.423 ps with `bb` at 65.6 % ones,
+1 in 21 hold cycles at skews of 5.89 to 9.29 ps and 0 in 11 at 9.42 to 11.56 ps about its zero
+point of 9.39 ps, with 1.77 ppm, an agreement of 8.55 % and 0.672 mW, against 3.49 ps, 5.54 ppm,
+5.57 % and 0.650 mW in section 7. The bench prints the settling run's step as `settle_steps`.
 
 The settling run's deck cannot take a longer time step away from the reference edges. At tt a
 maximum step of 6.25 ps (25 a DCO period) or about 10 ps stopped it with "timestep too small"
