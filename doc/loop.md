@@ -301,7 +301,13 @@ agreement of 6.85 %. At tt the bench on the same detector (`signoff sim signoff/
 loop --corner tt -j 1 --out build/loop_tt`, schematic) held 3.423 ps with `bb` at 65.6 % ones,
 1 in 21 hold cycles at skews of 5.89 to 9.29 ps and 0 in 11 at 9.42 to 11.56 ps about its zero
 point of 9.39 ps, with 1.77 ppm, an agreement of 8.55 % and 0.672 mW, against 3.49 ps, 5.54 ppm,
-5.57 % and 0.650 mW in section 7. The bench prints the settling run's step as `settle_steps`.
+5.57 % and 0.650 mW in section 7. At ss (`--corner ss -j 1 --out build/loop_ss`) it held
+5.419 ps with `bb` at 75.0 % ones, 1 in 24 hold cycles at 10.07 to 15.59 ps and 0 in 8 at 15.41
+to 17.58 ps about its zero point of 15.49 ps, with 21.48 ppm (signed −21.48), 20 cycles to
+settle, an agreement of 10.87 % and 0.483 mW, against 4.69 ps, 2.88 ppm, 8.75 % and 0.459 mW in
+section 7. Every row was met at both corners, and both transistor cores counted every one of
+their ten cycles against the program. The bench prints the settling run's step as
+`settle_steps`.
 
 The settling run's deck cannot take a longer time step away from the reference edges. At tt a
 maximum step of 6.25 ps (25 a DCO period) or about 10 ps stopped it with "timestep too small"
