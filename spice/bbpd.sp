@@ -17,6 +17,15 @@ Nprr  rstn  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ mirror of nprs
 Npxd  xdiv  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ clears the memory of the last decision
 Npxb  xbar  ckdtc vdd  vdd pmos_lvt l=20n nfin=1  $ mirror of npxd
 
+* inner node loads
+* The input nodes and the tail carry capacitors for the loop's 3.125 ps time
+* step at ff. Without them ngspice stopped with "timestep too small" where an
+* input node or the tail fell about 0.3 V within one step. The capacitors make
+* those edges only a little slower, but the runs then converge.
+Cind  xdiv  vss  {0.3f*kcap}  $ 0.1 fF still let one run stop, 0.3 fF for margin
+Cinb  xbar  vss  {0.3f*kcap}  $ mirror of cind
+Ctlc  tail  vss  {0.5f*kcap}  $ carried every ckdtc edge of the swept zero runs
+
 * output buffers
 * The amplifier outputs drive two equal inverters, not the latch, because the
 * gate load of a latch depends on its stored state and the resulting offset
