@@ -447,9 +447,10 @@ The same review's findings R24 to R26 and R28 were covered next. The next table 
        detector clocked there decided only when ``divb`` rose, 1.2 ns later.
      - minor
      - ``divb`` is a 2-fin inverter on ``div`` in ``divsync``, in the circuit, the model and
-       the settling run. The ff loop bench still stops at 50 steps a period, now where
+       the settling run. The ff loop bench then stopped at 50 steps a period where
        ``divb`` rises while ``ckdtc`` is high and the detector's isolated ``xbar`` node
-       discharges within one step, so ff keeps 78 steps.
+       discharges within one step. With 0.3 fF on each input node of the detector and
+       0.5 fF on its tail, every deck at ff runs at 50 steps.
      - ``bbpd`` bench clocked 1.5 ns after ``div`` rises: decision in 33.7, 45.7 and 25.4 ps at
        tt, ss and ff, 47.7, 65.7 and 35.3 ps with doubled loads, at least 1.7 ns before ``ckr``
        (``doc/fail-bbpd-both-low-window.md``, ``doc/fail-loop-ff-divb-rise.md``).

@@ -52,7 +52,7 @@ The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOF
 | ring | fine codes 256 and 768 in the monitor run's band | the monitor's reference step |
 | noise budget (`model/budget.py`, `measure_sources`) | its own runs | ring, DTC, receiver, divider and detector noise |
 
-The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it, found from a cubic of the period over the bands already run. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. The fit meets its 19 to 22 points within 40 ppm (tt), 75 ppm (ss) and 17 ppm (ff). The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period, 78 at ff where the run sets it) at and below 6.4 GHz, and 50 points a period above. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
+The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it, found from a cubic of the period over the bands already run. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. The fit meets its 19 to 22 points within 40 ppm (tt), 75 ppm (ss) and 17 ppm (ff). The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period at every corner) at and below 6.4 GHz, and 50 points a period above. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
 
 The bench makes every one of these runs in its own folder under `$SIGNOFF_DIR` and reads no run of another bench or of an earlier run. The `loop` bench and the noise budget make their own ring points, short decks and ring noise runs, although several of their decks equal the model's.
 
