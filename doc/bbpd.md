@@ -59,7 +59,7 @@ The ports are listed below in SPICE order.
 
 ## 3. Timing
 
-The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.35 ns. For a 1 mV input the latch output crosses mid-rail within 95 ps of the `ckdtc` edge at every corner that was run. `ckr` rises at 2 ns and `bb` changes shortly after it. `bb` is stable from then until the next `ckr` rising edge. Near the zero point the decision can still reverse after the latch has first switched. At ss the amplifier's losing side lost its path to the tail once `divb` fell, held about 0.27 V, and the amplifier regenerated the other way some 0.9 ns after `ckdtc` (`fail-bbpd-latch-reversal.md`). The decision is therefore taken from `bb`, after the `ckr` edge, which comes 1.65 to 1.95 ns after `ckdtc` in the loop.
+The reference edge is at t = 0 (mod 4 ns), and `ckdtc` rises between 0.05 and 0.35 ns. For a 1 mV input the latch output crosses mid-rail within 95 ps of the `ckdtc` edge at every corner, and within 126 ps with doubled wire loads. `ckr` rises at 2 ns and `bb` changes shortly after it. `bb` is stable from then until the next `ckr` rising edge. Near the zero point the decision can still reverse after the latch has first switched. At ss the amplifier's losing side lost its path to the tail once `divb` fell, held about 0.27 V, and the amplifier regenerated the other way some 0.9 ns after `ckdtc` (`fail-bbpd-latch-reversal.md`). The decision is therefore taken from `bb`, after the `ckr` edge, which comes 1.65 to 1.95 ns after `ckdtc` in the loop.
 
 ## 4. Testbench
 
@@ -117,7 +117,15 @@ The capacitors move the divider-drive zero point later by 2.92, 5.07 and 1.74 ps
 
 With `div` low the detector decides in 28 to 53 ps. With the earlier `divb` the same run decided only when `divb` rose, 1196 to 1215 ps after `ckdtc` (`fail-bbpd-both-low-window.md`).
 
-With every wire load doubled the bench ran through at every corner without the capacitors, and it was not run again with them. The figures below come from the schematic on commit faf4a72, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --at cwire=0.3e-15 --out build/det/bbpd_double`.
+With every wire load doubled the bench runs through at every corner. The figures below come from the schematic with the three capacitors on commit 8a2dc1d, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 2 --at cwire=0.3e-15 --out build/bbpd_double`.
+
+| Corner | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Bracket widened (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.849 | 15.529 | −3.680 | −5.35 | 1 | 91.4 | 51.7 | 1744 | 0 | 0.00076 |
+| ss | 19.600 | 23.180 | −3.580 | −7.64 | 1 | 125.5 | 72.8 | 1721 | 10 | 0.00094 |
+| ff | 7.836 | 11.365 | −3.529 | −3.76 | 1 | 65.4 | 37.5 | 1758 | 0 | 0.00082 |
+
+Without the capacitors the doubled loads gave the figures in the next table, from the schematic on commit faf4a72, run with `signoff sim signoff/fracpll.toml bbpd --corner tt,ss,ff -j 3 --at cwire=0.3e-15 --out build/det/bbpd_double`.
 
 | Corner | s0, divider (ps) | s0, complementary (ps) | Shift (ps) | divb lead (ps) | polarity_ok | 1 mV decision (ps) | Decision with `div` low (ps) | Margin to `ckr` (ps) | Bracket widened (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|
