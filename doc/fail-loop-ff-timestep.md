@@ -38,4 +38,4 @@ again at ff, and that run took 45 CPU minutes.
 
 `divb` is now the complement of `div`, taken through an inverter in `divsync`, so the both-low
 window is gone (`fail-bbpd-both-low-window.md`). The ff bench still stops at 50 steps a period,
-now where `divb` rises while `ckdtc` is high, and keeps 78 (`fail-loop-ff-divb-rise.md`).
+now where `divb` rises while `ckdtc` is high (`fail-loop-ff-divb-rise.md`). With 0.3 fF on each input node of the detector and 0.5 fF on its tail, every deck at ff runs at 50 steps a period again (commit 639731a).
