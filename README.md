@@ -53,31 +53,41 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | 0.25 GHz (+0.006) | schematic, `dco` bench in CI |
 | DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | 0.97 GHz (−0.18) | same |
 | DCO band overlap, worse end | ≥ 25 % | 52.4 | 35.4 | 68.7 | 10.4 points | 8.7 points (−1.7) | same; 34.8 at ss over every band (`make dco-sweep`) |
-| DTC range | ≥ 230 ps | 478.3 | 873.6 | 254.5 | 24.5 ps (11 %) | 24.1 ps (−0.4) | schematic, `dtc` bench in CI |
+| DTC range | ≥ 230 ps | 478.2 | 873.0 | 254.4 | 24.4 ps (11 %) | 24.1 ps (−0.4) | schematic, `dtc` bench in CI |
 | DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.24 | 0.34 | 0.33 | 1.16 ps | 0.94 ps (−0.22) | schematic, `dtc_mc` bench in CI |
 | Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 14.80 | 15.06 | 4.9 µs | 3.9 µs (−1.1) | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 %; the doubled-load column is from the runs of `doc/wireload.md` |
-| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 16.38 | 15.06 | 3.6 µs | 4.7 µs (0.0); 15.02 µs at tt, 22.96 before the fix | same (`doc/fail-model-wireload-tt-reentry.md`) |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.80 | 4.58 | 5.57 | 2.6 MHz | 2.7 MHz (−0.09) | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.28 | 1.32 | 1.14 | 1.7 dB | 1.7 dB (0.0) | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.24 | 1.76 | 0.79 | 3.2 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −51.5 | −49.3 | −53.3 | 17.3 dB | 12.0 dB (−5.3) | model, same runs |
+| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 15.06 | 15.90 | 15.06 | 4.1 µs | 4.7 µs (0.0); 15.02 µs at tt, 22.96 before the fix | same (`doc/fail-model-wireload-tt-reentry.md`) |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.34 | 4.55 | 4.97 | 2.3 MHz | 2.7 MHz (−0.09) | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.37 | 1.32 | 1.24 | 1.6 dB | 1.7 dB (0.0) | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.30 | 1.75 | 0.82 | 3.3 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.8 | −58.4 | −51.9 | 19.9 dB | 12.0 dB (−5.3) | model, same runs |
 | Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic, same runs |
-| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.28 | 5.92 | 3.11 | 2.1 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
-| Loop frequency error | ≤ 50 ppm | 1.76 | 1.63 | 0.18 | 48.2 ppm | 42.2 ppm (+1.3) | same |
+| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.42 | 5.42 | 3.73 | 2.6 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
+| Loop frequency error | ≤ 50 ppm | 1.77 | 21.48 | 12.49 | 28.5 ppm | 42.2 ppm (+1.3) | same |
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
-| Model against the loop, phase step | ≤ 20 % | 8.64 | 10.55 | 6.91 | 9.5 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
+| Model against the loop, phase step | ≤ 20 % | 8.55 | 10.87 | 6.85 | 9.1 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 1 of 530 checks | | | unmet, pending | no wire load | `make logic` and CI on commit ba68534; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
+| Logic bench | 0 failures | 1 of 532 checks | | | unmet, pending | no wire load | `make logic` and CI on commit 3c63bc4; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
-| Logic flow: violations, setup and hold slack, logic power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 32 mW with the analog | 0, +0.41 ns (slow), +0.018 ns (fast), 1.86 mW | | | pending | no wire load | routed by `FLOW_CORES=4 make flow` on commit 3eb2e6c, outside sign-off; the power is at a stated activity of 0.5, not from a simulation (`doc/flow.md`) |
+| Logic flow: routing violations | 0 | 0 | | | 0 | no wire load | routed by the `flow` bench in CI (kit's slow and fast Liberty views, extracted routing) |
+| Logic flow: worst setup slack, 5 % derate | ≥ 0 ns | +0.411 (slow), +0.631 (fast) | | | 0.41 ns | no wire load | same |
+| Logic flow: worst hold slack, 5 % derate | ≥ 0 ns | +0.045 (slow), +0.018 (fast) | | | 0.018 ns | no wire load | same |
+| Logic power, 250 MHz | ≤ 32 mW with the analog | 1.57 | | | | no wire load | same, typical Liberty view, switching from the logic bench locked at N = 25.6 (1.53 mW at 19.2), read as SAIF (`doc/flow.md`) |
+| Total power, analog and logic | ≤ 32 mW | 2.24 | | | 29.8 mW | | sign-off goal, analog from the `loop` bench and logic from the `flow` bench in CI |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
-HOME on commit ba68534 (1584 s (26.4 minutes) of wall time on 8 cores, spec phase 958 s, faults
-518 s, 107 CPU minutes). The schematic benches' rows read as on commit 4845c4f to the digits of the table. The
-model's figures moved with the smaller logic of this commit, whose sequencer forms its band and FLL
-products by shift and add after each count: the lock at 6.4 GHz at ss from 15.02 to 16.38 µs, and
-the bandwidth at ff from 4.56 to 5.57 MHz. They therefore differ from those of the `signoff sim`
-runs on commit 4f25339 that `doc/wireload.md` reads, from which the doubled-load column and its
+HOME on commit 3c63bc4 (2537 s (42.3 minutes) of wall time on 8 cores, spec phase 1647 s, faults
+767 s, 192 CPU minutes; `doc/ci_cost.md`). The DCO and DTC rows read as on commit ba68534 within
+0.6 ps. The detector now carries 0.3 fF on each input node and 0.5 fF on its tail, which moved
+its zero point later by 1.7 to 5.1 ps (`doc/bbpd.md`) and let the ff loop run at 50 steps a
+period, so the loop rows moved: the frequency error at ss from 1.63 to 21.48 ppm and at ff from
+0.18 to 12.49 ppm, the hold error at ss from 5.92 to 5.42 ps. The model's bandwidth is now read
+over the whole settled calibration of a longer run, and its spur over 128 patterns with the
+loop's response to the injected noise fitted out, which moved the bandwidth at ff from 5.57 to
+4.97 MHz and the spur at ss from −49.3 to −58.4 dBc (`doc/model.md` section 6). Over four noise
+seeds at tt these figures still spread by 8 to 11 % (`model-seed-spread` in `signoff/pending`).
+The model's figures therefore differ from those of the `signoff sim` runs on commit 4f25339 that
+`doc/wireload.md` reads, from which the doubled-load column and its
 differences come. The lock times are as the SoC sees them: the latest of the
 rise of the `lock` flag (staying high to the end of the run), the time from which the frequency
 stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. Every row is
@@ -88,10 +98,9 @@ acquisition at ×8. With the count cleared outside acquire it locks in 15.02 µs
 (`doc/fail-model-wireload-tt-reentry.md`). The spur and the DTC's noise changed with the
 quieter DTC buffer (a 48-fin first stage with 2 fF on `mid`, `doc/dtc.md`), whose noise at full
 code is 0.59, 1.36 and 0.29 ps at tt, ss and ff (`make budget`, estimate), and with the seed fit
-that now sets every bit weight apart (`doc/fail-model-seed-fit-aliasing.md`). The hold error at
-ss is 5.92 ps against 4.69 ps in the CI run on commit bb0f701, before the quieter DTC and the
-complementary `divb` (`doc/divider.md`), and no run separates the two. `bb` took both signs in
-the settling hold window at every corner (65.6 % ones at tt and 68.8 % at ss and ff at 0.15 fF).
+that now sets every bit weight apart (`doc/fail-model-seed-fit-aliasing.md`). `bb` took both
+signs in the settling hold window at every corner (65.6 % ones at tt and ff and 75.0 % at ss at
+0.15 fF).
 
 The loop bench makes the specification's two-run split, because the whole loop on transistors
 took 40 to 57 CPU minutes a corner: the settling run with the ring and divider behavioural,
@@ -106,13 +115,15 @@ locked by 15.02 µs, median 14.51 to 14.77 µs (`make lockstats CORES=6` on the 
 The loop's gain calibration, the lock sequence and the register map are in
 `doc/pll_ctrl.md`, the model in `doc/model.md`, the transistor loop in `doc/loop.md`, the
 detector in `doc/bbpd.md` and the corner crossings in `doc/crossings.md`. The monitor's
-self-test is in `doc/bist.md`. The logic's stock OpenROAD flow (`make flow`, `doc/flow.md`) is
-built but not yet in sign-off. With only the filter on the half cycle of the `bb` capture, the
-calibration's window decision and the sequencer's products on shift-add units and a prescaled
-`div` counter, `make synth` gives 9,287 instances against 18,226 before, and a run of the flow
-outside sign-off on commit 3eb2e6c routed with no violation, setup slack +0.41 ns at slow and
-+0.63 ns at fast, hold +0.045 and +0.018 ns, and 1.86 mW at a stated activity of 0.5 (12 minutes
-and 37.5 CPU minutes on four threads of an 8-core host, `doc/flow.md`). In the logic bench a fine code railed by a drift of
+self-test is in `doc/bist.md`. The logic's stock OpenROAD flow is the `flow` bench of sign-off
+(`make flow`, `doc/flow.md`). It first runs the logic bench in a dump mode, locked at N = 25.6 and
+19.2 for 4,096 reference cycles each, and the routed block's power is read from that switching,
+with 1,068 of 1,076 registers and every input annotated. With only the filter on the half cycle
+of the `bb` capture, the calibration's window decision and the sequencer's products on
+shift-add units and a prescaled `div` counter, `make synth` gives 9,287 instances against
+18,226 before. In CI the flow took 14.5 minutes and 44.6 CPU minutes on four threads of an
+8-core host, and ends after the clock tree when a slack there already fails, as under its
+planted fault. In the logic bench a fine code railed by a drift of
 ±15 % at 9 ppm/µs or by a supply step of 1 or 3 % relocks within 14 µs, and a monitor request
 waits for track (`doc/pll_ctrl.md`, behavioural loop with the real logic). The datasheet, the
 tracking bank that would keep `lock` high through a warming die and the quadrature output are
@@ -147,7 +158,9 @@ benches at tt, ss and ff with every wire load at 0.15 fF and at 0.3 fF, side by 
 cores each, and writes the margin table `doc/wireload.md` (generated by `benches/wireload.py`). `make logic` passes when every failed check of the logic bench is one of the
 listed misses in `tb/logic_misses.txt` (one at present), which the sign-off row still counts.
 `make synth` prints the Yosys instance count of `pll_ctrl` and its modules on the kit's slow
-libraries, and `make flow` runs the stock OpenROAD flow of the logic outside sign-off.
+libraries, and `make flow` runs the `flow` bench in `build/flow`. `make model-seeds CORNER=tt`
+runs the `model` bench over four noise seeds and writes each noisy figure's spread to
+`doc/model_seeds.md`.
 
 `make dco-sweep` runs the `dco` bench over all 128 bands at tt, ss and ff and both temperature
 ends and writes `doc/dco_sweep.md` (generated by `benches/dco_sweep.py`). The bench that signoff
@@ -157,8 +170,10 @@ runs takes every eighth band and then only the bands that can reach 4.8 to 6.4 G
 from source, runs `make test`, then `signoff run signoff/fracpll.toml` whole, and prints
 `signoff/pending`. Each command bench (`model`, `loop`, `dtc_mc`) takes `BENCH_WORKERS` threads,
 or a quarter of the machine's cores when that is unset, because signoff runs the benches and
-corners side by side. CI sets two threads a bench on four cores or more and one below, and runs
-signoff with as many benches at once as leaves one thread a core. Every bench makes each run that it
+corners side by side. CI sets two threads a bench on four cores or more and one below, gives the
+flow half the cores up to four, runs signoff with as many benches at once as leaves one thread a
+core, and ends by printing its wall and CPU time and each bench's, corner's and fault's cost
+(`benches/ci_cost.py`, `doc/ci_cost.md`). Every bench makes each run that it
 reads in its own `$SIGNOFF_DIR`, so the `model`, `loop` and `budget` benches each run their own
 block decks at a corner.
 
