@@ -553,12 +553,21 @@ integer. The next table gives the findings and what covers them.
        +0.645 ns after the tree and +0.411 and +0.631 ns routed at slow and fast, hold +0.045
        and +0.018 ns routed, in 37.5 CPU minutes on four threads (``doc/flow.md``). Every
        logic-bench case passes but the one listed miss (``make logic`` on commit 3eb2e6c).
-       The flow bench is not in sign-off yet (R33).
+       The flow bench entered sign-off with R33.
    * - R33
      - CI kept runs between benches and could not take the flow; five fault entries.
      - serious
-     - Not built yet: the flow bench in sign-off, no kept runs and four fault entries.
-     - Open (``flow``, ``ci-cost`` and the flow rows in ``signoff/pending``).
+     - The store of finished runs is removed and each bench makes every run that it reads.
+       The ``flow`` bench is in sign-off, with the power from a dump of the locked logic
+       bench, and ends after the clock tree when a slack there already fails. Four fault
+       entries: ``dtc-msb``, ``dtc-inverted`` on the spur, ``lms-sign`` and ``flow-hold``.
+       The spur's figure is ``model.spur_dbc``, so its fault reruns the ``model`` bench,
+       the shortest that carries it. The detector's input nodes carry 0.3 fF and its tail
+       0.5 fF, and the ff loop runs at 50 steps a period.
+     - CI on commit 3c63bc4, 8 cores: 2537 s of wall time (spec phase 1647 s, faults
+       767 s) and 192.2 CPU minutes, 4 of 4 faults caught (``flow-hold`` at −0.020 ns hold
+       after the tree in 2.7 CPU minutes, ``dtc-inverted`` at −14.6 dBc), flow rows met
+       (``doc/ci_cost.md``, ``doc/flow.md``).
    * - R34
      - A band's step in fine codes cannot be known well enough for a seamless band step in
        track, so each relock of R31 drops ``lock``.

@@ -43,3 +43,9 @@ The CI run of `bash .ci/run` on commit 005d23b (fresh clone, empty HOME, 8 cores
 ## What is left
 
 The remaining cost is the work that the rows need. The `model` bench runs five loop runs a corner (about 11.5 CPU minutes, at about 4 time points a DCO cycle) and its fit (about 11), twice over with the spur fault. The `loop` bench at ff runs every deck at 78 steps a period (`doc/fail-loop-ff-divb-rise.md`), and as the last bench of the spec phase it sets the phase's tail, since signoff starts the benches in the order of the rows. The `dtc_mc` bench runs 20 seeds at every corner. Further cuts would come from a loop at 50 steps at ff (a detector that keeps `xbar` defined when `divb` rises while `ckdtc` is high) and a faster model deck (a ring and divider that need fewer time points a cycle). The OpenROAD flow, when it enters CI, must first come down from over 70 CPU minutes a run. The item stays printed as unmet in `signoff/pending` with its best figure.
+
+## Without kept runs, with the flow
+
+The store of finished runs was removed (review finding R33), so every bench makes each run that it reads. The `dtc-inverted-range` entry, which repeated the slip of the spur fault and the row of `dtc-msb`, was dropped, and the flow bench and its `flow-hold` fault entered sign-off. Three changes keep the cost within the limits. The flow bench ends after the clock tree when a slack there already fails, so its fault costs 2.7 CPU minutes and not a routing run. The detector's inner nodes carry small capacitors, so the ff loop runs at 50 steps a period. The flow takes four threads in CI, since it starts late in the spec phase.
+
+The CI run on commit 3c63bc4 (fresh clone, empty HOME, 8 cores) exited 0 with SIGNOFF OPEN, 22 of 23 rows met with the open one on `signoff/pending`, and 4 of 4 faults caught. It took 2537 s (42.3 minutes) of wall time, spec phase 1647 s and faults 767 s, and 192.2 CPU minutes (184.5 user, 7.7 system). Both limits are met, by 4 % in CPU time and 6 % in wall time, and the aim of 30 minutes is not. Each bench's and fault's cost is in `doc/ci_cost.md`. The largest parts left are the flow's detailed routing, the `model` bench with its spur fault, and the `loop` bench, which each fit their own blocks at a corner.

@@ -157,6 +157,8 @@ The steps of the sign-off run are given in the next table, from the flow's own l
 
 Detailed routing left 2,566, 342, 164, 5 and then no violations after its five iterations, which took 4.9, 5.4, 3.0, 1.0 and 0.1 minutes of wall time. The bench's CPU time is that of all its processes, and `time` gave 37.9 CPU minutes for the whole `signoff sim` command.
 
+In CI the flow takes four threads (`FLOW_CORES=4` from `.ci/run` on 8 cores). In the CI run on commit 3c63bc4 the bench printed the same slack, violations, power and area, and took 14.5 minutes of wall time and 44.6 CPU minutes, of which detailed routing took 8.8 minutes of wall time and 33.0 CPU minutes over the same five iterations. Four threads cost about 7 CPU minutes more than two and save about 6 minutes of wall time, which CI needs, since signoff starts the flow 13 minutes into its spec phase (`doc/ci_cost.md`). Under the planted fault the bench ended after the clock tree in 2.1 minutes and 2.7 CPU minutes.
+
 ### 4.3 Earlier runs
 
 The flow ran to the end on commit 4d17876 with `FLOW_CORES=4 python3 benches/flow.py --work build/flow` on a host of 8 cores shared with other jobs. Detailed routing left no violation after its fifth iteration, and the bench printed its figures. The slack after the clock tree comes from a separate OpenROAD session on that run's `4_cts.odb` with placement parasitics, the project's SDC and propagated clocks. That run was made outside sign-off.
