@@ -141,8 +141,8 @@ stands, and the table gives the result.
      - The logic captures ``bb`` on the falling edge of ``ckr``, half a cycle after the
        retimer, which leaves 2 ns of margin both ways.
      - RTL and logic bench. The flow's SDC times ``bb`` from the retimer's launch with the
-       ``bbpd`` bench's clock-to-output at ff and ss (``doc/flow.md``); the flow is not in
-       sign-off yet (``flow`` in ``signoff/pending``).
+       ``bbpd`` bench's clock-to-output at ff and ss (``doc/flow.md``); the ``flow`` bench in
+       CI on commit 3c63bc4 met setup and hold at slow and fast with it.
    * - C4
      - The spur row taken from the nominal DTC curve never sees mismatch INL, so a 1.5 ps
        seed can give −30.6 dBc while the model reports −44 dBc.
@@ -194,8 +194,9 @@ the loop. The table gives each finding and the run that covers it now.
      - The transistor loop at ff stopped with "timestep too small".
      - serious
      - Cause: the detector is clocked while ``div`` and ``divb`` are both low, and its sense
-       amplifier floats undecided. The ff decks take 78 steps a DCO period. A complementary
-       ``divb`` or keepers would remove the cause and are not made.
+       amplifier floats undecided. The ff decks took 78 steps a DCO period until the
+       complementary ``divb`` and the detector's inner-node capacitors (R25, R33) let them
+       run at 50.
      - ``loop`` bench at ff: transistor run of the split with right counts and correction
        sign, settling run 3.12 ps and 1.15 ppm (``doc/fail-loop-ff-timestep.md``).
    * - R14
