@@ -24,7 +24,7 @@ export FAST_LIB_FILES            = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION          = 30
 export CORE_ASPECT_RATIO         = 1
 export CORE_MARGIN               = 2
-export PLACE_DENSITY             = 0.50
+export PLACE_DENSITY             = 0.40
 
 # Timing repair after the tree
 # The flow's own repair after the tree runs on the SDC that it wrote at

@@ -62,7 +62,7 @@ The settings that differ from the platform's defaults are given in the next tabl
 | `SYNTH_HDL_FRONTEND` | `slang` | the RTL is SystemVerilog |
 | `CORNER` | `WC` | synthesis on the slow corner |
 | `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `slow fast` | the stock flow otherwise repairs one corner |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 %, 0.50 | room for the router, which met some 3800 violations in its first pass at 45 % and 0.60 |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 %, 0.40 | room for the router, which met some 3800 violations in its first pass at 45 % and 0.60, 2,566 at 30 % and 0.50, and 2,171 at 30 % and 0.40 |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | the repair after the tree reads the project's SDC again with the tree built |
 | `HOLD_SLACK_MARGIN` | 20 ps | covers the move from placement to routed parasitics |
 | `TNS_END_PERCENT` | 5 | setup repair on the worst 5 % of the failing endpoints |
@@ -71,7 +71,7 @@ The settings that differ from the platform's defaults are given in the next tabl
 | `SKIP_REPORT_METRICS` | 1 | run time |
 | `NUM_CORES` | `FLOW_CORES`, else `BENCH_WORKERS`, else a quarter of the host's cores, at most 4 | the bench runs beside others, and CI sets `BENCH_WORKERS=2` on 8 cores |
 
-The utilisation, the density and the bound on the setup repair are chosen for run time as well as for the result. Detailed routing takes most of the run (section 4.2), and its time follows the violations of its first iteration, which the low density keeps to about 2,600 on the present logic. The setup repair is bounded so that a path which fails by more than sizing can recover does not take the run's time, as the half-cycle paths of the logic before commit 4d17876 did (`fail-flow-bb-half-cycle.md`). The repair after global routing is skipped. Hold is repaired once, after the tree, with placement parasitics and a 20 ps margin, and the report session judges it on the routed, extracted block.
+The utilisation, the density and the bound on the setup repair are chosen for run time as well as for the result. Detailed routing takes most of the run (section 4.2), and its time follows the violations of its first iteration, which the low density keeps to about 2,200 on the present logic. On commit 3c63bc4 with four threads a density of 0.40 in place of 0.50 took the bench from 44.6 to 37.6 CPU minutes and from 14.5 to 12.3 minutes of wall time, with the same die, setup slack +0.420 and +0.635 ns and hold +0.051 and +0.020 ns routed at slow and fast, and 1.58 mW (`FLOW_CORES=4 python3 benches/flow.py` in a scratch copy, beside a run at 25 % and 0.45 that took 40.3 CPU minutes). Under the planted fault the copy at 0.40 ended after the tree with the fast hold at −0.018 ns. The setup repair is bounded so that a path which fails by more than sizing can recover does not take the run's time, as the half-cycle paths of the logic before commit 4d17876 did (`fail-flow-bb-half-cycle.md`). The repair after global routing is skipped. Hold is repaired once, after the tree, with placement parasitics and a 20 ps margin, and the report session judges it on the routed, extracted block.
 
 ## 3. Constraints
 
