@@ -142,7 +142,7 @@ stands, and the table gives the result.
        retimer, which leaves 2 ns of margin both ways.
      - RTL and logic bench. The flow's SDC times ``bb`` from the retimer's launch with the
        ``bbpd`` bench's clock-to-output at ff and ss (``doc/flow.md``); the ``flow`` bench in
-       CI on commit 3c63bc4 met setup and hold at slow and fast with it.
+       CI on commit faaba9c met setup and hold at slow and fast with it.
    * - C4
      - The spur row taken from the nominal DTC curve never sees mismatch INL, so a 1.5 ps
        seed can give −30.6 dBc while the model reports −44 dBc.
@@ -565,9 +565,9 @@ integer. The next table gives the findings and what covers them.
        The spur's figure is ``model.spur_dbc``, so its fault reruns the ``model`` bench,
        the shortest that carries it. The detector's input nodes carry 0.3 fF and its tail
        0.5 fF, and the ff loop runs at 50 steps a period.
-     - CI on commit 3c63bc4, 8 cores: 2537 s of wall time (spec phase 1647 s, faults
-       767 s) and 192.2 CPU minutes, 4 of 4 faults caught (``flow-hold`` at −0.020 ns hold
-       after the tree in 2.7 CPU minutes, ``dtc-inverted`` at −14.6 dBc), flow rows met
+     - CI on commit faaba9c, 8 cores: 2240 s of wall time (spec phase 1354 s, faults
+       760 s) and 164.4 CPU minutes, 4 of 4 faults caught (``flow-hold`` at −0.018 ns hold
+       after the tree in 2.8 CPU minutes, ``dtc-inverted`` at −14.6 dBc), flow rows met
        (``doc/ci_cost.md``, ``doc/flow.md``).
    * - R34
      - A band's step in fine codes cannot be known well enough for a seamless band step in

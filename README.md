@@ -67,17 +67,17 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
 | Model against the loop, phase step | ≤ 20 % | 8.55 | 10.87 | 6.85 | 9.1 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
 | Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
-| Logic bench | 0 failures | 1 of 532 checks | | | unmet, pending | no wire load | `make logic` and CI on commit 3c63bc4; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
+| Logic bench | 0 failures | 1 of 532 checks | | | unmet, pending | no wire load | `make logic` and CI on commit faaba9c; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 | Logic flow: routing violations | 0 | 0 | | | 0 | no wire load | routed by the `flow` bench in CI (kit's slow and fast Liberty views, extracted routing) |
-| Logic flow: worst setup slack, 5 % derate | ≥ 0 ns | +0.411 (slow), +0.631 (fast) | | | 0.41 ns | no wire load | same |
-| Logic flow: worst hold slack, 5 % derate | ≥ 0 ns | +0.045 (slow), +0.018 (fast) | | | 0.018 ns | no wire load | same |
-| Logic power, 250 MHz | ≤ 32 mW with the analog | 1.57 | | | | no wire load | same, typical Liberty view, switching from the logic bench locked at N = 25.6 (1.53 mW at 19.2), read as SAIF (`doc/flow.md`) |
-| Total power, analog and logic | ≤ 32 mW | 2.24 | | | 29.8 mW | | sign-off goal, analog from the `loop` bench and logic from the `flow` bench in CI |
+| Logic flow: worst setup slack, 5 % derate | ≥ 0 ns | +0.420 (slow), +0.635 (fast) | | | 0.42 ns | no wire load | same |
+| Logic flow: worst hold slack, 5 % derate | ≥ 0 ns | +0.051 (slow), +0.020 (fast) | | | 0.020 ns | no wire load | same |
+| Logic power, 250 MHz | ≤ 32 mW with the analog | 1.58 | | | | no wire load | same, typical Liberty view, switching from the logic bench locked at N = 25.6 (1.54 mW at 19.2), read as SAIF (`doc/flow.md`) |
+| Total power, analog and logic | ≤ 32 mW | 2.25 | | | 29.7 mW | | sign-off goal, analog from the `loop` bench and logic from the `flow` bench in CI |
 
 Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
-HOME on commit 3c63bc4 (2537 s (42.3 minutes) of wall time on 8 cores, spec phase 1647 s, faults
-767 s, 192 CPU minutes; `doc/ci_cost.md`). The DCO and DTC rows read as on commit ba68534 within
+HOME on commit faaba9c (2240 s (37.3 minutes) of wall time on 8 cores, spec phase 1354 s, faults
+760 s, 164 CPU minutes; `doc/ci_cost.md`). The DCO and DTC rows read as on commit ba68534 within
 0.6 ps. The detector now carries 0.3 fF on each input node and 0.5 fF on its tail, which moved
 its zero point later by 1.7 to 5.1 ps (`doc/bbpd.md`) and let the ff loop run at 50 steps a
 period, so the loop rows moved: the frequency error at ss from 1.63 to 21.48 ppm and at ff from
@@ -121,7 +121,7 @@ self-test is in `doc/bist.md`. The logic's stock OpenROAD flow is the `flow` ben
 with 1,068 of 1,076 registers and every input annotated. With only the filter on the half cycle
 of the `bb` capture, the calibration's window decision and the sequencer's products on
 shift-add units and a prescaled `div` counter, `make synth` gives 9,287 instances against
-18,226 before. In CI the flow took 14.5 minutes and 44.6 CPU minutes on four threads of an
+18,226 before. In CI the flow took 11.4 minutes and 33.6 CPU minutes on four threads of an
 8-core host, and ends after the clock tree when a slack there already fails, as under its
 planted fault. In the logic bench a fine code railed by a drift of
 ±15 % at 9 ppm/µs or by a supply step of 1 or 3 % relocks within 14 µs, and a monitor request

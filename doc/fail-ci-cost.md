@@ -49,3 +49,5 @@ The remaining cost is the work that the rows need. The `model` bench runs five l
 The store of finished runs was removed (review finding R33), so every bench makes each run that it reads. The `dtc-inverted-range` entry, which repeated the slip of the spur fault and the row of `dtc-msb`, was dropped, and the flow bench and its `flow-hold` fault entered sign-off. Three changes keep the cost within the limits. The flow bench ends after the clock tree when a slack there already fails, so its fault costs 2.7 CPU minutes and not a routing run. The detector's inner nodes carry small capacitors, so the ff loop runs at 50 steps a period. The flow takes four threads in CI, since it starts late in the spec phase.
 
 The CI run on commit 3c63bc4 (fresh clone, empty HOME, 8 cores) exited 0 with SIGNOFF OPEN, 22 of 23 rows met with the open one on `signoff/pending`, and 4 of 4 faults caught. It took 2537 s (42.3 minutes) of wall time, spec phase 1647 s and faults 767 s, and 192.2 CPU minutes (184.5 user, 7.7 system). Both limits are met, by 4 % in CPU time and 6 % in wall time, and the aim of 30 minutes is not. Each bench's and fault's cost is in `doc/ci_cost.md`. The largest parts left are the flow's detailed routing, the `model` bench with its spur fault, and the `loop` bench, which each fit their own blocks at a corner.
+
+A placement density of 0.40 in place of 0.50 took the flow from 44.6 to 33.6 CPU minutes in CI (`doc/flow.md` section 4.2). The CI run on commit faaba9c (fresh clone, empty HOME, 8 cores) exited 0 with the same verdict and every row figure but the flow's equal to the run on 3c63bc4, in 2240 s (37.3 minutes) of wall time, spec phase 1354 s and faults 760 s, and 164.4 CPU minutes (157.4 user, 7.0 system), 18 % inside the CPU limit and 17 % inside the wall-time limit.

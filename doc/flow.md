@@ -157,7 +157,7 @@ The steps of the sign-off run are given in the next table, from the flow's own l
 
 Detailed routing left 2,566, 342, 164, 5 and then no violations after its five iterations, which took 4.9, 5.4, 3.0, 1.0 and 0.1 minutes of wall time. The bench's CPU time is that of all its processes, and `time` gave 37.9 CPU minutes for the whole `signoff sim` command.
 
-In CI the flow takes four threads (`FLOW_CORES=4` from `.ci/run` on 8 cores). In the CI run on commit 3c63bc4 the bench printed the same slack, violations, power and area, and took 14.5 minutes of wall time and 44.6 CPU minutes, of which detailed routing took 8.8 minutes of wall time and 33.0 CPU minutes over the same five iterations. Four threads cost about 7 CPU minutes more than two and save about 6 minutes of wall time, which CI needs, since signoff starts the flow 13 minutes into its spec phase (`doc/ci_cost.md`). Under the planted fault the bench ended after the clock tree in 2.1 minutes and 2.7 CPU minutes.
+In CI the flow takes four threads (`FLOW_CORES=4` from `.ci/run` on 8 cores). In the CI run on commit 3c63bc4, still at a density of 0.50, the bench printed the same slack, violations, power and area, and took 14.5 minutes of wall time and 44.6 CPU minutes, of which detailed routing took 8.8 minutes of wall time and 33.0 CPU minutes over the same five iterations. At the present density of 0.40 the CI run on commit faaba9c routed with no violation, setup slack +0.420 and +0.635 ns and hold +0.051 and +0.020 ns at slow and fast, 1.58 mW at N = 25.6 and 1.54 mW at 19.2 from the dump, on the same die of 4550.7 µm², in 11.4 minutes of wall time and 33.6 CPU minutes. Four threads cost about 7 CPU minutes more than two and save about 6 minutes of wall time, which CI needs, since signoff starts the flow 13 minutes into its spec phase (`doc/ci_cost.md`). Under the planted fault the bench ended after the clock tree in 2.1 minutes and 2.8 CPU minutes, with the fast hold at −0.018 ns.
 
 ### 4.3 Earlier runs
 
