@@ -78,20 +78,21 @@ let half = vsup/2
 let edge = 0.9*vsup
 echo "code,delay_ps" > dtc_table.csv
 
-* codes 0 to 8, each carry of bits 3 and 4 in the first block, then both ends
-* of every 32-code block (76 codes)
-* Every carry of bits 3 to 9 lies inside the set.
-* Each run stops once ckdtc has risen, so every code gets its own stop
-* whatever the curve. A code with no edge within the reference's 2 ns high
-* phase fails its measure, which voids the run, and leaves an empty delay.
-foreach c 0 1 2 3 4 5 6 7 8 15 16 23 24 31 32 63 64 95 96 127 128 159 160 191 192 223  224 255 256 287 288 319 320 351 352 383 384 415 416 447 448 479 480 511 512 543 544  575 576 607 608 639 640 671 672 703 704 735 736 767 768 799 800 831 832 863 864 895  896 927 928 959 960 991 992 1023
+* codes 0 to 1023, both sides of the carries of bits 5 and 6 and of every
+* 128-code block (20 codes)
+* Each code is static from the start and read at the second reference edge, so
+* the ramp starts from what the reset left of the cycle before, as in the loop.
+* Each run stops once ckdtc has risen at that edge. A code with no edge within
+* the reference's 2 ns high phase fails its measure, which voids the run, and
+* leaves an empty delay.
+foreach c 0 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 1023
   alterparam code = $c
   reset
-  stop when v(ckdtc) > $&edge
-  tran 1p 2n
+  stop when time > 4.1n when v(ckdtc) > $&edge
+  tran 1p 6.1n
   delete all
-  meas tran tin when v(refin)=half rise=1
-  meas tran tout when v(ckdtc)=half rise=1
+  meas tran tin when v(refin)=half rise=2
+  meas tran tout when v(ckdtc)=half rise=2
   let delay = 1e12*(tout-tin)
   echo "$c,$&delay" >> dtc_table.csv
   if $c = 0
@@ -100,7 +101,7 @@ foreach c 0 1 2 3 4 5 6 7 8 15 16 23 24 31 32 63 64 95 96 127 128 159 160 191 19
   destroy all
 end
 
-* supply power at full code over one whole cycle
+* supply power at full code over the second cycle
 alterparam code = 1023
 reset
 tran 2p 8.2n

@@ -21,8 +21,17 @@ import workers  # noqa: E402
 SEEDS = range(1, 21)
 WORKERS = 4
 SIGMA_V = 0.015
-MAX_CODES = 128
+MAX_CODES = 12
 SPAN_MARGIN = 1.2
+
+# Held codes
+# The reference rises at 0.1 ns and every 4 ns after. A held code is read at the
+# second edge, which begins at HELD_START: the ramp has then charged and been
+# reset once with the code's own load, as every cycle in the loop.
+HELD_EDGE = 2
+HELD_START = "4.1n"
+HELD_STOP = "6.1n"
+
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"no such (command|variable|vector)|unable to open|undefined parameter",
                     re.I | re.M)
@@ -97,16 +106,15 @@ def draw_offsets(names, seed, sigma=SIGMA_V):
 # -----------------------------------------------------------------------------
 
 def sample_codes(last_code, max_codes=MAX_CODES):
-    """Both sides of every carry at a power-of-two step, from 0 to last_code."""
-    step = 1
-    while 2 * (last_code + 1) / step > max_codes:
+    """Code 0, both sides of every carry at a power-of-two step, and last_code."""
+    step = 2
+    while True:
+        codes = {0, last_code}
+        for base in range(step, last_code + 1, step):
+            codes |= {base - 1, base}
+        if len(codes) <= max_codes or step > last_code:
+            return sorted(codes)
         step *= 2
-    codes = set(range(min(step, last_code + 1)))
-    for base in range(0, last_code + 1, step):
-        codes.add(base)
-        codes.add(min(base + step - 1, last_code))
-    codes.add(last_code)
-    return sorted(codes)
 
 
 def last_needed_code(delay_first, delay_full, span_ps=dtc_measure.SPAN_PS):
@@ -153,21 +161,30 @@ Cwout  ckdtc  0      {cwire}
 """ + "".join(f"Cwd{bit}   d{bit}     0      {{cwire}}\n" for bit in range(10))
 
 
-def code_sweep(codes, table):
-    """Control lines that run each code until ckdtc has risen, as the dtc bench does.
+def code_sweep(codes, table, held=True):
+    """Control lines that run each code and write its delay, as the dtc bench does.
 
-    A code with no edge within the reference's 2 ns high phase fails its measure and
-    leaves an empty delay, which the table reader rejects. Needs half and edge set.
+    A held code is static from the start and read at the second reference edge, so
+    the ramp starts from what the reset left of the cycle before. Otherwise the
+    first edge from the DC operating point is read. Each run stops once ckdtc
+    has risen at the edge read; a code with no edge within the reference's 2 ns
+    high phase fails its measure and leaves an empty delay, which the table
+    reader rejects. Needs half and edge set.
     """
+    if held:
+        edge, stop, tran = HELD_EDGE, f"stop when time > {HELD_START} when v(ckdtc) > $&edge", \
+            f"tran 1p {HELD_STOP}"
+    else:
+        edge, stop, tran = 1, "stop when v(ckdtc) > $&edge", "tran 1p 2n"
     return [
         "foreach c " + " ".join(str(code) for code in codes),
         "  alterparam code = $c",
         "  reset",
-        "  stop when v(ckdtc) > $&edge",
-        "  tran 1p 2n",
+        f"  {stop}",
+        f"  {tran}",
         "  delete all",
-        "  meas tran tin when v(refin)=half rise=1",
-        "  meas tran tout when v(ckdtc)=half rise=1",
+        f"  meas tran tin when v(refin)=half rise={edge}",
+        f"  meas tran tout when v(ckdtc)=half rise={edge}",
         "  let delay = 1e12*(tout-tin)",
         f'  echo "$c,$&delay" >> {table}',
         "  destroy all",
@@ -175,16 +192,16 @@ def code_sweep(codes, table):
     ]
 
 
-def control(codes, table):
+def control(codes, table, held=True):
     lines = [".control", "let half = vsup/2", "let edge = 0.9*vsup", f'echo "code,delay_ps" > {table}',
-             *code_sweep(codes, table), ".endc"]
+             *code_sweep(codes, table, held), ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def write_deck(path, header, netlist, codes, table):
+def write_deck(path, header, netlist, codes, table, held=True):
     text = ("dtc mismatch run: code-to-delay table with threshold offsets\n\n"
             f".include {header}\n.include {netlist}\n\n" + FIXTURE + "\n"
-            + control(codes, table) + "\n.end\n")
+            + control(codes, table, held) + "\n.end\n")
     Path(path).write_text(text)
 
 
@@ -204,7 +221,7 @@ def run_ngspice(deck, folder):
     return result.stdout
 
 
-def simulate(folder, header, netlist_text, name, codes, offsets=None):
+def simulate(folder, header, netlist_text, name, codes, offsets=None, held=True):
     netlist = Path(folder) / f"{name}.cells.spice"
     if offsets is None:
         netlist.write_text(netlist_text)
@@ -212,7 +229,7 @@ def simulate(folder, header, netlist_text, name, codes, offsets=None):
         netlist.write_text(with_offsets(netlist_text, offsets))
     table = f"{name}.csv"
     deck = Path(folder) / f"{name}.sp"
-    write_deck(deck, header, netlist, codes, table)
+    write_deck(deck, header, netlist, codes, table, held)
     run_ngspice(deck, folder)
     measured = dtc_measure.read_table(Path(folder) / table)
     if list(measured[0]) != list(codes):

@@ -56,10 +56,12 @@ def read_table(path):
 
 
 def bench_codes():
-    """Codes of the dtc bench's sweep: 0 to 8, the carries of bits 3 and 4 below 32, then
-    both ends of every 32-code block."""
-    ends = {32 * block + 31 for block in range(32)} | {32 * block for block in range(32)}
-    return sorted(set(range(9)) | {15, 16, 23, 24} | ends)
+    """Codes of the dtc bench's sweep: both sides of the carries of bits 5 and 6 and of
+    every 128-code block, with codes 0 and 1023."""
+    codes = {0, 31, 32, 63, 64, FULL_CODE}
+    for block in range(1, 8):
+        codes |= {128 * block - 1, 128 * block}
+    return sorted(codes)
 
 
 def check_bench_codes(codes):

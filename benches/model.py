@@ -342,11 +342,13 @@ def main():
             "low": pool.submit(low_run, folder, corner, logic, seed + 1),
             "monitor": pool.submit(monitor_run, folder, corner, logic, seed + 4),
         }
-        worst, tone, tones, table = fit.worst_seed({mismatch: job.result() for mismatch, job in seed_runs.items()},
-                                                  gain_codes)
+        screened = {mismatch: job.result() for mismatch, job in seed_runs.items()}
+        worst, tone, tones, first_tones, table = fit.held_worst_seed(spice_run, screened, gain_codes, pool.submit)
         worst_dtc = fit.fit_dtc_with_prior(table[0], table[1] * 1e12, corner.dtc)
-        log(f"model: worst DTC seed {worst}, 1/64 tone {tone * 1e15:.1f} fs "
-            f"(seeds {min(tones.values()) * 1e15:.1f} to {max(tones.values()) * 1e15:.1f} fs)")
+        log(f"model: worst DTC seed {worst}, 1/64 tone {tone * 1e15:.1f} fs with the code held "
+            f"(seeds {', '.join(str(key) for key in tones)} held: {min(tones.values()) * 1e15:.1f} to "
+            f"{max(tones.values()) * 1e15:.1f} fs; all seeds at the first edge: "
+            f"{min(first_tones.values()) * 1e15:.1f} to {max(first_tones.values()) * 1e15:.1f} fs)")
         breakdown["block runs and fit"] = cpu_seconds() - mark
         jobs["spur20"] = pool.submit(spur_run, folder, corner, worst_dtc, 20, seed + 2, logic)
         jobs["spur25"] = pool.submit(spur_run, folder, corner, worst_dtc, 25, seed + 3, logic)

@@ -334,19 +334,44 @@ def mc_codes(gain_codes, steps=64):
     return sorted(codes)
 
 
-def seed_jobs(run, gain_codes, submit, seeds=dtc_mc.SEEDS):
-    """Short dtc_mc runs at the codes the 1/64 pattern visits, one job a seed through submit."""
+SCREENED_SEEDS = 3
+
+
+def seed_table(run, netlist_text, names, codes, seed, held):
     folder = run.folder("dtc_mc")
+    offsets = dtc_mc.draw_offsets(names, seed)
+    name = f"seed{seed}" if held else f"seed{seed}_first"
+    seed_codes, delays = dtc_mc.simulate(folder, run.header, netlist_text, name, codes, offsets, held)
+    return np.asarray(seed_codes, dtype=float), np.asarray(delays, dtype=float) * 1e-12
+
+
+def seed_jobs(run, gain_codes, submit, seeds=dtc_mc.SEEDS):
+    """First-edge dtc_mc runs at the codes the 1/64 pattern visits, one job a seed through submit.
+
+    These screen the seeds only; held_worst_seed reruns the likeliest with the code held.
+    """
     netlist_text = Path(run.netlist).read_text()
     names = dtc_mc.device_names(netlist_text)
     codes = mc_codes(gain_codes)
+    return {seed: submit(seed_table, run, netlist_text, names, codes, seed, False) for seed in seeds}
 
-    def one_seed(seed):
-        offsets = dtc_mc.draw_offsets(names, seed)
-        seed_codes, delays = dtc_mc.simulate(folder, run.header, netlist_text, f"seed{seed}", codes, offsets)
-        return np.asarray(seed_codes, dtype=float), np.asarray(delays, dtype=float) * 1e-12
 
-    return {seed: submit(one_seed, seed) for seed in seeds}
+def held_worst_seed(run, screened, gain_codes, submit, count=SCREENED_SEEDS):
+    """Worst seed by the 1/64 tone of its held table, among the seeds whose first-edge tone is largest.
+
+    A held run costs several first-edge runs, so only the `count` seeds with the
+    largest first-edge tones are rerun with the code held. Returns the seed, its
+    tone, the held tones, the first-edge tones and the seed's held table.
+    """
+    first_tones = worst_by_tone(screened, gain_codes)[2]
+    ranked = sorted(first_tones, key=lambda seed: (-first_tones[seed], seed))[:count]
+    netlist_text = Path(run.netlist).read_text()
+    names = dtc_mc.device_names(netlist_text)
+    codes = mc_codes(gain_codes)
+    jobs = {seed: submit(seed_table, run, netlist_text, names, codes, seed, True) for seed in ranked}
+    held = {seed: job.result() for seed, job in jobs.items()}
+    seed, tone, tones = worst_by_tone(held, gain_codes)
+    return seed, tone, tones, first_tones, held[seed]
 
 
 def worst_seed(tables, gain_codes):
@@ -392,8 +417,8 @@ def detector_figures(run, bisections=5):
 
 
 def short_codes():
-    """Codes 0 to 7, both sides of every carry from bit 3 up, and every 32nd code."""
-    codes = set(range(8)) | set(range(0, FULL_FINE + 1, 32)) | {FULL_FINE}
+    """Codes 0, 1, 2 and 4, both sides of every carry from bit 3 up, every 128th code and 1023."""
+    codes = {0, 1, 2, 4, FULL_FINE} | set(range(0, FULL_FINE + 1, 128))
     for bit in range(3, 10):
         codes |= {2 ** bit - 1, 2 ** bit}
     return sorted(codes)

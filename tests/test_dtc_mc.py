@@ -62,18 +62,28 @@ def test_missing_offset_fails():
 # code set
 
 def test_code_set_holds_both_sides_of_every_carry():
-    codes = dtc_mc.sample_codes(1023, max_codes=128)
-    assert codes[0] == 0 and codes[-1] == 1023
-    assert len(codes) <= 128 + 16
-    for base in range(16, 1024, 16):
+    codes = dtc_mc.sample_codes(1023, max_codes=20)
+    assert codes[0] == 0 and codes[-1] == 1023 and len(codes) == 16
+    for base in range(128, 1024, 128):
         assert base - 1 in codes and base in codes
+    assert 63 not in codes
 
 
 def test_short_span_uses_a_finer_step():
-    codes = dtc_mc.sample_codes(300, max_codes=128)
-    assert all(code in codes for code in range(8))
-    assert 7 in codes and 8 in codes and 295 in codes and 296 in codes
-    assert codes[-1] == 300
+    codes = dtc_mc.sample_codes(300, max_codes=20)
+    assert len(codes) == 20 and codes[-1] == 300
+    for base in range(32, 300, 32):
+        assert base - 1 in codes and base in codes
+    assert dtc_mc.sample_codes(5, max_codes=20) == [0, 1, 2, 3, 4, 5]
+
+
+def test_held_sweep_reads_the_third_edge():
+    lines = dtc_mc.code_sweep([0, 511], "table.csv")
+    text = "\n".join(lines)
+    assert "foreach c 0 511" in text and "rise=2" in text and "rise=1" not in text
+    assert "stop when time > 4.1n when v(ckdtc) > $&edge" in text and "tran 1p 6.1n" in text
+    first = "\n".join(dtc_mc.code_sweep([0, 511], "table.csv", held=False))
+    assert "rise=1" in first and "rise=2" not in first and "stop when v(ckdtc) > $&edge" in first
 
 
 def test_last_code_follows_the_slope():

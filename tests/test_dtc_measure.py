@@ -59,10 +59,11 @@ def test_major_carry_step_is_seen():
 
 def test_bench_codes_hold_every_carry():
     codes = measure.bench_codes()
-    assert len(codes) == 76 and codes[:9] == [0, 1, 2, 3, 4, 5, 6, 7, 8]
-    assert codes[-1] == 1023
-    for bit in range(3, 10):
+    assert len(codes) == 20 and codes[0] == 0 and codes[-1] == 1023
+    for bit in range(5, 10):
         assert 2 ** bit - 1 in codes and 2 ** bit in codes
+    for block in range(1, 8):
+        assert 128 * block - 1 in codes and 128 * block in codes
 
 
 def test_msb_step_back_prints_its_range(capsys):
@@ -87,7 +88,7 @@ def test_step_back_past_the_span_leaves_inl():
 
 @pytest.mark.parametrize("first, second", [(1.0, -0.5), (-0.5, 1.0), (-1.0, 0.5), (0.5, -1.0)])
 def test_inl_takes_the_larger_deviation_in_both_orders(first, second):
-    codes = np.array(measure.bench_codes())
+    codes = np.arange(0, 1024)
     delays = 60.0 + 0.25 * codes
     delays[codes == 192] += first
     delays[codes == 415] += second

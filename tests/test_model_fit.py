@@ -143,6 +143,50 @@ def test_worst_seed_both_orders(order):
         fit.worst_by_tone({}, 332.0)
 
 
+NETLIST = ".subckt dtc ckref ckdtc vdd vss\nNmpre ckb ckref vss vss nmos_lvt l=20n nfin=8\n.ends dtc\n"
+
+
+class SeedRun:
+    def __init__(self, folder):
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3, 4, 5), (5, 4, 3, 2, 1)], ids=["rising", "falling"])
+def test_held_reruns_take_the_largest_first_edge_tones(monkeypatch, tmp_path, order):
+    # First-edge tones rise with the seed number, held tones are largest for seed 3,
+    # so seeds 5, 4 and 3 are rerun and seed 3 is the worst whatever the order.
+    codes = np.arange(0, 400, dtype=float)
+
+    def tabled(amplitude):
+        return codes, 0.47e-12 * codes + amplitude * np.cos(2 * np.pi * codes / 332)
+
+    held_amplitude = {1: 0.9e-12, 2: 0.9e-12, 3: 0.5e-12, 4: 0.2e-12, 5: 0.3e-12}
+    rerun = []
+
+    def held_table(run, netlist_text, names, seed_codes, seed, held):
+        assert held and names == ["Nmpre"]
+        rerun.append(seed)
+        return tabled(held_amplitude[seed])
+
+    monkeypatch.setattr(fit, "seed_table", held_table)
+    screened = {seed: tabled(0.1e-12 * seed) for seed in order}
+    seed, tone, tones, first, table = fit.held_worst_seed(
+        SeedRun(tmp_path), screened, 332.0, lambda call, *args: Done(call(*args)))
+    assert sorted(rerun) == [3, 4, 5] and sorted(tones) == [3, 4, 5] and len(first) == 5
+    assert seed == 3 and tone == pytest.approx(0.5e-12, rel=0.02)
+    assert first[5] == pytest.approx(0.5e-12, rel=0.02)
+    assert np.allclose(table[1], tabled(0.5e-12)[1])
+
+
 def test_mc_codes_span_the_pattern():
     codes = fit.mc_codes(332)
     assert codes[0] == 0 and codes[-1] == 332 and 5 in codes
@@ -196,7 +240,8 @@ def test_short_dtc_deck():
     deck = fit.short_dtc_deck(DTC_DECK, [0, 5, 1023])
     assert "foreach c 0 5 1023" in deck and "while k < 262" not in deck
     assert "* supply power" in deck
-    assert "stop when v(ckdtc) > $&edge" in deck and "tran 1p 2n" in deck and "tstop" not in deck
+    assert "stop when time > 4.1n when v(ckdtc) > $&edge" in deck and "tran 1p 6.1n" in deck
+    assert "rise=2" in deck and "rise=1" not in deck and "tstop" not in deck
     with pytest.raises(FitError):
         fit.short_dtc_deck(DTC_DECK.replace("* codes 0 to 6", "* sweep"), [0])
     with pytest.raises(FitError):
@@ -207,7 +252,8 @@ def test_short_dtc_deck_of_the_bench():
     bench = (Path(__file__).resolve().parents[1] / "benches" / "dtc.sp").read_text()
     deck = fit.short_dtc_deck(bench, [0, 512, 1023])
     assert "foreach c 0 512 1023" in deck and "while k < 262" not in deck
-    assert deck.count("stop when v(ckdtc) > $&edge") == 1 and "power_mw" in deck
+    assert deck.count("when v(ckdtc) > $&edge") == 1 and "power_mw" in deck
+    assert deck.count("rise=2") == 2
 
 
 BBPD_DECK = "let nbisect = 12\nlet polrun = first + nbisect\nwhile run le pwrrun\n  run\nend\n"
