@@ -7,12 +7,12 @@
 * Reference inversion
 * The ramp must rise on the rising reference edge, so that the load switches
 * are NMOS devices passing a low voltage with their gates at the code level.
-Nmpre   ckb    ckref  vss  vss  nmos_lvt  l=20n  nfin=4     $ fast fall turns the driver fully on early
-Nppre   ckb    ckref  vdd  vdd  pmos_lvt  l=20n  nfin=2     $ reset edge, not timed
+Nmpre   ckb    ckref  vss  vss  nmos_lvt  l=20n  nfin=8     $ fast fall into 34 fins of gate turns the driver fully on early
+Nppre   ckb    ckref  vdd  vdd  pmos_lvt  l=20n  nfin=4     $ reset edge, not timed, but it starts the 2 ns reset
 
 * Ramp driver
 Npdrv   ramp   ckb    vdd  vdd  pmos_lvt  l=20n  nfin=10    $ sets the range, 256 ps at ff
-Nndrv   ramp   ckb    vss  vss  nmos_lvt  l=20n  nfin=4     $ discharges the full bank within 2 ns at ss
+Nndrv   ramp   ckb    vss  vss  nmos_lvt  l=20n  nfin=24    $ resets the full bank to 0.2 mV in the 2 ns low phase at ss
 Cfix    ramp   vss    {40f*kcap}                            $ lifts code 0 out of the fast-edge region
 
 * Binary load

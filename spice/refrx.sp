@@ -9,7 +9,7 @@ Npin  mid   in    vdd vdd pmos_lvt l=20n nfin=2  $ equal fins put the trip point
 Nnin  mid   in    vss vss nmos_lvt l=20n nfin=2  $ small input load on the 200 ohm source
 
 * reference to the DTC
-Npref ckref mid   vdd vdd pmos_lvt l=20n nfin=2  $ drives a 2 to 4 fin DTC input in about 10 ps
+Npref ckref mid   vdd vdd pmos_lvt l=20n nfin=2  $ drives the 12-fin DTC input, 16 ps edges at tt
 Nnref ckref mid   vss vss nmos_lvt l=20n nfin=2  $ matched to the pmos for equal edges
 
 * logic and retimer clock
