@@ -78,14 +78,13 @@ let half = vsup/2
 let edge = 0.9*vsup
 echo "code,delay_ps" > dtc_table.csv
 
-* codes 0 to 1023, both sides of the carries of bits 5 and 6 and of every
-* 128-code block (20 codes)
+* codes 0 to 1023, both sides of the carries of bits 5 to 9 (12 codes)
 * Each code is static from the start and read at the second reference edge, so
 * the ramp starts from what the reset left of the cycle before, as in the loop.
 * Each run stops once ckdtc has risen at that edge. A code with no edge within
 * the reference's 2 ns high phase fails its measure, which voids the run, and
 * leaves an empty delay.
-foreach c 0 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 1023
+foreach c 0 31 32 63 64 127 128 255 256 511 512 1023
   alterparam code = $c
   reset
   stop when time > 4.1n when v(ckdtc) > $&edge

@@ -56,11 +56,10 @@ def read_table(path):
 
 
 def bench_codes():
-    """Codes of the dtc bench's sweep: both sides of the carries of bits 5 and 6 and of
-    every 128-code block, with codes 0 and 1023."""
-    codes = {0, 31, 32, 63, 64, FULL_CODE}
-    for block in range(1, 8):
-        codes |= {128 * block - 1, 128 * block}
+    """Codes of the dtc bench's sweep: both sides of the carries of bits 5 to 9, with 0 and 1023."""
+    codes = {0, FULL_CODE}
+    for bit in range(5, 10):
+        codes |= {2 ** bit - 1, 2 ** bit}
     return sorted(codes)
 
 

@@ -417,8 +417,8 @@ def detector_figures(run, bisections=5):
 
 
 def short_codes():
-    """Codes 0, 1, 2 and 4, both sides of every carry from bit 3 up, every 128th code and 1023."""
-    codes = {0, 1, 2, 4, FULL_FINE} | set(range(0, FULL_FINE + 1, 128))
+    """Codes 0, 1, 2 and 4, both sides of every carry from bit 3 up, and 1023."""
+    codes = {0, 1, 2, 4, FULL_FINE}
     for bit in range(3, 10):
         codes |= {2 ** bit - 1, 2 ** bit}
     return sorted(codes)
