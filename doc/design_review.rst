@@ -489,7 +489,7 @@ flow runs had landed, by reading the RTL, the flow and its reports, the divider,
 netlists, the benches and the CI records, by running the project's phase-domain loop model with
 the noise sources of the model bench, and by synthesising each logic module to generic gates. A
 second reading of the relock plan followed, with a phase-domain model of the loop and a cycle
-model of the sequencer. The findings are R29 to R36. Cold starts at ratios and seeds that the
+model of the sequencer. The findings are R29 to R36, and R37 came later from the DTC run at the reference rate. Cold starts at ratios and seeds that the
 logic bench did not use also showed the slow-fraction case of R27 again, at ss within 1/128 of an
 integer. The next table gives the findings and what covers them.
 
@@ -595,6 +595,11 @@ integer. The next table gives the findings and what covers them.
        path (``doc/fail-logic-lock-flicker-warming.md``, ``doc/fail-logic-step-slip-range.md``).
      - Logic bench: 100 µs tracks with flicker and the ramp at the tt, ss and ff mixes, no
        false loss; the 0.1 % step still detected and relocked in 4.66 to 6.19 µs at ss and 7.76 to 10.54 µs at ff, and the 1 % jump drops ``lock`` within 73 cycles.
+   * - R37
+     - At 250 MHz a 4-fin reset left 0.3 V on the ramp; held-code INL 6.2 to 47 ps.
+     - serious
+     - 24-fin reset; benches hold each code.
+     - ``dtc_mc``: 0.26 to 0.41 ps (``doc/fail-dtc-ramp-reset.md``).
 
 The review noted three minor findings. The noise budget takes the DTC's noise at code 1,023,
 while the loop at ss uses codes up to about 240, so that term overstates ss. It is still open,

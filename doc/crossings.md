@@ -2,7 +2,7 @@
 
 ## 1. Conditions
 
-The three sign-off corners tie the process to one supply, one temperature and one passive spread. The specification's ranges also allow their crossings, so the shortest bench of each block was run once at four of them, outside CI. Every figure below comes from the schematic with junctions and wire loads (`cwire` = 0.15 fF), run with `signoff sim signoff/fracpll.toml BENCH --corner C --at ...` and `--out build/corners/RUN`. `--at` sets the temperature, the supply and the corner parameters `kres` and `kcap` directly, so the locked corners were not touched. The circuits under `spice/` did not change during these runs. The detector bench was that of commit a28202b and the divider bench that of commit 3522116, and the decks of each bench differ between runs only in their corner parameters.
+The three sign-off corners tie the process to one supply, one temperature and one passive spread. The specification's ranges also allow their crossings, so the shortest bench of each block was run once at four of them, outside CI. Every figure below comes from the schematic with junctions and wire loads (`cwire` = 0.15 fF), run with `signoff sim signoff/fracpll.toml BENCH --corner C --at ...` and `--out build/corners/RUN`. `--at` sets the temperature, the supply and the corner parameters `kres` and `kcap` directly, so the locked corners were not touched. The circuits under `spice/` did not change during these runs. The detector bench was that of commit a28202b and the divider bench that of commit 3522116, and the decks of each bench differ between runs only in their corner parameters. The receiver rows were run on commit 64a9651 and the DTC rows on commit 9d09dc9, both with the DTC's 24-fin ramp reset, and the DTC's 12 codes each held from the start and read at its second reference edge (`--out build/corners/X_refrx_held` and `X_dtc12`).
 
 The crossings are given in the next table.
 
@@ -21,14 +21,14 @@ The next table gives each block's figures at each crossing against the specifica
 
 | Block | Crossing | Figures | Against | Result | Run |
 |---|---|---|---|---|---|
-| refrx | X1 | duty 50.09 %, delay 18.8 ps, `ckr` lag 11.7 ps, 0.00030 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x1_refrx` |
-| refrx | X2 | duty 50.08 %, delay 14.3 ps, `ckr` lag 7.3 ps, 0.00040 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x2_refrx` |
-| refrx | X3 | duty 50.06 %, delay 19.0 ps, `ckr` lag 10.9 ps, 0.00031 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x3_refrx` |
-| refrx | X4 | duty 50.12 %, delay 11.5 ps, `ckr` lag 7.1 ps, 0.00045 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x4_refrx` |
-| dtc | X1 | range 709.6 ps, INL 0.17 ps, LSB 0.697 ps, code 0 at 111.5 ps, 0.051 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x1_dtc` |
-| dtc | X2 | range 340.3 ps, INL 0.43 ps, LSB 0.335 ps, code 0 at 72.1 ps, 0.059 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x2_dtc` |
-| dtc | X3 | range 582.0 ps, INL 0.24 ps, LSB 0.575 ps, code 0 at 109.1 ps, 0.048 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x3_dtc` |
-| dtc | X4 | range 385.8 ps, INL 0.19 ps, LSB 0.378 ps, code 0 at 65.4 ps, 0.091 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x4_dtc` |
+| refrx | X1 | duty 50.10 %, delay 20.1 ps, `ckr` lag 13.2 ps, 0.00033 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x1_refrx_held` |
+| refrx | X2 | duty 50.09 %, delay 15.7 ps, `ckr` lag 8.1 ps, 0.00045 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x2_refrx_held` |
+| refrx | X3 | duty 50.06 %, delay 20.8 ps, `ckr` lag 12.3 ps, 0.00035 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x3_refrx_held` |
+| refrx | X4 | duty 50.13 %, delay 12.5 ps, `ckr` lag 7.8 ps, 0.00051 mW | duty 50 ± 3 %, ≤ 0.1 mW | met | `x4_refrx_held` |
+| dtc | X1 | range 708.8 ps, INL 0.44 ps, LSB 0.696 ps, code 0 at 119.4 ps, 0.090 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x1_dtc12` |
+| dtc | X2 | range 338.0 ps, INL 0.79 ps, LSB 0.331 ps, code 0 at 77.9 ps, 0.091 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x2_dtc12` |
+| dtc | X3 | range 578.6 ps, INL 0.39 ps, LSB 0.569 ps, code 0 at 116.5 ps, 0.085 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x3_dtc12` |
+| dtc | X4 | range 384.5 ps, INL 0.40 ps, LSB 0.376 ps, code 0 at 70.8 ps, 0.131 mW | `dtc_range` ≥ 230 ps, INL ≤ 1.5 ps, ≤ 0.2 mW | met | `x4_dtc12` |
 | bbpd | X1 | zero skew 14.79 ps (10.95 ps with complementary drive), polarity 1, 1 mV decided in 79.5 ps, 0.00035 mW | polarity 1, 1 mV within 1.5 ns | met | `x1_bbpd` |
 | bbpd | X2 | zero skew 13.46 ps (10.36 ps with complementary drive), polarity 1, 1 mV decided in 53.2 ps, 0.00051 mW | polarity 1, 1 mV within 1.5 ns | met | `x2_bbpd` |
 | bbpd | X3 | zero skew 18.61 ps (13.59 ps with complementary drive), polarity 1, 1 mV decided in 76.6 ps, 0.00042 mW | polarity 1, 1 mV within 1.5 ns | met | `x3_bbpd` |

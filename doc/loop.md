@@ -101,8 +101,8 @@ time against 16.0 there, on a machine that a model bench at ff loaded at the sam
 The DTC gain is taken at the loop's codes. The phase with accumulator value a meets the code
 round(g·(1 − a)) and a divider edge a DCO periods early, so `g` is chosen to make
 delay(code) + a·T equal over the five phases of N = 25.6, with the delays interpolated
-linearly from the short DTC table of the corner fit (48 codes, every 32nd code and both sides
-of every carry).
+linearly from the short DTC table of the corner fit (19 codes, 0, 1, 2, 4, both sides of every
+carry from bit 3 and 1023, each held and read at its second reference edge).
 
 The logic is set through its register bus. `pll_regs.mem` is written by
 `tb/cosim/pll_regs.py` with the fields in section 5, and the writes are taken on consecutive

@@ -46,13 +46,14 @@ The bench reruns the blocks at its corner through `$SIGNOFF_HEADER` and `$SIGNOF
 | Run | Points | Result |
 |---|---|---|
 | ring (DCO, output buffer, first divider cell, 30 fF spine) | bands 0, 48, 64, 80, 96, 112 and 127 at fine code 512; the bands on either side of 6.4 and of 4.8 GHz at fine code 512; fine codes 0, 256, 384, 640, 768 and 1023 in the band chosen at 6.4 GHz, 0 and 1023 in the band chosen at 4.8 GHz | period surface, fine shape and band correction |
-| `dtc` bench deck, code sweep cut to 48 codes | codes 0 to 7, both sides of every carry from bit 3, every 32nd code | DTC weights and bow |
+| `dtc` bench deck, code sweep cut to 19 codes, each held and read at its second reference edge | codes 0, 1, 2 and 4, both sides of every carry from bit 3, code 1023 | DTC weights and bow |
 | `bbpd` bench deck, bracket and 5 bisection runs | divider-driven detector | `zero_skew_ps`, `divb_lead_ps` |
-| `dtc_mc` fixture, 20 seeds of `delvtrand` (15 mV) | code 0 and 12 codes over the span that the 1/64 pattern visits | worst seed by its 1/64 tone |
+| `dtc_mc` fixture, 20 seeds of `delvtrand` (15 mV), first edge | code 0 and the codes that set the pattern's span and every bit apart | the three seeds with the largest 1/64 tone |
+| `dtc_mc` fixture, those three seeds, each code held | the same codes | worst seed by its 1/64 tone |
 | ring | fine codes 256 and 768 in the monitor run's band | the monitor's reference step |
 | noise budget (`model/budget.py`, `measure_sources`) | its own runs | ring, DTC, receiver, divider and detector noise |
 
-The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it, found from a cubic of the period over the bands already run. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. The fit meets its 19 to 22 points within 40 ppm (tt), 75 ppm (ss) and 17 ppm (ff). The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period at every corner) at and below 6.4 GHz, and 50 points a period above. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. Its table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit.
+The band chosen at each target is the one that the transistor loop's search chooses, the nearer to the target at fine code 512 of the two bands that straddle it, found from a cubic of the period over the bands already run. The fine shape (q2, q3) is the cubic through the chosen 6.4 GHz band's seven fine codes, and the fine slopes come from the changes inside each band alone, so the band bits' uneven weights cannot lean on them. The fit meets its 19 to 22 points within 40 ppm (tt), 75 ppm (ss) and 17 ppm (ff). The ring runs use the transistor loop's own time step (50 points a 6.4 GHz period at every corner) at and below 6.4 GHz, and 50 points a period above. The worst mismatch seed is the one whose table, read at the 64 codes that the DTC visits at a fraction of 1/64 and with the least-squares line over the pattern taken out (the LMS trims the gain to it), carries the largest 1/64 component. A held run costs several first-edge runs, so the 20 seeds are ranked on their first edges and the three with the largest tones are rerun with each code held, as the DTC runs in the loop. The worst of those three by its held table is fitted as a least-squares change to the nominal fit, so bits above the span keep their nominal weights. The spur runs use that fit. In the tt run of section 5 the held tones of the three seeds were 77.7 to 85.6 fs against 50.6 to 85.5 fs at the first edge over all 20.
 
 The bench makes every one of these runs in its own folder under `$SIGNOFF_DIR` and reads no run of another bench or of an earlier run. The `loop` bench and the noise budget make their own ring points, short decks and ring noise runs, although several of their decks equal the model's.
 
@@ -293,7 +294,7 @@ With every fault mended the model at tt starts at 19.6 ps, crosses zero at cycle
 | tt | 331, 265, 199, 133, 66 | −3.3, −2.3, −1.0, −4.1, −1.8 | ±1.6 |
 | ss | 180, 144, 108, 72, 36 | −12.4, −11.2, −8.6, −11.3, −8.4 | ±2.0 |
 
-The divider's delay from `ckout` to `div` is the same in every phase within 0.1 ps. The model's DTC is fitted to the dtc bench, so it leaves out that spread, which is also the hold ripple of `doc/loop.md`.
+The divider's delay from `ckout` to `div` is the same in every phase within 0.1 ps. These runs had the DTC's 4-fin ramp reset, which left a residue on the ramp that grew with the code, and the dtc bench then read each code's first edge from a ramp at 0 V, which the loop never sees (`doc/fail-dtc-ramp-reset.md`). With the 24-fin reset every edge starts from a reset ramp, and the model's DTC is fitted to codes held as in the loop. This table was not remade with it.
 
 The comparison costs 0.12 to 0.15 CPU minutes a record (four to six held runs and one loop run, with the Verilog-A compiled for each). The ring fit takes 19 to 22 ring points where it took 13; at tt they took 116 s against 84 s of run time, while the `dtc` and `bbpd` runs (83 s and 235 s) are unchanged. The results of section 5 were made before these changes.
 

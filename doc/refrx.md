@@ -24,14 +24,14 @@ The ports are listed below in SPICE order.
 
 ## 4. Results
 
-The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml refrx --corner C`, with `--at temp=-40` for ss cold and `--at temp=125 --at vdd=0.665` for ff hot.
+The figures below come from the schematic, run with `signoff sim signoff/fracpll.toml refrx --corner C`, with `--at temp=-40` for ss cold and `--at temp=125 --at vdd=0.665` for ff hot, on commit 64a9651, whose DTC input carries 12 fins (8 on the NMOS, 4 on the PMOS of its first inverter). The `ckref` edge took 16.3 ps from 10 to 90 % at tt in a scratch run of the receiver with the DTC.
 
 | Corner | vdd (V) | T (°C) | Duty (%) | in to ckref (ps) | ckref to ckr (ps) | Power (mW) |
 |---|---|---|---|---|---|---|
-| tt | 0.700 | 25 | 50.09 | 14.9 | 8.7 | 0.00036 |
-| ss | 0.665 | 125 | 50.06 | 19.0 | 13.6 | 0.00036 |
-| ff | 0.735 | −40 | 50.12 | 11.4 | 5.6 | 0.00040 |
-| ss | 0.665 | −40 | 50.09 | 18.8 | 11.7 | 0.00030 |
-| ff | 0.665 | 125 | 50.08 | 14.3 | 7.3 | 0.00040 |
+| tt | 0.700 | 25 | 50.10 | 16.2 | 9.8 | 0.00040 |
+| ss | 0.665 | 125 | 50.06 | 20.8 | 15.3 | 0.00039 |
+| ff | 0.735 | −40 | 50.13 | 12.5 | 6.2 | 0.00045 |
+| ss | 0.665 | −40 | 50.10 | 20.1 | 13.2 | 0.00033 |
+| ff | 0.665 | 125 | 50.09 | 15.7 | 8.1 | 0.00045 |
 
 The added jitter was not estimated, and the doubled wire load was not run.
