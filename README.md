@@ -53,15 +53,15 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | DCO lowest frequency, worse temperature end | ≤ 4.8 GHz | 2.69 | 1.62 | 4.56 | 0.24 GHz (5 %) | 0.25 GHz (+0.006) | schematic, `dco` bench in CI |
 | DCO highest frequency, worse end | ≥ 6.4 GHz | 11.13 | 7.55 | 16.03 | 1.15 GHz (18 %) | 0.97 GHz (−0.18) | same |
 | DCO band overlap, worse end | ≥ 25 % | 52.4 | 35.4 | 68.7 | 10.4 points | 8.7 points (−1.7) | same; 34.8 at ss over every band (`make dco-sweep`) |
-| DTC range | ≥ 230 ps | 478.2 | 873.0 | 254.4 | 24.4 ps (11 %) | 24.1 ps (−0.4) | schematic, `dtc` bench in CI |
-| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.24 | 0.34 | 0.33 | 1.16 ps | 0.94 ps (−0.22) | schematic, `dtc_mc` bench in CI |
-| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 14.80 | 15.06 | 4.9 µs | 3.9 µs (−1.1) | model, `model` bench in CI: the latest of the lock flag's rise, 50 ppm and `g` within 2 %; the doubled-load column is from the runs of `doc/wireload.md` |
-| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 15.06 | 15.90 | 15.06 | 4.1 µs | 4.7 µs (0.0); 15.02 µs at tt, 22.96 before the fix | same (`doc/fail-model-wireload-tt-reentry.md`) |
-| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.34 | 4.55 | 4.97 | 2.3 MHz | 2.7 MHz (−0.09) | same, window opened once the gain calibration settles |
-| Peaking | ≤ 3 dB | 1.37 | 1.32 | 1.24 | 1.6 dB | 1.7 dB (0.0) | same |
-| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.30 | 1.75 | 0.82 | 3.3 ps | 3.3 ps (+0.05) | estimate, noise budget with the model's calibrated gain, same runs |
-| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.8 | −58.4 | −51.9 | 19.9 dB | 12.0 dB (−5.3) | model, same runs |
-| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points (−0.8) | model with logic, same runs |
+| DTC range | ≥ 230 ps | 478.3 | 873.2 | 254.5 | 24.5 ps (11 %) | 24.1 ps (−0.35) | schematic, `dtc` bench in CI, each code held and read at its second reference edge |
+| DTC INL, worst of 20 seeds | ≤ 1.5 ps | 0.26 | 0.32 | 0.41 | 1.09 ps | 0.92 ps (−0.17) | schematic, `dtc_mc` bench in CI, each code held |
+| Lock at 4.8 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 14.80 | 15.06 | 4.9 µs | 3.6 µs at ss and ff (16.40 at ss); tt not measured (`wireload-model-tt`) | model, `model` bench in the CI run on commit bfa6b9c: the latest of the lock flag's rise, 50 ppm and `g` within 2 %; the doubled-load column from `signoff sim` on commit 9d09dc9 |
+| Lock at 6.4 GHz from reset, as the SoC sees it | ≤ 20 µs | 14.80 | 15.89 | 15.06 | 4.1 µs | 4.7 µs at ss and ff; tt not measured | same |
+| Bandwidth at 6.4 GHz, after calibration | 2 to 10 MHz | 4.29 | 4.66 | 5.01 | 2.3 MHz | 2.6 MHz at ss and ff; tt not measured | same, window opened once the gain calibration settles |
+| Peaking | ≤ 3 dB | 1.39 | 1.30 | 1.23 | 1.6 dB | 1.7 dB at ss and ff; tt not measured | same |
+| Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.31 | 1.73 | 0.82 | 3.3 ps | 3.3 ps at ss and ff; tt not measured | estimate, noise budget with the model's calibrated gain, same runs |
+| Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.5 | −57.2 | −52.2 | 20.2 dB | 21.9 dB at ss and ff; tt not measured | model, same runs, DTC fitted to codes held as in the loop |
+| Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points at ss and ff; tt not measured | model with logic, same runs |
 | Loop hold error, 6.4 GHz | ≤ 8 ps | 3.42 | 5.42 | 3.73 | 2.6 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
 | Loop frequency error | ≤ 50 ppm | 1.77 | 21.48 | 12.49 | 28.5 ppm | 42.2 ppm (+1.3) | same |
 | Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
@@ -75,32 +75,25 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Logic power, 250 MHz | ≤ 32 mW with the analog | 1.58 | | | | no wire load | same, typical Liberty view, switching from the logic bench locked at N = 25.6 (1.54 mW at 19.2), read as SAIF (`doc/flow.md`) |
 | Total power, analog and logic | ≤ 32 mW | 2.25 | | | 29.7 mW | | sign-off goal, analog from the `loop` bench and logic from the `flow` bench in CI |
 
-Every figure at 0.15 fF comes from the CI run of `bash .ci/run` in a fresh clone with an empty
-HOME on commit faaba9c (2240 s (37.3 minutes) of wall time on 8 cores, spec phase 1354 s, faults
-760 s, 164 CPU minutes; `doc/ci_cost.md`). The DCO and DTC rows read as on commit ba68534 within
-0.6 ps. The detector now carries 0.3 fF on each input node and 0.5 fF on its tail, which moved
-its zero point later by 1.7 to 5.1 ps (`doc/bbpd.md`) and let the ff loop run at 50 steps a
-period, so the loop rows moved: the frequency error at ss from 1.63 to 21.48 ppm and at ff from
-0.18 to 12.49 ppm, the hold error at ss from 5.92 to 5.42 ps. The model's bandwidth is now read
-over the whole settled calibration of a longer run, and its spur over 128 patterns with the
-loop's response to the injected noise fitted out, which moved the bandwidth at ff from 5.57 to
-4.97 MHz and the spur at ss from −49.3 to −58.4 dBc (`doc/model.md` section 6). Over four noise
-seeds at tt these figures still spread by 8 to 11 % (`model-seed-spread` in `signoff/pending`).
-The model's figures therefore differ from those of the `signoff sim` runs on commit 4f25339 that
-`doc/wireload.md` reads, from which the doubled-load column and its
-differences come. The lock times are as the SoC sees them: the latest of the
-rise of the `lock` flag (staying high to the end of the run), the time from which the frequency
-stays within 50 ppm, and the time from which `g` stays within 2 % of its final value. Every row is
-met at 0.3 fF. The cold start at 6.4 GHz at tt with doubled loads read 22.96 µs before the capture fix:
-the capture test of acquisition kept the decisions and flags of the gain counts, so the top gear
-handed over while still slewing and the first judgement in tracking sent the loop back to
-acquisition at ×8. With the count cleared outside acquire it locks in 15.02 µs
-(`doc/fail-model-wireload-tt-reentry.md`). The spur and the DTC's noise changed with the
-quieter DTC buffer (a 48-fin first stage with 2 fF on `mid`, `doc/dtc.md`), whose noise at full
-code is 0.59, 1.36 and 0.29 ps at tt, ss and ff (`make budget`, estimate), and with the seed fit
-that now sets every bit weight apart (`doc/fail-model-seed-fit-aliasing.md`). `bb` took both
-signs in the settling hold window at every corner (65.6 % ones at tt and ff and 75.0 % at ss at
-0.15 fF).
+The DTC and model rows at 0.15 fF come from the spec phase of a run of `bash .ci/run` in a fresh
+clone with an empty HOME on commit bfa6b9c, read before its fault phase had ended; the other
+rows come from the CI run on commit faaba9c (2240 s of wall time, 164 CPU minutes on 8 cores;
+`doc/ci_cost.md`) and were not rerun with the present DTC. The DTC's ramp reset is 24 fins, and
+every DTC bench holds each code from the start and reads it at the second reference edge, as the
+DTC runs at the reference rate in the loop (`doc/fail-dtc-ramp-reset.md`). With the earlier
+4-fin reset the held benches read an INL of 6.16 to 47.39 ps, which the first-edge benches had
+not seen. The model's DTC is fitted to held codes, and its worst mismatch seed is the worst of
+three held reruns of the seeds ranked at the first edge. In that run the model bench took 29.1,
+31.3 and 32.5 CPU minutes at tt, ss and ff and the loop bench 26.3 at tt, against 11.2 to 12.1
+and 9.7 in the run on faaba9c, so the whole of CI is likely above its 200 CPU minutes on this
+host (`ci-cost` in `signoff/pending`). The doubled-load column of the DTC rows comes from
+`signoff sim` on commits 64a9651 and 9d09dc9 (`doc/dtc.md`), that of the model rows at ss and ff
+from `signoff sim signoff/fracpll.toml model --at cwire=0.3e-15` on commit 9d09dc9, where tt
+stopped in the noise budget's core transient (`wireload-model-tt`). The loop's 0.3 fF column
+and `doc/wireload.md` predate the present DTC. The lock times are as the SoC sees them: the
+latest of the rise of the `lock` flag (staying high to the end of the run), the time from which
+the frequency stays within 50 ppm, and the time from which `g` stays within 2 % of its final
+value. `bb` took both signs in the settling hold window at every corner on commit faaba9c.
 
 The loop bench makes the specification's two-run split, because the whole loop on transistors
 took 40 to 57 CPU minutes a corner: the settling run with the ring and divider behavioural,

@@ -107,6 +107,25 @@ A spur run whose calibration fails (the LMS reaches a code limit) has its spur r
 
 ## 5. Results
 
+The present figures come from the spec phase of a run of `bash .ci/run` in a fresh clone on commit bfa6b9c, with the DTC's 24-fin ramp reset and its fit to codes held as in the loop (model fitted to the schematic blocks). They are given in the next table.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `lock_high_us` | 14.80 | 15.89 | 15.06 | ≤ 20 |
+| `lock_low_us` | 14.80 | 14.80 | 15.06 | ≤ 20 |
+| `bw_mhz` | 4.29 | 4.66 | 5.01 | 2 to 10 |
+| `peaking_db` | 1.39 | 1.30 | 1.23 | ≤ 3 |
+| `spur_dbc` | −53.47 | −57.23 | −52.20 | ≤ −32 (stretch −40) |
+| `monitor_err_pct` | 0.51 | 0.09 | 0.18 | ≤ 10 |
+| `rj_ps` (estimate) | 1.31 | 1.73 | 0.82 | ≤ 5 (stretch 3.5) |
+| worst DTC seed, its held 1/64 tone (fs) | 10, 85.6 | 3, 88.6 | 10, 120.3 | |
+| `cpu_minutes` | 29.08 | 31.30 | 32.52 | |
+
+The three held reruns read tones of 77.7 to 85.6 fs at tt, 80.2 to 88.6 fs at ss and 109.6 to 120.3 fs at ff, against 50.6 to 85.5, 35.3 to 97.9 and 85.6 to 119.9 fs over all 20 seeds at the first edge. With every wire load doubled (`signoff sim signoff/fracpll.toml model --corner tt,ss,ff --at cwire=0.3e-15` on commit 9d09dc9) the spur read −54.49 and −53.93 dBc and the cold start at 4.8 GHz 16.40 and 14.82 µs at ss and ff. At tt that run stopped in the noise budget's core transient, which showed no `divb` fall after 2.5 ns (`wireload-model-tt` in `signoff/pending`).
+
+The runs below were made with the DTC's earlier 4-fin reset and its fit to first-edge delays, and are kept as the record of how the figures moved.
+
+
 The present runs are `signoff sim signoff/fracpll.toml model --corner C --out build/dtcq/model_C` at tt, ss and ff, one corner at a time, with the DTC buffer of 48 fins on its first stage, 2 fF on `mid` and a 2-fin second stage, and with the gain calibration that takes a step of 1/8 after settling only on two long windows in a row (commit a1b1b80, logic built from it). Their figures are given in the next table, from the model fitted to the schematic blocks, beside those of the CI run of `bash .ci/run` on commit 74dd7b3, whose DTC had the earlier buffer (8-fin first stage).
 
 | Figure | tt | tt, 74dd7b3 | ss | ss, 74dd7b3 | ff | ff, 74dd7b3 | Limit |
