@@ -62,21 +62,21 @@ kit. Rows of the specification that are not met or not built yet are listed in
 | Random jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 1.31 | 1.73 | 0.82 | 3.3 ps | 3.3 ps at ss and ff; tt not measured | estimate, noise budget with the model's calibrated gain, same runs |
 | Fractional spur at 1/64, worst DTC seed | ≤ −32 dBc (stretch −40) | −53.5 | −57.2 | −52.2 | 20.2 dB | 21.9 dB at ss and ff; tt not measured | model, same runs, DTC fitted to codes held as in the loop |
 | Monitor step against the DCO bench | ≤ 10 % | 0.51 | 0.09 | 0.18 | 9.5 points | 8.7 points at ss and ff; tt not measured | model with logic, same runs |
-| Loop hold error, 6.4 GHz | ≤ 8 ps | 3.42 | 5.42 | 3.73 | 2.6 ps | 2.7 ps (+0.6) | `loop` bench in CI, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`) |
-| Loop frequency error | ≤ 50 ppm | 1.77 | 21.48 | 12.49 | 28.5 ppm | 42.2 ppm (+1.3) | same |
-| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench in CI, transistor run |
-| Model against the loop, phase step | ≤ 20 % | 8.55 | 10.87 | 6.85 | 9.1 points | 9.2 points (−0.2) | model against both runs of the `loop` bench in CI |
-| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.67 | | | | 0.68 mW | schematic, `loop` bench in CI, transistor run, analog core only |
+| Loop hold error, 6.4 GHz | ≤ 8 ps | 1.57 | 2.27 | 2.94 | 5.1 ps | 5.6 ps (+0.5) | `loop` bench in the CI run on commit bfa6b9c, settling run (behavioural ring and divider, transistor receiver, DTC and detector; `doc/loop.md`); 0.3 fF from `signoff sim` on commit 9d09dc9 |
+| Loop frequency error | ≤ 50 ppm | 3.94 | 2.84 | 1.79 | 46.1 ppm | 34.3 ppm (−11.8) | same |
+| Ten transistor cycles from lock | right count and correction sign | 0 / 0 errors | 0 / 0 | 0 / 0 | | 0 / 0 at every corner | schematic, `loop` bench, transistor run, same runs |
+| Model against the loop, phase step | ≤ 20 % | 4.62 | 5.41 | 4.12 | 14.6 points | 13.2 points (−1.4) | model against both runs of the `loop` bench, same runs |
+| Analog power, 6.4 GHz | ≤ 32 mW with the logic | 0.66 | | | | 0.66 mW | schematic, `loop` bench, transistor run, analog core only, same runs |
 | Logic bench | 0 failures | 1 of 532 checks | | | unmet, pending | no wire load | `make logic` and CI on commit faaba9c; a listed miss under the ring's flicker: the calibration's coarse step after settling at the quiet ff mix (`doc/fail-logic-trim-flicker.md`) |
 | Logic reset | 0 unknown outputs | 0 | | | | no wire load | `make logic` (Icarus) |
 | Logic flow: routing violations | 0 | 0 | | | 0 | no wire load | routed by the `flow` bench in CI (kit's slow and fast Liberty views, extracted routing) |
 | Logic flow: worst setup slack, 5 % derate | ≥ 0 ns | +0.420 (slow), +0.635 (fast) | | | 0.42 ns | no wire load | same |
 | Logic flow: worst hold slack, 5 % derate | ≥ 0 ns | +0.051 (slow), +0.020 (fast) | | | 0.020 ns | no wire load | same |
 | Logic power, 250 MHz | ≤ 32 mW with the analog | 1.58 | | | | no wire load | same, typical Liberty view, switching from the logic bench locked at N = 25.6 (1.54 mW at 19.2), read as SAIF (`doc/flow.md`) |
-| Total power, analog and logic | ≤ 32 mW | 2.25 | | | 29.7 mW | | sign-off goal, analog from the `loop` bench and logic from the `flow` bench in CI |
+| Total power, analog and logic | ≤ 32 mW | 2.24 | | | 29.8 mW | | sign-off goal, analog from the `loop` bench and logic from the `flow` bench in CI |
 
-The DTC and model rows at 0.15 fF come from the spec phase of a run of `bash .ci/run` in a fresh
-clone with an empty HOME on commit bfa6b9c, read before its fault phase had ended; the other
+The DTC, model and loop rows at 0.15 fF come from the spec phase of a run of `bash .ci/run` in a
+fresh clone with an empty HOME on commit bfa6b9c, read before its fault phase had ended; the other
 rows come from the CI run on commit faaba9c (2240 s of wall time, 164 CPU minutes on 8 cores;
 `doc/ci_cost.md`) and were not rerun with the present DTC. The DTC's ramp reset is 24 fins, and
 every DTC bench holds each code from the start and reads it at the second reference edge, as the
@@ -89,11 +89,12 @@ and 9.7 in the run on faaba9c, so the whole of CI is likely above its 200 CPU mi
 host (`ci-cost` in `signoff/pending`). The doubled-load column of the DTC rows comes from
 `signoff sim` on commits 64a9651 and 9d09dc9 (`doc/dtc.md`), that of the model rows at ss and ff
 from `signoff sim signoff/fracpll.toml model --at cwire=0.3e-15` on commit 9d09dc9, where tt
-stopped in the noise budget's core transient (`wireload-model-tt`). The loop's 0.3 fF column
-and `doc/wireload.md` predate the present DTC. The lock times are as the SoC sees them: the
+stopped in the noise budget's core transient (`wireload-model-tt`), and that of the loop rows from
+`signoff sim signoff/fracpll.toml loop --at cwire=0.3e-15` on commit 9d09dc9. `doc/wireload.md`
+predates the present DTC. The lock times are as the SoC sees them: the
 latest of the rise of the `lock` flag (staying high to the end of the run), the time from which
 the frequency stays within 50 ppm, and the time from which `g` stays within 2 % of its final
-value. `bb` took both signs in the settling hold window at every corner on commit faaba9c.
+value. `bb` took both signs in the settling hold window at every corner (65.6, 68.8 and 68.8 % ones at tt, ss and ff).
 
 The loop bench makes the specification's two-run split, because the whole loop on transistors
 took 40 to 57 CPU minutes a corner: the settling run with the ring and divider behavioural,
