@@ -374,12 +374,6 @@ def held_worst_seed(run, screened, gain_codes, submit, count=SCREENED_SEEDS):
     return seed, tone, tones, first_tones, held[seed]
 
 
-def worst_seed(tables, gain_codes):
-    """Seed, 1/64 tone, every seed's tone and the table of the worst seed."""
-    seed, tone, tones = worst_by_tone(tables, gain_codes)
-    return seed, tone, tones, tables[seed]
-
-
 BISECTIONS = re.compile(r"^let nbisect\s*=\s*\d+\s*$", re.M)
 PLAN_END = re.compile(r"^while run le pwrrun\s*$", re.M)
 
